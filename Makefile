@@ -1,0 +1,37 @@
+# vane-quad
+
+CONFIG := signoff/vane_quad.toml
+TYPICAL := tt_0p70v_25c
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
+REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
+
+.PHONY: all typical test signoff review $(REVIEW_BENCHES) closing clean
+
+all: typical
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# typical-corner benches and the results table
+typical: $(VENV)/done
+	$(SIM) ring loop --corner $(TYPICAL) | tee build/typical.txt
+	$(PYTHON) -m model.results build/typical.txt build/signoff/vane_quad.sim.ring+loop/spec doc/results.rst doc/plots
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(VENV)/done
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# design-review benches at the typical corner, one at a time
+review: $(REVIEW_BENCHES)
+
+$(REVIEW_BENCHES): $(VENV)/done
+	$(SIM) $@ --corner $(TYPICAL) | tee build/$@.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,98 @@
+# ngspice runs for command benches
+#
+# A command bench starts in the project's root with SIGNOFF_HEADER (models,
+# corner, parameters), SIGNOFF_NETLIST (the listed cells) and SIGNOFF_DIR set.
+# Each deck written here carries both, plus the levels it names, and its log is
+# checked before any figure is read from it.
+
+namespace eval spice {
+    variable root [pwd]
+}
+
+proc spice::env {name} {
+    if {![info exists ::env($name)]} {
+        error "spice: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Read a whole file, naming it when it is missing
+proc spice::slurp {path} {
+    if {![file readable $path]} {
+        error "spice: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a deck around a body and run it in the bench's folder
+proc spice::run {name body {levels {}}} {
+    variable root
+    set folder [spice::env SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+
+    set text "* $name\n"
+    append text [spice::slurp [spice::env SIGNOFF_HEADER]]
+    append text "\n.include [spice::env SIGNOFF_NETLIST]\n"
+    foreach level $levels {
+        append text ".include [file join $root spice $level.sp]\n"
+    }
+    append text "$body\n.end\n"
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    puts "spice: running $name"
+    set started [clock milliseconds]
+    set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set output [spice::slurp $log]
+    spice::check $name $output $failed $log
+    puts [format "spice: %s done in %.1f s" $name $seconds]
+    return $output
+}
+
+# Fail on anything in a log that voids its results
+proc spice::check {name output failed log} {
+    set fatal {^\s*(Error|ERROR|Fatal|FATAL)\M|simulation\(s\) aborted|Timestep too small|doAnalyses|no such command|Unable to open|Undefined parameter|Too (few|many) parameters}
+    foreach line [split $output "\n"] {
+        if {[regexp -- $fatal $line]} {
+            error "spice: $name failed: [string trim $line] (see $log)"
+        }
+    }
+    if {$failed} {
+        error "spice: $name exited with an error (see $log)"
+    }
+}
+
+# Every value printed as 'name = number' in a log, in order
+proc spice::values {output name} {
+    set found {}
+    foreach line [split $output "\n"] {
+        if {[regexp -nocase -- "^\\s*${name}\\s*=\\s*(\\S+)" $line -> value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+# One measured value; a missing, failed or garbled one stops the bench
+proc spice::value {output name} {
+    set found [spice::values $output $name]
+    if {[llength $found] == 0} {
+        error "spice: no value of $name in the log"
+    }
+    set value [lindex $found end]
+    if {![string is double -strict $value]} {
+        error "spice: $name reads '$value', not a number"
+    }
+    return $value
+}
+
+# Print a figure for signoff
+proc spice::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,1 @@
+"""vane-quad phase-domain model and waveform measurements."""

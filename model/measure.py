@@ -1,0 +1,156 @@
+"""Waveform measurements for the vane-quad benches
+
+Every function fails on a missing, short or garbled waveform rather than
+returning a number that could pass for a result.
+"""
+
+import argparse
+import sys
+import warnings
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file as {name: (time, value)}.
+
+    wrdata writes a time column before each vector, so a file of k vectors
+    has 2k columns.
+    """
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)} for {names}")
+    if table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} is empty or holds a value that is not a number")
+    return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal, non-trivial arrays")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    above = value > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, value, level, periods=None):
+    """Mean frequency over whole periods between rising crossings.
+
+    With periods given, only the last that many periods are used.
+    """
+    edges = crossings(time, value, level)
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising crossings: no oscillation")
+    if periods is not None:
+        if edges.size < periods + 1:
+            raise MeasureError(f"only {edges.size - 1} periods, {periods} asked for")
+        edges = edges[-(periods + 1):]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(reference_edges, feedback_edges):
+    """Phase error of each reference edge as (times, errors) in seconds.
+
+    The error is the feedback edge's time minus the reference edge's, taken
+    from the feedback edge nearest each reference edge, so a late feedback
+    clock gives a positive error. A reference edge with no feedback edge
+    within half a reference period is left out.
+    """
+    reference = np.asarray(reference_edges, float)
+    feedback = np.asarray(feedback_edges, float)
+    if reference.size < 2 or feedback.size < 1:
+        raise MeasureError("too few edges to pair")
+    half = 0.5 * np.median(np.diff(reference))
+    slot = np.clip(np.searchsorted(feedback, reference), 1, max(feedback.size - 1, 1))
+    before = feedback[slot - 1]
+    after = feedback[np.minimum(slot, feedback.size - 1)]
+    nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
+    errors = nearest - reference
+    paired = np.abs(errors) <= half
+    return reference[paired], errors[paired]
+
+
+def lock_error(times, errors, cycles, period):
+    """Largest |phase error| over the last cycles reference cycles.
+
+    The last cycles errors must be consecutive reference cycles, so a
+    skipped edge (a lost cycle) cannot hide inside the window.
+    """
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if errors.size < cycles:
+        raise MeasureError(f"only {errors.size} paired cycles, {cycles} asked for")
+    window = times[-cycles:]
+    steps = np.diff(window) / period
+    if np.any(np.abs(steps - 1.0) > 0.05):
+        raise MeasureError("the last cycles are not consecutive reference cycles")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean power drawn between start and stop, from a supply current."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, current)
+    return volts * float(np.trapezoid(samples, grid)) / (stop - start)
+
+
+def _lock(arguments):
+    columns = read_columns(arguments.file, ["ref", "fb", "supply"])
+    level = arguments.vdd / 2
+    reference = crossings(*columns["ref"], level)
+    feedback = crossings(*columns["fb"], level)
+    times, errors = phase_errors(reference, feedback)
+    period = 1.0 / arguments.fref
+    for time, error in zip(times, errors):
+        print(f"loop: ref edge at {time * 1e9:8.3f} ns, phase error {error * 1e12:+8.2f} ps")
+    worst = lock_error(times, errors, arguments.cycles, period)
+    stop = times[-1]
+    start = stop - arguments.cycles * period
+    supply_time, supply_current = columns["supply"]
+    power = average_power(supply_time, supply_current, arguments.vdd, start, stop)
+    print(f"lock_error_ps = {worst * 1e12:.4g}")
+    print(f"final_error_ps = {errors[-1] * 1e12:.4g}")
+    print(f"locked_cycles = {errors.size}")
+    print(f"power_analog_mw = {power * 1e3:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="waveform measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+    lock = commands.add_parser("lock", help="phase error and power of a closed-loop run")
+    lock.add_argument("file", help="wrdata file with ref, fb and the supply current")
+    lock.add_argument("--vdd", type=float, required=True)
+    lock.add_argument("--fref", type=float, default=250e6)
+    lock.add_argument("--cycles", type=int, default=20)
+    arguments = parser.parse_args(argv)
+    try:
+        {"lock": _lock}[arguments.command](arguments)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
