@@ -1,66 +1,79 @@
 # Closed-loop lock bench
 source benches/lib/spice.tcl
+source benches/lib/ring.tcl
 source benches/lib/loop.tcl
 
 set vdd $::env(SIGNOFF_VDD)
+set folder $::env(SIGNOFF_DIR)
 set ratio 12
 set target [expr {$ratio * 250e6}]
-set folder $::env(SIGNOFF_DIR)
 
-# Blocks swapped for behavioural stand-ins (closing runs only; empty in sign-off)
-set behavioural {}
-if {[info exists ::env(VQ_BEHAVIOURAL)]} {
-    set behavioural $::env(VQ_BEHAVIOURAL)
-}
-set stop 240e-9
-if {[info exists ::env(VQ_LOOP_STOP)]} {
-    set stop $::env(VQ_LOOP_STOP)
+# Run a measurement and return its figures, passing progress lines on
+proc measured {arguments} {
+    set figures [dict create]
+    foreach line [split [exec python3 -m model.measure {*}$arguments] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } else {
+            puts $line
+        }
+    }
+    return $figures
 }
 
 # Pick the band and preset for the target
-if {"vq_ring" in $behavioural} {
-    set band 16
-    set vstart [expr {$vdd / 2}]
-    puts "loop: behavioural ring, band $band, preset [format %.3f $vstart] V"
-} else {
-    source benches/lib/ring.tcl
-    lassign [loop::preset $target $vdd] band vstart curve
-    puts "loop: band $band, preset [format %.3f $vstart] V for [expr {$target / 1e9}] GHz"
+lassign [loop::preset $target $vdd] band vstart curve
+set points [loop::window $vdd]
+puts [format "loop: band %d, preset %.4f V for %.2f GHz" $band $vstart [expr {$target / 1e9}]]
+spice::figure band $band
+spice::figure vctrl_preset_v $vstart
 
-    # Report Kvco times Icp with the fold and with a fixed pump current
-    set points [loop::window $vdd]
-    set kvco [loop::slopes $points $curve]
-    foreach source {fold fixed} {
-        set currents [loop::pump_currents $vdd $source]
-        set products {}
-        foreach volts $points gain $kvco current $currents {
-            set product [expr {$gain * $current * 1e6}]
-            lappend products $product
-            puts [format "loop: %s, vctrl %.3f V, Kvco %.3f GHz/V, Icp %.2f uA, product %.3f GHz*uA/V" \
-                $source $volts $gain [expr {$current * 1e6}] $product]
-        }
-        set least [tcl::mathfunc::min {*}$products]
-        if {$least <= 0} {
-            error "loop: Kvco times Icp is not positive across the window ($source)"
-        }
-        spice::figure kicp_spread_$source [expr {[tcl::mathfunc::max {*}$products] / $least}]
+# Report Kvco times Icp with the fold and with a fixed pump current
+set kvco [loop::slopes $points $curve]
+foreach source {fold fixed} {
+    set currents [loop::pump_currents $vdd $source]
+    set products {}
+    foreach volts $points gain $kvco current $currents {
+        set product [expr {$gain * $current * 1e6}]
+        lappend products $product
+        puts [format "loop: %s, vctrl %.3f V, Kvco %.3f GHz/V, Icp %.2f uA, product %.3f GHz*uA/V" \
+            $source $volts $gain [expr {$current * 1e6}] $product]
     }
+    set least [tcl::mathfunc::min {*}$products]
+    if {$least <= 0} {
+        error "loop: Kvco times Icp is not positive across the window ($source)"
+    }
+    spice::figure kicp_spread_$source [expr {[tcl::mathfunc::max {*}$products] / $least}]
 }
 
-# Run the closed loop
-set wave [file join $folder lock.txt]
-spice::run loop [loop::body $band $ratio $vstart $stop $behavioural $wave]
-puts "loop: run 'loop' on [expr {$behavioural eq {} ? {transistors in every analog block} : "behavioural $behavioural"}]"
+# Time the first divided edge on transistors (run 'transistor_start')
+set request 1e-9
+set first [loop::first_edge $band $ratio $vstart $target]
+set clock_ghz [loop::value_at $points $curve $vstart]
+set latency [expr {($first - $request) * $clock_ghz * 1e9}]
+puts [format "loop: first divided edge %.4f ns after the request, %.3f clock cycles" \
+    [expr {($first - $request) * 1e9}] $latency]
 
-# Measure phase error and power
-set measured [exec python3 -m model.measure lock $wave --vdd $vdd --cycles 20]
-foreach line [split $measured "\n"] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-        set result($name) $value
-    } else {
-        puts $line
-    }
+# Settle on the fitted oscillator and divider (run 'settle')
+set stop 320e-9
+set wave [file join $folder settle.txt]
+spice::run settle [loop::settle_deck $points $curve $ratio $latency $vstart $stop $wave]
+set settle [measured [list lock $wave --vdd $vdd --stop $stop --cycles 20 --run settle]]
+puts "loop: lock_error_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
+spice::figure lock_error_ps [dict get $settle lock_error_ps]
+spice::figure start_error_ps [dict get $settle start_error_ps]
+
+# Hold ten cycles on transistors, started in lock (run 'transistor_hold')
+set offset 30e-12
+set cycles 10
+set period [expr {1 / 250e6}]
+set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$first - $offset}] [expr {$period / 2 - 20e-12}] $period]
+set enable [expr {$first + 0.5e-9}]
+set stop [expr {$first + ($cycles + 0.5) * $period}]
+set wave [file join $folder hold.txt]
+spice::run transistor_hold [loop::transistor_deck $band $ratio $vstart $stop $enable $reference $wave {}]
+set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --run transistor_hold]]
+puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, started $offset s from lock)"
+foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv correction_right power_analog_mw} {
+    spice::figure $name [dict get $hold $name]
 }
-spice::figure lock_error_ps $result(lock_error_ps)
-spice::figure final_error_ps $result(final_error_ps)
-spice::figure power_mw $result(power_analog_mw)

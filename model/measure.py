@@ -104,6 +104,25 @@ def lock_error(times, errors, cycles, period):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
+def counts_per_period(clock_edges, divided_edges):
+    """Clock rising edges in each period of the divided clock.
+
+    A period runs from one divided edge to the next, and a clock edge that
+    falls exactly on a divided edge counts in the period it starts.
+    """
+    clock = np.asarray(clock_edges, float)
+    divided = np.asarray(divided_edges, float)
+    if divided.size < 2:
+        raise MeasureError("fewer than two divided edges: no whole period")
+    return np.diff(np.searchsorted(clock, divided, side="left"))
+
+
+def reaches(time, stop):
+    """Fail unless a waveform runs to its stop time (ngspice can end a run early)."""
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the waveform ends at {time[-1]:g} s, before the run's stop at {stop:g} s")
+
+
 def average_power(time, current, volts, start, stop):
     """Mean power drawn between start and stop, from a supply current."""
     time, current = np.asarray(time, float), np.asarray(current, float)
@@ -115,37 +134,84 @@ def average_power(time, current, volts, start, stop):
     return volts * float(np.trapezoid(samples, grid)) / (stop - start)
 
 
-def _lock(arguments):
-    columns = read_columns(arguments.file, ["ref", "fb", "supply"])
+def _paired(columns, arguments):
+    """Phase errors of a run, printed cycle by cycle."""
     level = arguments.vdd / 2
+    reaches(columns["ref"][0], arguments.stop)
     reference = crossings(*columns["ref"], level)
     feedback = crossings(*columns["fb"], level)
     times, errors = phase_errors(reference, feedback)
-    period = 1.0 / arguments.fref
     for time, error in zip(times, errors):
-        print(f"loop: ref edge at {time * 1e9:8.3f} ns, phase error {error * 1e12:+8.2f} ps")
-    worst = lock_error(times, errors, arguments.cycles, period)
-    stop = times[-1]
-    start = stop - arguments.cycles * period
+        print(f"{arguments.run}: ref edge at {time * 1e9:8.3f} ns, phase error {error * 1e12:+8.2f} ps")
+    return times, errors
+
+
+def _lock(arguments):
+    columns = read_columns(arguments.file, ["ref", "fb"])
+    times, errors = _paired(columns, arguments)
+    worst = lock_error(times, errors, arguments.cycles, 1.0 / arguments.fref)
+    print(f"lock_error_ps = {worst * 1e12:.4g}")
+    print(f"start_error_ps = {errors[0] * 1e12:.4g}")
+    print(f"final_error_ps = {errors[-1] * 1e12:.4g}")
+
+
+def _hold(arguments):
+    columns = read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
+    times, errors = _paired(columns, arguments)
+    level = arguments.vdd / 2
+    counts = counts_per_period(crossings(*columns["ckd"], level), crossings(*columns["fb"], level))
+    if counts.size < arguments.cycles:
+        raise MeasureError(f"only {counts.size} divided periods, {arguments.cycles} asked for")
+    wrong = int(np.count_nonzero(counts != arguments.ratio))
+    time, control = columns["vctrl"]
+    start, stop = times[0], times[-1]
+    step = np.interp(stop, time, control) - np.interp(start, time, control)
+    # A late feedback edge must raise the control voltage and shrink the error.
+    right = errors[0] * step > 0 and abs(errors[-1]) < abs(errors[0])
     supply_time, supply_current = columns["supply"]
     power = average_power(supply_time, supply_current, arguments.vdd, start, stop)
-    print(f"lock_error_ps = {worst * 1e12:.4g}")
-    print(f"final_error_ps = {errors[-1] * 1e12:.4g}")
-    print(f"locked_cycles = {errors.size}")
+    print(f"count_errors = {wrong}")
+    print(f"divided_periods = {counts.size}")
+    print(f"hold_first_error_ps = {errors[0] * 1e12:.4g}")
+    print(f"hold_last_error_ps = {errors[-1] * 1e12:.4g}")
+    print(f"hold_vctrl_step_mv = {step * 1e3:.4g}")
+    print(f"correction_right = {int(right)}")
     print(f"power_analog_mw = {power * 1e3:.4g}")
+
+
+def _edges(arguments):
+    names = arguments.columns.split(",")
+    if arguments.column not in names:
+        raise MeasureError(f"no column {arguments.column} among {names}")
+    columns = read_columns(arguments.file, names)
+    reaches(columns[arguments.column][0], arguments.stop)
+    for edge in crossings(*columns[arguments.column], arguments.vdd / 2):
+        print(f"{edge:.6e}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="waveform measurements")
     commands = parser.add_subparsers(dest="command", required=True)
-    lock = commands.add_parser("lock", help="phase error and power of a closed-loop run")
-    lock.add_argument("file", help="wrdata file with ref, fb and the supply current")
-    lock.add_argument("--vdd", type=float, required=True)
-    lock.add_argument("--fref", type=float, default=250e6)
-    lock.add_argument("--cycles", type=int, default=20)
+    lock = commands.add_parser("lock", help="phase error over the last cycles of a settling run")
+    lock.add_argument("file", help="wrdata file with ref and fb")
+    hold = commands.add_parser("hold", help="count, correction and power of a run started in lock")
+    hold.add_argument("file", help="wrdata file with ref, fb, ckd, vctrl and the supply current")
+    hold.add_argument("--ratio", type=int, required=True)
+    edges = commands.add_parser("edges", help="rising edges of one column, one a line")
+    edges.add_argument("file")
+    edges.add_argument("--column", required=True)
+    edges.add_argument("--columns", default="ref,fb,ckd,vctrl,supply")
+    edges.add_argument("--vdd", type=float, required=True)
+    edges.add_argument("--stop", type=float, required=True)
+    for command in (lock, hold):
+        command.add_argument("--vdd", type=float, required=True)
+        command.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
+        command.add_argument("--fref", type=float, default=250e6)
+        command.add_argument("--cycles", type=int, default=20)
+        command.add_argument("--run", default="loop", help="run name for the progress lines")
     arguments = parser.parse_args(argv)
     try:
-        {"lock": _lock}[arguments.command](arguments)
+        {"lock": _lock, "hold": _hold, "edges": _edges}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

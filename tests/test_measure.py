@@ -86,27 +86,83 @@ def test_power_window_outside_fails():
         measure.average_power(time, np.ones(11), 0.7, 5e-9, 20e-9)
 
 
+def figures(printed):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in printed.splitlines() if " = " in line and ":" not in line)}
+
+
+def test_counts_per_period():
+    clock_edges = np.arange(100) * 1.0
+    divided = np.array([0.5, 12.5, 24.5, 35.5])
+    assert measure.counts_per_period(clock_edges, divided).tolist() == [12, 12, 11]
+
+
 def test_lock_command_on_a_written_file(tmp_path, capsys):
     time = np.arange(0, 120e-9, 5e-12)
-    reference = clock(time, 250e6)
-    feedback = clock(time, 250e6, delay=12e-12)
-    supply = np.full(time.size, 10e-3)
-    table = np.column_stack([time, reference, time, feedback, time, supply])
+    table = np.column_stack([time, clock(time, 250e6), time, clock(time, 250e6, delay=12e-12)])
     path = tmp_path / "lock.txt"
     np.savetxt(path, table)
-    assert measure.main(["lock", str(path), "--vdd", "0.7"]) == 0
-    printed = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line and not line.startswith("loop:"))
-    assert float(figures["lock_error_ps"]) == pytest.approx(12, abs=0.2)
-    assert float(figures["power_analog_mw"]) == pytest.approx(7.0, rel=1e-3)
+    assert measure.main(["lock", str(path), "--vdd", "0.7", "--stop", str(time[-1])]) == 0
+    assert figures(capsys.readouterr().out)["lock_error_ps"] == pytest.approx(12, abs=0.2)
 
 
-@pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "0 0.1 0 0.2 0 nan\n1 0.1 1 0.2 1 0.3\n"])
+def test_a_run_that_ended_early_fails(tmp_path):
+    time = np.arange(0, 120e-9, 5e-12)
+    table = np.column_stack([time, clock(time, 250e6), time, clock(time, 250e6)])
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, table)
+    assert measure.main(["lock", str(path), "--vdd", "0.7", "--stop", "200e-9"]) == 1
+
+
+def hold_table(delay, slope):
+    """Reference, a feedback clock delay seconds late, a clock of twelve times
+    the reference, a control ramp and 10 mA of supply."""
+    time = np.arange(0, 50e-9, 2e-12)
+    return time, np.column_stack([time, clock(time, 250e6), time, clock(time, 250e6, delay=delay),
+                                  time, clock(time, 3e9, delay=delay), time, 0.35 + slope * time,
+                                  time, np.full(time.size, 10e-3)])
+
+
+def test_hold_command_counts_and_correction(tmp_path, capsys):
+    time, table = hold_table(30e-12, 1e6)
+    path = tmp_path / "hold.txt"
+    np.savetxt(path, table)
+    arguments = ["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10"]
+    assert measure.main(arguments + ["--ratio", "12"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["count_errors"] == 0
+    assert found["power_analog_mw"] == pytest.approx(7.0, rel=1e-3)
+    assert found["hold_vctrl_step_mv"] > 0
+    # a constant error is not a correction
+    assert found["correction_right"] == 0
+    assert measure.main(arguments + ["--ratio", "11"]) == 0
+    assert figures(capsys.readouterr().out)["count_errors"] == found["divided_periods"]
+
+
+def test_hold_command_sign_of_the_correction(tmp_path, capsys):
+    time, table = hold_table(30e-12, -1e6)
+    path = tmp_path / "hold.txt"
+    np.savetxt(path, table)
+    assert measure.main(["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10", "--ratio", "12"]) == 0
+    assert figures(capsys.readouterr().out)["hold_vctrl_step_mv"] < 0
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "0 0.1 0 nan\n1 0.1 1 0.3\n"])
 def test_garbled_file_fails(tmp_path, text):
     path = tmp_path / "bad.txt"
     path.write_text(text)
-    assert measure.main(["lock", str(path), "--vdd", "0.7"]) == 1
+    assert measure.main(["lock", str(path), "--vdd", "0.7", "--stop", "1e-9"]) == 1
 
 
 def test_missing_file_fails(tmp_path):
-    assert measure.main(["lock", str(tmp_path / "absent.txt"), "--vdd", "0.7"]) == 1
+    assert measure.main(["lock", str(tmp_path / "absent.txt"), "--vdd", "0.7", "--stop", "1e-9"]) == 1
+
+
+def test_edges_command_prints_rising_edges(tmp_path, capsys):
+    time = np.arange(0, 20e-9, 2e-12)
+    table = np.column_stack([time, clock(time, 250e6, delay=1e-9), time, clock(time, 500e6)])
+    path = tmp_path / "edges.txt"
+    np.savetxt(path, table)
+    assert measure.main(["edges", str(path), "--column", "ref", "--columns", "ref,fb", "--vdd", "0.7", "--stop", str(time[-1])]) == 0
+    edges = [float(line) for line in capsys.readouterr().out.split()]
+    assert edges == pytest.approx([1e-9 + 10e-12 + k * 4e-9 for k in range(5)], abs=1e-12)

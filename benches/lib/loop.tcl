@@ -57,15 +57,13 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 }]
 }
 
-# The whole loop from a preset band and control voltage. The divider is
-# released one reference period after the first reference edge, as the
-# sequencer's request follows a ref edge.
-proc loop::body {band ratio vstart stop behavioural wave} {
-    variable reference_period
-    set period $reference_period
-    set half [expr {$period / 2 - 20e-12}]
-    set release [expr {$period + 0.3e-9}]
-
+# Pins common to the transistor runs: the ring is enabled at 0.2 ns from
+# its parked state, so it starts the same way in every run, and the divider
+# reset is requested at 1 ns. The pump is enabled at the given time, or
+# never when it is empty, after the detector has seen its first pair of
+# edges: the detector's power-up state is undefined.
+proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural} {
+    set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
     foreach cell $behavioural {
         append text ".include [file join $spice::root spice behav ${cell}_behav.sp]\n"
@@ -73,33 +71,84 @@ proc loop::body {band ratio vstart stop behavioural wave} {
     if {"vq_divchain" ni $behavioural} {
         append text ".include [file join $spice::root spice vq_divchain.sp]\n"
     }
-    set kick ""
-    if {"vq_ring" ni $behavioural} {
-        set low [expr {$::env(SIGNOFF_VDD) - 0.3}]
-        set kick "v(xpll.o1p)=$::env(SIGNOFF_VDD) v(xpll.o1n)=$low"
-    }
     append text "
-.options method=trap
+.options method=trap klu
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 Vload vload 0 {vdd}
 Ven en 0 {vdd}
+[expr {$enable eq {} ? {Vpump pump_en 0 0} : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
 Voff off 0 0
 [loop::pins $band $ratio]
-[loop::driver refin ref "0 {vdd} 0.5n 20p 20p $half $period"]
-[loop::driver release div_rst_n "0 {vdd} $release 20p 20p 1 2"]
-Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 en en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
+[loop::driver ringon ring_en "0 {vdd} 0.2n 20p 20p 1 2"]
+[loop::driver release div_rst_n "0 {vdd} 1n 20p 20p 1 2"]
+[loop::driver refin ref $reference]
+Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
 [loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
-.ic v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart $kick
+.ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
 .control
-save v(ref) v(fb) i(vdd) v(xpll.vctrl)
+save v(ref) v(fb) v(xpll.ckd) v(xpll.vctrl) i(vdd)
 tran 1p $stop 0 2p
 let supply = -i(vdd)
-wrdata $wave v(ref) v(fb) supply
-wrdata ${wave}.vctrl v(xpll.vctrl)
+wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.vctrl) supply
 .endc
 "
     return $text
+}
+
+# Run 'transistor_start': the whole loop on transistors with the pump off
+# and no reference, to time the first divided edge after the reset request
+proc loop::first_edge {band ratio vstart target} {
+    set stop [expr {1e-9 + ($ratio + 4) / $target + 0.3e-9}]
+    set wave [file join $::env(SIGNOFF_DIR) start.txt]
+    spice::run transistor_start [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {}]
+    set edges [exec python3 -m model.measure edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column fb]
+    if {[llength $edges] == 0} {
+        error "loop: no divided edge within [format %.2f [expr {$stop * 1e9}]] ns of the reset request"
+    }
+    return [lindex $edges 0]
+}
+
+# Run 'settle': behavioural oscillator and divider fitted at the corner,
+# transistors in the bias, fold, pump, filter and detector. The divider is
+# released on a reference edge and the pump enabled two edges later, as the
+# sequencer does.
+proc loop::settle_deck {points curve ratio latency vstart stop wave} {
+    variable reference_period
+    set vdd $::env(SIGNOFF_VDD)
+    set period $reference_period
+    set half [expr {$period / 2 - 20e-12}]
+    set release [expr {0.5e-9 + $period + 50e-12}]
+    set enable [expr {0.5e-9 + 3 * $period + 50e-12}]
+    set fit ""
+    foreach volts $points frequency $curve index {0 1 2 3 4} {
+        append fit " v$index=$volts f$index=[expr {$frequency * 1e9}]"
+    }
+    return "
+.include [file join $spice::root spice behav vq_oscdiv_fitted.sp]
+.options method=trap klu
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Ven en 0 {vdd}
+Voff off 0 0
+[loop::driver refin ref "0 {vdd} 0.5n 20p 20p $half $period"]
+[loop::driver release div_rst_n "0 {vdd} $release 20p 20p 1 2"]
+[loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]
+Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
+Xlpf vctrl 0 vq_lpf
+Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
+Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
+Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
+Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=8
+.ic v(up)=0 v(dn)=0 v(upb)=$vdd v(dnb)=$vdd v(vctrl)=$vstart v(xlpf.nz)=$vstart
+.control
+save v(ref) v(fb) v(vctrl)
+tran 1p $stop 0 4p
+wrdata $wave v(ref) v(fb)
+.endc
+"
 }
 
 # Five control voltages evenly across the window
@@ -219,6 +268,20 @@ end
         lappend currents [expr {($up + $down) / 2}]
     }
     return $currents
+}
+
+# A curve's value at a point, linear between its samples
+proc loop::value_at {volts values point} {
+    for {set index 1} {$index < [llength $volts]} {incr index} {
+        set high [lindex $volts $index]
+        if {$point <= $high || $index == [llength $volts] - 1} {
+            set low [lindex $volts [expr {$index - 1}]]
+            set from [lindex $values [expr {$index - 1}]]
+            set to [lindex $values $index]
+            return [expr {$from + ($point - $low) * ($to - $from) / ($high - $low)}]
+        }
+    }
+    error "loop: a curve needs two points or more"
 }
 
 # Slope of a curve at each of its points

@@ -47,7 +47,10 @@ proc spice::run {name body {levels {}}} {
 
     puts "spice: running $name"
     set started [clock milliseconds]
+    set here [pwd]
+    cd $folder
     set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
+    cd $here
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set output [spice::slurp $log]
     spice::check $name $output $failed $log

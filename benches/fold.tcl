@@ -1,0 +1,193 @@
+# Folding circuit bench
+
+source benches/lib/spice.tcl
+
+set folder [spice::env SIGNOFF_DIR]
+set vdd [spice::env SIGNOFF_VDD]
+set curve [file join $folder fold_curve.txt]
+file delete -force $curve
+
+# Sweep wider than the window so each side's full current is on the curve
+set first 0.05
+set last 0.65
+set step 0.01
+set full_low [expr {$vdd / 2.0 - 0.25}]
+set full_high [expr {$vdd / 2.0 + 0.25}]
+
+# Take the window ends as 0.20 V and vdd - 0.20 V, which is 0.50 V at tt
+set window_low 0.20
+set window_high [expr {$vdd - 0.20}]
+
+# Build one bias and fold per vref: the bias's own, and a source 50 mV below and above
+set body "Vdd vdd 0 {vdd}\nVctrl vctrl 0 0.35\n"
+set cases {nominal low high}
+foreach case $cases index {1 2 3} {
+    append body "Xbias$index vdd 0 vdd iref$index ring$index cml$index vref$index vlo$index vhi$index vq_bias\n"
+    append body "Nring$index ring$index ring$index 0 0 nmos_lvt l=40n nfin=8\n"
+    for {set buffer 0} {$buffer < 8} {incr buffer} {
+        append body "Ncml$index$buffer cml$index cml$index 0 0 nmos_lvt l=40n nfin=2\n"
+    }
+    if {$case eq "nominal"} {
+        set ref vref$index
+    } else {
+        set ref vmoved$index
+    }
+    append body "Xfold$index vddfold$index 0 vctrl $ref iref$index out$index vq_fold\n"
+    append body "Vfold$index vddfold$index 0 {vdd}\n"
+    append body "Vout$index out$index load$index 0\n"
+    append body "Nload$index load$index load$index 0 0 nmos_lvt l=40n nfin=3\n"
+}
+append body "Vmoved2 vmoved2 0 {vdd/2-0.05}\nVmoved3 vmoved3 0 {vdd/2+0.05}\n"
+
+# Save each tail's voltage, saturation voltage and steered share
+set saves "save all"
+set columns "v(vref1) fold_power"
+foreach index {1 2 3} {
+    foreach tail {ntailn ntailp} device {nupper nlower} {
+        append saves " @n.xfold$index.$tail\[vdssat\] @n.xfold$index.$tail\[ids\]"
+        append saves " @n.xfold$index.$device\[ids\]"
+    }
+}
+foreach index {1 2 3} {
+    append columns " i(vout$index)"
+    append columns " v(xfold$index.tailn) @n.xfold$index.ntailn\[vdssat\]"
+    append columns " @n.xfold$index.nupper\[ids\]/@n.xfold$index.ntailn\[ids\]"
+    append columns " v(vddfold$index)-v(xfold$index.tailp) abs(@n.xfold$index.ntailp\[vdssat\])"
+    append columns " @n.xfold$index.nlower\[ids\]/@n.xfold$index.ntailp\[ids\]"
+}
+append body "
+.control
+$saves
+dc vctrl $first [expr {$last + $step / 2}] $step
+let fold_power = -i(vfold1)*v(vddfold1)
+set wr_singlescale
+set wr_vecnames
+wrdata $curve $columns
+.endc
+"
+
+# Run the sweep
+puts "fold: vctrl $first to $last V in 10 mV steps, vref nominal and +/- 50 mV"
+set log [spice::run fold_sweep $body]
+
+# Read the curve back, refusing a short or garbled file
+set channel [open $curve r]
+set lines [split [string trim [read $channel]] "\n"]
+close $channel
+set expected [expr {int(round(($last - $first) / $step)) + 1}]
+set rows [lrange $lines 1 end]
+if {[llength $rows] != $expected} {
+    error "fold: curve has [llength $rows] rows, expected $expected"
+}
+set table {}
+foreach row $rows {
+    set fields [regexp -all -inline {\S+} $row]
+    if {[llength $fields] != 24} {
+        error "fold: curve row has [llength $fields] fields: $row"
+    }
+    foreach field $fields {
+        if {![string is double -strict $field]} {
+            error "fold: curve field '$field' is not a number"
+        }
+    }
+    lappend table $fields
+}
+
+# Interpolate one case's current at one vctrl
+proc current {table index vctrl} {
+    if {$vctrl < [lindex [lindex $table 0] 0] - 1e-9} {
+        error "fold: vctrl $vctrl is outside the sweep"
+    }
+    set column [expr {3 + 7 * ($index - 1)}]
+    set previous {}
+    foreach row $table {
+        set x [lindex $row 0]
+        set y [expr {[lindex $row $column] * 1e6}]
+        if {$previous ne {} && $x >= $vctrl - 1e-9} {
+            lassign $previous x0 y0
+            if {$x == $x0} {
+                return $y
+            }
+            return [expr {$y0 + ($y - $y0) * ($vctrl - $x0) / ($x - $x0)}]
+        }
+        set previous [list $x $y]
+    }
+    error "fold: vctrl $vctrl is outside the sweep"
+}
+
+# Print the curves over the window
+foreach case $cases index {1 2 3} {
+    set line "fold: vref $case,"
+    for {set step_index 0} {$step_index <= 30} {incr step_index 3} {
+        set vctrl [expr {$window_low + ($window_high - $window_low) * $step_index / 30.0}]
+        append line [format " %.2f:%.2f" $vctrl [current $table $index $vctrl]]
+    }
+    puts "$line uA"
+}
+
+# Take the dip at the bias's own vref
+set vref [lindex [lindex $table 0] 1]
+set at_vref [current $table 1 $vref]
+set end_low [current $table 1 $window_low]
+set end_high [current $table 1 $window_high]
+set dip [expr {$at_vref / (($end_low + $end_high) / 2.0)}]
+puts [format "fold: %.2f uA at vref %.1f mV, ends %.2f and %.2f uA" \
+    $at_vref [expr {$vref * 1000.0}] $end_low $end_high]
+
+# Report the fold's own supply power at the window's low end
+foreach row $table {
+    if {abs([lindex $row 0] - $window_low) < 1e-6} {
+        puts [format "fold: supply power %.1f uW at vctrl %.2f V, iref not included" \
+            [expr {[lindex $row 2] * 1e6}] $window_low]
+    }
+}
+
+# Compare the shoulders with each side's full current
+set full_low_ua [current $table 1 $full_low]
+set full_high_ua [current $table 1 $full_high]
+puts [format "fold: full current %.2f uA at %.2f V, %.2f uA at %.2f V" \
+    $full_low_ua $full_low $full_high_ua $full_high]
+set shoulder 0.0
+foreach case $cases index {1 2 3} {
+    set low [current $table $index $window_low]
+    set high [current $table $index $window_high]
+    set error_low [expr {100.0 * abs($full_low_ua - $low) / $full_low_ua}]
+    set error_high [expr {100.0 * abs($full_high_ua - $high) / $full_high_ua}]
+    puts [format "fold: vref %s, shoulders %.1f %% low and %.1f %% high" $case $error_low $error_high]
+    set shoulder [expr {max($shoulder, $error_low, $error_high)}]
+}
+
+# Take tail margins in the window wherever the pair steers at least 5 % of its tail to the output
+set margin 1e9
+set margin_all 1e9
+set least_vds 1e9
+foreach row $table {
+    set vctrl [lindex $row 0]
+    if {$vctrl < $window_low - 1e-9 || $vctrl > $window_high + 1e-9} {
+        continue
+    }
+    foreach index {1 2 3} {
+        set base [expr {3 + 7 * ($index - 1)}]
+        foreach offset {1 4} {
+            set vds [lindex $row [expr {$base + $offset}]]
+            set vdsat [lindex $row [expr {$base + $offset + 1}]]
+            set share [lindex $row [expr {$base + $offset + 2}]]
+            set slack [expr {($vds - $vdsat) * 1000.0}]
+            set margin_all [expr {min($margin_all, $slack)}]
+            if {$share >= 0.05} {
+                set margin [expr {min($margin, $slack)}]
+                set least_vds [expr {min($least_vds, $vds * 1000.0)}]
+            }
+        }
+    }
+}
+if {$margin > 1e8} {
+    error "fold: no tail steered current in the window"
+}
+puts [format "fold: least steering tail Vds %.0f mV, margin %.0f mV (%.0f mV over every point)" \
+    $least_vds $margin $margin_all]
+
+# Report the figures
+spice::figure fold_dip_ratio $dip
+spice::figure shoulder_err_pct $shoulder
+spice::figure tail_margin_min_mv $margin

@@ -1,0 +1,220 @@
+# Charge pump bench
+source benches/lib/spice.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set folder [spice::env SIGNOFF_DIR]
+set period 4n
+set lock_points {0.2 0.275 0.35 0.425 0.5}
+
+# Bias, fold and pump around a held vctrl
+proc core_body {vdd} {
+    return [string map [list VDD $vdd] {
+.options method=trap
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Vring_sink iref_ring 0 0
+Vcml_sink iref_cml 0 0
+Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+Vpreset_lo vc_lo 0 0
+Vpreset_mid vc_mid 0 0
+Vpreset_hi vc_hi 0 0
+
+Xpump vdd 0 up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
+}]
+}
+
+# Reference and feedback clocks through inverter pairs into the detector
+proc clock_body {ref_wave fb_wave} {
+    return "
+Vref_source ref_source 0 $ref_wave
+Vfb_source fb_source 0 $fb_wave
+Nref_p1 ref_inner ref_source vdd vdd pmos_lvt l=20n nfin=2
+Nref_n1 ref_inner ref_source 0 0 nmos_lvt l=20n nfin=2
+Nref_p2 ref ref_inner vdd vdd pmos_lvt l=20n nfin=2
+Nref_n2 ref ref_inner 0 0 nmos_lvt l=20n nfin=2
+Nfb_p1 fb_inner fb_source vdd vdd pmos_lvt l=20n nfin=2
+Nfb_n1 fb_inner fb_source 0 0 nmos_lvt l=20n nfin=2
+Nfb_p2 fb fb_inner vdd vdd pmos_lvt l=20n nfin=2
+Nfb_n2 fb fb_inner 0 0 nmos_lvt l=20n nfin=2
+Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
+Ven en 0 {vdd}
+"
+}
+
+# Read a two-column wrdata file into a list of pairs
+proc read_table {path} {
+    set rows {}
+    foreach line [split [spice::slurp $path] "\n"] {
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] \
+                || ![string is double -strict [lindex $line 1]]} {
+            error "pump: garbled row '$line' in $path"
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] != 31} {
+        error "pump: $path holds [llength $rows] points, not 31"
+    }
+    return $rows
+}
+
+# Value of a table at one vctrl, interpolated between points
+proc table_at {rows vctrl} {
+    foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
+        lassign $low x0 y0
+        lassign $high x1 y1
+        if {$vctrl >= $x0 - 1e-6 && $vctrl <= $x1 + 1e-6} {
+            return [expr {$y0 + ($y1 - $y0) * ($vctrl - $x0) / ($x1 - $x0)}]
+        }
+    }
+    error "pump: vctrl = $vctrl lies outside the sweep"
+}
+
+# Sweep vctrl with the switches held in each state
+proc sweep_body {vdd folder} {
+    set body [core_body $vdd]
+    append body {
+Vhold vctrl 0 0.35
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Ven en 0 {vdd}
+
+.control
+dc Vhold 0.2 0.5 0.01
+let dummy_error = v(xpump.dummy) - v(vctrl)
+wrdata FOLDER/pump_dummy.txt dummy_error
+alter Vup dc=VDD
+alter Vupb dc=0
+dc Vhold 0.2 0.5 0.01
+let source = i(Vhold)
+wrdata FOLDER/pump_up.txt source
+alter Vup dc=0
+alter Vupb dc=VDD
+alter Vdn dc=VDD
+alter Vdnb dc=0
+dc Vhold 0.2 0.5 0.01
+let sink = -i(Vhold)
+wrdata FOLDER/pump_down.txt sink
+alter Ven dc=0
+dc Vhold 0.2 0.5 0.01
+let leak = i(Vhold)
+wrdata FOLDER/pump_hold.txt leak
+.endc
+}
+    return [string map [list VDD $vdd FOLDER $folder] $body]
+}
+
+# Zero-error cycles at each lock point
+proc lock_body {vdd period points} {
+    set half [expr {$vdd / 2.0}]
+    set wave "pulse(0 {vdd} 1n 20p 20p 1.98n $period)"
+    set body [core_body $vdd]
+    append body [clock_body $wave $wave]
+    append body "Vhold vctrl 0 0.35\n.control\n"
+    set index 0
+    foreach point $points {
+        append body "alter Vhold dc=$point\n"
+        append body "tran 1p 9.5n 0 1p\n"
+        append body "meas tran charge_$index integ i(Vhold) from=4.5n to=8.5n\n"
+        append body "meas tran up_rise_$index when v(up)=$half rise=1 td=4.5n\n"
+        append body "meas tran dn_rise_$index when v(dn)=$half rise=1 td=4.5n\n"
+        append body "meas tran up_fall_$index when v(up)=$half fall=1 td=4.5n\n"
+        append body "meas tran dn_fall_$index when v(dn)=$half fall=1 td=4.5n\n"
+        incr index
+    }
+    append body ".endc\n"
+    return $body
+}
+
+# One 1 ns lead of ref into the loop filter, then aligned cycles
+proc step_body {vdd} {
+    set fb "pwl(0 0 2.99n 0 3.01n {vdd} 4.5n {vdd} 4.52n 0"
+    foreach edge {6 10 14 18 22 26} {
+        append fb " [expr {$edge - 0.01}]n 0 [expr {$edge + 0.01}]n {vdd}"
+        append fb " [expr {$edge + 1.98}]n {vdd} [expr {$edge + 2.0}]n 0"
+    }
+    append fb ")"
+    set body [core_body $vdd]
+    append body [clock_body "pulse(0 {vdd} 1.99n 20p 20p 1.98n 4n)" $fb]
+    append body {
+Xlpf vctrl 0 vq_lpf
+.ic v(vctrl)=0.35 v(xlpf.nz)=0.35
+.tran 1p 30n 0 1p
+.meas tran vctrl_before find v(vctrl) at=1.5n
+.meas tran vctrl_after avg v(vctrl) from=26n to=30n
+}
+    return $body
+}
+
+# Sweep the window
+puts "pump: vctrl 0.20 to 0.50 V in 10 mV steps at $::env(SIGNOFF_CORNER)"
+spice::run pump_sweep [sweep_body $vdd $folder] {}
+set dummy [read_table [file join $folder pump_dummy.txt]]
+set up [read_table [file join $folder pump_up.txt]]
+set down [read_table [file join $folder pump_down.txt]]
+set hold [read_table [file join $folder pump_hold.txt]]
+
+# Report currents, mismatch, dummy error and hold leakage
+set mismatch 0
+set dummy_error 0
+set leak 0
+foreach up_row $up down_row $down dummy_row $dummy hold_row $hold {
+    set source [lindex $up_row 1]
+    set sink [lindex $down_row 1]
+    if {$source <= 0 || $sink <= 0} {
+        error "pump: no current at vctrl = [lindex $up_row 0] (up $source, down $sink)"
+    }
+    set mismatch [expr {max($mismatch, 200.0 * abs($source - $sink) / ($source + $sink))}]
+    set dummy_error [expr {max($dummy_error, abs([lindex $dummy_row 1]))}]
+    set leak [expr {max($leak, abs([lindex $hold_row 1]))}]
+}
+foreach point $lock_points {
+    set icp [expr {([table_at $up $point] + [table_at $down $point]) / 2.0}]
+    spice::figure icp_ua_[format %03d [expr {round($point * 1000)}]] [expr {$icp * 1e6}]
+}
+spice::figure icp_mismatch_max_pct $mismatch
+spice::figure dummy_error_max_mv [expr {$dummy_error * 1e3}]
+spice::figure hold_leak_na [expr {$leak * 1e9}]
+
+# Net charge at zero phase error against Icp times the reset time
+puts "pump: zero-error cycles at [llength $lock_points] lock points"
+set log [spice::run pump_lock [lock_body $vdd $period $lock_points] {}]
+set worst 0
+set index 0
+foreach point $lock_points {
+    set start [expr {max([spice::value $log up_rise_$index], [spice::value $log dn_rise_$index])}]
+    set end [expr {min([spice::value $log up_fall_$index], [spice::value $log dn_fall_$index])}]
+    set reset [expr {$end - $start}]
+    if {$reset <= 0} {
+        error "pump: no reset pulse at vctrl = $point"
+    }
+    set icp [expr {([table_at $up $point] + [table_at $down $point]) / 2.0}]
+    set charge [spice::value $log charge_$index]
+    set share [expr {100.0 * abs($charge) / ($icp * $reset)}]
+    puts [format "pump: vctrl %.3f V, net %.3f fC, reset %.1f ps, %.1f %% of Icp x reset" \
+        $point [expr {$charge * 1e15}] [expr {$reset * 1e12}] $share]
+    set worst [expr {max($worst, $share)}]
+    incr index
+}
+spice::figure net_charge_max_pct $worst
+
+# Step of vctrl from a 1 ns phase error into the loop filter
+puts "pump: 1 ns phase error into the loop filter"
+set log [spice::run pump_step [step_body $vdd] {}]
+set step [expr {[spice::value $log vctrl_after] - [spice::value $log vctrl_before]}]
+set capacitance [expr {10.5e-12 * [spice::env SIGNOFF_CSPREAD]}]
+set expected [expr {[table_at $up 0.35] * 1e-9 / $capacitance}]
+spice::figure step_mv [expr {$step * 1e3}]
+spice::figure step_expected_mv [expr {$expected * 1e3}]
+spice::figure step_ratio [expr {$step / $expected}]
+if {$step <= 0} {
+    puts stderr "pump: vctrl stepped the wrong way ([format %.2f [expr {$step * 1e3}]] mV)"
+    exit 1
+}

@@ -1,0 +1,337 @@
+Folding circuit and bias block
+==============================
+
+Folding circuit (vq_fold)
+-------------------------
+
+vq_fold sets the pump reference current from the control voltage so that the product of
+oscillator gain and pump current stays flat. It follows the folding circuit with one reference
+voltage of Lam and Razavi ("A 2.6-GHz/5.2-GHz Frequency Synthesizer in 0.4-µm CMOS
+Technology", IEEE Journal of Solid-State Circuits, May 2000, Section IV-D, Fig. 11(c)), built
+here as a complementary pair of skewed differential pairs on the one vref.
+
+The upper side is an NMOS pair (Nupper on vctrl, Nupperref on vref) and the lower side a PMOS
+pair (Nlower on vctrl, Nlowerref on vref), each with a 5 µA tail mirrored from the 10 µA that
+vq_bias sources into Nref. The vref device of each pair is wider than its vctrl device, so
+each pair turns over away from vref: the NMOS pair above it and the PMOS pair below it. The
+output is the sum of the two vctrl-side drain currents. The lower one is folded up through
+Nlowdiode and Nlowmirror, the sum is taken in Nsumdiode, and Nout sources twice the sum into
+icp_ctl. Far from vref one pair carries its whole tail to the output, so I_ctl is about 10 µA
+at both window ends. At vref both pairs send only part of their tails, so I_ctl dips.
+
+Because each pair only works on its own side of vref, the NMOS pair sees vctrl above vref and
+the PMOS pair sees vctrl below it, so both tails keep their headroom at 0.7 V. The inputs run
+in weak inversion (32 fins at 5 µA), where the transition is steepest, so the current recovers
+within 100 mV of vref.
+
+You can set the dip depth with one size, the local parameter ``vref_fins`` at the top of
+spice/vq_fold.sp. It is the fin count of both vref-side devices, against 32 on the vctrl
+side. The table gives the dip and the worst shoulder at vref ± 50 mV for a few values. It was
+taken at tt with vq_fold alone on an ideal 10 µA reference and the fold bench's sweep, so its
+figures differ from the bench's by about 0.01.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vref_fins
+     - I_ctl(vref) / I_ctl(ends)
+     - worst shoulder error
+   * - 48
+     - 0.71
+     - 4.9 %
+   * - 64
+     - 0.59
+     - 6.6 %
+   * - 80 (as built)
+     - 0.51
+     - 8.4 %
+   * - 96
+     - 0.45
+     - 10.0 %
+   * - 112
+     - 0.40
+     - 11.5 %
+
+A dip deeper than about 0.45 costs the 10 % shoulder limit at tt, because the turn-over cannot
+be steeper than weak inversion allows.
+
+.. list-table:: vq_fold ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 0.7 V and ground
+   * - vctrl
+     - input
+     - control voltage (gates only)
+   * - vref
+     - input
+     - fold centre from vq_bias (gates only)
+   * - iref
+     - input
+     - 10 µA sourced by vq_bias into Nref (gate near 0.30 V at tt)
+   * - icp_ctl
+     - output
+     - I_ctl sourced into the pump's diode-connected NMOS
+
+.. list-table:: vq_fold devices
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - Nref
+     - nmos_rvt, l = 80n, 64 fins
+     - rvt keeps the iref gate near 0.30 V while the density stays low
+   * - Ntailn, Nmirror
+     - nmos_rvt, l = 80n, 32 fins
+     - 5 µA each, Vdsat 0.08 to 0.13 V over the corners
+   * - Npdiode, Ntailp
+     - pmos_lvt, l = 80n, 32 fins
+     - 5 µA PMOS tail, Vdsat 0.08 to 0.13 V over the corners
+   * - Nupper, Nlower
+     - slvt, l = 20n, 32 fins
+     - weak inversion at 5 µA for a steep fold
+   * - Nupperref, Nlowerref
+     - slvt, l = 20n, vref_fins (80)
+     - skew sets the offset and so the dip depth
+   * - Nlowdiode, Nlowmirror
+     - nmos_slvt, l = 80n, 28 and 25 fins
+     - holds the PMOS drain near 0.18 V, and 25 of 28 cancels the higher mirror drain
+   * - Nsumdiode, Nout
+     - pmos_lvt, l = 80n, 8 and 16 fins
+     - 1:2 output, sum node near 0.40 V
+
+Bias block (vq_bias)
+--------------------
+
+vq_bias makes every current as a voltage over an ideal resistor, so the pump current follows
+1/R and Icp·R holds over resistor spread. A divider (R5, R6) sets 3/7 of vdd, which an error
+amplifier (Ninx, Ninset, Nload, Nloadout, tail Ntail) forces across Rset (30 kΩ) through Nmain.
+The amplifier drives pbias, whose dominant pole is C2 (1 pF to vdd). Npump, Nring and Ncml
+mirror Nmain 1:1, 2:1 and 4:1. The set point is ratiometric, so the currents also move with
+vdd, by ±5 %.
+
+The window references come from a ladder of 2, 1.5, 1.5 and 2 kΩ (100 µA). Its source
+impedance is 1.43 kΩ at vlo and vhi and 1.75 kΩ at vref. A ratiometric ladder puts vlo and vhi
+exactly 10 mV from their targets at vdd ± 5 %, which is the edge of the specification's 10 mV
+with no margin left.
+
+The start-up device Nkick pulls pbias down while x is below about 0.18 V (about 6 µA in the
+core), and Nsense releases it above that. With en low, Noff holds pbias at vdd, Nkickoff holds
+the kick off, Nampoff grounds the idle amplifier and Nsetoff releases the set node to vdd. The
+last one matters because Ninset otherwise conducts backwards from pbias and the outputs leak.
+The ladder stays on with en low, so vlo, vref and vhi remain valid.
+
+.. list-table:: vq_bias ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 0.7 V and ground
+   * - en
+     - input
+     - high turns the currents on, low turns every output current off
+   * - iref_pump
+     - output
+     - 10 µA sourced into vq_fold's iref
+   * - iref_ring
+     - output
+     - 20 µA sourced into vq_ring's iref
+   * - iref_cml
+     - output
+     - 40 µA sourced into the eight vq_cml2cmos iref pins
+   * - vlo, vref, vhi
+     - output
+     - 0.20 V, vdd/2 and vdd − 0.20 V from the ladder
+
+.. list-table:: vq_bias devices
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - R1 to R4
+     - 2, 1.5, 1.5, 2 kΩ
+     - 2/7 and 5/7 of vdd, low source impedance for the filter preset
+   * - R5, R6, C1
+     - 160 kΩ, 120 kΩ, 1 pF
+     - 3/7 of vdd at 2.5 µA, filtered over 70 ns
+   * - Rset
+     - 30 kΩ
+     - 0.30 V over 30 kΩ gives 10 µA
+   * - Nmain, Npump, Nring, Ncml
+     - pmos_lvt, l = 80n, 8, 8, 16, 32 fins
+     - 10, 10, 20 and 40 µA at equal density
+   * - Ntail
+     - pmos_lvt, l = 80n, 4 fins
+     - 5 µA amplifier tail
+   * - Ninx, Ninset
+     - pmos_slvt, l = 40n, 4 fins
+     - slvt leaves the tail 0.2 V at a 0.30 V input
+   * - Nload, Nloadout
+     - nmos_lvt, l = 80n, 2 fins
+     - 2.5 µA mirror load
+   * - R7, Nsense, Nkick
+     - 400 kΩ, slvt 2 fins, rvt 1 fin
+     - kick released near 6 µA, 12 pA on pbias afterwards
+   * - Noff, Nsetoff, Nkickoff, Nampoff
+     - lvt, 2, 4, 2, 1 fins
+     - power-down switches
+
+Results
+-------
+
+Every figure is from the schematic in ngspice, run with
+``signoff sim signoff/vane_quad.toml BENCH --corner CORNER`` from the project root.
+
+.. list-table:: fold bench (DR-3's run at tt)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - fold_dip_ratio
+     - 0.508
+     - 0.583
+     - 0.470
+   * - shoulder_err_pct
+     - 8.30
+     - 21.2
+     - 2.79
+   * - tail_margin_min_mv
+     - 99.9
+     - 106.6
+     - 95.3
+   * - least steering tail Vds (mV)
+     - 196
+     - 230
+     - 170
+   * - fold supply power at vctrl = 0.20 V (µW)
+     - 21.7
+     - 17.9
+     - 27.9
+
+The bench sweeps vctrl from 0.05 to 0.65 V in 10 mV steps with vref from vq_bias and from a
+source 50 mV below and above it. The window ends are 0.20 V and vdd − 0.20 V. The full current
+of each side is I_ctl at vdd/2 ∓ 0.25 V with the nominal vref. A tail counts where its pair
+steers at least 5 % of the tail to the output, and the margin is Vds − Vdsat from the device's
+operating point. The bench also prints the margin over every point, which differs by 2 mV or
+less.
+
+At ss the shoulders miss 10 % by a factor of two. The turn-over widens with temperature
+(kT/q), and vdd/2 ± 50 mV leaves only 82 mV to a window end at 0.665 V. The DR-3 limit is met at
+tt. Run once at the crossings, the fold gives 0.489, 8.24 % and 51 mV at ss and −40 °C
+(``--at temp=-40``), and 0.582, 22.2 % and 128 mV at ff, 125 °C and 0.665 V. With the wire load
+doubled at tt (``--at cwire=0.3e-15``) the figures do not move.
+
+.. list-table:: bias bench
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - iref_pump_ua
+     - 10.16
+     - 8.58
+     - 12.52
+   * - iref_ring_ua
+     - 20.15
+     - 16.94
+     - 24.91
+   * - iref_cml_ua
+     - 40.31
+     - 33.89
+     - 49.82
+   * - vlo_mv, vref_mv, vhi_mv
+     - 200, 350, 500
+     - 190, 332.5, 475
+     - 210, 367.5, 525
+   * - vlo_err_mv, vhi_err_mv
+     - 0, 0
+     - 10, 10
+     - 10, 10
+   * - bias_power_uw
+     - 132.7
+     - 105.1
+     - 172.2
+   * - startup_ok
+     - 1
+     - 1
+     - 1
+   * - output spread from 0.25 to 0.45 V
+     - 5.1 %
+     - 8.3 %
+     - 3.6 %
+   * - leakage with en low (all outputs)
+     - 1.5 nA
+     - 70 nA
+     - 0.02 nA
+   * - preset of the filter from 0.50 V onto vlo, to 5 mV
+     - 470 ns
+     - 678 ns
+     - 317 ns
+
+The product of iref_pump and rspread, which stands for Icp·R, is 10.16, 9.87 and 10.64 µA at
+tt, ss and ff. Most of that spread is the ratiometric set point. The start-up check compares the currents
+after a 10 ns supply ramp, a 100 µs ramp and en rising at 1 µs with the operating point, and
+passes within 2 %. On en rising the pump output overshoots to 19 µA for about 50 ns and settles
+monotonically within 0.3 µs at tt. The preset run closes a transmission gate sized as vq_pump's
+(rvt, 2 fins each) onto vq_lpf. With an ideal 0.2 V source in place of the ladder it takes
+397 ns at tt, so the filter's own 8 kΩ and the gate set most of that time. The bias also passed
+once at the crossings (ss at −40 °C, ff at 125 °C and 0.665 V) with startup_ok = 1.
+
+.. list-table:: run times (one bench, one corner, this machine)
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - bias
+     - 46 s
+     - 48 s
+     - 50 s
+   * - fold
+     - 2.8 s
+     - 2.6 s
+     - 2.6 s
+
+Not run: mismatch (no seeded run covers vq_bias or vq_fold yet), and short tests of the fold
+bench's own measurement (interpolation, shoulder and margin).
+
+Failures met
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Shoulders 13 to 14 % at tt with vref ± 50 mV
+     - 8-fin inputs at 10 µA ran in moderate inversion, so the turn-over was too wide
+     - 5 µA tails with 32-fin inputs in weak inversion and a 1:2 output mirror
+   * - With en low, pbias stayed near 0.61 V and 23 µA flowed
+     - Ninset conducted backwards from pbias into the idle amplifier
+     - Nsetoff releases the set node to vdd, which turns Ninset off
+   * - Low-side full current 10 % short at ss
+     - Nlower went into triode with its drain on an lvt diode near 0.26 V
+     - slvt diode of 28 fins (0.18 V at tt, 0.15 V at ss), mirror trimmed to 25 of 28 to match the plateaus
+   * - Tail margin 19 mV at ss and −40 °C
+     - 8-fin tails ran at 0.6 µA a fin, so Vdsat reached 0.11 V
+     - 32-fin tails and a 64-fin rvt reference, which keeps the iref gate near 0.30 V (51 mV)
+   * - Timestep too small on enb during the 10 ns supply ramp (ff, and ss at −40 °C)
+     - 10 ns maximum step while the supply passes 0.2 V
+     - fast ramp in its own deck with a 100 ps maximum step
+   * - Operating point failed with en low at ss and −40 °C
+     - reltol = 1e-4 with every node at leakage-level current
+     - default reltol in every bias deck
