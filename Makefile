@@ -19,7 +19,7 @@ $(VENV)/done: requirements.txt
 # typical-corner benches and the results table
 typical: $(VENV)/done
 	$(SIM) ring loop --corner $(TYPICAL) | tee build/typical.txt
-	$(PYTHON) -m model.results build/typical.txt build/signoff/vane_quad.sim.ring+loop/spec doc/results.rst doc/plots
+	$(PYTHON) -m model.results build/typical.txt build/results.md
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests

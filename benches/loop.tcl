@@ -55,7 +55,7 @@ puts [format "loop: first divided edge %.4f ns after the request, %.3f clock cyc
     [expr {($first - $request) * 1e9}] $latency]
 
 # Settle on the fitted oscillator and divider (run 'settle')
-set stop 320e-9
+set stop 400e-9
 set wave [file join $folder settle.txt]
 spice::run settle [loop::settle_deck $points $curve $ratio $latency $vstart $stop $wave]
 set settle [measured [list lock $wave --vdd $vdd --stop $stop --cycles 20 --run settle]]

@@ -2,8 +2,9 @@
 .subckt vq_fold vdd vss vctrl vref iref icp_ctl
 
 * Dip depth: fins of the two vref-side devices against 32 on the vctrl side.
-* 80 sets I_ctl(vref) to half of the ends, and more fins deepen the dip.
-.param vref_fins=80
+* 56 sets I_ctl(vref) to about 0.65 of the ends, matched to the ring's Kvco
+* peak, and more fins deepen the dip.
+.param vref_fins=56
 
 * reference and tails
 Nref iref iref vss vss nmos_rvt l=80n nfin=64 $ rvt, 64 fins: gate near 0.30 V at 10 uA, low density for the tails

@@ -42,7 +42,7 @@ figures differ from the bench's by about 0.01.
    * - 64
      - 0.59
      - 6.6 %
-   * - 80 (as built)
+   * - 80
      - 0.51
      - 8.4 %
    * - 96
@@ -53,7 +53,8 @@ figures differ from the bench's by about 0.01.
      - 11.5 %
 
 A dip deeper than about 0.45 costs the 10 % shoulder limit at tt, because the turn-over cannot
-be steeper than weak inversion allows.
+be steeper than weak inversion allows. The cell is built with 56, which puts the dip at about 0.64
+of the ends and matches the ring's measured Kvco peak (loop bench at tt, Kvco times Icp).
 
 .. list-table:: vq_fold ports
    :header-rows: 1
@@ -199,15 +200,15 @@ Every figure is from the schematic in ngspice, run with
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - fold_dip_ratio
-     - 0.508
+     - 0.644
      - 0.583
      - 0.470
    * - shoulder_err_pct
-     - 8.30
+     - 5.93
      - 21.2
      - 2.79
    * - tail_margin_min_mv
-     - 99.9
+     - 90.4
      - 106.6
      - 95.3
    * - least steering tail Vds (mV)
@@ -218,6 +219,9 @@ Every figure is from the schematic in ngspice, run with
      - 21.7
      - 17.9
      - 27.9
+
+The tt column is for vref_fins = 56 as built. The ss and ff columns, the steering-tail and power
+rows, and the crossings below were taken with vref_fins = 80 and have not been run again.
 
 The bench sweeps vctrl from 0.05 to 0.65 V in 10 mV steps with vref from vq_bias and from a
 source 50 mV below and above it. The window ends are 0.20 V and vdd − 0.20 V. The full current

@@ -1,0 +1,232 @@
+# Quadrature at 3.75 GHz without mismatch
+source benches/lib/spice.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set target 3.75e9
+set tolerance 0.002
+set window [list 0.20 [expr {$vdd - 0.20}]]
+set settle 2.0e-9
+set cycles 4
+set phases {ck0 ck90 ck180 ck270}
+set nodes {o1p o1n o2p o2n o3p o3n o4p o4n}
+set run_limit 12
+set runs 0
+
+# Ring, bias and the eight buffers as in vq_pll
+proc circuit {band vctrl} {
+    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVenable en 0 {vdd}\nVctrl vctrl 0 $vctrl\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+    }
+    append text {
+Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+* stands in for the input diode of vq_fold
+Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2
+Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
+
+Xck0 vddb 0 iref_cml o1p o1n ck0 vq_cml2cmos
+Xck180 vddb 0 iref_cml o1n o1p ck180 vq_cml2cmos
+Xck90 vddb 0 iref_cml o3p o3n ck90 vq_cml2cmos
+Xck270 vddb 0 iref_cml o3n o3p ck270 vq_cml2cmos
+Xckd vddb 0 iref_cml o2p o2n ckd vq_cml2cmos
+Xdummy2 vddb 0 iref_cml o2n o2p dummy2 vq_cml2cmos
+Xdummy4p vddb 0 iref_cml o4p o4n dummy4p vq_cml2cmos
+Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
+}
+    # Load each clock with 10 fF and an INVx2 input
+    # ckd gets the same load in place of the divider's first cell
+    foreach clock {ck0 ck90 ck180 ck270 ckd} {
+        append text "Cload_$clock $clock 0 {10f*cspread}\n"
+        append text "Nload${clock}n load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
+        append text "Nload${clock}p load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
+        append text "Cwload_$clock load_$clock 0 {cwire}\n"
+    }
+
+    # Add wire loads
+    foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
+                 ckd dummy2 dummy4p dummy4n} {
+        append text "Cw_$net $net 0 {cwire}\n"
+    }
+    return $text
+}
+
+# Run one transient and return the edge times of the four phases
+proc transient {band vctrl {period 0.5e-9}} {
+    global vdd settle cycles phases runs run_limit
+    incr runs
+    if {$runs > $run_limit} {
+        error "quadnom: no band and vctrl within $run_limit runs"
+    }
+    set half [expr {$vdd / 2}]
+    set body [circuit $band $vctrl]
+
+    # Start the ring near its running waveform, 45 degrees a stage, to shorten the settling
+    set common [expr {$vdd - 0.15}]
+    append body ".ic"
+    foreach stage {1 2 3 4} split {0.135 0.095 0.0 -0.095} {
+        append body [format " v(o%dp)=%.4f v(o%dn)=%.4f" $stage [expr {$common + $split}] $stage [expr {$common - $split}]]
+    }
+    append body "\n"
+    append body ".options method=trap\n.save v(ck0) v(ck90) v(ck180) v(ck270) i(Vbuffers)\n"
+    set stop [expr {$settle + ($cycles + 2) * $period}]
+    append body ".tran 1p $stop 0 1p\n"
+    foreach clock $phases {
+        for {set k 1} {$k <= $cycles + 1} {incr k} {
+            append body ".meas tran rise_${clock}_$k when v($clock)=$half rise=$k td=$settle\n"
+            append body ".meas tran fall_${clock}_$k when v($clock)=$half fall=$k td=$settle\n"
+        }
+    }
+    append body ".meas tran buffer_current avg i(Vbuffers) from=$settle to=$stop\n"
+    set log [spice::run quadnom_$runs $body]
+
+    set result [dict create]
+    foreach clock $phases {
+        foreach edge {rise fall} {
+            set times {}
+            for {set k 1} {$k <= $cycles + 1} {incr k} {
+                lappend times [spice::value $log ${edge}_${clock}_$k]
+            }
+            dict set result $edge $clock $times
+        }
+    }
+    set rises [dict get $result rise ck0]
+    set period [expr {([lindex $rises end] - [lindex $rises 0]) / $cycles}]
+    dict set result period $period
+    dict set result power [expr {-[spice::value $log buffer_current] * $vdd}]
+    puts [format "quadnom: run %d, band %d, vctrl %.4f V, %.4f GHz" $runs $band $vctrl [expr {1e-9 / $period}]]
+    return $result
+}
+
+proc frequency {result} {
+    return [expr {1.0 / [dict get $result period]}]
+}
+
+proc clamp {value low high} {
+    return [expr {min(max($value, $low), $high)}]
+}
+
+# Find the band that puts the target nearest the window centre
+set centre [expr {([lindex $window 0] + [lindex $window 1]) / 2}]
+set band 16
+set result [transient $band $centre]
+set results [dict create $band $result]
+set next [clamp [expr {round($band * $target / [frequency $result])}] 1 31]
+while {![dict exists $results $next]} {
+    set last $band
+    set band $next
+    set result [transient $band $centre]
+    dict set results $band $result
+    set slope [expr {([frequency $result] - [frequency [dict get $results $last]]) / ($band - $last)}]
+    if {$slope <= 0} {
+        error "quadnom: frequency does not rise with the band code"
+    }
+
+    # Take the shorter of the secant and the proportional step, since f saturates in the top bands
+    set secant [expr {round($band + ($target - [frequency $result]) / $slope)}]
+    set proportional [expr {round($band * $target / [frequency $result])}]
+    set next [clamp [expr {abs($secant - $band) < abs($proportional - $band) ? $secant : $proportional}] 1 31]
+}
+set band $next
+set result [dict get $results $band]
+
+# Tune vctrl by secant steps, starting from a gain of 0.67 f per volt
+set vctrl $centre
+set slope [expr {0.67 * [frequency $result]}]
+while {abs([frequency $result] / $target - 1) > $tolerance} {
+    set wanted [expr {$vctrl + ($target - [frequency $result]) / $slope}]
+    if {$wanted < [lindex $window 0] || $wanted > [lindex $window 1]} {
+        error [format "quadnom: band %d needs vctrl %.3f V, outside the window" $band $wanted]
+    }
+    set last [frequency $result]
+    set result [transient $band $wanted [expr {1.3 / $target}]]
+    set slope [expr {([frequency $result] - $last) / ($wanted - $vctrl)}]
+    set vctrl $wanted
+    if {$slope <= 0} {
+        error "quadnom: frequency does not rise with vctrl in band $band"
+    }
+}
+
+# Phase of each clock against ck0, averaged over the cycles
+set period [dict get $result period]
+set angles {}
+foreach clock $phases {
+    set sum 0.0
+    foreach edge [dict get $result rise $clock] reference [dict get $result rise ck0] {
+        set sum [expr {$sum + fmod(fmod($edge - $reference, $period) + $period, $period)}]
+    }
+    set angle [expr {360.0 * $sum / ($cycles + 1) / $period}]
+    lappend angles $angle
+    puts [format "quadnom: %s rises at %.3f deg" $clock $angle]
+}
+
+# Fail on phases out of their named order, because the spacing alone passes a swapped ck90 and ck270
+set order {}
+foreach index [lsort -real -indices $angles] {
+    lappend order [lindex $phases $index]
+}
+if {$order ne $phases} {
+    error "quadnom: phases rise in the order $order, not $phases"
+}
+
+# Compare the spacing of the sorted phases with 90 degrees
+set sorted [lsort -real $angles]
+set phase_error 0.0
+for {set index 0} {$index < 4} {incr index} {
+    set next [expr {$index == 3 ? [lindex $sorted 0] + 360.0 : [lindex $sorted [expr {$index + 1}]]}]
+    set phase_error [expr {max($phase_error, abs($next - [lindex $sorted $index] - 90.0))}]
+}
+
+# Take the duty cycle of each clock over the same cycles
+set duty_error 0.0
+foreach clock $phases {
+    set sum 0.0
+    foreach rise [dict get $result rise $clock] fall [dict get $result fall $clock] {
+        set sum [expr {$sum + fmod($fall - $rise + 2 * $period, $period)}]
+    }
+    set duty [expr {100.0 * $sum / ($cycles + 1) / $period}]
+    puts [format "quadnom: %s duty %.3f %%" $clock $duty]
+    set duty_error [expr {max($duty_error, abs($duty - 50.0))}]
+}
+
+# Find the DC operating point of the running circuit
+set body [circuit $band $vctrl]
+append body ".control\nop\n"
+foreach node $nodes {
+    append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
+}
+append body ".endc\n"
+set log [spice::run quadnom_op $body]
+
+# Hold every ring node at its level and drive one at a time
+set body [circuit $band $vctrl]
+foreach node $nodes {
+    append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
+}
+append body ".control\nlet omega = 2 * pi * $target\n"
+foreach node $nodes {
+    append body "alter Vprobe_$node acmag=1\nac lin 1 $target $target\n"
+    append body "let cap_$node = -imag(i(Vprobe_$node)) / omega\necho cap_$node = \$&cap_$node\n"
+    append body "alter Vprobe_$node acmag=0\n"
+}
+append body ".endc\n"
+set log [spice::run quadnom_cap $body]
+set caps {}
+foreach node $nodes {
+    set cap [spice::value $log cap_$node]
+    if {$cap <= 0} {
+        error "quadnom: $node shows no capacitance"
+    }
+    lappend caps $cap
+    puts [format "quadnom: %s sees %.3f fF" $node [expr {$cap * 1e15}]]
+}
+set mean [expr {[tcl::mathop::+ {*}$caps] / [llength $caps]}]
+set spread [expr {100.0 * ([tcl::mathfunc::max {*}$caps] - [tcl::mathfunc::min {*}$caps]) / $mean}]
+
+spice::figure band $band
+spice::figure vctrl_v $vctrl
+spice::figure freq_ghz [expr {1e-9 / $period}]
+spice::figure phase_err_deg $phase_error
+spice::figure duty_err_pct $duty_error
+spice::figure node_cap_ff [expr {$mean * 1e15}]
+spice::figure node_cap_spread_pct $spread
+spice::figure buffer_power_mw [expr {[dict get $result power] * 1e3}]

@@ -1,0 +1,217 @@
+# Buffers behind a gated ring under threshold mismatch
+source benches/lib/spice.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set folder [spice::env SIGNOFF_DIR]
+set seeds 20
+set sigma 0.010
+set stop 2e-9
+set band 16
+set vctrl [expr {$vdd / 2}]
+set outputs {ck0 ck90 ck180 ck270 ckd dummy2 dummy4p dummy4n}
+set limit [expr {0.1 * $vdd}]
+
+# Read the listed cells, one line per statement with inline comments removed
+proc read_cells {path} {
+    set lines {}
+    foreach line [split [spice::slurp $path] "\n"] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set name {}
+    set body {}
+    foreach line $lines {
+        set line [string trim [regsub {(\s\$|;|//).*$} $line {}]]
+        if {$line eq {} || [string match "\\**" $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name header]} {
+            set body {}
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            dict set cells $name [list $header $body]
+            set name {}
+        } elseif {$name ne {}} {
+            lappend body $line
+        }
+    }
+    return $cells
+}
+
+# Draw one threshold offset from a Gaussian (Box-Muller)
+proc gaussian {} {
+    set first [expr {max(rand(), 1e-12)}]
+    set second [expr {rand()}]
+    return [expr {sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1) * $second)}]
+}
+
+# Copy a cell for one instance, with its own offset on every transistor
+proc spread {cell tag deviation} {
+    global cells copies devices
+    if {![dict exists $cells $cell]} {
+        error "standby: no cell $cell in the netlist"
+    }
+    set copy ${cell}_$tag
+    lassign [dict get $cells $cell] header body
+    set text ".subckt $copy $header\n"
+    foreach line $body {
+        set first [string index $line 0]
+        if {[string equal -nocase $first N]} {
+            append text [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [gaussian]}]]
+            dict incr devices $cell
+        } elseif {[string equal -nocase $first X]} {
+            set words [split [regsub -all {\s+} $line " "]]
+            set index [expr {[llength $words] - 1}]
+            while {[string first = [lindex $words $index]] >= 0} {
+                incr index -1
+            }
+            set child [spread [lindex $words $index] ${tag}_[lindex $words 0] $deviation]
+            append text "[join [lreplace $words $index $index $child]]\n"
+        } else {
+            append text "$line\n"
+        }
+    }
+    append text ".ends $copy\n"
+    append copies $text
+    return $copy
+}
+
+# Gated ring, bias on, and the eight buffers as in vq_pll
+proc circuit {deviation} {
+    global band vctrl
+    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVbias bias_en 0 {vdd}\nVring ring_en 0 0\n"
+    append text "Vctrl vctrl 0 $vctrl\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+    }
+    append text "Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi [spread vq_bias bias $deviation]\n"
+    append text "Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2\n"
+    append text "Xring vdd 0 vctrl iref_ring ring_en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n"
+    append text " [spread vq_ring ring $deviation]\n"
+    foreach {name inputs} {ck0 {o1p o1n} ck180 {o1n o1p} ck90 {o3p o3n} ck270 {o3n o3p}
+                           ckd {o2p o2n} dummy2 {o2n o2p} dummy4p {o4p o4n} dummy4n {o4n o4p}} {
+        append text "X$name vddb 0 iref_cml $inputs $name [spread vq_cml2cmos $name $deviation]\n"
+    }
+
+    # Load each clock with 10 fF and an INVx2 input
+    foreach clock {ck0 ck90 ck180 ck270 ckd} {
+        append text "Cload_$clock $clock 0 {10f*cspread}\n"
+        append text "Nload${clock}n load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
+        append text "Nload${clock}p load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
+        append text "Cwload_$clock load_$clock 0 {cwire}\n"
+    }
+    foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
+                 ckd dummy2 dummy4p dummy4n} {
+        append text "Cw_$net $net 0 {cwire}\n"
+    }
+    return $text
+}
+
+# Check that delvtrand moves the drain current of a kit device
+set body "Vdrain drain 0 {vdd}\nVgate gate 0 0.4\n"
+append body "Nplain drain gate 0 0 nmos_lvt l=20n nfin=1\n"
+append body "Nshifted drain gate 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.02\n"
+append body ".control\nop\nlet ratio = @nshifted\[ids\] / @nplain\[ids\]\necho current_ratio = \$&ratio\n.endc\n"
+set ratio [spice::value [spice::run standby_check $body] current_ratio]
+puts [format "standby: 20 mV of delvtrand scales the drain current by %.3f" $ratio]
+if {abs($ratio - 1.0) < 0.05} {
+    error "standby: delvtrand does not move the device current"
+}
+
+set cells [read_cells [spice::env SIGNOFF_NETLIST]]
+
+# Write the offset copies of one circuit next to its deck
+proc write_copies {path} {
+    global copies
+    set channel [open $path w]
+    puts -nonewline $channel $copies
+    close $channel
+}
+
+# Find the parked state without offsets
+# From an all-zero guess, gmin and source stepping can lose the parked state once
+# offsets are added (seed 9 at tt_0p70v_25c), so every seed starts from this solution instead.
+set copies {}
+set devices [dict create]
+set body [circuit 0.0]
+set path [file join $folder standby_cells_nominal.sp]
+write_copies $path
+append body ".include $path\n.control\nop\nprint all\n.endc\n"
+set log [spice::run standby_nominal $body]
+set nodeset {}
+foreach line [split $log "\n"] {
+    if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && ![string match n.* $node]
+            && [string is double -strict $level]} {
+        append nodeset [format ".nodeset v(%s)=%s\n" $node $level]
+    }
+}
+if {![string match "*v(o4p)=*" $nodeset]} {
+    error "standby: no parked levels in the log of standby_nominal"
+}
+puts "standby: [llength [split [string trim $nodeset] \n]] parked levels taken as nodesets"
+
+# Run every seed
+set unparked 0
+set worst 0.0
+set current 0.0
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    expr {srand($seed)}
+    set copies {}
+    set devices [dict create]
+    set body [circuit $sigma]
+    foreach cell {vq_bias vq_ring vq_cml2cmos} {
+        if {![dict exists $devices $cell]} {
+            error "standby: no transistor of $cell received an offset"
+        }
+    }
+    set path [file join $folder standby_cells_$seed.sp]
+    write_copies $path
+
+    append body ".include $path\n$nodeset.options method=trap\n.tran 2p $stop\n"
+    foreach output $outputs {
+        append body ".meas tran high_$output max v($output)\n.meas tran low_$output min v($output)\n"
+    }
+    for {set stage 1} {$stage <= 4} {incr stage} {
+        append body ".meas tran park_o${stage}p max v(o${stage}p)\n.meas tran park_o${stage}n min v(o${stage}n)\n"
+    }
+    append body ".meas tran buffer_current avg i(Vbuffers)\n"
+    set log [spice::run standby_$seed $body]
+
+    set moved {}
+    set seed_worst 0.0
+    foreach output $outputs {
+        set high [spice::value $log high_$output]
+        set low [spice::value $log low_$output]
+        set distance [expr {min($high, $vdd - $low)}]
+        if {$distance > $limit} {
+            incr unparked
+            lappend moved $output
+        }
+        set seed_worst [expr {max($seed_worst, $distance)}]
+    }
+    set worst [expr {max($worst, $seed_worst)}]
+    set supply [expr {-[spice::value $log buffer_current] * 1e6}]
+    set current [expr {max($current, $supply)}]
+
+    # Find the ring stage parked with the smallest split
+    set split {}
+    for {set stage 1} {$stage <= 4} {incr stage} {
+        set gap [expr {[spice::value $log park_o${stage}n] - [spice::value $log park_o${stage}p]}]
+        if {$split eq {} || $gap < $split} {
+            set split $gap
+            set weakest $stage
+        }
+    }
+    puts [format "standby: seed %d, %d offsets, ring split %.0f mV (stage %d), worst output %.2f mV from its rail, buffers %.1f uA%s" \
+        $seed [tcl::mathop::+ {*}[dict values $devices]] [expr {$split * 1e3}] $weakest \
+        [expr {$seed_worst * 1e3}] $supply \
+        [expr {[llength $moved] ? ", not parked: $moved" : ""}]]
+}
+
+spice::figure unparked_outputs $unparked
+spice::figure parked_margin_mv [expr {($limit - $worst) * 1e3}]
+spice::figure parked_worst_mv [expr {$worst * 1e3}]
+spice::figure standby_current_ua $current

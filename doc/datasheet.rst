@@ -1,0 +1,87 @@
+vane-quad datasheet
+===================
+
+vane-quad multiplies a 250 MHz reference by N = 8 to 15 and delivers four clocks at 90° from 2.0 to 3.75 GHz.
+It is an integer-N charge-pump PLL in the ASAP7 predictive FinFET kit. Every figure below is from schematic
+simulation in ngspice (the kit has no layout for these blocks), with ideal resistors and capacitors spread by corner
+and 0.15 fF of estimated wire load on every local net. Each figure names the bench run that made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 0.70 V ± 5 %
+   * - ref
+     - input
+     - 250 MHz reference, CMOS level
+   * - b0 to b4
+     - input
+     - band code, static during operation
+   * - p0 to p2
+     - input
+     - divide ratio N = 8 + p0 + 2 p1 + 4 p2
+   * - pump_en, ring_en, bias_en
+     - input
+     - block enables (active high)
+   * - div_rst_n
+     - input
+     - divider reset request, released on a ref edge and synchronised to the divider clock inside
+   * - vc_lo, vc_mid, vc_hi
+     - input
+     - one-hot preset of the control voltage to 0.20 V, vdd/2 or vdd − 0.20 V during band search
+   * - fb
+     - output
+     - divided clock to the logic
+   * - ck0, ck90, ck180, ck270
+     - output
+     - the four phases, each for 10 fF and one INVx2 input
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+   * - supply (V)
+     - 0.665
+     - 0.70
+     - 0.735
+   * - temperature (°C)
+     - −40
+     - 25
+     - 125
+   * - resistor spread
+     - 0.85
+     - 1.0
+     - 1.15
+   * - capacitor spread
+     - 0.90
+     - 1.0
+     - 1.10
+
+The corners are tt (0.70 V, 25 °C, typical passives), ss (0.665 V, 125 °C, high passives) and ff (0.735 V,
+−40 °C, low passives).
+
+Parameters
+----------
+
+PARAMETER_TABLE
+
+Matched devices
+---------------
+
+Every device in the edge path of vq_cml2cmos is repeated as separate instances, so the 10 mV threshold mismatch
+of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
+inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
+lists every device.

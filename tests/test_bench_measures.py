@@ -1,0 +1,858 @@
+"""Bench reductions on hand-made simulator output"""
+
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VOLTS = [round(0.2 + 0.01 * index, 2) for index in range(31)]
+
+# Swap spice::run for a Tcl proc named fake as soon as a bench has sourced the
+# library, so the bench runs end to end without ngspice.
+STUB = r"""
+rename source source_file
+proc source {path} {
+    uplevel 1 [list source_file $path]
+    if {[file tail $path] eq "spice.tcl"} {
+        proc ::spice::run {name body {levels {}}} {
+            set output [fake $name $body]
+            spice::check $name $output 0 $name.log
+            return $output
+        }
+    }
+}
+"""
+
+# Copy the files given for a run into the bench folder and return its log
+GIVEN = r"""
+proc fake {name body} {
+    set folder [file join $::env(GIVEN) $name]
+    foreach path [glob -nocomplain -directory $folder *] {
+        file copy -force $path $::env(SIGNOFF_DIR)
+    }
+    set log [file join $::env(GIVEN) $name.log]
+    if {[file exists $log]} {
+        return [spice::slurp $log]
+    }
+    return ""
+}
+"""
+
+
+def environment(tmp_path, **extra):
+    folder = tmp_path / "run"
+    folder.mkdir(exist_ok=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    values = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt_0p70v_25c",
+              "SIGNOFF_TEMP": "25", "SIGNOFF_CSPREAD": "1", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(CASES / "standby_cells.sp"), "GIVEN": str(tmp_path / "given")}
+    values.update(extra)
+    return {**os.environ, **values}
+
+
+def tclsh(script, tmp_path, **extra):
+    path = tmp_path / "script.tcl"
+    path.write_text(script)
+    return subprocess.run(["tclsh", str(path)], cwd=ROOT, env=environment(tmp_path, **extra),
+                          capture_output=True, text=True, timeout=30)
+
+
+def call(script, tmp_path, **extra):
+    """Stdout of a script that must succeed."""
+    done = tclsh(script, tmp_path, **extra)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def procs(path, *names):
+    """Text of the named top-level procs of a bench."""
+    text = (ROOT / path).read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"^proc {re.escape(name)} .*?^}}$", text, re.S | re.M)
+        assert match, f"no proc {name} in {path}"
+        found.append(match.group(0))
+    return "source benches/lib/spice.tcl\n" + "\n".join(found) + "\n"
+
+
+def given(tmp_path, logs=None, files=None):
+    """Write the logs and files that each fake run hands back."""
+    folder = tmp_path / "given"
+    folder.mkdir(exist_ok=True)
+    for name, text in (logs or {}).items():
+        (folder / f"{name}.log").write_text(text)
+    for name, contents in (files or {}).items():
+        (folder / name).mkdir(exist_ok=True)
+        for file, text in contents.items():
+            (folder / name / file).write_text(text)
+
+
+def bench(name, tmp_path, fake=GIVEN, **extra):
+    return tclsh(STUB + fake + f"\nsource_file benches/{name}.tcl\n", tmp_path, **extra)
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+
+
+def fails(done, message):
+    assert done.returncode != 0
+    assert message in done.stderr, done.stderr
+
+
+def log(values):
+    return "".join(f"{name} = {value:.9e}\n" for name, value in values.items())
+
+
+# ---- fold ----
+
+def fold_curve(low=(0, 0, 0), high=(0, 0, 0), tails=None, rows=61):
+    """Sweep of the three folds: 10 uA at vref 0.35 V rising 20 uA/V each side,
+    less low[k] or high[k] uA on that side of vref for case k."""
+    names = ["v-sweep", "v(vref1)", "fold_power"]
+    for index in (1, 2, 3):
+        names += [f"i(vout{index})", "vds_n", "vdsat_n", "share_n", "vds_p", "vdsat_p", "share_p"]
+    lines = [" ".join(names)]
+    for step in range(rows):
+        vctrl = round(0.05 + 0.01 * step, 2)
+        row = [vctrl, 0.35, 21.7e-6]
+        for case in range(3):
+            current = 10 + 20 * abs(vctrl - 0.35) - (low[case] if vctrl < 0.35 else high[case])
+            tail = [0.15, 0.10, 0.5, 0.15, 0.10, 0.5]
+            for (where, index, offset), values in (tails or {}).items():
+                if where == vctrl and index == case + 1:
+                    tail[offset:offset + 3] = values
+            row += [current * 1e-6] + tail
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def fold(tmp_path, curve):
+    given(tmp_path, files={"fold_sweep": {"fold_curve.txt": curve}})
+    return bench("fold", tmp_path)
+
+
+def test_fold_current_interpolates_one_case(tmp_path):
+    script = procs("benches/fold.tcl", "current")
+    script += "set table {}\n"
+    for line in fold_curve(low=(0, 2, 0)).splitlines()[1:]:
+        script += f"lappend table {{{line}}}\n"
+    script += "puts [current $table 1 0.205]\nputs [current $table 2 0.05]\nputs [current $table 1 0.35]\n"
+    assert [float(value) for value in call(script, tmp_path).split()] == pytest.approx([12.9, 14.0, 10.0])
+
+
+@pytest.mark.parametrize("vctrl", [0.04, 0.66])
+def test_fold_current_outside_the_sweep_fails(tmp_path, vctrl):
+    script = procs("benches/fold.tcl", "current")
+    script += "set table {{0.05 0.35 0 1e-6} {0.06 0.35 0 2e-6}}\n"
+    script += f"current $table 1 {vctrl}\n"
+    fails(tclsh(script, tmp_path), "outside the sweep")
+
+
+@pytest.mark.parametrize("low, high", [((0, 1.5, 0), (0, 0, 0.75)), ((0, 0, 0.75), (0, 1.5, 0)),
+                                       ((0, 0, 1.5), (0, 0.75, 0))])
+def test_fold_dip_and_worst_shoulder(tmp_path, low, high):
+    found = figures(fold(tmp_path, fold_curve(low, high)))
+    assert found["fold_dip_ratio"] == pytest.approx(10 / 13, rel=1e-5)
+    assert found["shoulder_err_pct"] == pytest.approx(100 * 3.5 / 15, rel=1e-5)
+
+
+@pytest.mark.parametrize("early, late", [(0.13, 0.14), (0.14, 0.13)])
+def test_fold_tail_margin_counts_only_steering_tails_in_the_window(tmp_path, early, late):
+    tails = {(0.21, 1, 0): [early, 0.10, 0.2], (0.49, 3, 3): [late, 0.10, 0.2],
+             (0.40, 2, 0): [0.105, 0.10, 0.01], (0.10, 1, 0): [0.101, 0.10, 0.5]}
+    found = figures(fold(tmp_path, fold_curve(tails=tails)))
+    assert found["tail_margin_min_mv"] == pytest.approx(30)
+
+
+def test_fold_tail_below_saturation_gives_a_negative_margin(tmp_path):
+    found = figures(fold(tmp_path, fold_curve(tails={(0.45, 1, 3): [0.08, 0.10, 0.3]})))
+    assert found["tail_margin_min_mv"] == pytest.approx(-20)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.rsplit("\n", 2)[0] + "\n", "curve has 60 rows"),
+    (lambda text: text.replace("2.170000000e-05", "bad", 1), "is not a number"),
+    (lambda text: text.replace("1.600000000e-05", "nan", 1), "non-numeric"),
+    (lambda text: re.sub(r" \S+\n", "\n", text, count=3), "fields"),
+])
+def test_fold_garbled_curve_fails(tmp_path, change, message):
+    fails(fold(tmp_path, change(fold_curve())), message)
+
+
+def test_fold_missing_curve_fails(tmp_path):
+    given(tmp_path)
+    assert bench("fold", tmp_path).returncode != 0
+
+
+# ---- pfd ----
+
+ERRORS = [0, 1, -1, 2, -2, 5, -5, 10, -10, 50, -50]
+
+
+def pfd_run(error, gain=0.04, offset=-0.05, dead=0, swapped=False):
+    """Edges (s) and charge (C) of one phase error in ps: up rises with ref at
+    5 ns, dn with fb, both fall 30 ps after the later one."""
+    up, down = 5000.0, 5000.0 + error
+    if swapped:
+        up, down = down, up
+    fall = max(up, down) + 30
+    charge = offset + (gain * error if abs(error) > dead else 0)
+    edges = {"up_rise": up, "dn_rise": down, "up_fall": fall, "dn_fall": fall,
+             "upb_fall": up + 2, "dnb_fall": down + 3}
+    return {"charge": charge * 1e-15, **{name: time * 1e-12 for name, time in edges.items()}}
+
+
+def pfd_log(runs):
+    values = {}
+    for index, run in enumerate(runs):
+        values.update({f"{name}_{index}": value for name, value in run.items()})
+    return log(values)
+
+
+def pfd_runs(runs):
+    """Tcl list of run dicts."""
+    items = []
+    for error, run in zip(ERRORS, runs):
+        items.append("{error %s %s}" % (error, " ".join(f"{name} {value!r}" for name, value in run.items())))
+    return "set runs [list " + " ".join(items) + "]\n"
+
+
+PFD = ("run_at", "overlap_ps", "gain", "ordering_errors", "dead_zone_ps")
+
+
+def test_pfd_overlap_either_edge_first(tmp_path):
+    script = procs("benches/pfd.tcl", *PFD)
+    script += "puts [overlap_ps {up_rise 1e-9 dn_rise 1.01e-9 up_fall 1.04e-9 dn_fall 1.05e-9}]\n"
+    script += "puts [overlap_ps {up_rise 1.01e-9 dn_rise 1e-9 up_fall 1.05e-9 dn_fall 1.04e-9}]\n"
+    assert [float(value) for value in call(script, tmp_path).split()] == pytest.approx([30, 30])
+
+
+def test_pfd_gain_removes_the_offset_and_keeps_the_sign(tmp_path):
+    script = procs("benches/pfd.tcl", *PFD)
+    script += pfd_runs([pfd_run(error, gain=0.04, offset=0.3) for error in ERRORS])
+    script += "puts [gain $runs 2]\nputs [gain $runs 50]\n"
+    script += pfd_runs([pfd_run(error, gain=-0.04) for error in ERRORS])
+    script += "puts [gain $runs 50]\n"
+    assert [float(value) for value in call(script, tmp_path).split()] == pytest.approx([0.04, 0.04, -0.04])
+
+
+@pytest.mark.parametrize("dead, expected", [(0, 0), (2, 2), (5, 5)])
+def test_pfd_dead_zone(tmp_path, dead, expected):
+    script = procs("benches/pfd.tcl", *PFD)
+    script += pfd_runs([pfd_run(error, dead=dead) for error in ERRORS])
+    script += "puts [dead_zone_ps $runs 50]\n"
+    assert float(call(script, tmp_path)) == expected
+
+
+@pytest.mark.parametrize("weak", [10, -10])
+def test_pfd_dead_zone_takes_a_weak_side_either_way(tmp_path, weak):
+    runs = [pfd_run(error) for error in ERRORS]
+    runs[ERRORS.index(weak)]["charge"] = pfd_run(weak, gain=0.015)["charge"]
+    script = procs("benches/pfd.tcl", *PFD) + pfd_runs(runs) + "puts [dead_zone_ps $runs 50]\n"
+    assert float(call(script, tmp_path)) == 10
+
+
+@pytest.mark.parametrize("error, field", [(10, "edges"), (-50, "edges"), (5, "charge"), (-10, "charge")])
+def test_pfd_ordering_counts_a_swapped_edge_or_sign(tmp_path, error, field):
+    runs = [pfd_run(each) for each in ERRORS]
+    index = ERRORS.index(error)
+    if field == "edges":
+        runs[index] = pfd_run(error, swapped=True)
+    else:
+        runs[index]["charge"] = -runs[index]["charge"] - 0.1e-15
+    script = procs("benches/pfd.tcl", *PFD) + pfd_runs(runs) + "puts [ordering_errors $runs]\n"
+    assert call(script, tmp_path).split()[-1] == "1"
+
+
+def test_pfd_ordering_ignores_errors_below_5_ps(tmp_path):
+    runs = [pfd_run(error, swapped=abs(error) < 5) for error in ERRORS]
+    script = procs("benches/pfd.tcl", *PFD) + pfd_runs(runs) + "puts [ordering_errors $runs]\n"
+    assert call(script, tmp_path).strip() == "0"
+
+
+def test_pfd_bench_figures(tmp_path):
+    given(tmp_path, {"pfd": pfd_log([pfd_run(error, dead=1) for error in ERRORS])})
+    found = figures(bench("pfd", tmp_path))
+    assert found["reset_pulse_ps"] == pytest.approx(30)
+    assert found["up_skew_ps"] == pytest.approx(2)
+    assert found["dn_skew_ps"] == pytest.approx(3)
+    assert found["zero_charge_fc"] == pytest.approx(-0.05)
+    assert found["gain_ratio_2ps"] == pytest.approx(1.0)
+    assert found["dead_zone_ps"] == 1
+    assert found["order_errors"] == 0
+
+
+def test_pfd_bench_fails_on_a_swapped_edge(tmp_path):
+    runs = [pfd_run(error, swapped=error == -10) for error in ERRORS]
+    given(tmp_path, {"pfd": pfd_log(runs)})
+    done = bench("pfd", tmp_path)
+    assert done.returncode == 1
+    assert "order_errors = 1" in done.stdout
+    assert "wrong order at -10 ps" in done.stdout
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^dn_fall_3 = .*\n", "", text, flags=re.M), "no value of dn_fall_3"),
+    (lambda text: re.sub(r"^(charge_7 = ).*$", r"\1failed", text, flags=re.M), "not a number"),
+    (lambda text: text + "Error: measure charge_2 out of interval\n", "pfd failed"),
+])
+def test_pfd_bench_garbled_log_fails(tmp_path, change, message):
+    given(tmp_path, {"pfd": change(pfd_log([pfd_run(error) for error in ERRORS]))})
+    fails(bench("pfd", tmp_path), message)
+
+
+# ---- pump ----
+
+def table(values):
+    return "".join(f" {volts:.9e}  {value:.9e}\n" for volts, value in zip(VOLTS, values))
+
+
+def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step=2e-3, lock=None):
+    up = up or [20e-6 + 10e-6 * (volts - 0.2) for volts in VOLTS]
+    down = down or [20e-6] * 31
+    dummy = dummy or [0.0] * 31
+    hold = hold or [1e-10] * 31
+    files = {"pump_up.txt": up, "pump_down.txt": down, "pump_dummy.txt": dummy, "pump_hold.txt": hold}
+    values = {}
+    for index, charge in enumerate(charges or [0.1e-15] * 5):
+        values.update({f"charge_{index}": charge, f"up_rise_{index}": 5e-9, f"dn_rise_{index}": 5.001e-9,
+                       f"up_fall_{index}": 5.041e-9, f"dn_fall_{index}": 5.041e-9})
+    logs = {"pump_lock": (lock or (lambda text: text))(log(values)),
+            "pump_step": log({"vctrl_before": 0.35, "vctrl_after": 0.35 + step})}
+    given(tmp_path, logs, {"pump_sweep": {name: text if isinstance(text, str) else table(text)
+                                          for name, text in files.items()}})
+    return bench("pump", tmp_path)
+
+
+def test_pump_table_at_interpolates(tmp_path):
+    script = procs("benches/pump.tcl", "table_at")
+    script += "set rows {{0.2 1.0} {0.3 3.0} {0.4 2.0}}\n"
+    script += "puts [table_at $rows 0.25]\nputs [table_at $rows 0.2]\nputs [table_at $rows 0.38]\n"
+    assert [float(value) for value in call(script, tmp_path).split()] == pytest.approx([2.0, 1.0, 2.2])
+    fails(tclsh(script + "table_at $rows 0.41\n", tmp_path), "outside the sweep")
+
+
+@pytest.mark.parametrize("text, message", [
+    (table([1.0] * 30), "holds 30 points"),
+    (table([1.0] * 31).replace("1.000000000e+00", "x", 1), "garbled row"),
+    (table([1.0] * 31) + "0.51 1.0 2.0\n", "garbled row"),
+])
+def test_pump_read_table_refuses_a_bad_file(tmp_path, text, message):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    script = procs("benches/pump.tcl", "read_table") + f"read_table {path}\n"
+    fails(tclsh(script, tmp_path), message)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_pump_bench_currents_and_worst_mismatch(tmp_path, swap):
+    up = [20e-6 + 10e-6 * (volts - 0.2) for volts in VOLTS]
+    down = [20e-6] * 31
+    if swap:
+        up, down = down, up
+    dummy = [0.0] * 31
+    dummy[5], dummy[20] = (2e-3, -3e-3) if swap else (-3e-3, 2e-3)
+    hold = [1e-10] * 31
+    hold[10], hold[25] = (1e-9, -2e-9) if swap else (-2e-9, 1e-9)
+    found = figures(pump(tmp_path, up, down, dummy, hold))
+    assert found["icp_ua_200"] == pytest.approx(20)
+    assert found["icp_ua_275"] == pytest.approx(20.375)
+    assert found["icp_ua_500"] == pytest.approx(21.5)
+    assert found["icp_mismatch_max_pct"] == pytest.approx(200 * 3 / 43, rel=1e-5)
+    assert found["dummy_error_max_mv"] == pytest.approx(3)
+    assert found["hold_leak_na"] == pytest.approx(2)
+
+
+@pytest.mark.parametrize("index, expected", [(0, 25.0), (4, 100 * 0.2 / (21.5 * 0.04))])
+def test_pump_bench_net_charge_worst_either_end(tmp_path, index, expected):
+    charges = [0.1e-15] * 5
+    charges[index] = -0.2e-15
+    found = figures(pump(tmp_path, charges=charges))
+    assert found["net_charge_max_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_pump_bench_step_against_icp_over_c(tmp_path):
+    found = figures(pump(tmp_path))
+    expected = 21.5e-6 * 1e-9 / 10.5e-12
+    assert found["step_mv"] == pytest.approx(2.0)
+    assert found["step_expected_mv"] == pytest.approx(expected * 1e3, rel=1e-5)
+    assert found["step_ratio"] == pytest.approx(2e-3 / expected, rel=1e-5)
+
+
+def test_pump_bench_fails_on_a_falling_step(tmp_path):
+    done = pump(tmp_path, step=-2e-3)
+    assert done.returncode == 1
+    assert "stepped the wrong way" in done.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"up": [20e-6] * 12 + [0.0] + [20e-6] * 18}, "no current at vctrl = 3.2"),
+    ({"down": table([20e-6] * 30)}, "holds 30 points"),
+    ({"lock": lambda text: text.replace("up_fall_2 = 5.041", "up_fall_2 = 5.0005")}, "no reset pulse"),
+    ({"lock": lambda text: re.sub(r"^charge_3 = .*\n", "", text, flags=re.M)}, "no value of charge_3"),
+])
+def test_pump_bench_garbled_input_fails(tmp_path, arguments, message):
+    fails(pump(tmp_path, **arguments), message)
+
+
+# ---- quadnom ----
+
+# The ring runs at 0.28 GHz per band code at vctrl 0.35 V with 80 % more per
+# volt. Each clock rises at its given angle of ck0 and has its given duty.
+QUADNOM = r"""
+namespace eval given {
+    variable angles {ck0 0 ck90 90 ck180 180 ck270 270}
+    variable duties {ck0 50 ck90 50 ck180 50 ck270 50}
+    variable caps {o1p 68 o1n 68 o2p 68 o2n 68 o3p 68 o3n 68 o4p 68 o4n 68}
+}
+proc fake {name body} {
+    set log ""
+    if {$name eq "quadnom_op"} {
+        foreach node [dict keys $given::caps] {
+            append log "level_$node = 0.55\n"
+        }
+        return $log
+    }
+    if {$name eq "quadnom_cap"} {
+        dict for {node cap} $given::caps {
+            append log "cap_$node = [expr {$cap * 1e-15}]\n"
+        }
+        return $log
+    }
+    set band 0
+    foreach {- bit level} [regexp -all -inline {Vb(\d) b\d 0 (\S+)} $body] {
+        if {$level ne "0"} {
+            incr band [expr {1 << $bit}]
+        }
+    }
+    regexp {Vctrl vctrl 0 (\S+)} $body -> vctrl
+    set period [expr {1.0 / (0.28e9 * $band * (1 + 0.8 * ($vctrl - 0.35)))}]
+    foreach clock {ck0 ck90 ck180 ck270} {
+        set rise [expr {(0.1 + [dict get $given::angles $clock] / 360.0) * $period}]
+        set fall [expr {$rise + [dict get $given::duties $clock] / 100.0 * $period}]
+        foreach edge {rise fall} start [list $rise $fall] {
+            set first [expr {ceil((2e-9 - $start) / $period)}]
+            for {set k 1} {$k <= 5} {incr k} {
+                append log "${edge}_${clock}_$k = [expr {$start + ($first + $k - 1) * $period}]\n"
+            }
+        }
+    }
+    append log "buffer_current = -1.3e-3\n"
+    return $log
+}
+"""
+
+
+def quadnom(tmp_path, angles=None, duties=None, caps=None):
+    settings = ""
+    for name, values in (("angles", angles), ("duties", duties), ("caps", caps)):
+        for key, value in (values or {}).items():
+            settings += f"dict set given::{name} {key} {value}\n"
+    return bench("quadnom", tmp_path, QUADNOM + settings)
+
+
+def test_quadnom_search_and_figures(tmp_path):
+    found = figures(quadnom(tmp_path, caps={"o3n": 69}))
+    assert found["band"] == 13
+    assert found["vctrl_v"] == pytest.approx(0.35 + (3.75 / 3.64 - 1) / 0.8, abs=1e-5)
+    assert found["freq_ghz"] == pytest.approx(3.75, rel=1e-4)
+    assert found["phase_err_deg"] == pytest.approx(0, abs=1e-6)
+    assert found["duty_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["node_cap_ff"] == pytest.approx(68.125)
+    assert found["node_cap_spread_pct"] == pytest.approx(100 / 68.125, rel=1e-5)
+    assert found["buffer_power_mw"] == pytest.approx(0.91)
+
+
+@pytest.mark.parametrize("angles, expected", [({"ck90": 91}, 1.0), ({"ck270": 268.5}, 1.5),
+                                              ({"ck180": 178}, 2.0)])
+def test_quadnom_worst_spacing(tmp_path, angles, expected):
+    assert figures(quadnom(tmp_path, angles))["phase_err_deg"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_quadnom_swapped_phases_fail(tmp_path):
+    fails(quadnom(tmp_path, {"ck90": 270, "ck270": 90}), "phases rise in the order ck0 ck270 ck180 ck90")
+
+
+@pytest.mark.parametrize("duties", [{"ck90": 48.8, "ck180": 51.5}, {"ck90": 51.5, "ck180": 48.8},
+                                    {"ck270": 48.5}])
+def test_quadnom_worst_duty(tmp_path, duties):
+    assert figures(quadnom(tmp_path, duties=duties))["duty_err_pct"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_quadnom_missing_capacitance_fails(tmp_path):
+    fails(quadnom(tmp_path, caps={"o2p": 0}), "o2p shows no capacitance")
+
+
+def test_quadnom_missing_edge_fails(tmp_path):
+    fake = QUADNOM.replace('append log "buffer_current', 'regsub {fall_ck180_3 = \\S+\\n} $log {} log\n    append log "buffer_current')
+    fails(bench("quadnom", tmp_path, fake), "no value of fall_ck180_3")
+
+
+# ---- standby ----
+
+OUTPUTS = ["ck0", "ck90", "ck180", "ck270", "ckd", "dummy2", "dummy4p", "dummy4n"]
+
+
+def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None):
+    """Every output parked, low ones within 2 mV and high ones within 5 mV of
+    their rail, except the (high, low) levels moved by seed and output."""
+    logs = {"standby_check": log({"current_ratio": ratio}),
+            "standby_nominal": log({node: 0.35 for node in ("o1p", "o1n", "o4p", "o4n", "ck0")})}
+    for seed in range(1, 21):
+        values = {}
+        for stage in range(1, 5):
+            values.update({f"park_o{stage}p": 0.3, f"park_o{stage}n": 0.5})
+        for number, output in enumerate(OUTPUTS):
+            high, low = (0.002, -0.001) if number % 2 else (0.701, 0.695)
+            high, low = (moved or {}).get((seed, output), (high, low))
+            values.update({f"high_{output}": high, f"low_{output}": low})
+        values["buffer_current"] = -(supply or {}).get(seed, 2e-6)
+        text = log(values)
+        if drop and drop[0] == seed:
+            text = re.sub(rf"^{drop[1]} = .*\n", "", text, flags=re.M)
+        logs[f"standby_{seed}"] = text
+    given(tmp_path, logs)
+    return bench("standby", tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(4, 15), (15, 4)])
+def test_standby_worst_output_and_current(tmp_path, first, second):
+    moved = {(first, "ck90"): (0.09, -0.001), (second, "dummy4n"): (0.701, 0.64)}
+    done = standby(tmp_path, moved, supply={first: 5e-6, second: 3e-6})
+    found = figures(done)
+    assert found["unparked_outputs"] == 1
+    assert found["parked_worst_mv"] == pytest.approx(90)
+    assert found["parked_margin_mv"] == pytest.approx(-20)
+    assert found["standby_current_ua"] == pytest.approx(5)
+    assert f"seed {first}, 15 offsets" in done.stdout
+    assert "not parked: ck90" in done.stdout
+
+
+def test_standby_parked_outputs(tmp_path):
+    found = figures(standby(tmp_path))
+    assert found["unparked_outputs"] == 0
+    assert found["parked_worst_mv"] == pytest.approx(5)
+    assert found["parked_margin_mv"] == pytest.approx(65)
+
+
+def test_standby_offsets_every_transistor_of_every_copy(tmp_path):
+    figures(standby(tmp_path))
+    copies = (tmp_path / "run" / "standby_cells_1.sp").read_text()
+    devices = [line for line in copies.splitlines() if line.startswith("N")]
+    assert len(devices) == 15
+    assert all(re.search(r" delvtrand=-?0\.\d{6}$", line) for line in devices)
+    assert len({line.split("=")[-1] for line in devices}) == 15
+    assert "Xs1 vdd vss o4n o4p o1p o1n vq_stage_ring_Xs1" in copies
+    assert ".subckt vq_stage_ring_Xs2 " in copies
+    assert "l=40n nfin=2 delvtrand" in copies
+
+
+def test_standby_read_cells_joins_lines_and_drops_comments(tmp_path):
+    script = procs("benches/standby.tcl", "read_cells") + f"puts [read_cells {CASES / 'standby_cells.sp'}]\n"
+    cells = call(script, tmp_path)
+    assert "{N2 ir en vss vss nmos_lvt l=40n nfin=2}" in cells
+    assert "mirror" not in cells
+    assert "R1 vref vss 1k" in cells
+
+
+def test_standby_gaussian_has_unit_sigma(tmp_path):
+    script = procs("benches/standby.tcl", "gaussian")
+    script += "expr {srand(7)}\nset sum 0.0\nset squares 0.0\n"
+    script += "for {set k 0} {$k < 20000} {incr k} {set x [gaussian]; set sum [expr {$sum + $x}]; "
+    script += "set squares [expr {$squares + $x * $x}]}\n"
+    script += "puts [expr {$sum / 20000}]\nputs [expr {sqrt($squares / 20000)}]\n"
+    mean, sigma = (float(value) for value in call(script, tmp_path).split())
+    assert abs(mean) < 0.03
+    assert sigma == pytest.approx(1.0, abs=0.03)
+
+
+def test_standby_fails_when_delvtrand_does_nothing(tmp_path):
+    fails(standby(tmp_path, ratio=1.01), "delvtrand does not move")
+
+
+def test_standby_fails_on_a_missing_level(tmp_path):
+    fails(standby(tmp_path, drop=(12, "low_ckd")), "no value of low_ckd")
+
+
+def test_standby_fails_on_a_missing_cell(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(re.sub(r"\.subckt vq_cml2cmos.*", "", (CASES / "standby_cells.sp").read_text(), flags=re.S))
+    given(tmp_path, {"standby_check": "current_ratio = 1.25\n"})
+    fails(bench("standby", tmp_path, SIGNOFF_NETLIST=str(netlist)), "no cell vq_cml2cmos")
+
+
+# ---- ring ----
+
+# Band b runs from 0.2 b GHz at 0.20 V to 0.25 b GHz at 0.50 V unless given
+RING = r"""
+namespace eval given {
+    variable bands {}
+}
+proc fake {name body} {
+    regexp {\.param vcset=(\S+)} $body -> first
+    set vctrls [list $first]
+    foreach {- vctrl} [regexp -all -inline {alterparam vcset=(\S+)} $body] {
+        lappend vctrls $vctrl
+    }
+    set band 0
+    foreach {- bit level} [regexp -all -inline {Vb(\d) b\d 0 (\S+)} $body] {
+        if {$level ne "0"} {
+            incr band [expr {1 << $bit}]
+        }
+    }
+    set ends [list [expr {0.2 * $band}] [expr {0.25 * $band}]]
+    if {[dict exists $given::bands $band]} {
+        set ends [dict get $given::bands $band]
+    }
+    set log ""
+    foreach vctrl $vctrls {
+        set frequency [lindex $ends [expr {$vctrl > 0.35}]]
+        if {[string is double -strict $frequency]} {
+            set frequency [expr {$frequency * 1e9}]
+        }
+        append log "freq = $frequency\nswing = 0.31\n"
+    }
+    return $log
+}
+"""
+
+
+def ring(tmp_path, bands=None):
+    settings = "".join(f"dict set given::bands {band} {{{ends}}}\n" for band, ends in (bands or {}).items())
+    return bench("ring", tmp_path, RING + settings)
+
+
+def test_ring_range_and_least_overlap(tmp_path):
+    done = ring(tmp_path)
+    found = figures(done)
+    assert "bands 10 to 15 cover" in done.stdout
+    assert found["f_low_ghz"] == pytest.approx(1.8)
+    assert found["f_high_ghz"] == pytest.approx(4.0)
+    assert found["overlap_min_pct"] == pytest.approx(60)
+
+
+def test_ring_least_overlap_later_in_the_range(tmp_path):
+    found = figures(ring(tmp_path, {13: "2.95 3.25"}))
+    assert found["overlap_min_pct"] == pytest.approx(100 * 0.05 / 0.3, rel=1e-5)
+
+
+@pytest.mark.parametrize("bands, message", [({11: "0 2.75"}, "did not oscillate"),
+                                            ({12: "2.4 2.3"}, "falls from 2.4 to 2.3"),
+                                            ({14: "bad 3.5"}, "reads freq")])
+def test_ring_bad_band_fails(tmp_path, bands, message):
+    fails(ring(tmp_path, bands), message)
+
+
+def test_ring_measure_needs_every_point(tmp_path):
+    script = STUB + "proc fake {name body} {return \"freq = 2e9\\nswing = 0.3\\n\"}\n"
+    script += "source benches/lib/spice.tcl\nsource benches/lib/ring.tcl\n"
+    script += "puts [ring::measure 9 {0.2}]\nring::measure 9 {0.2 0.5}\n"
+    done = tclsh(script, tmp_path)
+    assert done.stdout.split() == ["2.0", "0.3"]
+    fails(done, "gave 1 frequencies for 2 control voltages")
+
+
+def test_ring_bits_of_a_band(tmp_path):
+    script = "source benches/lib/ring.tcl\nputs [ring::bits 5]\nring::bits 32\n"
+    done = tclsh(script, tmp_path)
+    assert re.findall(r"Vb(\d) b\d 0 (\S+)", done.stdout) == [
+        ("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0")]
+    fails(done, "not a code from 0 to 31")
+
+
+# ---- divider ----
+
+def test_div_periods_rounds_or_refuses(tmp_path):
+    script = "source benches/lib/div.tcl\n"
+    for interval in (12.0, 12.2, 11.8, 12.3, 11.7, 6.0):
+        script += f"puts [div::periods [expr {{{interval} * 1e-9 / 3}}] [expr {{1e-9 / 3}}]]\n"
+    assert call(script, tmp_path).split() == ["12", "12", "12", "-1", "-1", "6"]
+
+
+def test_div_code_and_range(tmp_path):
+    script = "source benches/lib/div.tcl\nputs [div::code 8]\nputs [div::code 13]\nputs [div::code 15]\n"
+    assert call(script, tmp_path).splitlines() == ["0 0 0", "1 0 1", "1 1 1"]
+    for ratio in (7, 16, 12.5):
+        fails(tclsh(f"source benches/lib/div.tcl\ndiv::code {ratio}\n", tmp_path), "outside 8 to 15")
+
+
+def test_div_request_waveform(tmp_path):
+    script = "source benches/lib/spice.tcl\nsource benches/lib/div.tcl\nputs [div::request {0 1e-9 5e-9 6e-9}]\n"
+    assert call(script, tmp_path).split() == ["0", "0", "1e-09", "0", "1.015e-09", "0.7", "5e-09", "0.7",
+                                              "5.005e-09", "0", "6e-09", "0", "6.015e-09", "0.7"]
+
+
+# ckd rises 20 ps after each multiple of its period. rst_sync rises 25 ps after
+# the second ckd edge past the release, and fb 40 ps after N periods from there.
+DIVRESET = r"""
+namespace eval given {
+    variable delays {}
+    variable slips {}
+    variable drop {}
+}
+proc fake {name body} {
+    regexp {divreset_n(\d+)} $name -> ratio
+    set period [expr {1.0 / 3e9}]
+    set log ""
+    foreach {- kind phase td} [regexp -all -inline {\.meas tran (edge|sync)(\d+) when \S+ \S+ td=(\S+)n} $body] {
+        set after [expr {$td * 1e-9}]
+        set next [expr {ceil(($after - 20e-12) / $period) * $period + 20e-12}]
+        if {$kind eq "edge"} {
+            append log "edge$phase = $next\n"
+            continue
+        }
+        set released [expr {$next + $period}]
+        set delay 40e-12
+        if {[dict exists $given::delays $ratio,$phase]} {
+            set delay [dict get $given::delays $ratio,$phase]
+        }
+        lassign {0 0} slip_first slip_second
+        if {[dict exists $given::slips $ratio,$phase]} {
+            lassign [dict get $given::slips $ratio,$phase] slip_first slip_second
+        }
+        set first [expr {$released + ($ratio + $slip_first) * $period + $delay}]
+        set second [expr {$first + ($ratio + $slip_second) * $period}]
+        append log "sync$phase = [expr {$released + 25e-12}]\nfirst$phase = $first\n"
+        if {"$ratio,$phase" ne $given::drop} {
+            append log "second$phase = $second\n"
+        }
+    }
+    return $log
+}
+"""
+
+
+def divreset(tmp_path, settings=""):
+    return bench("divreset", tmp_path, DIVRESET + settings)
+
+
+def test_divreset_clean_release(tmp_path):
+    found = figures(divreset(tmp_path))
+    assert found["release_wrong"] == 0
+    assert found["release_cases"] == 48
+    assert found["release_fb_delay_ps"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("late", ["12,3", "15,15"])
+def test_divreset_latest_fb(tmp_path, late):
+    settings = f"dict set given::delays {late} 55e-12\ndict set given::delays 8,0 45e-12\n"
+    assert figures(divreset(tmp_path, settings))["release_fb_delay_ps"] == pytest.approx(55)
+
+
+@pytest.mark.parametrize("slips", [["8,7 {1 0}"], ["12,0 {0 -1}"], ["15,9 {-1 0}", "12,4 {0 1}"]])
+def test_divreset_counts_wrong_releases(tmp_path, slips):
+    settings = "".join(f"dict set given::slips {slip}\n" for slip in slips)
+    done = divreset(tmp_path, settings)
+    assert figures(done)["release_wrong"] == len(slips)
+    assert done.stdout.count(" WRONG") == len(slips)
+
+
+def test_divreset_missing_edge_fails(tmp_path):
+    fails(divreset(tmp_path, "set given::drop 12,5\n"), "no value of second5")
+
+
+# fb rises 5 periods and 30 ps after the release, then every N periods
+DIVSPEED = r"""
+namespace eval given {
+    variable extra {}
+    variable current "chain_current = -2e-5\n"
+}
+proc fake {name body} {
+    regexp {divspeed_n(\d+)_(\w+)} $name -> ratio speed
+    set period [expr {1.0 / ($ratio * 250e6 * ($speed eq "fast" ? 1.3 : 1.0))}]
+    set time [expr {7.25 * $period + 30e-12}]
+    set log ""
+    foreach edge {1 2 3 4} {
+        append log "fb$edge = $time\n"
+        set time [expr {$time + $ratio * $period}]
+        if {[dict exists $given::extra $name,$edge]} {
+            set time [expr {$time + [dict get $given::extra $name,$edge] * $period}]
+        }
+    }
+    return $log$given::current
+}
+"""
+
+
+def test_divspeed_counts_and_power(tmp_path):
+    done = bench("divspeed", tmp_path, DIVSPEED)
+    found = figures(done)
+    assert found["wrong_counts"] == 0
+    assert found["div_runs"] == 10
+    assert found["chain_power_uw"] == pytest.approx(14)
+    assert "N 15 at 4875 MHz counts 15 15 15" in done.stdout
+
+
+@pytest.mark.parametrize("extra", [["divspeed_n8_nominal,1 1"], ["divspeed_n15_fast,3 -1"],
+                                   ["divspeed_n13_nominal,2 1", "divspeed_n14_fast,1 -1"]])
+def test_divspeed_counts_runs_with_a_wrong_count(tmp_path, extra):
+    settings = "".join(f"dict set given::extra {item}\n" for item in extra)
+    done = bench("divspeed", tmp_path, DIVSPEED + settings)
+    assert figures(done)["wrong_counts"] == len(extra)
+    assert done.stdout.count(" WRONG") == len(extra)
+
+
+def test_divspeed_missing_current_fails(tmp_path):
+    fails(bench("divspeed", tmp_path, DIVSPEED + "set given::current {}\n"), "no value of chain_current")
+
+
+# ---- bias ----
+
+BIAS_OPERATING = {"pump_ua": 10.0, "ring_ua": 20.0, "cml_ua": 40.0, "vlo_v": 0.2013, "vref_v": 0.35,
+                  "vhi_v": 0.499, "power_uw": 50.0, "pump_low_ua": 10.2, "ring_low_ua": 20.1,
+                  "cml_low_ua": 40.0, "pump_high_ua": 9.9, "ring_high_ua": 20.1, "cml_high_ua": 41.6,
+                  "off_na": 0.5}
+
+
+def bias(tmp_path, starts=None, operating=None):
+    """Every start settles within 1 % of the operating point unless given."""
+    logs = {"bias_op": log({**BIAS_OPERATING, **(operating or {})}),
+            "bias_preset": log({"vlo_final": 0.2, "vlo_rise_mv": 3.0, "preset_ns_value": 121.0})}
+    for run, start in (("bias_fast", "fast"), ("bias_slow", "slow"), ("bias_enable", "late")):
+        values = {f"{start}_pump_ua": 10.1, f"{start}_ring_ua": 19.9, f"{start}_cml_ua": 40.2}
+        values.update((starts or {}).get(start, {}))
+        logs[run] = log(values)
+    given(tmp_path, logs)
+    return bench("bias", tmp_path)
+
+
+def test_bias_figures_and_worst_compliance(tmp_path):
+    done = bias(tmp_path)
+    found = figures(done)
+    assert found["iref_pump_ua"] == pytest.approx(10)
+    assert found["iref_cml_ua"] == pytest.approx(40)
+    assert found["vlo_mv"] == pytest.approx(201.3)
+    assert found["vlo_err_mv"] == pytest.approx(1.3)
+    assert found["vhi_err_mv"] == pytest.approx(1.0)
+    assert found["bias_power_uw"] == pytest.approx(50)
+    assert found["startup_ok"] == 1
+    assert "worst compliance spread 4.0 %" in done.stdout
+    assert "pump output 10.20 uA at 0.25 V, 9.90 uA at 0.45 V (3.0 %)" in done.stdout
+    assert "settles within 5 mV of vlo 120 ns" in done.stdout
+
+
+def test_bias_compliance_worst_in_the_other_order(tmp_path):
+    done = bias(tmp_path, operating={"pump_low_ua": 9.5, "pump_high_ua": 10.1, "cml_high_ua": 40.4})
+    assert "worst compliance spread 6.0 %" in done.stdout
+
+
+@pytest.mark.parametrize("starts", [{"fast": {"fast_ring_ua": 20.5}}, {"late": {"late_cml_ua": 38.9}},
+                                    {"slow": {"slow_pump_ua": 9.75}}])
+def test_bias_start_off_by_more_than_2_percent(tmp_path, starts):
+    assert figures(bias(tmp_path, starts))["startup_ok"] == 0
+
+
+@pytest.mark.parametrize("text, message", [("slow_pump_ua = 10\nslow_cml_ua = 40\n", "no value of slow_ring_ua"),
+                                           ("slow_pump_ua = 10\nslow_ring_ua = x\nslow_cml_ua = 40\n",
+                                            "not a number")])
+def test_bias_bad_start_log_fails(tmp_path, text, message):
+    bias(tmp_path)
+    (tmp_path / "given" / "bias_slow.log").write_text(text)
+    fails(bench("bias", tmp_path), message)
