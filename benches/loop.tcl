@@ -26,7 +26,6 @@ lassign [loop::preset $target $vdd] band vstart curve
 set points [loop::window $vdd]
 puts [format "loop: band %d, preset %.4f V for %.2f GHz" $band $vstart [expr {$target / 1e9}]]
 spice::figure band $band
-spice::figure vctrl_preset_v $vstart
 
 # Report Kvco times Icp with the fold and with a fixed pump current
 set kvco [loop::slopes $points $curve]
@@ -48,11 +47,22 @@ foreach source {fold fixed} {
 
 # Time the first divided edge on transistors (run 'transistor_start')
 set request 1e-9
-set first [loop::first_edge $band $ratio $vstart $target]
-set clock_ghz [loop::value_at $points $curve $vstart]
-set latency [expr {($first - $request) * $clock_ghz * 1e9}]
-puts [format "loop: first divided edge %.4f ns after the request, %.3f clock cycles" \
-    [expr {($first - $request) * 1e9}] $latency]
+lassign [loop::first_edge $band $ratio $vstart $target] first measured
+set predicted [loop::value_at $points $curve $vstart]
+puts [format "loop: first divided edge %.4f ns after the request, divider clock %.4f GHz in the loop against %.4f GHz from the ring bench" \
+    [expr {($first - $request) * 1e9}] $measured $predicted]
+
+# Shift the ring's curve to the loop's own frequency, and move the preset to match
+set shifted {}
+foreach frequency $curve {
+    lappend shifted [expr {$frequency + $measured - $predicted}]
+}
+set curve $shifted
+set vstart [loop::interpolate $points $curve [expr {$target / 1e9}]]
+set latency [expr {($first - $request) * $measured * 1e9}]
+set first [expr {$request + $latency / ($target / 1e9) * 1e-9}]
+puts [format "loop: preset moved to %.4f V, release latency %.3f clock cycles" $vstart $latency]
+spice::figure vctrl_preset_v $vstart
 
 # Settle on the fitted oscillator and divider (run 'settle')
 set stop 400e-9
@@ -74,6 +84,6 @@ set wave [file join $folder hold.txt]
 spice::run transistor_hold [loop::transistor_deck $band $ratio $vstart $stop $enable $reference $wave {}]
 set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --run transistor_hold]]
 puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, started $offset s from lock)"
-foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv correction_right power_analog_mw} {
+foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
     spice::figure $name [dict get $hold $name]
 }

@@ -26,34 +26,34 @@ First round
      - blocks range, bands, bandwidth and lock
      - Replica-biased PMOS loads hold the swing, so f follows the slice current. Bands enable unit slices biased
        from iref, and vctrl steers a tuning current of about 20 % of every enabled slice.
-     - DR1_RUN
+     - The ring tuning sweep (``make ringsweep``, bench ringsweep) at tt over the lowest, middle and highest band. The loop bench prints Kvco at five points of the band it uses.
    * - DR-2
      - The ports could not carry the start-up sequence: no preset switch on the pump, no reset on the 2/3 cell,
        iref_cml and the bias enable unconnected.
      - blocks the search preset and a defined lock start
      - Preset transmission gates to vlo, vref and vhi in vq_pump, rst_n on vq_div23 released through two flip-flops
        on ckd in vq_divchain, iref to the ring and buffers, and a bias_en pin.
-     - tests/test_connectivity.py (in ``make test``) and DR2_RUN
+     - tests/test_connectivity.py (in ``make test``) and The divider reset bench (``make divreset``): release at 16 phases of ckd for N = 8, 12 and 15, counting the first fb edge from the release edge.
    * - DR-3
      - NMOS folding pairs at vref near 0.35 V leave their tail 0.05 V, so the fold's shoulders come out low by an
        uncontrolled factor.
      - costs bw_min margin and gain spread
      - Complementary fold on one vref. The NMOS pair works above vref, the PMOS pair below, slvt devices, every tail
        at 0.12 V or more.
-     - DR3_RUN
+     - The fold bench (``make fold``): vctrl in 10 mV steps with vref nominal and ±50 mV, shoulder error and tail margin from the operating points.
    * - DR-4
      - A single-type unity-gain buffer in the pump has a dead band of 0.04 to 0.10 V around 0.35 V, where the preset
        and most lock points sit, so the steered source recharges and up and down differ by 10 %.
      - costs pump match and spur margin
      - Rail-to-rail buffer with slvt NMOS and PMOS input pairs over the whole window at 0.665 V and −40 °C.
-     - DR4_RUN
+     - The pump bench (``make pump``): dummy error, up and down match and net charge over the window, and a 1 ns phase-error step into the filter.
    * - DR-5
      - With two-input buffers the ring nodes carried one or two buffer inputs, which cost 1.2 to 1.8° of the 3°
        spacing before mismatch. The dummies' bias was missing from the power budget.
      - costs phase spacing and power margin
      - Whole-buffer dummies on (o2n, o2p), (o4p, o4n) and (o4n, o4p), so every ring node drives exactly two inputs.
        Eight buffers are in the power budget.
-     - DR5_RUN
+     - The quadrature bench without mismatch (``make quadnom``) at 3.75 GHz, with the ring node capacitances, and the power of the eight buffers.
    * - DR-6
      - A band chosen at −40 °C leaves the window when the die reaches 125 °C, and lock is lost with no row to see it.
      - blocks lock over temperature
@@ -77,7 +77,7 @@ First round
      - blocks phase spacing and likely duty cycle
      - Edge taken at the differential crossing by resistor loads, and every edge-path device repeated as 4 to 12
        instances.
-     - DR9_RUN
+     - The edge-path instance counts of vq_cml2cmos (doc/blocks/vq_cml2cmos.rst). The quad bench with 20 seeds at every corner is not built yet.
    * - DR-10
      - A DIV write outside LOCKED kept the band found for the old N, so 8 to 15 in STANDBY rails vctrl and nothing
        searches again.
@@ -88,7 +88,7 @@ First round
      - Six ring runs and a closed loop at 1 ps steps pass the CI time.
      - costs the CI aim, or a time-out
      - The ring bench measures only the covering bands plus a neighbour, and the timed runs set each bench's minutes.
-     - DR11_RUN
+     - One ring transient with its buffers and the closed loop on transistors were timed at tt (doc/timing.rst), and each bench's minutes are set from them.
 
 Second round
 ------------
@@ -108,7 +108,7 @@ Second round
      - blocks range and lock at ss
      - A gating bench runs the transistor chain at every N from 8 to 15 at its output frequency, and at N = 14 and
        15 at 30 % overspeed, at every corner.
-     - R21_RUN
+     - The bench divspeed and the project's row divider_counts (no wrong count at any corner).
    * - R2-2
      - The bandwidth rows were taken only at the window ends, missing the gain peak near vref where the loop locks.
      - blocks bw_max and phase margin
@@ -126,4 +126,4 @@ Second round
        switching point and the clocks chatter or draw crowbar current.
      - blocks standby
      - The ring parks every stage with p and n at opposite full-swing levels when en is low.
-     - R24_RUN
+     - The bench standby: the ring gated and the eight buffers over 20 mismatch seeds, counting outputs that are not static at a rail.

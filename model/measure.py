@@ -166,8 +166,14 @@ def _hold(arguments):
     time, control = columns["vctrl"]
     start, stop = times[0], times[-1]
     step = np.interp(stop, time, control) - np.interp(start, time, control)
-    # A late feedback edge must raise the control voltage and shrink the error.
-    right = errors[0] * step > 0 and abs(errors[-1]) < abs(errors[0])
+    # A late feedback clock must raise the control voltage and come earlier
+    # from cycle to cycle: the change of phase error per cycle (its drift)
+    # must fall by more than 0.5 ps over the run.
+    drift = np.diff(errors)
+    if drift.size < 2:
+        raise MeasureError("too few cycles to see a correction")
+    late = np.mean(errors)
+    right = late * step > 0 and late * (drift[-1] - drift[0]) < 0 and abs(drift[-1] - drift[0]) > 0.5e-12
     supply_time, supply_current = columns["supply"]
     power = average_power(supply_time, supply_current, arguments.vdd, start, stop)
     print(f"count_errors = {wrong}")
@@ -175,6 +181,8 @@ def _hold(arguments):
     print(f"hold_first_error_ps = {errors[0] * 1e12:.4g}")
     print(f"hold_last_error_ps = {errors[-1] * 1e12:.4g}")
     print(f"hold_vctrl_step_mv = {step * 1e3:.4g}")
+    print(f"hold_first_drift_ps = {drift[0] * 1e12:.4g}")
+    print(f"hold_last_drift_ps = {drift[-1] * 1e12:.4g}")
     print(f"correction_right = {int(right)}")
     print(f"power_analog_mw = {power * 1e3:.4g}")
 

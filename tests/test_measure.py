@@ -133,7 +133,7 @@ def test_hold_command_counts_and_correction(tmp_path, capsys):
     assert found["count_errors"] == 0
     assert found["power_analog_mw"] == pytest.approx(7.0, rel=1e-3)
     assert found["hold_vctrl_step_mv"] > 0
-    # a constant error is not a correction
+    # a constant error has no period error to shrink, so it is no correction
     assert found["correction_right"] == 0
     assert measure.main(arguments + ["--ratio", "11"]) == 0
     assert figures(capsys.readouterr().out)["count_errors"] == found["divided_periods"]
@@ -166,3 +166,24 @@ def test_edges_command_prints_rising_edges(tmp_path, capsys):
     assert measure.main(["edges", str(path), "--column", "ref", "--columns", "ref,fb", "--vdd", "0.7", "--stop", str(time[-1])]) == 0
     edges = [float(line) for line in capsys.readouterr().out.split()]
     assert edges == pytest.approx([1e-9 + 10e-12 + k * 4e-9 for k in range(5)], abs=1e-12)
+
+
+def test_hold_command_sees_a_shrinking_period_error(tmp_path, capsys):
+    time = np.arange(0, 50e-9, 2e-12)
+    # feedback late by 20 ps a cycle at first, then by less and less
+    delay = 20e-12 * 250e6 * time - 0.5 * 20e-12 * (250e6 * time) ** 2 / 12
+    feedback = np.interp(time - delay, time, clock(time, 250e6))
+    columns = [clock(time, 250e6), feedback, clock(time, 3e9), 0.35 + 1e6 * time, np.full(time.size, 1e-3)]
+    table = np.column_stack([column for values in columns for column in (time, values)])
+    path = tmp_path / "hold.txt"
+    np.savetxt(path, table)
+    arguments = ["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10", "--ratio", "12"]
+    assert measure.main(arguments) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["hold_first_drift_ps"] > found["hold_last_drift_ps"] > 0
+    assert found["correction_right"] == 1
+    # the same run with the control voltage falling is the wrong sign
+    table[:, 7] = 0.35 - 1e6 * time
+    np.savetxt(path, table)
+    assert measure.main(arguments) == 0
+    assert figures(capsys.readouterr().out)["correction_right"] == 0

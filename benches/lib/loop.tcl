@@ -98,6 +98,7 @@ wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.vctrl) supply
 
 # Run 'transistor_start': the whole loop on transistors with the pump off
 # and no reference, to time the first divided edge after the reset request
+# and the divider clock's frequency (GHz) in the loop
 proc loop::first_edge {band ratio vstart target} {
     set stop [expr {1e-9 + ($ratio + 4) / $target + 0.3e-9}]
     set wave [file join $::env(SIGNOFF_DIR) start.txt]
@@ -106,7 +107,19 @@ proc loop::first_edge {band ratio vstart target} {
     if {[llength $edges] == 0} {
         error "loop: no divided edge within [format %.2f [expr {$stop * 1e9}]] ns of the reset request"
     }
-    return [lindex $edges 0]
+
+    # Time the divider clock over its last 3 ns, with the ring in its place
+    set clock {}
+    foreach edge [exec python3 -m model.measure edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column ckd] {
+        if {$edge > $stop - 3e-9} {
+            lappend clock $edge
+        }
+    }
+    if {[llength $clock] < 3} {
+        error "loop: the divider clock did not run in the last 3 ns of run transistor_start"
+    }
+    set frequency [expr {([llength $clock] - 1) / ([lindex $clock end] - [lindex $clock 0]) / 1e9}]
+    return [list [lindex $edges 0] $frequency]
 }
 
 # Run 'settle': behavioural oscillator and divider fitted at the corner,

@@ -89,7 +89,7 @@ proc spice::value {output name} {
         error "spice: no value of $name in the log"
     }
     set value [lindex $found end]
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "spice: $name reads '$value', not a number"
     }
     return $value
