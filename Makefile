@@ -1,5 +1,7 @@
 # vane-quad
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/vane_quad.toml
 TYPICAL := tt_0p70v_25c
 VENV := build/venv
@@ -7,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 
-.PHONY: all typical test signoff review $(REVIEW_BENCHES) closing clean
+.PHONY: all typical test signoff review plots $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -20,6 +22,11 @@ $(VENV)/done: requirements.txt
 typical: $(VENV)/done
 	$(SIM) ring loop --corner $(TYPICAL) | tee build/typical.txt
 	$(PYTHON) -m model.results build/typical.txt build/results.md
+
+# datasheet plots from the last ringsweep and loop runs (make ringsweep, make)
+plots: $(VENV)/done
+	$(PYTHON) -m model.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
+		build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots
 
 test: $(VENV)/done
 	$(PYTHON) -m pytest -q tests

@@ -131,27 +131,32 @@ proc write_copies {path} {
     close $channel
 }
 
-# Find the parked state without offsets
-# From an all-zero guess, gmin and source stepping can lose the parked state once
-# offsets are added (seed 9 at tt_0p70v_25c), so every seed starts from this solution instead.
+# Solve one operating point and return its node levels as nodesets
+proc levels {name body} {
+    set nodeset {}
+    foreach line [split [spice::run $name "$body.control\nop\nprint all\n.endc\n"] "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && ![string match n.* $node]
+                && [string is double -strict $level]} {
+            append nodeset [format ".nodeset v(%s)=%s\n" $node $level]
+        }
+    }
+    if {![string match "*v(o4p)=*" $nodeset]} {
+        error "standby: no parked levels in the log of $name"
+    }
+    return $nodeset
+}
+
+# Find the parked state without offsets at 25 C
+# From an all-zero guess only source stepping reaches the parked state at tt_0p70v_25c,
+# and at ff_0p735v_m40c it fails even without offsets. Each seed is therefore solved at
+# 25 C from this state first, and its transient at the corner starts from those levels.
 set copies {}
 set devices [dict create]
 set body [circuit 0.0]
 set path [file join $folder standby_cells_nominal.sp]
 write_copies $path
-append body ".include $path\n.control\nop\nprint all\n.endc\n"
-set log [spice::run standby_nominal $body]
-set nodeset {}
-foreach line [split $log "\n"] {
-    if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && ![string match n.* $node]
-            && [string is double -strict $level]} {
-        append nodeset [format ".nodeset v(%s)=%s\n" $node $level]
-    }
-}
-if {![string match "*v(o4p)=*" $nodeset]} {
-    error "standby: no parked levels in the log of standby_nominal"
-}
-puts "standby: [llength [split [string trim $nodeset] \n]] parked levels taken as nodesets"
+set nominal [levels standby_nominal_25c "$body.include $path\n.temp 25\n"]
+puts "standby: [llength [split [string trim $nominal] \n]] parked levels found without offsets"
 
 # Run every seed
 set unparked 0
@@ -169,8 +174,11 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     }
     set path [file join $folder standby_cells_$seed.sp]
     write_copies $path
+    append body ".include $path\n"
 
-    append body ".include $path\n$nodeset.options method=trap\n.tran 2p $stop\n"
+    # Solve the seed at 25 C, then start the corner from there
+    set nodeset [levels standby_${seed}_25c "$body$nominal.temp 25\n"]
+    append body "$nodeset.options method=trap\n.tran 2p $stop\n"
     foreach output $outputs {
         append body ".meas tran high_$output max v($output)\n.meas tran low_$output min v($output)\n"
     }

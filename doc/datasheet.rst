@@ -76,7 +76,79 @@ The corners are tt (0.70 V, 25 °C, typical passives), ss (0.665 V, 125 °C, hig
 Parameters
 ----------
 
-PARAMETER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - typical (tt)
+     - bench
+     - note
+   * - Output range, lowest band at vctrl = 0.20 V
+     - ≤ 2.0 GHz
+     - 1.617 GHz at 125 °C
+     - ring
+     - −40 °C not measured (bench does not start)
+   * - Output range, highest band at vctrl = vdd − 0.20 V
+     - ≥ 3.75 GHz
+     - 3.99 GHz at 125 °C; 3.555 GHz at ss, 125 °C
+     - ring
+     - not met at ss
+   * - Overlap of adjacent bands
+     - ≥ 20 %
+     - 48.4 % at 125 °C
+     - ring
+     - 
+   * - Closed-loop bandwidth over bands and window
+     - 10 to 20 MHz
+     - 
+     - model
+     - not built
+   * - Phase margin
+     - ≥ 50°
+     - 
+     - model
+     - not built
+   * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
+     - ≤ 5 ps rms
+     - 
+     - model
+     - not built
+   * - Reference spur at ss
+     - ≤ −35 dBc
+     - 
+     - spur
+     - not built
+   * - Phase spacing at 3.75 GHz, worst of 20 seeds
+     - 90 ± 3°
+     - 0.029° without mismatch
+     - quadnom
+     - seeded run not built
+   * - Duty cycle at 3.75 GHz, worst of 20 seeds
+     - 50 ± 2 %
+     - 0.081 % without mismatch
+     - quadnom
+     - seeded run not built
+   * - Relock after 100 µs of standby
+     - ≤ 0.5 µs
+     - 
+     - model
+     - not built
+   * - Power at 3 GHz
+     - ≤ 14 mW
+     - POWER mW (analog blocks)
+     - loop, run transistor_hold
+     - logic not counted
+   * - Largest phase error over the last 20 cycles
+     - ≤ 20 ps
+     - LOCK_ERROR ps
+     - loop, run settle
+     - 
+   * - Wrong divider counts at every N and 30 % overspeed
+     - 0
+     - 0 at tt, ss and ff
+     - divspeed
+     - 
 
 Matched devices
 ---------------

@@ -504,8 +504,9 @@ def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None):
     """Every output parked, low ones within 2 mV and high ones within 5 mV of
     their rail, except the (high, low) levels moved by seed and output."""
     logs = {"standby_check": log({"current_ratio": ratio}),
-            "standby_nominal": log({node: 0.35 for node in ("o1p", "o1n", "o4p", "o4n", "ck0")})}
+            "standby_nominal_25c": log({node: 0.35 for node in ("o1p", "o1n", "o4p", "o4n", "ck0")})}
     for seed in range(1, 21):
+        logs[f"standby_{seed}_25c"] = log({node: 0.35 for node in ("o1p", "o1n", "o4p", "o4n", "ck0")})
         values = {}
         for stage in range(1, 5):
             values.update({f"park_o{stage}p": 0.3, f"park_o{stage}n": 0.5})

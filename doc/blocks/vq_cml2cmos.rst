@@ -212,29 +212,58 @@ The standby bench gates the ring (en low, bias on, band 16, vctrl at vdd/2) and 
 each of 20 fixed seeds. Every transistor of vq_bias, vq_ring and the eight buffers gets its own
 delvtrand, drawn from a Gaussian of 10 mV sigma. An output counts as parked when it stays within
 10 % of vdd of one rail for the whole run. parked_margin_mv is that 10 % limit less the largest
-distance of any output from its rail, and parked_worst_mv is that distance.
+distance of any output from its rail, and parked_worst_mv is that distance. standby_current_ua
+is the supply current of the eight buffers for the worst seed.
 
-.. list-table:: ``signoff sim signoff/vane_quad.toml standby --corner tt_0p70v_25c``
+The operating point is found in steps, because the default start from an all-zero guess is
+unreliable here. From that guess, gmin stepping fails at every seed and only source stepping
+reaches the parked state at tt_0p70v_25c. With an earlier vq_ring (Rtop 70 kΩ, Rmid 10 kΩ) even
+source stepping failed at seed 9 (timestep too small), and at ff_0p735v_m40c it fails without
+any offsets. The bench therefore solves the circuit without offsets at 25 °C, then each seed at
+25 °C from those levels, and starts the transient of the seed at the corner from its own 25 °C
+levels. Each step passes the levels to ngspice as a .nodeset on every node. A nodeset only sets
+the first guess, and the operating point is then solved without it. Seed 2 at tt_0p70v_25c
+settles within 1 mV of the same levels on every node from the all-zero guess and from the
+nodesets.
+
+.. list-table:: Schematic simulation, ``signoff sim signoff/vane_quad.toml standby --corner <corner>``
    :header-rows: 1
 
-   * - figure
-     - value
-   * - unparked_outputs
+   * - corner
+     - unparked_outputs
+     - parked_margin_mv
+     - parked_worst_mv
+     - standby_current_ua
+     - run time
+   * - tt_0p70v_25c
      - 0
-   * - parked_margin_mv
      - 70.0
-   * - parked_worst_mv
      - 0.003
-   * - standby_current_ua (worst seed, eight buffers)
      - 943
+     - 6 min 58 s
+   * - ss_0p665v_125c
+     - 0
+     - 66.4
+     - 0.106
+     - 689
+     - 7 min 56 s
+   * - ff_0p735v_m40c
+     - 0
+     - 73.5
+     - 0.0004
+     - 1621
+     - 8 min 52 s
 
-These figures were taken with an earlier sizing, in which the second inverter had a 1-fin NMOS,
-and with the vq_ring of that time. The bench took 7 min 50 s. A rerun with the present sizing
-and a later vq_ring parked every output of seeds 1 to 8 (0.00 mV from the rail), and then
-stopped at seed 9 because the DC operating point did not converge (timestep too small). That
-seed has to converge before the bench can pass. Note that the buffers keep their tail current in standby, because
-the bias stays on. The eight buffers draw 667 µA to 943 µA over the seeds. That spread has not
-been traced to a device yet.
+The bench also prints the smallest split of the parked ring for each seed, which is the lowest
+gap between the n and p outputs of any stage over the run (o1n less o1p, and so on). It is not a
+figure. At tt_0p70v_25c the split is 99 mV to 535 mV over the seeds, and two stages park with
+about 100 mV (stage 4 of seed 11 and stage 3 of seed 16), well short of the ring's running swing.
+At ff_0p735v_m40c the smallest split is 69 mV (stage 3 of seed 16). The buffers still take every
+output to a rail.
+
+Note that the buffers keep their tail current in standby, because the bias stays on. The eight
+buffers draw 667 µA to 943 µA over the seeds at tt_0p70v_25c and 844 µA to 1621 µA at
+ff_0p735v_m40c. That spread has not been traced to a device yet.
 
 Failures met
 ------------
@@ -259,7 +288,6 @@ takes the shorter of the secant and proportional steps, and sizes the window for
 Not done yet
 ------------
 
-quadnom and standby have been run at tt_0p70v_25c only, and standby does not yet complete all
-20 seeds on the present netlists (see above). The buffer alone was run at ss and ff in
-the stand-alone testbench. The per-device sensitivity run (+10 mV on one instance of each
+quadnom has been run at tt_0p70v_25c only. standby has been run at all three corners. The
+buffer alone was run at ss and ff in the stand-alone testbench. The per-device sensitivity run (+10 mV on one instance of each
 device class) was made on an earlier sizing and has not been repeated.

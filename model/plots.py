@@ -1,0 +1,76 @@
+"""Plots for the datasheet from bench output
+
+Reads the ring tuning sweep's log and the loop bench's waveforms from a
+`signoff sim` run and writes small PNG files. Every curve is from schematic
+simulation in ngspice.
+"""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from model import measure  # noqa: E402
+
+
+def tuning(log, output):
+    """Frequency against control voltage for each band of the ring sweep."""
+    curves = {}
+    for band, volts, ghz in re.findall(r"ring: band +(\d+) at ([\d.]+) V: ([\d.]+) GHz", log.read_text()):
+        curves.setdefault(int(band), []).append((float(volts), float(ghz)))
+    if not curves:
+        raise measure.MeasureError(f"no tuning points in {log}")
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for band, points in sorted(curves.items()):
+        volts, ghz = zip(*points)
+        axes.plot(volts, ghz, marker=".", label=f"band {band}")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning at tt (ringsweep bench, schematic)")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: {output}")
+
+
+def lock(folder, output, vdd=0.7):
+    """Phase error per reference cycle in the settle and hold runs."""
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    for name, columns, label in [("settle.txt", ["ref", "fb"], "settle (fitted oscillator and divider)"),
+                                 ("hold.txt", ["ref", "fb", "ckd", "vctrl", "supply"], "transistor_hold (every block)")]:
+        table = measure.read_columns(folder / name, columns)
+        times, errors = measure.phase_errors(measure.crossings(*table["ref"], vdd / 2), measure.crossings(*table["fb"], vdd / 2))
+        axes.plot(times * 1e9, errors * 1e12, marker=".", label=label)
+    axes.axhspan(-20, 20, color="green", alpha=0.1, label="20 ps")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title("Loop at tt, 3 GHz (loop bench, schematic)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: {output}")
+
+
+def main(argv):
+    if len(argv) != 4:
+        print("usage: python -m model.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER", file=sys.stderr)
+        return 2
+    plots = pathlib.Path(argv[3])
+    plots.mkdir(parents=True, exist_ok=True)
+    try:
+        tuning(pathlib.Path(argv[1]), plots / "tuning.png")
+        lock(pathlib.Path(argv[2]), plots / "lock.png")
+    except measure.MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -20,7 +20,30 @@ so the product of oscillator gain and pump current stays flat across the tuning 
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from schematic simulation in ngspice at the typical corner (tt, 0.70 V, 25 °C) unless a corner is
+named. A figure's bench is one of the `signoff/vane_quad.toml` benches, run with `signoff sim`, and a figure from the
+loop bench names its run within the bench (doc/closing.rst explains the runs). No figure comes from the model yet.
+
+| figure | value | limit | bench and run |
+|---|---|---|---|
+| largest phase error, last 20 reference cycles at 3 GHz | LOCK_ERROR ps | 20 ps | loop, run settle (detector, pump, fold, bias and filter on transistors; oscillator and divider fitted at the corner) |
+| divider count over ten cycles, every block on transistors | COUNT_ERRORS wrong | none wrong | loop, run transistor_hold |
+| correction on transistors (fb late, vctrl rises, period error falls) | CORRECTION | right sign | loop, run transistor_hold |
+| power of the analog blocks at 3 GHz in lock | POWER mW | 14 mW with the logic | loop, run transistor_hold (the logic's share is not counted yet) |
+| Kvco·Icp across the window, greatest over least, with the fold | 1.28 | 1.25 (stretch, model) | loop, band 10 |
+| the same with a fixed pump current | 1.55 | | loop, band 10, bench variant |
+| lowest band at the window's low end, 125 °C | 1.617 GHz | 2.0 GHz at most | ring |
+| highest band at the window's high end, 125 °C | 3.99 GHz | 3.75 GHz at least | ring |
+| highest band at the window's high end, ss, 125 °C | 3.555 GHz | 3.75 GHz at least | ring (not met) |
+| least overlap of adjacent bands, 125 °C | 48.4 % | 20 % | ring |
+| quadrature spacing error at 3.75 GHz, no mismatch | 0.029° | 3° with mismatch | quadnom |
+| duty-cycle error at 3.75 GHz, no mismatch | 0.081 % | 2 % with mismatch | quadnom |
+| wrong divider counts, N = 8 to 15 and 30 % overspeed, tt, ss and ff | 0 | 0 | divspeed |
+| detector reset pulse, tt and ss | 31.7 and 42.9 ps | 80 ps at ss | pfd |
+| pump up and down mismatch over the window | 0.57 % | 5 % | pump |
+| fold dip, I(vref) over I(ends) | 0.644 | | fold |
+
+What is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Use
 
@@ -44,7 +67,7 @@ The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/
 |---|---|
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
 | benches/ | the benches, as Tcl command benches that write and run ngspice decks |
-| model/ | waveform measurements (the phase-domain model will follow) |
+| model/ | waveform measurements and the results table (the phase-domain model will follow) |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest |
 | doc/ | datasheet, block notes, design review, failure notes and plots |
