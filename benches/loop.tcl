@@ -74,7 +74,7 @@ spice::figure lock_error_ps [dict get $settle lock_error_ps]
 spice::figure start_error_ps [dict get $settle start_error_ps]
 
 # Hold ten cycles on transistors, started in lock (run 'transistor_hold')
-set offset 30e-12
+set offset 60e-12
 set cycles 10
 set period [expr {1 / 250e6}]
 set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$first - $offset}] [expr {$period / 2 - 20e-12}] $period]

@@ -203,7 +203,7 @@ def main(argv=None):
     lock = commands.add_parser("lock", help="phase error over the last cycles of a settling run")
     lock.add_argument("file", help="wrdata file with ref and fb")
     hold = commands.add_parser("hold", help="count, correction and power of a run started in lock")
-    hold.add_argument("file", help="wrdata file with ref, fb, ckd, vctrl and the supply current")
+    hold.add_argument("file", help="wrdata file with ref, fb, ckd, the control (filter capacitor) voltage and the supply current")
     hold.add_argument("--ratio", type=int, required=True)
     edges = commands.add_parser("edges", help="rising edges of one column, one a line")
     edges.add_argument("file")

@@ -61,7 +61,9 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 # its parked state, so it starts the same way in every run, and the divider
 # reset is requested at 1 ns. The pump is enabled at the given time, or
 # never when it is empty, after the detector has seen its first pair of
-# edges: the detector's power-up state is undefined.
+# edges: the detector's power-up state is undefined. The wave carries the
+# filter capacitor's voltage, which integrates the pump's charge without the
+# ripple that the zero resistor puts on vctrl.
 proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural} {
     set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
@@ -87,10 +89,10 @@ Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 pump_en ring_en en div_rst_n off off off 
 [loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
 .ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
 .control
-save v(ref) v(fb) v(xpll.ckd) v(xpll.vctrl) i(vdd)
+save v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) i(vdd)
 tran 1p $stop 0 2p
 let supply = -i(vdd)
-wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.vctrl) supply
+wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply
 .endc
 "
     return $text
