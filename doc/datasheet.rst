@@ -136,12 +136,12 @@ Parameters
      - not built
    * - Power at 3 GHz
      - ≤ 14 mW
-     - POWER mW (analog blocks)
+     - 2.13 mW (analog blocks)
      - loop, run transistor_hold
      - logic not counted
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - LOCK_ERROR ps
+     - 8.3 ps
      - loop, run settle
      - 
    * - Wrong divider counts at every N and 30 % overspeed
@@ -157,3 +157,11 @@ Every device in the edge path of vq_cml2cmos is repeated as separate instances, 
 of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
 inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
 lists every device.
+
+Plots
+-----
+
+doc/plots/tuning.png shows the ring's frequency against control voltage at tt for the bands that the tuning sweep
+measures (ringsweep bench, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
+in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (model/plots.py)
+from the benches' own output.

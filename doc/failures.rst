@@ -31,3 +31,19 @@ Closed loop too slow for one run
    and a 2 ps step. Settling from the release phase error (about 0.5 ns) takes over 300 ns, which is more than
    two hours. The loop bench uses the two runs that the specification allows: a settling run with the oscillator
    and divider fitted at the corner, and ten reference cycles on transistors started in lock.
+
+Pump enabled before the detector's first edges
+   In the first transistor hold run the pump was enabled from time zero. The detector came out of its operating
+   point with dn asserted, so the pump pulled vctrl down by 0.16 V before the first reference edge and the run
+   started 0.5 GHz off lock. The pump is now enabled 0.5 ns after the first divided edge, once the detector has
+   seen a pair of edges, as the sequencer's CLOSE state does.
+
+Preset off by the ring bench's start-up
+   The ring bench times the ring 0.4 ns after its kick, while the ring settles over about 4 ns, so it reads about
+   0.5 % high. Started from that preset, the transistor hold run drifted 22 ps a cycle. The loop bench now times
+   the divider clock in its own start run, shifts the fitted curve to it and moves the preset to match.
+
+Correction hidden by ripple and offset
+   The transistor hold run judged its correction by vctrl, which carries the pump's ripple through the zero
+   resistor, and started only 8.5 ps from lock, close to the loop's static offset of about −5 ps. The run then
+   read as no correction. The wave now carries the filter capacitor's voltage, and the run starts 60 ps from lock.

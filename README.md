@@ -26,16 +26,19 @@ loop bench names its run within the bench (doc/closing.rst explains the runs). N
 
 | figure | value | limit | bench and run |
 |---|---|---|---|
-| largest phase error, last 20 reference cycles at 3 GHz | LOCK_ERROR ps | 20 ps | loop, run settle (detector, pump, fold, bias and filter on transistors; oscillator and divider fitted at the corner) |
-| divider count over ten cycles, every block on transistors | COUNT_ERRORS wrong | none wrong | loop, run transistor_hold |
-| correction on transistors (fb late, vctrl rises, period error falls) | CORRECTION | right sign | loop, run transistor_hold |
-| power of the analog blocks at 3 GHz in lock | POWER mW | 14 mW with the logic | loop, run transistor_hold (the logic's share is not counted yet) |
+| largest phase error, last 20 reference cycles at 3 GHz | 8.3 ps | 20 ps | loop, run settle (detector, pump, fold, bias and filter on transistors; oscillator and divider fitted at the corner) |
+| divider count over ten cycles, every block on transistors | 0 wrong | none wrong | loop, run transistor_hold |
+| correction on transistors (fb late, the filter capacitor charges and fb comes earlier cycle by cycle) | right sign: +38 ps to −6 ps over ten cycles | right sign | loop, run transistor_hold |
+| power of the analog blocks at 3 GHz in lock | 2.13 mW | 14 mW with the logic | loop, run transistor_hold (the logic's share is not counted yet) |
 | Kvco·Icp across the window, greatest over least, with the fold | 1.28 | 1.25 (stretch, model) | loop, band 10 |
 | the same with a fixed pump current | 1.55 | | loop, band 10, bench variant |
 | lowest band at the window's low end, 125 °C | 1.617 GHz | 2.0 GHz at most | ring |
 | highest band at the window's high end, 125 °C | 3.99 GHz | 3.75 GHz at least | ring |
 | highest band at the window's high end, ss, 125 °C | 3.555 GHz | 3.75 GHz at least | ring (not met) |
 | least overlap of adjacent bands, 125 °C | 48.4 % | 20 % | ring |
+| the same three at ff, 125 °C | 1.447 GHz, 4.083 GHz, 39.3 % | | ring |
+| ring bench at −40 °C, every corner | does not start (operating point) | | ring (not met) |
+| largest phase error, last 20 cycles, ss | 24.7 ps | 20 ps | loop, run settle (not met) |
 | quadrature spacing error at 3.75 GHz, no mismatch | 0.029° | 3° with mismatch | quadnom |
 | duty-cycle error at 3.75 GHz, no mismatch | 0.081 % | 2 % with mismatch | quadnom |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed, tt, ss and ff | 0 | 0 | divspeed |
@@ -53,10 +56,11 @@ OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | runs the ring and loop benches at the typical corner and writes the results table (build/results.md) and the plots |
+| `make` | runs the ring and loop benches at the typical corner and writes the results table (build/results.md) |
 | `make test` | runs the tests (pytest) |
 | `make signoff` | runs `signoff run signoff/vane_quad.toml`, every bench at every corner |
 | `make review` | runs the design-review benches at the typical corner (each also alone, as `make fold`, `make pump` and so on) |
+| `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (model/plots.py) from the last `make ringsweep` and `make` runs |
 
 The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/venv by the Makefile and by
 .ci/run.
