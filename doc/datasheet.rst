@@ -91,7 +91,7 @@ Parameters
      - −40 °C not measured (bench does not start)
    * - Output range, highest band at vctrl = vdd − 0.20 V
      - ≥ 3.75 GHz
-     - 3.99 GHz at 125 °C; 3.555 GHz at ss, 125 °C
+     - 3.99 GHz at 125 °C; 3.546 GHz at ss, 125 °C
      - ring
      - not met at ss
    * - Overlap of adjacent bands

@@ -34,9 +34,10 @@ loop bench names its run within the bench (doc/closing.rst explains the runs). N
 | the same with a fixed pump current | 1.55 | | loop, band 10, bench variant |
 | lowest band at the window's low end, 125 °C | 1.617 GHz | 2.0 GHz at most | ring |
 | highest band at the window's high end, 125 °C | 3.99 GHz | 3.75 GHz at least | ring |
-| highest band at the window's high end, ss, 125 °C | 3.555 GHz | 3.75 GHz at least | ring (not met) |
+| highest band at the window's high end, ss, 125 °C | 3.546 GHz | 3.75 GHz at least | ring (not met) |
 | least overlap of adjacent bands, 125 °C | 48.4 % | 20 % | ring |
 | the same three at ff, 125 °C | 1.447 GHz, 4.083 GHz, 39.3 % | | ring |
+| the same three at ss, 125 °C | 1.772 GHz, 3.546 GHz, 59.9 % | | ring (3.75 GHz not reached) |
 | ring bench at −40 °C, every corner | does not start (operating point) | | ring (not met) |
 | largest phase error, last 20 cycles, ss | 24.7 ps | 20 ps | loop, run settle (not met) |
 | quadrature spacing error at 3.75 GHz, no mismatch | 0.029° | 3° with mismatch | quadnom |
