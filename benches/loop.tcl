@@ -76,7 +76,7 @@ spice::figure start_error_ps [dict get $settle start_error_ps]
 # Hold ten cycles on transistors, started in lock (run 'transistor_hold')
 set offset 60e-12
 set cycles 10
-set period [expr {1 / 250e6}]
+set period $loop::reference_period
 set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$first - $offset}] [expr {$period / 2 - 20e-12}] $period]
 set enable [expr {$first + 0.5e-9}]
 set stop [expr {$first + ($cycles + 0.5) * $period}]

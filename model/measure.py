@@ -135,7 +135,7 @@ def average_power(time, current, volts, start, stop):
 
 
 def _paired(columns, arguments):
-    """Phase errors of a run, printed cycle by cycle."""
+    """Phase errors of a run, printed cycle by cycle, and the feedback edges."""
     level = arguments.vdd / 2
     reaches(columns["ref"][0], arguments.stop)
     reference = crossings(*columns["ref"], level)
@@ -143,12 +143,12 @@ def _paired(columns, arguments):
     times, errors = phase_errors(reference, feedback)
     for time, error in zip(times, errors):
         print(f"{arguments.run}: ref edge at {time * 1e9:8.3f} ns, phase error {error * 1e12:+8.2f} ps")
-    return times, errors
+    return times, errors, feedback
 
 
 def _lock(arguments):
     columns = read_columns(arguments.file, ["ref", "fb"])
-    times, errors = _paired(columns, arguments)
+    times, errors, _ = _paired(columns, arguments)
     worst = lock_error(times, errors, arguments.cycles, 1.0 / arguments.fref)
     print(f"lock_error_ps = {worst * 1e12:.4g}")
     print(f"start_error_ps = {errors[0] * 1e12:.4g}")
@@ -157,9 +157,8 @@ def _lock(arguments):
 
 def _hold(arguments):
     columns = read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
-    times, errors = _paired(columns, arguments)
-    level = arguments.vdd / 2
-    counts = counts_per_period(crossings(*columns["ckd"], level), crossings(*columns["fb"], level))
+    times, errors, feedback = _paired(columns, arguments)
+    counts = counts_per_period(crossings(*columns["ckd"], arguments.vdd / 2), feedback)
     if counts.size < arguments.cycles:
         raise MeasureError(f"only {counts.size} divided periods, {arguments.cycles} asked for")
     wrong = int(np.count_nonzero(counts != arguments.ratio))

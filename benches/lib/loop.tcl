@@ -20,11 +20,7 @@ proc loop::top {behavioural} {
 
 # Band bits and divider pins as supply levels
 proc loop::pins {band ratio} {
-    set text ""
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
-        append text "Vb$bit b$bit 0 $level\n"
-    }
+    set text [ring::bits $band]
     set code [expr {$ratio - 8}]
     for {set bit 0} {$bit < 3} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
