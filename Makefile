@@ -21,11 +21,11 @@ $(VENV)/done: requirements.txt
 # typical-corner benches and the results table
 typical: $(VENV)/done
 	$(SIM) ring loop --corner $(TYPICAL) | tee build/typical.txt
-	$(PYTHON) -m model.results build/typical.txt build/results.md
+	$(PYTHON) -m measure.results build/typical.txt build/results.md
 
 # datasheet plots from the last ringsweep and loop runs (make ringsweep, make)
 plots: $(VENV)/done
-	$(PYTHON) -m model.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
+	$(PYTHON) -m measure.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
 		build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots
 
 test: $(VENV)/done

@@ -11,7 +11,7 @@ set target [expr {$ratio * 250e6}]
 # Run a measurement and return its figures, passing progress lines on
 proc measured {arguments} {
     set figures [dict create]
-    foreach line [split [exec python3 -m model.measure {*}$arguments] "\n"] {
+    foreach line [split [exec python3 -m measure.waveform {*}$arguments] "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         } else {

@@ -163,5 +163,5 @@ Plots
 
 doc/plots/tuning.png shows the ring's frequency against control voltage at tt for the bands that the tuning sweep
 measures (ringsweep bench, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
-in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (model/plots.py)
+in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (measure/plots.py)
 from the benches' own output.

@@ -1,1 +1,1 @@
-"""vane-quad phase-domain model and waveform measurements."""
+"""vane-quad phase-domain loop model"""

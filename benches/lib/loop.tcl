@@ -101,14 +101,14 @@ proc loop::first_edge {band ratio vstart target} {
     set stop [expr {1e-9 + ($ratio + 4) / $target + 0.3e-9}]
     set wave [file join $::env(SIGNOFF_DIR) start.txt]
     spice::run transistor_start [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {}]
-    set edges [exec python3 -m model.measure edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column fb]
+    set edges [exec python3 -m measure.waveform edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column fb]
     if {[llength $edges] == 0} {
         error "loop: no divided edge within [format %.2f [expr {$stop * 1e9}]] ns of the reset request"
     }
 
     # Time the divider clock over its last 3 ns, with the ring in its place
     set clock {}
-    foreach edge [exec python3 -m model.measure edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column ckd] {
+    foreach edge [exec python3 -m measure.waveform edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column ckd] {
         if {$edge > $stop - 3e-9} {
             lappend clock $edge
         }

@@ -30,7 +30,7 @@ def table(rows):
 
 def main(argv):
     if len(argv) != 3:
-        print("usage: python -m model.results RUN_OUTPUT TABLE", file=sys.stderr)
+        print("usage: python -m measure.results RUN_OUTPUT TABLE", file=sys.stderr)
         return 2
     with open(argv[1]) as handle:
         rows = figures(handle.read())

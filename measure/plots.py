@@ -14,7 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model import measure  # noqa: E402
+from measure import waveform as measure  # noqa: E402
 
 
 def tuning(log, output):
@@ -59,7 +59,7 @@ def lock(folder, output, vdd=0.7):
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: python -m model.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER", file=sys.stderr)
+        print("usage: python -m measure.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER", file=sys.stderr)
         return 2
     plots = pathlib.Path(argv[3])
     plots.mkdir(parents=True, exist_ok=True)

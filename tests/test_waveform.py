@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import measure
+from measure import waveform as measure
 
 
 def clock(time, frequency, delay=0.0, edge=20e-12, vdd=0.7):

@@ -1,0 +1,1 @@
+"""Waveform measurements and result tables for the vane-quad benches"""

@@ -61,7 +61,7 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make test` | runs the tests (pytest) |
 | `make signoff` | runs `signoff run signoff/vane_quad.toml`, every bench at every corner |
 | `make review` | runs the design-review benches at the typical corner (each also alone, as `make fold`, `make pump` and so on) |
-| `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (model/plots.py) from the last `make ringsweep` and `make` runs |
+| `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep` and `make` runs |
 
 The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/venv by the Makefile and by
 .ci/run.
@@ -72,7 +72,8 @@ The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/
 |---|---|
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
 | benches/ | the benches, as Tcl command benches that write and run ngspice decks |
-| model/ | waveform measurements and the results table (the phase-domain model will follow) |
+| model/ | the phase-domain loop model (numpy, scipy) |
+| measure/ | waveform measurements, the results table and the plots, used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest |
 | doc/ | datasheet, block notes, design review, failure notes and plots |
