@@ -58,6 +58,53 @@ proc spice::run {name body {levels {}}} {
     return $output
 }
 
+# Run one of the bench decks kept under benches/ in the bench's folder. The
+# deck includes header.spice and cells.spice, which signoff writes there, and
+# params.spice, written here from the given text (parameters, sources, the
+# levels above the cells and control vectors), so a deck also runs by hand
+# from any run folder. A copy of each run's parameters stays as NAME.params.spice.
+proc spice::run_deck {deck params {name ""} {levels {}}} {
+    variable root
+    set folder [spice::env SIGNOFF_DIR]
+    set path [file join $root benches $deck]
+    if {![file readable $path]} {
+        error "spice: cannot read the deck $path"
+    }
+    if {$name eq ""} {
+        set name [file rootname [file tail $deck]]
+    }
+    foreach part {header cells} variable {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        set copy [file join $folder $part.spice]
+        if {[file normalize [spice::env $variable]] ne [file normalize $copy]} {
+            file copy -force [spice::env $variable] $copy
+        }
+    }
+
+    set text "* parameters of $name\n"
+    foreach level $levels {
+        append text ".include [file join $root spice $level.sp]\n"
+    }
+    append text "$params\n"
+    foreach file [list params.spice $name.params.spice] {
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+
+    set log [file join $folder $name.log]
+    puts "spice: running $name ($deck)"
+    set started [clock milliseconds]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec -ignorestderr ngspice -b $path >& $log} message]
+    cd $here
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set output [spice::slurp $log]
+    spice::check $name $output $failed $log
+    puts [format "spice: %s done in %.1f s" $name $seconds]
+    return $output
+}
+
 # Fail on anything in a log that voids its results
 proc spice::check {name output failed log} {
     set fatal {^\s*(Error|ERROR|Fatal|FATAL)\M|simulation\(s\) aborted|Timestep too small|doAnalyses|no such command|Unable to open|Undefined parameter|Too (few|many) parameters}
