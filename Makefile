@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 
-.PHONY: all typical test signoff review plots $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -28,8 +28,19 @@ plots: $(VENV)/done
 	$(PYTHON) -m measure.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
 		build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots
 
-test: $(VENV)/done
+test: $(VENV)/done lint synth
 	$(PYTHON) -m pytest -q tests
+
+# logic: Verilator lint, synthesis onto the typical ASAP7 Liberty, and the logic bench
+lint:
+	mkdir -p build/logic
+	tclsh benches/lib/logic.tcl lint build/logic
+
+synth:
+	tclsh benches/lib/logic.tcl synth build/logic/synth
+
+logic: $(VENV)/done
+	$(SIM) logic --corner $(TYPICAL) | tee build/logic.txt
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

@@ -1,0 +1,20 @@
+# Logic bench
+source benches/lib/spice.tcl
+source benches/lib/logic.tcl
+
+set folder [spice::env SIGNOFF_DIR]
+set bands [file join $logic::root tests cases bands_tt_0p70v_25c.json]
+set started [clock milliseconds]
+
+# Reset test in Icarus
+set unknown [logic::reset_test [file join $folder reset]]
+
+# Cases around the loop model
+lassign [logic::bench [file join $folder bench] $bands] failures names
+foreach name $names {
+    puts "logic: FAILED $name"
+}
+puts [format "logic: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+
+spice::figure reset_unknown_outputs $unknown
+spice::figure failures $failures
