@@ -180,41 +180,64 @@ report_power -digits 6
     close $channel
     set output [logic::run power $folder [list [logic::tool sta] -no_splash -exit $path]]
 
+    set total [logic::power_total $output $reference_ns [file join $folder power.log]]
+    set milliwatts [expr {$total * 1e3}]
+    puts [format "logic: %.4f mW at %.0f MHz with %.2f toggles a net a cycle (OpenSTA, typical Liberty)" \
+        $milliwatts [expr {1e3 / $reference_ns}] $activity]
+    return $milliwatts
+}
+
+# Total power in W from OpenSTA's output. Every error, every warning but the
+# kit Liberty's known one, a clock not at the reference period or a missing
+# row of the power table fails.
+proc logic::power_total {output reference_ns log} {
     foreach line [split $output "\n"] {
-        if {[regexp {^(Error|\[ERROR)} $line] || [regexp {Warning: .*(not found|unknown|no liberty)} $line]} {
-            error "logic: OpenSTA reports '$line', see [file join $folder power.log]"
+        if {[regexp -nocase {^\s*(\[?error|fatal)} $line]} {
+            error "logic: OpenSTA reports '$line', see $log"
+        }
+        if {[regexp -nocase {^\s*\[?warning} $line] && ![regexp {timing group from output port} $line]} {
+            error "logic: OpenSTA warns '$line', see $log"
         }
     }
     foreach clock {ref fb} {
         if {![regexp -line "^$clock\\s+(\\S+)\\s" $output -> period] || ![string is double -strict $period]
             || abs($period - $reference_ns) > 1e-6} {
-            error "logic: OpenSTA does not time $clock at $reference_ns ns, see [file join $folder power.log]"
+            error "logic: OpenSTA does not time $clock at $reference_ns ns, see $log"
         }
     }
     set start [string first "\nGroup " $output]
     if {$start < 0} {
-        error "logic: OpenSTA printed no power report, see [file join $folder power.log]"
+        error "logic: OpenSTA printed no power report, see $log"
     }
     set report [string range $output $start end]
     set total {}
     foreach group {Sequential Combinational Clock Total} {
         if {![regexp -line "^$group\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)" $report -> internal switching leakage sum]} {
-            error "logic: report_power has no $group row, see [file join $folder power.log]"
+            error "logic: report_power has no $group row, see $log"
         }
         foreach value [list $internal $switching $leakage $sum] {
             if {![string is double -strict $value]} {
-                error "logic: report_power's $group row reads '$value', see [file join $folder power.log]"
+                error "logic: report_power's $group row reads '$value', see $log"
             }
         }
         set total $sum
     }
     if {$total <= 0} {
-        error "logic: report_power gives a total of $total W"
+        error "logic: report_power gives a total of $total W, see $log"
     }
-    set milliwatts [expr {$total * 1e3}]
-    puts [format "logic: %.4f mW at %.0f MHz with %.2f toggles a net a cycle (OpenSTA, typical Liberty)" \
-        $milliwatts [expr {1e3 / $reference_ns}] $activity]
-    return $milliwatts
+    return $total
+}
+
+# Outputs seen unknown, from the reset test's log
+proc logic::unknown_outputs {output log} {
+    set counts [regexp -all -inline -line {^reset: unknown outputs (\d+)$} $output]
+    if {[llength $counts] != 2} {
+        error "logic: the reset test printed no single count of unknown outputs, see $log"
+    }
+    if {![regexp -line {^reset: \d+ checks, } $output]} {
+        error "logic: the reset test did not reach its end, see $log"
+    }
+    return [lindex $counts 1]
 }
 
 # Icarus reset test; returns the number of outputs seen unknown
@@ -230,11 +253,7 @@ proc logic::reset_test {folder} {
             puts $line
         }
     }
-    set counts [regexp -all -inline -line {^reset: unknown outputs (\d+)$} $output]
-    if {[llength $counts] != 2} {
-        error "logic: the reset test printed no count of unknown outputs, see [file join $folder reset.log]"
-    }
-    return [lindex $counts 1]
+    return [logic::unknown_outputs $output [file join $folder reset.log]]
 }
 
 # The cocotb bench on Icarus around the loop model. Returns the number of
