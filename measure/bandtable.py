@@ -41,6 +41,11 @@ def _value(text, what, line):
     return value
 
 
+def hertz(text, line):
+    """A frequency printed in GHz, in whole Hz."""
+    return float(round(_value(text, "frequency", line) * 1e9))
+
+
 def read_points(text):
     """{band: {vctrl_v: frequency_hz}} and (corner, temperature) from a ring log."""
     bands = {}
@@ -61,11 +66,11 @@ def read_points(text):
             continue
         if match := POINT.match(line):
             add(int(match[1]), _value(match[2], "control voltage", line),
-                _value(match[3], "frequency", line) * 1e9, line)
+                hertz(match[3], line), line)
         elif match := ENDS.match(line):
             band = int(match[1])
-            add(band, _value(match[3], "control voltage", line), _value(match[2], "frequency", line) * 1e9, line)
-            add(band, _value(match[5], "control voltage", line), _value(match[4], "frequency", line) * 1e9, line)
+            add(band, _value(match[3], "control voltage", line), hertz(match[2], line), line)
+            add(band, _value(match[5], "control voltage", line), hertz(match[4], line), line)
         elif match := DEAD.match(line):
             add(int(match[1]), _value(match[2], "control voltage", line), 0.0, line)
     if not bands:

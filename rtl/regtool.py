@@ -194,13 +194,13 @@ def table(block):
         "   :header-rows: 1",
         "   :widths: 8 10 8 10 14 8 42",
         "",
-        "   * - address",
-        "     - register",
-        "     - bits",
-        "     - field",
-        "     - access",
-        "     - reset",
-        "     - description",
+        "   * - Address",
+        "     - Register",
+        "     - Bits",
+        "     - Field",
+        "     - Access",
+        "     - Reset",
+        "     - Description",
     ]
     for register in block["register"]:
         used = 0
@@ -239,11 +239,11 @@ def table(block):
                 continue
             lines += [
                 "",
-                f".. list-table:: {register['name']}.{field['name']} codes",
+                f".. list-table:: {register['name']}.{field['name']} values",
                 "   :header-rows: 1",
                 "",
-                "   * - code",
-                "     - state",
+                "   * - Code",
+                "     - State",
             ]
             for value_name, value in field["values"]:
                 lines += [f"   * - {value}", f"     - {value_name}"]

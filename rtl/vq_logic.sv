@@ -32,7 +32,7 @@ module vq_logic
 
   localparam int unsigned CountWidth = 10;
 
-  // Reset, released on ref
+  // Release the reset on ref
   logic rst_n;
 
   vq_reset_sync u_reset (
@@ -41,7 +41,7 @@ module vq_logic
     .rst_no (rst_n)
   );
 
-  // fb edges
+  // Count fb edges
   logic [CountWidth-1:0] fb_count;
 
   vq_fb_counter #(
@@ -54,7 +54,7 @@ module vq_logic
     .count_o   (fb_count)
   );
 
-  // Registers
+  // Decode the registers
   logic       en, stby;
   logic [3:0] div, limit;
   logic [1:0] window;
@@ -85,7 +85,7 @@ module vq_logic
     .fcount_i  (fcount)
   );
 
-  // Sequencer
+  // Run the sequence
   vq_sequencer #(
     .CountWidth (CountWidth)
   ) u_sequencer (

@@ -31,7 +31,7 @@ module vq_regs
   input  logic [7:0]           fcount_i
 );
 
-  // Access phase decode
+  // Decode the access phase
   logic access, known, legal, write;
 
   assign access    = psel_i & penable_i;
@@ -41,7 +41,7 @@ module vq_regs
   assign pready_o  = 1'b1;
   assign pslverr_o = access & (pwrite_i ? !legal : !known);
 
-  // Storage
+  // Store the writable fields
   logic [DataWidth-1:0] ctrl_q, div_q, ldcfg_q;
   logic                 lol_q;
 
@@ -60,7 +60,7 @@ module vq_regs
     end
   end
 
-  // Sticky loss of lock: a new event wins over a clear in the same cycle
+  // Hold loss of lock until cleared; a new event wins over a clear in the same cycle
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       lol_q <= STATUS_LOL_RESVAL;
@@ -71,7 +71,7 @@ module vq_regs
     end
   end
 
-  // Read data
+  // Drive the read data
   logic [DataWidth-1:0] status;
 
   always_comb begin

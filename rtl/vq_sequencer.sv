@@ -77,7 +77,7 @@ module vq_sequencer
   logic [7:0]            fcount_q, fcount_d;
   logic                  lol_q, lol_d;
 
-  // Window counter
+  // Count windows
   logic   start;
   logic   done;
   count_t count;
@@ -106,7 +106,7 @@ module vq_sequencer
     end
   endfunction
 
-  // Next state
+  // Choose the next state
   logic                restart;
   logic [4:0]          kept;
   count_t              slope;
@@ -137,7 +137,7 @@ module vq_sequencer
     kept        = band_q;
     slope       = count - low_count_q;
 
-    // Show every window of the search's length on FCOUNT
+    // Show every 64-cycle window on FCOUNT
     if (measuring_q && done && window_q == 9'(SearchCycles)) begin
       fcount_d = (count > count_t'(255)) ? 8'd255 : 8'(count);
     end
@@ -298,7 +298,7 @@ module vq_sequencer
       default: state_d = StateReset;
     endcase
 
-    // Lock detector windows start on entering ACQUIRE
+    // Open the first lock window on entering ACQUIRE
     if (state_d == StateAcquire && state_q != StateAcquire) begin
       start     = 1'b1;
       window_d  = 9'(32) << window_i;
@@ -306,7 +306,7 @@ module vq_sequencer
       good_d    = 1'b0;
     end
 
-    // New search at the new ratio, from the middle band
+    // Start a new search at the new ratio, from the middle band
     if (restart) begin
       state_d = StateSearch;
       phase_d = PhaseTrial;
@@ -322,7 +322,7 @@ module vq_sequencer
       start   = 1'b0;
     end
 
-    // A window is only read in the state, and the search step, that opened it
+    // Read a window only in the state and search step that opened it
     if (restart || !en_i || state_d != state_q) begin
       measuring_d = start;
     end else if (start) begin
@@ -368,7 +368,7 @@ module vq_sequencer
     end
   end
 
-  // Pins follow the next state from flops, so none of them glitches
+  // Drive the pins from flops that follow the next state, so none glitches
   logic ring_en_d, pump_en_d, div_rst_n_d, vc_lo_d, vc_mid_d, vc_hi_d;
   logic ring_en_q, pump_en_q, div_rst_n_q, vc_lo_q, vc_mid_q, vc_hi_q;
 

@@ -1,12 +1,13 @@
 """Self-checking cases of vq_logic in a loop around the model"""
 
 import functools
+import math
 import os
 
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import OFFSETS, REFERENCE_PS, Apb, Checks, Loop, expected_count, field, record
+from harness import OFFSETS, REFERENCE_PS, Apb, Checks, Loop, edges, expected_count, field, record
 from model.bands import BandTable
 from model.cycle import LoopParameters
 
@@ -85,12 +86,17 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     checks.check(f"{label}: band {band} nearest the target at vref", misses[band] <= min(misses.values()) + 1,
                  f"off by {misses[band]} counts, best {min(misses.values())}")
 
-    # Trim code from the counts the band gives at vlo and vhi over 256 cycles
-    count_low = expected_count(bands, band, bands.vlo, ratio, 256, FREF_HZ, scale)
-    count_high = expected_count(bands, band, bands.vhi, ratio, 256, FREF_HZ, scale)
-    trim = expected_trim(count_low, count_high)
-    checks.check(f"{label}: trim code", pins["trim"] == trim,
-                 f"logic {pins['trim']}, model {trim} from counts {count_low} and {count_high}")
+    # Counts at vlo and vhi over 256 cycles. A window holds the whole fb periods it
+    # spans or one more, by the phase of fb, so the logic's own counts set the code.
+    spans = [edges(bands, band, level, ratio, 256, FREF_HZ, scale) for level in (bands.vlo, bands.vhi)]
+    counts = loop.slope_counts
+    if checks.check(f"{label}: counts at vlo and vhi", counts is not None and
+                    all(abs(count - span) < 1.5 for count, span in zip(counts, spans)),
+                    f"logic {counts}, table {spans[0]:.2f} and {spans[1]:.2f}"):
+        trim = expected_trim(*counts)
+        floor_trim = expected_trim(*(math.floor(span) for span in spans))
+        checks.check(f"{label}: trim code", pins["trim"] == trim,
+                     f"logic {pins['trim']}, model {trim} on the logic's counts, {floor_trim} on the table's")
 
     # Registers agree with the pins
     value, _ = await apb.read("BAND")
@@ -127,7 +133,7 @@ async def cold_start(dut, checks, ratio):
     await enable(loop, apb, ratio)
     if await locked(loop, apb, checks, ratio, "cold start"):
         value, _ = await apb.read("FCOUNT")
-        checks.check("FCOUNT reads the lock window count", value == 64, f"reads {value}")
+        checks.check("FCOUNT reads the lock window count within one", abs(value - 64) <= 1, f"reads {value}")
 
 
 @case
@@ -162,8 +168,10 @@ async def loss_of_lock(dut, checks):
         return
     band = loop.pins()["band"]
 
-    # Move the ring so the band's lowest frequency sits 20 % over the target
-    scale = 1.2 * 12 * FREF_HZ / BANDS.frequency_hz(band, BANDS.vlo)
+    # Move the ring so that the band's lowest frequency sits 60 % over the target. The
+    # model lets vctrl run on past the supply, so a smaller step is followed with too
+    # few slipped cycles for any window to count 2 away.
+    scale = 1.6 * 12 * FREF_HZ / BANDS.frequency_hz(band, BANDS.vlo)
     loop.plant.disturb(frequency_scale=scale)
     waited = await loop.until("SEARCH", STATE_LIMIT)
     checks.check("searches again after the ring moves", waited is not None, f"in {waited} cycles")
@@ -401,11 +409,14 @@ async def apb_errors(dut, checks):
     if not await locked(loop, apb, checks, 12, "lock"):
         return
 
+    # FCOUNT is left out because it follows the ring: in lock it reads 63, 64 or 65
     async def snapshot():
         values = {}
         for name in OFFSETS:
-            values[name], error = await apb.read(name)
+            value, error = await apb.read(name)
             checks.check(f"read {name} answers without error", error == 0)
+            if name != "FCOUNT":
+                values[name] = value
         return values, loop.pins(), loop.state
 
     before = await snapshot()

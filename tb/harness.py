@@ -105,6 +105,7 @@ class Loop:
         self.state = "RESET"
         self.observed = {}
         self.visits = [(0, "RESET")]
+        self.slope_counts = None
         self._watchers = []
         self._edges = collections.deque()
         self._more = Event()
@@ -142,6 +143,9 @@ class Loop:
             self.observed = unpack(int(word.value))
             self.state = STATE_NAMES.get(self.observed["state"], "?")
             if self.state != self.visits[-1][1]:
+                if self.state == "CLOSE" and self.visits[-1][1] == "SEARCH":
+                    counts = int(self.dut.slope_counts_o.value)
+                    self.slope_counts = (counts >> 10, counts & 0x3FF)
                 self.visits.append((self.cycle + 1, self.state))
             times = self.plant.edge(self.pins())
             for time in times:
@@ -254,6 +258,11 @@ class Apb:
         return value, error
 
 
+def edges(bands, band, vctrl_v, ratio, window, fref_hz=250e6, scale=1.0):
+    """fb edges that a window of ref cycles spans at a band and control voltage, not rounded."""
+    return window * scale * bands.frequency_hz(band, vctrl_v) / (ratio * fref_hz)
+
+
 def expected_count(bands, band, vctrl_v, ratio, window, fref_hz=250e6, scale=1.0):
-    """fb edges a window of ref cycles holds at a band and control voltage."""
-    return math.floor(window * scale * bands.frequency_hz(band, vctrl_v) / (ratio * fref_hz))
+    """fb edges that a window of ref cycles holds at a band and control voltage."""
+    return math.floor(edges(bands, band, vctrl_v, ratio, window, fref_hz, scale))

@@ -15,8 +15,11 @@ module logic_tb
   output logic                 pready_o,
   output logic                 pslverr_o,
 
-  // Sequencer state and every pin of vq_pll in one word, read once a cycle
-  output logic [21:0]          observed_o
+  // Pack the state and every pin of vq_pll in one word, read once a cycle
+  output logic [21:0]          observed_o,
+
+  // Show the counts at vc_lo and vc_hi that set the trim code
+  output logic [19:0]          slope_counts_o
 );
 
   logic [4:0] band;
@@ -49,5 +52,8 @@ module logic_tb
 
   assign observed_o = {dut.u_sequencer.state_q, band, p, trim,
                        pump_en, ring_en, bias_en, div_rst_n, vc_lo, vc_mid, vc_hi};
+
+  // The window counter holds the vc_hi count until CLOSE ends
+  assign slope_counts_o = {dut.u_sequencer.low_count_q, dut.u_sequencer.count};
 
 endmodule

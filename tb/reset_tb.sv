@@ -50,10 +50,10 @@ module reset_tb;
 
   always #(RefHalf) clk = ~clk;
 
-  // fb runs free at a rate unrelated to ref, so the fb domain is busy across every reset
+  // Run fb free at a rate unrelated to ref, so the fb domain is busy across every reset
   always #(FbHalf) fb = ~fb;
 
-  // Output check: each port counts once, however often it is unknown
+  // Check the outputs; a port counts once, however often it is unknown
   localparam int Ports = 14;
   bit    seen [Ports];
   int    unknown = 0;
@@ -101,7 +101,7 @@ module reset_tb;
     end
   end
 
-  // APB3 transfer with no wait state
+  // Make an APB3 transfer with no wait state
   task automatic apb(input logic write, input logic [AddrWidth-1:0] address,
                      input logic [DataWidth-1:0] data);
     @(posedge clk);
@@ -158,7 +158,7 @@ module reset_tb;
     cycles(8);
     read_all();
 
-    // Illegal and unknown writes after reset, and a standby request
+    // Write illegal values and unknown offsets after reset, then request standby
     phase = "after reset";
     apb(1'b1, DIV_OFFSET, 8'd3);
     apb(1'b1, 4'hf, 8'hff);

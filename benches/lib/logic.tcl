@@ -302,7 +302,7 @@ proc logic::bench {folder bands} {
         error "logic: cocotb wrote no results ($junit)"
     }
     set xml [spice::slurp $junit]
-    set tests [regexp -all -inline {<testcase name="([^"]+)"} $xml]
+    set tests [regexp -all -inline {<testcase[^>]*?\sname="([^"]+)"} $xml]
     if {[llength $tests] == 0} {
         error "logic: cocotb ran no case"
     }
