@@ -319,3 +319,48 @@ any table. A failed check is printed by name.
    * - apb_errors
      - In LOCKED, reads of unknown offsets and fourteen illegal accesses each answer pslverr, and the registers,
        pins and state stay as they were
+
+Results
+~~~~~~~
+
+Every figure below comes from RTL simulation against the reference-cycle model with its nominal loop values
+(``LoopParameters.nominal()``: 41 µA pump, 8 kΩ and 10 pF filter, 10 kΩ preset switch, −2 nA hold leakage), and
+from synthesis. The band table comes from the ring schematic at tt, 25 °C. No figure is from a transistor run of
+the loop.
+
+.. list-table:: Logic results
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Failed checks of the loop bench
+     - 0 of 21 cases
+     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 47 s of CPU
+   * - Outputs unknown during or after reset
+     - 0
+     - The same run, reset test
+   * - Phase error within 20 ps after 100 µs of standby
+     - 256 ns after leaving STANDBY
+     - The same run, case standby_wake (model)
+   * - vctrl drift over 100 µs of standby
+     - −19.0 mV
+     - The same run, case standby_wake (model)
+   * - Area of the logic
+     - 167.3 µm², 1,287 cells of which 179 are flops
+     - ``make synth``, Yosys onto the typical RVT Liberty
+   * - Power of the logic at 250 MHz
+     - 0.067 mW
+     - ``logic::power_mw`` (Yosys and OpenSTA, typical Liberty, 0.1 toggles a net a cycle, ideal clock)
+
+The same cases also pass with the band table of the ring at 125 °C (``tests/cases/bands_tt_0p70v_125c.json``),
+which shows that they do not depend on the exact bands.
+
+Note that the trim code is judged on the counts that the logic took, which the bench checks against the band
+table within 1.5 counts. A window holds the whole fb periods that it spans or one more, depending on the phase
+of fb, so the code can differ from the one that whole-period counts of the table give when the slope sits near a
+threshold. At N = 12 the table spans 228.44 and 290.99 periods, the logic counted 228 and 291 and chose code 1,
+and whole periods (228 and 290) would give code 2.
+
+The power figure has no clock tree, and the model lets vctrl run past the supply, so the loss-of-lock case moves
+the ring by 60 % to make the loop slip cycles before it follows.
