@@ -1,14 +1,14 @@
 """Self-checking cases of vq_logic in a loop around the model"""
 
 import functools
-import math
 import os
 
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import OFFSETS, REFERENCE_PS, Apb, Checks, Loop, edges, expected_count, field, record
+from harness import OFFSETS, REFERENCE_PS, Apb, Checks, Loop, edges, field, record
 from model.bands import BandTable
+from model import trim as trim_rule
 from model.cycle import LoopParameters
 
 BANDS = BandTable.read(os.environ.get("LOGIC_BANDS", "tests/cases/bands_tt_0p70v_25c.json"))
@@ -27,7 +27,6 @@ RELOCK_LIMIT_S = 0.5e-6
 STANDBY_S = 100e-6
 HOLD_CYCLES = 20
 
-SLOPE_TARGET = 51
 TOP_BAND = 31
 
 
@@ -44,12 +43,6 @@ def case(function):
         record(checks)
 
     return cocotb.test()(run)
-
-
-def expected_trim(low, high):
-    """Trim code of the rule shared with the model, from the counts at vlo and vhi."""
-    slope = high - low
-    return min(range(8), key=lambda code: (abs((5 + code) * slope - 8 * SLOPE_TARGET), code))
 
 
 async def setup(dut, bands=BANDS):
@@ -82,21 +75,24 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     high = scale * bands.frequency_hz(band, bands.vhi)
     checks.check(f"{label}: band {band} reaches the target in the window", low <= target <= high,
                  f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz for {target / 1e9:.3f}")
-    misses = {code: abs(expected_count(bands, code, VREF, ratio, 64, FREF_HZ, scale) - 64) for code in range(1, 32)}
+    misses = {code: abs(trim_rule.count(scale * bands.frequency_hz(code, VREF), ratio, FREF_HZ, 64) - 64)
+              for code in range(1, 32)}
     checks.check(f"{label}: band {band} nearest the target at vref", misses[band] <= min(misses.values()) + 1,
                  f"off by {misses[band]} counts, best {min(misses.values())}")
 
     # Counts at vlo and vhi over 256 cycles. A window holds the whole fb periods it
     # spans or one more, by the phase of fb, so the logic's own counts set the code.
-    spans = [edges(bands, band, level, ratio, 256, FREF_HZ, scale) for level in (bands.vlo, bands.vhi)]
+    window = trim_rule.WINDOW_CYCLES
+    spans = [edges(bands, band, level, ratio, window, FREF_HZ, scale) for level in (bands.vlo, bands.vhi)]
     counts = loop.slope_counts
     if checks.check(f"{label}: counts at vlo and vhi", counts is not None and
                     all(abs(count - span) < 1.5 for count, span in zip(counts, spans)),
                     f"logic {counts}, table {spans[0]:.2f} and {spans[1]:.2f}"):
-        trim = expected_trim(*counts)
-        floor_trim = expected_trim(*(math.floor(span) for span in spans))
+        trim = trim_rule.code(counts[1] - counts[0])
+        _, whole = trim_rule.code_from_frequencies(scale * bands.frequency_hz(band, bands.vlo),
+                                                   scale * bands.frequency_hz(band, bands.vhi), ratio, FREF_HZ)
         checks.check(f"{label}: trim code", pins["trim"] == trim,
-                     f"logic {pins['trim']}, model {trim} on the logic's counts, {floor_trim} on the table's")
+                     f"logic {pins['trim']}, model {trim} on the logic's counts, {whole} on the table's")
 
     # Registers agree with the pins
     value, _ = await apb.read("BAND")

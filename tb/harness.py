@@ -1,7 +1,6 @@
 """Loop harness around vq_logic"""
 
 import collections
-import math
 import os
 import pathlib
 import tomllib
@@ -262,7 +261,3 @@ def edges(bands, band, vctrl_v, ratio, window, fref_hz=250e6, scale=1.0):
     """fb edges that a window of ref cycles spans at a band and control voltage, not rounded."""
     return window * scale * bands.frequency_hz(band, vctrl_v) / (ratio * fref_hz)
 
-
-def expected_count(bands, band, vctrl_v, ratio, window, fref_hz=250e6, scale=1.0):
-    """fb edges that a window of ref cycles holds at a band and control voltage."""
-    return math.floor(edges(bands, band, vctrl_v, ratio, window, fref_hz, scale))
