@@ -13,7 +13,7 @@ too, so you must bring the bus into the ref domain before it reaches the block.
    * - Module
      - Contents
    * - vq_logic
-     - Top level: reset synchroniser, fb counter, register block and sequencer
+     - Top level with the reset synchroniser, fb counter, register block and sequencer
    * - vq_sequencer
      - State machine, band search, Kvco count and trim, lock detector, the pins of vq_pll
    * - vq_meter
@@ -136,7 +136,7 @@ Reading BAND then gives the band and trim code that calibration chose.
      - vc_mid
      - N is changed, to SEARCH
 
-Clearing CTRL.EN returns the sequencer to RESET from any state. A reset puts every pin at its RESET value: band 16,
+Clearing CTRL.EN returns the sequencer to RESET from any state. A reset puts every pin at its RESET value, with band 16,
 trim code 3 and N = 12 (p = 4).
 
 Band search
@@ -278,7 +278,7 @@ asserts reset again in the middle of the search and writes illegal values after 
 counts once.
 
 The loop bench (``tb/bench.py``, cocotb on Icarus) closes the loop around the reference-cycle model
-(``model/cycle.py``): at each ref edge the plant takes the pins and returns the fb edges of the period, which the
+(``model/cycle.py``). At each ref edge the plant takes the pins and returns the fb edges of the period, which the
 bench drives onto fb. The band table is ``tests/cases/bands_tt_0p70v_25c.json``, made by ``measure/bandtable.py``
 from a ring bench run that the table names. Every case derives its targets from the table, so the cases hold for
 any table. A failed check is printed by name.
@@ -324,8 +324,8 @@ Results
 ~~~~~~~
 
 Every figure below comes from RTL simulation against the reference-cycle model with its nominal loop values
-(``LoopParameters.nominal()``: 41 µA pump, 8 kΩ and 10 pF filter, 10 kΩ preset switch, −2 nA hold leakage), and
-from synthesis. The band table comes from the ring schematic at tt, 25 °C. No figure is from a transistor run of
+(``LoopParameters.nominal()``, with a 41 µA pump, an 8 kΩ and 10 pF filter, a 10 kΩ preset switch and −2 nA of
+hold leakage), or from synthesis. The band table comes from the ring schematic at tt, 25 °C. No figure is from a transistor run of
 the loop.
 
 .. list-table:: Logic results
@@ -362,5 +362,6 @@ of fb, so the code can differ from the one that whole-period counts of the table
 threshold. At N = 12 the table spans 228.44 and 290.99 periods, the logic counted 228 and 291 and chose code 1,
 and whole periods (228 and 290) would give code 2.
 
-The power figure has no clock tree, and the model lets vctrl run past the supply, so the loss-of-lock case moves
-the ring by 60 % to make the loop slip cycles before it follows.
+The power figure counts no clock tree. The model lets vctrl run on past the supply rails, so the loss-of-lock
+case moves the ring until the band's lowest frequency sits 60 % over the target, which makes the loop slip
+enough cycles before it follows for a window to count 2 away.

@@ -47,7 +47,12 @@ module vq_sequencer
   // Slope count S_T expected over SlopeCycles between vc_lo and vc_hi
   localparam int unsigned SlopeTarget  = 51;
 
-  localparam int unsigned TimerWidth   = 8;
+  // Size the wait timer for the longest wait
+  localparam int unsigned LongestWait  = (BiasCycles > PresetCycles ? BiasCycles : PresetCycles) >
+                                         (SettleCycles > WakeCycles ? SettleCycles : WakeCycles) ?
+                                         (BiasCycles > PresetCycles ? BiasCycles : PresetCycles) :
+                                         (SettleCycles > WakeCycles ? SettleCycles : WakeCycles);
+  localparam int unsigned TimerWidth   = $clog2(LongestWait + 1);
 
   typedef enum logic [1:0] {
     PhaseTrial,

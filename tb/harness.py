@@ -22,16 +22,13 @@ def register_map():
     block = tomllib.loads((ROOT / "rtl" / "vq_regs.toml").read_text())
     offsets = {}
     fields = {}
+    states = {}
     for register in block["register"]:
         offsets[register["name"]] = register["offset"]
         for field in register.get("field", []):
             high, low = field["bits"]
             fields[(register["name"], field["name"])] = (low, high - low + 1)
-    states = {}
-    for register in block["register"]:
-        for field in register.get("field", []):
-            for name, value in field.get("values", []):
-                states[name] = value
+            states.update(dict(field.get("values", [])))
     return offsets, fields, states
 
 
