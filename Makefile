@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 
-.PHONY: all typical test signoff review plots lint synth logic $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -41,6 +41,12 @@ synth:
 
 logic: $(VENV)/done
 	$(SIM) logic --corner $(TYPICAL) | tee build/logic.txt
+
+# the logic bench on the band table of the ring at 125 C, outside signoff
+logic-hot: $(VENV)/done
+	mkdir -p build/logic/hot
+	SIGNOFF_DIR=$(CURDIR)/build/logic/hot PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+		tclsh benches/logic.tcl tests/cases/bands_tt_0p70v_125c.json | tee build/logic-hot.txt
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

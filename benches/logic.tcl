@@ -2,8 +2,13 @@
 source benches/lib/spice.tcl
 source benches/lib/logic.tcl
 
+# Take the ring run at tt and 25 C, or the band table given
 set folder [spice::env SIGNOFF_DIR]
 set bands [file join $logic::root tests cases bands_tt_0p70v_25c.json]
+if {[llength $argv] > 0} {
+    set bands [file normalize [lindex $argv 0]]
+}
+puts "logic: band table $bands"
 set started [clock milliseconds]
 
 # Reset test in Icarus

@@ -353,8 +353,8 @@ the loop.
      - 0.067 mW
      - ``logic::power_mw`` (Yosys and OpenSTA, typical Liberty, 0.1 toggles a net a cycle, ideal clock)
 
-The same cases also pass with the band table of the ring at 125 °C (``tests/cases/bands_tt_0p70v_125c.json``),
-which shows that they do not depend on the exact bands.
+The same cases also pass with the band table of the ring at 125 °C (``tests/cases/bands_tt_0p70v_125c.json``,
+run with ``make logic-hot`` in 36 s of CPU), which shows that they do not depend on the exact bands.
 
 Note that the trim code is judged on the counts that the logic took, which the bench checks against the band
 table within 1.5 counts. A window holds the whole fb periods that it spans or one more, depending on the phase
