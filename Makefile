@@ -9,6 +9,9 @@ PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 
+# the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
+export FLOW_HOME ?= /opt/orfs/flow
+
 .PHONY: all typical test signoff review plots lint synth logic logic-hot $(REVIEW_BENCHES) clean
 
 all: typical
