@@ -317,8 +317,9 @@ any table. A failed check is printed by name.
    * - ring_does_not_tune
      - A flat copy of the band table. The slope count is under S_T/4 and the logic ends in CAL_FAIL.
    * - apb_errors
-     - In LOCKED, reads of unknown offsets and fourteen illegal accesses each answer pslverr, and the registers,
-       pins and state stay as they were
+     - In LOCKED, two reads of unknown offsets and twelve illegal writes each answer pslverr, and the registers,
+       pins and state stay as they were. A DIV write of the N in use keeps the lock, and clearing CTRL.EN returns
+       to RESET.
 
 Results
 ~~~~~~~

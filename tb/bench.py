@@ -443,3 +443,14 @@ async def apb_errors(dut, checks):
                      "" if after == before else f"{before} became {after}")
     checks.check("no search after the errors", "SEARCH" not in loop.visited(mark), f"states {loop.visited(mark)}")
     checks.check("legal write of the same LDCFG answers without error", await apb.write("LDCFG", 0x3D) == 0)
+
+    # Rewriting the N in use keeps the lock, and clearing EN returns to RESET
+    checks.check("legal write of the same DIV answers without error", await apb.write("DIV", 12) == 0)
+    await loop.cycles(200)
+    checks.check("the same N keeps the lock", "SEARCH" not in loop.visited(mark) and loop.state == "LOCKED",
+                 f"states {loop.visited(mark)}")
+    await apb.write("CTRL", 0x00)
+    await loop.cycles(2)
+    pins = loop.pins()
+    checks.check("clearing EN returns to RESET", loop.state == "RESET" and not pins["ring_en"]
+                 and not pins["pump_en"] and pins["vc_mid"], f"{loop.state} {pins}")

@@ -69,12 +69,24 @@ proc logic::liberty {{corner TT}} {
     return $files
 }
 
-# Run a command with its output in a log; a non-zero exit fails with the log's tail
-proc logic::run {name folder command} {
+# Run a command with its output in a log; a non-zero exit fails with the log's tail.
+# Lines that match the echo pattern are printed as they come, from its first group.
+proc logic::run {name folder command {echo ""}} {
     set log [file join $folder $name.log]
     puts "logic: running $name"
+    flush stdout
     set started [clock milliseconds]
-    set failed [catch {exec -ignorestderr {*}$command >& $log} message]
+    set channel [open $log w]
+    set pipe [open |[concat $command [list 2>@1]] r]
+    while {[gets $pipe line] >= 0} {
+        puts $channel $line
+        if {$echo ne "" && [regexp -- $echo $line -> shown]} {
+            puts $shown
+            flush stdout
+        }
+    }
+    close $channel
+    set failed [catch {close $pipe} message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set output [spice::slurp $log]
     if {$failed} {
@@ -247,12 +259,7 @@ proc logic::reset_test {folder} {
     set image [file join $folder reset_tb.vvp]
     logic::run reset_build $folder [list [logic::tool iverilog] -g2012 -o $image -s reset_tb \
         {*}[logic::sources] [file join $root tb reset_tb.sv]]
-    set output [logic::run reset $folder [list [logic::tool vvp] -n $image]]
-    foreach line [split $output "\n"] {
-        if {[string match "reset:*" $line]} {
-            puts $line
-        }
-    }
+    set output [logic::run reset $folder [list [logic::tool vvp] -n $image] {^(reset: .*)$}]
     return [logic::unknown_outputs $output [file join $folder reset.log]]
 }
 
@@ -290,7 +297,8 @@ proc logic::bench {folder bands} {
     array set ::env [list PYGPI_PYTHON_BIN $python GPI_USERS "$libpython;$entry" COCOTB_TEST_MODULES bench \
         COCOTB_TOPLEVEL logic_tb TOPLEVEL_LANG verilog COCOTB_RANDOM_SEED 1 COCOTB_RESULTS_FILE $junit \
         PYTHONPATH [join [list [file join $root tb] $root] :] LOGIC_BANDS $bands LOGIC_RESULTS $results]
-    set failed [catch {logic::run bench $folder [list [logic::tool vvp] -m $vpi $image -none]} message]
+    set echo {cocotb\.\S+\s+((?:running bench\.|logic: |FAIL ).*)}
+    set failed [catch {logic::run bench $folder [list [logic::tool vvp] -m $vpi $image -none] $echo} message]
     array unset ::env
     array set ::env $saved
     if {$failed} {
