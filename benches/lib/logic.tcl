@@ -8,12 +8,12 @@ namespace eval logic {
     # Cells the kit's flow keeps out of synthesis
     variable dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 
-    # Toggles per net in each reference cycle for report_power. In LOCKED the
-    # only registers that move are the fb Gray counter and its synchroniser
-    # (one bit of ten a cycle), the fb binary counter (two toggles a cycle over
-    # ten bits) and the window counter (two over eight), about 0.03 of all
-    # register outputs. Taking 0.1 for every net covers the adders behind them
-    # and the search, whose counters run at the same rates.
+    # Toggles per net in each reference cycle for report_power. In LOCKED only
+    # the fb counter (two toggles a cycle over its binary bits, one over its
+    # Gray bits), the two synchroniser stages (one each) and the window counter
+    # (two over eight bits) move, about 7 toggles a cycle over 179 flops, or
+    # 0.04 a flop. Taking 0.1 for every net covers the subtractor and comparators
+    # behind them, and the search, whose counters run at the same rates.
     variable activity 0.1
 }
 
