@@ -136,8 +136,8 @@ Reading BAND then gives the band and trim code that calibration chose.
      - vc_mid
      - N is changed, to SEARCH
 
-Clearing CTRL.EN returns the sequencer to RESET from any state. A reset puts every pin at its RESET value, with band 16,
-trim code 3 and N = 12 (p = 4).
+Clearing CTRL.EN returns the sequencer to RESET from any state. A reset puts every pin at its RESET value, with
+band 16, trim code 3 and N = 12 (p = 4).
 
 Band search
 ~~~~~~~~~~~
@@ -149,7 +149,7 @@ counts one window, and the bit is kept when the count is 64 or less. The search 
 counts 64 or less and its upper neighbour, which it has always tried too, and it takes whichever of the two counts
 nearer 64, the lower one on a tie.
 
-The two end codes are judged at the end of the window that faces the target. When band 31 still counts under 64 at
+The two end codes are judged at the end of the control window that faces the target. When band 31 still counts under 64 at
 vref, the search counts band 31 again with vctrl at vhi and keeps it when that count reaches 64. When band 1
 already counts over 64, it counts band 1 at vlo and keeps it when that count is 64 or less. Otherwise the
 sequencer goes to CAL_FAIL, because no band reaches the target.
