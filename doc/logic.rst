@@ -149,10 +149,10 @@ counts one window, and the bit is kept when the count is 64 or less. The search 
 counts 64 or less and its upper neighbour, which it has always tried too, and it takes whichever of the two counts
 nearer 64, the lower one on a tie.
 
-The two end codes are judged at the end of the control window that faces the target. When band 31 still counts under 64 at
-vref, the search counts band 31 again with vctrl at vhi and keeps it when that count reaches 64. When band 1
-already counts over 64, it counts band 1 at vlo and keeps it when that count is 64 or less. Otherwise the
-sequencer goes to CAL_FAIL, because no band reaches the target.
+The two end codes are judged at the end of the control window that faces the target. When band 31 still counts under
+64 at vref, the search counts band 31 again with vctrl at vhi and keeps it when that count reaches 64. When band 1
+already counts over 64, it counts band 1 at vlo and keeps it when that count is 64 or less. Otherwise the sequencer
+goes to CAL_FAIL, because no band reaches the target.
 
 Gain count and trim
 ~~~~~~~~~~~~~~~~~~~
@@ -325,9 +325,9 @@ Results
 ~~~~~~~
 
 Every figure below comes from RTL simulation against the reference-cycle model with its nominal loop values
-(``LoopParameters.nominal()``, with a 41 µA pump, an 8 kΩ and 10 pF filter, a 10 kΩ preset switch and −2 nA of
-hold leakage), or from synthesis. The band table comes from the ring schematic at tt, 25 °C. No figure is from a transistor run of
-the loop.
+(``LoopParameters.nominal()``, with a 41 µA pump, an 8 kΩ and 10 pF filter, a 10 kΩ preset switch and −2 nA of hold
+leakage), or from synthesis. The band table comes from the ring schematic at tt, 25 °C. No figure is from a
+transistor run of the loop.
 
 .. list-table:: Logic results
    :header-rows: 1

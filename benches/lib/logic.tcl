@@ -57,8 +57,10 @@ proc logic::liberty {{corner TT}} {
     }
     set folder [file join $::env(FLOW_HOME) platforms asap7 lib NLDM]
     set files {}
-    foreach pattern [list "asap7sc7p5t_SEQ_RVT_${corner}_nldm_*.lib" "asap7sc7p5t_SIMPLE_RVT_${corner}_nldm_211120.lib*" \
-                         "asap7sc7p5t_INVBUF_RVT_${corner}_nldm_*.lib*" "asap7sc7p5t_AO_RVT_${corner}_nldm_*.lib*" \
+    foreach pattern [list "asap7sc7p5t_SEQ_RVT_${corner}_nldm_*.lib" \
+                         "asap7sc7p5t_SIMPLE_RVT_${corner}_nldm_211120.lib*" \
+                         "asap7sc7p5t_INVBUF_RVT_${corner}_nldm_*.lib*" \
+                         "asap7sc7p5t_AO_RVT_${corner}_nldm_*.lib*" \
                          "asap7sc7p5t_OA_RVT_${corner}_nldm_*.lib*"] {
         set found [lsort [glob -nocomplain -directory $folder $pattern]]
         if {[llength $found] == 0} {
@@ -224,7 +226,8 @@ proc logic::power_total {output reference_ns log} {
     set report [string range $output $start end]
     set total {}
     foreach group {Sequential Combinational Clock Total} {
-        if {![regexp -line "^$group\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)" $report -> internal switching leakage sum]} {
+        set row "^$group\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)"
+        if {![regexp -line $row $report -> internal switching leakage sum]} {
             error "logic: report_power has no $group row, see $log"
         }
         foreach value [list $internal $switching $leakage $sum] {
