@@ -337,7 +337,7 @@ transistor run of the loop.
      - Run
    * - Failed checks of the loop bench
      - 0 of 21 cases
-     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 47 s of CPU
+     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 33 to 47 s of CPU over five runs
    * - Outputs unknown during or after reset
      - 0
      - The same run, reset test
