@@ -9,7 +9,10 @@ PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
 REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 
-.PHONY: all typical test signoff review plots $(REVIEW_BENCHES) clean
+# the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
+export FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: all typical test signoff review plots lint synth logic logic-hot $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -28,8 +31,25 @@ plots: $(VENV)/done
 	$(PYTHON) -m measure.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
 		build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots
 
-test: $(VENV)/done
+test: $(VENV)/done lint synth
 	$(PYTHON) -m pytest -q tests
+
+# logic: Verilator lint, synthesis onto the typical ASAP7 Liberty, and the logic bench
+lint:
+	mkdir -p build/logic
+	tclsh benches/lib/logic.tcl lint build/logic
+
+synth:
+	tclsh benches/lib/logic.tcl synth build/logic/synth
+
+logic: $(VENV)/done
+	$(SIM) logic --corner $(TYPICAL) | tee build/logic.txt
+
+# the logic bench on the band table of the ring at 125 C, outside signoff
+logic-hot: $(VENV)/done
+	mkdir -p build/logic/hot
+	SIGNOFF_DIR=$(CURDIR)/build/logic/hot PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
+		tclsh benches/logic.tcl tests/cases/bands_tt_0p70v_125c.json | tee build/logic-hot.txt
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
