@@ -1,115 +1,131 @@
 # Band coverage of the ring
 source benches/lib/spice.tcl
+source benches/lib/loop.tcl
 source benches/lib/ring.tcl
 
-set vdd $::env(SIGNOFF_VDD)
+set vdd [spice::env SIGNOFF_VDD]
 set low_volts 0.20
-set high_volts [expr {$vdd - 0.20}]
+set high_volts [format %.3f [expr {$vdd - 0.20}]]
 set bottom 2.0
 set top 3.75
+set probe_band 15
+set repair_limit 2
 
-# Frequency rises about as band^0.9 over the covering bands, which the search uses to guess the next band
-set exponent 0.9
-set first_guess 10
+# Bands from the lowest that reaches down to the bottom of the range at the
+# window's low end to the lowest that reaches the top at its high end, found
+# from the frequency per band code at each end. Frequency follows the band
+# code within a few percent, so a prediction is checked against the walk.
+proc predict {unit_low unit_high} {
+    global bottom top
+    set lowest [expr {int(floor($bottom / $unit_low))}]
+    set highest [expr {int(ceil($top / $unit_high))}]
+    return [list [expr {max(1, min(31, $lowest))}] [expr {max(1, min(31, $highest))}]]
+}
 
-# Both window ends of one band, measured once
-proc band_ends {band} {
-    global measured low_volts high_volts
-    if {[dict exists $measured $band]} {
-        return [dict get $measured $band]
+# Points that the rows need: every covering band at both window ends, the band
+# below at the low end and the band above at the high end. The control steps
+# once, from the low end going up the bands to the high end coming down.
+proc plan {lowest highest} {
+    global low_volts high_volts
+    set points {}
+    for {set band [expr {max(1, $lowest - 1)}]} {$band <= $highest} {incr band} {
+        lappend points [list $band $low_volts]
     }
-    set ring::slowest [expr {max(1.0, 0.9 * [guess_low $band])}]
-    lassign [ring::measure $band [list $low_volts $high_volts] ring_b$band] low low_swing high high_swing
+    for {set band [expr {min(31, $highest + 1)}]} {$band >= $lowest} {incr band -1} {
+        lappend points [list $band $high_volts]
+    }
+    return $points
+}
+
+# Highest band whose low end is at or below the bottom, and lowest band whose
+# high end is at or above the top, among those measured
+proc covering {measured} {
+    global low_volts high_volts bottom top
+    set lowest {}
+    set highest {}
+    foreach key [lsort -dictionary [dict keys $measured]] {
+        lassign $key band volts
+        set frequency [dict get $measured $key]
+        if {$volts == $low_volts && $frequency <= $bottom && ($lowest eq {} || $band > $lowest)} {
+            set lowest $band
+        }
+        if {$volts == $high_volts && $frequency >= $top && ($highest eq {} || $band < $highest)} {
+            set highest $band
+        }
+    }
+    return [list $lowest $highest]
+}
+
+# Points of a plan not measured yet
+proc missing {measured points} {
+    set left {}
+    foreach point $points {
+        if {![dict exists $measured $point]} {
+            lappend left $point
+        }
+    }
+    return $left
+}
+
+proc record {name points unit} {
+    global measured
+    foreach point $points result [ring::walk $name $points $unit] {
+        dict set measured $point [lindex $result 0]
+    }
+}
+
+puts "ring: corner $::env(SIGNOFF_CORNER) at $::env(SIGNOFF_TEMP) C, window $low_volts to [format %.3f $high_volts] V"
+set started [clock seconds]
+set measured [dict create]
+
+# Probe one band at both window ends on the bias and ring alone
+lassign [ring::probe ring_probe [list [list $probe_band $low_volts] [list $probe_band $high_volts]]] low high
+set unit_low [expr {[lindex $low 0] / $probe_band}]
+set unit_high [expr {[lindex $high 0] / $probe_band}]
+puts [format "ring: %.4f GHz per band code at %.2f V, %.4f at %.3f V" $unit_low $low_volts $unit_high $high_volts]
+
+# Walk the predicted bands, then any the walk shows to be missing
+lassign [predict $unit_low $unit_high] lowest highest
+puts "ring: bands $lowest to $highest predicted to cover $bottom to $top GHz"
+set unit [list [list $low_volts [expr {0.95 * $unit_low}]] [list $high_volts [expr {0.95 * $unit_high}]]]
+set points [missing $measured [plan $lowest $highest]]
+record ring_walk $points $unit
+for {set repair 1} {1} {incr repair} {
+    lassign [covering $measured] found_low found_high
+    if {$found_low eq {} || $found_high eq {}} {
+        error "ring: no measured band reaches $bottom GHz at $low_volts V or $top GHz at $high_volts V"
+    }
+    set points [missing $measured [plan $found_low $found_high]]
+    if {[llength $points] == 0} {
+        break
+    }
+    if {$repair > $repair_limit} {
+        error "ring: the covering bands still move after $repair_limit further walks"
+    }
+    puts "ring: bands $found_low to $found_high cover the range; walking [llength $points] more points"
+    record ring_walk_$repair $points $unit
+}
+set lowest $found_low
+set highest $found_high
+puts "ring: bands $lowest to $highest cover $bottom to $top GHz"
+
+# Tuning of each covering band and the overlap of each adjacent pair, as a
+# share of the narrower band's width
+set overlap_least {}
+set span [expr {$high_volts - $low_volts}]
+for {set band $lowest} {$band <= $highest} {incr band} {
+    set low [dict get $measured [list $band $low_volts]]
+    set high [dict get $measured [list $band $high_volts]]
     if {$high <= $low} {
         error "ring: band $band falls from $low to $high GHz across the window"
     }
-    dict set measured $band [list $low $high]
-    puts [format "ring: band %2d  %.3f GHz at %.3f V, %.3f GHz at %.3f V, swing %.0f to %.0f mV" \
-        $band $low $low_volts $high $high_volts [expr {$low_swing * 1000}] [expr {$high_swing * 1000}]]
-    return [list $low $high]
-}
-
-# Low-end frequency expected for a band from the nearest one measured
-proc guess_low {band} {
-    global measured exponent
-    set nearest {}
-    dict for {code ends} $measured {
-        if {$nearest eq {} || abs($code - $band) < abs($nearest - $band)} {
-            set nearest $code
-        }
+    puts [format "ring: band %2d spans %.4f to %.4f GHz, mean Kvco/f %.3f /V" $band $low $high \
+        [expr {log($high / $low) / $span}]]
+    if {$band == $highest} {
+        continue
     }
-    if {$nearest eq {}} {
-        return 2.4
-    }
-    return [expr {[lindex [dict get $measured $nearest] 0] * pow(double($band) / $nearest, $exponent)}]
-}
-
-# Next band to try on the way to a target at one window end
-proc step_toward {band value target} {
-    global exponent
-    set next [expr {int(round($band * pow($target / $value, 1.0 / $exponent)))}]
-    if {$next == $band} {
-        set next [expr {$value > $target ? $band - 1 : $band + 1}]
-    }
-    return [expr {max(1, min(31, $next))}]
-}
-
-# Highest band whose low end reaches down to the bottom of the range. The
-# search keeps a bracket (below: reaches, above: does not) so it never revisits.
-proc find_lowest {start} {
-    global bottom
-    set below 0
-    set above 32
-    set band $start
-    while {$above - $below > 1} {
-        set low [lindex [band_ends $band] 0]
-        if {$low <= $bottom} {
-            set below $band
-        } else {
-            set above $band
-        }
-        set band [expr {max($below + 1, min($above - 1, [step_toward $band $low $bottom]))}]
-    }
-    return [expr {max(1, min(31, $below))}]
-}
-
-# Lowest band whose high end reaches up to the top of the range
-proc find_highest {start} {
-    global top
-    set below 0
-    set above 32
-    set band $start
-    while {$above - $below > 1} {
-        set high [lindex [band_ends $band] 1]
-        if {$high >= $top} {
-            set above $band
-        } else {
-            set below $band
-        }
-        set band [expr {max($below + 1, min($above - 1, [step_toward $band $high $top]))}]
-    }
-    return [expr {max(1, min(31, $above))}]
-}
-
-set measured [dict create]
-puts "ring: corner $::env(SIGNOFF_CORNER) at $::env(SIGNOFF_TEMP) C, window $low_volts to [format %.3f $high_volts] V"
-set started [clock seconds]
-
-# Search both ends of the range
-set lowest [find_lowest $first_guess]
-set highest [find_highest [step_toward $lowest [lindex [band_ends $lowest] 1] $top]]
-puts "ring: bands $lowest to $highest cover $bottom to $top GHz"
-
-# Fill in the covering bands and one neighbour each side
-for {set band [expr {max(1, $lowest - 1)}]} {$band <= min(31, $highest + 1)} {incr band} {
-    band_ends $band
-}
-
-# Least overlap of adjacent covering bands, as a share of the narrower width
-set overlap_least {}
-for {set band $lowest} {$band < $highest} {incr band} {
-    lassign [dict get $measured $band] low high
-    lassign [dict get $measured [expr {$band + 1}]] next_low next_high
+    set next_low [dict get $measured [list [expr {$band + 1}] $low_volts]]
+    set next_high [dict get $measured [list [expr {$band + 1}] $high_volts]]
     set narrower [expr {min($high - $low, $next_high - $next_low)}]
     set overlap [expr {100.0 * ($high - $next_low) / $narrower}]
     puts [format "ring: bands %2d and %2d overlap %.1f %%" $band [expr {$band + 1}] $overlap]
@@ -120,12 +136,11 @@ for {set band $lowest} {$band < $highest} {incr band} {
 if {$overlap_least eq {}} {
     error "ring: a single band covers the range, so no overlap was measured"
 }
-
-puts "ring: [dict size $measured] bands measured in [expr {[clock seconds] - $started}] s"
+puts "ring: [dict size $measured] points measured in [expr {[clock seconds] - $started}] s"
 
 # The range reaches as far as the neighbours outside the covering bands
-set reach_low [lindex [dict get $measured [expr {max(1, $lowest - 1)}]] 0]
-set reach_high [lindex [dict get $measured [expr {min(31, $highest + 1)}]] 1]
+set reach_low [dict get $measured [list [expr {max(1, $lowest - 1)}] $low_volts]]
+set reach_high [dict get $measured [list [expr {min(31, $highest + 1)}] $high_volts]]
 spice::figure f_low_ghz $reach_low
 spice::figure f_high_ghz $reach_high
 spice::figure overlap_min_pct $overlap_least

@@ -134,6 +134,74 @@ def average_power(time, current, volts, start, stop):
     return volts * float(np.trapezoid(samples, grid)) / (stop - start)
 
 
+def walk_point(time, ring_p, ring_n, start, stop, intervals):
+    """Frequency (Hz) and ring swing (V) of one window of a ring walk.
+
+    ring_p and ring_n hold the outputs of the ring's four stages in order. In
+    a four-stage differential ring the zero crossings of the stage outputs
+    (o1p - o1n, o2p - o2n, ...) follow each other every eighth of a period, so
+    the last intervals gaps between them inside the window give the period.
+    The swing is the peak-to-peak of the p outputs over those crossings. A
+    window with too few crossings gives 0 for both.
+    """
+    if not start < stop:
+        raise MeasureError(f"window {start:g}..{stop:g} s is empty")
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the waveform")
+    if len(ring_p) != len(ring_n) or not ring_p:
+        raise MeasureError("the stage outputs must come in p and n pairs")
+    edges = []
+    for positive, negative in zip(ring_p, ring_n):
+        differential = positive - negative
+        edges += [crossings(time, differential, 0.0), crossings(time, differential, 0.0, False)]
+    edges = np.sort(np.concatenate(edges))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < intervals + 1:
+        return 0.0, 0.0
+    first, last = edges[-(intervals + 1)], edges[-1]
+    period = 2 * len(ring_p) * (last - first) / intervals
+    inside = (time >= first) & (time <= last)
+    outputs = np.array([positive[inside] for positive in ring_p])
+    return 1.0 / period, float(outputs.max() - outputs.min())
+
+
+def toggles(time, clock, start, stop, vdd):
+    """Whether a clock swings rail to rail, through vdd/2 both ways, inside a window."""
+    inside = (time >= start) & (time <= stop)
+    level = vdd / 2
+    rising = crossings(time, clock, level)
+    falling = crossings(time, clock, level, rising=False)
+    return bool(clock[inside].min() < 0.1 * vdd and clock[inside].max() > 0.9 * vdd
+                and np.any((rising >= start) & (rising <= stop)) and np.any((falling >= start) & (falling <= stop)))
+
+
+def _walk(arguments):
+    names = arguments.columns.split(",")
+    stages = [f"o{stage}" for stage in range(1, 5)]
+    for needed in [stage + side for stage in stages for side in "pn"]:
+        if needed not in names:
+            raise MeasureError(f"no column {needed} among {names}")
+    columns = read_columns(arguments.file, names)
+    time = columns["o1p"][0]
+    reaches(time, arguments.stop)
+    bounds = [float(value) for value in arguments.windows.split(",")]
+    if len(bounds) < 3 or len(bounds) % 3:
+        raise MeasureError(f"windows need step,start,stop triplets, got {len(bounds)} values")
+    ring_p = [columns[stage + "p"][1] for stage in stages]
+    ring_n = [columns[stage + "n"][1] for stage in stages]
+    for step, start, stop in zip(bounds[0::3], bounds[1::3], bounds[2::3]):
+        if not step <= start:
+            raise MeasureError(f"window {start:g}..{stop:g} s opens before its step at {step:g} s")
+        frequency, swing = walk_point(time, ring_p, ring_n, start, stop, arguments.intervals)
+        if frequency > 0 and "ck0" in columns and not toggles(*columns["ck0"], step, stop, arguments.vdd):
+            raise MeasureError(f"ck0 does not toggle rail to rail between {step:g} and {stop:g} s")
+        print(f"frequency_ghz = {frequency / 1e9:.6f}")
+        print(f"swing_v = {swing:.5f}")
+        if "supply" in columns:
+            inside = (time >= start) & (time <= stop)
+            print(f"supply_ma = {float(np.mean(columns['supply'][1][inside])) * 1e3:.5f}")
+
+
 def _paired(columns, arguments):
     """Phase errors of a run, printed cycle by cycle, and the feedback edges."""
     level = arguments.vdd / 2
@@ -210,6 +278,13 @@ def main(argv=None):
     edges.add_argument("--columns", default="ref,fb,ckd,vctrl,supply")
     edges.add_argument("--vdd", type=float, required=True)
     edges.add_argument("--stop", type=float, required=True)
+    walk = commands.add_parser("walk", help="frequency, ring swing and supply current of each window of a ring walk")
+    walk.add_argument("file", help="wrdata file with o1p to o4n, and optionally ck0 and the supply current")
+    walk.add_argument("--columns", required=True, help="names of the file's vectors, in order")
+    walk.add_argument("--windows", required=True, help="step,start,stop for each point, in s: the point begins at step and is timed between start and stop")
+    walk.add_argument("--intervals", type=int, default=4, help="eighths of a period timed at the end of each window")
+    walk.add_argument("--vdd", type=float, required=True)
+    walk.add_argument("--stop", type=float, required=True)
     for command in (lock, hold):
         command.add_argument("--vdd", type=float, required=True)
         command.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
@@ -218,7 +293,7 @@ def main(argv=None):
         command.add_argument("--run", default="loop", help="run name for the progress lines")
     arguments = parser.parse_args(argv)
     try:
-        {"lock": _lock, "hold": _hold, "edges": _edges}[arguments.command](arguments)
+        {"lock": _lock, "hold": _hold, "edges": _edges, "walk": _walk}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

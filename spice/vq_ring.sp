@@ -1,188 +1,609 @@
 * Banded ring oscillator
 .subckt vq_ring vdd vss vctrl iref en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n
 
-* tail bias
-Ndiode iref iref vss vss nmos_lvt l=40n nfin=8 $ 8 fins: gate near 0.31 V at 20 uA, inside the bias compliance
-Npbias pbias iref vss vss nmos_lvt l=40n nfin=2 $ 2 fins: a quarter of the diode current for the PMOS tails
-Npbiasd pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: same density as the tails it feeds
+* reference mirrors
+Nin iref iref vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 2.5 uA a fin from the 20 uA of vq_bias
+Npsink pref iref vss vss nmos_lvt l=40n nfin=8 $ matches Nin
+Nprefdiode pref pref vdd vdd pmos_lvt l=80n nfin=8 $ 80 nm: output resistance for the tail reference
+Nptotal vbm pref vdd vdd pmos_lvt l=80n nfin=48 $ 48 fins: 120 uA, four units of tail current
 
-* tuning pairs
-* The NMOS pair steals current from the diode and the PMOS pair adds to it, so each
-* pair works on the side of vrefi where its tails keep headroom and the sum peaks there.
-Ntunen vdd vctrl sna vss nmos_slvt l=40n nfin=8 $ 8 fins: weak inversion keeps sna above 0.05 V at vctrl = 0.2 V
-Ntunenr iref vrefi snb vss nmos_slvt l=40n nfin=8 $ matches Ntunen
-Rtunen sna snb {50k*rspread} $ spreads the steering over the window
-Ntailn sna iref vss vss nmos_lvt l=40n nfin=1 $ 1 fin: an eighth of the diode current, sets the tuning range
-Ntailnr snb iref vss vss nmos_lvt l=40n nfin=1 $ matches Ntailn
-Ntunep vss vctrl spa vdd pmos_slvt l=40n nfin=8 $ 8 fins: weak inversion keeps spa below vdd - 0.05 V at vctrl = 0.5 V
-Ntunepr iref vrefi spb vdd pmos_slvt l=40n nfin=8 $ matches Ntunep
-Rtunep spa spb {50k*rspread} $ same spread as Rtunen
-Ntailp spa pbias vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: about the current of Ntailn
-Ntailpr spb pbias vdd vdd pmos_lvt l=40n nfin=1 $ matches Ntailp
+* tail references
+* The diodes carry four units, so vbm and vbf settle in well under a nanosecond after a band step.
+* Both sit on Nrundiode, which copies the drop of the run switches under the tails.
+Nmaindiode vbm vbm sd vss nmos_lvt l=40n nfin=32 $ four times Nmaintail
+Nfeeddiode vbf vbf sd vss nmos_lvt l=40n nfin=8 $ four times Nfeedtail
+Nsteal vbm vbf sd vss nmos_lvt l=40n nfin=8 $ matches Nfeeddiode: the main tails get what the feed tails do not
+Nrundiode sd vdd vss vss nmos_lvt l=20n nfin=24 $ four times Nrun
+* Ground both references in park. Stage 2 sees one high input on each side, and with its
+* tails running the parked outputs would be joined through the shared run switch node.
+Nmainoff vbm enb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the 120 uA of Nptotal
+Nfeedoff vbf enb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the feed current
 
-* tuning centre and swing references
-Rtop vdd vrefi {65k*rspread} $ vrefi = 15/28 vdd: the tuning pairs' offset then puts the Kvco peak at vdd/2
-Rmid vrefi vsw {15k*rspread}
-Rbot vsw vss {60k*rspread} $ vsw = 3/7 vdd, a 0.4 V drop at 0.7 V, 5 uA in the ladder
+* control voltage to current
+* A rail-to-rail amplifier holds vr at vctrl across Rvi, so the feed current is vctrl / Rvi
+* whatever the corner. The pairs and their summing mirrors follow the pump's dummy buffer.
+Nntail ntail iref vss vss nmos_lvt l=40n nfin=2 $ 5 uA
+Nnplus nleft vctrl ntail vss nmos_slvt l=40n nfin=4 $ slvt: works from 0.30 V up at 0.665 V
+Nnminus nright vr ntail vss nmos_slvt l=40n nfin=4 $ matches Nnplus
+Nptail ptail pref vdd vdd pmos_lvt l=80n nfin=4 $ 10 uA
+Npplus pleft vctrl ptail vdd pmos_slvt l=40n nfin=4 $ slvt: works up to 0.40 V at 0.665 V
+Npminus pright vr ptail vdd pmos_slvt l=40n nfin=4 $ matches Npplus
+Nnleft nleft nleft vdd vdd pmos_slvt l=40n nfin=4 $ summing mirrors at unit ratio
+Nnright nright nright vdd vdd pmos_slvt l=40n nfin=4
+Npleft pleft pleft vss vss nmos_slvt l=40n nfin=4
+Npright pright pright vss vss nmos_slvt l=40n nfin=4
+Npcross pleft nright vdd vdd pmos_slvt l=40n nfin=4
+Nncross nleft pright vss vss nmos_slvt l=40n nfin=4
+Nup vx nleft vdd vdd pmos_slvt l=40n nfin=4
+Ndown vx pleft vss vss nmos_slvt l=40n nfin=4
+Cvx vx vss {150f*cspread} $ dominant pole: the loop settles in under 1 ns without ringing at every corner
+Ndrive vdrive vx vss vss nmos_lvt l=80n nfin=4 $ 4 fins: keeps vx near 0.35 V, inside both pairs' output range
+Nvidiode vdrive vdrive vdd vdd pmos_lvt l=80n nfin=12 $ 12 fins at 80 nm: saturated with 0.2 V to spare at vctrl = vdd - 0.20 V
+Nviout vr vdrive vdd vdd pmos_lvt l=80n nfin=12 $ matches Nvidiode
+Rvi vr vss {46k*rspread} $ sets Kvco/f near 0.7 /V: 4.3 to 11.6 uA over the window
+Nvibase vr iref vss vss nmos_lvt l=40n nfin=3 $ 7.5 uA keeps Nviout conducting at the low end of the window
+Nvicopy vbf vdrive vdd vdd pmos_lvt l=80n nfin=28 $ 7/3 of Nviout
+Nvitrim vbf iref vss vss nmos_lvt l=40n nfin=7 $ 7/3 of Nvibase, so vbf carries only the vctrl part
 
-* enable inverter
-Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static, drives the four park gates
-Nenn enb en vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static, drives the four park gates
+* band and enable logic
+* A bit runs when it is set and en is high. sel is low then, ge drives the run switches
+* and gb the top switches, each inverter sized for a fan-out of about four, so a bit
+* switches within 30 ps and the ring crosses a band step without a glitch. The lifts hold
+* the pair sources of a bit at vdd only while the ring runs and that bit is clear (lg);
+* in park the pairs must float, or a lift would feed the parked low outputs.
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the park gates
+Nenn enb en vss vss nmos_lvt l=20n nfin=2
 
-* band switches
-Nbp0 bb0 b0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Nbn0 bb0 b0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Npass0 g0 b0 iref vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, settles the gate line in under 1 ns
-Noff0 g0 bb0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds an unused gate line at vss
-Nbp1 bb1 b1 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Nbn1 bb1 b1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Npass1 g1 b1 iref vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, settles the gate line in under 1 ns
-Noff1 g1 bb1 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds an unused gate line at vss
-Nbp2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Nbn2 bb2 b2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Npass2 g2 b2 iref vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, settles the gate line in under 1 ns
-Noff2 g2 bb2 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds an unused gate line at vss
-Nbp3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Nbn3 bb3 b3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Npass3 g3 b3 iref vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, settles the gate line in under 1 ns
-Noff3 g3 bb3 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds an unused gate line at vss
-Nbp4 bb4 b4 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Nbn4 bb4 b4 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static inverter
-Npass4 g4 b4 iref vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, settles the gate line in under 1 ns
-Noff4 g4 bb4 vss vss nmos_lvt l=20n nfin=1 $ 1 fin: holds an unused gate line at vss
+* bit 0
+Nselp0 sel0 b0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND of b0 and en
+Nselq0 sel0 en vdd vdd pmos_lvt l=20n nfin=1
+Nseln0 sel0 b0 selm0 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nselm0 selm0 en vss vss nmos_lvt l=20n nfin=2
+Ngep0 ge0 sel0 vdd vdd pmos_lvt l=20n nfin=6 $ drives 24 fins of run switch and the gb inverter
+Ngen0 ge0 sel0 vss vss nmos_lvt l=20n nfin=3
+Ngbp0 gb0 ge0 vdd vdd pmos_lvt l=20n nfin=8 $ drives 48 fins of top switch
+Ngbn0 gb0 ge0 vss vss nmos_lvt l=20n nfin=4
+Nlgp0 lg0 en vdd vdd pmos_lvt l=20n nfin=1 $ NAND of en and gb0, drives two 1-fin lifts a stage
+Nlgq0 lg0 gb0 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn0 lg0 en lgm0 vss nmos_lvt l=20n nfin=2
+Nlgm0 lgm0 gb0 vss vss nmos_lvt l=20n nfin=2
+
+* bit 1, every width 2 times bit 0
+Nselp1 sel1 b1 vdd vdd pmos_lvt l=20n nfin=2
+Nselq1 sel1 en vdd vdd pmos_lvt l=20n nfin=2
+Nseln1 sel1 b1 selm1 vss nmos_lvt l=20n nfin=4
+Nselm1 selm1 en vss vss nmos_lvt l=20n nfin=4
+Ngep1 ge1 sel1 vdd vdd pmos_lvt l=20n nfin=12
+Ngen1 ge1 sel1 vss vss nmos_lvt l=20n nfin=6
+Ngbp1 gb1 ge1 vdd vdd pmos_lvt l=20n nfin=16
+Ngbn1 gb1 ge1 vss vss nmos_lvt l=20n nfin=8
+Nlgp1 lg1 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgq1 lg1 gb1 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn1 lg1 en lgm1 vss nmos_lvt l=20n nfin=2
+Nlgm1 lgm1 gb1 vss vss nmos_lvt l=20n nfin=2
+
+* bit 2, every width 4 times bit 0
+Nselp2 sel2 b2 vdd vdd pmos_lvt l=20n nfin=4
+Nselq2 sel2 en vdd vdd pmos_lvt l=20n nfin=4
+Nseln2 sel2 b2 selm2 vss nmos_lvt l=20n nfin=8
+Nselm2 selm2 en vss vss nmos_lvt l=20n nfin=8
+Ngep2 ge2 sel2 vdd vdd pmos_lvt l=20n nfin=24
+Ngen2 ge2 sel2 vss vss nmos_lvt l=20n nfin=12
+Ngbp2 gb2 ge2 vdd vdd pmos_lvt l=20n nfin=32
+Ngbn2 gb2 ge2 vss vss nmos_lvt l=20n nfin=16
+Nlgp2 lg2 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgq2 lg2 gb2 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn2 lg2 en lgm2 vss nmos_lvt l=20n nfin=2
+Nlgm2 lgm2 gb2 vss vss nmos_lvt l=20n nfin=2
+
+* bit 3, every width 8 times bit 0
+Nselp3 sel3 b3 vdd vdd pmos_lvt l=20n nfin=8
+Nselq3 sel3 en vdd vdd pmos_lvt l=20n nfin=8
+Nseln3 sel3 b3 selm3 vss nmos_lvt l=20n nfin=16
+Nselm3 selm3 en vss vss nmos_lvt l=20n nfin=16
+Ngep3 ge3 sel3 vdd vdd pmos_lvt l=20n nfin=48
+Ngen3 ge3 sel3 vss vss nmos_lvt l=20n nfin=24
+Ngbp3 gb3 ge3 vdd vdd pmos_lvt l=20n nfin=64
+Ngbn3 gb3 ge3 vss vss nmos_lvt l=20n nfin=32
+Nlgp3 lg3 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgq3 lg3 gb3 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn3 lg3 en lgm3 vss nmos_lvt l=20n nfin=2
+Nlgm3 lgm3 gb3 vss vss nmos_lvt l=20n nfin=2
+
+* bit 4, every width 16 times bit 0
+Nselp4 sel4 b4 vdd vdd pmos_lvt l=20n nfin=16
+Nselq4 sel4 en vdd vdd pmos_lvt l=20n nfin=16
+Nseln4 sel4 b4 selm4 vss nmos_lvt l=20n nfin=32
+Nselm4 selm4 en vss vss nmos_lvt l=20n nfin=32
+Ngep4 ge4 sel4 vdd vdd pmos_lvt l=20n nfin=96
+Ngen4 ge4 sel4 vss vss nmos_lvt l=20n nfin=48
+Ngbp4 gb4 ge4 vdd vdd pmos_lvt l=20n nfin=128
+Ngbn4 gb4 ge4 vss vss nmos_lvt l=20n nfin=64
+Nlgp4 lg4 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgq4 lg4 gb4 vdd vdd pmos_lvt l=20n nfin=1
+Nlgn4 lg4 en lgm4 vss nmos_lvt l=20n nfin=2
+Nlgm4 lgm4 gb4 vss vss nmos_lvt l=20n nfin=2
 
 * stage 1
-* Stage 1 takes o4 crossed, which closes the ring with one inversion.
-Ninp1 o1n o4n t1 vss nmos_slvt l=40n nfin=120 $ 120 fins: stays in weak inversion up to the top band, so it steers fully
-Ninn1 o1p o4p t1 vss nmos_slvt l=40n nfin=120 $ matches Ninp1
-Nloadn1 o1n vbp vdd vdd pmos_lvt l=40n nfin=60 $ 60 fins: carries the band 31 current at ss with vbp above 0.05 V
-Nloadp1 o1p vbp vdd vdd pmos_lvt l=40n nfin=60 $ matches Nloadn1
-Rloadn1 vdd o1n {4.7k*rspread} $ linear part of the load, the PMOS carries what is above 85 uA
-Rloadp1 vdd o1p {4.7k*rspread} $ matches Rloadn1
-Cn1 o1n vss {60f*cspread} $ sets the stage delay, so 3 GHz falls near band 10
-Cp1 o1p vss {60f*cspread} $ matches Cn1
-Nrun1 t1 en s1 vss nmos_lvt l=20n nfin=30 $ 30 fins: under 20 mV drop at the top band
-Npark1 o1p enb s1 vss nmos_lvt l=20n nfin=30 $ same as Nrun1: takes the tail to o1p when en is low
-Ndummy1 o1n vss s1 vss nmos_lvt l=20n nfin=30 $ off, gives o1n the drain load of Npark1
-Nbit10 s1 g0 vss vss nmos_lvt l=40n nfin=15 $ 15 fins: 1 unit slice of 15 fins
-Nbit11 s1 g1 vss vss nmos_lvt l=40n nfin=30 $ 30 fins: 2 unit slices of 15 fins
-Nbit12 s1 g2 vss vss nmos_lvt l=40n nfin=60 $ 60 fins: 4 unit slices of 15 fins
-Nbit13 s1 g3 vss vss nmos_lvt l=40n nfin=120 $ 120 fins: 8 unit slices of 15 fins
-Nbit14 s1 g4 vss vss nmos_lvt l=40n nfin=240 $ 240 fins: 16 unit slices of 15 fins
-Cw1t t1 vss {cwire}
-Cw1s s1 vss {cwire}
+* Stage 1 takes o4 and o3 crossed, which closes the ring with one inversion.
+* stage 1, bit 0: one unit
+Nmainn1_0 o1n o4n tm1_0 vss nmos_slvt l=40n nfin=8 $ 8 fins: the pair swings its 26 uA share fully with 0.2 V of input
+Nmainp1_0 o1p o4p tm1_0 vss nmos_slvt l=40n nfin=8 $ matches Nmainn
+Nfeedn1_0 o1n o3n tf1_0 vss nmos_slvt l=40n nfin=2 $ 2 fins: the same current density as the main pair, so the gains keep the ratio of the tails
+Nfeedp1_0 o1p o3p tf1_0 vss nmos_slvt l=40n nfin=2 $ matches Nfeedn
+Nmaintail1_0 tm1_0 vbm s1_0 vss nmos_lvt l=40n nfin=8 $ 8 fins: a quarter of Nmaindiode
+Nfeedtail1_0 tf1_0 vbf s1_0 vss nmos_lvt l=40n nfin=2 $ 2 fins: a quarter of Nfeeddiode
+Nrun1_0 s1_0 ge0 vss vss nmos_lvt l=20n nfin=6 $ 6 fins: 20 mV at 30 uA, copied by Nrundiode
+Nmainlift1_0 tm1_0 lg0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: holds an idle pair off, so it cannot join o1p to o1n
+Nfeedlift1_0 tf1_0 lg0 vdd vdd pmos_lvt l=20n nfin=1 $ same as Nmainlift
+Ntopn1_0 un1_0 gb0 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: 15 mV at 30 uA, 4 % of the load
+Ntopp1_0 up1_0 gb0 vdd vdd pmos_lvt l=20n nfin=6 $ matches Ntopn
+Rloadn1_0 un1_0 o1n {13k*rspread} $ 0.39 V at 30 uA, the same ratio as the V/R bias, so the swing holds over corners
+Rloadp1_0 up1_0 o1p {13k*rspread} $ matches Rloadn
+Cwtm1_0 tm1_0 vss {cwire}
+Cwtf1_0 tf1_0 vss {cwire}
+Cws1_0 s1_0 vss {cwire}
+Cwun1_0 un1_0 vss {cwire}
+Cwup1_0 up1_0 vss {cwire}
+
+* stage 1, bit 1: two units, every width 2 times the unit
+Nmainn1_1 o1n o4n tm1_1 vss nmos_slvt l=40n nfin=16
+Nmainp1_1 o1p o4p tm1_1 vss nmos_slvt l=40n nfin=16
+Nfeedn1_1 o1n o3n tf1_1 vss nmos_slvt l=40n nfin=4
+Nfeedp1_1 o1p o3p tf1_1 vss nmos_slvt l=40n nfin=4
+Nmaintail1_1 tm1_1 vbm s1_1 vss nmos_lvt l=40n nfin=16
+Nfeedtail1_1 tf1_1 vbf s1_1 vss nmos_lvt l=40n nfin=4
+Nrun1_1 s1_1 ge1 vss vss nmos_lvt l=20n nfin=12
+Nmainlift1_1 tm1_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift1_1 tf1_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn1_1 un1_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Ntopp1_1 up1_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Rloadn1_1 un1_1 o1n {6.5k*rspread}
+Rloadp1_1 up1_1 o1p {6.5k*rspread}
+Cwtm1_1 tm1_1 vss {cwire}
+Cwtf1_1 tf1_1 vss {cwire}
+Cws1_1 s1_1 vss {cwire}
+Cwun1_1 un1_1 vss {cwire}
+Cwup1_1 up1_1 vss {cwire}
+
+* stage 1, bit 2: four units, every width 4 times the unit
+Nmainn1_2 o1n o4n tm1_2 vss nmos_slvt l=40n nfin=32
+Nmainp1_2 o1p o4p tm1_2 vss nmos_slvt l=40n nfin=32
+Nfeedn1_2 o1n o3n tf1_2 vss nmos_slvt l=40n nfin=8
+Nfeedp1_2 o1p o3p tf1_2 vss nmos_slvt l=40n nfin=8
+Nmaintail1_2 tm1_2 vbm s1_2 vss nmos_lvt l=40n nfin=32
+Nfeedtail1_2 tf1_2 vbf s1_2 vss nmos_lvt l=40n nfin=8
+Nrun1_2 s1_2 ge2 vss vss nmos_lvt l=20n nfin=24
+Nmainlift1_2 tm1_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift1_2 tf1_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn1_2 un1_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Ntopp1_2 up1_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Rloadn1_2 un1_2 o1n {3.25k*rspread}
+Rloadp1_2 up1_2 o1p {3.25k*rspread}
+Cwtm1_2 tm1_2 vss {cwire}
+Cwtf1_2 tf1_2 vss {cwire}
+Cws1_2 s1_2 vss {cwire}
+Cwun1_2 un1_2 vss {cwire}
+Cwup1_2 up1_2 vss {cwire}
+
+* stage 1, bit 3: eight units, every width 8 times the unit
+Nmainn1_3 o1n o4n tm1_3 vss nmos_slvt l=40n nfin=64
+Nmainp1_3 o1p o4p tm1_3 vss nmos_slvt l=40n nfin=64
+Nfeedn1_3 o1n o3n tf1_3 vss nmos_slvt l=40n nfin=16
+Nfeedp1_3 o1p o3p tf1_3 vss nmos_slvt l=40n nfin=16
+Nmaintail1_3 tm1_3 vbm s1_3 vss nmos_lvt l=40n nfin=64
+Nfeedtail1_3 tf1_3 vbf s1_3 vss nmos_lvt l=40n nfin=16
+Nrun1_3 s1_3 ge3 vss vss nmos_lvt l=20n nfin=48
+Nmainlift1_3 tm1_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift1_3 tf1_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn1_3 un1_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Ntopp1_3 up1_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Rloadn1_3 un1_3 o1n {1.625k*rspread}
+Rloadp1_3 up1_3 o1p {1.625k*rspread}
+Cwtm1_3 tm1_3 vss {cwire}
+Cwtf1_3 tf1_3 vss {cwire}
+Cws1_3 s1_3 vss {cwire}
+Cwun1_3 un1_3 vss {cwire}
+Cwup1_3 up1_3 vss {cwire}
+
+* stage 1, bit 4: sixteen units, every width 16 times the unit
+Nmainn1_4 o1n o4n tm1_4 vss nmos_slvt l=40n nfin=128
+Nmainp1_4 o1p o4p tm1_4 vss nmos_slvt l=40n nfin=128
+Nfeedn1_4 o1n o3n tf1_4 vss nmos_slvt l=40n nfin=32
+Nfeedp1_4 o1p o3p tf1_4 vss nmos_slvt l=40n nfin=32
+Nmaintail1_4 tm1_4 vbm s1_4 vss nmos_lvt l=40n nfin=128
+Nfeedtail1_4 tf1_4 vbf s1_4 vss nmos_lvt l=40n nfin=32
+Nrun1_4 s1_4 ge4 vss vss nmos_lvt l=20n nfin=96
+Nmainlift1_4 tm1_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift1_4 tf1_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn1_4 un1_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Ntopp1_4 up1_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Rloadn1_4 un1_4 o1n {812.5*rspread}
+Rloadp1_4 up1_4 o1p {812.5*rspread}
+Cwtm1_4 tm1_4 vss {cwire}
+Cwtf1_4 tf1_4 vss {cwire}
+Cws1_4 s1_4 vss {cwire}
+Cwun1_4 un1_4 vss {cwire}
+Cwup1_4 up1_4 vss {cwire}
+
+* stage 1 park and node capacitors
+Nparkp1 o1p enb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds o1p at vss against leakage over corners
+Nparkn1 o1n en vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: holds o1n at vdd
+Nbalancen1 o1n vss vss vss nmos_lvt l=20n nfin=8 $ off, gives o1n the drain of Nparkp1
+Nbalancep1 o1p vdd vdd vdd pmos_lvt l=20n nfin=8 $ off, gives o1p the drain of Nparkn1
+Cn1 o1n vss {70f*cspread} $ sets the unit at about 0.2 GHz, so 2.0 to 3.75 GHz falls within bands 8 to 22 at every corner
+Cp1 o1p vss {70f*cspread} $ matches Cn1
 
 * stage 2
-Ninp2 o2n o1p t2 vss nmos_slvt l=40n nfin=120 $ 120 fins: stays in weak inversion up to the top band, so it steers fully
-Ninn2 o2p o1n t2 vss nmos_slvt l=40n nfin=120 $ matches Ninp2
-Nloadn2 o2n vbp vdd vdd pmos_lvt l=40n nfin=60 $ 60 fins: carries the band 31 current at ss with vbp above 0.05 V
-Nloadp2 o2p vbp vdd vdd pmos_lvt l=40n nfin=60 $ matches Nloadn2
-Rloadn2 vdd o2n {4.7k*rspread} $ linear part of the load, the PMOS carries what is above 85 uA
-Rloadp2 vdd o2p {4.7k*rspread} $ matches Rloadn2
-Cn2 o2n vss {60f*cspread} $ sets the stage delay, so 3 GHz falls near band 10
-Cp2 o2p vss {60f*cspread} $ matches Cn2
-Nrun2 t2 en s2 vss nmos_lvt l=20n nfin=30 $ 30 fins: under 20 mV drop at the top band
-Npark2 o2p enb s2 vss nmos_lvt l=20n nfin=30 $ same as Nrun2: takes the tail to o2p when en is low
-Ndummy2 o2n vss s2 vss nmos_lvt l=20n nfin=30 $ off, gives o2n the drain load of Npark2
-Nbit20 s2 g0 vss vss nmos_lvt l=40n nfin=15 $ 15 fins: 1 unit slice of 15 fins
-Nbit21 s2 g1 vss vss nmos_lvt l=40n nfin=30 $ 30 fins: 2 unit slices of 15 fins
-Nbit22 s2 g2 vss vss nmos_lvt l=40n nfin=60 $ 60 fins: 4 unit slices of 15 fins
-Nbit23 s2 g3 vss vss nmos_lvt l=40n nfin=120 $ 120 fins: 8 unit slices of 15 fins
-Nbit24 s2 g4 vss vss nmos_lvt l=40n nfin=240 $ 240 fins: 16 unit slices of 15 fins
-Cw2t t2 vss {cwire}
-Cw2s s2 vss {cwire}
+* stage 2, bit 0: one unit, every width 1 times the unit
+Nmainn2_0 o2n o1p tm2_0 vss nmos_slvt l=40n nfin=8
+Nmainp2_0 o2p o1n tm2_0 vss nmos_slvt l=40n nfin=8
+Nfeedn2_0 o2n o4n tf2_0 vss nmos_slvt l=40n nfin=2
+Nfeedp2_0 o2p o4p tf2_0 vss nmos_slvt l=40n nfin=2
+Nmaintail2_0 tm2_0 vbm s2_0 vss nmos_lvt l=40n nfin=8
+Nfeedtail2_0 tf2_0 vbf s2_0 vss nmos_lvt l=40n nfin=2
+Nrun2_0 s2_0 ge0 vss vss nmos_lvt l=20n nfin=6
+Nmainlift2_0 tm2_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift2_0 tf2_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn2_0 un2_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Ntopp2_0 up2_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Rloadn2_0 un2_0 o2n {13k*rspread}
+Rloadp2_0 up2_0 o2p {13k*rspread}
+Cwtm2_0 tm2_0 vss {cwire}
+Cwtf2_0 tf2_0 vss {cwire}
+Cws2_0 s2_0 vss {cwire}
+Cwun2_0 un2_0 vss {cwire}
+Cwup2_0 up2_0 vss {cwire}
+
+* stage 2, bit 1: two units, every width 2 times the unit
+Nmainn2_1 o2n o1p tm2_1 vss nmos_slvt l=40n nfin=16
+Nmainp2_1 o2p o1n tm2_1 vss nmos_slvt l=40n nfin=16
+Nfeedn2_1 o2n o4n tf2_1 vss nmos_slvt l=40n nfin=4
+Nfeedp2_1 o2p o4p tf2_1 vss nmos_slvt l=40n nfin=4
+Nmaintail2_1 tm2_1 vbm s2_1 vss nmos_lvt l=40n nfin=16
+Nfeedtail2_1 tf2_1 vbf s2_1 vss nmos_lvt l=40n nfin=4
+Nrun2_1 s2_1 ge1 vss vss nmos_lvt l=20n nfin=12
+Nmainlift2_1 tm2_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift2_1 tf2_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn2_1 un2_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Ntopp2_1 up2_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Rloadn2_1 un2_1 o2n {6.5k*rspread}
+Rloadp2_1 up2_1 o2p {6.5k*rspread}
+Cwtm2_1 tm2_1 vss {cwire}
+Cwtf2_1 tf2_1 vss {cwire}
+Cws2_1 s2_1 vss {cwire}
+Cwun2_1 un2_1 vss {cwire}
+Cwup2_1 up2_1 vss {cwire}
+
+* stage 2, bit 2: four units, every width 4 times the unit
+Nmainn2_2 o2n o1p tm2_2 vss nmos_slvt l=40n nfin=32
+Nmainp2_2 o2p o1n tm2_2 vss nmos_slvt l=40n nfin=32
+Nfeedn2_2 o2n o4n tf2_2 vss nmos_slvt l=40n nfin=8
+Nfeedp2_2 o2p o4p tf2_2 vss nmos_slvt l=40n nfin=8
+Nmaintail2_2 tm2_2 vbm s2_2 vss nmos_lvt l=40n nfin=32
+Nfeedtail2_2 tf2_2 vbf s2_2 vss nmos_lvt l=40n nfin=8
+Nrun2_2 s2_2 ge2 vss vss nmos_lvt l=20n nfin=24
+Nmainlift2_2 tm2_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift2_2 tf2_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn2_2 un2_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Ntopp2_2 up2_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Rloadn2_2 un2_2 o2n {3.25k*rspread}
+Rloadp2_2 up2_2 o2p {3.25k*rspread}
+Cwtm2_2 tm2_2 vss {cwire}
+Cwtf2_2 tf2_2 vss {cwire}
+Cws2_2 s2_2 vss {cwire}
+Cwun2_2 un2_2 vss {cwire}
+Cwup2_2 up2_2 vss {cwire}
+
+* stage 2, bit 3: eight units, every width 8 times the unit
+Nmainn2_3 o2n o1p tm2_3 vss nmos_slvt l=40n nfin=64
+Nmainp2_3 o2p o1n tm2_3 vss nmos_slvt l=40n nfin=64
+Nfeedn2_3 o2n o4n tf2_3 vss nmos_slvt l=40n nfin=16
+Nfeedp2_3 o2p o4p tf2_3 vss nmos_slvt l=40n nfin=16
+Nmaintail2_3 tm2_3 vbm s2_3 vss nmos_lvt l=40n nfin=64
+Nfeedtail2_3 tf2_3 vbf s2_3 vss nmos_lvt l=40n nfin=16
+Nrun2_3 s2_3 ge3 vss vss nmos_lvt l=20n nfin=48
+Nmainlift2_3 tm2_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift2_3 tf2_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn2_3 un2_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Ntopp2_3 up2_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Rloadn2_3 un2_3 o2n {1.625k*rspread}
+Rloadp2_3 up2_3 o2p {1.625k*rspread}
+Cwtm2_3 tm2_3 vss {cwire}
+Cwtf2_3 tf2_3 vss {cwire}
+Cws2_3 s2_3 vss {cwire}
+Cwun2_3 un2_3 vss {cwire}
+Cwup2_3 up2_3 vss {cwire}
+
+* stage 2, bit 4: sixteen units, every width 16 times the unit
+Nmainn2_4 o2n o1p tm2_4 vss nmos_slvt l=40n nfin=128
+Nmainp2_4 o2p o1n tm2_4 vss nmos_slvt l=40n nfin=128
+Nfeedn2_4 o2n o4n tf2_4 vss nmos_slvt l=40n nfin=32
+Nfeedp2_4 o2p o4p tf2_4 vss nmos_slvt l=40n nfin=32
+Nmaintail2_4 tm2_4 vbm s2_4 vss nmos_lvt l=40n nfin=128
+Nfeedtail2_4 tf2_4 vbf s2_4 vss nmos_lvt l=40n nfin=32
+Nrun2_4 s2_4 ge4 vss vss nmos_lvt l=20n nfin=96
+Nmainlift2_4 tm2_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift2_4 tf2_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn2_4 un2_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Ntopp2_4 up2_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Rloadn2_4 un2_4 o2n {812.5*rspread}
+Rloadp2_4 up2_4 o2p {812.5*rspread}
+Cwtm2_4 tm2_4 vss {cwire}
+Cwtf2_4 tf2_4 vss {cwire}
+Cws2_4 s2_4 vss {cwire}
+Cwun2_4 un2_4 vss {cwire}
+Cwup2_4 up2_4 vss {cwire}
+
+* stage 2 park and node capacitors
+Nparkp2 o2p enb vss vss nmos_lvt l=20n nfin=8
+Nparkn2 o2n en vdd vdd pmos_lvt l=20n nfin=8
+Nbalancen2 o2n vss vss vss nmos_lvt l=20n nfin=8
+Nbalancep2 o2p vdd vdd vdd pmos_lvt l=20n nfin=8
+Cn2 o2n vss {70f*cspread}
+Cp2 o2p vss {70f*cspread}
 
 * stage 3
-Ninp3 o3n o2p t3 vss nmos_slvt l=40n nfin=120 $ 120 fins: stays in weak inversion up to the top band, so it steers fully
-Ninn3 o3p o2n t3 vss nmos_slvt l=40n nfin=120 $ matches Ninp3
-Nloadn3 o3n vbp vdd vdd pmos_lvt l=40n nfin=60 $ 60 fins: carries the band 31 current at ss with vbp above 0.05 V
-Nloadp3 o3p vbp vdd vdd pmos_lvt l=40n nfin=60 $ matches Nloadn3
-Rloadn3 vdd o3n {4.7k*rspread} $ linear part of the load, the PMOS carries what is above 85 uA
-Rloadp3 vdd o3p {4.7k*rspread} $ matches Rloadn3
-Cn3 o3n vss {60f*cspread} $ sets the stage delay, so 3 GHz falls near band 10
-Cp3 o3p vss {60f*cspread} $ matches Cn3
-Nrun3 t3 en s3 vss nmos_lvt l=20n nfin=30 $ 30 fins: under 20 mV drop at the top band
-Npark3 o3p enb s3 vss nmos_lvt l=20n nfin=30 $ same as Nrun3: takes the tail to o3p when en is low
-Ndummy3 o3n vss s3 vss nmos_lvt l=20n nfin=30 $ off, gives o3n the drain load of Npark3
-Nbit30 s3 g0 vss vss nmos_lvt l=40n nfin=15 $ 15 fins: 1 unit slice of 15 fins
-Nbit31 s3 g1 vss vss nmos_lvt l=40n nfin=30 $ 30 fins: 2 unit slices of 15 fins
-Nbit32 s3 g2 vss vss nmos_lvt l=40n nfin=60 $ 60 fins: 4 unit slices of 15 fins
-Nbit33 s3 g3 vss vss nmos_lvt l=40n nfin=120 $ 120 fins: 8 unit slices of 15 fins
-Nbit34 s3 g4 vss vss nmos_lvt l=40n nfin=240 $ 240 fins: 16 unit slices of 15 fins
-Cw3t t3 vss {cwire}
-Cw3s s3 vss {cwire}
+* stage 3, bit 0: one unit, every width 1 times the unit
+Nmainn3_0 o3n o2p tm3_0 vss nmos_slvt l=40n nfin=8
+Nmainp3_0 o3p o2n tm3_0 vss nmos_slvt l=40n nfin=8
+Nfeedn3_0 o3n o1p tf3_0 vss nmos_slvt l=40n nfin=2
+Nfeedp3_0 o3p o1n tf3_0 vss nmos_slvt l=40n nfin=2
+Nmaintail3_0 tm3_0 vbm s3_0 vss nmos_lvt l=40n nfin=8
+Nfeedtail3_0 tf3_0 vbf s3_0 vss nmos_lvt l=40n nfin=2
+Nrun3_0 s3_0 ge0 vss vss nmos_lvt l=20n nfin=6
+Nmainlift3_0 tm3_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift3_0 tf3_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn3_0 un3_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Ntopp3_0 up3_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Rloadn3_0 un3_0 o3n {13k*rspread}
+Rloadp3_0 up3_0 o3p {13k*rspread}
+Cwtm3_0 tm3_0 vss {cwire}
+Cwtf3_0 tf3_0 vss {cwire}
+Cws3_0 s3_0 vss {cwire}
+Cwun3_0 un3_0 vss {cwire}
+Cwup3_0 up3_0 vss {cwire}
+
+* stage 3, bit 1: two units, every width 2 times the unit
+Nmainn3_1 o3n o2p tm3_1 vss nmos_slvt l=40n nfin=16
+Nmainp3_1 o3p o2n tm3_1 vss nmos_slvt l=40n nfin=16
+Nfeedn3_1 o3n o1p tf3_1 vss nmos_slvt l=40n nfin=4
+Nfeedp3_1 o3p o1n tf3_1 vss nmos_slvt l=40n nfin=4
+Nmaintail3_1 tm3_1 vbm s3_1 vss nmos_lvt l=40n nfin=16
+Nfeedtail3_1 tf3_1 vbf s3_1 vss nmos_lvt l=40n nfin=4
+Nrun3_1 s3_1 ge1 vss vss nmos_lvt l=20n nfin=12
+Nmainlift3_1 tm3_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift3_1 tf3_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn3_1 un3_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Ntopp3_1 up3_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Rloadn3_1 un3_1 o3n {6.5k*rspread}
+Rloadp3_1 up3_1 o3p {6.5k*rspread}
+Cwtm3_1 tm3_1 vss {cwire}
+Cwtf3_1 tf3_1 vss {cwire}
+Cws3_1 s3_1 vss {cwire}
+Cwun3_1 un3_1 vss {cwire}
+Cwup3_1 up3_1 vss {cwire}
+
+* stage 3, bit 2: four units, every width 4 times the unit
+Nmainn3_2 o3n o2p tm3_2 vss nmos_slvt l=40n nfin=32
+Nmainp3_2 o3p o2n tm3_2 vss nmos_slvt l=40n nfin=32
+Nfeedn3_2 o3n o1p tf3_2 vss nmos_slvt l=40n nfin=8
+Nfeedp3_2 o3p o1n tf3_2 vss nmos_slvt l=40n nfin=8
+Nmaintail3_2 tm3_2 vbm s3_2 vss nmos_lvt l=40n nfin=32
+Nfeedtail3_2 tf3_2 vbf s3_2 vss nmos_lvt l=40n nfin=8
+Nrun3_2 s3_2 ge2 vss vss nmos_lvt l=20n nfin=24
+Nmainlift3_2 tm3_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift3_2 tf3_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn3_2 un3_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Ntopp3_2 up3_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Rloadn3_2 un3_2 o3n {3.25k*rspread}
+Rloadp3_2 up3_2 o3p {3.25k*rspread}
+Cwtm3_2 tm3_2 vss {cwire}
+Cwtf3_2 tf3_2 vss {cwire}
+Cws3_2 s3_2 vss {cwire}
+Cwun3_2 un3_2 vss {cwire}
+Cwup3_2 up3_2 vss {cwire}
+
+* stage 3, bit 3: eight units, every width 8 times the unit
+Nmainn3_3 o3n o2p tm3_3 vss nmos_slvt l=40n nfin=64
+Nmainp3_3 o3p o2n tm3_3 vss nmos_slvt l=40n nfin=64
+Nfeedn3_3 o3n o1p tf3_3 vss nmos_slvt l=40n nfin=16
+Nfeedp3_3 o3p o1n tf3_3 vss nmos_slvt l=40n nfin=16
+Nmaintail3_3 tm3_3 vbm s3_3 vss nmos_lvt l=40n nfin=64
+Nfeedtail3_3 tf3_3 vbf s3_3 vss nmos_lvt l=40n nfin=16
+Nrun3_3 s3_3 ge3 vss vss nmos_lvt l=20n nfin=48
+Nmainlift3_3 tm3_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift3_3 tf3_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn3_3 un3_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Ntopp3_3 up3_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Rloadn3_3 un3_3 o3n {1.625k*rspread}
+Rloadp3_3 up3_3 o3p {1.625k*rspread}
+Cwtm3_3 tm3_3 vss {cwire}
+Cwtf3_3 tf3_3 vss {cwire}
+Cws3_3 s3_3 vss {cwire}
+Cwun3_3 un3_3 vss {cwire}
+Cwup3_3 up3_3 vss {cwire}
+
+* stage 3, bit 4: sixteen units, every width 16 times the unit
+Nmainn3_4 o3n o2p tm3_4 vss nmos_slvt l=40n nfin=128
+Nmainp3_4 o3p o2n tm3_4 vss nmos_slvt l=40n nfin=128
+Nfeedn3_4 o3n o1p tf3_4 vss nmos_slvt l=40n nfin=32
+Nfeedp3_4 o3p o1n tf3_4 vss nmos_slvt l=40n nfin=32
+Nmaintail3_4 tm3_4 vbm s3_4 vss nmos_lvt l=40n nfin=128
+Nfeedtail3_4 tf3_4 vbf s3_4 vss nmos_lvt l=40n nfin=32
+Nrun3_4 s3_4 ge4 vss vss nmos_lvt l=20n nfin=96
+Nmainlift3_4 tm3_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift3_4 tf3_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn3_4 un3_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Ntopp3_4 up3_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Rloadn3_4 un3_4 o3n {812.5*rspread}
+Rloadp3_4 up3_4 o3p {812.5*rspread}
+Cwtm3_4 tm3_4 vss {cwire}
+Cwtf3_4 tf3_4 vss {cwire}
+Cws3_4 s3_4 vss {cwire}
+Cwun3_4 un3_4 vss {cwire}
+Cwup3_4 up3_4 vss {cwire}
+
+* stage 3 park and node capacitors
+Nparkp3 o3p enb vss vss nmos_lvt l=20n nfin=8
+Nparkn3 o3n en vdd vdd pmos_lvt l=20n nfin=8
+Nbalancen3 o3n vss vss vss nmos_lvt l=20n nfin=8
+Nbalancep3 o3p vdd vdd vdd pmos_lvt l=20n nfin=8
+Cn3 o3n vss {70f*cspread}
+Cp3 o3p vss {70f*cspread}
 
 * stage 4
-Ninp4 o4n o3p t4 vss nmos_slvt l=40n nfin=120 $ 120 fins: stays in weak inversion up to the top band, so it steers fully
-Ninn4 o4p o3n t4 vss nmos_slvt l=40n nfin=120 $ matches Ninp4
-Nloadn4 o4n vbp vdd vdd pmos_lvt l=40n nfin=60 $ 60 fins: carries the band 31 current at ss with vbp above 0.05 V
-Nloadp4 o4p vbp vdd vdd pmos_lvt l=40n nfin=60 $ matches Nloadn4
-Rloadn4 vdd o4n {4.7k*rspread} $ linear part of the load, the PMOS carries what is above 85 uA
-Rloadp4 vdd o4p {4.7k*rspread} $ matches Rloadn4
-Cn4 o4n vss {60f*cspread} $ sets the stage delay, so 3 GHz falls near band 10
-Cp4 o4p vss {60f*cspread} $ matches Cn4
-Nrun4 t4 en s4 vss nmos_lvt l=20n nfin=30 $ 30 fins: under 20 mV drop at the top band
-Npark4 o4p enb s4 vss nmos_lvt l=20n nfin=30 $ same as Nrun4: takes the tail to o4p when en is low
-Ndummy4 o4n vss s4 vss nmos_lvt l=20n nfin=30 $ off, gives o4n the drain load of Npark4
-Nbit40 s4 g0 vss vss nmos_lvt l=40n nfin=15 $ 15 fins: 1 unit slice of 15 fins
-Nbit41 s4 g1 vss vss nmos_lvt l=40n nfin=30 $ 30 fins: 2 unit slices of 15 fins
-Nbit42 s4 g2 vss vss nmos_lvt l=40n nfin=60 $ 60 fins: 4 unit slices of 15 fins
-Nbit43 s4 g3 vss vss nmos_lvt l=40n nfin=120 $ 120 fins: 8 unit slices of 15 fins
-Nbit44 s4 g4 vss vss nmos_lvt l=40n nfin=240 $ 240 fins: 16 unit slices of 15 fins
-Cw4t t4 vss {cwire}
-Cw4s s4 vss {cwire}
+* stage 4, bit 0: one unit, every width 1 times the unit
+Nmainn4_0 o4n o3p tm4_0 vss nmos_slvt l=40n nfin=8
+Nmainp4_0 o4p o3n tm4_0 vss nmos_slvt l=40n nfin=8
+Nfeedn4_0 o4n o2p tf4_0 vss nmos_slvt l=40n nfin=2
+Nfeedp4_0 o4p o2n tf4_0 vss nmos_slvt l=40n nfin=2
+Nmaintail4_0 tm4_0 vbm s4_0 vss nmos_lvt l=40n nfin=8
+Nfeedtail4_0 tf4_0 vbf s4_0 vss nmos_lvt l=40n nfin=2
+Nrun4_0 s4_0 ge0 vss vss nmos_lvt l=20n nfin=6
+Nmainlift4_0 tm4_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift4_0 tf4_0 lg0 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn4_0 un4_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Ntopp4_0 up4_0 gb0 vdd vdd pmos_lvt l=20n nfin=6
+Rloadn4_0 un4_0 o4n {13k*rspread}
+Rloadp4_0 up4_0 o4p {13k*rspread}
+Cwtm4_0 tm4_0 vss {cwire}
+Cwtf4_0 tf4_0 vss {cwire}
+Cws4_0 s4_0 vss {cwire}
+Cwun4_0 un4_0 vss {cwire}
+Cwup4_0 up4_0 vss {cwire}
 
-* replica half stage
-* Every device is 1/15 of its stage counterpart, with the input held high.
-Nrepin vrep vdd trep vss nmos_slvt l=40n nfin=8 $ 1/15 of Ninp
-Nrepload vrep vbp vdd vdd pmos_lvt l=40n nfin=4 $ 1/15 of Nloadn
-Rrep vdd vrep {70.5k*rspread} $ 15 times Rloadn
-Nreprun trep vdd srep vss nmos_lvt l=20n nfin=2 $ 1/15 of Nrun
-Nrepbit0 srep g0 vss vss nmos_lvt l=40n nfin=1 $ 1/15 of bit 0
-Nrepbit1 srep g1 vss vss nmos_lvt l=40n nfin=2 $ 1/15 of bit 1
-Nrepbit2 srep g2 vss vss nmos_lvt l=40n nfin=4 $ 1/15 of bit 2
-Nrepbit3 srep g3 vss vss nmos_lvt l=40n nfin=8 $ 1/15 of bit 3
-Nrepbit4 srep g4 vss vss nmos_lvt l=40n nfin=16 $ 1/15 of bit 4
+* stage 4, bit 1: two units, every width 2 times the unit
+Nmainn4_1 o4n o3p tm4_1 vss nmos_slvt l=40n nfin=16
+Nmainp4_1 o4p o3n tm4_1 vss nmos_slvt l=40n nfin=16
+Nfeedn4_1 o4n o2p tf4_1 vss nmos_slvt l=40n nfin=4
+Nfeedp4_1 o4p o2n tf4_1 vss nmos_slvt l=40n nfin=4
+Nmaintail4_1 tm4_1 vbm s4_1 vss nmos_lvt l=40n nfin=16
+Nfeedtail4_1 tf4_1 vbf s4_1 vss nmos_lvt l=40n nfin=4
+Nrun4_1 s4_1 ge1 vss vss nmos_lvt l=20n nfin=12
+Nmainlift4_1 tm4_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift4_1 tf4_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn4_1 un4_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Ntopp4_1 up4_1 gb1 vdd vdd pmos_lvt l=20n nfin=12
+Rloadn4_1 un4_1 o4n {6.5k*rspread}
+Rloadp4_1 up4_1 o4p {6.5k*rspread}
+Cwtm4_1 tm4_1 vss {cwire}
+Cwtf4_1 tf4_1 vss {cwire}
+Cws4_1 s4_1 vss {cwire}
+Cwun4_1 un4_1 vss {cwire}
+Cwup4_1 up4_1 vss {cwire}
 
-* replica amplifier
-* A symmetrical OTA with PMOS inputs: vsw sits near 0.3 V, and vbp must reach near
-* either rail over the bands and corners.
-Namptail ptail pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: about 5 uA, 0.15 V headroom over the inputs
-Nampinr da vrep ptail vdd pmos_slvt l=40n nfin=2 $ slvt: inputs near 0.3 V
-Nampins db vsw ptail vdd pmos_slvt l=40n nfin=2 $ matches Nampinr
-Nampda da da vss vss nmos_lvt l=40n nfin=2 $ mirror diode
-Nampsink vbp da vss vss nmos_lvt l=40n nfin=2 $ 1:1, pulls vbp down
-Nampdb db db vss vss nmos_lvt l=40n nfin=2 $ mirror diode
-Nampmb dm db vss vss nmos_lvt l=40n nfin=2 $ 1:1, turns the branch up
-Nampdm dm dm vdd vdd pmos_lvt l=40n nfin=2 $ mirror diode
-Nampsrc vbp dm vdd vdd pmos_lvt l=40n nfin=2 $ 1:1, pulls vbp up
-Cbp vbp vss {100f*cspread} $ dominant pole of the replica loop, and filters ring kickback on vbp
+* stage 4, bit 2: four units, every width 4 times the unit
+Nmainn4_2 o4n o3p tm4_2 vss nmos_slvt l=40n nfin=32
+Nmainp4_2 o4p o3n tm4_2 vss nmos_slvt l=40n nfin=32
+Nfeedn4_2 o4n o2p tf4_2 vss nmos_slvt l=40n nfin=8
+Nfeedp4_2 o4p o2n tf4_2 vss nmos_slvt l=40n nfin=8
+Nmaintail4_2 tm4_2 vbm s4_2 vss nmos_lvt l=40n nfin=32
+Nfeedtail4_2 tf4_2 vbf s4_2 vss nmos_lvt l=40n nfin=8
+Nrun4_2 s4_2 ge2 vss vss nmos_lvt l=20n nfin=24
+Nmainlift4_2 tm4_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift4_2 tf4_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn4_2 un4_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Ntopp4_2 up4_2 gb2 vdd vdd pmos_lvt l=20n nfin=24
+Rloadn4_2 un4_2 o4n {3.25k*rspread}
+Rloadp4_2 up4_2 o4p {3.25k*rspread}
+Cwtm4_2 tm4_2 vss {cwire}
+Cwtf4_2 tf4_2 vss {cwire}
+Cws4_2 s4_2 vss {cwire}
+Cwun4_2 un4_2 vss {cwire}
+Cwup4_2 up4_2 vss {cwire}
+
+* stage 4, bit 3: eight units, every width 8 times the unit
+Nmainn4_3 o4n o3p tm4_3 vss nmos_slvt l=40n nfin=64
+Nmainp4_3 o4p o3n tm4_3 vss nmos_slvt l=40n nfin=64
+Nfeedn4_3 o4n o2p tf4_3 vss nmos_slvt l=40n nfin=16
+Nfeedp4_3 o4p o2n tf4_3 vss nmos_slvt l=40n nfin=16
+Nmaintail4_3 tm4_3 vbm s4_3 vss nmos_lvt l=40n nfin=64
+Nfeedtail4_3 tf4_3 vbf s4_3 vss nmos_lvt l=40n nfin=16
+Nrun4_3 s4_3 ge3 vss vss nmos_lvt l=20n nfin=48
+Nmainlift4_3 tm4_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift4_3 tf4_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn4_3 un4_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Ntopp4_3 up4_3 gb3 vdd vdd pmos_lvt l=20n nfin=48
+Rloadn4_3 un4_3 o4n {1.625k*rspread}
+Rloadp4_3 up4_3 o4p {1.625k*rspread}
+Cwtm4_3 tm4_3 vss {cwire}
+Cwtf4_3 tf4_3 vss {cwire}
+Cws4_3 s4_3 vss {cwire}
+Cwun4_3 un4_3 vss {cwire}
+Cwup4_3 up4_3 vss {cwire}
+
+* stage 4, bit 4: sixteen units, every width 16 times the unit
+Nmainn4_4 o4n o3p tm4_4 vss nmos_slvt l=40n nfin=128
+Nmainp4_4 o4p o3n tm4_4 vss nmos_slvt l=40n nfin=128
+Nfeedn4_4 o4n o2p tf4_4 vss nmos_slvt l=40n nfin=32
+Nfeedp4_4 o4p o2n tf4_4 vss nmos_slvt l=40n nfin=32
+Nmaintail4_4 tm4_4 vbm s4_4 vss nmos_lvt l=40n nfin=128
+Nfeedtail4_4 tf4_4 vbf s4_4 vss nmos_lvt l=40n nfin=32
+Nrun4_4 s4_4 ge4 vss vss nmos_lvt l=20n nfin=96
+Nmainlift4_4 tm4_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Nfeedlift4_4 tf4_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
+Ntopn4_4 un4_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Ntopp4_4 up4_4 gb4 vdd vdd pmos_lvt l=20n nfin=96
+Rloadn4_4 un4_4 o4n {812.5*rspread}
+Rloadp4_4 up4_4 o4p {812.5*rspread}
+Cwtm4_4 tm4_4 vss {cwire}
+Cwtf4_4 tf4_4 vss {cwire}
+Cws4_4 s4_4 vss {cwire}
+Cwun4_4 un4_4 vss {cwire}
+Cwup4_4 up4_4 vss {cwire}
+
+* stage 4 park and node capacitors
+Nparkp4 o4p enb vss vss nmos_lvt l=20n nfin=8
+Nparkn4 o4n en vdd vdd pmos_lvt l=20n nfin=8
+Nbalancen4 o4n vss vss vss nmos_lvt l=20n nfin=8
+Nbalancep4 o4p vdd vdd vdd pmos_lvt l=20n nfin=8
+Cn4 o4n vss {70f*cspread}
+Cp4 o4p vss {70f*cspread}
 
 * wire load
-Cw_pbias pbias vss {cwire}
-Cw_sna sna vss {cwire}
-Cw_snb snb vss {cwire}
-Cw_spa spa vss {cwire}
-Cw_spb spb vss {cwire}
-Cw_vrefi vrefi vss {cwire}
-Cw_vsw vsw vss {cwire}
-Cw_enb enb vss {cwire}
-Cw_bb0 bb0 vss {cwire}
-Cw_bb1 bb1 vss {cwire}
-Cw_bb2 bb2 vss {cwire}
-Cw_bb3 bb3 vss {cwire}
-Cw_bb4 bb4 vss {cwire}
-Cw_g0 g0 vss {cwire}
-Cw_g1 g1 vss {cwire}
-Cw_g2 g2 vss {cwire}
-Cw_g3 g3 vss {cwire}
-Cw_g4 g4 vss {cwire}
-Cw_vrep vrep vss {cwire}
-Cw_trep trep vss {cwire}
-Cw_srep srep vss {cwire}
+Cw_pref pref vss {cwire}
+Cw_vbm vbm vss {cwire}
+Cw_vbf vbf vss {cwire}
+Cw_sd sd vss {cwire}
+Cw_ntail ntail vss {cwire}
 Cw_ptail ptail vss {cwire}
-Cw_da da vss {cwire}
-Cw_db db vss {cwire}
-Cw_dm dm vss {cwire}
-Cw_vbp vbp vss {cwire}
+Cw_nleft nleft vss {cwire}
+Cw_nright nright vss {cwire}
+Cw_pleft pleft vss {cwire}
+Cw_pright pright vss {cwire}
+Cw_vx vx vss {cwire}
+Cw_vdrive vdrive vss {cwire}
+Cw_vr vr vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_gb0 gb0 vss {cwire}
+Cw_sel0 sel0 vss {cwire}
+Cw_selm0 selm0 vss {cwire}
+Cw_ge0 ge0 vss {cwire}
+Cw_lg0 lg0 vss {cwire}
+Cw_lgm0 lgm0 vss {cwire}
+Cw_gb1 gb1 vss {cwire}
+Cw_sel1 sel1 vss {cwire}
+Cw_selm1 selm1 vss {cwire}
+Cw_ge1 ge1 vss {cwire}
+Cw_lg1 lg1 vss {cwire}
+Cw_lgm1 lgm1 vss {cwire}
+Cw_gb2 gb2 vss {cwire}
+Cw_sel2 sel2 vss {cwire}
+Cw_selm2 selm2 vss {cwire}
+Cw_ge2 ge2 vss {cwire}
+Cw_lg2 lg2 vss {cwire}
+Cw_lgm2 lgm2 vss {cwire}
+Cw_gb3 gb3 vss {cwire}
+Cw_sel3 sel3 vss {cwire}
+Cw_selm3 selm3 vss {cwire}
+Cw_ge3 ge3 vss {cwire}
+Cw_lg3 lg3 vss {cwire}
+Cw_lgm3 lgm3 vss {cwire}
+Cw_gb4 gb4 vss {cwire}
+Cw_sel4 sel4 vss {cwire}
+Cw_selm4 selm4 vss {cwire}
+Cw_ge4 ge4 vss {cwire}
+Cw_lg4 lg4 vss {cwire}
+Cw_lgm4 lgm4 vss {cwire}
 .ends vq_ring

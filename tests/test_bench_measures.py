@@ -591,43 +591,48 @@ def test_standby_fails_on_a_missing_cell(tmp_path):
 
 # ---- ring ----
 
-# Band b runs from 0.2 b GHz at 0.20 V to 0.25 b GHz at 0.50 V unless given
+# Band b runs at 0.2 b GHz at 0.20 V and 0.25 b GHz at 0.50 V unless given.
+# The probe reads the same ring, and every walk is logged in given::walks.
 RING = r"""
 namespace eval given {
     variable bands {}
+    variable walks {}
 }
-proc fake {name body} {
-    regexp {\.param vcset=(\S+)} $body -> first
-    set vctrls [list $first]
-    foreach {- vctrl} [regexp -all -inline {alterparam vcset=(\S+)} $body] {
-        lappend vctrls $vctrl
-    }
-    set band 0
-    foreach {- bit level} [regexp -all -inline {Vb(\d) b\d 0 (\S+)} $body] {
-        if {$level ne "0"} {
-            incr band [expr {1 << $bit}]
-        }
-    }
+proc given::frequency {band vctrl} {
     set ends [list [expr {0.2 * $band}] [expr {0.25 * $band}]]
     if {[dict exists $given::bands $band]} {
         set ends [dict get $given::bands $band]
     }
-    set log ""
-    foreach vctrl $vctrls {
-        set frequency [lindex $ends [expr {$vctrl > 0.35}]]
-        if {[string is double -strict $frequency]} {
-            set frequency [expr {$frequency * 1e9}]
+    return [lindex $ends [expr {$vctrl > 0.35}]]
+}
+rename source source_file
+proc source {path} {
+    uplevel 1 [list source_file $path]
+    if {[file tail $path] eq "ring.tcl"} {
+        proc ::ring::probe {name points {unit {}}} {
+            return [lmap point $points {list [given::frequency {*}$point] 0.3}]
         }
-        append log "freq = $frequency\nswing = 0.31\n"
+        proc ::ring::walk {name points {unit {}} {allow_dead false}} {
+            lappend given::walks $points
+            set results {}
+            foreach point $points {
+                set frequency [given::frequency {*}$point]
+                if {$frequency <= 0} {
+                    error "ring: band [lindex $point 0] did not oscillate at [lindex $point 1] V"
+                }
+                lappend results [list $frequency 0.3]
+            }
+            return $results
+        }
     }
-    return $log
 }
 """
 
 
-def ring(tmp_path, bands=None):
+def ring(tmp_path, bands=None, after=""):
     settings = "".join(f"dict set given::bands {band} {{{ends}}}\n" for band, ends in (bands or {}).items())
-    return bench("ring", tmp_path, RING + settings)
+    script = RING + settings + "\nsource benches/ring.tcl\n" + after
+    return tclsh(script, tmp_path)
 
 
 def test_ring_range_and_least_overlap(tmp_path):
@@ -639,25 +644,39 @@ def test_ring_range_and_least_overlap(tmp_path):
     assert found["overlap_min_pct"] == pytest.approx(60)
 
 
+def test_ring_walks_only_what_the_rows_need(tmp_path):
+    done = ring(tmp_path, after="puts \"walks: $given::walks\"\n")
+    walks = re.search(r"walks: (.*)", done.stdout).group(1)
+    low = re.findall(r"\{(\d+) 0.20\}", walks)
+    high = re.findall(r"\{(\d+) 0.500\}", walks)
+    assert low == [str(band) for band in range(9, 16)]
+    assert high == [str(band) for band in range(16, 9, -1)]
+
+
 def test_ring_least_overlap_later_in_the_range(tmp_path):
     found = figures(ring(tmp_path, {13: "2.95 3.25"}))
     assert found["overlap_min_pct"] == pytest.approx(100 * 0.05 / 0.3, rel=1e-5)
 
 
+def test_ring_walks_again_when_the_prediction_misses(tmp_path):
+    # band 10 runs fast, so band 9 is the lowest that reaches 2.0 GHz and 8 its neighbour
+    done = ring(tmp_path, {10: "2.05 2.55"}, after="puts \"walks: [llength $given::walks]\"\n")
+    found = figures(done)
+    assert "bands 9 to 15 cover" in done.stdout
+    assert "walks: 2" in done.stdout
+    assert found["f_low_ghz"] == pytest.approx(1.6)
+
+
 @pytest.mark.parametrize("bands, message", [({11: "0 2.75"}, "did not oscillate"),
-                                            ({12: "2.4 2.3"}, "falls from 2.4 to 2.3"),
-                                            ({14: "bad 3.5"}, "reads freq")])
+                                            ({12: "2.4 2.3"}, "falls from 2.4 to 2.3")])
 def test_ring_bad_band_fails(tmp_path, bands, message):
     fails(ring(tmp_path, bands), message)
 
 
-def test_ring_measure_needs_every_point(tmp_path):
-    script = STUB + "proc fake {name body} {return \"freq = 2e9\\nswing = 0.3\\n\"}\n"
-    script += "source benches/lib/spice.tcl\nsource benches/lib/ring.tcl\n"
-    script += "puts [ring::measure 9 {0.2}]\nring::measure 9 {0.2 0.5}\n"
-    done = tclsh(script, tmp_path)
-    assert done.stdout.split() == ["2.0", "0.3"]
-    fails(done, "gave 1 frequencies for 2 control voltages")
+def test_ring_without_a_band_reaching_the_top_fails(tmp_path):
+    bands = {band: f"{0.2 * band} {0.1 * band}" for band in range(1, 32)}
+    done = ring(tmp_path, bands)
+    assert done.returncode != 0
 
 
 def test_ring_bits_of_a_band(tmp_path):
@@ -666,6 +685,101 @@ def test_ring_bits_of_a_band(tmp_path):
     assert re.findall(r"Vb(\d) b\d 0 (\S+)", done.stdout) == [
         ("0", "{vdd}"), ("1", "0"), ("2", "{vdd}"), ("3", "0"), ("4", "0")]
     fails(done, "not a code from 0 to 31")
+
+
+def test_ring_unit_between_the_window_ends(tmp_path):
+    script = "source benches/lib/ring.tcl\n"
+    script += "puts [ring::unit_at 0.15 0.4]\n"
+    script += "puts [ring::unit_at {{0.5 0.3} {0.2 0.2}} 0.35]\n"
+    script += "puts [ring::unit_at {{0.2 0.2} {0.5 0.3}} 0.1]\n"
+    script += "puts [ring::unit_at {{0.2 0.2} {0.5 0.3}} 0.6]\n"
+    assert [float(value) for value in call(script, tmp_path).split()] == pytest.approx([0.15, 0.25, 0.2, 0.3])
+
+
+def test_ring_schedule_sizes_each_dwell_from_the_period(tmp_path):
+    script = "source benches/lib/spice.tcl\nsource benches/lib/ring.tcl\n"
+    script += "lassign [ring::schedule {{10 0.2} {20 0.2} {20 0.5}} 0.1] starts windows stop\n"
+    script += "puts \"$starts | $windows | $stop\"\n"
+    starts, windows, stop = call(script, tmp_path).split("|")
+    starts = [float(value) for value in starts.split()]
+    windows = [float(value) for value in windows.split()]
+    # wake before the first point, half a period of settling after a band step,
+    # and a control settling time after the control step
+    assert windows[1] - starts[0] == pytest.approx(1.2e-9)
+    assert windows[4] - starts[1] == pytest.approx(20e-12 + 0.5 * 0.5e-9)
+    assert windows[7] - starts[2] == pytest.approx(20e-12 + 0.5 * 0.5e-9 + 1.0e-9)
+    # each window holds five eighths of a period and a margin
+    assert windows[2] - windows[1] == pytest.approx(5.5 / 8 * 1e-9)
+    assert windows[5] - windows[4] == pytest.approx(5.5 / 8 * 0.5e-9)
+    assert [windows[0], windows[3], windows[6]] == pytest.approx([value + 20e-12 for value in starts])
+    assert float(stop) == pytest.approx(windows[-1])
+
+
+def test_ring_pwl_steps_at_each_start(tmp_path):
+    script = "source benches/lib/spice.tcl\nsource benches/lib/ring.tcl\n"
+    script += "puts [ring::pwl Vc vctrl {0 1e-9 2e-9} {0.2 0.2 0.5}]\n"
+    text = call(script, tmp_path)
+    values = [float(value) for value in re.search(r"pwl\((.*)\)", text).group(1).split()]
+    assert values == pytest.approx([0, 0.2, 1e-9, 0.2, 1.02e-9, 0.2, 2e-9, 0.2, 2.02e-9, 0.5])
+
+
+# spice::run_deck and the measurement are faked: the levels run gives two node
+# levels, and the walk's measurement reads the given lines
+RUN = r"""
+namespace eval given {
+    variable measured "frequency_ghz = 2.5\nswing_v = 0.31\nfrequency_ghz = 3.0\nswing_v = 0.29\n"
+    variable params {}
+}
+source benches/lib/spice.tcl
+source benches/lib/ring.tcl
+proc spice::run_deck {deck params {name ""} {levels {}}} {
+    lappend given::params $params
+    return "o1p = 1.0e-4\no1n = 0.69\nxring.enb = 0.7\nvc#branch = 1e-9\n"
+}
+rename exec real_exec
+proc exec {args} {
+    if {[lrange $args 0 3] eq {python3 -m measure.waveform walk}} {
+        return $given::measured
+    }
+    return [real_exec {*}$args]
+}
+"""
+
+
+def test_ring_walk_reads_each_point_and_starts_from_the_parked_levels(tmp_path):
+    script = RUN + "puts [ring::walk ring_test {{10 0.2} {12 0.2}} 0.2]\nputs [lindex $given::params end]\n"
+    out = call(script, tmp_path)
+    assert "ring: band 10 at 0.200 V: 2.5000 GHz" in out
+    assert "ring: band 12 at 0.200 V: 3.0000 GHz" in out
+    assert "{2.5 0.31} {3.0 0.29}" in out
+    assert ".nodeset v(o1p)=1.0e-4" in out and ".nodeset v(xring.enb)=0.7" in out
+    assert "vc#branch" not in out.split("{3.0 0.29}")[1]
+    assert "Cl_ckd ckd 0 10f" in out
+
+
+def test_ring_probe_prints_apart_from_the_walk(tmp_path):
+    out = call(RUN + "ring::probe ring_test {{10 0.2} {12 0.2}} 0.2\n", tmp_path)
+    assert "ring: probe, band 10 at 0.200 V, 2.5000 GHz" in out
+    assert not re.search(r"ring: band +\d+ at", out)
+
+
+@pytest.mark.parametrize("measured, message", [
+    ("frequency_ghz = 2.5\nswing_v = 0.31\n", "gave 1 frequencies for 2 points"),
+    ("frequency_ghz = 2.5\nswing_v = 0.31\nfrequency_ghz = 0.000000\nswing_v = 0\n", "band 12 did not oscillate"),
+    ("frequency_ghz = 2.5\nswing_v = 0.31\nfrequency_ghz = nan\nswing_v = 0.29\n", "reads frequency 'nan'"),
+])
+def test_ring_walk_refuses_a_bad_measurement(tmp_path, measured, message):
+    script = RUN + f"set given::measured \"{measured}\"\nring::walk ring_test {{{{10 0.2}} {{12 0.2}}}} 0.2\n"
+    fails(tclsh(script, tmp_path), message)
+
+
+@pytest.mark.parametrize("points, message", [("{{0 0.2}}", "band 0 does not oscillate"),
+                                             ("{{32 0.2}}", "not a code from 0 to 31"),
+                                             ("{{10 1.5}}", "not a level in volts"),
+                                             ("{10 0.2}", "is not a band and a control voltage"),
+                                             ("{}", "no point to walk")])
+def test_ring_walk_refuses_a_bad_point(tmp_path, points, message):
+    fails(tclsh(RUN + f"ring::walk ring_test {points} 0.2\n", tmp_path), message)
 
 
 # ---- divider ----

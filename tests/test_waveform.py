@@ -1,5 +1,7 @@
 """Waveform measurements against signals with known answers"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -187,3 +189,85 @@ def test_hold_command_sees_a_shrinking_period_error(tmp_path, capsys):
     np.savetxt(path, table)
     assert measure.main(arguments) == 0
     assert figures(capsys.readouterr().out)["correction_right"] == 0
+
+
+def ring_stages(time, frequency, swing=0.3, middle=0.5):
+    """Outputs of a four-stage differential ring, each stage 45 degrees behind the last."""
+    outputs = []
+    for stage in range(4):
+        phase = 2 * np.pi * frequency * time - stage * np.pi / 4
+        outputs += [middle + swing / 2 * np.sin(phase), middle - swing / 2 * np.sin(phase)]
+    return outputs
+
+
+def ring_table(time, outputs, clock_values=None, supply=None):
+    columns = ([clock_values] if clock_values is not None else []) + outputs + ([supply] if supply is not None else [])
+    return np.column_stack([column for values in columns for column in (time, values)])
+
+
+def test_walk_point_times_a_known_ring():
+    time = np.arange(0, 3e-9, 2e-12)
+    outputs = ring_stages(time, 3.1e9, swing=0.25)
+    frequency, swing = measure.walk_point(time, outputs[0::2], outputs[1::2], 1e-9, 2.9e-9, 4)
+    assert frequency == pytest.approx(3.1e9, rel=1e-4)
+    assert swing == pytest.approx(0.25, rel=2e-2)
+
+
+def test_walk_point_takes_the_end_of_the_window():
+    # the ring runs at 2 GHz and steps to 2.5 GHz at 2 ns: a window over the step
+    # must read the later frequency
+    time = np.arange(0, 4e-9, 2e-12)
+    phase_time = np.where(time < 2e-9, time, 2e-9 + (time - 2e-9) * 1.25)
+    outputs = ring_stages(phase_time, 2e9)
+    frequency, _ = measure.walk_point(time, outputs[0::2], outputs[1::2], 1.5e-9, 3.9e-9, 4)
+    assert frequency == pytest.approx(2.5e9, rel=1e-3)
+
+
+def test_walk_point_of_a_dead_window_is_zero():
+    time = np.arange(0, 2e-9, 2e-12)
+    outputs = [np.full(time.size, 0.5 + 0.1 * (index % 2)) for index in range(8)]
+    assert measure.walk_point(time, outputs[0::2], outputs[1::2], 0.5e-9, 1.5e-9, 4) == (0.0, 0.0)
+
+
+def test_walk_point_refuses_a_window_outside_the_run():
+    time = np.arange(0, 2e-9, 2e-12)
+    outputs = ring_stages(time, 3e9)
+    with pytest.raises(measure.MeasureError):
+        measure.walk_point(time, outputs[0::2], outputs[1::2], 1.5e-9, 2.5e-9, 4)
+
+
+def test_walk_command_prints_each_window(tmp_path, capsys):
+    time = np.arange(0, 4e-9, 2e-12)
+    phase_time = np.where(time < 2e-9, time, 2e-9 + (time - 2e-9) * 1.5)
+    outputs = ring_stages(phase_time, 2e9)
+    clock_values = np.where(np.sin(2 * np.pi * 2e9 * phase_time) > 0, 0.7, 0.0)
+    path = tmp_path / "walk.txt"
+    np.savetxt(path, ring_table(time, outputs, clock_values, np.full(time.size, 2e-3)))
+    columns = "ck0,o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n,supply"
+    arguments = ["walk", str(path), "--columns", columns, "--vdd", "0.7", "--stop", str(time[-1]),
+                 "--windows", "0,1e-9,1.9e-9,2e-9,3e-9,3.9e-9"]
+    assert measure.main(arguments) == 0
+    printed = capsys.readouterr().out
+    assert [float(value) for value in re.findall(r"frequency_ghz = (\S+)", printed)] == pytest.approx([2.0, 3.0], rel=1e-3)
+    assert [float(value) for value in re.findall(r"supply_ma = (\S+)", printed)] == pytest.approx([2.0, 2.0])
+
+
+def test_walk_command_fails_on_a_clock_that_stops(tmp_path):
+    time = np.arange(0, 3e-9, 2e-12)
+    outputs = ring_stages(time, 2e9)
+    path = tmp_path / "walk.txt"
+    np.savetxt(path, ring_table(time, outputs, np.full(time.size, 0.7)))
+    arguments = ["walk", str(path), "--columns", "ck0,o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n", "--vdd", "0.7",
+                 "--stop", str(time[-1]), "--windows", "1e-9,2e-9,2.9e-9"]
+    assert measure.main(arguments) == 1
+
+
+@pytest.mark.parametrize("columns, windows", [("o1p,o1n,o2p,o2n,o3p,o3n,o4p", "0,1e-9,2e-9"),
+                                              ("o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n", "0,1e-9"),
+                                              ("o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n", "1.5e-9,1e-9,2e-9")])
+def test_walk_command_refuses_garbled_arguments(tmp_path, columns, windows):
+    time = np.arange(0, 3e-9, 2e-12)
+    path = tmp_path / "walk.txt"
+    np.savetxt(path, ring_table(time, ring_stages(time, 2e9)))
+    arguments = ["walk", str(path), "--columns", columns, "--vdd", "0.7", "--stop", str(time[-1]), "--windows", windows]
+    assert measure.main(arguments) == 1

@@ -1,20 +1,28 @@
 # Ring oscillator decks
 
+if {![namespace exists ::loop]} {
+    source [file join [file dirname [info script]] loop.tcl]
+}
+
 namespace eval ring {
-    # The ring starts from a kick at time zero, runs past its start-up and
-    # is timed over a few ck0 periods. The run is long enough for the slowest
-    # frequency expected (GHz), and the step is about a hundredth of a period.
-    variable settle 0.4e-9
-    variable periods 2
-    variable slowest 1.5
-    variable step 2e-12
+    # The ring wakes from park when en rises at 0.1 ns. A point is timed over the
+    # last intervals crossings of its window, which come an eighth of a period
+    # apart and open settle periods after a band step; a wake or a control step
+    # adds its own settling time. The dwell of a point is sized from the slowest
+    # frequency expected for it, unit GHz per band code. A caller that needs
+    # more accuracy raises settle and intervals.
+    variable enable 0.1e-9
+    variable wake 1.1e-9
+    variable control_settle 1.0e-9
+    variable settle 0.5
+    variable intervals 4
+    variable edge 20e-12
+    variable unit 0.12
 }
 
 # Band bits as supply levels
 proc ring::bits {band} {
-    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
-        error "ring: band '$band' is not a code from 0 to 31"
-    }
+    ring::check_band $band
     set text ""
     for {set bit 0} {$bit < 5} {incr bit} {
         set level [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]
@@ -23,120 +31,210 @@ proc ring::bits {band} {
     return $text
 }
 
-# Load a phase output like the user's clock input: 10 fF and an INVx2 gate
-proc ring::load {node} {
-    return [string map [list @O $node] {
-Cl_@O @O 0 10f
-Nl_@O_n @O_x @O 0 0 nmos_rvt l=20n nfin=3
-Nl_@O_p @O_x @O vdd vdd pmos_rvt l=20n nfin=3
-Cw_@O_x @O_x 0 {cwire}
-}]
+proc ring::check_band {band} {
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
+        error "ring: band '$band' is not a code from 0 to 31"
+    }
 }
 
-# Bias, ring and the eight buffers as wired in vq_pll, with the control
-# voltage from a bench source. Each control voltage in the list is run in
-# turn in the same deck, and each run prints freq (Hz) and swing (V, the
-# peak-to-peak of o1p over the timed periods).
-proc ring::body {band vctrls} {
-    variable settle
-    variable periods
-    variable slowest
-    variable step
-    if {[llength $vctrls] == 0} {
-        error "ring: no control voltage given"
+# A piecewise-linear source that takes each value at its start time
+proc ring::pwl {name node starts values} {
+    variable edge
+    set text "$name $node 0 pwl(0 [lindex $values 0]"
+    for {set index 1} {$index < [llength $starts]} {incr index} {
+        set time [lindex $starts $index]
+        append text [format " %.6e %s %.6e %s" $time [lindex $values [expr {$index - 1}]] \
+            [expr {$time + $edge}] [lindex $values $index]]
     }
-    foreach vctrl $vctrls {
+    return "$text)\n"
+}
+
+# Slowest GHz per band code expected at a control voltage, from a single
+# figure or from {vctrl unit} pairs, linear between them
+proc ring::unit_at {unit vctrl} {
+    if {[llength $unit] == 1} {
+        return $unit
+    }
+    set pairs [lsort -real -index 0 $unit]
+    lassign [lindex $pairs 0] low_volts low_unit
+    if {$vctrl <= $low_volts} {
+        return $low_unit
+    }
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair volts value
+        if {$vctrl <= $volts} {
+            return [expr {$low_unit + ($value - $low_unit) * ($vctrl - $low_volts) / ($volts - $low_volts)}]
+        }
+        lassign $pair low_volts low_unit
+    }
+    return $low_unit
+}
+
+# Start of each point, start of its timing window, and the run's stop time
+proc ring::schedule {points unit} {
+    variable enable
+    variable wake
+    variable control_settle
+    variable settle
+    variable intervals
+    variable edge
+    set time 0.0
+    set starts {}
+    set windows {}
+    set previous {}
+    foreach point $points {
+        lassign $point band vctrl
+        set period [expr {1e-9 / ([ring::unit_at $unit $vctrl] * $band)}]
+        set delay [expr {$edge + $settle * $period}]
+        if {$previous eq {}} {
+            set delay [expr {$enable + $wake}]
+        } elseif {$vctrl != $previous} {
+            set delay [expr {$delay + $control_settle}]
+        }
+        lappend starts $time
+        set open [expr {$time + $delay}]
+        set close [expr {$open + ($intervals + 1.5) * $period / 8}]
+        lappend windows [expr {$time + $edge}] $open $close
+        set time $close
+        set previous $vctrl
+    }
+    return [list $starts $windows $time]
+}
+
+# Run one transient of the bias, the ring and the eight buffers as wired in
+# vq_pll, loaded like the loop decks, started from park by en and walked through
+# the points ({band vctrl} pairs) in order. Returns one {frequency_ghz swing_v}
+# pair a point, and prints each point. unit is the slowest GHz per band code
+# expected, one figure or {vctrl unit} pairs, which sizes each point's dwell;
+# a point that does not oscillate
+# fails the run unless dead points are allowed, and then reads 0 GHz.
+proc ring::walk {name points {unit {}} {allow_dead false}} {
+    set loads ""
+    foreach clock {ck0 ck90 ck180 ck270 ckd} {
+        append loads [loop::load $clock]
+    }
+    return [ring::run ring_walk.sp ck0,o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n,supply $loads $name $points $unit $allow_dead]
+}
+
+# The same walk on the bias and ring alone, a third of the cost, to choose the
+# points of a full walk; its figures are never reported
+proc ring::probe {name points {unit {}}} {
+    return [ring::run ring_probe.sp o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n "" $name $points $unit false]
+}
+
+proc ring::run {deck columns loads name points unit allow_dead} {
+    variable intervals
+    if {$unit eq {}} {
+        set unit $ring::unit
+    }
+    if {[llength $points] == 0} {
+        error "ring: no point to walk"
+    }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "ring: point '$point' is not a band and a control voltage"
+        }
+        lassign $point band vctrl
+        ring::check_band $band
+        if {$band == 0} {
+            error "ring: band 0 does not oscillate"
+        }
         if {![string is double -strict $vctrl] || $vctrl < 0 || $vctrl > 1} {
             error "ring: control voltage '$vctrl' is not a level in volts"
         }
     }
-    set vdd [spice::env SIGNOFF_VDD]
-    set half [expr {$vdd / 2}]
-    set low [expr {$vdd - 0.4}]
-    set last [expr {$periods + 1}]
-    set stop [format %.3g [expr {$settle + ($periods + 1.5) / ($slowest * 1e9)}]]
-
-    set text "
-.options method=trap
-.param vcset=[lindex $vctrls 0]
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Vc vctrl 0 {vcset}
-[ring::bits $band]
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
-Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
-Xck0 vdd 0 iref_cml o1p o1n ck0 vq_cml2cmos
-Xck180 vdd 0 iref_cml o1n o1p ck180 vq_cml2cmos
-Xck90 vdd 0 iref_cml o3p o3n ck90 vq_cml2cmos
-Xck270 vdd 0 iref_cml o3n o3p ck270 vq_cml2cmos
-Xckd vdd 0 iref_cml o2p o2n ckd vq_cml2cmos
-Xdummy2 vdd 0 iref_cml o2n o2p dummy2 vq_cml2cmos
-Xdummy4p vdd 0 iref_cml o4p o4n dummy4p vq_cml2cmos
-Xdummy4n vdd 0 iref_cml o4n o4p dummy4n vq_cml2cmos
-[ring::load ck0][ring::load ck90][ring::load ck180][ring::load ck270][ring::load ckd]"
-    foreach net {iref_pump iref_ring iref_cml vref vlo vhi vctrl o1p o1n o2p o2n o3p o3n o4p o4n dummy2 dummy4p dummy4n} {
-        append text "Cw_$net $net 0 {cwire}\n"
-    }
-    append text "
-.ic v(o1p)=$vdd v(o1n)=$low
-.control
-save v(ck0) v(o1p)
-"
-    set first 1
-    foreach vctrl $vctrls {
-        if {!$first} {
-            append text "alterparam vcset=$vctrl\nreset\n"
+    foreach value [expr {[llength $unit] == 1 ? $unit : [lmap pair $unit {lindex $pair 1}]}] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ring: unit '$unit' is not a frequency per band code"
         }
-        set first 0
-        append text "tran $step $stop 0 $step
-meas tran clocktop max v(ck0) from=$settle to=$stop
-meas tran clockbottom min v(ck0) from=$settle to=$stop
-meas tran ringtop max v(o1p) from=$settle to=$stop
-meas tran ringbottom min v(o1p) from=$settle to=$stop
-let freq = 0
-if clocktop - clockbottom > $half
-  meas tran ringstart when v(ck0)=$half rise=1 from=$settle
-  meas tran ringend when v(ck0)=$half rise=$last from=$settle
-  let freq = $periods / (ringend - ringstart)
-end
-let swing = ringtop - ringbottom
-print freq
-print swing
-destroy all
-"
     }
-    append text ".endc\n"
-    return $text
-}
 
-# Frequencies (GHz) and swings (V) of one band at each control voltage, from
-# one deck. A point where the ring is dead fails the run, or reads 0 GHz when
-# dead points are allowed.
-proc ring::measure {band vctrls {name ""} {allow_dead false}} {
-    if {$name eq ""} {
-        set name "ring_b$band"
+    # Write the sources, loads and run settings
+    set vdd [spice::env SIGNOFF_VDD]
+    lassign [ring::schedule $points $unit] starts windows stop
+    set stop [format %.4e [expr {$stop + 10e-12}]]
+    set bands {}
+    set controls {}
+    foreach point $points {
+        lappend bands [lindex $point 0]
+        lappend controls [lindex $point 1]
     }
-    set log [spice::run $name [ring::body $band $vctrls]]
-    set frequencies [spice::values $log freq]
-    set swings [spice::values $log swing]
-    if {[llength $frequencies] != [llength $vctrls] || [llength $swings] != [llength $vctrls]} {
-        error "ring: band $band gave [llength $frequencies] frequencies for [llength $vctrls] control voltages"
+    set params [ring::pwl Vc vctrl $starts $controls]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set levels {}
+        foreach band $bands {
+            lappend levels [expr {($band >> $bit) & 1 ? $vdd : 0}]
+        }
+        append params [ring::pwl Vb$bit b$bit $starts $levels]
+    }
+    append params [loop::driver ringon en [format "0 {vdd} %.3e 20p 20p 1 2" $ring::enable]]
+    append params $loads
+    append params [ring::levels $deck $params $name]
+    set wave [file join [spice::env SIGNOFF_DIR] $name.txt]
+    append params ".control\nset walk_stop = $stop\nset walk_wave = $wave\n.endc\n"
+    spice::run_deck $deck $params $name
+
+    # Time each window and check every point
+    set output [exec python3 -m measure.waveform walk $wave --columns $columns --vdd $vdd --stop $stop \
+        --intervals $intervals --windows [join [lmap value $windows {format %.6e $value}] ,]]
+    set frequencies [spice::values $output frequency_ghz]
+    set swings [spice::values $output swing_v]
+    if {[llength $frequencies] != [llength $points] || [llength $swings] != [llength $points]} {
+        error "ring: $name gave [llength $frequencies] frequencies for [llength $points] points"
     }
     set results {}
-    foreach frequency $frequencies swing $swings vctrl $vctrls {
-        if {![string is double -strict $frequency] || ![string is double -strict $swing]} {
-            error "ring: band $band at $vctrl V reads freq '$frequency', swing '$swing'"
+    foreach point $points frequency $frequencies swing $swings {
+        lassign $point band vctrl
+        if {![string is double -strict $frequency] || ![string is double -strict $swing]
+                || [regexp -nocase {nan|inf} "$frequency $swing"]} {
+            error "ring: band $band at $vctrl V reads frequency '$frequency', swing '$swing'"
         }
         if {$frequency <= 0} {
             if {!$allow_dead} {
                 error "ring: band $band did not oscillate at $vctrl V"
             }
-            set frequency 0
+            puts [format "ring: band %2d at %.3f V: does not oscillate" $band $vctrl]
+        } elseif {$deck eq "ring_walk.sp"} {
+            puts [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl $frequency]
+        } else {
+            puts [format "ring: probe, band %2d at %.3f V, %.4f GHz" $band $vctrl $frequency]
         }
-        lappend results [expr {$frequency / 1e9}] $swing
+        lappend results [list $frequency $swing]
     }
     return $results
+}
+
+# Solve the parked circuit at 25 C and return its node levels as nodesets. From
+# an all-zero guess the operating point fails at -40 C at some corners, while
+# from these levels it converges; a nodeset only sets the first guess.
+proc ring::levels {deck params name} {
+    set log [spice::run_deck $deck "$params.temp 25\n.control\nop\nprint all\nquit\n.endc\n" ${name}_levels]
+    set nodeset ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
+            append nodeset ".nodeset v($node)=$level\n"
+        }
+    }
+    if {![string match "*v(o1p)=*" $nodeset]} {
+        error "ring: no parked levels in the log of ${name}_levels"
+    }
+    return $nodeset
+}
+
+# Frequencies (GHz) and swings (V) of one band at each control voltage, as a
+# flat list, from one walk
+proc ring::measure {band vctrls {name ""} {allow_dead false}} {
+    if {$name eq ""} {
+        set name "ring_b$band"
+    }
+    if {[llength $vctrls] == 0} {
+        error "ring: no control voltage given"
+    }
+    set points {}
+    foreach vctrl $vctrls {
+        lappend points [list $band $vctrl]
+    }
+    return [concat {*}[ring::walk $name $points {} $allow_dead]]
 }
 
 # Frequency in GHz of one band at one control voltage
