@@ -1,5 +1,6 @@
 # Quadrature at 3.75 GHz without mismatch
 source benches/lib/spice.tcl
+source benches/lib/loop.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set target 3.75e9
@@ -12,14 +13,14 @@ set nodes {o1p o1n o2p o2n o3p o3n o4p o4n}
 set run_limit 12
 set runs 0
 
-# Ring, bias and the eight buffers as in vq_pll
-proc circuit {band vctrl} {
-    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVenable en 0 {vdd}\nVctrl vctrl 0 $vctrl\n"
+# Ring, bias and the eight buffers as in vq_pll, the ring woken from park at 0.1 ns
+proc circuit {band vctrl {enable "pwl(0 0 0.1n 0 0.12n {vdd})"}} {
+    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVload vload 0 {vdd}\nVbias bias_en 0 {vdd}\nVenable en 0 $enable\nVctrl vctrl 0 $vctrl\n"
     for {set bit 0} {$bit < 5} {incr bit} {
         append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
     }
     append text {
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
 * stands in for the input diode of vq_fold
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2
 Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
@@ -33,13 +34,9 @@ Xdummy2 vddb 0 iref_cml o2n o2p dummy2 vq_cml2cmos
 Xdummy4p vddb 0 iref_cml o4p o4n dummy4p vq_cml2cmos
 Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
 }
-    # Load each clock with 10 fF and an INVx2 input
-    # ckd gets the same load in place of the divider's first cell
+    # Load each clock as the loop decks do; ckd takes the same load in place of the divider
     foreach clock {ck0 ck90 ck180 ck270 ckd} {
-        append text "Cload_$clock $clock 0 {10f*cspread}\n"
-        append text "Nload${clock}n load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
-        append text "Nload${clock}p load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
-        append text "Cwload_$clock load_$clock 0 {cwire}\n"
+        append text [loop::load $clock]
     }
 
     # Add wire loads
@@ -60,13 +57,6 @@ proc transient {band vctrl {period 0.5e-9}} {
     set half [expr {$vdd / 2}]
     set body [circuit $band $vctrl]
 
-    # Start the ring near its running waveform, 45 degrees a stage, to shorten the settling
-    set common [expr {$vdd - 0.15}]
-    append body ".ic"
-    foreach stage {1 2 3 4} split {0.135 0.095 0.0 -0.095} {
-        append body [format " v(o%dp)=%.4f v(o%dn)=%.4f" $stage [expr {$common + $split}] $stage [expr {$common - $split}]]
-    }
-    append body "\n"
     append body ".options method=trap\n.save v(ck0) v(ck90) v(ck180) v(ck270) i(Vbuffers)\n"
     set stop [expr {$settle + ($cycles + 2) * $period}]
     append body ".tran 1p $stop 0 1p\n"
@@ -189,7 +179,7 @@ foreach clock $phases {
 }
 
 # Find the DC operating point of the running circuit
-set body [circuit $band $vctrl]
+set body [circuit $band $vctrl "{vdd}"]
 append body ".control\nop\n"
 foreach node $nodes {
     append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
@@ -198,7 +188,7 @@ append body ".endc\n"
 set log [spice::run quadnom_op $body]
 
 # Hold every ring node at its level and drive one at a time
-set body [circuit $band $vctrl]
+set body [circuit $band $vctrl "{vdd}"]
 foreach node $nodes {
     append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
 }

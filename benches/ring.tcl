@@ -8,17 +8,30 @@ set low_volts 0.20
 set high_volts [format %.3f [expr {$vdd - 0.20}]]
 set bottom 2.0
 set top 3.75
-set probe_band 15
+set probe_bands {12 20}
 set repair_limit 2
 
-# Bands from the lowest that reaches down to the bottom of the range at the
-# window's low end to the lowest that reaches the top at its high end, found
-# from the frequency per band code at each end. Frequency follows the band
-# code within a few percent, so a prediction is checked against the walk.
-proc predict {unit_low unit_high} {
-    global bottom top
-    set lowest [expr {int(floor($bottom / $unit_low))}]
-    set highest [expr {int(ceil($top / $unit_high))}]
+# Band at which a curve f = f1 (band / band1) ^ exponent, fitted through two
+# probed bands, reaches a frequency
+proc reach {band1 frequency1 band2 frequency2 target} {
+    set exponent [expr {log($frequency2 / $frequency1) / log(double($band2) / $band1)}]
+    return [expr {$band1 * pow($target / $frequency1, 1.0 / $exponent)}]
+}
+
+# Bands from the highest that reaches down to the bottom of the range at the
+# window's low end to the lowest that reaches the top at its high end, from
+# the probed frequencies. The walk checks the prediction.
+proc predict {probed} {
+    global bottom top low_volts high_volts probe_bands
+    lassign $probe_bands first second
+    set ends {}
+    foreach volts [list $low_volts $high_volts] target [list $bottom $top] {
+        lappend ends [reach $first [dict get $probed [list $first $volts]] \
+            $second [dict get $probed [list $second $volts]] $target]
+    }
+    lassign $ends lowest highest
+    set lowest [expr {int(floor($lowest + 1e-9))}]
+    set highest [expr {int(ceil($highest - 1e-9))}]
     return [list [expr {max(1, min(31, $lowest))}] [expr {max(1, min(31, $highest))}]]
 }
 
@@ -74,20 +87,42 @@ proc record {name points unit} {
     }
 }
 
+# Start fast-process runs at a 1.5 ps step: at 2 ps the walk stops with its
+# step too small at ff_0p735v_m40c, and a failed attempt costs a minute
+if {[spice::env SIGNOFF_PROCESS] eq "ff"} {
+    set ring::steps {1.5p 1p}
+}
+
 puts "ring: corner $::env(SIGNOFF_CORNER) at $::env(SIGNOFF_TEMP) C, window $low_volts to [format %.3f $high_volts] V"
 set started [clock seconds]
 set measured [dict create]
 
-# Probe one band at both window ends on the bias and ring alone
-lassign [ring::probe ring_probe [list [list $probe_band $low_volts] [list $probe_band $high_volts]]] low high
-set unit_low [expr {[lindex $low 0] / $probe_band}]
-set unit_high [expr {[lindex $high 0] / $probe_band}]
-puts [format "ring: %.4f GHz per band code at %.2f V, %.4f at %.3f V" $unit_low $low_volts $unit_high $high_volts]
+# Probe two bands at both window ends on the bias and ring alone
+set points {}
+foreach band $probe_bands {
+    lappend points [list $band $low_volts]
+}
+foreach band [lreverse $probe_bands] {
+    lappend points [list $band $high_volts]
+}
+set probed [dict create]
+foreach point $points result [ring::probe ring_probe $points] {
+    dict set probed $point [lindex $result 0]
+}
 
-# Walk the predicted bands, then any the walk shows to be missing
-lassign [predict $unit_low $unit_high] lowest highest
+# Walk the predicted bands, then any the walk shows to be missing. Frequency
+# per band code falls slowly with the code, so the dwells are sized from the
+# fitted curve two bands above the highest predicted.
+lassign [predict $probed] lowest highest
 puts "ring: bands $lowest to $highest predicted to cover $bottom to $top GHz"
-set unit [list [list $low_volts [expr {0.95 * $unit_low}]] [list $high_volts [expr {0.95 * $unit_high}]]]
+lassign $probe_bands first second
+set unit {}
+foreach volts [list $low_volts $high_volts] {
+    set slowest [expr {min(31, $highest + 2)}]
+    set frequency1 [dict get $probed [list $first $volts]]
+    set exponent [expr {log([dict get $probed [list $second $volts]] / $frequency1) / log(double($second) / $first)}]
+    lappend unit [list $volts [expr {0.95 * $frequency1 * pow(double($slowest) / $first, $exponent) / $slowest}]]
+}
 set points [missing $measured [plan $lowest $highest]]
 record ring_walk $points $unit
 for {set repair 1} {1} {incr repair} {

@@ -2,7 +2,7 @@
 *
 * A cheap first look at the ring's frequency per band code, used to choose the
 * points of the full walk (ring_walk.sp). params.spice holds the band, control
-* and enable sources and the run's control variables (walk_stop, walk_wave). To
+* and enable sources and the run's control variables (walk_step, walk_stop, walk_wave). To
 * run it by hand, put header.spice and cells.spice of a ring run folder beside
 * params.spice, change to that folder and run, with SPICE_USERINIT_DIR set to
 * the spice folder that signoff writes beside the run folders:
@@ -13,7 +13,6 @@
 
 .options method=trap
 Vdd vdd 0 {vdd}
-Vdrive vdrive 0 {vdd}
 Vbias bias_en 0 {vdd}
 
 Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
@@ -41,7 +40,7 @@ Cw16 en 0 {cwire}
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n)
-tran 2p $walk_stop 0 2p
+tran $walk_step $walk_stop 0 $walk_step
 wrdata $walk_wave v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n)
 .endc
 .end

@@ -1,7 +1,7 @@
 * Ring walk: bias, ring and the eight buffers as in vq_pll
 *
 * params.spice holds the band, control and enable sources, the clock loads and
-* the run's control variables (walk_stop, walk_wave). To run it by hand, put
+* the run's control variables (walk_step, walk_stop, walk_wave). To run it by hand, put
 * header.spice and cells.spice of a ring run folder beside params.spice, change
 * to that folder and run, with SPICE_USERINIT_DIR set to the spice folder that
 * signoff writes beside the run folders:
@@ -12,7 +12,6 @@
 
 .options method=trap
 Vdd vdd 0 {vdd}
-Vdrive vdrive 0 {vdd}
 Vload vload 0 {vdd}
 Vbias bias_en 0 {vdd}
 
@@ -55,7 +54,7 @@ Cw20 en 0 {cwire}
 
 .control
 save v(ck0) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) i(vdd)
-tran 2p $walk_stop 0 2p
+tran $walk_step $walk_stop 0 $walk_step
 let supply = -i(vdd)
 wrdata $walk_wave v(ck0) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) supply
 .endc

@@ -1,5 +1,6 @@
 # Buffers behind a gated ring under threshold mismatch
 source benches/lib/spice.tcl
+source benches/lib/loop.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -82,7 +83,7 @@ proc spread {cell tag deviation} {
 # Gated ring, bias on, and the eight buffers as in vq_pll
 proc circuit {deviation} {
     global band vctrl
-    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVbias bias_en 0 {vdd}\nVring ring_en 0 0\n"
+    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVload vload 0 {vdd}\nVbias bias_en 0 {vdd}\nVring ring_en 0 0\n"
     append text "Vctrl vctrl 0 $vctrl\n"
     for {set bit 0} {$bit < 5} {incr bit} {
         append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
@@ -96,12 +97,9 @@ proc circuit {deviation} {
         append text "X$name vddb 0 iref_cml $inputs $name [spread vq_cml2cmos $name $deviation]\n"
     }
 
-    # Load each clock with 10 fF and an INVx2 input
+    # Load each clock as the loop decks do
     foreach clock {ck0 ck90 ck180 ck270 ckd} {
-        append text "Cload_$clock $clock 0 {10f*cspread}\n"
-        append text "Nload${clock}n load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
-        append text "Nload${clock}p load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
-        append text "Cwload_$clock load_$clock 0 {cwire}\n"
+        append text [loop::load $clock]
     }
     foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
                  ckd dummy2 dummy4p dummy4n} {

@@ -165,6 +165,31 @@ def walk_point(time, ring_p, ring_n, start, stop, intervals):
     return 1.0 / period, float(outputs.max() - outputs.min())
 
 
+def settling(time, ring_p, ring_n, start, stop, tolerance):
+    """Time from start until the ring's period stays within tolerance of its last value.
+
+    The period is taken over each run of eight consecutive stage crossings
+    (one period) that ends before stop, and the last of them is the settled
+    value. The result is the end of the first period from which every later
+    one holds within the tolerance.
+    """
+    edges = []
+    for positive, negative in zip(ring_p, ring_n):
+        differential = positive - negative
+        edges += [crossings(time, differential, 0.0), crossings(time, differential, 0.0, False)]
+    edges = np.sort(np.concatenate(edges))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    count = 2 * len(ring_p)
+    if edges.size < 3 * count:
+        raise MeasureError(f"fewer than three periods between {start:g} and {stop:g} s: the ring did not settle")
+    periods = edges[count:] - edges[:-count]
+    wrong = np.flatnonzero(np.abs(periods / periods[-1] - 1.0) > tolerance)
+    if wrong.size and wrong[-1] >= periods.size - count:
+        raise MeasureError(f"the period still moves by more than {tolerance:g} within the last period before {stop:g} s")
+    first = 0 if wrong.size == 0 else wrong[-1] + 1
+    return float(edges[first + count] - start)
+
+
 def toggles(time, clock, start, stop, vdd):
     """Whether a clock swings rail to rail, through vdd/2 both ways, inside a window."""
     inside = (time >= start) & (time <= stop)
@@ -200,6 +225,20 @@ def _walk(arguments):
         if "supply" in columns:
             inside = (time >= start) & (time <= stop)
             print(f"supply_ma = {float(np.mean(columns['supply'][1][inside])) * 1e3:.5f}")
+
+
+def _settle(arguments):
+    names = arguments.columns.split(",")
+    columns = read_columns(arguments.file, names)
+    for needed in [f"o{stage}{side}" for stage in range(1, 5) for side in "pn"]:
+        if needed not in columns:
+            raise MeasureError(f"no column {needed} among {names}")
+    time = columns["o1p"][0]
+    reaches(time, arguments.stop)
+    ring_p = [columns[f"o{stage}p"][1] for stage in range(1, 5)]
+    ring_n = [columns[f"o{stage}n"][1] for stage in range(1, 5)]
+    seconds = settling(time, ring_p, ring_n, arguments.start, arguments.stop, arguments.tolerance)
+    print(f"settle_ns = {seconds * 1e9:.4f}")
 
 
 def _paired(columns, arguments):
@@ -285,6 +324,12 @@ def main(argv=None):
     walk.add_argument("--intervals", type=int, default=4, help="eighths of a period timed at the end of each window")
     walk.add_argument("--vdd", type=float, required=True)
     walk.add_argument("--stop", type=float, required=True)
+    settle = commands.add_parser("settle", help="time for the ring's period to settle after an event")
+    settle.add_argument("file", help="wrdata file with o1p to o4n")
+    settle.add_argument("--columns", required=True, help="names of the file's vectors, in order")
+    settle.add_argument("--start", type=float, required=True, help="time of the event, s")
+    settle.add_argument("--stop", type=float, required=True, help="end of the steady interval, s")
+    settle.add_argument("--tolerance", type=float, default=1e-3)
     for command in (lock, hold):
         command.add_argument("--vdd", type=float, required=True)
         command.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
@@ -293,7 +338,7 @@ def main(argv=None):
         command.add_argument("--run", default="loop", help="run name for the progress lines")
     arguments = parser.parse_args(argv)
     try:
-        {"lock": _lock, "hold": _hold, "edges": _edges, "walk": _walk}[arguments.command](arguments)
+        {"lock": _lock, "hold": _hold, "edges": _edges, "walk": _walk, "settle": _settle}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -5,19 +5,18 @@
 Nin iref iref vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 2.5 uA a fin from the 20 uA of vq_bias
 Npsink pref iref vss vss nmos_lvt l=40n nfin=8 $ matches Nin
 Nprefdiode pref pref vdd vdd pmos_lvt l=80n nfin=8 $ 80 nm: output resistance for the tail reference
-Nptotal vbm pref vdd vdd pmos_lvt l=80n nfin=48 $ 48 fins: 120 uA, four units of tail current
+Nmainref vbm pref vdd vdd pmos_lvt l=80n nfin=38 $ 38 fins: 95 uA, four units of main tail current
 
 * tail references
 * The diodes carry four units, so vbm and vbf settle in well under a nanosecond after a band step.
 * Both sit on Nrundiode, which copies the drop of the run switches under the tails.
 Nmaindiode vbm vbm sd vss nmos_lvt l=40n nfin=32 $ four times Nmaintail
 Nfeeddiode vbf vbf sd vss nmos_lvt l=40n nfin=8 $ four times Nfeedtail
-Nsteal vbm vbf sd vss nmos_lvt l=40n nfin=8 $ matches Nfeeddiode: the main tails get what the feed tails do not
 Nrundiode sd vdd vss vss nmos_lvt l=20n nfin=24 $ four times Nrun
 * Ground both references in park. Stage 2 sees one high input on each side, and with its
 * tails running the parked outputs would be joined through the shared run switch node.
-Nmainoff vbm enb vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the 120 uA of Nptotal
-Nfeedoff vbf enb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the feed current
+Nmainoff vbm park vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the 95 uA of Nmainref
+Nfeedoff vbf park vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the feed current
 
 * control voltage to current
 * A rail-to-rail amplifier holds vr at vctrl across Rvi, so the feed current is vctrl / Rvi
@@ -40,88 +39,113 @@ Cvx vx vss {150f*cspread} $ dominant pole: the loop settles in under 1 ns withou
 Ndrive vdrive vx vss vss nmos_lvt l=80n nfin=4 $ 4 fins: keeps vx near 0.35 V, inside both pairs' output range
 Nvidiode vdrive vdrive vdd vdd pmos_lvt l=80n nfin=12 $ 12 fins at 80 nm: saturated with 0.2 V to spare at vctrl = vdd - 0.20 V
 Nviout vr vdrive vdd vdd pmos_lvt l=80n nfin=12 $ matches Nvidiode
-Rvi vr vss {46k*rspread} $ sets Kvco/f near 0.7 /V: 4.3 to 11.6 uA over the window
+Rvi vr vss {43k*rspread} $ sets Kvco/f near 0.7 /V: 4.7 to 12.4 uA over the window
 Nvibase vr iref vss vss nmos_lvt l=40n nfin=3 $ 7.5 uA keeps Nviout conducting at the low end of the window
 Nvicopy vbf vdrive vdd vdd pmos_lvt l=80n nfin=28 $ 7/3 of Nviout
 Nvitrim vbf iref vss vss nmos_lvt l=40n nfin=7 $ 7/3 of Nvibase, so vbf carries only the vctrl part
 
 * band and enable logic
 * A bit runs when it is set and en is high. sel is low then, ge drives the run switches
-* and gb the top switches, each inverter sized for a fan-out of about four, so a bit
-* switches within 30 ps and the ring crosses a band step without a glitch. The lifts hold
-* the pair sources of a bit at vdd only while the ring runs and that bit is clear (lg);
-* in park the pairs must float, or a lift would feed the parked low outputs.
-Nenp enb en vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: drives the park gates
-Nenn enb en vss vss nmos_lvt l=20n nfin=2
+* and gb the top switches, each inverter sized for a fan-out of about four and scaled
+* with the bit, so all bits switch together within 30 ps and the ring crosses a band
+* step without a glitch. The pins see one small inverter each. The lifts hold the pair
+* sources of a bit at vdd only while the ring runs and that bit is clear (lg); in park
+* the pairs must float, or a lift would feed the parked low outputs.
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 $ small load on the pin
+Nenn enb en vss vss nmos_lvt l=20n nfin=1
+Nrundrivep run enb vdd vdd pmos_lvt l=20n nfin=12 $ drives the NAND inputs and the park PMOS gates
+Nrundriven run enb vss vss nmos_lvt l=20n nfin=6
+Nparkdrivep park run vdd vdd pmos_lvt l=20n nfin=8 $ drives the park NMOS gates and the reference switches
+Nparkdriven park run vss vss nmos_lvt l=20n nfin=4
 
 * bit 0
-Nselp0 sel0 b0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND of b0 and en
-Nselq0 sel0 en vdd vdd pmos_lvt l=20n nfin=1
-Nseln0 sel0 b0 selm0 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
-Nselm0 selm0 en vss vss nmos_lvt l=20n nfin=2
+Nbbp0 bb0 b0 vdd vdd pmos_lvt l=20n nfin=2 $ small load on the pin
+Nbbn0 bb0 b0 vss vss nmos_lvt l=20n nfin=1
+Nbip0 bi0 bb0 vdd vdd pmos_lvt l=20n nfin=1 $ drives the NAND
+Nbin0 bi0 bb0 vss vss nmos_lvt l=20n nfin=1
+Nselp0 sel0 bi0 vdd vdd pmos_lvt l=20n nfin=1 $ NAND of b0 and run
+Nselq0 sel0 run vdd vdd pmos_lvt l=20n nfin=1
+Nseln0 sel0 bi0 selm0 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nselm0 selm0 run vss vss nmos_lvt l=20n nfin=2
 Ngep0 ge0 sel0 vdd vdd pmos_lvt l=20n nfin=6 $ drives 24 fins of run switch and the gb inverter
 Ngen0 ge0 sel0 vss vss nmos_lvt l=20n nfin=3
 Ngbp0 gb0 ge0 vdd vdd pmos_lvt l=20n nfin=8 $ drives 48 fins of top switch
 Ngbn0 gb0 ge0 vss vss nmos_lvt l=20n nfin=4
-Nlgp0 lg0 en vdd vdd pmos_lvt l=20n nfin=1 $ NAND of en and gb0, drives two 1-fin lifts a stage
+Nlgp0 lg0 run vdd vdd pmos_lvt l=20n nfin=1 $ NAND of run and gb0, drives two 1-fin lifts a stage
 Nlgq0 lg0 gb0 vdd vdd pmos_lvt l=20n nfin=1
-Nlgn0 lg0 en lgm0 vss nmos_lvt l=20n nfin=2
+Nlgn0 lg0 run lgm0 vss nmos_lvt l=20n nfin=2
 Nlgm0 lgm0 gb0 vss vss nmos_lvt l=20n nfin=2
 
-* bit 1, every width 2 times bit 0
-Nselp1 sel1 b1 vdd vdd pmos_lvt l=20n nfin=2
-Nselq1 sel1 en vdd vdd pmos_lvt l=20n nfin=2
-Nseln1 sel1 b1 selm1 vss nmos_lvt l=20n nfin=4
-Nselm1 selm1 en vss vss nmos_lvt l=20n nfin=4
+* bit 1, every width 2 times bit 0 past the input inverter
+Nbbp1 bb1 b1 vdd vdd pmos_lvt l=20n nfin=2
+Nbbn1 bb1 b1 vss vss nmos_lvt l=20n nfin=1
+Nbip1 bi1 bb1 vdd vdd pmos_lvt l=20n nfin=2
+Nbin1 bi1 bb1 vss vss nmos_lvt l=20n nfin=1
+Nselp1 sel1 bi1 vdd vdd pmos_lvt l=20n nfin=2
+Nselq1 sel1 run vdd vdd pmos_lvt l=20n nfin=2
+Nseln1 sel1 bi1 selm1 vss nmos_lvt l=20n nfin=4
+Nselm1 selm1 run vss vss nmos_lvt l=20n nfin=4
 Ngep1 ge1 sel1 vdd vdd pmos_lvt l=20n nfin=12
 Ngen1 ge1 sel1 vss vss nmos_lvt l=20n nfin=6
 Ngbp1 gb1 ge1 vdd vdd pmos_lvt l=20n nfin=16
 Ngbn1 gb1 ge1 vss vss nmos_lvt l=20n nfin=8
-Nlgp1 lg1 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgp1 lg1 run vdd vdd pmos_lvt l=20n nfin=1
 Nlgq1 lg1 gb1 vdd vdd pmos_lvt l=20n nfin=1
-Nlgn1 lg1 en lgm1 vss nmos_lvt l=20n nfin=2
+Nlgn1 lg1 run lgm1 vss nmos_lvt l=20n nfin=2
 Nlgm1 lgm1 gb1 vss vss nmos_lvt l=20n nfin=2
 
-* bit 2, every width 4 times bit 0
-Nselp2 sel2 b2 vdd vdd pmos_lvt l=20n nfin=4
-Nselq2 sel2 en vdd vdd pmos_lvt l=20n nfin=4
-Nseln2 sel2 b2 selm2 vss nmos_lvt l=20n nfin=8
-Nselm2 selm2 en vss vss nmos_lvt l=20n nfin=8
+* bit 2, every width 4 times bit 0 past the input inverter
+Nbbp2 bb2 b2 vdd vdd pmos_lvt l=20n nfin=2
+Nbbn2 bb2 b2 vss vss nmos_lvt l=20n nfin=1
+Nbip2 bi2 bb2 vdd vdd pmos_lvt l=20n nfin=4
+Nbin2 bi2 bb2 vss vss nmos_lvt l=20n nfin=2
+Nselp2 sel2 bi2 vdd vdd pmos_lvt l=20n nfin=4
+Nselq2 sel2 run vdd vdd pmos_lvt l=20n nfin=4
+Nseln2 sel2 bi2 selm2 vss nmos_lvt l=20n nfin=8
+Nselm2 selm2 run vss vss nmos_lvt l=20n nfin=8
 Ngep2 ge2 sel2 vdd vdd pmos_lvt l=20n nfin=24
 Ngen2 ge2 sel2 vss vss nmos_lvt l=20n nfin=12
 Ngbp2 gb2 ge2 vdd vdd pmos_lvt l=20n nfin=32
 Ngbn2 gb2 ge2 vss vss nmos_lvt l=20n nfin=16
-Nlgp2 lg2 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgp2 lg2 run vdd vdd pmos_lvt l=20n nfin=1
 Nlgq2 lg2 gb2 vdd vdd pmos_lvt l=20n nfin=1
-Nlgn2 lg2 en lgm2 vss nmos_lvt l=20n nfin=2
+Nlgn2 lg2 run lgm2 vss nmos_lvt l=20n nfin=2
 Nlgm2 lgm2 gb2 vss vss nmos_lvt l=20n nfin=2
 
-* bit 3, every width 8 times bit 0
-Nselp3 sel3 b3 vdd vdd pmos_lvt l=20n nfin=8
-Nselq3 sel3 en vdd vdd pmos_lvt l=20n nfin=8
-Nseln3 sel3 b3 selm3 vss nmos_lvt l=20n nfin=16
-Nselm3 selm3 en vss vss nmos_lvt l=20n nfin=16
+* bit 3, every width 8 times bit 0 past the input inverter
+Nbbp3 bb3 b3 vdd vdd pmos_lvt l=20n nfin=2
+Nbbn3 bb3 b3 vss vss nmos_lvt l=20n nfin=1
+Nbip3 bi3 bb3 vdd vdd pmos_lvt l=20n nfin=8
+Nbin3 bi3 bb3 vss vss nmos_lvt l=20n nfin=4
+Nselp3 sel3 bi3 vdd vdd pmos_lvt l=20n nfin=8
+Nselq3 sel3 run vdd vdd pmos_lvt l=20n nfin=8
+Nseln3 sel3 bi3 selm3 vss nmos_lvt l=20n nfin=16
+Nselm3 selm3 run vss vss nmos_lvt l=20n nfin=16
 Ngep3 ge3 sel3 vdd vdd pmos_lvt l=20n nfin=48
 Ngen3 ge3 sel3 vss vss nmos_lvt l=20n nfin=24
 Ngbp3 gb3 ge3 vdd vdd pmos_lvt l=20n nfin=64
 Ngbn3 gb3 ge3 vss vss nmos_lvt l=20n nfin=32
-Nlgp3 lg3 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgp3 lg3 run vdd vdd pmos_lvt l=20n nfin=1
 Nlgq3 lg3 gb3 vdd vdd pmos_lvt l=20n nfin=1
-Nlgn3 lg3 en lgm3 vss nmos_lvt l=20n nfin=2
+Nlgn3 lg3 run lgm3 vss nmos_lvt l=20n nfin=2
 Nlgm3 lgm3 gb3 vss vss nmos_lvt l=20n nfin=2
 
-* bit 4, every width 16 times bit 0
-Nselp4 sel4 b4 vdd vdd pmos_lvt l=20n nfin=16
-Nselq4 sel4 en vdd vdd pmos_lvt l=20n nfin=16
-Nseln4 sel4 b4 selm4 vss nmos_lvt l=20n nfin=32
-Nselm4 selm4 en vss vss nmos_lvt l=20n nfin=32
+* bit 4, every width 16 times bit 0 past the input inverter
+Nbbp4 bb4 b4 vdd vdd pmos_lvt l=20n nfin=2
+Nbbn4 bb4 b4 vss vss nmos_lvt l=20n nfin=1
+Nbip4 bi4 bb4 vdd vdd pmos_lvt l=20n nfin=16
+Nbin4 bi4 bb4 vss vss nmos_lvt l=20n nfin=8
+Nselp4 sel4 bi4 vdd vdd pmos_lvt l=20n nfin=16
+Nselq4 sel4 run vdd vdd pmos_lvt l=20n nfin=16
+Nseln4 sel4 bi4 selm4 vss nmos_lvt l=20n nfin=32
+Nselm4 selm4 run vss vss nmos_lvt l=20n nfin=32
 Ngep4 ge4 sel4 vdd vdd pmos_lvt l=20n nfin=96
 Ngen4 ge4 sel4 vss vss nmos_lvt l=20n nfin=48
 Ngbp4 gb4 ge4 vdd vdd pmos_lvt l=20n nfin=128
 Ngbn4 gb4 ge4 vss vss nmos_lvt l=20n nfin=64
-Nlgp4 lg4 en vdd vdd pmos_lvt l=20n nfin=1
+Nlgp4 lg4 run vdd vdd pmos_lvt l=20n nfin=1
 Nlgq4 lg4 gb4 vdd vdd pmos_lvt l=20n nfin=1
-Nlgn4 lg4 en lgm4 vss nmos_lvt l=20n nfin=2
+Nlgn4 lg4 run lgm4 vss nmos_lvt l=20n nfin=2
 Nlgm4 lgm4 gb4 vss vss nmos_lvt l=20n nfin=2
 
 * stage 1
@@ -227,8 +251,8 @@ Cwun1_4 un1_4 vss {cwire}
 Cwup1_4 up1_4 vss {cwire}
 
 * stage 1 park and node capacitors
-Nparkp1 o1p enb vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds o1p at vss against leakage over corners
-Nparkn1 o1n en vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: holds o1n at vdd
+Nparkp1 o1p park vss vss nmos_lvt l=20n nfin=8 $ 8 fins: holds o1p at vss against leakage over corners
+Nparkn1 o1n run vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: holds o1n at vdd
 Nbalancen1 o1n vss vss vss nmos_lvt l=20n nfin=8 $ off, gives o1n the drain of Nparkp1
 Nbalancep1 o1p vdd vdd vdd pmos_lvt l=20n nfin=8 $ off, gives o1p the drain of Nparkn1
 Cn1 o1n vss {70f*cspread} $ sets the unit at about 0.2 GHz, so 2.0 to 3.75 GHz falls within bands 8 to 22 at every corner
@@ -336,8 +360,8 @@ Cwun2_4 un2_4 vss {cwire}
 Cwup2_4 up2_4 vss {cwire}
 
 * stage 2 park and node capacitors
-Nparkp2 o2p enb vss vss nmos_lvt l=20n nfin=8
-Nparkn2 o2n en vdd vdd pmos_lvt l=20n nfin=8
+Nparkp2 o2p park vss vss nmos_lvt l=20n nfin=8
+Nparkn2 o2n run vdd vdd pmos_lvt l=20n nfin=8
 Nbalancen2 o2n vss vss vss nmos_lvt l=20n nfin=8
 Nbalancep2 o2p vdd vdd vdd pmos_lvt l=20n nfin=8
 Cn2 o2n vss {70f*cspread}
@@ -445,8 +469,8 @@ Cwun3_4 un3_4 vss {cwire}
 Cwup3_4 up3_4 vss {cwire}
 
 * stage 3 park and node capacitors
-Nparkp3 o3p enb vss vss nmos_lvt l=20n nfin=8
-Nparkn3 o3n en vdd vdd pmos_lvt l=20n nfin=8
+Nparkp3 o3p park vss vss nmos_lvt l=20n nfin=8
+Nparkn3 o3n run vdd vdd pmos_lvt l=20n nfin=8
 Nbalancen3 o3n vss vss vss nmos_lvt l=20n nfin=8
 Nbalancep3 o3p vdd vdd vdd pmos_lvt l=20n nfin=8
 Cn3 o3n vss {70f*cspread}
@@ -554,8 +578,8 @@ Cwun4_4 un4_4 vss {cwire}
 Cwup4_4 up4_4 vss {cwire}
 
 * stage 4 park and node capacitors
-Nparkp4 o4p enb vss vss nmos_lvt l=20n nfin=8
-Nparkn4 o4n en vdd vdd pmos_lvt l=20n nfin=8
+Nparkp4 o4p park vss vss nmos_lvt l=20n nfin=8
+Nparkn4 o4n run vdd vdd pmos_lvt l=20n nfin=8
 Nbalancen4 o4n vss vss vss nmos_lvt l=20n nfin=8
 Nbalancep4 o4p vdd vdd vdd pmos_lvt l=20n nfin=8
 Cn4 o4n vss {70f*cspread}
@@ -576,31 +600,43 @@ Cw_vx vx vss {cwire}
 Cw_vdrive vdrive vss {cwire}
 Cw_vr vr vss {cwire}
 Cw_enb enb vss {cwire}
+Cw_run run vss {cwire}
+Cw_park park vss {cwire}
 Cw_gb0 gb0 vss {cwire}
+Cw_bb0 bb0 vss {cwire}
+Cw_bi0 bi0 vss {cwire}
 Cw_sel0 sel0 vss {cwire}
 Cw_selm0 selm0 vss {cwire}
 Cw_ge0 ge0 vss {cwire}
 Cw_lg0 lg0 vss {cwire}
 Cw_lgm0 lgm0 vss {cwire}
 Cw_gb1 gb1 vss {cwire}
+Cw_bb1 bb1 vss {cwire}
+Cw_bi1 bi1 vss {cwire}
 Cw_sel1 sel1 vss {cwire}
 Cw_selm1 selm1 vss {cwire}
 Cw_ge1 ge1 vss {cwire}
 Cw_lg1 lg1 vss {cwire}
 Cw_lgm1 lgm1 vss {cwire}
 Cw_gb2 gb2 vss {cwire}
+Cw_bb2 bb2 vss {cwire}
+Cw_bi2 bi2 vss {cwire}
 Cw_sel2 sel2 vss {cwire}
 Cw_selm2 selm2 vss {cwire}
 Cw_ge2 ge2 vss {cwire}
 Cw_lg2 lg2 vss {cwire}
 Cw_lgm2 lgm2 vss {cwire}
 Cw_gb3 gb3 vss {cwire}
+Cw_bb3 bb3 vss {cwire}
+Cw_bi3 bi3 vss {cwire}
 Cw_sel3 sel3 vss {cwire}
 Cw_selm3 selm3 vss {cwire}
 Cw_ge3 ge3 vss {cwire}
 Cw_lg3 lg3 vss {cwire}
 Cw_lgm3 lgm3 vss {cwire}
 Cw_gb4 gb4 vss {cwire}
+Cw_bb4 bb4 vss {cwire}
+Cw_bi4 bi4 vss {cwire}
 Cw_sel4 sel4 vss {cwire}
 Cw_selm4 selm4 vss {cwire}
 Cw_ge4 ge4 vss {cwire}

@@ -49,7 +49,7 @@ def environment(tmp_path, **extra):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     values = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt_0p70v_25c",
-              "SIGNOFF_TEMP": "25", "SIGNOFF_CSPREAD": "1", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_TEMP": "25", "SIGNOFF_PROCESS": "tt", "SIGNOFF_CSPREAD": "1", "SIGNOFF_HEADER": str(header),
               "SIGNOFF_NETLIST": str(CASES / "standby_cells.sp"), "GIVEN": str(tmp_path / "given")}
     values.update(extra)
     return {**os.environ, **values}

@@ -271,3 +271,34 @@ def test_walk_command_refuses_garbled_arguments(tmp_path, columns, windows):
     np.savetxt(path, ring_table(time, ring_stages(time, 2e9)))
     arguments = ["walk", str(path), "--columns", columns, "--vdd", "0.7", "--stop", str(time[-1]), "--windows", windows]
     assert measure.main(arguments) == 1
+
+
+def test_settling_of_a_ring_that_speeds_up():
+    # 2 GHz until 1 ns, then the period shrinks towards 2.5 GHz with a 0.3 ns time constant
+    time = np.arange(0, 5e-9, 1e-12)
+    rate = 2e9 + 0.5e9 * np.where(time > 1e-9, 1 - np.exp(-(time - 1e-9) / 0.3e-9), 0.0)
+    phase_time = np.cumsum(rate / 2e9) * 1e-12
+    outputs = ring_stages(phase_time, 2e9)
+    seconds = measure.settling(time, outputs[0::2], outputs[1::2], 1e-9, 5e-9, 1e-3)
+    # the rate is within 0.1 % of its end after 0.3 ln(0.5/2.5e-3) ns, plus up to one period of averaging
+    assert 1.59e-9 < seconds < 1.59e-9 + 0.45e-9
+    assert measure.settling(time, outputs[0::2], outputs[1::2], 1e-9, 5e-9, 1e-2) < seconds
+
+
+def test_settling_refuses_a_ring_still_moving():
+    time = np.arange(0, 3e-9, 1e-12)
+    phase_time = time + 0.2e9 * time ** 2
+    outputs = ring_stages(phase_time, 2e9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, outputs[0::2], outputs[1::2], 0.5e-9, 3e-9, 1e-3)
+
+
+def test_settle_command(tmp_path, capsys):
+    time = np.arange(0, 4e-9, 2e-12)
+    path = tmp_path / "walk.txt"
+    np.savetxt(path, ring_table(time, ring_stages(time, 3e9)))
+    arguments = ["settle", str(path), "--columns", "o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n", "--start", "0.5e-9",
+                 "--stop", str(time[-1])]
+    assert measure.main(arguments) == 0
+    # a steady ring settles within its first whole period, a third of a nanosecond
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(1e9 / 3e9, abs=0.05)

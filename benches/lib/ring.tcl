@@ -18,6 +18,10 @@ namespace eval ring {
     variable intervals 4
     variable edge 20e-12
     variable unit 0.12
+    # Maximum steps tried in turn. At ff_0p735v_m40c a 2 ps run stops with
+    # "timestep too small" at a clock output resting at vss while another clock
+    # switches, wherever the run starts, while 1.5 ps runs through.
+    variable steps {2p 1.5p 1p}
 }
 
 # Band bits as supply levels
@@ -167,12 +171,21 @@ proc ring::run {deck columns loads name points unit allow_dead} {
         }
         append params [ring::pwl Vb$bit b$bit $starts $levels]
     }
-    append params [loop::driver ringon en [format "0 {vdd} %.3e 20p 20p 1 2" $ring::enable]]
+    append params [format "Ven en 0 pwl(0 0 %.4e 0 %.4e {vdd})\n" $ring::enable [expr {$ring::enable + $ring::edge}]]
     append params $loads
     append params [ring::levels $deck $params $name]
     set wave [file join [spice::env SIGNOFF_DIR] $name.txt]
     append params ".control\nset walk_stop = $stop\nset walk_wave = $wave\n.endc\n"
-    spice::run_deck $deck $params $name
+    foreach step $ring::steps {
+        set failed [catch {spice::run_deck $deck "$params.control\nset walk_step = $step\n.endc\n" $name} message]
+        if {!$failed} {
+            break
+        }
+        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+            error $message
+        }
+        puts "ring: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+    }
 
     # Time each window and check every point
     set output [exec python3 -m measure.waveform walk $wave --columns $columns --vdd $vdd --stop $stop \
