@@ -134,6 +134,15 @@ def average_power(time, current, volts, start, stop):
     return volts * float(np.trapezoid(samples, grid)) / (stop - start)
 
 
+def stage_crossings(time, ring_p, ring_n):
+    """Zero crossings of every stage's differential output, both ways, in time order."""
+    edges = []
+    for positive, negative in zip(ring_p, ring_n):
+        differential = positive - negative
+        edges += [crossings(time, differential, 0.0), crossings(time, differential, 0.0, False)]
+    return np.sort(np.concatenate(edges))
+
+
 def walk_point(time, ring_p, ring_n, start, stop, intervals):
     """Frequency (Hz) and ring swing (V) of one window of a ring walk.
 
@@ -150,11 +159,7 @@ def walk_point(time, ring_p, ring_n, start, stop, intervals):
         raise MeasureError(f"window {start:g}..{stop:g} s lies outside the waveform")
     if len(ring_p) != len(ring_n) or not ring_p:
         raise MeasureError("the stage outputs must come in p and n pairs")
-    edges = []
-    for positive, negative in zip(ring_p, ring_n):
-        differential = positive - negative
-        edges += [crossings(time, differential, 0.0), crossings(time, differential, 0.0, False)]
-    edges = np.sort(np.concatenate(edges))
+    edges = stage_crossings(time, ring_p, ring_n)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < intervals + 1:
         return 0.0, 0.0
@@ -173,11 +178,7 @@ def settling(time, ring_p, ring_n, start, stop, tolerance):
     value. The result is the end of the first period from which every later
     one holds within the tolerance.
     """
-    edges = []
-    for positive, negative in zip(ring_p, ring_n):
-        differential = positive - negative
-        edges += [crossings(time, differential, 0.0), crossings(time, differential, 0.0, False)]
-    edges = np.sort(np.concatenate(edges))
+    edges = stage_crossings(time, ring_p, ring_n)
     edges = edges[(edges >= start) & (edges <= stop)]
     count = 2 * len(ring_p)
     if edges.size < 3 * count:
