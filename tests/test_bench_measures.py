@@ -1,5 +1,6 @@
 """Bench reductions on hand-made simulator output"""
 
+import math
 import os
 import pathlib
 import re
@@ -780,6 +781,87 @@ def test_ring_walk_refuses_a_bad_measurement(tmp_path, measured, message):
                                              ("{}", "no point to walk")])
 def test_ring_walk_refuses_a_bad_point(tmp_path, points, message):
     fails(tclsh(RUN + f"ring::walk ring_test {points} 0.2\n", tmp_path), message)
+
+
+# ---- ringsweep ----
+
+# Band b runs at 0.2 b GHz at 0.35 V, rising linearly by 70 % of that per volt,
+# unless a point is given dead; the wake measurement reads given::settle.
+RINGSWEEP = r"""
+namespace eval given {
+    variable dead {}
+    variable settle "settle_ns = 1.25"
+}
+proc given::frequency {band vctrl} {
+    if {[lsearch -exact $given::dead "$band $vctrl"] >= 0} {
+        return 0.0
+    }
+    return [expr {0.2 * $band * (1 + 0.7 * ($vctrl - 0.35))}]
+}
+rename source source_file
+proc source {path} {
+    uplevel 1 [list source_file $path]
+    if {[file tail $path] eq "ring.tcl"} {
+        proc ::ring::probe {name points {unit {}}} {
+            return [lmap point $points {list [given::frequency {*}$point] 0.3}]
+        }
+        proc ::ring::walk {name points {unit {}} {allow_dead false}} {
+            return [lmap point $points {list [given::frequency {*}$point] 0.25}]
+        }
+    }
+}
+rename exec real_exec
+proc exec {args} {
+    if {[lrange $args 0 3] eq {python3 -m measure.waveform settle}} {
+        return $given::settle
+    }
+    return [real_exec {*}$args]
+}
+"""
+
+
+def ringsweep(tmp_path, settings=""):
+    return tclsh(RINGSWEEP + settings + "\nsource_file benches/ringsweep.tcl\n", tmp_path)
+
+
+def test_ringsweep_bands_and_kvco(tmp_path):
+    done = ringsweep(tmp_path)
+    found = figures(done)
+    assert "bands 10 11 12 14 15 16 17 19 are nearest" in done.stdout
+    assert found["sweep_min_kvco_over_f"] == pytest.approx(math.log(1.105 / 0.895) / 0.3, rel=1e-6)
+    assert found["sweep_max_kvco_over_f"] == pytest.approx(found["sweep_min_kvco_over_f"])
+    assert found["kvco_shape_low"] == pytest.approx(1.0)
+    assert found["kvco_shape_high"] == pytest.approx(1.0)
+    assert found["sweep_nonmonotonic"] == 0
+    assert found["sweep_dead_points"] == 0
+    assert found["swing_min_mv"] == pytest.approx(250)
+    assert found["wake_ns"] == pytest.approx(1.25)
+    assert "ring: band 10 Kvco/f 0.782 0.739 0.700 0.665 0.633 /V" in done.stdout
+
+
+def test_ringsweep_counts_a_dead_point_and_a_falling_step(tmp_path):
+    found = figures(ringsweep(tmp_path, 'lappend given::dead "14 0.4250"\n'))
+    assert found["sweep_dead_points"] == 1
+    assert found["sweep_nonmonotonic"] == 1
+
+
+def test_ringsweep_needs_the_wake_time(tmp_path):
+    fails(ringsweep(tmp_path, 'set given::settle "measure: the ring did not settle"\n'), "no value of settle_ns")
+
+
+def test_ring_reach_of_a_power_law(tmp_path):
+    script = "set low_volts 0.20\nset high_volts 0.500\nset bottom 2.0\nset top 3.75\nset probe_bands {12 20}\n"
+    script += procs("benches/ring.tcl", "reach", "predict").replace("source benches/lib/spice.tcl\n", "")
+    # f = 0.3 b^0.9 at the low end and 0.35 b^0.9 at the high end
+    script += "set probed [dict create]\n"
+    for band in (12, 20):
+        script += f"dict set probed {{{band} 0.20}} [expr {{0.3 * pow({band}, 0.9)}}]\n"
+        script += f"dict set probed {{{band} 0.500}} [expr {{0.35 * pow({band}, 0.9)}}]\n"
+    script += "puts [reach 12 [dict get $probed {12 0.20}] 20 [dict get $probed {20 0.20}] 2.0]\n"
+    script += "puts [predict $probed]\n"
+    out = call("source benches/lib/spice.tcl\n" + script, tmp_path).split("\n")
+    assert float(out[0]) == pytest.approx((2.0 / 0.3) ** (1 / 0.9), rel=1e-6)
+    assert out[1].split() == [str(int((2.0 / 0.3) ** (1 / 0.9))), str(int((3.75 / 0.35) ** (1 / 0.9)) + 1)]
 
 
 # ---- divider ----
