@@ -20,6 +20,9 @@ set window_high [expr {$vdd - 0.20}]
 
 # Build one bias and fold per vref: the bias's own, and a source 50 mV below and above
 set body "Vdd vdd 0 {vdd}\nVctrl vctrl 0 0.35\n"
+
+# Hold the trim at k = 3, the untrimmed current
+append body "Vt0 t0 0 {vdd}\nVt1 t1 0 {vdd}\nVt2 t2 0 0\n"
 set cases {nominal low high}
 foreach case $cases index {1 2 3} {
     append body "Xbias$index vdd 0 vdd iref$index ring$index cml$index vref$index vlo$index vhi$index vq_bias\n"
@@ -32,7 +35,7 @@ foreach case $cases index {1 2 3} {
     } else {
         set ref vmoved$index
     }
-    append body "Xfold$index vddfold$index 0 vctrl $ref iref$index out$index vq_fold\n"
+    append body "Xfold$index vddfold$index 0 vctrl $ref iref$index t0 t1 t2 out$index vq_fold\n"
     append body "Vfold$index vddfold$index 0 {vdd}\n"
     append body "Vout$index out$index load$index 0\n"
     append body "Nload$index load$index load$index 0 0 nmos_lvt l=40n nfin=3\n"

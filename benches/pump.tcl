@@ -16,7 +16,10 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
 Vring_sink iref_ring 0 0
 Vcml_sink iref_cml 0 0
-Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+Vt0 t0 0 {vdd}
+Vt1 t1 0 {vdd}
+Vt2 t2 0 0
+Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Vpreset_lo vc_lo 0 0
 Vpreset_mid vc_mid 0 0
 Vpreset_hi vc_hi 0 0

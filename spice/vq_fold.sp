@@ -1,5 +1,5 @@
 * Folding pump-current control
-.subckt vq_fold vdd vss vctrl vref iref icp_ctl
+.subckt vq_fold vdd vss vctrl vref iref t0 t1 t2 icp_ctl
 
 * Dip depth: fins of the two vref-side devices against 32 on the vctrl side.
 * 56 sets I_ctl(vref) to about 0.65 of the ends, matched to the ring's Kvco
@@ -25,13 +25,76 @@ Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin={vref_fins} $ wider than Nlowe
 Nlowdiode low low vss vss nmos_slvt l=80n nfin=28 $ slvt, 28 fins: low at 0.15 to 0.21 V keeps Nlower saturated
 Nlowmirror sum low vss vss nmos_slvt l=80n nfin=25 $ 25 of 28 fins: cancels the gain of its 0.25 V higher drain
 
-* summing diode and output
-Nsumdiode sum sum vdd vdd pmos_lvt l=80n nfin=8 $ 8 fins: sum near 0.40 V leaves Nupper its drain headroom
-Nout icp_ctl sum vdd vdd pmos_lvt l=80n nfin=16 $ twice Nsumdiode: 5 uA per side becomes 10 uA
+* summing diode behind an always-on switch
+* Every mirror device below sits behind a source switch at the same current density
+* as this one, so the switch drop cancels and the output ratio is set by unit count.
+Nsumswitch sumsource vss vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: four unit switches, drop near 10 mV
+Nsumdiode sum sum sumsource vdd pmos_lvt l=80n nfin=8 $ 8 fins: sum near 0.40 V leaves Nupper its drain headroom
+
+* trim bit drives
+Nt0p t0b t0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static
+Nt0n t0b t0 vss vss nmos_lvt l=20n nfin=1
+Nt1p t1b t1 vdd vdd pmos_lvt l=20n nfin=1
+Nt1n t1b t1 vss vss nmos_lvt l=20n nfin=1
+Nt2p t2b t2 vdd vdd pmos_lvt l=20n nfin=1
+Nt2n t2b t2 vss vss nmos_lvt l=20n nfin=1
+
+* output units, an eighth of the untrimmed current each
+* Five units are always on and t0, t1 and t2 add one, two and four, so the output is
+* (5 + k)/8 of twice the sum. Each unit is a 2-fin copy of the diode at its density.
+* An off unit's source is pulled to vss, because the leakage of its open switch
+* would otherwise reach icp_ctl (about 27 nA a unit at ss and 125 C).
+Nbaseswitch1 base1 vss vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: a quarter of Nsumswitch
+Nbase1 icp_ctl sum base1 vdd pmos_lvt l=80n nfin=2 $ 2 fins: a quarter of Nsumdiode
+Nbaseswitch2 base2 vss vdd vdd pmos_lvt l=20n nfin=2
+Nbase2 icp_ctl sum base2 vdd pmos_lvt l=80n nfin=2
+Nbaseswitch3 base3 vss vdd vdd pmos_lvt l=20n nfin=2
+Nbase3 icp_ctl sum base3 vdd pmos_lvt l=80n nfin=2
+Nbaseswitch4 base4 vss vdd vdd pmos_lvt l=20n nfin=2
+Nbase4 icp_ctl sum base4 vdd pmos_lvt l=80n nfin=2
+Nbaseswitch5 base5 vss vdd vdd pmos_lvt l=20n nfin=2
+Nbase5 icp_ctl sum base5 vdd pmos_lvt l=80n nfin=2
+Ntrimswitch0 trim0 t0b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim0 icp_ctl sum trim0 vdd pmos_lvt l=80n nfin=2
+Ntrimdrain0 trim0 t0b vss vss nmos_lvt l=20n nfin=1 $ 1 fin: takes the off switch's leakage to vss
+Ntrimswitch1a trim1a t1b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim1a icp_ctl sum trim1a vdd pmos_lvt l=80n nfin=2
+Ntrimdrain1a trim1a t1b vss vss nmos_lvt l=20n nfin=1
+Ntrimswitch1b trim1b t1b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim1b icp_ctl sum trim1b vdd pmos_lvt l=80n nfin=2
+Ntrimdrain1b trim1b t1b vss vss nmos_lvt l=20n nfin=1
+Ntrimswitch2a trim2a t2b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim2a icp_ctl sum trim2a vdd pmos_lvt l=80n nfin=2
+Ntrimdrain2a trim2a t2b vss vss nmos_lvt l=20n nfin=1
+Ntrimswitch2b trim2b t2b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim2b icp_ctl sum trim2b vdd pmos_lvt l=80n nfin=2
+Ntrimdrain2b trim2b t2b vss vss nmos_lvt l=20n nfin=1
+Ntrimswitch2c trim2c t2b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim2c icp_ctl sum trim2c vdd pmos_lvt l=80n nfin=2
+Ntrimdrain2c trim2c t2b vss vss nmos_lvt l=20n nfin=1
+Ntrimswitch2d trim2d t2b vdd vdd pmos_lvt l=20n nfin=2
+Ntrim2d icp_ctl sum trim2d vdd pmos_lvt l=80n nfin=2
+Ntrimdrain2d trim2d t2b vss vss nmos_lvt l=20n nfin=1
 
 Cw1 tailn vss {cwire}
 Cw2 tailp vss {cwire}
 Cw3 pgate vss {cwire}
 Cw4 low vss {cwire}
 Cw5 sum vss {cwire}
+Cw6 sumsource vss {cwire}
+Cw7 t0b vss {cwire}
+Cw8 t1b vss {cwire}
+Cw9 t2b vss {cwire}
+Cw10 base1 vss {cwire}
+Cw11 base2 vss {cwire}
+Cw12 base3 vss {cwire}
+Cw13 base4 vss {cwire}
+Cw14 base5 vss {cwire}
+Cw15 trim0 vss {cwire}
+Cw16 trim1a vss {cwire}
+Cw17 trim1b vss {cwire}
+Cw18 trim2a vss {cwire}
+Cw19 trim2b vss {cwire}
+Cw20 trim2c vss {cwire}
+Cw21 trim2d vss {cwire}
 .ends vq_fold

@@ -1,12 +1,12 @@
 * vane-quad clock generator
-.subckt vq_pll vdd vss ref b0 b1 b2 b3 b4 p0 p1 p2 pump_en ring_en bias_en div_rst_n
+.subckt vq_pll vdd vss ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en bias_en div_rst_n
 + vc_lo vc_mid vc_hi fb ck0 ck90 ck180 ck270
 
 * bias and references
 Xbias vdd vss bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
 
 * gain correction and charge pump
-Xfold vdd vss vctrl vref iref_pump icp_ctl vq_fold
+Xfold vdd vss vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd vss up upb dn dnb pump_en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
 Xlpf vctrl vss vq_lpf
 Xpfd vdd vss ref fb up upb dn dnb vq_pfd

@@ -88,6 +88,8 @@ def test_bias_feeds_its_consumers(cells):
     for reference in ["vlo", "vref", "vhi"]:
         assert net("vq_bias", reference) == net("vq_pump", reference)
     assert net("vq_bias", "vref") == net("vq_fold", "vref")
+    for bit in ["t0", "t1", "t2"]:
+        assert net("vq_fold", bit) == [bit]
     control = net("vq_pump", "vctrl")
     assert control == net("vq_lpf", "vctrl") == net("vq_ring", "vctrl") == net("vq_fold", "vctrl")
 
@@ -116,3 +118,12 @@ def test_no_multiplier_on_project_subcircuits():
         for line in logical_lines(path.read_text()):
             if line[0] in "xX":
                 assert not re.search(r"\bm\s*=", line, re.I), f"{path.name}: m= on {line.split()[0]}"
+
+
+def test_pins_in_the_agreed_order(cells):
+    assert cells["vq_pll"][0] == ["vdd", "vss", "ref", "b0", "b1", "b2", "b3", "b4", "p0", "p1", "p2", "t0", "t1", "t2",
+                                  "pump_en", "ring_en", "bias_en", "div_rst_n", "vc_lo", "vc_mid", "vc_hi", "fb",
+                                  "ck0", "ck90", "ck180", "ck270"]
+    assert cells["vq_fold"][0] == ["vdd", "vss", "vctrl", "vref", "iref", "t0", "t1", "t2", "icp_ctl"]
+    behavioural = subcircuits(SPICE / "behav" / "vq_fold_behav.sp")
+    assert behavioural["vq_fold_behav"][0] == cells["vq_fold"][0]

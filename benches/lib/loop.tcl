@@ -18,13 +18,27 @@ proc loop::top {behavioural} {
     return $text
 }
 
-# Band bits and divider pins as supply levels
-proc loop::pins {band ratio} {
+# Band bits, divider pins and Icp trim pins as supply levels
+proc loop::pins {band ratio {trim 3}} {
     set text [ring::bits $band]
     set code [expr {$ratio - 8}]
     for {set bit 0} {$bit < 3} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
         append text "Vp$bit p$bit 0 $level\n"
+    }
+    append text [loop::trim $trim]
+    return $text
+}
+
+# Icp trim code k as supply levels on t0 t1 t2; k = 3 keeps the untrimmed current
+proc loop::trim {{code 3}} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "loop: trim '$code' is not a code from 0 to 7"
+    }
+    set text ""
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        append text "Vt$bit t$bit 0 $level\n"
     }
     return $text
 }
@@ -81,7 +95,7 @@ Voff off 0 0
 [loop::driver ringon ring_en "0 {vdd} 0.2n 20p 20p 1 2"]
 [loop::driver release div_rst_n "0 {vdd} 1n 20p 20p 1 2"]
 [loop::driver refin ref $reference]
-Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
+Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
 [loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
 .ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
 .control
@@ -146,7 +160,8 @@ Voff off 0 0
 [loop::driver release div_rst_n "0 {vdd} $release 20p 20p 1 2"]
 [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]
 Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+[loop::trim]
+Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
 Xlpf vctrl 0 vq_lpf
 Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
@@ -230,7 +245,7 @@ proc loop::interpolate {volts values goal} {
 proc loop::pump_currents {vdd source} {
     set points [loop::window $vdd]
     if {$source eq "fold"} {
-        set feed "Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold"
+        set feed "[loop::trim]Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold"
     } else {
         set feed "Vfeed iref_pump icp_ctl 0"
     }
