@@ -4,7 +4,17 @@ source benches/lib/spice.tcl
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
 set period 4n
-set lock_points {0.2 0.275 0.35 0.425 0.5}
+set trim_codes {0 7}
+
+# Sweep the window, 0.20 V to vdd - 0.20 V, in 30 steps and take five lock points across it
+set window_low 0.2
+set window_high [expr {$vdd - 0.2}]
+set step [expr {($window_high - $window_low) / 30.0}]
+set sweep [format "%.4f %.6f %.6f" $window_low [expr {$window_high + $step / 2.0}] $step]
+set lock_points {}
+for {set index 0} {$index < 5} {incr index} {
+    lappend lock_points [expr {$window_low + $index * ($window_high - $window_low) / 4.0}]
+}
 
 # Bias, fold and pump around a held vctrl
 proc core_body {vdd} {
@@ -78,8 +88,17 @@ proc table_at {rows vctrl} {
     error "pump: vctrl = $vctrl lies outside the sweep"
 }
 
-# Sweep vctrl with the switches held in each state
-proc sweep_body {vdd folder} {
+# Trim pins at code k as alter commands
+proc trim_alters {code vdd} {
+    set text ""
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "alter Vt$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    return $text
+}
+
+# Sweep vctrl with the switches held in each state, then both currents at the other trim codes
+proc sweep_body {vdd folder codes sweep} {
     set body [core_body $vdd]
     append body {
 Vhold vctrl 0 0.35
@@ -90,28 +109,71 @@ Vdnb dnb 0 {vdd}
 Ven en 0 {vdd}
 
 .control
-dc Vhold 0.2 0.5 0.01
+dc Vhold SWEEP
 let dummy_error = v(xpump.dummy) - v(vctrl)
 wrdata FOLDER/pump_dummy.txt dummy_error
 alter Vup dc=VDD
 alter Vupb dc=0
-dc Vhold 0.2 0.5 0.01
+dc Vhold SWEEP
 let source = i(Vhold)
 wrdata FOLDER/pump_up.txt source
 alter Vup dc=0
 alter Vupb dc=VDD
 alter Vdn dc=VDD
 alter Vdnb dc=0
-dc Vhold 0.2 0.5 0.01
+dc Vhold SWEEP
 let sink = -i(Vhold)
 wrdata FOLDER/pump_down.txt sink
-alter Ven dc=0
-dc Vhold 0.2 0.5 0.01
+}
+    foreach code $codes {
+        append body [trim_alters $code $vdd]
+        append body "alter Vup dc=VDD\nalter Vupb dc=0\nalter Vdn dc=0\nalter Vdnb dc=VDD\n"
+        append body "dc Vhold SWEEP\nlet source = i(Vhold)\nwrdata FOLDER/pump_up_k$code.txt source\n"
+        append body "alter Vup dc=0\nalter Vupb dc=VDD\nalter Vdn dc=VDD\nalter Vdnb dc=0\n"
+        append body "dc Vhold SWEEP\nlet sink = -i(Vhold)\nwrdata FOLDER/pump_down_k$code.txt sink\n"
+    }
+    append body [trim_alters 3 $vdd]
+    append body {alter Ven dc=0
+dc Vhold SWEEP
 let leak = i(Vhold)
 wrdata FOLDER/pump_hold.txt leak
 .endc
 }
-    return [string map [list VDD $vdd FOLDER $folder] $body]
+    return [string map [list VDD $vdd FOLDER $folder SWEEP $sweep] $body]
+}
+
+# Largest error of the trimmed pump current against (5 + k)/8 of the current at k = 3
+# over the window, and the largest change of the dip against k = 3. The dip is the
+# current at mid-window over the mean of the window ends.
+proc trim_errors {up down trimmed code low high} {
+    set points {}
+    foreach row $up {
+        set vctrl [lindex $row 0]
+        if {$vctrl > $low - 1e-6 && $vctrl < $high - 1e-6} {
+            lappend points $vctrl
+        }
+    }
+    lappend points $high
+    set scale [expr {(5.0 + $code) / 8.0}]
+    set worst 0.0
+    foreach vctrl $points {
+        set nominal [expr {([table_at $up $vctrl] + [table_at $down $vctrl]) / 2.0}]
+        set moved [expr {([table_at [lindex $trimmed 0] $vctrl] + [table_at [lindex $trimmed 1] $vctrl]) / 2.0}]
+        if {$nominal <= 0 || $moved <= 0} {
+            error "pump: no current at vctrl = $vctrl with trim $code"
+        }
+        set worst [expr {max($worst, abs(100.0 * ($moved / ($scale * $nominal) - 1.0)))}]
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    set dips {}
+    foreach pair [list [list $up $down] $trimmed] {
+        lassign $pair source sink
+        set at [expr {[table_at $source $middle] + [table_at $sink $middle]}]
+        set ends [expr {([table_at $source $low] + [table_at $sink $low] + [table_at $source $high] + [table_at $sink $high]) / 2.0}]
+        lappend dips [expr {$at / $ends}]
+    }
+    lassign $dips nominal_dip dip
+    return [list $worst [expr {100.0 * abs($dip / $nominal_dip - 1.0)}] $dip]
 }
 
 # Zero-error cycles at each lock point
@@ -157,12 +219,16 @@ Xlpf vctrl 0 vq_lpf
 }
 
 # Sweep the window
-puts "pump: vctrl 0.20 to 0.50 V in 10 mV steps at $::env(SIGNOFF_CORNER)"
-spice::run pump_sweep [sweep_body $vdd $folder] {}
+puts [format "pump: vctrl %.2f to %.3f V in 30 steps at %s" $window_low $window_high $::env(SIGNOFF_CORNER)]
+spice::run pump_sweep [sweep_body $vdd $folder $trim_codes $sweep] {}
 set dummy [read_table [file join $folder pump_dummy.txt]]
 set up [read_table [file join $folder pump_up.txt]]
 set down [read_table [file join $folder pump_down.txt]]
 set hold [read_table [file join $folder pump_hold.txt]]
+foreach code $trim_codes {
+    set trimmed($code) [list [read_table [file join $folder pump_up_k$code.txt]] \
+        [read_table [file join $folder pump_down_k$code.txt]]]
+}
 
 # Report currents, mismatch, dummy error and hold leakage
 set mismatch 0
@@ -178,13 +244,31 @@ foreach up_row $up down_row $down dummy_row $dummy hold_row $hold {
     set dummy_error [expr {max($dummy_error, abs([lindex $dummy_row 1]))}]
     set leak [expr {max($leak, abs([lindex $hold_row 1]))}]
 }
-foreach point $lock_points {
-    set icp [expr {([table_at $up $point] + [table_at $down $point]) / 2.0}]
-    spice::figure icp_ua_[format %03d [expr {round($point * 1000)}]] [expr {$icp * 1e6}]
+set line "pump: Icp"
+foreach point $lock_points name {low - mid - high} {
+    set icp [expr {([table_at $up $point] + [table_at $down $point]) / 2.0 * 1e6}]
+    append line [format " %.3f V:%.2f" $point $icp]
+    if {$name ne "-"} {
+        spice::figure icp_${name}_ua $icp
+    }
 }
+puts "$line uA"
 spice::figure icp_mismatch_max_pct $mismatch
 spice::figure dummy_error_max_mv [expr {$dummy_error * 1e3}]
 spice::figure hold_leak_na [expr {$leak * 1e9}]
+
+# Report the trim against (5 + k)/8 over the window
+set trim_worst 0.0
+set dip_worst 0.0
+foreach code $trim_codes {
+    lassign [trim_errors $up $down $trimmed($code) $code $window_low $window_high] error change dip
+    puts [format "pump: trim k = %d, current within %.2f %% of (5 + k)/8 over the window, dip %.3f (%.2f %% from k = 3)" \
+        $code $error $dip $change]
+    set trim_worst [expr {max($trim_worst, $error)}]
+    set dip_worst [expr {max($dip_worst, $change)}]
+}
+spice::figure trim_err_max_pct $trim_worst
+spice::figure trim_dip_change_pct $dip_worst
 
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"

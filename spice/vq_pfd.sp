@@ -1,9 +1,23 @@
 * Three-state phase detector
 .subckt vq_pfd vdd vss ref fb up upb dn dnb
 
+* Input buffers
+* The flip-flops trip at an NMOS threshold, so a slow input edge arrived late. An inverter with its
+* threshold near vdd/2 takes each input first, which cuts the error from a 35 ps edge from 8 ps to about 1 ps.
+* 8 fins each: high gain at the threshold
+Np_ref_buffer ref_bar ref vdd vdd pmos_lvt l=20n nfin=8
+Nn_ref_buffer ref_bar ref vss vss nmos_lvt l=20n nfin=8
+Np_fb_buffer fb_bar fb vdd vdd pmos_lvt l=20n nfin=8
+Nn_fb_buffer fb_bar fb vss vss nmos_lvt l=20n nfin=8
+* 1 fin each: light load on the first inverter, drives two 2-fin gates
+Np_ref_restore ref_in ref_bar vdd vdd pmos_lvt l=20n nfin=1
+Nn_ref_restore ref_in ref_bar vss vss nmos_lvt l=20n nfin=1
+Np_fb_restore fb_in fb_bar vdd vdd pmos_lvt l=20n nfin=1
+Nn_fb_restore fb_in fb_bar vss vss nmos_lvt l=20n nfin=1
+
 * Reference flip-flop, first stage
 * 2 fins: series pull-up of the precharge, twice the pull-down
-Np_ref_clock ref_stack ref vdd vdd pmos_lvt l=20n nfin=2
+Np_ref_clock ref_stack ref_in vdd vdd pmos_lvt l=20n nfin=2
 Np_ref_reset ref_first reset ref_stack vdd pmos_lvt l=20n nfin=2
 * 1 fin: discharge only has to beat the second stage
 Nn_ref_reset ref_first reset vss vss nmos_lvt l=20n nfin=1
@@ -12,7 +26,7 @@ Nn_ref_reset ref_first reset vss vss nmos_lvt l=20n nfin=1
 * 2 fins: precharge sets the end of the reset pulse
 Np_ref_precharge ref_second ref_first vdd vdd pmos_lvt l=20n nfin=2
 * 2 fins each: series evaluate path sets the up edge
-Nn_ref_evaluate ref_second ref ref_foot vss nmos_lvt l=20n nfin=2
+Nn_ref_evaluate ref_second ref_in ref_foot vss nmos_lvt l=20n nfin=2
 Nn_ref_foot ref_foot ref_first vss vss nmos_lvt l=20n nfin=2
 * Keep the second stage from floating while ref is low, so the operating point and long waits without a fb edge stay defined.
 * 1 fin, 60 nm each: weak enough to lose to the evaluate and precharge paths
@@ -21,13 +35,13 @@ Nn_ref_keep ref_second up_state vss vss nmos_lvt l=60n nfin=1
 
 * Feedback flip-flop, first stage
 * Same sizes as the reference side so up and dn edges match
-Np_fb_clock fb_stack fb vdd vdd pmos_lvt l=20n nfin=2
+Np_fb_clock fb_stack fb_in vdd vdd pmos_lvt l=20n nfin=2
 Np_fb_reset fb_first reset fb_stack vdd pmos_lvt l=20n nfin=2
 Nn_fb_reset fb_first reset vss vss nmos_lvt l=20n nfin=1
 
 * Feedback flip-flop, second stage
 Np_fb_precharge fb_second fb_first vdd vdd pmos_lvt l=20n nfin=2
-Nn_fb_evaluate fb_second fb fb_foot vss nmos_lvt l=20n nfin=2
+Nn_fb_evaluate fb_second fb_in fb_foot vss nmos_lvt l=20n nfin=2
 Nn_fb_foot fb_foot fb_first vss vss nmos_lvt l=20n nfin=2
 * 1 fin, 60 nm each: same keeper as the reference side
 Np_fb_keep fb_second dn_state vdd vdd pmos_lvt l=60n nfin=1
@@ -85,4 +99,8 @@ Cw11 reset_late vss {cwire}
 Cw12 reset vss {cwire}
 Cw13 up_state vss {cwire}
 Cw14 dn_state vss {cwire}
+Cw15 ref_bar vss {cwire}
+Cw16 ref_in vss {cwire}
+Cw17 fb_bar vss {cwire}
+Cw18 fb_in vss {cwire}
 .ends vq_pfd

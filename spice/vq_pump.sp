@@ -2,18 +2,23 @@
 .subckt vq_pump vdd vss up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl
 
 * Reference mirror
-* 3 fins, 40 nm: 3.4 uA a fin keeps the sink's saturation voltage near 0.1 V
-Nn_ref icp_ctl icp_ctl vss vss nmos_lvt l=40n nfin=3
-* 3 fins: unit copy of I_ctl for the PMOS bias
-Nn_copy pbias icp_ctl vss vss nmos_lvt l=40n nfin=3
+* The diode sits behind a quarter copy of the down switch, so its drain sees the
+* same switch drop as the sink at every trim code and Icp stays 4 x I_ctl.
+* 3 fins slvt: a quarter of Nn_dn, always on
+Nn_ref_switch icp_ctl vdd ref_drain vss nmos_slvt l=20n nfin=3
+* 32 fins, 80 nm: 0.6 uA a fin at 19 uA keeps the mirror near weak inversion, so the
+* 4:1 ratio holds within 1.5 % from k = 0 to 7
+Nn_ref ref_drain icp_ctl vss vss nmos_lvt l=80n nfin=32
+* 32 fins: unit copy of I_ctl for the PMOS bias
+Nn_copy pbias icp_ctl vss vss nmos_lvt l=80n nfin=32
 * 6 fins, 40 nm: low density gives the PMOS tails and buffer load headroom
 Np_bias pbias pbias vdd vdd pmos_lvt l=40n nfin=6
 
 * Down sink and up source
-* 12 fins: four times the reference for Icp = 4 x I_ctl
-Nn_sink sink sink_bias vss vss nmos_lvt l=40n nfin=12
-* 16 fins: low saturation voltage keeps it a source up to vctrl = 0.50 V at 0.665 V
-Np_source feed source_bias vdd vdd pmos_lvt l=20n nfin=16
+* 128 fins: four times the reference for Icp = 4 x I_ctl
+Nn_sink sink sink_bias vss vss nmos_lvt l=80n nfin=128
+* 32 fins: stays a source for 1.5 times the untrimmed Icp at the top of the window at 0.665 V
+Np_source feed source_bias vdd vdd pmos_lvt l=20n nfin=32
 
 * Turn both sources off while disabled
 * Stopping the currents lets the sink and feed nodes settle at the dummy voltage, so the open vctrl switches see no drain-source voltage and hold leakage stays low.
@@ -27,24 +32,24 @@ Nn_sink_off sink_bias enb vss vss nmos_lvt l=20n nfin=1
 Np_source_off source_bias en vdd vdd pmos_lvt l=20n nfin=1
 
 * Steering switches
-* 4 fins slvt: 41 uA with 0.3 V drive at vctrl = 0.50 V and vdd = 0.665 V
-Nn_dn sink dn_drive vctrl vss nmos_slvt l=20n nfin=4
-* 4 fins slvt: matches the vctrl switch so the sink sees the same drop
-Nn_dnb sink dnb_drive dummy vss nmos_slvt l=20n nfin=4
-* 4 fins slvt: 41 uA with 0.3 V drive at vctrl = 0.20 V
-Np_up feed upb_drive vctrl vdd pmos_slvt l=20n nfin=4
-* 4 fins slvt: matches the vctrl switch
-Np_upb feed up_drive dummy vdd pmos_slvt l=20n nfin=4
+* 12 fins slvt: 62 uA (k = 7) at the top of the window with a drop that the reference switch copies
+Nn_dn sink dn_drive vctrl vss nmos_slvt l=20n nfin=12
+* 12 fins slvt: matches the vctrl switch so the sink sees the same drop
+Nn_dnb sink dnb_drive dummy vss nmos_slvt l=20n nfin=12
+* 12 fins slvt: 62 uA (k = 7) at the bottom of the window
+Np_up feed upb_drive vctrl vdd pmos_slvt l=20n nfin=12
+* 12 fins slvt: matches the vctrl switch
+Np_upb feed up_drive dummy vdd pmos_slvt l=20n nfin=12
 
 * Replica branch at one quarter
-* 4 fins: quarter of the up source
-Np_replica replica_feed pset vdd vdd pmos_lvt l=20n nfin=4
-* 1 fin: quarter of a steering switch, always on
-Np_replica_switch replica_feed vss replica vdd pmos_slvt l=20n nfin=1
-* 1 fin: quarter of a steering switch, always on
-Nn_replica_switch replica_sink vdd replica vss nmos_slvt l=20n nfin=1
-* 3 fins: quarter of the down sink
-Nn_replica replica_sink icp_ctl vss vss nmos_lvt l=40n nfin=3
+* 8 fins: quarter of the up source
+Np_replica replica_feed pset vdd vdd pmos_lvt l=20n nfin=8
+* 3 fins: quarter of a steering switch, always on
+Np_replica_switch replica_feed vss replica vdd pmos_slvt l=20n nfin=3
+* 3 fins: quarter of a steering switch, always on
+Nn_replica_switch replica_sink vdd replica vss nmos_slvt l=20n nfin=3
+* 32 fins: quarter of the down sink
+Nn_replica replica_sink icp_ctl vss vss nmos_lvt l=80n nfin=32
 
 * Enable gating of the switch drives
 * 1 fin each: inverter drives four static gates
@@ -70,32 +75,35 @@ Nn_dn_park dn_gate enb vss vss nmos_lvt l=20n nfin=1
 Np_dnb_park dnb_gate en vdd vdd pmos_lvt l=20n nfin=1
 
 * Switch drivers
-* PMOS switch gates fall fast and rise slowly, so the two up switches overlap at every crossing and the feed node never floats.
+* The skewed first stages let the switch that turns on move ahead of the one that turns off, so the two switches
+* of a pair overlap at every crossing and the feed and sink nodes never float.
 * 2 fins P, 1 fin N: fast rising first stage
 Np_up_first up_turn up_gate vdd vdd pmos_lvt l=20n nfin=2
 Nn_up_first up_turn up_gate vss vss nmos_lvt l=20n nfin=1
 Np_upb_first upb_turn upb_gate vdd vdd pmos_lvt l=20n nfin=2
 Nn_upb_first upb_turn upb_gate vss vss nmos_lvt l=20n nfin=1
-* 1 fin P, 2 fins N: fast falling switch gate
-Np_up_second up_drive up_turn vdd vdd pmos_lvt l=20n nfin=1
-Nn_up_second up_drive up_turn vss vss nmos_lvt l=20n nfin=2
-Np_upb_second upb_drive upb_turn vdd vdd pmos_lvt l=20n nfin=1
-Nn_upb_second upb_drive upb_turn vss vss nmos_lvt l=20n nfin=2
-* NMOS switch gates rise fast and fall slowly for the same overlap on the sink node.
+* 6 fins each: edges of about 10 ps on a 12-fin switch gate, so the crossing time
+* moves little across the window
+Np_up_second up_drive up_turn vdd vdd pmos_lvt l=20n nfin=6
+Nn_up_second up_drive up_turn vss vss nmos_lvt l=20n nfin=6
+Np_upb_second upb_drive upb_turn vdd vdd pmos_lvt l=20n nfin=6
+Nn_upb_second upb_drive upb_turn vss vss nmos_lvt l=20n nfin=6
 * 1 fin P, 2 fins N: fast falling first stage
 Np_dn_first dn_turn dn_gate vdd vdd pmos_lvt l=20n nfin=1
 Nn_dn_first dn_turn dn_gate vss vss nmos_lvt l=20n nfin=2
 Np_dnb_first dnb_turn dnb_gate vdd vdd pmos_lvt l=20n nfin=1
 Nn_dnb_first dnb_turn dnb_gate vss vss nmos_lvt l=20n nfin=2
-* 2 fins P, 1 fin N: fast rising switch gate
-Np_dn_second dn_drive dn_turn vdd vdd pmos_lvt l=20n nfin=2
-Nn_dn_second dn_drive dn_turn vss vss nmos_lvt l=20n nfin=1
-Np_dnb_second dnb_drive dnb_turn vdd vdd pmos_lvt l=20n nfin=2
-Nn_dnb_second dnb_drive dnb_turn vss vss nmos_lvt l=20n nfin=1
+* 4 fins P on the vctrl switch: its gate rises a little later than the up switch's
+* falls, which cancels the extra on-time of the NMOS switch at zero phase error
+Np_dn_second dn_drive dn_turn vdd vdd pmos_lvt l=20n nfin=4
+Nn_dn_second dn_drive dn_turn vss vss nmos_lvt l=20n nfin=6
+* 6 fins each: as the up drivers
+Np_dnb_second dnb_drive dnb_turn vdd vdd pmos_lvt l=20n nfin=6
+Nn_dnb_second dnb_drive dnb_turn vss vss nmos_lvt l=20n nfin=6
 
 * Dummy buffer input pairs
-* 3 fins, 40 nm: unit I_ctl tail
-Nn_buffer_tail buffer_ntail icp_ctl vss vss nmos_lvt l=40n nfin=3
+* 32 fins, 80 nm: unit I_ctl tail
+Nn_buffer_tail buffer_ntail icp_ctl vss vss nmos_lvt l=80n nfin=32
 * 2 fins slvt: covers vctrl from 0.30 V up
 Nn_buffer_plus buffer_nleft dummy buffer_ntail vss nmos_slvt l=20n nfin=2
 Nn_buffer_minus buffer_nright vctrl buffer_ntail vss nmos_slvt l=20n nfin=2
@@ -129,8 +137,8 @@ Np_buffer_load dummy pbias vdd vdd pmos_lvt l=40n nfin=36
 Nn_buffer_drive dummy buffer_mid vss vss nmos_slvt l=40n nfin=24
 
 * Replica amplifier input pairs
-* 3 fins, 40 nm: unit I_ctl tail
-Nn_amp_tail amp_ntail icp_ctl vss vss nmos_lvt l=40n nfin=3
+* 32 fins, 80 nm: unit I_ctl tail
+Nn_amp_tail amp_ntail icp_ctl vss vss nmos_lvt l=80n nfin=32
 * 2 fins slvt: same pair as the buffer
 Nn_amp_plus amp_nleft replica amp_ntail vss nmos_slvt l=20n nfin=2
 Nn_amp_minus amp_nright vctrl amp_ntail vss nmos_slvt l=20n nfin=2
@@ -218,4 +226,5 @@ Cw36 up_drive vss {cwire}
 Cw37 upb_drive vss {cwire}
 Cw38 dn_drive vss {cwire}
 Cw39 dnb_drive vss {cwire}
+Cw40 ref_drain vss {cwire}
 .ends vq_pump
