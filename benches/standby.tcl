@@ -1,5 +1,6 @@
 # Buffers behind a gated ring under threshold mismatch
 source benches/lib/spice.tcl
+source benches/lib/mismatch.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -11,74 +12,6 @@ set vctrl [expr {$vdd / 2}]
 set outputs {ck0 ck90 ck180 ck270 ckd dummy2 dummy4p dummy4n}
 set limit [expr {0.1 * $vdd}]
 
-# Read the listed cells, one line per statement with inline comments removed
-proc read_cells {path} {
-    set lines {}
-    foreach line [split [spice::slurp $path] "\n"] {
-        if {[string match "+*" $line] && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    set cells [dict create]
-    set name {}
-    set body {}
-    foreach line $lines {
-        set line [string trim [regsub {(\s\$|;|//).*$} $line {}]]
-        if {$line eq {} || [string match "\\**" $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name header]} {
-            set body {}
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            dict set cells $name [list $header $body]
-            set name {}
-        } elseif {$name ne {}} {
-            lappend body $line
-        }
-    }
-    return $cells
-}
-
-# Draw one threshold offset from a Gaussian (Box-Muller)
-proc gaussian {} {
-    set first [expr {max(rand(), 1e-12)}]
-    set second [expr {rand()}]
-    return [expr {sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1) * $second)}]
-}
-
-# Copy a cell for one instance, with its own offset on every transistor
-proc spread {cell tag deviation} {
-    global cells copies devices
-    if {![dict exists $cells $cell]} {
-        error "standby: no cell $cell in the netlist"
-    }
-    set copy ${cell}_$tag
-    lassign [dict get $cells $cell] header body
-    set text ".subckt $copy $header\n"
-    foreach line $body {
-        set first [string index $line 0]
-        if {[string equal -nocase $first N]} {
-            append text [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [gaussian]}]]
-            dict incr devices $cell
-        } elseif {[string equal -nocase $first X]} {
-            set words [split [regsub -all {\s+} $line " "]]
-            set index [expr {[llength $words] - 1}]
-            while {[string first = [lindex $words $index]] >= 0} {
-                incr index -1
-            }
-            set child [spread [lindex $words $index] ${tag}_[lindex $words 0] $deviation]
-            append text "[join [lreplace $words $index $index $child]]\n"
-        } else {
-            append text "$line\n"
-        }
-    }
-    append text ".ends $copy\n"
-    append copies $text
-    return $copy
-}
-
 # Gated ring, bias on, and the eight buffers as in vq_pll
 proc circuit {deviation} {
     global band vctrl
@@ -87,20 +20,22 @@ proc circuit {deviation} {
     for {set bit 0} {$bit < 5} {incr bit} {
         append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
     }
-    append text "Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi [spread vq_bias bias $deviation]\n"
+    append text "Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi [mismatch::spread vq_bias bias $deviation]\n"
     append text "Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2\n"
     append text "Xring vdd 0 vctrl iref_ring ring_en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n"
-    append text " [spread vq_ring ring $deviation]\n"
+    append text " [mismatch::spread vq_ring ring $deviation]\n"
     foreach {name inputs} {ck0 {o1p o1n} ck180 {o1n o1p} ck90 {o3p o3n} ck270 {o3n o3p}
                            ckd {o2p o2n} dummy2 {o2n o2p} dummy4p {o4p o4n} dummy4n {o4n o4p}} {
-        append text "X$name vddb 0 iref_cml $inputs $name [spread vq_cml2cmos $name $deviation]\n"
+        append text "X$name vddb 0 iref_cml $inputs $name [mismatch::spread vq_cml2cmos $name $deviation]\n"
     }
 
     # Load each clock with 10 fF and an INVx2 input
     foreach clock {ck0 ck90 ck180 ck270 ckd} {
         append text "Cload_$clock $clock 0 {10f*cspread}\n"
-        append text "Nload${clock}n load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
-        append text "Nload${clock}p load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
+        foreach half {1 2} {
+            append text "Nload${clock}n$half load_$clock $clock 0 0 nmos_rvt l=20n nfin=3\n"
+            append text "Nload${clock}p$half load_$clock $clock vdd vdd pmos_rvt l=20n nfin=3\n"
+        }
         append text "Cwload_$clock load_$clock 0 {cwire}\n"
     }
     foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
@@ -110,26 +45,9 @@ proc circuit {deviation} {
     return $text
 }
 
-# Check that delvtrand moves the drain current of a kit device
-set body "Vdrain drain 0 {vdd}\nVgate gate 0 0.4\n"
-append body "Nplain drain gate 0 0 nmos_lvt l=20n nfin=1\n"
-append body "Nshifted drain gate 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.02\n"
-append body ".control\nop\nlet ratio = @nshifted\[ids\] / @nplain\[ids\]\necho current_ratio = \$&ratio\n.endc\n"
-set ratio [spice::value [spice::run standby_check $body] current_ratio]
-puts [format "standby: 20 mV of delvtrand scales the drain current by %.3f" $ratio]
-if {abs($ratio - 1.0) < 0.05} {
-    error "standby: delvtrand does not move the device current"
-}
-
-set cells [read_cells [spice::env SIGNOFF_NETLIST]]
-
-# Write the offset copies of one circuit next to its deck
-proc write_copies {path} {
-    global copies
-    set channel [open $path w]
-    puts -nonewline $channel $copies
-    close $channel
-}
+# Check the offsets, then read the listed cells
+mismatch::check standby_check
+mismatch::read_cells [spice::env SIGNOFF_NETLIST]
 
 # Solve one operating point and return its node levels as nodesets
 proc levels {name body} {
@@ -150,11 +68,10 @@ proc levels {name body} {
 # From an all-zero guess only source stepping reaches the parked state at tt_0p70v_25c,
 # and at ff_0p735v_m40c it fails even without offsets. Each seed is therefore solved at
 # 25 C from this state first, and its transient at the corner starts from those levels.
-set copies {}
-set devices [dict create]
+mismatch::clear
 set body [circuit 0.0]
 set path [file join $folder standby_cells_nominal.sp]
-write_copies $path
+mismatch::write $path
 set nominal [levels standby_nominal_25c "$body.include $path\n.temp 25\n"]
 puts "standby: [llength [split [string trim $nominal] \n]] parked levels found without offsets"
 
@@ -164,16 +81,16 @@ set worst 0.0
 set current 0.0
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     expr {srand($seed)}
-    set copies {}
-    set devices [dict create]
+    mismatch::clear
     set body [circuit $sigma]
+    set devices [mismatch::counts]
     foreach cell {vq_bias vq_ring vq_cml2cmos} {
         if {![dict exists $devices $cell]} {
             error "standby: no transistor of $cell received an offset"
         }
     }
     set path [file join $folder standby_cells_$seed.sp]
-    write_copies $path
+    mismatch::write $path
     append body ".include $path\n"
 
     # Solve the seed at 25 C, then start the corner from there

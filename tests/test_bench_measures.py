@@ -23,6 +23,17 @@ proc source {path} {
             spice::check $name $output 0 $name.log
             return $output
         }
+        proc ::spice::run_deck {deck params {name ""} {levels {}}} {
+            if {$name eq ""} {
+                set name [file rootname [file tail $deck]]
+            }
+            set channel [open [file join $::env(SIGNOFF_DIR) $name.params.spice] w]
+            puts -nonewline $channel $params
+            close $channel
+            set output [fake $name $params]
+            spice::check $name $output 0 $name.log
+            return $output
+        }
     }
 }
 """
@@ -314,12 +325,20 @@ def table(values):
     return "".join(f" {volts:.9e}  {value:.9e}\n" for volts, value in zip(VOLTS, values))
 
 
-def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step=2e-3, lock=None):
+def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step=2e-3, lock=None, trimmed=None,
+         **extra):
     up = up or [20e-6 + 10e-6 * (volts - 0.2) for volts in VOLTS]
     down = down or [20e-6] * 31
     dummy = dummy or [0.0] * 31
     hold = hold or [1e-10] * 31
     files = {"pump_up.txt": up, "pump_down.txt": down, "pump_dummy.txt": dummy, "pump_hold.txt": hold}
+    for code in (0, 7):
+        scale = (5 + code) / 8
+        for name, values in (("up", up), ("down", down)):
+            if isinstance(values, str):
+                values = [20e-6] * 31
+            files[f"pump_{name}_k{code}.txt"] = [scale * value for value in values]
+    files.update(trimmed or {})
     values = {}
     for index, charge in enumerate(charges or [0.1e-15] * 5):
         values.update({f"charge_{index}": charge, f"up_rise_{index}": 5e-9, f"dn_rise_{index}": 5.001e-9,
@@ -328,7 +347,7 @@ def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step
             "pump_step": log({"vctrl_before": 0.35, "vctrl_after": 0.35 + step})}
     given(tmp_path, logs, {"pump_sweep": {name: text if isinstance(text, str) else table(text)
                                           for name, text in files.items()}})
-    return bench("pump", tmp_path)
+    return bench("pump", tmp_path, **extra)
 
 
 def test_pump_table_at_interpolates(tmp_path):
@@ -362,9 +381,9 @@ def test_pump_bench_currents_and_worst_mismatch(tmp_path, swap):
     hold = [1e-10] * 31
     hold[10], hold[25] = (1e-9, -2e-9) if swap else (-2e-9, 1e-9)
     found = figures(pump(tmp_path, up, down, dummy, hold))
-    assert found["icp_ua_200"] == pytest.approx(20)
-    assert found["icp_ua_275"] == pytest.approx(20.375)
-    assert found["icp_ua_500"] == pytest.approx(21.5)
+    assert found["icp_low_ua"] == pytest.approx(20)
+    assert found["icp_mid_ua"] == pytest.approx(20.75)
+    assert found["icp_high_ua"] == pytest.approx(21.5)
     assert found["icp_mismatch_max_pct"] == pytest.approx(200 * 3 / 43, rel=1e-5)
     assert found["dummy_error_max_mv"] == pytest.approx(3)
     assert found["hold_leak_na"] == pytest.approx(2)
@@ -376,6 +395,42 @@ def test_pump_bench_net_charge_worst_either_end(tmp_path, index, expected):
     charges[index] = -0.2e-15
     found = figures(pump(tmp_path, charges=charges))
     assert found["net_charge_max_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_pump_bench_exact_trim_reads_zero(tmp_path):
+    found = figures(pump(tmp_path))
+    assert found["trim_err_max_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["trim_dip_change_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("code, other", [(0, 7), (7, 0)])
+def test_pump_bench_trim_error_either_code(tmp_path, code, other):
+    up = [20e-6] * 31
+    down = [20e-6] * 31
+    scale = (5 + code) / 8
+    moved = [scale * 20e-6] * 31
+    moved[10] *= 1.04
+    found = figures(pump(tmp_path, up, down, trimmed={f"pump_up_k{code}.txt": moved,
+                                                      f"pump_down_k{code}.txt": [scale * 20e-6] * 31}))
+    assert found["trim_err_max_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert found["trim_dip_change_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_pump_bench_trim_ignores_points_outside_the_window(tmp_path):
+    up = [20e-6] * 31
+    moved = [1.5 * 20e-6] * 31
+    moved[30] *= 1.5
+    found = figures(pump(tmp_path, up, up, trimmed={"pump_up_k7.txt": moved}, SIGNOFF_VDD="0.665"))
+    assert found["trim_err_max_pct"] < 1e-6
+
+
+def test_pump_bench_trim_dip_change(tmp_path):
+    up = [20e-6] * 31
+    moved = [0.625 * 20e-6] * 31
+    moved[15] *= 0.9
+    found = figures(pump(tmp_path, up, up, trimmed={"pump_up_k0.txt": moved, "pump_down_k0.txt": moved}))
+    assert found["trim_dip_change_pct"] == pytest.approx(10, rel=1e-4)
+    assert found["trim_err_max_pct"] == pytest.approx(10, rel=1e-4)
 
 
 def test_pump_bench_step_against_icp_over_c(tmp_path):
@@ -395,6 +450,7 @@ def test_pump_bench_fails_on_a_falling_step(tmp_path):
 @pytest.mark.parametrize("arguments, message", [
     ({"up": [20e-6] * 12 + [0.0] + [20e-6] * 18}, "no current at vctrl = 3.2"),
     ({"down": table([20e-6] * 30)}, "holds 30 points"),
+    ({"trimmed": {"pump_down_k7.txt": table([20e-6] * 29)}}, "holds 29 points"),
     ({"lock": lambda text: text.replace("up_fall_2 = 5.041", "up_fall_2 = 5.0005")}, "no reset pulse"),
     ({"lock": lambda text: re.sub(r"^charge_3 = .*\n", "", text, flags=re.M)}, "no value of charge_3"),
 ])
@@ -498,6 +554,7 @@ def test_quadnom_missing_edge_fails(tmp_path):
 # ---- standby ----
 
 OUTPUTS = ["ck0", "ck90", "ck180", "ck270", "ckd", "dummy2", "dummy4p", "dummy4n"]
+MISMATCH = "source benches/lib/spice.tcl\nsource benches/lib/mismatch.tcl\n"
 
 
 def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None):
@@ -555,18 +612,17 @@ def test_standby_offsets_every_transistor_of_every_copy(tmp_path):
     assert "l=40n nfin=2 delvtrand" in copies
 
 
-def test_standby_read_cells_joins_lines_and_drops_comments(tmp_path):
-    script = procs("benches/standby.tcl", "read_cells") + f"puts [read_cells {CASES / 'standby_cells.sp'}]\n"
+def test_mismatch_read_cells_joins_lines_and_drops_comments(tmp_path):
+    script = MISMATCH + f"puts [mismatch::read_cells {CASES / 'standby_cells.sp'}]\n"
     cells = call(script, tmp_path)
     assert "{N2 ir en vss vss nmos_lvt l=40n nfin=2}" in cells
     assert "mirror" not in cells
     assert "R1 vref vss 1k" in cells
 
 
-def test_standby_gaussian_has_unit_sigma(tmp_path):
-    script = procs("benches/standby.tcl", "gaussian")
-    script += "expr {srand(7)}\nset sum 0.0\nset squares 0.0\n"
-    script += "for {set k 0} {$k < 20000} {incr k} {set x [gaussian]; set sum [expr {$sum + $x}]; "
+def test_mismatch_gaussian_has_unit_sigma(tmp_path):
+    script = MISMATCH + "expr {srand(7)}\nset sum 0.0\nset squares 0.0\n"
+    script += "for {set k 0} {$k < 20000} {incr k} {set x [mismatch::gaussian]; set sum [expr {$sum + $x}]; "
     script += "set squares [expr {$squares + $x * $x}]}\n"
     script += "puts [expr {$sum / 20000}]\nputs [expr {sqrt($squares / 20000)}]\n"
     mean, sigma = (float(value) for value in call(script, tmp_path).split())
@@ -857,3 +913,60 @@ def test_bias_bad_start_log_fails(tmp_path, text, message):
     bias(tmp_path)
     (tmp_path / "given" / "bias_slow.log").write_text(text)
     fails(bench("bias", tmp_path), message)
+
+
+# ---- biasmc ----
+
+def biasmc(tmp_path, moved=None, drop=None, ratio=1.2):
+    """Nominal bias 10, 20 and 40 uA and a 200/350/500 mV ladder; every seed
+    equal to it except the values moved by (seed, name)."""
+    nominal = {"pump_ua": 10.0, "ring_ua": 20.0, "cml_ua": 40.0, "vref_mv": 350.0, "vlo_mv": 200.0, "vhi_mv": 500.0}
+    values = {}
+    for case in range(21):
+        for name, value in nominal.items():
+            values[f"{name}_{case}"] = (moved or {}).get((case, name), value)
+    text = log(values)
+    if drop:
+        text = re.sub(rf"^{drop} = .*\n", "", text, flags=re.M)
+    given(tmp_path, {"biasmc_check": log({"current_ratio": ratio}), "biasmc": text})
+    return bench("biasmc", tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(4, 15), (15, 4)])
+def test_biasmc_worst_current_either_order(tmp_path, first, second):
+    done = biasmc(tmp_path, {(first, "pump_ua"): 10.8, (second, "cml_ua"): 36.4})
+    found = figures(done)
+    assert found["worst_current_err_pct"] == pytest.approx(9.0)
+    assert found["worst_current_seed"] == second
+    assert found["worst_vref_err_pct"] == pytest.approx(0)
+    assert found["worst_window_err_mv"] == pytest.approx(0)
+
+
+def test_biasmc_reference_and_window(tmp_path):
+    found = figures(biasmc(tmp_path, {(3, "vref_mv"): 357.0, (9, "vhi_mv"): 494.0, (12, "vlo_mv"): 203.0}))
+    assert found["worst_vref_err_pct"] == pytest.approx(2.0)
+    assert found["worst_window_err_mv"] == pytest.approx(6.0)
+    assert found["worst_current_err_pct"] == pytest.approx(0)
+
+
+def test_biasmc_offsets_every_transistor_of_each_seed(tmp_path):
+    figures(biasmc(tmp_path))
+    copies = (tmp_path / "run" / "biasmc.params.spice").read_text()
+    for seed in (1, 20):
+        assert f".subckt vq_bias_seed{seed} " in copies
+    devices = [line for line in copies.splitlines() if line.startswith("N")]
+    assert devices and all(re.search(r" delvtrand=-?0\.\d{6}$", line) for line in devices)
+    assert len({line.split("=")[-1] for line in devices}) == len(devices)
+
+
+@pytest.mark.parametrize("drop, message", [("ring_ua_7", "no value of ring_ua_7"), ("vhi_mv_0", "no value of vhi_mv_0")])
+def test_biasmc_missing_value_fails(tmp_path, drop, message):
+    fails(biasmc(tmp_path, drop=drop), message)
+
+
+def test_biasmc_dead_nominal_bias_fails(tmp_path):
+    fails(biasmc(tmp_path, {(0, "ring_ua"): 0.0}), "sources no ring current")
+
+
+def test_biasmc_fails_when_delvtrand_does_nothing(tmp_path):
+    fails(biasmc(tmp_path, ratio=1.0), "delvtrand does not move")

@@ -1,0 +1,122 @@
+# Threshold mismatch on copies of the listed cells
+
+namespace eval mismatch {
+    variable cells [dict create]
+    variable copies ""
+    variable devices [dict create]
+}
+
+# Read the listed cells, one line per statement with inline comments removed
+proc mismatch::read_cells {path} {
+    variable cells
+    set lines {}
+    foreach line [split [spice::slurp $path] "\n"] {
+        if {[string match "+*" $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set name {}
+    set body {}
+    foreach line $lines {
+        set line [string trim [regsub {(\s\$|;|//).*$} $line {}]]
+        if {$line eq {} || [string match "\\**" $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> name header]} {
+            set body {}
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            dict set cells $name [list $header $body]
+            set name {}
+        } elseif {$name ne {}} {
+            lappend body $line
+        }
+    }
+    return $cells
+}
+
+# Draw one threshold offset from a Gaussian (Box-Muller)
+proc mismatch::gaussian {} {
+    set first [expr {max(rand(), 1e-12)}]
+    set second [expr {rand()}]
+    return [expr {sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1) * $second)}]
+}
+
+# Start a new set of copies, for one seed
+proc mismatch::clear {} {
+    variable copies
+    variable devices
+    set copies ""
+    set devices [dict create]
+}
+
+# Copy a cell for one instance, with its own offset on every transistor,
+# and return the copy's name. Subcircuits inside it get copies of their own.
+proc mismatch::spread {cell tag deviation} {
+    variable cells
+    variable copies
+    variable devices
+    if {![dict exists $cells $cell]} {
+        error "mismatch: no cell $cell in the netlist"
+    }
+    set copy ${cell}_$tag
+    lassign [dict get $cells $cell] header body
+    set text ".subckt $copy $header\n"
+    foreach line $body {
+        set first [string index $line 0]
+        if {[string equal -nocase $first N]} {
+            append text [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [mismatch::gaussian]}]]
+            dict incr devices $cell
+        } elseif {[string equal -nocase $first X]} {
+            set words [split [regsub -all {\s+} $line " "]]
+            set index [expr {[llength $words] - 1}]
+            while {[string first = [lindex $words $index]] >= 0} {
+                incr index -1
+            }
+            set child [mismatch::spread [lindex $words $index] ${tag}_[lindex $words 0] $deviation]
+            append text "[join [lreplace $words $index $index $child]]\n"
+        } else {
+            append text "$line\n"
+        }
+    }
+    append text ".ends $copy\n"
+    append copies $text
+    return $copy
+}
+
+# Transistors that received an offset, by cell, since the last clear
+proc mismatch::counts {} {
+    variable devices
+    return $devices
+}
+
+# Write the copies made since the last clear
+proc mismatch::write {path} {
+    variable copies
+    set channel [open $path w]
+    puts -nonewline $channel $copies
+    close $channel
+}
+
+# Check that delvtrand moves the drain current of a kit device, so a
+# seeded run cannot pass on offsets that the model ignores
+proc mismatch::check {name} {
+    set body "Vdrain drain 0 {vdd}\nVgate gate 0 0.4\n"
+    append body "Nplain drain gate 0 0 nmos_lvt l=20n nfin=1\n"
+    append body "Nshifted drain gate 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.02\n"
+    append body ".control\nop\nlet ratio = @nshifted\[ids\] / @nplain\[ids\]\necho current_ratio = \$&ratio\n.endc\n"
+    set ratio [spice::value [spice::run $name $body] current_ratio]
+    puts [format "mismatch: 20 mV of delvtrand scales the drain current by %.3f" $ratio]
+    if {abs($ratio - 1.0) < 0.05} {
+        error "mismatch: delvtrand does not move the device current"
+    }
+    return $ratio
+}
+
+# The copies made since the last clear, as netlist text
+proc mismatch::text {} {
+    variable copies
+    return $copies
+}
