@@ -69,8 +69,9 @@ set stop 400e-9
 set wave [file join $folder settle.txt]
 spice::run settle [loop::settle_deck $points $curve $ratio $latency $vstart $stop $wave]
 set settle [measured [list lock $wave --vdd $vdd --stop $stop --cycles 20 --run settle]]
-puts "loop: lock_error_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
+puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
 spice::figure lock_error_ps [dict get $settle lock_error_ps]
+spice::figure static_offset_ps [dict get $settle static_offset_ps]
 spice::figure start_error_ps [dict get $settle start_error_ps]
 
 # Hold ten cycles on transistors, started in lock (run 'transistor_hold')

@@ -104,6 +104,14 @@ def lock_error(times, errors, cycles, period):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
+def static_offset(times, errors, cycles, period):
+    """Mean phase error over the last cycles reference cycles, which must be
+    consecutive, as in lock_error."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    lock_error(times, errors, cycles, period)
+    return float(np.mean(errors[-cycles:]))
+
+
 def counts_per_period(clock_edges, divided_edges):
     """Clock rising edges in each period of the divided clock.
 
@@ -150,7 +158,9 @@ def _lock(arguments):
     columns = read_columns(arguments.file, ["ref", "fb"])
     times, errors, _ = _paired(columns, arguments)
     worst = lock_error(times, errors, arguments.cycles, 1.0 / arguments.fref)
+    offset = static_offset(times, errors, arguments.cycles, 1.0 / arguments.fref)
     print(f"lock_error_ps = {worst * 1e12:.4g}")
+    print(f"static_offset_ps = {offset * 1e12:.4g}")
     print(f"start_error_ps = {errors[0] * 1e12:.4g}")
     print(f"final_error_ps = {errors[-1] * 1e12:.4g}")
 

@@ -91,6 +91,23 @@ def figures(printed):
             (line.split(" = ") for line in printed.splitlines() if " = " in line and ":" not in line)}
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_offset_is_the_mean_of_the_last_cycles(sign):
+    times = np.arange(30) * 4e-9
+    errors = np.full(30, sign * 50e-12)
+    errors[10:] = sign * np.array([3e-12, 9e-12] * 10)
+    assert measure.static_offset(times, errors, 20, 4e-9) == pytest.approx(sign * 6e-12)
+    assert measure.static_offset(times, errors, 19, 4e-9) == pytest.approx(sign * (6e-12 + 3e-12 / 19))
+
+
+def test_static_offset_needs_consecutive_cycles():
+    times = np.delete(np.arange(30) * 4e-9, 25)
+    with pytest.raises(measure.MeasureError):
+        measure.static_offset(times, np.zeros(29), 20, 4e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.static_offset(np.arange(10) * 4e-9, np.zeros(10), 20, 4e-9)
+
+
 def test_counts_per_period():
     clock_edges = np.arange(100) * 1.0
     divided = np.array([0.5, 12.5, 24.5, 35.5])
@@ -103,7 +120,9 @@ def test_lock_command_on_a_written_file(tmp_path, capsys):
     path = tmp_path / "lock.txt"
     np.savetxt(path, table)
     assert measure.main(["lock", str(path), "--vdd", "0.7", "--stop", str(time[-1])]) == 0
-    assert figures(capsys.readouterr().out)["lock_error_ps"] == pytest.approx(12, abs=0.2)
+    found = figures(capsys.readouterr().out)
+    assert found["lock_error_ps"] == pytest.approx(12, abs=0.2)
+    assert found["static_offset_ps"] == pytest.approx(12, abs=0.2)
 
 
 def test_a_run_that_ended_early_fails(tmp_path):
