@@ -1,0 +1,191 @@
+Phase detector (vq_pfd)
+=======================
+
+Design
+------
+
+The detector is a three-state design built from two true single-phase flip-flops with their
+data input tied high. A rising edge of ref sets up and a rising edge of fb sets dn. When both
+are set, a NOR of the two second-stage nodes produces the reset, which passes through two
+inverters before it clears both flip-flops. This delay holds up and dn high together long
+enough for the pump switches to turn fully on, so small phase errors are not lost in a dead
+zone.
+
+Each input passes through two inverters before it reaches its flip-flop. The flip-flops trip
+when the evaluating NMOS turns on, near its threshold rather than at vdd/2, and a slow edge
+reaches that point late and drives it weakly. Without the inverters, fb arriving with a 35 ps
+edge against a sharp ref edge was read 8 ps late, and the loop settled that far off. The first
+inverter (8 fins a side) has its threshold near vdd/2 and enough gain that the same edge now
+costs about 1 ps. The second inverter (1 fin) restores the polarity and drives the flip-flop's
+two clock gates. Both inputs see the same load, 8 fins of gate a side.
+
+Each output is taken from one inverter after the flip-flop. The true output (up, dn) passes
+through an always-on transmission gate and the complement (upb, dnb) through a second inverter,
+so both edges arrive within 1 ps of each other. A weak keeper on each second-stage node holds
+it while ref or fb is low. Without the keeper that node floats whenever the clock is low, which
+leaves the operating point undefined and lets the output drift during a long wait for the
+other edge.
+
+.. list-table:: vq_pfd ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - vdd, vss
+     - supply
+     - 0.70 V supply and ground
+   * - ref, fb
+     - input
+     - CMOS clocks at 250 MHz
+   * - up, upb
+     - output
+     - up is high from a ref edge to the reset, upb is its complement
+   * - dn, dnb
+     - output
+     - dn is high from an fb edge to the reset, dnb is its complement
+
+.. list-table:: vq_pfd devices (all lvt, 20 nm unless given)
+   :header-rows: 1
+
+   * - devices
+     - size
+     - reason
+   * - Input inverters (Np_ref_buffer and the like)
+     - 8 fins
+     - threshold near vdd/2 with high gain, so the input's edge rate moves the trip point little
+   * - Restoring inverters (Np_ref_restore and the like)
+     - 1 fin
+     - light load on the input inverter, drives two 2-fin clock gates
+   * - First-stage clock and reset PMOS
+     - 2 fins
+     - series pull-up, twice the single pull-down
+   * - First-stage reset NMOS
+     - 1 fin
+     - only has to discharge ahead of the second stage
+   * - Second-stage precharge and evaluate
+     - 2 fins
+     - sets the output edge and the end of the reset pulse
+   * - Second-stage keepers
+     - 1 fin, 60 nm
+     - weak enough to lose to the evaluate and precharge paths
+   * - Reset NOR
+     - 2 fins series PMOS, 1 fin NMOS
+     - balanced rise and fall
+   * - Reset delay inverters
+     - 1 fin, then 2 fins
+     - delay, then drive for the four reset gates
+   * - Output inverters
+     - 2 fins
+     - drive the pump pass gates and the next inverter
+   * - Output transmission gates
+     - 1 fin
+     - delay matches the complement inverter
+
+Results
+-------
+
+Every figure is from the schematic in ngspice, run with
+``signoff sim signoff/vane_quad.toml pfd --corner CORNER``. The bench holds vctrl at vdd/2 with
+a source, feeds icp_ctl with 10 µA, drives ref and fb through matching inverter pairs and
+sweeps the phase error through 0, ±1, ±2, ±5, ±10 and ±50 ps.
+
+.. list-table:: pfd bench
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - reset_pulse_ps
+     - 31.5
+     - 42.7
+     - 24.3
+     - under 80 at ss
+   * - up_skew_ps, dn_skew_ps
+     - 0.14, 0.52
+     - 0.50, 0.89
+     - 0.02, 0.39
+     -
+   * - zero_charge_fc
+     - 0.003
+     - −0.002
+     - 0.013
+     -
+   * - dead_zone_ps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gain_ratio_2ps
+     - 1.18
+     - 1.14
+     - 1.11
+     - near 1
+   * - order_errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+dead_zone_ps is the largest error at which the charge after the zero-error offset has the
+wrong sign or less than half of its linear value. gain_ratio_2ps is the charge gain at ±2 ps
+over the gain at ±50 ps. The bench fails when up and dn start in the wrong order or the charge
+has the wrong sign at 5 ps or more.
+
+The input inverters were sized from the phase error at which the detector and pump put no net
+charge into a held vctrl (0.35 V, tt), with the pump as built. ref came from the loop bench's
+driver and fb from the fitted oscillator's tanh edge (about 35 ps) or from a 3-fin inverter
+like the divider's output. These runs were made with a deck outside the benches and are not
+repeated by CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector inputs
+     - fb with a 35 ps edge
+     - fb from an inverter
+   * - flip-flops clocked directly
+     - −8.3 ps
+     - −0.2 ps
+   * - 4-fin input inverter, 1-fin restoring inverter
+     - −2.1 ps
+     - −0.2 ps
+   * - 8-fin input inverter, 1-fin restoring inverter (as built)
+     - −1.4 ps
+     - −0.4 ps
+
+.. list-table:: run times (CPU)
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - pfd
+     - 298 s
+     - 290 s
+     - 308 s
+
+Failures met
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - Static phase offset of −7.4 ps in the loop bench's settle run at tt
+     - The flip-flops trip at the evaluating NMOS's threshold, so the fitted oscillator's slow fb edge was read about 8 ps late against the driver's sharp ref edge
+     - Input inverters with their threshold near vdd/2 on both inputs
+   * - Transient operating point failed in the pump bench
+     - The second-stage node floated with its clock low
+     - Weak keepers on both second-stage nodes
+
+Open points
+-----------
+
+At ff and −40 °C the operating point of a deck that sets up, dn, upb and dnb with .ic together
+fails (the loop bench's settle deck does). Setting only one side, or none, converges.
