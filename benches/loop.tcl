@@ -9,9 +9,9 @@ set ratio 12
 set target [expr {$ratio * 250e6}]
 
 # Run a measurement and return its figures, passing progress lines on
-proc measured {arguments} {
+proc measured {arguments {module measure.waveform}} {
     set figures [dict create]
-    foreach line [split [exec python3 -m measure.waveform {*}$arguments] "\n"] {
+    foreach line [split [exec python3 -m $module {*}$arguments] "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         } else {
@@ -31,6 +31,7 @@ spice::figure band $band
 set kvco [loop::slopes $points $curve]
 foreach source {fold fixed} {
     set currents [loop::pump_currents $vdd $source]
+    set pump($source) $currents
     set products {}
     foreach volts $points gain $kvco current $currents {
         set product [expr {$gain * $current * 1e6}]
@@ -87,3 +88,13 @@ puts "loop: the figures below come from run 'transistor_hold' (transistors in ev
 foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
     spice::figure $name [dict get $hold $name]
 }
+
+# Compare the model with run transistor_hold, cycle by cycle, on this bench's own curve, pump currents and filter
+spice::run_deck model_filter.sp ""
+set passives [measured [list filter $folder] measure.blocks]
+set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
+    [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
+set agreement [measured [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --vstart $vstart \
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $pump(fold) ,] --filter $filter] model.step]
+puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' from its first cycle with the pump on"
+spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]

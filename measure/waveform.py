@@ -15,22 +15,28 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked for."""
 
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file as {name: (time, value)}.
-
-    wrdata writes a time column before each vector, so a file of k vectors
-    has 2k columns.
-    """
+def read_table(path, columns):
+    """Rows of a wrdata file of the given number of columns, all numbers, two rows or more."""
     try:
         with warnings.catch_warnings():
             warnings.simplefilter("error")
             table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError, UserWarning) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if table.shape[1] != 2 * len(names):
-        raise MeasureError(f"{path} has {table.shape[1]} columns, expected {2 * len(names)} for {names}")
+    if table.shape[1] != columns:
+        raise MeasureError(f"{path} has {table.shape[1]} columns, expected {columns}")
     if table.shape[0] < 2 or not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} is empty or holds a value that is not a number")
+    return table
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file as {name: (time, value)}.
+
+    wrdata writes a time column before each vector, so a file of k vectors
+    has 2k columns.
+    """
+    table = read_table(path, 2 * len(names))
     return {name: (table[:, 2 * index], table[:, 2 * index + 1]) for index, name in enumerate(names)}
 
 

@@ -29,15 +29,15 @@ class BenchLog:
 
     Figures are 'name = number' lines, the last one of a name counting.
     Ring points are 'ring: band B at V V: F GHz' lines, and the points taken
-    at the other temperature end read 'drift: band B at V V: F GHz at T C'.
-    Pump points read 'pump: at V V: I uA'.
+    at another temperature read 'drift: band B at V V: F GHz at T C'.
+    Pump points read 'pump: at V V: I uA'. Other lines of a prefix a reader
+    asks for are kept in order.
     """
 
     def __init__(self, text):
         self.text = text
         self.figures = {}
         self.points = {}
-        self.temperatures = {}
         self.pump = []
         for line in text.splitlines():
             match = FIGURE.match(line)
@@ -48,13 +48,11 @@ class BenchLog:
                 match = POINT.match(line)
                 if not match:
                     raise FigureError(f"garbled point line: {line!r}")
-                kind = match[1]
                 band = int(match[2])
                 volts = _finite(match[3], "a point's control voltage")
                 ghz = _finite(match[4], "a point's frequency")
-                self.points.setdefault(kind, {}).setdefault(band, {})[round(volts, 6)] = ghz * 1e9
-                if match[5] is not None:
-                    self.temperatures[kind] = _finite(match[5], "a point's temperature")
+                temperature = None if match[5] is None else _finite(match[5], "a point's temperature")
+                self.points.setdefault((match[1], temperature), {}).setdefault(band, {})[round(volts, 6)] = ghz * 1e9
                 continue
             if line.startswith("pump: at"):
                 match = PUMP.match(line)
@@ -79,16 +77,26 @@ class BenchLog:
             raise FigureError(f"the log holds no figure {name}")
         return _finite(self.figures[name], name)
 
-    def bands(self, kind="ring"):
-        """BandTable of the points of one kind, over the window the log states."""
-        if kind not in self.points:
-            raise FigureError(f"the log holds no '{kind}: band' point")
+    def raw(self, kind="ring", temperature=None):
+        """{band: {vctrl: frequency}} of the points of one kind and temperature."""
+        return self.points.get((kind, temperature), {})
+
+    def bands(self, kind="ring", temperature=None, least=2):
+        """BandTable of the bands with least points or more of one kind and temperature,
+        over the window the log states."""
+        found = {band: sorted(points.items()) for band, points in self.raw(kind, temperature).items()
+                 if len(points) >= least}
+        if not found:
+            raise FigureError(f"the log holds no '{kind}: band' points at {temperature if temperature is not None else 'the corner'}")
         vdd, vlo, vhi = self.value("vdd_v"), self.value("vlo_v"), self.value("vhi_v")
-        bands = {band: sorted(points.items()) for band, points in self.points[kind].items()}
         try:
-            return BandTable(bands, vdd, vlo, vhi, source=self.figures.get("source", ""))
+            return BandTable(found, vdd, vlo, vhi, source=self.figures.get("source", ""))
         except BandError as error:
             raise FigureError(f"{kind} points: {error}") from None
+
+    def lines(self, prefix):
+        """Every line that starts with prefix, in order."""
+        return [line for line in self.text.splitlines() if line.startswith(prefix)]
 
     def pump_curve(self):
         if len(self.pump) < 2:

@@ -1,0 +1,192 @@
+# Loop model bench parts
+
+namespace eval model {
+    variable edge 20e-12
+    variable measured {}
+}
+
+# Print a measured line and keep it for the model
+proc model::note {line} {
+    variable measured
+    puts $line
+    lappend measured $line
+}
+
+# Input stage of the output buffer, cut from vq_cml2cmos in the bench's netlist:
+# the devices gated by the inputs, every device or passive on their drain and
+# source nets or gated by them, and the diodes that bias them. It loads the
+# ring within 0.02 % of the frequency that the whole buffers give, at a sixth
+# of the devices.
+proc model::input_stage {netlist} {
+    set lines {}
+    set inside 0
+    foreach line [split [spice::slurp $netlist] "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+vq_cml2cmos\s+(.*)$} $line -> ports]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            break
+        }
+        if {$inside && $line ne "" && ![string match "\\**" $line]} {
+            lappend lines $line
+        }
+    }
+    if {![info exists ports] || [llength $ports] != 6} {
+        error "model: no vq_cml2cmos with six ports in $netlist"
+    }
+    lassign $ports supply ground - positive negative
+    set rails [list $supply $ground]
+
+    # Devices gated by the inputs, and the nets they drive
+    set kept {}
+    set core {}
+    foreach line $lines {
+        lassign $line name drain gate source
+        if {[string match -nocase N* $name] && $gate in [list $positive $negative]} {
+            lappend kept $line
+            foreach net [list $drain $source] {
+                if {$net ni $rails && $net ni $core} {
+                    lappend core $net
+                }
+            }
+        }
+    }
+
+    # Everything on those nets or gated by them, and the gates that bias it
+    set bias {}
+    foreach line $lines {
+        if {$line in $kept} {
+            continue
+        }
+        lassign $line name first second third
+        if {[string match -nocase N* $name]} {
+            if {$first in $core || $third in $core} {
+                lappend kept $line
+                lappend bias $second
+            } elseif {$second in $core} {
+                lappend kept $line
+            }
+        } elseif {$first in $core || $second in $core} {
+            lappend kept $line
+        }
+    }
+
+    # Diodes on the bias nets
+    foreach line $lines {
+        lassign $line name drain
+        if {$line ni $kept && [string match -nocase N* $name] && $drain in $bias} {
+            lappend kept $line
+        }
+    }
+    if {[llength $core] == 0} {
+        error "model: no device of vq_cml2cmos is gated by $positive or $negative"
+    }
+
+    # Merge repeated instances into one device of their summed fins, which
+    # is the same circuit without the instances' separate mismatch
+    set text ".subckt vq_cml2cmos_input $ports\n"
+    set merged [dict create]
+    foreach line $lines {
+        if {$line ni $kept} {
+            continue
+        }
+        if {[string match -nocase N* [lindex $line 0]] && [regexp {^(\S+)\s+(.*)\s+nfin=(\d+)(.*)$} $line -> name body fins rest]} {
+            dict set merged "$body nfin=@$rest" [expr {[dict exists $merged "$body nfin=@$rest"] ? [dict get $merged "$body nfin=@$rest"] + $fins : $fins}]
+            dict set names "$body nfin=@$rest" $name
+        } else {
+            append text "$line\n"
+        }
+    }
+    dict for {key fins} $merged {
+        append text "[dict get $names $key] [string map [list @ $fins] $key]\n"
+    }
+    return "$text.ends vq_cml2cmos_input\n"
+}
+
+# Piecewise-linear source text for levels that change at the given times
+proc model::pwl {times levels} {
+    variable edge
+    set points [list 0 [lindex $levels 0]]
+    set previous [lindex $levels 0]
+    foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
+        if {$level != $previous} {
+            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $edge}]] $level
+            set previous $level
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+# Walk the ring through points of {band vctrl dwell} in one transient from
+# park. Each point is timed over its last periods. A point list may carry
+# kicks: charge pulses into o1p at the given times, for the impulse
+# sensitivity. Returns a dict with the frequencies (Hz), the wave file and
+# the end time of every point.
+proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
+    set vdd [spice::env SIGNOFF_VDD]
+    set enable 0.2e-9
+    set times {}
+    set ends {}
+    set bands {}
+    set volts {}
+    set time 0
+    foreach point $points {
+        lassign $point band vctrl dwell
+        lappend times $time
+        lappend bands $band
+        lappend volts $vctrl
+        set time [expr {$time + $dwell}]
+        lappend ends $time
+    }
+    set stop $time
+
+    set params ""
+    if {$temperature ne {}} {
+        append params ".temp $temperature\n"
+    }
+    append params [model::input_stage [spice::env SIGNOFF_NETLIST]]
+    append params "Vctrl vctrl 0 [model::pwl $times $volts]\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set levels {}
+        foreach band $bands {
+            lappend levels [expr {($band >> $bit) & 1 ? $vdd : 0}]
+        }
+        append params "Vb$bit b$bit 0 [model::pwl $times $levels]\n"
+    }
+    append params [loop::driver ringon en "0 {vdd} $enable 20p 20p 1 2"]
+    if {[llength $kicks] > 0} {
+        # Each kick is a 20 ps triangle of current into o1p
+        set peak [expr {$charge / 10e-12}]
+        set wave "0 0"
+        foreach kick $kicks {
+            append wave [format " %.6g 0 %.6g %.6g %.6g 0" [expr {$kick - 10e-12}] $kick $peak [expr {$kick + 10e-12}]]
+        }
+        append params "Ikick 0 o1p pwl($wave)\n"
+    }
+    append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
+
+    set folder [spice::env SIGNOFF_DIR]
+    spice::run_deck model_walk.sp $params $name
+    set wave [file join $folder $name.txt]
+    set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,]]
+    set frequencies {}
+    foreach line [split $output "\n"] {
+        if {[regexp {^point (\d+): (\S+) Hz, swing (\S+) V$} $line -> index frequency swing]} {
+            lappend frequencies $frequency
+        }
+    }
+    if {[llength $frequencies] != [llength $points]} {
+        error "model: $name gave [llength $frequencies] frequencies for [llength $points] points"
+    }
+    foreach point $points frequency $frequencies {
+        lassign $point band vctrl
+        if {$temperature eq {}} {
+            model::note [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
+        } else {
+            model::note [format "drift: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
+        }
+    }
+    return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
+}

@@ -1,0 +1,125 @@
+# Loop model bench
+source benches/lib/spice.tcl
+source benches/lib/ring.tcl
+source benches/lib/loop.tcl
+source benches/lib/model.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set temperature [spice::env SIGNOFF_TEMP]
+set corner [spice::env SIGNOFF_CORNER]
+set folder [spice::env SIGNOFF_DIR]
+set started [clock seconds]
+set noise_grid "set decade = 5\nset fmin = 1e3\nset fmax = 3e9\n"
+puts "model: corner $corner at $temperature C"
+
+# Hand the measured lines to the model and return what it prints
+proc ask {command args} {
+    global folder temperature corner
+    set path [file join $folder measured.txt]
+    set channel [open $path w]
+    puts $channel [join $model::measured "\n"]
+    close $channel
+    return [exec python3 -m model.bench $command $path --temp $temperature --corner $corner {*}$args]
+}
+
+# Keep the 'name = value' and prefixed lines that a measurement prints
+proc keep {output} {
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+ = \S+|\w+: .*)$} $line]} {
+            model::note $line
+        } else {
+            puts $line
+        }
+    }
+}
+
+# Window levels, pump currents, preset switch, hold leakage at 125 C and the filter
+model::note "vdd_v = $vdd"
+set params ".control\nset vdd = $vdd\nset low = 0.15\nset high = [expr {$vdd - 0.15}]\nset step = 0.01\nset delta = 0.01\nset fmin = 1e4\nset fmax = 1e8\n.endc\n"
+set log [spice::run_deck model_pump.sp $params]
+foreach name {vlo_v vref_v vhi_v} {
+    model::note "$name = [spice::value $log $name]"
+}
+keep [exec python3 -m measure.blocks pump $folder --vref [spice::value $log vref_v]]
+
+# Walk the ring, and at the typical corner take its sensitivity and noise, as the model asks
+set request {}
+for {set step 1} {$step <= 12} {incr step} {
+    set request [ask next]
+    puts "model: next is [lindex $request 0] [lindex $request 1]"
+    switch -- [lindex $request 0] {
+        walk {
+            lassign $request - name where items
+            set points {}
+            foreach item [split $items ,] {
+                lappend points [split $item :]
+            }
+            set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}]]
+            if {$name eq "ring_first"} {
+                keep [exec python3 -m measure.walk wake [dict get $result wave] --stop [dict get $result stop] \
+                    --enable [dict get $result enable] --ends [lindex [dict get $result ends] 0]]
+            }
+        }
+        isf {
+            lassign $request - name band vctrl stop kicks charge
+            set kicks [split $kicks ,]
+            set result [model::walk $name [list [list $band $vctrl $stop]] {} $kicks $charge]
+            set wave [dict get $result wave]
+            keep [exec python3 -m measure.walk isf $wave --stop $stop --kicks [join $kicks ,] --charge $charge]
+
+            # Bias points through one cycle before the first kick
+            set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 \
+                --ends [expr {[lindex $kicks 0] - 20e-12}] --count 16]
+            set positions {}
+            set params "[model::input_stage [spice::env SIGNOFF_NETLIST]]Vctrl vctrl 0 $vctrl\n[ring::bits $band]"
+            append params ".control\n$noise_grid"
+            set columns {{} {} {} {} {} {} {} {}}
+            foreach line [split $levels "\n"] {
+                if {![regexp {^level: at (\S+) of the cycle: (.*)$} $line -> position values] || [llength $values] != 8} {
+                    error "model: garbled level line '$line'"
+                }
+                lappend positions $position
+                set index 0
+                foreach value $values {
+                    lset columns $index [concat [lindex $columns $index] $value]
+                    incr index
+                }
+            }
+            foreach node {o1p o1n o2p o2n o3p o3n o4p o4n} column $columns {
+                append params "compose level_$node values $column\n"
+            }
+            append params ".endc\n"
+            file delete -force [file join $folder ringnoise.txt]
+            spice::run_deck model_ringnoise.sp $params
+
+            # Pump noise while on and the detector's reset pulse, at the lock voltage
+            set params ".param vlock=$vctrl\n.control\n$noise_grid.endc\n"
+            spice::run_deck model_pumpnoise.sp $params
+            keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,]]
+            set period 4e-9
+            set reference [format "0 {vdd} %.4g 20p 20p %.4g %.4g" 1e-9 [expr {$period / 2 - 20e-12}] $period]
+            set params ".param vlock=$vctrl\n[loop::driver refin ref $reference][loop::driver fbin fb $reference]"
+            append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset half = [expr {$vdd / 2}]\nset vdd = $vdd\n.endc\n"
+            set log [spice::run_deck model_pfd.sp $params]
+            foreach name {pfd_reset_ps pfd_slope_v_per_ps pfd_stage_noise_uv} {
+                model::note "$name = [spice::value $log $name]"
+            }
+        }
+        done {
+            break
+        }
+        default {
+            error "model: the model asked for '$request'"
+        }
+    }
+}
+if {$request ne "done"} {
+    error "model: the measurements were not complete after [expr {$step - 1}] requests"
+}
+
+# Run the model
+puts "model: [llength $model::measured] measured lines in [expr {[clock seconds] - $started}] s"
+foreach line [split [ask figures --table [file join $folder phase_noise.csv]] "\n"] {
+    puts $line
+}
+puts "model: bench took [expr {[clock seconds] - $started}] s"

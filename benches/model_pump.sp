@@ -1,0 +1,77 @@
+* Pump, fold and bias for the loop model
+*
+* Window levels, pump current over the control window, the preset switch's
+* resistance and the hold leakage at 125 C. To run it by hand,
+* cd to a model bench run folder (it holds header.spice, cells.spice and
+* params.spice) and type
+*   ngspice -b <project>/benches/model_pump.sp
+.include header.spice
+.include cells.spice
+.include params.spice
+.options method=trap
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
+Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
+Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+Xpump vdd 0 up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
+Vhold vctrl 0 0.35
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Ven en 0 {vdd}
+Vlo vc_lo 0 0
+Vmid vc_mid 0 0
+Vhi vc_hi 0 0
+
+Cw1 iref_pump 0 {cwire}
+Cw2 iref_ring 0 {cwire}
+Cw3 iref_cml 0 {cwire}
+Cw4 vref 0 {cwire}
+Cw5 vlo 0 {cwire}
+Cw6 vhi 0 {cwire}
+Cw7 icp_ctl 0 {cwire}
+
+.control
+op
+echo vlo_v = $&v(vlo)
+echo vref_v = $&v(vref)
+echo vhi_v = $&v(vhi)
+let below = v(vref) - $delta
+let above = v(vref) + $delta
+set below = $&below
+set above = $&above
+
+* up and down currents into vctrl over the window
+alter Vup dc=$vdd
+alter Vupb dc=0
+dc Vhold $low $high $step
+let current = i(Vhold)
+wrdata pump_up.txt current
+alter Vup dc=0
+alter Vupb dc=$vdd
+alter Vdn dc=$vdd
+alter Vdnb dc=0
+dc Vhold $low $high $step
+let current = -i(Vhold)
+wrdata pump_down.txt current
+alter Vdn dc=0
+alter Vdnb dc=$vdd
+
+* preset switch to vref, pump off
+alter Ven dc=0
+alter Vmid dc=$vdd
+dc Vhold $below $above $delta
+let current = -i(Vhold)
+wrdata preset.txt current
+alter Vmid dc=0
+
+* hold leakage into vctrl at 125 C, pump off and every preset open
+option temp=125
+dc Vhold $low $high $step
+let current = i(Vhold)
+wrdata leak.txt current
+.endc
+.end

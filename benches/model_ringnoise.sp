@@ -1,0 +1,56 @@
+* Ring device noise at bias points of its cycle
+*
+* Bias and ring as wired in vq_pll with the buffer input stages, every ring node held
+* by a source at the levels of one point of the cycle, in turn. The noise current into
+* o1p's source is read through a 1 Ohm transresistance. To run it by hand, cd to a
+* model bench run folder (it holds header.spice, cells.spice and params.spice) and type
+*   ngspice -b <project>/benches/model_ringnoise.sp
+.include header.spice
+.include cells.spice
+.include params.spice
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
+Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
+Xck0 vdd 0 iref_cml o1p o1n ck0 vq_cml2cmos_input
+Xck180 vdd 0 iref_cml o1n o1p ck180 vq_cml2cmos_input
+Xck90 vdd 0 iref_cml o3p o3n ck90 vq_cml2cmos_input
+Xck270 vdd 0 iref_cml o3n o3p ck270 vq_cml2cmos_input
+Xckd vdd 0 iref_cml o2p o2n ckd vq_cml2cmos_input
+Xdummy2 vdd 0 iref_cml o2n o2p dummy2 vq_cml2cmos_input
+Xdummy4p vdd 0 iref_cml o4p o4n dummy4p vq_cml2cmos_input
+Xdummy4n vdd 0 iref_cml o4n o4p dummy4n vq_cml2cmos_input
+
+* ring nodes held at one point of the cycle
+Vo1p o1p 0 0.5
+Vo1n o1n 0 0.5
+Vo2p o2p 0 0.5
+Vo2n o2n 0 0.5
+Vo3p o3p 0 0.5
+Vo3n o3n 0 0.5
+Vo4p o4p 0 0.5
+Vo4n o4n 0 0.5
+Hsense sense 0 Vo1p 1
+
+* noise analyses need an input source with an ac value; this one drives nothing else
+Vinput quiet 0 dc 0 ac 1
+Rquiet quiet 0 1 noisy=0
+
+.control
+set appendwrite
+let index = 0
+while index < length(level_o1p)
+  foreach node o1p o1n o2p o2n o3p o3n o4p o4n
+    let value = level_$node[index]
+    alter Vo$node dc = $&value
+  end
+  noise v(sense) Vinput dec $decade $fmin $fmax
+  setplot previous
+  wrdata ringnoise.txt onoise_spectrum
+  setplot const
+  let index = index + 1
+end
+.endc
+.end

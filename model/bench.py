@@ -1,0 +1,383 @@
+"""Loop model bench"""
+
+import argparse
+import math
+import re
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from model import noise, search, trim
+from model.cycle import LoopParameters
+from model.figures import BenchLog, FigureError
+from model.loop import Loop, LoopError
+from model.relock import RelockError, relock
+
+FREF_HZ = 250e6
+FIRST_GUESS = 10
+REFERENCE_FLOOR_DBC = -150.0
+STANDBY_S = 100e-6
+
+# Dwell of a walk's first point (from park), of a band's first point, and of the rest.
+# The ring settles with a time constant near 1 ns after a band or control step.
+DWELL_START = 5e-9
+DWELL_BAND = 4.5e-9
+DWELL_POINT = 3e-9
+
+# Impulse sensitivity: kicks into o1p, spaced by four periods and a fraction
+KICKS = 20
+KICK_CHARGE = 0.5e-15
+
+# Switching stages between the ring and the pump that add edge jitter: three in the
+# ckd buffer, three in the divider's output, three on each side of the detector
+EDGE_STAGES = 12
+
+NUMBER = r"[-+0-9.eE]+"
+ISF_LINE = re.compile(rf"^isf: at ({NUMBER}) of the cycle: ({NUMBER}) rad/C\s*$")
+NOISE_LINE = re.compile(rf"^noise: (ring at ({NUMBER}) of the cycle|pump on|frequencies): ((?:\s*{NUMBER})+)\s*$")
+
+
+class BenchError(ValueError):
+    """Measurements that cannot give a figure."""
+
+
+def window(log):
+    """vlo, vref, vhi and the five walk points across the window."""
+    vlo, vref, vhi = log.value("vlo_v"), log.value("vref_v"), log.value("vhi_v")
+    if not vlo < vref < vhi:
+        raise BenchError(f"window levels {vlo}, {vref}, {vhi} V are out of order")
+    points = [vlo, (vlo + vref) / 2, vref, (vref + vhi) / 2, vhi]
+    return vlo, vref, vhi, [round(point, 3) for point in points]
+
+
+def other_temperatures(temperature):
+    """The temperature ends where the drift locks after a search at the corner's temperature,
+    or both ends at the typical corner."""
+    if temperature >= 100:
+        return [-40.0]
+    if temperature <= -20:
+        return [125.0]
+    return [-40.0, 125.0]
+
+
+def targets():
+    return [(ratio, search.target_hz(ratio, FREF_HZ)) for ratio in search.RATIOS]
+
+
+def _has(points, volts):
+    return round(volts, 6) in points
+
+
+def _walk(name, temperature, points):
+    """Request text of a walk; the first point starts from park, a band's first point settles longer."""
+    items = []
+    previous = None
+    for index, (band, volts, dwell) in enumerate(points):
+        if index == 0:
+            dwell = DWELL_START
+        elif dwell is None:
+            dwell = DWELL_BAND if band != previous else DWELL_POINT
+        items.append(f"{band}:{volts:.3f}:{dwell:.3g}")
+        previous = band
+    where = "corner" if temperature is None else f"{temperature:g}"
+    return f"walk {name} {where} {','.join(items)}"
+
+
+def _estimate(at_vref, target):
+    """Band code whose frequency at vref would be the target, from the nearest measured one."""
+    nearest = min(at_vref, key=lambda band: abs(at_vref[band] - target))
+    return nearest * target / at_vref[nearest]
+
+
+def _bracket(estimate):
+    return {max(1, min(31, math.floor(estimate))), max(1, min(31, math.ceil(estimate)))}
+
+
+def corner_bands(log):
+    """Bands to measure across the window at the corner's temperature: the two codes around
+    the estimate for every target, from the bands measured so far."""
+    _, vref, _, _ = window(log)
+    raw = log.raw("ring")
+    at_vref = {band: points[round(vref, 6)] for band, points in raw.items() if _has(points, vref)}
+    if not at_vref:
+        return set()
+    wanted = set()
+    for _, target in targets():
+        wanted |= _bracket(_estimate(at_vref, target))
+    return wanted
+
+
+def next_request(log, temperature):
+    """The next measurement the model needs, or 'done'."""
+    vlo, vref, vhi, volts = window(log)
+    raw = log.raw("ring")
+
+    # First point, from park: plans the bands and times the wake-up
+    if not raw:
+        return _walk("ring_first", None, [(FIRST_GUESS, vref, None)])
+
+    # Bands the search can pick, across the window at the corner's temperature
+    missing = []
+    for band in sorted(corner_bands(log)):
+        for point in volts:
+            if not _has(raw.get(band, {}), point):
+                missing.append((band, point, None))
+    if missing:
+        return _walk("ring_corner", None, missing)
+
+    # One point a ratio at each other temperature, at the corner's lock voltage
+    corner = log.bands("ring", least=len(volts))
+    for other in other_temperatures(temperature):
+        taken = log.raw("drift", other)
+        points = []
+        for ratio, target in targets():
+            band = search.pick(corner, target, vref)
+            if band is None:
+                continue
+            locked = round(min(max(search.lock_voltage(corner, band, target), vlo), vhi), 3)
+            if not _has(taken.get(band, {}), locked):
+                points.append((band, locked, DWELL_BAND))
+        if points:
+            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points)
+
+    # Impulse sensitivity and device noise at 3 GHz, at the typical corner
+    if len(other_temperatures(temperature)) == 2:
+        ratio, target = 12, search.target_hz(12, FREF_HZ)
+        band = search.pick(corner, target, vref)
+        if band is None:
+            raise BenchError("no band reaches 3 GHz")
+        locked = search.lock_voltage(corner, band, target)
+        if not log.lines("isf:"):
+            period = 1 / target
+            kicks = [DWELL_START + index * (4 * period + period / KICKS) for index in range(KICKS)]
+            stop = kicks[-1] + 5 * period
+            times = ",".join(f"{kick:.6g}" for kick in kicks)
+            return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g}"
+    return "done"
+
+
+# Loop figures
+def kvco_curve(bands, band):
+    """Kvco (Hz/V) of a measured band as the slope of a shape-preserving fit through its points."""
+    curve = bands.curves[band]
+    return PchipInterpolator(curve.volts, curve.hertz).derivative()
+
+
+def sweep_points(vlo, vref, vhi, peak):
+    grid = list(np.linspace(vlo, vhi, 25)) + [vref, peak]
+    return sorted(set(round(volts, 6) for volts in grid))
+
+
+def loop_at(parameters, kvco_hz_per_v, volts, code, ratio):
+    return Loop(icp_a=parameters.icp_at(volts, code), kvco_hz_per_v=kvco_hz_per_v, ratio=ratio,
+                r_ohm=parameters.r_ohm, c1_f=parameters.c1_f, c2_f=parameters.c2_f, fref_hz=FREF_HZ)
+
+
+def dynamics(log, parameters, corner, name):
+    """Bandwidth, phase margin and gain spread over the picked bands, the window and the trim
+    code of each band, with a trim line for every ratio."""
+    vlo, vref, vhi, _ = window(log)
+    rows = []
+    products = []
+    untrimmed = []
+    for ratio, target in targets():
+        band = search.pick(corner, target, vref)
+        if band is None:
+            raise BenchError(f"no band reaches {target / 1e9:.3f} GHz, so the search ends in CAL_FAIL")
+        spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
+        if code is None:
+            raise BenchError(f"band {band} counts a spread of {spread} at N = {ratio}: CAL_FAIL")
+        slope = kvco_curve(corner, band)
+        fine = np.linspace(vlo, vhi, 121)
+        gains = [slope(volts) * parameters.icp_at(volts, code) / ratio for volts in fine]
+        peak = float(fine[int(np.argmax(gains))])
+        ranges = []
+        for candidate in trim.CODES:
+            bandwidths = []
+            for volts in sweep_points(vlo, vref, vhi, peak):
+                kvco = float(slope(volts))
+                if kvco <= 0:
+                    raise BenchError(f"band {band} does not rise at {volts:.3f} V")
+                loop = loop_at(parameters, kvco, volts, candidate, ratio)
+                bandwidth = loop.bandwidth_hz()
+                bandwidths.append(bandwidth)
+                if candidate == code:
+                    rows.append((ratio, band, code, volts, kvco, parameters.icp_at(volts, code), bandwidth,
+                                 loop.phase_margin_deg()))
+                    products.append(kvco * parameters.icp_at(volts, code) / ratio)
+                    untrimmed.append(kvco * parameters.icp_at(volts, 3) / ratio)
+            ranges.append((min(bandwidths), max(bandwidths)))
+        print(f"trim: {name} ratio {ratio} band {band} spread {spread} bw_mhz "
+              + " ".join(f"{low / 1e6:.3f}/{high / 1e6:.3f}" for low, high in ranges))
+        print(f"model: N = {ratio:2d}, band {band:2d}, spread {spread}, trim code {code}, gain peak at {peak:.3f} V")
+    return rows, max(products) / min(products), max(untrimmed) / min(untrimmed)
+
+
+def drift(log, corner, temperature):
+    """Least distance of the locked vctrl from the window ends, search at one end and lock at the other."""
+    vlo, vref, vhi, _ = window(log)
+    ends = other_temperatures(temperature)
+    shifted = {other: search.shifted(corner, log.raw("drift", other)) for other in ends}
+    pairs = [(None, ends[0])] if len(ends) == 1 else [(ends[0], ends[1]), (ends[1], ends[0])]
+    least = None
+    for searched, locking in pairs:
+        search_bands = corner if searched is None else shifted[searched]
+        where = "the corner" if searched is None else f"{searched:g} C"
+        for ratio, band, locked, margin in search.drift_margins(search_bands, shifted[locking], (vlo, vref, vhi), FREF_HZ):
+            print(f"drift: N = {ratio:2d}, band {band:2d} searched at {where}, locks at {locked:.4f} V at "
+                  f"{locking:g} C, {margin * 1e3:.1f} mV from the window end")
+            least = margin if least is None else min(least, margin)
+    return least
+
+
+# Noise
+def noise_lines(log):
+    """Frequencies, ring spectra by cycle position, and the pump's spectrum while on."""
+    frequencies, ring, pump = None, [], None
+    for line in log.lines("noise:"):
+        match = NOISE_LINE.match(line)
+        if not match:
+            raise BenchError(f"garbled noise line: {line!r}")
+        values = np.array([float(value) for value in match[3].split()])
+        if np.any(~np.isfinite(values)):
+            raise BenchError(f"noise line holds a value that is not a number: {line!r}")
+        if match[1] == "frequencies":
+            frequencies = values
+        elif match[1] == "pump on":
+            pump = values
+        else:
+            ring.append((float(match[2]), values))
+    if frequencies is None or pump is None or len(ring) < 4:
+        raise BenchError("the log lacks the noise frequencies, the pump's spectrum or the ring's bias points")
+    for _, values in ring + [(None, pump)]:
+        if values.size != frequencies.size:
+            raise BenchError("a noise spectrum and its frequencies differ in length")
+    return frequencies, [(position, frequencies, values) for position, values in ring], pump
+
+
+def sensitivity_lines(log):
+    found = []
+    for line in log.lines("isf:"):
+        match = ISF_LINE.match(line)
+        if not match:
+            raise BenchError(f"garbled impulse sensitivity line: {line!r}")
+        found.append((float(match[1]), float(match[2])))
+    if len(found) < KICKS // 2:
+        raise BenchError(f"only {len(found)} impulse sensitivity samples")
+    return found
+
+
+def jitter(log, parameters, corner, temperature, table_path=None):
+    """Integrated jitter at 3 GHz by source, from the measured sensitivities and device noise."""
+    vlo, vref, vhi, _ = window(log)
+    ratio, target = 12, search.target_hz(12, FREF_HZ)
+    band = search.pick(corner, target, vref)
+    locked = search.lock_voltage(corner, band, target)
+    spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
+    loop = loop_at(parameters, float(kvco_curve(corner, band)(locked)), locked, code, ratio)
+    frequencies, ring, pump_on = noise_lines(log)
+    offsets = np.logspace(3, 9, 241)
+    duty = log.value("pfd_reset_ps") * 1e-12 * FREF_HZ
+    trimmed = trim.scale(code) ** 2
+    edge = math.sqrt(EDGE_STAGES) * log.value("pfd_stage_noise_uv") * 1e-6 / (log.value("pfd_slope_v_per_ps") * 1e12)
+    print(f"model: edge jitter {edge * 1e15:.1f} fs from {EDGE_STAGES} stages")
+    sources = {
+        "ring": ("oscillator", noise.ring_phase_noise(offsets, sensitivity_lines(log), ring)),
+        "pump and fold": ("pump", trimmed * noise.pump_noise(offsets, frequencies, pump_on, duty)),
+        "filter resistor": ("resistor", np.full(offsets.size, 4 * 1.380649e-23 * (temperature + 273.15) * parameters.r_ohm)),
+        "detector and divider": ("reference", noise.timing_phase_noise(offsets, edge, FREF_HZ)),
+        "reference": ("reference", noise.reference_floor(offsets, REFERENCE_FLOOR_DBC)),
+    }
+    outputs, jitters, total = noise.budget(loop, offsets, sources, target)
+    for name, value in jitters.items():
+        print(f"model: jitter from {name}: {value * 1e12:.3f} ps, {100 * (value / total) ** 2:.1f} % of the variance")
+    if table_path:
+        with open(table_path, "w") as handle:
+            handle.write("offset_hz," + ",".join(name.replace(" ", "_") for name in outputs) + "\n")
+            for index, offset in enumerate(offsets):
+                handle.write(f"{offset:.6g}," + ",".join(f"{outputs[name][index]:.6g}" for name in outputs) + "\n")
+    return total
+
+
+def figures(log, name, temperature, table_path=None):
+    parameters = LoopParameters.from_log(log)
+    corner = log.bands("ring", least=len(window(log)[3]))
+    print(f"model: filter R {parameters.r_ohm / 1e3:.3f} kOhm, C1 {parameters.c1_f * 1e12:.3f} pF, "
+          f"C2 {parameters.c2_f * 1e12:.4f} pF, wake {parameters.wake_s * 1e9:.2f} ns, "
+          f"hold leakage {parameters.leakage_a * 1e9:.3f} nA")
+    rows, spread, untrimmed = dynamics(log, parameters, corner, name)
+    for ratio, band, code, volts, kvco, icp, bandwidth, margin in rows:
+        print(f"model: N = {ratio:2d} band {band:2d} code {code} at {volts:.3f} V: Kvco {kvco / 1e9:.3f} GHz/V, "
+              f"Icp {icp * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+    bandwidths = [row[6] for row in rows]
+    margins = [row[7] for row in rows]
+    print(f"model: Kvco*Icp/N spread {untrimmed:.3f} without the trim")
+    print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4g}")
+    print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4g}")
+    print(f"pm_min_deg = {min(margins):.4g}")
+    print(f"kicp_spread = {spread:.4g}")
+    print(f"drift_margin_mv = {drift(log, corner, temperature) * 1e3:.4g}")
+
+    # Relock at every ratio, with the hold leakage at the locked voltage
+    worst = 0.0
+    for ratio, target in targets():
+        band = search.pick(corner, target, window(log)[1])
+        locked = search.lock_voltage(corner, band, target)
+        spread_count, code = trim.code_from_frequencies(corner.frequency_hz(band, corner.vlo),
+                                                        corner.frequency_hz(band, corner.vhi), ratio)
+        parameters.leakage_a = leakage_at(log, locked)
+        try:
+            result = relock(corner, parameters, band, ratio, code, standby_s=STANDBY_S)
+        except RelockError as error:
+            raise BenchError(f"N = {ratio}: {error}") from None
+        print(f"model: relock at N = {ratio:2d}: {result['relock_s'] * 1e6:.3f} us, vctrl drifts "
+              f"{(result['drifted_v'] - result['locked_v']) * 1e3:.2f} mV, first error "
+              f"{result['first_error_s'] * 1e12:.0f} ps")
+        worst = max(worst, result["relock_s"])
+    print(f"relock_us = {worst * 1e6:.4g}")
+
+    if len(other_temperatures(temperature)) == 2:
+        total = jitter(log, parameters, corner, temperature, table_path)
+        print("model: jitter is an estimate from the ring's impulse sensitivity and the device noise of .noise runs")
+        print(f"jitter_ps = {total * 1e12:.4g}")
+    else:
+        print("model: jitter is estimated at the typical corner only")
+
+
+def leakage_at(log, volts):
+    """Hold leakage into vctrl at 125 C, linear between the measured points."""
+    points = []
+    for line in log.lines("leak:"):
+        match = re.match(rf"^leak: at ({NUMBER}) V: ({NUMBER}) nA\s*$", line)
+        if not match:
+            raise BenchError(f"garbled leakage line: {line!r}")
+        points.append((float(match[1]), float(match[2]) * 1e-9))
+    if len(points) < 2:
+        raise BenchError("the log holds fewer than two leakage points")
+    points.sort()
+    return float(np.interp(volts, [v for v, _ in points], [i for _, i in points]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model bench: the next measurement, or the figures")
+    parser.add_argument("command", choices=["next", "figures"])
+    parser.add_argument("log", help="measured lines of the bench so far")
+    parser.add_argument("--temp", type=float, required=True, help="the corner's temperature, C")
+    parser.add_argument("--corner", default="corner", help="the corner's name, for the trim lines")
+    parser.add_argument("--table", help="file for the output phase noise by source")
+    arguments = parser.parse_args(argv)
+    try:
+        log = BenchLog.read(arguments.log)
+        if arguments.command == "next":
+            print(next_request(log, arguments.temp))
+        else:
+            figures(log, arguments.corner, arguments.temp, arguments.table)
+    except (BenchError, FigureError, LoopError, search.SearchError, trim.TrimError, noise.NoiseError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+"""Relock after standby"""
+
+import math
+
+from model.cycle import Plant
+from model.search import lock_voltage
+
+
+class RelockError(ValueError):
+    """A relock that never settles within the run."""
+
+
+def pins(band, ratio, trim, **changes):
+    values = dict(band=band, ratio=ratio, trim=trim, pump_en=1, ring_en=1, bias_en=1, div_rst_n=1,
+                  vc_lo=0, vc_mid=0, vc_hi=0)
+    values.update(changes)
+    return values
+
+
+def settled_since(errors, tolerance_s):
+    """Index of the first error from which every later one stays within tolerance, or None."""
+    for index in range(len(errors) - 1, -1, -1):
+        error = errors[index]
+        if error is None or abs(error) > tolerance_s:
+            return index + 1 if index + 1 < len(errors) else None
+    return 0
+
+
+def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=20e-12,
+           settle_cycles=None, lock_cycles=1000, run_s=2e-6):
+    """Lock, hold in standby, wake and relock. Returns the time from the ref edge that
+    leaves standby until the phase error stays within tolerance, and the errors after it.
+
+    On wake the ring is enabled at once, the divider is released on a ref edge once the
+    ring has settled, and the pump is enabled at the first ref edge after the first fb
+    edge, so the detector starts from a defined state.
+    """
+    period = 1 / parameters.fref_hz
+    target = ratio * parameters.fref_hz
+    plant = Plant(bands, parameters)
+    plant.start_in_lock(band, ratio, trim, lock_voltage(bands, band, target), 0.0)
+    for _ in range(lock_cycles):
+        plant.edge(pins(band, ratio, trim))
+    locked = plant.vctrl_v
+
+    # Standby: pump off, ring gated, divider held
+    for _ in range(round(standby_s / period)):
+        plant.edge(pins(band, ratio, trim, pump_en=0, ring_en=0, div_rst_n=0))
+    drifted = plant.vctrl_v
+
+    # Wake
+    if settle_cycles is None:
+        settle_cycles = math.ceil(parameters.wake_s / period) + 1
+    errors = []
+    for _ in range(settle_cycles):
+        plant.edge(pins(band, ratio, trim, pump_en=0, div_rst_n=0))
+        errors.append(plant.phase_error_s)
+    seen = False
+    pump = 0
+    for _ in range(round(run_s / period) - settle_cycles):
+        edges = plant.edge(pins(band, ratio, trim, pump_en=pump))
+        errors.append(plant.phase_error_s)
+        if seen:
+            pump = 1
+        seen = seen or bool(edges)
+    index = settled_since(errors, tolerance_s)
+    if index is None or index > len(errors) - 50:
+        raise RelockError(f"the phase error does not stay within {tolerance_s * 1e12:.0f} ps within {run_s * 1e6:.1f} us")
+    return {
+        "relock_s": index * period,
+        "locked_v": locked,
+        "drifted_v": drifted,
+        "errors": errors,
+        "first_error_s": next((error for error in errors if error is not None), None),
+    }

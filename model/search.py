@@ -1,0 +1,86 @@
+"""Band search and drift"""
+
+import numpy as np
+
+from model.bands import BandTable
+
+RATIOS = range(8, 16)
+
+
+class SearchError(ValueError):
+    """A search or drift that the measured bands cannot answer."""
+
+
+def target_hz(ratio, fref_hz=250e6):
+    return ratio * fref_hz
+
+
+def pick(bands, target, vref, codes=None):
+    """The band the search settles on: the one whose frequency at vref lies nearest the target,
+    or an end band that reaches the target at vlo or vhi. None when no band reaches it."""
+    codes = list(codes if codes is not None else bands.codes)
+    if not codes:
+        raise SearchError("no band to search")
+    nearest = min(codes, key=lambda band: (abs(bands.frequency_hz(band, vref) - target), band))
+    low, high = bands.frequency_hz(nearest, bands.vlo), bands.frequency_hz(nearest, bands.vhi)
+    if low <= target <= high:
+        return nearest
+    return None
+
+
+def bracketed(bands, target, vref):
+    """True when measured bands lie on both sides of the target at vref."""
+    values = [bands.curves[band](vref) for band in bands.codes]
+    return min(values) <= target <= max(values)
+
+
+def estimate_band(bands, target, vref):
+    """Band code, as a real number, whose frequency at vref would be the target, from the
+    measured band nearest it and the frequency's proportion to the band code."""
+    nearest = min(bands.codes, key=lambda band: abs(bands.curves[band](vref) - target))
+    return nearest * target / bands.curves[nearest](vref)
+
+
+def lock_voltage(bands, band, target):
+    """Control voltage at which a band reaches the target, extrapolated past the window."""
+    volts = np.linspace(bands.vlo, bands.vhi, 301)
+    frequencies = np.array([bands.frequency_hz(band, volt) for volt in volts])
+    if np.any(np.diff(frequencies) <= 0):
+        raise SearchError(f"band {band} does not rise across the window")
+    if target < frequencies[0]:
+        return bands.vlo - (frequencies[0] - target) / bands.kvco_hz_per_v(band, bands.vlo)
+    if target > frequencies[-1]:
+        return bands.vhi + (target - frequencies[-1]) / bands.kvco_hz_per_v(band, bands.vhi)
+    return float(np.interp(target, frequencies, volts))
+
+
+def shifted(corner, taken):
+    """The corner's curves scaled band by band to pass through the points taken at another
+    temperature ({band: {vctrl: frequency}}). A band without a point takes the scale of the
+    nearest band that has one."""
+    if not taken:
+        raise SearchError("no point at the other temperature")
+    scales = {}
+    for band, points in taken.items():
+        ratios = [frequency / corner.frequency_hz(band, volts) for volts, frequency in points.items()]
+        scales[band] = float(np.mean(ratios))
+    bands = {}
+    for band, curve in corner.curves.items():
+        nearest = min(scales, key=lambda measured: (abs(measured - band), measured))
+        bands[band] = [(volts, hertz * scales[nearest]) for volts, hertz in zip(curve.volts, curve.hertz)]
+    return BandTable(bands, corner.vdd, corner.vlo, corner.vhi)
+
+
+def drift_margins(search_bands, lock_bands, window, fref_hz=250e6):
+    """[(ratio, band, locked vctrl, margin)] of a search on one set of curves and a lock on another.
+    The margin is the distance of the locked vctrl from the nearer window end."""
+    vlo, vref, vhi = window
+    rows = []
+    for ratio in RATIOS:
+        target = target_hz(ratio, fref_hz)
+        band = pick(search_bands, target, vref)
+        if band is None:
+            raise SearchError(f"no band reaches {target / 1e9:.3f} GHz at the search temperature")
+        locked = lock_voltage(lock_bands, band, target)
+        rows.append((ratio, band, locked, min(locked - vlo, vhi - locked)))
+    return rows

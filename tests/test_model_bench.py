@@ -1,0 +1,143 @@
+"""Model bench: its plan of measurements and its figures on a made-up log"""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from model import bench
+from model.figures import BenchLog
+
+VOLTS = [0.2, 0.275, 0.35, 0.425, 0.5]
+
+
+def frequency(band, volts, scale=1.0):
+    """0.3 GHz a band at vref, Kvco/f of 0.67 per volt."""
+    return scale * band * 0.3e9 * (1 + 0.667 * (volts - 0.35))
+
+
+def base():
+    lines = ["vdd_v = 0.7", "vlo_v = 0.2", "vref_v = 0.35", "vhi_v = 0.5", "filter_r_ohm = 8000",
+             "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1"]
+    lines += [f"pump: at {volts:.3f} V: 41.000 uA" for volts in np.arange(0.15, 0.551, 0.05)]
+    lines += [f"leak: at {volts:.3f} V: -0.05000 nA" for volts in np.arange(0.15, 0.551, 0.05)]
+    return lines
+
+
+def ring(bands, volts=VOLTS):
+    return [f"ring: band {band:2d} at {point:.3f} V: {frequency(band, point) / 1e9:.4f} GHz"
+            for band in bands for point in volts]
+
+
+def drift(temperature, scale):
+    lines = []
+    corner = BenchLog("\n".join(base() + ring(range(6, 14)))).bands()
+    for ratio in range(8, 16):
+        target = ratio * 250e6
+        band = bench.search.pick(corner, target, 0.35)
+        locked = round(bench.search.lock_voltage(corner, band, target), 3)
+        lines.append(f"drift: band {band:2d} at {locked:.3f} V: {scale * target / 1e9:.4f} GHz at {temperature:g} C")
+    return lines
+
+
+def noise():
+    frequencies = np.logspace(3, 9.5, 33)
+    lines = ["noise: frequencies: " + " ".join(f"{value:.6g}" for value in frequencies)]
+    for index in range(16):
+        lines.append(f"noise: ring at {index / 16:.4f} of the cycle: "
+                     + " ".join(f"{1e-23 * (1 + 1e6 / value):.6g}" for value in frequencies))
+    lines.append("noise: pump on: " + " ".join(f"{1e-23 * (1 + 1e5 / value):.6g}" for value in frequencies))
+    lines += [f"isf: at {index / 20:.4f} of the cycle: {2e13 * math.sin(2 * math.pi * index / 20) + 1e12:.6e} rad/C"
+              for index in range(20)]
+    lines += ["pfd_reset_ps = 31.7", "pfd_slope_v_per_ps = 0.02", "pfd_stage_noise_uv = 300"]
+    return lines
+
+
+def request(lines, temperature=25.0):
+    return bench.next_request(BenchLog("\n".join(lines)), temperature)
+
+
+def points(text):
+    return [tuple(float(value) for value in item.split(":")) for item in text.split()[3].split(",")]
+
+
+def test_first_point_is_the_guess_at_vref():
+    found = request(base())
+    assert found.startswith("walk ring_first corner ")
+    assert points(found) == [(10, 0.35, 5e-9)]
+
+
+def test_corner_walk_covers_the_bands_around_every_target():
+    found = request(base() + ring([10], [0.35]))
+    walked = points(found)
+    assert sorted({int(band) for band, _, _ in walked}) == list(range(6, 14))
+    assert len(walked) == 8 * 5 - 1
+    assert walked[0][2] == 5e-9
+    assert all(dwell in (bench.DWELL_BAND, bench.DWELL_POINT) for _, _, dwell in walked[1:])
+
+
+def test_drift_points_one_a_ratio_at_each_end():
+    lines = base() + ring(range(6, 14))
+    cold = request(lines)
+    assert cold.startswith("walk drift_m40c -40 ")
+    assert len(points(cold)) == 8
+    hot = request(lines + drift(-40, 1.01))
+    assert hot.startswith("walk drift_125c 125 ")
+    assert request(lines + drift(-40, 1.01) + drift(125, 0.99)).startswith("isf isf 10 ")
+
+
+def test_slow_corner_drifts_to_the_cold_end_only_and_takes_no_noise():
+    lines = base() + ring(range(6, 14))
+    assert request(lines, 125).startswith("walk drift_m40c -40 ")
+    assert request(lines + drift(-40, 1.01), 125) == "done"
+    assert request(lines, -40).startswith("walk drift_125c 125 ")
+
+
+def test_done_after_the_noise():
+    lines = base() + ring(range(6, 14)) + drift(-40, 1.01) + drift(125, 0.99) + noise()
+    assert request(lines) == "done"
+
+
+def run_figures(lines, temperature, capsys):
+    bench.figures(BenchLog("\n".join(lines)), "tt_0p70v_25c", temperature)
+    output = capsys.readouterr().out
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}, output
+
+
+def test_figures_of_the_made_up_ring(capsys):
+    print("model bench: figures of a ring with Kvco/f of 0.67 per volt")
+    lines = base() + ring(range(6, 14)) + drift(-40, 1.01) + drift(125, 0.99) + noise()
+    found, output = run_figures(lines, 25.0, capsys)
+    # Kvco/N is near 0.67 * 250 MHz per volt in every band, so the loop is near the budget's 14 MHz
+    assert 10 < found["bw_min_mhz"] < found["bw_max_mhz"] < 20
+    assert 50 < found["pm_min_deg"] < 70
+    assert 1.0 <= found["kicp_spread"] < 1.5
+    # search on the curves 1 % fast at -40 C and lock on those 1 % slow at 125 C, and the other way round
+    margins = []
+    for searched, locking in ((1.01, 0.99), (0.99, 1.01)):
+        for ratio in range(8, 16):
+            target = ratio * 250e6
+            band = min(range(6, 14), key=lambda code: (abs(frequency(code, 0.35, searched) - target), code))
+            locked = 0.35 + (target / frequency(band, 0.35, locking) - 1) / 0.667
+            margins.append(min(locked - 0.2, 0.5 - locked))
+    assert found["drift_margin_mv"] == pytest.approx(1e3 * min(margins), abs=1.0)
+    assert 0 < found["relock_us"] < 0.5
+    assert found["jitter_ps"] > 0
+    assert "trim: tt_0p70v_25c ratio 12 band 10 spread" in output
+
+
+def test_a_twice_as_strong_pump_widens_the_loop(capsys):
+    lines = base() + ring(range(6, 14)) + drift(125, 0.99)
+    nominal, _ = run_figures(lines, -40.0, capsys)
+    stronger = [line.replace("41.000 uA", "82.000 uA") for line in lines]
+    doubled, _ = run_figures(stronger, -40.0, capsys)
+    # the trim takes the pump from the count alone, so the bandwidth follows the doubled current
+    assert doubled["bw_min_mhz"] > 1.5 * nominal["bw_min_mhz"]
+    assert "jitter_ps" not in doubled
+
+
+def test_figures_without_drift_points_fail(capsys):
+    lines = base() + ring(range(6, 14))
+    with pytest.raises(Exception):
+        run_figures(lines, 125.0, capsys)
