@@ -35,7 +35,9 @@ proc keep {output} {
 
 # Window levels, pump currents, preset switch, hold leakage at 125 C and the filter
 model::note "vdd_v = $vdd"
-set params ".control\nset vdd = $vdd\nset low = 0.15\nset high = [expr {$vdd - 0.15}]\nset step = 0.01\nset delta = 0.01\nset fmin = 1e4\nset fmax = 1e8\n.endc\n"
+spice::run_deck model_filter.sp ""
+keep [exec python3 -m measure.blocks filter $folder]
+set params ".control\nset vdd = $vdd\nset low = 0.15\nset high = [expr {$vdd - 0.15}]\nset step = 0.01\nset delta = 0.01\n.endc\n"
 set log [spice::run_deck model_pump.sp $params]
 foreach name {vlo_v vref_v vhi_v} {
     model::note "$name = [spice::value $log $name]"
@@ -89,7 +91,7 @@ for {set step 1} {$step <= 12} {incr step} {
                 append params "compose level_$node values $column\n"
             }
             append params ".endc\n"
-            file delete -force [file join $folder ringnoise.txt]
+            file delete -force [file join $folder ringnoise_common.txt] [file join $folder ringnoise_differential.txt]
             spice::run_deck model_ringnoise.sp $params
 
             # Pump noise while on and the detector's reset pulse, at the lock voltage
@@ -99,7 +101,8 @@ for {set step 1} {$step <= 12} {incr step} {
             set period 4e-9
             set reference [format "0 {vdd} %.4g 20p 20p %.4g %.4g" 1e-9 [expr {$period / 2 - 20e-12}] $period]
             set params ".param vlock=$vctrl\n[loop::driver refin ref $reference][loop::driver fbin fb $reference]"
-            append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset half = [expr {$vdd / 2}]\nset vdd = $vdd\n.endc\n"
+            append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset vdd = $vdd\nset half = [expr {$vdd / 2}]\n"
+            append params "set low = [expr {0.3 * $vdd}]\nset high = [expr {0.7 * $vdd}]\n.endc\n"
             set log [spice::run_deck model_pfd.sp $params]
             foreach name {pfd_reset_ps pfd_slope_v_per_ps pfd_stage_noise_uv} {
                 model::note "$name = [spice::value $log $name]"

@@ -2,7 +2,7 @@
 *
 * The detector fed with aligned ref and fb edges through driver inverters and loaded
 * by the pump's switches, for the reset pulse and the slope of its output inverter,
-* and a copy of that inverter held at its switching point for its noise. To run it by
+* and a copy of that inverter, settled before its edge, for its noise. To run it by
 * hand, cd to a model bench run folder (it holds header.spice, cells.spice and
 * params.spice) and type
 *   ngspice -b <project>/benches/model_pfd.sp
@@ -30,7 +30,7 @@ Nrep_load_p rep_next rep_out vdd vdd pmos_lvt l=20n nfin=2
 Nrep_load_n rep_next rep_out 0 0 nmos_lvt l=20n nfin=2
 Nrep_pass_n rep_out vdd rep_pass 0 nmos_lvt l=20n nfin=1
 Nrep_pass_p rep_out 0 rep_pass vdd pmos_lvt l=20n nfin=1
-Vrep rep_in 0 dc 0.35 ac 1
+Vrep rep_in 0 dc 0 ac 1
 
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
@@ -44,19 +44,18 @@ Cw9 rep_next 0 {cwire}
 Cw10 rep_pass 0 {cwire}
 
 .control
-save v(up) v(xpfd.up_state)
 tran 1p $stop 0 2p
 meas tran up_rise when v(up)=$half rise=1 td=$settle
 meas tran up_fall when v(up)=$half fall=1 td=$settle
-meas tran state_slope deriv v(xpfd.up_state) when v(xpfd.up_state)=$half rise=1 td=$settle
+meas tran state_low when v(xpfd.up_state)=$low rise=1 td=$settle
+meas tran state_high when v(xpfd.up_state)=$high rise=1 td=$settle
 let reset_ps = (up_fall - up_rise) * 1e12
-let slope_v_per_ps = state_slope * 1e-12
+let slope_v_per_ps = ($high - $low) / (state_high - state_low) * 1e-12
 echo pfd_reset_ps = $&reset_ps
 echo pfd_slope_v_per_ps = $&slope_v_per_ps
 
-dc Vrep 0 $vdd 0.001
-meas dc trip when v(rep_out)=$half
-alter Vrep dc = $&trip
+* noise on the settled output just before its edge, input low
+alter Vrep dc = 0
 noise v(rep_out) Vrep dec 10 1k 100g
 let stage_noise_uv = onoise_total * 1e6
 echo pfd_stage_noise_uv = $&stage_noise_uv

@@ -1,9 +1,10 @@
 * Ring device noise at bias points of its cycle
 *
 * Bias and ring as wired in vq_pll with the buffer input stages, every ring node held
-* by a source at the levels of one point of the cycle, in turn. The noise current into
-* o1p's source is read through a 1 Ohm transresistance. To run it by hand, cd to a
-* model bench run folder (it holds header.spice, cells.spice and params.spice) and type
+* by a source at the levels of one point of the cycle, in turn. The common and
+* differential halves of the noise currents into o1p and o1n are read through 0.5 Ohm
+* transresistances. To run it by hand, cd to a model bench run folder (it holds
+* header.spice, cells.spice and params.spice) and type
 *   ngspice -b <project>/benches/model_ringnoise.sp
 .include header.spice
 .include cells.spice
@@ -32,7 +33,10 @@ Vo3p o3p 0 0.5
 Vo3n o3n 0 0.5
 Vo4p o4p 0 0.5
 Vo4n o4n 0 0.5
-Hsense sense 0 Vo1p 1
+Hcommon_p common_half 0 Vo1p 0.5
+Hcommon_n common common_half Vo1n 0.5
+Hdifferential_p differential_half 0 Vo1p 0.5
+Hdifferential_n differential differential_half Vo1n -0.5
 
 * noise analyses need an input source with an ac value; this one drives nothing else
 Vinput quiet 0 dc 0 ac 1
@@ -43,12 +47,17 @@ set appendwrite
 let index = 0
 while index < length(level_o1p)
   foreach node o1p o1n o2p o2n o3p o3n o4p o4n
-    let value = level_$node[index]
-    alter Vo$node dc = $&value
+    let levels = level_$node
+    let value = levels[index]
+    alter V$node dc = $&value
   end
-  noise v(sense) Vinput dec $decade $fmin $fmax
+  noise v(common) Vinput dec $decade $fmin $fmax
   setplot previous
-  wrdata ringnoise.txt onoise_spectrum
+  wrdata ringnoise_common.txt onoise_spectrum
+  setplot const
+  noise v(differential) Vinput dec $decade $fmin $fmax
+  setplot previous
+  wrdata ringnoise_differential.txt onoise_spectrum
   setplot const
   let index = index + 1
 end

@@ -89,15 +89,18 @@ def spectra(path, count):
 
 
 def noise_lines(folder, positions):
+    """Noise lines of the ring's common and differential currents at its bias points, and of the pump."""
     folder = pathlib.Path(folder)
-    frequencies, ring = spectra(folder / "ringnoise.txt", len(positions))
-    pump_frequencies, (pump,) = spectra(folder / "pumpnoise.txt", 1)
-    if pump_frequencies.shape != frequencies.shape or np.any(np.abs(pump_frequencies / frequencies - 1) > 1e-6):
-        raise MeasureError("the pump and ring noise are taken at different frequencies")
+    frequencies, common = spectra(folder / "ringnoise_common.txt", len(positions))
+    others = [spectra(folder / "ringnoise_differential.txt", len(positions)), spectra(folder / "pumpnoise.txt", 1)]
+    for other, _ in others:
+        if other.shape != frequencies.shape or np.any(np.abs(other / frequencies - 1) > 1e-6):
+            raise MeasureError("the ring and pump noise are taken at different frequencies")
     lines = ["noise: frequencies: " + " ".join(f"{value:.6g}" for value in frequencies)]
-    for position, density in zip(positions, ring):
-        lines.append(f"noise: ring at {position:.4f} of the cycle: " + " ".join(f"{value:.6g}" for value in density))
-    lines.append("noise: pump on: " + " ".join(f"{value:.6g}" for value in pump))
+    for name, densities in (("common", common), ("differential", others[0][1])):
+        for position, density in zip(positions, densities):
+            lines.append(f"noise: ring {name} at {position:.4f} of the cycle: " + " ".join(f"{value:.6g}" for value in density))
+    lines.append("noise: pump on: " + " ".join(f"{value:.6g}" for value in others[1][1][0]))
     return lines
 
 

@@ -10,6 +10,7 @@ import re
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -57,9 +58,44 @@ def lock(folder, output, vdd=0.7):
     print(f"plots: {output}")
 
 
+def phase_noise(table, output):
+    """Output phase noise of the loop at 3 GHz by source, from the model bench's table."""
+    try:
+        with open(table) as handle:
+            names = handle.readline().strip().split(",")
+        rows = np.loadtxt(table, delimiter=",", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read {table}: {error}") from None
+    if names[0] != "offset_hz" or rows.shape[1] != len(names) or rows.shape[0] < 2 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{table} is not a phase noise table")
+    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
+    total = rows[:, 1:].sum(axis=1)
+    axes.semilogx(rows[:, 0], 10 * np.log10(total / 2), color="black", label="total")
+    for index, name in enumerate(names[1:], start=1):
+        axes.semilogx(rows[:, 0], 10 * np.log10(np.maximum(rows[:, index], 1e-30) / 2), label=name.replace("_", " "))
+    axes.axvspan(10e3, 100e6, color="grey", alpha=0.08)
+    axes.set_ylim(-170, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L (dBc/Hz)")
+    axes.set_title("Phase noise at 3 GHz, tt (model estimate)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: {output}")
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "phase-noise":
+        try:
+            phase_noise(pathlib.Path(argv[2]), pathlib.Path(argv[3]))
+        except measure.MeasureError as error:
+            print(f"plots: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 4:
-        print("usage: python -m measure.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER", file=sys.stderr)
+        print("usage: python -m measure.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER\n"
+              "       python -m measure.plots phase-noise TABLE PLOT", file=sys.stderr)
         return 2
     plots = pathlib.Path(argv[3])
     plots.mkdir(parents=True, exist_ok=True)

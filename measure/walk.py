@@ -52,16 +52,18 @@ def wake_time(time, signal, enable_s, end_s, tolerance=0.01):
     return float(edges[outside[-1] + 1] - enable_s)
 
 
-def impulse_sensitivity(time, signal, kicks, charge_c, fit=2, wait=2):
+def impulse_sensitivity(time, signal, kicks, charge_c, fit=2, wait=2, guard=15e-12):
     """Phase advance per kick charge (rad/C) against the kick's phase in the cycle (0..1).
 
     The phase before a kick is extrapolated from the last fit rising edges
-    before it, and compared with fit edges that start wait periods after it.
+    that end guard before it, so that an edge the kick's own pulse moves is
+    not taken as undisturbed, and compared with fit edges that start wait
+    periods after it.
     """
     edges = crossings(time, signal, 0.0)
     found = []
     for kick in kicks:
-        before = edges[edges < kick][-fit:]
+        before = edges[edges < kick - guard][-fit:]
         if before.size < fit:
             raise MeasureError(f"too few edges before the kick at {kick:g} s")
         period = (before[-1] - before[0]) / (fit - 1)

@@ -20,10 +20,11 @@ REFERENCE_FLOOR_DBC = -150.0
 STANDBY_S = 100e-6
 
 # Dwell of a walk's first point (from park), of a band's first point, and of the rest.
-# The ring settles with a time constant near 1 ns after a band or control step.
+# The ring settles with a time constant near 1 ns after a band or control step, and a
+# point dwelt on for 4 ns reads within 0.1 % of one dwelt on for 8 ns.
 DWELL_START = 5e-9
 DWELL_BAND = 4.5e-9
-DWELL_POINT = 3e-9
+DWELL_POINT = 4e-9
 
 # Impulse sensitivity: kicks into o1p, spaced by four periods and a fraction
 KICKS = 20
@@ -35,7 +36,7 @@ EDGE_STAGES = 12
 
 NUMBER = r"[-+0-9.eE]+"
 ISF_LINE = re.compile(rf"^isf: at ({NUMBER}) of the cycle: ({NUMBER}) rad/C\s*$")
-NOISE_LINE = re.compile(rf"^noise: (ring at ({NUMBER}) of the cycle|pump on|frequencies): ((?:\s*{NUMBER})+)\s*$")
+NOISE_LINE = re.compile(rf"^noise: (ring (common|differential) at ({NUMBER}) of the cycle|pump on|frequencies): ((?:\s*{NUMBER})+)\s*$")
 
 
 class BenchError(ValueError):
@@ -94,18 +95,10 @@ def _bracket(estimate):
     return {max(1, min(31, math.floor(estimate))), max(1, min(31, math.ceil(estimate)))}
 
 
-def corner_bands(log):
-    """Bands to measure across the window at the corner's temperature: the two codes around
-    the estimate for every target, from the bands measured so far."""
-    _, vref, _, _ = window(log)
-    raw = log.raw("ring")
-    at_vref = {band: points[round(vref, 6)] for band, points in raw.items() if _has(points, vref)}
-    if not at_vref:
-        return set()
-    wanted = set()
-    for _, target in targets():
-        wanted |= _bracket(_estimate(at_vref, target))
-    return wanted
+def corner_table(log):
+    """The corner's curves: the bands measured across the window, and those measured at vref alone."""
+    vlo, vref, vhi, volts = window(log)
+    return search.filled(log.raw("ring"), vref, len(volts), log.value("vdd_v"), vlo, vhi)
 
 
 def next_request(log, temperature):
@@ -115,19 +108,25 @@ def next_request(log, temperature):
 
     # First point, from park: plans the bands and times the wake-up
     if not raw:
-        return _walk("ring_first", None, [(FIRST_GUESS, vref, None)])
+        return _walk("ring_first", None, [(FIRST_GUESS, volts[2], None)])
 
-    # Bands the search can pick, across the window at the corner's temperature
-    missing = []
-    for band in sorted(corner_bands(log)):
-        for point in volts:
-            if not _has(raw.get(band, {}), point):
-                missing.append((band, point, None))
+    # vref of the two codes around the estimate for every target
+    at_vref = {band: points[volts[2]] for band, points in raw.items() if _has(points, volts[2])}
+    wanted = set()
+    for _, target in targets():
+        wanted |= _bracket(_estimate(at_vref, target))
+    missing = [(band, volts[2], DWELL_BAND) for band in sorted(wanted - set(at_vref))]
     if missing:
-        return _walk("ring_corner", None, missing)
+        return _walk("ring_vref", None, missing)
+
+    # The whole window in every band that the search picks
+    picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
+    missing = [(band, point, None) for band in picks for point in volts if not _has(raw[band], point)]
+    if missing:
+        return _walk("ring_window", None, missing)
 
     # One point a ratio at each other temperature, at the corner's lock voltage
-    corner = log.bands("ring", least=len(volts))
+    corner = corner_table(log)
     for other in other_temperatures(temperature):
         taken = log.raw("drift", other)
         points = []
@@ -142,18 +141,17 @@ def next_request(log, temperature):
             return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
-    if len(other_temperatures(temperature)) == 2:
-        ratio, target = 12, search.target_hz(12, FREF_HZ)
+    if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):
+        target = search.target_hz(12, FREF_HZ)
         band = search.pick(corner, target, vref)
         if band is None:
             raise BenchError("no band reaches 3 GHz")
         locked = search.lock_voltage(corner, band, target)
-        if not log.lines("isf:"):
-            period = 1 / target
-            kicks = [DWELL_START + index * (4 * period + period / KICKS) for index in range(KICKS)]
-            stop = kicks[-1] + 5 * period
-            times = ",".join(f"{kick:.6g}" for kick in kicks)
-            return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g}"
+        period = 1 / target
+        kicks = [DWELL_START + index * (4 * period + period / KICKS) for index in range(KICKS)]
+        stop = kicks[-1] + 5 * period
+        times = ",".join(f"{kick:.6g}" for kick in kicks)
+        return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g}"
     return "done"
 
 
@@ -210,7 +208,12 @@ def dynamics(log, parameters, corner, name):
             ranges.append((min(bandwidths), max(bandwidths)))
         print(f"trim: {name} ratio {ratio} band {band} spread {spread} bw_mhz "
               + " ".join(f"{low / 1e6:.3f}/{high / 1e6:.3f}" for low, high in ranges))
-        print(f"model: N = {ratio:2d}, band {band:2d}, spread {spread}, trim code {code}, gain peak at {peak:.3f} V")
+        mine = [row for row in rows if row[0] == ratio]
+        slowest = min(mine, key=lambda row: row[6])
+        fastest = max(mine, key=lambda row: row[6])
+        print(f"model: N = {ratio:2d}, band {band:2d}, spread {spread}, code {code}: bandwidth {slowest[6] / 1e6:.2f} MHz "
+              f"at {slowest[3]:.3f} V to {fastest[6] / 1e6:.2f} MHz at {fastest[3]:.3f} V, phase margin "
+              f"{min(row[7] for row in mine):.1f} deg or more, gain peak at {peak:.3f} V")
     return rows, max(products) / min(products), max(untrimmed) / min(untrimmed)
 
 
@@ -233,13 +236,13 @@ def drift(log, corner, temperature):
 
 # Noise
 def noise_lines(log):
-    """Frequencies, ring spectra by cycle position, and the pump's spectrum while on."""
-    frequencies, ring, pump = None, [], None
+    """Frequencies, the ring's common and differential spectra by cycle position, and the pump's while on."""
+    frequencies, ring, pump = None, {"common": [], "differential": []}, None
     for line in log.lines("noise:"):
         match = NOISE_LINE.match(line)
         if not match:
             raise BenchError(f"garbled noise line: {line!r}")
-        values = np.array([float(value) for value in match[3].split()])
+        values = np.array([float(value) for value in match[4].split()])
         if np.any(~np.isfinite(values)):
             raise BenchError(f"noise line holds a value that is not a number: {line!r}")
         if match[1] == "frequencies":
@@ -247,13 +250,14 @@ def noise_lines(log):
         elif match[1] == "pump on":
             pump = values
         else:
-            ring.append((float(match[2]), values))
-    if frequencies is None or pump is None or len(ring) < 4:
+            ring[match[2]].append((float(match[3]), values))
+    if frequencies is None or pump is None or min(len(found) for found in ring.values()) < 4:
         raise BenchError("the log lacks the noise frequencies, the pump's spectrum or the ring's bias points")
-    for _, values in ring + [(None, pump)]:
+    for values in [pump] + [values for found in ring.values() for _, values in found]:
         if values.size != frequencies.size:
             raise BenchError("a noise spectrum and its frequencies differ in length")
-    return frequencies, [(position, frequencies, values) for position, values in ring], pump
+    spectra = {name: [(position, frequencies, values) for position, values in found] for name, found in ring.items()}
+    return frequencies, spectra, pump
 
 
 def sensitivity_lines(log):
@@ -278,12 +282,21 @@ def jitter(log, parameters, corner, temperature, table_path=None):
     loop = loop_at(parameters, float(kvco_curve(corner, band)(locked)), locked, code, ratio)
     frequencies, ring, pump_on = noise_lines(log)
     offsets = np.logspace(3, 9, 241)
+
+    # o1n sees o1p's sensitivity half a cycle later, so a stage's common and differential
+    # noise currents see the sum and the difference of the two
+    kicks = sensitivity_lines(log)
+    later = noise.periodic(kicks, [position + 0.5 for position, _ in kicks])
+    common = [(position, value + other) for (position, value), other in zip(kicks, later)]
+    differential = [(position, value - other) for (position, value), other in zip(kicks, later)]
+    stages = (noise.ring_phase_noise(offsets, common, ring["common"], nodes=4)
+              + noise.ring_phase_noise(offsets, differential, ring["differential"], nodes=4))
     duty = log.value("pfd_reset_ps") * 1e-12 * FREF_HZ
     trimmed = trim.scale(code) ** 2
     edge = math.sqrt(EDGE_STAGES) * log.value("pfd_stage_noise_uv") * 1e-6 / (log.value("pfd_slope_v_per_ps") * 1e12)
     print(f"model: edge jitter {edge * 1e15:.1f} fs from {EDGE_STAGES} stages")
     sources = {
-        "ring": ("oscillator", noise.ring_phase_noise(offsets, sensitivity_lines(log), ring)),
+        "ring": ("oscillator", stages),
         "pump and fold": ("pump", trimmed * noise.pump_noise(offsets, frequencies, pump_on, duty)),
         "filter resistor": ("resistor", np.full(offsets.size, 4 * 1.380649e-23 * (temperature + 273.15) * parameters.r_ohm)),
         "detector and divider": ("reference", noise.timing_phase_noise(offsets, edge, FREF_HZ)),
@@ -302,14 +315,11 @@ def jitter(log, parameters, corner, temperature, table_path=None):
 
 def figures(log, name, temperature, table_path=None):
     parameters = LoopParameters.from_log(log)
-    corner = log.bands("ring", least=len(window(log)[3]))
+    corner = corner_table(log)
     print(f"model: filter R {parameters.r_ohm / 1e3:.3f} kOhm, C1 {parameters.c1_f * 1e12:.3f} pF, "
           f"C2 {parameters.c2_f * 1e12:.4f} pF, wake {parameters.wake_s * 1e9:.2f} ns, "
           f"hold leakage {parameters.leakage_a * 1e9:.3f} nA")
     rows, spread, untrimmed = dynamics(log, parameters, corner, name)
-    for ratio, band, code, volts, kvco, icp, bandwidth, margin in rows:
-        print(f"model: N = {ratio:2d} band {band:2d} code {code} at {volts:.3f} V: Kvco {kvco / 1e9:.3f} GHz/V, "
-              f"Icp {icp * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
     bandwidths = [row[6] for row in rows]
     margins = [row[7] for row in rows]
     print(f"model: Kvco*Icp/N spread {untrimmed:.3f} without the trim")

@@ -1,7 +1,5 @@
 """Relock after standby"""
 
-import math
-
 from model.cycle import Plant
 from model.search import lock_voltage
 
@@ -26,14 +24,17 @@ def settled_since(errors, tolerance_s):
     return 0
 
 
+# Ref cycles that the sequencer's WAKE state gives the ring before it releases the divider
+WAKE_CYCLES = 16
+
+
 def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=20e-12,
-           settle_cycles=None, lock_cycles=1000, run_s=2e-6):
+           settle_cycles=WAKE_CYCLES, lock_cycles=1000, run_s=2e-6):
     """Lock, hold in standby, wake and relock. Returns the time from the ref edge that
     leaves standby until the phase error stays within tolerance, and the errors after it.
 
-    On wake the ring is enabled at once, the divider is released on a ref edge once the
-    ring has settled, and the pump is enabled at the first ref edge after the first fb
-    edge, so the detector starts from a defined state.
+    On wake the ring is enabled at once, and settle_cycles later the divider is released
+    and the pump enabled on the same ref edge, as the sequencer's WAKE and ACQUIRE do.
     """
     period = 1 / parameters.fref_hz
     target = ratio * parameters.fref_hz
@@ -49,20 +50,16 @@ def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=2
     drifted = plant.vctrl_v
 
     # Wake
-    if settle_cycles is None:
-        settle_cycles = math.ceil(parameters.wake_s / period) + 1
+    if settle_cycles * period < parameters.wake_s:
+        raise RelockError(f"the ring needs {parameters.wake_s * 1e9:.1f} ns to start, more than the "
+                          f"{settle_cycles} cycles of the wake")
     errors = []
     for _ in range(settle_cycles):
         plant.edge(pins(band, ratio, trim, pump_en=0, div_rst_n=0))
         errors.append(plant.phase_error_s)
-    seen = False
-    pump = 0
     for _ in range(round(run_s / period) - settle_cycles):
-        edges = plant.edge(pins(band, ratio, trim, pump_en=pump))
+        plant.edge(pins(band, ratio, trim))
         errors.append(plant.phase_error_s)
-        if seen:
-            pump = 1
-        seen = seen or bool(edges)
     index = settled_since(errors, tolerance_s)
     if index is None or index > len(errors) - 50:
         raise RelockError(f"the phase error does not stay within {tolerance_s * 1e12:.0f} ps within {run_s * 1e6:.1f} us")

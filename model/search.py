@@ -54,6 +54,23 @@ def lock_voltage(bands, band, target):
     return float(np.interp(target, frequencies, volts))
 
 
+def filled(raw, vref, least, vdd, vlo, vhi):
+    """BandTable of the bands measured at least points, with the bands measured at vref
+    alone added as the nearest full band scaled to their frequency there."""
+    full = {band: sorted(points.items()) for band, points in raw.items() if len(points) >= least}
+    if not full:
+        raise SearchError(f"no band is measured at {least} points")
+    table = BandTable(full, vdd, vlo, vhi)
+    bands = dict(full)
+    for band, points in raw.items():
+        if band in full or round(vref, 6) not in points:
+            continue
+        nearest = min(full, key=lambda measured: (abs(measured - band), measured))
+        scale = points[round(vref, 6)] / table.frequency_hz(nearest, vref)
+        bands[band] = [(volts, hertz * scale) for volts, hertz in full[nearest]]
+    return BandTable(bands, vdd, vlo, vhi)
+
+
 def shifted(corner, taken):
     """The corner's curves scaled band by band to pass through the points taken at another
     temperature ({band: {vctrl: frequency}}). A band without a point takes the scale of the

@@ -71,12 +71,14 @@ def test_missing_pump_file_fails(tmp_path):
 
 def test_spectra_split_and_square(tmp_path):
     frequencies = np.array([1e3, 1e6, 1e9])
-    rows = np.concatenate([np.column_stack([frequencies, np.full(3, value)]) for value in (1e-12, 2e-12)])
-    write(tmp_path / "ringnoise.txt", rows)
-    write(tmp_path / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 3e-12)]))
+    for name, values in (("common", (1e-12, 2e-12)), ("differential", (3e-12, 4e-12))):
+        rows = np.concatenate([np.column_stack([frequencies, np.full(3, value)]) for value in values])
+        write(tmp_path / f"ringnoise_{name}.txt", rows)
+    write(tmp_path / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 5e-12)]))
     lines = blocks.noise_lines(tmp_path, [0.0, 0.5])
     assert lines[0] == "noise: frequencies: 1000 1e+06 1e+09"
-    assert lines[2] == "noise: ring at 0.5000 of the cycle: 4e-24 4e-24 4e-24"
-    assert lines[3] == "noise: pump on: 9e-24 9e-24 9e-24"
+    assert lines[2] == "noise: ring common at 0.5000 of the cycle: 4e-24 4e-24 4e-24"
+    assert lines[3] == "noise: ring differential at 0.0000 of the cycle: 9e-24 9e-24 9e-24"
+    assert lines[5] == "noise: pump on: 2.5e-23 2.5e-23 2.5e-23"
     with pytest.raises(MeasureError):
         blocks.noise_lines(tmp_path, [0.0, 0.3, 0.6])

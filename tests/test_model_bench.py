@@ -44,9 +44,10 @@ def drift(temperature, scale):
 def noise():
     frequencies = np.logspace(3, 9.5, 33)
     lines = ["noise: frequencies: " + " ".join(f"{value:.6g}" for value in frequencies)]
-    for index in range(16):
-        lines.append(f"noise: ring at {index / 16:.4f} of the cycle: "
-                     + " ".join(f"{1e-23 * (1 + 1e6 / value):.6g}" for value in frequencies))
+    for name in ("common", "differential"):
+        for index in range(16):
+            lines.append(f"noise: ring {name} at {index / 16:.4f} of the cycle: "
+                         + " ".join(f"{1e-23 * (1 + 1e6 / value):.6g}" for value in frequencies))
     lines.append("noise: pump on: " + " ".join(f"{1e-23 * (1 + 1e5 / value):.6g}" for value in frequencies))
     lines += [f"isf: at {index / 20:.4f} of the cycle: {2e13 * math.sin(2 * math.pi * index / 20) + 1e12:.6e} rad/C"
               for index in range(20)]
@@ -68,13 +69,21 @@ def test_first_point_is_the_guess_at_vref():
     assert points(found) == [(10, 0.35, 5e-9)]
 
 
-def test_corner_walk_covers_the_bands_around_every_target():
+def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     found = request(base() + ring([10], [0.35]))
+    assert found.startswith("walk ring_vref corner ")
     walked = points(found)
-    assert sorted({int(band) for band, _, _ in walked}) == list(range(6, 14))
-    assert len(walked) == 8 * 5 - 1
-    assert walked[0][2] == 5e-9
-    assert all(dwell in (bench.DWELL_BAND, bench.DWELL_POINT) for _, _, dwell in walked[1:])
+    assert [int(band) for band, _, _ in walked] == [6, 7, 8, 9, 11, 12, 13]
+    assert all(volts == 0.35 for _, volts, _ in walked)
+    assert walked[0][2] == bench.DWELL_START and walked[1][2] == bench.DWELL_BAND
+
+    found = request(base() + ring(range(6, 14), [0.35]))
+    assert found.startswith("walk ring_window corner ")
+    walked = points(found)
+    # 2.0 GHz lies nearer band 7 (2.1) than band 6 (1.8), and 3.75 GHz nearer band 12 (3.6) than 13 (3.9)
+    assert sorted({int(band) for band, _, _ in walked}) == list(range(7, 13))
+    assert len(walked) == 6 * 4
+    assert walked[1][2] == bench.DWELL_POINT
 
 
 def test_drift_points_one_a_ratio_at_each_end():

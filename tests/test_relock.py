@@ -29,13 +29,14 @@ def test_relock_after_standby():
     print(f"relock: {result['relock_s'] * 1e6:.3f} us, first error {result['first_error_s'] * 1e12:.0f} ps")
     assert result["drifted_v"] - result["locked_v"] == pytest.approx(-2e-9 * 100e-6 / 10.5e-12, rel=1e-2)
     assert 0.05e-6 < result["relock_s"] < 1e-6
-    # the divider starts two ckd edges late, so fb comes late
-    assert result["first_error_s"] > 0
+    # the pump runs from the release to the first fb edge, so the ring comes back fast and fb early
+    assert result["first_error_s"] < 0
 
 
-def test_more_leakage_takes_longer():
+@pytest.mark.parametrize("leakage", [5e-9, -20e-9])
+def test_more_leakage_takes_longer(leakage):
     quiet = relock(table(), LoopParameters(leakage_a=0.0), 10, 12, 3)["relock_s"]
-    leaky = relock(table(), LoopParameters(leakage_a=-5e-9), 10, 12, 3)["relock_s"]
+    leaky = relock(table(), LoopParameters(leakage_a=leakage), 10, 12, 3)["relock_s"]
     assert leaky > quiet
 
 

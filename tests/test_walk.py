@@ -71,7 +71,8 @@ def test_wake_of_a_ring_still_moving_fails():
 def test_impulse_sensitivity_of_a_known_ring():
     period = 1 / 3e9
     charge = 1e-16
-    kicks = [2e-9 + index * (5 * period + period / 5) for index in range(5)]
+    # the first kick lands 5 ps after an edge, inside the guard
+    kicks = [2e-9 + 5e-12 + index * (5 * period + period / 5) for index in range(5)]
 
     def sensitivity(position):
         return 4e13 * math.sin(2 * math.pi * position) + 1e13
@@ -108,3 +109,4 @@ def test_command_line_reads_a_wrdata_file(tmp_path, capsys):
     assert walk.main(["points", str(path), "--stop", "5e-9", "--ends", "3.9e-9"]) == 1
     path.write_text("garbled\n")
     assert walk.main(["points", str(path), "--stop", "3e-9", "--ends", "2e-9"]) == 1
+
