@@ -37,9 +37,9 @@ proc keep {output} {
 model::note "vdd_v = $vdd"
 spice::run_deck model_filter.sp ""
 keep [exec python3 -m measure.blocks filter $folder]
-set params ".control\nset vdd = $vdd\nset low = 0.15\nset high = [expr {$vdd - 0.15}]\nset step = 0.01\nset delta = 0.01\n.endc\n"
+set params "[loop::trim 3].control\nset vdd = $vdd\nset low = 0.15\nset high = [expr {$vdd - 0.15}]\nset step = 0.01\nset delta = 0.01\n.endc\n"
 set log [spice::run_deck model_pump.sp $params]
-foreach name {vlo_v vref_v vhi_v} {
+foreach name {vlo_v vref_v vhi_v trim_ratio_7} {
     model::note "$name = [spice::value $log $name]"
 }
 keep [exec python3 -m measure.blocks pump $folder --vref [spice::value $log vref_v]]
@@ -63,7 +63,7 @@ for {set step 1} {$step <= 12} {incr step} {
             }
         }
         isf {
-            lassign $request - name band vctrl stop kicks charge
+            lassign $request - name band vctrl stop kicks charge code
             set kicks [split $kicks ,]
             set result [model::walk $name [list [list $band $vctrl $stop]] {} $kicks $charge]
             set wave [dict get $result wave]
@@ -95,12 +95,12 @@ for {set step 1} {$step <= 12} {incr step} {
             spice::run_deck model_ringnoise.sp $params
 
             # Pump noise while on and the detector's reset pulse, at the lock voltage
-            set params ".param vlock=$vctrl\n.control\n$noise_grid.endc\n"
+            set params ".param vlock=$vctrl\n[loop::trim $code].control\n$noise_grid.endc\n"
             spice::run_deck model_pumpnoise.sp $params
             keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,]]
             set period 4e-9
             set reference [format "0 {vdd} %.4g 20p 20p %.4g %.4g" 1e-9 [expr {$period / 2 - 20e-12}] $period]
-            set params ".param vlock=$vctrl\n[loop::driver refin ref $reference][loop::driver fbin fb $reference]"
+            set params ".param vlock=$vctrl\n[loop::trim $code][loop::driver refin ref $reference][loop::driver fbin fb $reference]"
             append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset vdd = $vdd\nset half = [expr {$vdd / 2}]\n"
             append params "set low = [expr {0.3 * $vdd}]\nset high = [expr {0.7 * $vdd}]\n.endc\n"
             set log [spice::run_deck model_pfd.sp $params]

@@ -1,7 +1,8 @@
 * Pump, fold and bias for the loop model
 *
-* Window levels, pump current over the control window, the preset switch's
-* resistance and the hold leakage at 125 C. To run it by hand,
+* Window levels, pump current over the control window at trim code 3 and its
+* ratio at code 7, the preset switch's resistance and the hold leakage at 125 C.
+* The trim sources come from params.spice. To run it by hand,
 * cd to a model bench run folder (it holds header.spice, cells.spice and
 * params.spice) and type
 *   ngspice -b <project>/benches/model_pump.sp
@@ -14,7 +15,7 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
 Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
-Xfold vdd 0 vctrl vref iref_pump icp_ctl vq_fold
+Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
 Vhold vctrl 0 0.35
 Vup up 0 0
@@ -44,12 +45,23 @@ let above = v(vref) + $delta
 set below = $&below
 set above = $&above
 
-* up and down currents into vctrl over the window
+* up and down currents into vctrl over the window, trim code 3
 alter Vup dc=$vdd
 alter Vupb dc=0
 dc Vhold $low $high $step
 let current = i(Vhold)
 wrdata pump_up.txt current
+
+* up current at vref with every trim unit on, against code 3
+alter Vhold dc=$above
+op
+let untrimmed = i(Vhold)
+set untrimmed = $&untrimmed
+alter Vt2 dc=$vdd
+op
+let ratio = i(Vhold) / $untrimmed
+echo trim_ratio_7 = $&ratio
+alter Vt2 dc=0
 alter Vup dc=0
 alter Vupb dc=$vdd
 alter Vdn dc=$vdd

@@ -18,6 +18,7 @@ FREF_HZ = 250e6
 FIRST_GUESS = 10
 REFERENCE_FLOOR_DBC = -150.0
 STANDBY_S = 100e-6
+RELOCK_RUN_S = 2e-6
 
 # Dwell of a walk's first point (from park), of a band's first point, and of the rest.
 # The ring settles with a time constant near 1 ns after a band or control step, and a
@@ -147,11 +148,14 @@ def next_request(log, temperature):
         if band is None:
             raise BenchError("no band reaches 3 GHz")
         locked = search.lock_voltage(corner, band, target)
+        _, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), 12)
+        if code is None:
+            raise BenchError(f"band {band} ends in CAL_FAIL at N = 12")
         period = 1 / target
         kicks = [DWELL_START + index * (4 * period + period / KICKS) for index in range(KICKS)]
         stop = kicks[-1] + 5 * period
         times = ",".join(f"{kick:.6g}" for kick in kicks)
-        return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g}"
+        return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g} {code}"
     return "done"
 
 
@@ -172,20 +176,34 @@ def loop_at(parameters, kvco_hz_per_v, volts, code, ratio):
                 r_ohm=parameters.r_ohm, c1_f=parameters.c1_f, c2_f=parameters.c2_f, fref_hz=FREF_HZ)
 
 
-def dynamics(log, parameters, corner, name):
+def locking(log, corner):
+    """[(ratio, target, band, spread, code)] of the ratios the search locks at the corner.
+    A ratio that no band reaches, or whose band counts too small a spread, ends in CAL_FAIL
+    and is printed as such."""
+    vlo, vref, vhi, _ = window(log)
+    found = []
+    for ratio, target in targets():
+        band = search.pick(corner, target, vref)
+        if band is None:
+            print(f"model: N = {ratio:2d}: no band reaches {target / 1e9:.3f} GHz, so the search ends in CAL_FAIL")
+            continue
+        spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
+        if code is None:
+            print(f"model: N = {ratio:2d}: band {band} counts a spread of {spread}, so the trim ends in CAL_FAIL")
+            continue
+        found.append((ratio, target, band, spread, code))
+    return found
+
+
+def dynamics(log, parameters, corner, name, locked):
     """Bandwidth, phase margin and gain spread over the picked bands, the window and the trim
-    code of each band, with a trim line for every ratio."""
+    code of each band, with a trim line for every ratio. A point where the ring does not
+    rise gives no loop, and counts as zero bandwidth and phase margin."""
     vlo, vref, vhi, _ = window(log)
     rows = []
     products = []
     untrimmed = []
-    for ratio, target in targets():
-        band = search.pick(corner, target, vref)
-        if band is None:
-            raise BenchError(f"no band reaches {target / 1e9:.3f} GHz, so the search ends in CAL_FAIL")
-        spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
-        if code is None:
-            raise BenchError(f"band {band} counts a spread of {spread} at N = {ratio}: CAL_FAIL")
+    for ratio, target, band, spread, code in locked:
         slope = kvco_curve(corner, band)
         fine = np.linspace(vlo, vhi, 121)
         gains = [slope(volts) * parameters.icp_at(volts, code) / ratio for volts in fine]
@@ -196,13 +214,13 @@ def dynamics(log, parameters, corner, name):
             for volts in sweep_points(vlo, vref, vhi, peak):
                 kvco = float(slope(volts))
                 if kvco <= 0:
-                    raise BenchError(f"band {band} does not rise at {volts:.3f} V")
-                loop = loop_at(parameters, kvco, volts, candidate, ratio)
-                bandwidth = loop.bandwidth_hz()
+                    bandwidth, margin = 0.0, 0.0
+                else:
+                    loop = loop_at(parameters, kvco, volts, candidate, ratio)
+                    bandwidth, margin = loop.bandwidth_hz(), loop.phase_margin_deg()
                 bandwidths.append(bandwidth)
                 if candidate == code:
-                    rows.append((ratio, band, code, volts, kvco, parameters.icp_at(volts, code), bandwidth,
-                                 loop.phase_margin_deg()))
+                    rows.append((ratio, band, code, volts, kvco, parameters.icp_at(volts, code), bandwidth, margin))
                     products.append(kvco * parameters.icp_at(volts, code) / ratio)
                     untrimmed.append(kvco * parameters.icp_at(volts, 3) / ratio)
             ranges.append((min(bandwidths), max(bandwidths)))
@@ -211,9 +229,13 @@ def dynamics(log, parameters, corner, name):
         mine = [row for row in rows if row[0] == ratio]
         slowest = min(mine, key=lambda row: row[6])
         fastest = max(mine, key=lambda row: row[6])
+        if slowest[4] <= 0:
+            print(f"model: N = {ratio:2d}: band {band} falls with vctrl at {slowest[3]:.3f} V, so the loop is not stable there")
         print(f"model: N = {ratio:2d}, band {band:2d}, spread {spread}, code {code}: bandwidth {slowest[6] / 1e6:.2f} MHz "
               f"at {slowest[3]:.3f} V to {fastest[6] / 1e6:.2f} MHz at {fastest[3]:.3f} V, phase margin "
               f"{min(row[7] for row in mine):.1f} deg or more, gain peak at {peak:.3f} V")
+    if min(products) <= 0:
+        return rows, math.inf, math.inf
     return rows, max(products) / min(products), max(untrimmed) / min(untrimmed)
 
 
@@ -228,9 +250,14 @@ def drift(log, corner, temperature):
         search_bands = corner if searched is None else shifted[searched]
         where = "the corner" if searched is None else f"{searched:g} C"
         for ratio, band, locked, margin in search.drift_margins(search_bands, shifted[locking], (vlo, vref, vhi), FREF_HZ):
+            if band is None:
+                print(f"drift: N = {ratio:2d}: no band reaches it at {where}, so the search ends in CAL_FAIL")
+                continue
             print(f"drift: N = {ratio:2d}, band {band:2d} searched at {where}, locks at {locked:.4f} V at "
                   f"{locking:g} C, {margin * 1e3:.1f} mV from the window end")
             least = margin if least is None else min(least, margin)
+    if least is None:
+        raise BenchError("the search locks at no ratio at either temperature")
     return least
 
 
@@ -277,6 +304,7 @@ def jitter(log, parameters, corner, temperature, table_path=None):
     vlo, vref, vhi, _ = window(log)
     ratio, target = 12, search.target_hz(12, FREF_HZ)
     band = search.pick(corner, target, vref)
+
     locked = search.lock_voltage(corner, band, target)
     spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
     loop = loop_at(parameters, float(kvco_curve(corner, band)(locked)), locked, code, ratio)
@@ -292,12 +320,11 @@ def jitter(log, parameters, corner, temperature, table_path=None):
     stages = (noise.ring_phase_noise(offsets, common, ring["common"], nodes=4)
               + noise.ring_phase_noise(offsets, differential, ring["differential"], nodes=4))
     duty = log.value("pfd_reset_ps") * 1e-12 * FREF_HZ
-    trimmed = trim.scale(code) ** 2
     edge = math.sqrt(EDGE_STAGES) * log.value("pfd_stage_noise_uv") * 1e-6 / (log.value("pfd_slope_v_per_ps") * 1e12)
     print(f"model: edge jitter {edge * 1e15:.1f} fs from {EDGE_STAGES} stages")
     sources = {
         "ring": ("oscillator", stages),
-        "pump and fold": ("pump", trimmed * noise.pump_noise(offsets, frequencies, pump_on, duty)),
+        "pump and fold": ("pump", noise.pump_noise(offsets, frequencies, pump_on, duty)),
         "filter resistor": ("resistor", np.full(offsets.size, 4 * 1.380649e-23 * (temperature + 273.15) * parameters.r_ohm)),
         "detector and divider": ("reference", noise.timing_phase_noise(offsets, edge, FREF_HZ)),
         "reference": ("reference", noise.reference_floor(offsets, REFERENCE_FLOOR_DBC)),
@@ -319,7 +346,12 @@ def figures(log, name, temperature, table_path=None):
     print(f"model: filter R {parameters.r_ohm / 1e3:.3f} kOhm, C1 {parameters.c1_f * 1e12:.3f} pF, "
           f"C2 {parameters.c2_f * 1e12:.4f} pF, wake {parameters.wake_s * 1e9:.2f} ns, "
           f"hold leakage {parameters.leakage_a * 1e9:.3f} nA")
-    rows, spread, untrimmed = dynamics(log, parameters, corner, name)
+    print(f"model: code 7 gives {log.value('trim_ratio_7'):.4f} of the pump current of code 3, against 1.5 in the model")
+    locked = locking(log, corner)
+    print(f"cal_fail_ratios = {len(targets()) - len(locked)}")
+    if not locked:
+        raise BenchError("the search locks at no ratio")
+    rows, spread, untrimmed = dynamics(log, parameters, corner, name, locked)
     bandwidths = [row[6] for row in rows]
     margins = [row[7] for row in rows]
     print(f"model: Kvco*Icp/N spread {untrimmed:.3f} without the trim")
@@ -329,18 +361,17 @@ def figures(log, name, temperature, table_path=None):
     print(f"kicp_spread = {spread:.4g}")
     print(f"drift_margin_mv = {drift(log, corner, temperature) * 1e3:.4g}")
 
-    # Relock at every ratio, with the hold leakage at the locked voltage
+    # Relock at every ratio the search locks, with the hold leakage at the locked voltage
     worst = 0.0
-    for ratio, target in targets():
-        band = search.pick(corner, target, window(log)[1])
-        locked = search.lock_voltage(corner, band, target)
-        spread_count, code = trim.code_from_frequencies(corner.frequency_hz(band, corner.vlo),
-                                                        corner.frequency_hz(band, corner.vhi), ratio)
-        parameters.leakage_a = leakage_at(log, locked)
+    for ratio, target, band, _, code in locked:
+        voltage = search.lock_voltage(corner, band, target)
+        parameters.leakage_a = leakage_at(log, voltage)
         try:
-            result = relock(corner, parameters, band, ratio, code, standby_s=STANDBY_S)
+            result = relock(corner, parameters, band, ratio, code, standby_s=STANDBY_S, run_s=RELOCK_RUN_S)
         except RelockError as error:
-            raise BenchError(f"N = {ratio}: {error}") from None
+            print(f"model: relock at N = {ratio:2d}: {error}, so relock_us is printed as that run's length")
+            worst = max(worst, RELOCK_RUN_S)
+            continue
         print(f"model: relock at N = {ratio:2d}: {result['relock_s'] * 1e6:.3f} us, vctrl drifts "
               f"{(result['drifted_v'] - result['locked_v']) * 1e3:.2f} mV, first error "
               f"{result['first_error_s'] * 1e12:.0f} ps")

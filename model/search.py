@@ -42,16 +42,22 @@ def estimate_band(bands, target, vref):
 
 
 def lock_voltage(bands, band, target):
-    """Control voltage at which a band reaches the target, extrapolated past the window."""
+    """Control voltage at which a band reaches the target on a rising part of its curve,
+    extrapolated past the window along the secant across it."""
     volts = np.linspace(bands.vlo, bands.vhi, 301)
     frequencies = np.array([bands.frequency_hz(band, volt) for volt in volts])
-    if np.any(np.diff(frequencies) <= 0):
+    secant = (frequencies[-1] - frequencies[0]) / (volts[-1] - volts[0])
+    if secant <= 0:
         raise SearchError(f"band {band} does not rise across the window")
-    if target < frequencies[0]:
-        return bands.vlo - (frequencies[0] - target) / bands.kvco_hz_per_v(band, bands.vlo)
-    if target > frequencies[-1]:
-        return bands.vhi + (target - frequencies[-1]) / bands.kvco_hz_per_v(band, bands.vhi)
-    return float(np.interp(target, frequencies, volts))
+    for index in range(volts.size - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if high > low and low <= target <= high:
+            return float(volts[index] + (target - low) / (high - low) * (volts[index + 1] - volts[index]))
+    if target < frequencies.min():
+        return bands.vlo - (frequencies[0] - target) / secant
+    if target > frequencies.max():
+        return bands.vhi + (target - frequencies[-1]) / secant
+    raise SearchError(f"band {band} reaches {target / 1e9:.3f} GHz only where it falls with vctrl")
 
 
 def filled(raw, vref, least, vdd, vlo, vhi):
@@ -90,14 +96,16 @@ def shifted(corner, taken):
 
 def drift_margins(search_bands, lock_bands, window, fref_hz=250e6):
     """[(ratio, band, locked vctrl, margin)] of a search on one set of curves and a lock on another.
-    The margin is the distance of the locked vctrl from the nearer window end."""
+    The margin is the distance of the locked vctrl from the nearer window end. A ratio that
+    no band reaches at the search temperature ends in CAL_FAIL and has band None."""
     vlo, vref, vhi = window
     rows = []
     for ratio in RATIOS:
         target = target_hz(ratio, fref_hz)
         band = pick(search_bands, target, vref)
         if band is None:
-            raise SearchError(f"no band reaches {target / 1e9:.3f} GHz at the search temperature")
+            rows.append((ratio, None, None, None))
+            continue
         locked = lock_voltage(lock_bands, band, target)
         rows.append((ratio, band, locked, min(locked - vlo, vhi - locked)))
     return rows

@@ -19,7 +19,8 @@ def frequency(band, volts, scale=1.0):
 
 def base():
     lines = ["vdd_v = 0.7", "vlo_v = 0.2", "vref_v = 0.35", "vhi_v = 0.5", "filter_r_ohm = 8000",
-             "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1"]
+             "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1",
+             "trim_ratio_7 = 1.5"]
     lines += [f"pump: at {volts:.3f} V: 41.000 uA" for volts in np.arange(0.15, 0.551, 0.05)]
     lines += [f"leak: at {volts:.3f} V: -0.05000 nA" for volts in np.arange(0.15, 0.551, 0.05)]
     return lines
@@ -150,3 +151,18 @@ def test_figures_without_drift_points_fail(capsys):
     lines = base() + ring(range(6, 14))
     with pytest.raises(Exception):
         run_figures(lines, 125.0, capsys)
+
+
+def test_ratios_no_band_reaches_are_counted_and_left_out(capsys):
+    # band 10 at vhi runs 3.3 GHz, so N = 14 and 15 end in CAL_FAIL
+    corner = BenchLog("\n".join(base() + ring(range(5, 11)))).bands()
+    lines = base() + ring(range(5, 11))
+    for ratio in range(8, 14):
+        target = ratio * 250e6
+        band = bench.search.pick(corner, target, 0.35)
+        locked = round(bench.search.lock_voltage(corner, band, target), 3)
+        lines.append(f"drift: band {band:2d} at {locked:.3f} V: {0.99 * target / 1e9:.4f} GHz at 125 C")
+    found, output = run_figures(lines, -40.0, capsys)
+    assert found["cal_fail_ratios"] == 2
+    assert "N = 15: no band reaches 3.750 GHz" in output
+    assert "bw_min_mhz" in found and "relock_us" in found

@@ -90,3 +90,15 @@ def test_band_without_a_point_takes_its_neighbours_scale():
 def test_drift_without_points_fails():
     with pytest.raises(search.SearchError):
         search.shifted(table(), {})
+
+
+def test_lock_voltage_takes_the_rising_part_of_a_dipping_band():
+    bands = BandTable({15: [(0.2, 2.665e9), (0.275, 2.652e9), (0.35, 2.712e9), (0.425, 2.743e9), (0.5, 2.85e9)]},
+                      vdd=0.7, vlo=0.2, vhi=0.5)
+    assert search.lock_voltage(bands, 15, 2.8e9) == pytest.approx(0.425 + 0.075 * 57 / 107, abs=1e-3)
+    assert search.lock_voltage(bands, 15, 2.7e9) == pytest.approx(0.275 + 0.075 * 48 / 60, abs=1e-3)
+    assert search.lock_voltage(bands, 15, 2.6e9) < 0.2
+    falling = BandTable({15: [(0.2, 2.8e9), (0.35, 2.6e9), (0.5, 2.9e9)]}, vdd=0.7, vlo=0.2, vhi=0.5)
+    assert search.lock_voltage(falling, 15, 2.7e9) == pytest.approx(0.4, abs=1e-3)
+    with pytest.raises(search.SearchError):
+        search.lock_voltage(BandTable({15: [(0.2, 2.8e9), (0.5, 2.7e9)]}, vdd=0.7, vlo=0.2, vhi=0.5), 15, 2.75e9)
