@@ -177,9 +177,9 @@ def loop_at(parameters, kvco_hz_per_v, volts, code, ratio):
 
 
 def locking(log, corner):
-    """[(ratio, target, band, spread, code)] of the ratios the search locks at the corner.
-    A ratio that no band reaches, or whose band counts too small a spread, ends in CAL_FAIL
-    and is printed as such."""
+    """[(ratio, target, band, spread, code)] of the ratios for which the search finds a band.
+    A ratio that no band reaches ends in CAL_FAIL and is left out; one whose band counts too
+    small a spread has code None, as the trim ends in CAL_FAIL there. Both are printed."""
     vlo, vref, vhi, _ = window(log)
     found = []
     for ratio, target in targets():
@@ -190,7 +190,6 @@ def locking(log, corner):
         spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
         if code is None:
             print(f"model: N = {ratio:2d}: band {band} counts a spread of {spread}, so the trim ends in CAL_FAIL")
-            continue
         found.append((ratio, target, band, spread, code))
     return found
 
@@ -206,7 +205,7 @@ def dynamics(log, parameters, corner, name, locked):
     for ratio, target, band, spread, code in locked:
         slope = kvco_curve(corner, band)
         fine = np.linspace(vlo, vhi, 121)
-        gains = [slope(volts) * parameters.icp_at(volts, code) / ratio for volts in fine]
+        gains = [slope(volts) * parameters.icp_at(volts, 3 if code is None else code) / ratio for volts in fine]
         peak = float(fine[int(np.argmax(gains))])
         ranges = []
         for candidate in trim.CODES:
@@ -226,6 +225,8 @@ def dynamics(log, parameters, corner, name, locked):
             ranges.append((min(bandwidths), max(bandwidths)))
         print(f"trim: {name} ratio {ratio} band {band} spread {spread} bw_mhz "
               + " ".join(f"{low / 1e6:.3f}/{high / 1e6:.3f}" for low, high in ranges))
+        if code is None:
+            continue
         mine = [row for row in rows if row[0] == ratio]
         slowest = min(mine, key=lambda row: row[6])
         fastest = max(mine, key=lambda row: row[6])
@@ -235,7 +236,7 @@ def dynamics(log, parameters, corner, name, locked):
               f"at {slowest[3]:.3f} V to {fastest[6] / 1e6:.2f} MHz at {fastest[3]:.3f} V, phase margin "
               f"{min(row[7] for row in mine):.1f} deg or more, gain peak at {peak:.3f} V")
     if min(products) <= 0:
-        return rows, math.inf, math.inf
+        return rows, None, None
     return rows, max(products) / min(products), max(untrimmed) / min(untrimmed)
 
 
@@ -347,18 +348,22 @@ def figures(log, name, temperature, table_path=None):
           f"C2 {parameters.c2_f * 1e12:.4f} pF, wake {parameters.wake_s * 1e9:.2f} ns, "
           f"hold leakage {parameters.leakage_a * 1e9:.3f} nA")
     print(f"model: code 7 gives {log.value('trim_ratio_7'):.4f} of the pump current of code 3, against 1.5 in the model")
-    locked = locking(log, corner)
+    found = locking(log, corner)
+    locked = [case for case in found if case[4] is not None]
     print(f"cal_fail_ratios = {len(targets()) - len(locked)}")
     if not locked:
-        raise BenchError("the search locks at no ratio")
-    rows, spread, untrimmed = dynamics(log, parameters, corner, name, locked)
+        raise BenchError("the search and trim lock at no ratio")
+    rows, spread, untrimmed = dynamics(log, parameters, corner, name, found)
     bandwidths = [row[6] for row in rows]
     margins = [row[7] for row in rows]
-    print(f"model: Kvco*Icp/N spread {untrimmed:.3f} without the trim")
     print(f"bw_min_mhz = {min(bandwidths) / 1e6:.4g}")
     print(f"bw_max_mhz = {max(bandwidths) / 1e6:.4g}")
     print(f"pm_min_deg = {min(margins):.4g}")
-    print(f"kicp_spread = {spread:.4g}")
+    if spread is None:
+        print("model: Kvco*Icp/N reaches zero where a band falls with vctrl, so kicp_spread has no value")
+    else:
+        print(f"model: Kvco*Icp/N spread {untrimmed:.3f} without the trim")
+        print(f"kicp_spread = {spread:.4g}")
     print(f"drift_margin_mv = {drift(log, corner, temperature) * 1e3:.4g}")
 
     # Relock at every ratio the search locks, with the hold leakage at the locked voltage

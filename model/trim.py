@@ -70,19 +70,39 @@ def margin(cases, target, low_hz=10e6, high_hz=20e6):
         if chosen is None:
             return None
         low, high = ranges[chosen]
+        if low <= 0:
+            return -math.inf
         least = min(least, math.log(low / low_hz), math.log(high_hz / high))
     return least
 
 
+def offset(cases, target, low_hz=10e6, high_hz=20e6):
+    """Largest log-distance of a case's trimmed bandwidth range, by its geometric middle, from
+    the middle of the limits, or None when a case would end in CAL_FAIL."""
+    middle = math.sqrt(low_hz * high_hz)
+    worst = 0.0
+    for _, _, _, spread, ranges in cases:
+        chosen = code(spread, target)
+        if chosen is None:
+            return None
+        low, high = ranges[chosen]
+        worst = max(worst, abs(math.log(math.sqrt(low * high) / middle)))
+    return worst
+
+
 def derive(cases, targets=range(20, 121)):
-    """The target spread that centres the trimmed bandwidths between the limits, and its margin."""
+    """The target spread that puts the trimmed bandwidths in the middle of the limits at
+    every case, and the largest log-distance from that middle that remains. A case whose
+    band falls with vctrl somewhere has no bandwidth there at any code, so no target can
+    help it, and it is left out."""
+    cases = [case for case in cases if min(low for low, _ in case[4]) > 0]
     if not cases:
         raise TrimError("no trim case to derive the target from")
-    scored = [(margin(cases, target), target) for target in targets]
+    scored = [(offset(cases, target), target) for target in targets]
     scored = [(value, target) for value, target in scored if value is not None]
     if not scored:
         raise TrimError("every target ends some case in CAL_FAIL")
-    value, target = max(scored, key=lambda pair: (pair[0], -abs(pair[1] - SPREAD_TARGET)))
+    value, target = min(scored, key=lambda pair: (pair[0], abs(pair[1] - SPREAD_TARGET)))
     return target, value
 
 
@@ -104,10 +124,14 @@ def main(argv=None):
         print(f"trim: {len(found)} cases from {path}")
         cases += found
     target, value = derive(cases)
-    current = margin(cases, SPREAD_TARGET)
-    print(f"trim: spread target {target} leaves x {math.exp(value):.3f} to the nearer limit"
+    usable = [case for case in cases if min(low for low, _ in case[4]) > 0]
+    for corner, ratio, band, spread, _ in cases:
+        if (corner, ratio, band, spread, _) not in usable:
+            print(f"trim: {corner} N {ratio:2d} band {band:2d} falls with vctrl somewhere, so no code helps it")
+    current = offset(usable, SPREAD_TARGET)
+    print(f"trim: spread target {target} keeps every band within x {math.exp(value):.3f} of the middle of the limits"
           f" (now {SPREAD_TARGET}: {'CAL_FAIL' if current is None else f'x {math.exp(current):.3f}'})")
-    for corner, ratio, band, spread, ranges in cases:
+    for corner, ratio, band, spread, ranges in usable:
         chosen = code(spread, target)
         low, high = ranges[chosen]
         print(f"trim: {corner} N {ratio:2d} band {band:2d} spread {spread:3d} code {chosen}"

@@ -70,17 +70,24 @@ def test_derived_target_centres_the_bandwidths():
     # Two corners whose untrimmed gain differs by 1.6; the spread follows the gain
     cases = [("ss", 12, 17, 40, ranges(0.8)), ("ff", 12, 9, 64, ranges(1.28))]
     target, value = trim.derive(cases)
-    print(f"trim: target {target}, margin x {math.exp(value):.3f}")
+    print(f"trim: target {target}, within x {math.exp(value):.3f} of the middle")
     for _, _, _, spread, bandwidths in cases:
         low, high = bandwidths[trim.code(spread, target)]
         assert low > 10e6 and high < 20e6
-    assert trim.margin(cases, target) == value
-    assert all(trim.margin(cases, other) is None or trim.margin(cases, other) <= value for other in range(20, 121))
+    assert trim.offset(cases, target) == value
+    assert all(trim.offset(cases, other) is None or trim.offset(cases, other) >= value for other in range(20, 121))
+    assert trim.margin(cases, target) > 0
 
 
 def test_derived_target_reads_both_orders():
     cases = [("ss", 12, 17, 40, ranges(0.8)), ("ff", 12, 9, 64, ranges(1.28))]
     assert trim.derive(cases) == trim.derive(cases[::-1])
+
+
+def test_a_band_without_bandwidth_is_left_out():
+    dead = [(0.0, 5e6)] * 8
+    cases = [("ss", 12, 17, 40, ranges(0.8)), ("ss", 13, 18, 40, dead)]
+    assert trim.derive(cases) == trim.derive(cases[:1])
 
 
 def test_trim_lines_round_trip():
