@@ -69,44 +69,11 @@ for {set step 1} {$step <= 12} {incr step} {
             set wave [dict get $result wave]
             keep [exec python3 -m measure.walk isf $wave --stop $stop --kicks [join $kicks ,] --charge $charge]
 
-            # Bias points through one cycle before the first kick
-            set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 \
-                --ends [expr {[lindex $kicks 0] - 20e-12}] --count 16]
-            set positions {}
-            set params "[model::input_stage [spice::env SIGNOFF_NETLIST]]Vctrl vctrl 0 $vctrl\n[ring::bits $band]"
-            append params ".control\n$noise_grid"
-            set columns {{} {} {} {} {} {} {} {}}
-            foreach line [split $levels "\n"] {
-                if {![regexp {^level: at (\S+) of the cycle: (.*)$} $line -> position values] || [llength $values] != 8} {
-                    error "model: garbled level line '$line'"
-                }
-                lappend positions $position
-                set index 0
-                foreach value $values {
-                    lset columns $index [concat [lindex $columns $index] $value]
-                    incr index
-                }
-            }
-            foreach node {o1p o1n o2p o2n o3p o3n o4p o4n} column $columns {
-                append params "compose level_$node values $column\n"
-            }
-            append params ".endc\n"
-            file delete -force [file join $folder ringnoise_common.txt] [file join $folder ringnoise_differential.txt]
-            spice::run_deck model_ringnoise.sp $params
-
-            # Pump noise while on and the detector's reset pulse, at the lock voltage
-            set params ".param vlock=$vctrl\n[loop::trim $code].control\n$noise_grid.endc\n"
-            spice::run_deck model_pumpnoise.sp $params
+            # Device noise at the same point, from bias points before the first kick, and the detector
+            set positions [model::ring_noise $wave $stop [expr {[lindex $kicks 0] - 20e-12}] $band $vctrl $noise_grid]
+            model::pump_noise $vctrl $code $noise_grid
             keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,]]
-            set period 4e-9
-            set reference [format "0 {vdd} %.4g 20p 20p %.4g %.4g" 1e-9 [expr {$period / 2 - 20e-12}] $period]
-            set params ".param vlock=$vctrl\n[loop::trim $code][loop::driver refin ref $reference][loop::driver fbin fb $reference]"
-            append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset vdd = $vdd\nset half = [expr {$vdd / 2}]\n"
-            append params "set low = [expr {0.3 * $vdd}]\nset high = [expr {0.7 * $vdd}]\n.endc\n"
-            set log [spice::run_deck model_pfd.sp $params]
-            foreach name {pfd_reset_ps pfd_slope_v_per_ps pfd_stage_noise_uv} {
-                model::note "$name = [spice::value $log $name]"
-            }
+            model::detector $vctrl $code
         }
         done {
             break

@@ -22,7 +22,7 @@ RELOCK_RUN_S = 2e-6
 
 # Dwell of a walk's first point (from park), of a band's first point, and of the rest.
 # The ring settles with a time constant near 1 ns after a band or control step, and a
-# point dwelt on for 4 ns reads within 0.1 % of one dwelt on for 8 ns.
+# point dwelt on for 4 ns reads within 0.3 % of one dwelt on for 8 ns.
 DWELL_START = 5e-9
 DWELL_BAND = 4.5e-9
 DWELL_POINT = 4e-9
@@ -98,8 +98,8 @@ def _bracket(estimate):
 
 def corner_table(log):
     """The corner's curves: the bands measured across the window, and those measured at vref alone."""
-    vlo, vref, vhi, volts = window(log)
-    return search.filled(log.raw("ring"), vref, len(volts), log.value("vdd_v"), vlo, vhi)
+    vlo, _, vhi, volts = window(log)
+    return search.filled(log.raw("ring"), volts[2], len(volts), log.value("vdd_v"), vlo, vhi)
 
 
 def next_request(log, temperature):

@@ -190,3 +190,51 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
 }
+
+# Noise currents of the ring at 16 points of its cycle, taken from a walk's
+# wave before end; returns the points' positions in the cycle
+proc model::ring_noise {wave stop end band vctrl grid} {
+    set folder [spice::env SIGNOFF_DIR]
+    set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 --ends $end --count 16]
+    set positions {}
+    set columns {{} {} {} {} {} {} {} {}}
+    foreach line [split $levels "\n"] {
+        if {![regexp {^level: at (\S+) of the cycle: (.*)$} $line -> position values] || [llength $values] != 8} {
+            error "model: garbled level line '$line'"
+        }
+        lappend positions $position
+        set index 0
+        foreach value $values {
+            lset columns $index [concat [lindex $columns $index] $value]
+            incr index
+        }
+    }
+    set params "[model::input_stage [spice::env SIGNOFF_NETLIST]]Vctrl vctrl 0 $vctrl\n[ring::bits $band]"
+    append params ".control\n$grid"
+    foreach node {o1p o1n o2p o2n o3p o3n o4p o4n} column $columns {
+        append params "compose level_$node values $column\n"
+    }
+    append params ".endc\n"
+    file delete -force [file join $folder ringnoise_common.txt] [file join $folder ringnoise_differential.txt]
+    spice::run_deck model_ringnoise.sp $params
+    return $positions
+}
+
+# Noise current of the pump with both switches on, at a control voltage and trim code
+proc model::pump_noise {vctrl code grid} {
+    spice::run_deck model_pumpnoise.sp ".param vlock=$vctrl\n[loop::trim $code].control\n$grid.endc\n"
+}
+
+# Reset pulse, output edge slope and settled output noise of the detector
+proc model::detector {vctrl code} {
+    set vdd [spice::env SIGNOFF_VDD]
+    set period 4e-9
+    set reference [format "0 {vdd} %.4g 20p 20p %.4g %.4g" 1e-9 [expr {$period / 2 - 20e-12}] $period]
+    set params ".param vlock=$vctrl\n[loop::trim $code][loop::driver refin ref $reference][loop::driver fbin fb $reference]"
+    append params ".control\nset stop = 13e-9\nset settle = 8.5e-9\nset vdd = $vdd\nset half = [expr {$vdd / 2}]\n"
+    append params "set low = [expr {0.3 * $vdd}]\nset high = [expr {0.7 * $vdd}]\n.endc\n"
+    set log [spice::run_deck model_pfd.sp $params]
+    foreach name {pfd_reset_ps pfd_slope_v_per_ps pfd_stage_noise_uv} {
+        model::note "$name = [spice::value $log $name]"
+    }
+}

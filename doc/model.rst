@@ -1,0 +1,294 @@
+Loop model
+==========
+
+The loop is modelled in the phase domain, in Python with numpy and scipy (model/). There are two forms of
+it. The linear model gives the loop's bandwidth, phase margin and noise transfer at one operating point. The
+reference-cycle plant follows the pins of the logic one reference period at a time, for the logic's bench, for
+relock after standby and for the comparison with the transistors. Both take their numbers from block
+simulations at the corner, which the model bench makes.
+
+Linear loop
+-----------
+
+The loop is the standard charge-pump loop of Gardner ("Charge-Pump Phase-Lock Loops", IEEE Transactions on
+Communications, November 1980), with the filter's ripple capacitor and the detector's sampling added
+(model/loop.py). With the pump current Icp, the oscillator gain Kvco in Hz/V and the ratio N, the open loop is
+
+.. math::
+
+   G(s) = \frac{I_{cp}}{2\pi}\, Z(s)\, \frac{2\pi K_{vco}}{s}\, \frac{1}{N}\, e^{-s T_{ref}/2},
+   \qquad
+   Z(s) = \frac{1 + sRC_1}{s (C_1 + C_2)\left(1 + sR\frac{C_1 C_2}{C_1 + C_2}\right)}
+
+The detector compares the phases once a reference period, and the delay of half a period stands for that
+sampling. The closed loop from the reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the
+frequency at which \|H\| falls to 1/√2 below half the reference frequency, and the phase margin is 180° plus the
+phase of G where \|G\| is 1.
+
+The tests check the model against the closed form of a second-order loop (C2 and the delay removed), against
+the loop budget, and show that a factor of 2 in Icp, Kvco, N, R or the capacitors moves the budget's figures
+out of their tolerance.
+
+.. list-table:: The budget's loop in the model (Icp 41 µA, R 8 kΩ, C1 10 pF, C2 0.5 pF, Kvco/N 167 MHz/V)
+   :header-rows: 1
+
+   * - figure
+     - model
+     - loop budget
+   * - crossover
+     - 8.35 MHz
+     - 8.3 MHz
+   * - closed-loop bandwidth
+     - 13.98 MHz
+     - 13.8 MHz
+   * - phase margin with the sampling delay
+     - 59.3°
+     - 59°
+   * - phase margin without it
+     - 65.3°
+     -
+   * - gain for 10 MHz with slow passives (R × 1.15, C × 1.10, Icp·R kept)
+     - × 0.740
+     - × 0.757
+   * - gain for 20 MHz with fast passives (R × 0.85, C × 0.90)
+     - × 1.363
+     - × 1.394
+
+The model does not reproduce the design review's gain window (DR-8): the stated ends give 10.25 MHz and
+20.54 MHz. The window keeps its width of 1.84, but sits about 2 % lower. The test of DR-8 stays in
+tests/test_loop.py as written and is marked as an expected failure. ``make loop-sweep`` prints the sweep of the
+gain from × 0.70 to × 1.45 with each corner's passives.
+
+.. list-table:: Gain sweep (model, ``make loop-sweep``)
+   :header-rows: 1
+
+   * - gain
+     - tt passives
+     - ss passives
+     - ff passives
+   * - × 0.70
+     - 9.54 MHz, 59.2°
+     - 9.42 MHz, 60.7°
+     - 9.83 MHz, 56.4°
+   * - × 0.757
+     - 10.33 MHz, 59.5°
+     - 10.25 MHz, 60.6°
+     - 10.59 MHz, 56.9°
+   * - × 1.00
+     - 13.98 MHz, 59.3°
+     - 13.97 MHz, 59.3°
+     - 14.10 MHz, 58.0°
+   * - × 1.394
+     - 20.41 MHz, 56.7°
+     - 20.10 MHz, 55.4°
+     - 20.54 MHz, 57.0°
+   * - × 1.45
+     - 21.32 MHz, 56.2°
+     - 20.93 MHz, 54.8°
+     - 21.51 MHz, 56.7°
+
+Noise transfer
+~~~~~~~~~~~~~~
+
+Each noise source reaches the output phase through its own transfer, and the output's phase noise is integrated
+from 10 kHz to 100 MHz at 3 GHz (model/loop.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - transfer to the output phase
+   * - reference, detector and divider edges
+     - N·H(f)
+   * - pump noise current
+     - N·H(f)·2π/Icp
+   * - ring phase noise
+     - 1/(1 + G(f))
+   * - zero resistor's noise voltage
+     - C1/(C1 + C2) / (1 + j2πfRC1C2/(C1 + C2)) · Kvco/f · 1/(1 + G(f))
+
+Reference-cycle plant
+---------------------
+
+``model.cycle.Plant`` holds the bias, ring, divider, detector, pump and filter. Each call of ``edge(pins)``
+starts at a rising ref edge with the pins that the logic drives from that edge, advances one reference period
+and returns the times of the fb rising edges in it. The filter is solved exactly for the constant current of
+each piece of the period, so a pump pulse of any width and the preset's approach through the switch are exact.
+The ring's phase is integrated through the period from the band table, the divider counts its ckd edges, and the
+detector is a three-state machine that the pump follows.
+
+.. list-table:: Plant behaviour
+   :header-rows: 1
+
+   * - pins
+     - what the plant does
+   * - vc_lo, vc_mid or vc_hi, pump off
+     - vctrl approaches vlo, vref or vhi through the preset switch's resistance
+   * - ring_en and bias_en high
+     - the ring runs at f(band, vctrl) from wake_s after they rise; band 0 does not run
+   * - div_rst_n low
+     - fb is held; a rise, taken on a ref edge, releases the chain on the second ckd edge after it, and fb
+       rises N ckd periods and fb_delay_s later
+   * - pump_en high
+     - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve
+   * - pump off and no preset
+     - vctrl drifts with the hold leakage
+
+The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
+that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
+distance, because the frequency follows the number of enabled slices.
+
+.. list-table:: Interface of model.cycle
+   :header-rows: 1
+
+   * - name
+     - meaning
+   * - ``Plant(bands, parameters, vctrl_v=0.0)``
+     - a plant at rest with its filter at vctrl_v
+   * - ``edge(pins)``
+     - one reference period; pins are band, ratio, trim, pump_en, ring_en, bias_en, div_rst_n, vc_lo, vc_mid,
+       vc_hi. Two presets at once, or a preset with the pump on, raise ``PinError``
+   * - ``vctrl_v``, ``frequency_hz``, ``phase_error_s``
+     - the control voltage, the ring's frequency (zero while stopped or waking), and the fb edge nearest the
+       last ref edge less that edge (None with no fb edge within half a period)
+   * - ``disturb(frequency_scale, phase_s, vctrl_step_v)``
+     - moves the ring's curve, its phase or vctrl
+   * - ``start_in_lock(band, ratio, trim, vctrl_v, phase_error_s)``
+     - the ring running at vctrl_v and the next fb edge phase_error_s after the next ref edge
+   * - ``LoopParameters``
+     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, fref_hz, vref_v and icp_curve;
+       ``nominal()`` gives the loop budget's values and ``from_log()`` reads the model bench's log
+
+Pump trim
+---------
+
+The logic sets the pump's trim code k from the spread S of fb counts over 256 reference cycles between vctrl
+preset at vhi and at vlo, in the band that the search chose. k is the code from 0 to 7 that minimises
+\|(5 + k)·S − 8·S_T\|, ties going to the smaller code, and S below S_T/4 ends in CAL_FAIL (model/trim.py). The
+trimmed pump current times the spread then stays near a fixed product, and the spread measures Kvco/N over the
+window.
+
+S_T is derived from the model bench's logs at the three corners: ``make model-corners`` runs the bench at each
+and then ``python -m model.trim`` with the three logs. Each log carries a ``trim:`` line a ratio, with the
+spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
+geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
+with vctrl somewhere, which no code can help. S_T stays at 51 (Kvco/f of 0.67 /V over 0.30 V) for now. With
+the blocks as they are, the derivation picks 44 only so that two bands at ss that hardly tune avoid CAL_FAIL,
+and no value centres the bands, because the gain varies by about two within one band. Run the derivation again
+once the ring and fold hold the gain window.
+
+Model bench
+-----------
+
+The model bench (``signoff sim signoff/vane_quad.toml model --corner CORNER``, benches/model.tcl) measures the
+blocks at the corner from the netlist that signoff writes, then runs the model (``python -m model.bench``). The
+bench asks the model what to measure next: the model plans the ring's walks from what has been measured so far,
+and the Tcl script runs them. Every measured point is printed, so the log holds every number that the model
+uses, and one reader (model/figures.py) takes them from it and fails on a missing or garbled one.
+
+.. list-table:: Measurements of the model bench
+   :header-rows: 1
+
+   * - deck
+     - what it gives
+   * - benches/model_filter.sp
+     - R, C1 and C2 fitted to vq_lpf's impedance at 10 kHz, 50 MHz and 100 MHz
+   * - benches/model_pump.sp
+     - vlo, vref and vhi; the pump current (mean of up and down) from 0.15 V to vdd − 0.15 V at trim code 3;
+       the ratio of code 7 to code 3; the preset switch's resistance; the hold leakage at 125 °C
+   * - benches/model_walk.sp, first point
+     - the ring's frequency in band 10 at vref, and its wake-up from park by en (the time until each period
+       stays within 1 % of the settled one)
+   * - model_walk.sp, corner walks
+     - vref in the two bands around the estimate for every N from 8 to 15, then five points across the window
+       in each band that the search picks
+   * - model_walk.sp, drift walks
+     - at each other temperature end, one point a ratio at the corner's lock voltage
+   * - model_walk.sp with kicks (tt)
+     - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
+   * - benches/model_ringnoise.sp (tt)
+     - the common and differential noise currents of stage 1 at 16 points of the cycle
+   * - benches/model_pumpnoise.sp, benches/model_pfd.sp (tt)
+     - the pump's noise current with both switches on, at the N = 12 code; the detector's reset pulse, its
+       output edge's slope, and the noise of a copy of its output inverter settled before its edge
+
+The walk runs bias and ring as wired in vq_pll. Each ring node carries the input stages of two output buffers,
+cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and the first inverters), with
+repeated instances merged into one device of their summed fins. At tt, band 10 and 0.35 V, this load gives
+3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time. The ring settles with
+a time constant near 1 ns after a step of band or control, so a point is timed over its last two periods after
+4 ns (4.5 ns at a band's first point and 5 ns from park). Over the 15 points of bands 9 to 11 at tt this reads
+within 0.3 % of a walk with 8 ns at every point, and 11 of them within 0.1 %. With 3 ns a point, the same points
+read up to 1.3 % low.
+
+The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
+reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
+across the window, scaled to its frequency at vref.
+
+Figures
+~~~~~~~
+
+.. list-table:: Rows of the model bench
+   :header-rows: 1
+
+   * - figure
+     - how it is taken
+   * - bw_min_mhz, bw_max_mhz, pm_min_deg
+     - For every N from 8 to 15, the band the search picks and the trim code that the logic takes in it,
+       the loop at 27 points across the window: 25 even steps, vref and the peak of Kvco·Icp/N. Kvco is the
+       slope of a shape-preserving fit through the band's five points, Icp the pump curve at the code.
+       A point where the band falls with vctrl has no loop and counts as zero
+   * - kicp_spread
+     - Kvco·Icp/N, greatest over least over the same points, with the trim; not printed when it reaches zero
+   * - drift_margin_mv
+     - The search at one temperature end and the lock at the other. The curves at the other end are the
+       corner's, scaled band by band through the point taken there; at tt, both ends are scaled the same way,
+       and both directions count. The least distance of the locked vctrl from vlo or vhi, negative outside
+   * - relock_us
+     - The plant locked at every N, then 100 µs of standby (pump off, ring off, divider held) with the hold
+       leakage at 125 °C at the locked vctrl, then the sequencer's wake: the ring on, 16 cycles later the
+       divider released and the pump on, and the time from leaving standby until the phase error stays within
+       20 ps. The worst N is printed
+   * - jitter_ps (tt)
+     - The estimate described below; other corners print that it is not estimated there
+   * - cal_fail_ratios
+     - N that no band reaches, or whose band counts a spread under S_T/4
+
+Jitter estimate
+~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an
+estimate from simulated sensitivities and device noise. The ring's impulse sensitivity follows Hajimiri and
+Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits,
+February 1998, Sections II and III). Each kick gives the phase advance per charge at its point of the cycle,
+taken from the edges before the kick and those from two periods after it. o1n sees o1p's sensitivity half a
+cycle later, so a stage's common noise current sees their sum and its differential current their difference.
+Those currents come from .noise with every ring node held at its level at 16 points of the cycle. Noise at a low
+offset reaches the phase through the mean of the sensitivity over the cycle, and white noise near the harmonics
+through the rest of its mean square. The four stages are taken as alike and uncorrelated.
+
+The pump's noise is taken with both switches on, as in the detector's reset pulse, and weighted by the pulse's
+share of the period. The zero resistor adds 4kTR. The detector and divider are taken as twelve switching stages
+(three each in the ckd buffer, the divider's output and each side of the detector), each with the noise of a
+settled output over its edge's slope. The reference has an assumed floor of −150 dBc/Hz, stated in the
+datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last run at tt.
+
+.. image:: plots/phase_noise.png
+
+Comparison with the transistors
+-------------------------------
+
+The loop bench starts the plant as run transistor_hold starts: the same band, trim code 3 and preset voltage,
+the ring curve and pump currents that the loop bench measured, its own filter measurement, fb 60 ps late, and
+the pump on from the second ref edge. ``python -m model.step`` compares the two runs' phase errors ref edge by
+ref edge, from the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over
+the RMS of the transistors' error.
+
+What the model leaves out
+-------------------------
+
+- The ring's settling after a step of control (about 1 ns) is a pole near 160 MHz in Kvco, which costs about 3°
+  of phase margin at 8 MHz. The linear model leaves it out.
+- The pump's net charge at zero phase error, and so the static phase offset, is not in the plant.
+- Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
+- The drift walk takes one point a ratio, so the curve's shape at the other temperature is the corner's.

@@ -1,0 +1,72 @@
+"""Model bench procedures on made-up netlists"""
+
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+BUFFER = """* cells
+.subckt vq_other vdd vss a
+Nx a a vss vss nmos_lvt l=20n nfin=1
+.ends vq_other
+.subckt vq_cml2cmos vdd vss iref inp inn out
+Nbias iref iref vss vss nmos_lvt l=40n nfin=1
+Ntail1 tail iref vss vss nmos_lvt l=40n nfin=5
+Ntail2 tail iref vss vss nmos_lvt l=40n nfin=5
+Ninp1 diffn inp tail vss nmos_lvt l=20n nfin=1
+Ninp2 diffn inp tail vss nmos_lvt l=20n nfin=1
+Ninn1 diffp inn tail vss nmos_lvt l=20n nfin=1
+Ninn2 diffp inn tail vss nmos_lvt l=20n nfin=1
+Rloadp vdd diffp {6k*rspread}
+Rloadn vdd diffn {6k*rspread}
+Nlatchpn1 latchp diffn vss vss nmos_lvt l=20n nfin=2
+Nlatchpp1 latchp diffn vdd vdd pmos_lvt l=20n nfin=1
+Ndriven1 drive latchp vss vss nmos_lvt l=20n nfin=2
+Noutn1 out drive vss vss nmos_lvt l=20n nfin=4
+Cw1 tail vss {cwire}
+Cw4 latchp vss {cwire}
+.ends vq_cml2cmos
+"""
+
+
+def tcl(script, tmp_path):
+    path = tmp_path / "script.tcl"
+    path.write_text("source benches/lib/spice.tcl\nsource benches/lib/model.tcl\n" + script)
+    return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=30)
+
+
+def test_input_stage_keeps_what_loads_the_ring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BUFFER)
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.strip().splitlines()
+    print("\n".join(lines))
+    assert lines[0] == ".subckt vq_cml2cmos_input vdd vss iref inp inn out"
+    assert lines[-1] == ".ends vq_cml2cmos_input"
+    body = lines[1:-1]
+    names = sorted(line.split()[0] for line in body)
+    assert names == ["Cw1", "Nbias", "Ninn2", "Ninp2", "Nlatchpn1", "Nlatchpp1", "Ntail2", "Rloadn", "Rloadp"]
+    # repeated instances merge into one device of their summed fins
+    assert "Ninp2 diffn inp tail vss nmos_lvt l=20n nfin=2" in body
+    assert "Ntail2 tail iref vss vss nmos_lvt l=40n nfin=10" in body
+
+
+def test_input_stage_without_the_buffer_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BUFFER.split(".subckt vq_cml2cmos")[0])
+    done = tcl(f"model::input_stage {netlist}", tmp_path)
+    assert done.returncode != 0
+    assert "no vq_cml2cmos" in done.stderr
+
+
+@pytest.mark.parametrize("times,levels,expected", [
+    ("{0 1e-9 2e-9}", "{0.2 0.2 0.5}", "pwl(0 0.2 2e-09 0.2 2.02e-09 0.5)"),
+    ("{0 1e-9 2e-9}", "{0 0.7 0}", "pwl(0 0 1e-09 0 1.02e-09 0.7 2e-09 0.7 2.02e-09 0)"),
+])
+def test_pwl_steps_only_where_the_level_changes(tmp_path, times, levels, expected):
+    done = tcl(f"puts [model::pwl {times} {levels}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == expected
