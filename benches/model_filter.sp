@@ -2,7 +2,8 @@
 *
 * vq_lpf fed by a test current at a low frequency and two high ones. To run it by
 * hand, cd to a model bench run folder (it holds header.spice, cells.spice and
-* params.spice) and type
+* params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_filter.sp
 .include header.spice
 .include cells.spice

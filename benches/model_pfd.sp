@@ -4,7 +4,8 @@
 * by the pump's switches, for the reset pulse and the slope of its output inverter,
 * and a copy of that inverter, settled before its edge, for its noise. To run it by
 * hand, cd to a model bench run folder (it holds header.spice, cells.spice and
-* params.spice) and type
+* params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_pfd.sp
 .include header.spice
 .include cells.spice

@@ -4,7 +4,8 @@
 * ratio at code 7, the preset switch's resistance and the hold leakage at 125 C.
 * The trim sources come from params.spice. To run it by hand,
 * cd to a model bench run folder (it holds header.spice, cells.spice and
-* params.spice) and type
+* params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_pump.sp
 .include header.spice
 .include cells.spice

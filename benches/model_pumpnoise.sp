@@ -3,7 +3,8 @@
 * Bias, fold and pump with up and dn held high, as during the detector's reset pulse,
 * and vctrl held at the lock voltage by a source whose current noise is read through a
 * 1 Ohm transresistance. To run it by hand, cd to a model bench run folder (it holds
-* header.spice, cells.spice and params.spice) and type
+* header.spice, cells.spice and params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_pumpnoise.sp
 .include header.spice
 .include cells.spice

@@ -4,7 +4,8 @@
 * by a source at the levels of one point of the cycle, in turn. The common and
 * differential halves of the noise currents into o1p and o1n are read through 0.5 Ohm
 * transresistances. To run it by hand, cd to a model bench run folder (it holds
-* header.spice, cells.spice and params.spice) and type
+* header.spice, cells.spice and params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_ringnoise.sp
 .include header.spice
 .include cells.spice

@@ -3,7 +3,8 @@
 * Bias and ring as wired in vq_pll, every ring node loaded by the input stages of
 * two output buffers, started from park by en and walked through band and control
 * points by the sources in params.spice. To run it by hand, cd to a model bench run
-* folder (it holds header.spice, cells.spice and params.spice) and type
+* folder (it holds header.spice, cells.spice and params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
+* writes beside the run folders,
 *   ngspice -b <project>/benches/model_walk.sp
 .include header.spice
 .include cells.spice
