@@ -89,12 +89,19 @@ foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_ste
     spice::figure $name [dict get $hold $name]
 }
 
-# Compare the model with run transistor_hold, cycle by cycle, on this bench's own curve, pump currents and filter
+# Compare the model with run transistor_hold, cycle by cycle, on this bench's own curve, pump currents, filter
+# and the static offset that run settle ends on
 spice::run_deck model_filter.sp ""
 set passives [measured [list filter $folder] measure.blocks]
 set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
     [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
+set offset 0
+if {[dict exists $settle static_offset_ps]} {
+    set offset [expr {[dict get $settle static_offset_ps] * 1e-12}]
+} else {
+    puts "loop: run settle printed no static offset, so the model takes none"
+}
 set agreement [measured [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --vstart $vstart \
-    --volts [join $points ,] --ghz [join $curve ,] --icp [join $pump(fold) ,] --filter $filter] model.step]
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $pump(fold) ,] --filter $filter --offset=$offset] model.step]
 puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' from its first cycle with the pump on"
 spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]

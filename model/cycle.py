@@ -19,7 +19,9 @@ class PinError(ValueError):
 
 @dataclasses.dataclass
 class LoopParameters:
-    """Loop values in SI units. icp_a and icp_curve are the pump current at trim code 3."""
+    """Loop values in SI units. icp_a and icp_curve are the pump current at trim code 3, and
+    static_offset_s is the phase error (fb less ref) at which the detector and pump put no net
+    charge into the filter."""
 
     icp_a: float = 41e-6
     r_ohm: float = 8e3
@@ -29,6 +31,7 @@ class LoopParameters:
     wake_s: float = 3e-9
     preset_ohm: float = 10e3
     fb_delay_s: float = 56e-12
+    static_offset_s: float = 0.0
     fref_hz: float = 250e6
     vref_v: float | None = None
     icp_curve: tuple = ()
@@ -38,7 +41,7 @@ class LoopParameters:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
-        for name in ("leakage_a", "wake_s", "fb_delay_s"):
+        for name in ("leakage_a", "wake_s", "fb_delay_s", "static_offset_s"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ValueError(f"{name} must be a finite number, not {value!r}")
@@ -244,8 +247,8 @@ class Plant:
         self._next_fb = crossing + ratio
         self._pending = []
         self._detector = 0
-        if phase_error_s >= 0:
-            self._pending.append(start + phase_error_s)
+        if phase_error_s - self.parameters.static_offset_s >= 0:
+            self._pending.append((start + phase_error_s - self.parameters.static_offset_s, start + phase_error_s))
         else:
             self._feedback.append(start + phase_error_s)
             self._detector = -1
@@ -277,8 +280,8 @@ class Plant:
         edges = []
         time = start
         while True:
-            while self._pending and self._pending[0] <= time and time < stop:
-                edge = self._pending.pop(0)
+            while self._pending and self._pending[0][0] <= time and time < stop:
+                _, edge = self._pending.pop(0)
                 edges.append(edge - start)
                 self._feedback.append(edge)
                 self._detector = 0 if self._detector > 0 else -1
@@ -286,7 +289,7 @@ class Plant:
                 break
             boundary = stop
             if self._pending:
-                boundary = min(boundary, self._pending[0])
+                boundary = min(boundary, self._pending[0][0])
             if self._ring_start is not None and time < self._ring_start < boundary:
                 boundary = self._ring_start
             time = self._integrate(time, boundary, pins)
@@ -331,8 +334,11 @@ class Plant:
             if self._next_fb is not None and self._theta + advance >= self._next_fb:
                 fraction = self._crossing(self._next_fb - self._theta, span, f0, f1, f2)
                 crossing = begin + fraction * span
-                landing = crossing + self.parameters.fb_delay_s
-                bisect.insort(self._pending, landing)
+                edge = crossing + self.parameters.fb_delay_s
+                # An offset larger than fb_delay_s could put the detector's edge before this
+                # piece began; it is then taken at the piece's start.
+                landing = max(edge - self.parameters.static_offset_s, begin)
+                bisect.insort(self._pending, (landing, edge))
                 self._next_fb += ratio
                 if landing < end:
                     part = landing - begin

@@ -66,6 +66,8 @@ def main(argv=None):
     parser.add_argument("--icp", required=True, help="the pump current at those voltages, A")
     parser.add_argument("--filter", required=True, help="R (Ohm), C1 and C2 (F) of the loop filter")
     parser.add_argument("--enable", type=int, default=1, help="the first ref edge with the pump on")
+    parser.add_argument("--offset", type=float, default=0.0,
+                        help="static phase offset of the loop in lock, s (fb less ref), from its settling run")
     arguments = parser.parse_args(argv)
     try:
         volts = _pairs(arguments.volts, "control voltages")
@@ -80,7 +82,7 @@ def main(argv=None):
         bands = BandTable({arguments.band: [(v, f * 1e9) for v, f in zip(volts, ghz)]},
                           vdd=arguments.vdd, vlo=min(volts), vhi=max(volts))
         parameters = LoopParameters(icp_a=icp[len(icp) // 2], r_ohm=resistor, c1_f=c1, c2_f=c2,
-                                    icp_curve=tuple(zip(volts, icp)))
+                                    icp_curve=tuple(zip(volts, icp)), static_offset_s=arguments.offset)
         columns = waveform.read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
         waveform.reaches(columns["ref"][0], arguments.stop)
         level = arguments.vdd / 2

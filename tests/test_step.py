@@ -104,3 +104,10 @@ def test_command_line_with_a_short_wave_fails(tmp_path):
     path = tmp_path / "hold.txt"
     stop = wave(path, response(LoopParameters()))
     assert step.main(arguments(path, stop * 2)) == 1
+
+
+def test_static_offset_sets_where_the_model_settles():
+    errors = step.model_errors(table(), LoopParameters(static_offset_s=-7e-12), 10, 12, 3, 0.35, 60e-12, 400)
+    assert errors[-1] == pytest.approx(-7e-12, abs=0.2e-12)
+    errors = step.model_errors(table(), LoopParameters(static_offset_s=5e-12), 10, 12, 3, 0.35, -30e-12, 400)
+    assert errors[-1] == pytest.approx(5e-12, abs=0.2e-12)
