@@ -133,6 +133,9 @@ detector is a three-state machine that the pump follows.
      - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve
    * - pump off and no preset
      - vctrl drifts with the hold leakage
+   * - static_offset_s set
+     - the detector sees fb that much earlier, so the loop settles where fb trails ref by static_offset_s,
+       as a pump with net charge at zero phase error does
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
@@ -156,8 +159,8 @@ distance, because the frequency follows the number of enabled slices.
    * - ``start_in_lock(band, ratio, trim, vctrl_v, phase_error_s)``
      - the ring running at vctrl_v and the next fb edge phase_error_s after the next ref edge
    * - ``LoopParameters``
-     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, fref_hz, vref_v and icp_curve;
-       ``nominal()`` gives the loop budget's values and ``from_log()`` reads the model bench's log
+     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, static_offset_s, fref_hz, vref_v
+       and icp_curve; ``nominal()`` gives the loop budget's values and ``from_log()`` reads the model bench's log
 
 Pump trim
 ---------
@@ -275,20 +278,173 @@ datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last ru
 
 .. image:: plots/phase_noise.png
 
+Results
+-------
+
+Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
+CORNER``, with vq_fold's trim and today's ring. The limits are the specification's.
+
+.. list-table:: Rows of the model bench (model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - row
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - bw_min_mhz
+     - 6.24 (missed)
+     - 0 (missed)
+     - 5.74 (missed)
+     - 10 or more
+   * - bw_max_mhz
+     - 14.47
+     - 32.09 (missed)
+     - 21.01 (missed)
+     - 20 or less
+   * - pm_min_deg
+     - 55.48
+     - 0 (missed)
+     - 48.52 (missed)
+     - 50 or more
+   * - kicp_spread
+     - 2.32
+     - no value
+     - 3.84
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - −66.6 (missed)
+     - −1288 (missed)
+     - +86.3
+     - 0 or more
+   * - relock_us
+     - 0.256
+     - 0.416
+     - 0.204
+     - 0.5 or less
+   * - jitter_ps
+     - 7.06 (missed)
+     - not estimated
+     - not estimated
+     - 5 or less at tt (3.5 stretch)
+   * - cal_fail_ratios
+     - 0
+     - 3 (N = 13, 14, 15)
+     - 0
+     -
+
+The bandwidth rows miss because the bandwidth varies by 1.6 to 2.1 across the window within each band at tt,
+about as wide as the whole limit. The ring's Kvco at vlo is about half of its peak near 0.33 V to 0.38 V (1.5
+against 3.2 GHz/V in band 10), while the pump current at vlo is only 1.4 times its dip at vref. The trim code
+moves each band's whole range and cannot narrow it, and with S_T at 51 it takes codes 0 to 3 at tt, which puts
+the ranges at 6 to 14.5 MHz. At ss the ring does not rise with vctrl at the bottom of the window in bands 9 and
+15, several bands run slower than the band below, and no band reaches 3.75 GHz, so three ratios end in
+CAL_FAIL. The drift rows miss because, at a fixed band and vctrl, the ring runs 6.5 % faster at −40 °C and 3.7 %
+slower at 125 °C than at 25 °C (band 10 at 0.343 V), which the tuning range of one band cannot cover together
+with half a band step.
+
+.. list-table:: Jitter at 3 GHz by source, tt (model estimate)
+   :header-rows: 1
+
+   * - source
+     - jitter
+     - share of the variance
+   * - ring
+     - 6.96 ps
+     - 97.4 %
+   * - zero resistor
+     - 0.99 ps
+     - 2.0 %
+   * - pump and fold
+     - 0.56 ps
+     - 0.6 %
+   * - reference (−150 dBc/Hz floor)
+     - 0.11 ps
+     - 0.0 %
+   * - detector and divider
+     - 0.06 ps
+     - 0.0 %
+   * - total
+     - 7.06 ps
+     -
+
+Within the ring's share, the stages' common noise currents give 5.3 ps, mostly the low-frequency noise of the
+tail currents that the mean of the common sensitivity carries into the phase (2.2 ps with their white level
+alone), and the differential currents give 4.5 ps, nearly all of it white. The output's phase noise peaks near
+−91 dBc/Hz at 4 MHz, near the loop's bandwidth at that lock point (7.1 to 12.3 MHz across the window for
+N = 12).
+
+.. list-table:: CPU of the model bench (one ngspice thread)
+   :header-rows: 1
+
+   * - corner
+     - CPU
+     - ring walks
+   * - tt_0p70v_25c
+     - 691 s
+     - six walks and the kick run, 263 ns simulated
+   * - ss_0p665v_125c
+     - 688 s
+     - 24 bands at vref over five walks, 7 bands across the window, one drift walk
+   * - ff_0p735v_m40c
+     - 404 s
+     - four walks
+   * - tt_0p70v_25c with fault_circuit_model
+     - 719 s
+     -
+
+fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. The model bench still runs to its end, and its
+jitter at tt rises from 7.06 ps to 13.44 ps (bandwidth 4.35 to 6.93 MHz, phase margin 16.3°, relock 0.79 µs).
+While the clean jitter misses 5 ps, the fault cannot turn a passing row into a failing one.
+
 Comparison with the transistors
 -------------------------------
 
 The loop bench starts the plant as run transistor_hold starts: the same band, trim code 3 and preset voltage,
-the ring curve and pump currents that the loop bench measured, its own filter measurement, fb 60 ps late, and
-the pump on from the second ref edge. ``python -m model.step`` compares the two runs' phase errors ref edge by
-ref edge, from the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over
-the RMS of the transistors' error.
+the ring curve and pump currents that the loop bench measured, its own filter measurement, fb as late as in the
+run's first cycle, and the pump on from the second ref edge. The plant's static offset is the mean phase error
+that run settle ends on. ``python -m model.step`` compares the two runs' phase errors ref edge by ref edge, from
+the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over the RMS of the
+transistors' error.
+
+The comparison was tried on one transistor_hold wave at tt, from the loop bench's own steps without run settle
+and with pump_en stepped by an ideal source, because with the enable's driver the run's operating point did
+not converge at that preset. The model read 22.9 % without a static offset and 4.6 % with −7.4 ps, the offset
+that run settle gave at tt in an earlier run of the loop bench. It has not been run in the loop bench itself.
+
+.. list-table:: Phase error after a 38 ps start, tt, band 10, N = 12 (transistors and model)
+   :header-rows: 1
+
+   * - ref edge
+     - transistors
+     - model, offset −7.4 ps
+     - model, no offset
+   * - 1
+     - +37.4 ps
+     - +38.2 ps
+     - +38.2 ps
+   * - 3
+     - +25.7 ps
+     - +24.9 ps
+     - +27.1 ps
+   * - 5
+     - +11.3 ps
+     - +11.1 ps
+     - +15.5 ps
+   * - 7
+     - +1.1 ps
+     - +0.9 ps
+     - +6.9 ps
+   * - 10
+     - −6.4 ps
+     - −8.4 ps
+     - −0.8 ps
 
 What the model leaves out
 -------------------------
 
 - The ring's settling after a step of control (about 1 ns) is a pole near 160 MHz in Kvco, which costs about 3°
   of phase margin at 8 MHz. The linear model leaves it out.
-- The pump's net charge at zero phase error, and so the static phase offset, is not in the plant.
+- The model bench does not measure the static phase offset, so its relock figure takes none.
 - Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
 - The drift walk takes one point a ratio, so the curve's shape at the other temperature is the corner's.
