@@ -58,8 +58,11 @@ for {set step 1} {$step <= 12} {incr step} {
             }
             set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}]]
             if {$name eq "ring_first"} {
-                keep [exec python3 -m measure.walk wake [dict get $result wave] --stop [dict get $result stop] \
-                    --enable [dict get $result enable] --ends [lindex [dict get $result ends] 0]]
+                set wave [dict get $result wave]
+                set ends [dict get $result ends]
+                keep [exec python3 -m measure.walk wake $wave --stop [dict get $result stop] \
+                    --enable [dict get $result enable] --ends [lindex $ends 0]]
+                keep [exec python3 -m measure.walk settle $wave --stop [dict get $result stop] --ends [join $ends ,]]
             }
         }
         isf {

@@ -52,6 +52,20 @@ def wake_time(time, signal, enable_s, end_s, tolerance=0.01):
     return float(edges[outside[-1] + 1] - enable_s)
 
 
+def settling(time, signal, step_s, end_s, tolerance=1e-3):
+    """Time after a step at step_s from which the frequency over every two periods stays within
+    tolerance of the frequency over the last two periods before end_s."""
+    edges = crossings(time, signal, 0.0)
+    edges = edges[(edges > step_s) & (edges <= end_s)]
+    if edges.size < 6:
+        raise MeasureError(f"only {edges.size} rising edges between {step_s:g} and {end_s:g} s")
+    frequencies = 2 / (edges[2:] - edges[:-2])
+    outside = np.flatnonzero(np.abs(frequencies / frequencies[-1] - 1) > tolerance)
+    if outside.size == 0:
+        return float(edges[0] - step_s)
+    return float(edges[outside[-1] + 2] - step_s)
+
+
 def impulse_sensitivity(time, signal, kicks, charge_c, fit=2, wait=2, guard=15e-12):
     """Phase advance per kick charge (rad/C) against the kick's phase in the cycle (0..1).
 
@@ -103,7 +117,7 @@ def _numbers(text, what):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="ring walk measurements")
-    parser.add_argument("command", choices=["points", "wake", "isf", "levels"])
+    parser.add_argument("command", choices=["points", "wake", "settle", "isf", "levels"])
     parser.add_argument("file", help="wrdata file of the eight ring nodes")
     parser.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
     parser.add_argument("--ends", default="", help="end times of the points, s, comma separated")
@@ -130,6 +144,12 @@ def main(argv=None):
                 raise MeasureError("wake needs --enable and --ends")
             delay = wake_time(time, difference, arguments.enable, _numbers(arguments.ends, "end times")[0])
             print(f"wake_ns = {delay * 1e9:.4f}")
+        elif arguments.command == "settle":
+            ends = _numbers(arguments.ends, "end times")
+            if len(ends) != 3:
+                raise MeasureError("settle needs the ends of three points: from park, after a control step and after a band step")
+            for name, step, end in (("control", ends[0], ends[1]), ("band", ends[1], ends[2])):
+                print(f"settle_{name}_ns = {settling(time, difference, step, end) * 1e9:.4f}")
         elif arguments.command == "isf":
             if not arguments.charge:
                 raise MeasureError("isf needs --charge")

@@ -20,12 +20,14 @@ REFERENCE_FLOOR_DBC = -150.0
 STANDBY_S = 100e-6
 RELOCK_RUN_S = 2e-6
 
-# Dwell of a walk's first point (from park), of a band's first point, and of the rest.
-# The ring settles with a time constant near 1 ns after a band or control step, and a
-# point dwelt on for 4 ns reads within 0.3 % of one dwelt on for 8 ns.
+# Dwell of a walk's first point (from park), and of the first walk's two probes of the
+# settling after a control step and after a band step. Later points dwell for the
+# settling measured there and two periods at 2 GHz, within the bounds.
 DWELL_START = 5e-9
-DWELL_BAND = 4.5e-9
-DWELL_POINT = 4e-9
+DWELL_PROBE = 4.5e-9
+DWELL_TIMING = 1e-9
+DWELL_LEAST = 1.5e-9
+DWELL_MOST = 5e-9
 
 # Impulse sensitivity: kicks into o1p, spaced by four periods and a fraction
 KICKS = 20
@@ -71,15 +73,26 @@ def _has(points, volts):
     return round(volts, 6) in points
 
 
-def _walk(name, temperature, points):
-    """Request text of a walk; the first point starts from park, a band's first point settles longer."""
+def dwells(log):
+    """Dwell of a point after a band step and after a control step alone, from the settling
+    that the first walk measured."""
+    found = []
+    for name in ("settle_band_ns", "settle_control_ns"):
+        dwell = log.value(name) * 1e-9 + DWELL_TIMING
+        found.append(min(max(dwell, DWELL_LEAST), DWELL_MOST))
+    return tuple(found)
+
+
+def _walk(name, temperature, points, band_dwell=None, point_dwell=None):
+    """Request text of a walk; the first point starts from park, a band's first point settles
+    as after a band step and the rest as after a control step, unless a point names its dwell."""
     items = []
     previous = None
     for index, (band, volts, dwell) in enumerate(points):
         if index == 0:
             dwell = DWELL_START
         elif dwell is None:
-            dwell = DWELL_BAND if band != previous else DWELL_POINT
+            dwell = band_dwell if band != previous else point_dwell
         items.append(f"{band}:{volts:.3f}:{dwell:.3g}")
         previous = band
     where = "corner" if temperature is None else f"{temperature:g}"
@@ -107,16 +120,18 @@ def next_request(log, temperature):
     vlo, vref, vhi, volts = window(log)
     raw = log.raw("ring")
 
-    # First point, from park: plans the bands and times the wake-up
+    # First walk, from park: plans the bands and times the wake-up and the settling
     if not raw:
-        return _walk("ring_first", None, [(FIRST_GUESS, volts[2], None)])
+        return _walk("ring_first", None, [(FIRST_GUESS, volts[2], None), (FIRST_GUESS, volts[4], DWELL_PROBE),
+                                          (FIRST_GUESS + 1, volts[4], DWELL_PROBE)])
+    band_dwell, point_dwell = dwells(log)
 
     # vref of the two codes around the estimate for every target
     at_vref = {band: points[volts[2]] for band, points in raw.items() if _has(points, volts[2])}
     wanted = set()
     for _, target in targets():
         wanted |= _bracket(_estimate(at_vref, target))
-    missing = [(band, volts[2], DWELL_BAND) for band in sorted(wanted - set(at_vref))]
+    missing = [(band, volts[2], band_dwell) for band in sorted(wanted - set(at_vref))]
     if missing:
         return _walk("ring_vref", None, missing)
 
@@ -124,7 +139,7 @@ def next_request(log, temperature):
     picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
     missing = [(band, point, None) for band in picks for point in volts if not _has(raw[band], point)]
     if missing:
-        return _walk("ring_window", None, missing)
+        return _walk("ring_window", None, missing, band_dwell, point_dwell)
 
     # One point a ratio at each other temperature, at the corner's lock voltage
     corner = corner_table(log)
@@ -137,7 +152,7 @@ def next_request(log, temperature):
                 continue
             locked = round(min(max(search.lock_voltage(corner, band, target), vlo), vhi), 3)
             if not _has(taken.get(band, {}), locked):
-                points.append((band, locked, DWELL_BAND))
+                points.append((band, locked, max(band_dwell, point_dwell)))
         if points:
             return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points)
 

@@ -20,7 +20,7 @@ def frequency(band, volts, scale=1.0):
 def base():
     lines = ["vdd_v = 0.7", "vlo_v = 0.2", "vref_v = 0.35", "vhi_v = 0.5", "filter_r_ohm = 8000",
              "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1",
-             "trim_ratio_7 = 1.5"]
+             "trim_ratio_7 = 1.5", "settle_band_ns = 0.8", "settle_control_ns = 2.5"]
     lines += [f"pump: at {volts:.3f} V: 41.000 uA" for volts in np.arange(0.15, 0.551, 0.05)]
     lines += [f"leak: at {volts:.3f} V: -0.05000 nA" for volts in np.arange(0.15, 0.551, 0.05)]
     return lines
@@ -64,10 +64,19 @@ def points(text):
     return [tuple(float(value) for value in item.split(":")) for item in text.split()[3].split(",")]
 
 
-def test_first_point_is_the_guess_at_vref():
+def test_first_walk_takes_the_guess_at_vref_and_two_probes_of_settling():
     found = request(base())
     assert found.startswith("walk ring_first corner ")
-    assert points(found) == [(10, 0.35, 5e-9)]
+    assert points(found) == [(10, 0.35, 5e-9), (10, 0.5, bench.DWELL_PROBE), (11, 0.5, bench.DWELL_PROBE)]
+
+
+def test_dwells_follow_the_measured_settling_within_bounds():
+    log = BenchLog("\n".join(base()))
+    assert bench.dwells(log) == pytest.approx((1.8e-9, 3.5e-9))
+    slow = BenchLog("\n".join(base() + ["settle_band_ns = 9", "settle_control_ns = 0.1"]))
+    assert bench.dwells(slow) == pytest.approx((bench.DWELL_MOST, bench.DWELL_LEAST))
+    with pytest.raises(Exception):
+        bench.dwells(BenchLog("\n".join(line for line in base() if not line.startswith("settle_band"))))
 
 
 def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
@@ -76,7 +85,7 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     walked = points(found)
     assert [int(band) for band, _, _ in walked] == [6, 7, 8, 9, 11, 12, 13]
     assert all(volts == 0.35 for _, volts, _ in walked)
-    assert walked[0][2] == bench.DWELL_START and walked[1][2] == bench.DWELL_BAND
+    assert walked[0][2] == bench.DWELL_START and walked[1][2] == pytest.approx(1.8e-9)
 
     found = request(base() + ring(range(6, 14), [0.35]))
     assert found.startswith("walk ring_window corner ")
@@ -84,7 +93,7 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     # 2.0 GHz lies nearer band 7 (2.1) than band 6 (1.8), and 3.75 GHz nearer band 12 (3.6) than 13 (3.9)
     assert sorted({int(band) for band, _, _ in walked}) == list(range(7, 13))
     assert len(walked) == 6 * 4
-    assert walked[1][2] == bench.DWELL_POINT
+    assert walked[1][2] == pytest.approx(3.5e-9)
 
 
 def test_drift_points_one_a_ratio_at_each_end():

@@ -110,3 +110,21 @@ def test_command_line_reads_a_wrdata_file(tmp_path, capsys):
     path.write_text("garbled\n")
     assert walk.main(["points", str(path), "--stop", "3e-9", "--ends", "2e-9"]) == 1
 
+
+
+def test_settling_after_a_step():
+    time = np.arange(0, 8e-9, STEP)
+    step = 2e-9
+    # 5 % low after the step, settling with a 0.5 ns time constant: within 0.1 % after ln(50) of it
+    frequency = np.where(time < step, 3e9, 3.2e9 * (1 - 0.05 * np.exp(-(time - step) / 0.5e-9)))
+    columns = ring(time, np.cumsum(frequency) * STEP)
+    found = walk.settling(time, difference(columns), step, 7.9e-9)
+    assert found == pytest.approx(0.5e-9 * math.log(50), abs=0.35e-9)
+    assert walk.settling(time, difference(columns), step, 7.9e-9, tolerance=1e-2) < found
+
+
+def test_settling_without_edges_fails():
+    time = np.arange(0, 3e-9, STEP)
+    columns = ring(time, 3e9 * time)
+    with pytest.raises(MeasureError):
+        walk.settling(time, difference(columns), 2e-9, 2.9e-9)
