@@ -20,9 +20,10 @@ REFERENCE_FLOOR_DBC = -150.0
 STANDBY_S = 100e-6
 RELOCK_RUN_S = 2e-6
 
-# Dwell of a walk's first point (from park), and of the first walk's two probes of the
+# Dwell of the first walk's first point (from park), and of its two probes of the
 # settling after a control step and after a band step. Later points dwell for the
-# settling measured there and two periods at 2 GHz, within the bounds.
+# settling measured there and two periods at 80 % of their band's frequency at vref,
+# within the bounds, and a later walk's first point adds the wake-up.
 DWELL_START = 5e-9
 DWELL_PROBE = 4.5e-9
 DWELL_TIMING = 1e-9
@@ -74,25 +75,25 @@ def _has(points, volts):
 
 
 def dwells(log):
-    """Dwell of a point after a band step and after a control step alone, from the settling
-    that the first walk measured."""
-    found = []
-    for name in ("settle_band_ns", "settle_control_ns"):
-        dwell = log.value(name) * 1e-9 + DWELL_TIMING
-        found.append(min(max(dwell, DWELL_LEAST), DWELL_MOST))
-    return tuple(found)
+    """Settling (s) after a band step, after a control step, and from park, as the first walk
+    measured them."""
+    band = log.value("settle_band_ns") * 1e-9
+    control = log.value("settle_control_ns") * 1e-9
+    return band, control, log.value("wake_ns") * 1e-9 + max(band, control)
 
 
-def _walk(name, temperature, points, band_dwell=None, point_dwell=None):
-    """Request text of a walk; the first point starts from park, a band's first point settles
-    as after a band step and the rest as after a control step, unless a point names its dwell."""
+def _walk(name, temperature, points, settling=None, frequencies=None):
+    """Request text of a walk. A point that names no dwell settles as after a band step when its
+    band changes and as after a control step when it does not, and is then timed over two
+    periods; the first point settles from park."""
     items = []
     previous = None
     for index, (band, volts, dwell) in enumerate(points):
-        if index == 0:
-            dwell = DWELL_START
-        elif dwell is None:
-            dwell = band_dwell if band != previous else point_dwell
+        if dwell is None:
+            after_band, after_control, after_park = settling
+            timing = 2 / (0.8 * frequencies[band]) if band in frequencies else DWELL_TIMING
+            settle = after_park if index == 0 else after_band if band != previous else after_control
+            dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
         items.append(f"{band}:{volts:.3f}:{dwell:.3g}")
         previous = band
     where = "corner" if temperature is None else f"{temperature:g}"
@@ -122,24 +123,24 @@ def next_request(log, temperature):
 
     # First walk, from park: plans the bands and times the wake-up and the settling
     if not raw:
-        return _walk("ring_first", None, [(FIRST_GUESS, volts[2], None), (FIRST_GUESS, volts[4], DWELL_PROBE),
+        return _walk("ring_first", None, [(FIRST_GUESS, volts[2], DWELL_START), (FIRST_GUESS, volts[4], DWELL_PROBE),
                                           (FIRST_GUESS + 1, volts[4], DWELL_PROBE)])
-    band_dwell, point_dwell = dwells(log)
+    settling = dwells(log)
 
     # vref of the two codes around the estimate for every target
     at_vref = {band: points[volts[2]] for band, points in raw.items() if _has(points, volts[2])}
     wanted = set()
     for _, target in targets():
         wanted |= _bracket(_estimate(at_vref, target))
-    missing = [(band, volts[2], band_dwell) for band in sorted(wanted - set(at_vref))]
+    missing = [(band, volts[2], None) for band in sorted(wanted - set(at_vref))]
     if missing:
-        return _walk("ring_vref", None, missing)
+        return _walk("ring_vref", None, missing, settling, at_vref)
 
     # The whole window in every band that the search picks
     picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
     missing = [(band, point, None) for band in picks for point in volts if not _has(raw[band], point)]
     if missing:
-        return _walk("ring_window", None, missing, band_dwell, point_dwell)
+        return _walk("ring_window", None, missing, settling, at_vref)
 
     # One point a ratio at each other temperature, at the corner's lock voltage
     corner = corner_table(log)
@@ -152,9 +153,11 @@ def next_request(log, temperature):
                 continue
             locked = round(min(max(search.lock_voltage(corner, band, target), vlo), vhi), 3)
             if not _has(taken.get(band, {}), locked):
-                points.append((band, locked, max(band_dwell, point_dwell)))
+                points.append((band, locked, None))
         if points:
-            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points)
+            # Every drift point steps both band and control, so each settles as from the longer of the two
+            slower = (max(settling[:2]), max(settling[:2]), settling[2])
+            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, slower, at_vref)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):
@@ -167,7 +170,8 @@ def next_request(log, temperature):
         if code is None:
             raise BenchError(f"band {band} ends in CAL_FAIL at N = 12")
         period = 1 / target
-        kicks = [DWELL_START + index * (4 * period + period / KICKS) for index in range(KICKS)]
+        start = min(max(settling[2] + DWELL_TIMING, DWELL_LEAST), DWELL_START)
+        kicks = [start + index * (4 * period + period / KICKS) for index in range(KICKS)]
         stop = kicks[-1] + 5 * period
         times = ",".join(f"{kick:.6g}" for kick in kicks)
         return f"isf isf {band} {locked:.4f} {stop:.6g} {times} {KICK_CHARGE:g} {code}"

@@ -67,14 +67,20 @@ def points(text):
 def test_first_walk_takes_the_guess_at_vref_and_two_probes_of_settling():
     found = request(base())
     assert found.startswith("walk ring_first corner ")
-    assert points(found) == [(10, 0.35, 5e-9), (10, 0.5, bench.DWELL_PROBE), (11, 0.5, bench.DWELL_PROBE)]
+    assert points(found) == [(10, 0.35, bench.DWELL_START), (10, 0.5, bench.DWELL_PROBE), (11, 0.5, bench.DWELL_PROBE)]
 
 
 def test_dwells_follow_the_measured_settling_within_bounds():
     log = BenchLog("\n".join(base()))
-    assert bench.dwells(log) == pytest.approx((1.8e-9, 3.5e-9))
+    assert bench.dwells(log) == pytest.approx((0.8e-9, 2.5e-9, 4.6e-9))
+    # band 10 runs 3.0 GHz at vref: two periods at 80 % of that take 0.833 ns
+    found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.2, None)], bench.dwells(log),
+                        {10: 3.0e9, 11: 3.3e9})
+    dwells = [float(item.split(":")[2]) for item in found.split()[3].split(",")]
+    assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9], rel=3e-3)
     slow = BenchLog("\n".join(base() + ["settle_band_ns = 9", "settle_control_ns = 0.1"]))
-    assert bench.dwells(slow) == pytest.approx((bench.DWELL_MOST, bench.DWELL_LEAST))
+    assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.dwells(slow), {}).endswith(
+        "11:0.350:5e-09")
     with pytest.raises(Exception):
         bench.dwells(BenchLog("\n".join(line for line in base() if not line.startswith("settle_band"))))
 
@@ -85,7 +91,8 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     walked = points(found)
     assert [int(band) for band, _, _ in walked] == [6, 7, 8, 9, 11, 12, 13]
     assert all(volts == 0.35 for _, volts, _ in walked)
-    assert walked[0][2] == bench.DWELL_START and walked[1][2] == pytest.approx(1.8e-9)
+    # bands not measured yet are timed over 1 ns; the first point settles from park and is capped
+    assert walked[0][2] == bench.DWELL_MOST and walked[1][2] == pytest.approx(0.8e-9 + bench.DWELL_TIMING)
 
     found = request(base() + ring(range(6, 14), [0.35]))
     assert found.startswith("walk ring_window corner ")
@@ -93,7 +100,7 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     # 2.0 GHz lies nearer band 7 (2.1) than band 6 (1.8), and 3.75 GHz nearer band 12 (3.6) than 13 (3.9)
     assert sorted({int(band) for band, _, _ in walked}) == list(range(7, 13))
     assert len(walked) == 6 * 4
-    assert walked[1][2] == pytest.approx(3.5e-9)
+    assert walked[1][2] == pytest.approx(2.5e-9 + 2 / (0.8 * 2.1e9), rel=1e-3)
 
 
 def test_drift_points_one_a_ratio_at_each_end():

@@ -182,7 +182,10 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     foreach point $points frequency $frequencies {
         lassign $point band vctrl
-        if {$temperature eq {}} {
+        if {[llength $kicks] > 0} {
+            # A kicked point is not a point of the curve
+            puts [format "model: band %2d at %.3f V runs %.4f GHz after the kicks" $band $vctrl [expr {$frequency / 1e9}]]
+        } elseif {$temperature eq {}} {
             model::note [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
         } else {
             model::note [format "drift: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
@@ -191,11 +194,11 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
 }
 
-# Noise currents of the ring at 16 points of its cycle, taken from a walk's
+# Noise currents of the ring at 12 points of its cycle, taken from a walk's
 # wave before end; returns the points' positions in the cycle
 proc model::ring_noise {wave stop end band vctrl grid} {
     set folder [spice::env SIGNOFF_DIR]
-    set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 --ends $end --count 16]
+    set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 --ends $end --count 12]
     set positions {}
     set columns {{} {} {} {} {} {} {} {}}
     foreach line [split $levels "\n"] {
