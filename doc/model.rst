@@ -199,9 +199,9 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
    * - benches/model_pump.sp
      - vlo, vref and vhi; the pump current (mean of up and down) from 0.15 V to vdd − 0.15 V at trim code 3;
        the ratio of code 7 to code 3; the preset switch's resistance; the hold leakage at 125 °C
-   * - benches/model_walk.sp, first point
-     - the ring's frequency in band 10 at vref, and its wake-up from park by en (the time until each period
-       stays within 1 % of the settled one)
+   * - benches/model_walk.sp, first walk
+     - band 10 at vref and vhi and band 11 at vhi; the ring's wake-up from park by en (the time until each
+       period stays within 1 % of the settled one) and its settling after a control and a band step
    * - model_walk.sp, corner walks
      - vref in the two bands around the estimate for every N from 8 to 15, then five points across the window
        in each band that the search picks
@@ -210,19 +210,24 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
    * - benches/model_ringnoise.sp (tt)
-     - the common and differential noise currents of stage 1 at 16 points of the cycle
+     - the common and differential noise currents of stage 1 at 12 points of the cycle
    * - benches/model_pumpnoise.sp, benches/model_pfd.sp (tt)
      - the pump's noise current with both switches on, at the N = 12 code; the detector's reset pulse, its
        output edge's slope, and the noise of a copy of its output inverter settled before its edge
 
 The walk runs bias and ring as wired in vq_pll. Each ring node carries the input stages of two output buffers,
 cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and the first inverters), with
-repeated instances merged into one device of their summed fins. At tt, band 10 and 0.35 V, this load gives
-3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time. The ring settles with
-a time constant near 1 ns after a step of band or control, so a point is timed over its last two periods after
-4 ns (4.5 ns at a band's first point and 5 ns from park). Over the 15 points of bands 9 to 11 at tt this reads
-within 0.3 % of a walk with 8 ns at every point, and 11 of them within 0.1 %. With 3 ns a point, the same points
-read up to 1.3 % low.
+repeated instances merged into one device of their summed fins. With the first ring design, at tt, band 10 and
+0.35 V, this load gave 3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time.
+
+Each point is timed over its last two periods, after the ring has settled. The first walk measures that
+settling: it starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and
+takes the time after each step from which the frequency over every two periods stays within 0.1 % of its final
+value (settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). Later points dwell for the
+settling after their own kind of step and two periods at 80 % of their band's frequency at vref, between 1.5 ns
+and 5 ns, and the first point of a walk for the wake-up and the longer settling. The first ring design settled
+in about 3.5 ns; over the 15 points of its bands 9 to 11 at tt, a 4 ns dwell read within 0.3 % of an 8 ns one,
+and a 3 ns dwell up to 1.3 % low.
 
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
@@ -254,8 +259,9 @@ Figures
        20 ps. The worst N is printed
    * - jitter_ps (tt)
      - The estimate described below; other corners print that it is not estimated there
-   * - cal_fail_ratios
-     - N that no band reaches, or whose band counts a spread under S_T/4
+   * - unlocked_ratios
+     - N at which the loop cannot lock: the band nearest the target at vref does not reach it between vlo and
+       vhi, or it counts a spread under S_T/4 and the trim ends in CAL_FAIL
 
 Jitter estimate
 ~~~~~~~~~~~~~~~
@@ -266,7 +272,7 @@ Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal o
 February 1998, Sections II and III). Each kick gives the phase advance per charge at its point of the cycle,
 taken from the edges before the kick and those from two periods after it. o1n sees o1p's sensitivity half a
 cycle later, so a stage's common noise current sees their sum and its differential current their difference.
-Those currents come from .noise with every ring node held at its level at 16 points of the cycle. Noise at a low
+Those currents come from .noise with every ring node held at its level at 12 points of the cycle. Noise at a low
 offset reaches the phase through the mean of the sensitivity over the cycle, and white noise near the harmonics
 through the rest of its mean square. The four stages are taken as alike and uncorrelated.
 
@@ -327,7 +333,7 @@ CORNER``, with vq_fold's trim and today's ring. The limits are the specification
      - not estimated
      - not estimated
      - 5 or less at tt (3.5 stretch)
-   * - cal_fail_ratios
+   * - unlocked_ratios
      - 0
      - 3 (N = 13, 14, 15)
      - 0

@@ -23,9 +23,10 @@ RELOCK_RUN_S = 2e-6
 # Dwell of the first walk's first point (from park), and of its two probes of the
 # settling after a control step and after a band step. Later points dwell for the
 # settling measured there and two periods at 80 % of their band's frequency at vref,
-# within the bounds, and a later walk's first point adds the wake-up.
-DWELL_START = 5e-9
-DWELL_PROBE = 4.5e-9
+# within the bounds, and a later walk's first point adds the wake-up. A ring that has
+# not settled within a probe gets the longest dwell.
+DWELL_START = 4e-9
+DWELL_PROBE = 3.5e-9
 DWELL_TIMING = 1e-9
 DWELL_LEAST = 1.5e-9
 DWELL_MOST = 5e-9
@@ -79,6 +80,8 @@ def dwells(log):
     measured them."""
     band = log.value("settle_band_ns") * 1e-9
     control = log.value("settle_control_ns") * 1e-9
+    if max(band, control) > DWELL_PROBE - DWELL_TIMING:
+        band = control = DWELL_MOST
     return band, control, log.value("wake_ns") * 1e-9 + max(band, control)
 
 
@@ -197,14 +200,15 @@ def loop_at(parameters, kvco_hz_per_v, volts, code, ratio):
 
 def locking(log, corner):
     """[(ratio, target, band, spread, code)] of the ratios for which the search finds a band.
-    A ratio that no band reaches ends in CAL_FAIL and is left out; one whose band counts too
+    A ratio whose nearest band at vref does not reach it is left out; one whose band counts too
     small a spread has code None, as the trim ends in CAL_FAIL there. Both are printed."""
     vlo, vref, vhi, _ = window(log)
     found = []
     for ratio, target in targets():
         band = search.pick(corner, target, vref)
         if band is None:
-            print(f"model: N = {ratio:2d}: no band reaches {target / 1e9:.3f} GHz, so the search ends in CAL_FAIL")
+            print(f"model: N = {ratio:2d}: the band nearest {target / 1e9:.3f} GHz at vref does not reach it between "
+                  f"vlo and vhi, so the loop cannot lock there")
             continue
         spread, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), ratio)
         if code is None:
@@ -271,7 +275,7 @@ def drift(log, corner, temperature):
         where = "the corner" if searched is None else f"{searched:g} C"
         for ratio, band, locked, margin in search.drift_margins(search_bands, shifted[locking], (vlo, vref, vhi), FREF_HZ):
             if band is None:
-                print(f"drift: N = {ratio:2d}: no band reaches it at {where}, so the search ends in CAL_FAIL")
+                print(f"drift: N = {ratio:2d}: the band nearest it at vref does not reach it at {where}")
                 continue
             print(f"drift: N = {ratio:2d}, band {band:2d} searched at {where}, locks at {locked:.4f} V at "
                   f"{locking:g} C, {margin * 1e3:.1f} mV from the window end")
@@ -369,7 +373,7 @@ def figures(log, name, temperature, table_path=None):
     print(f"model: code 7 gives {log.value('trim_ratio_7'):.4f} of the pump current of code 3, against 1.5 in the model")
     found = locking(log, corner)
     locked = [case for case in found if case[4] is not None]
-    print(f"cal_fail_ratios = {len(targets()) - len(locked)}")
+    print(f"unlocked_ratios = {len(targets()) - len(locked)}")
     if not locked:
         raise BenchError("the search and trim lock at no ratio")
     rows, spread, untrimmed = dynamics(log, parameters, corner, name, found)

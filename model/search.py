@@ -97,7 +97,7 @@ def shifted(corner, taken):
 def drift_margins(search_bands, lock_bands, window, fref_hz=250e6):
     """[(ratio, band, locked vctrl, margin)] of a search on one set of curves and a lock on another.
     The margin is the distance of the locked vctrl from the nearer window end. A ratio that
-    no band reaches at the search temperature ends in CAL_FAIL and has band None."""
+    the band nearest it at vref does not reach at the search temperature has band None."""
     vlo, vref, vhi = window
     rows = []
     for ratio in RATIOS:

@@ -78,7 +78,7 @@ def test_dwells_follow_the_measured_settling_within_bounds():
                         {10: 3.0e9, 11: 3.3e9})
     dwells = [float(item.split(":")[2]) for item in found.split()[3].split(",")]
     assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9], rel=3e-3)
-    slow = BenchLog("\n".join(base() + ["settle_band_ns = 9", "settle_control_ns = 0.1"]))
+    slow = BenchLog("\n".join(base() + ["settle_band_ns = 2.6", "settle_control_ns = 0.1"]))
     assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.dwells(slow), {}).endswith(
         "11:0.350:5e-09")
     with pytest.raises(Exception):
@@ -179,6 +179,6 @@ def test_ratios_no_band_reaches_are_counted_and_left_out(capsys):
         locked = round(bench.search.lock_voltage(corner, band, target), 3)
         lines.append(f"drift: band {band:2d} at {locked:.3f} V: {0.99 * target / 1e9:.4f} GHz at 125 C")
     found, output = run_figures(lines, -40.0, capsys)
-    assert found["cal_fail_ratios"] == 2
-    assert "N = 15: no band reaches 3.750 GHz" in output
+    assert found["unlocked_ratios"] == 2
+    assert "N = 15: the band nearest 3.750 GHz at vref does not reach it" in output
     assert "bw_min_mhz" in found and "relock_us" in found
