@@ -86,19 +86,22 @@ def dwells(log):
 
 
 def _walk(name, temperature, points, settling=None, frequencies=None):
-    """Request text of a walk. A point that names no dwell settles as after a band step when its
-    band changes and as after a control step when it does not, and is then timed over two
-    periods; the first point settles from park."""
+    """Request text of a walk. A point that names no dwell settles as after a band step, a control
+    step or both, as it changes them, and is then timed over two periods; the first point settles
+    from park."""
     items = []
     previous = None
     for index, (band, volts, dwell) in enumerate(points):
         if dwell is None:
             after_band, after_control, after_park = settling
             timing = 2 / (0.8 * frequencies[band]) if band in frequencies else DWELL_TIMING
-            settle = after_park if index == 0 else after_band if band != previous else after_control
+            if index == 0:
+                settle = after_park
+            else:
+                settle = max(after_band if band != previous[0] else 0.0, after_control if volts != previous[1] else 0.0)
             dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
         items.append(f"{band}:{volts:.3f}:{dwell:.3g}")
-        previous = band
+        previous = (band, volts)
     where = "corner" if temperature is None else f"{temperature:g}"
     return f"walk {name} {where} {','.join(items)}"
 
@@ -141,7 +144,11 @@ def next_request(log, temperature):
 
     # The whole window in every band that the search picks
     picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
-    missing = [(band, point, None) for band in picks for point in volts if not _has(raw[band], point)]
+    # Snake through the window, up in one band and down in the next, so that a band step keeps vctrl
+    missing = []
+    for index, band in enumerate(picks):
+        order = volts if index % 2 == 0 else volts[::-1]
+        missing += [(band, point, None) for point in order if not _has(raw[band], point)]
     if missing:
         return _walk("ring_window", None, missing, settling, at_vref)
 
@@ -158,9 +165,7 @@ def next_request(log, temperature):
             if not _has(taken.get(band, {}), locked):
                 points.append((band, locked, None))
         if points:
-            # Every drift point steps both band and control, so each settles as from the longer of the two
-            slower = (max(settling[:2]), max(settling[:2]), settling[2])
-            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, slower, at_vref)
+            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):

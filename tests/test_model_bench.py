@@ -74,10 +74,11 @@ def test_dwells_follow_the_measured_settling_within_bounds():
     log = BenchLog("\n".join(base()))
     assert bench.dwells(log) == pytest.approx((0.8e-9, 2.5e-9, 4.6e-9))
     # band 10 runs 3.0 GHz at vref: two periods at 80 % of that take 0.833 ns
-    found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.2, None)], bench.dwells(log),
-                        {10: 3.0e9, 11: 3.3e9})
+    found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.5, None), (12, 0.2, None)],
+                        bench.dwells(log), {10: 3.0e9, 11: 3.3e9, 12: 3.6e9})
     dwells = [float(item.split(":")[2]) for item in found.split()[3].split(",")]
-    assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9], rel=3e-3)
+    # from park, after a control step, after a band step, and after both
+    assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9, 3.194e-9], rel=3e-3)
     slow = BenchLog("\n".join(base() + ["settle_band_ns = 2.6", "settle_control_ns = 0.1"]))
     assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.dwells(slow), {}).endswith(
         "11:0.350:5e-09")
