@@ -224,8 +224,10 @@ Each point is timed over its last two periods, after the ring has settled. The f
 settling: it starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and
 takes the time after each step from which the frequency over every two periods stays within 0.1 % of its final
 value (settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). Later points dwell for the
-settling after their own kind of step and two periods at 80 % of their band's frequency at vref, between 1.5 ns
-and 5 ns, and the first point of a walk for the wake-up and the longer settling. The first ring design settled
+settling after their own kind of step (the longer of the two when a point changes both band and vctrl) and two
+periods at 80 % of their band's frequency at vref, between 1.5 ns and 5 ns, and the first point of a walk for
+the wake-up and the longer settling. The window walk runs up the window in one band and down it in the next, so
+that a band step keeps vctrl. The first ring design settled
 in about 3.5 ns; over the 15 points of its bands 9 to 11 at tt, a 4 ns dwell read within 0.3 % of an 8 ns one,
 and a 3 ns dwell up to 1.3 % low.
 

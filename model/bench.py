@@ -26,7 +26,7 @@ RELOCK_RUN_S = 2e-6
 # within the bounds, and a later walk's first point adds the wake-up. A ring that has
 # not settled within a probe gets the longest dwell.
 DWELL_START = 4e-9
-DWELL_PROBE = 3.5e-9
+DWELL_PROBE = 4.5e-9
 DWELL_TIMING = 1e-9
 DWELL_LEAST = 1.5e-9
 DWELL_MOST = 5e-9
@@ -80,8 +80,7 @@ def dwells(log):
     measured them."""
     band = log.value("settle_band_ns") * 1e-9
     control = log.value("settle_control_ns") * 1e-9
-    if max(band, control) > DWELL_PROBE - DWELL_TIMING:
-        band = control = DWELL_MOST
+    band, control = (DWELL_MOST if settle > DWELL_PROBE - DWELL_TIMING else settle for settle in (band, control))
     return band, control, log.value("wake_ns") * 1e-9 + max(band, control)
 
 

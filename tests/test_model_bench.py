@@ -79,7 +79,7 @@ def test_dwells_follow_the_measured_settling_within_bounds():
     dwells = [float(item.split(":")[2]) for item in found.split()[3].split(",")]
     # from park, after a control step, after a band step, and after both
     assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9, 3.194e-9], rel=3e-3)
-    slow = BenchLog("\n".join(base() + ["settle_band_ns = 2.6", "settle_control_ns = 0.1"]))
+    slow = BenchLog("\n".join(base() + ["settle_band_ns = 3.6", "settle_control_ns = 0.1"]))
     assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.dwells(slow), {}).endswith(
         "11:0.350:5e-09")
     with pytest.raises(Exception):

@@ -184,7 +184,7 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
         lassign $point band vctrl
         if {[llength $kicks] > 0} {
             # A kicked point is not a point of the curve
-            puts [format "model: band %2d at %.3f V runs %.4f GHz after the kicks" $band $vctrl [expr {$frequency / 1e9}]]
+            puts [format "model: after the kicks, band %d at %.3f V runs %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
         } elseif {$temperature eq {}} {
             model::note [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
         } else {
