@@ -7,7 +7,7 @@ TYPICAL := tt_0p70v_25c
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
-REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
+REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divreset divspeed
 
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow

@@ -173,11 +173,13 @@ Ring and buffers
 ~~~~~~~~~~~~~~~~
 
 The quadnom bench runs vq_bias, vq_ring and the eight buffers wired as in vq_pll, with no
-mismatch. ck0, ck90, ck180, ck270 and ckd each drive 10 fF plus an INVx2 input, and ckd takes the
-same load in place of the divider. The bench searches the band code at vctrl = vdd/2 and then
-tunes vctrl until the ring runs within 0.2 % of 3.75 GHz. Edges are taken at vdd/2 over five
-cycles after 2 ns of settling. The node capacitances come from an AC run at 3.75 GHz at the DC
-operating point, with every other ring node held at its level.
+mismatch. ck0, ck90, ck180, ck270 and ckd each carry the loop decks' load (loop::load: 10 fF and an
+INVx2 input of two 3-fin devices a side), and ckd takes the same load in place of the
+divider. Each transient wakes the ring from park at 0.1 ns. The bench searches the band code at
+vctrl = vdd/2 and then tunes vctrl until the ring runs within 0.2 % of 3.75 GHz. Edges are taken
+at vdd/2 over five cycles after 2 ns, with a 1 ps step. The node capacitances come from an AC run
+at 3.75 GHz at the DC operating point of the running ring, with every other ring node held at
+its level.
 
 .. list-table:: ``signoff sim signoff/vane_quad.toml quadnom --corner tt_0p70v_25c``
    :header-rows: 1
@@ -185,25 +187,25 @@ operating point, with every other ring node held at its level.
    * - figure
      - value
    * - band
-     - 13
+     - 18
    * - vctrl_v
-     - 0.3204
+     - 0.3897
    * - freq_ghz
-     - 3.750
+     - 3.751
    * - phase_err_deg
-     - 0.027
+     - 0.003
    * - duty_err_pct
-     - 0.081
+     - 0.096
    * - node_cap_ff (mean)
-     - 68.13
+     - 85.89
    * - node_cap_spread_pct
-     - 0.010
+     - 0.0002
    * - buffer_power_mw (eight buffers)
-     - 0.916
+     - 0.873
 
-The four phases rise at 0, 89.992, 179.979 and 269.973 degrees, with duty cycles of 50.068 %
-to 50.081 %. The bench took 9 min 28 s (five transients of about 110 s, then the operating
-point and AC runs). It has not been run at ss_0p665v_125c or ff_0p735v_m40c.
+The four phases rise at 0, 90.000, 180.001 and 269.998 degrees, each with a duty cycle of
+49.904 %. The bench took three transients, then the operating point and AC runs, in 580 s of CPU.
+It has not been run at ss_0p665v_125c or ff_0p735v_m40c.
 
 Standby
 ~~~~~~~
