@@ -4,36 +4,60 @@ vq_ring: banded ring oscillator
 Design
 ------
 
-vq_ring is a ring of four differential stages. Each stage is an NMOS slvt pair on a
-switched tail, loaded on each side by a PMOS lvt device in parallel with a 4.7 kOhm
-resistor and a 60 fF capacitor. Stage 1 takes o4 crossed, which gives the ring its one
-inversion, so each stage adds 45 degrees and o1, o2, o3 and o4 are 45 degrees apart
-(o3 is o1 plus 90 degrees).
+vq_ring is a ring of four differential stages. Stage 1 takes o4 crossed, which gives the
+ring its one inversion, so each stage adds 45 degrees and o3 is o1 plus 90 degrees. Each
+node carries a 70 fF capacitor, two buffer inputs and the devices of its stage, about
+86 fF in all.
 
-A replica half stage, scaled to 1/15 of a stage with its input held high, carries the
-tail current of one stage. A symmetrical OTA with PMOS inputs drives the load gates
-(vbp) until the replica output equals vsw, three sevenths of vdd. The low level of every
-output therefore sits 0.4 V below vdd at 0.70 V whatever the tail current, and frequency
-follows the tail current. The resistor takes the first 85 uA of a load and the PMOS the
-rest. This keeps the load close to linear at the low bands, where the PMOS alone would
-work near saturation.
+Every stage is built from 31 identical unit slices, grouped as the five bits of the band
+code n = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4. A unit contains its own input pairs, tails, run
+switch and switched resistor loads, so a stage in band n is exactly n units in parallel.
+Every node voltage of an enabled unit is then the same in every band, and the frequency
+follows the band code at every corner and temperature. The fixed node capacitance does not
+scale with n, which is what sets the frequency, about 0.2 GHz per band code at tt.
 
-The band code n = b0 + 2 b1 + 4 b2 + 8 b3 + 16 b4 enables n unit slices. Each stage has
-one tail device per bit, of 15, 30, 60, 120 and 240 fins, mirrored from the 8-fin diode on
-iref. A pass device per bit connects that bit's gate line to iref, and a second device
-grounds the line when the bit is low.
+A unit has two pairs that steer into the same 13 kOhm loads. The main pair takes the
+previous stage, and the feed pair takes the stage two back, 45 degrees earlier, with the
+same polarity. Current in the feed pair advances each stage's switching, so the ring runs
+faster as the feed share of the unit current rises. The feed pair has a quarter of the
+main pair's fins, so both run at the same current density and their gains keep the ratio
+of their tail currents.
 
-vctrl tunes the ring through the current of the diode on iref. Two degenerated pairs
-compare vctrl with vrefi (vdd/2 from a resistor ladder). The NMOS pair steals current
-from the diode, less as vctrl rises, and the PMOS pair adds current, more as vctrl rises.
-Each pair keeps its tails in saturation on its own side of vrefi, so the sum is close to
-symmetric. Over 0.20 to 0.50 V the diode current rises by about 35 % and the frequency by
-about 27 %. Kvco is largest near the middle of the window.
+The loads are resistors. Their swing is the unit current times 13 kOhm, and because
+vq_bias sets that current as a voltage over a resistor of the same kind, the swing (0.39 V
+static at tt) holds over corners without a replica loop. The ring runs at about 0.2 V peak
+to peak on each output.
 
-With en low, Nrun opens every stage tail and Npark takes the tail current through the
-p side load instead. Every o_p then sits near vdd - 0.41 V and every o_n at vdd, so the
-buffers after the ring rest at a rail. When en rises, every stage but stage 1 already agrees
-with its input, and the ring starts within its first period.
+Tuning
+~~~~~~
+
+vctrl sets the feed current and leaves the main current alone. A rail-to-rail amplifier
+(an NMOS and a PMOS pair with summing mirrors, as in the pump's dummy buffer) holds vr at
+vctrl across Rvi (43 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
+the feed-tail reference. Each unit then carries
+
+* 24 uA in its main tails, from the 20 uA of iref, and
+* 2.7 uA to 7.2 uA in its feed tails, 4/3 of vctrl / Rvi per unit,
+
+both at tt, and both scaling with vdd / R. Kvco/f is the slope of the feed share times
+the ring's sensitivity to it, so it is set by a resistor ratio and by the ring's structure
+rather than by a threshold or a subthreshold slope. It stays within 0.63 to 0.82 /V over
+every corner, temperature end and band that covers 2.0 to 3.75 GHz, and within about
+5 % of its mean across the window.
+
+Bands, enable and park
+~~~~~~~~~~~~~~~~~~~~~~
+
+A bit runs when it is set and en is high. Its run switches then close under the tails and
+its top switches connect the loads. Each bit's inverter chain is scaled with the bit, so
+all bits switch within 30 ps of each other and a band step settles within one period. A
+clear bit must not join the outputs: its top switches are split per side, and two 1-fin
+lifts hold its pair sources at vdd, which turns its pairs off.
+
+With en low every tail and load is off, both tail references are grounded, and strong
+devices hold each o_p at vss and each o_n at vdd. The buffers then rest at a rail with
+the full supply across their inputs. When en rises, stage 1 disagrees with its inputs and
+the ring starts within its first period.
 
 Ports
 -----
@@ -43,145 +67,345 @@ Port     Direction Function
 ======== ========= ===================================================================
 vdd      supply    0.70 V
 vss      supply    ground
-vctrl    input     control voltage, window 0.20 V to vdd - 0.20 V, gate only
-iref     input     20 uA sourced by vq_bias into the diode (gate about 0.31 V)
-en       input     high runs the ring, low parks it
-b0..b4   input     band code, CMOS levels
-o1p..o4n output    differential outputs, about 0.26 V peak to peak at speed
+vctrl    input     control voltage, window 0.20 V to vdd - 0.20 V, gates only
+iref     input     20 uA sourced by vq_bias into the input diode (gate about 0.33 V)
+en       input     high runs the ring, low parks it; one 3-fin inverter
+b0..b4   input     band code, CMOS levels; one 3-fin inverter each
+o1p..o4n output    differential outputs, 0.39 V static swing, about 0.2 V at speed
 ======== ========= ===================================================================
+
+Band code 0 has no current and does not oscillate.
 
 Devices
 -------
 
-The cell has 98 transistors. Lengths are 40 nm except the switches and the enable path.
+The cell has 352 transistors. The table gives one unit slice of one stage. A bit k has
+2^k units, with every width of the slice scaled by 2^k except the lifts.
 
-=================================== ============================== ===========================================
-Devices                             Size                           Reason
-=================================== ============================== ===========================================
-Ninp, Ninn (per stage)              nmos_slvt, 120 fins            weak inversion up to the top band, so the
-                                                                   pair steers its tail fully
-Nloadn, Nloadp (per stage)          pmos_lvt, 60 fins              carries band 31 at ss with vbp above 0.05 V
-Rloadn, Rloadp (per stage)          4.7 kOhm                       linear part of the load
-Cn, Cp (per stage)                  60 fF                          sets the stage delay (3 GHz near band 10)
-Nbit0..4 (per stage)                nmos_lvt, 15 to 240 fins       1 to 16 unit slices
-Nrun, Npark, Ndummy (per stage)     nmos_lvt l=20n, 30 fins        under 20 mV drop, park path, load balance
-Ndiode                              nmos_lvt, 8 fins               0.31 V gate at 20 uA
-Ntunen, Ntunep and their references slvt, 8 fins                   weak inversion keeps the tails in saturation
-Rtunen, Rtunep                      50 kOhm                        spreads the steering over the window
-Ntailn, Ntailp and their references lvt, 1 fin                    an eighth of the diode current each
-Replica (Nrep*, Rrep)               1/15 of a stage                tracks band and tuning
-Replica OTA                         2 fins, 5 uA tail, Cbp 100 fF  vbp range near both rails, one pole
-Band switches and enable inverter   1 and 2 fins                   static logic
-=================================== ============================== ===========================================
+========================== ============================== ==========================================
+Devices                    Size                           Reason
+========================== ============================== ==========================================
+Nmainn, Nmainp             nmos_slvt, 8 fins, 40 nm       full steering with 0.2 V of input
+Nfeedn, Nfeedp             nmos_slvt, 2 fins, 40 nm       the main pair's current density
+Nmaintail, Nfeedtail       nmos_lvt, 8 and 2 fins, 40 nm  a quarter of the reference diodes
+Nrun                       nmos_lvt, 6 fins, 20 nm        20 mV at 30 uA, copied by Nrundiode
+Nmainlift, Nfeedlift       pmos_lvt, 1 fin                hold a clear bit's pairs off
+Ntopn, Ntopp               pmos_lvt, 6 fins, 20 nm        15 mV at 30 uA
+Rloadn, Rloadp             13 kOhm                        0.39 V at 30 uA
+Cn, Cp (per node)          70 fF                          about 0.2 GHz per band code
+========================== ============================== ==========================================
+
+The reference diodes carry four units of current, so vbm and vbf settle in well under a
+nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole
+and settles from one window end to the other in under 1 ns without ringing at every corner.
 
 Results
 -------
 
-Every figure below is from a schematic simulation in ngspice (ASAP7 BSIM-CMG), with
-vq_bias feeding iref and the eight vq_cml2cmos buffers on the ring as in vq_pll.
+Every figure below is from schematic simulation in ngspice (ASAP7 BSIM-CMG), with vq_bias
+feeding iref and the eight vq_cml2cmos buffers on the ring as in vq_pll. Each clock output
+carries the loop decks' load (loop::load). CPU times are user seconds of one ``signoff sim``
+command. Each command here runs one temperature end (``--at temp=-40`` or ``--at temp=125``),
+so that no run passes 40 CPU-minutes.
 
-Tuning curve at band 10, tt_0p70v_25c, 25 mV steps (one deck of 13 points through
-``ring::measure`` in benches/lib/ring.tcl). Kvco at 0.20 V and 0.50 V is the one-sided
-difference over the last 25 mV step.
+Band coverage
+~~~~~~~~~~~~~
 
-========== ========= ============= =========== ===========
-vctrl (V)  f (GHz)   Kvco (GHz/V)  Kvco/f (/V) swing (mV)
-========== ========= ============= =========== ===========
-0.200      2.728     1.94          0.71        263
-0.275      2.903     2.76          0.95        263
-0.350      3.120     2.87          0.92        263
-0.425      3.323     2.46          0.74        264
-0.500      3.480     1.81          0.52        265
-========== ========= ============= =========== ===========
+``signoff sim signoff/vane_quad.toml ring --corner CORNER --at temp=T`` runs the ring bench at
+one temperature end. f_low is the low end of the band below the covering bands and f_high the
+high end of the band above them. The overlap is the least over adjacent covering bands, as a
+share of the narrower band's width.
 
-The mean Kvco/f over the window is 0.81 /V. Kvco peaks at 2.91 GHz/V near 0.325 V, and
-Kvco/f near 0.30 V. Kvco/f at the window ends is 0.77 (0.20 V) and 0.57 (0.50 V) of its
-value at 0.35 V, which is the shape that vq_fold has to mirror.
+============== ======== ============== =========== ============ =========== =======
+Corner         temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%) CPU (s)
+============== ======== ============== =========== ============ =========== =======
+tt_0p70v_25c   -40      10 to 17       1.734       4.065        57.8        352
+tt_0p70v_25c   125      10 to 17       1.745       4.065        63.1        338
+ss_0p665v_125c -40      13 to 22       1.783       4.013        64.8        371
+ss_0p665v_125c 125      13 to 23       1.750       3.990        63.5        348
+ff_0p735v_m40c -40      7 to 13        1.555       4.209        49.2        353
+ff_0p735v_m40c 125      7 to 13        1.601       4.142        61.2        368
+============== ======== ============== =========== ============ =========== =======
 
-Band coverage, from ``signoff sim signoff/vane_quad.toml ring --corner CORNER --at temp=125``.
-f_low is the low end of the band below the covering bands and f_high the high end of the
-band above them. The overlap is the least over adjacent covering bands, as a share of the
-narrower band's width.
+The least overlap is that of the two lowest covering bands, where a band step is largest,
+except at tt and ss at 125 C, where it is that of bands 15 and 16, across which every bit
+changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at ff
+between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
 
-================ ======== ============== =========== ============ ============= =========
-Corner           temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%)   wall time
-================ ======== ============== =========== ============ ============= =========
-tt_0p70v_25c     125      7 to 13        1.917 (7)   3.764 (13)   49.0 (7, 8)   610 s
-ss_0p665v_125c   125      10 to 31       (stopped)   3.555 (31)   not measured  stopped
-================ ======== ============== =========== ============ ============= =========
+Tuning
+~~~~~~
 
-The tt figures come from a version of the bench that printed the ends of the covering
-bands 7 and 13 rather than those of their neighbours. Band 14 reaches 3.900 GHz. The
-bands whose values were kept from that run are:
+The ringsweep bench walks the bands that the band search takes for N = 8 to 15 over five
+control voltages evenly spaced from vlo to vhi, in one transient for each temperature end
+(``signoff sim signoff/vane_quad.toml ringsweep --corner CORNER --at temp=T``). Each point
+settles for a period after a band step (1 ns more after a control step) and is timed over one
+period. Kvco at the three inner points is the slope between their neighbours, and at vlo and
+vhi it is the slope of the end interval. The table gives Kvco/f at the five points as the mean
+over the bands, and the range of each band's mean Kvco/f (log of f(vhi)/f(vlo) over the
+window).
 
-===== =========== ===========
-band  f at 0.20 V f at 0.50 V
-===== =========== ===========
-7     1.917 GHz   2.497 GHz
-10    2.688 GHz   3.243 GHz
-12    3.076 GHz   3.610 GHz
-13    3.247 GHz   3.764 GHz
-14    3.404 GHz   3.900 GHz
-===== =========== ===========
+============== ======== ======== ===== ===== ===== ===== ===== ============== =======
+Corner         temp (C) bands    vlo   1/4   vdd/2 3/4   vhi   band means     CPU (s)
+============== ======== ======== ===== ===== ===== ===== ===== ============== =======
+tt_0p70v_25c   -40      9 to 18  0.707 0.674 0.658 0.683 0.689 0.667 to 0.688 1064
+tt_0p70v_25c   125      9 to 18  0.806 0.759 0.738 0.807 0.838 0.761 to 0.817 1173
+ss_0p665v_125c -40      12 to 23 0.746 0.713 0.696 0.717 0.722 0.708 to 0.723 964
+ss_0p665v_125c 125      12 to 24 0.819 0.779 0.759 0.818 0.849 0.771 to 0.819 1228
+ff_0p735v_m40c -40      7 to 14  0.686 0.652 0.635 0.661 0.666 0.653 to 0.660 1695
+ff_0p735v_m40c 125      7 to 14  0.808 0.752 0.723 0.789 0.818 0.723 to 0.822 1620
+============== ======== ======== ===== ===== ===== ===== ===== ============== =======
 
-The parked levels and the start from park were seen in a transient of the ring alone
-with a stand-in load at band 10, tt, en rising at 0.2 ns: o_p at 0.287 V, o_n at 0.700 V,
-and a full swing within the first period.
+Kvco/f is given in 1/V. It is least near vdd/2 and rises by 7 % to 12 % towards vlo, and
+towards vhi by 4 % to 5 % at -40 C and by 12 % to 14 % at 125 C. Kvco itself rises across
+the window, by 14 % to 29 % from vdd/2 to the last interval. Every band's mean Kvco/f lies
+between 0.65 and 0.82 per volt. It falls slowly with the band code, by 1 % to 12 % from the
+lowest band timed to the highest, most at 125 C. No point fails to oscillate, and the
+frequency rises at every step up the window.
 
-At ss_0p665v_125c and 125 C the frequency stops following the band code above band 17, and
-no band reaches 3.75 GHz, so range_high is not met there. The run was stopped once that was
-clear. The bands it measured (window 0.20 to 0.465 V):
+The rows at -40 C for tt and ss come from runs made before vq_bias took its degenerated
+mirrors (commit 6f2c8e7). That change moves the ring's points by less than 0.03 % at tt and
+-40 C in the ring bench, and by less than 0.3 % at tt and 125 C in ringsweep. The CPU of
+those two runs is the sum of their ngspice runs from the bench's log.
 
-===== ============ ============
-band  f at 0.20 V  f at 0.465 V
-===== ============ ============
-10    1.965 GHz    2.373 GHz
-11    2.160 GHz    2.513 GHz
-17    2.803 GHz    3.067 GHz
-21    3.070 GHz    3.276 GHz
-24    3.213 GHz    3.385 GHz
-27    3.324 GHz    3.470 GHz
-29    3.384 GHz    3.516 GHz
-31    3.436 GHz    3.555 GHz
-===== ============ ============
+Wake from park
+~~~~~~~~~~~~~~
 
-The ff_0p735v_m40c corner and the other temperature ends have not been run.
+The first point of each ringsweep walk is its lowest band at vlo, with en rising 0.1 ns into
+the run. The wake time runs from en to the end of the last period whose frequency lies more
+than 0.1 % from the point's settled frequency. The least swing is the smallest peak-to-peak
+of o1p over the timed points.
 
-Run time
---------
+============== ======== ==== ========= ================
+Corner         temp (C) band wake (ns) least swing (mV)
+============== ======== ==== ========= ================
+tt_0p70v_25c   -40      9    1.296     211
+tt_0p70v_25c   125      9    1.527     163
+ss_0p665v_125c -40      12   1.263     210
+ss_0p665v_125c 125      12   1.510     179
+ff_0p735v_m40c -40      7    1.210     209
+ff_0p735v_m40c 125      7    1.697     147
+============== ======== ==== ========= ================
 
-One ring transient with the bias and the eight buffers (about 850 transistors, 2 ps step,
-1.9 ns) takes about 53 s on one thread at tt. The ring bench runs two of them per band in
-one deck, 45 to 90 s a band, and took 610 s for nine bands at tt and 125 C.
+The ring wakes within 1.7 ns at every corner, far inside the sequencer's 16 reference cycles
+between ring_en and the release of the divider.
+
+Power
+~~~~~
+
+At tt and 3.06 GHz (band 15, vctrl 0.35 V) the ring and its references draw about 1.87 mA,
+1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The buffers
+draw 0.87 mW more at 3.75 GHz (quadnom).
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's
+noise is taken from .noise at frozen points of its cycle and every jitter figure here is an
+estimate. The ringnoise bench runs band 15 at vdd/2 (3.052 GHz at tt) into a steady cycle, holds
+each ring node at its level at four points of the last cycle, and takes the noise current that
+flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
+and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
+at the crossing, summed by device group.
+
+.. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
+   :header-rows: 1
+
+   * - group
+     - at 100 MHz (pA/√Hz)
+     - share
+     - at 1 MHz (pA/√Hz)
+     - share
+   * - tail references (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode, Nfeeddiode, Nrundiode)
+     - 22.8
+     - 72.6 %
+     - 25.3
+     - 46.3 %
+   * - control amplifier and Rvi
+     - 9.9
+     - 13.8 %
+     - 10.5
+     - 8.0 %
+   * - vq_bias (iref_ring)
+     - 8.6
+     - 10.3 %
+     - 24.6
+     - 43.7 %
+   * - load resistors
+     - 2.8
+     - 1.1 %
+     - 2.8
+     - 0.6 %
+   * - main tails
+     - 2.4
+     - 0.8 %
+     - 2.8
+     - 0.6 %
+   * - run switches
+     - 2.3
+     - 0.8 %
+     - 2.5
+     - 0.5 %
+   * - main pairs
+     - 1.4
+     - 0.3 %
+     - 1.5
+     - 0.2 %
+   * - feed tails and feed pairs
+     - 1.3
+     - 0.2 %
+     - 1.5
+     - 0.1 %
+   * - total
+     - 26.8
+     -
+     - 37.2
+     -
+
+The stage's own devices add little. Nearly all of the noise (96.7 % of the power at
+100 MHz) comes from sources that every unit shares, and three devices of the reference
+chain give 63 %: Npsink (24.4 %), Nin (22.8 %) and Nprefdiode (15.6 %). The chain has a
+large current gain. Nin and Npsink carry the 20 uA of iref, Nmainref mirrors it to 95 uA
+(4.75 times), and the tails of one stage in band 15 copy Nmaindiode 3.75 times, so each
+stage's tails carry 18 times the noise current of the reference input. The reference is
+common to all four stages, and its noise moves every tail together. The common half is
+29.0 pA/√Hz at 100 MHz with the same groups in the lead, and between the crossings (point
+0.25) the differential half is 26.5 pA/√Hz, 96 % of it again from the references and
+vq_bias. The noise of the feed path, the control amplifier with Rvi, Nviout and Nvicopy,
+reaches the outputs only at the crossings, where the feed pair is steered to one side.
+
+Scaling
+~~~~~~~
+
+The model bench (``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c``) estimates
+the jitter at tt as 11.77 ps, 11.74 ps of it from the ring, at a closed-loop bandwidth of
+7.7 MHz at N = 12. It takes the ring's noise from the same held-node currents as above and
+treats the four stages as uncorrelated. The shared reference noise is correlated between the
+stages, which that estimate does not capture. Two scalings of the ring keep its frequency,
+swing and Kvco/f, so the loop is unchanged.
+
+* Every width, current and capacitor of the ring, its reference chain and iref_ring scaled
+  by M, with every resistor divided by M. Each noise current power grows by M and the charge
+  swung at each node by M, so the phase noise falls as 1/M and the jitter as 1/√M. The power
+  grows by M.
+* The unit slices alone scaled by M. The reference chain's gain then grows by M as well, so
+  the noise power of the shared sources grows by M² like the squared charge, and the jitter
+  from them does not fall. Only the stage's own 3 % falls, and the jitter barely moves.
+
+The ring's phase noise falls as 1/f² above the loop's bandwidth and the loop high-passes
+it, so the jitter it leaves falls as one over the square root of the bandwidth. At 13 MHz
+the ring's share becomes 11.74 ps · √(7.7 / 13) = 9.0 ps. The other sources of the model's
+budget add 0.85 ps in quadrature (zero resistor 0.71 ps, pump and fold 0.46 ps,
+reference 0.10 ps, detector and divider 0.05 ps), taken as unchanged. The 5 ps row then
+needs 4.93 ps from the ring, so M = (9.0 / 4.93)² = 3.4, and the ring draws about 4.4 mW at
+tt instead of 1.31 mW. The stretch of 3.5 ps needs M = 7.1 and about 9.3 mW. The power row
+allows 14 mW for the whole IP, against 2.13 mW for the analog blocks in lock at tt in the loop
+bench (run transistor_hold).
+
+A low-pass filter on the reference chain is the cheaper option. An RC section on the gate
+line of Nmainref and Nptail (pref), with its corner below 1 MHz, takes out the noise of
+Npsink and Nprefdiode above the corner, and the part of Nin's and vq_bias's noise that takes
+that path. Together they give at most 73 % of the power at 100 MHz. Noise below the corner
+lies inside the loop's bandwidth and is suppressed by the loop. If the model's ring jitter
+follows that power, it falls at best by √0.27, to 6.1 ps at 7.7 MHz and 4.7 ps at 13 MHz
+(4.8 ps with the other sources), with no change in power. pref carries no band or enable step, so the wake from park
+and the band steps keep their timing. This estimate has not been checked in the model bench.
+
+Benches
+-------
+
+The ring bench keeps its decks under benches/ (ring_walk.sp for the bias, ring and eight
+buffers, ring_probe.sp for the bias and ring alone) and writes only params.spice. It runs in
+three steps, each of which starts the ring from park by en:
+
+1. A probe on the bias and ring alone times bands 12 and 20 at both window ends. A power law
+   through them predicts the covering bands; frequency per band code falls slowly with the
+   code (about n^0.94).
+2. One walk of the full circuit steps the band bits and vctrl with PWL sources. It goes up
+   the bands at vlo, steps vctrl once, and comes down the bands at vhi, timing every covering
+   band at both ends and one neighbour each side. If the walk shows a covering band that it
+   did not time, a second walk times it (at most two more).
+3. The figures follow from the timed points.
+
+A point is timed from the zero crossings of all four stages, which come an eighth of a
+period apart. The window opens half a period after a band step (1 ns more after the
+control step, 1.1 ns after en), and four crossing intervals, half a period, are timed at its
+end. Each point prints as ``ring: band %2d at %.3f V: %.4f GHz``. ring::walk in
+benches/lib/ring.tcl does the walk for any list of points, and its settle and intervals can
+be raised for work that needs more accuracy than the coverage rows (ringsweep uses one
+period of each).
+
+The ringsweep bench uses the same probe to choose the bands of the search for N = 8 to 15,
+and one walk of ring::walk over the five control voltages, stepping vctrl once for each column
+and snaking through the bands. Its figures are sweep_min_kvco_over_f and
+sweep_max_kvco_over_f (the least and greatest band mean), kvco_shape_low and kvco_shape_high
+(Kvco at vlo and vhi over Kvco at vdd/2), sweep_nonmonotonic, sweep_dead_points, swing_min_mv
+and wake_ns.
+
+The ringnoise bench walks band 15 at vdd/2 for 3 ns after en, takes the ring's node levels at
+four points of the last cycle with ``python3 -m measure.ringnoise levels``, and runs
+benches/ring_noise.sp, which holds the nodes at those levels and runs .noise with each device's
+part at 1 MHz and 100 MHz. ``python3 -m measure.ringnoise groups`` sums the parts by device
+group and lists the largest devices. Its figures are the differential and common halves at
+100 MHz at each point (differential_pa_00 and so on, in pA/√Hz) and crossing_shared_pct, the
+share of the differential noise power at o1's crossing from the reference chain, the control
+amplifier and vq_bias.
+
+Before each run a 25 C operating point of the parked circuit gives the nodesets, because
+from an all-zero guess the operating point fails at -40 C (tt). Runs at the ff corner use a
+1.5 ps maximum step, and any run that stops with "timestep too small" is run again at the
+next smaller step (1.5 ps, then 1 ps).
 
 Known limits
 ------------
 
-- Frequency grows more slowly than the tail current at the high bands (about as band^0.6
-  above band 12 at tt, and about band^0.3 above band 17 at ss and 125 C), so the tuning
-  range narrows there and the ss corner does not reach 3.75 GHz. The cause has not been
-  isolated. The load PMOS reaching its gate floor and the tail headroom at 0.665 V are the
-  candidates. Reducing Cn and Cp would raise every band and bring the ss range back within
-  the lower bands, at the cost of overlap at ff, and has not been simulated.
-- The Kvco peak sits about 25 mV below vdd/2. Raising vrefi (Rtop 65 kOhm, Rmid 15 kOhm)
-  would move it to 0.35 V; that change has not been simulated.
-- The ringsweep bench (three bands) has not been run in full. The tuning table above is
-  its middle band, run through the same library call.
+- Kvco rises across the window, by 14 % to 29 % from vdd/2 to vhi, while Kvco/f stays within
+  8 % of its value at vdd/2 at -40 C and 14 % at 125 C. The loop gain follows Kvco/f.
+- Kvco/f falls by up to 12 % from the lowest band of the search to the highest. The Icp trim,
+  taken in the chosen band, removes it.
+- The stage's noise comes almost entirely from the reference chain and vq_bias, which all
+  units share (see Noise).
+- The 2 ps step fails at ff_0p735v_m40c where a clock output rests at vss while another
+  clock switches, so ff runs take 1.5 ps steps and cost about a third more.
+- A ringsweep run at ff takes about 28 CPU-minutes for one temperature end, so ringsweep is
+  run one temperature end at a time.
 
 Design failures
 ---------------
 
-- Ring stuck at the balanced point. With PMOS triode loads alone, close to saturation at
-  a 0.3 V drop, the small-signal gain at the common-mode point was below the 1.41 that
-  four stages need, and every output settled at 0.626 V. Smaller loads with a larger
-  overdrive and a 0.4 V static swing fixed it.
-- Replica amplifier out of range. A five-transistor OTA with NMOS inputs could not pull
-  vbp below about 0.2 V, so the swing grew at the high bands. A symmetrical OTA with PMOS
-  inputs reaches near both rails.
-- Self-loaded ring far too fast. With device capacitance alone, band 12 ran near 20 GHz
-  with a 0.16 V swing. The 60 fF per node sets the delay and the power.
-- Tuning peak at the window edge. One NMOS pair had its vctrl-side tail in triode below
-  0.30 V, so the steering was lopsided. The complementary NMOS and PMOS pairs fixed it.
-- Frequency sublinear in current (f about as I^0.55 with PMOS loads alone), which shrank
-  the tuning range at high bands. The parallel resistor and doubled pair and load brought
-  bands 6 to 12 close to linear.
+The first ring had unbanded PMOS loads set by a replica amplifier, tails of 15 to 240 fins
+switched per bit, and a diode current tuned by complementary pairs. The failures met on the
+way to this design follow, each with its cause and fix.
+
+- The ring bench stopped at -40 C at every corner. The ``.ic`` kick on o1p and o1n broke the
+  transient's initial point. The bench now starts the ring from park by en, and solves the
+  parked circuit at 25 C first to give the nodesets, since from an all-zero guess the
+  operating point of the new deck also fails at -40 C (tt).
+- Frequency stopped following the band code above band 17 at ss. At band 31, 125 C and
+  0.665 V an operating point of the first ring showed the tail bits' drains at 48 mV, in
+  triode, and the replica amplifier at its output floor (vbp 0.17 V, the replica 13 mV short
+  of its target), so neither the current nor the swing held. Banded units, each with its
+  own loads, keep every node at the same voltages in every band.
+- A clear bit joined o_p to o_n. With one top switch for both loads and its pair sources
+  floating, the bit's loads and pairs formed a 1.75 kOhm path between the outputs, and the
+  stage gain fell from 4.3 to 2.2. Split top switches and the lifts fixed it.
+- Tuning the unit current with replica-set loads moved the frequency only 0.55 times as
+  much as the current, because the dynamic swing grew with the current, and the frequency
+  drifted 18 % to 24 % from -40 C to 125 C. Resistor loads with feed-forward tuning drift
+  1 % to 4 %.
+- The control amplifier's output could not leave the range between its pairs' sources, so
+  vr missed vctrl by up to 110 mV at the window ends at 125 C. Summing mirrors and a current
+  output stage bring the error under 7 mV over the window at every corner.
+- The control loop rang for 2 ns after a step at ff, 125 C. Cvx (150 fF) as the dominant
+  pole settles it in under 1 ns.
+- A band step from 16 to 15 at vhi disturbed the ring for over 1 ns, because bit 4's gate
+  line rose in 500 ps through a 2-fin driver while bits 0 to 3 switched at once. Drivers
+  scaled with each bit fixed it.
+- Parked, stage 2 held o2p at 50 mV and o2n at 0.63 V (tt), because its inputs hold one
+  device on at each side and the feed and main tails share the run switch node, so current
+  ran from o2n to o2p. The tail references are now grounded in park.
+- With the feed current taken out of a fixed total, Kvco/f rose by about 20 % from vdd/2 to
+  vhi. Keeping the main current fixed and adding the feed current on top flattened it to
+  about 5 %.
+- At ff_0p735v_m40c the full walk stopped with "timestep too small" at a clock output
+  resting at vss (or at the en driver's input), with trap or gear, more iterations, tighter
+  or looser tolerances alike. A 1.5 ps step runs through, so fast-process runs start there.
