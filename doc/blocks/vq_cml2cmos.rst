@@ -189,22 +189,22 @@ its level.
    * - band
      - 18
    * - vctrl_v
-     - 0.3897
+     - 0.3899
    * - freq_ghz
      - 3.751
    * - phase_err_deg
      - 0.003
    * - duty_err_pct
-     - 0.096
+     - 0.097
    * - node_cap_ff (mean)
      - 85.89
    * - node_cap_spread_pct
      - 0.0002
    * - buffer_power_mw (eight buffers)
-     - 0.873
+     - 0.874
 
-The four phases rise at 0, 90.000, 180.001 and 269.998 degrees, each with a duty cycle of
-49.904 %. The bench took three transients, then the operating point and AC runs, in 580 s of CPU.
+The four phases rise at 0, 90.000, 180.002 and 270.000 degrees, with duty cycles of 49.903 % to
+49.905 %. The bench took three transients, then the operating point and AC runs, in 881 s of CPU.
 It has not been run at ss_0p665v_125c or ff_0p735v_m40c.
 
 Standby
@@ -241,31 +241,31 @@ nodesets.
      - 0
      - 70.0
      - 0.003
-     - 943
-     - 6 min 58 s
+     - 702
+     - 536 s
    * - ss_0p665v_125c
      - 0
      - 66.4
-     - 0.106
-     - 689
-     - 7 min 56 s
+     - 0.101
+     - 575
+     - 596 s
    * - ff_0p735v_m40c
      - 0
      - 73.5
-     - 0.0004
-     - 1621
-     - 8 min 52 s
+     - 0.0001
+     - 890
+     - 542 s
 
-The bench also prints the smallest split of the parked ring for each seed, which is the lowest
-gap between the n and p outputs of any stage over the run (o1n less o1p, and so on). It is not a
-figure. At tt_0p70v_25c the split is 99 mV to 535 mV over the seeds, and two stages park with
-about 100 mV (stage 4 of seed 11 and stage 3 of seed 16), well short of the ring's running swing.
-At ff_0p735v_m40c the smallest split is 69 mV (stage 3 of seed 16). The buffers still take every
-output to a rail.
+The run time is the CPU of one ``signoff sim`` command. The bench also prints the smallest split
+of the parked ring for each seed, which is the lowest gap between the n and p outputs of any
+stage over the run (o1n less o1p, and so on). It is not a figure. Every stage parks at full
+supply, with a split of 699 mV to 700 mV at tt_0p70v_25c, 655 mV to 660 mV at ss_0p665v_125c and
+735 mV at ff_0p735v_m40c over the seeds, because the park devices of vq_ring hold each o_p at vss
+and each o_n at vdd.
 
 Note that the buffers keep their tail current in standby, because the bias stays on. The eight
-buffers draw 667 µA to 943 µA over the seeds at tt_0p70v_25c and 844 µA to 1621 µA at
-ff_0p735v_m40c. That spread has not been traced to a device yet.
+buffers draw 670 µA to 702 µA over the seeds at tt_0p70v_25c, 568 µA to 575 µA at ss_0p665v_125c
+and 828 µA to 890 µA at ff_0p735v_m40c.
 
 Failures met
 ------------
@@ -277,7 +277,7 @@ The first-inverter NMOS was doubled, which gives 30 ps at 0.15 V.
 
 The first sizing was centred on the pulse-driven stand-alone stage, and on the ring it gave a
 duty cycle of 48.58 % at tt (quadnom). The ring's slower edges lengthen the rise delay of out.
-The second-inverter NMOS was doubled, and quadnom now reads 50.08 %.
+The second-inverter NMOS was doubled, which brought quadnom to 50.08 % on the first ring design.
 
 In the first quadnom runs the ring was started from a split on one stage, and its period still
 grew by 0.8 ps a cycle after 2 ns. The bench now starts all eight ring nodes on the running

@@ -205,7 +205,7 @@ estimate. The ringnoise bench runs band 15 at vdd/2 (3.052 GHz at tt) into a ste
 each ring node at its level at four points of the last cycle, and takes the noise current that
 flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
 and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
-at the crossing, summed by device group.
+at the crossing, summed by device group. The run took 260 s of CPU.
 
 .. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
    :header-rows: 1
