@@ -270,8 +270,8 @@ stage's tails carry 18 times the noise current of the reference input. The refer
 common to all four stages, and its noise moves every tail together. The common half is
 29.0 pA/√Hz at 100 MHz with the same groups in the lead, and between the crossings (point
 0.25) the differential half is 26.5 pA/√Hz, 96 % of it again from the references and
-vq_bias. The noise of the feed path, the control amplifier with Rvi, Nviout and Nvicopy,
-reaches the outputs only at the crossings, where the feed pair is steered to one side.
+vq_bias. Noise in the feed path (the control amplifier, Rvi, Nviout and Nvicopy) reaches
+the outputs only at the crossings, where the feed pair is steered to one side.
 
 Scaling
 ~~~~~~~
@@ -304,11 +304,14 @@ bench (run transistor_hold).
 A low-pass filter on the reference chain is the cheaper option. An RC section on the gate
 line of Nmainref and Nptail (pref), with its corner below 1 MHz, takes out the noise of
 Npsink and Nprefdiode above the corner, and the part of Nin's and vq_bias's noise that takes
-that path. Together they give at most 73 % of the power at 100 MHz. Noise below the corner
-lies inside the loop's bandwidth and is suppressed by the loop. If the model's ring jitter
-follows that power, it falls at best by √0.27, to 6.1 ps at 7.7 MHz and 4.7 ps at 13 MHz
-(4.8 ps with the other sources), with no change in power. pref carries no band or enable step, so the wake from park
-and the band steps keep their timing. This estimate has not been checked in the model bench.
+that path. Noise below the corner lies inside the loop's bandwidth and is suppressed by the
+loop. pref carries no band or enable step, so the wake from park and the band steps keep
+their timing. A variant of vq_ring with 1 MΩ from pref to the two gates and 1 pF from them to
+vdd, run through the same bench, gives 13.9 pA/√Hz at the crossing at 100 MHz, 27 % of the
+power, with the ring at the same frequency (3.0521 GHz). The control amplifier and Rvi then
+give half of what is left. If the model's ring jitter follows that power, it falls by √0.27,
+to 6.1 ps at 7.7 MHz and 4.7 ps at 13 MHz (4.8 ps with the other sources), with no change in
+power. That jitter estimate has not been checked in the model bench.
 
 Benches
 -------
