@@ -175,10 +175,9 @@ S_T is derived from the model bench's logs at the three corners: ``make model-co
 and then ``python -m model.trim`` with the three logs. Each log carries a ``trim:`` line a ratio, with the
 spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
 geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
-with vctrl somewhere, which no code can help. S_T stays at 51 (Kvco/f of 0.67 /V over 0.30 V) for now. With
-the blocks as they are, the derivation picks 44 only so that two bands at ss that hardly tune avoid CAL_FAIL,
-and no value centres the bands, because the gain varies by about two within one band. Run the derivation again
-once the ring and fold hold the gain window.
+with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 54, which keeps
+every band within × 1.10 of that middle (× 1.19 with the earlier 51), and S_T is 54 in model/trim.py. The logic
+must hold the same value.
 
 Model bench
 -----------
@@ -290,7 +289,8 @@ Results
 -------
 
 Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
-CORNER``, with vq_fold's trim and today's ring. The limits are the specification's.
+CORNER``, with vq_fold's trim and the ring of banded unit slices with a feed-forward tuning pair, and with S_T at
+51 as the runs were made. The limits are the specification's.
 
 .. list-table:: Rows of the model bench (model, gains from the corner's block simulations)
    :header-rows: 1
@@ -301,55 +301,52 @@ CORNER``, with vq_fold's trim and today's ring. The limits are the specification
      - ff_0p735v_m40c
      - limit
    * - bw_min_mhz
-     - 6.24 (missed)
-     - 0 (missed)
-     - 5.74 (missed)
+     - 7.68 (missed)
+     - 8.35 (missed)
+     - 7.90 (missed)
      - 10 or more
    * - bw_max_mhz
-     - 14.47
-     - 32.09 (missed)
-     - 21.01 (missed)
+     - 21.37 (missed)
+     - 23.04 (missed)
+     - 21.84 (missed)
      - 20 or less
    * - pm_min_deg
-     - 55.48
-     - 0 (missed)
-     - 48.52 (missed)
+     - 56.22
+     - 53.14
+     - 53.95
      - 50 or more
    * - kicp_spread
-     - 2.32
-     - no value
-     - 3.84
+     - 2.59
+     - 2.56
+     - 2.68
      - 1.25 or less (stretch)
    * - drift_margin_mv
-     - −66.6 (missed)
-     - −1288 (missed)
-     - +86.3
+     - +70.9
+     - +74.3
+     - +105.5
      - 0 or more
    * - relock_us
-     - 0.256
-     - 0.416
-     - 0.204
+     - 0.264
+     - 0.292
+     - 0.232
      - 0.5 or less
    * - jitter_ps
-     - 7.06 (missed)
+     - 11.77 (missed)
      - not estimated
      - not estimated
      - 5 or less at tt (3.5 stretch)
    * - unlocked_ratios
      - 0
-     - 3 (N = 13, 14, 15)
+     - 0
      - 0
      -
 
-The bandwidth rows miss because the bandwidth varies by 1.6 to 2.1 across the window within each band at tt,
-about as wide as the whole limit. The ring's Kvco at vlo is about half of its peak near 0.33 V to 0.38 V (1.5
-against 3.2 GHz/V in band 10), while the pump current at vlo is only 1.4 times its dip at vref. The trim code
-moves each band's whole range and cannot narrow it, and with S_T at 51 it takes codes 0 to 3 at tt, which puts
-the ranges at 6 to 14.5 MHz. At ss the ring does not rise with vctrl at the bottom of the window in bands 9 and
-15, several bands run slower than the band below, and no band reaches 3.75 GHz, so three ratios end in
-CAL_FAIL. The drift rows miss because, at a fixed band and vctrl, the ring runs 6.5 % faster at −40 °C and 3.7 %
-slower at 125 °C than at 25 °C (band 10 at 0.343 V), which the tuning range of one band cannot cover together
-with half a band step.
+The bandwidth rows miss because the bandwidth varies by about 2.4 across the window within every band, wider
+than the limit's factor of 2. The ring's Kvco now rises steadily with vctrl (1.71, 2.03 and 3.06 GHz/V at vlo,
+vref and vhi in band 15 at tt), while the fold still dips at vref (26.4 µA against 36.9 µA at vlo and 41.2 µA at
+vhi), so the gain is least near vref and greatest at vhi. The trim code moves each band's whole range and cannot
+narrow it. The drift rows hold because, at a fixed band and vctrl, the ring runs 2.8 % faster at −40 °C and 1.7 %
+slower at 125 °C than at 25 °C (band 15 at 0.339 V, tt).
 
 .. list-table:: Jitter at 3 GHz by source, tt (model estimate)
    :header-rows: 1
@@ -358,52 +355,52 @@ with half a band step.
      - jitter
      - share of the variance
    * - ring
-     - 6.96 ps
-     - 97.4 %
+     - 11.74 ps
+     - 99.5 %
    * - zero resistor
-     - 0.99 ps
-     - 2.0 %
+     - 0.71 ps
+     - 0.4 %
    * - pump and fold
-     - 0.56 ps
-     - 0.6 %
+     - 0.46 ps
+     - 0.2 %
    * - reference (−150 dBc/Hz floor)
-     - 0.11 ps
+     - 0.10 ps
      - 0.0 %
    * - detector and divider
-     - 0.06 ps
+     - 0.05 ps
      - 0.0 %
    * - total
-     - 7.06 ps
+     - 11.77 ps
      -
 
-Within the ring's share, the stages' common noise currents give 5.3 ps, mostly the low-frequency noise of the
-tail currents that the mean of the common sensitivity carries into the phase (2.2 ps with their white level
-alone), and the differential currents give 4.5 ps, nearly all of it white. The output's phase noise peaks near
-−91 dBc/Hz at 4 MHz, near the loop's bandwidth at that lock point (7.1 to 12.3 MHz across the window for
-N = 12).
+Within the ring's share, the stages' differential noise currents give 11.7 ps, nearly all of it white, and the
+common currents 0.9 ps. The free-running ring reads −72 dBc/Hz at 1 MHz, and the loop's bandwidth at the lock
+point for N = 12 is 7.7 MHz. With the first ring design the ring gave 6.96 ps, more of it from the common
+currents' low-frequency noise.
 
-.. list-table:: CPU of the model bench (one ngspice thread)
+.. list-table:: CPU of the model bench (one ngspice thread, on a machine shared with other runs)
    :header-rows: 1
 
    * - corner
      - CPU
-     - ring walks
+     - ring simulated
    * - tt_0p70v_25c
-     - 691 s
-     - six walks and the kick run, 263 ns simulated
+     - 1094 s
+     - 11 ns first walk, 5 walks and the kick run
    * - ss_0p665v_125c
-     - 688 s
-     - 24 bands at vref over five walks, 7 bands across the window, one drift walk
+     - 1260 s
+     - 13 ns first walk and 3 walks, 3.4 ns of settling after a control step
    * - ff_0p735v_m40c
-     - 404 s
-     - four walks
-   * - tt_0p70v_25c with fault_circuit_model
-     - 719 s
-     -
+     - 574 s
+     - first walk and 3 walks
 
-fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. The model bench still runs to its end, and its
-jitter at tt rises from 7.06 ps to 13.44 ps (bandwidth 4.35 to 6.93 MHz, phase margin 16.3°, relock 0.79 µs).
-While the clean jitter misses 5 ps, the fault cannot turn a passing row into a failing one.
+The runs at tt and ss take longer than the 15 minutes aimed at. The ring of unit slices has about three times
+the devices of the first ring design, on which the bench took 691 s at tt, 688 s at ss and 404 s at ff.
+
+fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. With the first ring design the model bench
+still ran to its end, and its jitter at tt rose from 7.06 ps to 13.44 ps (bandwidth 4.35 to 6.93 MHz, phase
+margin 16.3°, relock 0.79 µs). While the clean jitter misses 5 ps, the fault cannot turn a passing row into a
+failing one.
 
 Comparison with the transistors
 -------------------------------

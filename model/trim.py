@@ -5,9 +5,12 @@ import math
 import re
 import sys
 
-# Count window in reference cycles, and the target spread of counts between vhi and vlo
+# Count window in reference cycles, and the target spread of counts between vhi and vlo.
+# The target comes from `python -m model.trim` over the model bench's logs at tt, ss and ff
+# (make model-corners); rerun it when the ring or the fold changes, and keep the logic's own
+# copy equal.
 WINDOW_CYCLES = 256
-SPREAD_TARGET = 51
+SPREAD_TARGET = 54
 CODES = range(8)
 
 TRIM_LINE = re.compile(r"^trim: (\S+) ratio (\d+) band (\d+) spread (-?\d+) bw_mhz((?: [0-9.]+/[0-9.]+){8})\s*$")
