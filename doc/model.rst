@@ -139,7 +139,9 @@ detector is a three-state machine that the pump follows.
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
-distance, because the frequency follows the number of enabled slices.
+distance, because the frequency follows the number of enabled slices. Outside its measured points a band's
+curve is held at its end values, and vctrl and the node of C1 are held between 0 and vdd, as the pump's own
+devices hold them when the loop asks for a frequency that the band cannot reach.
 
 .. list-table:: Interface of model.cycle
    :header-rows: 1

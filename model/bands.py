@@ -19,7 +19,7 @@ def _number(value, what):
 
 
 class Curve:
-    """Frequency against control voltage, linear between points and beyond the ends."""
+    """Frequency against control voltage, linear between points and held at the end values outside them."""
 
     def __init__(self, points):
         if len(points) < 2:
@@ -34,16 +34,21 @@ class Curve:
 
     def __call__(self, vctrl_v):
         volts = self.volts
-        index = bisect.bisect_right(volts, vctrl_v) - 1
-        index = min(max(index, 0), len(volts) - 2)
+        if vctrl_v <= volts[0]:
+            return self.hertz[0]
+        if vctrl_v >= volts[-1]:
+            return self.hertz[-1]
+        index = min(bisect.bisect_right(volts, vctrl_v) - 1, len(volts) - 2)
         low, high = volts[index], volts[index + 1]
         slope = (self.hertz[index + 1] - self.hertz[index]) / (high - low)
-        return max(0.0, self.hertz[index] + slope * (vctrl_v - low))
+        return self.hertz[index] + slope * (vctrl_v - low)
 
     def slope(self, vctrl_v):
-        """Kvco in Hz/V of the segment that holds vctrl_v."""
+        """Kvco in Hz/V of the segment that holds vctrl_v, zero outside the measured points."""
         volts = self.volts
-        index = min(max(bisect.bisect_right(volts, vctrl_v) - 1, 0), len(volts) - 2)
+        if not volts[0] <= vctrl_v <= volts[-1]:
+            return 0.0
+        index = min(bisect.bisect_right(volts, vctrl_v) - 1, len(volts) - 2)
         return (self.hertz[index + 1] - self.hertz[index]) / (volts[index + 1] - volts[index])
 
 

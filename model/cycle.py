@@ -153,7 +153,7 @@ class Plant:
         vref = parameters.vref_v if parameters.vref_v is not None else (bands.vlo + bands.vhi) / 2
         self.presets = {"vc_lo": bands.vlo, "vc_mid": vref, "vc_hi": bands.vhi}
         self.index = 0
-        self._v2 = self._v1 = float(vctrl_v)
+        self._v2 = self._v1 = self._clamp(float(vctrl_v))
         self._theta = 0.0
         self._ring_active = False
         self._ring_start = None
@@ -227,8 +227,8 @@ class Plant:
                 raise ValueError("the ring is not running, so its phase cannot move")
             self._theta -= phase_s * frequency
         if vctrl_step_v is not None:
-            self._v2 += vctrl_step_v
-            self._v1 += vctrl_step_v
+            self._v2 = self._clamp(self._v2 + vctrl_step_v)
+            self._v1 = self._clamp(self._v1 + vctrl_step_v)
 
     def start_in_lock(self, band, ratio, trim, vctrl_v, phase_error_s):
         """Ring running at band, filter charged to vctrl_v, and the next ref edge
@@ -239,7 +239,7 @@ class Plant:
         if frequency <= 0:
             raise ValueError(f"band {band} does not oscillate at {vctrl_v} V")
         start = self.time_s
-        self._v2 = self._v1 = float(vctrl_v)
+        self._v2 = self._v1 = self._clamp(float(vctrl_v))
         self._ring_active = True
         self._ring_start = start - self.period
         self._theta = 0.0
@@ -311,6 +311,14 @@ class Plant:
                 return current + level * conductance, conductance
         return current, 0.0
 
+    def _clamp(self, volts):
+        return min(max(volts, 0.0), self.bands.vdd)
+
+    def _advance(self, a, g, dt):
+        """Filter nodes after dt, held within the rails as the pump's own devices hold them."""
+        v2, v1 = self.filter.advance(self._v2, self._v1, a, g, dt)
+        return self._clamp(v2), self._clamp(v1)
+
     def _integrate(self, time, boundary, pins):
         """Advance to boundary with the drive held, or stop early at an fb edge that lands first."""
         a, g = self._drive(pins)
@@ -322,8 +330,8 @@ class Plant:
             begin = time + piece * step
             end = boundary if piece == pieces - 1 else begin + step
             span = end - begin
-            middle = self.filter.advance(self._v2, self._v1, a, g, span / 2)
-            final = self.filter.advance(self._v2, self._v1, a, g, span)
+            middle = self._advance(a, g, span / 2)
+            final = self._advance(a, g, span)
             if not running:
                 self._v2, self._v1 = final
                 continue
@@ -342,8 +350,8 @@ class Plant:
                 self._next_fb += ratio
                 if landing < end:
                     part = landing - begin
-                    middle = self.filter.advance(self._v2, self._v1, a, g, part / 2)
-                    final = self.filter.advance(self._v2, self._v1, a, g, part)
+                    middle = self._advance(a, g, part / 2)
+                    final = self._advance(a, g, part)
                     f1 = self._frequency(band, middle[0])
                     f2 = self._frequency(band, final[0])
                     self._theta += part * (f0 + 4 * f1 + f2) / 6

@@ -42,6 +42,15 @@ def test_measured_band_is_interpolated_in_vctrl():
     assert bands.kvco_hz_per_v(10, 0.3) == pytest.approx(2e9)
 
 
+def test_curve_is_held_outside_the_measured_points():
+    bands = table()
+    assert bands.frequency_hz(10, 0.05) == pytest.approx(2.7e9)
+    assert bands.frequency_hz(10, 0.68) == pytest.approx(3.3e9)
+    assert bands.kvco_hz_per_v(10, 0.05) == 0.0
+    assert bands.kvco_hz_per_v(10, 0.68) == 0.0
+    assert bands.kvco_hz_per_v(10, 0.5) == pytest.approx(2e9)
+
+
 def test_bands_between_and_beyond_scale_with_code():
     bands = table()
     assert bands.frequency_hz(15, 0.2) == pytest.approx(0.5 * 2.7e9 * 1.5 + 0.5 * 5.6e9 * 0.75)
@@ -185,6 +194,24 @@ def test_loop_locks_from_the_window_end():
     assert plant.vctrl_v == pytest.approx(0.35, abs=2e-3)
     assert plant.frequency_hz == pytest.approx(3.0e9, rel=1e-4)
     assert abs(plant.phase_error_s) < 1e-12
+
+
+@pytest.mark.parametrize("ratio, rail, frequency", [(15, 0.7, 3.3e9), (8, 0.0, 2.7e9)])
+def test_unreachable_ratio_rails_vctrl(ratio, rail, frequency):
+    print(f"plant: band 10 cannot reach N = {ratio}, vctrl must stop at {rail} V")
+    plant = Plant(table(), LoopParameters.nominal(), vctrl_v=0.35)
+    run(plant, 2000, pump_en=1, ratio=ratio)
+    assert plant.vctrl_v == rail
+    assert plant.frequency_hz == pytest.approx(frequency)
+
+
+def test_vctrl_step_stops_at_the_rails():
+    plant = Plant(table(), LoopParameters.nominal(), vctrl_v=0.9)
+    assert plant.vctrl_v == 0.7
+    plant.disturb(vctrl_step_v=-1.5)
+    assert plant.vctrl_v == 0.0
+    run(plant, 3)
+    assert 0.0 <= plant.vctrl_v < 1e-3
 
 
 def test_late_feedback_pumps_up():
