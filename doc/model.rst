@@ -204,10 +204,12 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
      - band 10 at vref and vhi and band 11 at vhi; the ring's wake-up from park by en (the time until each
        period stays within 1 % of the settled one) and its settling after a control and a band step
    * - model_walk.sp, corner walks
-     - vref in the two bands around the estimate for every N from 8 to 15, then five points across the window
-       in each band that the search picks
+     - vref in the two bands around the estimate for every N from 8 to 15 (and one band beyond the lowest and
+       the highest estimate while only band 10 is known), then five points across the window in each band that
+       the search picks
    * - model_walk.sp, drift walks
-     - at each other temperature end, one point a ratio at the corner's lock voltage
+     - at each other temperature end, every picked band at one control voltage, the median of the corner's
+       lock voltages
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
    * - benches/model_ringnoise.sp (tt)
@@ -221,16 +223,24 @@ cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and
 repeated instances merged into one device of their summed fins. With the first ring design, at tt, band 10 and
 0.35 V, this load gave 3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time.
 
-Each point is timed over its last two periods, after the ring has settled. The first walk measures that
-settling: it starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and
-takes the time after each step from which the frequency over every two periods stays within 0.1 % of its final
-value (settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). Later points dwell for the
-settling after their own kind of step (the longer of the two when a point changes both band and vctrl) and two
-periods at 80 % of their band's frequency at vref, between 1.5 ns and 5 ns, and the first point of a walk for
-the wake-up and the longer settling. The window walk runs up the window in one band and down it in the next, so
-that a band step keeps vctrl. The first ring design settled
-in about 3.5 ns; over the 15 points of its bands 9 to 11 at tt, a 4 ns dwell read within 0.3 % of an 8 ns one,
-and a 3 ns dwell up to 1.3 % low.
+Each point is timed over its last period, after the ring has settled. Over the settled points of a window walk
+at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
+starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and takes the time
+after each step from which the frequency over every two periods stays within 0.1 % of its final value
+(settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). The same probes, read at the
+tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps that many times the probe's
+(``settle:`` lines), since a linear response scales with its step. Later points dwell for the settling of
+the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
+control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
+between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
+5 ns. The first point of a walk dwells for the wake-up and the longer settling.
+
+The window walk either runs through the window band by band, up in one band and down in the next, or through
+the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
+and 0.45 ns at ss, against 1.5 ns and 3.4 ns for a control step of vref to vhi, so at those corners the walk
+goes level by level. The drift walks take every band at one control voltage for the same reason. The scale of
+a band at the other temperature is applied to its whole curve, so the point need not sit at the band's own lock
+voltage.
 
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured

@@ -9,6 +9,7 @@ import numpy as np
 from measure.waveform import MeasureError, crossings, read_columns, reaches
 
 RING_NODES = ["o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"]
+SETTLE_FRACTIONS = (4, 2, 1.5, 0.5, 0.25, 0.125)
 
 
 def point_frequencies(time, signal, ends, periods=2):
@@ -150,6 +151,11 @@ def main(argv=None):
                 raise MeasureError("settle needs the ends of three points: from park, after a control step and after a band step")
             for name, step, end in (("control", ends[0], ends[1]), ("band", ends[1], ends[2])):
                 print(f"settle_{name}_ns = {settling(time, difference, step, end) * 1e9:.4f}")
+
+                # Scale the tolerance to stand for steps larger and smaller than the probe's
+                for fraction in SETTLE_FRACTIONS:
+                    settle = settling(time, difference, step, end, tolerance=1e-3 / fraction)
+                    print(f"settle: after {fraction:g} of the {name} probe's step: {settle * 1e9:.4f} ns")
         elif arguments.command == "isf":
             if not arguments.charge:
                 raise MeasureError("isf needs --charge")

@@ -22,14 +22,18 @@ RELOCK_RUN_S = 2e-6
 
 # Dwell of the first walk's first point (from park), and of its two probes of the
 # settling after a control step and after a band step. Later points dwell for the
-# settling measured there and two periods at 80 % of their band's frequency at vref,
-# within the bounds, and a later walk's first point adds the wake-up. A ring that has
-# not settled within a probe gets the longest dwell.
+# settling measured there, scaled to their own step, and one period at 80 % of their
+# band's frequency at vref, within the bounds, and a later walk's first point adds the
+# wake-up. A ring that has not settled within a probe gets the longest dwell.
 DWELL_START = 4e-9
 DWELL_PROBE = 4.5e-9
-DWELL_TIMING = 1e-9
-DWELL_LEAST = 1.5e-9
+DWELL_TIMING = 0.6e-9
+DWELL_LEAST = 0.6e-9
 DWELL_MOST = 5e-9
+TIMING_PERIODS = 1
+
+# The band probe steps from FIRST_GUESS by one code, and the control probe from vref to vhi
+BAND_PROBE_STEP = 1 / 10
 
 # Impulse sensitivity: kicks into o1p, spaced by four periods and a fraction
 KICKS = 20
@@ -40,6 +44,7 @@ KICK_CHARGE = 0.5e-15
 EDGE_STAGES = 12
 
 NUMBER = r"[-+0-9.eE]+"
+SETTLE_LINE = re.compile(rf"^settle: after ({NUMBER}) of the (band|control) probe's step: ({NUMBER}) ns\s*$")
 ISF_LINE = re.compile(rf"^isf: at ({NUMBER}) of the cycle: ({NUMBER}) rad/C\s*$")
 NOISE_LINE = re.compile(rf"^noise: (ring (common|differential) at ({NUMBER}) of the cycle|pump on|frequencies): ((?:\s*{NUMBER})+)\s*$")
 
@@ -75,34 +80,78 @@ def _has(points, volts):
     return round(volts, 6) in points
 
 
-def dwells(log):
-    """Settling (s) after a band step, after a control step, and from park, as the first walk
-    measured them."""
-    band = log.value("settle_band_ns") * 1e-9
-    control = log.value("settle_control_ns") * 1e-9
-    band, control = (DWELL_MOST if settle > DWELL_PROBE - DWELL_TIMING else settle for settle in (band, control))
-    return band, control, log.value("wake_ns") * 1e-9 + max(band, control)
+class Settling:
+    """Settling after a band step, after a control step, and from park, as the first walk's probes
+    measured them. A step of a given fraction of its probe's step takes the settling measured for
+    the least listed fraction that covers it."""
+
+    def __init__(self, log):
+        vlo, vref, vhi, _ = window(log)
+        self.control_probe = vhi - vref
+        curves = {"band": {1.0: log.value("settle_band_ns") * 1e-9},
+                  "control": {1.0: log.value("settle_control_ns") * 1e-9}}
+        for line in log.lines("settle:"):
+            match = SETTLE_LINE.match(line)
+            if not match:
+                raise BenchError(f"garbled settling line: {line!r}")
+            curves[match[2]][float(match[1])] = float(match[3]) * 1e-9
+        self.curves = {name: sorted((fraction, None if settle > DWELL_PROBE - DWELL_TIMING else settle)
+                                    for fraction, settle in curve.items())
+                       for name, curve in curves.items()}
+        self.park = log.value("wake_ns") * 1e-9 + max(self.after("band", 1.0), self.after("control", 1.0))
+
+    def after(self, name, fraction):
+        if fraction <= 0:
+            return 0.0
+        for listed, settle in self.curves[name]:
+            if fraction <= listed + 1e-9:
+                return DWELL_MOST if settle is None else settle
+        return DWELL_MOST
+
+    def step(self, before, after):
+        """Settling from point (band, vctrl) before to point after."""
+        (band_before, volts_before), (band_after, volts_after) = before, after
+        band = abs(band_after / band_before - 1) / BAND_PROBE_STEP
+        control = abs(volts_after - volts_before) / self.control_probe
+        return max(self.after("band", band), self.after("control", control))
 
 
-def _walk(name, temperature, points, settling=None, frequencies=None):
-    """Request text of a walk. A point that names no dwell settles as after a band step, a control
-    step or both, as it changes them, and is then timed over two periods; the first point settles
-    from park."""
-    items = []
+def _frequency_guess(frequencies, band):
+    """A band's frequency at vref, measured or scaled by code from the nearest measured band."""
+    if band in frequencies:
+        return frequencies[band]
+    if not frequencies:
+        return None
+    nearest = min(frequencies, key=lambda code: (abs(code - band), code))
+    return frequencies[nearest] * band / nearest
+
+
+def _plan(points, settling=None, frequencies=None):
+    """[(band, volts, dwell)] of a walk. A point that names no dwell settles from the step to it,
+    and is then timed over TIMING_PERIODS periods; the first point settles from park."""
+    planned = []
     previous = None
     for index, (band, volts, dwell) in enumerate(points):
         if dwell is None:
-            after_band, after_control, after_park = settling
-            timing = 2 / (0.8 * frequencies[band]) if band in frequencies else DWELL_TIMING
-            if index == 0:
-                settle = after_park
-            else:
-                settle = max(after_band if band != previous[0] else 0.0, after_control if volts != previous[1] else 0.0)
+            guess = _frequency_guess(frequencies or {}, band)
+            timing = TIMING_PERIODS / (0.8 * guess) if guess else DWELL_TIMING
+            settle = settling.park if index == 0 else settling.step(previous, (band, volts))
             dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
-        items.append(f"{band}:{volts:.3f}:{dwell:.3g}")
+        planned.append((band, volts, dwell))
         previous = (band, volts)
+    return planned
+
+
+def _walk(name, temperature, points, settling=None, frequencies=None):
+    """Request text of a walk."""
+    items = [f"{band}:{volts:.3f}:{dwell:.3g}" for band, volts, dwell in _plan(points, settling, frequencies)]
     where = "corner" if temperature is None else f"{temperature:g}"
     return f"walk {name} {where} {','.join(items)}"
+
+
+def _shortest(orders, settling, frequencies):
+    """The order of points whose walk takes the least time."""
+    return min(orders, key=lambda points: sum(dwell for _, _, dwell in _plan(points, settling, frequencies)))
 
 
 def _estimate(at_vref, target):
@@ -130,41 +179,52 @@ def next_request(log, temperature):
     if not raw:
         return _walk("ring_first", None, [(FIRST_GUESS, volts[2], DWELL_START), (FIRST_GUESS, volts[4], DWELL_PROBE),
                                           (FIRST_GUESS + 1, volts[4], DWELL_PROBE)])
-    settling = dwells(log)
+    settling = Settling(log)
 
     # vref of the two codes around the estimate for every target
     at_vref = {band: points[volts[2]] for band, points in raw.items() if _has(points, volts[2])}
+    # Estimated from the first walk's band alone, one band more below the lowest and above the
+    # highest estimate saves a second walk where the scaling by code misses
     wanted = set()
-    for _, target in targets():
-        wanted |= _bracket(_estimate(at_vref, target))
+    estimates = [_estimate(at_vref, target) for _, target in targets()]
+    for estimate in estimates:
+        wanted |= _bracket(estimate)
+    if len(at_vref) == 1:
+        wanted |= _bracket(min(estimates) - 1) | _bracket(max(estimates) + 1)
     missing = [(band, volts[2], None) for band in sorted(wanted - set(at_vref))]
     if missing:
         return _walk("ring_vref", None, missing, settling, at_vref)
 
     # The whole window in every band that the search picks
     picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
-    # Snake through the window, up in one band and down in the next, so that a band step keeps vctrl
-    missing = []
+    # Snake through the window band by band, or through the bands level by level, whichever
+    # settles sooner, so that a step of one keeps the other
+    by_band, by_level = [], []
     for index, band in enumerate(picks):
         order = volts if index % 2 == 0 else volts[::-1]
-        missing += [(band, point, None) for point in order if not _has(raw[band], point)]
-    if missing:
-        return _walk("ring_window", None, missing, settling, at_vref)
+        by_band += [(band, point, None) for point in order if not _has(raw[band], point)]
+    for index, point in enumerate(volts):
+        order = picks if index % 2 == 0 else picks[::-1]
+        by_level += [(band, point, None) for band in order if not _has(raw[band], point)]
+    if by_band:
+        return _walk("ring_window", None, _shortest([by_band, by_level], settling, at_vref), settling, at_vref)
 
-    # One point a ratio at each other temperature, at the corner's lock voltage
+    # Every picked band at each other temperature, all at the middle of the corner's lock
+    # voltages, so that only the band steps between points
     corner = corner_table(log)
-    for other in other_temperatures(temperature):
-        taken = log.raw("drift", other)
-        points = []
-        for ratio, target in targets():
-            band = search.pick(corner, target, vref)
-            if band is None:
-                continue
-            locked = round(min(max(search.lock_voltage(corner, band, target), vlo), vhi), 3)
-            if not _has(taken.get(band, {}), locked):
-                points.append((band, locked, None))
-        if points:
-            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
+    bands, voltages = [], []
+    for ratio, target in targets():
+        band = search.pick(corner, target, vref)
+        if band is not None and band not in bands:
+            bands.append(band)
+            voltages.append(min(max(search.lock_voltage(corner, band, target), vlo), vhi))
+    if bands:
+        middle = round(float(np.median(voltages)), 3)
+        for other in other_temperatures(temperature):
+            taken = log.raw("drift", other)
+            points = [(band, middle, None) for band in bands if band not in taken]
+            if points:
+                return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):
@@ -177,7 +237,7 @@ def next_request(log, temperature):
         if code is None:
             raise BenchError(f"band {band} ends in CAL_FAIL at N = 12")
         period = 1 / target
-        start = min(max(settling[2] + DWELL_TIMING, DWELL_LEAST), DWELL_START)
+        start = min(max(settling.park + DWELL_TIMING, DWELL_LEAST), DWELL_START)
         kicks = [start + index * (4 * period + period / KICKS) for index in range(KICKS)]
         stop = kicks[-1] + 5 * period
         times = ",".join(f"{kick:.6g}" for kick in kicks)

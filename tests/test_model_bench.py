@@ -20,7 +20,9 @@ def frequency(band, volts, scale=1.0):
 def base():
     lines = ["vdd_v = 0.7", "vlo_v = 0.2", "vref_v = 0.35", "vhi_v = 0.5", "filter_r_ohm = 8000",
              "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1",
-             "trim_ratio_7 = 1.5", "settle_band_ns = 0.8", "settle_control_ns = 2.5"]
+             "trim_ratio_7 = 1.5", "settle_band_ns = 0.8", "settle_control_ns = 2.5",
+             "settle: after 2 of the band probe's step: 1.0 ns", "settle: after 0.5 of the band probe's step: 0.5 ns",
+             "settle: after 2 of the control probe's step: 3.0 ns", "settle: after 0.5 of the control probe's step: 2.0 ns"]
     lines += [f"pump: at {volts:.3f} V: 41.000 uA" for volts in np.arange(0.15, 0.551, 0.05)]
     lines += [f"leak: at {volts:.3f} V: -0.05000 nA" for volts in np.arange(0.15, 0.551, 0.05)]
     return lines
@@ -70,30 +72,56 @@ def test_first_walk_takes_the_guess_at_vref_and_two_probes_of_settling():
     assert points(found) == [(10, 0.35, bench.DWELL_START), (10, 0.5, bench.DWELL_PROBE), (11, 0.5, bench.DWELL_PROBE)]
 
 
+def dwells_of(text):
+    return [float(item.split(":")[2]) for item in text.split()[3].split(",")]
+
+
 def test_dwells_follow_the_measured_settling_within_bounds():
     log = BenchLog("\n".join(base()))
-    assert bench.dwells(log) == pytest.approx((0.8e-9, 2.5e-9, 4.6e-9))
-    # band 10 runs 3.0 GHz at vref: two periods at 80 % of that take 0.833 ns
-    found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.5, None), (12, 0.2, None)],
-                        bench.dwells(log), {10: 3.0e9, 11: 3.3e9, 12: 3.6e9})
-    dwells = [float(item.split(":")[2]) for item in found.split()[3].split(",")]
-    # from park, after a control step, after a band step, and after both
-    assert dwells == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9, 3.194e-9], rel=3e-3)
-    slow = BenchLog("\n".join(base() + ["settle_band_ns = 3.6", "settle_control_ns = 0.1"]))
-    assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.dwells(slow), {}).endswith(
+    settling = bench.Settling(log)
+    assert settling.park == pytest.approx(4.6e-9)
+    # band 10 runs 3.0 GHz at vref: one period at 80 % of that takes 0.417 ns
+    found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.5, None), (13, 0.5, None),
+                                       (13, 0.2, None)], settling, {10: 3.0e9, 11: 3.3e9, 20: 6.0e9})
+    # from park, after the probe's control step, after the probe's band step, after a band step of
+    # 1.8 times the probe's, and after a control step twice the probe's; band 13 is timed at 3.9 GHz,
+    # scaled from band 11
+    assert dwells_of(found) == pytest.approx([bench.DWELL_MOST, 2.917e-9, 1.179e-9, 1.321e-9, 3.321e-9], rel=3e-3)
+
+
+def test_smaller_steps_take_the_shorter_settling():
+    settling = bench.Settling(BenchLog("\n".join(base())))
+    assert settling.step((10, 0.35), (10, 0.425)) == pytest.approx(2.0e-9)
+    assert settling.step((10, 0.35), (10, 0.5)) == pytest.approx(2.5e-9)
+    assert settling.step((10, 0.5), (10, 0.35)) == pytest.approx(2.5e-9)
+    assert settling.step((20, 0.35), (21, 0.35)) == pytest.approx(0.5e-9)
+    assert settling.step((20, 0.35), (22, 0.35)) == pytest.approx(0.8e-9)
+    assert settling.step((10, 0.35), (10, 0.35)) == 0.0
+    # both at once take the longer, and a step beyond every listed fraction the longest dwell
+    assert settling.step((10, 0.35), (11, 0.425)) == pytest.approx(2.0e-9)
+    assert settling.step((10, 0.35), (30, 0.35)) == bench.DWELL_MOST
+
+
+def test_unsettled_or_missing_settling_fails_safe():
+    slow = BenchLog("\n".join(base() + ["settle_band_ns = 3.95", "settle_control_ns = 0.1"]))
+    assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.Settling(slow), {}).endswith(
         "11:0.350:5e-09")
     with pytest.raises(Exception):
-        bench.dwells(BenchLog("\n".join(line for line in base() if not line.startswith("settle_band"))))
+        bench.Settling(BenchLog("\n".join(line for line in base() if not line.startswith("settle_band"))))
+    with pytest.raises(bench.BenchError):
+        bench.Settling(BenchLog("\n".join(base() + ["settle: after two of the band probe's step: 1 ns"])))
 
 
 def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     found = request(base() + ring([10], [0.35]))
     assert found.startswith("walk ring_vref corner ")
     walked = points(found)
-    assert [int(band) for band, _, _ in walked] == [6, 7, 8, 9, 11, 12, 13]
+    # 2.0 to 3.75 GHz at 0.3 GHz a code: codes 6.7 to 12.5, and one more on each side
+    assert [int(band) for band, _, _ in walked] == [5, 6, 7, 8, 9, 11, 12, 13, 14]
     assert all(volts == 0.35 for _, volts, _ in walked)
-    # bands not measured yet are timed over 1 ns; the first point settles from park and is capped
-    assert walked[0][2] == bench.DWELL_MOST and walked[1][2] == pytest.approx(0.8e-9 + bench.DWELL_TIMING)
+    assert walked[0][2] == bench.DWELL_MOST
+    # 11 to 12 is a step of 0.91 of the probe's: 0.8 ns and one period at 80 % of 3.6 GHz
+    assert walked[6][2] == pytest.approx(0.8e-9 + 1 / (0.8 * 3.6e9), rel=5e-3)
 
     found = request(base() + ring(range(6, 14), [0.35]))
     assert found.startswith("walk ring_window corner ")
@@ -101,14 +129,28 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     # 2.0 GHz lies nearer band 7 (2.1) than band 6 (1.8), and 3.75 GHz nearer band 12 (3.6) than 13 (3.9)
     assert sorted({int(band) for band, _, _ in walked}) == list(range(7, 13))
     assert len(walked) == 6 * 4
-    assert walked[1][2] == pytest.approx(2.5e-9 + 2 / (0.8 * 2.1e9), rel=1e-3)
+    # band steps settle sooner than control steps here, so the walk goes level by level
+    assert [(int(band), volts) for band, volts, _ in walked[:7]] == [(band, 0.2) for band in range(7, 13)] + [(12, 0.275)]
+    assert walked[6][2] == pytest.approx(2.0e-9 + 1 / (0.8 * 3.6e9), rel=5e-3)
 
 
-def test_drift_points_one_a_ratio_at_each_end():
+def test_slow_band_steps_walk_band_by_band():
+    lines = [line for line in base() if not line.startswith("settle")]
+    lines += ["settle_band_ns = 3.0", "settle_control_ns = 0.4"]
+    walked = points(request(lines + ring(range(6, 14), [0.35])))
+    assert [(int(band), volts) for band, volts, _ in walked[:5]] == [(7, 0.2), (7, 0.275), (7, 0.425), (7, 0.5), (8, 0.5)]
+
+
+def test_drift_takes_every_picked_band_at_one_control_voltage():
     lines = base() + ring(range(6, 14))
     cold = request(lines)
     assert cold.startswith("walk drift_m40c -40 ")
-    assert len(points(cold)) == 8
+    walked = points(cold)
+    assert [int(band) for band, _, _ in walked] == list(range(7, 13))
+    corner = BenchLog("\n".join(lines)).bands()
+    locked = [bench.search.lock_voltage(corner, band, target) for band, target in
+              ((7, 2.0e9), (8, 2.5e9), (9, 2.75e9), (10, 3.0e9), (11, 3.25e9), (12, 3.5e9))]
+    assert {volts for _, volts, _ in walked} == {round(float(np.median(locked)), 3)}
     hot = request(lines + drift(-40, 1.01))
     assert hot.startswith("walk drift_125c 125 ")
     assert request(lines + drift(-40, 1.01) + drift(125, 0.99)).startswith("isf isf 10 ")

@@ -1,6 +1,7 @@
 """Ring walk measurements on made-up waves"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -128,3 +129,27 @@ def test_settling_without_edges_fails():
     columns = ring(time, 3e9 * time)
     with pytest.raises(MeasureError):
         walk.settling(time, difference(columns), 2e-9, 2.9e-9)
+
+
+def test_settle_command_prints_the_settling_of_larger_and_smaller_steps(tmp_path, capsys):
+    time = np.arange(0, 12e-9, STEP)
+    # a control step at 4 ns (5 % low, 0.5 ns) and a band step at 8 ns (3 % high, 0.2 ns)
+    frequency = np.where(time < 4e-9, 3e9, 3.2e9 * (1 - 0.05 * np.exp(-(time - 4e-9) / 0.5e-9)))
+    frequency = np.where(time < 8e-9, frequency, 3.3e9 * (1 + 0.03 * np.exp(-(time - 8e-9) / 0.2e-9)))
+    columns = ring(time, np.cumsum(frequency) * STEP)
+    path = tmp_path / "walk.txt"
+    np.savetxt(path, np.column_stack([array for node in walk.RING_NODES for array in columns[node]]))
+    assert walk.main(["settle", str(path), "--stop", "11.99e-9", "--ends", "4e-9,8e-9,11.99e-9"]) == 0
+    output = capsys.readouterr().out
+    found = {(name, float(fraction)): float(value) for fraction, name, value in
+             re.findall(r"^settle: after (\S+) of the (\w+) probe's step: (\S+) ns$", output, re.M)}
+    control = float(re.search(r"^settle_control_ns = (\S+)$", output, re.M)[1])
+    band = float(re.search(r"^settle_band_ns = (\S+)$", output, re.M)[1])
+    assert control == pytest.approx(0.5 * math.log(50), abs=0.35)
+    assert band == pytest.approx(0.2 * math.log(30), abs=0.35)
+    assert control > band
+    assert found["control", 4] > control > found["control", 0.125]
+    assert found["control", 4] == pytest.approx(0.5 * math.log(200), abs=0.35)
+    assert found["control", 0.125] == pytest.approx(0.5 * math.log(50 / 8), abs=0.35)
+    assert found["band", 4] > band
+    assert walk.main(["settle", str(path), "--stop", "11.99e-9", "--ends", "4e-9,8e-9"]) == 1

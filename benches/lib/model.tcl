@@ -170,7 +170,8 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     set folder [spice::env SIGNOFF_DIR]
     spice::run_deck model_walk.sp $params $name
     set wave [file join $folder $name.txt]
-    set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,]]
+    # Time each point over its last period, as the model plans the dwells
+    set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
     set frequencies {}
     foreach line [split $output "\n"] {
         if {[regexp {^point (\d+): (\S+) Hz, swing (\S+) V$} $line -> index frequency swing]} {
