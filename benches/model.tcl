@@ -11,6 +11,7 @@ set folder [spice::env SIGNOFF_DIR]
 set started [clock seconds]
 set noise_grid "set decade = 5\nset fmin = 1e3\nset fmax = 3e9\n"
 puts "model: corner $corner at $temperature C"
+puts "ring: corner $corner at $temperature C"
 
 # Hand the measured lines to the model and return what it prints
 proc ask {command args} {

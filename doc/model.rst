@@ -208,8 +208,7 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
        the highest estimate while only band 10 is known), then five points across the window in each band that
        the search picks
    * - model_walk.sp, drift walks
-     - at each other temperature end, every picked band at one control voltage, the median of the corner's
-       lock voltages
+     - at each other temperature end, every picked band at vlo and at vhi
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
    * - benches/model_ringnoise.sp (tt)
@@ -238,9 +237,12 @@ between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
 and 0.45 ns at ss, against 1.5 ns and 3.4 ns for a control step of vref to vhi, so at those corners the walk
-goes level by level. The drift walks take every band at one control voltage for the same reason. The scale of
-a band at the other temperature is applied to its whole curve, so the point need not sit at the band's own lock
-voltage.
+goes level by level. The drift walks go up the bands at vlo and down them at vhi for the same reason.
+
+Every point is printed as ``ring: band B at V V: F GHz``, with ``at T C`` added for a point taken at another
+temperature, and the log's ``ring: corner`` line names the corner. ``python3 -m measure.bandtable`` reads the
+log (``--temp`` selects another temperature's points, ``--bench "model bench"`` names the bench in the table's
+source) and writes the band tables of the logic bench.
 
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
@@ -263,7 +265,8 @@ Figures
      - Kvco·Icp/N, greatest over least over the same points, with the trim; not printed when it reaches zero
    * - drift_margin_mv
      - The search at one temperature end and the lock at the other. The curves at the other end are the
-       corner's, scaled band by band through the point taken there; at tt, both ends are scaled the same way,
+       corner's, scaled band by band through the points taken there (linear in vctrl between vlo and vhi);
+       at tt, both ends are scaled the same way,
        and both directions count. The least distance of the locked vctrl from vlo or vhi, negative outside
    * - relock_us
      - The plant locked at every N, then 100 µs of standby (pump off, ring off, divider held) with the hold

@@ -209,22 +209,18 @@ def next_request(log, temperature):
     if by_band:
         return _walk("ring_window", None, _shortest([by_band, by_level], settling, at_vref), settling, at_vref)
 
-    # Every picked band at each other temperature, all at the middle of the corner's lock
-    # voltages, so that only the band steps between points
+    # Every picked band at both window ends at each other temperature, walked end by end so that
+    # only the band steps between most points
     corner = corner_table(log)
-    bands, voltages = [], []
-    for ratio, target in targets():
-        band = search.pick(corner, target, vref)
-        if band is not None and band not in bands:
-            bands.append(band)
-            voltages.append(min(max(search.lock_voltage(corner, band, target), vlo), vhi))
-    if bands:
-        middle = round(float(np.median(voltages)), 3)
-        for other in other_temperatures(temperature):
-            taken = log.raw("drift", other)
-            points = [(band, middle, None) for band in bands if band not in taken]
-            if points:
-                return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
+    bands = sorted({band for band in (search.pick(corner, target, vref) for _, target in targets()) if band is not None})
+    for other in other_temperatures(temperature):
+        taken = log.raw("ring", other)
+        points = []
+        for index, end in enumerate((vlo, vhi)):
+            order = bands if index % 2 == 0 else bands[::-1]
+            points += [(band, round(end, 3), None) for band in order if not _has(taken.get(band, {}), round(end, 3))]
+        if points:
+            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):
@@ -331,7 +327,7 @@ def drift(log, corner, temperature):
     """Least distance of the locked vctrl from the window ends, search at one end and lock at the other."""
     vlo, vref, vhi, _ = window(log)
     ends = other_temperatures(temperature)
-    shifted = {other: search.shifted(corner, log.raw("drift", other)) for other in ends}
+    shifted = {other: search.shifted(corner, log.raw("ring", other)) for other in ends}
     pairs = [(None, ends[0])] if len(ends) == 1 else [(ends[0], ends[1]), (ends[1], ends[0])]
     least = None
     for searched, locking in pairs:

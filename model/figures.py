@@ -29,7 +29,7 @@ class BenchLog:
 
     Figures are 'name = number' lines, the last one of a name counting.
     Ring points are 'ring: band B at V V: F GHz' lines, and the points taken
-    at another temperature read 'drift: band B at V V: F GHz at T C'.
+    at another temperature read 'ring: band B at V V: F GHz at T C'.
     Pump points read 'pump: at V V: I uA'. Other lines of a prefix a reader
     asks for are kept in order.
     """

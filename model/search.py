@@ -79,18 +79,19 @@ def filled(raw, vref, least, vdd, vlo, vhi):
 
 def shifted(corner, taken):
     """The corner's curves scaled band by band to pass through the points taken at another
-    temperature ({band: {vctrl: frequency}}). A band without a point takes the scale of the
-    nearest band that has one."""
+    temperature ({band: {vctrl: frequency}}). The scale is linear in vctrl between a band's points
+    and held beyond them. A band without a point takes the scales of the nearest band that has one."""
     if not taken:
         raise SearchError("no point at the other temperature")
     scales = {}
     for band, points in taken.items():
-        ratios = [frequency / corner.frequency_hz(band, volts) for volts, frequency in points.items()]
-        scales[band] = float(np.mean(ratios))
+        volts = sorted(points)
+        scales[band] = (volts, [points[v] / corner.frequency_hz(band, v) for v in volts])
     bands = {}
     for band, curve in corner.curves.items():
         nearest = min(scales, key=lambda measured: (abs(measured - band), measured))
-        bands[band] = [(volts, hertz * scales[nearest]) for volts, hertz in zip(curve.volts, curve.hertz)]
+        volts, ratios = scales[nearest]
+        bands[band] = [(v, hertz * float(np.interp(v, volts, ratios))) for v, hertz in zip(curve.volts, curve.hertz)]
     return BandTable(bands, corner.vdd, corner.vlo, corner.vhi)
 
 

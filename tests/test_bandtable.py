@@ -91,3 +91,28 @@ def test_command_line(tmp_path):
     missing = subprocess.run([sys.executable, "-m", "measure.bandtable", str(tmp_path / "none.log"), str(table),
                               "--vdd", "0.7", "--command", COMMAND], capture_output=True, text=True)
     assert missing.returncode != 0 and "none.log" in missing.stderr
+
+
+MODEL = """ring: corner tt_0p70v_25c at 25 C
+ring: band 10 at 0.200 V: 2.6000 GHz
+ring: band 10 at 0.500 V: 3.2000 GHz
+ring: band 10 at 0.200 V: 2.7000 GHz at -40 C
+ring: band 10 at 0.500 V: 3.3000 GHz at -40 C
+ring: band 10 at 0.500 V: 3.1000 GHz at 125 C
+ring: band 10 at 0.200 V: 2.5000 GHz at 125 C
+"""
+
+
+def test_points_of_another_temperature():
+    command = "signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c"
+    corner = make_table(MODEL, 0.7, command, bench="model bench")
+    assert corner["bands"]["10"] == [[0.2, pytest.approx(2.6e9)], [0.5, pytest.approx(3.2e9)]]
+    assert corner["source"].startswith("model bench, schematic, corner tt_0p70v_25c at 25 C")
+    hot = make_table(MODEL, 0.7, command, temperature=125, bench="model bench")
+    assert hot["bands"]["10"] == [[0.2, pytest.approx(2.5e9)], [0.5, pytest.approx(3.1e9)]]
+    assert "at 125 C" in hot["source"]
+    cold = make_table(MODEL, 0.7, command, temperature=-40)
+    assert cold["bands"]["10"] == [[0.2, pytest.approx(2.7e9)], [0.5, pytest.approx(3.3e9)]]
+    assert make_table(MODEL, 0.7, command, temperature=25)["bands"] == corner["bands"]
+    with pytest.raises(TableError):
+        make_table(MODEL, 0.7, command, temperature=85)

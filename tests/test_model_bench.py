@@ -34,14 +34,9 @@ def ring(bands, volts=VOLTS):
 
 
 def drift(temperature, scale):
-    lines = []
-    corner = BenchLog("\n".join(base() + ring(range(6, 14)))).bands()
-    for ratio in range(8, 16):
-        target = ratio * 250e6
-        band = bench.search.pick(corner, target, 0.35)
-        locked = round(bench.search.lock_voltage(corner, band, target), 3)
-        lines.append(f"drift: band {band:2d} at {locked:.3f} V: {scale * target / 1e9:.4f} GHz at {temperature:g} C")
-    return lines
+    """Every band at both window ends, scale times its frequency at the corner."""
+    return [f"ring: band {band:2d} at {point:.3f} V: {scale * frequency(band, point) / 1e9:.4f} GHz at {temperature:g} C"
+            for band in range(6, 14) for point in (0.2, 0.5)]
 
 
 def noise():
@@ -141,16 +136,13 @@ def test_slow_band_steps_walk_band_by_band():
     assert [(int(band), volts) for band, volts, _ in walked[:5]] == [(7, 0.2), (7, 0.275), (7, 0.425), (7, 0.5), (8, 0.5)]
 
 
-def test_drift_takes_every_picked_band_at_one_control_voltage():
+def test_drift_takes_every_picked_band_at_both_window_ends():
     lines = base() + ring(range(6, 14))
     cold = request(lines)
     assert cold.startswith("walk drift_m40c -40 ")
-    walked = points(cold)
-    assert [int(band) for band, _, _ in walked] == list(range(7, 13))
-    corner = BenchLog("\n".join(lines)).bands()
-    locked = [bench.search.lock_voltage(corner, band, target) for band, target in
-              ((7, 2.0e9), (8, 2.5e9), (9, 2.75e9), (10, 3.0e9), (11, 3.25e9), (12, 3.5e9))]
-    assert {volts for _, volts, _ in walked} == {round(float(np.median(locked)), 3)}
+    walked = [(int(band), volts) for band, volts, _ in points(cold)]
+    # up the bands at vlo, then down them at vhi, so that one step changes vctrl
+    assert walked == [(band, 0.2) for band in range(7, 13)] + [(band, 0.5) for band in range(12, 6, -1)]
     hot = request(lines + drift(-40, 1.01))
     assert hot.startswith("walk drift_125c 125 ")
     assert request(lines + drift(-40, 1.01) + drift(125, 0.99)).startswith("isf isf 10 ")
@@ -220,7 +212,7 @@ def test_ratios_no_band_reaches_are_counted_and_left_out(capsys):
         target = ratio * 250e6
         band = bench.search.pick(corner, target, 0.35)
         locked = round(bench.search.lock_voltage(corner, band, target), 3)
-        lines.append(f"drift: band {band:2d} at {locked:.3f} V: {0.99 * target / 1e9:.4f} GHz at 125 C")
+        lines.append(f"ring: band {band:2d} at {locked:.3f} V: {0.99 * target / 1e9:.4f} GHz at 125 C")
     found, output = run_figures(lines, -40.0, capsys)
     assert found["unlocked_ratios"] == 2
     assert "N = 15: the band nearest 3.750 GHz at vref does not reach it" in output

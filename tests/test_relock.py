@@ -87,6 +87,19 @@ def test_band_without_a_point_takes_its_neighbours_scale():
     assert warm.frequency_hz(11, 0.35) == pytest.approx(0.8 * shape.frequency_hz(11, 0.35))
 
 
+def test_scale_follows_the_points_across_the_window():
+    shape = table()
+    # 2 % fast at vlo and 6 % fast at vhi: 4 % at vref, and held beyond the points
+    taken = {10: {0.2: 1.02 * shape.frequency_hz(10, 0.2), 0.5: 1.06 * shape.frequency_hz(10, 0.5)}}
+    warm = search.shifted(shape, taken)
+    assert warm.frequency_hz(10, 0.2) == pytest.approx(1.02 * shape.frequency_hz(10, 0.2))
+    assert warm.frequency_hz(10, 0.35) == pytest.approx(1.04 * shape.frequency_hz(10, 0.35))
+    assert warm.frequency_hz(10, 0.5) == pytest.approx(1.06 * shape.frequency_hz(10, 0.5))
+    reversed_points = {10: {0.5: 1.06 * shape.frequency_hz(10, 0.5), 0.2: 1.02 * shape.frequency_hz(10, 0.2)}}
+    assert search.shifted(shape, reversed_points).frequency_hz(10, 0.275) == pytest.approx(
+        1.03 * shape.frequency_hz(10, 0.275))
+
+
 def test_drift_without_points_fails():
     with pytest.raises(search.SearchError):
         search.shifted(table(), {})

@@ -189,7 +189,7 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
         } elseif {$temperature eq {}} {
             model::note [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
         } else {
-            model::note [format "drift: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
+            model::note [format "ring: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
         }
     }
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
