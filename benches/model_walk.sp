@@ -2,7 +2,8 @@
 *
 * Bias and ring as wired in vq_pll, every ring node loaded by the input stages of
 * two output buffers, started from park by en and walked through band and control
-* points by the sources in params.spice. To run it by hand, cd to a model bench run
+* points by the sources in params.spice, which also sets the maximum step (walk_step).
+* To run it by hand, cd to a model bench run
 * folder (it holds header.spice, cells.spice and params.spice) and type, with SPICE_USERINIT_DIR set to the spice folder that signoff
 * writes beside the run folders,
 *   ngspice -b <project>/benches/model_walk.sp
@@ -46,7 +47,7 @@ Cw16 en 0 {cwire}
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n)
-tran 2p $stop 0 2p
+tran $walk_step $stop 0 $walk_step
 wrdata $wave v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n)
 .endc
 .end

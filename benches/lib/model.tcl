@@ -167,8 +167,19 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
+    # A band step can stop a 2 ps run with its step too small, as in the ring's own walk, so
+    # the walk is run again at the next smaller maximum step
     set folder [spice::env SIGNOFF_DIR]
-    spice::run_deck model_walk.sp $params $name
+    foreach step $ring::steps {
+        set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
+        if {!$failed} {
+            break
+        }
+        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+            error $message
+        }
+        puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+    }
     set wave [file join $folder $name.txt]
     # Time each point over its last period, as the model plans the dwells
     set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
