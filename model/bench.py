@@ -154,6 +154,14 @@ def _shortest(orders, settling, frequencies):
     return min(orders, key=lambda points: sum(dwell for _, _, dwell in _plan(points, settling, frequencies)))
 
 
+def _snake(rows):
+    """The rows' points in turn, every other row that holds any reversed."""
+    points = []
+    for index, row in enumerate([row for row in rows if row]):
+        points += row if index % 2 == 0 else row[::-1]
+    return points
+
+
 def _estimate(at_vref, target):
     """Band code whose frequency at vref would be the target, from the nearest measured one."""
     nearest = min(at_vref, key=lambda band: abs(at_vref[band] - target))
@@ -199,13 +207,8 @@ def next_request(log, temperature):
     picks = sorted({min(at_vref, key=lambda band: (abs(at_vref[band] - target), band)) for _, target in targets()})
     # Snake through the window band by band, or through the bands level by level, whichever
     # settles sooner, so that a step of one keeps the other
-    by_band, by_level = [], []
-    for index, band in enumerate(picks):
-        order = volts if index % 2 == 0 else volts[::-1]
-        by_band += [(band, point, None) for point in order if not _has(raw[band], point)]
-    for index, point in enumerate(volts):
-        order = picks if index % 2 == 0 else picks[::-1]
-        by_level += [(band, point, None) for band in order if not _has(raw[band], point)]
+    by_band = _snake([[(band, point, None) for point in volts if not _has(raw[band], point)] for band in picks])
+    by_level = _snake([[(band, point, None) for band in picks if not _has(raw[band], point)] for point in volts])
     if by_band:
         return _walk("ring_window", None, _shortest([by_band, by_level], settling, at_vref), settling, at_vref)
 

@@ -124,8 +124,11 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     # 2.0 GHz lies nearer band 7 (2.1) than band 6 (1.8), and 3.75 GHz nearer band 12 (3.6) than 13 (3.9)
     assert sorted({int(band) for band, _, _ in walked}) == list(range(7, 13))
     assert len(walked) == 6 * 4
-    # band steps settle sooner than control steps here, so the walk goes level by level
-    assert [(int(band), volts) for band, volts, _ in walked[:7]] == [(band, 0.2) for band in range(7, 13)] + [(12, 0.275)]
+    # band steps settle sooner than control steps here, so the walk goes level by level, and the
+    # measured vref level does not break the snake
+    order = [(band, 0.2) for band in range(7, 13)] + [(band, 0.275) for band in range(12, 6, -1)]
+    order += [(band, 0.425) for band in range(7, 13)] + [(band, 0.5) for band in range(12, 6, -1)]
+    assert [(int(band), volts) for band, volts, _ in walked] == order
     assert walked[6][2] == pytest.approx(2.0e-9 + 1 / (0.8 * 3.6e9), rel=5e-3)
 
 
