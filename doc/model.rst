@@ -234,6 +234,10 @@ control step apart and the longer of the two kept, and one period at 80 % of the
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
 5 ns. The first point of a walk dwells for the wake-up and the longer settling.
 
+The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
+slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps, and a walk that stops so is
+run again at the next smaller step, down to 1 ps.
+
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
 and 0.45 ns at ss, against 1.5 ns and 3.4 ns for a control step of vref to vhi, so at those corners the walk

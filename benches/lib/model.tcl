@@ -167,15 +167,24 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
-    # A band step can stop a 2 ps run with its step too small, as in the ring's own walk, so
-    # the walk is run again at the next smaller maximum step
+    # A band step that flips more than one bit stopped most 2 ps runs of the slice ring with
+    # their step too small, so such a walk starts at the next smaller maximum step, and any
+    # walk that stops so is run again at a smaller one
+    set steps $ring::steps
+    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
+        set flipped [expr {$before ^ $after}]
+        if {$flipped & ($flipped - 1)} {
+            set steps [lrange $ring::steps 1 end]
+            break
+        }
+    }
     set folder [spice::env SIGNOFF_DIR]
-    foreach step $ring::steps {
+    foreach step $steps {
         set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
         if {!$failed} {
             break
         }
-        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+        if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
             error $message
         }
         puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
