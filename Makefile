@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep quadnom standby bias fold pfd pump divreset divspeed
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -79,6 +79,18 @@ review: $(REVIEW_BENCHES)
 
 $(REVIEW_BENCHES): $(VENV)/done
 	$(SIM) $@ --corner $(TYPICAL) | tee build/$@.txt
+
+# ring gain tables of the pump bench, outside signoff (about 15 CPU-minutes a corner)
+KVCO_CORNERS := tt_0p70v_25c:0.70 ss_0p665v_125c:0.665 ff_0p735v_m40c:0.735
+kvco-tables: $(VENV)/done
+	mkdir -p build
+	printf 'include = "signoff/vane_quad.toml"\n\n[[bench]]\nname = "kvcowalk"\ncommand = "tclsh benches/kvcowalk.tcl"\ncell = ["vq_bias", "vq_ring", "vq_cml2cmos"]\nminutes = 30\n' > build/kvcowalk.toml
+	for pair in $(KVCO_CORNERS); do \
+		corner=$${pair%%:*}; vdd=$${pair##*:}; \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/kvcowalk.toml kvcowalk --corner $$corner --out build/kvcowalk || exit 1; \
+		$(PYTHON) -m measure.bandtable build/kvcowalk/spec/kvcowalk/$$corner/command.log tests/cases/kvco_$$corner.json \
+			--vdd $$vdd --command "make kvco-tables (benches/kvcowalk.tcl)" || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -12,7 +12,6 @@ set first 0.05
 set last 0.65
 set step 0.01
 set full_low [expr {$vdd / 2.0 - 0.25}]
-set full_high [expr {$vdd / 2.0 + 0.25}]
 
 # Take the window ends as 0.20 V and vdd - 0.20 V, which is 0.50 V at tt
 set window_low 0.20
@@ -46,7 +45,7 @@ append body "Vmoved2 vmoved2 0 {vdd/2-0.05}\nVmoved3 vmoved3 0 {vdd/2+0.05}\n"
 set saves "save all"
 set columns "v(vref1) fold_power"
 foreach index {1 2 3} {
-    foreach tail {ntailn ntailp} device {nupper nlower} {
+    foreach tail {ntailn ntailp} device {nupperref nlower} {
         append saves " @n.xfold$index.$tail\[vdssat\] @n.xfold$index.$tail\[ids\]"
         append saves " @n.xfold$index.$device\[ids\]"
     }
@@ -54,7 +53,7 @@ foreach index {1 2 3} {
 foreach index {1 2 3} {
     append columns " i(vout$index)"
     append columns " v(xfold$index.tailn) @n.xfold$index.ntailn\[vdssat\]"
-    append columns " @n.xfold$index.nupper\[ids\]/@n.xfold$index.ntailn\[ids\]"
+    append columns " @n.xfold$index.nupperref\[ids\]/@n.xfold$index.ntailn\[ids\]"
     append columns " v(vddfold$index)-v(xfold$index.tailp) abs(@n.xfold$index.ntailp\[vdssat\])"
     append columns " @n.xfold$index.nlower\[ids\]/@n.xfold$index.ntailp\[ids\]"
 }
@@ -128,12 +127,12 @@ foreach case $cases index {1 2 3} {
     puts "$line uA"
 }
 
-# Take the dip at the bias's own vref
+# Take the fall from vref to the top of the window at the bias's own vref
 set vref [lindex [lindex $table 0] 1]
 set at_vref [current $table 1 $vref]
 set end_low [current $table 1 $window_low]
 set end_high [current $table 1 $window_high]
-set dip [expr {$at_vref / (($end_low + $end_high) / 2.0)}]
+set top [expr {$end_high / $at_vref}]
 puts [format "fold: %.2f uA at vref %.1f mV, ends %.2f and %.2f uA" \
     $at_vref [expr {$vref * 1000.0}] $end_low $end_high]
 
@@ -145,19 +144,16 @@ foreach row $table {
     }
 }
 
-# Compare the shoulders with each side's full current
+# Compare the low end of the window with the full current below it, for each vref
 set full_low_ua [current $table 1 $full_low]
-set full_high_ua [current $table 1 $full_high]
-puts [format "fold: full current %.2f uA at %.2f V, %.2f uA at %.2f V" \
-    $full_low_ua $full_low $full_high_ua $full_high]
+puts [format "fold: full current %.2f uA at %.2f V" $full_low_ua $full_low]
 set shoulder 0.0
 foreach case $cases index {1 2 3} {
     set low [current $table $index $window_low]
-    set high [current $table $index $window_high]
     set error_low [expr {100.0 * abs($full_low_ua - $low) / $full_low_ua}]
-    set error_high [expr {100.0 * abs($full_high_ua - $high) / $full_high_ua}]
-    puts [format "fold: vref %s, shoulders %.1f %% low and %.1f %% high" $case $error_low $error_high]
-    set shoulder [expr {max($shoulder, $error_low, $error_high)}]
+    set ratio [expr {[current $table $index $window_high] / $low}]
+    puts [format "fold: vref %s, low shoulder %.1f %%, top over low end %.3f" $case $error_low $ratio]
+    set shoulder [expr {max($shoulder, $error_low)}]
 }
 
 # Take tail margins in the window wherever the pair steers at least 5 % of its tail to the output
@@ -191,6 +187,6 @@ puts [format "fold: least steering tail Vds %.0f mV, margin %.0f mV (%.0f mV ove
     $least_vds $margin $margin_all]
 
 # Report the figures
-spice::figure fold_dip_ratio $dip
+spice::figure fold_top_ratio $top
 spice::figure shoulder_err_pct $shoulder
 spice::figure tail_margin_min_mv $margin

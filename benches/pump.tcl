@@ -10,7 +10,7 @@ set trim_codes {0 7}
 set window_low 0.2
 set window_high [expr {$vdd - 0.2}]
 set step [expr {($window_high - $window_low) / 30.0}]
-set sweep [format "%.4f %.6f %.6f" $window_low [expr {$window_high + $step / 2.0}] $step]
+set sweep [format "%.4f %.9f %.9f" $window_low [expr {$window_high + $step / 2.0}] $step]
 set lock_points {}
 for {set index 0} {$index < 5} {incr index} {
     lappend lock_points [expr {$window_low + $index * ($window_high - $window_low) / 4.0}]
@@ -137,15 +137,18 @@ wrdata FOLDER/pump_down.txt sink
 dc Vhold SWEEP
 let leak = i(Vhold)
 wrdata FOLDER/pump_hold.txt leak
+option temp=125
+dc Vhold SWEEP
+let leak = i(Vhold)
+wrdata FOLDER/pump_hold_125c.txt leak
 .endc
 }
     return [string map [list VDD $vdd FOLDER $folder SWEEP $sweep] $body]
 }
 
 # Largest error of the trimmed pump current against (5 + k)/8 of the current at k = 3
-# over the window, and the largest change of the dip against k = 3. The dip is the
-# current at mid-window over the mean of the window ends.
-proc trim_errors {up down trimmed code low high} {
+# over the window, and the largest change of its shape, taken against vref
+proc trim_errors {up down trimmed code low high vref} {
     set points {}
     foreach row $up {
         set vctrl [lindex $row 0]
@@ -155,25 +158,21 @@ proc trim_errors {up down trimmed code low high} {
     }
     lappend points $high
     set scale [expr {(5.0 + $code) / 8.0}]
+    lassign $trimmed trimmed_up trimmed_down
+    set nominal_ref [expr {[table_at $up $vref] + [table_at $down $vref]}]
+    set moved_ref [expr {[table_at $trimmed_up $vref] + [table_at $trimmed_down $vref]}]
     set worst 0.0
+    set shape 0.0
     foreach vctrl $points {
         set nominal [expr {([table_at $up $vctrl] + [table_at $down $vctrl]) / 2.0}]
-        set moved [expr {([table_at [lindex $trimmed 0] $vctrl] + [table_at [lindex $trimmed 1] $vctrl]) / 2.0}]
+        set moved [expr {([table_at $trimmed_up $vctrl] + [table_at $trimmed_down $vctrl]) / 2.0}]
         if {$nominal <= 0 || $moved <= 0} {
             error "pump: no current at vctrl = $vctrl with trim $code"
         }
         set worst [expr {max($worst, abs(100.0 * ($moved / ($scale * $nominal) - 1.0)))}]
+        set shape [expr {max($shape, abs(100.0 * (($moved / $moved_ref) / ($nominal / $nominal_ref) - 1.0)))}]
     }
-    set middle [expr {($low + $high) / 2.0}]
-    set dips {}
-    foreach pair [list [list $up $down] $trimmed] {
-        lassign $pair source sink
-        set at [expr {[table_at $source $middle] + [table_at $sink $middle]}]
-        set ends [expr {([table_at $source $low] + [table_at $sink $low] + [table_at $source $high] + [table_at $sink $high]) / 2.0}]
-        lappend dips [expr {$at / $ends}]
-    }
-    lassign $dips nominal_dip dip
-    return [list $worst [expr {100.0 * abs($dip / $nominal_dip - 1.0)}] $dip]
+    return [list $worst $shape]
 }
 
 # Zero-error cycles at each lock point
@@ -231,10 +230,12 @@ foreach code $trim_codes {
 }
 
 # Report currents, mismatch, dummy error and hold leakage
+set hold_hot [read_table [file join $folder pump_hold_125c.txt]]
 set mismatch 0
 set dummy_error 0
 set leak 0
-foreach up_row $up down_row $down dummy_row $dummy hold_row $hold {
+set leak_hot 0
+foreach up_row $up down_row $down dummy_row $dummy hold_row $hold hot_row $hold_hot {
     set source [lindex $up_row 1]
     set sink [lindex $down_row 1]
     if {$source <= 0 || $sink <= 0} {
@@ -243,6 +244,7 @@ foreach up_row $up down_row $down dummy_row $dummy hold_row $hold {
     set mismatch [expr {max($mismatch, 200.0 * abs($source - $sink) / ($source + $sink))}]
     set dummy_error [expr {max($dummy_error, abs([lindex $dummy_row 1]))}]
     set leak [expr {max($leak, abs([lindex $hold_row 1]))}]
+    set leak_hot [expr {max($leak_hot, abs([lindex $hot_row 1]))}]
 }
 set line "pump: Icp"
 foreach point $lock_points name {low - mid - high} {
@@ -256,19 +258,33 @@ puts "$line uA"
 spice::figure icp_mismatch_max_pct $mismatch
 spice::figure dummy_error_max_mv [expr {$dummy_error * 1e3}]
 spice::figure hold_leak_na [expr {$leak * 1e9}]
+spice::figure hold_leak_125c_na [expr {$leak_hot * 1e9}]
 
 # Report the trim against (5 + k)/8 over the window
 set trim_worst 0.0
-set dip_worst 0.0
+set shape_worst 0.0
+set vref [expr {$vdd / 2.0}]
 foreach code $trim_codes {
-    lassign [trim_errors $up $down $trimmed($code) $code $window_low $window_high] error change dip
-    puts [format "pump: trim k = %d, current within %.2f %% of (5 + k)/8 over the window, dip %.3f (%.2f %% from k = 3)" \
-        $code $error $dip $change]
+    lassign [trim_errors $up $down $trimmed($code) $code $window_low $window_high $vref] error shape
+    puts [format "pump: trim k = %d, current within %.2f %% of (5 + k)/8 over the window, shape within %.2f %% of k = 3" \
+        $code $error $shape]
     set trim_worst [expr {max($trim_worst, $error)}]
-    set dip_worst [expr {max($dip_worst, $change)}]
+    set shape_worst [expr {max($shape_worst, $shape)}]
 }
 spice::figure trim_err_max_pct $trim_worst
-spice::figure trim_dip_change_pct $dip_worst
+spice::figure trim_shape_change_pct $shape_worst
+
+# Loop gain over the window against the ring's measured curves at this corner
+set corner $::env(SIGNOFF_CORNER)
+set bands [file join tests cases kvco_$corner.json]
+puts "pump: Kvco x Icp over the window with the ring curves of $bands"
+set output [exec python3 -m measure.gain $bands [file join $folder pump_up.txt] [file join $folder pump_down.txt]]
+foreach line [split $output "\n"] {
+    if {[string match "gain: *" $line]} {
+        puts $line
+    }
+}
+spice::figure gain_spread_max [spice::value $output gain_spread_max]
 
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"

@@ -1,25 +1,26 @@
 * Folding pump-current control
 .subckt vq_fold vdd vss vctrl vref iref t0 t1 t2 icp_ctl
 
-* Dip depth: fins of the two vref-side devices against 32 on the vctrl side.
-* 56 sets I_ctl(vref) to about 0.65 of the ends, matched to the ring's Kvco
-* peak, and more fins deepen the dip.
-.param vref_fins=56
-
 * reference and tails
 Nref iref iref vss vss nmos_rvt l=80n nfin=64 $ rvt, 64 fins: gate near 0.30 V at 10 uA, low density for the tails
-Ntailn tailn iref vss vss nmos_rvt l=80n nfin=32 $ half of Nref: 5 uA tail, Vdsat 0.08 to 0.13 V over the corners
-Nmirror pgate iref vss vss nmos_rvt l=80n nfin=32 $ half of Nref: 5 uA into the PMOS tail diode
-Npdiode pgate pgate vdd vdd pmos_lvt l=80n nfin=32 $ 32 fins: same density as the PMOS tail
-Ntailp tailp pgate vdd vdd pmos_lvt l=80n nfin=32 $ 1:1 with Npdiode: 5 uA tail, Vdsat 0.08 to 0.13 V over the corners
+Ntailn tailn iref vss vss nmos_rvt l=80n nfin=98 $ 98 of 64 fins: 15.3 uA, the upper level plus Noffset's 10 uA
+Nmirror pgate iref vss vss nmos_rvt l=80n nfin=32 $ half of Nref: 5 uA into the PMOS diode
+Npdiode pgate pgate vdd vdd pmos_lvt l=80n nfin=32 $ 32 fins: same density as the PMOS copies
+Ntailp tailp pgate vdd vdd pmos_lvt l=80n nfin=4 $ 4 of 32 fins: 0.63 uA, the extra level below vref
+Noffset uppers pgate vdd vdd pmos_lvt l=80n nfin=64 $ twice Npdiode: 10 uA through Rupper
 
 * upper side
-Nupper sum vctrl tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 5 uA keeps the fold steep
-Nupperref vdd vref tailn vss nmos_slvt l=20n nfin={vref_fins} $ wider than Nupper: offset puts the turn above vref
+* Nupperref carries the level to the output until Nupper takes it over. Noffset's 10 uA
+* holds Nupper's source 146 mV above the tail, so the takeover starts about 30 mV above
+* vref and grows exponentially towards the top of the window, where Kvco rises. The
+* offset is a bias current over a resistor, so it follows vdd as the window does.
+Nupper vdd vctrl uppers vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion, so the takeover starts exponentially
+Rupper uppers tailn {14.6k*rspread} $ 146 mV at 10 uA: sets where the takeover starts and how fast it grows
+Nupperref sum vref tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 5.3 uA leaves the tail 0.15 V
 
 * lower side
-Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 5 uA keeps the fold steep
-Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin={vref_fins} $ wider than Nlower: offset puts the turn below vref
+Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins against 96: hands over about 35 mV below vref
+Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin=96 $ wider than Nlower, so the extra level ends below vref
 
 * lower current folded up
 Nlowdiode low low vss vss nmos_slvt l=80n nfin=28 $ slvt, 28 fins: low at 0.15 to 0.21 V keeps Nlower saturated
@@ -97,4 +98,5 @@ Cw18 trim2a vss {cwire}
 Cw19 trim2b vss {cwire}
 Cw20 trim2c vss {cwire}
 Cw21 trim2d vss {cwire}
+Cw22 uppers vss {cwire}
 .ends vq_fold

@@ -167,12 +167,15 @@ def test_fold_current_outside_the_sweep_fails(tmp_path, vctrl):
     fails(tclsh(script, tmp_path), "outside the sweep")
 
 
-@pytest.mark.parametrize("low, high", [((0, 1.5, 0), (0, 0, 0.75)), ((0, 0, 0.75), (0, 1.5, 0)),
-                                       ((0, 0, 1.5), (0, 0.75, 0))])
-def test_fold_dip_and_worst_shoulder(tmp_path, low, high):
+@pytest.mark.parametrize("low, high, shoulder, top", [
+    ((0, 1.5, 0), (0, 0, 0.75), 3.5 / 15, 1.3),
+    ((0, 0, 0.75), (0.75, 1.5, 0), 2.75 / 15, 12.25 / 9.25),
+    ((0, 0, 1.5), (0.5, 0.75, 0), 3.5 / 15, 12.5 / 9.5),
+])
+def test_fold_top_and_worst_low_shoulder(tmp_path, low, high, shoulder, top):
     found = figures(fold(tmp_path, fold_curve(low, high)))
-    assert found["fold_dip_ratio"] == pytest.approx(10 / 13, rel=1e-5)
-    assert found["shoulder_err_pct"] == pytest.approx(100 * 3.5 / 15, rel=1e-5)
+    assert found["fold_top_ratio"] == pytest.approx(top, rel=1e-5)
+    assert found["shoulder_err_pct"] == pytest.approx(100 * shoulder, rel=1e-5)
 
 
 @pytest.mark.parametrize("early, late", [(0.13, 0.14), (0.14, 0.13)])
@@ -327,12 +330,14 @@ def table(values):
 
 
 def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step=2e-3, lock=None, trimmed=None,
-         **extra):
+         hot=None, **extra):
     up = up or [20e-6 + 10e-6 * (volts - 0.2) for volts in VOLTS]
     down = down or [20e-6] * 31
     dummy = dummy or [0.0] * 31
     hold = hold or [1e-10] * 31
-    files = {"pump_up.txt": up, "pump_down.txt": down, "pump_dummy.txt": dummy, "pump_hold.txt": hold}
+    hot = hot or [1e-9] * 31
+    files = {"pump_up.txt": up, "pump_down.txt": down, "pump_dummy.txt": dummy, "pump_hold.txt": hold,
+             "pump_hold_125c.txt": hot}
     for code in (0, 7):
         scale = (5 + code) / 8
         for name, values in (("up", up), ("down", down)):
@@ -381,13 +386,16 @@ def test_pump_bench_currents_and_worst_mismatch(tmp_path, swap):
     dummy[5], dummy[20] = (2e-3, -3e-3) if swap else (-3e-3, 2e-3)
     hold = [1e-10] * 31
     hold[10], hold[25] = (1e-9, -2e-9) if swap else (-2e-9, 1e-9)
-    found = figures(pump(tmp_path, up, down, dummy, hold))
+    hot = [1e-9] * 31
+    hot[3], hot[28] = (5e-9, -7e-9) if swap else (-7e-9, 5e-9)
+    found = figures(pump(tmp_path, up, down, dummy, hold, hot=hot))
     assert found["icp_low_ua"] == pytest.approx(20)
     assert found["icp_mid_ua"] == pytest.approx(20.75)
     assert found["icp_high_ua"] == pytest.approx(21.5)
     assert found["icp_mismatch_max_pct"] == pytest.approx(200 * 3 / 43, rel=1e-5)
     assert found["dummy_error_max_mv"] == pytest.approx(3)
     assert found["hold_leak_na"] == pytest.approx(2)
+    assert found["hold_leak_125c_na"] == pytest.approx(7)
 
 
 @pytest.mark.parametrize("index, expected", [(0, 25.0), (4, 100 * 0.2 / (21.5 * 0.04))])
@@ -401,7 +409,7 @@ def test_pump_bench_net_charge_worst_either_end(tmp_path, index, expected):
 def test_pump_bench_exact_trim_reads_zero(tmp_path):
     found = figures(pump(tmp_path))
     assert found["trim_err_max_pct"] == pytest.approx(0, abs=1e-6)
-    assert found["trim_dip_change_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["trim_shape_change_pct"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("code, other", [(0, 7), (7, 0)])
@@ -414,7 +422,7 @@ def test_pump_bench_trim_error_either_code(tmp_path, code, other):
     found = figures(pump(tmp_path, up, down, trimmed={f"pump_up_k{code}.txt": moved,
                                                       f"pump_down_k{code}.txt": [scale * 20e-6] * 31}))
     assert found["trim_err_max_pct"] == pytest.approx(2.0, rel=1e-4)
-    assert found["trim_dip_change_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["trim_shape_change_pct"] == pytest.approx(2.0, rel=1e-4)
 
 
 def test_pump_bench_trim_ignores_points_outside_the_window(tmp_path):
@@ -425,12 +433,13 @@ def test_pump_bench_trim_ignores_points_outside_the_window(tmp_path):
     assert found["trim_err_max_pct"] < 1e-6
 
 
-def test_pump_bench_trim_dip_change(tmp_path):
+def test_pump_bench_trim_shape_change(tmp_path):
     up = [20e-6] * 31
     moved = [0.625 * 20e-6] * 31
     moved[15] *= 0.9
     found = figures(pump(tmp_path, up, up, trimmed={"pump_up_k0.txt": moved, "pump_down_k0.txt": moved}))
-    assert found["trim_dip_change_pct"] == pytest.approx(10, rel=1e-4)
+    # a current 10 % low at vref alone moves the shape against vref by 1/0.9 everywhere else
+    assert found["trim_shape_change_pct"] == pytest.approx(100 / 9, rel=1e-4)
     assert found["trim_err_max_pct"] == pytest.approx(10, rel=1e-4)
 
 
@@ -446,6 +455,23 @@ def test_pump_bench_fails_on_a_falling_step(tmp_path):
     done = pump(tmp_path, step=-2e-3)
     assert done.returncode == 1
     assert "stepped the wrong way" in done.stderr
+
+
+def test_pump_bench_gain_spread_from_the_ring_table(tmp_path):
+    from measure import gain
+    from model.bands import BandTable
+    ring = BandTable.read(CASES / "kvco_tt_0p70v_25c.json")
+    flat = [20e-6] * 31
+    found = figures(pump(tmp_path, flat, flat))
+    expected = max(gain.spread(gain.kvco(ring.curves[band], VOLTS)) for band in ring.codes)
+    assert found["gain_spread_max"] == pytest.approx(expected, rel=1e-4)
+    assert found["gain_spread_max"] > 1.2
+
+
+def test_pump_bench_without_a_ring_table_fails(tmp_path):
+    done = pump(tmp_path, SIGNOFF_CORNER="xx_0p70v_25c")
+    assert done.returncode != 0
+    assert "gain_spread_max" not in done.stdout
 
 
 @pytest.mark.parametrize("arguments, message", [

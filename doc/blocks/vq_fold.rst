@@ -5,56 +5,53 @@ Folding circuit (vq_fold)
 -------------------------
 
 vq_fold sets the pump reference current from the control voltage so that the product of
-oscillator gain and pump current stays flat. It follows the folding circuit with one reference
-voltage of Lam and Razavi ("A 2.6-GHz/5.2-GHz Frequency Synthesizer in 0.4-µm CMOS
-Technology", IEEE Journal of Solid-State Circuits, May 2000, Section IV-D, Fig. 11(c)), built
-here as a complementary pair of skewed differential pairs on the one vref.
+oscillator gain and pump current stays flat over the control window. It follows the folding
+circuit with one reference voltage of Lam and Razavi ("A 2.6-GHz/5.2-GHz Frequency Synthesizer
+in 0.4-µm CMOS Technology", IEEE Journal of Solid-State Circuits, May 2000, Section IV-D,
+Fig. 11(c)), built as a complementary pair of differential pairs on the one vref and shaped to
+the ring as built.
 
-The upper side is an NMOS pair (Nupper on vctrl, Nupperref on vref) and the lower side a PMOS
-pair (Nlower on vctrl, Nlowerref on vref), each with a 5 µA tail mirrored from the 10 µA that
-vq_bias sources into Nref. The vref device of each pair is wider than its vctrl device, so
-each pair turns over away from vref: the NMOS pair above it and the PMOS pair below it. The
-output is the sum of the two vctrl-side drain currents. The lower one is folded up through
-Nlowdiode and Nlowmirror, the sum is taken in Nsumdiode, and Nout sources twice the sum into
-icp_ctl. Far from vref one pair carries its whole tail to the output, so I_ctl is about 10 µA
-at both window ends. At vref both pairs send only part of their tails, so I_ctl dips.
+The ring's Kvco is flat from the bottom of the window to about vref and then rises, by about
+40 % at the top of the window at tt and by 40 to 55 % at ss (ring walk of two bands at nine
+points a corner, Kvco from a quartic fitted to each band). The fold's current is therefore
+flat up to about vref + 30 mV and falls by about a third towards the top, faster as it goes.
 
-Because each pair only works on its own side of vref, the NMOS pair sees vctrl above vref and
-the PMOS pair sees vctrl below it, so both tails keep their headroom at 0.7 V. The inputs run
-in weak inversion (32 fins at 5 µA), where the transition is steepest, so the current recovers
-within 100 mV of vref.
+The upper side is an NMOS pair. Its vref device (Nupperref) carries the level to the output,
+and its vctrl device (Nupper) takes that current over as vctrl rises. Noffset sources 10 µA
+into Nupper's source, which holds that source 146 mV above the shared tail through Rupper, so
+Nupper starts to conduct only above vref. In weak inversion its share then grows exponentially,
+which matches the ring's rise, and Rupper limits the slope near the top. The offset is a bias
+current times a resistor, so it follows vdd as the window does.
 
-You can set the dip depth with one size, the local parameter ``vref_fins`` at the top of
-spice/vq_fold.sp. It is the fin count of both vref-side devices, against 32 on the vctrl
-side. The table gives the dip and the worst shoulder at vref ± 50 mV for a few values. It was
-taken at tt with vq_fold alone on an ideal 10 µA reference and the fold bench's sweep, so its
-figures differ from the bench's by about 0.01.
+The lower side is a PMOS pair with a small tail (0.63 µA). Its vctrl device (Nlower) adds a
+little current below vref, which is folded up through Nlowdiode and Nlowmirror into the sum.
+It makes up the pump's own droop at the bottom of the window, and its vref device is three
+times wider, so it hands over about 35 mV below vref. Every tail keeps its headroom because
+each pair steers only on its own side of vref. The sum is taken in Nsumdiode and mirrored by the
+trim units into icp_ctl.
 
-.. list-table::
+.. list-table:: Kvco·Icp over the window (pump bench, schematic, k = 3, greatest over least)
    :header-rows: 1
 
-   * - vref_fins
-     - I_ctl(vref) / I_ctl(ends)
-     - worst shoulder error
-   * - 48
-     - 0.71
-     - 4.9 %
-   * - 64
-     - 0.59
-     - 6.6 %
-   * - 80
-     - 0.51
-     - 8.4 %
-   * - 96
-     - 0.45
-     - 10.0 %
-   * - 112
-     - 0.40
-     - 11.5 %
+   * - corner
+     - low band
+     - high band
+   * - tt_0p70v_25c
+     - 1.073 (band 11)
+     - 1.072 (band 17)
+   * - ss_0p665v_125c
+     - 1.087 (band 14)
+     - 1.185 (band 22)
+   * - ff_0p735v_m40c
+     - 1.188 (band 8)
+     - 1.183 (band 13)
 
-A dip deeper than about 0.45 costs the 10 % shoulder limit at tt, because the turn-over cannot
-be steeper than weak inversion allows. The cell is built with 56, which puts the dip at about 0.64
-of the ends and matches the ring's measured Kvco peak (loop bench at tt, Kvco times Icp).
+The pump bench takes the ring's curves from tests/cases/kvco_CORNER.json (``make kvco-tables``)
+and the pump current from its own DC sweep. The ring's rise at the top is steeper at ss than at
+ff, while the fold falls most at ff, where the window reaches furthest above vref. Rupper
+therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 14.4 kΩ gives
+1.17 at ss and 1.21 at ff, and 14.8 kΩ gives 1.20 and 1.16. The takeover is exponential, so a 1.5 % change of Rupper moves either figure by about
+0.02.
 
 .. list-table:: vq_fold ports
    :header-rows: 1
@@ -87,18 +84,24 @@ of the ends and matches the ring's measured Kvco peak (loop bench at tt, Kvco ti
    * - Nref
      - nmos_rvt, l = 80n, 64 fins
      - rvt keeps the iref gate near 0.30 V while the density stays low
-   * - Ntailn, Nmirror
-     - nmos_rvt, l = 80n, 32 fins
-     - 5 µA each, Vdsat 0.08 to 0.13 V over the corners
-   * - Npdiode, Ntailp
-     - pmos_lvt, l = 80n, 32 fins
-     - 5 µA PMOS tail, Vdsat 0.08 to 0.13 V over the corners
-   * - Nupper, Nlower
-     - slvt, l = 20n, 32 fins
-     - weak inversion at 5 µA for a steep fold
-   * - Nupperref, Nlowerref
-     - slvt, l = 20n, vref_fins (80)
-     - skew sets the offset and so the dip depth
+   * - Ntailn
+     - nmos_rvt, l = 80n, 98 fins
+     - 15.3 µA, the upper level plus Noffset's current
+   * - Nmirror, Npdiode
+     - nmos_rvt and pmos_lvt, l = 80n, 32 fins
+     - 5 µA into the PMOS diode
+   * - Ntailp
+     - pmos_lvt, l = 80n, 4 fins
+     - 0.63 µA, the extra level below vref
+   * - Noffset, Rupper
+     - pmos_lvt, l = 80n, 64 fins, and 14.6 kΩ
+     - 10 µA over 14.6 kΩ lifts Nupper's source by 146 mV
+   * - Nupper, Nupperref
+     - nmos_slvt, l = 20n, 32 fins
+     - weak inversion, so the takeover grows exponentially
+   * - Nlower, Nlowerref
+     - pmos_slvt, l = 20n, 32 and 96 fins
+     - the skew ends the extra level about 35 mV below vref
    * - Nlowdiode, Nlowmirror
      - nmos_slvt, l = 80n, 28 and 25 fins
      - holds the PMOS drain near 0.18 V, and 25 of 28 cancels the higher mirror drain
@@ -192,49 +195,41 @@ Results
 Every figure is from the schematic in ngspice, run with
 ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER`` from the project root.
 
-.. list-table:: fold bench (DR-3's run at tt)
+.. list-table:: fold bench
    :header-rows: 1
 
    * - figure
      - tt_0p70v_25c
      - ss_0p665v_125c
      - ff_0p735v_m40c
-   * - fold_dip_ratio
-     - 0.644
-     - 0.583
-     - 0.470
+   * - fold_top_ratio
+     - 0.694
+     - 0.743
+     - 0.659
    * - shoulder_err_pct
-     - 5.93
-     - 21.2
-     - 2.79
+     - 9.50
+     - 11.3
+     - 9.11
    * - tail_margin_min_mv
-     - 90.4
-     - 106.6
-     - 95.3
-   * - least steering tail Vds (mV)
-     - 196
-     - 230
-     - 170
+     - 74.0
+     - 75.8
+     - 83.3
    * - fold supply power at vctrl = 0.20 V (µW)
-     - 21.7
-     - 17.9
-     - 27.9
-
-The tt column is for vref_fins = 56 as built. The ss and ff columns, the steering-tail and power
-rows, and the crossings below were taken with vref_fins = 80 and have not been run again.
+     - 22.0
+     - 18.0
+     - 28.2
 
 The bench sweeps vctrl from 0.05 to 0.65 V in 10 mV steps with vref from vq_bias and from a
-source 50 mV below and above it. The window ends are 0.20 V and vdd − 0.20 V. The full current
-of each side is I_ctl at vdd/2 ∓ 0.25 V with the nominal vref. A tail counts where its pair
-steers at least 5 % of the tail to the output, and the margin is Vds − Vdsat from the device's
-operating point. The bench also prints the margin over every point, which differs by 2 mV or
-less.
+source 50 mV below and above it, and loads the fold with a diode instead of the pump.
+fold_top_ratio is I_ctl at vdd − 0.20 V over I_ctl at vref. The low shoulder compares I_ctl at
+0.20 V with the full current at vdd/2 − 0.25 V, and shoulder_err_pct is the worst over the three
+vref cases. A tail counts where its pair steers at least 5 % of the tail to the output, and the
+margin is Vds − Vdsat from the device's operating point.
 
-At ss the shoulders miss 10 % by a factor of two. The turn-over widens with temperature
-(kT/q), and vdd/2 ± 50 mV leaves only 82 mV to a window end at 0.665 V. The DR-3 limit is met at
-tt. Run once at the crossings, the fold gives 0.489, 8.24 % and 51 mV at ss and −40 °C
-(``--at temp=-40``), and 0.582, 22.2 % and 128 mV at ff, 125 °C and 0.665 V. With the wire load
-doubled at tt (``--at cwire=0.3e-15``) the figures do not move.
+With vref 50 mV low the low shoulder misses 10 % at ss by 1.3 points. The lower pair's extra
+level (about 10 % of the total) then hands over near 0.26 V instead of 0.31 V and is partly
+gone at 0.20 V. In the IP, vref comes from the same ladder as the window, so the case stands
+for a gross bias fault rather than an operating point.
 
 .. list-table:: bias bench
    :header-rows: 1
