@@ -101,6 +101,18 @@ def make_table(text, vdd, command, vlo=None, vhi=None, temperature=None, bench="
     vhi = round(vdd - 0.20, 6) if vhi is None else vhi
     name, temperature = corner
     source = f"{bench}, schematic, corner {name} at {temperature:g} C, from `{command}`"
+
+    # A band's curve is held flat beyond its points, so a band not timed at both window ends
+    # would count the wrong spread
+    def spans(points):
+        return min(points) <= vlo + 1e-6 and max(points) >= vhi - 1e-6
+
+    partial = sorted(band for band, points in bands.items() if not spans(points))
+    if partial:
+        print(f"bandtable: band {', '.join(map(str, partial))} not timed at both window ends, left out")
+        bands = {band: points for band, points in bands.items() if spans(points)}
+    if not bands:
+        raise TableError("no band of the log is timed at both window ends")
     try:
         table = BandTable({band: sorted(points.items()) for band, points in bands.items()},
                           vdd, vlo, vhi, source, GENERATOR)

@@ -116,3 +116,13 @@ def test_points_of_another_temperature():
     assert make_table(MODEL, 0.7, command, temperature=25)["bands"] == corner["bands"]
     with pytest.raises(TableError):
         make_table(MODEL, 0.7, command, temperature=85)
+
+
+def test_band_not_timed_at_both_ends_is_left_out(capsys):
+    text = MODEL + "ring: band 12 at 0.350 V: 3.3000 GHz\nring: band 12 at 0.500 V: 3.5000 GHz\n"
+    text += "ring: band 14 at 0.200 V: 3.5000 GHz\n"
+    table = make_table(text, 0.7, "signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c")
+    assert list(table["bands"]) == ["10"]
+    assert "band 12, 14 not timed at both window ends, left out" in capsys.readouterr().out
+    with pytest.raises(TableError):
+        make_table("ring: corner tt_0p70v_25c at 25 C\nring: band 12 at 0.350 V: 3.3000 GHz\n", 0.7, "x")
