@@ -177,9 +177,11 @@ S_T is derived from the model bench's logs at the three corners: ``make model-co
 and then ``python -m model.trim`` with the three logs. Each log carries a ``trim:`` line a ratio, with the
 spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
 geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
-with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 54, which keeps
-every band within × 1.10 of that middle (× 1.19 with the earlier 51), and S_T is 54 in model/trim.py. The logic
-must hold the same value.
+with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 58, which keeps
+every band within × 1.13 of that middle (× 1.18 with the earlier 54), and S_T is 58 in model/trim.py. The logic
+must hold the same value. The trim code changes no transistor measurement of the bench except the pump noise at
+the N = 12 code, which stays 3 at tt for S_T of 54 and 58, so a new S_T is checked by running
+``python -m model.bench figures`` again on the run's measured.txt.
 
 Model bench
 -----------
@@ -308,49 +310,50 @@ Results
 -------
 
 Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
-CORNER``, with vq_fold's trim and the ring of banded unit slices with a feed-forward tuning pair, and with S_T at
-51 as the runs were made. The limits are the specification's.
+CORNER``, with the ring of banded unit slices and fixed main tails, the fold shaped to the ring's Kvco rise above
+vref, and S_T at 58 (the figures step run again on each run's measured lines after the derivation). The limits
+are the specification's.
 
 .. list-table:: Rows of the model bench (model, gains from the corner's block simulations)
    :header-rows: 1
 
-   * - row
+   * - figure
      - tt_0p70v_25c
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - limit
    * - bw_min_mhz
-     - 7.68 (missed)
-     - 8.35 (missed)
-     - 7.90 (missed)
+     - 10.82
+     - 13.10
+     - 12.51
      - 10 or more
    * - bw_max_mhz
-     - 21.37 (missed)
-     - 23.04 (missed)
-     - 21.84 (missed)
+     - 16.47
+     - 16.48
+     - 15.10
      - 20 or less
    * - pm_min_deg
-     - 56.22
-     - 53.14
-     - 53.95
+     - 58.5
+     - 57.9
+     - 57.8
      - 50 or more
    * - kicp_spread
-     - 2.59
-     - 2.56
-     - 2.68
+     - 1.46 (missed)
+     - 1.23
+     - 1.19
      - 1.25 or less (stretch)
    * - drift_margin_mv
-     - +70.9
-     - +74.3
-     - +105.5
+     - +86.2
+     - +72.2
+     - +105.1
      - 0 or more
    * - relock_us
-     - 0.264
-     - 0.292
-     - 0.232
+     - 0.248
+     - 0.284
+     - 0.200
      - 0.5 or less
    * - jitter_ps
-     - 11.77 (missed)
+     - 8.19 (missed)
      - not estimated
      - not estimated
      - 5 or less at tt (3.5 stretch)
@@ -360,12 +363,11 @@ CORNER``, with vq_fold's trim and the ring of banded unit slices with a feed-for
      - 0
      -
 
-The bandwidth rows miss because the bandwidth varies by about 2.4 across the window within every band, wider
-than the limit's factor of 2. The ring's Kvco now rises steadily with vctrl (1.71, 2.03 and 3.06 GHz/V at vlo,
-vref and vhi in band 15 at tt), while the fold still dips at vref (26.4 µA against 36.9 µA at vlo and 41.2 µA at
-vhi), so the gain is least near vref and greatest at vhi. The trim code moves each band's whole range and cannot
-narrow it. The drift rows hold because, at a fixed band and vctrl, the ring runs 2.8 % faster at −40 °C and 1.7 %
-slower at 125 °C than at 25 °C (band 15 at 0.339 V, tt).
+The fold now follows the ring's Kvco, so the gain varies by 1.2 to 1.4 within a band where it varied by 2.4
+with the earlier fold. At tt the N = 12 loop locks in band 15 at 0.322 V with code 3, at a bandwidth of 13.9 MHz
+and a phase margin of 59.3°. The stretch on kicp_spread misses at tt because bands 13, 17 and 19 take code 4
+and the others code 3, and one code step moves the gain by about 1/8. With S_T at 54 the bench gave 1.35 at
+tt, with a bandwidth of 10.48 to 14.48 MHz.
 
 .. list-table:: Jitter at 3 GHz by source, tt (model estimate)
    :header-rows: 1
@@ -374,52 +376,54 @@ slower at 125 °C than at 25 °C (band 15 at 0.339 V, tt).
      - jitter
      - share of the variance
    * - ring
-     - 11.74 ps
-     - 99.5 %
+     - 8.14 ps
+     - 98.9 %
    * - zero resistor
-     - 0.71 ps
-     - 0.4 %
+     - 0.59 ps
+     - 0.5 %
    * - pump and fold
-     - 0.46 ps
-     - 0.2 %
+     - 0.58 ps
+     - 0.5 %
    * - reference (−150 dBc/Hz floor)
-     - 0.10 ps
+     - 0.12 ps
      - 0.0 %
    * - detector and divider
-     - 0.05 ps
+     - 0.07 ps
      - 0.0 %
    * - total
-     - 11.77 ps
+     - 8.19 ps
      -
 
-Within the ring's share, the stages' differential noise currents give 11.7 ps, nearly all of it white, and the
-common currents 0.9 ps. The free-running ring reads −72 dBc/Hz at 1 MHz, and the loop's bandwidth at the lock
-point for N = 12 is 7.7 MHz. With the first ring design the ring gave 6.96 ps, more of it from the common
-currents' low-frequency noise.
+The free-running ring reads −73.5 dBc/Hz at 1 MHz and −93.5 dBc/Hz at 10 MHz. Before the fold was
+reshaped, the same ring locked at a bandwidth of 9.8 MHz at N = 12 and gave 9.06 ps, 9.02 ps of it from the ring
+(``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c`` with S_T at 54 and the earlier fold).
 
-.. list-table:: CPU of the model bench (one ngspice thread, on a machine shared with other runs)
+.. list-table:: CPU of the model bench (one ngspice thread, machine loaded with 9 to 11 simulations on 8 cores)
    :header-rows: 1
 
    * - corner
      - CPU
      - ring simulated
    * - tt_0p70v_25c
-     - 1094 s
-     - 11 ns first walk, 5 walks and the kick run
+     - 1596 s
+     - 90.5 ns in five walks (four at 1.5 ps) and 30.2 ns in the kick run
    * - ss_0p665v_125c
-     - 1260 s
-     - 13 ns first walk and 3 walks, 3.4 ns of settling after a control step
+     - 1382 s
+     - 117.9 ns in five walks (three at 1.5 ps)
    * - ff_0p735v_m40c
-     - 574 s
-     - first walk and 3 walks
+     - 1006 s
+     - 77.6 ns in four walks (three at 1.5 ps)
 
-The runs at tt and ss take longer than the 15 minutes aimed at. The ring of unit slices has about three times
-the devices of the first ring design, on which the bench took 691 s at tt, 688 s at ss and 404 s at ff.
+The same transient took 10 to 20 s of CPU per nanosecond during these runs, against 5.4 s per nanosecond for
+a run of the first ring design on a lightly loaded machine, so the CPU above is about twice what a quiet
+machine gives. The walks simulate about half the nanoseconds of the bench before the dwells followed each
+step's own settling (121 ns against about 170 ns at tt, 118 ns against about 230 ns at ss). The noise points
+were kept, because halving either the kicks or the .noise positions moved the jitter by 6 % to 10 %.
 
-fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. With the first ring design the model bench
-still ran to its end, and its jitter at tt rose from 7.06 ps to 13.44 ps (bandwidth 4.35 to 6.93 MHz, phase
-margin 16.3°, relock 0.79 µs). While the clean jitter misses 5 ps, the fault cannot turn a passing row into a
-failing one.
+fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. Only the filter measurement reads vq_lpf, and
+with its 2 kΩ the same measured lines give a phase margin of 18.3° at ff and 19° at tt (first ring design
+16.3°), against a limit of 50°, and a relock of 0.64 µs at ff. The fault reruns the model bench at every corner,
+which costs one more run of the bench at each of tt, ss and ff.
 
 Comparison with the transistors
 -------------------------------
@@ -467,8 +471,10 @@ that run settle gave at tt in an earlier run of the loop bench. It has not been 
 What the model leaves out
 -------------------------
 
-- The ring's settling after a step of control (about 1 ns) is a pole near 160 MHz in Kvco, which costs about 3°
-  of phase margin at 8 MHz. The linear model leaves it out.
+- The ring's settling after a step of control (time constant about 0.25 ns at tt and 0.6 ns at ss, from the
+  first walk's probe) is a pole of 690 MHz (tt) to 250 MHz (ss) in Kvco, which costs 1° to 2.5° of phase
+  margin near 10 MHz. The linear model leaves it out.
 - The model bench does not measure the static phase offset, so its relock figure takes none.
 - Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
-- The drift walk takes one point a ratio, so the curve's shape at the other temperature is the corner's.
+- The drift walks take every band at vlo and vhi only, so the curve's shape between them at the other
+  temperature is the corner's, scaled linearly in vctrl.
