@@ -420,10 +420,11 @@ machine gives. The walks simulate about half the nanoseconds of the bench before
 step's own settling (121 ns against about 170 ns at tt, 118 ns against about 230 ns at ss). The noise points
 were kept, because halving either the kicks or the .noise positions moved the jitter by 6 % to 10 %.
 
-fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. Only the filter measurement reads vq_lpf, and
-with its 2 kΩ the same measured lines give a phase margin of 18.3° at ff and 19° at tt (first ring design
-16.3°), against a limit of 50°, and a relock of 0.64 µs at ff. The fault reruns the model bench at every corner,
-which costs one more run of the bench at each of tt, ss and ff.
+fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
+ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
+7.45 MHz and a relock of 0.644 µs, in 941 s of CPU. Only the filter measurement reads vq_lpf, so the clean runs'
+measured lines with the filter's R at 2 kΩ (times rspread) give the other corners: 21.5° at tt and 26.7° at ss.
+The fault reruns the model bench at each of the three corners, which costs about as much CPU as the clean runs.
 
 Comparison with the transistors
 -------------------------------
