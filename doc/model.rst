@@ -395,7 +395,7 @@ tt, with a bandwidth of 10.48 to 14.48 MHz.
      -
 
 The free-running ring reads −73.5 dBc/Hz at 1 MHz and −93.5 dBc/Hz at 10 MHz. Before the fold was
-reshaped, the same ring locked at a bandwidth of 9.8 MHz at N = 12 and gave 9.06 ps, 9.02 ps of it from the ring
+reshaped, the same ring locked at a bandwidth of 10.5 MHz at N = 12 and gave 9.06 ps, 9.02 ps of it from the ring
 (``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c`` with S_T at 54 and the earlier fold).
 
 .. list-table:: CPU of the model bench (one ngspice thread, machine loaded with 9 to 11 simulations on 8 cores)
