@@ -139,7 +139,9 @@ detector is a three-state machine that the pump follows.
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
-distance, because the frequency follows the number of enabled slices.
+distance, because the frequency follows the number of enabled slices. Outside its measured points a band's
+curve is held at its end values, and vctrl and the node of C1 are held between 0 and vdd, as the pump's own
+devices hold them when the loop asks for a frequency that the band cannot reach.
 
 .. list-table:: Interface of model.cycle
    :header-rows: 1
@@ -175,10 +177,11 @@ S_T is derived from the model bench's logs at the three corners: ``make model-co
 and then ``python -m model.trim`` with the three logs. Each log carries a ``trim:`` line a ratio, with the
 spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
 geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
-with vctrl somewhere, which no code can help. S_T stays at 51 (Kvco/f of 0.67 /V over 0.30 V) for now. With
-the blocks as they are, the derivation picks 44 only so that two bands at ss that hardly tune avoid CAL_FAIL,
-and no value centres the bands, because the gain varies by about two within one band. Run the derivation again
-once the ring and fold hold the gain window.
+with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 58, which keeps
+every band within × 1.13 of that middle (× 1.18 with the earlier 54), and S_T is 58 in model/trim.py. The logic
+must hold the same value. The trim code changes no transistor measurement of the bench except the pump noise at
+the N = 12 code, which stays 3 at tt for S_T of 54 and 58, so a new S_T is checked by running
+``python -m model.bench figures`` again on the run's measured.txt.
 
 Model bench
 -----------
@@ -203,10 +206,11 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
      - band 10 at vref and vhi and band 11 at vhi; the ring's wake-up from park by en (the time until each
        period stays within 1 % of the settled one) and its settling after a control and a band step
    * - model_walk.sp, corner walks
-     - vref in the two bands around the estimate for every N from 8 to 15, then five points across the window
-       in each band that the search picks
+     - vref in the two bands around the estimate for every N from 8 to 15 (and one band beyond the lowest and
+       the highest estimate while only band 10 is known), then five points across the window in each band that
+       the search picks
    * - model_walk.sp, drift walks
-     - at each other temperature end, one point a ratio at the corner's lock voltage
+     - at each other temperature end, every picked band at vlo and at vhi
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
    * - benches/model_ringnoise.sp (tt)
@@ -220,16 +224,31 @@ cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and
 repeated instances merged into one device of their summed fins. With the first ring design, at tt, band 10 and
 0.35 V, this load gave 3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time.
 
-Each point is timed over its last two periods, after the ring has settled. The first walk measures that
-settling: it starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and
-takes the time after each step from which the frequency over every two periods stays within 0.1 % of its final
-value (settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). Later points dwell for the
-settling after their own kind of step (the longer of the two when a point changes both band and vctrl) and two
-periods at 80 % of their band's frequency at vref, between 1.5 ns and 5 ns, and the first point of a walk for
-the wake-up and the longer settling. The window walk runs up the window in one band and down it in the next, so
-that a band step keeps vctrl. The first ring design settled
-in about 3.5 ns; over the 15 points of its bands 9 to 11 at tt, a 4 ns dwell read within 0.3 % of an 8 ns one,
-and a 3 ns dwell up to 1.3 % low.
+Each point is timed over its last period, after the ring has settled. Over the settled points of a window walk
+at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
+starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and takes the time
+after each step from which the frequency over every two periods stays within 0.1 % of its final value
+(settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). The same probes, read at the
+tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps that many times the probe's
+(``settle:`` lines), since a linear response scales with its step. Later points dwell for the settling of
+the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
+control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
+between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
+5 ns. The first point of a walk dwells for the wake-up and the longer settling.
+
+The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
+slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps, and a walk that stops so is
+run again at the next smaller step, down to 1 ps.
+
+The window walk either runs through the window band by band, up in one band and down in the next, or through
+the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
+and 0.45 ns at ss, against 1.5 ns and 3.4 ns for a control step of vref to vhi, so at those corners the walk
+goes level by level. The drift walks go up the bands at vlo and down them at vhi for the same reason.
+
+Every point is printed as ``ring: band B at V V: F GHz``, with ``at T C`` added for a point taken at another
+temperature, and the log's ``ring: corner`` line names the corner. ``python3 -m measure.bandtable`` reads the
+log (``--temp`` selects another temperature's points, ``--bench "model bench"`` names the bench in the table's
+source) and writes the band tables of the logic bench.
 
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
@@ -252,7 +271,8 @@ Figures
      - Kvco·Icp/N, greatest over least over the same points, with the trim; not printed when it reaches zero
    * - drift_margin_mv
      - The search at one temperature end and the lock at the other. The curves at the other end are the
-       corner's, scaled band by band through the point taken there; at tt, both ends are scaled the same way,
+       corner's, scaled band by band through the points taken there (linear in vctrl between vlo and vhi);
+       at tt, both ends are scaled the same way,
        and both directions count. The least distance of the locked vctrl from vlo or vhi, negative outside
    * - relock_us
      - The plant locked at every N, then 100 µs of standby (pump off, ring off, divider held) with the hold
@@ -290,66 +310,64 @@ Results
 -------
 
 Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
-CORNER``, with vq_fold's trim and today's ring. The limits are the specification's.
+CORNER``, with the ring of banded unit slices and fixed main tails, the fold shaped to the ring's Kvco rise above
+vref, and S_T at 58 (the figures step run again on each run's measured lines after the derivation). The limits
+are the specification's.
 
 .. list-table:: Rows of the model bench (model, gains from the corner's block simulations)
    :header-rows: 1
 
-   * - row
+   * - figure
      - tt_0p70v_25c
      - ss_0p665v_125c
      - ff_0p735v_m40c
      - limit
    * - bw_min_mhz
-     - 6.24 (missed)
-     - 0 (missed)
-     - 5.74 (missed)
+     - 10.82
+     - 13.10
+     - 12.51
      - 10 or more
    * - bw_max_mhz
-     - 14.47
-     - 32.09 (missed)
-     - 21.01 (missed)
+     - 16.47
+     - 16.48
+     - 15.10
      - 20 or less
    * - pm_min_deg
-     - 55.48
-     - 0 (missed)
-     - 48.52 (missed)
+     - 58.5
+     - 57.9
+     - 57.8
      - 50 or more
    * - kicp_spread
-     - 2.32
-     - no value
-     - 3.84
+     - 1.46 (missed)
+     - 1.23
+     - 1.19
      - 1.25 or less (stretch)
    * - drift_margin_mv
-     - −66.6 (missed)
-     - −1288 (missed)
-     - +86.3
+     - +86.2
+     - +72.2
+     - +105.1
      - 0 or more
    * - relock_us
-     - 0.256
-     - 0.416
-     - 0.204
+     - 0.248
+     - 0.284
+     - 0.200
      - 0.5 or less
    * - jitter_ps
-     - 7.06 (missed)
+     - 8.19 (missed)
      - not estimated
      - not estimated
      - 5 or less at tt (3.5 stretch)
    * - unlocked_ratios
      - 0
-     - 3 (N = 13, 14, 15)
+     - 0
      - 0
      -
 
-The bandwidth rows miss because the bandwidth varies by 1.6 to 2.1 across the window within each band at tt,
-about as wide as the whole limit. The ring's Kvco at vlo is about half of its peak near 0.33 V to 0.38 V (1.5
-against 3.2 GHz/V in band 10), while the pump current at vlo is only 1.4 times its dip at vref. The trim code
-moves each band's whole range and cannot narrow it, and with S_T at 51 it takes codes 0 to 3 at tt, which puts
-the ranges at 6 to 14.5 MHz. At ss the ring does not rise with vctrl at the bottom of the window in bands 9 and
-15, several bands run slower than the band below, and no band reaches 3.75 GHz, so three ratios end in
-CAL_FAIL. The drift rows miss because, at a fixed band and vctrl, the ring runs 6.5 % faster at −40 °C and 3.7 %
-slower at 125 °C than at 25 °C (band 10 at 0.343 V), which the tuning range of one band cannot cover together
-with half a band step.
+The fold now follows the ring's Kvco, so the gain varies by 1.2 to 1.4 within a band where it varied by 2.4
+with the earlier fold. At tt the N = 12 loop locks in band 15 at 0.322 V with code 3, at a bandwidth of 13.9 MHz
+and a phase margin of 59.3°. The stretch on kicp_spread misses at tt because bands 13, 17 and 19 take code 4
+and the others code 3, and one code step moves the gain by about 1/8. With S_T at 54 the bench gave 1.35 at
+tt, with a bandwidth of 10.48 to 14.48 MHz.
 
 .. list-table:: Jitter at 3 GHz by source, tt (model estimate)
    :header-rows: 1
@@ -358,52 +376,55 @@ with half a band step.
      - jitter
      - share of the variance
    * - ring
-     - 6.96 ps
-     - 97.4 %
+     - 8.14 ps
+     - 98.9 %
    * - zero resistor
-     - 0.99 ps
-     - 2.0 %
+     - 0.59 ps
+     - 0.5 %
    * - pump and fold
-     - 0.56 ps
-     - 0.6 %
+     - 0.58 ps
+     - 0.5 %
    * - reference (−150 dBc/Hz floor)
-     - 0.11 ps
+     - 0.12 ps
      - 0.0 %
    * - detector and divider
-     - 0.06 ps
+     - 0.07 ps
      - 0.0 %
    * - total
-     - 7.06 ps
+     - 8.19 ps
      -
 
-Within the ring's share, the stages' common noise currents give 5.3 ps, mostly the low-frequency noise of the
-tail currents that the mean of the common sensitivity carries into the phase (2.2 ps with their white level
-alone), and the differential currents give 4.5 ps, nearly all of it white. The output's phase noise peaks near
-−91 dBc/Hz at 4 MHz, near the loop's bandwidth at that lock point (7.1 to 12.3 MHz across the window for
-N = 12).
+The free-running ring reads −73.5 dBc/Hz at 1 MHz and −93.5 dBc/Hz at 10 MHz. Before the fold was
+reshaped, the same ring locked at a bandwidth of 10.5 MHz at N = 12 and gave 9.06 ps, 9.02 ps of it from the ring
+(``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c`` with S_T at 54 and the earlier fold).
 
-.. list-table:: CPU of the model bench (one ngspice thread)
+.. list-table:: CPU of the model bench (one ngspice thread, machine loaded with 9 to 11 simulations on 8 cores)
    :header-rows: 1
 
    * - corner
      - CPU
-     - ring walks
+     - ring simulated
    * - tt_0p70v_25c
-     - 691 s
-     - six walks and the kick run, 263 ns simulated
+     - 1596 s
+     - 90.5 ns in five walks (four at 1.5 ps) and 30.2 ns in the kick run
    * - ss_0p665v_125c
-     - 688 s
-     - 24 bands at vref over five walks, 7 bands across the window, one drift walk
+     - 1382 s
+     - 117.9 ns in five walks (three at 1.5 ps)
    * - ff_0p735v_m40c
-     - 404 s
-     - four walks
-   * - tt_0p70v_25c with fault_circuit_model
-     - 719 s
-     -
+     - 1006 s
+     - 77.6 ns in four walks (three at 1.5 ps)
 
-fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. The model bench still runs to its end, and its
-jitter at tt rises from 7.06 ps to 13.44 ps (bandwidth 4.35 to 6.93 MHz, phase margin 16.3°, relock 0.79 µs).
-While the clean jitter misses 5 ps, the fault cannot turn a passing row into a failing one.
+The same transient took 10 to 20 s of CPU per nanosecond during these runs, against 5.4 s per nanosecond for
+a run of the first ring design on a lightly loaded machine, so the CPU above is about twice what a quiet
+machine gives. The walks simulate about half the nanoseconds of the bench before the dwells followed each
+step's own settling (121 ns against about 170 ns at tt, 118 ns against about 230 ns at ss). The noise points
+were kept, because halving either the kicks or the .noise positions moved the jitter by 6 % to 10 %.
+
+fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
+ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
+7.45 MHz and a relock of 0.644 µs, in 941 s of CPU. Only the filter measurement reads vq_lpf, so the clean runs'
+measured lines with the filter's R at 2 kΩ (times rspread) give the other corners: 21.5° at tt and 26.7° at ss.
+The fault reruns the model bench at each of the three corners, which costs about as much CPU as the clean runs.
 
 Comparison with the transistors
 -------------------------------
@@ -451,8 +472,10 @@ that run settle gave at tt in an earlier run of the loop bench. It has not been 
 What the model leaves out
 -------------------------
 
-- The ring's settling after a step of control (about 1 ns) is a pole near 160 MHz in Kvco, which costs about 3°
-  of phase margin at 8 MHz. The linear model leaves it out.
+- The ring's settling after a step of control (time constant about 0.25 ns at tt and 0.6 ns at ss, from the
+  first walk's probe) is a pole of 690 MHz (tt) to 250 MHz (ss) in Kvco, which costs 1° to 2.5° of phase
+  margin near 10 MHz. The linear model leaves it out.
 - The model bench does not measure the static phase offset, so its relock figure takes none.
 - Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
-- The drift walk takes one point a ratio, so the curve's shape at the other temperature is the corner's.
+- The drift walks take every band at vlo and vhi only, so the curve's shape between them at the other
+  temperature is the corner's, scaled linearly in vctrl.

@@ -167,10 +167,31 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
+    # A band step that flips more than one bit stopped most 2 ps runs of the slice ring with
+    # their step too small, so such a walk starts at the next smaller maximum step, and any
+    # walk that stops so is run again at a smaller one
+    set steps $ring::steps
+    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
+        set flipped [expr {$before ^ $after}]
+        if {$flipped & ($flipped - 1)} {
+            set steps [lrange $ring::steps 1 end]
+            break
+        }
+    }
     set folder [spice::env SIGNOFF_DIR]
-    spice::run_deck model_walk.sp $params $name
+    foreach step $steps {
+        set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
+        if {!$failed} {
+            break
+        }
+        if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
+            error $message
+        }
+        puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+    }
     set wave [file join $folder $name.txt]
-    set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,]]
+    # Time each point over its last period, as the model plans the dwells
+    set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
     set frequencies {}
     foreach line [split $output "\n"] {
         if {[regexp {^point (\d+): (\S+) Hz, swing (\S+) V$} $line -> index frequency swing]} {
@@ -188,7 +209,7 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
         } elseif {$temperature eq {}} {
             model::note [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl [expr {$frequency / 1e9}]]
         } else {
-            model::note [format "drift: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
+            model::note [format "ring: band %2d at %.3f V: %.4f GHz at %g C" $band $vctrl [expr {$frequency / 1e9}] $temperature]
         }
     }
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
