@@ -11,16 +11,16 @@ Noffset uppers pgate vdd vdd pmos_lvt l=80n nfin=64 $ twice Npdiode: 10 uA throu
 
 * upper side
 * Nupperref carries the level to the output until Nupper takes it over. Noffset's 10 uA
-* holds Nupper's source 146 mV above the tail, so the takeover starts about 30 mV above
+* holds Nupper's source 148 mV above the tail, so the takeover starts about 30 mV above
 * vref and grows exponentially towards the top of the window, where Kvco rises. The
 * offset is a bias current over a resistor, so it follows vdd as the window does.
 Nupper vdd vctrl uppers vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion, so the takeover starts exponentially
-Rupper uppers tailn {14.6k*rspread} $ 146 mV at 10 uA: sets where the takeover starts and how fast it grows
+Rupper uppers tailn {14.8k*rspread} $ 148 mV at 10 uA: sets where the takeover starts and how fast it grows
 Nupperref sum vref tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 5.3 uA leaves the tail 0.15 V
 
 * lower side
-Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins against 96: hands over about 35 mV below vref
-Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin=96 $ wider than Nlower, so the extra level ends below vref
+Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 0.63 uA, hands over at vref
+Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin=32 $ as Nlower: the handover sits at vref, well clear of the window's low end
 
 * lower current folded up
 Nlowdiode low low vss vss nmos_slvt l=80n nfin=28 $ slvt, 28 fins: low at 0.15 to 0.21 V keeps Nlower saturated

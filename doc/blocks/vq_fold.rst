@@ -18,15 +18,15 @@ flat up to about vref + 30 mV and falls by about a third towards the top, faster
 
 The upper side is an NMOS pair. Its vref device (Nupperref) carries the level to the output,
 and its vctrl device (Nupper) takes that current over as vctrl rises. Noffset sources 10 µA
-into Nupper's source, which holds that source 146 mV above the shared tail through Rupper, so
+into Nupper's source, which holds that source 148 mV above the shared tail through Rupper, so
 Nupper starts to conduct only above vref. In weak inversion its share then grows exponentially,
 which matches the ring's rise, and Rupper limits the slope near the top. The offset is a bias
 current times a resistor, so it follows vdd as the window does.
 
 The lower side is a PMOS pair with a small tail (0.63 µA). Its vctrl device (Nlower) adds a
 little current below vref, which is folded up through Nlowdiode and Nlowmirror into the sum.
-It makes up the pump's own droop at the bottom of the window, and its vref device is three
-times wider, so it hands over about 35 mV below vref. Every tail keeps its headroom because
+It makes up the pump's own droop at the bottom of the window. Both of its devices have 32
+fins, so it hands over at vref, where the upper pair's takeover has not yet begun. Every tail keeps its headroom because
 each pair steers only on its own side of vref. The sum is taken in Nsumdiode and mirrored by the
 trim units into icp_ctl.
 
@@ -37,20 +37,20 @@ trim units into icp_ctl.
      - low band
      - high band
    * - tt_0p70v_25c
-     - 1.073 (band 11)
-     - 1.072 (band 17)
+     - 1.053 (band 11)
+     - 1.052 (band 17)
    * - ss_0p665v_125c
-     - 1.087 (band 14)
-     - 1.185 (band 22)
+     - 1.065 (band 14)
+     - 1.179 (band 22)
    * - ff_0p735v_m40c
-     - 1.188 (band 8)
-     - 1.183 (band 13)
+     - 1.173 (band 8)
+     - 1.169 (band 13)
 
 The pump bench takes the ring's curves from tests/cases/kvco_CORNER.json (``make kvco-tables``)
 and the pump current from its own DC sweep. The ring's rise at the top is steeper at ss than at
 ff, while the fold falls most at ff, where the window reaches furthest above vref. Rupper
-therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 14.4 kΩ gives
-1.17 at ss and 1.21 at ff, and 14.8 kΩ gives 1.20 and 1.16. The takeover is exponential, so a 1.5 % change of Rupper moves either figure by about
+therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 14.7 kΩ gives
+1.17 at ss and 1.19 at ff, against 1.18 and 1.17 with the 14.8 kΩ that is built. The takeover is exponential, so a 1.5 % change of Rupper moves either figure by about
 0.02.
 
 .. list-table:: vq_fold ports
@@ -94,14 +94,14 @@ therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 1
      - pmos_lvt, l = 80n, 4 fins
      - 0.63 µA, the extra level below vref
    * - Noffset, Rupper
-     - pmos_lvt, l = 80n, 64 fins, and 14.6 kΩ
-     - 10 µA over 14.6 kΩ lifts Nupper's source by 146 mV
+     - pmos_lvt, l = 80n, 64 fins, and 14.8 kΩ
+     - 10 µA over 14.8 kΩ lifts Nupper's source by 148 mV
    * - Nupper, Nupperref
      - nmos_slvt, l = 20n, 32 fins
      - weak inversion, so the takeover grows exponentially
    * - Nlower, Nlowerref
-     - pmos_slvt, l = 20n, 32 and 96 fins
-     - the skew ends the extra level about 35 mV below vref
+     - pmos_slvt, l = 20n, 32 fins each
+     - weak inversion at 0.63 µA, handover at vref
    * - Nlowdiode, Nlowmirror
      - nmos_slvt, l = 80n, 28 and 25 fins
      - holds the PMOS drain near 0.18 V, and 25 of 28 cancels the higher mirror drain
@@ -203,19 +203,19 @@ Every figure is from the schematic in ngspice, run with
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - fold_top_ratio
-     - 0.694
-     - 0.743
-     - 0.659
+     - 0.682
+     - 0.727
+     - 0.652
    * - shoulder_err_pct
-     - 9.50
-     - 11.3
-     - 9.11
+     - 8.90
+     - 9.44
+     - 9.00
    * - tail_margin_min_mv
-     - 74.0
-     - 75.8
+     - 73.9
+     - 75.7
      - 83.3
    * - fold supply power at vctrl = 0.20 V (µW)
-     - 22.0
+     - 22.1
      - 18.0
      - 28.2
 
@@ -226,10 +226,9 @@ fold_top_ratio is I_ctl at vdd − 0.20 V over I_ctl at vref. The low shoulder c
 vref cases. A tail counts where its pair steers at least 5 % of the tail to the output, and the
 margin is Vds − Vdsat from the device's operating point.
 
-With vref 50 mV low the low shoulder misses 10 % at ss by 1.3 points. The lower pair's extra
-level (about 10 % of the total) then hands over near 0.26 V instead of 0.31 V and is partly
-gone at 0.20 V. In the IP, vref comes from the same ladder as the window, so the case stands
-for a gross bias fault rather than an operating point.
+The worst low shoulder is always the case with vref 50 mV low. The lower pair's extra level
+(about a tenth of the total) then hands over at 0.28 to 0.32 V and has started to fall at
+0.20 V. Each shoulder stays within 10 % of the full current.
 
 .. list-table:: bias bench
    :header-rows: 1
@@ -334,3 +333,16 @@ Failures met
    * - Operating point failed with en low at ss and −40 °C
      - reltol = 1e-4 with every node at leakage-level current
      - default reltol in every bias deck
+   * - Loop bandwidth varied by 2.4 over the window in every band (model bench)
+     - The fold dipped at vref for a ring whose Kvco peaked there, while the ring as built is
+       flat to vref and rises towards the top
+     - The upper pair's vref device carries the level, and its vctrl device takes it over above
+       vref from a resistor offset
+   * - Kvco·Icp spread of 1.18 at tt and ss with a degenerated upper pair offset by its fins
+     - The fall started below vref and was nearly linear, while the ring's rise is late and steep
+     - Offset from a bias current over Rupper, takeover in weak inversion
+   * - Kvco·Icp spread of 1.19 at ff and 11.3 % low shoulder at ss with the lower pair skewed
+       1:3
+     - The skewed lower pair handed over 35 mV below vref, which bent the product at the bottom
+       of the window and came close to 0.20 V when vref moved down
+     - Lower pair unskewed (32 fins each), Rupper 14.8 kΩ
