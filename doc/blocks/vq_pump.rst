@@ -1,315 +1,165 @@
-Phase detector and charge pump
-==============================
-
-vq_pfd compares ref with fb and drives the four steering switches of vq_pump, which
-charges the loop filter at vctrl. Both cells are schematic netlists in ASAP7 at 0.70 V.
-
-Phase detector (vq_pfd)
------------------------
-
-The detector is a three-state design built from two true single-phase flip-flops with
-their data input tied high. A rising edge of ref sets up and a rising edge of fb sets dn.
-When both are set, a NOR of the two second-stage nodes produces the reset, which passes
-through two inverters before it clears both flip-flops. This delay holds up and dn high
-together long enough for the pump switches to turn fully on, so small phase errors are
-not lost in a dead zone.
-
-Each output is taken from one inverter after the flip-flop. The true output (up, dn)
-passes through an always-on transmission gate and the complement (upb, dnb) through a
-second inverter, so both edges arrive within 1 ps of each other. A weak keeper on each
-second-stage node holds it while ref or fb is low. Without the keeper that node floats
-whenever the clock is low, which leaves the operating point undefined and lets the
-output drift during a long wait for the other edge.
-
-.. list-table:: vq_pfd ports
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Description
-   * - vdd, vss
-     - supply
-     - 0.70 V supply and ground
-   * - ref, fb
-     - in
-     - CMOS clocks at 250 MHz
-   * - up, upb
-     - out
-     - up is high from a ref edge to the reset, upb is its complement
-   * - dn, dnb
-     - out
-     - dn is high from an fb edge to the reset, dnb is its complement
-
-.. list-table:: vq_pfd devices (all lvt)
-   :header-rows: 1
-
-   * - Devices
-     - Size
-     - Reason
-   * - First-stage clock and reset PMOS
-     - 2 fins, 20 nm
-     - Series pull-up, twice the single pull-down
-   * - First-stage reset NMOS
-     - 1 fin, 20 nm
-     - Only has to discharge ahead of the second stage
-   * - Second-stage precharge and evaluate
-     - 2 fins, 20 nm
-     - Sets the output edge and the end of the reset pulse
-   * - Second-stage keepers
-     - 1 fin, 60 nm
-     - Weak enough to lose to the evaluate and precharge paths
-   * - Reset NOR
-     - 2 fins series PMOS, 1 fin NMOS
-     - Balanced rise and fall
-   * - Reset delay inverters
-     - 1 fin, then 2 fins
-     - Delay, then drive for the four reset gates
-   * - Output inverters
-     - 2 fins
-     - Drive the pump pass gates and the next inverter
-   * - Output transmission gates
-     - 1 fin
-     - Delay matches the complement inverter
-
 Charge pump (vq_pump)
----------------------
+=====================
 
-The pump takes I_ctl from vq_fold into a diode-connected NMOS at icp_ctl. A 12-fin copy
-of that diode sinks the down current, so Icp is 4 x I_ctl (41 uA nominal at the ends of the
-window, half of that where the fold dips at vref). The up current comes from a 16-fin
-PMOS whose gate is set by a replica loop. A quarter-size replica of the up source, its
-switch, the down switch and the down sink is held at vctrl by a rail-to-rail amplifier,
-which moves the PMOS gate until the replica up current equals the replica down current at
-the same drain voltages. The up current therefore follows the down current over the whole
-window, although both change by several percent with vctrl.
+Design
+------
 
-Both currents run continuously. Each is steered by a pair of slvt switches either into
-vctrl or into a dummy node. A two-stage rail-to-rail buffer holds the dummy at vctrl. Its
-input stage has an NMOS pair and a PMOS pair (slvt) that feed summing mirrors, so no
-mirror output node follows vctrl, and its class-A output stage can source 60 uA and sink
-more. A Miller capacitor of 0.2 pF and 0.5 pF on the dummy set its stability.
+The pump takes I_ctl from vq_fold into a diode-connected NMOS at icp_ctl. A copy of that diode
+four times its size sinks the down current, so Icp is 4 x I_ctl (about 39 µA from the bottom of
+the window to vref at tt, with the trim at k = 3). The up current comes from a PMOS whose gate is set by a
+replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
+sink is held at vctrl by a rail-to-rail amplifier, which moves the PMOS gate until the replica
+up current equals the replica down current at the same drain voltages. The up current
+therefore follows the down current over the whole window.
 
-The switch gates are driven through two inverters with unequal strengths. The PMOS
-switch gates fall fast and rise slowly, and the NMOS gates rise fast and fall slowly, so
-the two switches of each pair conduct together at every crossing. Without this the feed
-and sink nodes float briefly and dump their charge into vctrl at every reset pulse.
+The reference diode sits behind a quarter copy of the down switch (Nn_ref_switch), gate at vdd,
+so its drain sees the same switch drop as the sink at the same current density. Without it the
+sink lost its drain voltage to the switch as the trim raised the current, and Icp fell 4 to 8 %
+short of (5 + k)/8 at k = 7. The mirror devices are 80 nm long and run at a quarter of the
+earlier density, near weak inversion, so the 4:1 ratio holds within 1.6 % from k = 0 to 7 at
+every corner. The switches are 12 fins, enough for 1.5 times the untrimmed current at the end
+of the window where their gate drive is least (0.2 V at 0.665 V).
+
+Both currents run continuously. Each is steered by a pair of slvt switches either into vctrl
+or into a dummy node. A two-stage rail-to-rail buffer holds the dummy at vctrl. Its input stage
+has an NMOS pair and a PMOS pair (slvt) that feed summing mirrors, so no mirror output node
+follows vctrl, and its class-A output stage can source 1.5 times Icp and sink more. A Miller
+capacitor of 0.2 pF and 0.5 pF on the dummy set its stability.
+
+Each switch gate is driven through two inverters. The first is skewed (2 fins against 1), so
+in each pair the switch that turns on moves ahead of the one that turns off, and the feed and
+sink nodes never float at a crossing. The second is balanced (6 fins a side) and fast, so the
+time at which a switch crosses its threshold moves little across the window. The down switch's
+driver has a 4-fin PMOS in its second stage: its gate rises a little later than the up
+switch's falls, which cancels the extra on-time the NMOS switch had at zero phase error.
 
 With en low, pass gates park both switch pairs on the dummy and the gates of both current
 sources are pulled to their off rails. The sink and feed nodes then settle at the dummy
-voltage, so the open vctrl switches see almost no drain-source voltage. The replica loop
-keeps running, so the up source is ready as soon as en rises.
+voltage, so the open vctrl switches see almost no drain-source voltage. The replica loop keeps
+running, so the up source is ready as soon as en rises.
 
-vc_lo, vc_mid and vc_hi are one-hot and active high. Each closes an rvt transmission gate
-from vctrl to vlo, vref or vhi, which presets the 10.5 pF filter during band search.
-Exactly one may be high, and only while en is low.
+vc_lo, vc_mid and vc_hi are one-hot and active high. Each closes an rvt transmission gate from
+vctrl to vlo, vref or vhi, which presets the 10.5 pF filter during band search. Exactly one may
+be high, and only while en is low.
 
 .. list-table:: vq_pump ports
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Description
+   * - port
+     - direction
+     - use
    * - vdd, vss
      - supply
      - 0.70 V supply and ground
    * - up, upb, dn, dnb
-     - in
-     - Switch drives from vq_pfd
+     - input
+     - switch drives from vq_pfd
    * - en
-     - in
-     - High to pump, low to hold vctrl
+     - input
+     - high to pump, low to hold vctrl
    * - icp_ctl
-     - in
-     - I_ctl sourced by vq_fold into the diode
+     - input
+     - I_ctl sourced by vq_fold into the reference diode
    * - vc_lo, vc_mid, vc_hi
-     - in
-     - Preset of vctrl to vlo, vref or vhi
+     - input
+     - preset of vctrl to vlo, vref or vhi
    * - vlo, vref, vhi
-     - in
-     - Preset voltages from vq_bias
+     - input
+     - preset voltages from vq_bias
    * - vctrl
      - inout
-     - Control voltage on the loop filter
+     - control voltage on the loop filter
 
 .. list-table:: vq_pump devices
    :header-rows: 1
 
-   * - Devices
-     - Size
-     - Reason
-   * - Reference diode, PMOS bias copy
-     - lvt, 3 fins, 40 nm
-     - 3.4 uA a fin keeps the sink's saturation voltage near 0.1 V
+   * - devices
+     - size
+     - reason
+   * - Reference switch
+     - nmos_slvt, 3 fins
+     - a quarter of the down switch, always on, so the diode sees the sink's switch drop
+   * - Reference diode, PMOS bias copy, unit tails
+     - nmos_lvt, 32 fins, 80 nm
+     - 0.6 µA a fin at 19 µA keeps the mirror near weak inversion
    * - PMOS bias diode
      - lvt, 6 fins, 40 nm
-     - Low density gives the PMOS tails and the buffer load headroom
+     - low density gives the PMOS tails and the buffer load headroom
    * - Down sink
-     - lvt, 12 fins, 40 nm
-     - Four times the reference diode
+     - nmos_lvt, 128 fins, 80 nm
+     - four times the reference diode
    * - Up source
-     - lvt, 16 fins, 20 nm
-     - Stays a source up to vctrl = 0.50 V at 0.665 V
-   * - Replica source and sink
-     - 4 and 3 fins
-     - One quarter of the main devices
+     - pmos_lvt, 32 fins, 20 nm
+     - stays a source for 1.5 times the untrimmed Icp at the top of the window at 0.665 V
+   * - Replica source, switches and sink
+     - 8, 3, 3 and 32 fins
+     - one quarter of the main devices
    * - Steering switches
-     - slvt, 4 fins (replica 1 fin)
-     - Carry 41 uA with 0.3 V of drive at either end of the window
-   * - Switch drivers
+     - slvt, 12 fins
+     - 62 µA at the end of the window with the least gate drive
+   * - Switch drivers, first stage
      - lvt, 2 fins against 1 fin
-     - Skewed edges make the switches overlap at every crossing
+     - the switch turning on leads the one turning off, so the pair overlaps at every crossing
+   * - Switch drivers, second stage
+     - lvt, 6 fins a side (4-fin PMOS on the down switch)
+     - fast edges on a 12-fin gate; the weaker PMOS balances the up and down on-times
    * - Enable pass gates and parking devices
      - lvt, 2 fins and 1 fin
-     - Equal delay on all four switch paths, static holds
+     - equal delay on all four switch paths, static holds
    * - Buffer and amplifier input pairs
      - slvt, 2 fins, 20 nm
      - NMOS pair covers the top of the window, PMOS pair the bottom
-   * - Buffer and amplifier tails
-     - lvt, 3 fins (NMOS), 6 fins (PMOS), 40 nm
-     - One I_ctl each
    * - Summing mirrors
      - slvt, 2 fins, 40 nm
-     - Low diode voltages keep the input pairs saturated at both window ends
+     - low diode voltages keep the input pairs saturated at both window ends
    * - Buffer output stage
      - 36-fin PMOS load, 24-fin slvt NMOS
-     - 60 uA against Icp of 41 uA, at the summing mirrors' current density
+     - six times I_ctl against Icp of four times, at the summing mirrors' current density
    * - Preset transmission gates
      - rvt, 2 fins
-     - Settle the filter in well under 1 us with low leakage
+     - settle the filter in well under 1 µs with low leakage
 
-Measured figures
-----------------
+Results
+-------
 
-Every figure below is from the schematic netlist in ngspice, with the real vq_bias and
-vq_fold in the pump bench. You get them with
-``signoff sim signoff/vane_quad.toml pfd --corner CORNER`` and
+Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold, run with
 ``signoff sim signoff/vane_quad.toml pump --corner CORNER``.
-
-.. list-table:: pfd bench
-   :header-rows: 1
-
-   * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - Limit
-   * - reset_pulse_ps
-     - 31.7
-     - 42.9
-     - under 80 at ss
-   * - up_skew_ps, dn_skew_ps
-     - 0.11, 0.47
-     - 0.46, 0.83
-     -
-   * - dead_zone_ps
-     - 0
-     - 0
-     - 0
-   * - gain_ratio_2ps
-     - 1.15
-     - 1.12
-     - near 1
-   * - order_errors
-     - 0
-     - 0
-     - 0
-
-The pfd bench holds vctrl at vdd/2 with a source, feeds icp_ctl with 10 uA and sweeps the
-phase error through 0, ±1, ±2, ±5, ±10 and ±50 ps. dead_zone_ps is the largest error at
-which the charge after the zero-error offset has the wrong sign or less than half of its
-linear value. gain_ratio_2ps is the charge gain at ±2 ps over the gain at ±50 ps. The
-bench fails when up and dn start in the wrong order or the charge has the wrong sign at
-5 ps or more.
 
 .. list-table:: pump bench
    :header-rows: 1
 
-   * - Figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-     - Limit
-   * - icp_ua_200
-     - 36.9
-     - 30.6
-     - 45.9
-     -
-   * - icp_ua_275
-     - 33.5
-     - 25.4
-     - 45.6
-     -
-   * - icp_ua_350
-     - 20.9
-     - 20.6
-     - 26.0
-     -
-   * - icp_ua_425
-     - 35.1
-     - 30.2
-     - 41.9
-     -
-   * - icp_ua_500
-     - 41.1
-     - 34.7
-     - 50.7
-     -
-   * - icp_mismatch_max_pct
-     - 0.57
-     - 1.73
-     - 0.20
-     - 5
-   * - dummy_error_max_mv
-     - 3.7
-     - 6.6
-     - 3.2
-     - 10
-   * - net_charge_max_pct
-     - 6.1
-     - 8.1
-     - 6.8
-     - 5
-   * - step_ratio
-     - 1.01
-     - 1.03
-     - 0.96
-     - near 1
-   * - hold_leak_na
-     - 0.020
-     - 0.068
-     - 0.026
-     - 2 at 125 C
+The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
+vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
+window ends and at vref, trim code k = 3). The dummy error is taken with both currents on the
+dummy. The hold leakage is the current into vctrl with en low and every preset open, at the
+corner's temperature and again at 125 °C in the same deck. The trim figures compare the
+current at k = 0 and k = 7 with (5 + k)/8 of the current at k = 3 over the window, and the
+shape change compares each current's ratio to its value at vref. net_charge_max_pct is the
+net charge of one zero-error cycle, taken through vq_pfd at five vctrl points, as a share of
+Icp times the reset pulse width. step_ratio compares the vctrl step after one 1 ns lead of
+ref into vq_lpf with Icp × 1 ns / 10.5 pF. gain_spread_max is the greatest over the least of
+Kvco·Icp over the window, with Kvco from the ring curves in tests/cases (see vq_fold).
 
-The currents, mismatch, dummy error and leakage come from DC sweeps of vctrl from 0.20 to
-0.50 V in 10 mV steps with the switches held static. The dummy error is taken with both
-currents on the dummy, and the leakage is the current into vctrl with en low and every
-preset open. net_charge_max_pct is the net charge of one zero-error cycle, taken through
-vq_pfd at five vctrl points, as a share of Icp times the reset pulse width. step_ratio
-compares the vctrl step after one 1 ns lead of ref into vq_lpf with Icp x 1 ns / 10.5 pF.
+The net charge is largest at the bottom of the window at every corner, where the down sink's
+drain is lowest. Icp falls by a few percent towards vctrl = 0.20 V because the down sink's
+drain voltage follows vctrl and the up current follows it through the replica loop. The fold's
+lower pair makes up most of that droop. No mismatch run has been made on this cell.
 
-Run times
----------
-
-.. list-table::
+.. list-table:: CPU of the pump bench (one run, this machine, four benches sharing it)
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - Wall time
-   * - pfd
-     - ss_0p665v_125c
-     - 318 s
-   * - pfd
-     - tt_0p70v_25c
-     - 314 s
-   * - pump
-     - tt_0p70v_25c
-     - 273 s
-   * - pump
-     - ss_0p665v_125c
-     - 298 s
-   * - pump
-     - ff_0p735v_m40c
-     - 284 s
+   * - corner
+     - CPU
+     - wall
+   * - tt_0p70v_25c
+     - 538 s
+     - 554 s
+   * - ss_0p665v_125c
+     - 521 s
+     - 535 s
+   * - ff_0p735v_m40c
+     - 494 s
+     - 556 s
 
 Failures met
 ------------
@@ -317,37 +167,32 @@ Failures met
 .. list-table::
    :header-rows: 1
 
-   * - Failure
-     - Cause
-     - Fix
+   * - failure
+     - cause
+     - fix
    * - Dummy error of 11 mV at vctrl = 0.50 V (0.665 V)
      - A single-stage buffer drove the dummy from its mirror outputs, whose drain voltages
-       followed vctrl while their diodes did not.
-     - Two-stage buffer whose summing node sits at the mirror diode voltage.
-   * - Dummy error near 10 mV at 125 C, top of the window
-     - The NMOS input pair fell into triode under lvt diode loads.
-     - slvt summing mirrors raise the pair drains.
-   * - Up current 12 % under the down current at vctrl = 0.50 V, ss, 125 C
-     - The 12-fin up source left saturation and the replica amplifier ran into its rail.
-     - Wider up source with a lower saturation voltage.
-   * - Hold leakage of 14 nA at ss, 125 C
-     - With en low the sources kept running, so the open slvt vctrl switches saw the
-       drop of the closed dummy switches.
-     - Both sources are turned off while en is low.
-   * - Transient operating point failed in the pump bench
-     - The detector's second-stage node floated with its clock low.
-     - Weak keepers on both second-stage nodes.
-   * - Net charge of 12 % of Icp x reset at zero phase error (tt)
-     - Both switches of a pair were off at the crossing, so the feed and sink nodes
-       swung and dumped charge into vctrl.
-     - Skewed switch drivers. The figure is now 6.1 % at tt, still above 5 %.
-
-Open points
------------
-
-The net charge at zero phase error is above 5 % of Icp x reset at some points of the
-window. Its size hardly depends on Icp, so it is largest where the fold dips. It is now
-set by the small change of the feed and sink voltages when both switches of a pair
-conduct. Icp falls by about 10 % toward vctrl = 0.20 V because the down sink's drain
-voltage follows vctrl, and the up current follows it through the replica loop. No
-mismatch run has been made on these cells.
+       followed vctrl while their diodes did not
+     - Two-stage buffer whose summing node sits at the mirror diode voltage
+   * - Dummy error near 10 mV at 125 °C, top of the window
+     - The NMOS input pair fell into triode under lvt diode loads
+     - slvt summing mirrors raise the pair drains
+   * - Up current 12 % under the down current at vctrl = 0.50 V, ss, 125 °C
+     - The up source left saturation and the replica amplifier ran into its rail
+     - Wider up source with a lower saturation voltage
+   * - Hold leakage of 14 nA at ss, 125 °C
+     - With en low the sources kept running, so the open slvt vctrl switches saw the drop of
+       the closed dummy switches
+     - Both sources are turned off while en is low
+   * - Net charge of 12 % of Icp × reset at zero phase error (tt)
+     - Both switches of a pair were off at the crossing, so the feed and sink nodes swung and
+       dumped charge into vctrl
+     - Skewed first driver stage, so the switches of each pair overlap
+   * - Net charge of 6.1 % at tt and 8.1 % at ss, static phase offset of −7.4 ps in the loop
+     - The slow, skewed drivers let the switch thresholds move with vctrl, and the NMOS down
+       switch stayed on longer than the PMOS up switch at zero error
+     - Balanced second driver stage, 4-fin PMOS on the down switch's driver
+   * - Icp 4 to 8 % short of (5 + k)/8 at k = 7
+     - The sink lost its drain voltage to the switch as the trim raised the current
+     - Reference diode behind a quarter copy of the down switch, mirrors at a quarter of the
+       earlier density
