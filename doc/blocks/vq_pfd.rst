@@ -156,6 +156,35 @@ repeated by CI:
      - −1.4 ps
      - −0.4 ps
 
+.. list-table:: static phase offset in the loop's settle run (mean of the last 20 cycles)
+   :header-rows: 1
+
+   * - detector, pump and fold
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - skewed drivers, clocks straight into the flip-flops, dip fold, earlier ring
+     - −8.37 ps
+     - −6.12 ps
+     - −6.97 ps
+   * - as built, dip fold, earlier ring
+     - −2.64 ps
+     - −1.10 ps
+     - −1.01 ps
+   * - as built, with the fold and ring as built
+     - −2.77 ps
+     - −1.07 ps
+     - not run
+
+Each figure comes from loop::settle_deck alone (N = 12, 3 GHz, trim k = 3), started with about
+1 ns of phase error at a band and vctrl preset from a ring run at the corner, and read by
+``python3 -m measure.waveform lock``. The runs stop at 400 ns, or at 800 ns at ss, where the
+loop settles more slowly. The first two rows ran before the ring bench started at −40 °C, so
+their ff runs used the typical corner's band and preset. These runs were made with a script
+outside the benches and are not repeated by CI. With the fold and ring as built, the ff run
+stopped at 12.6 ns with a time step too small on the reference driver's node, because the
+settle deck's 4 ps maximum step is above the 2 ps that this kit needs.
+
 .. list-table:: run times (CPU)
    :header-rows: 1
 
