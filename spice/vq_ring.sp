@@ -5,7 +5,12 @@
 Nin iref iref vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 2.5 uA a fin from the 20 uA of vq_bias
 Npsink pref iref vss vss nmos_lvt l=40n nfin=8 $ matches Nin
 Nprefdiode pref pref vdd vdd pmos_lvt l=80n nfin=8 $ 80 nm: output resistance for the tail reference
-Nmainref vbm pref vdd vdd pmos_lvt l=80n nfin=38 $ 38 fins: 95 uA, four units of main tail current
+* Filter the tail reference below the loop's bandwidth. The reference chain's noise reaches
+* every tail at once and set most of the ring's jitter; the loop suppresses what is left
+* under the corner of about 0.8 MHz. The 0.2 us time constant settles within BIAS_WAIT.
+Rpref pref preff {50k*rspread} $ 50 kOhm with 4 pF: corner 0.8 MHz, and its own noise filtered above it
+Cpref preff vdd {4p*cspread} $ to vdd, the PMOS sources, so a supply step moves no tail current
+Nmainref vbm preff vdd vdd pmos_lvt l=80n nfin=38 $ 38 fins: 95 uA, four units of main tail current
 
 * tail references
 * The diodes carry four units, so vbm and vbf settle in well under a nanosecond after a band step.
@@ -24,7 +29,7 @@ Nfeedoff vbf park vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the feed current
 Nntail ntail iref vss vss nmos_lvt l=40n nfin=2 $ 5 uA
 Nnplus nleft vctrl ntail vss nmos_slvt l=40n nfin=4 $ slvt: works from 0.30 V up at 0.665 V
 Nnminus nright vr ntail vss nmos_slvt l=40n nfin=4 $ matches Nnplus
-Nptail ptail pref vdd vdd pmos_lvt l=80n nfin=4 $ 10 uA
+Nptail ptail preff vdd vdd pmos_lvt l=80n nfin=4 $ 10 uA
 Npplus pleft vctrl ptail vdd pmos_slvt l=40n nfin=4 $ slvt: works up to 0.40 V at 0.665 V
 Npminus pright vr ptail vdd pmos_slvt l=40n nfin=4 $ matches Npplus
 Nnleft nleft nleft vdd vdd pmos_slvt l=40n nfin=4 $ summing mirrors at unit ratio
@@ -587,6 +592,7 @@ Cp4 o4p vss {70f*cspread}
 
 * wire load
 Cw_pref pref vss {cwire}
+Cw_preff preff vss {cwire}
 Cw_vbm vbm vss {cwire}
 Cw_vbf vbf vss {cwire}
 Cw_sd sd vss {cwire}
