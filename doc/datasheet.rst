@@ -27,6 +27,10 @@ Pins
    * - p0 to p2
      - input
      - divide ratio N = 8 + p0 + 2 p1 + 4 p2
+   * - t0 to t2
+     - input
+     - pump current trim, (5 + k)/8 of nominal with k = t0 + 2 t1 + 4 t2, set by the logic from fb counts at
+       vc_lo and vc_hi
    * - pump_en, ring_en, bias_en
      - input
      - block enables (active high)

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, and again in a second round of cases worked from the plan
 and the specification. Each finding below gives the failing case, its severity, the fix in the design and the test
-or run that covers it. A finding whose part is not built yet names the part that will carry its test, and stands in
-signoff/pending until then.
+or run that covers it. A finding that is not met stands in signoff/pending.
 
 Severity is *blocks* (a row or function fails), *costs* (margin is lost) or *functional* (a logic fault).
 
@@ -25,7 +24,7 @@ First round
        the whole tail Kvco/f is 6 to 44 times the budget.
      - blocks range, bands, bandwidth and lock
      - Replica-biased PMOS loads hold the swing, so f follows the slice current. Bands enable unit slices biased
-       from iref, and vctrl steers a tuning current of about 20 % of every enabled slice.
+       from iref, and vctrl steers a tuning current of about 20 % of every enabled slice. The third round replaced this ring (R3-2).
      - The ring tuning sweep (``make ringsweep``, bench ringsweep) at tt over the lowest, middle and highest band. The loop bench prints Kvco at five points of the band it uses.
    * - DR-2
      - The ports could not carry the start-up sequence: no preset switch on the pump, no reset on the 2/3 cell,
@@ -59,18 +58,20 @@ First round
      - blocks lock over temperature
      - Ring f(T) held small at a fixed band and vctrl, each band's range covers half a step plus the drift, and a
        loss of lock starts a new search.
-     - The row drift_margin in the model bench, and df/dT per band in the ring bench (not built yet).
+     - The row drift_margin in the model bench, which walks every band the search picks at both window ends at
+       the other temperature end (+86.2, +72.2 and +105.1 mV at tt, ss and ff, model).
    * - DR-7
      - A search judged at vref alone rejects range edges that the ring rows pass, such as the top band at ss.
      - blocks the range edges at ss and ff
      - An end band is kept when the target lies within its reach counted at vc_lo or vc_hi.
-     - Logic-bench cases of a target between f(vref) and the window top, and beyond it (not built yet).
+     - Logic-bench cases top_band_reach (locks in band 31) and beyond_top_band (ends in CAL_FAIL).
    * - DR-8
      - The loop-gain window was stated as × 0.72 to × 1.40, but with each corner's passives it is × 0.757 to × 1.394.
      - blocks bw_min or bw_max at a corner
      - Window restated, spread within a corner 1.25 or less, nominal centred at 41 µA, and a 2-bit Icp trim in
        reserve.
-     - A model unit test at × 0.757 with slow passives and × 1.394 with fast ones (not built yet).
+     - A model unit test at × 0.757 with slow passives and × 1.394 with fast ones. It stays as a listed miss: the
+       model gives 10.25 and 20.54 MHz, and reaches 10 and 20 MHz at × 0.740 and × 1.363.
    * - DR-9
      - One buffer alone uses the quadrature allowance, since a 10 mV offset at a 7 to 14 V/ns slope moves an edge
        0.7 to 1.4 ps.
@@ -83,7 +84,7 @@ First round
        searches again.
      - functional
      - The N a band was found for is stored, and a DIV write in any state restarts the search.
-     - Logic-bench cases of DIV writes in every state (not built yet).
+     - Logic-bench cases div_8_15_* and div_15_8_*, a DIV write landing in STANDBY, SEARCH, ACQUIRE and WAKE.
    * - DR-11
      - Six ring runs and a closed loop at 1 ps steps pass the CI time.
      - costs the CI aim, or a time-out
@@ -114,16 +115,86 @@ Second round
      - blocks bw_max and phase margin
      - The bandwidth and phase-margin figures are the worst over a vctrl sweep that includes vref, the measured gain
        peak and both window ends, in every band used.
-     - The model bench (not built yet); the rule is part of its description in signoff/pending.
+     - The model bench's rows bw_min, bw_max and phase_margin.
    * - R2-3
      - The model-agreement figure divided the RMS difference by the step size over the whole run, so a model with
        twice the loop gain passed at 12 %.
      - blocks model agreement as a guard
      - The RMS difference is divided by the RMS of the transistors' phase error over the same samples.
-     - The loop bench's comparison (not built yet, as the model is not); the rule is in signoff/pending.
+     - The loop bench's step_mismatch_pct (model.step), with tests that identical waves give 0 and a model with
+       twice the gain is caught.
    * - R2-4
      - With the ring gated in standby, every stage could rest with both outputs at vdd, so each buffer sits at its
        switching point and the clocks chatter or draw crowbar current.
      - blocks standby
      - The ring parks every stage with p and n at opposite full-swing levels when en is low.
      - The bench standby: the ring gated and the eight buffers over 20 mismatch seeds, counting outputs that are not static at a rail.
+
+Third round
+-----------
+
+The third round reviewed the first closed loop on transistors. Each run named below is a ``signoff sim
+signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model figure says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The ring bench stopped at −40 °C at every corner. With .ic on o1p and o1n the transient's initial point
+       failed, while a plain operating point converged on the same deck.
+     - blocks the range rows and lock at ff
+     - The ring starts from park by en, with a 25 °C parked operating point as nodesets, and times each point
+       once settled. Runs at ff use a 1.5 ps step.
+     - The ring bench at tt, ss and ff with ``--at temp=-40`` and ``--at temp=125``: all six points run and meet
+       range_low, range_high and band_overlap (doc/blocks/vq_ring.rst).
+   * - R3-2
+     - Loop gain at ss was about 0.37 of tt's. Above band 17 at ss the ring's frequency stopped following the band
+       current, Kvco/f fell from 0.8 to 0.34 /V and no band reached 3.75 GHz. Run settle at ss ended at 24.7 ps.
+     - blocks bw_min, phase margin, range_high and lock at ss
+     - A ring of 31 unit slices a stage with fixed main tails and a feed-forward tuning pair whose current
+       vctrl/Rvi is set by a rail-to-rail amplifier, so Kvco/f is a resistor ratio (band means 0.653 to 0.822 /V at
+       all six points). The fold is shaped to the ring's Kvco, which is flat to vref and rises above it. The logic
+       counts fb at vc_lo and vc_hi and sets a 3-bit Icp trim, (5 + k)/8, by the same rule as model/trim.py.
+     - Ring bench and ringsweep at six points. Model bench at tt, ss and ff: bandwidth 10.8 to 16.5, 13.1 to
+       16.5 and 12.5 to 15.1 MHz, phase margin 57.8° or more (model). Loop bench at ss: lock error 4.55 ps.
+   * - R3-3
+     - Run settle at tt ended on a static phase offset of −7.4 ps.
+     - costs lock and spur margin
+     - The flip-flops tripped at the evaluating NMOS's threshold, so the fitted oscillator's slow fb edge was read
+       about 8 ps late. Input inverters with their threshold near vdd/2 now drive both detector inputs, and the
+       pump's switches are matched in timing (net charge at zero error 1.7 %, 3.4 % and 1.6 % at tt, ss and ff).
+     - The loop bench prints static_offset_ps at every corner (−5.49 ps at tt and −2.98 ps at ss in run settle,
+       which also carries the tail of its starting step). Settle runs of the loop alone: −2.77 ps at tt and
+       −1.07 ps at ss (doc/blocks/vq_pfd.rst).
+   * - R3-4
+     - One mismatch seed of the standby bench halved the bias output currents.
+     - blocks range and quadrature under mismatch
+     - The bias mirrors are degenerated and built of eight instances each.
+     - The bench biasmc (rows bias_mismatch_current, bias_mismatch_vref and bias_mismatch_window) over 20 fixed
+       seeds at every corner, and the standby bench.
+   * - R3-5
+     - The ring bench and quadnom loaded each phase with one 3-fin device a side.
+     - costs range and quadrature accuracy
+     - Every ring deck takes its load from loop::load (10 fF and an INVx2 input).
+     - Reruns of the ring bench (six points), quadnom at tt (0.0025° and 0.097 % at 3.75 GHz), standby at tt, ss
+       and ff (0 unparked outputs) and ringsweep (six points).
+   * - R3-6
+     - The last CI spent 161 core-minutes in ngspice with benches failing early, and the plan's benches would have
+       passed CI's limit.
+     - blocks landing
+     - Every ring deck walks its bands and control points in one transient. The loop bench measures only the
+       N = 12 band at three points and holds three cycles on transistors. The model bench carries the sweeps and
+       sets each dwell from the settling it measures.
+     - doc/timing.rst: the run time of every bench run of the final CI run and the 2-core estimate.
+   * - R3-7
+     - The power row's figure is the loop bench's, but the logic's share was to come from another bench.
+     - blocks the power row
+     - The loop bench synthesises rtl/ with Yosys and adds OpenSTA's report_power on the typical Liberty at
+       250 MHz, with 0.1 toggles a net a cycle, to the analog power of run transistor_hold.
+     - The power row at tt: 2.43 mW (2.36 mW analog and 0.067 mW logic, loop bench).

@@ -47,3 +47,41 @@ Correction hidden by ripple and offset
    The transistor hold run judged its correction by vctrl, which carries the pump's ripple through the zero
    resistor, and started only 8.5 ps from lock, close to the loop's static offset of about −5 ps. The run then
    read as no correction. The wave now carries the filter capacitor's voltage, and the run starts 60 ps from lock.
+
+Corners and the model
+---------------------
+
+Ring bench stopped at −40 °C
+   With .ic on o1p and o1n the transient's initial point failed at −40 °C at every corner (gmin and source
+   stepping both failed), while a plain operating point converged. The ring now starts from park by en, with the
+   parked operating point at 25 °C as nodesets, and runs at ff take a 1.5 ps step.
+
+Loop gain collapsed at ss
+   With replica-biased PMOS loads, the ring's frequency stopped following the band current above band 17 at ss,
+   so Kvco/f fell from 0.8 to 0.34 /V and the ss loop settled slowly. The ring was redesigned with fixed main
+   tails and a feed-forward tuning pair whose current is vctrl/Rvi, so Kvco/f is a resistor ratio. The fold was
+   then reshaped to the new ring's Kvco, and a 3-bit Icp trim set from fb counts at vc_lo and vc_hi takes out
+   what is left between corners.
+
+Bandwidth varied by 2.4 within a band
+   The first model runs on the new ring kept the fold's dip at vref, while the new ring's Kvco is flat to vref
+   and rises above it. The gain was least near vref and greatest at vhi, and no trim code could bring both ends
+   inside 10 to 20 MHz. The fold now holds its current flat to about vref + 30 mV and lowers it by about a third
+   towards the top of the window (Kvco·Icp within 1.05 to 1.18 over the window, pump bench).
+
+Wave files lost in folders with capital letters
+   ngspice lowercases a path set inside .control, so a run folder with capital letters lost its wave file. Run
+   folders are kept in lowercase.
+
+Band guess from the bias and ring alone
+   The loop bench's probe runs without the buffers and reads 1.5 to 3 % high, so its band guess missed at ff and
+   cost a second walk. The bench now places the band beyond the walked pair by a power law across the pair.
+
+Settle run started far from lock
+   Released on a reference edge, the divider's first edge came about 600 ps after the next reference edge, and
+   the loop needed 300 ns to settle. The loop bench now releases it so that its first edge comes 60 ps after a
+   reference edge, and stops at 240 ns.
+
+Model bench walks stopped at 2 ps
+   Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small". Such walks start
+   at 1.5 ps, and a walk that stops is run again at 1.5 ps and then 1 ps.

@@ -178,8 +178,10 @@ and then ``python -m model.trim`` with the three logs. Each log carries a ``trim
 spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
 geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
 with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 58, which keeps
-every band within × 1.13 of that middle (× 1.18 with the earlier 54), and S_T is 58 in model/trim.py. The logic
-must hold the same value. The trim code changes no transistor measurement of the bench except the pump noise at
+every band within × 1.13 of that middle (× 1.18 with the earlier 54). S_T is set to 62 in model/trim.py, one code
+step of the N = 12 band at tt above the derivation, because the ring's noise above the loop's bandwidth sets the
+jitter and 62 still keeps every band inside 10 to 20 MHz with at least 11 % to spare. The logic must hold the
+same value. The trim code changes no transistor measurement of the bench except the pump noise at
 the N = 12 code, which stays 3 at tt for S_T of 54 and 58, so a new S_T is checked by running
 ``python -m model.bench figures`` again on the run's measured.txt.
 
@@ -368,6 +370,44 @@ with the earlier fold. At tt the N = 12 loop locks in band 15 at 0.322 V with co
 and a phase margin of 59.3°. The stretch on kicp_spread misses at tt because bands 13, 17 and 19 take code 4
 and the others code 3, and one code step moves the gain by about 1/8. With S_T at 54 the bench gave 1.35 at
 tt, with a bandwidth of 10.48 to 14.48 MHz.
+
+An RC filter on the gate line of the ring's tail reference (50 kΩ and 4 pF, corner 0.8 MHz) keeps the
+reference chain's noise, which reaches every stage at once, under the loop's bandwidth. With it and S_T at 62,
+the bench at tt gives the figures below (the filter changes no gain, so the rows at ss and ff follow from the
+runs above with S_T at 62). The tt run took 1513 s of CPU; the ss and ff figures come from the figures step run
+again on those runs' measured lines.
+
+.. list-table:: Rows with the filtered tail reference and S_T at 62 (model)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bw_min_mhz
+     - 11.82
+     - 13.54
+     - 12.51
+   * - bw_max_mhz
+     - 17.14
+     - 17.78
+     - 15.10
+   * - pm_min_deg
+     - 58.2
+     - 57.1
+     - 57.8
+   * - relock_us
+     - 0.244
+     - 0.284
+     - 0.200
+   * - jitter_ps
+     - 5.48 (missed), ring 5.43
+     - not estimated
+     - not estimated
+
+With S_T at 58 the same tt run gave 5.73 ps (ring 5.67 ps), against 8.19 ps without the filter. What is left
+at 100 MHz comes from the control amplifier with Rvi (51 % of the stage's noise power at its crossing) and the
+tail reference's own output devices (37 %), which the filter does not reach (ringnoise bench at tt).
 
 .. list-table:: Jitter at 3 GHz by source, tt (model estimate)
    :header-rows: 1

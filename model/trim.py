@@ -10,7 +10,7 @@ import sys
 # (make model-corners); rerun it when the ring or the fold changes, and keep the logic's own
 # copy equal.
 WINDOW_CYCLES = 256
-SPREAD_TARGET = 58
+SPREAD_TARGET = 62
 CODES = range(8)
 
 TRIM_LINE = re.compile(r"^trim: (\S+) ratio (\d+) band (\d+) spread (-?\d+) bw_mhz((?: [0-9.]+/[0-9.]+){8})\s*$")

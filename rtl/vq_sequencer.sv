@@ -45,7 +45,7 @@ module vq_sequencer
   localparam int unsigned SlopeCycles  = 256;
 
   // Slope count S_T expected over SlopeCycles between vc_lo and vc_hi
-  localparam int unsigned SlopeTarget  = 58;
+  localparam int unsigned SlopeTarget  = 62;
 
   // Size the wait timer for the longest wait
   localparam int unsigned LongestWait  = (BiasCycles > PresetCycles ? BiasCycles : PresetCycles) >
