@@ -80,79 +80,115 @@ The corners are tt (0.70 V, 25 °C, typical passives), ss (0.665 V, 125 °C, hig
 Parameters
 ----------
 
+Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
+comes from the schematic or from the phase-domain model fed with the corner's block simulations. A model figure
+takes the trim target S_T of 62 (doc/model.rst).
+
 .. list-table::
    :header-rows: 1
 
    * - parameter
      - limit
-     - typical (tt)
-     - bench
-     - note
-   * - Output range, lowest band at vctrl = 0.20 V
+     - tt
+     - ss
+     - ff
+     - bench and source
+   * - Output range, lowest band at vctrl = 0.20 V, −40 / 125 °C
      - ≤ 2.0 GHz
-     - 1.617 GHz at 125 °C
-     - ring
-     - −40 °C not measured (bench does not start)
-   * - Output range, highest band at vctrl = vdd − 0.20 V
+     - 1.734 / 1.745 GHz
+     - 1.783 / 1.750 GHz
+     - 1.555 / 1.601 GHz
+     - ring, schematic
+   * - Output range, highest band at vctrl = vdd − 0.20 V, −40 / 125 °C
      - ≥ 3.75 GHz
-     - 3.99 GHz at 125 °C; 3.546 GHz at ss, 125 °C
-     - ring
-     - not met at ss
-   * - Overlap of adjacent bands
+     - 4.065 / 4.065 GHz
+     - 4.013 / 3.990 GHz
+     - 4.209 / 4.142 GHz
+     - ring, schematic
+   * - Overlap of adjacent bands, −40 / 125 °C
      - ≥ 20 %
-     - 48.4 % at 125 °C
-     - ring
-     - 
-   * - Closed-loop bandwidth over bands and window
+     - 57.8 / 63.1 %
+     - 64.8 / 63.5 %
+     - 49.2 / 61.2 %
+     - ring, schematic
+   * - Closed-loop bandwidth over the search's bands and the window
      - 10 to 20 MHz
-     - 
+     - 11.8 to 17.1 MHz
+     - 13.5 to 17.8 MHz
+     - 12.5 to 15.1 MHz
      - model
-     - not built
-   * - Phase margin
+   * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - 
+     - 58.2°
+     - 57.1°
+     - 57.8°
      - model
-     - not built
+   * - Drift margin of the locked control voltage over temperature
+     - ≥ 0 mV
+     - 86.2 mV
+     - 72.2 mV
+     - 105.1 mV
+     - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
      - ≤ 5 ps rms
-     - 
-     - model
-     - not built
+     - 5.48 ps (not met)
+     -
+     -
+     - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at ss
      - ≤ −35 dBc
-     - 
-     - spur
-     - not built
+     -
+     -
+     -
+     - spur bench not built
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - 0.029° without mismatch
-     - quadnom
-     - seeded run not built
+     - 0.0025° without mismatch
+     -
+     -
+     - quadnom, schematic (seeded run not built)
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - 0.081 % without mismatch
-     - quadnom
-     - seeded run not built
+     - 0.097 % without mismatch
+     -
+     -
+     - quadnom, schematic (seeded run not built)
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
-     - 
-     - model
-     - not built
-   * - Power at 3 GHz
+     - 0.244 µs
+     - 0.284 µs
+     - 0.200 µs
+     - model, hold leakage from the pump bench at 125 °C
+   * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.13 mW (analog blocks)
-     - loop, run transistor_hold
-     - logic not counted
+     - 2.43 mW
+     -
+     -
+     - loop, run transistor_hold (2.36 mW) and the logic (0.067 mW, Yosys and OpenSTA, 0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 8.3 ps
-     - loop, run settle
-     - 
+     - 8.83 ps
+     - 4.55 ps
+     - LOOPFFDS
+     - loop, run settle, schematic with the oscillator and divider fitted
+   * - Model against transistors on a phase step
+     - ≤ 20 %
+     - 1.02 %
+     - 2.04 %
+     - LOOPFFDS2
+     - loop, run transistor_hold against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
-     - 0 at tt, ss and ff
-     - divspeed
-     - 
+     - 0
+     - 0
+     - 0
+     - divspeed, schematic
+   * - Hold leakage of vctrl at 125 °C
+     -
+     - 0.17 nA
+     - 0.11 nA
+     - 0.25 nA
+     - pump, schematic
 
 Matched devices
 ---------------
@@ -166,6 +202,7 @@ Plots
 -----
 
 doc/plots/tuning.png shows the ring's frequency against control voltage at tt for the bands that the tuning sweep
-measures (ringsweep bench, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
+measures (ringsweep bench, schematic). doc/plots/phase_noise.png shows the phase noise at 3 GHz by source (model
+bench at tt, model estimate). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
 in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (measure/plots.py)
 from the benches' own output.

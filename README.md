@@ -20,50 +20,58 @@ so the product of oscillator gain and pump current stays flat across the tuning 
 
 ## Results
 
-Every figure is from schematic simulation in ngspice at the typical corner (tt, 0.70 V, 25 °C) unless a corner is
-named. A figure's bench is one of the `signoff/vane_quad.toml` benches, run with `signoff sim`, and a figure from the
-loop bench names its run within the bench (doc/closing.rst explains the runs). No figure comes from the model yet.
+Every figure is from simulation of the schematics in ngspice, or from the phase-domain model (model/) fed with the
+corner's block simulations, as the source column says. A figure's bench is one of the `signoff/vane_quad.toml`
+benches, run with `signoff sim signoff/vane_quad.toml BENCH --corner CORNER` (the ring bench also with `--at
+temp=-40` and `--at temp=125`), and a figure from the loop bench names its run within the bench (doc/closing.rst
+explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C).
 
-| figure | value | limit | bench and run |
-|---|---|---|---|
-| largest phase error, last 20 reference cycles at 3 GHz | 8.3 ps | 20 ps | loop, run settle (detector, pump, fold, bias and filter on transistors; oscillator and divider fitted at the corner) |
-| divider count over ten cycles, every block on transistors | 0 wrong | none wrong | loop, run transistor_hold |
-| correction on transistors (fb late, the filter capacitor charges and fb comes earlier cycle by cycle) | right sign: +38 ps to −6 ps over ten cycles | right sign | loop, run transistor_hold |
-| power of the analog blocks at 3 GHz in lock | 2.13 mW | 14 mW with the logic | loop, run transistor_hold (the logic's share is not counted yet) |
-| Kvco·Icp across the window, greatest over least, with the fold | 1.28 | 1.25 (stretch, model) | loop, band 10 |
-| the same with a fixed pump current | 1.55 | | loop, band 10, bench variant |
-| lowest band at the window's low end, 125 °C | 1.617 GHz | 2.0 GHz at most | ring |
-| highest band at the window's high end, 125 °C | 3.99 GHz | 3.75 GHz at least | ring |
-| highest band at the window's high end, ss, 125 °C | 3.546 GHz | 3.75 GHz at least | ring (not met) |
-| least overlap of adjacent bands, 125 °C | 48.4 % | 20 % | ring |
-| the same three at ff, 125 °C | 1.447 GHz, 4.083 GHz, 39.3 % | | ring |
-| the same three at ss, 125 °C | 1.772 GHz, 3.546 GHz, 59.9 % | | ring (3.75 GHz not reached) |
-| ring bench at −40 °C, every corner | does not start (operating point) | | ring (not met) |
-| largest phase error, last 20 cycles, ss | 24.7 ps | 20 ps | loop, run settle (not met) |
-| quadrature spacing error at 3.75 GHz, no mismatch | 0.029° | 3° with mismatch | quadnom |
-| duty-cycle error at 3.75 GHz, no mismatch | 0.081 % | 2 % with mismatch | quadnom |
-| wrong divider counts, N = 8 to 15 and 30 % overspeed, tt, ss and ff | 0 | 0 | divspeed |
-| detector reset pulse, tt and ss | 31.7 and 42.9 ps | 80 ps at ss | pfd |
-| pump up and down mismatch over the window | 0.57 % | 5 % | pump |
-| fold dip, I(vref) over I(ends) | 0.644 | | fold |
+| figure | tt | ss | ff | limit | bench, run and source |
+|---|---|---|---|---|---|
+| lowest band at vctrl = 0.20 V, −40 / 125 °C | 1.734 / 1.745 GHz | 1.783 / 1.750 GHz | 1.555 / 1.601 GHz | 2.0 GHz at most | ring, schematic |
+| highest band at vctrl = vdd − 0.20 V, −40 / 125 °C | 4.065 / 4.065 GHz | 4.013 / 3.990 GHz | 4.209 / 4.142 GHz | 3.75 GHz at least | ring, schematic |
+| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.1 % | 64.8 / 63.5 % | 49.2 / 61.2 % | 20 % at least | ring, schematic |
+| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.1 MHz | 13.5 to 17.8 MHz | 12.5 to 15.1 MHz | 10 to 20 MHz | model (S_T 62) |
+| phase margin, least | 58.2° | 57.1° | 57.8° | 50° at least | model (S_T 62) |
+| Kvco·Icp/N, greatest over least (stretch) | 1.39 | 1.28 | 1.19 | 1.25 | model (S_T 62) |
+| drift margin, search at one temperature end and lock at the other | +86.2 mV | +72.2 mV | +105.1 mV | 0 at least | model |
+| relock after 100 µs of standby | 0.244 µs | 0.284 µs | 0.200 µs | 0.5 µs at most | model (S_T 62) |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.48 ps | | | 5 ps at most (not met) | model, filtered tail reference, S_T 62 |
+| largest phase error, last 20 reference cycles at 3 GHz | 8.83 ps | 4.55 ps | LOOPFFREADME | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 1.02 % | 2.04 % | LOOPFFREADME2 | 20 % at most | loop, model.step against run transistor_hold |
+| power at 3 GHz in lock | 2.43 mW | | | 14 mW at most | loop: 2.36 mW analog (run transistor_hold) and 0.067 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| logic bench failures, unknown outputs in reset | 0, 0 | | | 0, 0 | logic, RTL against model.cycle |
+| Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | | ringsweep, schematic |
+| Kvco·Icp over the window, greatest over least, two bands | 1.05 | 1.18 | 1.17 | | pump, schematic |
+| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | | pump, schematic |
+| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | | pump, schematic |
+| bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.96 % | 7.58 % | 10 % | biasmc, schematic |
+| buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | standby, schematic |
+| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % | | | 3°, 2 % with mismatch | quadnom, schematic |
+| wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | divspeed, schematic |
 
+The model's figures at ss and ff, and at tt apart from the jitter, come from the model bench's runs with S_T at 58,
+with the figures step run again at S_T 62 on their measured lines (doc/model.rst). The jitter is an estimate from
+the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no periodic noise analysis.
 What is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Use
 
-You need the tools of the `chip` machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Tcl 8.6, Python 3.11 and
-`signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
+You need the tools of the `chip` machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Tcl 8.6, Python 3.11,
+Icarus Verilog, Verilator, Yosys, OpenSTA and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
 OPEN` means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make` | runs the ring and loop benches at the typical corner and writes the results table (build/results.md) |
-| `make test` | runs the tests (pytest) |
+| `make test` | runs Verilator lint, the Yosys synthesis check and the tests (pytest) |
 | `make signoff` | runs `signoff run signoff/vane_quad.toml`, every bench at every corner |
 | `make review` | runs the design-review benches at the typical corner (each also alone, as `make fold`, `make pump` and so on) |
 | `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep` and `make` runs |
+| `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
+| `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
 
-The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/venv by the Makefile and by
+The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed into build/venv by the Makefile and by
 .ci/run.
 
 ## Layout of the repository
@@ -71,8 +79,9 @@ The Python packages (numpy, scipy, pytest, matplotlib) are installed into build/
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
-| benches/ | the benches, as Tcl command benches that write and run ngspice decks |
-| model/ | the phase-domain loop model (numpy, scipy) |
+| benches/ | the benches: Tcl command benches, most with their ngspice decks beside them as plain files |
+| model/ | the phase-domain loop model (numpy, scipy) and the reference-cycle plant that the logic bench runs against |
+| rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches |
 | measure/ | waveform measurements, the results table and the plots, used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest |
