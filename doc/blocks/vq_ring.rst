@@ -301,17 +301,18 @@ tt instead of 1.31 mW. The stretch of 3.5 ps needs M = 7.1 and about 9.3 mW. The
 allows 14 mW for the whole IP, against 2.13 mW for the analog blocks in lock at tt in the loop
 bench (run transistor_hold).
 
-A low-pass filter on the reference chain is the cheaper option. An RC section on the gate
-line of Nmainref and Nptail (pref), with its corner below 1 MHz, takes out the noise of
-Npsink and Nprefdiode above the corner, and the part of Nin's and vq_bias's noise that takes
-that path. Noise below the corner lies inside the loop's bandwidth and is suppressed by the
-loop. pref carries no band or enable step, so the wake from park and the band steps keep
-their timing. A variant of vq_ring with 1 MΩ from pref to the two gates and 1 pF from them to
-vdd, run through the same bench, gives 13.9 pA/√Hz at the crossing at 100 MHz, 27 % of the
-power, with the ring at the same frequency (3.0521 GHz). The control amplifier and Rvi then
-give half of what is left. If the model's ring jitter follows that power, it falls by √0.27,
-to 6.1 ps at 7.7 MHz and 4.7 ps at 13 MHz (4.8 ps with the other sources), with no change in
-power. That jitter estimate has not been checked in the model bench.
+A low-pass filter on the reference chain is the cheaper option, and vq_ring carries one. Rpref
+(50 kΩ) and Cpref (4 pF to vdd) put a corner of 0.8 MHz on the gate line of Nmainref and Nptail,
+which takes out the noise of Npsink and Nprefdiode above the corner and the part of Nin's and
+vq_bias's noise that takes that path. Noise below the corner lies inside the loop's bandwidth
+and is suppressed by the loop. pref carries no band or enable step, so the wake from park and
+the band steps keep their timing, and the 0.2 µs time constant settles within the sequencer's
+BIAS_WAIT of 1 µs. The filter changes no operating point, so the ring's frequencies are the
+same. With it the ringnoise bench at tt gives 13.9 pA/√Hz at the crossing at 100 MHz, 27 % of
+the power, and the control amplifier with Rvi gives half of what is left. The model bench at
+tt then estimates 5.73 ps (ring 5.67 ps) at S_T 58 and 5.48 ps (ring 5.43 ps) at S_T 62, against
+8.19 ps without the filter. The row's 5 ps needs the ring's share near 4.93 ps, which a scaling
+of the ring and its references by about 1.2 would give.
 
 Benches
 -------
