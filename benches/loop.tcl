@@ -2,11 +2,13 @@
 source benches/lib/spice.tcl
 source benches/lib/ring.tcl
 source benches/lib/loop.tcl
+source benches/lib/logic.tcl
 
-set vdd $::env(SIGNOFF_VDD)
-set folder $::env(SIGNOFF_DIR)
+set vdd [spice::env SIGNOFF_VDD]
+set folder [spice::env SIGNOFF_DIR]
 set ratio 12
 set target [expr {$ratio * 250e6}]
+set started [clock milliseconds]
 
 # Run a measurement and return its figures, passing progress lines on
 proc measured {arguments {module measure.waveform}} {
@@ -21,88 +23,122 @@ proc measured {arguments {module measure.waveform}} {
     return $figures
 }
 
-# Pick the band and preset for the target
-lassign [loop::preset $target $vdd] band vstart curve
-set points [loop::window $vdd]
+# Read the window from the bias
+lassign [loop::references] vlo vref vhi
+set points [list $vlo $vref $vhi]
+puts [format "loop: vlo %.4f V, vref %.4f V, vhi %.4f V" $vlo $vref $vhi]
+
+# Choose the band and walk its curve
+lassign [loop::band_curve $target $points] band curve
+set vstart [loop::interpolate $points $curve [expr {$target / 1e9}]]
 puts [format "loop: band %d, preset %.4f V for %.2f GHz" $band $vstart [expr {$target / 1e9}]]
 spice::figure band $band
 
-# Report Kvco times Icp with the fold and with a fixed pump current
+# Trim the pump current from the counts at vlo and vhi
+lassign [loop::trim_code [lindex $curve 0] [lindex $curve end] $ratio] spread trim
+puts "loop: count spread $spread over the window, trim code $trim on t0 t1 t2 in every run"
+spice::figure trim $trim
+spice::figure count_spread $spread
+
+# Report Kvco times Icp over the window at the trim code
 set kvco [loop::slopes $points $curve]
-foreach source {fold fixed} {
-    set currents [loop::pump_currents $vdd $source]
-    set pump($source) $currents
-    set products {}
-    foreach volts $points gain $kvco current $currents {
-        set product [expr {$gain * $current * 1e6}]
-        lappend products $product
-        puts [format "loop: %s, vctrl %.3f V, Kvco %.3f GHz/V, Icp %.2f uA, product %.3f GHz*uA/V" \
-            $source $volts $gain [expr {$current * 1e6}] $product]
-    }
-    set least [tcl::mathfunc::min {*}$products]
-    if {$least <= 0} {
-        error "loop: Kvco times Icp is not positive across the window ($source)"
-    }
-    spice::figure kicp_spread_$source [expr {[tcl::mathfunc::max {*}$products] / $least}]
+set untrimmed [loop::pump_currents $vdd fold $points 3]
+set trimmed [expr {$trim == 3 ? $untrimmed : [loop::pump_currents $vdd fold $points $trim]}]
+set products {}
+foreach volts $points gain $kvco current $trimmed {
+    set product [expr {$gain * $current * 1e6}]
+    lappend products $product
+    puts [format "loop: vctrl %.3f V, Kvco %.3f GHz/V, Icp %.2f uA, product %.3f GHz*uA/V" \
+        $volts $gain [expr {$current * 1e6}] $product]
+}
+set least [tcl::mathfunc::min {*}$products]
+if {$least <= 0} {
+    error "loop: Kvco times Icp is not positive across the window"
+}
+spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
+
+# Hold on transistors from the divider's release (run 'transistor_hold'). The
+# first reference edge is placed offset ahead of the predicted first divided
+# edge, and the pump is enabled after both.
+set request 1e-9
+set offset 60e-12
+set cycles 3
+set period $loop::reference_period
+set held $vstart
+set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
+set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
+set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
+set enable [expr {$guess + 0.5e-9}]
+set stop [expr {$guess + ($cycles + 0.5) * $period}]
+set wave [file join $folder hold.txt]
+loop::run_stepped transistor_hold [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
+
+# Time the first divided edge and the loop's own clock before the pump starts
+lassign [loop::divided_start $wave $stop $enable] first measured
+set predicted [expr {$expected / 1e9}]
+set latency [expr {($first - $request) * $measured * 1e9}]
+puts [format "loop: first divided edge %.4f ns after the request (%.3f clock cycles), %.1f ps after the reference edge; divider clock %.4f GHz in the loop against %.4f GHz from the walk" \
+    [expr {($first - $request) * 1e9}] $latency [expr {($first - $guess + $offset) * 1e12}] $measured $predicted]
+if {$first > $enable - 0.1e-9} {
+    error "loop: the first divided edge came less than 0.1 ns before the pump was enabled, so the hold did not start in lock"
 }
 
-# Time the first divided edge on transistors (run 'transistor_start')
-set request 1e-9
-lassign [loop::first_edge $band $ratio $vstart $target] first measured
-set predicted [loop::value_at $points $curve $vstart]
-puts [format "loop: first divided edge %.4f ns after the request, divider clock %.4f GHz in the loop against %.4f GHz from the ring bench" \
-    [expr {($first - $request) * 1e9}] $measured $predicted]
+# Report the hold
+set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --run transistor_hold]]
+puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, pump on from the first pair of edges)"
+foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
+    spice::figure $name [dict get $hold $name]
+}
 
-# Shift the ring's curve to the loop's own frequency, and move the preset to match
+# Shift the walked curve to the loop's own frequency, and move the preset to match
 set shifted {}
 foreach frequency $curve {
     lappend shifted [expr {$frequency + $measured - $predicted}]
 }
 set curve $shifted
 set vstart [loop::interpolate $points $curve [expr {$target / 1e9}]]
-set latency [expr {($first - $request) * $measured * 1e9}]
-set first [expr {$request + $latency / ($target / 1e9) * 1e-9}]
-puts [format "loop: preset moved to %.4f V, release latency %.3f clock cycles" $vstart $latency]
+puts [format "loop: preset moved to %.4f V for run settle" $vstart]
 spice::figure vctrl_preset_v $vstart
 
-# Settle on the fitted oscillator and divider (run 'settle')
-set stop 400e-9
-set wave [file join $folder settle.txt]
-spice::run settle [loop::settle_deck $points $curve $ratio $latency $vstart $stop $wave]
-set settle [measured [list lock $wave --vdd $vdd --stop $stop --cycles 20 --run settle]]
+# Settle on the fitted oscillator and divider (run 'settle'). The divider is
+# released so that its first edge comes offset after the third reference edge,
+# as in the hold, and the pump is enabled 0.5 ns later. Released on a reference
+# edge as the sequencer does, the loop starts near 600 ps off and needs 300 ns.
+set settle_stop 240e-9
+set settle_first [expr {0.5e-9 + 2 * $period + $offset}]
+set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
+set settle_wave [file join $folder settle.txt]
+spice::run settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
+    $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
+set settle [measured [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
-spice::figure lock_error_ps [dict get $settle lock_error_ps]
 spice::figure static_offset_ps [dict get $settle static_offset_ps]
 spice::figure start_error_ps [dict get $settle start_error_ps]
 
-# Hold ten cycles on transistors, started in lock (run 'transistor_hold')
-set offset 60e-12
-set cycles 10
-set period $loop::reference_period
-set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$first - $offset}] [expr {$period / 2 - 20e-12}] $period]
-set enable [expr {$first + 0.5e-9}]
-set stop [expr {$first + ($cycles + 0.5) * $period}]
-set wave [file join $folder hold.txt]
-spice::run transistor_hold [loop::transistor_deck $band $ratio $vstart $stop $enable $reference $wave {}]
-set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --run transistor_hold]]
-puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, started $offset s from lock)"
-foreach name {count_errors hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
-    spice::figure $name [dict get $hold $name]
-}
-
-# Compare the model with run transistor_hold, cycle by cycle, on this bench's own curve, pump currents, filter
-# and the static offset that run settle ends on
+# Compare the model with run transistor_hold, cycle by cycle, on the shifted curve from the hold's own preset,
+# with the untrimmed pump currents, the filter and the static offset that run settle ends on
 spice::run_deck model_filter.sp ""
 set passives [measured [list filter $folder] measure.blocks]
 set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
     [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
-set offset 0
-if {[dict exists $settle static_offset_ps]} {
-    set offset [expr {[dict get $settle static_offset_ps] * 1e-12}]
-} else {
-    puts "loop: run settle printed no static offset, so the model takes none"
-}
-set agreement [measured [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --vstart $vstart \
-    --volts [join $points ,] --ghz [join $curve ,] --icp [join $pump(fold) ,] --filter $filter --offset=$offset] model.step]
+set static [expr {[dict get $settle static_offset_ps] * 1e-12}]
+set agreement [measured [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --trim $trim --vstart $held \
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --offset=$static] model.step]
 puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' from its first cycle with the pump on"
 spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]
+
+# Add the logic's power to the analog power of run transistor_hold
+set logic [logic::power_mw [file join $folder logic]]
+puts "loop: power_mw is power_analog_mw of run 'transistor_hold' plus the logic synthesised on the typical Liberty at $logic::activity toggles a net a cycle"
+spice::figure power_logic_mw $logic
+spice::figure power_mw [expr {[dict get $hold power_analog_mw] + $logic}]
+
+# Report lock only with every divided period at N and the correction's sign right
+set wrong [dict get $hold count_errors]
+set periods [dict get $hold divided_periods]
+set right [dict get $hold correction_right]
+puts [format "loop: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+if {$wrong != 0 || $periods < $cycles || $right != 1} {
+    error "loop: run transistor_hold counts $wrong of $periods divided periods off N = $ratio and corrects with the [expr {$right == 1 ? {right} : {wrong}}] sign, so no lock error is reported"
+}
+spice::figure lock_error_ps [dict get $settle lock_error_ps]

@@ -2,6 +2,11 @@
 
 namespace eval loop {
     variable reference_period 4e-9
+
+    # Clock cycles beyond N from the divider's reset request to its first
+    # divided edge, as the transistor loop gave it at tt (13.65 at N = 12).
+    # It places the hold's first reference edge; the hold measures its own.
+    variable release_cycles 1.65
     variable cells {vq_bias vq_fold vq_pump vq_pfd vq_ring vq_cml2cmos}
 }
 
@@ -74,7 +79,7 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 # edges: the detector's power-up state is undefined. The wave carries the
 # filter capacitor's voltage, which integrates the pump's charge without the
 # ripple that the zero resistor puts on vctrl.
-proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural} {
+proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
     set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
     foreach cell $behavioural {
@@ -91,7 +96,7 @@ Vload vload 0 {vdd}
 Ven en 0 {vdd}
 [expr {$enable eq {} ? {Vpump pump_en 0 0} : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
 Voff off 0 0
-[loop::pins $band $ratio]
+[loop::pins $band $ratio $trim]
 [loop::driver ringon ring_en "0 {vdd} 0.2n 20p 20p 1 2"]
 [loop::driver release div_rst_n "0 {vdd} 1n 20p 20p 1 2"]
 [loop::driver refin ref $reference]
@@ -111,24 +116,29 @@ wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply
 # Run 'transistor_start': the whole loop on transistors with the pump off
 # and no reference, to time the first divided edge after the reset request
 # and the divider clock's frequency (GHz) in the loop
-proc loop::first_edge {band ratio vstart target} {
+proc loop::first_edge {band ratio vstart target {trim 3}} {
     set stop [expr {1e-9 + ($ratio + 4) / $target + 0.3e-9}]
     set wave [file join $::env(SIGNOFF_DIR) start.txt]
-    spice::run transistor_start [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {}]
-    set edges [exec python3 -m measure.waveform edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column fb]
+    loop::run_stepped transistor_start [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {} $trim]
+    return [loop::divided_start $wave $stop $stop]
+}
+
+# First divided edge of a transistor run's wave, and the divider clock's
+# frequency (GHz) over the 3 ns before the given time, while the pump is off
+proc loop::divided_start {wave stop until} {
+    set vdd $::env(SIGNOFF_VDD)
+    set edges [exec python3 -m measure.waveform edges $wave --vdd $vdd --stop $stop --column fb]
     if {[llength $edges] == 0} {
         error "loop: no divided edge within [format %.2f [expr {$stop * 1e9}]] ns of the reset request"
     }
-
-    # Time the divider clock over its last 3 ns, with the ring in its place
     set clock {}
-    foreach edge [exec python3 -m measure.waveform edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop --column ckd] {
-        if {$edge > $stop - 3e-9} {
+    foreach edge [exec python3 -m measure.waveform edges $wave --vdd $vdd --stop $stop --column ckd] {
+        if {$edge > $until - 3e-9 && $edge <= $until} {
             lappend clock $edge
         }
     }
     if {[llength $clock] < 3} {
-        error "loop: the divider clock did not run in the last 3 ns of run transistor_start"
+        error "loop: the divider clock did not run in the 3 ns before [format %.2f [expr {$until * 1e9}]] ns"
     }
     set frequency [expr {([llength $clock] - 1) / ([lindex $clock end] - [lindex $clock 0]) / 1e9}]
     return [list [lindex $edges 0] $frequency]
@@ -137,14 +147,18 @@ proc loop::first_edge {band ratio vstart target} {
 # Run 'settle': behavioural oscillator and divider fitted at the corner,
 # transistors in the bias, fold, pump, filter and detector. The divider is
 # released on a reference edge and the pump enabled two edges later, as the
-# sequencer does.
-proc loop::settle_deck {points curve ratio latency vstart stop wave} {
+# sequencer does, unless the release and enable times are given.
+proc loop::settle_deck {points curve ratio latency vstart stop wave {trim 3} {release {}} {enable {}}} {
     variable reference_period
     set vdd $::env(SIGNOFF_VDD)
     set period $reference_period
     set half [expr {$period / 2 - 20e-12}]
-    set release [expr {0.5e-9 + $period + 50e-12}]
-    set enable [expr {0.5e-9 + 3 * $period + 50e-12}]
+    if {$release eq {}} {
+        set release [expr {0.5e-9 + $period + 50e-12}]
+    }
+    if {$enable eq {}} {
+        set enable [expr {0.5e-9 + 3 * $period + 50e-12}]
+    }
     set fit ""
     foreach volts $points frequency $curve index {0 1 2 3 4} {
         append fit " v$index=$volts f$index=[expr {$frequency * 1e9}]"
@@ -160,7 +174,7 @@ Voff off 0 0
 [loop::driver release div_rst_n "0 {vdd} $release 20p 20p 1 2"]
 [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]
 Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-[loop::trim]
+[loop::trim $trim]
 Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
 Xlpf vctrl 0 vq_lpf
@@ -242,10 +256,12 @@ proc loop::interpolate {volts values goal} {
 
 # Pump current into the control node at each window point, from the fold
 # or, in the bench variant, from the bias's fixed reference current
-proc loop::pump_currents {vdd source} {
-    set points [loop::window $vdd]
+proc loop::pump_currents {vdd source {points {}} {trim 3}} {
+    if {$points eq {}} {
+        set points [loop::window $vdd]
+    }
     if {$source eq "fold"} {
-        set feed "[loop::trim]Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold"
+        set feed "[loop::trim $trim]Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold"
     } else {
         set feed "Vfeed iref_pump icp_ctl 0"
     }
@@ -283,11 +299,13 @@ foreach volts $points
 end
 .endc
 "
-    set log [spice::run pump_$source $body]
+    set name pump_$source[expr {$trim == 3 ? "" : "_k$trim"}]
+    set log [spice::run $name $body]
     set sources [spice::values $log source]
     set sinks [spice::values $log sink]
-    if {[llength $sources] != 5 || [llength $sinks] != 5} {
-        error "loop: pump_$source printed [llength $sources] source and [llength $sinks] sink currents, not 5"
+    set count [llength $points]
+    if {[llength $sources] != $count || [llength $sinks] != $count} {
+        error "loop: $name printed [llength $sources] source and [llength $sinks] sink currents, not $count"
     }
     set currents {}
     foreach up $sources down $sinks {
@@ -321,4 +339,146 @@ proc loop::slopes {volts values} {
         lappend result [expr {$rise / ([lindex $volts $high] - [lindex $volts $low])}]
     }
     return $result
+}
+
+# Run a transistor deck at the first maximum step that runs through. Some
+# corners stop a 2 ps run with "timestep too small" where a clock output rests
+# at a rail while another switches, and a smaller step runs through.
+proc loop::run_stepped {name text} {
+    set pattern {^(tran \S+ \S+ 0) 2p$}
+    if {![regexp -line $pattern $text]} {
+        error "loop: $name has no 2 ps transient to step down"
+    }
+    foreach step $ring::steps {
+        set deck [regsub -line $pattern $text "\\1 $step"]
+        if {![catch {spice::run $name $deck} message]} {
+            return $message
+        }
+        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+            error $message
+        }
+        puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+    }
+}
+
+# Levels of vlo, vref and vhi from the bias at the corner, in volts
+proc loop::references {} {
+    set body "
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
+Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
+Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
+.control
+op
+let window_low = v(vlo)
+let window_middle = v(vref)
+let window_high = v(vhi)
+print window_low window_middle window_high
+.endc
+"
+    set log [spice::run references $body]
+    set levels {}
+    foreach name {window_low window_middle window_high} {
+        lappend levels [spice::value $log $name]
+    }
+    lassign $levels low middle high
+    if {!($low < $middle && $middle < $high)} {
+        error "loop: the bias gives vlo $low, vref $middle and vhi $high V, out of order"
+    }
+    return $levels
+}
+
+# Values with the midpoint of each pair put between them
+proc loop::halves {values} {
+    set result [list [lindex $values 0]]
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend result [expr {($low + $high) / 2.0}] $high
+    }
+    return $result
+}
+
+# The trim code that the logic picks from the band's frequencies (GHz) at vlo
+# and vhi, with its count spread, by the rule in model.trim
+proc loop::trim_code {low_ghz high_ghz ratio} {
+    set script "from model.trim import code_from_frequencies as pick
+spread, code = pick($low_ghz * 1e9, $high_ghz * 1e9, $ratio)
+print(spread, 'none' if code is None else code)"
+    lassign [exec python3 -c $script] spread code
+    if {$code eq "none"} {
+        error "loop: a count spread of $spread over the window means the ring does not tune (CAL_FAIL)"
+    }
+    if {![string is integer -strict $spread] || ![string is integer -strict $code]} {
+        error "loop: model.trim gave spread '$spread' and code '$code'"
+    }
+    return [list $spread $code]
+}
+
+# Choose the band as the search does, the one nearest the target at vref, and
+# walk it at vlo, vref and vhi in one transient. A probe of bands 12 and 20 at
+# vref, fitted by a power of the band code, names the two bands around the
+# target, and the walk takes both at every point. The band beyond either end
+# of the pair is placed by the same power law across the pair; when it would
+# lie nearer the target, the pair moves one band and is walked again. Returns
+# the band and its frequencies in GHz at the points.
+proc loop::band_curve {target points} {
+    set goal [expr {$target / 1e9}]
+    lassign $points low middle high
+    set probe [ring::probe loop_probe [list [list 12 $middle] [list 20 $middle]]]
+    set first [lindex $probe 0 0]
+    set exponent [expr {log([lindex $probe 1 0] / $first) / log(20.0 / 12)}]
+
+    # The probe runs without the buffers, whose load lowers the frequency 1.5 to 3 %
+    set loaded [expr {0.98 * $first}]
+    set estimate [expr {12 * pow($goal / $loaded, 1.0 / $exponent)}]
+    set lower [expr {max(1, min(30, int(floor($estimate))))}]
+    set unit [expr {0.8 * $loaded * pow($estimate / 12, $exponent) / $estimate}]
+    puts [format "loop: probe gives %.4f and %.4f GHz for bands 12 and 20 at %.3f V, so the target lies near band %.2f" \
+        $first [lindex $probe 1 0] $middle $estimate]
+
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set upper [expr {$lower + 1}]
+        set walk [list [list $lower $low] [list $upper $low] [list $upper $middle] [list $lower $middle] \
+            [list $lower $high] [list $upper $high]]
+        set results [lmap result [ring::walk loop_walk_$attempt $walk $unit] {lindex $result 0}]
+        set curve($lower) [lmap index {0 3 4} {lindex $results $index}]
+        set curve($upper) [lmap index {1 2 5} {lindex $results $index}]
+        set below [lindex $curve($lower) 1]
+        set above [lindex $curve($upper) 1]
+        if {$above <= $below} {
+            error [format "loop: band %d gives %.4f GHz at vref, no more than band %d's %.4f GHz" $upper $above $lower $below]
+        }
+
+        # Place the bands beyond the pair, and pick the nearest, the lower on a tie
+        set power [expr {log($above / $below) / log(double($upper) / $lower)}]
+        set frequency [dict create $lower $below $upper $above]
+        if {$lower > 1} {
+            dict set frequency [expr {$lower - 1}] [expr {$below * pow(($lower - 1.0) / $lower, $power)}]
+        }
+        if {$upper < 31} {
+            dict set frequency [expr {$upper + 1}] [expr {$above * pow(($upper + 1.0) / $upper, $power)}]
+        }
+        set band {}
+        foreach code [lsort -integer [dict keys $frequency]] {
+            set error [expr {abs([dict get $frequency $code] - $goal)}]
+            if {$band eq {} || $error < $least} {
+                set band $code
+                set least $error
+            }
+        }
+        if {$band == $lower || $band == $upper} {
+            set chosen $curve($band)
+            if {$goal < [lindex $chosen 0] || $goal > [lindex $chosen end]} {
+                error [format "loop: band %d spans %.4f to %.4f GHz across the window and misses %.4f GHz" \
+                    $band [lindex $chosen 0] [lindex $chosen end] $goal]
+            }
+            return [list $band $chosen]
+        }
+        set unit [expr {0.8 * min($below / $lower, $above / $upper)}]
+        set lower [expr {$band < $lower ? $band : $band - 1}]
+        puts [format "loop: band %d would lie nearer the target at vref (%.4f GHz), so bands %d and %d are walked" \
+            $band [dict get $frequency $band] $lower [expr {$lower + 1}]]
+    }
+    error "loop: the band search did not settle within three walks"
 }

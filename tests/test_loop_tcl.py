@@ -1,0 +1,137 @@
+"""Loop bench procedures: band choice, trim code and window points"""
+
+import pathlib
+import subprocess
+
+import pytest
+
+from model import trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Ring stand-ins: the walk gives a law's frequency and logs its bands, and the
+# probe reads the law scaled by a factor, as the unloaded ring reads high
+STUBS = """
+set ::walks {}
+proc ring::probe {name points} {
+    return [lmap point $points {list [expr {$::probe_factor * [ghz {*}$point]}] 0.5}]
+}
+proc ring::walk {name points {unit {}} {allow_dead false}} {
+    lappend ::walks [lmap point $points {lindex $point 0}]
+    return [lmap point $points {list [ghz {*}$point] 0.5}]
+}
+"""
+
+
+def tcl(script, tmp_path):
+    path = tmp_path / "script.tcl"
+    path.write_text("source benches/lib/spice.tcl\nsource benches/lib/ring.tcl\nsource benches/lib/loop.tcl\n"
+                    + script)
+    print(f"tcl: running {path}")
+    return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def choose(tmp_path, law, factor=1.0, target=3e9):
+    script = (STUBS + f"set ::probe_factor {factor}\nproc ghz {{band volts}} {{ return [expr {{{law}}}] }}\n"
+              + f"lassign [loop::band_curve {target} {{0.2 0.35 0.5}}] band curve\n"
+              + "puts \"band $band\"\nputs \"curve $curve\"\nputs \"walks [llength $::walks] [lindex $::walks end]\"\n")
+    return tcl(script, tmp_path)
+
+
+def fields(output, key):
+    for line in output.splitlines():
+        if line.startswith(key + " "):
+            return line.split()[1:]
+    raise AssertionError(f"no '{key}' line in {output!r}")
+
+
+PROPORTIONAL = "0.2 * $band * (1 + 0.6 * ($volts - 0.35))"
+
+
+def test_band_nearest_the_target_at_vref_is_walked_once(tmp_path):
+    # 0.2 GHz a code at vref: band 15 gives exactly 3 GHz, and bands 15 and 16 are walked
+    result = choose(tmp_path, PROPORTIONAL)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "band") == ["15"]
+    assert fields(result.stdout, "walks") == ["1", "15", "16", "16", "15", "15", "16"]
+    curve = [float(value) for value in fields(result.stdout, "curve")]
+    assert curve == pytest.approx([3.0 * 0.91, 3.0, 3.0 * 1.09])
+
+
+@pytest.mark.parametrize("factor, band, walks", [(1.2, "15", "3"), (0.93, "15", "2")])
+def test_probe_that_reads_off_walks_again(tmp_path, factor, band, walks):
+    # a probe reading 20 % high guesses bands 12 and 13, and the walks climb to 15; 7 % low, they fall from 16
+    result = choose(tmp_path, PROPORTIONAL, factor)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "band") == [band]
+    assert fields(result.stdout, "walks")[0] == walks
+
+
+def test_band_search_gives_up_after_three_walks(tmp_path):
+    result = choose(tmp_path, PROPORTIONAL, 1.4)
+    assert result.returncode != 0
+    assert "three walks" in result.stderr
+
+
+@pytest.mark.parametrize("law, band", [
+    # bands 14 and 15 at 2.75 and 3.25 GHz: a tie goes to the lower band
+    ("(3.0 + ($band - 14.5) * 0.5) * (1 + 2.0 * ($volts - 0.35))", "14"),
+    # the band below is nearer, then the band above
+    ("(3.13 + ($band - 15) * 0.2) * (1 + 0.6 * ($volts - 0.35))", "14"),
+    ("(2.95 + ($band - 15) * 0.2) * (1 + 0.6 * ($volts - 0.35))", "15"),
+])
+def test_nearest_band_and_ties(tmp_path, law, band):
+    result = choose(tmp_path, law)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "band") == [band]
+
+
+def test_band_that_misses_the_target_across_the_window_fails(tmp_path):
+    # Bands 1 GHz apart that do not tune: band 3 is nearest, flat at 3.4 GHz
+    result = choose(tmp_path, "1.0 * $band + 0.4 + 0.0 * $volts")
+    assert result.returncode != 0
+    assert "misses" in result.stderr
+
+
+@pytest.mark.parametrize("low, high, ratio", [(2.80, 3.25, 12), (3.25, 2.80, 12), (2.0, 2.5, 8), (3.0, 3.03, 12)])
+def test_trim_code_follows_the_model(tmp_path, low, high, ratio):
+    spread, code = trim.code_from_frequencies(low * 1e9, high * 1e9, ratio)
+    result = tcl(f"puts [loop::trim_code {low} {high} {ratio}]\n", tmp_path)
+    if code is None:
+        assert result.returncode != 0
+        assert "CAL_FAIL" in result.stderr
+    else:
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.split() == [str(spread), str(code)]
+
+
+def test_trim_code_known_answer(tmp_path):
+    # counts 238 and 277 over 256 cycles at N = 12: spread 39, and (5 + k) * 39 nearest 408 at k = 5
+    result = tcl("puts [loop::trim_code 2.79 3.25 12]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["39", "5"]
+
+
+def test_trim_code_of_garbled_frequency_fails(tmp_path):
+    result = tcl("puts [loop::trim_code abc 3.25 12]\n", tmp_path)
+    assert result.returncode != 0
+
+
+def test_halves_puts_midpoints_between(tmp_path):
+    result = tcl("puts [loop::halves {0.2 0.33 0.5}]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [float(value) for value in result.stdout.split()] == pytest.approx([0.2, 0.265, 0.33, 0.415, 0.5])
+
+
+def test_stepped_run_without_a_2ps_transient_fails(tmp_path):
+    result = tcl("loop::run_stepped nothing {tran 1p 10n 0 3p}\n", tmp_path)
+    assert result.returncode != 0
+    assert "no 2 ps transient" in result.stderr
+
+
+def test_target_just_below_the_pair_keeps_its_lower_band(tmp_path):
+    # 2.99 GHz lies under band 15's 3.0 GHz, and band 14 would give 2.8 GHz, so no second walk
+    result = choose(tmp_path, PROPORTIONAL, target=2.99e9)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "band") == ["15"]
+    assert fields(result.stdout, "walks")[0] == "1"
