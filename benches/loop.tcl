@@ -69,7 +69,7 @@ set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
 set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
 set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
 set enable [expr {$guess + 0.5e-9}]
-set stop [expr {$guess + ($cycles + 0.5) * $period}]
+set stop [expr {$guess + $cycles * $period + 0.5e-9}]
 set wave [file join $folder hold.txt]
 loop::run_stepped transistor_hold [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 
@@ -108,7 +108,7 @@ set settle_stop 240e-9
 set settle_first [expr {0.5e-9 + 2 * $period + $offset}]
 set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
 set settle_wave [file join $folder settle.txt]
-spice::run settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
+loop::run_solved settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
     $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
 set settle [measured [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"

@@ -351,7 +351,7 @@ proc loop::run_stepped {name text} {
     }
     foreach step $ring::steps {
         set deck [regsub -line $pattern $text "\\1 $step"]
-        if {![catch {spice::run $name $deck} message]} {
+        if {![catch {loop::run_solved $name $deck} message]} {
             return $message
         }
         if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
@@ -359,6 +359,35 @@ proc loop::run_stepped {name text} {
         }
         puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
+}
+
+# Run a deck, and when its transient finds no operating point, run it again
+# from nodesets solved on the same circuit at 25 C. The transistor loop's
+# operating point fails at -40 C from an all-zero guess, while from these
+# levels it converges; a nodeset only sets the first guess.
+proc loop::run_solved {name text} {
+    if {![catch {spice::run $name $text} message]} {
+        return $message
+    }
+    if {![string match "*Transient op failed*" $message]} {
+        error $message
+    }
+    puts "loop: $name found no operating point, so it starts again from the levels of its circuit at 25 C"
+    set body [regsub {\.control\n.*\.endc\n} $text ".temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
+    if {$body eq $text} {
+        error "loop: $name has no control section to solve at 25 C"
+    }
+    set log [spice::run ${name}_levels $body]
+    set nodesets ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
+            append nodesets ".nodeset v($node)=$level\n"
+        }
+    }
+    if {$nodesets eq ""} {
+        error "loop: no levels in the log of ${name}_levels"
+    }
+    return [spice::run $name "$nodesets$text"]
 }
 
 # Levels of vlo, vref and vhi from the bias at the corner, in volts
