@@ -27,9 +27,32 @@ top level by name (``loop::top``), so a run can hold any mix of stand-ins and tr
      - 3 ns and 6 ns
      - ran, the ring at 2.8 GHz at band 16 of the first ring; about 25 s of CPU for each ns simulated
 
-With every block on transistors the loop cannot settle from its release phase error within 30 minutes, so the
-loop bench uses the two runs that the specification allows. Run ``settle`` holds the detector, pump, fold, bias
-and filter on transistors, with the oscillator and divider fitted at the corner: the frequency against control
-voltage at the chosen band is measured on the transistor ring, and the divider's release latency on the
-transistor chain. Run ``transistor_hold`` holds every block on transistors for ten reference cycles, started in
-lock, and checks the divider's count and the sign of the correction.
+With every block on transistors the loop costs about 45 s of CPU for each nanosecond simulated, so it cannot
+settle from its release phase error within a bench run. The loop bench therefore splits the work into two runs.
+
+Run ``transistor_hold`` holds every block on transistors. The ring is started from park by ``ring_en``, the divider
+reset is released at 1 ns, and the first reference edge is placed 60 ps ahead of the predicted first divided edge.
+The pump is enabled 0.5 ns after that edge pair, and the run stops 0.5 ns after the third divided period. The run
+first serves as the start measurement: the first divided edge gives the release latency in clock cycles, and the
+divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
+that every divided period counts N and that the correction has the right sign, and it gives the analog power.
+
+Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
+fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
+which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
+its last 20 reference cycles. Released on a reference edge as the sequencer does, the loop would start about
+600 ps off and would need 300 ns more.
+
+Band and trim
+-------------
+
+The band is chosen as the search does, as the one nearest 3 GHz at vref. A probe of bands 12 and 20 at vref on the
+bias and ring alone, fitted by a power of the band code, names the two bands around the target, and one ring walk
+takes both at vlo, vref and vhi with the buffers and loads of vq_pll. The trim code follows the count rule of
+model.trim from the chosen band's frequencies at vlo and vhi, and it is driven on ``t0``, ``t1`` and ``t2`` in
+every run. Kvco·Icp is reported at the three walked points with the pump current at the trim code, from operating
+points.
+
+The model is compared with the hold on the walked curve, shifted to the loop's own frequency, with the pump
+currents at code 3 (the model applies the trim itself), the filter values of the corner and the static offset of
+run ``settle``.

@@ -135,3 +135,44 @@ def test_target_just_below_the_pair_keeps_its_lower_band(tmp_path):
     assert result.returncode == 0, result.stderr
     assert fields(result.stdout, "band") == ["15"]
     assert fields(result.stdout, "walks")[0] == "1"
+
+
+RUNS = """
+set ::decks {}
+proc spice::run {name text} {
+    lappend ::decks $text
+    if {[llength $::decks] <= $::failures} {
+        error "spice: $name failed: Error: Transient op failed, timestep too small (see $name.log)"
+    }
+    return ok
+}
+"""
+
+DECK = "Vdd vdd 0 {vdd}\\nVdrive vdrive 0 {vdd}\\nVpump pump_en 0 0\\n.control\\ntran 1p 2e-9 0 2p\\n.endc\\n"
+
+
+@pytest.mark.parametrize("failures, runs", [(0, 1), (1, 2)])
+def test_failed_operating_point_ramps_the_supplies(tmp_path, failures, runs):
+    script = (RUNS + f"set ::failures {failures}\nloop::run_stepped hold \"{DECK}\"\n"
+              + "loop::run_stepped again \"{DECK}\"\nputs [join $::decks \"\\n---\\n\"]\n").replace("{DECK}", DECK)
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    decks = result.stdout.split("---")
+    assert len(decks) == runs + 1
+    last = decks[-1]
+    if failures:
+        # both later runs ramp every supply from zero and skip the operating point
+        for deck in decks[1:]:
+            assert "Vdd vdd 0 pwl(0 0 50p {vdd})" in deck and "Vdrive vdrive 0 pwl(0 0 50p {vdd})" in deck
+            assert "tran 1p 2e-9 0 2p uic" in deck
+        assert "Vpump pump_en 0 0" in last
+    else:
+        assert "uic" not in result.stdout and "pwl" not in result.stdout
+
+
+def test_other_failure_is_not_retried(tmp_path):
+    script = ("proc spice::run {name text} { error \"spice: $name failed: Error: unknown subckt\" }\n"
+              + f"loop::run_stepped hold \"{DECK}\"\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode != 0
+    assert "unknown subckt" in result.stderr

@@ -362,32 +362,31 @@ proc loop::run_stepped {name text} {
 }
 
 # Run a deck, and when its transient finds no operating point, run it again
-# from nodesets solved on the same circuit at 25 C. The transistor loop's
-# operating point fails at -40 C from an all-zero guess, while from these
-# levels it converges; a nodeset only sets the first guess.
+# from zero with the supplies ramped in 50 ps and the .ic levels as the start
+# (uic). At ff and -40 C the whole loop's operating point fails, even from
+# nodesets solved at 25 C, while the ramped start runs. Once a run has needed
+# the ramp, the later runs of the bench take it at once.
 proc loop::run_solved {name text} {
-    if {![catch {spice::run $name $text} message]} {
-        return $message
+    variable ramped
+    if {![info exists ramped]} {
+        set ramped 0
     }
-    if {![string match "*Transient op failed*" $message]} {
-        error $message
-    }
-    puts "loop: $name found no operating point, so it starts again from the levels of its circuit at 25 C"
-    set body [regsub {\.control\n.*\.endc\n} $text ".temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
-    if {$body eq $text} {
-        error "loop: $name has no control section to solve at 25 C"
-    }
-    set log [spice::run ${name}_levels $body]
-    set nodesets ""
-    foreach line [split $log "\n"] {
-        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
-            append nodesets ".nodeset v($node)=$level\n"
+    if {!$ramped} {
+        if {![catch {spice::run $name $text} message]} {
+            return $message
         }
+        if {![string match "*Transient op failed*" $message]} {
+            error $message
+        }
+        puts "loop: $name found no operating point, so it starts from zero with the supplies ramped"
+        set ramped 1
     }
-    if {$nodesets eq ""} {
-        error "loop: no levels in the log of ${name}_levels"
+    set deck [regsub -all -line {^(V\w+ \w+ 0) \{vdd\}$} $text "\\1 pwl(0 0 50p {vdd})"]
+    set deck [regsub -line {^(tran \S+ \S+ 0 \S+)$} $deck "\\1 uic"]
+    if {![string match "* uic\n*" $deck] || $deck eq $text} {
+        error "loop: $name has no supply or transient to ramp"
     }
-    return [spice::run $name "$nodesets$text"]
+    return [spice::run $name $deck]
 }
 
 # Levels of vlo, vref and vhi from the bias at the corner, in volts
