@@ -74,7 +74,7 @@ set wave [file join $folder hold.txt]
 loop::run_stepped transistor_hold [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 
 # Time the first divided edge and the loop's own clock before the pump starts
-lassign [loop::divided_start $wave $stop $enable] first measured
+lassign [loop::divided_start $wave $stop $enable $request] first measured
 set predicted [expr {$expected / 1e9}]
 set latency [expr {($first - $request) * $measured * 1e9}]
 puts [format "loop: first divided edge %.4f ns after the request (%.3f clock cycles), %.1f ps after the reference edge; divider clock %.4f GHz in the loop against %.4f GHz from the walk" \

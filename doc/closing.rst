@@ -56,3 +56,64 @@ points.
 The model is compared with the hold on the walked curve, shifted to the loop's own frequency, with the pump
 currents at code 3 (the model applies the trim itself), the filter values of the corner and the static offset of
 run ``settle``.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` on the schematics, one
+run a corner. The lock error, static offset and start error are from run ``settle``, the count, correction and
+analog power from run ``transistor_hold``, and the mismatch compares the model with that run. The logic's power is
+OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycle.
+
+.. list-table:: loop bench at 3 GHz (N = 12)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - band, trim code (count spread)
+     - 15, 2 (57)
+     - 19, 2 (55)
+     - 11, 3 (53)
+   * - Kvco·Icp spread over vlo, vref and vhi
+     - 1.73
+     - 1.47
+     - 1.81
+   * - lock_error_ps (limit 20)
+     - 8.83
+     - 4.55
+     - not measured
+   * - static_offset_ps
+     - −5.49
+     - −2.98
+     - not measured
+   * - count errors, correction sign
+     - 0 of 3, right
+     - 0 of 3, right
+     - not measured
+   * - step_mismatch_pct (limit 20)
+     - 1.02
+     - 2.04
+     - not measured
+   * - power_analog_mw + power_logic_mw
+     - 2.36 + 0.067
+     - 2.15 + 0.067
+     - not measured
+   * - CPU of the bench run
+     - 20.3 min
+     - 19.7 min
+     - 19.8 min, stopped in run settle
+
+Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
+carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−8.8 ps, falling to −2.9 ps)
+and the static offset is their mean rather than the settled offset. The mismatch is small partly because the hold's
+three cycles move the phase error by only 5 to 27 ps against a start of 46 to 64 ps, and the RMS of the
+transistors' error includes that start.
+
+At ff_0p735v_m40c the loop does not yet give its lock figures. The transient's operating point of the whole loop
+fails at -40 C, so the bench starts the transistor runs from zero with the supplies ramped. From that start the
+bias's reference nodes (``iref_ring``, ``iref_cml``) are still charging 3 ns later and the ring has not started,
+so run ``transistor_hold`` sees the divider clock at 2.12 GHz instead of 3.0 GHz and its reference edges 0.8 to
+1.0 ns off the divided edges. Run ``settle`` then stops with a time step too small at the reference driver's input.
+

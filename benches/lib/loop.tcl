@@ -123,11 +123,18 @@ proc loop::first_edge {band ratio vstart target {trim 3}} {
     return [loop::divided_start $wave $stop $stop]
 }
 
-# First divided edge of a transistor run's wave, and the divider clock's
-# frequency (GHz) over the 3 ns before the given time, while the pump is off
-proc loop::divided_start {wave stop until} {
+# First divided edge after the reset request in a transistor run's wave, and
+# the divider clock's frequency (GHz) over the 3 ns before the given time,
+# while the pump is off. A ramped start lifts fb with the supply, which is no
+# divided edge.
+proc loop::divided_start {wave stop until {request 0}} {
     set vdd $::env(SIGNOFF_VDD)
-    set edges [exec python3 -m measure.waveform edges $wave --vdd $vdd --stop $stop --column fb]
+    set edges {}
+    foreach edge [exec python3 -m measure.waveform edges $wave --vdd $vdd --stop $stop --column fb] {
+        if {$edge > $request} {
+            lappend edges $edge
+        }
+    }
     if {[llength $edges] == 0} {
         error "loop: no divided edge within [format %.2f [expr {$stop * 1e9}]] ns of the reset request"
     }
