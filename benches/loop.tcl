@@ -59,19 +59,36 @@ spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 
 # Hold on transistors from the divider's release (run 'transistor_hold'). The
 # first reference edge is placed offset ahead of the predicted first divided
-# edge, and the pump is enabled after both.
-set request 1e-9
+# edge, and the pump is enabled after both. When the operating point fails,
+# the run starts ramped and holds the ring, divider and reference back by the
+# bias's settling time.
 set offset 60e-12
 set cycles 3
 set period $loop::reference_period
 set held $vstart
 set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
-set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
-set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
-set enable [expr {$guess + 0.5e-9}]
-set stop [expr {$guess + $cycles * $period + 0.5e-9}]
 set wave [file join $folder hold.txt]
-loop::run_stepped transistor_hold [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
+foreach wait [list 0 $loop::ramp_wait] {
+    set request [expr {$wait + 1e-9}]
+    set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
+    set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
+    set enable [expr {$guess + 0.5e-9}]
+    set stop [expr {$guess + $cycles * $period + 0.5e-9}]
+    set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim $wait]
+    if {$wait == 0} {
+        if {![catch {loop::run_stepped transistor_hold $deck} message]} {
+            break
+        }
+        if {![string match "*Transient op failed*" $message]} {
+            error $message
+        }
+        puts [format "loop: transistor_hold found no operating point, so it starts ramped with the ring enabled %.1f ns later" \
+            [expr {$loop::ramp_wait * 1e9}]]
+    } else {
+        loop::run_stepped transistor_hold [loop::ramped $deck]
+    }
+}
+spice::figure hold_wait_ns [expr {$wait * 1e9}]
 
 # Time the first divided edge and the loop's own clock before the pump starts
 lassign [loop::divided_start $wave $stop $enable $request] first measured
@@ -84,7 +101,7 @@ if {$first > $enable - 0.1e-9} {
 }
 
 # Report the hold
-set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --run transistor_hold]]
+set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --release $request --run transistor_hold]]
 puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, pump on from the first pair of edges)"
 foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
     spice::figure $name [dict get $hold $name]
@@ -108,7 +125,7 @@ set settle_stop 240e-9
 set settle_first [expr {0.5e-9 + 2 * $period + $offset}]
 set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
 set settle_wave [file join $folder settle.txt]
-loop::run_solved settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
+spice::run settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
     $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
 set settle [measured [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"

@@ -256,12 +256,18 @@ def _settle(arguments):
     print(f"settle_ns = {seconds * 1e9:.4f}")
 
 
-def _paired(columns, arguments):
-    """Phase errors of a run, printed cycle by cycle, and the feedback edges."""
+def _paired(columns, arguments, release=None):
+    """Phase errors of a run, printed cycle by cycle, and the feedback edges.
+
+    A feedback edge at or before the divider's release is left out: a run
+    that ramps its supplies lifts fb with them, which is no divided edge.
+    """
     level = arguments.vdd / 2
     reaches(columns["ref"][0], arguments.stop)
     reference = crossings(*columns["ref"], level)
     feedback = crossings(*columns["fb"], level)
+    if release is not None:
+        feedback = feedback[feedback > release]
     times, errors = phase_errors(reference, feedback)
     for time, error in zip(times, errors):
         print(f"{arguments.run}: ref edge at {time * 1e9:8.3f} ns, phase error {error * 1e12:+8.2f} ps")
@@ -281,7 +287,7 @@ def _lock(arguments):
 
 def _hold(arguments):
     columns = read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
-    times, errors, feedback = _paired(columns, arguments)
+    times, errors, feedback = _paired(columns, arguments, arguments.release)
     counts = counts_per_period(crossings(*columns["ckd"], arguments.vdd / 2), feedback)
     if counts.size < arguments.cycles:
         raise MeasureError(f"only {counts.size} divided periods, {arguments.cycles} asked for")
@@ -328,6 +334,7 @@ def main(argv=None):
     hold = commands.add_parser("hold", help="count, correction and power of a run started in lock")
     hold.add_argument("file", help="wrdata file with ref, fb, ckd, the control (filter capacitor) voltage and the supply current")
     hold.add_argument("--ratio", type=int, required=True)
+    hold.add_argument("--release", type=float, default=0.0, help="time of the divider's release, s: fb edges up to it are not counted")
     edges = commands.add_parser("edges", help="rising edges of one column, one a line")
     edges.add_argument("file")
     edges.add_argument("--column", required=True)

@@ -151,23 +151,35 @@ proc spice::run {name text} {
 DECK = "Vdd vdd 0 {vdd}\\nVdrive vdrive 0 {vdd}\\nVpump pump_en 0 0\\n.control\\ntran 1p 2e-9 0 2p\\n.endc\\n"
 
 
-@pytest.mark.parametrize("failures, runs", [(0, 1), (1, 2)])
-def test_failed_operating_point_ramps_the_supplies(tmp_path, failures, runs):
-    script = (RUNS + f"set ::failures {failures}\nloop::run_stepped hold \"{DECK}\"\n"
-              + "loop::run_stepped again \"{DECK}\"\nputs [join $::decks \"\\n---\\n\"]\n").replace("{DECK}", DECK)
+def test_failed_operating_point_is_raised_at_once(tmp_path):
+    script = RUNS + f"set ::failures 1\nloop::run_stepped hold \"{DECK}\"\n"
+    result = tcl(script, tmp_path)
+    assert result.returncode != 0
+    assert "Transient op failed" in result.stderr
+    assert "smaller one" not in result.stdout
+
+
+def test_ramped_deck_ramps_every_supply_and_skips_the_operating_point(tmp_path):
+    result = tcl(f"puts [loop::ramped \"{DECK}\"]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "Vdd vdd 0 pwl(0 0 50p {vdd})" in result.stdout
+    assert "Vdrive vdrive 0 pwl(0 0 50p {vdd})" in result.stdout
+    assert "tran 1p 2e-9 0 2p uic" in result.stdout
+    assert "Vpump pump_en 0 0" in result.stdout
+
+
+def test_ramped_deck_without_a_transient_fails(tmp_path):
+    result = tcl("puts [loop::ramped {Vdd vdd 0 {vdd}}]\n", tmp_path)
+    assert result.returncode != 0
+
+
+def test_ramped_deck_steps_down_and_keeps_its_start(tmp_path):
+    runs = ("set ::decks {}\nproc spice::run {name text} {\n    lappend ::decks $text\n"
+            "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
+    script = runs + f"loop::run_stepped hold [loop::ramped \"{DECK}\"]\nputs [lindex $::decks end]\n"
     result = tcl(script, tmp_path)
     assert result.returncode == 0, result.stderr
-    decks = result.stdout.split("---")
-    assert len(decks) == runs + 1
-    last = decks[-1]
-    if failures:
-        # both later runs ramp every supply from zero and skip the operating point
-        for deck in decks[1:]:
-            assert "Vdd vdd 0 pwl(0 0 50p {vdd})" in deck and "Vdrive vdrive 0 pwl(0 0 50p {vdd})" in deck
-            assert "tran 1p 2e-9 0 2p uic" in deck
-        assert "Vpump pump_en 0 0" in last
-    else:
-        assert "uic" not in result.stdout and "pwl" not in result.stdout
+    assert "tran 1p 2e-9 0 1.5p uic" in result.stdout
 
 
 def test_other_failure_is_not_retried(tmp_path):

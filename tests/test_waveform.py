@@ -321,3 +321,18 @@ def test_settle_command(tmp_path, capsys):
     assert measure.main(arguments) == 0
     # a steady ring settles within its first whole period, a third of a nanosecond
     assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(1e9 / 3e9, abs=0.05)
+
+
+def test_hold_command_skips_a_feedback_edge_before_the_release(tmp_path, capsys):
+    time, table = hold_table(30e-12, 1e6)
+    # fb lifted with a ramped supply between 2.5 and 2.9 ns, before the release at 3 ns
+    table[:, 3] = np.where((time > 2.5e-9) & (time < 2.9e-9), 0.7, table[:, 3])
+    path = tmp_path / "hold.txt"
+    np.savetxt(path, table)
+    arguments = ["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10", "--ratio", "12"]
+    assert measure.main(arguments) == 0
+    assert figures(capsys.readouterr().out)["count_errors"] == 2
+    assert measure.main(arguments + ["--release", "3e-9"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["count_errors"] == 0
+    assert found["divided_periods"] == 11

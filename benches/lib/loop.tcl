@@ -8,6 +8,11 @@ namespace eval loop {
     # It places the hold's first reference edge; the hold measures its own.
     variable release_cycles 1.65
     variable cells {vq_bias vq_fold vq_pump vq_pfd vq_ring vq_cml2cmos}
+
+    # Ramped start's wait before the ring's enable. From the ramp at
+    # ff_0p735v_m40c the bias nodes come within 1 mV of their final levels in
+    # 3.7 ns, and the ring must not start on a moving reference current.
+    variable ramp_wait 5e-9
 }
 
 # Return the text of vq_pll with the named blocks swapped for their
@@ -74,12 +79,13 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 
 # Pins common to the transistor runs: the ring is enabled at 0.2 ns from
 # its parked state, so it starts the same way in every run, and the divider
-# reset is requested at 1 ns. The pump is enabled at the given time, or
-# never when it is empty, after the detector has seen its first pair of
-# edges: the detector's power-up state is undefined. The wave carries the
+# reset is requested at 1 ns, both later by the wait of a ramped start. The
+# pump is enabled at the given time, or never when it is empty, after the
+# detector has seen its first pair of edges: the detector's power-up state
+# is undefined. The wave carries the
 # filter capacitor's voltage, which integrates the pump's charge without the
 # ripple that the zero resistor puts on vctrl.
-proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
+proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3} {wait 0}} {
     set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
     foreach cell $behavioural {
@@ -97,8 +103,8 @@ Ven en 0 {vdd}
 [expr {$enable eq {} ? {Vpump pump_en 0 0} : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
 Voff off 0 0
 [loop::pins $band $ratio $trim]
-[loop::driver ringon ring_en "0 {vdd} 0.2n 20p 20p 1 2"]
-[loop::driver release div_rst_n "0 {vdd} 1n 20p 20p 1 2"]
+[loop::driver ringon ring_en [format "0 {vdd} %.6e 20p 20p 1 2" [expr {$wait + 0.2e-9}]]]
+[loop::driver release div_rst_n [format "0 {vdd} %.6e 20p 20p 1 2" [expr {$wait + 1e-9}]]]
 [loop::driver refin ref $reference]
 Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
 [loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
@@ -352,48 +358,33 @@ proc loop::slopes {volts values} {
 # corners stop a 2 ps run with "timestep too small" where a clock output rests
 # at a rail while another switches, and a smaller step runs through.
 proc loop::run_stepped {name text} {
-    set pattern {^(tran \S+ \S+ 0) 2p$}
+    set pattern {^(tran \S+ \S+ 0) 2p( uic)?$}
     if {![regexp -line $pattern $text]} {
         error "loop: $name has no 2 ps transient to step down"
     }
     foreach step $ring::steps {
-        set deck [regsub -line $pattern $text "\\1 $step"]
-        if {![catch {loop::run_solved $name $deck} message]} {
+        set deck [regsub -line $pattern $text "\\1 $step\\2"]
+        if {![catch {spice::run $name $deck} message]} {
             return $message
         }
-        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+        if {[string match "*Transient op failed*" $message] || ![string match "*Timestep too small*" $message]
+                || $step eq [lindex $ring::steps end]} {
             error $message
         }
         puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
 }
 
-# Run a deck, and when its transient finds no operating point, run it again
-# from zero with the supplies ramped in 50 ps and the .ic levels as the start
-# (uic). At ff and -40 C the whole loop's operating point fails, even from
-# nodesets solved at 25 C, while the ramped start runs. Once a run has needed
-# the ramp, the later runs of the bench take it at once.
-proc loop::run_solved {name text} {
-    variable ramped
-    if {![info exists ramped]} {
-        set ramped 0
-    }
-    if {!$ramped} {
-        if {![catch {spice::run $name $text} message]} {
-            return $message
-        }
-        if {![string match "*Transient op failed*" $message]} {
-            error $message
-        }
-        puts "loop: $name found no operating point, so it starts from zero with the supplies ramped"
-        set ramped 1
-    }
+# The same deck started from zero with the supplies ramped in 50 ps and the
+# .ic levels as the start (uic). At ff and -40 C the whole loop's operating
+# point fails, even from nodesets solved at 25 C, while the ramped start runs.
+proc loop::ramped {text} {
     set deck [regsub -all -line {^(V\w+ \w+ 0) \{vdd\}$} $text "\\1 pwl(0 0 50p {vdd})"]
     set deck [regsub -line {^(tran \S+ \S+ 0 \S+)$} $deck "\\1 uic"]
     if {![string match "* uic\n*" $deck] || $deck eq $text} {
-        error "loop: $name has no supply or transient to ramp"
+        error "loop: the deck has no supply or transient to ramp"
     }
-    return [spice::run $name $deck]
+    return $deck
 }
 
 # Levels of vlo, vref and vhi from the bias at the corner, in volts
