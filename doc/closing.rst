@@ -37,6 +37,14 @@ first serves as the start measurement: the first divided edge gives the release 
 divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
 that every divided period counts N and that the correction has the right sign, and it gives the analog power.
 
+Where the whole loop's operating point fails, the hold starts from zero instead. Every supply is ramped in 50 ps,
+the filter starts at the preset, and the ring's enable, the divider's release and the reference are held back
+5 ns. This happens at ff_0p735v_m40c, where the operating point fails even from node levels solved at 25 °C. From
+the ramp the bias nodes (``iref_ring``, ``iref_cml``, ``iref_pump``, ``icp_ctl``) come within 1 mV of their final
+levels in 3.7 ns, as a 20 ns run of the hold deck with the ring parked showed at that corner. The ramp lifts
+``fb`` with the supply, so the hold counts divided periods only from edges after the divider's release. Run
+``settle`` has no ring and finds its own operating point at every corner.
+
 Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
 fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
 which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
@@ -101,9 +109,9 @@ OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycl
      - 2.15 + 0.067
      - not measured
    * - CPU of the bench run
-     - 20.3 min
+     - 20.6 min
      - 19.7 min
-     - 19.8 min, stopped in run settle
+     - 22.2 min, stopped in run transistor_hold
 
 Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
 carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−8.8 ps, falling to −2.9 ps)
@@ -111,9 +119,10 @@ and the static offset is their mean rather than the settled offset. The mismatch
 three cycles move the phase error by only 5 to 27 ps against a start of 46 to 64 ps, and the RMS of the
 transistors' error includes that start.
 
-At ff_0p735v_m40c the loop does not yet give its lock figures. The transient's operating point of the whole loop
-fails at -40 C, so the bench starts the transistor runs from zero with the supplies ramped. From that start the
-bias's reference nodes (``iref_ring``, ``iref_cml``) are still charging 3 ns later and the ring has not started,
-so run ``transistor_hold`` sees the divider clock at 2.12 GHz instead of 3.0 GHz and its reference edges 0.8 to
-1.0 ns off the divided edges. Run ``settle`` then stops with a time step too small at the reference driver's input.
+At ff_0p735v_m40c the loop does not yet give its lock figures. Run ``transistor_hold`` starts ramped (see above)
+and runs through at a 1.5 ps step, with the bias settled before the ring's enable. The loop's own divider clock is
+2.9346 GHz against 3.0000 GHz from the walk at the same preset, and the first divided edge comes 14.20 clock cycles
+after the release rather than 13.65. The divided edges therefore come 333 ps after the reference edges at first,
+growing by about 90 ps a cycle, and the fourth one falls after the run's stop, so the hold has only two divided
+periods and the bench stops there. The cause of the 2.2 % lower frequency in the loop has not been found.
 
