@@ -27,9 +27,102 @@ top level by name (``loop::top``), so a run can hold any mix of stand-ins and tr
      - 3 ns and 6 ns
      - ran, the ring at 2.8 GHz at band 16 of the first ring; about 25 s of CPU for each ns simulated
 
-With every block on transistors the loop cannot settle from its release phase error within 30 minutes, so the
-loop bench uses the two runs that the specification allows. Run ``settle`` holds the detector, pump, fold, bias
-and filter on transistors, with the oscillator and divider fitted at the corner: the frequency against control
-voltage at the chosen band is measured on the transistor ring, and the divider's release latency on the
-transistor chain. Run ``transistor_hold`` holds every block on transistors for ten reference cycles, started in
-lock, and checks the divider's count and the sign of the correction.
+With every block on transistors the loop costs about 45 s of CPU for each nanosecond simulated, so it cannot
+settle from its release phase error within a bench run. The loop bench therefore splits the work into two runs.
+
+Run ``transistor_hold`` holds every block on transistors. The ring is started from park by ``ring_en``, the divider
+reset is released at 1 ns, and the first reference edge is placed 60 ps ahead of the predicted first divided edge.
+The pump is enabled 0.5 ns after that edge pair, and the run stops 0.5 ns after the third divided period. The run
+first serves as the start measurement: the first divided edge gives the release latency in clock cycles, and the
+divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
+that every divided period counts N and that the correction has the right sign, and it gives the analog power.
+
+Where the whole loop's operating point fails, the hold starts from zero instead. Every supply is ramped in 50 ps,
+the filter starts at the preset, and the ring's enable, the divider's release and the reference are held back
+5 ns. This happens at ff_0p735v_m40c, where the operating point fails even from node levels solved at 25 °C. From
+the ramp the bias nodes (``iref_ring``, ``iref_cml``, ``iref_pump``, ``icp_ctl``) come within 1 mV of their final
+levels in 3.7 ns, as a 20 ns run of the hold deck with the ring parked showed at that corner. The ramp lifts
+``fb`` with the supply, so the hold counts divided periods only from edges after the divider's release. Run
+``settle`` has no ring and finds its own operating point at every corner.
+
+Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
+fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
+which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
+its last 20 reference cycles. Released on a reference edge as the sequencer does, the loop would start about
+600 ps off and would need 300 ns more.
+
+Band and trim
+-------------
+
+The band is chosen as the search does, as the one nearest 3 GHz at vref. A probe of bands 12 and 20 at vref on the
+bias and ring alone, fitted by a power of the band code, names the two bands around the target, and one ring walk
+takes both at vlo, vref and vhi with the buffers and loads of vq_pll. The trim code follows the count rule of
+model.trim from the chosen band's frequencies at vlo and vhi, and it is driven on ``t0``, ``t1`` and ``t2`` in
+every run. Kvco·Icp is reported at the three walked points with the pump current at the trim code, from operating
+points.
+
+The model is compared with the hold on the walked curve, shifted to the loop's own frequency, with the pump
+currents at code 3 (the model applies the trim itself), the filter values of the corner and the static offset of
+run ``settle``.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` on the schematics, one
+run a corner. The lock error, static offset and start error are from run ``settle``, the count, correction and
+analog power from run ``transistor_hold``, and the mismatch compares the model with that run. The logic's power is
+OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycle.
+
+.. list-table:: loop bench at 3 GHz (N = 12)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - band, trim code (count spread)
+     - 15, 2 (57)
+     - 19, 2 (55)
+     - 11, 3 (53)
+   * - Kvco·Icp spread over vlo, vref and vhi
+     - 1.73
+     - 1.47
+     - 1.81
+   * - lock_error_ps (limit 20)
+     - 8.83
+     - 4.55
+     - not measured
+   * - static_offset_ps
+     - −5.49
+     - −2.98
+     - not measured
+   * - count errors, correction sign
+     - 0 of 3, right
+     - 0 of 3, right
+     - not measured
+   * - step_mismatch_pct (limit 20)
+     - 1.02
+     - 2.04
+     - not measured
+   * - power_analog_mw + power_logic_mw
+     - 2.36 + 0.067
+     - 2.15 + 0.067
+     - not measured
+   * - CPU of the bench run
+     - 20.6 min
+     - 19.7 min
+     - 22.2 min, stopped in run transistor_hold
+
+Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
+carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−8.8 ps, falling to −2.9 ps)
+and the static offset is their mean rather than the settled offset. The mismatch is small partly because the hold's
+three cycles move the phase error by only 5 to 27 ps against a start of 46 to 64 ps, and the RMS of the
+transistors' error includes that start.
+
+At ff_0p735v_m40c the loop does not yet give its lock figures. Run ``transistor_hold`` starts ramped (see above)
+and runs through at a 1.5 ps step, with the bias settled before the ring's enable. The loop's own divider clock is
+2.9346 GHz against 3.0000 GHz from the walk at the same preset, and the first divided edge comes 14.20 clock cycles
+after the release rather than 13.65. The divided edges therefore come 333 ps after the reference edges at first,
+growing by about 90 ps a cycle, and the fourth one falls after the run's stop, so the hold has only two divided
+periods and the bench stops there. The cause of the 2.2 % lower frequency in the loop has not been found.
+
