@@ -169,13 +169,13 @@ takes the trim target S_T of 62 (doc/model.rst).
      - ≤ 20 ps
      - 8.83 ps
      - 4.55 ps
-     - LOOPFFDS
+     - not measured (the bench stops)
      - loop, run settle, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
      - 1.02 %
      - 2.04 %
-     - LOOPFFDS2
+     - not measured
      - loop, run transistor_hold against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0

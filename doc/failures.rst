@@ -85,3 +85,26 @@ Settle run started far from lock
 Model bench walks stopped at 2 ps
    Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small". Such walks start
    at 1.5 ps, and a walk that stops is run again at 1.5 ps and then 1 ps.
+
+Ramped start of the whole loop at −40 °C
+   At ff and −40 °C the whole loop's operating point fails, so run transistor_hold starts from zero with ramped
+   supplies. With the ring enabled at 0.2 ns the bias was still charging and the ring ran at 2.12 GHz, and the
+   ramp's rise on fb was counted as a short divided period. The ring, divider and reference are now held back
+   5 ns, since the bias settles within 1 mV in 3.7 ns, and the hold count skips fb edges before the divider's
+   release. Run settle solves its own operating point, which converges at ff.
+
+Hold at ff one divided period short
+   From the ramped start the loop at ff runs steadily 2.2 % below the walked frequency (2.9346 against 3.0000
+   GHz), with a release latency of 14.20 cycles against 13.65. The divided edges drift past the stop, which is
+   sized from the walk, so the hold sees 2 of its 3 periods and the bench stops. The cause of the offset is not
+   found yet. Placing the reference and the stop from the loop's own clock is the next step.
+
+Jitter over the row
+   The model estimates 5.48 ps at tt against 5 ps, and the ring gives 5.43 ps of it. Four designs were tried. The
+   first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded unit slices 11.77 ps at
+   7.7 MHz. With fixed main tails and the fold reshaped to its Kvco the bandwidth rose to 13.9 MHz at N = 12 and
+   the jitter fell to 8.19 ps. Nearly all of the ring's noise came from the tail reference chain and vq_bias,
+   which every stage shares through a current gain of about 18, so an RC filter (50 kΩ, 4 pF) now sits on the
+   reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left at 100 MHz
+   comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
+   references by about 1.2 would meet the row at about 0.3 mW more.

@@ -106,10 +106,13 @@ def test_trim_code_follows_the_model(tmp_path, low, high, ratio):
 
 
 def test_trim_code_known_answer(tmp_path):
-    # counts 238 and 277 over 256 cycles at N = 12: spread 39, and (5 + k) * 39 nearest 408 at k = 5
+    # counts 238 and 277 over 256 cycles at N = 12: spread 39, and (5 + k) * 39 nearest 8 * S_T at k
+    target = 8 * trim.SPREAD_TARGET
+    expected = min(range(8), key=lambda k: (abs((5 + k) * 39 - target), k))
     result = tcl("puts [loop::trim_code 2.79 3.25 12]\n", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == ["39", "5"]
+    assert result.stdout.split() == ["39", str(expected)]
+    assert expected == 7
 
 
 def test_trim_code_of_garbled_frequency_fails(tmp_path):

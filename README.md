@@ -37,8 +37,8 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | drift margin, search at one temperature end and lock at the other | +86.2 mV | +72.2 mV | +105.1 mV | 0 at least | model |
 | relock after 100 µs of standby | 0.244 µs | 0.284 µs | 0.200 µs | 0.5 µs at most | model (S_T 62) |
 | integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.48 ps | | | 5 ps at most (not met) | model, filtered tail reference, S_T 62 |
-| largest phase error, last 20 reference cycles at 3 GHz | 8.83 ps | 4.55 ps | LOOPFFREADME | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 1.02 % | 2.04 % | LOOPFFREADME2 | 20 % at most | loop, model.step against run transistor_hold |
+| largest phase error, last 20 reference cycles at 3 GHz | 8.83 ps | 4.55 ps | not measured (the bench stops, see signoff/pending) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 1.02 % | 2.04 % | not measured | 20 % at most | loop, model.step against run transistor_hold |
 | power at 3 GHz in lock | 2.43 mW | | | 14 mW at most | loop: 2.36 mW analog (run transistor_hold) and 0.067 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 | | | 0, 0 | logic, RTL against model.cycle |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | | ringsweep, schematic |
