@@ -81,8 +81,8 @@ Parameters
 ----------
 
 Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
-comes from the schematic or from the phase-domain model fed with the corner's block simulations. A model figure
-takes the trim target S_T of 62 (doc/model.rst).
+comes from the schematic or from the phase-domain model fed with the corner's block simulations. The figures come
+from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst), with the trim target S_T of 62.
 
 .. list-table::
    :header-rows: 1
@@ -113,25 +113,25 @@ takes the trim target S_T of 62 (doc/model.rst).
      - ring, schematic
    * - Closed-loop bandwidth over the search's bands and the window
      - 10 to 20 MHz
-     - 11.8 to 17.1 MHz
-     - 13.5 to 17.8 MHz
-     - 12.5 to 15.1 MHz
+     - 11.8 to 17.3 MHz
+     - 14.0 to 18.1 MHz
+     - 12.8 to 15.2 MHz
      - model
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
      - 58.2°
-     - 57.1°
-     - 57.8°
+     - 56.9°
+     - 57.9°
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
-     - 86.2 mV
-     - 72.2 mV
-     - 105.1 mV
+     - 86.1 mV
+     - 72.3 mV
+     - 105.2 mV
      - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
      - ≤ 5 ps rms
-     - 5.48 ps (not met)
+     - 5.42 ps (not met)
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
@@ -156,26 +156,26 @@ takes the trim target S_T of 62 (doc/model.rst).
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
      - 0.244 µs
-     - 0.284 µs
-     - 0.200 µs
+     - 0.280 µs
+     - 0.196 µs
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.43 mW
+     - 2.49 mW
      -
      -
-     - loop, run transistor_hold (2.36 mW) and the logic (0.067 mW, Yosys and OpenSTA, 0.1 toggles a net a cycle)
+     - loop, run transistor_hold (2.43 mW) and the logic (0.068 mW, Yosys and OpenSTA, 0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 8.83 ps
-     - 4.55 ps
-     - not measured (the bench stops)
+     - 4.06 ps
+     - 2.78 ps
+     - no value (the bench stops)
      - loop, run settle, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - 1.02 %
-     - 2.04 %
-     - not measured
+     - 0.62 %
+     - 2.03 %
+     - no value
      - loop, run transistor_hold against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0

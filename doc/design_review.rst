@@ -161,16 +161,17 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
        vctrl/Rvi is set by a rail-to-rail amplifier, so Kvco/f is a resistor ratio (band means 0.653 to 0.822 /V at
        all six points). The fold is shaped to the ring's Kvco, which is flat to vref and rises above it. The logic
        counts fb at vc_lo and vc_hi and sets a 3-bit Icp trim, (5 + k)/8, by the same rule as model/trim.py.
-     - Ring bench and ringsweep at six points. Model bench at tt, ss and ff: bandwidth 10.8 to 16.5, 13.1 to
-       16.5 and 12.5 to 15.1 MHz, phase margin 57.8° or more (model). Loop bench at ss: lock error 4.55 ps.
+     - Ring bench and ringsweep at six points. Model bench at tt, ss and ff in the final CI run: bandwidth 11.8 to
+       17.3, 14.0 to 18.1 and 12.8 to 15.2 MHz, phase margin 56.9° or more (model). Loop bench at ss: lock error
+       2.78 ps.
    * - R3-3
      - Run settle at tt ended on a static phase offset of −7.4 ps.
      - costs lock and spur margin
      - The flip-flops tripped at the evaluating NMOS's threshold, so the fitted oscillator's slow fb edge was read
        about 8 ps late. Input inverters with their threshold near vdd/2 now drive both detector inputs, and the
        pump's switches are matched in timing (net charge at zero error 1.7 %, 3.4 % and 1.6 % at tt, ss and ff).
-     - The loop bench prints static_offset_ps at every corner (−5.49 ps at tt and −2.98 ps at ss in run settle,
-       which also carries the tail of its starting step). Settle runs of the loop alone: −2.77 ps at tt and
+     - The loop bench prints static_offset_ps at every corner (−2.66 ps at tt and −2.28 ps at ss in run settle of
+       the final CI run; ff gives no value, see signoff/pending). Settle runs of the loop alone: −2.77 ps at tt and
        −1.07 ps at ss (doc/blocks/vq_pfd.rst).
    * - R3-4
      - One mismatch seed of the standby bench halved the bias output currents.
@@ -191,10 +192,11 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - Every ring deck walks its bands and control points in one transient. The loop bench measures only the
        N = 12 band at three points and holds three cycles on transistors. The model bench carries the sweeps and
        sets each dwell from the settling it measures.
-     - doc/timing.rst: the run time of every bench run of the final CI run and the 2-core estimate.
+     - doc/timing.rst: the run time of every bench run of the final CI run and the 2-core estimate, which misses
+       the aim (about 151 minutes on 2 cores; signoff/pending).
    * - R3-7
      - The power row's figure is the loop bench's, but the logic's share was to come from another bench.
      - blocks the power row
      - The loop bench synthesises rtl/ with Yosys and adds OpenSTA's report_power on the typical Liberty at
        250 MHz, with 0.1 toggles a net a cycle, to the analog power of run transistor_hold.
-     - The power row at tt: 2.43 mW (2.36 mW analog and 0.067 mW logic, loop bench).
+     - The power row at tt: 2.49 mW (2.43 mW analog and 0.068 mW logic, loop bench in the final CI run).

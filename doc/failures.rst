@@ -100,7 +100,7 @@ Hold at ff one divided period short
    found yet. Placing the reference and the stop from the loop's own clock is the next step.
 
 Jitter over the row
-   The model estimates 5.48 ps at tt against 5 ps, and the ring gives 5.43 ps of it. Four designs were tried. The
+   The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
    first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded unit slices 11.77 ps at
    7.7 MHz. With fixed main tails and the fold reshaped to its Kvco the bandwidth rose to 13.9 MHz at N = 12 and
    the jitter fell to 8.19 ps. Nearly all of the ring's noise came from the tail reference chain and vq_bias,

@@ -405,7 +405,8 @@ again on those runs' measured lines.
      - not estimated
      - not estimated
 
-With S_T at 58 the same tt run gave 5.73 ps (ring 5.67 ps), against 8.19 ps without the filter. What is left
+With S_T at 58 the same tt run gave 5.73 ps (ring 5.67 ps), against 8.19 ps without the filter. The final CI
+run, with the fold's final values, gives 5.42 ps (ring 5.36 ps) and the rows of the datasheet. What is left
 at 100 MHz comes from the control amplifier with Rvi (51 % of the stage's noise power at its crossing) and the
 tail reference's own output devices (37 %), which the filter does not reach (ringnoise bench at tt).
 

@@ -31,15 +31,15 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | lowest band at vctrl = 0.20 V, −40 / 125 °C | 1.734 / 1.745 GHz | 1.783 / 1.750 GHz | 1.555 / 1.601 GHz | 2.0 GHz at most | ring, schematic |
 | highest band at vctrl = vdd − 0.20 V, −40 / 125 °C | 4.065 / 4.065 GHz | 4.013 / 3.990 GHz | 4.209 / 4.142 GHz | 3.75 GHz at least | ring, schematic |
 | least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.1 % | 64.8 / 63.5 % | 49.2 / 61.2 % | 20 % at least | ring, schematic |
-| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.1 MHz | 13.5 to 17.8 MHz | 12.5 to 15.1 MHz | 10 to 20 MHz | model (S_T 62) |
-| phase margin, least | 58.2° | 57.1° | 57.8° | 50° at least | model (S_T 62) |
-| Kvco·Icp/N, greatest over least (stretch) | 1.39 | 1.28 | 1.19 | 1.25 | model (S_T 62) |
-| drift margin, search at one temperature end and lock at the other | +86.2 mV | +72.2 mV | +105.1 mV | 0 at least | model |
-| relock after 100 µs of standby | 0.244 µs | 0.284 µs | 0.200 µs | 0.5 µs at most | model (S_T 62) |
-| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.48 ps | | | 5 ps at most (not met) | model, filtered tail reference, S_T 62 |
-| largest phase error, last 20 reference cycles at 3 GHz | 8.83 ps | 4.55 ps | not measured (the bench stops, see signoff/pending) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 1.02 % | 2.04 % | not measured | 20 % at most | loop, model.step against run transistor_hold |
-| power at 3 GHz in lock | 2.43 mW | | | 14 mW at most | loop: 2.36 mW analog (run transistor_hold) and 0.067 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.3 MHz | 14.0 to 18.1 MHz | 12.8 to 15.2 MHz | 10 to 20 MHz | model |
+| phase margin, least | 58.2° | 56.9° | 57.9° | 50° at least | model |
+| Kvco·Icp/N, greatest over least (stretch) | 1.40 | 1.26 | 1.18 | 1.25 | model |
+| drift margin, search at one temperature end and lock at the other | +86.1 mV | +72.3 mV | +105.2 mV | 0 at least | model |
+| relock after 100 µs of standby | 0.244 µs | 0.280 µs | 0.196 µs | 0.5 µs at most | model |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.42 ps | | | 5 ps at most (not met) | model |
+| largest phase error, last 20 reference cycles at 3 GHz | 4.06 ps | 2.78 ps | no value (the bench stops, see signoff/pending) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 0.62 % | 2.03 % | no value | 20 % at most | loop, model.step against run transistor_hold |
+| power at 3 GHz in lock | 2.49 mW | | | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 | | | 0, 0 | logic, RTL against model.cycle |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | | ringsweep, schematic |
 | Kvco·Icp over the window, greatest over least, two bands | 1.05 | 1.18 | 1.17 | | pump, schematic |
@@ -50,10 +50,10 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % | | | 3°, 2 % with mismatch | quadnom, schematic |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | divspeed, schematic |
 
-The model's figures at ss and ff, and at tt apart from the jitter, come from the model bench's runs with S_T at 58,
-with the figures step run again at S_T 62 on their measured lines (doc/model.rst). The jitter is an estimate from
-the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no periodic noise analysis.
-What is not met or not built yet is listed in signoff/pending with its reason.
+The ring, model, loop, logic, biasmc, standby and divspeed figures come from the final CI run of `signoff run
+signoff/vane_quad.toml` (doc/timing.rst), whose benches are the same as `signoff sim` runs. The jitter is an
+estimate from the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no periodic
+noise analysis. What is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Use
 
