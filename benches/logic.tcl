@@ -19,7 +19,7 @@ lassign [logic::bench [file join $folder bench] $bands] failures names
 foreach name $names {
     puts "logic: FAILED $name"
 }
-puts [format "logic: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+puts [format "logic: whole bench took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
 spice::figure reset_unknown_outputs $unknown
 spice::figure failures $failures

@@ -51,12 +51,12 @@ of CI. The Python steps between runs are not in these sums.
      - 0.2
      - 0.6
    * - logic, and logic under fault_logic
-     - under 0.1 each
+     - 0.9 and 1.4
      -
      -
-     - under 0.1
+     - 2.3
 
-The bench runs add up to 297.6 minutes. The whole job, with the Python installation, ``make test`` (lint,
+The bench runs add up to 299.9 minutes. The sum that this CI run printed, 297.6 minutes, left out the logic bench's cocotb run, because its step shared a name with the bench's total line; the logic row above is read from its log, and the total line has since been renamed. The whole job, with the Python installation, ``make test`` (lint,
 synthesis and pytest) and the sign-off, took 300.9 minutes of user CPU and 1.0 minute of system CPU, and 3,948 s
 (66 minutes) of wall time. No bench run passed 40 minutes; the longest was the model bench under the fault at tt
 (30.2 minutes).

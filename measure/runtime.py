@@ -14,7 +14,7 @@ def run_seconds(log_text):
     count = 0
     for line in log_text.splitlines():
         match = RUN_LINE.match(line.strip())
-        if match and not (match.group(1) == "logic" and match.group(2) == "bench"):
+        if match:
             seconds += float(match.group(3))
             count += 1
     return seconds, count

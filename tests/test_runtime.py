@@ -8,12 +8,13 @@ LOG = """spice: running ring_walk (ring_walk.sp)
 spice: ring_walk done in 120.5 s
 ring: band 12 at 0.200 V: 2.1000 GHz
 spice: probe done in 9.5 s
-logic: cocotb done in 30.0 s
-logic: bench done in 31.0 s
+logic: bench done in 30.0 s
+logic: whole bench took 31.0 s
+model: bench took 200 s
 """
 
 
-def test_sums_runs_but_not_the_bench_total():
+def test_sums_runs_but_not_the_bench_totals():
     seconds, count = runtime.run_seconds(LOG)
     assert seconds == pytest.approx(160.0)
     assert count == 3
