@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -91,6 +91,24 @@ kvco-tables: $(VENV)/done
 		$(PYTHON) -m measure.bandtable build/kvcowalk/spec/kvcowalk/$$corner/command.log tests/cases/kvco_$$corner.json \
 			--vdd $$vdd --command "make kvco-tables (benches/kvcowalk.tcl)" || exit 1; \
 	done
+
+# every bench behind a row with the wire loads doubled, against a sign-off run at 0.15 fF
+WIRE2X_BENCHES := ring model loop standby divspeed biasmc logic quad spur
+WIRE2X_BASE ?= build/signoff/vane_quad/spec/values.csv
+WIRE2X_BASE_RUN ?= the sign-off run in build/signoff/vane_quad
+JOBS ?= 2
+wire2x: $(VENV)/done $(WIRE2X_BENCHES:%=build/wire2x/%.done)
+	$(PYTHON) -m measure.wire2x $(WIRE2X_BASE) build/wire2x build/wire2x.md --rst build/wire2x.rst \
+		--base-run "$(WIRE2X_BASE_RUN)" --doubled-run "make wire2x (signoff sim BENCH --at cwire=0.3e-15)" \
+		--benches $(WIRE2X_BENCHES)
+
+# a bench's run ends in a status file, so that a row missed with doubled wires is kept and reported
+build/wire2x/%.done: $(VENV)/done
+	mkdir -p build/wire2x
+	$(SIM) $* --at cwire=0.3e-15 -j $(JOBS) --out build/wire2x/$* > build/wire2x/$*.txt 2>&1; \
+		echo "signoff sim exit status $$?" >> build/wire2x/$*.txt
+	test -f build/wire2x/$*/spec/values.csv
+	touch $@
 
 clean:
 	rm -rf build

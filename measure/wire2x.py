@@ -1,0 +1,183 @@
+"""Margins at the specification's wire load and with it doubled
+
+Reads the values.csv of a sign-off run at the corners' cwire (0.15 fF) and the
+values.csv that `signoff sim ... --at cwire=0.3e-15` wrote for each bench, and
+puts every row's figure and margin side by side. The margin is the distance
+from the limit on the side where the row is met, so a negative margin is a miss.
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+
+def rows_of(paths):
+    """{name: dict(limit, kind, unit, stretch, about)} of the [[spec]] rows in the files."""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+        for spec in document.get("spec", []):
+            if "max" in spec:
+                kind, limit = "max", float(spec["max"])
+            elif "min" in spec:
+                kind, limit = "min", float(spec["min"])
+            else:
+                raise ValueError(f"wire2x: row {spec['name']} in {path} has neither min nor max")
+            rows[spec["name"]] = dict(kind=kind, limit=limit, unit=spec.get("unit", ""),
+                                      stretch=bool(spec.get("stretch", False)), about=spec.get("about", ""))
+    return rows
+
+
+def place(where):
+    """The corner and conditions of a value, without the wire-load setting."""
+    words = [word for word in where.split() if not word.startswith("cwire=")]
+    return " ".join(words)
+
+
+def read_values(path):
+    """{(row, place): value or None} from a values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"wire2x: {path} has no row, where and value columns")
+        for record in reader:
+            text = (record["value"] or "").strip()
+            if text == "":
+                value = None
+            else:
+                value = float(text)
+                if not math.isfinite(value):
+                    raise ValueError(f"wire2x: {path} holds {text!r} for {record['row']}")
+            values[(record["row"], place(record["where"]))] = value
+    return values
+
+
+def margin(row, value):
+    if value is None:
+        return None
+    return row["limit"] - value if row["kind"] == "max" else value - row["limit"]
+
+
+def compare(rows, base, doubled):
+    """One line a row and place, with figures and margins at both loads."""
+    lines = []
+    measured = {name for name, _ in set(base) | set(doubled)}
+    for name in sorted(set(rows) - measured):
+        row = rows[name]
+        lines.append(dict(row=name, where="", unit=row["unit"], kind=row["kind"], limit=row["limit"],
+                          base=None, doubled=None, base_margin=None, doubled_margin=None,
+                          stretch=row["stretch"], note="not measured at either load"))
+    for key in sorted(set(base) | set(doubled)):
+        name, where = key
+        if name not in rows:
+            raise ValueError(f"wire2x: no row {name} in the limits")
+        row = rows[name]
+        first, second = base.get(key), doubled.get(key)
+        before, after = margin(row, first), margin(row, second)
+        if first is None and second is None:
+            note = "not measured at either load"
+        elif second is None:
+            note = "no value with doubled wires"
+        elif first is None:
+            note = "no value at 0.15 fF"
+        elif after < 0:
+            note = "missed with doubled wires" + (" (stretch)" if row["stretch"] else "")
+        elif before > 0 and before - after > before / 2:
+            note = "more than half the margin lost"
+        else:
+            note = ""
+        lines.append(dict(row=name, where=where, unit=row["unit"], kind=row["kind"], limit=row["limit"],
+                          base=first, doubled=second, base_margin=before, doubled_margin=after,
+                          stretch=row["stretch"], note=note))
+    return lines
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def markdown(lines, base_run, doubled_run):
+    text = [f"Figures at 0.15 fF from {base_run}; at 0.3 fF from {doubled_run}.", "",
+            "| row | where | limit | 0.15 fF | margin | 0.3 fF | margin | note |",
+            "|---|---|---|---|---|---|---|---|"]
+    for line in lines:
+        bound = ("at most " if line["kind"] == "max" else "at least ") + f"{line['limit']:g} {line['unit']}".strip()
+        text.append(f"| {line['row']} | {line['where']} | {bound} | {number(line['base'])} | "
+                    f"{number(line['base_margin'])} | {number(line['doubled'])} | "
+                    f"{number(line['doubled_margin'])} | {line['note']} |")
+    return "\n".join(text) + "\n"
+
+
+def rst(lines, base_run, doubled_run):
+    text = [".. Generated by measure/wire2x.py (make wire2x); do not edit.", "",
+            f"Figures at 0.15 fF come from {base_run}, and those at 0.3 fF from {doubled_run}.", "",
+            ".. list-table:: Every row at the specification's wire load and with it doubled",
+            "   :header-rows: 1", ""]
+    header = ["row", "where", "limit", "0.15 fF", "margin", "0.3 fF", "margin", "note"]
+    text.append("   * - " + header[0])
+    text += [f"     - {cell}" for cell in header[1:]]
+    for line in lines:
+        bound = ("at most " if line["kind"] == "max" else "at least ") + f"{line['limit']:g} {line['unit']}".strip()
+        cells = [line["row"], line["where"], bound, number(line["base"]), number(line["base_margin"]),
+                 number(line["doubled"]), number(line["doubled_margin"]), line["note"]]
+        text.append("   * - " + cells[0])
+        text += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return "\n".join(text) + "\n"
+
+
+def misses(lines):
+    """Rows that a doubled wire load fails or leaves without a value, once each."""
+    found = []
+    for line in lines:
+        failed = line["note"].startswith("missed") or line["note"] == "no value with doubled wires"
+        if failed and line["row"] not in found:
+            found.append(line["row"])
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m measure.wire2x")
+    parser.add_argument("base", help="values.csv of the run at 0.15 fF")
+    parser.add_argument("folder", help="folder with one sub-folder a bench, each holding spec/values.csv")
+    parser.add_argument("output", help="markdown table to write")
+    parser.add_argument("--rst", help="the same table as reStructuredText")
+    parser.add_argument("--limits", nargs="+", default=["signoff/vane_quad.limits.toml", "signoff/vane_quad.toml"])
+    parser.add_argument("--base-run", required=True, help="name of the run at 0.15 fF")
+    parser.add_argument("--doubled-run", required=True, help="name of the runs at 0.3 fF")
+    parser.add_argument("--benches", nargs="+", required=True, help="benches whose 0.3 fF runs must be there")
+    options = parser.parse_args(argv)
+
+    rows = rows_of(options.limits)
+    base = read_values(options.base)
+    doubled = {}
+    for bench in options.benches:
+        path = Path(options.folder) / bench / "spec" / "values.csv"
+        if not path.is_file():
+            sys.exit(f"wire2x: no run of {bench} with doubled wires ({path})")
+        found = read_values(path)
+        if not found:
+            sys.exit(f"wire2x: {path} holds no value")
+        doubled.update(found)
+    print(f"wire2x: {len(base)} values at 0.15 fF, {len(doubled)} at 0.3 fF from {len(options.benches)} benches")
+
+    lines = compare(rows, base, doubled)
+    Path(options.output).write_text(markdown(lines, options.base_run, options.doubled_run))
+    if options.rst:
+        Path(options.rst).write_text(rst(lines, options.base_run, options.doubled_run))
+    for line in lines:
+        if line["note"]:
+            print(f"wire2x: {line['row']} at {line['where']}: {line['note']}")
+    failed = misses(lines)
+    print(f"wire2x: rows missed or without a value with doubled wires: {', '.join(failed) or 'none'}")
+    print(f"wire2x: table written to {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
