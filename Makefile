@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables spur-corners $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -73,6 +73,12 @@ logic-hot: $(VENV)/done
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# reference spur at every corner for the datasheet; the row holds at ss alone
+spur-corners: $(VENV)/done
+	for corner in ss_0p665v_125c tt_0p70v_25c ff_0p735v_m40c; do \
+		$(SIM) spur --corner $$corner --out build/spur_$$corner | tee build/spur_$$corner.txt || exit 1; \
+	done
 
 # design-review benches at the typical corner, one at a time
 review: $(REVIEW_BENCHES)

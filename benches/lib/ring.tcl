@@ -219,8 +219,9 @@ proc ring::run {deck columns loads name points unit allow_dead} {
 
 # Solve the parked circuit at 25 C and return its node levels as nodesets. From
 # an all-zero guess the operating point fails at -40 C at some corners, while
-# from these levels it converges; a nodeset only sets the first guess.
-proc ring::levels {deck params name} {
+# from these levels it converges; a nodeset only sets the first guess. The
+# named node must be among the levels.
+proc ring::levels {deck params name {node o1p}} {
     set log [spice::run_deck $deck "$params.temp 25\n.control\nop\nprint all\nquit\n.endc\n" ${name}_levels]
     set nodeset ""
     foreach line [split $log "\n"] {
@@ -228,7 +229,7 @@ proc ring::levels {deck params name} {
             append nodeset ".nodeset v($node)=$level\n"
         }
     }
-    if {![string match "*v(o1p)=*" $nodeset]} {
+    if {![string match "*v($node)=*" $nodeset]} {
         error "ring: no parked levels in the log of ${name}_levels"
     }
     return $nodeset
