@@ -10,19 +10,6 @@ set ratio 12
 set target [expr {$ratio * 250e6}]
 set started [clock milliseconds]
 
-# Run a measurement and return its figures, passing progress lines on
-proc measured {arguments {module measure.waveform}} {
-    set figures [dict create]
-    foreach line [split [exec python3 -m $module {*}$arguments] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } else {
-            puts $line
-        }
-    }
-    return $figures
-}
-
 # Read the window from the bias
 lassign [loop::references] vlo vref vhi
 set points [list $vlo $vref $vhi]
@@ -101,7 +88,7 @@ if {$first > $enable - 0.1e-9} {
 }
 
 # Report the hold
-set hold [measured [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --release $request --run transistor_hold]]
+set hold [spice::measured measure.waveform [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --release $request --run transistor_hold]]
 puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, pump on from the first pair of edges)"
 foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
     spice::figure $name [dict get $hold $name]
@@ -127,7 +114,7 @@ set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
 set settle_wave [file join $folder settle.txt]
 spice::run settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
     $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
-set settle [measured [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
+set settle [spice::measured measure.waveform [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
 spice::figure static_offset_ps [dict get $settle static_offset_ps]
 spice::figure start_error_ps [dict get $settle start_error_ps]
@@ -135,12 +122,12 @@ spice::figure start_error_ps [dict get $settle start_error_ps]
 # Compare the model with run transistor_hold, cycle by cycle, on the shifted curve from the hold's own preset,
 # with the untrimmed pump currents, the filter and the static offset that run settle ends on
 spice::run_deck model_filter.sp ""
-set passives [measured [list filter $folder] measure.blocks]
+set passives [spice::measured measure.blocks [list filter $folder]]
 set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
     [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
 set static [expr {[dict get $settle static_offset_ps] * 1e-12}]
-set agreement [measured [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --trim $trim --vstart $held \
-    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --offset=$static] model.step]
+set agreement [spice::measured model.step [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --trim $trim --vstart $held \
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --offset=$static]]
 puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' from its first cycle with the pump on"
 spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]
 

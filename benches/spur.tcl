@@ -38,19 +38,6 @@ set search_cycles {2 2}
 set lock_cycles {3 3}
 set harmonics 5
 
-# Run a measurement and return its figures, passing progress lines on
-proc measured {arguments} {
-    set figures [dict create]
-    foreach line [split [exec python3 -m measure.spur {*}$arguments] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } else {
-            puts $line
-        }
-    }
-    return $figures
-}
-
 # Read the window from the bias
 lassign [loop::references] vlo vref vhi
 puts [format "spur: vlo %.4f V, vref %.4f V, vhi %.4f V at %s" $vlo $vref $vhi $corner]
@@ -144,7 +131,13 @@ proc ring_control {} {
         if {[regexp -nocase {^\.ends} $line]} {
             break
         }
+        if {[regexp {^(\*|$)} $line]} {
+            continue
+        }
         if {![regexp {^[NRC]\S*\s} $line]} {
+            if {![info exists cut]} {
+                error "spur: '$line' of vq_ring is no device, resistor or capacitor the cut can keep"
+            }
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
@@ -213,7 +206,7 @@ proc run_held {name params} {
         }
         if {[string match "*Transient op failed*" $message] && $nodesets eq ""} {
             puts "spur: $name found no initial point, so it starts again from the levels solved at 25 C"
-            set nodesets [ring::levels spur.sp $params ${name}_levels vref]
+            set nodesets [ring::levels spur.sp $params $name vref]
         } elseif {![string match "*Transient op failed*" $message] && [string match "*Timestep too small*" $message]
                 && [llength $steps] > 1} {
             puts "spur: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
@@ -232,10 +225,10 @@ for {set search 1} {$search <= $searches} {incr search} {
     lassign [window [expr {$search <= 2 ? $search_cycles : $lock_cycles}]] start stop cycles
     set wave [file join $folder spur_hold_$search.txt]
     run_held spur_hold_$search [held $delay $wave $stop]
-    set figures [measured [list drift $wave --vdd $vdd --stop $stop --start $start --cycles $cycles \
+    set figures [spice::measured measure.spur [list drift $wave --vdd $vdd --stop $stop --start $start --cycles $cycles \
         --c1 $c1 --c2 $c2]]
     set drift [expr {[dict get $figures charge_drift_uv] * 1e-6}]
-    lappend tried [list $delay $drift $search]
+    lappend tried [list $delay $drift]
     puts [format "spur: run spur_hold_%d, fb %+.3f ps after ref (%+.3f ps at the pins), the filter's charge drifts %+.4f uV a cycle" \
         $search [expr {$delay * 1e12}] [dict get $figures fb_delay_ps] [expr {$drift * 1e6}]]
 
@@ -262,7 +255,7 @@ puts [format "spur: lock held with fb %+.3f ps after ref, the next step would be
     [expr {$delay * 1e12}] [expr {$step * 1e12}]]
 
 # Take the ripple's harmonics and their sidebands from the last run
-set figures [measured [list spur $wave --vdd $vdd --stop $stop --start $start --cycles $cycles \
+set figures [spice::measured measure.spur [list spur $wave --vdd $vdd --stop $stop --start $start --cycles $cycles \
     --kvco $kvco --harmonics $harmonics]]
 puts "spur: the figures below come from run 'spur_hold_$search' (transistor detector, pump, fold, bias and filter, with the ring's control amplifier on vctrl) and Kvco from run 'spur_ring_$walk'"
 spice::figure band $band
@@ -277,6 +270,7 @@ spice::figure vctrl_drift_removed_uv [dict get $figures drift_uv]
 spice::figure lock_runs $search
 for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
     spice::figure ripple_${harmonic}_uv [dict get $figures ripple_${harmonic}_uv]
+    spice::figure spur_${harmonic}_dbc [dict get $figures spur_${harmonic}_dbc]
 }
 spice::figure worst_harmonic [dict get $figures worst_harmonic]
 puts [format "spur: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]

@@ -142,6 +142,20 @@ proc spice::value {output name} {
     return $value
 }
 
+# Run a Python measurement and return the figures it prints as a dict,
+# passing its other lines on as progress
+proc spice::measured {module arguments} {
+    set figures [dict create]
+    foreach line [split [exec python3 -m $module {*}$arguments] "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } else {
+            puts $line
+        }
+    }
+    return $figures
+}
+
 # Print a figure for signoff
 proc spice::figure {name value} {
     puts [format "%s = %.6g" $name $value]
