@@ -242,6 +242,11 @@ for {set search 1} {$search <= $searches} {incr search} {
         }
         set slope [expr {($drift - $last_drift) / ($delay - $last_delay)}]
     }
+    if {[llength $tried] == 2} {
+        set gain_ratio [expr {$slope * $capacitance / $icp}]
+        puts [format "spur: near lock the net charge moves %.4f fC a picosecond of delay, %.3f times Icp" \
+            [expr {$slope * $capacitance * 1e3}] $gain_ratio]
+    }
     set step [expr {-$drift / $slope}]
     if {$search > 2 && abs($step) < $delay_tolerance} {
         break
@@ -268,6 +273,7 @@ spice::figure fb_delay_pins_ps [dict get $figures fb_delay_ps]
 spice::figure charge_drift_uv [expr {$drift * 1e6}]
 spice::figure vctrl_drift_removed_uv [dict get $figures drift_uv]
 spice::figure lock_runs $search
+spice::figure charge_gain_ratio $gain_ratio
 for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
     spice::figure ripple_${harmonic}_uv [dict get $figures ripple_${harmonic}_uv]
     spice::figure spur_${harmonic}_dbc [dict get $figures spur_${harmonic}_dbc]

@@ -109,6 +109,9 @@ the row. tt and ff are given for the datasheet.
      - spur_ring_1, spur_hold_3
      - spur_ring_1, spur_hold_4
 
+With the wire loads doubled at ss (``--at cwire=0.3e-15``) the bench finds lock at +0.75 ps and gives
+−101.8 dBc (1.84 µV at 250 MHz, Kvco 2.196 GHz/V, run spur_hold_3).
+
 At lock the up and down pulses carry equal charge, and the ripple is the small difference of their shapes.
 The delay that balances the charge depends on the shape of fb's edge, so it need not equal the loop's static
 offset. At ss it is +0.34 ps here, against −2.3 ps in the loop bench's run settle, whose fb comes from the
@@ -117,6 +120,11 @@ The spur rises quickly with a static error of fb's delay. At ss, run spur_hold_1
 77.5 µV at 250 MHz over its cycles 2 and 3 (−69.4 dBc), and run spur_hold_2 (0.86 ps from lock) leaves 25.4 µV
 (−79.1 dBc), about 29 µV a picosecond. The stop at 0.05 ps therefore bounds the figure's own error to about 1.5 µV at the first harmonic.
 Note that the transient is noiseless, so the figure is the deterministic spur alone.
+
+Near lock the net charge moves by 1.32 to 1.33 times Icp for each picosecond of fb's delay (charge_gain_ratio,
+the secant through the first two held runs: 1.324 at ss, 1.318 at tt and 1.327 at ff). For phase errors of a
+few picoseconds the detector and pump therefore have about a third more gain than Icp alone gives. The held
+runs keep only ref, fb, vctrl and the filter node, so the cause inside the detector and pump is not traced here.
 
 Run time
 --------
@@ -129,9 +137,9 @@ Run time
      - held runs
      - whole bench
    * - ss_0p665v_125c
-     - 88 s
-     - 149 s (3 runs)
-     - 240 s
+     - 99 s
+     - 196 s (3 runs)
+     - 282 s
    * - tt_0p70v_25c
      - 86 s
      - 179 s (3 runs)
@@ -141,8 +149,8 @@ Run time
      - 299 s (4 runs) and a first attempt whose initial point failed
      - 461 s
 
-The machine was shared with other simulations, so a run can take longer. The same ss run at a busier time took
-295 s, of which 199 s were the held runs.
+The machine was shared with other simulations, so the time of a run varies with the load. Three ss runs that
+gave the same figures took 240 s, 282 s and 295 s.
 
 At ff_0p735v_m40c the held run's initial point fails from an all-zero guess, as the loop's does. The bench then
 solves the deck at 25 °C and starts every held run from those levels.
