@@ -116,10 +116,12 @@ At lock the up and down pulses carry equal charge, and the ripple is the small d
 The delay that balances the charge depends on the shape of fb's edge, so it need not equal the loop's static
 offset. At ss it is +0.34 ps here, against −2.3 ps in the loop bench's run settle, whose fb comes from the
 fitted divider.
+
 The spur rises quickly with a static error of fb's delay. At ss, run spur_hold_1 (2.64 ps from lock) leaves
 77.5 µV at 250 MHz over its cycles 2 and 3 (−69.4 dBc), and run spur_hold_2 (0.86 ps from lock) leaves 25.4 µV
-(−79.1 dBc), about 29 µV a picosecond. The stop at 0.05 ps therefore bounds the figure's own error to about 1.5 µV at the first harmonic.
-Note that the transient is noiseless, so the figure is the deterministic spur alone.
+(−79.1 dBc), about 29 µV a picosecond. The stop at 0.05 ps therefore bounds the figure's own error to about
+1.5 µV at the first harmonic. Note that the transient is noiseless, so the figure is the deterministic spur
+alone.
 
 Near lock the net charge moves by 1.32 to 1.33 times Icp for each picosecond of fb's delay (charge_gain_ratio,
 the secant through the first two held runs: 1.324 at ss, 1.318 at tt and 1.327 at ff). For phase errors of a
