@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables quad200 $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -70,6 +70,28 @@ logic-hot: $(VENV)/done
 	mkdir -p build/logic/hot
 	SIGNOFF_DIR=$(CURDIR)/build/logic/hot PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 		tclsh benches/logic.tcl tests/cases/bands_tt_0p70v_125c.json | tee build/logic-hot.txt
+
+# quad bench over many seeds outside CI, in chunks JOBS at a time
+QUAD200_CORNERS ?= tt_0p70v_25c ss_0p665v_125c
+QUAD200_SEEDS ?= 200
+QUAD200_CHUNK ?= 25
+JOBS ?= 8
+quad200: $(VENV)/done
+	rm -rf build/quad200 && mkdir -p build/quad200
+	for corner in $(QUAD200_CORNERS); do \
+		mkdir -p build/quad200/$$corner; \
+		for first in $$(seq 1 $(QUAD200_CHUNK) $(QUAD200_SEEDS)); do \
+			last=$$((first + $(QUAD200_CHUNK) - 1)); [ $$last -le $(QUAD200_SEEDS) ] || last=$(QUAD200_SEEDS); \
+			echo "$$corner $$first $$(seq -s, $$first $$last)"; \
+		done; \
+	done | xargs -P $(JOBS) -L 1 sh -c 'echo "quad200: $$0 seeds $$2"; \
+		QUAD_SEEDS=$$2 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) quad --corner $$0 \
+		--out build/quad200/$$0/chunk$$1 > build/quad200/$$0/chunk$$1.txt 2>&1; \
+		echo "quad200: $$0 seeds from $$1 ended with $$?"'
+	$(PYTHON) -m measure.quad report $(foreach corner,$(QUAD200_CORNERS),--group $(corner)=build/quad200/$(corner)) \
+		--title "Quadrature at 3.75 GHz over $(QUAD200_SEEDS) mismatch seeds (quad bench, schematic)" \
+		--run "make quad200: signoff sim $(CONFIG) quad --corner CORNER with QUAD_SEEDS in chunks of $(QUAD200_CHUNK), seeds 1 to $(QUAD200_SEEDS), $(JOBS) at once" \
+		--output build/quad200.md --plot doc/plots/quad200.png
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

@@ -1,10 +1,8 @@
 # Quadrature at 3.75 GHz without mismatch
-source benches/lib/spice.tcl
-source benches/lib/loop.tcl
+source benches/lib/quad.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
-set target 3.75e9
-set tolerance 0.002
+set target $quad::target
 set window [list 0.20 [expr {$vdd - 0.20}]]
 set settle 2.0e-9
 set cycles 4
@@ -12,6 +10,7 @@ set phases {ck0 ck90 ck180 ck270}
 set nodes {o1p o1n o2p o2n o3p o3n o4p o4n}
 set run_limit 12
 set runs 0
+set results [dict create]
 
 # Ring, bias and the eight buffers as in vq_pll, the ring woken from park at 0.1 ns
 proc circuit {band vctrl {enable "pwl(0 0 0.1n 0 0.12n {vdd})"}} {
@@ -49,11 +48,8 @@ Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
 
 # Run one transient and return the edge times of the four phases
 proc transient {band vctrl {period 0.5e-9}} {
-    global vdd settle cycles phases runs run_limit
+    global vdd settle cycles phases runs results
     incr runs
-    if {$runs > $run_limit} {
-        error "quadnom: no band and vctrl within $run_limit runs"
-    }
     set half [expr {$vdd / 2}]
     set body [circuit $band $vctrl]
 
@@ -84,57 +80,13 @@ proc transient {band vctrl {period 0.5e-9}} {
     dict set result period $period
     dict set result power [expr {-[spice::value $log buffer_current] * $vdd}]
     puts [format "quadnom: run %d, band %d, vctrl %.4f V, %.4f GHz" $runs $band $vctrl [expr {1e-9 / $period}]]
-    return $result
+    dict set results [list $band $vctrl] $result
+    return [expr {1.0 / $period}]
 }
 
-proc frequency {result} {
-    return [expr {1.0 / [dict get $result period]}]
-}
-
-proc clamp {value low high} {
-    return [expr {min(max($value, $low), $high)}]
-}
-
-# Find the band that puts the target nearest the window centre
-set centre [expr {([lindex $window 0] + [lindex $window 1]) / 2}]
-set band 16
-set result [transient $band $centre]
-set results [dict create $band $result]
-set next [clamp [expr {round($band * $target / [frequency $result])}] 1 31]
-while {![dict exists $results $next]} {
-    set last $band
-    set band $next
-    set result [transient $band $centre]
-    dict set results $band $result
-    set slope [expr {([frequency $result] - [frequency [dict get $results $last]]) / ($band - $last)}]
-    if {$slope <= 0} {
-        error "quadnom: frequency does not rise with the band code"
-    }
-
-    # Take the shorter of the secant and the proportional step, since f saturates in the top bands
-    set secant [expr {round($band + ($target - [frequency $result]) / $slope)}]
-    set proportional [expr {round($band * $target / [frequency $result])}]
-    set next [clamp [expr {abs($secant - $band) < abs($proportional - $band) ? $secant : $proportional}] 1 31]
-}
-set band $next
-set result [dict get $results $band]
-
-# Tune vctrl by secant steps, starting from a gain of 0.67 f per volt
-set vctrl $centre
-set slope [expr {0.67 * [frequency $result]}]
-while {abs([frequency $result] / $target - 1) > $tolerance} {
-    set wanted [expr {$vctrl + ($target - [frequency $result]) / $slope}]
-    if {$wanted < [lindex $window 0] || $wanted > [lindex $window 1]} {
-        error [format "quadnom: band %d needs vctrl %.3f V, outside the window" $band $wanted]
-    }
-    set last [frequency $result]
-    set result [transient $band $wanted [expr {1.3 / $target}]]
-    set slope [expr {([frequency $result] - $last) / ($wanted - $vctrl)}]
-    set vctrl $wanted
-    if {$slope <= 0} {
-        error "quadnom: frequency does not rise with vctrl in band $band"
-    }
-}
+# Find the band and vctrl of the target
+lassign [quad::search transient $window $run_limit 16] band vctrl
+set result [dict get $results [list $band $vctrl]]
 
 # Phase of each clock against ck0, averaged over the cycles
 set period [dict get $result period]

@@ -85,6 +85,25 @@ def phase_noise(table, output):
     print(f"plots: {output}")
 
 
+def quad_histogram(samples, title, output):
+    """Spacing and duty error of every seed, one histogram each, a colour a corner."""
+    figure, (spacing, duty) = plt.subplots(1, 2, figsize=(6, 3), dpi=100)
+    for corner, (phases, duties) in samples.items():
+        spacing.hist(phases, bins=20, alpha=0.6, label=corner)
+        duty.hist(duties, bins=20, alpha=0.6, label=corner)
+    spacing.set_xlabel("|spacing - 90| (deg)")
+    duty.set_xlabel("|duty - 50| (%)")
+    spacing.set_ylabel("seeds")
+    for axes in (spacing, duty):
+        axes.grid(True, alpha=0.3)
+    spacing.legend(fontsize=7)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    pathlib.Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"plots: {output}")
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "phase-noise":
         try:

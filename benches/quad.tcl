@@ -1,0 +1,129 @@
+# Quadrature at 3.75 GHz under threshold mismatch
+source benches/lib/quad.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set folder [spice::env SIGNOFF_DIR]
+set sigma 0.010
+set seeds {101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120}
+set window [list 0.20 [expr {$vdd - 0.20}]]
+set run_limit 8
+set start_band 18
+set cycles 2
+set period [expr {1.0 / $quad::target}]
+
+# Measure from 0.55 ns after the enable. The spacing of the cycle that opens 0.48 ns after
+# the enable is within 0.06 deg of its final value (tt, nominal and seeded), and the one
+# before it is 13 to 18 deg off, so this leaves 0.07 ns of margin.
+set settle 0.55e-9
+set stop [expr {$quad::enable + $settle + ($cycles + 2) * $period}]
+
+# Take another seed list from QUAD_SEEDS, to rerun a seed alone or to spread many over runs
+if {[info exists ::env(QUAD_SEEDS)]} {
+    set seeds [split [string trim [regsub -all {[\s,]+} $::env(QUAD_SEEDS) " "]] " "]
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 0} {
+            error "quad: QUAD_SEEDS holds '$seed', not a seed number"
+        }
+    }
+}
+if {[llength $seeds] == 0} {
+    error "quad: no seed to run"
+}
+puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor"
+puts [format "quad: each run wakes the ring at %.3f ns and measures %d cycles from %.3f ns to %.3f ns" \
+    [expr {$quad::enable * 1e9}] $cycles [expr {($quad::enable + $settle) * 1e9}] [expr {$stop * 1e9}]]
+
+# Check the offsets, then read the listed cells
+mismatch::check quad_check
+mismatch::read_cells [spice::env SIGNOFF_NETLIST]
+set nominal [quad::copies 0.0]
+
+# Solve the parked circuit at 25 C once for each band, as the first guess of every run
+set levels [dict create]
+proc nodeset {band vctrl} {
+    global levels nominal
+    if {![dict exists $levels $band]} {
+        dict set levels $band [ring::levels quad.sp [quad::params $band $vctrl $nominal] quad_b$band]
+    }
+    return [dict get $levels $band]
+}
+
+# Run the nominal circuit at one point, keeping its output
+set runs 0
+set points [dict create]
+proc nominal {band vctrl} {
+    global nominal stop cycles runs points
+    incr runs
+    set output [quad::run quad_point$runs [quad::params $band $vctrl $nominal] [nodeset $band $vctrl] $stop $cycles]
+    dict set points [list $band $vctrl] $output
+    set frequency [expr {[spice::value $output frequency_ghz] * 1e9}]
+    puts [format "quad: point run %d, band %d, vctrl %.4f V, %.4f GHz" $runs $band $vctrl [expr {$frequency * 1e-9}]]
+    return $frequency
+}
+
+# Find the band and control voltage of 3.75 GHz without mismatch
+lassign [quad::search nominal $window $run_limit $start_band] band vctrl frequency
+set output [dict get $points [list $band $vctrl]]
+set nominal_phase [spice::value $output phase_err_deg]
+set nominal_duty [spice::value $output duty_err_pct]
+puts [format "quad: band %d at vctrl %.4f V gives %.4f GHz; without mismatch the spacing error is %.4f deg, the duty error %.4f %%" \
+    $band $vctrl [expr {$frequency * 1e-9}] $nominal_phase $nominal_duty]
+
+# Run every seed
+set table [file join $folder quad_seeds.txt]
+set channel [open $table w]
+puts $channel "# seed phase_err_deg duty_err_pct"
+set failed {}
+foreach seed $seeds {
+    expr {srand($seed)}
+    set params [quad::params $band $vctrl [quad::copies $sigma]]
+
+    # Retry a seed that fails from the nominal levels once from its own 25 C levels
+    if {[catch {quad::run quad_seed$seed $params [nodeset $band $vctrl] $stop $cycles} output]} {
+        puts "quad: seed $seed stopped ($output), running it again from its own levels"
+        if {[catch {quad::run quad_seed$seed $params [ring::levels quad.sp $params quad_seed${seed}] $stop $cycles} output]} {
+            puts "quad: seed $seed failed: $output"
+            lappend failed $seed
+            continue
+        }
+    }
+
+    set spacings {}
+    foreach pair {ck0_ck90 ck90_ck180 ck180_ck270 ck270_ck0} {
+        lappend spacings [format %.3f [spice::value $output spacing_${pair}_deg]]
+    }
+    set duties {}
+    foreach clock {ck0 ck90 ck180 ck270} {
+        lappend duties [format %.3f [spice::value $output duty_${clock}_pct]]
+    }
+    set phase_error [spice::value $output phase_err_deg]
+    set duty_error [spice::value $output duty_err_pct]
+    puts [format "quad: seed %d, %.4f GHz, spacings %s deg, duty %s %%, errors %.3f deg and %.3f %%" $seed \
+        [spice::value $output frequency_ghz] [join $spacings " / "] [join $duties " / "] $phase_error $duty_error]
+    puts $channel "$seed $phase_error $duty_error"
+    flush $channel
+}
+close $channel
+
+# A seed that could not run fails the bench, after every other seed has been reported
+if {[llength $failed] > 0} {
+    error "quad: seeds [join $failed {, }] failed"
+}
+
+# Take the worst over seeds and phases
+set worst [exec python3 -m measure.quad worst $table]
+set phase_seed [spice::value $worst phase_err_seed]
+set duty_seed [spice::value $worst duty_err_seed]
+puts "quad: worst spacing at seed $phase_seed, worst duty at seed $duty_seed (rerun alone with QUAD_SEEDS=$phase_seed)"
+
+spice::figure phase_err_deg [spice::value $worst phase_err_deg]
+spice::figure duty_err_pct [spice::value $worst duty_err_pct]
+spice::figure phase_err_seed $phase_seed
+spice::figure duty_err_seed $duty_seed
+spice::figure seeds [llength $seeds]
+spice::figure sigma_mv [expr {$sigma * 1e3}]
+spice::figure band $band
+spice::figure vctrl_v $vctrl
+spice::figure freq_ghz [expr {$frequency * 1e-9}]
+spice::figure nominal_phase_err_deg $nominal_phase
+spice::figure nominal_duty_err_pct $nominal_duty
