@@ -11,10 +11,12 @@ set start_band 18
 set cycles 2
 set period [expr {1.0 / $quad::target}]
 
-# Measure from 0.55 ns after the enable. The spacing of the cycle that opens 0.48 ns after
-# the enable is within 0.06 deg of its final value (tt, nominal and seeded), and the one
-# before it is 13 to 18 deg off, so this leaves 0.07 ns of margin.
-set settle 0.55e-9
+# Measure from 0.75 ns after the enable, so that the first measured cycle is the third
+# after the wake or a later one. The third cycle opened 0.75 to 0.83 ns after the enable
+# in every run of the settling study and came within 0.03 deg and 0.01 % of the settled
+# values, while the second, at 0.48 to 0.55 ns, was up to 0.24 deg (4 %) off. The
+# margin is 0.2 ns over the latest second cycle seen.
+set settle 0.75e-9
 set stop [expr {$quad::enable + $settle + ($cycles + 2) * $period}]
 
 # Take another seed list from QUAD_SEEDS, to rerun a seed alone or to spread many over runs
@@ -29,7 +31,13 @@ if {[info exists ::env(QUAD_SEEDS)]} {
 if {[llength $seeds] == 0} {
     error "quad: no seed to run"
 }
-puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor"
+
+# Take the cells that receive offsets from QUAD_CELLS, to find one block's share
+set cells {vq_bias vq_ring vq_cml2cmos}
+if {[info exists ::env(QUAD_CELLS)]} {
+    set cells [split [string trim [regsub -all {[\s,]+} $::env(QUAD_CELLS) " "]] " "]
+}
+puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor of [join $cells {, }]"
 puts [format "quad: each run wakes the ring at %.3f ns and measures %d cycles from %.3f ns to %.3f ns" \
     [expr {$quad::enable * 1e9}] $cycles [expr {($quad::enable + $settle) * 1e9}] [expr {$stop * 1e9}]]
 
@@ -76,7 +84,7 @@ puts $channel "# seed phase_err_deg duty_err_pct"
 set failed {}
 foreach seed $seeds {
     expr {srand($seed)}
-    set params [quad::params $band $vctrl [quad::copies $sigma]]
+    set params [quad::params $band $vctrl [quad::copies $sigma $cells]]
 
     # Retry a seed that fails from the nominal levels once from its own 25 C levels
     if {[catch {quad::run quad_seed$seed $params [nodeset $band $vctrl] $stop $cycles} output]} {

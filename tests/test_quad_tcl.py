@@ -79,3 +79,26 @@ def test_copies_offset_every_cell(tmp_path):
     zero = re.compile(r"delvtrand=-?0\.000000\b")
     assert len(zero.findall(seeded)) == 0
     assert len(zero.findall(nominal)) == 10
+
+
+def test_copies_of_one_block_share_the_draws(tmp_path):
+    print("quad: offsets on the ring alone match the ring's offsets of the whole draw")
+    cells = tmp_path / "cells.sp"
+    cells.write_text("".join(f".subckt {cell} a b\nN1 a b 0 0 nmos_lvt l=20n nfin=1\n.ends\n"
+                             for cell in ("vq_bias", "vq_ring", "vq_cml2cmos")))
+    script = (f"mismatch::read_cells {cells}\nexpr {{srand(7)}}\nputs [quad::copies 0.010]\nputs split\n"
+              "expr {srand(7)}\nputs [quad::copies 0.010 vq_ring]\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    whole, ring = result.stdout.split("split")
+    offsets = re.compile(r"\.subckt (\S+).*?delvtrand=(-?[\d.]+)", re.S)
+    whole, ring = dict(offsets.findall(whole)), dict(offsets.findall(ring))
+    assert ring["vq_ring_quad"] == whole["vq_ring_quad"] != "0.000000"
+    assert abs(float(ring["vq_bias_quad"])) == 0.0
+    assert abs(float(ring["vq_cml2cmos_ck0"])) == 0.0
+
+
+def test_copies_reject_an_unknown_cell(tmp_path):
+    result = tcl("quad::copies 0.010 nokit_cell\n", tmp_path)
+    assert result.returncode != 0
+    assert "nokit_cell" in result.stderr

@@ -14,21 +14,24 @@ namespace eval quad {
 }
 
 # Copies of the bias, the ring and every buffer for one sample, named as
-# benches/quad.sp instances them; a deviation of 0 gives the nominal circuit
-proc quad::copies {deviation} {
+# benches/quad.sp instances them. Only the listed cells take the deviation and
+# the rest get zero offsets from the same draws, so one block's share of a seed
+# can be run alone; a deviation of 0 gives the nominal circuit.
+proc quad::copies {deviation {cells {vq_bias vq_ring vq_cml2cmos}}} {
     variable buffers
-    mismatch::clear
-    mismatch::spread vq_bias quad $deviation
-    mismatch::spread vq_ring quad $deviation
-    foreach buffer $buffers {
-        mismatch::spread vq_cml2cmos $buffer $deviation
+    foreach cell $cells {
+        if {$cell ni {vq_bias vq_ring vq_cml2cmos}} {
+            error "quad: $cell is not vq_bias, vq_ring or vq_cml2cmos"
+        }
     }
-    if {$deviation > 0} {
-        set devices [mismatch::counts]
-        foreach cell {vq_bias vq_ring vq_cml2cmos} {
-            if {![dict exists $devices $cell] || [dict get $devices $cell] == 0} {
-                error "quad: no transistor of $cell received an offset"
-            }
+    mismatch::clear
+    foreach {cell tag} [concat {vq_bias quad vq_ring quad} [concat {*}[lmap buffer $buffers {list vq_cml2cmos $buffer}]]] {
+        mismatch::spread $cell $tag [expr {$cell in $cells ? $deviation : 0.0}]
+    }
+    set devices [mismatch::counts]
+    foreach cell {vq_bias vq_ring vq_cml2cmos} {
+        if {![dict exists $devices $cell] || [dict get $devices $cell] == 0} {
+            error "quad: no transistor of $cell in the netlist"
         }
     }
     return [mismatch::text]
