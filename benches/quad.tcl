@@ -17,7 +17,11 @@ set period [expr {1.0 / $quad::target}]
 # values, while the second, at 0.48 to 0.55 ns, was up to 0.24 deg (4 %) off. The
 # margin is 0.2 ns over the latest second cycle seen.
 set settle 0.75e-9
-set stop [expr {$quad::enable + $settle + ($cycles + 2) * $period}]
+set start [expr {$quad::enable + $settle}]
+
+# Stop two periods after the measured cycles, so that ck270 finishes its last cycle in a
+# seed up to 17 % slower than the target; a slower seed is run again with a longer tail
+set stop [expr {$start + ($cycles + 2) * $period}]
 
 # Take another seed list from QUAD_SEEDS, to rerun a seed alone or to spread many over runs
 if {[info exists ::env(QUAD_SEEDS)]} {
@@ -39,7 +43,7 @@ if {[info exists ::env(QUAD_CELLS)]} {
 }
 puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor of [join $cells {, }]"
 puts [format "quad: each run wakes the ring at %.3f ns and measures %d cycles from %.3f ns to %.3f ns" \
-    [expr {$quad::enable * 1e9}] $cycles [expr {($quad::enable + $settle) * 1e9}] [expr {$stop * 1e9}]]
+    [expr {$quad::enable * 1e9}] $cycles [expr {$start * 1e9}] [expr {$stop * 1e9}]]
 
 # Check the offsets, then read the listed cells
 mismatch::check quad_check
@@ -56,13 +60,14 @@ proc nodeset {band vctrl} {
     return [dict get $levels $band]
 }
 
-# Run the nominal circuit at one point, keeping its output
+# Run the nominal circuit at one point, keeping its output. A point is timed over one
+# cycle, which leaves room for a band 40 % slower than the target.
 set runs 0
 set points [dict create]
 proc nominal {band vctrl} {
-    global nominal stop cycles runs points
+    global nominal start stop runs points
     incr runs
-    set output [quad::run quad_point$runs [quad::params $band $vctrl $nominal] [nodeset $band $vctrl] $stop $cycles]
+    set output [quad::run quad_point$runs [quad::params $band $vctrl $nominal] [nodeset $band $vctrl] $start $stop 1]
     dict set points [list $band $vctrl] $output
     set frequency [expr {[spice::value $output frequency_ghz] * 1e9}]
     puts [format "quad: point run %d, band %d, vctrl %.4f V, %.4f GHz" $runs $band $vctrl [expr {$frequency * 1e-9}]]
@@ -86,10 +91,12 @@ foreach seed $seeds {
     expr {srand($seed)}
     set params [quad::params $band $vctrl [quad::copies $sigma $cells]]
 
-    # Retry a seed that fails from the nominal levels once from its own 25 C levels
-    if {[catch {quad::run quad_seed$seed $params [nodeset $band $vctrl] $stop $cycles} output]} {
-        puts "quad: seed $seed stopped ($output), running it again from its own levels"
-        if {[catch {quad::run quad_seed$seed $params [ring::levels quad.sp $params quad_seed${seed}] $stop $cycles} output]} {
+    # Run a seed that fails again once, from its own 25 C levels and with two more periods
+    # of tail, which covers an operating point that fails and a seed too slow for the window
+    if {[catch {quad::run quad_seed$seed $params [nodeset $band $vctrl] $start $stop $cycles} output]} {
+        puts "quad: seed $seed stopped ($output), running it again from its own levels with a longer tail"
+        set levels [ring::levels quad.sp $params quad_seed$seed]
+        if {[catch {quad::run quad_seed$seed $params $levels $start [expr {$stop + 2 * $period}] $cycles} output]} {
             puts "quad: seed $seed failed: $output"
             lappend failed $seed
             continue

@@ -50,11 +50,9 @@ proc quad::params {band vctrl copies} {
 }
 
 # Run one sample from park to stop and return the spacing and duty output of
-# measure.quad over cycles periods that open two target periods before the stop.
-# The two periods of tail let ck270 finish its last cycle in a sample up to
-# 17 % slower than the target. A step too small at 2 ps retries at the ring
-# decks' smaller steps.
-proc quad::run {name params nodeset stop cycles} {
+# measure.quad over cycles periods of ck0 from start. A step too small at 2 ps
+# retries at the ring decks' smaller steps.
+proc quad::run {name params nodeset start stop cycles} {
     set vdd [spice::env SIGNOFF_VDD]
     set wave [file join [spice::env SIGNOFF_DIR] $name.txt]
     set stop [format %.4e $stop]
@@ -70,8 +68,6 @@ proc quad::run {name params nodeset stop cycles} {
         }
         puts "quad: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
-    set period [expr {1.0 / $quad::target}]
-    set start [expr {$stop - ($cycles + 2) * $period}]
     return [exec python3 -m measure.quad wave $wave --vdd $vdd --stop $stop --start $start --cycles $cycles]
 }
 
