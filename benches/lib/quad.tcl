@@ -11,6 +11,7 @@ namespace eval quad {
     variable target 3.75e9
     variable tolerance 0.002
     variable enable 20e-12
+    variable steps $ring::steps
 }
 
 # Copies of the bias, the ring and every buffer for one sample, named as
@@ -50,23 +51,27 @@ proc quad::params {band vctrl copies} {
 }
 
 # Run one sample from park to stop and return the spacing and duty output of
-# measure.quad over cycles periods of ck0 from start. A step too small at 2 ps
-# retries at the ring decks' smaller steps.
+# measure.quad over cycles periods of ck0 from start. A run that stops with its
+# step too small at 2 ps is run again at the ring decks' smaller steps, and later
+# runs start from the step that worked, since the 2 ps runs stop at ff_0p735v_m40c.
 proc quad::run {name params nodeset start stop cycles} {
     set vdd [spice::env SIGNOFF_VDD]
     set wave [file join [spice::env SIGNOFF_DIR] $name.txt]
     set stop [format %.4e $stop]
     append params $nodeset
     append params ".control\nset quad_stop = $stop\nset quad_wave = $wave\n.endc\n"
-    foreach step $ring::steps {
+    variable steps
+    while 1 {
+        set step [lindex $steps 0]
         set failed [catch {spice::run_deck quad.sp "$params.control\nset quad_step = $step\n.endc\n" $name} message]
         if {!$failed} {
             break
         }
-        if {![string match "*Timestep too small*" $message] || $step eq [lindex $ring::steps end]} {
+        if {![string match "*Timestep too small*" $message] || [llength $steps] == 1} {
             error $message
         }
         puts "quad: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+        set steps [lrange $steps 1 end]
     }
     return [exec python3 -m measure.quad wave $wave --vdd $vdd --stop $stop --start $start --cycles $cycles]
 }
