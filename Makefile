@@ -75,6 +75,7 @@ logic-hot: $(VENV)/done
 QUAD200_CORNERS ?= tt_0p70v_25c ss_0p665v_125c
 QUAD200_SEEDS ?= 200
 QUAD200_CHUNK ?= 25
+QUAD200_PLOT ?= doc/plots/quad200.png
 JOBS ?= 8
 quad200: $(VENV)/done
 	rm -rf build/quad200 && mkdir -p build/quad200
@@ -87,11 +88,11 @@ quad200: $(VENV)/done
 	done | xargs -P $(JOBS) -L 1 sh -c 'echo "quad200: $$0 seeds $$2"; \
 		QUAD_SEEDS=$$2 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) quad --corner $$0 \
 		--out build/quad200/$$0/chunk$$1 > build/quad200/$$0/chunk$$1.txt 2>&1; \
-		echo "quad200: $$0 seeds from $$1 ended with $$?"'
+		echo "quad200: $$0 seeds from $$1, signoff sim exit status $$?"'
 	$(PYTHON) -m measure.quad report $(foreach corner,$(QUAD200_CORNERS),--group $(corner)=build/quad200/$(corner)) \
 		--title "Quadrature at 3.75 GHz over $(QUAD200_SEEDS) mismatch seeds (quad bench, schematic)" \
 		--run "make quad200: signoff sim $(CONFIG) quad --corner CORNER with QUAD_SEEDS in chunks of $(QUAD200_CHUNK), seeds 1 to $(QUAD200_SEEDS), $(JOBS) at once" \
-		--output build/quad200.md --plot doc/plots/quad200.png
+		--output build/quad200.md --plot $(QUAD200_PLOT)
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

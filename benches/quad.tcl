@@ -7,7 +7,12 @@ set sigma 0.010
 set seeds {101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120}
 set window [list 0.20 [expr {$vdd - 0.20}]]
 set run_limit 8
-set start_band 18
+
+# Start the band search where it ended on the current ring, which saves a run and a
+# levels solve at ss and ff; the search still measures its way from there
+set guesses {tt 18 ss 24 ff 14}
+set process [spice::env SIGNOFF_PROCESS]
+set start_band [expr {[dict exists $guesses $process] ? [dict get $guesses $process] : 16}]
 set cycles 2
 set period [expr {1.0 / $quad::target}]
 

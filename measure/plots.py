@@ -88,9 +88,11 @@ def phase_noise(table, output):
 def quad_histogram(samples, title, output):
     """Spacing and duty error of every seed, one histogram each, a colour a corner."""
     figure, (spacing, duty) = plt.subplots(1, 2, figsize=(6, 3), dpi=100)
+    phase_bins = np.histogram_bin_edges(np.concatenate([phases for phases, _ in samples.values()]), bins=20)
+    duty_bins = np.histogram_bin_edges(np.concatenate([duties for _, duties in samples.values()]), bins=20)
     for corner, (phases, duties) in samples.items():
-        spacing.hist(phases, bins=20, alpha=0.6, label=corner)
-        duty.hist(duties, bins=20, alpha=0.6, label=corner)
+        spacing.hist(phases, bins=phase_bins, alpha=0.6, label=corner)
+        duty.hist(duties, bins=duty_bins, alpha=0.6, label=corner)
     spacing.set_xlabel("|spacing - 90| (deg)")
     duty.set_xlabel("|duty - 50| (%)")
     spacing.set_ylabel("seeds")
