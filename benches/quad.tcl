@@ -97,11 +97,17 @@ foreach seed $seeds {
     set params [quad::params $band $vctrl [quad::copies $sigma $cells]]
 
     # Run a seed that fails again once, from its own 25 C levels and with two more periods
-    # of tail, which covers an operating point that fails and a seed too slow for the window
+    # of tail, which covers an operating point that fails and a seed too slow for the window.
+    # A clock that misses its edges within a period of ck0 has lost its phase, so it is not retried.
     if {[catch {quad::run quad_seed$seed $params [nodeset $band $vctrl] $start $stop $cycles} output]} {
+        if {[regexp {rises \d+ times} $output]} {
+            puts "quad: seed $seed failed: $output"
+            lappend failed $seed
+            continue
+        }
         puts "quad: seed $seed stopped ($output), running it again from its own levels with a longer tail"
-        set levels [ring::levels quad.sp $params quad_seed$seed]
-        if {[catch {quad::run quad_seed$seed $params $levels $start [expr {$stop + 2 * $period}] $cycles} output]} {
+        set own [ring::levels quad.sp $params quad_seed$seed]
+        if {[catch {quad::run quad_seed$seed $params $own $start [expr {$stop + 2 * $period}] $cycles} output]} {
             puts "quad: seed $seed failed: $output"
             lappend failed $seed
             continue
@@ -125,8 +131,14 @@ foreach seed $seeds {
 }
 close $channel
 
-# A seed that could not run fails the bench, after every other seed has been reported
+# A seed that could not be measured fails the bench, after the worst of the others is shown
 if {[llength $failed] > 0} {
+    if {[llength $failed] < [llength $seeds]} {
+        set worst [exec python3 -m measure.quad worst $table]
+        puts [format "quad: over the %d seeds measured, the worst errors are %.3f deg (seed %d) and %.3f %% (seed %d)" \
+            [expr {[llength $seeds] - [llength $failed]}] [spice::value $worst phase_err_deg] \
+            [spice::value $worst phase_err_seed] [spice::value $worst duty_err_pct] [spice::value $worst duty_err_seed]]
+    }
     error "quad: seeds [join $failed {, }] failed"
 }
 
