@@ -71,8 +71,9 @@ logic-hot: $(VENV)/done
 	SIGNOFF_DIR=$(CURDIR)/build/logic/hot PATH=$(CURDIR)/$(VENV)/bin:$$PATH \
 		tclsh benches/logic.tcl tests/cases/bands_tt_0p70v_125c.json | tee build/logic-hot.txt
 
-# quad bench over many seeds outside CI, in chunks JOBS at a time
-QUAD200_CORNERS ?= tt_0p70v_25c ss_0p665v_125c
+# quad bench over many seeds outside CI, in chunks JOBS at a time, at tt and at the
+# corner with the worst 20-seed figures (ff, where a seed also loses ck90)
+QUAD200_CORNERS ?= tt_0p70v_25c ff_0p735v_m40c
 QUAD200_SEEDS ?= 200
 QUAD200_CHUNK ?= 25
 QUAD200_PLOT ?= doc/plots/quad200.png

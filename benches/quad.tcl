@@ -18,8 +18,8 @@ set period [expr {1.0 / $quad::target}]
 
 # Measure from 0.75 ns after the enable, so that the first measured cycle is the third
 # after the wake or a later one. The third cycle opened 0.75 to 0.83 ns after the enable
-# in every run of the settling study and came within 0.03 deg and 0.01 % of the settled
-# values, while the second, at 0.48 to 0.55 ns, was up to 0.24 deg (4 %) off. The
+# in every run of the settling study and came within 0.03 deg and 0.03 % of the settled
+# values, while the second, at 0.48 to 0.55 ns, was up to 0.26 deg (5 %) off. The
 # margin is 0.2 ns over the latest second cycle seen.
 set settle 0.75e-9
 set start [expr {$quad::enable + $settle}]

@@ -1,0 +1,222 @@
+Quadrature under mismatch
+=========================
+
+The quad bench measures the spacing and duty cycle of ck0, ck90, ck180 and ck270 at 3.75 GHz with a threshold
+offset on every transistor of the bias, the ring and the eight buffers. Its figures quad.phase_err_deg and
+quad.duty_err_pct stand behind the rows phase_spacing and duty_cycle at tt_0p70v_25c, ss_0p665v_125c and
+ff_0p735v_m40c. Every figure on this page is from schematic simulation in ngspice.
+
+Circuit
+-------
+
+The deck benches/quad.sp holds vq_bias, vq_ring and the eight vq_cml2cmos buffers wired as in vq_pll, with the
+fold's input diode on the pump reference, as in the ring walk. ck0, ck90, ck180, ck270 and ckd each carry the
+loop decks' load (10 fF and one INVx2 input), and every local net carries its wire capacitance. The bench script
+benches/quad.tcl writes params.spice with the cell copies of one sample, the band and control sources and the
+enable. The deck runs by hand from a run folder, as its header describes.
+
+Each run starts from park. The operating point is solved with en low, so the bias and the RC-filtered tail
+reference of the ring start at their operating point, and en rises at 20 ps. The parked levels of the nominal
+circuit at 25 °C are passed as nodesets, because the operating point from an all-zero guess fails at −40 °C. The
+maximum step is 2 ps. A run that stops with its time step too small is repeated at 1.5 ps and then 1 ps, as in
+the ring bench.
+
+Operating point
+---------------
+
+The bench first finds, without mismatch, the band code and control voltage at which the ring runs within 0.2 %
+of 3.75 GHz. It steps the band code at the centre of the control window (0.20 V to vdd − 0.20 V), starting from
+the band found before for the process (18 at tt, 24 at ss and 14 at ff), and then tunes vctrl by secant steps. The search is shared with quadnom (benches/lib/quad.tcl) and
+fails after 8 runs. Every seed then runs at that band and control voltage.
+
+The control voltage is not retuned for each seed, so each seed runs at its own frequency, which the bench
+prints. The offsets move it a long way. Over the 20 seeds at tt it ranges from 3.02 GHz (seed 114) to
+3.96 GHz (seed 104). The ring's own offsets cause it, because with offsets on vq_ring alone seeds 101 and 111
+run at 3.48 and 3.46 GHz, while with offsets on vq_bias alone they stay within 0.1 % of the nominal frequency.
+A seed too slow for the measured window is run again with two more periods of tail.
+
+Mismatch
+--------
+
+The bench runs 20 fixed seeds, 101 to 120, which are a constant of the bench. For each seed, Tcl's generator is
+seeded and every transistor instance of vq_bias, vq_ring and the eight buffers gets its own delvtrand from a
+Gaussian of 10 mV sigma (benches/lib/mismatch.tcl). The cells are copied in a fixed order, so a seed gives the
+same offsets in every run. Before the seeds, a check confirms that delvtrand moves the drain current of a kit
+device.
+
+Measurement
+-----------
+
+The first measured period of ck0 opens at least 0.75 ns after the enable, and two periods are measured.
+measure/quad.py takes the crossings of vdd/2. In every period of ck0 each clock must rise exactly once and fall
+within a period of that edge, otherwise the wave is rejected. A clock's angle is the delay of its rising edge
+from ck0's, as a fraction of the period, averaged over the two periods. The spacings are taken in the named
+order (ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0), so a clock out of its place shows as an
+error near 180°. The duty cycle is the high time over ck0's period.
+
+For each seed the bench prints the frequency, the four spacings and the four duty cycles. The figures are the
+worst |spacing − 90°| and |duty − 50 %| over the phases and the seeds, and the bench names the seed of each so
+that you can run it again alone.
+
+The settling time comes from runs of 3 ns of the same deck at the search's point, measured cycle by cycle after
+the enable with ``python3 -m measure.quad settle``. In every run the third cycle after the wake came within 0.03°
+and 0.03 % of the settled values, while the second was up to 0.26° off. The first measured cycle is therefore the third or a later one, with 0.2 ns of margin over the latest
+second cycle seen.
+
+.. list-table:: Cycles after the enable (runs of 3 ns, schematic)
+   :header-rows: 1
+
+   * - run
+     - second cycle opens
+     - its spacing error
+     - third cycle opens
+     - its spacing error
+     - settled spacing error
+   * - tt, no mismatch
+     - 0.486 ns
+     - 0.107°
+     - 0.753 ns
+     - 0.050°
+     - 0.038° to 0.053°
+   * - tt, seed 101
+     - 0.478 ns
+     - 6.246°
+     - 0.765 ns
+     - 6.213°
+     - 6.205° to 6.250°
+   * - tt, seed 102
+     - 0.550 ns
+     - 10.317°
+     - 0.833 ns
+     - 10.116°
+     - 10.091° to 10.099°
+   * - ss, no mismatch
+     - 0.501 ns
+     - 0.231°
+     - 0.768 ns
+     - 0.045°
+     - 0.021° to 0.038°
+   * - ss, seed 103
+     - 0.533 ns
+     - 5.368°
+     - 0.818 ns
+     - 5.654°
+     - 5.588° to 5.630°
+
+Results
+-------
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - band, vctrl
+     - no mismatch
+     - phase_err_deg
+     - duty_err_pct
+     - seed frequencies
+   * - tt_0p70v_25c
+     - 18, 0.3901 V
+     - 0.021°, 0.125 %
+     - 20.46 (seed 111)
+     - 18.42 (seed 111)
+     - 3.02 to 3.96 GHz
+   * - ss_0p665v_125c
+     - 24, 0.3516 V
+     - 0.033°, 0.892 %
+     - 18.93 (seed 111)
+     - 15.69 (seed 111)
+     - 3.07 to 4.02 GHz
+   * - ff_0p735v_m40c
+     - 14, 0.3598 V
+     - 0.036°, 0.076 %
+     - not measured (44.68 over 19 seeds, seed 102)
+     - not measured (6.66 over 19 seeds, seed 102)
+     - 2.99 to 3.95 GHz
+
+Both rows are missed by a wide margin at tt and ss, and at ff the bench fails. Seed 111 is the worst at tt and ss. Its ck0 runs at a
+duty cycle of 31.6 % at tt, and its spacings are 79.4°, 69.5°, 101.5° and 109.6°. Only seed 117 meets both
+limits at tt (2.96° and 0.53 %). At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable
+and stays low, so that seed has no spacing and the bench fails there. Over the other 19 seeds the worst is
+seed 102, with spacings of 45.3°, 84.6°, 103.9° and 126.2°.
+
+Share of each block
+-------------------
+
+The runs below used the quad deck at the tt point (band 18, vctrl 0.3901 V) with the offsets of the seed on the
+named cells only, which is what QUAD_CELLS selects.
+
+.. list-table:: Spacing and duty error of one seed with the offsets on one block, tt_0p70v_25c, schematic
+   :header-rows: 1
+
+   * - offsets on
+     - seed 101
+     - seed 111
+   * - vq_bias only
+     - 0.036°, 0.033 %
+     - 0.031°, 0.063 %
+   * - vq_ring only
+     - 6.31°, 2.58 % (3.478 GHz)
+     - 35.94°, 15.14 % (3.461 GHz)
+   * - the eight vq_cml2cmos only
+     - 4.78°, 1.43 %
+     - 4.82°, 2.18 %
+   * - all three
+     - 6.23°, 2.07 % (3.485 GHz)
+     - 20.46°, 18.42 % (3.528 GHz)
+
+The ring takes most of the error. Its delay devices are one instance a band bit in each stage, with the width
+scaled by the bit's weight, so at band 18 each device of a stage is two instances and the one of bit 4 carries a
+whole 10 mV offset. The buffers repeat their edge devices 4 to 8 times and still give 4.8° alone, more than the
+3° that the row allows.
+
+Running it
+----------
+
+The bench runs through signoff, one corner at a time::
+
+   signoff sim signoff/vane_quad.toml quad --corner tt_0p70v_25c
+
+Two variables change what it runs, and CI sets neither. QUAD_SEEDS takes a list of seeds in place of the
+fixed 20, so you can rerun the worst seed alone (QUAD_SEEDS=111). QUAD_CELLS limits the offsets to some of
+vq_bias, vq_ring and vq_cml2cmos, with the same draws, which shows one block's share of a seed.
+
+``make quad200`` runs seeds 1 to 200 at each corner of QUAD200_CORNERS (tt_0p70v_25c and ff_0p735v_m40c, the
+corner with the worst 20-seed figures), in chunks of 25 seeds, with JOBS chunks at once (8 by default). It
+writes build/quad200.md with the worst figures and seeds, the failed seeds and any chunk that left no table,
+and the histogram doc/plots/quad200.png.
+
+Cost
+----
+
+Each seed is one transient of 1.84 ns (the enable at 20 ps, 0.75 ns of settling, two periods and two periods
+of tail) at a 2 ps maximum step. At ff_0p735v_m40c the 2 ps runs stop with the time step too small, so the bench
+runs there at 1.5 ps after the first stop. The search adds two or three runs of the same length and an operating
+point at 25 °C for each band it visits.
+
+.. list-table:: CPU of one ``signoff sim`` run of the bench (``/usr/bin/time``, user time), 8 cores shared with other runs
+   :header-rows: 1
+
+   * - corner
+     - whole run
+     - each seed
+     - search
+   * - tt_0p70v_25c
+     - 984 s
+     - 32 s to 58 s (45 s mean)
+     - 109 s (2 runs)
+   * - ss_0p665v_125c
+     - 983 s
+     - 31 s to 49 s (41 s mean)
+     - 184 s (3 runs)
+   * - ff_0p735v_m40c
+     - 1599 s
+     - 44 s to 118 s (63 s mean)
+     - 249 s (3 runs)
+
+A seed costs 22 s to 24 s of CPU a simulated nanosecond on the shared machine. It needs 1.84 ns because the
+settling takes 0.75 ns and because the offsets move a seed's frequency by up to 20 %, so the window must hold two
+whole periods of a slow seed. The runs above started the band search at band 18 at every corner. The bench now starts
+it from the band found for the process, which saves a run and an operating point at ss and ff. At ff the run
+above also spent 112 s on a retry of seed 111, which the bench now leaves out for a clock that misses its
+edges.
