@@ -126,7 +126,7 @@ kvco-tables: $(VENV)/done
 WIRE2X_BENCHES := ring model loop standby divspeed biasmc logic quad spur
 WIRE2X_BASE ?= build/signoff/vane_quad/spec/values.csv
 WIRE2X_BASE_RUN ?= the sign-off run in build/signoff/vane_quad
-JOBS ?= 2
+WIRE2X_JOBS ?= 2
 wire2x: $(VENV)/done $(WIRE2X_BENCHES:%=build/wire2x/%.done)
 	$(PYTHON) -m measure.wire2x $(WIRE2X_BASE) build/wire2x build/wire2x.md --rst build/wire2x.rst \
 		--base-run "$(WIRE2X_BASE_RUN)" --doubled-run "make wire2x (signoff sim BENCH --at cwire=0.3e-15)" \
@@ -135,7 +135,7 @@ wire2x: $(VENV)/done $(WIRE2X_BENCHES:%=build/wire2x/%.done)
 # a bench's run ends in a status file, so that a row missed with doubled wires is kept and reported
 build/wire2x/%.done: $(VENV)/done
 	mkdir -p build/wire2x
-	$(SIM) $* --at cwire=0.3e-15 -j $(JOBS) --out build/wire2x/$* > build/wire2x/$*.txt 2>&1; \
+	$(SIM) $* --at cwire=0.3e-15 -j $(WIRE2X_JOBS) --out build/wire2x/$* > build/wire2x/$*.txt 2>&1; \
 		echo "signoff sim exit status $$?" >> build/wire2x/$*.txt
 	test -f build/wire2x/$*/spec/values.csv
 	touch $@
