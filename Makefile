@@ -78,22 +78,23 @@ QUAD200_SEEDS ?= 200
 QUAD200_CHUNK ?= 25
 QUAD200_PLOT ?= doc/plots/quad200.png
 JOBS ?= 8
-quad200: $(VENV)/done
-	rm -rf build/quad200 && mkdir -p build/quad200
-	for corner in $(QUAD200_CORNERS); do \
-		mkdir -p build/quad200/$$corner; \
-		for first in $$(seq 1 $(QUAD200_CHUNK) $(QUAD200_SEEDS)); do \
-			last=$$((first + $(QUAD200_CHUNK) - 1)); [ $$last -le $(QUAD200_SEEDS) ] || last=$(QUAD200_SEEDS); \
-			echo "$$corner $$first $$(seq -s, $$first $$last)"; \
-		done; \
-	done | xargs -P $(JOBS) -L 1 sh -c 'echo "quad200: $$0 seeds $$2"; \
-		QUAD_SEEDS=$$2 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) quad --corner $$0 \
-		--out build/quad200/$$0/chunk$$1 > build/quad200/$$0/chunk$$1.txt 2>&1; \
-		echo "quad200: $$0 seeds from $$1, signoff sim exit status $$?"'
+quad200: $(VENV)/done $(QUAD200_CORNERS:%=build/quad200/%.done)
 	$(PYTHON) -m measure.quad report $(foreach corner,$(QUAD200_CORNERS),--group $(corner)=build/quad200/$(corner)) \
 		--title "Quadrature at 3.75 GHz over $(QUAD200_SEEDS) mismatch seeds (quad bench, schematic)" \
 		--run "make quad200: signoff sim $(CONFIG) quad --corner CORNER with QUAD_SEEDS in chunks of $(QUAD200_CHUNK), seeds 1 to $(QUAD200_SEEDS), $(JOBS) at once" \
 		--output build/quad200.md --plot $(QUAD200_PLOT)
+
+# one corner's seeds, so that a corner can run while another is set up
+build/quad200/%.done: $(VENV)/done
+	rm -rf build/quad200/$* && mkdir -p build/quad200/$*
+	for first in $$(seq 1 $(QUAD200_CHUNK) $(QUAD200_SEEDS)); do \
+		last=$$((first + $(QUAD200_CHUNK) - 1)); [ $$last -le $(QUAD200_SEEDS) ] || last=$(QUAD200_SEEDS); \
+		echo "$* $$first $$(seq -s, $$first $$last)"; \
+	done | xargs -P $(JOBS) -L 1 sh -c 'echo "quad200: $$0 seeds $$2"; \
+		QUAD_SEEDS=$$2 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) quad --corner $$0 \
+		--out build/quad200/$$0/chunk$$1 > build/quad200/$$0/chunk$$1.txt 2>&1; \
+		echo "quad200: $$0 seeds from $$1, signoff sim exit status $$?"'
+	touch $@
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
