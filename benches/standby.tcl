@@ -8,6 +8,7 @@ set folder [spice::env SIGNOFF_DIR]
 set seeds 20
 set sigma 0.010
 set stop 2e-9
+set step 20e-12
 set band 16
 set vctrl [expr {$vdd / 2}]
 set outputs {ck0 ck90 ck180 ck270 ckd dummy2 dummy4p dummy4n}
@@ -91,7 +92,7 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
 
     # Solve the seed at 25 C, then start the corner from there
     set nodeset [levels standby_${seed}_25c "$body$nominal.temp 25\n"]
-    append body "$nodeset.options method=trap\n.tran 2p $stop\n"
+    append body "$nodeset.options method=trap\n"
     foreach output $outputs {
         append body ".meas tran high_$output max v($output)\n.meas tran low_$output min v($output)\n"
     }
@@ -99,7 +100,18 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
         append body ".meas tran park_o${stage}p max v(o${stage}p)\n.meas tran park_o${stage}n min v(o${stage}n)\n"
     }
     append body ".meas tran buffer_current avg i(Vbuffers)\n"
-    set log [spice::run standby_$seed $body]
+
+    # Bound the step at 20 ps, not 2 ps, because every node of a parked seed is static.
+    # A ring that starts to run stops such a run with "timestep too small", so the seed
+    # is then run again at 2 ps and judged from that run.
+    set transient [format ".tran 2p %g 0 %gp\n" $stop [expr {$step * 1e12}]]
+    if {[catch {spice::run standby_$seed $body$transient} log]} {
+        if {![string match "*Timestep too small*" $log]} {
+            error $log
+        }
+        puts [format "standby: seed %d stopped at a %g ps step, rerun at 2 ps" $seed [expr {$step * 1e12}]]
+        set log [spice::run standby_${seed}_fine "$body.tran 2p $stop\n"]
+    }
 
     set moved {}
     set seed_worst 0.0

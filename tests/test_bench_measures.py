@@ -584,9 +584,11 @@ OUTPUTS = ["ck0", "ck90", "ck180", "ck270", "ckd", "dummy2", "dummy4p", "dummy4n
 MISMATCH = "source benches/lib/spice.tcl\nsource benches/lib/mismatch.tcl\n"
 
 
-def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None):
+def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None, stopped=None):
     """Every output parked, low ones within 2 mV and high ones within 5 mV of
-    their rail, except the (high, low) levels moved by seed and output."""
+    their rail, except the (high, low) levels moved by seed and output. A seed
+    in stopped ends its first run with the given line and gives its levels in a
+    second run."""
     logs = {"standby_check": log({"current_ratio": ratio}),
             "standby_nominal_25c": log({node: 0.35 for node in ("o1p", "o1n", "o4p", "o4n", "ck0")})}
     for seed in range(1, 21):
@@ -603,6 +605,9 @@ def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None):
         if drop and drop[0] == seed:
             text = re.sub(rf"^{drop[1]} = .*\n", "", text, flags=re.M)
         logs[f"standby_{seed}"] = text
+        if seed in (stopped or {}):
+            logs[f"standby_{seed}"] = stopped[seed]
+            logs[f"standby_{seed}_fine"] = text
     given(tmp_path, logs)
     return bench("standby", tmp_path)
 
@@ -655,6 +660,30 @@ def test_mismatch_gaussian_has_unit_sigma(tmp_path):
     mean, sigma = (float(value) for value in call(script, tmp_path).split())
     assert abs(mean) < 0.03
     assert sigma == pytest.approx(1.0, abs=0.03)
+
+
+STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = 1.36e-09, timestep = 2.5e-23: trouble with node "xbias.enb"\n'
+
+
+def test_standby_judges_a_stopped_seed_from_its_rerun(tmp_path):
+    done = standby(tmp_path, {(7, "ck90"): (0.3, -0.001)}, stopped={7: STOPPED})
+    found = figures(done)
+    assert found["unparked_outputs"] == 1
+    assert found["parked_worst_mv"] == pytest.approx(300)
+    assert "seed 7 stopped at a 20 ps step, rerun at 2 ps" in done.stdout
+    assert done.stdout.count("rerun") == 1
+
+
+def test_standby_stopped_seed_parked_in_its_rerun(tmp_path):
+    found = figures(standby(tmp_path, stopped={12: STOPPED}))
+    assert found["unparked_outputs"] == 0
+    assert found["parked_worst_mv"] == pytest.approx(5)
+
+
+def test_standby_other_failure_is_not_rerun(tmp_path):
+    done = standby(tmp_path, stopped={4: "Error: unknown subckt: xring\n"})
+    fails(done, "standby_4 failed")
+    assert "rerun" not in done.stdout
 
 
 def test_standby_fails_when_delvtrand_does_nothing(tmp_path):
@@ -1037,22 +1066,65 @@ def test_divreset_missing_edge_fails(tmp_path):
     fails(divreset(tmp_path, "set given::drop 12,5\n"), "no value of second5")
 
 
-# fb rises 5 periods and 30 ps after the release, then every N periods
+# An ideal chain on the walk's own clock and ratio pins: released on the second
+# clock edge after the request, each fb edge 30 ps after the edge that launches
+# it, N sampled just after that edge, plus the extra periods given by fb edge number.
 DIVSPEED = r"""
 namespace eval given {
     variable extra {}
     variable current "chain_current = -2e-5\n"
+    variable stopped {}
+}
+proc given::level {points time} {
+    set level 0
+    foreach {at value} $points {
+        if {[string trimright $at p] * 1e-12 <= $time + 1e-15} {
+            set level $value
+        }
+    }
+    return [expr {$level > 0.35}]
 }
 proc fake {name body} {
-    regexp {divspeed_n(\d+)_(\w+)} $name -> ratio speed
-    set period [expr {1.0 / ($ratio * 250e6 * ($speed eq "fast" ? 1.3 : 1.0))}]
-    set time [expr {7.25 * $period + 30e-12}]
+    if {$name eq "divspeed_walk" && $given::stopped ne {}} {
+        return $given::stopped
+    }
+    regexp {Vclock source 0 pwl\(([^)]*)\)} $body -> clock
+    set edges {}
+    set points [split [regsub -all {\s+} [string trim $clock] " "] " "]
+    for {set index 0} {$index < [llength $points]} {incr index 8} {
+        lappend edges [expr {[string trimright [lindex $points $index] p] * 1e-12}]
+    }
+    foreach pin {p0 p1 p2} {
+        regexp "V$pin $pin 0 pwl\\((\[^)\]*)\\)" $body -> pins($pin)
+    }
+    regexp {Vrequest request 0 pwl\(\S+ \S+ \S+ \S+ (\S+)} $body -> request
+    set after 0
+    while {[lindex $edges $after] < $request} {
+        incr after
+    }
+    set edge [expr {$after + 1}]
+    set fb {}
+    while {1} {
+        set time [lindex $edges $edge]
+        set ratio 8
+        foreach pin {p0 p1 p2} weight {1 2 4} {
+            incr ratio [expr {$weight * [given::level $pins($pin) [expr {$time + 100e-12}]]}]
+        }
+        set next [expr {$edge + $ratio}]
+        set number [expr {[llength $fb] + 1}]
+        if {[dict exists $given::extra $number]} {
+            incr next [dict get $given::extra $number]
+        }
+        if {$next >= [llength $edges]} {
+            break
+        }
+        lappend fb [expr {[lindex $edges $next] + 30e-12}]
+        set edge $next
+    }
     set log ""
-    foreach edge {1 2 3 4} {
-        append log "fb$edge = $time\n"
-        set time [expr {$time + $ratio * $period}]
-        if {[dict exists $given::extra $name,$edge]} {
-            set time [expr {$time + [dict get $given::extra $name,$edge] * $period}]
+    foreach {- name count} [regexp -all -inline {\.meas tran (fb\d+) when v\(fb\)=\S+ rise=(\d+)} $body] {
+        if {$count <= [llength $fb]} {
+            append log "$name = [lindex $fb [expr {$count - 1}]]\n"
         }
     }
     return $log$given::current
@@ -1060,26 +1132,74 @@ proc fake {name body} {
 """
 
 
+def divspeed(tmp_path, settings=""):
+    return bench("divspeed", tmp_path, DIVSPEED + settings)
+
+
 def test_divspeed_counts_and_power(tmp_path):
-    done = bench("divspeed", tmp_path, DIVSPEED)
+    done = divspeed(tmp_path)
     found = figures(done)
     assert found["wrong_counts"] == 0
     assert found["div_runs"] == 10
     assert found["chain_power_uw"] == pytest.approx(14)
-    assert "N 15 at 4875 MHz counts 15 15 15" in done.stdout
+    assert "N 8 at 2000 MHz counts 8 8 8" in done.stdout
+    assert "N 12 at 3003 MHz counts 12 12 12" in done.stdout
+    assert "N 15 at 4878 MHz counts 15 15 15" in done.stdout
+    assert "WRONG" not in done.stdout
 
 
-@pytest.mark.parametrize("extra", [["divspeed_n8_nominal,1 1"], ["divspeed_n15_fast,3 -1"],
-                                   ["divspeed_n13_nominal,2 1", "divspeed_n14_fast,1 -1"]])
-def test_divspeed_counts_runs_with_a_wrong_count(tmp_path, extra):
-    settings = "".join(f"dict set given::extra {item}\n" for item in extra)
-    done = bench("divspeed", tmp_path, DIVSPEED + settings)
-    assert figures(done)["wrong_counts"] == len(extra)
-    assert done.stdout.count(" WRONG") == len(extra)
+def test_div_walk_sources(tmp_path):
+    script = "source benches/lib/spice.tcl\nsource benches/lib/div.tcl\n"
+    script += "puts [div::period 3e9]\nputs [div::period 2e9]\n"
+    script += "puts [div::clock {{0 500e-12} {500e-12 333e-12}}]\n"
+    script += "puts [div::pin 0 {{0 8} {18e-9 9} {30e-9 10} {42e-9 11}}]\nputs [div::pin 2 {{0 8} {18e-9 9}}]\n"
+    lines = call(script, tmp_path).splitlines()
+    assert float(lines[0]) == pytest.approx(333e-12)
+    assert float(lines[1]) == pytest.approx(500e-12)
+    assert lines[2] == "pwl(0p 0 15p 0.7 250p 0.7 265p 0 500p 0 515p 0.7 666p 0.7 681p 0)"
+    assert lines[3] == "pwl(0 0 18000p 0 18015p 0.7 30000p 0.7 30015p 0 42000p 0 42015p 0.7)"
+    assert lines[4] == "pwl(0 0)"
+
+
+def test_divspeed_deck_walks_every_case(tmp_path):
+    done = divspeed(tmp_path, "proc given::keep {name body} {}\n")
+    figures(done)
+
+
+@pytest.mark.parametrize("extra, wrong", [
+    ({"2": 1}, ["N 8 at 2000 MHz counts 9 8 8 WRONG"]),
+    ({"13": 1, "17": -1}, ["N 11 at 2755 MHz counts 11 11 12 WRONG", "N 13 at 3257 MHz counts 12 13 13 WRONG"]),
+    ({"31": -1}, ["N 15 at 4878 MHz counts 15 15 14 WRONG"]),
+    ({"29": -1}, ["N 15 at 4878 MHz counts 14 15 15 WRONG"]),
+])
+def test_divspeed_counts_cases_with_a_wrong_count(tmp_path, extra, wrong):
+    settings = "".join(f"dict set given::extra {edge} {periods}\n" for edge, periods in extra.items())
+    done = divspeed(tmp_path, settings)
+    for line in wrong:
+        assert line in done.stdout
+    assert figures(done)["wrong_counts"] == done.stdout.count(" WRONG") == len(wrong)
+
+
+def test_divspeed_reruns_a_stopped_walk_at_3_ps(tmp_path):
+    stopped = 'doAnalyses: TRAN:  Timestep too small; time = 3.55e-09, timestep = 6.25e-24: trouble with node "clock_pre"'
+    done = divspeed(tmp_path, "dict set given::extra 31 -1\nset given::stopped {%s}\n" % stopped)
+    assert "the walk stopped at a 4 ps step, rerun at 3 ps" in done.stdout
+    assert figures(done)["wrong_counts"] == 1
+
+
+def test_divspeed_other_failure_is_not_rerun(tmp_path):
+    done = divspeed(tmp_path, "set given::stopped {Error: unknown subckt: xchain}\n")
+    fails(done, "divspeed_walk failed")
+    assert "rerun" not in done.stdout
+
+
+def test_divspeed_missing_edge_fails(tmp_path):
+    fails(divspeed(tmp_path, "dict set given::extra 31 40\n"), "no value of fb31")
 
 
 def test_divspeed_missing_current_fails(tmp_path):
-    fails(bench("divspeed", tmp_path, DIVSPEED + "set given::current {}\n"), "no value of chain_current")
+    fails(divspeed(tmp_path, "set given::current {}\n"), "no value of chain_current")
+
 
 
 # ---- bias ----

@@ -27,20 +27,30 @@ proc div::code {ratio} {
 # product. fb drives a 2-fin inverter, the size of the detector's fb input.
 proc div::circuit {period ratio request} {
     set half [expr {$period / 2.0}]
+    set clock [format "pulse(0 {vdd} 0 15p 15p %.6gp %.6gp)" \
+        [expr {($half - 15e-12) * 1e12}] [expr {$period * 1e12}]]
+    set pins {}
+    foreach pin {p0 p1 p2} bit [div::code $ratio] {
+        lappend pins $pin [expr {$bit ? {{vdd}} : 0}]
+    }
+    return [div::drive $clock $pins $request]
+}
+
+# The same chain and drive with the clock source, ratio pin sources and request given
+proc div::drive {clock pins request} {
     set body "Vdd vdd 0 {vdd}\n"
     append body "Vchain vdd_chain 0 {vdd}\n"
 
     append body "\n* clock drive\n"
-    append body [format "Vclock source 0 pulse(0 {vdd} 0 15p 15p %.6gp %.6gp)\n" \
-        [expr {($half - 15e-12) * 1e12}] [expr {$period * 1e12}]]
+    append body "Vclock source 0 $clock\n"
     append body "Ndrive_a_n clock_pre source 0 0 nmos_lvt l=20n nfin=3\n"
     append body "Ndrive_a_p clock_pre source vdd vdd pmos_lvt l=20n nfin=4\n"
     append body "Ndrive_b_n ckd clock_pre 0 0 nmos_lvt l=20n nfin=12\n"
     append body "Ndrive_b_p ckd clock_pre vdd vdd pmos_lvt l=20n nfin=16\n"
 
     append body "\n* ratio pins and reset request\n"
-    foreach pin {p0 p1 p2} bit [div::code $ratio] {
-        append body "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]\n"
+    foreach {pin level} $pins {
+        append body "V$pin $pin 0 $level\n"
     }
     append body "Vrequest request 0 pwl($request)\n"
 
@@ -58,10 +68,13 @@ proc div::circuit {period ratio request} {
 
 # Transient from power-up with the chain held in reset
 #
-# Steps of 5 ps or more stop the solver at the clock drive's edges, so
-# the step is held at 3 ps, or 1/50 of a ckd period where that is shorter.
-proc div::transient {period stop} {
-    set step [expr {min($period / 50.0, 3e-12)}]
+# Steps of 5 ps or more stopped the solver at the clock drive's edges in
+# single-ratio runs, so the step is held at 3 ps, or 1/50 of a ckd period
+# where that is shorter, unless a step is given.
+proc div::transient {period stop {step {}}} {
+    if {$step eq {}} {
+        set step [expr {min($period / 50.0, 3e-12)}]
+    }
     return [format ".options method=trap\n.tran %.4gp %.6gn 0 %.4gp uic\n" \
         [expr {$step * 1e12}] [expr {$stop * 1e9}] [expr {$step * 1e12}]]
 }
@@ -93,4 +106,46 @@ proc div::periods {interval period} {
         return -1
     }
     return $whole
+}
+
+# Period of a frequency in whole picoseconds, rounded down so the clock is never slower
+proc div::period {frequency} {
+    return [expr {floor(1e12 / $frequency) * 1e-12}]
+}
+
+# PWL clock with 15 ps edges, from a list of {start period} cycles
+#
+# Every corner of the wave falls on a whole picosecond, because a PWL corner
+# at an odd fraction of one stopped a walk with "timestep too small".
+proc div::clock {cycles} {
+    set high [div::vdd]
+    set points {}
+    foreach cycle $cycles {
+        lassign $cycle start period
+        set fall [expr {$start + floor($period * 1e12 / 2.0) * 1e-12}]
+        foreach {time level} [list $start 0 [expr {$start + 15e-12}] $high $fall $high \
+                                  [expr {$fall + 15e-12}] 0] {
+            lappend points [format "%.0fp %s" [expr {$time * 1e12}] $level]
+        }
+    }
+    return "pwl([join $points " "])"
+}
+
+# PWL level of one ratio pin, from a list of {time ratio} switches, each a 15 ps ramp
+proc div::pin {bit switches} {
+    set high [div::vdd]
+    set points {}
+    set previous {}
+    foreach switch $switches {
+        lassign $switch time ratio
+        set level [expr {[lindex [div::code $ratio] $bit] ? $high : 0}]
+        if {$previous eq {}} {
+            lappend points 0 $level
+        } elseif {$level != $previous} {
+            lappend points [format %.0fp [expr {$time * 1e12}]] $previous \
+                [format %.0fp [expr {($time + 15e-12) * 1e12}]] $level
+        }
+        set previous $level
+    }
+    return "pwl([join $points " "])"
 }
