@@ -68,9 +68,9 @@ proc div::drive {clock pins request} {
 
 # Transient from power-up with the chain held in reset
 #
-# Steps of 5 ps or more stopped the solver at the clock drive's edges in
-# single-ratio runs, so the step is held at 3 ps, or 1/50 of a ckd period
-# where that is shorter, unless a step is given.
+# Steps of 4.5 ps or more stop the solver at the clock drive's first inverter
+# at some corners, so the step is held at 3 ps, or 1/50 of a ckd period where
+# that is shorter, unless a step is given.
 proc div::transient {period stop {step {}}} {
     if {$step eq {}} {
         set step [expr {min($period / 50.0, 3e-12)}]

@@ -228,6 +228,13 @@ the first guess, and the operating point is then solved without it. Seed 2 at tt
 settles within 1 mV of the same levels on every node from the all-zero guess and from the
 nodesets.
 
+The transient of each seed is bounded at a 20 ps step instead of the usual 2 ps, because every
+node of a parked seed is static. Seed 1 at tt_0p70v_25c gave the same output levels and buffer
+current within 1 nV and 0.2 nA at both steps, in 2.6 s of CPU instead of 26 s. A ring that
+starts to run does not pass at 20 ps. With the ring enabled, seed 1 stopped at 1.36 ns with
+"timestep too small" on the bias enable inverter, and at 2 ps its ck0 swung from −9 mV to
+709 mV. The bench therefore runs a seed that stops again at 2 ps and judges it from that run.
+
 .. list-table:: Schematic simulation, ``signoff sim signoff/vane_quad.toml standby --corner <corner>``
    :header-rows: 1
 
@@ -242,26 +249,27 @@ nodesets.
      - 70.0
      - 0.003
      - 702
-     - 536 s
+     - 105 s
    * - ss_0p665v_125c
      - 0
      - 66.4
      - 0.101
      - 575
-     - 596 s
+     - 96 s
    * - ff_0p735v_m40c
      - 0
      - 73.5
      - 0.0001
      - 890
-     - 542 s
+     - 89 s
 
-The run time is the CPU of one ``signoff sim`` command. The bench also prints the smallest split
-of the parked ring for each seed, which is the lowest gap between the n and p outputs of any
-stage over the run (o1n less o1p, and so on). It is not a figure. Every stage parks at full
-supply, with a split of 699 mV to 700 mV at tt_0p70v_25c, 655 mV to 660 mV at ss_0p665v_125c and
-735 mV at ff_0p735v_m40c over the seeds, because the park devices of vq_ring hold each o_p at vss
-and each o_n at vdd.
+The run time is the sum of the corner's ngspice runs, as ``python3 -m measure.runtime`` reads it
+from one ``signoff sim signoff/vane_quad.toml standby -j 1`` command that ran all three corners. No
+seed needed the rerun at 2 ps. The bench also prints the smallest split of the parked ring for each
+seed, which is the lowest gap between the n and p outputs of any stage over the run (o1n less o1p,
+and so on). It is not a figure. Every stage parks at full supply, with a split of 699 mV to 700 mV
+at tt_0p70v_25c, 655 mV to 660 mV at ss_0p665v_125c and 735 mV at ff_0p735v_m40c over the seeds,
+because the park devices of vq_ring hold each o_p at vss and each o_n at vdd.
 
 Note that the buffers keep their tail current in standby, because the bias stays on. The eight
 buffers draw 670 µA to 702 µA over the seeds at tt_0p70v_25c, 568 µA to 575 µA at ss_0p665v_125c
