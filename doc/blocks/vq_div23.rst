@@ -124,13 +124,14 @@ fb buffer                     1, then 3  light load on the last fout, then a 4-f
 Testbenches
 -----------
 
-Both benches drive ckd from an ideal pulse with 15 ps edges through two
-inverters. The second one copies the output stage of vq_cml2cmos (12 fins NMOS,
-16 fins PMOS), which drives ckd in the product. fb drives a 2-fin inverter, the
-size of the detector's fb input, and every bench net carries {cwire}. The
-transient starts from power-up (uic) with the request low, because the operating
-point of the latches fails gmin stepping and needs source stepping, which costs
-more than the power-up transient.
+Both benches drive ckd from an ideal source with 15 ps edges through two
+inverters (a pulse in divreset, a PWL wave in divspeed). The second one copies
+the output stage of vq_cml2cmos (12 fins NMOS, 16 fins PMOS), which drives ckd
+in the product. fb drives a 2-fin inverter, the size of the detector's fb input,
+and every bench net carries {cwire}. The transient starts from power-up (uic)
+with the request low, because the operating point of the latches fails gmin
+stepping and needs source stepping, which costs more than the power-up
+transient.
 
 divreset runs N = 12, 8 and 15 at 3 GHz. In each run the request is released at
 16 phases spread over one ckd period, one after another, and pulled low again
@@ -138,11 +139,21 @@ after the second fb edge. It prints release_wrong (the cases whose first fb edge
 or next period is wrong), release_cases and release_fb_delay_ps (the latest fb
 edge after its launching ckd edge).
 
-divspeed runs every N from 8 to 15 with ckd at N x 250 MHz, and N = 14 and 15 at
-1.3 x N x 250 MHz. It counts the ckd periods in three fb periods of each run and
-prints wrong_counts (runs with any wrong count), div_runs and chain_power_uw (the
-chain's own supply at N = 12 and 3 GHz). A first cell that misses the swallow at
-the top frequency shows up here as a count of 14 at N = 15.
+divspeed walks every N from 8 to 15 with ckd at N x 250 MHz, then N = 14 and
+15 at 1.3 x N x 250 MHz, in one transient. Each clock period is rounded down to
+a whole picosecond (333 ps for 3 GHz), so no case runs slower than its nominal
+frequency. After the release the first case counts three fb periods. Each later
+case takes over the clock period and the ratio pins on the ckd edge that
+launches the last counted fb edge of the case before, and counts the three fb
+periods that follow that edge. The cells sample p only after an fb edge, so
+every counted period belongs to one ratio and one clock period. The bench
+prints wrong_counts (cases with any wrong count), div_runs (cases walked) and
+chain_power_uw (the chain's own supply over the three counted periods of N = 12
+at 3 GHz). A first cell that misses the swallow at the top frequency shows up
+here as a count of 14 at N = 15.
+
+The walk runs at a 4 ps maximum step, which is 50 steps in the shortest period
+(205 ps). If it stops with "timestep too small", it is run again at 3 ps.
 
 You can run either one at one corner::
 
@@ -161,20 +172,26 @@ divreset  tt_0p70v_25c    release_wrong        0 of 48 cases         1094 s
 divreset  tt_0p70v_25c    release_fb_delay_ps  56.0
 divreset  ss_0p665v_125c  release_wrong        0 of 48 cases         985 s
 divreset  ss_0p665v_125c  release_fb_delay_ps  73.0
-divspeed  tt_0p70v_25c    wrong_counts         0 of 10 runs          633 s
+divspeed  tt_0p70v_25c    wrong_counts         0 of 10 cases         257 s
 divspeed  tt_0p70v_25c    chain_power_uw       8.5
-divspeed  ss_0p665v_125c  wrong_counts         0 of 10 runs          477 s
-divspeed  ss_0p665v_125c  chain_power_uw       7.7
-divspeed  ff_0p735v_m40c  wrong_counts         0 of 10 runs          421 s
+divspeed  ss_0p665v_125c  wrong_counts         0 of 10 cases         252 s
+divspeed  ss_0p665v_125c  chain_power_uw       7.8
+divspeed  ff_0p735v_m40c  wrong_counts         0 of 10 cases         178 s
 divspeed  ff_0p735v_m40c  chain_power_uw       10.1
 ========  ==============  ===================  ====================  ========
 
-The tt run of divspeed counted four fb periods a run, and the later runs three.
-The circuit was the same in every run. At every phase and ratio the first fb
-edge came N periods plus 56 ps (tt) or at most 73 ps (ss) after the release
-edge. The release edge was the second ckd rising edge after the request, except
-in the cases at ss where the request rose with a ckd edge and the third edge
-released the chain, which counted right as well.
+The divspeed rows come from one ``signoff sim signoff/vane_quad.toml divspeed -j
+2`` command, and its run time is the walk's own ngspice run, as ``python3 -m
+measure.runtime`` reads it. tt and ss ran side by side on a loaded machine, and
+the command took 620 s of user CPU for the three corners. No walk needed the
+rerun at 3 ps, and every counted fb period came within 0.3 ps of N clock
+periods.
+
+In divreset, at every phase and ratio the first fb edge came N periods plus 56
+ps (tt) or at most 73 ps (ss) after the release edge. The release edge was the
+second ckd rising edge after the request, except in the cases at ss where the
+request rose with a ckd edge and the third edge released the chain, which
+counted right as well.
 
 The chain power is the average current of its own supply, so it leaves out the
 charge that the ckd driver puts into the chain's clock input.
@@ -209,7 +226,17 @@ sets every latch before the release.
 
 The transient stopped with "Timestep too small" at the clock drive's first
 inverter when the maximum step was 5 ps or more, with trapezoidal and with Gear
-integration. The benches hold the step at 3 ps or less.
+integration. The benches hold the step at 3 ps or less, except the divspeed
+walk. In the walk a 6 ps step ran through at ss_0p665v_125c, stopped at 8.1 ns
+at tt_0p70v_25c and at 2.5 ns at ff_0p735v_m40c, and 5 ps and 4.5 ps stopped at
+ff_0p735v_m40c, all on clock_pre. At 5 and 6 ps, damped trapezoidal integration
+(xmu 0.1 to 0.45), Gear integration and a first inverter of twice the fins
+stopped there as well. The walk therefore runs at 4 ps, and at 3 ps if it stops.
+
+The first walk had its PWL corners at fractions of a picosecond (60348.3 ps at
+3 GHz) and stopped at one of them with "Timestep too small" on the request
+source. Every corner now falls on a whole picosecond, because each period is
+rounded down to one.
 
 Taking fb from the modout of the first cell needs a reset state in which the
 swallow latches of the second and third cells hold p, because no fixed reset
