@@ -250,6 +250,10 @@ At tt, edge times moved by under 2 ps between maximum steps of 1 ps and 6 ps,
 which is far below the half period at 4.875 GHz. The benches are meant for counts
 and not for delays.
 
-These were not run: divreset at ff, either bench with doubled wire loads
-or at the crossings of the corners, mismatch, and any estimate of the divider's
-noise.
+divspeed was also run with doubled wire loads (``--at cwire=0.3e-15``) at
+tt_0p70v_25c and ff_0p735v_m40c. Both walks ran through at 4 ps with no wrong
+count, and the chain drew 11.7 µW and 13.6 µW at 3 GHz.
+
+These were not run: divreset at ff, divreset with doubled wire loads, divspeed
+with doubled wire loads at ss, either bench at the crossings of the corners,
+mismatch, and any estimate of the divider's noise.
