@@ -73,7 +73,7 @@ foreach entry $plan {
 
 # Run the walk at 4 ps, 50 steps in the fastest period. Steps of 4.5 ps and more stopped
 # some corners at the clock drive with "timestep too small", so a walk that stops is run
-# again at the 3 ps of the single-ratio runs.
+# again at 3 ps, the step of divreset.
 if {[catch {spice::run divspeed_walk "$body[div::transient $shortest $stop 4e-12]" {vq_divchain}} log]} {
     if {![string match "*Timestep too small*" $log]} {
         error $log
