@@ -108,3 +108,35 @@ Jitter over the row
    reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left at 100 MHz
    comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
    references by about 1.2 would meet the row at about 0.3 mW more.
+
+Quadrature and spur benches
+---------------------------
+
+Quad seeds read before they settled
+   The quad bench first measured from 0.55 ns after the enable. Runs of 3 ns measured cycle by cycle showed that
+   the second cycle after the enable opens as late as 0.550 ns (seed 102 at tt) and can sit 0.26° off the settled
+   spacing, while the third comes within 0.03°. The first measured period now opens at least 0.75 ns after the
+   enable (doc/quad.rst).
+
+Slow seeds outran the window
+   The offsets move a seed's frequency by up to 20 % at the search's band and control voltage, so two periods of a
+   slow seed did not fit in a window sized for 3.75 GHz. Each run carries two periods of tail, and a seed that is
+   still too slow is run again with two more.
+
+Quad runs at ff stopped at 2 ps
+   At ff_0p735v_m40c the seed runs stop with the time step too small at a 2 ps maximum step. The bench runs there
+   at 1.5 ps after the first stop.
+
+ck90 lost at ff under mismatch
+   With seed 111 at ff_0p735v_m40c, ck90 stops toggling 0.57 ns after the enable and stays low, so the seed has no
+   spacing and the quad bench fails at that corner. The bench no longer retries a seed whose clock misses its
+   edges, since a longer run cannot bring the edges back.
+
+Spur search too slow to call lock
+   The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump
+   starts. It now takes the drift on the filter's charge voltage, which steps by exactly the pump's net charge each
+   cycle, and stops when the next step of fb's delay would be under 0.05 ps.
+
+Held spur run without an initial point at ff
+   At ff_0p735v_m40c the held run's initial point fails from an all-zero guess, as the loop's does. The spur bench
+   solves the deck at 25 °C and starts every held run from those levels.
