@@ -57,13 +57,15 @@ for {set step 1} {$step <= 12} {incr step} {
             foreach item [split $items ,] {
                 lappend points [split $item :]
             }
-            set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}]]
+            # The first walk's probes need all of its points, and any other walk keeps what it finished
+            set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}] {} 0 [expr {$name ne "ring_first"}]]
             if {$name eq "ring_first"} {
                 set wave [dict get $result wave]
                 set ends [dict get $result ends]
                 keep [exec python3 -m measure.walk wake $wave --stop [dict get $result stop] \
                     --enable [dict get $result enable] --ends [lindex $ends 0]]
-                keep [exec python3 -m measure.walk settle $wave --stop [dict get $result stop] --ends [join $ends ,]]
+                keep [exec python3 -m measure.walk settle $wave --stop [dict get $result stop] --ends [join $ends ,] \
+                    --enable [dict get $result enable]]
             }
         }
         isf {
@@ -76,7 +78,7 @@ for {set step 1} {$step <= 12} {incr step} {
             # Device noise at the same point, from bias points before the first kick, and the detector
             set positions [model::ring_noise $wave $stop [expr {[lindex $kicks 0] - 20e-12}] $band $vctrl $noise_grid]
             model::pump_noise $vctrl $code $noise_grid
-            keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,]]
+            keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,] --mirror]
             model::detector $vctrl $code
         }
         done {

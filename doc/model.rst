@@ -206,7 +206,8 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
        the ratio of code 7 to code 3; the preset switch's resistance; the hold leakage at 125 °C
    * - benches/model_walk.sp, first walk
      - band 10 at vref and vhi and band 11 at vhi; the ring's wake-up from park by en (the time until each
-       period stays within 1 % of the settled one) and its settling after a control and a band step
+       period stays within 1 % of the settled one) and its settling from park, after a control step and
+       after a band step
    * - model_walk.sp, corner walks
      - vref in the two bands around the estimate for every N from 8 to 15 (and one band beyond the lowest and
        the highest estimate while only band 10 is known), then five points across the window in each band that
@@ -216,7 +217,7 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
    * - benches/model_ringnoise.sp (tt)
-     - the common and differential noise currents of stage 1 at 12 points of the cycle
+     - the common and differential noise currents of stage 1 at 6 points of the first half of the cycle
    * - benches/model_pumpnoise.sp, benches/model_pfd.sp (tt)
      - the pump's noise current with both switches on, at the N = 12 code; the detector's reset pulse, its
        output edge's slope, and the noise of a copy of its output inverter settled before its edge
@@ -230,17 +231,26 @@ Each point is timed over its last period, after the ring has settled. Over the s
 at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
 starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and takes the time
 after each step from which the frequency over every two periods stays within 0.1 % of its final value
-(settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). The same probes, read at the
+(settle_control_ns and settle_band_ns), the same time from en for the first point (settle_park_ns), and the
+wake-up from park (wake_ns). The same probes, read at the
 tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps that many times the probe's
 (``settle:`` lines), since a linear response scales with its step. Later points dwell for the settling of
 the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
 control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
-5 ns. The first point of a walk dwells for the wake-up and the longer settling.
+5 ns. The first point of a walk dwells from the start of the run (en rises at 0.2 ns) for the first walk's own
+settling from park, or for as many periods of its own at 80 % of its band's frequency at vref where that band
+runs slower than band 10, and never longer than the wake-up and the longer step settling. A slower ring wakes
+over more time, and at ff band 7 at vlo needed half as long again as band 10 at vref.
 
-The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
-slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps, and a walk that stops so is
-run again at the next smaller step, down to 1 ps.
+The walks run at a 2 ps maximum step with KLU. A band step that flips more than one bit ramps its bits over
+100 ps. With 20 ps edges such steps stopped most 2 ps walks of the slice ring with "timestep too small" and
+those walks ran at 1.5 ps. A run of the ff window walk with every band step ramped over 100 ps ran through at
+2 ps in two thirds of the CPU of the 1.5 ps run, with every point within 1.8·10⁻⁴ of it. A single-bit step keeps its 20 ps edge, so the
+probes of the first walk are unchanged. A walk that still stops with its step too small keeps the points it
+finished before the stop, since ngspice writes the wave up to there, and the model asks for the rest in a new
+walk. That walk and every later one start at the next smaller step, down to 1 ps. The first walk and the
+kicked walk need all of their points, so they run again whole at the smaller step.
 
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
@@ -296,7 +306,10 @@ Lee ("A General Theory of Phase Noise in Electrical Oscillators", IEEE Journal o
 February 1998, Sections II and III). Each kick gives the phase advance per charge at its point of the cycle,
 taken from the edges before the kick and those from two periods after it. o1n sees o1p's sensitivity half a
 cycle later, so a stage's common noise current sees their sum and its differential current their difference.
-Those currents come from .noise with every ring node held at its level at 12 points of the cycle. Noise at a low
+Those currents come from .noise with every ring node held at its level at 12 points of the cycle. Half a cycle
+on, every node holds its complement's level, so .noise runs at the 6 points of the first half and each spectrum
+is repeated for the point half a cycle later. On a run at all 12 points the two halves agreed within
+1.4·10⁻⁴ and the jitter to four digits. Noise at a low
 offset reaches the phase through the mean of the sensitivity over the cycle, and white noise near the harmonics
 through the rest of its mean square. The four stages are taken as alike and uncorrelated.
 

@@ -88,8 +88,10 @@ def spectra(path, count):
     return frequencies, found
 
 
-def noise_lines(folder, positions):
-    """Noise lines of the ring's common and differential currents at its bias points, and of the pump."""
+def noise_lines(folder, positions, mirror=False):
+    """Noise lines of the ring's common and differential currents at its bias points, and of the pump.
+    With mirror, the bias points cover the first half of the cycle, and each spectrum is printed again
+    half a cycle later, where every ring node holds its complement's level."""
     folder = pathlib.Path(folder)
     frequencies, common = spectra(folder / "ringnoise_common.txt", len(positions))
     others = [spectra(folder / "ringnoise_differential.txt", len(positions)), spectra(folder / "pumpnoise.txt", 1)]
@@ -98,7 +100,10 @@ def noise_lines(folder, positions):
             raise MeasureError("the ring and pump noise are taken at different frequencies")
     lines = ["noise: frequencies: " + " ".join(f"{value:.6g}" for value in frequencies)]
     for name, densities in (("common", common), ("differential", others[0][1])):
-        for position, density in zip(positions, densities):
+        pairs = list(zip(positions, densities))
+        if mirror:
+            pairs += [(position + 0.5, density) for position, density in pairs]
+        for position, density in pairs:
             lines.append(f"noise: ring {name} at {position:.4f} of the cycle: " + " ".join(f"{value:.6g}" for value in density))
     lines.append("noise: pump on: " + " ".join(f"{value:.6g}" for value in others[1][1][0]))
     return lines
@@ -110,6 +115,7 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("--vref", type=float)
     parser.add_argument("--positions", default="", help="cycle positions of the ring's bias points, comma separated")
+    parser.add_argument("--mirror", action="store_true", help="the bias points cover half the cycle; repeat them half a cycle on")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "filter":
@@ -125,7 +131,9 @@ def main(argv=None):
                 raise MeasureError(f"positions '{arguments.positions}' are not numbers") from None
             if not positions or any(not math.isfinite(value) for value in positions):
                 raise MeasureError("noise needs the bias points' positions")
-            lines = noise_lines(arguments.folder, positions)
+            if arguments.mirror and max(positions) >= 0.5:
+                raise MeasureError("mirrored bias points must lie in the first half of the cycle")
+            lines = noise_lines(arguments.folder, positions, arguments.mirror)
     except MeasureError as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1

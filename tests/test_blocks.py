@@ -82,3 +82,22 @@ def test_spectra_split_and_square(tmp_path):
     assert lines[5] == "noise: pump on: 2.5e-23 2.5e-23 2.5e-23"
     with pytest.raises(MeasureError):
         blocks.noise_lines(tmp_path, [0.0, 0.3, 0.6])
+
+
+def test_mirrored_spectra_repeat_half_a_cycle_on(tmp_path):
+    frequencies = np.array([1e3, 1e6, 1e9])
+    for name, values in (("common", (1e-12, 2e-12)), ("differential", (3e-12, 4e-12))):
+        rows = np.concatenate([np.column_stack([frequencies, np.full(3, value)]) for value in values])
+        write(tmp_path / f"ringnoise_{name}.txt", rows)
+    write(tmp_path / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 5e-12)]))
+    lines = blocks.noise_lines(tmp_path, [0.0, 0.25], mirror=True)
+    assert lines[1:5] == ["noise: ring common at 0.0000 of the cycle: 1e-24 1e-24 1e-24",
+                          "noise: ring common at 0.2500 of the cycle: 4e-24 4e-24 4e-24",
+                          "noise: ring common at 0.5000 of the cycle: 1e-24 1e-24 1e-24",
+                          "noise: ring common at 0.7500 of the cycle: 4e-24 4e-24 4e-24"]
+    assert lines[8] == "noise: ring differential at 0.7500 of the cycle: 1.6e-23 1.6e-23 1.6e-23"
+    assert lines[9] == "noise: pump on: 2.5e-23 2.5e-23 2.5e-23"
+
+
+def test_mirrored_points_past_half_a_cycle_fail(tmp_path):
+    assert blocks.main(["noise", str(tmp_path), "--positions", "0.0,0.6", "--mirror"]) == 1

@@ -70,3 +70,66 @@ def test_pwl_steps_only_where_the_level_changes(tmp_path, times, levels, expecte
     done = tcl(f"puts [model::pwl {times} {levels}]", tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout.strip() == expected
+
+
+def test_pwl_takes_each_change_over_its_own_edge(tmp_path):
+    done = tcl("puts [model::pwl {0 1e-9 2e-9} {0 0.7 0} {20e-12 100e-12 20e-12}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == "pwl(0 0 1e-09 0 1.1e-09 0.7 2e-09 0.7 2.02e-09 0)"
+    done = tcl("puts [model::pwl {0 1e-9 2e-9} {0 0.7 0} {20e-12 20e-12 100e-12}]", tmp_path)
+    assert done.stdout.strip() == "pwl(0 0 1e-09 0 1.02e-09 0.7 2e-09 0.7 2.1e-09 0)"
+
+
+def stopped_walk(tmp_path, partial):
+    """A walk of three 2 ns points whose runs all stop with their step too small at 4.5 ns."""
+    import sys
+
+    import numpy as np
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BUFFER)
+    time = np.arange(0, 4.5e-9, 1e-12)
+    frequency = np.where(time < 2e-9, 2.5e9, 3.0e9)
+    phase = np.cumsum(frequency) * 1e-12
+    columns = []
+    for index in range(8):
+        stage, negative = divmod(index, 2)
+        columns += [time, 0.5 + 0.1 * np.sin(2 * np.pi * (phase - stage / 8 - (0.5 if negative else 0.0)))]
+    np.savetxt(tmp_path / "partial.txt", np.column_stack(columns))
+    script = f"""
+source benches/lib/ring.tcl
+set runs {{}}
+proc spice::run_deck {{deck params name}} {{
+    global runs
+    regexp {{walk_step = (\\S+)}} $params -> step
+    lappend runs $step
+    file copy -force {tmp_path / "partial.txt"} [file join [spice::env SIGNOFF_DIR] $name.txt]
+    error "spice: $name: doAnalyses: TRAN:  Timestep too small"
+}}
+set failed [catch {{model::walk stopped {{{{10 0.35 2e-9}} {{11 0.35 2e-9}} {{11 0.5 2e-9}}}} {{}} {{}} 0 {partial}}} result]
+puts "failed $failed runs $runs next $model::first_step"
+if {{!$failed}} {{
+    puts "frequencies [dict get $result frequencies] ends [dict get $result ends]"
+}}
+"""
+    environment = {"PATH": f"{pathlib.Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_VDD": "0.7",
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+    path = tmp_path / "script.tcl"
+    path.write_text("source benches/lib/spice.tcl\nsource benches/lib/model.tcl\n" + script)
+    return subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
+
+
+def test_partial_walk_keeps_the_points_finished_before_its_stop(tmp_path):
+    done = stopped_walk(tmp_path, 1)
+    assert done.returncode == 0, done.stderr
+    print(done.stdout)
+    assert "failed 0 runs 2p next 1" in done.stdout
+    frequencies = [float(value) for value in done.stdout.split("frequencies ")[1].split(" ends")[0].split()]
+    assert frequencies == pytest.approx([2.5e9, 3.0e9], rel=1e-3)
+    assert "ends 2e-9 4e-9" in done.stdout
+    assert "keeping the 2 points finished before" in done.stdout
+
+
+def test_whole_walk_that_stops_at_every_step_fails(tmp_path):
+    done = stopped_walk(tmp_path, 0)
+    assert "failed 1 runs 2p 1.5p 1p" in done.stdout, done.stdout + done.stderr

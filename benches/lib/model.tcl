@@ -2,6 +2,11 @@
 
 namespace eval model {
     variable edge 20e-12
+    # Band steps that flip several bits ramp over 100 ps. With 20 ps edges they stopped
+    # most 2 ps walks with their step too small, and such walks had to run at 1.5 ps.
+    variable band_edge 100e-12
+    # Index of the maximum step in ring::steps that the next walk starts at
+    variable first_step 0
     variable measured {}
 }
 
@@ -105,14 +110,18 @@ proc model::input_stage {netlist} {
     return "$text.ends vq_cml2cmos_input\n"
 }
 
-# Piecewise-linear source text for levels that change at the given times
-proc model::pwl {times levels} {
+# Piecewise-linear source text for levels that change at the given times, each
+# change over its own edge time where a list of them is given
+proc model::pwl {times levels {edges {}}} {
     variable edge
     set points [list 0 [lindex $levels 0]]
     set previous [lindex $levels 0]
-    foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
+    foreach time [lrange $times 1 end] level [lrange $levels 1 end] rise [lrange $edges 1 end] {
+        if {$rise eq {}} {
+            set rise $edge
+        }
         if {$level != $previous} {
-            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $edge}]] $level
+            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $rise}]] $level
             set previous $level
         }
     }
@@ -122,9 +131,10 @@ proc model::pwl {times levels} {
 # Walk the ring through points of {band vctrl dwell} in one transient from
 # park. Each point is timed over its last periods. A point list may carry
 # kicks: charge pulses into o1p at the given times, for the impulse
-# sensitivity. Returns a dict with the frequencies (Hz), the wave file and
-# the end time of every point.
-proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
+# sensitivity. A partial walk that stops with its step too small keeps the
+# points it finished. Returns a dict with the frequencies (Hz) of the points
+# kept, the wave file and the end time of every point kept.
+proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}} {
     set vdd [spice::env SIGNOFF_VDD]
     set enable 0.2e-9
     set times {}
@@ -148,12 +158,17 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params [model::input_stage [spice::env SIGNOFF_NETLIST]]
     append params "Vctrl vctrl 0 [model::pwl $times $volts]\n"
+    set edges [list $model::edge]
+    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
+        set flipped [expr {$before ^ $after}]
+        lappend edges [expr {$flipped & ($flipped - 1) ? $model::band_edge : $model::edge}]
+    }
     for {set bit 0} {$bit < 5} {incr bit} {
         set levels {}
         foreach band $bands {
             lappend levels [expr {($band >> $bit) & 1 ? $vdd : 0}]
         }
-        append params "Vb$bit b$bit 0 [model::pwl $times $levels]\n"
+        append params "Vb$bit b$bit 0 [model::pwl $times $levels $edges]\n"
     }
     append params [loop::driver ringon en "0 {vdd} $enable 20p 20p 1 2"]
     if {[llength $kicks] > 0} {
@@ -167,19 +182,15 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
-    # A band step that flips more than one bit stopped most 2 ps runs of the slice ring with
-    # their step too small, so such a walk starts at the next smaller maximum step, and any
-    # walk that stops so is run again at a smaller one
-    set steps $ring::steps
-    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
-        set flipped [expr {$before ^ $after}]
-        if {$flipped & ($flipped - 1)} {
-            set steps [lrange $ring::steps 1 end]
-            break
-        }
-    }
+    # Rerun a walk that stops with its step too small at the next smaller maximum
+    # step, or keep the points a partial walk finished, whose wave is written up to
+    # the stop. Later walks start at the smaller step.
+    variable first_step
+    set steps [lrange $ring::steps $first_step end]
     set folder [spice::env SIGNOFF_DIR]
+    set wave [file join $folder $name.txt]
     foreach step $steps {
+        file delete -force $wave
         set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
         if {!$failed} {
             break
@@ -187,9 +198,23 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
         if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
             error $message
         }
+        set first_step [expr {[lsearch -exact $ring::steps $step] + 1}]
+        set kept 0
+        if {$partial && [file exists $wave]} {
+            set reached [lindex [split [string trim [spice::slurp $wave]] "\n"] end 0]
+            while {$kept < [llength $ends] && [lindex $ends $kept] < $reached} {
+                incr kept
+            }
+        }
+        if {$kept > 0} {
+            puts "model: $name stopped with its step too small at a $step maximum step at [format %.4g [expr {$reached * 1e9}]] ns, keeping the $kept points finished before"
+            set points [lrange $points 0 [expr {$kept - 1}]]
+            set ends [lrange $ends 0 [expr {$kept - 1}]]
+            set stop [lindex $ends end]
+            break
+        }
         puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
-    set wave [file join $folder $name.txt]
     # Time each point over its last period, as the model plans the dwells
     set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
     set frequencies {}
@@ -215,8 +240,8 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
 }
 
-# Noise currents of the ring at 12 points of its cycle, taken from a walk's
-# wave before end; returns the points' positions in the cycle
+# Noise currents of the ring at 6 points of the first half of its cycle, taken
+# from a walk's wave before end; returns the points' positions in the cycle
 proc model::ring_noise {wave stop end band vctrl grid} {
     set folder [spice::env SIGNOFF_DIR]
     set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 --ends $end --count 12]
@@ -233,10 +258,14 @@ proc model::ring_noise {wave stop end band vctrl grid} {
             incr index
         }
     }
+    # Hold the first half of the cycle only. Half a cycle on, every node holds its
+    # complement's level, so the second half's spectra are the first half's.
+    set half [expr {[llength $positions] / 2}]
+    set positions [lrange $positions 0 [expr {$half - 1}]]
     set params "[model::input_stage [spice::env SIGNOFF_NETLIST]]Vctrl vctrl 0 $vctrl\n[ring::bits $band]"
     append params ".control\n$grid"
     foreach node {o1p o1n o2p o2n o3p o3n o4p o4n} column $columns {
-        append params "compose level_$node values $column\n"
+        append params "compose level_$node values [lrange $column 0 [expr {$half - 1}]]\n"
     }
     append params ".endc\n"
     file delete -force [file join $folder ringnoise_common.txt] [file join $folder ringnoise_differential.txt]
