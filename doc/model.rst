@@ -249,8 +249,8 @@ those walks ran at 1.5 ps. A run of the ff window walk with every band step ramp
 2 ps in two thirds of the CPU of the 1.5 ps run, with every point within 1.8·10⁻⁴ of it. A single-bit step keeps its 20 ps edge, so the
 probes of the first walk are unchanged. A walk that still stops with its step too small keeps the points it
 finished before the stop, since ngspice writes the wave up to there, and the model asks for the rest in a new
-walk. That walk and every later one start at the next smaller step, down to 1 ps. The first walk and the
-kicked walk need all of their points, so they run again whole at the smaller step.
+walk, which starts at the next smaller step, down to 1 ps. The first walk and the kicked walk need all of their
+points, so they run again whole at the smaller step.
 
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt

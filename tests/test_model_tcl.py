@@ -106,10 +106,14 @@ proc spice::run_deck {{deck params name}} {{
     file copy -force {tmp_path / "partial.txt"} [file join [spice::env SIGNOFF_DIR] $name.txt]
     error "spice: $name: doAnalyses: TRAN:  Timestep too small"
 }}
-set failed [catch {{model::walk stopped {{{{10 0.35 2e-9}} {{11 0.35 2e-9}} {{11 0.5 2e-9}}}} {{}} {{}} 0 {partial}}} result]
-puts "failed $failed runs $runs next $model::first_step"
+set failed [catch {{model::walk window_3 {{{{10 0.35 2e-9}} {{11 0.35 2e-9}} {{11 0.5 2e-9}}}} {{}} {{}} 0 {partial}}} result]
+puts "failed $failed runs $runs next [dict get $model::first_step window]"
 if {{!$failed}} {{
     puts "frequencies [dict get $result frequencies] ends [dict get $result ends]"
+    set runs {{}}
+    catch {{model::walk window_4 {{{{11 0.5 2e-9}}}} {{}} {{}} 0 1}}
+    catch {{model::walk drift_5 {{{{11 0.5 2e-9}}}} {{}} {{}} 0 1}}
+    puts "then $runs"
 }}
 """
     environment = {"PATH": f"{pathlib.Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_VDD": "0.7",
@@ -128,6 +132,8 @@ def test_partial_walk_keeps_the_points_finished_before_its_stop(tmp_path):
     assert frequencies == pytest.approx([2.5e9, 3.0e9], rel=1e-3)
     assert "ends 2e-9 4e-9" in done.stdout
     assert "keeping the 2 points finished before" in done.stdout
+    # the rest of the window starts at 1.5 ps, while another walk starts at 2 ps again
+    assert "then 1.5p 2p" in done.stdout
 
 
 def test_whole_walk_that_stops_at_every_step_fails(tmp_path):

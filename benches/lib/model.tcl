@@ -5,8 +5,8 @@ namespace eval model {
     # Band steps that flip several bits ramp over 100 ps. With 20 ps edges they stopped
     # most 2 ps walks with their step too small, and such walks had to run at 1.5 ps.
     variable band_edge 100e-12
-    # Index of the maximum step in ring::steps that the next walk starts at
-    variable first_step 0
+    # Index of the maximum step in ring::steps that the rest of a stopped walk starts at
+    variable first_step [dict create]
     variable measured {}
 }
 
@@ -184,9 +184,11 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
 
     # Rerun a walk that stops with its step too small at the next smaller maximum
     # step, or keep the points a partial walk finished, whose wave is written up to
-    # the stop. Later walks start at the smaller step.
+    # the stop. The walk that takes the rest (the same name before its request
+    # number) starts at the smaller step.
     variable first_step
-    set steps [lrange $ring::steps $first_step end]
+    set kind [regsub {_\d+$} $name {}]
+    set steps [lrange $ring::steps [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}] end]
     set folder [spice::env SIGNOFF_DIR]
     set wave [file join $folder $name.txt]
     foreach step $steps {
@@ -198,7 +200,7 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
         if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
             error $message
         }
-        set first_step [expr {[lsearch -exact $ring::steps $step] + 1}]
+        dict set first_step $kind [expr {[lsearch -exact $ring::steps $step] + 1}]
         set kept 0
         if {$partial && [file exists $wave]} {
             set reached [lindex [split [string trim [spice::slurp $wave]] "\n"] end 0]
