@@ -72,14 +72,6 @@ def test_pwl_steps_only_where_the_level_changes(tmp_path, times, levels, expecte
     assert done.stdout.strip() == expected
 
 
-def test_pwl_takes_each_change_over_its_own_edge(tmp_path):
-    done = tcl("puts [model::pwl {0 1e-9 2e-9} {0 0.7 0} {20e-12 100e-12 20e-12}]", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert done.stdout.strip() == "pwl(0 0 1e-09 0 1.1e-09 0.7 2e-09 0.7 2.02e-09 0)"
-    done = tcl("puts [model::pwl {0 1e-9 2e-9} {0 0.7 0} {20e-12 20e-12 100e-12}]", tmp_path)
-    assert done.stdout.strip() == "pwl(0 0 1e-09 0 1.02e-09 0.7 2e-09 0.7 2.1e-09 0)"
-
-
 def stopped_walk(tmp_path, partial):
     """A walk of three 2 ns points whose runs all stop with their step too small at 4.5 ns."""
     import sys

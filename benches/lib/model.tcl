@@ -2,9 +2,6 @@
 
 namespace eval model {
     variable edge 20e-12
-    # Band steps that flip several bits ramp over 100 ps. With 20 ps edges they stopped
-    # most 2 ps walks with their step too small, and such walks had to run at 1.5 ps.
-    variable band_edge 100e-12
     # Index of the maximum step in ring::steps that the rest of a stopped walk starts at
     variable first_step [dict create]
     variable measured {}
@@ -110,18 +107,14 @@ proc model::input_stage {netlist} {
     return "$text.ends vq_cml2cmos_input\n"
 }
 
-# Piecewise-linear source text for levels that change at the given times, each
-# change over its own edge time where a list of them is given
-proc model::pwl {times levels {edges {}}} {
+# Piecewise-linear source text for levels that change at the given times
+proc model::pwl {times levels} {
     variable edge
     set points [list 0 [lindex $levels 0]]
     set previous [lindex $levels 0]
-    foreach time [lrange $times 1 end] level [lrange $levels 1 end] rise [lrange $edges 1 end] {
-        if {$rise eq {}} {
-            set rise $edge
-        }
+    foreach time [lrange $times 1 end] level [lrange $levels 1 end] {
         if {$level != $previous} {
-            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $rise}]] $level
+            lappend points [format %.6g $time] $previous [format %.6g [expr {$time + $edge}]] $level
             set previous $level
         }
     }
@@ -158,17 +151,12 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
     }
     append params [model::input_stage [spice::env SIGNOFF_NETLIST]]
     append params "Vctrl vctrl 0 [model::pwl $times $volts]\n"
-    set edges [list $model::edge]
-    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
-        set flipped [expr {$before ^ $after}]
-        lappend edges [expr {$flipped & ($flipped - 1) ? $model::band_edge : $model::edge}]
-    }
     for {set bit 0} {$bit < 5} {incr bit} {
         set levels {}
         foreach band $bands {
             lappend levels [expr {($band >> $bit) & 1 ? $vdd : 0}]
         }
-        append params "Vb$bit b$bit 0 [model::pwl $times $levels $edges]\n"
+        append params "Vb$bit b$bit 0 [model::pwl $times $levels]\n"
     }
     append params [loop::driver ringon en "0 {vdd} $enable 20p 20p 1 2"]
     if {[llength $kicks] > 0} {
