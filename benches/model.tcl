@@ -45,9 +45,10 @@ foreach name {vlo_v vref_v vhi_v trim_ratio_7} {
 }
 keep [exec python3 -m measure.blocks pump $folder --vref [spice::value $log vref_v]]
 
-# Walk the ring, and at the typical corner take its sensitivity and noise, as the model asks
+# Walk the ring, and at the typical corner take its sensitivity and noise, as the model asks.
+# A walk that stops with its step too small takes one more request for its rest.
 set request {}
-for {set step 1} {$step <= 12} {incr step} {
+for {set step 1} {$step <= 16} {incr step} {
     set request [ask next]
     puts "model: next is [lindex $request 0] [lindex $request 1]"
     switch -- [lindex $request 0] {

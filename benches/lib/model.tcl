@@ -181,7 +181,9 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
     set wave [file join $folder $name.txt]
     foreach step $steps {
         file delete -force $wave
+        set started [clock milliseconds]
         set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
+        set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
         if {!$failed} {
             break
         }
@@ -197,13 +199,13 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
             }
         }
         if {$kept > 0} {
-            puts "model: $name stopped with its step too small at a $step maximum step at [format %.4g [expr {$reached * 1e9}]] ns, keeping the $kept points finished before"
+            puts "model: $name stopped with its step too small at a $step maximum step at [format %.4g [expr {$reached * 1e9}]] ns after $seconds s, keeping the $kept points finished before"
             set points [lrange $points 0 [expr {$kept - 1}]]
             set ends [lrange $ends 0 [expr {$kept - 1}]]
             set stop [lindex $ends end]
             break
         }
-        puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+        puts "model: $name stopped with its step too small at a $step maximum step after $seconds s, running it again at a smaller one"
     }
     # Time each point over its last period, as the model plans the dwells
     set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
