@@ -72,7 +72,7 @@ def test_pwl_steps_only_where_the_level_changes(tmp_path, times, levels, expecte
     assert done.stdout.strip() == expected
 
 
-def stopped_walk(tmp_path, partial):
+def stopped_walk(tmp_path, partial, message="doAnalyses: TRAN:  Timestep too small"):
     """A walk of three 2 ns points whose runs all stop with their step too small at 4.5 ns."""
     import sys
 
@@ -96,7 +96,7 @@ proc spice::run_deck {{deck params name}} {{
     regexp {{walk_step = (\\S+)}} $params -> step
     lappend runs $step
     file copy -force {tmp_path / "partial.txt"} [file join [spice::env SIGNOFF_DIR] $name.txt]
-    error "spice: $name: doAnalyses: TRAN:  Timestep too small"
+    error "spice: $name: {message}"
 }}
 set failed [catch {{model::walk window_3 {{{{10 0.35 2e-9}} {{11 0.35 2e-9}} {{11 0.5 2e-9}}}} {{}} {{}} 0 {partial}}} result]
 puts "failed $failed runs $runs next [dict get $model::first_step window]"
@@ -130,4 +130,9 @@ def test_partial_walk_keeps_the_points_finished_before_its_stop(tmp_path):
 
 def test_whole_walk_that_stops_at_every_step_fails(tmp_path):
     done = stopped_walk(tmp_path, 0)
+    assert "failed 1 runs 2p 1.5p 1p" in done.stdout, done.stdout + done.stderr
+
+
+def test_walk_whose_operating_point_fails_runs_again_at_a_smaller_step(tmp_path):
+    done = stopped_walk(tmp_path, 0, "Error: Transient op failed, timestep too small")
     assert "failed 1 runs 2p 1.5p 1p" in done.stdout, done.stdout + done.stderr

@@ -187,7 +187,7 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
         if {!$failed} {
             break
         }
-        if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
+        if {![string match -nocase "*timestep too small*" $message] || $step eq [lindex $steps end]} {
             error $message
         }
         dict set first_step $kind [expr {[lsearch -exact $ring::steps $step] + 1}]
