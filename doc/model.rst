@@ -243,15 +243,14 @@ settling from park, or for as many periods of its own at 80 % of its band's freq
 runs slower than band 10, and never longer than the wake-up and the longer step settling. A slower ring wakes
 over more time, and at ff band 7 at vlo needed half as long again as band 10 at vref.
 
-The walks run at a 2 ps maximum step with KLU. Walks with band steps that flip more than one bit often stop at
-2 ps with "timestep too small", while 1.5 ps runs through at a third more CPU per nanosecond. With those steps
-ramped over 100 ps, the window walks at tt and ss still stopped 16 to 17 ns into the run, at a band or control
-step. A walk
-that stops so keeps the points it finished before the stop, since ngspice writes the wave up to there, and the
-model asks for the rest in a new walk, which starts at 1.5 ps (and at 1 ps should that stop too). Other walks
-start at 2 ps. The first walk and the kicked walk need all of their points, so they run again whole at the
-smaller step. Ramping multi-bit band steps over 100 ps was tried and dropped, because the ramp slowed their
-settling past the planned dwells (band 12 at vref read 1.2 % low at tt).
+The walks run at a 2 ps maximum step with KLU. A band step that flips more than one bit stopped most 2 ps walks
+of the slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps with
+salvage of the finished points, the window and drift walks at tt stopped 15.6 to 16.2 ns into the run, and the
+points they finished after multi-bit band steps read up to 1.9 % off the 1.5 ps run (band 16 at vlo), which
+moved the bandwidth to 8.76 to 25.45 MHz. Ramping those steps over 100 ps did not help either. A walk that
+stops with its step too small keeps the points it finished before the stop, since ngspice writes the wave up
+to there, and the model asks for the rest in a new walk at the next smaller step, down to 1 ps. The first walk
+and the kicked walk need all of their points, so they run again whole at the smaller step.
 
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt

@@ -176,7 +176,18 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
     # number) starts at the smaller step.
     variable first_step
     set kind [regsub {_\d+$} $name {}]
-    set steps [lrange $ring::steps [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}] end]
+    set first [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}]
+
+    # A band step that flips more than one bit stopped most 2 ps walks with their step too small,
+    # and the points after such steps read up to 2 % off the 1.5 ps ones, so these walks start at 1.5 ps
+    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
+        set flipped [expr {$before ^ $after}]
+        if {$flipped & ($flipped - 1)} {
+            set first [expr {max($first, 1)}]
+            break
+        }
+    }
+    set steps [lrange $ring::steps $first end]
     set folder [spice::env SIGNOFF_DIR]
     set wave [file join $folder $name.txt]
     foreach step $steps {
