@@ -10,7 +10,7 @@
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap klu
+.options method=trap
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}

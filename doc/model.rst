@@ -243,7 +243,8 @@ settling from park, or for as many periods of its own at 80 % of its band's freq
 runs slower than band 10, and never longer than the wake-up and the longer step settling. A slower ring wakes
 over more time, and at ff band 7 at vlo needed half as long again as band 10 at vref.
 
-The walks run at a 2 ps maximum step with KLU. A band step that flips more than one bit stopped most 2 ps walks
+The walks run at a 2 ps maximum step. KLU is not used, because with it the ss drift walk at −40 °C failed its
+transient operating point at 2, 1.5 and 1 ps. A band step that flips more than one bit stopped most 2 ps walks
 of the slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps with
 salvage of the finished points, the window and drift walks at tt stopped 15.6 to 16.2 ns into the run, and the
 points they finished after multi-bit band steps read up to 1.9 % off the 1.5 ps run (band 16 at vlo), which
