@@ -65,8 +65,7 @@ for {set step 1} {$step <= 16} {incr step} {
                 set ends [dict get $result ends]
                 keep [exec python3 -m measure.walk wake $wave --stop [dict get $result stop] \
                     --enable [dict get $result enable] --ends [lindex $ends 0]]
-                keep [exec python3 -m measure.walk settle $wave --stop [dict get $result stop] --ends [join $ends ,] \
-                    --enable [dict get $result enable]]
+                keep [exec python3 -m measure.walk settle $wave --stop [dict get $result stop] --ends [join $ends ,]]
             }
         }
         isf {

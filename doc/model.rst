@@ -206,8 +206,7 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
        the ratio of code 7 to code 3; the preset switch's resistance; the hold leakage at 125 °C
    * - benches/model_walk.sp, first walk
      - band 10 at vref and vhi and band 11 at vhi; the ring's wake-up from park by en (the time until each
-       period stays within 1 % of the settled one) and its settling from park, after a control step and
-       after a band step
+       period stays within 1 % of the settled one) and its settling after a control and a band step
    * - model_walk.sp, corner walks
      - vref in the two bands around the estimate for every N from 8 to 15 (and one band beyond the lowest and
        the highest estimate while only band 10 is known), then five points across the window in each band that
@@ -231,27 +230,32 @@ Each point is timed over its last period, after the ring has settled. Over the s
 at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
 starts band 10 at vref from park, steps vctrl to vhi and then the band to 11, 4.5 ns each, and takes the time
 after each step from which the frequency over every two periods stays within 0.1 % of its final value
-(settle_control_ns and settle_band_ns), the same time from en for the first point (settle_park_ns), and the
-wake-up from park (wake_ns). The same probes, read at the
+(settle_control_ns and settle_band_ns), and the wake-up from park (wake_ns). The same probes, read at the
 tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps that many times the probe's
 (``settle:`` lines), since a linear response scales with its step. Later points dwell for the settling of
 the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
 control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
-5 ns. The first point of a walk dwells from the start of the run (en rises at 0.2 ns) for the first walk's own
-settling from park, or for as many periods of its own at 80 % of its band's frequency at vref where that band
-runs slower than band 10, and never longer than the wake-up and the longer step settling. A slower ring wakes
-over more time, and at ff band 7 at vlo needed half as long again as band 10 at vref.
+5 ns. The first point of a walk dwells for the wake-up and the longer settling.
 
-The walks run at a 2 ps maximum step. KLU is not used, because with it the ss drift walk at −40 °C failed its
-transient operating point at 2, 1.5 and 1 ps. A band step that flips more than one bit stopped most 2 ps walks
-of the slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps with
-salvage of the finished points, the window and drift walks at tt stopped 15.6 to 16.2 ns into the run, and the
-points they finished after multi-bit band steps read up to 1.9 % off the 1.5 ps run (band 16 at vlo), which
-moved the bandwidth to 8.76 to 25.45 MHz. Ramping those steps over 100 ps did not help either. A walk that
-stops with its step too small keeps the points it finished before the stop, since ngspice writes the wave up
-to there, and the model asks for the rest in a new walk at the next smaller step, down to 1 ps. The first walk
-and the kicked walk need all of their points, so they run again whole at the smaller step.
+These dwells leave little room. The timed period often begins within a period of the step, so a point's
+reading depends on where in the ring's cycle its step falls, and a change of any dwell moves every later
+point of the walk. A trial that let the first point dwell only for band 10's own settling from park started
+the rest of the window walk 0.31 ns earlier at tt, and its points moved by up to 1.9 % (band 15 at 0.275 V and
+band 16 at vlo, both after a band step that flips five bits). That gave a bandwidth of 8.61 to 25.63 MHz, and
+the kick run fell 1.2 % below 3 GHz, so its kicks did not spread over the cycle. Any change of the dwells must
+therefore be checked against the figures at every corner, not only against the CPU time.
+
+The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
+slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps, the window
+and drift walks at tt stopped 15.6 to 16.2 ns into the run, and ramping those steps over 100 ps did not help.
+KLU is not used, because with it the ss drift walk at −40 °C failed its transient operating point at 2, 1.5
+and 1 ps.
+
+A walk that still stops with its step too small keeps the points it finished before the stop, since ngspice
+writes the wave up to there, and the model asks for the rest in a new walk at the next smaller step, down to
+1 ps. The first walk and the kicked walk need all of their points, so they run again whole at the smaller
+step. No walk stopped in the runs of the Results section.
 
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt

@@ -149,8 +149,6 @@ def main(argv=None):
             ends = _numbers(arguments.ends, "end times")
             if len(ends) != 3:
                 raise MeasureError("settle needs the ends of three points: from park, after a control step and after a band step")
-            if arguments.enable is not None:
-                print(f"settle_park_ns = {settling(time, difference, arguments.enable, ends[0]) * 1e9:.4f}")
             for name, step, end in (("control", ends[0], ends[1]), ("band", ends[1], ends[2])):
                 print(f"settle_{name}_ns = {settling(time, difference, step, end) * 1e9:.4f}")
 

@@ -26,7 +26,6 @@ RELOCK_RUN_S = 2e-6
 # band's frequency at vref, within the bounds, and a later walk's first point adds the
 # wake-up. A ring that has not settled within a probe gets the longest dwell.
 DWELL_START = 4e-9
-WALK_ENABLE = 0.2e-9
 DWELL_PROBE = 4.5e-9
 DWELL_TIMING = 0.6e-9
 DWELL_LEAST = 0.6e-9
@@ -100,21 +99,6 @@ class Settling:
                                     for fraction, settle in curve.items())
                        for name, curve in curves.items()}
         self.park = log.value("wake_ns") * 1e-9 + max(self.after("band", 1.0), self.after("control", 1.0))
-        self.settled = None
-        if log.has("settle_park_ns"):
-            settle = WALK_ENABLE + log.value("settle_park_ns") * 1e-9
-            first = log.raw("ring").get(FIRST_GUESS, {}).get(round(vref, 3))
-            if settle <= DWELL_START - DWELL_TIMING and first:
-                self.settled = (settle, settle * first)
-
-    def from_park(self, frequency):
-        """Settling from park of a point whose slowest expected frequency is given: the first point's
-        own, or as many of its periods where it runs slower, and never more than the wake-up and the
-        longer step settling."""
-        if self.settled is None or not frequency:
-            return self.park
-        settle, periods = self.settled
-        return min(self.park, max(settle, periods / frequency))
 
     def after(self, name, fraction):
         if fraction <= 0:
@@ -151,7 +135,7 @@ def _plan(points, settling=None, frequencies=None):
         if dwell is None:
             guess = _frequency_guess(frequencies or {}, band)
             timing = TIMING_PERIODS / (0.8 * guess) if guess else DWELL_TIMING
-            settle = settling.from_park(0.8 * guess if guess else None) if index == 0 else settling.step(previous, (band, volts))
+            settle = settling.park if index == 0 else settling.step(previous, (band, volts))
             dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
         planned.append((band, volts, dwell))
         previous = (band, volts)

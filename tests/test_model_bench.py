@@ -84,28 +84,6 @@ def test_dwells_follow_the_measured_settling_within_bounds():
     assert dwells_of(found) == pytest.approx([bench.DWELL_MOST, 2.917e-9, 1.179e-9, 1.321e-9, 3.321e-9], rel=3e-3)
 
 
-def test_first_points_settle_from_park_in_periods_of_the_first_walk():
-    # band 10 runs 3.0 GHz at vref and settled 1.0 ns after en, which rises at 0.2 ns: 3.6 periods
-    lines = base() + ["settle_park_ns = 1.0"] + ring([10], [0.35])
-    settling = bench.Settling(BenchLog("\n".join(lines)))
-    assert settling.from_park(3.0e9) == pytest.approx(1.2e-9)
-    # a slower band takes as many of its own periods, a faster one the first point's time
-    assert settling.from_park(1.5e9) == pytest.approx(2.4e-9)
-    assert settling.from_park(6.0e9) == pytest.approx(1.2e-9)
-    # never more than the wake-up and the longer step settling
-    assert settling.from_park(0.5e9) == pytest.approx(4.6e-9)
-    found = bench._walk("walk", None, [(10, 0.2, None), (11, 0.2, None)], settling, {10: 3.0e9})
-    assert dwells_of(found)[0] == pytest.approx(1.2e-9 / 0.8 + 1 / (0.8 * 3.0e9), rel=3e-3)
-
-
-def test_unsettled_or_missing_park_takes_the_wake_and_step_settling():
-    unsettled = base() + ["settle_park_ns = 3.5"] + ring([10], [0.35])
-    assert bench.Settling(BenchLog("\n".join(unsettled))).from_park(3.0e9) == pytest.approx(4.6e-9)
-    # without band 10 at vref there are no periods to count
-    assert bench.Settling(BenchLog("\n".join(base() + ["settle_park_ns = 1.0"]))).from_park(3.0e9) == pytest.approx(4.6e-9)
-    assert bench.Settling(BenchLog("\n".join(base()))).from_park(3.0e9) == pytest.approx(4.6e-9)
-
-
 def test_smaller_steps_take_the_shorter_settling():
     settling = bench.Settling(BenchLog("\n".join(base())))
     assert settling.step((10, 0.35), (10, 0.425)) == pytest.approx(2.0e-9)

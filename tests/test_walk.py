@@ -153,25 +153,3 @@ def test_settle_command_prints_the_settling_of_larger_and_smaller_steps(tmp_path
     assert found["control", 0.125] == pytest.approx(0.5 * math.log(50 / 8), abs=0.35)
     assert found["band", 4] > band
     assert walk.main(["settle", str(path), "--stop", "11.99e-9", "--ends", "4e-9,8e-9"]) == 1
-
-
-def test_settle_command_prints_the_settling_from_park_with_an_enable(tmp_path, capsys):
-    time = np.arange(0, 12e-9, STEP)
-    enable = 0.2e-9
-    # from park 10 % fast, settling with a 0.3 ns time constant: within 0.1 % after ln(100) of it,
-    # then a control step at 4 ns and a band step at 8 ns as in the run
-    frequency = np.where(time < enable, 0.0, 3e9 * (1 + 0.1 * np.exp(-(time - enable) / 0.3e-9)))
-    frequency = np.where(time < 4e-9, frequency, 3.2e9 * (1 - 0.05 * np.exp(-(time - 4e-9) / 0.5e-9)))
-    frequency = np.where(time < 8e-9, frequency, 3.3e9)
-    columns = ring(time, np.cumsum(frequency) * STEP + 0.25)
-    path = tmp_path / "walk.txt"
-    np.savetxt(path, np.column_stack([array for node in walk.RING_NODES for array in columns[node]]))
-    arguments = ["settle", str(path), "--stop", "11.99e-9", "--ends", "4e-9,8e-9,11.99e-9"]
-    assert walk.main(arguments + ["--enable", str(enable)]) == 0
-    output = capsys.readouterr().out
-    park = float(re.search(r"^settle_park_ns = (\S+)$", output, re.M)[1])
-    assert park == pytest.approx(0.3 * math.log(100), abs=0.35)
-    control = float(re.search(r"^settle_control_ns = (\S+)$", output, re.M)[1])
-    assert control > park
-    assert walk.main(arguments) == 0
-    assert "settle_park_ns" not in capsys.readouterr().out

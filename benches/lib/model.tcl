@@ -178,8 +178,8 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
     set kind [regsub {_\d+$} $name {}]
     set first [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}]
 
-    # A band step that flips more than one bit stopped most 2 ps walks with their step too small,
-    # and the points after such steps read up to 2 % off the 1.5 ps ones, so these walks start at 1.5 ps
+    # Start a walk with a band step that flips more than one bit at 1.5 ps, since such
+    # steps stopped most 2 ps walks with their step too small
     foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
         set flipped [expr {$before ^ $after}]
         if {$flipped & ($flipped - 1)} {
