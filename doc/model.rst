@@ -238,13 +238,14 @@ control step apart and the longer of the two kept, and one period at 80 % of the
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
 5 ns. The first point of a walk dwells for the wake-up and the longer settling.
 
-These dwells leave little room. The timed period often begins within a period of the step, so a point's
-reading depends on where in the ring's cycle its step falls, and a change of any dwell moves every later
-point of the walk. A trial that let the first point dwell only for band 10's own settling from park started
-the rest of the window walk 0.31 ns earlier at tt, and its points moved by up to 1.9 % (band 15 at 0.275 V and
-band 16 at vlo, both after a band step that flips five bits). That gave a bandwidth of 8.61 to 25.63 MHz, and
-the kick run fell 1.2 % below 3 GHz, so its kicks did not spread over the cycle. Any change of the dwells must
-therefore be checked against the figures at every corner, not only against the CPU time.
+These dwells leave little room. The timed period often begins within a period of the step, so a point's reading
+depends on where in the ring's cycle its step falls, and a change of any dwell moves every later point of the
+walk. A trial that let the first point dwell only for band 10's own settling from park started the rest of the
+window walk 0.31 ns earlier at tt, and its points moved by up to 1.9 % (band 15 at 0.275 V and band 16 at vlo,
+both after a band step that flips five bits). That gave a bandwidth of 8.61 to 25.63 MHz, where the bench gives
+11.84 to 17.31 MHz, and the same trial gave 14.00 to 19.04 MHz at ss. At tt the kick run fell 1.2 % below 3 GHz,
+so its kicks did not spread over the cycle. Any change of the dwells must therefore be checked against the figures
+at every corner, not only against the CPU time.
 
 The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
 slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps, the window
@@ -255,7 +256,7 @@ and 1 ps.
 A walk that still stops with its step too small keeps the points it finished before the stop, since ngspice
 writes the wave up to there, and the model asks for the rest in a new walk at the next smaller step, down to
 1 ps. The first walk and the kicked walk need all of their points, so they run again whole at the smaller
-step. No walk stopped in the runs of the Results section.
+step. No walk stopped in the runs of the CPU table below.
 
 The window walk either runs through the window band by band, up in one band and down in the next, or through
 the bands level by level, and takes the order whose dwells add up to less. A band step settles in 0.34 ns at tt
@@ -457,27 +458,65 @@ The free-running ring reads −73.5 dBc/Hz at 1 MHz and −93.5 dBc/Hz at 10 MHz
 reshaped, the same ring locked at a bandwidth of 10.5 MHz at N = 12 and gave 9.06 ps, 9.02 ps of it from the ring
 (``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c`` with S_T at 54 and the earlier fold).
 
-.. list-table:: CPU of the model bench (one ngspice thread, machine loaded with 9 to 11 simulations on 8 cores)
+.. list-table:: CPU of the model bench (one ngspice thread, ``python3 -m measure.runtime``, machine loaded with 13 to 14 runs on 8 cores)
    :header-rows: 1
 
    * - corner
      - CPU
      - ring simulated
    * - tt_0p70v_25c
-     - 1596 s
+     - 1450 s
      - 90.5 ns in five walks (four at 1.5 ps) and 30.2 ns in the kick run
    * - ss_0p665v_125c
-     - 1382 s
+     - 1402 s
      - 117.9 ns in five walks (three at 1.5 ps)
    * - ff_0p735v_m40c
-     - 1006 s
+     - 847 s
      - 77.6 ns in four walks (three at 1.5 ps)
 
-The same transient took 10 to 20 s of CPU per nanosecond during these runs, against 5.4 s per nanosecond for
-a run of the first ring design on a lightly loaded machine, so the CPU above is about twice what a quiet
-machine gives. The walks simulate about half the nanoseconds of the bench before the dwells followed each
-step's own settling (121 ns against about 170 ns at tt, 118 ns against about 230 ns at ss). The noise points
-were kept, because halving either the kicks or the .noise positions moved the jitter by 6 % to 10 %.
+Each corner was run alone (``signoff sim signoff/vane_quad.toml model --corner CORNER``), and no walk stopped.
+They give the rows below, which agree with the rows of the final CI run. The ring's .noise took 83 s at tt against
+158 s for all 12 positions in a run of the bench before the cut in the same hour, whose ring points and figures
+were the same and which took 1500 s in all. The machine's load moves these sums by about 15 %: the same ff walks,
+point for point, took 740 s in a run half an hour earlier. The walks simulate about half the nanoseconds of the
+bench before the dwells followed each step's own settling (121 ns against about 170 ns at tt, 118 ns against about
+230 ns at ss). The kicks were kept, because halving them moved the jitter by 6 % to 10 %.
+
+.. list-table:: Rows of the runs above (model)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - bw_min_mhz
+     - 11.84
+     - 14.02
+     - 12.78
+   * - bw_max_mhz
+     - 17.31
+     - 18.09
+     - 15.21
+   * - pm_min_deg
+     - 58.16
+     - 56.85
+     - 57.85
+   * - kicp_spread
+     - 1.402
+     - 1.258
+     - 1.176
+   * - drift_margin_mv
+     - 86.13
+     - 72.25
+     - 105.2
+   * - relock_us
+     - 0.244
+     - 0.280
+     - 0.196
+   * - jitter_ps
+     - 5.42 (ring 5.36)
+     - not estimated
+     - not estimated
 
 fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
 ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
