@@ -45,9 +45,10 @@ foreach name {vlo_v vref_v vhi_v trim_ratio_7} {
 }
 keep [exec python3 -m measure.blocks pump $folder --vref [spice::value $log vref_v]]
 
-# Walk the ring, and at the typical corner take its sensitivity and noise, as the model asks
+# Walk the ring, and at the typical corner take its sensitivity and noise, as the model asks.
+# A walk that stops with its step too small takes one more request for its rest.
 set request {}
-for {set step 1} {$step <= 12} {incr step} {
+for {set step 1} {$step <= 16} {incr step} {
     set request [ask next]
     puts "model: next is [lindex $request 0] [lindex $request 1]"
     switch -- [lindex $request 0] {
@@ -57,7 +58,8 @@ for {set step 1} {$step <= 12} {incr step} {
             foreach item [split $items ,] {
                 lappend points [split $item :]
             }
-            set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}]]
+            # The first walk's probes need all of its points, and any other walk keeps what it finished
+            set result [model::walk ${name}_$step $points [expr {$where eq "corner" ? {} : $where}] {} 0 [expr {$name ne "ring_first"}]]
             if {$name eq "ring_first"} {
                 set wave [dict get $result wave]
                 set ends [dict get $result ends]
@@ -76,7 +78,7 @@ for {set step 1} {$step <= 12} {incr step} {
             # Device noise at the same point, from bias points before the first kick, and the detector
             set positions [model::ring_noise $wave $stop [expr {[lindex $kicks 0] - 20e-12}] $band $vctrl $noise_grid]
             model::pump_noise $vctrl $code $noise_grid
-            keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,]]
+            keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,] --mirror]
             model::detector $vctrl $code
         }
         done {

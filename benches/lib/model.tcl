@@ -2,6 +2,8 @@
 
 namespace eval model {
     variable edge 20e-12
+    # Index of the maximum step in ring::steps that the rest of a stopped walk starts at
+    variable first_step [dict create]
     variable measured {}
 }
 
@@ -122,9 +124,10 @@ proc model::pwl {times levels} {
 # Walk the ring through points of {band vctrl dwell} in one transient from
 # park. Each point is timed over its last periods. A point list may carry
 # kicks: charge pulses into o1p at the given times, for the impulse
-# sensitivity. Returns a dict with the frequencies (Hz), the wave file and
-# the end time of every point.
-proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
+# sensitivity. A partial walk that stops with its step too small keeps the
+# points it finished. Returns a dict with the frequencies (Hz) of the points
+# kept, the wave file and the end time of every point kept.
+proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}} {
     set vdd [spice::env SIGNOFF_VDD]
     set enable 0.2e-9
     set times {}
@@ -167,29 +170,54 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
-    # A band step that flips more than one bit stopped most 2 ps runs of the slice ring with
-    # their step too small, so such a walk starts at the next smaller maximum step, and any
-    # walk that stops so is run again at a smaller one
-    set steps $ring::steps
+    # Rerun a walk that stops with its step too small at the next smaller maximum
+    # step, or keep the points a partial walk finished, whose wave is written up to
+    # the stop. The walk that takes the rest (the same name before its request
+    # number) starts at the smaller step.
+    variable first_step
+    set kind [regsub {_\d+$} $name {}]
+    set first [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}]
+
+    # Start a walk with a band step that flips more than one bit at 1.5 ps, since such
+    # steps stopped most 2 ps walks with their step too small
     foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
         set flipped [expr {$before ^ $after}]
         if {$flipped & ($flipped - 1)} {
-            set steps [lrange $ring::steps 1 end]
+            set first [expr {max($first, 1)}]
             break
         }
     }
+    set steps [lrange $ring::steps $first end]
     set folder [spice::env SIGNOFF_DIR]
+    set wave [file join $folder $name.txt]
     foreach step $steps {
+        file delete -force $wave
+        set started [clock milliseconds]
         set failed [catch {spice::run_deck model_walk.sp "$params.control\nset walk_step = $step\n.endc\n" $name} message]
+        set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
         if {!$failed} {
             break
         }
-        if {![string match "*Timestep too small*" $message] || $step eq [lindex $steps end]} {
+        if {![string match -nocase "*timestep too small*" $message] || $step eq [lindex $steps end]} {
             error $message
         }
-        puts "model: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
+        dict set first_step $kind [expr {[lsearch -exact $ring::steps $step] + 1}]
+        set kept 0
+        if {$partial && [file exists $wave]} {
+            set reached [lindex [split [string trim [spice::slurp $wave]] "\n"] end 0]
+            while {$kept < [llength $ends] && [lindex $ends $kept] < $reached} {
+                incr kept
+            }
+        }
+        if {$kept > 0} {
+            puts "model: $name stopped with its step too small at a $step maximum step at [format %.4g [expr {$reached * 1e9}]] ns after $seconds s, keeping the $kept points finished before"
+            set points [lrange $points 0 [expr {$kept - 1}]]
+            set ends [lrange $ends 0 [expr {$kept - 1}]]
+            set stop [lindex $ends end]
+            break
+        }
+        puts "model: $name stopped with its step too small at a $step maximum step after $seconds s, running it again at a smaller one"
     }
-    set wave [file join $folder $name.txt]
     # Time each point over its last period, as the model plans the dwells
     set output [exec python3 -m measure.walk points $wave --stop $stop --ends [join $ends ,] --periods 1]
     set frequencies {}
@@ -215,8 +243,8 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0}} {
     return [dict create frequencies $frequencies wave $wave ends $ends stop $stop enable $enable]
 }
 
-# Noise currents of the ring at 12 points of its cycle, taken from a walk's
-# wave before end; returns the points' positions in the cycle
+# Noise currents of the ring at 6 points of the first half of its cycle, taken
+# from a walk's wave before end; returns the points' positions in the cycle
 proc model::ring_noise {wave stop end band vctrl grid} {
     set folder [spice::env SIGNOFF_DIR]
     set levels [exec python3 -m measure.walk levels $wave --stop $stop --start 0 --ends $end --count 12]
@@ -233,10 +261,14 @@ proc model::ring_noise {wave stop end band vctrl grid} {
             incr index
         }
     }
+    # Hold the first half of the cycle only. Half a cycle on, every node holds its
+    # complement's level, so the second half's spectra are the first half's.
+    set half [expr {[llength $positions] / 2}]
+    set positions [lrange $positions 0 [expr {$half - 1}]]
     set params "[model::input_stage [spice::env SIGNOFF_NETLIST]]Vctrl vctrl 0 $vctrl\n[ring::bits $band]"
     append params ".control\n$grid"
     foreach node {o1p o1n o2p o2n o3p o3n o4p o4n} column $columns {
-        append params "compose level_$node values $column\n"
+        append params "compose level_$node values [lrange $column 0 [expr {$half - 1}]]\n"
     }
     append params ".endc\n"
     file delete -force [file join $folder ringnoise_common.txt] [file join $folder ringnoise_differential.txt]
