@@ -83,8 +83,20 @@ Settle run started far from lock
    reference edge, and stops at 240 ns.
 
 Model bench walks stopped at 2 ps
-   Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small". Such walks start
-   at 1.5 ps, and a walk that stops is run again at 1.5 ps and then 1 ps.
+   Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small", so such walks
+   start at 1.5 ps. A walk that still stops keeps the points it finished, and its rest runs as a new walk at the
+   next smaller step, down to 1 ps. The first walk and the kick run are run again whole.
+
+Shorter first dwell moved the walk's points
+   A walk's first point was let dwell only for band 10's own settling from park. Every later step of the tt window
+   walk then came 0.31 ns earlier, and because each point is timed over the period just after its settling, points
+   moved by up to 1.9 % and the bandwidth read 8.61 to 25.63 MHz at tt (14.00 to 19.04 MHz at ss). The tt kick run
+   then ran 1.2 % below 3 GHz and the jitter estimate stopped. The first point dwells for the wake-up and the
+   longer step settling again, which gives the earlier points and figures.
+
+KLU in the ring walk
+   With KLU the ss drift walk at −40 °C failed its transient operating point at 2, 1.5 and 1 ps. The walk deck runs
+   without KLU.
 
 Ramped start of the whole loop at −40 °C
    At ff and −40 °C the whole loop's operating point fails, so run transistor_hold starts from zero with ramped
