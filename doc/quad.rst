@@ -140,6 +140,62 @@ limits at tt (2.96° and 0.53 %). At ff_0p735v_m40c, ck90 of seed 111 stops togg
 and stays low, so that seed has no spacing and the bench fails there. Over the other 19 seeds the worst is
 seed 102, with spacings of 45.3°, 84.6°, 103.9° and 126.2°.
 
+Seed 111 at ff_0p735v_m40c
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring keeps oscillating in its quadrature mode, and it is the ck90 buffer that stops. The ring's tail
+current falls to about a third, so its swing collapses, and the ck90 buffer's own offsets then hold its
+first inverters and keeper latched. The runs below used seed 111 alone at band 14 and vctrl 0.3598 V, the ff
+point of the search, with the offsets on the named cells only. The bench made the rows for the buffers, the
+ring and all three, and the result without mismatch. The other rows and every node level come from the seed's
+deck run by hand with the other offsets set to zero and the ring nodes and the ck90 buffer's inner nodes saved,
+over the measured window from 1 ns.
+
+.. list-table:: Seed 111 at ff_0p735v_m40c, band 14, vctrl 0.3598 V, schematic
+   :header-rows: 1
+
+   * - offsets on
+     - result
+     - ring node swing (o3p)
+     - CPU
+   * - none
+     - 3.7508 GHz, 0.037°, 0.076 %
+     - 0.233 V (0.423 V to 0.656 V)
+     - 37 s
+   * - the eight vq_cml2cmos only
+     - 4.17°, 1.86 %
+     - not saved
+     - 119 s
+   * - vq_ring only
+     - 3.42 GHz, 10.84°, 1.81 %
+     - 0.068 V (0.635 V to 0.704 V)
+     - 120 s
+   * - the ring's nine tail reference devices only
+     - every clock toggles
+     - 0.079 V
+     - 48 s
+   * - the ring's stage devices only
+     - every clock toggles
+     - 0.221 V
+     - 43 s
+   * - all three
+     - ck90 stops toggling
+     - 0.073 V (0.631 V to 0.704 V)
+     - 110 s
+
+The tail reference is two single-instance mirrors in series, Nin to Npsink and Nprefdiode to Nmainref. In
+seed 111 each mirror's pair differs by about 26 mV (Nin +8.4 mV against Npsink −17.3 mV, and Nprefdiode
++8.7 mV against Nmainref −17.3 mV). Either mirror alone lowers the ring swing to 0.154 V or 0.180 V, and both
+with the rest of the reference take it to 0.079 V. The ring nodes then sit at 0.63 V to 0.70 V. The ck90 buffer
+has 0.12 V of differential swing on diffn and diffp, and its own pair offsets put 17 mV between their mean
+levels. diffn stays between 0.367 V and 0.483 V, which is not low enough to flip latchp against the keeper, so
+latchp stays below 0.06 V and ck90 stays low. The ring alone and the buffers alone both toggle, so the margin is
+lost only where the collapsed swing and the buffer's offset meet.
+
+To avoid the collapse, the reference mirrors must average their offsets like the stage devices. With the
+mirrors written as unit instances (attempt 2 below), all 20 seeds toggle at ff_0p735v_m40c. Their offsets are
+other draws than those above, so that run shows the spread over seeds, not seed 111 repaired.
+
 Share of each block
 -------------------
 
@@ -169,6 +225,127 @@ The ring takes most of the error. Its delay devices are one instance a band bit 
 scaled by the bit's weight, so at band 18 each device of a stage is two instances and the one of bit 4 carries a
 whole 10 mV offset. The buffers repeat their edge devices 4 to 8 times and still give 4.8° alone, more than the
 3° that the row allows.
+
+Design attempts
+---------------
+
+Three changes of the circuit were simulated to bring the two rows toward their limits. Each was made on a copy
+of the netlists under build/, and none is in spice/, because none meets both limits at tt over the 20 seeds.
+Each builds on the one before.
+
+1. The ring written as unit instances. In every stage a bit of weight N is N parallel instances of the unit's
+   main pair, feed pair and tails (8, 2, 8 and 2 fins), so it draws N offsets, as Pelgrom's law expects of a
+   device N times larger. The run and top switches, lifts and park devices stay one instance a bit, since their
+   offsets move a drop of 15 mV to 20 mV by a few percent.
+2. Attempt 1, with the tail reference mirrors as unit instances (Nin, Npsink and Nprefdiode 8 × 1 fin,
+   Nmainref 38 × 1 fin, Nmaindiode 4 × 8 fins and Nfeeddiode 4 × 2 fins), and in every buffer 12 input
+   instances a side in place of 8 and the tail as 10 × 2 fins in place of 4 × 5 fins.
+3. Attempt 2, with every pair instance of the ring split in two (the main pair as 2 × 4 fins and the feed pair
+   as 2 × 1 fin a unit).
+
+The offsets are drawn in netlist order, so a change of the instance count gives a seed a different sample.
+Compare the attempts by their worst seed, not seed by seed.
+
+.. list-table:: Attempts on seeds 111, 101 and 102 at tt_0p70v_25c, schematic (phase error, duty error)
+   :header-rows: 1
+
+   * - circuit
+     - band, vctrl
+     - seed 111
+     - seed 101
+     - seed 102
+     - CPU of the run
+   * - as in spice/
+     - 18, 0.3901 V
+     - 20.46°, 18.42 %
+     - 6.23°, 2.07 %
+     - 10.11°, 7.05 %
+     - 45 s a seed
+   * - attempt 1
+     - 18, 0.3901 V
+     - 8.92°, 2.43 %
+     - 0.97°, 0.57 %
+     - 3.97°, 2.50 %
+     - 253 s (one point, three seeds)
+   * - attempt 2
+     - 19, 0.3247 V
+     - 4.02°, 1.60 %
+     - 2.63°, 1.32 %
+     - 3.45°, 1.82 %
+     - 546 s (search, three seeds)
+   * - attempt 3
+     - 19, 0.3247 V
+     - 1.45°, 1.00 %
+     - 3.37°, 1.87 %
+     - 5.05°, 1.98 %
+     - 687 s (search, three seeds)
+
+The figures of the circuit in spice/ for seeds 111 and 101 are those of the bench and of the block shares above.
+Seed 102 was run alone at band 18 and vctrl 0.3901 V (110 s). Attempt 1 ran at the same point, which its nominal
+circuit shares with spice/. Attempts 2 and 3 ran the search, which moved to band 19 because the larger buffer pairs load the ring. Without mismatch
+their spacing error is 0.054° and their duty error 0.39 % at that point.
+
+In attempt 1, seed 111 gives 7.94° and 3.06 % with the offsets on the bias and ring only, and 1.90° and
+1.57 % with the offsets on the buffers only (the seed's deck run by hand). Of the ring's 7.94°, its main pairs
+alone give 3.66°, its tails 0.67° and every other ring device 0.33°. Of the buffers' share, the input pairs
+give 1.67° and the tails 1.00 %. Attempt 2 took the buffer changes from these runs.
+
+Attempt 2 has the best worst seed and the lower CPU, so it was run on all 20 seeds.
+
+.. list-table:: Attempt 2 on the 20 seeds at tt_0p70v_25c, band 19, vctrl 0.3247 V, schematic
+   :header-rows: 1
+
+   * - phase_err_deg
+     - duty_err_pct
+     - seeds within both limits
+     - seed frequencies
+     - CPU
+   * - 7.48 (seed 106)
+     - 2.14 (seed 116)
+     - 9 of 20
+     - 3.29 to 4.56 GHz
+     - 1989 s
+
+Seeds 101, 102 and 111 came from the three-seed run, and the other 17 from two runs that held the band and vctrl
+at the point the search had found, so that the seeds ran on two cores. The phase error is above 3° in 11 seeds,
+and the duty error above 2 % in seed 116 only, so the duty row is missed by 0.14 % and the spacing row by
+4.5°. The rms spacing error over the seeds is 3.7°, against about 1.15° that a worst of 20 under 3° needs.
+Most seeds run every clock's duty cycle above 50 %, and the nominal duty error at band 19 is already 0.39 %.
+A seed runs up to 22 % away from 3.75 GHz, because vctrl is not retuned for it.
+
+.. list-table:: Attempt 2 on the 20 seeds at ff_0p735v_m40c, band 14, vctrl 0.3714 V, schematic
+   :header-rows: 1
+
+   * - phase_err_deg
+     - duty_err_pct
+     - seeds within both limits
+     - seed frequencies
+     - CPU
+   * - 5.97 (seed 106)
+     - 2.17 (seed 102)
+     - 9 of 20
+     - 3.16 to 4.81 GHz
+     - 2521 s
+
+At ff_0p735v_m40c the search found band 14 at 0.3714 V, with 0.024° and 0.36 % without mismatch. Seeds 111, 101
+and 102 ran with the search, and the other 17 in two runs at its point. Every seed toggles. The phase error is
+above 3° in 11 seeds and the duty error above 2 % in seeds 102 and 113, and the rms spacing error is 3.6°. Attempts 1 and 3 were not run at ff_0p735v_m40c, and no attempt was run at ss_0p665v_125c.
+
+Cost
+~~~~
+
+Attempt 1, and the split that attempt 3 adds, keep every device's total fins, so the nominal circuit, its power
+and its band table do not move. Their cost is layout area for the repeated instances (about 31 instances for each pair or tail device
+of a stage where there were 5) and simulation time. Attempt 2 adds 4 input fins a side to each buffer, 64
+fins in all, which loads each ring node with 8 more fins and costs one band at tt (19 in place of 18, so about
+6 % more stage current). The bands at ss_0p665v_125c and the band overlap were not run
+for attempts 2 and 3. A seed costs about 63 s of CPU in attempt 1, 78 s in attempt 2 and 98 s in attempt 3 at tt,
+against 45 s for the circuit in spice/. The 20 seeds of attempt 2 took 33 minutes of CPU at tt and 42 minutes
+at ff_0p735v_m40c (about 105 s a run), which is over the 40 minutes that one bench run may take.
+
+With a 10 mV offset on every instance, an error falls only as the square root of the instance count. The rms
+spacing error of attempt 2 (3.7° at tt) must fall to about 1.15°, which would take about ten times the
+instances of the edge path, and about ten times the bench's CPU, by repetition alone.
 
 Running it
 ----------
