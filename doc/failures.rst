@@ -139,10 +139,19 @@ Quad runs at ff stopped at 2 ps
    At ff_0p735v_m40c the seed runs stop with the time step too small at a 2 ps maximum step. The bench runs there
    at 1.5 ps after the first stop.
 
-ck90 lost at ff under mismatch
-   With seed 111 at ff_0p735v_m40c, ck90 stops toggling 0.57 ns after the enable and stays low, so the seed has no
-   spacing and the quad bench fails at that corner. The bench no longer retries a seed whose clock misses its
-   edges, since a longer run cannot bring the edges back.
+Quadrature lost to single-instance devices
+   The quad bench draws a 10 mV offset for each transistor instance, whatever its fins. The ring's stage devices
+   are one instance a band bit, so at band 18 the bit-4 pair of every stage carries a full 10 mV, and the bench
+   gives 20.46° and 18.42 % at tt against 3° and 2 %. With the ring as unit instances and the reference mirrors
+   and buffer inputs repeated, the figures are 7.48° and 2.14 % over 20 seeds at tt (attempt 2 in doc/quad.rst,
+   on netlists outside spice/). The rows are still missed.
+
+ck90 stopped at ff under mismatch
+   At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable. The ring's tail reference mirrors
+   (Nin to Npsink and Nprefdiode to Nmainref) are single instances, and about 26 mV across each cuts the tail
+   current to a third and the ring swing from 0.233 V to 0.07 V. The ck90 buffer's own offsets then hold its
+   first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
+   The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump
