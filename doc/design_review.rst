@@ -200,3 +200,38 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - The loop bench synthesises rtl/ with Yosys and adds OpenSTA's report_power on the typical Liberty at
        250 MHz, with 0.1 toggles a net a cycle, to the analog power of run transistor_hold.
      - The power row at tt: 2.49 mW (2.43 mW analog and 0.068 mW logic, loop bench in the final CI run).
+   * - R3-8
+     - A quad bench whose seed count followed the time budget would end near 5 seeds, whose worst sits near 2.0 σ
+       instead of the 2.6 σ that the budget of 0.61 ps a tap assumes.
+     - costs phase_spacing as a guard
+     - Twenty fixed seeds, 101 to 120, are a constant of the bench, and each seed is one transient of 1.84 ns from
+       park.
+     - The quad bench at tt, ss and ff (doc/quad.rst), and ``make quad200``, 200 seeds at tt and ff outside CI.
+   * - R3-9
+     - The quad bench draws 10 mV for every transistor instance whatever its fins, and the ring's stage devices
+       and tail reference mirrors are one instance each, so a band bit of 16 units or a 38-fin mirror carries a
+       full 10 mV. The bench gives 20.46° and 18.42 % at tt and 18.93° and 15.69 % at ss.
+     - blocks phase_spacing and duty_cycle
+     - Not met yet. The ring as unit instances, the tail reference mirrors as unit instances and 12 buffer
+       inputs a side give 7.48° and 2.14 % at tt and 5.97° and 2.17 % at ff over 20 seeds (attempt 2, netlists
+       outside spice/). The rms spacing error of 3.7° must fall to about 1.15°, which repetition alone reaches
+       only at about ten times the instances and the CPU.
+     - The quad bench over 20 seeds at tt and ff on the attempt's netlists, and three attempts on seeds 111, 101
+       and 102 at tt (doc/quad.rst).
+   * - R3-10
+     - Under mismatch a buffer output can stop. With seed 111 at ff, about 26 mV across each of the ring's two
+       single-instance tail reference mirrors cuts the ring's swing from 0.233 V to 0.07 V, and the ck90
+       buffer's own offsets then hold its latch, so ck90 stays low.
+     - blocks the quadrature outputs and the quad bench at ff
+     - Not in spice/ yet. With the reference mirrors as unit instances (attempt 2 of R3-9) every one of the 20
+       seeds toggles at ff.
+     - The quad bench at ff fails on seed 111. ``make quad200`` counts the seeds whose clocks miss their edges
+       (doc/datasheet.rst).
+   * - R3-11
+     - Near lock the detector and pump move the net charge by 1.32 to 1.33 times Icp for each picosecond of fb's
+       delay, while the model's loop gain takes Icp alone.
+     - costs bw_max margin
+     - Not traced yet. The loop gain near lock may be about a third above the model's, which could lift the
+       greatest bandwidth at ss (18.1 MHz) toward its 20 MHz limit. signoff/pending carries the finding.
+     - The spur bench prints charge_gain_ratio at every corner: 1.324 at ss, 1.318 at tt and 1.327 at ff
+       (doc/spur.rst).
