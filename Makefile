@@ -129,7 +129,7 @@ WIRE2X_BASE ?= build/signoff/vane_quad/spec/values.csv
 WIRE2X_BASE_RUN ?= the sign-off run in build/signoff/vane_quad
 WIRE2X_JOBS ?= 2
 wire2x: $(VENV)/done $(WIRE2X_BENCHES:%=build/wire2x/%.done)
-	$(PYTHON) -m measure.wire2x $(WIRE2X_BASE) build/wire2x build/wire2x.md --rst build/wire2x.rst \
+	$(PYTHON) -m measure.wire2x $(WIRE2X_BASE) build/wire2x build/wire2x.md --rst doc/wire2x.rst \
 		--base-run "$(WIRE2X_BASE_RUN)" --doubled-run "make wire2x (signoff sim BENCH --at cwire=0.3e-15)" \
 		--benches $(WIRE2X_BENCHES)
 
