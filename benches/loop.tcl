@@ -59,36 +59,31 @@ spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 
 # Hold on transistors from the divider's release (run 'transistor_hold'). The
 # first reference edge is placed offset ahead of the predicted first divided
-# edge, and the pump is enabled after both. When the operating point fails,
-# the run starts ramped and holds the ring, divider and reference back by the
-# bias's settling time.
+# edge, and the pump is enabled after both. When the whole loop's operating
+# point fails, the run starts from the levels of run hold_levels instead.
 set offset 60e-12
 set cycles 3
 set period $loop::reference_period
 set held $vstart
 set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
 set wave [file join $folder hold.txt]
-foreach wait [list 0 $loop::ramp_wait] {
-    set request [expr {$wait + 1e-9}]
-    set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
-    set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
-    set enable [expr {$guess + 0.5e-9}]
-    set stop [expr {$guess + $cycles * $period + 0.5e-9}]
-    set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim $wait]
-    if {$wait == 0} {
-        if {![catch {loop::run_stepped transistor_hold $deck} message]} {
-            break
-        }
-        if {![string match "*Transient op failed*" $message]} {
-            error $message
-        }
-        puts [format "loop: transistor_hold found no operating point, so it starts ramped with the ring enabled %.1f ns later" \
-            [expr {$loop::ramp_wait * 1e9}]]
-    } else {
-        loop::run_stepped transistor_hold [loop::ramped $deck]
+set request 1e-9
+set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
+set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
+set enable [expr {$guess + 0.5e-9}]
+set stop [expr {$guess + $cycles * $period + 0.5e-9}]
+set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
+set handover 0
+if {[catch {loop::run_stepped transistor_hold $deck} message]} {
+    if {![string match "*Transient op failed*" $message]} {
+        error $message
     }
+    puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
+    set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
+    loop::run_stepped transistor_hold [loop::handover $deck $levels]
+    set handover 1
 }
-spice::figure hold_wait_ns [expr {$wait * 1e9}]
+spice::figure hold_handover $handover
 
 # Time the first divided edge and the loop's own clock before the pump starts
 lassign [loop::divided_start $wave $stop $enable $request] first measured
@@ -125,8 +120,15 @@ set settle_stop 240e-9
 set settle_first [expr {0.5e-9 + 2 * $period + $offset}]
 set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
 set settle_wave [file join $folder settle.txt]
-spice::run settle [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
+set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
     $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
+if {[catch {spice::run settle $deck} message]} {
+    if {![string match "*Transient op failed*" $message]} {
+        error $message
+    }
+    puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
+    spice::run settle [loop::detector_free $deck]
+}
 set settle [measured [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
 spice::figure static_offset_ps [dict get $settle static_offset_ps]

@@ -37,19 +37,25 @@ first serves as the start measurement: the first divided edge gives the release 
 divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
 that every divided period counts N and that the correction has the right sign, and it gives the analog power.
 
-Where the whole loop's operating point fails, the hold starts from zero instead. Every supply is ramped in 50 ps,
-the filter starts at the preset, and the ring's enable, the divider's release and the reference are held back
-5 ns. This happens at ff_0p735v_m40c, where the operating point fails even from node levels solved at 25 °C. From
-the ramp the bias nodes (``iref_ring``, ``iref_cml``, ``iref_pump``, ``icp_ctl``) come within 1 mV of their final
-levels in 3.7 ns, as a 20 ns run of the hold deck with the ring parked showed at that corner. The ramp lifts
-``fb`` with the supply, so the hold counts divided periods only from edges after the divider's release. Run
-``settle`` has no ring and finds its own operating point at every corner.
+Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels``
+solves the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's
+outputs left free, and writes the level of every node. Run ``transistor_hold`` then starts at those levels (.ic on
+every node, uic) with every supply at its level from time zero, and the ring's enable, the divider's release, the
+reference and the pump keep the times they have after an operating point. This happens at ff_0p735v_m40c and at
+tt_0p70v_25c with cwire at 0.3 fF. At ff_0p735v_m40c the solve fails with either the buffers or the divider on
+transistors and converges with both as stand-ins. The nodes of the buffers and the divider start at zero and settle within the
+ring's first 0.2 ns. The divider lifts ``fb`` as it settles into its reset, so the hold counts divided periods only
+from edges after the divider's release.
 
 Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
 fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
 which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
 its last 20 reference cycles. Released on a reference edge as the sequencer does, the loop would start about
 600 ps off and would need 300 ns more.
+
+Where the operating point of run ``settle`` fails with the detector's outputs forced, as at ff_0p735v_m40c, the run
+is repeated with them as nodesets. The detector sees a reference edge and a divided edge before the pump is
+enabled, so its start does not reach the loop.
 
 Band and trim
 -------------

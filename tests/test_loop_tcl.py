@@ -162,27 +162,82 @@ def test_failed_operating_point_is_raised_at_once(tmp_path):
     assert "smaller one" not in result.stdout
 
 
-def test_ramped_deck_ramps_every_supply_and_skips_the_operating_point(tmp_path):
-    result = tcl(f"puts [loop::ramped \"{DECK}\"]\n", tmp_path)
+LEVELS = (".ic v(vdd) = 0.7\\n.ic v(xpll.xbias.pbias) = 0.25\\n.ic v(xpll.xring.preff) = 0.33\\n"
+          ".ic v(xpll.xck0.sharp) = 0.7\\n.ic v(xpll.xdiv.fb_d) = 0\\n.ic v(xpll.xpfd.reset) = 0.7\\n"
+          ".ic v(xpll.up) = 0.7\\n.ic v(xpll.vctrl) = 0.35\\n")
+
+HOLD = ("Vdd vdd 0 {vdd}\\n.ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=0.7 v(xpll.dnb)=0.7 v(xpll.vctrl)=0.3 "
+        "v(xpll.xlpf.nz)=0.3\\n.control\\nsave v(ref)\\ntran 1p 2e-9 0 2p\\nwrdata hold.txt v(ref)\\n.endc\\n")
+
+
+def test_start_levels_leave_out_the_stand_ins_and_the_detector(tmp_path):
+    result = tcl(f"dict for {{node volts}} [loop::node_levels \"{LEVELS}\"] {{ puts \"$node $volts\" }}\n", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "Vdd vdd 0 pwl(0 0 50p {vdd})" in result.stdout
-    assert "Vdrive vdrive 0 pwl(0 0 50p {vdd})" in result.stdout
+    assert result.stdout.split("\n")[:-1] == ["vdd 0.7", "xpll.xbias.pbias 0.25", "xpll.xring.preff 0.33",
+                                             "xpll.vctrl 0.35"]
+
+
+def test_start_levels_without_the_bias_fail(tmp_path):
+    result = tcl("loop::node_levels {.ic v(vdd) = 0.7}\n", tmp_path)
+    assert result.returncode != 0
+    assert "no bias or ring node" in result.stderr
+
+
+def test_handover_starts_every_other_node_at_its_level(tmp_path):
+    script = f"puts [loop::handover \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
+    result = tcl(script.replace("\\n.control", "\\n.ic v(xpll.vctrl)=0.3\\n.control", 1), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "Vdd vdd 0 {vdd}" in result.stdout
     assert "tran 1p 2e-9 0 2p uic" in result.stdout
-    assert "Vpump pump_en 0 0" in result.stdout
+    assert ".ic v(vdd)=0.7\n.ic v(xpll.xbias.pbias)=0.25\n.ic v(xpll.xring.preff)=0.33\n.control" in result.stdout
+    assert "v(xpll.vctrl)=0.35" not in result.stdout
 
 
-def test_ramped_deck_without_a_transient_fails(tmp_path):
-    result = tcl("puts [loop::ramped {Vdd vdd 0 {vdd}}]\n", tmp_path)
+def test_handover_steps_down_and_keeps_its_start(tmp_path):
+    runs = ("set ::decks {}\nproc spice::run {name text} {\n    lappend ::decks $text\n"
+            "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
+    script = runs + f"loop::run_stepped hold [loop::handover \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
+    result = tcl(script + "puts [lindex $::decks end]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "tran 1p 2e-9 0 1.5p uic" in result.stdout
+
+
+def test_handover_without_a_transient_fails(tmp_path):
+    result = tcl(f"loop::handover {{Vdd vdd 0 {{vdd}}}} [loop::node_levels \"{LEVELS}\"]\n", tmp_path)
     assert result.returncode != 0
 
 
-def test_ramped_deck_steps_down_and_keeps_its_start(tmp_path):
-    runs = ("set ::decks {}\nproc spice::run {name text} {\n    lappend ::decks $text\n"
-            "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
-    script = runs + f"loop::run_stepped hold [loop::ramped \"{DECK}\"]\nputs [lindex $::decks end]\n"
+def test_start_levels_solve_two_picoseconds_with_the_detector_free(tmp_path):
+    levels = LEVELS.replace("\\n", "\n")
+    script = (f"set ::env(SIGNOFF_DIR) {tmp_path}\nproc spice::run {{name text}} {{\n    puts $text\n"
+              f"    set channel [open [file join {tmp_path} hold_levels.txt] w]\n"
+              f"    puts $channel {{{levels}}}\n    close $channel\n}}\n"
+              f"puts [dict size [loop::start_levels \"{HOLD}\"]]\n")
     result = tcl(script, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "tran 1p 2e-9 0 1.5p uic" in result.stdout
+    assert ".ic v(xpll.vctrl)=0.3 v(xpll.xlpf.nz)=0.3\n" in result.stdout
+    assert "v(xpll.up)=" not in result.stdout
+    assert f"tran 1p 2p 0 1p\nwrnodev {tmp_path}/hold_levels.txt\n" in result.stdout
+    assert "wrdata" not in result.stdout
+    assert result.stdout.split()[-1] == "4"
+
+
+def test_start_levels_need_a_detector_start(tmp_path):
+    result = tcl(f"set ::env(SIGNOFF_DIR) {tmp_path}\nloop::start_levels \"{DECK}\"\n", tmp_path)
+    assert result.returncode != 0
+    assert "detector start" in result.stderr
+
+
+def test_detector_free_moves_the_detector_start_to_nodesets(tmp_path):
+    result = tcl(f"puts [loop::detector_free \"{HOLD}\"]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert (".nodeset v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=0.7 v(xpll.dnb)=0.7\n"
+            ".ic v(xpll.vctrl)=0.3 v(xpll.xlpf.nz)=0.3\n") in result.stdout
+
+
+def test_detector_free_without_a_detector_start_fails(tmp_path):
+    result = tcl(f"loop::detector_free \"{DECK}\"\n", tmp_path)
+    assert result.returncode != 0
 
 
 def test_other_failure_is_not_retried(tmp_path):

@@ -8,11 +8,6 @@ namespace eval loop {
     # It places the hold's first reference edge; the hold measures its own.
     variable release_cycles 1.65
     variable cells {vq_bias vq_fold vq_pump vq_pfd vq_ring vq_cml2cmos}
-
-    # Ramped start's wait before the ring's enable. From the ramp at
-    # ff_0p735v_m40c the bias nodes come within 1 mV of their final levels in
-    # 3.7 ns, and the ring must not start on a moving reference current.
-    variable ramp_wait 5e-9
 }
 
 # Return the text of vq_pll with the named blocks swapped for their
@@ -79,13 +74,12 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 
 # Pins common to the transistor runs: the ring is enabled at 0.2 ns from
 # its parked state, so it starts the same way in every run, and the divider
-# reset is requested at 1 ns, both later by the wait of a ramped start. The
-# pump is enabled at the given time, or never when it is empty, after the
+# reset is requested at 1 ns. The pump is enabled at the given time, or never when it is empty, after the
 # detector has seen its first pair of edges: the detector's power-up state
 # is undefined. The wave carries the
 # filter capacitor's voltage, which integrates the pump's charge without the
 # ripple that the zero resistor puts on vctrl.
-proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3} {wait 0}} {
+proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
     set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
     foreach cell $behavioural {
@@ -103,8 +97,8 @@ Ven en 0 {vdd}
 [expr {$enable eq {} ? {Vpump pump_en 0 0} : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
 Voff off 0 0
 [loop::pins $band $ratio $trim]
-[loop::driver ringon ring_en [format "0 {vdd} %.6e 20p 20p 1 2" [expr {$wait + 0.2e-9}]]]
-[loop::driver release div_rst_n [format "0 {vdd} %.6e 20p 20p 1 2" [expr {$wait + 1e-9}]]]
+[loop::driver ringon ring_en [format "0 {vdd} %.6e 20p 20p 1 2" 0.2e-9]]
+[loop::driver release div_rst_n [format "0 {vdd} %.6e 20p 20p 1 2" 1e-9]]
 [loop::driver refin ref $reference]
 Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
 [loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
@@ -131,8 +125,8 @@ proc loop::first_edge {band ratio vstart target {trim 3}} {
 
 # First divided edge after the reset request in a transistor run's wave, and
 # the divider clock's frequency (GHz) over the 3 ns before the given time,
-# while the pump is off. A ramped start lifts fb with the supply, which is no
-# divided edge.
+# while the pump is off. An edge of fb before the request is no divided edge:
+# a start from given levels lifts fb as the divider settles into its reset.
 proc loop::divided_start {wave stop until {request 0}} {
     set vdd $::env(SIGNOFF_VDD)
     set edges {}
@@ -375,14 +369,63 @@ proc loop::run_stepped {name text} {
     }
 }
 
-# The same deck started from zero with the supplies ramped in 50 ps and the
-# .ic levels as the start (uic). At ff and -40 C the whole loop's operating
-# point fails, even from nodesets solved at 25 C, while the ramped start runs.
-proc loop::ramped {text} {
-    set deck [regsub -all -line {^(V\w+ \w+ 0) \{vdd\}$} $text "\\1 pwl(0 0 50p {vdd})"]
-    set deck [regsub -line {^(tran \S+ \S+ 0 \S+)$} $deck "\\1 uic"]
-    if {![string match "* uic\n*" $deck] || $deck eq $text} {
-        error "loop: the deck has no supply or transient to ramp"
+# Levels of the whole loop at the start of a transistor deck, from its own
+# operating point with the buffers and the divider swapped for their stand-ins.
+# The latches and keepers of those blocks stop the full deck's solve at
+# ff_0p735v_m40c, while the rest solves. The detector's outputs are left free,
+# because forcing them stops the solve as well. Returns the deck's node levels.
+proc loop::start_levels {text} {
+    set file [file join $::env(SIGNOFF_DIR) hold_levels.txt]
+    set free [regsub -line {^\.ic v\(xpll\.up\)=\S+ v\(xpll\.dn\)=\S+ v\(xpll\.upb\)=\S+ v\(xpll\.dnb\)=\S+ } $text ".ic "]
+    set deck [regsub -line {^tran \S+ \S+ 0 2p$} $free "tran 1p 2p 0 1p\nwrnodev $file"]
+    set deck [regsub -line {^wrdata .*$} $deck ""]
+    if {$free eq $text || ![string match "*\nwrnodev *" $deck]} {
+        error "loop: the deck has no detector start or 2 ps transient to solve its levels from"
+    }
+    file delete $file
+    spice::run hold_levels $deck
+    return [loop::node_levels [spice::slurp $file]]
+}
+
+# Node levels from the .ic lines that wrnodev writes, without the nodes inside
+# the stand-ins, which the transistor deck does not have, and the detector's
+# nodes, whose start the deck sets itself
+proc loop::node_levels {text} {
+    set levels [dict create]
+    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} $text] {
+        if {![regexp {^xpll\.(xck\w*|xdummy\w*|xdiv|xpfd)\.|^xpll\.(up|dn|upb|dnb)$} $node]} {
+            dict set levels $node $volts
+        }
+    }
+    if {![dict exists $levels xpll.xbias.pbias] || ![dict exists $levels xpll.xring.preff]} {
+        error "loop: the start levels name no bias or ring node"
+    }
+    return $levels
+}
+
+# The same deck started at the given levels (uic). Nodes already in the deck's
+# .ic keep their own levels. Every supply stands at its level from the start, so
+# capacitors to vdd hold what the levels give them.
+proc loop::handover {text levels} {
+    set deck [regsub -line {^(tran \S+ \S+ 0 \S+)$} $text "\\1 uic"]
+    if {![string match "* uic\n*" $deck]} {
+        error "loop: the deck has no transient to start from given levels"
+    }
+    set lines ""
+    dict for {node volts} $levels {
+        if {![string match "*v($node)=*" $deck]} {
+            append lines ".ic v($node)=$volts\n"
+        }
+    }
+    return [regsub -line {^\.control$} $deck "$lines.control"]
+}
+
+# The same deck with the detector's start as nodesets instead of .ic. At
+# ff_0p735v_m40c the solve fails with the detector's outputs forced.
+proc loop::detector_free {text} {
+    set deck [regsub -line {^\.ic (v\(\S*up\)=\S+ v\(\S*dn\)=\S+ v\(\S*upb\)=\S+ v\(\S*dnb\)=\S+) } $text ".nodeset \\1\n.ic "]
+    if {$deck eq $text} {
+        error "loop: the deck has no detector start to free"
     }
     return $deck
 }
