@@ -37,15 +37,15 @@ first serves as the start measurement: the first divided edge gives the release 
 divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
 that every divided period counts N and that the correction has the right sign, and it gives the analog power.
 
-Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels``
-solves the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's
-outputs left free, and writes the level of every node. Run ``transistor_hold`` then starts at those levels (.ic on
-every node, uic) with every supply at its level from time zero, and the ring's enable, the divider's release, the
+Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels`` solves
+the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's outputs
+left free, and writes the level of every node. Run ``transistor_hold`` then starts at those levels (.ic on every
+node, uic) with every supply at its level from time zero, and the ring's enable, the divider's release, the
 reference and the pump keep the times they have after an operating point. This happens at ff_0p735v_m40c and at
 tt_0p70v_25c with cwire at 0.3 fF. At ff_0p735v_m40c the solve fails with either the buffers or the divider on
-transistors and converges with both as stand-ins. The nodes of the buffers and the divider start at zero and settle within the
-ring's first 0.2 ns. The divider lifts ``fb`` as it settles into its reset, so the hold counts divided periods only
-from edges after the divider's release.
+transistors and converges with both as stand-ins. The nodes inside the buffers and the divider start at zero and
+settle within 0.1 ns, before the ring is enabled. The divider lifts ``fb`` as it settles into its reset, so the
+hold counts divided periods only from edges after the divider's release.
 
 Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
 fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
@@ -87,48 +87,52 @@ OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycl
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - band, trim code (count spread)
-     - 15, 2 (57)
-     - 19, 2 (55)
-     - 11, 3 (53)
+     - 15, 4 (57)
+     - 19, 4 (55)
+     - 11, 4 (53)
    * - Kvco·Icp spread over vlo, vref and vhi
-     - 1.73
-     - 1.47
-     - 1.81
+     - 1.31
+     - 1.35
+     - 1.30
+   * - start of run transistor_hold
+     - operating point
+     - operating point
+     - levels of run hold_levels
    * - lock_error_ps (limit 20)
-     - 8.83
-     - 4.55
-     - not measured
+     - 4.06
+     - 2.78
+     - 2.58
    * - static_offset_ps
-     - −5.49
-     - −2.98
-     - not measured
+     - −2.66
+     - −2.28
+     - −1.21
    * - count errors, correction sign
      - 0 of 3, right
      - 0 of 3, right
-     - not measured
+     - 0 of 3, right
    * - step_mismatch_pct (limit 20)
-     - 1.02
-     - 2.04
-     - not measured
+     - 0.62
+     - 2.03
+     - 7.34
    * - power_analog_mw + power_logic_mw
-     - 2.36 + 0.067
-     - 2.15 + 0.067
-     - not measured
+     - 2.43 + 0.068
+     - 2.20 + 0.068
+     - 2.76 + 0.068
    * - CPU of the bench run
-     - 20.6 min
-     - 19.7 min
-     - 22.2 min, stopped in run transistor_hold
+     - 17.1 min
+     - 16.7 min
+     - 22.6 min
 
 Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
-carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−8.8 ps, falling to −2.9 ps)
-and the static offset is their mean rather than the settled offset. The mismatch is small partly because the hold's
-three cycles move the phase error by only 5 to 27 ps against a start of 46 to 64 ps, and the RMS of the
+carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−4.06 ps, falling to
+−2.16 ps) and the static offset is their mean rather than the settled offset. The mismatch is small partly because
+the hold's three cycles move the phase error by only 4 to 35 ps against a start of 27 to 64 ps, and the RMS of the
 transistors' error includes that start.
 
-At ff_0p735v_m40c the loop does not yet give its lock figures. Run ``transistor_hold`` starts ramped (see above)
-and runs through at a 1.5 ps step, with the bias settled before the ring's enable. The loop's own divider clock is
-2.9346 GHz against 3.0000 GHz from the walk at the same preset, and the first divided edge comes 14.20 clock cycles
-after the release rather than 13.65. The divided edges therefore come 333 ps after the reference edges at first,
-growing by about 90 ps a cycle, and the fourth one falls after the run's stop, so the hold has only two divided
-periods and the bench stops there. The cause of the 2.2 % lower frequency in the loop has not been found.
+At ff_0p735v_m40c the whole loop's operating point fails, so run ``transistor_hold`` starts at the levels of run
+``hold_levels`` (see above) and runs through at a 1.5 ps step. The loop's own divider clock is 2.9991 GHz against
+3.0000 GHz from the walk, and the first divided edge comes 13.60 clock cycles after the release. Run ``settle``
+runs with the detector's outputs as nodesets at that corner. With cwire at 0.3 fF at tt (``--at cwire=0.3e-15``)
+the operating point fails too, and the same start gives a divider clock of 3.0001 GHz, the right correction sign,
+a lock error of 4.07 ps and a mismatch of 4.04 % in 20.0 minutes of CPU.
 

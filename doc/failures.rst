@@ -89,15 +89,32 @@ Model bench walks stopped at 2 ps
 Ramped start of the whole loop at −40 °C
    At ff and −40 °C the whole loop's operating point fails, so run transistor_hold starts from zero with ramped
    supplies. With the ring enabled at 0.2 ns the bias was still charging and the ring ran at 2.12 GHz, and the
-   ramp's rise on fb was counted as a short divided period. The ring, divider and reference are now held back
-   5 ns, since the bias settles within 1 mV in 3.7 ns, and the hold count skips fb edges before the divider's
-   release. Run settle solves its own operating point, which converges at ff.
+   ramp's rise on fb was counted as a short divided period. The ring, divider and reference are now held back 5
+   ns, since the bias outputs came within 1 mV in 3.7 ns (its set point did not, see below), and the hold count
+   skips fb edges before the divider's release. Run settle solved its own operating point at ff then.
 
 Hold at ff one divided period short
-   From the ramped start the loop at ff runs steadily 2.2 % below the walked frequency (2.9346 against 3.0000
-   GHz), with a release latency of 14.20 cycles against 13.65. The divided edges drift past the stop, which is
-   sized from the walk, so the hold sees 2 of its 3 periods and the bench stops. The cause of the offset is not
-   found yet. Placing the reference and the stop from the loop's own clock is the next step.
+   From the ramped start the loop at ff ran 2.2 % below the walked frequency (2.9346 against 3.0000 GHz), so the
+   hold saw 2 of its 3 periods. With the tail reference filter then charged to its drop (.ic on preff), the
+   divided edges came, but the correction failed. At tt with cwire at 0.3 fF the divider clock ran at 3.0145 GHz
+   and vctrl fell 0.116 mV against a late divider, and at ff the error grew from 33 to 51 ps while vctrl rose only
+   0.083 mV, so correction_right was 0 at both. The cause was the ramp itself. A 3 ns ramped run at ff showed the
+   bias's set point (C1, about 70 ns) at 0.02 V of its 0.32 V and the core node x at 0.17 V of 0.32 V, so every
+   bias current was far off its level when the pump started. The hold no longer ramps (see the next entry).
+
+Whole-loop operating point at ff
+   The whole loop's operating point fails at ff_0p735v_m40c, and at tt with cwire at 0.3 fF at a preset of
+   0.3225 V. At ff it solves with the buffers and the divider as stand-ins and fails with either on transistors,
+   so their latches and keepers are the cause. Gmin and source stepping, the transient operating point, more
+   iterations, rshunt at 1 TΩ, the Sparse solver and nodesets from a ramped run all failed. Run hold_levels now
+   solves the deck with both stand-ins and writes every node's level, and run transistor_hold starts at those
+   levels (.ic, uic) with the supplies at their levels and its times unchanged. The hold then corrects with the
+   right sign at ff (+0.29 mV, lock error 2.58 ps) and at tt with cwire at 0.3 fF (+0.38 mV, 4.07 ps).
+
+Settle run without an operating point at ff
+   At ff_0p735v_m40c run settle failed its operating point with the detector's outputs forced by .ic. Without
+   them the deck solves, so the run is repeated with those four levels as nodesets. The detector sees a
+   reference and a divided edge before the pump is enabled.
 
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The

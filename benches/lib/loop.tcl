@@ -74,11 +74,11 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 
 # Pins common to the transistor runs: the ring is enabled at 0.2 ns from
 # its parked state, so it starts the same way in every run, and the divider
-# reset is requested at 1 ns. The pump is enabled at the given time, or never when it is empty, after the
-# detector has seen its first pair of edges: the detector's power-up state
-# is undefined. The wave carries the
-# filter capacitor's voltage, which integrates the pump's charge without the
-# ripple that the zero resistor puts on vctrl.
+# reset is requested at 1 ns. The pump is enabled at the given time, or never
+# when it is empty, after the detector has seen its first pair of edges: the
+# detector's power-up state is undefined. The wave carries the filter
+# capacitor's voltage, which integrates the pump's charge without the ripple
+# that the zero resistor puts on vctrl.
 proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
     set vdd $::env(SIGNOFF_VDD)
     set text "[loop::top $behavioural]\n"
@@ -373,7 +373,7 @@ proc loop::run_stepped {name text} {
 # operating point with the buffers and the divider swapped for their stand-ins.
 # The latches and keepers of those blocks stop the full deck's solve at
 # ff_0p735v_m40c, while the rest solves. The detector's outputs are left free,
-# because forcing them stops the solve as well. Returns the deck's node levels.
+# as forcing them stopped run settle's solve there. Returns the node levels.
 proc loop::start_levels {text} {
     set file [file join $::env(SIGNOFF_DIR) hold_levels.txt]
     set free [regsub -line {^\.ic v\(xpll\.up\)=\S+ v\(xpll\.dn\)=\S+ v\(xpll\.upb\)=\S+ v\(xpll\.dnb\)=\S+ } $text ".ic "]
