@@ -235,3 +235,16 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
        greatest bandwidth at ss (18.1 MHz) toward its 20 MHz limit. signoff/pending carries the finding.
      - The spur bench prints charge_gain_ratio at every corner: 1.324 at ss, 1.318 at tt and 1.327 at ff
        (doc/spur.rst).
+   * - R3-12
+     - The whole loop's operating point failed at ff_0p735v_m40c, and at tt_0p70v_25c with cwire at 0.3 fF at a
+       preset of 0.3225 V, so lock_corners and model_agreement had no value at ff. The ramped start that stood in
+       left the bias's set point (C1, about 70 ns) at 0.02 V of its 0.32 V when the pump started, and the hold
+       corrected with the wrong sign.
+     - blocks lock_corners and model_agreement at ff
+     - At ff the deck solves with the buffers and the divider as stand-ins and fails with either on transistors,
+       so their latches and keepers leave it without a solve. Run hold_levels solves that deck, and run
+       transistor_hold starts at its node levels (.ic, uic) on transistors in every block, on the times of an
+       operating point. Run settle is repeated with the detector's outputs as nodesets where its own solve fails.
+     - Loop bench at ff: lock error 2.58 ps, model against transistors 7.34 %, 0 of 3 count errors, right sign. At
+       tt with cwire at 0.3 fF: 4.07 ps and 4.04 %. tt and ss keep their operating point and figures.
+       tests/test_loop_tcl.py covers hold_levels, the start and the detector nodesets.
