@@ -135,24 +135,24 @@ from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst)
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
-   * - Reference spur at ss
-     - ≤ −35 dBc
-     -
-     -
-     -
-     - spur bench not built
+   * - Reference spur at 3 GHz, worst of the first five harmonics
+     - ≤ −35 dBc at ss
+     - −112.3 dBc
+     - −101.2 dBc
+     - −101.2 dBc
+     - spur, schematic (tt and ff from ``make spur-corners``, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - 0.0025° without mismatch
-     -
-     -
-     - quadnom, schematic (seeded run not built)
+     - 20.46° off (not met)
+     - 18.93° off (not met)
+     - no value (seed 111 loses ck90; 44.68° off over the other 19)
+     - quad, schematic
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - 0.097 % without mismatch
-     -
-     -
-     - quadnom, schematic (seeded run not built)
+     - 18.42 % off (not met)
+     - 15.69 % off (not met)
+     - no value (6.66 % off over the other 19)
+     - quad, schematic
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
      - 0.244 µs
@@ -169,13 +169,13 @@ from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst)
      - ≤ 20 ps
      - 4.06 ps
      - 2.78 ps
-     - no value (the bench stops)
+     - 2.58 ps
      - loop, run settle, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
      - 0.62 %
      - 2.03 %
-     - no value
+     - 7.34 %
      - loop, run transistor_hold against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
@@ -197,6 +197,10 @@ Every device in the edge path of vq_cml2cmos is repeated as separate instances, 
 of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
 inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
 lists every device.
+
+The ring is not built that way yet. Its delay devices are one instance a band bit in each stage, and its two tail
+reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the quadrature rows are
+missed, and why a seed can lose ck90 at ff (doc/quad.rst).
 
 Plots
 -----
