@@ -162,7 +162,8 @@ def main(argv=None):
             sys.exit(f"wire2x: no run of {bench} with doubled wires ({path})")
         found = read_values(path)
         if not found:
-            sys.exit(f"wire2x: {path} holds no value")
+            # A row that one corner's run leaves without a value is written without values at every corner
+            print(f"wire2x: {path} holds no value, so the rows of {bench} show as not measured with doubled wires")
         doubled.update(found)
     print(f"wire2x: {len(base)} values at 0.15 fF, {len(doubled)} at 0.3 fF from {len(options.benches)} benches")
 

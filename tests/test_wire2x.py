@@ -92,3 +92,16 @@ def test_main_needs_every_bench(tmp_path):
     assert "| lock_error | tt | at most 20 ps | 4 | 16 | 6 | 14 |  |" in (tmp_path / "out.md").read_text()
     with pytest.raises(SystemExit):
         wire2x.main(arguments + ["--benches", "loop", "ring"])
+
+
+def test_bench_without_values_shows_its_rows_unmeasured(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    base = write(tmp_path / "base.csv", [("lock_error", "tt", 4.0)])
+    write(tmp_path / "runs" / "loop" / "spec" / "values.csv", [("lock_error", "tt cwire=3e-16", 6.0)])
+    write(tmp_path / "runs" / "ring" / "spec" / "values.csv", [])
+    arguments = [str(base), str(tmp_path / "runs"), str(tmp_path / "out.md"), "--limits", str(limits),
+                 "--base-run", "run A", "--doubled-run", "run B", "--benches", "loop", "ring"]
+    assert wire2x.main(arguments) == 0
+    assert "| range_high |  | at least 3.75 GHz |  |  |  |  | not measured at either load |" in \
+        (tmp_path / "out.md").read_text()
