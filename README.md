@@ -26,34 +26,39 @@ benches, run with `signoff sim signoff/vane_quad.toml BENCH --corner CORNER` (th
 temp=-40` and `--at temp=125`), and a figure from the loop bench names its run within the bench (doc/closing.rst
 explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C).
 
-| figure | tt | ss | ff | limit | bench, run and source |
-|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V, −40 / 125 °C | 1.734 / 1.745 GHz | 1.783 / 1.750 GHz | 1.555 / 1.601 GHz | 2.0 GHz at most | ring, schematic |
-| highest band at vctrl = vdd − 0.20 V, −40 / 125 °C | 4.065 / 4.065 GHz | 4.013 / 3.990 GHz | 4.209 / 4.142 GHz | 3.75 GHz at least | ring, schematic |
-| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.1 % | 64.8 / 63.5 % | 49.2 / 61.2 % | 20 % at least | ring, schematic |
-| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.3 MHz | 14.0 to 18.1 MHz | 12.8 to 15.2 MHz | 10 to 20 MHz | model |
-| phase margin, least | 58.2° | 56.9° | 57.9° | 50° at least | model |
-| Kvco·Icp/N, greatest over least (stretch) | 1.40 | 1.26 | 1.18 | 1.25 | model |
-| drift margin, search at one temperature end and lock at the other | +86.1 mV | +72.3 mV | +105.2 mV | 0 at least | model |
-| relock after 100 µs of standby | 0.244 µs | 0.280 µs | 0.196 µs | 0.5 µs at most | model |
-| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.42 ps | | | 5 ps at most (not met) | model |
-| largest phase error, last 20 reference cycles at 3 GHz | 4.06 ps | 2.78 ps | no value (the bench stops, see signoff/pending) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 0.62 % | 2.03 % | no value | 20 % at most | loop, model.step against run transistor_hold |
-| power at 3 GHz in lock | 2.49 mW | | | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
-| logic bench failures, unknown outputs in reset | 0, 0 | | | 0, 0 | logic, RTL against model.cycle |
-| Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | | ringsweep, schematic |
-| Kvco·Icp over the window, greatest over least, two bands | 1.05 | 1.18 | 1.17 | | pump, schematic |
-| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | | pump, schematic |
-| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | | pump, schematic |
-| bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.96 % | 7.58 % | 10 % | biasmc, schematic |
-| buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | standby, schematic |
-| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % | | | 3°, 2 % with mismatch | quadnom, schematic |
-| wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | divspeed, schematic |
+| figure | tt | ss | ff | wire loads doubled, worst corner | limit | bench, run and source |
+|---|---|---|---|---|---|---|
+| lowest band at vctrl = 0.20 V, −40 / 125 °C | 1.734 / 1.745 GHz | 1.783 / 1.750 GHz | 1.555 / 1.601 GHz | 1.776 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
+| highest band at vctrl = vdd − 0.20 V, −40 / 125 °C | 4.065 / 4.065 GHz | 4.013 / 3.990 GHz | 4.209 / 4.142 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
+| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.1 % | 64.8 / 63.5 % | 49.2 / 61.2 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
+| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.3 MHz | 14.0 to 18.1 MHz | 12.8 to 15.2 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
+| phase margin, least | 58.2° | 56.9° | 57.9° | 56.6° (ss) | 50° at least | model |
+| Kvco·Icp/N, greatest over least (stretch) | 1.40 | 1.26 | 1.18 | 1.58 (tt) | 1.25 | model |
+| drift margin, search at one temperature end and lock at the other | +86.1 mV | +72.3 mV | +105.2 mV | +71.2 mV (ss) | 0 at least | model |
+| relock after 100 µs of standby | 0.244 µs | 0.280 µs | 0.196 µs | 0.284 µs (ss) | 0.5 µs at most | model |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.42 ps |  |  | 5.55 ps | 5 ps at most (not met) | model |
+| reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.2 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners` |
+| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 20.46° off | 18.93° off | no value (seed 111 loses ck90; 44.68° off over 19 seeds) | 19.22° (tt), 19.95° (ss) off; ff no value | 90 ± 3° (not met) | quad, schematic |
+| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 18.42 % off | 15.69 % off | no value (6.66 % off over 19 seeds) | 18.03 % (tt), 16.09 % (ss) off; ff no value | 50 ± 2 % (not met) | quad, schematic |
+| largest phase error, last 20 reference cycles at 3 GHz | 4.06 ps | 2.78 ps | 2.58 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 0.62 % | 2.03 % | 7.34 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold |
+| power at 3 GHz in lock | 2.49 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
+| Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
+| Kvco·Icp over the window, greatest over least, two bands | 1.05 | 1.18 | 1.17 | not rerun (no row) |  | pump, schematic |
+| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic |
+| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic |
+| bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.96 % | 7.58 % | 7.96 % (ss) | 10 % | biasmc, schematic |
+| buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | 0 | standby, schematic |
+| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic |
+| wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | 0 | divspeed, schematic |
 
-The ring, model, loop, logic, biasmc, standby and divspeed figures come from the final CI run of `signoff run
-signoff/vane_quad.toml` (doc/timing.rst), whose benches are the same as `signoff sim` runs. The jitter is an
-estimate from the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no periodic
-noise analysis. What is not met or not built yet is listed in signoff/pending with its reason.
+The ring, model, loop, logic, biasmc, standby, divspeed, spur (ss) and quad figures come from the final CI run of
+`signoff run signoff/vane_quad.toml` (doc/timing.rst), whose benches are the same as `signoff sim` runs. The column
+of doubled wire loads comes from `make wire2x`, which reruns every bench behind a row with `--at cwire=0.3e-15`
+and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
+jitter is an estimate from the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no
+periodic noise analysis. What is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Use
 
@@ -70,6 +75,9 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep` and `make` runs |
 | `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
+| `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
+| `make quad200` | runs the quad bench over seeds 1 to 200 at tt and ff, outside CI, and writes build/quad200.md and doc/plots/quad200.png |
+| `make spur-corners` | runs the spur bench at tt, ss and ff |
 
 The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed into build/venv by the Makefile and by
 .ci/run.
