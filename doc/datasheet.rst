@@ -143,13 +143,13 @@ from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst)
      - spur, schematic (tt and ff from ``make spur-corners``, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - 20.46° off (not met)
-     - 18.93° off (not met)
+     - 20.47° off (not met)
+     - 18.88° off (not met)
      - no value (seed 111 loses ck90; 44.68° off over the other 19)
      - quad, schematic
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - 18.42 % off (not met)
+     - 18.43 % off (not met)
      - 15.69 % off (not met)
      - no value (6.66 % off over the other 19)
      - quad, schematic

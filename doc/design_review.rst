@@ -210,7 +210,7 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
    * - R3-9
      - The quad bench draws 10 mV for every transistor instance whatever its fins, and the ring's stage devices
        and tail reference mirrors are one instance each, so a band bit of 16 units or a 38-fin mirror carries a
-       full 10 mV. The bench gives 20.46° and 18.42 % at tt and 18.93° and 15.69 % at ss.
+       full 10 mV. The bench gives 20.47° and 18.43 % at tt and 18.88° and 15.69 % at ss.
      - blocks phase_spacing and duty_cycle
      - Not met yet. The ring as unit instances, the tail reference mirrors as unit instances and 12 buffer
        inputs a side give 7.48° and 2.14 % at tt and 5.97° and 2.17 % at ff over 20 seeds (attempt 2, netlists

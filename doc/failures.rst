@@ -159,7 +159,7 @@ Quad runs at ff stopped at 2 ps
 Quadrature lost to single-instance devices
    The quad bench draws a 10 mV offset for each transistor instance, whatever its fins. The ring's stage devices
    are one instance a band bit, so at band 18 the bit-4 pair of every stage carries a full 10 mV, and the bench
-   gives 20.46° and 18.42 % at tt against 3° and 2 %. With the ring as unit instances and the reference mirrors
+   gives 20.47° and 18.43 % at tt against 3° and 2 %. With the ring as unit instances and the reference mirrors
    and buffer inputs repeated, the figures are 7.48° and 2.14 % over 20 seeds at tt (attempt 2 in doc/quad.rst,
    on netlists outside spice/). The rows are still missed.
 

@@ -38,8 +38,8 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | relock after 100 µs of standby | 0.244 µs | 0.280 µs | 0.196 µs | 0.284 µs (ss) | 0.5 µs at most | model |
 | integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.42 ps |  |  | 5.55 ps | 5 ps at most (not met) | model |
 | reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.2 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners` |
-| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 20.46° off | 18.93° off | no value (seed 111 loses ck90; 44.68° off over 19 seeds) | 19.22° (tt), 19.95° (ss) off; ff no value | 90 ± 3° (not met) | quad, schematic |
-| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 18.42 % off | 15.69 % off | no value (6.66 % off over 19 seeds) | 18.03 % (tt), 16.09 % (ss) off; ff no value | 50 ± 2 % (not met) | quad, schematic |
+| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 20.47° off | 18.88° off | no value (seed 111 loses ck90; 44.68° off over 19 seeds) | 19.22° (tt), 19.95° (ss) off; ff no value | 90 ± 3° (not met) | quad, schematic |
+| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 18.43 % off | 15.69 % off | no value (6.66 % off over 19 seeds) | 18.03 % (tt), 16.09 % (ss) off; ff no value | 50 ± 2 % (not met) | quad, schematic |
 | largest phase error, last 20 reference cycles at 3 GHz | 4.06 ps | 2.78 ps | 2.58 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
 | model against transistors, phase-step response | 0.62 % | 2.03 % | 7.34 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold |
 | power at 3 GHz in lock | 2.49 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
