@@ -190,6 +190,30 @@ from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst)
      - 0.25 nA
      - pump, schematic
 
+Wire loads doubled
+------------------
+
+Every local net carries 0.15 fF of estimated wire load. ``make wire2x`` reruns each bench behind a row at the
+corners of its rows with 0.3 fF (``signoff sim signoff/vane_quad.toml BENCH --at cwire=0.3e-15``), on the
+schematics as in CI, and doc/wire2x.rst sets each row's figure and margin beside the final CI run's. The table
+below is that file.
+
+No binding row that is met at 0.15 fF is missed at 0.3 fF, and no row loses more than half its margin. The
+stretch row on the spread of Kvco·Icp/N, met at ff with 0.15 fF (1.176), is missed there with 0.3 fF (1.304
+against 1.25). The bandwidth
+window at tt loses the most. Its least falls from 11.84 to 11.03 MHz (44 % of the margin) and its greatest rises
+from 17.31 to 18.45 MHz (42 %), while the spread of Kvco·Icp/N at tt rises from 1.40 to 1.58. Which nets carry
+that change is not traced. The model's agreement with the transistors at tt moves from 0.62 % to 4.04 % of the
+20 % it may use.
+
+The quad bench fails at ff at both loads, because seed 111 loses ck90, so signoff leaves its two rows without a
+value at every corner and the table shows them as not measured. The bench's own figures at the other corners
+are 20.47° and 18.43 % at tt and 18.88° and 15.69 % at ss with 0.15 fF (final CI run), and 19.22° and 18.03 %
+at tt and 19.95° and 16.09 % at ss with 0.3 fF (``make wire2x``). Over the 19 seeds that run at ff, the worst
+are 44.68° and 6.66 % with 0.15 fF and 45.15° and 6.70 % with 0.3 fF.
+
+.. include:: wire2x.rst
+
 Matched devices
 ---------------
 
