@@ -190,6 +190,46 @@ from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst)
      - 0.25 nA
      - pump, schematic
 
+Quadrature over 200 seeds
+-------------------------
+
+``make quad200`` runs the quad bench over seeds 1 to 200 at tt_0p70v_25c and at ff_0p735v_m40c, the corner with
+the worst 20-seed figures, outside CI. The figures below are from its run on the schematics, with tt in chunks of
+25 seeds, 3 at once, and ff in chunks of 10 seeds, 4 at once (build/quad200.md). doc/plots/quad200.png shows the
+histograms.
+
+.. list-table:: Spacing and duty error at 3.75 GHz, seeds 1 to 200, 10 mV sigma on every transistor (schematic)
+   :header-rows: 1
+
+   * - corner
+     - seeds measured
+     - seeds that lose a clock
+     - worst spacing error
+     - mean and standard deviation
+     - worst duty error
+     - mean and standard deviation
+     - seeds within 3° and 2 %
+   * - tt_0p70v_25c
+     - 199
+     - 1 (seed 8)
+     - 61.35° (seed 16)
+     - 9.64°, 6.46°
+     - 18.43 % (seed 111)
+     - 3.54 %, 2.04 %
+     - 6
+   * - ff_0p735v_m40c
+     - 197
+     - 3 (seeds 8, 48 and 111)
+     - 44.67° (seed 102)
+     - 7.85°, 5.55°
+     - 7.17 % (seed 167)
+     - 2.70 %, 1.29 %
+     - 20
+
+A seed that loses a clock has one output that stops toggling, so it gives no spacing. In all four cases the
+clock lost is ck90. The worst of 200 seeds at tt is three times the worst of the 20 seeds that CI runs (20.47°), so the
+20-seed figure understates the tail by a wide margin while the rows are this far from their limits.
+
 Wire loads doubled
 ------------------
 
@@ -231,6 +271,7 @@ Plots
 
 doc/plots/tuning.png shows the ring's frequency against control voltage at tt for the bands that the tuning sweep
 measures (ringsweep bench, schematic). doc/plots/phase_noise.png shows the phase noise at 3 GHz by source (model
-bench at tt, model estimate). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
+bench at tt, model estimate). doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench,
+schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
 in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (measure/plots.py)
 from the benches' own output.
