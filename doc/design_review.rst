@@ -193,7 +193,7 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
        N = 12 band at three points and holds three cycles on transistors. The model bench carries the sweeps and
        sets each dwell from the settling it measures.
      - doc/timing.rst: the run time of every bench run of the final CI run and the 2-core estimate, which misses
-       the aim (about 151 minutes on 2 cores; signoff/pending).
+       the aim (about 120 minutes on 2 cores; signoff/pending).
    * - R3-7
      - The power row's figure is the loop bench's, but the logic's share was to come from another bench.
      - blocks the power row
