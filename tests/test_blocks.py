@@ -69,12 +69,17 @@ def test_missing_pump_file_fails(tmp_path):
         blocks.pump_lines(folder, 0.35)
 
 
-def test_spectra_split_and_square(tmp_path):
+def write_spectra(folder):
+    """Ring spectra at two points of the cycle and the pump's, flat over three frequencies"""
     frequencies = np.array([1e3, 1e6, 1e9])
     for name, values in (("common", (1e-12, 2e-12)), ("differential", (3e-12, 4e-12))):
         rows = np.concatenate([np.column_stack([frequencies, np.full(3, value)]) for value in values])
-        write(tmp_path / f"ringnoise_{name}.txt", rows)
-    write(tmp_path / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 5e-12)]))
+        write(folder / f"ringnoise_{name}.txt", rows)
+    write(folder / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 5e-12)]))
+
+
+def test_spectra_split_and_square(tmp_path):
+    write_spectra(tmp_path)
     lines = blocks.noise_lines(tmp_path, [0.0, 0.5])
     assert lines[0] == "noise: frequencies: 1000 1e+06 1e+09"
     assert lines[2] == "noise: ring common at 0.5000 of the cycle: 4e-24 4e-24 4e-24"
@@ -85,11 +90,7 @@ def test_spectra_split_and_square(tmp_path):
 
 
 def test_mirrored_spectra_repeat_half_a_cycle_on(tmp_path):
-    frequencies = np.array([1e3, 1e6, 1e9])
-    for name, values in (("common", (1e-12, 2e-12)), ("differential", (3e-12, 4e-12))):
-        rows = np.concatenate([np.column_stack([frequencies, np.full(3, value)]) for value in values])
-        write(tmp_path / f"ringnoise_{name}.txt", rows)
-    write(tmp_path / "pumpnoise.txt", np.column_stack([frequencies, np.full(3, 5e-12)]))
+    write_spectra(tmp_path)
     lines = blocks.noise_lines(tmp_path, [0.0, 0.25], mirror=True)
     assert lines[1:5] == ["noise: ring common at 0.0000 of the cycle: 1e-24 1e-24 1e-24",
                           "noise: ring common at 0.2500 of the cycle: 4e-24 4e-24 4e-24",
