@@ -9,7 +9,6 @@ from the limit on the side where the row is met, so a negative margin is a miss.
 import argparse
 import csv
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
