@@ -248,3 +248,75 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - Loop bench at ff: lock error 2.58 ps, model against transistors 7.34 %, 0 of 3 count errors, right sign. At
        tt with cwire at 0.3 fF: 4.07 ps and 4.04 %. tt and ss keep their operating point and figures.
        tests/test_loop_tcl.py covers hold_levels, the start and the detector nodesets.
+
+Fourth round
+------------
+
+The fourth round read the landed design beside a clean-clone CI run: the netlists, the loop, quad and spur
+benches, the model and the logic. Every finding below is open. Each stands in signoff/pending under the key named
+in its last column until its run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - The detector and pump move 1.318, 1.324 and 1.327 times Icp of charge a picosecond near lock at tt, ss and
+       ff (spur bench, charge_gain_ratio), while the model takes Icp. With the measured gain the greatest bandwidth
+       is about 23.6 MHz at tt, 24.0 at ss and 20.9 at ff, and the phase margin at ss about 52°.
+     - blocks bw_max at every corner
+     - Not built yet. The excess charge is to be traced in vq_pfd and vq_pump and fixed at its cause, the model is
+       to take the gain measured near lock at its corner, and Icp or R re-centred on it.
+     - To come: a model-bench figure of the detector-pump gain at each corner, with bw_min, bw_max and
+       phase_margin from it (pending r4_1_pump_gain).
+   * - R4-2
+     - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the
+       model's agreement cannot see a 32 % gain error (8.3 % against 22.5 % over ten, the model against itself).
+     - weakens lock_corners and model_agreement
+     - Not built yet. Ten cycles on transistors from a step of 100 ps or more, within 40 CPU-minutes a run.
+     - To come: the loop rows from ten cycles at three corners (pending r4_2_ten_cycles).
+   * - R4-3
+     - No run shows the sequencer's own start. ACQUIRE raises pump_en and div_rst_n on one ref edge, so the
+       detector drives full UP for about 4.5 ns before the first divided edge.
+     - weakens the lock rows and start-up margin
+     - Not built yet. The pump is to be enabled one ref edge after the first divided edge, in rtl/, the model
+       and the benches, and run settle is to start from the preset at vref.
+     - To come: run settle from the sequencer's preset, and the model's cold start on the same sequence
+       (pending r4_3_sequencer_start).
+   * - R4-4
+     - A legal LDCFG.LIMIT of 1 never locks, because ACQUIRE needs two good windows but restarts after the first.
+     - functional
+     - Not built yet.
+     - To come: logic-bench cases with LIMIT at 1 and 2 (pending r4_4_limit_one).
+   * - R4-5
+     - With the reference lost while locked, every flop stops on ref, STATUS.LOCKED stays set, LOL never sets and
+       the detector left in DN pulls vctrl to ground.
+     - functional, loss of lock
+     - Not built yet. A watchdog clocked by fb is to set LOL and drop the pump, and a new search is to start on
+       the reference's return.
+     - To come: a logic-bench case with ref stopped while locked and restarted (pending r4_5_ref_loss).
+   * - R4-6
+     - Quadrature misses by a factor of six and a seed loses ck90 at ff (R3-9, R3-10).
+     - blocks phase_spacing and duty_cycle
+     - Not built yet. A sensitivity table by device group, a buffer that switches on the differential crossing
+       and cancels its own offset, unit-instance reference mirrors and more ring swing.
+     - To come: the quad bench at three corners and ``make quad200`` (pending vane_quad:spec:phase_spacing,
+       vane_quad:spec:duty_cycle and r3_10_buffer_stops).
+   * - R4-7
+     - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
+       with its faults add more. The model bench's fault rerun costs 37 core-minutes.
+     - costs the CI aim, blocks landing on 2 cores
+     - Partly built. The flow and its layout fault are kept short (doc/flow.rst), and the circuit fault on a
+       transistor row reruns the bias bench of a few seconds. The model bench is not split yet.
+     - doc/timing.rst from the final CI run (pending r3_6_ci_time).
+
+Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
+the search does not check that the target lies between the counts at vc_lo and vc_hi, the ring bench's window is
+10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, the settle deck
+loads iref_cml with 8 fins where the others use 16, t2f.txt is a stray output at the root, and .ci/run stops where
+Icarus, Verilator or Yosys are missing instead of installing them. signoff/pending lists them as r4_lesser.
