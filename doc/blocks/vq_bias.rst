@@ -208,6 +208,12 @@ Summed over all instances the one-sigma change of each output is 3.6 % (1.7 % fr
 1.7 % from the output mirror and 2.7 % from the amplifier), against 21 % before. The worst of
 20 seeds then lands near 2.2 sigma.
 
+The fault fault_circuit_row (tests/faults/bias_amplifier_wide_instances.patch) writes Ninx,
+Ninset, Nload and Nloadout as one 8-fin instance each. The nominal currents do not change, so
+only the mismatch row can see it. The biasmc bench on a patched copy gives 15.16 %, 15.57 % and
+14.65 % at tt, ss and ff against the limit of 10 %, in 6 to 8 s of CPU a corner. In the worst
+seed (8) the three outputs move together, by +15.2 %, +14.4 % and +10.5 % at tt.
+
 .. list-table:: run times (one bench, one corner, CPU)
    :header-rows: 1
 
