@@ -4,6 +4,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/vane_quad.toml
 TYPICAL := tt_0p70v_25c
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
@@ -12,7 +13,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -26,10 +27,19 @@ typical: $(VENV)/done
 	$(SIM) ring loop --corner $(TYPICAL) | tee build/typical.txt
 	$(PYTHON) -m measure.results build/typical.txt build/results.md
 
-# datasheet plots from the last ringsweep and loop runs (make ringsweep, make)
-plots: $(VENV)/done
-	$(PYTHON) -m measure.plots build/signoff/vane_quad.sim.ringsweep/spec/ringsweep/$(TYPICAL)/command.log \
-		build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots
+# datasheet plots from the last ringsweep runs at every corner and loop run (make ringsweep-corners, make)
+plots: tuning-plot
+	$(PYTHON) -m measure.plots lock build/signoff/vane_quad.sim.ring+loop/spec/loop/$(TYPICAL) doc/plots/lock.png
+
+tuning-plot: $(VENV)/done
+	$(PYTHON) -m measure.plots tuning doc/plots/tuning.png \
+		$(foreach corner,$(CORNERS),$(corner)=build/ringsweep_$(corner)/spec/ringsweep/$(corner)/command.log)
+
+# ring tuning curves at every corner for the datasheet (16 to 27 CPU-minutes a corner)
+ringsweep-corners: $(VENV)/done
+	for corner in $(CORNERS); do \
+		$(SIM) ringsweep --corner $$corner --out build/ringsweep_$$corner | tee build/ringsweep_$$corner.txt || exit 1; \
+	done
 
 # model bench at the typical corner, and at every corner with the trim target's derivation
 model: $(VENV)/done

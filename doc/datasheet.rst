@@ -269,8 +269,9 @@ missed, and why a seed can lose ck90 at ff (doc/quad.rst).
 Plots
 -----
 
-doc/plots/tuning.png shows the ring's frequency against control voltage at tt for the bands that the tuning sweep
-measures (ringsweep bench, schematic). doc/plots/phase_noise.png shows the phase noise at 3 GHz by source (model
+doc/plots/tuning.png shows the ring's frequency against control voltage for the bands that the tuning sweep
+measures, with a panel for each of tt, ss and ff at the corner's own temperature (ringsweep bench, ``make
+ringsweep-corners``, schematic). doc/plots/phase_noise.png shows the phase noise at 3 GHz by source (model
 bench at tt, model estimate). doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench,
 schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
 in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (measure/plots.py)

@@ -84,6 +84,9 @@ the quad bench (60.1) and spur bench (5.8) were added. The fault reruns at their
 half of the model bench, because fault_circuit_model aims at phase_margin, a row at every corner, while the
 one-corner jitter row still misses on the clean design.
 
+fault_circuit_row came after this run. It reruns the biasmc bench at the three corners, and on a patched copy
+those runs took 6.3, 7.7 and 6.8 s of CPU at tt, ss and ff, so it adds about 0.4 minute to the fault phase.
+
 Runs outside CI
 ---------------
 
@@ -93,6 +96,10 @@ at tt, ss and ff. ``make quad200`` runs 400 seeds. Its logged run times add up t
 lower priority beside CI and the other benches, so that sum is mostly waiting. From the CPU of a seed in doc/quad.rst
 (45 s at tt, 63 s at ff) and of the band search, it needs about 165 CPU-minutes at tt and 290 at ff, so it is
 kept out of CI.
+
+``make ringsweep-corners`` runs the ringsweep bench at tt, ss and ff for the datasheet's tuning plot. Its runs
+took 968, 1632 and 1357 s of CPU (user and system of each ``signoff sim`` run, 66 minutes in all), two at a time
+on a shared machine.
 
 .. list-table:: Costly single runs in the final CI run (seconds of one thread, sign-off phase; fault phase in parentheses)
    :header-rows: 1

@@ -1,7 +1,7 @@
 """Plots for the datasheet from bench output
 
-Reads the ring tuning sweep's log and the loop bench's waveforms from a
-`signoff sim` run and writes small PNG files. Every curve is from schematic
+Reads the ring tuning sweep's logs (one a corner) and the loop bench's
+waveforms from `signoff sim` runs and writes small PNG files. Every curve is from schematic
 simulation in ngspice.
 """
 
@@ -18,25 +18,55 @@ import matplotlib.pyplot as plt  # noqa: E402
 from measure import waveform as measure  # noqa: E402
 
 
-def tuning(log, output):
-    """Frequency against control voltage for each band of the ring sweep."""
+def read_tuning(log, corner):
+    """Frequency points of each band, {band: [(vctrl, GHz), ...]}, from one corner's ringsweep log."""
+    try:
+        text = pathlib.Path(log).read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"no ringsweep log for {corner}: {error}") from None
+    header = re.search(r"^ring: corner (\S+) at (\S+) C", text, re.MULTILINE)
+    if header is None:
+        raise measure.MeasureError(f"{log} does not name its corner")
+    if header.group(1) != corner:
+        raise measure.MeasureError(f"{log} is a run at {header.group(1)}, not {corner}")
+    dead = re.findall(r"ring: band +(\d+) at ([\d.]+) V: does not oscillate", text)
+    if dead:
+        raise measure.MeasureError(f"{log}: band {dead[0][0]} does not oscillate at {dead[0][1]} V")
     curves = {}
-    for band, volts, ghz in re.findall(r"ring: band +(\d+) at ([\d.]+) V: ([\d.]+) GHz", log.read_text()):
+    for band, volts, ghz in re.findall(r"ring: band +(\d+) at ([\d.]+) V: ([\d.]+) GHz", text):
         curves.setdefault(int(band), []).append((float(volts), float(ghz)))
     if not curves:
         raise measure.MeasureError(f"no tuning points in {log}")
-    figure, axes = plt.subplots(figsize=(5, 3.5), dpi=100)
-    for band, points in sorted(curves.items()):
-        volts, ghz = zip(*points)
-        axes.plot(volts, ghz, marker=".", label=f"band {band}")
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning at tt (ringsweep bench, schematic)")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
+    for band in curves:
+        curves[band].sort()
+    return curves
+
+
+def tuning(logs, output):
+    """Frequency against control voltage for each band, a panel for each corner's ringsweep log."""
+    corners = {corner: read_tuning(log, corner) for corner, log in logs.items()}
+    if not corners:
+        raise measure.MeasureError("no ringsweep log given")
+    figure, panels = plt.subplots(1, len(corners), figsize=(3.4 * len(corners), 3.6), dpi=100, sharey=True,
+                                  squeeze=False)
+    for axes, (corner, curves) in zip(panels[0], corners.items()):
+        for band, points in sorted(curves.items()):
+            volts, ghz = zip(*points)
+            line, = axes.plot(volts, ghz, marker=".")
+            axes.annotate(str(band), (volts[-1], ghz[-1]), xytext=(4, 0), textcoords="offset points",
+                          fontsize=7, va="center", color=line.get_color())
+        axes.axhspan(2.0, 3.75, color="green", alpha=0.08)
+        axes.margins(x=0.12)
+        axes.set_xlabel("vctrl (V)")
+        axes.set_title(corner, fontsize=9)
+        axes.grid(True, alpha=0.3)
+        print(f"plots: {corner}, bands {min(curves)} to {max(curves)}, {sum(map(len, curves.values()))} points")
+    panels[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Ring tuning by band, 2.0 to 3.75 GHz shaded (ringsweep bench, schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     print(f"plots: {output}")
+    return corners
 
 
 def lock(folder, output, vdd=0.7):
@@ -107,22 +137,28 @@ def quad_histogram(samples, title, output):
 
 
 def main(argv):
-    if len(argv) == 4 and argv[1] == "phase-noise":
-        try:
-            phase_noise(pathlib.Path(argv[2]), pathlib.Path(argv[3]))
-        except measure.MeasureError as error:
-            print(f"plots: {error}", file=sys.stderr)
-            return 1
-        return 0
-    if len(argv) != 4:
-        print("usage: python -m measure.plots RINGSWEEP_LOG LOOP_FOLDER PLOT_FOLDER\n"
-              "       python -m measure.plots phase-noise TABLE PLOT", file=sys.stderr)
+    usage = ("usage: python -m measure.plots tuning PLOT CORNER=RINGSWEEP_LOG [CORNER=RINGSWEEP_LOG ...]\n"
+             "       python -m measure.plots lock LOOP_FOLDER PLOT\n"
+             "       python -m measure.plots phase-noise TABLE PLOT")
+    if len(argv) < 4 or argv[1] not in ("tuning", "lock", "phase-noise") or (argv[1] != "tuning" and len(argv) != 4):
+        print(usage, file=sys.stderr)
         return 2
-    plots = pathlib.Path(argv[3])
-    plots.mkdir(parents=True, exist_ok=True)
+    output = pathlib.Path(argv[-1] if argv[1] != "tuning" else argv[2])
+    output.parent.mkdir(parents=True, exist_ok=True)
     try:
-        tuning(pathlib.Path(argv[1]), plots / "tuning.png")
-        lock(pathlib.Path(argv[2]), plots / "lock.png")
+        if argv[1] == "tuning":
+            logs = {}
+            for pair in argv[3:]:
+                corner, _, log = pair.partition("=")
+                if not corner or not log or corner in logs:
+                    print(usage, file=sys.stderr)
+                    return 2
+                logs[corner] = pathlib.Path(log)
+            tuning(logs, output)
+        elif argv[1] == "lock":
+            lock(pathlib.Path(argv[2]), output)
+        else:
+            phase_noise(pathlib.Path(argv[2]), output)
     except measure.MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

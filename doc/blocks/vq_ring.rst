@@ -167,6 +167,22 @@ mirrors (commit 6f2c8e7). That change moves the ring's points by less than 0.03 
 -40 C in the ring bench, and by less than 0.3 % at tt and 125 C in ringsweep. The CPU of
 those two runs is the sum of their ngspice runs from the bench's log.
 
+The tuning plot of the datasheet (doc/plots/tuning.png) comes from ``make ringsweep-corners``, which runs the
+bench once at each corner's own temperature (``signoff sim signoff/vane_quad.toml ringsweep --corner CORNER``).
+The table gives the ends of the window for the lowest and highest bands walked, and the range of the bands'
+mean Kvco/f. The CPU is user and system time of the whole ``signoff sim`` run.
+
+============== ======== ======== ================== ================== ============== =======
+Corner         temp (C) bands    lowest band (GHz)  highest band (GHz) band means     CPU (s)
+============== ======== ======== ================== ================== ============== =======
+tt_0p70v_25c   25       9 to 18  1.738 to 2.170     3.293 to 4.067     0.703 to 0.741 968
+ss_0p665v_125c 125      12 to 24 1.750 to 2.174     3.351 to 4.110     0.771 to 0.819 1632
+ff_0p735v_m40c -40      7 to 14  1.798 to 2.243     3.382 to 4.209     0.653 to 0.660 1357
+============== ======== ======== ================== ================== ============== =======
+
+At ss the walk stopped with its step too small at the 2 ps maximum step and ran again at a smaller one, and
+the CPU counts both attempts.
+
 Wake from park
 ~~~~~~~~~~~~~~
 

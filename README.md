@@ -72,7 +72,8 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make test` | runs Verilator lint, the Yosys synthesis check and the tests (pytest) |
 | `make signoff` | runs `signoff run signoff/vane_quad.toml`, every bench at every corner |
 | `make review` | runs the design-review benches at the typical corner (each also alone, as `make fold`, `make pump` and so on) |
-| `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep` and `make` runs |
+| `make plots` | redraws doc/plots/tuning.png, a panel a corner, and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep-corners` and `make` runs (`make tuning-plot` redraws the tuning plot alone) |
+| `make ringsweep-corners` | runs the ringsweep bench at tt, ss and ff, each into its own folder build/ringsweep_CORNER |
 | `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
