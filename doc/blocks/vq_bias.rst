@@ -209,8 +209,8 @@ Summed over all instances the one-sigma change of each output is 3.6 % (1.7 % fr
 20 seeds then lands near 2.2 sigma.
 
 The fault fault_circuit_row (tests/faults/bias_amplifier_wide_instances.patch) writes Ninx,
-Ninset, Nload and Nloadout as one 8-fin instance each. The nominal currents do not change, so
-only the mismatch row can see it. The biasmc bench on a patched copy gives 15.16 %, 15.57 % and
+Ninset, Nload and Nloadout as one 8-fin instance each. Its nominal currents read the same as the
+clean bias's, so the slip shows only under mismatch. The biasmc bench on a patched copy gives 15.16 %, 15.57 % and
 14.65 % at tt, ss and ff against the limit of 10 %, in 6 to 8 s of CPU a corner. In the worst
 seed (8) the three outputs move together, by +15.2 %, +14.4 % and +10.5 % at tt.
 
