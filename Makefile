@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -64,6 +64,16 @@ synth:
 
 logic: $(VENV)/done
 	$(SIM) logic --corner $(TYPICAL) | tee build/logic.txt
+
+# the logic's OpenROAD flow at the typical corner, then the routed layout's picture
+FLOW_RUN := build/signoff/vane_quad.sim.flow/spec/flow/$(TYPICAL)/orfs
+flow: $(VENV)/done
+	$(SIM) flow --corner $(TYPICAL) | tee build/flow.txt
+	$(MAKE) layout-plot
+
+# doc/plots/layout.png from the last flow run's GDS (klayout)
+layout-plot:
+	$${PYTHON_EXE:-python3} flow/layout_plot.py $(FLOW_RUN)/results/asap7/vq_logic/base/6_final.gds doc/plots/layout.png
 
 # the logic bench on the band table of the ring at 125 C, outside signoff
 logic-hot: $(VENV)/done
