@@ -71,8 +71,8 @@ foreach check {setup hold} {
     }
 }
 figure route_violations $violations
-puts "flow: power of the routed block from the final report_power, every net toggling 0.1 times a 4000 ps\
-reference cycle, clocks at their periods"
+puts "flow: power of the routed block from the final report_power, every input toggling 0.1 times a 4000 ps\
+reference cycle and carried through the logic, clocks at their own periods"
 dict for {corner value} $power {
     figure power_${corner}_mw [expr {$value * 1e3}]
 }

@@ -1,0 +1,192 @@
+Layout of the logic
+===================
+
+The logic (``vq_logic``, doc/logic.rst) is placed and routed with the stock OpenROAD flow scripts (ORFS) for the
+ASAP7 platform, from the SystemVerilog in ``rtl/`` to a routed block. ``flow/flow.tcl`` runs the flow as the flow
+bench of ``signoff/vane_quad.toml`` and prints its slack, the detailed router's violations and the block's power.
+The three rows flow_setup_slack, flow_hold_slack and flow_route_violations are judged on that run.
+
+Running the flow
+----------------
+
+``make flow`` runs ``signoff sim signoff/vane_quad.toml flow --corner tt_0p70v_25c``, writes its output to
+build/flow.txt and redraws doc/plots/layout.png from the routed GDS (``make layout-plot``, which runs
+``flow/layout_plot.py`` in KLayout). The corner name only selects the run: the flow times its own slow and fast
+Liberty corners in one run, so no corner parameter reaches it. The bench runs ``make finish`` of ORFS with
+``flow/config.mk``, in ``orfs/`` under the bench's own folder, and never writes into the source tree. A failed step,
+a missing report or a line it cannot read stops the bench with an error.
+
+.. list-table:: Flow settings (flow/config.mk)
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - ORFS reads the SystemVerilog sources of rtl/vq_logic.f with the slang frontend built into Yosys
+   * - CORNER
+     - WC
+     - synthesis maps onto the slow Liberty
+   * - CORNERS
+     - slow (WC_NLDM_LIB_FILES), fast (BC_NLDM_LIB_FILES)
+     - every repair and report covers both corners
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 35 %, 0.55
+     - routes without violations
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT
+     - 2, 2
+     - spaces the cells, which cut the detailed router's passes from six to three in trial runs
+   * - HOLD_SLACK_MARGIN
+     - 20 ps
+     - repairs hold to 20 ps of slack, so that routing leaves it positive
+   * - NUM_CORES
+     - 1
+     - signoff runs benches side by side
+
+The slow corner is the kit's SS Liberty at 0.63 V and 100 °C, the fast one its FF Liberty at 0.77 V and 25 °C. Two
+hooks add to the final report: ``flow/activity.tcl`` sets the switching activity for ``report_power`` before it, and
+``flow/corners.tcl`` writes the worst setup and hold slack at each corner to ``6_corners.rpt`` after it. With
+CORNERS set, the stock repair steps work on both corners (the fast corner's hold slack ends near the 20 ps margin),
+so the clock tree step is left as it is.
+
+Constraints
+-----------
+
+``flow/constraints.sdc`` is in ps and fF, the units of the ASAP7 Liberty. A derate of 5 % applies to every cell and
+net delay, early (0.95) and late (1.05).
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Reason
+   * - ref
+     - clk_i
+     - 4000 ps
+     - the 250 MHz reference
+   * - fb
+     - fb_i
+     - 1600 ps
+     - the ring divided by 8 at least, at most about 525 MHz (1905 ps) at ff, with 16 % in hand
+
+Both clocks have an uncertainty of 50 ps for setup and 20 ps for hold.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Delay outside, max and min
+     - Driver or load
+   * - psel_i, penable_i, pwrite_i, paddr_i, pwdata_i
+     - ref
+     - 1600 ps, 50 ps
+     - BUFx2_ASAP7_75t_R
+   * - prdata_o, pready_o, pslverr_o
+     - ref
+     - 1600 ps, 0 ps
+     - 5 fF
+   * - band_o, p_o, trim_o, pump_en_o, ring_en_o, bias_en_o, div_rst_no, vc_lo_o, vc_mid_o, vc_hi_o
+     - ref
+     - 1000 ps, 0 ps
+     - 3 fF
+   * - clk_i, fb_i
+     -
+     -
+     - BUFx4_ASAP7_75t_R
+   * - rst_ni
+     -
+     - see below
+     - BUFx2_ASAP7_75t_R
+
+The APB port gives 40 % of the reference cycle to the bus on each side, which leaves 800 ps for the path from
+paddr_i to pslverr_o and prdata_o that the register block decodes without a flop. The pins of vq_pll leave ref flops.
+
+Two asynchronous inputs are bounded instead of timed against a clock, each with a set_max_delay
+-ignore_clock_latency and a set_false_path -hold:
+
+- The fb counter's Gray count crosses into ref through the two-flop synchroniser (rtl/vq_fb_counter.sv,
+  rtl/vq_sync.sv). Its paths from fb to ref are held to one fb period (1600 ps), so that every bit of one count
+  arrives within one fb edge of the others and the sample reads the old or the new count. The first synchroniser
+  stage samples at any phase, so the crossing has no hold check.
+- rst_ni asserts at any time and is released through a reset synchroniser in each domain (rtl/vq_reset_sync.sv). Its
+  paths are held to 1600 ps and have no hold check.
+
+There is no other exception and no clock group.
+
+Results
+-------
+
+The figures below come from the routed layout of one run of ``make flow`` on this revision. The slack is OpenSTA's
+at the end of the flow, on parasitics that OpenRCX extracted from the routed block.
+
+.. list-table:: Flow bench figures (make flow, routed layout)
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Worst
+     - Limit
+   * - setup slack
+     - 0.271 ns
+     - 0.532 ns
+     - 0.271 ns
+     - 0 at least
+   * - hold slack
+     - 0.036 ns
+     - 0.017 ns
+     - 0.017 ns
+     - 0 at least
+   * - violations left by the detailed router
+     -
+     -
+     - 0
+     - 0 at most
+   * - power
+     - 0.094 mW
+     - 0.148 mW
+     -
+     -
+
+The worst setup path runs from paddr_i to prdata_o through the read decode at the slow corner, and the worst hold
+path is at the fast corner. The block is 26.0 µm square (674 µm² of die, 472 µm² of core), and its cells take
+194 µm², 41 % of the core. The detailed router left 229 violations after its first pass, 20 after its second and
+none after its third.
+
+The run took 10.5 CPU-minutes (user and system of every step, as the bench prints it) and 10.7 minutes of wall
+time on one thread, with other jobs on the machine. The detailed router took 6.7 of those minutes (pin access 0.6,
+its three passes 2.6, 2.5 and 0.7), and global routing 0.7.
+
+.. figure:: plots/layout.png
+   :width: 60 %
+
+   The routed block, metals M2 to M7 and the cell outlines (``make layout-plot`` from the GDS of the run above).
+
+Power
+-----
+
+The power comes from the final ``report_power`` of the flow, at each corner. Every input toggles 0.1 times a
+4000 ps reference cycle and OpenSTA carries that through the logic and the registers, while the clock nets toggle at
+their own periods. The loop bench's estimate of the logic is 0.068 mW, from Yosys and OpenSTA on the typical
+Liberty with 0.1 toggles a net a reference cycle and fb at the reference rate (benches/lib/logic.tcl).
+
+The flow's figures lie 38 % (slow) and 118 % (fast) above the estimate, and the difference has four causes. The
+clock tree, which the synthesised netlist of the estimate does not have, takes 54 % of the flow's power at both
+corners (0.051 mW at slow). The flow clocks fb at its 1600 ps timing period where the estimate takes the reference
+rate, so the fb counter and its share of the tree switch 2.5 times as often. The fast corner runs at 0.77 V, whose
+energy a toggle is about 21 % above that at 0.70 V. The routed wires add their capacitance too, where the estimate
+has no wire load. Neither figure is a measurement of the logic in lock, where fb runs at the reference rate.
+
+Layout fault
+------------
+
+fault_layout (``tests/faults/flow_fb_period_in_ns.patch``) writes the fb period as 1.6, as if the constraints were
+in ns. The flow then times every register path in the fb domain against 1.6 ps, and the bench, run on a patched
+copy of this revision with ``signoff sim signoff/vane_quad.toml flow --corner tt_0p70v_25c``, gives a setup slack
+of −0.663 ns at the slow corner (−0.331 ns at fast) on the fb counter's carry chain, from binary_q[1] to
+binary_q[9]. The row flow_setup_slack fails. Hold slack (0.007 ns) and route violations (0) still pass. The run
+took 10.6 CPU-minutes, as much as the clean flow, because the router's work is the same.
