@@ -75,6 +75,7 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make plots` | redraws doc/plots/tuning.png and doc/plots/lock.png (measure/plots.py) from the last `make ringsweep` and `make` runs |
 | `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
+| `make flow` | runs the flow bench, the logic through the OpenROAD flow scripts at $FLOW_HOME (doc/flow.rst), and redraws doc/plots/layout.png with KLayout |
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
 | `make quad200` | runs the quad bench over seeds 1 to 200 at tt and ff, outside CI, and writes build/quad200.md and doc/plots/quad200.png |
 | `make spur-corners` | runs the spur bench at tt, ss and ff |
