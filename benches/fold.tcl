@@ -17,60 +17,17 @@ set full_low [expr {$vdd / 2.0 - 0.25}]
 set window_low 0.20
 set window_high [expr {$vdd - 0.20}]
 
-# Build one bias and fold per vref: the bias's own, and a source 50 mV below and above
-set body "Vdd vdd 0 {vdd}\nVctrl vctrl 0 0.35\n"
-
-# Hold the trim at k = 3, the untrimmed current
-append body "Vt0 t0 0 {vdd}\nVt1 t1 0 {vdd}\nVt2 t2 0 0\n"
+# Compare the bias's own vref with vref moved 50 mV down and up
 set cases {nominal low high}
-foreach case $cases index {1 2 3} {
-    append body "Xbias$index vdd 0 vdd iref$index ring$index cml$index vref$index vlo$index vhi$index vq_bias\n"
-    append body "Nring$index ring$index ring$index 0 0 nmos_lvt l=40n nfin=8\n"
-    for {set buffer 0} {$buffer < 8} {incr buffer} {
-        append body "Ncml$index$buffer cml$index cml$index 0 0 nmos_lvt l=40n nfin=2\n"
-    }
-    if {$case eq "nominal"} {
-        set ref vref$index
-    } else {
-        set ref vmoved$index
-    }
-    append body "Xfold$index vddfold$index 0 vctrl $ref iref$index t0 t1 t2 out$index vq_fold\n"
-    append body "Vfold$index vddfold$index 0 {vdd}\n"
-    append body "Vout$index out$index load$index 0\n"
-    append body "Nload$index load$index load$index 0 0 nmos_lvt l=40n nfin=3\n"
-}
-append body "Vmoved2 vmoved2 0 {vdd/2-0.05}\nVmoved3 vmoved3 0 {vdd/2+0.05}\n"
 
-# Save each tail's voltage, saturation voltage and steered share
-set saves "save all"
-set columns "v(vref1) fold_power"
-foreach index {1 2 3} {
-    foreach tail {ntailn ntailp} device {nupperref nlower} {
-        append saves " @n.xfold$index.$tail\[vdssat\] @n.xfold$index.$tail\[ids\]"
-        append saves " @n.xfold$index.$device\[ids\]"
-    }
-}
-foreach index {1 2 3} {
-    append columns " i(vout$index)"
-    append columns " v(xfold$index.tailn) @n.xfold$index.ntailn\[vdssat\]"
-    append columns " @n.xfold$index.nupperref\[ids\]/@n.xfold$index.ntailn\[ids\]"
-    append columns " v(vddfold$index)-v(xfold$index.tailp) abs(@n.xfold$index.ntailp\[vdssat\])"
-    append columns " @n.xfold$index.nlower\[ids\]/@n.xfold$index.ntailp\[ids\]"
-}
-append body "
-.control
-$saves
-dc vctrl $first [expr {$last + $step / 2}] $step
-let fold_power = -i(vfold1)*v(vddfold1)
-set wr_singlescale
-set wr_vecnames
-wrdata $curve $columns
-.endc
-"
+# Set the sweep and the curve file of the deck
+set params ".control\n"
+append params "set fold_first = \"$first\"\nset fold_stop = \"[expr {$last + $step / 2}]\"\nset fold_step = \"$step\"\n"
+append params "set fold_curve = \"$curve\"\n.endc\n"
 
 # Run the sweep
 puts "fold: vctrl $first to $last V in 10 mV steps, vref nominal and +/- 50 mV"
-set log [spice::run fold_sweep $body]
+set log [spice::run_deck fold_sweep.sp $params]
 
 # Read the curve back, refusing a short or garbled file
 set channel [open $curve r]
