@@ -103,11 +103,7 @@ proc mismatch::write {path} {
 # Check that delvtrand moves the drain current of a kit device, so a
 # seeded run cannot pass on offsets that the model ignores
 proc mismatch::check {name} {
-    set body "Vdrain drain 0 {vdd}\nVgate gate 0 0.4\n"
-    append body "Nplain drain gate 0 0 nmos_lvt l=20n nfin=1\n"
-    append body "Nshifted drain gate 0 0 nmos_lvt l=20n nfin=1 delvtrand=0.02\n"
-    append body ".control\nop\nlet ratio = @nshifted\[ids\] / @nplain\[ids\]\necho current_ratio = \$&ratio\n.endc\n"
-    set ratio [spice::value [spice::run $name $body] current_ratio]
+    set ratio [spice::value [spice::run_deck mismatch_check.sp "" $name] current_ratio]
     puts [format "mismatch: 20 mV of delvtrand scales the drain current by %.3f" $ratio]
     if {abs($ratio - 1.0) < 0.05} {
         error "mismatch: delvtrand does not move the device current"
