@@ -1,51 +1,14 @@
 # Phase detector bench
 source benches/lib/spice.tcl
 
-set period 4n
 set errors_ps {0 1 -1 2 -2 5 -5 10 -10 50 -50}
 set small_ps 2
 set large_ps 50
 
-# Build the deck body for all phase errors
-proc deck_body {period errors_ps} {
+# Transient and measures of every phase error, as the deck's control block
+proc control {errors_ps} {
     set half [expr {[spice::env SIGNOFF_VDD] / 2.0}]
-    set body {
-.options method=trap
-.param shift=0
-
-* supplies and static inputs
-Vdd vdd 0 {vdd}
-Ien vdd icp_ctl 10u
-Ven en 0 {vdd}
-Vlo vlo 0 0.2
-Vmid vref 0 {vdd/2}
-Vhi vhi 0 {vdd-0.2}
-Vpreset_lo vc_lo 0 0
-Vpreset_mid vc_mid 0 0
-Vpreset_hi vc_hi 0 0
-
-* hold vctrl mid-window and sense the pump charge
-Vhold vctrl 0 {vdd/2}
-
-* reference and feedback clocks through inverter pairs
-Vref_source ref_source 0 pulse(0 {vdd} 1n 20p 20p 1.98n PERIOD)
-Vfb_source fb_source 0 pulse(0 {vdd} {1n+shift} 20p 20p 1.98n PERIOD)
-Nref_p1 ref_inner ref_source vdd vdd pmos_lvt l=20n nfin=2
-Nref_n1 ref_inner ref_source 0 0 nmos_lvt l=20n nfin=2
-Nref_p2 ref ref_inner vdd vdd pmos_lvt l=20n nfin=2
-Nref_n2 ref ref_inner 0 0 nmos_lvt l=20n nfin=2
-Nfb_p1 fb_inner fb_source vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n1 fb_inner fb_source 0 0 nmos_lvt l=20n nfin=2
-Nfb_p2 fb fb_inner vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n2 fb fb_inner 0 0 nmos_lvt l=20n nfin=2
-
-* detector into the pump switches
-Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
-Xpump vdd 0 up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
-
-.control
-}
-    set body [string map [list PERIOD $period] $body]
+    set body ".control\n"
     set index 0
     foreach error $errors_ps {
         set shift [expr {$error * 1e-12}]
@@ -150,7 +113,7 @@ proc dead_zone_ps {runs large_ps} {
 }
 
 puts "pfd: [llength $errors_ps] phase errors at $::env(SIGNOFF_CORNER)"
-set log [spice::run pfd [deck_body $period $errors_ps] {}]
+set log [spice::run_deck pfd.sp [control $errors_ps]]
 set runs [read_runs $log $errors_ps]
 
 # Report the reset pulse and output alignment at zero error
