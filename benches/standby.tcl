@@ -1,7 +1,6 @@
 # Buffers behind a gated ring under threshold mismatch
 source benches/lib/spice.tcl
 source benches/lib/mismatch.tcl
-source benches/lib/loop.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -9,37 +8,17 @@ set seeds 20
 set sigma 0.010
 set stop 2e-9
 set step 20e-12
-set band 16
 set vctrl [expr {$vdd / 2}]
 set outputs {ck0 ck90 ck180 ck270 ckd dummy2 dummy4p dummy4n}
 set limit [expr {0.1 * $vdd}]
 
-# Gated ring, bias on, and the eight buffers as in vq_pll
-proc circuit {deviation} {
-    global band vctrl
-    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVload vload 0 {vdd}\nVbias bias_en 0 {vdd}\nVring ring_en 0 0\n"
-    append text "Vctrl vctrl 0 $vctrl\n"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+# Copy the bias, the ring and the eight buffers in the order the draws were made
+proc copies {deviation} {
+    mismatch::spread vq_bias bias $deviation
+    mismatch::spread vq_ring ring $deviation
+    foreach name {ck0 ck180 ck90 ck270 ckd dummy2 dummy4p dummy4n} {
+        mismatch::spread vq_cml2cmos $name $deviation
     }
-    append text "Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi [mismatch::spread vq_bias bias $deviation]\n"
-    append text "Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2\n"
-    append text "Xring vdd 0 vctrl iref_ring ring_en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n"
-    append text " [mismatch::spread vq_ring ring $deviation]\n"
-    foreach {name inputs} {ck0 {o1p o1n} ck180 {o1n o1p} ck90 {o3p o3n} ck270 {o3n o3p}
-                           ckd {o2p o2n} dummy2 {o2n o2p} dummy4p {o4p o4n} dummy4n {o4n o4p}} {
-        append text "X$name vddb 0 iref_cml $inputs $name [mismatch::spread vq_cml2cmos $name $deviation]\n"
-    }
-
-    # Load each clock as the loop decks do
-    foreach clock {ck0 ck90 ck180 ck270 ckd} {
-        append text [loop::load $clock]
-    }
-    foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
-                 ckd dummy2 dummy4p dummy4n} {
-        append text "Cw_$net $net 0 {cwire}\n"
-    }
-    return $text
 }
 
 # Check the offsets, then read the listed cells
@@ -47,9 +26,9 @@ mismatch::check standby_check
 mismatch::read_cells [spice::env SIGNOFF_NETLIST]
 
 # Solve one operating point and return its node levels as nodesets
-proc levels {name body} {
+proc levels {name params} {
     set nodeset {}
-    foreach line [split [spice::run $name "$body.control\nop\nprint all\n.endc\n"] "\n"] {
+    foreach line [split [spice::run_deck standby_park.sp $params $name] "\n"] {
         if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && ![string match n.* $node]
                 && [string is double -strict $level]} {
             append nodeset [format ".nodeset v(%s)=%s\n" $node $level]
@@ -66,10 +45,10 @@ proc levels {name body} {
 # and at ff_0p735v_m40c it fails even without offsets. Each seed is therefore solved at
 # 25 C from this state first, and its transient at the corner starts from those levels.
 mismatch::clear
-set body [circuit 0.0]
+copies 0.0
 set path [file join $folder standby_cells_nominal.sp]
 mismatch::write $path
-set nominal [levels standby_nominal_25c "$body.include $path\n.temp 25\n"]
+set nominal [levels standby_nominal_25c "Vctrl vctrl 0 $vctrl\n.include $path\n"]
 puts "standby: [llength [split [string trim $nominal] \n]] parked levels found without offsets"
 
 # Run every seed
@@ -79,7 +58,7 @@ set current 0.0
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     expr {srand($seed)}
     mismatch::clear
-    set body [circuit $sigma]
+    copies $sigma
     set devices [mismatch::counts]
     foreach cell {vq_bias vq_ring vq_cml2cmos} {
         if {![dict exists $devices $cell]} {
@@ -88,29 +67,22 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     }
     set path [file join $folder standby_cells_$seed.sp]
     mismatch::write $path
-    append body ".include $path\n"
+    set params "Vctrl vctrl 0 $vctrl\n.include $path\n"
 
     # Solve the seed at 25 C, then start the corner from there
-    set nodeset [levels standby_${seed}_25c "$body$nominal.temp 25\n"]
-    append body "$nodeset.options method=trap\n"
-    foreach output $outputs {
-        append body ".meas tran high_$output max v($output)\n.meas tran low_$output min v($output)\n"
-    }
-    for {set stage 1} {$stage <= 4} {incr stage} {
-        append body ".meas tran park_o${stage}p max v(o${stage}p)\n.meas tran park_o${stage}n min v(o${stage}n)\n"
-    }
-    append body ".meas tran buffer_current avg i(Vbuffers)\n"
+    set nodeset [levels standby_${seed}_25c "$params$nominal"]
+    append params $nodeset
 
     # Bound the step at 20 ps, not 2 ps, because every node of a parked seed is static.
     # A ring that starts to run stops such a run with "timestep too small", so the seed
     # is then run again at 2 ps and judged from that run.
     set transient [format ".tran 2p %g 0 %gp\n" $stop [expr {$step * 1e12}]]
-    if {[catch {spice::run standby_$seed $body$transient} log]} {
+    if {[catch {spice::run_deck standby.sp $params$transient standby_$seed} log]} {
         if {![string match "*Timestep too small*" $log]} {
             error $log
         }
         puts [format "standby: seed %d stopped at a %g ps step, rerun at 2 ps" $seed [expr {$step * 1e12}]]
-        set log [spice::run standby_${seed}_fine "$body.tran 2p $stop\n"]
+        set log [spice::run_deck standby.sp "$params.tran 2p $stop\n" standby_${seed}_fine]
     }
 
     set moved {}
