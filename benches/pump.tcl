@@ -3,7 +3,6 @@ source benches/lib/spice.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
-set period 4n
 set trim_codes {0 7}
 
 # Sweep the window, 0.20 V to vdd - 0.20 V, in 30 steps and take five lock points across it
@@ -14,46 +13,6 @@ set sweep [format "%.4f %.9f %.9f" $window_low [expr {$window_high + $step / 2.0
 set lock_points {}
 for {set index 0} {$index < 5} {incr index} {
     lappend lock_points [expr {$window_low + $index * ($window_high - $window_low) / 4.0}]
-}
-
-# Bias, fold and pump around a held vctrl
-proc core_body {vdd} {
-    return [string map [list VDD $vdd] {
-.options method=trap
-
-* supplies and bias
-Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-Vring_sink iref_ring 0 0
-Vcml_sink iref_cml 0 0
-Vt0 t0 0 {vdd}
-Vt1 t1 0 {vdd}
-Vt2 t2 0 0
-Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
-Vpreset_lo vc_lo 0 0
-Vpreset_mid vc_mid 0 0
-Vpreset_hi vc_hi 0 0
-
-Xpump vdd 0 up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl vq_pump
-}]
-}
-
-# Reference and feedback clocks through inverter pairs into the detector
-proc clock_body {ref_wave fb_wave} {
-    return "
-Vref_source ref_source 0 $ref_wave
-Vfb_source fb_source 0 $fb_wave
-Nref_p1 ref_inner ref_source vdd vdd pmos_lvt l=20n nfin=2
-Nref_n1 ref_inner ref_source 0 0 nmos_lvt l=20n nfin=2
-Nref_p2 ref ref_inner vdd vdd pmos_lvt l=20n nfin=2
-Nref_n2 ref ref_inner 0 0 nmos_lvt l=20n nfin=2
-Nfb_p1 fb_inner fb_source vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n1 fb_inner fb_source 0 0 nmos_lvt l=20n nfin=2
-Nfb_p2 fb fb_inner vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n2 fb fb_inner 0 0 nmos_lvt l=20n nfin=2
-Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
-Ven en 0 {vdd}
-"
 }
 
 # Read a two-column wrdata file into a list of pairs
@@ -98,17 +57,8 @@ proc trim_alters {code vdd} {
 }
 
 # Sweep vctrl with the switches held in each state, then both currents at the other trim codes
-proc sweep_body {vdd folder codes sweep} {
-    set body [core_body $vdd]
-    append body {
-Vhold vctrl 0 0.35
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Ven en 0 {vdd}
-
-.control
+proc sweep_control {vdd folder codes sweep} {
+    set body {.control
 dc Vhold SWEEP
 let dummy_error = v(xpump.dummy) - v(vctrl)
 wrdata FOLDER/pump_dummy.txt dummy_error
@@ -175,13 +125,10 @@ proc trim_errors {up down trimmed code low high vref} {
     return [list $worst $shape]
 }
 
-# Zero-error cycles at each lock point
-proc lock_body {vdd period points} {
+# Zero-error cycles at each lock point, as the deck's control block
+proc lock_control {vdd points} {
     set half [expr {$vdd / 2.0}]
-    set wave "pulse(0 {vdd} 1n 20p 20p 1.98n $period)"
-    set body [core_body $vdd]
-    append body [clock_body $wave $wave]
-    append body "Vhold vctrl 0 0.35\n.control\n"
+    set body ".control\n"
     set index 0
     foreach point $points {
         append body "alter Vhold dc=$point\n"
@@ -197,29 +144,9 @@ proc lock_body {vdd period points} {
     return $body
 }
 
-# One 1 ns lead of ref into the loop filter, then aligned cycles
-proc step_body {vdd} {
-    set fb "pwl(0 0 2.99n 0 3.01n {vdd} 4.5n {vdd} 4.52n 0"
-    foreach edge {6 10 14 18 22 26} {
-        append fb " [expr {$edge - 0.01}]n 0 [expr {$edge + 0.01}]n {vdd}"
-        append fb " [expr {$edge + 1.98}]n {vdd} [expr {$edge + 2.0}]n 0"
-    }
-    append fb ")"
-    set body [core_body $vdd]
-    append body [clock_body "pulse(0 {vdd} 1.99n 20p 20p 1.98n 4n)" $fb]
-    append body {
-Xlpf vctrl 0 vq_lpf
-.ic v(vctrl)=0.35 v(xlpf.nz)=0.35
-.tran 1p 30n 0 1p
-.meas tran vctrl_before find v(vctrl) at=1.5n
-.meas tran vctrl_after avg v(vctrl) from=26n to=30n
-}
-    return $body
-}
-
 # Sweep the window
 puts [format "pump: vctrl %.2f to %.3f V in 30 steps at %s" $window_low $window_high $::env(SIGNOFF_CORNER)]
-spice::run pump_sweep [sweep_body $vdd $folder $trim_codes $sweep] {}
+spice::run_deck pump_sweep.sp [sweep_control $vdd $folder $trim_codes $sweep]
 set dummy [read_table [file join $folder pump_dummy.txt]]
 set up [read_table [file join $folder pump_up.txt]]
 set down [read_table [file join $folder pump_down.txt]]
@@ -288,7 +215,7 @@ spice::figure gain_spread_max [spice::value $output gain_spread_max]
 
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"
-set log [spice::run pump_lock [lock_body $vdd $period $lock_points] {}]
+set log [spice::run_deck pump_lock.sp [lock_control $vdd $lock_points]]
 set worst 0
 set index 0
 foreach point $lock_points {
@@ -310,7 +237,7 @@ spice::figure net_charge_max_pct $worst
 
 # Step of vctrl from a 1 ns phase error into the loop filter
 puts "pump: 1 ns phase error into the loop filter"
-set log [spice::run pump_step [step_body $vdd] {}]
+set log [spice::run_deck pump_step.sp ""]
 set step [expr {[spice::value $log vctrl_after] - [spice::value $log vctrl_before]}]
 set capacitance [expr {10.5e-12 * [spice::env SIGNOFF_CSPREAD]}]
 set expected [expr {[table_at $up 0.35] * 1e-9 / $capacitance}]
