@@ -12,36 +12,11 @@ set run_limit 12
 set runs 0
 set results [dict create]
 
-# Ring, bias and the eight buffers as in vq_pll, the ring woken from park at 0.1 ns
-proc circuit {band vctrl {enable "pwl(0 0 0.1n 0 0.12n {vdd})"}} {
-    set text "Vsupply vdd 0 {vdd}\nVbuffers vddb 0 {vdd}\nVload vload 0 {vdd}\nVbias bias_en 0 {vdd}\nVenable en 0 $enable\nVctrl vctrl 0 $vctrl\n"
+# Control and band sources, which the decks take in the ring's own place
+proc sources {band vctrl} {
+    set text "Vctrl vctrl 0 $vctrl\n"
     for {set bit 0} {$bit < 5} {incr bit} {
         append text "Vb$bit b$bit 0 [expr {($band >> $bit) & 1 ? "{vdd}" : "0"}]\n"
-    }
-    append text {
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-* stands in for the input diode of vq_fold
-Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2
-Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
-
-Xck0 vddb 0 iref_cml o1p o1n ck0 vq_cml2cmos
-Xck180 vddb 0 iref_cml o1n o1p ck180 vq_cml2cmos
-Xck90 vddb 0 iref_cml o3p o3n ck90 vq_cml2cmos
-Xck270 vddb 0 iref_cml o3n o3p ck270 vq_cml2cmos
-Xckd vddb 0 iref_cml o2p o2n ckd vq_cml2cmos
-Xdummy2 vddb 0 iref_cml o2n o2p dummy2 vq_cml2cmos
-Xdummy4p vddb 0 iref_cml o4p o4n dummy4p vq_cml2cmos
-Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
-}
-    # Load each clock as the loop decks do; ckd takes the same load in place of the divider
-    foreach clock {ck0 ck90 ck180 ck270 ckd} {
-        append text [loop::load $clock]
-    }
-
-    # Add wire loads
-    foreach net {iref_pump iref_ring iref_cml vref vlo vhi o1p o1n o2p o2n o3p o3n o4p o4n
-                 ckd dummy2 dummy4p dummy4n} {
-        append text "Cw_$net $net 0 {cwire}\n"
     }
     return $text
 }
@@ -51,9 +26,7 @@ proc transient {band vctrl {period 0.5e-9}} {
     global vdd settle cycles phases runs results
     incr runs
     set half [expr {$vdd / 2}]
-    set body [circuit $band $vctrl]
-
-    append body ".options method=trap\n.save v(ck0) v(ck90) v(ck180) v(ck270) i(Vbuffers)\n"
+    set body [sources $band $vctrl]
     set stop [expr {$settle + ($cycles + 2) * $period}]
     append body ".tran 1p $stop 0 1p\n"
     foreach clock $phases {
@@ -63,7 +36,7 @@ proc transient {band vctrl {period 0.5e-9}} {
         }
     }
     append body ".meas tran buffer_current avg i(Vbuffers) from=$settle to=$stop\n"
-    set log [spice::run quadnom_$runs $body]
+    set log [spice::run_deck quadnom.sp $body quadnom_$runs]
 
     set result [dict create]
     foreach clock $phases {
@@ -131,16 +104,16 @@ foreach clock $phases {
 }
 
 # Find the DC operating point of the running circuit
-set body [circuit $band $vctrl "{vdd}"]
+set body [sources $band $vctrl]
 append body ".control\nop\n"
 foreach node $nodes {
     append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
 }
 append body ".endc\n"
-set log [spice::run quadnom_op $body]
+set log [spice::run_deck quadnom_op.sp $body]
 
 # Hold every ring node at its level and drive one at a time
-set body [circuit $band $vctrl "{vdd}"]
+set body ".lib sources\n[sources $band $vctrl].endl sources\n.lib probes\n"
 foreach node $nodes {
     append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
 }
@@ -150,8 +123,8 @@ foreach node $nodes {
     append body "let cap_$node = -imag(i(Vprobe_$node)) / omega\necho cap_$node = \$&cap_$node\n"
     append body "alter Vprobe_$node acmag=0\n"
 }
-append body ".endc\n"
-set log [spice::run quadnom_cap $body]
+append body ".endc\n.endl probes\n"
+set log [spice::run_deck quadnom_cap.sp $body]
 set caps {}
 foreach node $nodes {
     set cap [spice::value $log cap_$node]
