@@ -36,7 +36,7 @@ foreach ratio {12 8 15} {
         append body [div::when second$phase fb rise 2 $release]
         incr phase
     }
-    set log [spice::run divreset_n$ratio $body {vq_divchain}]
+    set log [div::run divreset_n$ratio $body]
 
     # Find the release edge on the ckd grid and count from it
     set phase 0

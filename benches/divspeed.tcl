@@ -74,12 +74,12 @@ foreach entry $plan {
 # Run the walk at 4 ps, 50 steps in the fastest period. Steps of 4.5 ps and more stopped
 # some corners at the clock drive with "timestep too small", so a walk that stops is run
 # again at 3 ps, the step of divreset.
-if {[catch {spice::run divspeed_walk "$body[div::transient $shortest $stop 4e-12]" {vq_divchain}} log]} {
+if {[catch {div::run divspeed_walk "$body[div::transient $shortest $stop 4e-12]"} log]} {
     if {![string match "*Timestep too small*" $log]} {
         error $log
     }
     puts "divspeed: the walk stopped at a 4 ps step, rerun at 3 ps"
-    set log [spice::run divspeed_walk_fine "$body[div::transient $shortest $stop 3e-12]" {vq_divchain}]
+    set log [div::run divspeed_walk_fine "$body[div::transient $shortest $stop 3e-12]"]
 }
 
 # Count ckd periods between successive fb edges of each case

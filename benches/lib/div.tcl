@@ -20,11 +20,7 @@ proc div::code {ratio} {
     return [list [expr {$code & 1}] [expr {($code >> 1) & 1}] [expr {($code >> 2) & 1}]]
 }
 
-# Chain with its clock drive and its detector load
-#
-# ckd comes from an ideal pulse with 15 ps edges through two inverters. The
-# second one copies the output stage of vq_cml2cmos, which drives ckd in the
-# product. fb drives a 2-fin inverter, the size of the detector's fb input.
+# Sources of a chain run with a pulse clock at the period and the ratio pins at N
 proc div::circuit {period ratio request} {
     set half [expr {$period / 2.0}]
     set clock [format "pulse(0 {vdd} 0 15p 15p %.6gp %.6gp)" \
@@ -36,34 +32,24 @@ proc div::circuit {period ratio request} {
     return [div::drive $clock $pins $request]
 }
 
-# The same chain and drive with the clock source, ratio pin sources and request given
+# Sections of benches/div.sp with the clock source, ratio pin sources and request
+# given. The run section is left open for the transient and its measures.
 proc div::drive {clock pins request} {
-    set body "Vdd vdd 0 {vdd}\n"
-    append body "Vchain vdd_chain 0 {vdd}\n"
+    set body ".lib clock\nVclock source 0 $clock\n.endl clock\n"
 
-    append body "\n* clock drive\n"
-    append body "Vclock source 0 $clock\n"
-    append body "Ndrive_a_n clock_pre source 0 0 nmos_lvt l=20n nfin=3\n"
-    append body "Ndrive_a_p clock_pre source vdd vdd pmos_lvt l=20n nfin=4\n"
-    append body "Ndrive_b_n ckd clock_pre 0 0 nmos_lvt l=20n nfin=12\n"
-    append body "Ndrive_b_p ckd clock_pre vdd vdd pmos_lvt l=20n nfin=16\n"
-
-    append body "\n* ratio pins and reset request\n"
+    append body ".lib pins\n"
     foreach {pin level} $pins {
         append body "V$pin $pin 0 $level\n"
     }
-    append body "Vrequest request 0 pwl($request)\n"
+    append body "Vrequest request 0 pwl($request)\n.endl pins\n"
 
-    append body "\n* chain and detector load\n"
-    append body "Xchain vdd_chain 0 ckd p0 p1 p2 request fb vq_divchain\n"
-    append body "Nload_n fb_load fb 0 0 nmos_lvt l=20n nfin=2\n"
-    append body "Nload_p fb_load fb vdd vdd pmos_lvt l=20n nfin=2\n"
-
-    append body "\n* wire loads\n"
-    foreach net {clock_pre ckd fb fb_load} {
-        append body "Cw_$net $net 0 {cwire}\n"
-    }
+    append body ".lib run\n.include [file join $spice::root spice vq_divchain.sp]\n"
     return $body
+}
+
+# Run benches/div.sp on sections from div::drive, closing the run section
+proc div::run {name body} {
+    return [spice::run_deck div.sp "$body.endl run\n" $name]
 }
 
 # Transient from power-up with the chain held in reset
@@ -75,7 +61,7 @@ proc div::transient {period stop {step {}}} {
     if {$step eq {}} {
         set step [expr {min($period / 50.0, 3e-12)}]
     }
-    return [format ".options method=trap\n.tran %.4gp %.6gn 0 %.4gp uic\n" \
+    return [format ".tran %.4gp %.6gn 0 %.4gp uic\n" \
         [expr {$step * 1e12}] [expr {$stop * 1e9}] [expr {$step * 1e12}]]
 }
 
