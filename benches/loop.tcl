@@ -109,12 +109,12 @@ set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
 set settle_wave [file join $folder settle.txt]
 set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
     $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
-if {[catch {spice::run settle $deck} message]} {
+if {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
     puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
-    spice::run settle [loop::detector_free $deck]
+    spice::run_deck loop_settle.sp [loop::detector_free $deck] settle
 }
 set settle [spice::measured measure.waveform [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
 puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"

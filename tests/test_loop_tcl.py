@@ -142,7 +142,7 @@ def test_target_just_below_the_pair_keeps_its_lower_band(tmp_path):
 
 RUNS = """
 set ::decks {}
-proc spice::run {name text} {
+proc spice::run_deck {deck text {name ""} {levels {}}} {
     lappend ::decks $text
     if {[llength $::decks] <= $::failures} {
         error "spice: $name failed: Error: Transient op failed, timestep too small (see $name.log)"
@@ -194,7 +194,7 @@ def test_handover_starts_every_other_node_at_its_level(tmp_path):
 
 
 def test_handover_steps_down_and_keeps_its_start(tmp_path):
-    runs = ("set ::decks {}\nproc spice::run {name text} {\n    lappend ::decks $text\n"
+    runs = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
             "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
     script = runs + f"loop::run_stepped hold [loop::handover \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
     result = tcl(script + "puts [lindex $::decks end]\n", tmp_path)
@@ -209,7 +209,7 @@ def test_handover_without_a_transient_fails(tmp_path):
 
 def test_start_levels_solve_two_picoseconds_with_the_detector_free(tmp_path):
     levels = LEVELS.replace("\\n", "\n")
-    script = (f"set ::env(SIGNOFF_DIR) {tmp_path}\nproc spice::run {{name text}} {{\n    puts $text\n"
+    script = (f"set ::env(SIGNOFF_DIR) {tmp_path}\nproc spice::run_deck {{deck text {{name \"\"}} {{levels {{}}}}}} {{\n    puts $text\n"
               f"    set channel [open [file join {tmp_path} hold_levels.txt] w]\n"
               f"    puts $channel {{{levels}}}\n    close $channel\n}}\n"
               f"puts [dict size [loop::start_levels \"{HOLD}\"]]\n")
@@ -241,7 +241,7 @@ def test_detector_free_without_a_detector_start_fails(tmp_path):
 
 
 def test_other_failure_is_not_retried(tmp_path):
-    script = ("proc spice::run {name text} { error \"spice: $name failed: Error: unknown subckt\" }\n"
+    script = ("proc spice::run_deck {deck text {name \"\"} {levels {}}} { error \"spice: $name failed: Error: unknown subckt\" }\n"
               + f"loop::run_stepped hold \"{DECK}\"\n")
     result = tcl(script, tmp_path)
     assert result.returncode != 0

@@ -72,44 +72,36 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 }]
 }
 
-# Pins common to the transistor runs: the ring is enabled at 0.2 ns from
-# its parked state, so it starts the same way in every run, and the divider
-# reset is requested at 1 ns. The pump is enabled at the given time, or never
-# when it is empty, after the detector has seen its first pair of edges: the
-# detector's power-up state is undefined. The wave carries the filter
-# capacitor's voltage, which integrates the pump's charge without the ripple
-# that the zero resistor puts on vctrl.
+# Sections of benches/loop_transistor.sp for one transistor run. The deck
+# enables the ring at 0.2 ns from its parked state, so it starts the same way
+# in every run, and requests the divider reset at 1 ns. The pump is enabled at
+# the given time, or never when it is empty, after the detector has seen its
+# first pair of edges: the detector's power-up state is undefined. The wave
+# carries the filter capacitor's voltage, which integrates the pump's charge
+# without the ripple that the zero resistor puts on vctrl.
 proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
     set vdd $::env(SIGNOFF_VDD)
-    set text "[loop::top $behavioural]\n"
+    set text ".lib run\n[loop::top $behavioural]\n"
     foreach cell $behavioural {
         append text ".include [file join $spice::root spice behav ${cell}_behav.sp]\n"
     }
     if {"vq_divchain" ni $behavioural} {
         append text ".include [file join $spice::root spice vq_divchain.sp]\n"
     }
-    append text "
-.options method=trap klu
-Vdd vdd 0 {vdd}
-Vdrive vdrive 0 {vdd}
-Vload vload 0 {vdd}
-Ven en 0 {vdd}
-[expr {$enable eq {} ? {Vpump pump_en 0 0} : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
-Voff off 0 0
-[loop::pins $band $ratio $trim]
-[loop::driver ringon ring_en [format "0 {vdd} %.6e 20p 20p 1 2" 0.2e-9]]
-[loop::driver release div_rst_n [format "0 {vdd} %.6e 20p 20p 1 2" 1e-9]]
-[loop::driver refin ref $reference]
-Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
-[loop::load ck0][loop::load ck90][loop::load ck180][loop::load ck270]
-.ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
+    append text ".ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
 .control
 save v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) i(vdd)
 tran 1p $stop 0 2p
 let supply = -i(vdd)
 wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply
 .endc
+.endl run
 "
+    append text ".lib enable\n"
+    append text [expr {$enable eq {} ? "Vpump pump_en 0 0\n" : [loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]}]
+    append text ".endl enable\n"
+    append text ".lib pins\n[loop::pins $band $ratio $trim].endl pins\n"
+    append text ".lib reference\nVrefin refin_src 0 pulse($reference)\n.endl reference\n"
     return $text
 }
 
@@ -151,15 +143,18 @@ proc loop::divided_start {wave stop until {request 0}} {
     return [list [lindex $edges 0] $frequency]
 }
 
-# Run 'settle': behavioural oscillator and divider fitted at the corner,
-# transistors in the bias, fold, pump, filter and detector. The divider is
-# released on a reference edge and the pump enabled two edges later, as the
-# sequencer does, unless the release and enable times are given.
+# Sections of benches/loop_settle.sp for run 'settle': behavioural oscillator
+# and divider fitted at the corner, transistors in the bias, fold, pump, filter
+# and detector. The divider is released on a reference edge and the pump
+# enabled two edges later, as the sequencer does, unless the release and
+# enable times are given.
 proc loop::settle_deck {points curve ratio latency vstart stop wave {trim 3} {release {}} {enable {}}} {
     variable reference_period
     set vdd $::env(SIGNOFF_VDD)
+    if {$reference_period != 4e-9} {
+        error "loop: benches/loop_settle.sp runs the reference at 4 ns, not $reference_period s"
+    }
     set period $reference_period
-    set half [expr {$period / 2 - 20e-12}]
     if {$release eq {}} {
         set release [expr {0.5e-9 + $period + 50e-12}]
     }
@@ -170,31 +165,26 @@ proc loop::settle_deck {points curve ratio latency vstart stop wave {trim 3} {re
     foreach volts $points frequency $curve index {0 1 2 3 4} {
         append fit " v$index=$volts f$index=[expr {$frequency * 1e9}]"
     }
-    return "
+    return ".lib run
 .include [file join $spice::root spice behav vq_oscdiv_fitted.sp]
-.options method=trap klu
-Vdd vdd 0 {vdd}
-Vdrive vdrive 0 {vdd}
-Ven en 0 {vdd}
-Voff off 0 0
-[loop::driver refin ref "0 {vdd} 0.5n 20p 20p $half $period"]
-[loop::driver release div_rst_n "0 {vdd} $release 20p 20p 1 2"]
-[loop::driver pumpon pump_en "0 {vdd} $enable 20p 20p 1 2"]
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-[loop::trim $trim]
-Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
-Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
-Xlpf vctrl 0 vq_lpf
-Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
-Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
-Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=8
 .ic v(up)=0 v(dn)=0 v(upb)=$vdd v(dnb)=$vdd v(vctrl)=$vstart v(xlpf.nz)=$vstart
 .control
 save v(ref) v(fb) v(vctrl)
 tran 1p $stop 0 4p
 wrdata $wave v(ref) v(fb)
 .endc
+.endl run
+.lib release
+Vrelease release_src 0 pulse(0 {vdd} $release 20p 20p 1 2)
+.endl release
+.lib enable
+Vpumpon pumpon_src 0 pulse(0 {vdd} $enable 20p 20p 1 2)
+.endl enable
+.lib trim
+[loop::trim $trim].endl trim
+.lib oscillator
+Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
+.endl oscillator
 "
 }
 
@@ -261,31 +251,17 @@ proc loop::interpolate {volts values goal} {
     return [lindex $volts end]
 }
 
-# Pump current into the control node at each window point, from the fold
-# or, in the bench variant, from the bias's fixed reference current
+# Pump current into the control node at each window point, fed from the fold
 proc loop::pump_currents {vdd source {points {}} {trim 3}} {
     if {$points eq {}} {
         set points [loop::window $vdd]
     }
-    if {$source eq "fold"} {
-        set feed "[loop::trim $trim]Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold"
-    } else {
-        set feed "Vfeed iref_pump icp_ctl 0"
+    if {$source ne "fold"} {
+        error "loop: benches/loop_pump.sp feeds the pump from the fold, not from $source"
     }
-    set body "
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Voff off 0 0
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vctrl vctrl 0 [lindex $points 0]
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-$feed
-Xpump vdd 0 up upb dn dnb en icp_ctl off off off vlo vref vhi vctrl vq_pump
-Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
+    set body ".lib control\nVctrl vctrl 0 [lindex $points 0]\n.endl control\n"
+    append body ".lib trim\n[loop::trim $trim].endl trim\n"
+    append body ".lib run
 .control
 foreach volts $points
   alter vctrl dc = \$volts
@@ -305,9 +281,10 @@ foreach volts $points
   alter vdnb dc = $vdd
 end
 .endc
+.endl run
 "
     set name pump_$source[expr {$trim == 3 ? "" : "_k$trim"}]
-    set log [spice::run $name $body]
+    set log [spice::run_deck loop_pump.sp $body $name]
     set sources [spice::values $log source]
     set sinks [spice::values $log sink]
     set count [llength $points]
@@ -358,7 +335,7 @@ proc loop::run_stepped {name text} {
     }
     foreach step $ring::steps {
         set deck [regsub -line $pattern $text "\\1 $step\\2"]
-        if {![catch {spice::run $name $deck} message]} {
+        if {![catch {spice::run_deck loop_transistor.sp $deck $name} message]} {
             return $message
         }
         if {[string match "*Transient op failed*" $message] || ![string match "*Timestep too small*" $message]
@@ -383,7 +360,7 @@ proc loop::start_levels {text} {
         error "loop: the deck has no detector start or 2 ps transient to solve its levels from"
     }
     file delete $file
-    spice::run hold_levels $deck
+    spice::run_deck loop_transistor.sp $deck hold_levels
     return [loop::node_levels [spice::slurp $file]]
 }
 
@@ -432,22 +409,7 @@ proc loop::detector_free {text} {
 
 # Levels of vlo, vref and vhi from the bias at the corner, in volts
 proc loop::references {} {
-    set body "
-Vdd vdd 0 {vdd}
-Ven en 0 {vdd}
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
-Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
-Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
-.control
-op
-let window_low = v(vlo)
-let window_middle = v(vref)
-let window_high = v(vhi)
-print window_low window_middle window_high
-.endc
-"
-    set log [spice::run references $body]
+    set log [spice::run_deck loop_references.sp "" references]
     set levels {}
     foreach name {window_low window_middle window_high} {
         lappend levels [spice::value $log $name]
