@@ -12,18 +12,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VOLTS = [round(0.2 + 0.01 * index, 2) for index in range(31)]
 
-# Swap spice::run for a Tcl proc named fake as soon as a bench has sourced the
-# library, so the bench runs end to end without ngspice.
+# Swap spice::run_deck for a Tcl proc named fake as soon as a bench has sourced
+# the library, so the bench runs end to end without ngspice.
 STUB = r"""
 rename source source_file
 proc source {path} {
     uplevel 1 [list source_file $path]
     if {[file tail $path] eq "spice.tcl"} {
-        proc ::spice::run {name body {levels {}}} {
-            set output [fake $name $body]
-            spice::check $name $output 0 $name.log
-            return $output
-        }
         proc ::spice::run_deck {deck params {name ""} {levels {}}} {
             if {$name eq ""} {
                 set name [file rootname [file tail $deck]]

@@ -2,7 +2,7 @@
 #
 # A command bench starts in the project's root with SIGNOFF_HEADER (models,
 # corner, parameters), SIGNOFF_NETLIST (the listed cells) and SIGNOFF_DIR set.
-# Each deck written here carries both, plus the levels it names, and its log is
+# Every deck is a file under benches/ that includes both, and its log is
 # checked before any figure is read from it.
 
 namespace eval spice {
@@ -27,42 +27,18 @@ proc spice::slurp {path} {
     return $text
 }
 
-# Write a deck around a body and run it in the bench's folder
-proc spice::run {name body {levels {}}} {
-    variable root
-    set folder [spice::env SIGNOFF_DIR]
-    set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
-
-    set text "* $name\n"
-    append text [spice::slurp [spice::env SIGNOFF_HEADER]]
-    append text "\n.include [spice::env SIGNOFF_NETLIST]\n"
-    foreach level $levels {
-        append text ".include [file join $root spice $level.sp]\n"
-    }
-    append text "$body\n.end\n"
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    puts "spice: running $name"
-    set started [clock milliseconds]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec -ignorestderr ngspice -b $deck >& $log} message]
-    cd $here
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set output [spice::slurp $log]
-    spice::check $name $output $failed $log
-    puts [format "spice: %s done in %.1f s" $name $seconds]
-    return $output
-}
-
 # Run one of the bench decks kept under benches/ in the bench's folder. The
 # deck includes header.spice and cells.spice, which signoff writes there, and
 # params.spice, written here from the given text (parameters, sources, the
 # levels above the cells and control vectors), so a deck also runs by hand
 # from any run folder. A copy of each run's parameters stays as NAME.params.spice.
+#
+# A deck takes params.spice in where its varying devices stand, because the
+# order of the devices sets the solver's matrix order and with it the low
+# digits of every result. Where they stand in several places, the text is a set
+# of sections (.lib NAME ... .endl NAME) that the deck takes in with
+# '.lib params.spice NAME' at each place. Such a deck reads nothing outside its
+# sections, so its levels come inside one of them.
 proc spice::run_deck {deck params {name ""} {levels {}}} {
     variable root
     set folder [spice::env SIGNOFF_DIR]

@@ -87,7 +87,7 @@ The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed int
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
-| benches/ | the benches: Tcl command benches, most with their ngspice decks beside them as plain files |
+| benches/ | the benches: Tcl command benches with their ngspice decks beside them as plain files |
 | model/ | the phase-domain loop model (numpy, scipy) and the reference-cycle plant that the logic bench runs against |
 | rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches |
 | measure/ | waveform measurements, the results table and the plots, used by the benches |
