@@ -13,7 +13,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep kvco-tables wire2x wire2x-flow spur-corners quad200 $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -159,6 +159,27 @@ build/wire2x/%.done: $(VENV)/done
 	$(SIM) $* --at cwire=0.3e-15 -j $(WIRE2X_JOBS) --out build/wire2x/$* > build/wire2x/$*.txt 2>&1; \
 		echo "signoff sim exit status $$?" >> build/wire2x/$*.txt
 	test -f build/wire2x/$*/spec/values.csv
+	touch $@
+
+# flow rows with the routed block's wire capacitance doubled, outside signoff: the slack is
+# timed first on the flow's own SPEF, which must give the flow's final slack, then on a doubled copy
+WIRE2X_FLOW_RUN := $(CURDIR)/build/wire2x/flow/spec/flow/$(TYPICAL)/orfs
+WIRE2X_FLOW_SPEF := $(WIRE2X_FLOW_RUN)/results/asap7/vq_logic/base/6_final.spef
+WIRE2X_ORFS := env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -C $(FLOW_HOME) \
+	DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(WIRE2X_FLOW_RUN) RUN_SCRIPT=$(CURDIR)/flow/wire2x.tcl run
+wire2x-flow: build/wire2x/flow.done
+	$(PYTHON) -m measure.spef $(WIRE2X_FLOW_SPEF) build/wire2x/flow_x2.spef --factor 2
+	WIRE2X_SPEF=$(WIRE2X_FLOW_SPEF) WIRE2X_REFERENCE=$(WIRE2X_FLOW_RUN)/reports/asap7/vq_logic/base/6_corners.rpt \
+		$(WIRE2X_ORFS) RUN_LOG_NAME_STEM=wire2x_unscaled | tee build/wire2x/flow_unscaled.txt
+	WIRE2X_SPEF=$(CURDIR)/build/wire2x/flow_x2.spef \
+		$(WIRE2X_ORFS) RUN_LOG_NAME_STEM=wire2x_doubled | tee build/wire2x/flow_doubled.txt
+
+# the flow bench at the specification's load; a failed row is kept, a missing result stops the target
+build/wire2x/flow.done: $(VENV)/done
+	mkdir -p build/wire2x
+	$(SIM) flow --corner $(TYPICAL) --out build/wire2x/flow > build/wire2x/flow.txt 2>&1; \
+		echo "signoff sim exit status $$?" >> build/wire2x/flow.txt
+	test -f build/wire2x/flow/spec/values.csv
 	touch $@
 
 clean:

@@ -181,6 +181,77 @@ rate, so the fb counter and its share of the tree switch 2.5 times as often. The
 energy a toggle is about 21 % above that at 0.70 V. The routed wires add their capacitance too, where the estimate
 has no wire load. Neither figure is a measurement of the logic in lock, where fb runs at the reference rate.
 
+Wire loads doubled
+------------------
+
+The cwire parameter of ``make wire2x`` does not reach the flow, which extracts its own parasitics from the routed
+layout. ``make wire2x-flow`` times the routed block again with the wire capacitance of every net doubled instead.
+It runs the flow bench once (``signoff sim signoff/vane_quad.toml flow --corner tt_0p70v_25c --out
+build/wire2x/flow``) and writes a copy of the flow's final SPEF (6_final.spef, from OpenRCX) in which every ground
+and coupling capacitance and every net total is multiplied by 2 (``measure/spef.py``). The resistances are kept as
+extracted. ``flow/wire2x.tcl`` then runs in OpenROAD through the ``run`` target of ORFS, in the bench's ``orfs/``
+folder, so it reads the same two Liberty corners as the flow. It loads 6_final.odb and 6_final.sdc as the final
+report does, with the 5 % derate of the SDC and propagated clocks, reads the given SPEF and prints the worst setup and
+hold slack at each corner in the form of the flow bench.
+
+The target times the flow's own SPEF first and stops unless each of the four slacks lies within 2 ps of the flow's
+final report (6_corners.rpt). Only then does it time the doubled copy and write build/wire2x/flow_doubled.txt. A net
+with a load and no parasitics in the SPEF stops the script, while the outputs that drive nothing (unused half-adder
+outputs and the clock tree's dummy loads) have no net in the SPEF and are expected. The router's violations belong to
+the layout, which a parasitic scale does not change, so the doubled run repeats the count of the route step.
+The flow bench's run is kept after the first call (build/wire2x/flow.done), so you delete that file to time a
+new revision.
+
+``set_layer_rc`` would not serve here, because it sets the per-layer values of ``estimate_parasitics`` and does not
+reach the extracted parasitics of the final report. OpenRCX's ``adjust_rc -cc_factor 2 -gndc_factor 2`` after a
+fresh extraction of the same block gave the same four slacks to 0.001 ps in a single check run.
+
+.. list-table:: Routed layout with its parasitics doubled (make wire2x-flow)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Flow's SPEF
+     - Doubled
+     - Change
+     - Limit
+   * - setup slack
+     - slow
+     - 0.271 ns
+     - 0.222 ns
+     - −0.049 ns
+     - 0 at least
+   * - setup slack
+     - fast
+     - 0.532 ns
+     - 0.510 ns
+     - −0.022 ns
+     - 0 at least
+   * - hold slack
+     - slow
+     - 0.036 ns
+     - 0.039 ns
+     - +0.003 ns
+     - 0 at least
+   * - hold slack
+     - fast
+     - 0.017 ns
+     - 0.019 ns
+     - +0.002 ns
+     - 0 at least
+   * - violations left by the detailed router
+     -
+     - 0
+     - 0
+     - 0
+     - 0 at most
+
+The figures come from one run of ``make wire2x-flow`` on this revision. On the flow's own SPEF the script gave
+271.303, 531.835, 35.679 and 16.706 ps, exactly the flow's final slack, and the flow bench gave the same slack and router
+counts (229, 20 and 0 violations) as the run of the Results section above. Every flow row is met with doubled wires. The worst setup slack stays at the slow corner
+and loses 49 ps (18 % of its margin), and the worst hold slack, at the fast corner, rises by 2 ps. The flow bench took
+10.1 CPU-minutes and the SPEF copy and both timing runs 0.4 CPU-minutes together.
+
 Layout fault
 ------------
 

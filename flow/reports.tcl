@@ -137,3 +137,19 @@ proc flowreport::children_cpu {} {
     catch {set ticks [exec getconf CLK_TCK]}
     return [expr {double($user + $system) / $ticks}]
 }
+
+# Slack against the flow's own report, in ps, failing beyond the tolerance
+proc flowreport::agree {slack reference tolerance path} {
+    variable corners
+    foreach check {setup hold} {
+        foreach corner $corners {
+            set found [dict get $slack $check $corner]
+            set expected [dict get $reference $check $corner]
+            puts [format "flow: %s slack at %s %.3f ps, %.3f ps in %s" $check $corner $found $expected $path]
+            if {abs($found - $expected) > $tolerance} {
+                error "flow: $check slack at $corner is $found ps against $expected ps in $path,\
+                    more than $tolerance ps apart"
+            }
+        }
+    }
+}

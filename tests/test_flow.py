@@ -144,3 +144,18 @@ def test_script_fails_without_a_report(tmp_path):
     assert done.returncode != 0
     assert "cannot read" in done.stderr
     assert " = " not in done.stdout
+
+
+@pytest.mark.parametrize("shift,passes", [(0.0, True), (1.9, True), (-1.9, True), (2.5, False), (-2.5, False)])
+def test_slack_check_against_the_flow_report(tmp_path, shift, passes):
+    script = (f"set reference [flowreport::corner_slack [flowreport::slurp {CORNERS}] {CORNERS}]\n"
+              f"set slack $reference\n"
+              f"dict set slack hold fast [expr {{[dict get $slack hold fast] + {shift}}}]\n"
+              f"flowreport::agree $slack $reference 2.0 {CORNERS}\n"
+              f"puts agreed\n")
+    done = tcl(script, tmp_path)
+    print(done.stdout, done.stderr)
+    assert (done.returncode == 0) == passes
+    assert ("agreed" in done.stdout) == passes
+    if not passes:
+        assert "hold slack at fast" in done.stderr and "more than 2.0 ps apart" in done.stderr

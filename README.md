@@ -78,6 +78,7 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
 | `make flow` | runs the flow bench, the logic through the OpenROAD flow scripts at $FLOW_HOME (doc/flow.rst), and redraws doc/plots/layout.png with KLayout |
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
+| `make wire2x-flow` | runs the flow bench and times its routed block again with every net's wire capacitance doubled (doc/flow.rst) |
 | `make quad200` | runs the quad bench over seeds 1 to 200 at tt and ff, outside CI, and writes build/quad200.md and doc/plots/quad200.png |
 | `make spur-corners` | runs the spur bench at tt, ss and ff |
 
