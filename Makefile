@@ -12,7 +12,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots lint synth logic logic-hot model model-corners phase-noise loop-sweep kvco-tables wire2x spur-corners quad200 crossings $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -95,6 +95,34 @@ build/quad200/%.done: $(VENV)/done
 		--out build/quad200/$$0/chunk$$1 > build/quad200/$$0/chunk$$1.txt 2>&1; \
 		echo "quad200: $$0 seeds from $$1, signoff sim exit status $$?"'
 	touch $@
+
+# each block's shortest bench at the crossings of the corners, outside CI;
+# longest first, so that make -j3 keeps its three runs busy
+CROSSINGS_BENCHES := quadnom pump ring pfd divspeed bias standby biasmc fold
+CROSSINGS_CASES := slow_cold fast_hot_low ss_low_passives ff_high_passives
+CROSSING_slow_cold := --corner ss_0p665v_125c --at temp=-40
+CROSSING_fast_hot_low := --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665
+CROSSING_ss_low_passives := --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90
+CROSSING_ff_high_passives := --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10
+CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach case,$(CROSSINGS_CASES),$(bench).$(case)))
+
+# run with make -j3 crossings for three runs at once; every run keeps its own folder
+crossings: $(CROSSINGS_RUNS:%=build/crossings/%.txt)
+	@failed=0; for run in $(CROSSINGS_RUNS); do \
+		status=$$(sed -n 's/^signoff sim exit status //p' build/crossings/$$run.txt); \
+		echo "crossings: $$run exit status $${status:-missing}, $$(grep '^cpu ' build/crossings/$$run.txt)"; \
+		[ "$$status" = 0 ] || failed=1; \
+	done; exit $$failed
+
+# A run that fails keeps its log and status, so that every case is still run and reported.
+build/crossings/%.txt: $(VENV)/done
+	mkdir -p build/crossings
+	@echo "crossings: $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*)))"
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH /usr/bin/time -f "cpu user %U s, sys %S s, wall %e s" -o build/crossings/$*.time \
+		signoff sim $(CONFIG) $(word 1,$(subst ., ,$*)) $(CROSSING_$(word 2,$(subst ., ,$*))) -j 1 --out build/crossings/$* \
+		2>&1 | tee build/crossings/$*.txt; \
+		echo "signoff sim exit status $${PIPESTATUS[0]}" | tee -a build/crossings/$*.txt
+	grep -v '^Command exited' build/crossings/$*.time | tee -a build/crossings/$*.txt
 
 signoff: $(VENV)/done
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

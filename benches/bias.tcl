@@ -136,7 +136,7 @@ append body [loads 1]
 append body {
 .options method=trap
 .control
-tran 1p 2u 0 100p
+tran 1p 2u 0 STEP
 let last = length(time) - 1
 let late_pump_ua = i(vmp1)[last]*1e6
 let late_ring_ua = i(vmr1)[last]*1e6
@@ -145,9 +145,17 @@ print late_pump_ua late_ring_ua late_cml_ua
 .endc
 }
 
-# Run the enable step
+# Run the enable step. With ff_0p735v_m40c and high passives the 100 ps step stops
+# with "timestep too small" on the driver at the edge, where a 20 ps step runs
+# through, so a run that stops is run once more at 20 ps.
 puts "bias: start-up from en rising at 1 us"
-set late [spice::run bias_enable $body]
+if {[catch {spice::run bias_enable [string map {STEP 100p} $body]} late]} {
+    if {![string match "*Timestep too small*" $late]} {
+        error $late
+    }
+    puts "bias: bias_enable stopped with its step too small at 100 ps, running it again at 20 ps"
+    set late [spice::run bias_enable_20p [string map {STEP 20p} $body]]
+}
 
 # Preset a loop filter charged to 0.50 V onto vlo through a pump-sized transmission gate
 set body "Vdd vdd 0 {vdd}\n"

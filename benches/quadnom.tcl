@@ -46,12 +46,35 @@ Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
     return $text
 }
 
+# Solve the parked circuit at 25 C once for each band. Its levels are the first
+# guess of every transient in that band, because from an all-zero guess the
+# transient's operating point fails at -40 C (ss and ff).
+set levels [dict create]
+proc parked {band vctrl} {
+    global levels
+    if {![dict exists $levels $band]} {
+        set log [spice::run quadnom_levels_b$band "[circuit $band $vctrl 0].temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
+        set nodeset ""
+        foreach line [split $log "\n"] {
+            if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
+                append nodeset ".nodeset v($node)=$level\n"
+            }
+        }
+        if {![string match "*v(o1p)=*" $nodeset]} {
+            error "quadnom: no parked levels in the log of quadnom_levels_b$band"
+        }
+        dict set levels $band $nodeset
+    }
+    return [dict get $levels $band]
+}
+
 # Run one transient and return the edge times of the four phases
 proc transient {band vctrl {period 0.5e-9}} {
     global vdd settle cycles phases runs results
     incr runs
     set half [expr {$vdd / 2}]
     set body [circuit $band $vctrl]
+    append body [parked $band $vctrl]
 
     append body ".options method=trap\n.save v(ck0) v(ck90) v(ck180) v(ck270) i(Vbuffers)\n"
     set stop [expr {$settle + ($cycles + 2) * $period}]
@@ -136,11 +159,25 @@ append body ".control\nop\n"
 foreach node $nodes {
     append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
 }
-append body ".endc\n"
+append body "print all\n.endc\n"
 set log [spice::run quadnom_op $body]
 
-# Hold every ring node at its level and drive one at a time
+# Hold every ring node at its level and drive one at a time. The running
+# circuit's levels are the first guess, because from an all-zero guess this
+# operating point fails at ff_0p735v_m40c and ngspice falls back to a
+# transient operating point that outlasts the bench.
+set running ""
+foreach line [split $log "\n"] {
+    if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
+        && ![string match level_* $node]} {
+        append running ".nodeset v($node)=$level\n"
+    }
+}
+if {![string match "*v(o1p)=*" $running]} {
+    error "quadnom: no running levels in the log of quadnom_op"
+}
 set body [circuit $band $vctrl "{vdd}"]
+append body $running
 foreach node $nodes {
     append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
 }

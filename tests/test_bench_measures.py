@@ -494,14 +494,33 @@ namespace eval given {
     variable angles {ck0 0 ck90 90 ck180 180 ck270 270}
     variable duties {ck0 50 ck90 50 ck180 50 ck270 50}
     variable caps {o1p 68 o1n 68 o2p 68 o2n 68 o3p 68 o3n 68 o4p 68 o4n 68}
+    variable parked ""
+    variable drop_parked 0
+    variable drop_running 0
 }
 proc fake {name body} {
     set log ""
+    if {[string match quadnom_levels_b* $name]} {
+        append given::parked "$name\n"
+        foreach node [dict keys $given::caps] {
+            append log "$node = 0.35\nxring.vr = 0.3\n"
+        }
+        return [string range $log 0 end-[expr {$given::drop_parked ? [string length $log] : 0}]]
+    }
     if {$name eq "quadnom_op"} {
         foreach node [dict keys $given::caps] {
             append log "level_$node = 0.55\n"
+            if {!$given::drop_running} {
+                append log "$node = 0.55\n"
+            }
         }
         return $log
+    }
+    if {$name eq "quadnom_cap" && ![string match "*.nodeset v(o1p)=0.55*" $body]} {
+        error "quadnom_cap runs without the running levels"
+    }
+    if {![string match quadnom_cap $name] && ![string match "*.nodeset v(o1p)=0.35*" $body]} {
+        error "$name runs without the parked levels"
     }
     if {$name eq "quadnom_cap"} {
         dict for {node cap} $given::caps {
@@ -571,6 +590,24 @@ def test_quadnom_worst_duty(tmp_path, duties):
 
 def test_quadnom_missing_capacitance_fails(tmp_path):
     fails(quadnom(tmp_path, caps={"o2p": 0}), "o2p shows no capacitance")
+
+
+def test_quadnom_solves_each_band_parked_once(tmp_path):
+    done = bench("quadnom", tmp_path, QUADNOM + "rename exit real_exit\n"
+                 + 'proc exit {args} {puts "parked: [string trim $given::parked]"; real_exit {*}$args}\n')
+    figures(done)
+    runs = re.findall(r"^quadnom: run \d+, band (\d+),", done.stdout, re.M)
+    parked = re.findall(r"quadnom_levels_b(\d+)", done.stdout)
+    assert len(runs) > len(set(runs))
+    assert sorted(parked) == sorted(set(runs))
+
+
+def test_quadnom_missing_parked_levels_fail(tmp_path):
+    fails(bench("quadnom", tmp_path, QUADNOM + "set given::drop_parked 1\n"), "no parked levels")
+
+
+def test_quadnom_missing_running_levels_fail(tmp_path):
+    fails(bench("quadnom", tmp_path, QUADNOM + "set given::drop_running 1\n"), "no running levels")
 
 
 def test_quadnom_missing_edge_fails(tmp_path):
@@ -1255,6 +1292,38 @@ def test_bias_bad_start_log_fails(tmp_path, text, message):
     bias(tmp_path)
     (tmp_path / "given" / "bias_slow.log").write_text(text)
     fails(bench("bias", tmp_path), message)
+
+
+ENABLE_STOPPED = 'doAnalyses: TRAN:  Timestep too small; time = 1.00001e-06, timestep = 1.25e-22: trouble with node "stepb"\n'
+
+
+@pytest.mark.parametrize("moved, expected", [(False, 1), (True, 0)])
+def test_bias_stopped_enable_step_runs_again_at_20_ps(tmp_path, moved, expected):
+    bias(tmp_path)
+    folder = tmp_path / "given"
+    rerun = (folder / "bias_enable.log").read_text()
+    if moved:
+        rerun = rerun.replace("late_cml_ua = 4.02", "late_cml_ua = 3.8")
+    (folder / "bias_enable_20p.log").write_text(rerun)
+    (folder / "bias_enable.log").write_text(ENABLE_STOPPED)
+    done = bench("bias", tmp_path)
+    assert figures(done)["startup_ok"] == expected
+    assert "running it again at 20 ps" in done.stdout
+
+
+def test_bias_enable_step_stopped_twice_fails(tmp_path):
+    bias(tmp_path)
+    (tmp_path / "given" / "bias_enable.log").write_text(ENABLE_STOPPED)
+    (tmp_path / "given" / "bias_enable_20p.log").write_text(ENABLE_STOPPED)
+    fails(bench("bias", tmp_path), "bias_enable_20p failed")
+
+
+def test_bias_enable_step_other_failure_is_not_rerun(tmp_path):
+    bias(tmp_path)
+    (tmp_path / "given" / "bias_enable.log").write_text("Error: unknown subckt: x1\n")
+    done = bench("bias", tmp_path)
+    fails(done, "bias_enable failed")
+    assert "again" not in done.stdout
 
 
 # ---- biasmc ----

@@ -78,6 +78,7 @@ OPEN` means that everything that failed is listed in signoff/pending.
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
 | `make quad200` | runs the quad bench over seeds 1 to 200 at tt and ff, outside CI, and writes build/quad200.md and doc/plots/quad200.png |
 | `make spur-corners` | runs the spur bench at tt, ss and ff |
+| `make -j3 crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI, into build/crossings/ (doc/crossings.rst) |
 
 The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed into build/venv by the Makefile and by
 .ci/run.
