@@ -159,25 +159,11 @@ append body ".control\nop\n"
 foreach node $nodes {
     append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
 }
-append body "print all\n.endc\n"
+append body ".endc\n"
 set log [spice::run quadnom_op $body]
 
-# Hold every ring node at its level and drive one at a time. The running
-# circuit's levels are the first guess, because from an all-zero guess this
-# operating point fails at ff_0p735v_m40c and ngspice falls back to a
-# transient operating point that outlasts the bench.
-set running ""
-foreach line [split $log "\n"] {
-    if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
-        && ![string match level_* $node]} {
-        append running ".nodeset v($node)=$level\n"
-    }
-}
-if {![string match "*v(o1p)=*" $running]} {
-    error "quadnom: no running levels in the log of quadnom_op"
-}
+# Hold every ring node at its level and drive one at a time
 set body [circuit $band $vctrl "{vdd}"]
-append body $running
 foreach node $nodes {
     append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
 }

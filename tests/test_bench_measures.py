@@ -496,30 +496,26 @@ namespace eval given {
     variable caps {o1p 68 o1n 68 o2p 68 o2n 68 o3p 68 o3n 68 o4p 68 o4n 68}
     variable parked ""
     variable drop_parked 0
-    variable drop_running 0
 }
 proc fake {name body} {
     set log ""
     if {[string match quadnom_levels_b* $name]} {
         append given::parked "$name\n"
+        if {$given::drop_parked} {
+            return ""
+        }
         foreach node [dict keys $given::caps] {
             append log "$node = 0.35\nxring.vr = 0.3\n"
         }
-        return [string range $log 0 end-[expr {$given::drop_parked ? [string length $log] : 0}]]
+        return $log
     }
     if {$name eq "quadnom_op"} {
         foreach node [dict keys $given::caps] {
             append log "level_$node = 0.55\n"
-            if {!$given::drop_running} {
-                append log "$node = 0.55\n"
-            }
         }
         return $log
     }
-    if {$name eq "quadnom_cap" && ![string match "*.nodeset v(o1p)=0.55*" $body]} {
-        error "quadnom_cap runs without the running levels"
-    }
-    if {![string match quadnom_cap $name] && ![string match "*.nodeset v(o1p)=0.35*" $body]} {
+    if {$name ne "quadnom_cap" && ![string match "*.nodeset v(o1p)=0.35*" $body]} {
         error "$name runs without the parked levels"
     }
     if {$name eq "quadnom_cap"} {
@@ -604,10 +600,6 @@ def test_quadnom_solves_each_band_parked_once(tmp_path):
 
 def test_quadnom_missing_parked_levels_fail(tmp_path):
     fails(bench("quadnom", tmp_path, QUADNOM + "set given::drop_parked 1\n"), "no parked levels")
-
-
-def test_quadnom_missing_running_levels_fail(tmp_path):
-    fails(bench("quadnom", tmp_path, QUADNOM + "set given::drop_running 1\n"), "no running levels")
 
 
 def test_quadnom_missing_edge_fails(tmp_path):
