@@ -94,6 +94,9 @@ lower priority beside CI and the other benches, so that sum is mostly waiting. F
 (45 s at tt, 63 s at ff) and of the band search, it needs about 165 CPU-minutes at tt and 290 at ff, so it is
 kept out of CI.
 
+``make -j3 crossings`` runs each block's shortest bench at four crossings of the corners, 36 bench runs that
+took 144.0 CPU-minutes on this machine (doc/crossings.rst gives each run's CPU).
+
 .. list-table:: Costly single runs in the final CI run (seconds of one thread, sign-off phase; fault phase in parentheses)
    :header-rows: 1
 

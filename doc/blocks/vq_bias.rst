@@ -246,4 +246,5 @@ Failures met
      - reltol = 1e-4 with every node at leakage-level current
      - default reltol in every bias deck
 
-Not run: the bias at the crossings since the degenerated mirrors went in.
+The bias and biasmc benches were run at the four crossings of the corners (doc/crossings.rst). Both meet
+their acceptance there, the bias bench at ff with high passives after its enable step was rerun at a 20 ps step.

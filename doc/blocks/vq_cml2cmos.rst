@@ -205,7 +205,7 @@ its level.
 
 The four phases rise at 0, 90.000, 180.002 and 270.000 degrees, with duty cycles of 49.903 % to
 49.905 %. The bench took three transients, then the operating point and AC runs, in 881 s of CPU.
-It has not been run at ss_0p665v_125c or ff_0p735v_m40c.
+Its runs at ss_0p665v_125c and ff_0p735v_m40c and at the crossings of the corners are in doc/crossings.rst.
 
 Standby
 ~~~~~~~
@@ -298,6 +298,7 @@ takes the shorter of the secant and proportional steps, and sizes the window for
 Not done yet
 ------------
 
-quadnom has been run at tt_0p70v_25c only. standby has been run at all three corners. The
+quadnom has been run at every corner and at the four crossings of the corners (doc/crossings.rst). It misses
+the 2 % duty cycle at ss with low passives and times out at ff with high passives. standby has been run at all three corners. The
 buffer alone was run at ss and ff in the stand-alone testbench. The per-device sensitivity run (+10 mV on one instance of each
 device class) was made on an earlier sizing and has not been repeated.

@@ -255,5 +255,7 @@ tt_0p70v_25c and ff_0p735v_m40c. Both walks ran through at 4 ps with no wrong
 count, and the chain drew 11.7 µW and 13.6 µW at 3 GHz.
 
 These were not run: divreset at ff, divreset with doubled wire loads, divspeed
-with doubled wire loads at ss, either bench at the crossings of the corners,
+with doubled wire loads at ss, divreset at the crossings of the corners,
 mismatch, and any estimate of the divider's noise.
+
+divspeed was run at the four crossings of the corners (doc/crossings.rst) with no wrong count.

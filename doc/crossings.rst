@@ -1,0 +1,355 @@
+Crossings of the corners
+========================
+
+The three sign-off corners tie each process to one end of the supply, the temperature and the passive spread.
+ss_0p665v_125c takes slow transistors at 0.665 V, 125 °C and high resistors and capacitors (rspread 1.15, cspread
+1.10), and ff_0p735v_m40c takes fast transistors at 0.735 V, −40 °C and low ones (0.85, 0.90). The specification's
+ranges also allow the combinations in between, and a block that depends on a balance between two of them (a
+threshold against a supply, a current against a resistor) can fail there while every corner passes. Before the
+corners count as closed, each block's shortest bench is therefore run once at four crossings, outside CI.
+
+.. list-table:: The four crossings
+   :header-rows: 1
+
+   * - case
+     - what it pairs
+     - flags after ``signoff sim signoff/vane_quad.toml BENCH``
+   * - slow and cold
+     - slow transistors at 0.665 V with −40 °C, high passives
+     - ``--corner ss_0p665v_125c --at temp=-40``
+   * - fast and hot at low supply
+     - fast transistors at 125 °C and 0.665 V, low passives
+     - ``--corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+   * - slow transistors, low passives
+     - the ss corner with rspread 0.85 and cspread 0.90
+     - ``--corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+   * - fast transistors, high passives
+     - the ff corner with rspread 1.15 and cspread 1.10
+     - ``--corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+
+``--at`` sets the corner parameters rspread and cspread as it sets vdd and temp, and signoff writes them into the
+run's header.spice. The ring rows carry ``at = {temp = [-40, 125]}``, so a ring run with ``--at temp`` runs that
+one temperature, and a ring run with only the passives moved runs both temperature ends. The ring's slow and cold
+case is therefore the same run as the ring rows' ss run at −40 °C in CI.
+
+Running the crossings
+---------------------
+
+``make -j3 crossings`` runs the 36 bench runs below, three at a time, each in its own folder
+build/crossings/BENCH.CASE, and tees each output to build/crossings/BENCH.CASE.txt with the exit status of
+``signoff sim`` and the CPU time of the run. A run that fails keeps its log and the others still run. The target
+then lists every run and fails if any of them failed. The whole set takes about 2.5 CPU-hours (table below), so run
+it on a quiet machine and not beside CI, because each bench's ``minutes`` is a wall-time limit.
+
+.. list-table:: Blocks and benches
+   :header-rows: 1
+
+   * - block
+     - bench
+     - judged by
+   * - vq_bias
+     - biasmc, and bias for start-up
+     - rows bias_mismatch_current, bias_mismatch_vref and bias_mismatch_window; startup_ok = 1 and vlo_err_mv,
+       vhi_err_mv of 10 mV at most (the window references' 10 mV, doc/blocks/vq_bias.rst)
+   * - vq_fold
+     - fold
+     - shoulder_err_pct of 10 % at most (doc/blocks/vq_fold.rst) and a positive tail margin
+   * - vq_pump, vq_lpf
+     - pump
+     - the bench's own checks (a reset pulse at every point, vctrl stepping the right way); trim_err_max_pct of
+       1.6 % at most (doc/blocks/vq_pump.rst); hold_leak_125c_na of 2 nA at most (20 mV on vctrl in 100 µs of standby);
+       gain_spread_max of 1.25 at most (DR-8)
+   * - vq_pfd
+     - pfd
+     - reset_pulse_ps under 80, dead_zone_ps and order_errors of 0 (doc/blocks/vq_pfd.rst)
+   * - vq_ring
+     - ring
+     - rows range_low, range_high and band_overlap
+   * - vq_cml2cmos
+     - quadnom, and standby for the parked outputs
+     - phase_err_deg of 3° and duty_err_pct of 2 % at most (the quadrature rows' limits, met here without
+       mismatch); row standby_parked
+   * - vq_div23
+     - divspeed
+     - row divider_counts
+
+Results
+-------
+
+Every figure is from the schematics in ngspice, from the run named on its line. CPU is user plus system time of the
+whole ``signoff sim`` command. In the run column, S stands for ``signoff sim signoff/vane_quad.toml``.
+
+.. list-table:: Crossing runs (schematic)
+   :header-rows: 1
+   :widths: 30 40 15 7 8
+
+   * - run
+     - figures printed
+     - limit or acceptance
+     - result
+     - CPU (min)
+   * - ``S biasmc --corner ss_0p665v_125c --at temp=-40``
+     - worst_current_err_pct 8.16, worst_vref_err_pct 0, worst_window_err_mv 0
+     - 10 %, 10 %, 10 mV
+     - pass
+     - 0.21
+   * - ``S biasmc --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 7.96, 0, 0
+     - 10 %, 10 %, 10 mV
+     - pass
+     - 0.19
+   * - ``S biasmc --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 7.87, 0, 0
+     - 10 %, 10 %, 10 mV
+     - pass
+     - 0.17
+   * - ``S biasmc --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 7.65, 0, 0
+     - 10 %, 10 %, 10 mV
+     - pass
+     - 0.22
+   * - ``S bias --corner ss_0p665v_125c --at temp=-40``
+     - iref_pump_ua 8.24, vlo_err_mv 10, vhi_err_mv 10, startup_ok 1
+     - 10 mV, startup_ok 1
+     - pass
+     - 1.57
+   * - ``S bias --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 11.44, 10, 10, 1
+     - 10 mV, startup_ok 1
+     - pass
+     - 1.75
+   * - ``S bias --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 11.29, 10, 10, 1
+     - 10 mV, startup_ok 1
+     - pass
+     - 1.76
+   * - ``S bias --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 9.18, 10, 10, 1 (enable step rerun at 20 ps, see below)
+     - 10 mV, startup_ok 1
+     - pass after a bench fix
+     - 3.46
+   * - ``S fold --corner ss_0p665v_125c --at temp=-40``
+     - fold_top_ratio 0.719, shoulder_err_pct 12.51, tail_margin_min_mv 33.1
+     - 10 %, margin above 0
+     - miss
+     - 0.06
+   * - ``S fold --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 0.737, 8.79, 96.3
+     - 10 %, margin above 0
+     - pass
+     - 0.07
+   * - ``S fold --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 0.719, 9.82, 61.7
+     - 10 %, margin above 0
+     - pass
+     - 0.06
+   * - ``S fold --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 0.660, 8.88, 92.0
+     - 10 %, margin above 0
+     - pass
+     - 0.07
+   * - ``S pump --corner ss_0p665v_125c --at temp=-40``
+     - trim_err_max_pct 0.80, hold_leak_125c_na 0.11, gain_spread_max 1.161, icp_mismatch_max_pct 0.15,
+       net_charge_max_pct 1.77, step_ratio 1.10
+     - 1.6 %, 2 nA, 1.25
+     - pass
+     - 6.66
+   * - ``S pump --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - trim_err_max_pct 1.48, hold_leak_125c_na 0.20, icp_mismatch_max_pct 1.42, dummy_error_max_mv 7.26, then the
+       bench stops at its gain step
+     - 1.6 %, 2 nA, 1.25
+     - fail (bench stops)
+     - 0.20
+   * - ``S pump --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 1.89, 0.09, 1.167, 1.59, 1.81, 0.94
+     - 1.6 %, 2 nA, 1.25
+     - miss (trim)
+     - 6.68
+   * - ``S pump --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 0.75, 0.27, 1.159, 0.35, 1.81, 1.09
+     - 1.6 %, 2 nA, 1.25
+     - pass
+     - 7.05
+   * - ``S pfd --corner ss_0p665v_125c --at temp=-40``
+     - reset_pulse_ps 36.2, dead_zone_ps 0, order_errors 0, gain_ratio_2ps 1.12
+     - under 80 ps, 0, 0
+     - pass
+     - 5.62
+   * - ``S pfd --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 31.1, 0, 0, 1.20
+     - under 80 ps, 0, 0
+     - pass
+     - 4.88
+   * - ``S pfd --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 42.7, 0, 0, 1.14
+     - under 80 ps, 0, 0
+     - pass
+     - 4.95
+   * - ``S pfd --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 24.3, 0, 0, 1.11
+     - under 80 ps, 0, 0
+     - pass
+     - 4.73
+   * - ``S ring --corner ss_0p665v_125c --at temp=-40``
+     - f_low_ghz 1.783, f_high_ghz 4.013, overlap_min_pct 64.8
+     - 2.0 GHz, 3.75 GHz, 20 %
+     - pass
+     - 5.48
+   * - ``S ring --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 1.565, 4.173, 47.9
+     - 2.0 GHz, 3.75 GHz, 20 %
+     - pass
+     - 6.57
+   * - ``S ring --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90`` (−40 / 125 °C)
+     - 1.600 / 1.788, 4.023 / 4.093, 43.0 / 59.2
+     - 2.0 GHz, 3.75 GHz, 20 %
+     - pass
+     - 8.91
+   * - ``S ring --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10`` (−40 / 125 °C)
+     - 1.812 / 1.836, 4.037 / 3.951, 68.1 / 58.1
+     - 2.0 GHz, 3.75 GHz, 20 %
+     - pass
+     - 12.00
+   * - ``S quadnom --corner ss_0p665v_125c --at temp=-40``
+     - band 23, freq_ghz 3.752, phase_err_deg 0.003, duty_err_pct 0.30
+     - 3°, 2 %
+     - pass after a bench fix
+     - 11.47
+   * - ``S quadnom --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - band 15, 3.757, 0.006, 0.70
+     - 3°, 2 %
+     - pass
+     - 11.68
+   * - ``S quadnom --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - band 16, 3.747, 0.009, 3.15
+     - 3°, 2 %
+     - miss (duty)
+     - 7.67
+   * - ``S quadnom --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - band 22, 3.753, 0.003, 0.35 printed before the node capacitance run, then a time-out at 20 minutes
+     - 3°, 2 %
+     - fail (time-out)
+     - 12.27
+   * - ``S standby --corner ss_0p665v_125c --at temp=-40``
+     - unparked_outputs 0, parked_margin_mv 66.5
+     - 0
+     - pass
+     - 1.47
+   * - ``S standby --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 0, 66.4
+     - 0
+     - pass
+     - 1.23
+   * - ``S standby --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 0, 66.4
+     - 0
+     - pass
+     - 1.40
+   * - ``S standby --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 0, 73.5
+     - 0
+     - pass
+     - 1.26
+   * - ``S divspeed --corner ss_0p665v_125c --at temp=-40``
+     - wrong_counts 0 of 10 cases, chain_power_uw 6.78
+     - 0
+     - pass
+     - 3.61
+   * - ``S divspeed --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 0 of 10, 9.27
+     - 0
+     - pass
+     - 2.92
+   * - ``S divspeed --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 0 of 10, 7.77
+     - 0
+     - pass
+     - 2.92
+   * - ``S divspeed --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 0 of 10, 10.12
+     - 0
+     - pass
+     - 2.76
+
+Every run was made with ``-j 1`` and its own ``--out`` folder, three at a time, on a machine shared with other
+work, so wall times ran 1.0 to 1.6 times the CPU. The pump's gain_spread_max pairs the pump at the crossing with
+the ring curves that tests/cases holds for the corner (at the corner's own supply and temperature), so it is not
+the crossing's Kvco·Icp. The 36 runs above add up to 144.0 CPU-minutes. Besides them, the failed first attempts
+before the bench fixes took 3.0, the reruns at the corners named below 34.3 (quadnom at tt, ss and ff, fold at tt,
+ss and ff), and the runs outside the benches 9.2 (two quadnom transients with the buffer's nodes saved, two bias
+enable steps at 20 and 10 ps, five fold trials and a first fold run that checked ``--at rspread``). Five earlier
+fold trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run has no CPU
+record.
+
+Misses and fixes
+----------------
+
+**Bias start-up at ff with high passives.** The first run stopped in the enable step with "timestep too small" on
+the bench's own driver inverter (stepb) at the 20 ps edge, at a 100 ps maximum step. The same deck runs through at
+a 20 ps step and gives 9.18, 18.33 and 36.67 µA, the operating point's currents, while a 10 ps step stops as the
+100 ps step does. This is the kit's known step trap and not the bias, so benches/bias.tcl now runs a stopped enable
+step once more at 20 ps. The first attempt at every other case and corner is unchanged, so only this case was
+rerun.
+
+**quadnom at −40 °C.** quadnom had been run at tt only. At ss with −40 °C and at ff with high passives (both at −40
+°C) its first transient failed in the initial operating point ("timestep too small" on the bias enable node, every
+node nan), as the ring bench's did before it started from park. The bench now solves the parked circuit at 25 °C
+once for each band and gives those levels as nodesets to every transient. The nodesets are a first guess only, and
+the two quadnom runs at 125 °C in the table were made before the change. The bench then gives band 18 at 0.3899 V,
+3.751 GHz, 0.0025° and 0.097 % at tt as before (``S quadnom --corner tt_0p70v_25c``, 8.6 CPU-minutes), and runs
+through at ff_0p735v_m40c with band 14, 0.008° and 0.090 % (``S quadnom --corner ff_0p735v_m40c``, 11.7
+CPU-minutes). Both runs were made while the node capacitance run also took the running circuit's levels as nodesets
+(see below), and at tt node_cap_ff reads 85.92 fF against 85.89 fF in the buffer note.
+
+At ff with high passives the transients pass (duty 50.35 %, spacing within 0.003°), but the node capacitance run
+that follows fails gmin and source stepping, ngspice falls back to a transient operating point, and the bench
+passes its 20 minutes. A second run that gave the capacitance run the running circuit's levels as nodesets failed
+the same way and was stopped after 12.7 minutes of wall time (its CPU was not recorded), so that change was not
+kept. The node capacitance is an information figure, but the run fails, and the case is listed in signoff/pending
+(crossing_quadnom_ff_high_passives).
+
+**Fold shoulder at ss and −40 °C.** With vref 50 mV below nominal the low shoulder is 12.5 % against 10 % (nominal
+vref 0.3 %, vref 50 mV high 8.9 %), and the least steering tail sits at 114 mV, 33 mV above its saturation voltage
+and under the 0.12 V of DR-3. Cold slow devices raise the Vgs of Nupperref, so with vref at 282.5 mV the tail
+Ntailn is left at 0.114 V near its knee and the whole upper level falls about 12 % below the nominal full current
+(6.62 against 7.57 µA at 0.20 V). The same case gives 8.9 %, 9.4 % and 9.0 % at tt, ss and ff. A trial on a copy of
+the deck with Nupper and Nupperref at 64 fins instead of 32 (0.2 CPU-minutes for five runs) raised the tail to
+0.128 V but left 11.1 %, so the pair's fins alone do not mend it, and a larger change would move the Kvco·Icp
+shaping that the pump and model benches hold. The fold is therefore not mended here, and the case is listed in
+signoff/pending (crossing_fold_ss_cold). vref itself comes from a ratiometric ladder that mismatch does not move
+(biasmc, worst_vref_err_pct 0 at every crossing), so the 50 mV case is a margin case of the fold bench.
+
+**Pump at ff, 125 °C and 0.665 V.** The bench stops at its gain step, because it takes the ring curves of
+tests/cases/kvco_ff_0p735v_m40c.json (0.20 to 0.535 V at 0.735 V) and its own sweep at 0.665 V ends at 0.465 V
+(measure.gain: "the sweep does not cover the window"). The figures before that step were printed and lie inside
+their acceptance (trim 1.48 %, hold leakage 0.20 nA at 125 °C, up and down within 1.42 %), but the zero-error net
+charge and the step into the filter were not run at this case. The pfd bench covers the detector and pump's
+zero-error charge here (zero_charge_fc −0.033). The case is listed in signoff/pending (crossing_pump_ff_hot_low).
+
+**Pump trim at ss with low passives.** The trim error is 1.89 % at k = 7 and 1.64 % at k = 0, both at vctrl = 0.20
+V, against the 1.6 % that the pump note gives for every corner (1.50 % at ss). The pump current follows 1/R, so
+with rspread 0.85 Icp is 45 µA and k = 7 draws 68 µA, with the slow devices at 125 °C. The error is largest where
+the down sink's drain is lowest and falls below 1 % at the top of the window, which points at the sink's headroom.
+The devices' operating points were not read. Mending it needs a larger sink and switches, which moves the pump at
+every corner and the model, loop and spur benches with it, so the case is listed in signoff/pending
+(crossing_pump_trim_ss_low_passives).
+
+**Duty cycle at ss with low passives.** quadnom gives 46.85 % on all four phases (3.15 % off) with a spacing error
+of 0.009°, against 49.14 % at plain ss (run ``S quadnom --corner ss_0p665v_125c``, 13.8 CPU-minutes). With the
+ring's capacitors at 0.90 of nominal instead of 1.10 the ring reaches 3.75 GHz in band 16 instead of band 24, and
+its swing at speed falls from 0.21 to 0.18 V. The final transient of each run was repeated outside the bench with
+the buffer's inner nodes saved (5.1 CPU-minutes for the two). The input pair's outputs then reach down to 0.294 V
+instead of 0.251 V, close to the first inverters' switching point (0.31 V at tt in the buffer note), and latchp no
+longer reaches the supply (0.62 V against 0.64 V). Its high time shrinks from 44.3 % to 41.8 % of the period, and
+ck0's from 49.1 % to 46.9 %. Mending it means more swing at the buffer's pair outputs or from the ring, which moves
+the quad bench (a CI bench) at every corner, so the case is listed in signoff/pending
+(crossing_quadnom_ss_low_passives).
+
+Cases for a row
+---------------
+
+The duty-cycle miss is the one a CI row would catch. The quad bench behind duty_cycle runs at the three corners
+only, so its ss run with ``--at rspread=0.85 --at cspread=0.90`` is the case that should become a row, at the cost
+of one more quad run (about 18 minutes). Every other crossing met the rows it carries, and the least margins were
+the band overlap of 43.0 % at ss with low passives and −40 °C, and f_high of 3.951 GHz at ff with high passives and
+125 °C.
