@@ -275,11 +275,10 @@ Every run was made with ``-j 1`` and its own ``--out`` folder, three at a time, 
 work, so wall times ran 1.0 to 1.6 times the CPU. The pump's gain_spread_max pairs the pump at the crossing with
 the ring curves that tests/cases holds for the corner (at the corner's own supply and temperature), so it is not
 the crossing's Kvco·Icp. The 36 runs above add up to 144.0 CPU-minutes. Besides them, the failed first attempts
-before the bench fixes took 3.0, the reruns at the corners named below 34.3 (quadnom at tt, ss and ff, fold at tt,
-ss and ff), and the runs outside the benches 9.2 (two quadnom transients with the buffer's nodes saved, two bias
-enable steps at 20 and 10 ps, five fold trials and a first fold run that checked ``--at rspread``). Five earlier
-fold trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run has no CPU
-record.
+before the bench fixes took 3.0, the reruns at the corners named below 38.4 (quadnom, fold and bias at tt, ss and
+ff), and the runs outside the benches 9.2 (two quadnom transients with the buffer's nodes saved, two bias enable
+steps at 20 and 10 ps, five fold trials and a first fold run that checked ``--at rspread``). Five earlier fold
+trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run has no CPU record.
 
 Misses and fixes
 ----------------
@@ -288,8 +287,9 @@ Misses and fixes
 the bench's own driver inverter (stepb) at the 20 ps edge, at a 100 ps maximum step. The same deck runs through at
 a 20 ps step and gives 9.18, 18.33 and 36.67 µA, the operating point's currents, while a 10 ps step stops as the
 100 ps step does. This is the kit's known step trap and not the bias, so benches/bias.tcl now runs a stopped enable
-step once more at 20 ps. The first attempt at every other case and corner is unchanged, so only this case was
-rerun.
+step once more at 20 ps. The first attempt is unchanged, and at tt, ss and ff the bench takes it and gives
+iref_pump of 10.07, 8.40 and 12.42 µA with startup_ok 1, as in the bias note (``S bias --corner CORNER``, 4.1
+CPU-minutes for the three).
 
 **quadnom at −40 °C.** quadnom had been run at tt only. At ss with −40 °C and at ff with high passives (both at −40
 °C) its first transient failed in the initial operating point ("timestep too small" on the bias enable node, every
