@@ -39,9 +39,17 @@ set fast [spice::run_deck bias_fast.sp ""]
 puts "bias: start-up from a 100 us supply ramp"
 set slow [spice::run_deck bias_slow.sp ""]
 
-# Run the enable step
+# Run the enable step. With ff_0p735v_m40c and high passives the 100 ps step stops
+# with "timestep too small" on the driver at the edge, where a 20 ps step runs
+# through, so a run that stops is run once more at 20 ps.
 puts "bias: start-up from en rising at 1 us"
-set late [spice::run_deck bias_enable.sp ""]
+if {[catch {spice::run_deck bias_enable.sp ".control\nset bias_step = 100p\n.endc\n"} late]} {
+    if {![string match "*Timestep too small*" $late]} {
+        error $late
+    }
+    puts "bias: bias_enable stopped with its step too small at 100 ps, running it again at 20 ps"
+    set late [spice::run_deck bias_enable.sp ".control\nset bias_step = 20p\n.endc\n" bias_enable_20p]
+}
 
 # Run the preset
 puts "bias: loop filter preset from 0.50 V onto vlo"

@@ -1,7 +1,7 @@
 * Bias: start-up from en rising with the supply up
 *
-* Nothing in it varies, so params.spice holds only its title. To run it by
-* hand, put header.spice and cells.spice of a bias run folder beside params.spice
+* params.spice sets the control variable bias_step, the largest time step. To
+* run it by hand, put header.spice and cells.spice of a bias run folder beside params.spice
 * (or a run's own copy, bias_enable.params.spice, renamed), change to that
 * folder and run, with SPICE_USERINIT_DIR set to the spice folder that signoff
 * writes beside the run folders:
@@ -36,7 +36,7 @@ Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 .options method=trap
 .control
-tran 1p 2u 0 100p
+tran 1p 2u 0 $bias_step
 let last = length(time) - 1
 let late_pump_ua = i(vmp1)[last]*1e6
 let late_ring_ua = i(vmr1)[last]*1e6

@@ -21,12 +21,37 @@ proc sources {band vctrl} {
     return $text
 }
 
+# Solve the parked circuit at 25 C once for each band. Its levels are the first
+# guess of every transient in that band, because from an all-zero guess the
+# transient's operating point fails at -40 C (ss and ff). The deck's .save keeps
+# only the clocks, so the solve saves every node itself.
+set levels [dict create]
+proc parked {band vctrl} {
+    global levels
+    if {![dict exists $levels $band]} {
+        set body "[sources $band $vctrl].temp 25\n.control\nsave all\nop\nprint all\nquit\n.endc\n"
+        set log [spice::run_deck quadnom.sp $body quadnom_levels_b$band]
+        set nodeset ""
+        foreach line [split $log "\n"] {
+            if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
+                append nodeset ".nodeset v($node)=$level\n"
+            }
+        }
+        if {![string match "*v(o1p)=*" $nodeset]} {
+            error "quadnom: no parked levels in the log of quadnom_levels_b$band"
+        }
+        dict set levels $band $nodeset
+    }
+    return [dict get $levels $band]
+}
+
 # Run one transient and return the edge times of the four phases
 proc transient {band vctrl {period 0.5e-9}} {
     global vdd settle cycles phases runs results
     incr runs
     set half [expr {$vdd / 2}]
     set body [sources $band $vctrl]
+    append body [parked $band $vctrl]
     set stop [expr {$settle + ($cycles + 2) * $period}]
     append body ".tran 1p $stop 0 1p\n"
     foreach clock $phases {

@@ -97,9 +97,14 @@ lower priority beside CI and the other benches, so that sum is mostly waiting. F
 (45 s at tt, 63 s at ff) and of the band search, it needs about 165 CPU-minutes at tt and 290 at ff, so it is
 kept out of CI.
 
+<<<<<<< HEAD
 ``make ringsweep-corners`` runs the ringsweep bench at tt, ss and ff for the datasheet's tuning plot. Its runs
 took 968, 1632 and 1357 s of CPU (user and system of each ``signoff sim`` run, 66 minutes in all), two at a time
 on a shared machine.
+=======
+``make -j3 crossings`` runs each block's shortest bench at four crossings of the corners, 36 bench runs that
+took 144.0 CPU-minutes on this machine (doc/crossings.rst gives each run's CPU).
+>>>>>>> cross
 
 .. list-table:: Costly single runs in the final CI run (seconds of one thread, sign-off phase; fault phase in parentheses)
    :header-rows: 1
