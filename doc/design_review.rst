@@ -317,6 +317,52 @@ in its last column until its run exists.
 
 Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
 the search does not check that the target lies between the counts at vc_lo and vc_hi, the ring bench's window is
-10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, the settle deck
-loads iref_cml with 8 fins where the others use 16, t2f.txt is a stray output at the root, and .ci/run stops where
-Icarus, Verilator or Yosys are missing instead of installing them. signoff/pending lists them as r4_lesser.
+10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, and the settle deck
+loads iref_cml with 8 fins where the others use 16. signoff/pending lists them as r4_lesser. Two more points of
+the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
+and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
+flow is missing.
+
+Crossings
+---------
+
+Each block's shortest bench was run outside CI at four crossings of the corners (``make crossings``,
+doc/crossings.rst). They found the following, each listed in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X-1
+     - At ss with −40 °C and vref 50 mV low, the fold's steering tail sits at 114 mV, below the 0.12 V that DR-3
+       set, and the low shoulder errs by 12.5 % against 10 %.
+     - costs gain flatness at a crossing
+     - Not mended. 64-fin upper pairs on a copy of the deck still give 11.1 %, so the tail needs more headroom
+       with the Kvco·Icp shaping kept.
+     - fold bench, slow and cold (crossing_fold_ss_cold)
+   * - X-2
+     - At ss with low passives the pump current follows 1/R to 45 µA, and trim code 7 errs by 1.89 % against the
+       pump's 1.6 % at vctrl = 0.20 V.
+     - costs trim accuracy at a crossing
+     - Not mended. A larger down sink and switches would fix it and move the pump, model, loop and spur
+       figures at every corner.
+     - pump bench, ss with low passives (crossing_pump_trim_ss_low_passives)
+   * - X-3
+     - At ss with low passives the ring reaches 3.75 GHz in band 16 with 0.18 V of swing, the buffers' pair
+       outputs come near the first inverters' threshold, and the duty cycle errs by 3.15 % without mismatch.
+     - blocks duty_cycle at a crossing
+     - Not mended here. The buffer of R4-6 must take its edge from the differential crossing with more swing.
+     - quadnom, ss with low passives (crossing_quadnom_ss_low_passives); the quad bench at that case is to
+       become a row once the buffer is redesigned
+   * - X-4
+     - Two design-review benches stopped at a crossing instead of giving a figure: the pump bench at ff, 125 °C
+       and 0.665 V (its stored ring curves end above the window), and quadnom at ff with high passives (the
+       operating point of its node-capacitance step).
+     - a check that cannot run
+     - Bench repairs (doc/crossings.rst).
+     - pump and quadnom at those cases (crossing_pump_ff_hot_low, crossing_quadnom_ff_high_passives)
