@@ -178,3 +178,29 @@ Spur search too slow to call lock
 Held spur run without an initial point at ff
    At ff_0p735v_m40c the held run's initial point fails from an all-zero guess, as the loop's does. The spur bench
    solves the deck at 25 °C and starts every held run from those levels.
+
+Logic layout and crossings
+--------------------------
+
+APB budgets broke setup at the slow corner
+   The first flow run gave the APB port 2000 ps outside the block on each side, which left 0 ps for the read
+   decode from paddr_i to prdata_o and a setup slack of −0.40 ns at the slow Liberty. The port budgets are now
+   1600 ps each, which leaves 800 ps for the decode (doc/flow.rst).
+
+Global activity gave no power at the fast corner
+   OpenSTA's ``set_power_activity -global`` left the fast corner's report_power at zero. The flow sets 0.1 toggles
+   a reference cycle on the inputs instead, and OpenSTA carries it through the logic (flow/activity.tcl).
+
+Layer RC scaling did not reach the final timing
+   ``set_layer_rc`` changes the estimates before routing, not the extracted parasitics of the final report, so it
+   could not show the routed logic with its wire capacitance doubled. ``make wire2x-flow`` writes a copy of the
+   final SPEF with every capacitance doubled (measure/spef.py) and times that.
+
+quadnom stopped at −40 °C
+   From an all-zero first guess the transient's operating point of the ring and buffers failed at ss and ff with
+   −40 °C. The bench solves the parked circuit at 25 °C once for each band and starts every transient from those
+   levels as nodesets.
+
+Bias enable step stopped at a crossing
+   At ff with high passives the enable step of the bias bench stopped with "timestep too small" on the driver at
+   the edge with a 100 ps maximum step. A run that stops so is run once more at 20 ps.
