@@ -50,7 +50,7 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic |
 | bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.96 % | 7.58 % | 7.96 % (ss) | 10 % | biasmc, schematic |
 | buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | 0 | standby, schematic |
-| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0029°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
+| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | 0 | divspeed, schematic |
 
 The ring, model, loop, logic, biasmc, standby, divspeed, spur (ss) and quad figures come from the final CI run of
