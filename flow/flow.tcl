@@ -59,20 +59,10 @@ set path [file join $reports 6_finish.rpt]
 set power [flowreport::power [flowreport::slurp $path] $path]
 
 # Print the figures, slack in ns and power in mW
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-foreach check {setup hold} {
-    lassign [flowreport::worst [dict get $slack $check]] corner value
-    puts "flow: worst $check slack at the $corner corner"
-    figure ${check}_slack_ns [expr {$value / 1000.0}]
-    dict for {corner value} [dict get $slack $check] {
-        figure ${check}_slack_${corner}_ns [expr {$value / 1000.0}]
-    }
-}
-figure route_violations $violations
+flowreport::print_slack flow $slack
+flowreport::figure route_violations $violations
 puts "flow: power of the routed block from the final report_power, every input toggling 0.1 times a 4000 ps\
 reference cycle and carried through the logic, clocks at their own periods"
 dict for {corner value} $power {
-    figure power_${corner}_mw [expr {$value * 1e3}]
+    flowreport::figure power_${corner}_mw [expr {$value * 1e3}]
 }

@@ -114,6 +114,23 @@ proc flowreport::power {text path} {
     return $power
 }
 
+# One figure line as signoff reads it
+proc flowreport::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Worst setup and hold slack in ns, then each corner's
+proc flowreport::print_slack {bench slack} {
+    foreach check {setup hold} {
+        lassign [flowreport::worst [dict get $slack $check]] corner value
+        puts "$bench: worst $check slack at the $corner corner"
+        flowreport::figure ${check}_slack_ns [expr {$value / 1000.0}]
+        dict for {corner value} [dict get $slack $check] {
+            flowreport::figure ${check}_slack_${corner}_ns [expr {$value / 1000.0}]
+        }
+    }
+}
+
 # Whole file, naming it when it is missing
 proc flowreport::slurp {path} {
     if {![file readable $path]} {

@@ -60,19 +60,9 @@ if {[info exists ::env(WIRE2X_REFERENCE)]} {
 }
 
 # Print the figures in ns, as the flow bench does
-proc figure {name value} {
-    puts [format "%s = %.6g" $name $value]
-}
-foreach check {setup hold} {
-    lassign [flowreport::worst [dict get $slack $check]] corner value
-    puts "wire2x: worst $check slack at the $corner corner"
-    figure ${check}_slack_ns [expr {$value / 1000.0}]
-    dict for {corner value} [dict get $slack $check] {
-        figure ${check}_slack_${corner}_ns [expr {$value / 1000.0}]
-    }
-}
+flowreport::print_slack wire2x $slack
 
 # The router's count belongs to the layout, which a parasitic scale leaves as it is
 set path [file join $::env(LOG_DIR) 5_2_route.json]
 puts "wire2x: route violations of the routed layout, unchanged by the parasitics"
-figure route_violations [flowreport::route_violations [flowreport::slurp $path] $path]
+flowreport::figure route_violations [flowreport::route_violations [flowreport::slurp $path] $path]
