@@ -128,19 +128,13 @@ foreach clock $phases {
     set duty_error [expr {max($duty_error, abs($duty - 50.0))}]
 }
 
-# Find the DC operating point of the running circuit
-set body [sources $band $vctrl]
-append body ".control\nop\n"
-foreach node $nodes {
-    append body "let level_$node = v($node)\necho level_$node = \$&level_$node\n"
-}
-append body ".endc\n"
-set log [spice::run_deck quadnom_op.sp $body]
-
-# Hold every ring node at its level and drive one at a time
+# Tie every ring node to its probe through 1 uF and drive one at a time. The
+# operating point is then the running circuit's own, because probes that held
+# the nodes at its levels failed gmin and source stepping at ff with high
+# passives. At the target the coupling adds about 1e-7 of the node's reactance.
 set body ".lib sources\n[sources $band $vctrl].endl sources\n.lib probes\n"
 foreach node $nodes {
-    append body "Vprobe_$node $node 0 dc [spice::value $log level_$node] ac 0\n"
+    append body "Cprobe_$node $node probe_$node 1u\nVprobe_$node probe_$node 0 dc 0 ac 0\n"
 }
 append body ".control\nlet omega = 2 * pi * $target\n"
 foreach node $nodes {

@@ -1,6 +1,9 @@
 * Quadrature without mismatch: capacitance of each ring node at the target
 *
-* Every ring node is held at its operating level and driven in turn.
+* Every ring node is tied through 1 uF to its own probe source, which holds the
+* node at the target frequency and leaves the operating point of the running
+* circuit. The probes are driven in turn.
+*
 * params.spice holds two sections, the control and band sources (sources) and
 * the probes with the control block (probes). To run it by hand, put
 * header.spice and cells.spice of a quadnom run folder beside params.spice (or
@@ -83,6 +86,6 @@ Cw_dummy2 dummy2 0 {cwire}
 Cw_dummy4p dummy4p 0 {cwire}
 Cw_dummy4n dummy4n 0 {cwire}
 
-* ring nodes held at their levels
+* ring nodes tied to their probes
 .lib params.spice probes
 .end

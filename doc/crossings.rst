@@ -155,11 +155,10 @@ whole ``signoff sim`` command. In the run column, S stands for ``signoff sim sig
      - pass
      - 6.66
    * - ``S pump --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - trim_err_max_pct 1.48, hold_leak_125c_na 0.20, icp_mismatch_max_pct 1.42, dummy_error_max_mv 7.26, then the
-       bench stops at its gain step
+     - 1.48, 0.20, 1.189 (over 0.200 to 0.451 V, see below), 1.42, 5.22, 0.93
      - 1.6 %, 2 nA, 1.25
-     - fail (bench stops)
-     - 0.20
+     - pass after a bench fix
+     - 5.89
    * - ``S pump --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
      - 1.89, 0.09, 1.167, 1.59, 1.81, 0.94
      - 1.6 %, 2 nA, 1.25
@@ -226,10 +225,10 @@ whole ``signoff sim`` command. In the run column, S stands for ``signoff sim sig
      - miss (duty)
      - 7.67
    * - ``S quadnom --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - band 22, 3.753, 0.003, 0.35 printed before the node capacitance run, then a time-out at 20 minutes
+     - band 22, 3.753, 0.003, 0.35 (node_cap_ff 94.83)
      - 3°, 2 %
-     - fail (time-out)
-     - 12.27
+     - pass after a bench fix
+     - 14.11
    * - ``S standby --corner ss_0p665v_125c --at temp=-40``
      - unparked_outputs 0, parked_margin_mv 66.5
      - 0
@@ -274,11 +273,14 @@ whole ``signoff sim`` command. In the run column, S stands for ``signoff sim sig
 Every run was made with ``-j 1`` and its own ``--out`` folder, three at a time, on a machine shared with other
 work, so wall times ran 1.0 to 1.6 times the CPU. The pump's gain_spread_max pairs the pump at the crossing with
 the ring curves that tests/cases holds for the corner (at the corner's own supply and temperature), so it is not
-the crossing's Kvco·Icp. The 36 runs above add up to 144.0 CPU-minutes. Besides them, the failed first attempts
-before the bench fixes took 3.0, the reruns at the corners named below 38.4 (quadnom, fold and bias at tt, ss and
-ff), and the runs outside the benches 9.2 (two quadnom transients with the buffer's nodes saved, two bias enable
-steps at 20 and 10 ps, five fold trials and a first fold run that checked ``--at rspread``). Five earlier fold
-trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run has no CPU record.
+the crossing's Kvco·Icp. The 36 runs above add up to 151.5 CPU-minutes. Besides them, the failed first attempts
+before the bench fixes took 15.5 (with the stopped pump run and the quadnom run that timed out), the reruns at the
+corners named below 38.4 (quadnom, fold and bias at tt, ss and ff), and the runs outside the benches 9.2 (two
+quadnom transients with the buffer's nodes saved, two bias enable steps at 20 and 10 ps, five fold trials and a
+first fold run that checked ``--at rspread``). The reruns at tt after the pump and quadnom fixes took 21.2 more,
+and the node capacitance and pump operating-point runs on copies of the run folders 4.0 (both described below).
+Five earlier fold trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run and
+one stopped operating-point run of the capacitance deck have no CPU record.
 
 Misses and fixes
 ----------------
@@ -299,14 +301,21 @@ the two quadnom runs at 125 °C in the table were made before the change. The be
 3.751 GHz, 0.0025° and 0.097 % at tt as before (``S quadnom --corner tt_0p70v_25c``, 8.6 CPU-minutes), and runs
 through at ff_0p735v_m40c with band 14, 0.008° and 0.090 % (``S quadnom --corner ff_0p735v_m40c``, 11.7
 CPU-minutes). Both runs were made while the node capacitance run also took the running circuit's levels as nodesets
-(see below), and at tt node_cap_ff reads 85.92 fF against 85.89 fF in the buffer note.
+(see below), and at tt node_cap_ff reads 85.92 fF.
 
-At ff with high passives the transients pass (duty 50.35 %, spacing within 0.003°), but the node capacitance run
-that follows fails gmin and source stepping, ngspice falls back to a transient operating point, and the bench
-passes its 20 minutes. A second run that gave the capacitance run the running circuit's levels as nodesets failed
-the same way and was stopped after 12.7 minutes of wall time (its CPU was not recorded), so that change was not
-kept. The node capacitance is an information figure, but the run fails, and the case is listed in signoff/pending
-(crossing_quadnom_ff_high_passives).
+**quadnom node capacitance at ff with high passives.** The first run's transients passed (duty 50.35 %, spacing
+within 0.003°), but the node capacitance run that followed held every ring node at its level with a probe source.
+Its operating point failed gmin and source stepping (trouble on the bias enable node xbias.enb), ngspice fell back
+to a transient operating point, and the bench passed its 20 minutes (12.27 CPU-minutes). A second run that gave the
+capacitance run the running circuit's levels as nodesets failed the same way and was stopped after 12.7 minutes of
+wall time. The circuit without the probes converges at this case, so each probe now ties its ring node through 1 µF
+instead of holding it. The operating point is then the running circuit's own, and at 3.75 GHz the coupling adds
+42 µΩ in series with a node reactance of 450 to 500 Ω, so every node is still held. The separate operating-point
+run is no longer made. On copies of the run folders, quadnom_cap.sp converged here with the coupled probes and gave
+94.83 fF on every node, and at tt the coupled and the held probes both gave 85.9215 fF (4.0 CPU-minutes together
+with the sink's operating points below). The bench then runs through at this case with band 22, 3.753 GHz, 0.0032°
+and 0.35 % and node_cap_ff 94.83 fF (run in the table). At tt it gives band 18 at 0.3899 V, 3.751 GHz, 0.0025°,
+0.097 %, 85.92 fF and 0.875 mW, every figure as before (``S quadnom --corner tt_0p70v_25c``, 10.2 CPU-minutes).
 
 **Fold shoulder at ss and −40 °C.** With vref 50 mV below nominal the low shoulder is 12.5 % against 10 % (nominal
 vref 0.3 %, vref 50 mV high 8.9 %), and the least steering tail sits at 114 mV, 33 mV above its saturation voltage
@@ -319,20 +328,34 @@ shaping that the pump and model benches hold. The fold is therefore not mended h
 signoff/pending (crossing_fold_ss_cold). vref itself comes from a ratiometric ladder that mismatch does not move
 (biasmc, worst_vref_err_pct 0 at every crossing), so the 50 mV case is a margin case of the fold bench.
 
-**Pump at ff, 125 °C and 0.665 V.** The bench stops at its gain step, because it takes the ring curves of
-tests/cases/kvco_ff_0p735v_m40c.json (0.20 to 0.535 V at 0.735 V) and its own sweep at 0.665 V ends at 0.465 V
-(measure.gain: "the sweep does not cover the window"). The figures before that step were printed and lie inside
-their acceptance (trim 1.48 %, hold leakage 0.20 nA at 125 °C, up and down within 1.42 %), but the zero-error net
-charge and the step into the filter were not run at this case. The pfd bench covers the detector and pump's
-zero-error charge here (zero_charge_fc −0.033). The case is listed in signoff/pending (crossing_pump_ff_hot_low).
+**Pump at ff, 125 °C and 0.665 V.** The first run stopped at its gain step (0.20 CPU-minutes), because the bench
+took the ring curves of tests/cases/kvco_ff_0p735v_m40c.json over their own window (0.20 to 0.535 V at 0.735 V) and
+its sweep at 0.665 V ends at 0.465 V (measure.gain: "the sweep does not cover the window"). The bench now passes
+its own window to measure.gain, which fits only the measured points of each band inside it and takes Kvco·Icp where
+the window and those points overlap. When that differs from the curves' own window it prints the span on a
+``gain:`` line. At tt, ss and ff the window is the curves' own, so nothing is cut, and at tt the bench printed
+every figure exactly as before the change (``S pump --corner tt_0p70v_25c``, 4.56 CPU-minutes before and 6.43
+after). At this crossing 7 of the 9 points of bands 8 and 13 lie in the window, and gain_spread_max is 1.189 over
+0.200 to 0.451 V of the 0.200 to 0.465 V window. Like the other crossings' figures it pairs this pump with the ff
+curves at 0.735 V and −40 °C, not with the crossing's own ring. Every acceptance is met. The net charge at zero
+phase error is 5.2 % of Icp × reset at vctrl = 0.20 V (−0.081 fC in a 31.1 ps reset) and falls to 1.2 % at 0.465 V,
+against 1.7 to 1.8 % at the other crossings. It is largest at the bottom of the window, as at every corner (pump
+note), and has no limit of its own. The pfd bench gives zero_charge_fc −0.033 at this case. The step into the
+filter is 0.93 of Icp × 1 ns / C.
 
-**Pump trim at ss with low passives.** The trim error is 1.89 % at k = 7 and 1.64 % at k = 0, both at vctrl = 0.20
-V, against the 1.6 % that the pump note gives for every corner (1.50 % at ss). The pump current follows 1/R, so
-with rspread 0.85 Icp is 45 µA and k = 7 draws 68 µA, with the slow devices at 125 °C. The error is largest where
-the down sink's drain is lowest and falls below 1 % at the top of the window, which points at the sink's headroom.
-The devices' operating points were not read. Mending it needs a larger sink and switches, which moves the pump at
-every corner and the model, loop and spur benches with it, so the case is listed in signoff/pending
-(crossing_pump_trim_ss_low_passives).
+**Pump trim at ss with low passives.** The trim error is 1.89 % at k = 7 and 1.64 % at k = 0, both at vctrl =
+0.20 V, against the 1.6 % that the pump note gives for every corner (1.50 % at ss). The pump current follows 1/R,
+so with rspread 0.85 Icp is 45 µA at k = 3, with the slow devices at 125 °C. The error is largest where the down
+sink's drain is lowest and falls below 1 % at the top of the window. The sink's operating point was read in an
+operating-point run of pump_sweep.sp on a copy of the crossing's run folder, with the down switch on and vctrl held
+at 0.20 V, and again with rspread and cspread at 1 (plain ss). At k = 7 the sink (Nn_sink, 128 fins) carries
+66.5 µA with its drain at 0.153 V against a saturation voltage of 0.142 V, so it is 11 mV from its knee and its gds
+is 1.05 of Ids a volt. At plain ss it carries 57.8 µA with 21 mV to spare (0.159 against 0.139 V), and at k = 3 on
+the crossing 35 mV (0.168 against 0.133 V). Its reference Nn_ref has its drain at 0.211 V, 69 mV above its knee.
+The larger current raises the sink's saturation voltage and the drop of the switch Nn_dn together, so at k = 7 and
+the bottom of the window the sink runs at the edge of saturation and no longer copies the reference. Mending it
+needs a larger sink and switches, which moves the pump at every corner and the model, loop and spur benches with
+it, so the case is listed in signoff/pending (crossing_pump_trim_ss_low_passives).
 
 **Duty cycle at ss with low passives.** quadnom gives 46.85 % on all four phases (3.15 % off) with a spacing error
 of 0.009°, against 49.14 % at plain ss (run ``S quadnom --corner ss_0p665v_125c``, 13.8 CPU-minutes). With the

@@ -1,7 +1,7 @@
 """Loop gain Kvco x Icp over the control window
 
 Run as:
-    python3 -m measure.gain TABLE UP DOWN
+    python3 -m measure.gain TABLE UP DOWN [--window LOW HIGH]
 
 TABLE is a band table (model.bands), UP and DOWN the pump's source and sink
 currents against vctrl as two-column wrdata files. Kvco is the derivative of
@@ -9,6 +9,10 @@ a polynomial fitted to each band's measured points, of degree two less than
 the number of points and at most four, so that it smooths the timing noise of
 the walk. The segment slopes of the table would step at every measured
 point, and a continuous Icp can never cancel a step.
+
+--window gives the run's own control window, which differs from the table's
+when the run moves vdd. Only the measured points inside it are fitted, and
+the gain is taken where the window and those points overlap.
 """
 
 import argparse
@@ -34,6 +38,26 @@ def kvco(curve, volts):
     degree = max(1, min(4, len(curve.volts) - 2))
     fit = np.polynomial.Polynomial.fit(curve.volts, curve.hertz, degree)
     return fit.deriv()(np.asarray(volts, float))
+
+
+def within(table, low, high):
+    """The table cut to the run's window: each band's points inside it, over the span they share there."""
+    bands = {}
+    for band in table.codes:
+        curve = table.curves[band]
+        points = [(v, f) for v, f in zip(curve.volts, curve.hertz) if low - 1e-6 <= v <= high + 1e-6]
+        if len(points) < 3:
+            raise MeasureError(f"band {band} has {len(points)} measured points in the window {low:.3f}..{high:.3f} V")
+        bands[band] = points
+    start = max(low, max(points[0][0] for points in bands.values()))
+    stop = min(high, min(points[-1][0] for points in bands.values()))
+    kept = all(len(points) == len(table.curves[band].volts) for band, points in bands.items())
+    if kept and max(abs(low - table.vlo), abs(high - table.vhi), abs(start - low), abs(stop - high)) < 1e-6:
+        return table
+    try:
+        return BandTable(bands, table.vdd, start, stop, table.source, table.generated_by)
+    except BandError as error:
+        raise MeasureError(f"the ring curves do not span the window {low:.3f}..{high:.3f} V: {error}") from None
 
 
 def gain_curves(table, volts, icp):
@@ -62,9 +86,20 @@ def main(argv=None):
     parser.add_argument("table", help="band table (JSON)")
     parser.add_argument("up", help="source current against vctrl")
     parser.add_argument("down", help="sink current against vctrl")
+    parser.add_argument("--window", nargs=2, type=float, metavar=("LOW", "HIGH"),
+                        help="the run's control window, when it is not the table's")
     arguments = parser.parse_args(argv)
     try:
         table = BandTable.read(arguments.table)
+        if arguments.window:
+            stored = table
+            table = within(stored, *arguments.window)
+            if table is not stored:
+                used = sum(len(curve.volts) for curve in table.curves.values())
+                total = sum(len(curve.volts) for curve in stored.curves.values())
+                print(f"gain: ring curves taken over {stored.vlo:.3f} to {stored.vhi:.3f} V at vdd {stored.vdd:g} V, "
+                      f"{used} of their {total} points fitted, Kvco x Icp over {table.vlo:.3f} to {table.vhi:.3f} V "
+                      f"of the run's {arguments.window[0]:.3f} to {arguments.window[1]:.3f} V window")
         volts, icp = pump_current(read_table(arguments.up, 2), read_table(arguments.down, 2))
         curves = gain_curves(table, volts, icp)
     except (BandError, MeasureError) as error:

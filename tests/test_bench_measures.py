@@ -320,12 +320,12 @@ def test_pfd_bench_garbled_log_fails(tmp_path, change, message):
 
 # ---- pump ----
 
-def table(values):
-    return "".join(f" {volts:.9e}  {value:.9e}\n" for volts, value in zip(VOLTS, values))
+def table(values, volts=VOLTS):
+    return "".join(f" {point:.9e}  {value:.9e}\n" for point, value in zip(volts, values))
 
 
 def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step=2e-3, lock=None, trimmed=None,
-         hot=None, **extra):
+         hot=None, volts=VOLTS, **extra):
     up = up or [20e-6 + 10e-6 * (volts - 0.2) for volts in VOLTS]
     down = down or [20e-6] * 31
     dummy = dummy or [0.0] * 31
@@ -346,7 +346,7 @@ def pump(tmp_path, up=None, down=None, dummy=None, hold=None, charges=None, step
                        f"up_fall_{index}": 5.041e-9, f"dn_fall_{index}": 5.041e-9})
     logs = {"pump_lock": (lock or (lambda text: text))(log(values)),
             "pump_step": log({"vctrl_before": 0.35, "vctrl_after": 0.35 + step})}
-    given(tmp_path, logs, {"pump_sweep": {name: text if isinstance(text, str) else table(text)
+    given(tmp_path, logs, {"pump_sweep": {name: text if isinstance(text, str) else table(text, volts)
                                           for name, text in files.items()}})
     return bench("pump", tmp_path, **extra)
 
@@ -463,6 +463,22 @@ def test_pump_bench_gain_spread_from_the_ring_table(tmp_path):
     assert found["gain_spread_max"] > 1.2
 
 
+def test_pump_bench_gain_at_a_lower_supply_than_the_ring_table(tmp_path):
+    from measure import gain
+    from model.bands import BandTable
+    stored = BandTable.read(CASES / "kvco_ff_0p735v_m40c.json")
+    volts = [0.2 + 0.265 * index / 30 for index in range(31)]
+    flat = [20e-6] * 31
+    done = pump(tmp_path, flat, flat, volts=volts, SIGNOFF_CORNER="ff_0p735v_m40c", SIGNOFF_VDD="0.665")
+    found = figures(done)
+    assert "Kvco x Icp over 0.200 to 0.451 V of the run's 0.200 to 0.465 V window" in done.stdout
+    ring = gain.within(stored, 0.2, 0.465)
+    inside = [point for point in volts if point <= 0.451 + 1e-6]
+    expected = max(gain.spread(gain.kvco(ring.curves[band], inside)) for band in ring.codes)
+    assert found["gain_spread_max"] == pytest.approx(expected, rel=1e-4)
+    assert "net_charge_max_pct" in found and "step_ratio" in found
+
+
 def test_pump_bench_without_a_ring_table_fails(tmp_path):
     done = pump(tmp_path, SIGNOFF_CORNER="xx_0p70v_25c")
     assert done.returncode != 0
@@ -501,12 +517,6 @@ proc fake {name body} {
         }
         foreach node [dict keys $given::caps] {
             append log "$node = 0.35\nxring.vr = 0.3\n"
-        }
-        return $log
-    }
-    if {$name eq "quadnom_op"} {
-        foreach node [dict keys $given::caps] {
-            append log "level_$node = 0.55\n"
         }
         return $log
     }
@@ -577,6 +587,16 @@ def test_quadnom_swapped_phases_fail(tmp_path):
                                     {"ck270": 48.5}])
 def test_quadnom_worst_duty(tmp_path, duties):
     assert figures(quadnom(tmp_path, duties=duties))["duty_err_pct"] == pytest.approx(1.5, abs=1e-6)
+
+
+def test_quadnom_capacitance_probes_are_coupled(tmp_path):
+    figures(quadnom(tmp_path))
+    params = (tmp_path / "run" / "quadnom_cap.params.spice").read_text()
+    nodes = ["o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n"]
+    for node in nodes:
+        assert f"Cprobe_{node} {node} probe_{node} 1u\nVprobe_{node} probe_{node} 0 dc 0 ac 0\n" in params
+    assert not re.search(r"^V\w+ o\d[pn] ", params, re.M)
+    assert not (tmp_path / "run" / "quadnom_op.params.spice").exists()
 
 
 def test_quadnom_missing_capacitance_fails(tmp_path):

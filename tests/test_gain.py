@@ -130,3 +130,62 @@ def test_nine_point_walk_keeps_a_late_rise():
     _, gains = gain.gain_curves(table({11: points}), sweep_volts, icp)[11]
     assert gains[0] / gains[15] == pytest.approx(1.0, abs=0.03)
     assert gains[-1] / gains[15] == pytest.approx((1.6 + 6e10 * 0.15 ** 2 / 1e9) / 1.6, rel=0.05)
+
+
+def test_window_of_the_table_keeps_the_table():
+    ring = table({12: quadratic(1e9, 2e9, 3e9)}, vdd=0.7)
+    assert gain.within(ring, 0.2, 0.7 - 0.2) is ring
+
+
+def test_narrower_window_fits_only_the_points_inside():
+    # the point at 0.5 V is far off the quadratic, so a fit that took it would not be flat
+    points = quadratic(1e9, 2e9, 3e9)[:-1] + [[0.5, 9e9]]
+    cut = gain.within(table({12: points}, vdd=0.7), 0.2, 0.45)
+    assert cut.curves[12].volts == pytest.approx([0.2, 0.275, 0.35, 0.425])
+    assert (cut.vlo, cut.vhi) == pytest.approx((0.2, 0.425))
+    volts = np.linspace(0.2, 0.45, 31)
+    _, gains = gain.gain_curves(cut, volts, 60e-6 / (2 + 6 * volts))[12]
+    assert gain.spread(gains) == pytest.approx(1.0)
+    assert volts[volts <= 0.425 + 1e-6].size == gains.size
+
+
+def test_wider_window_stops_where_the_curves_end():
+    cut = gain.within(table({12: quadratic(1e9, 2e9, 3e9)}, vdd=0.7), 0.2, 0.55)
+    assert (cut.vlo, cut.vhi) == pytest.approx((0.2, 0.5))
+    volts = np.linspace(0.2, 0.55, 31)
+    points, _ = gain.gain_curves(cut, volts, np.full(31, 30e-6))[12]
+    assert points.max() <= 0.5 + 1e-6
+
+
+def test_window_with_too_few_points_fails():
+    with pytest.raises(MeasureError, match="2 measured points"):
+        gain.within(table({12: quadratic(1e9, 2e9, 3e9)}, vdd=0.7), 0.2, 0.3)
+
+
+def test_command_line_names_the_span_it_used(tmp_path, capsys):
+    bands = {"vdd": 0.735, "vlo": 0.2, "vhi": 0.535,
+             "bands": {"12": [[v, 1e9 + 2e9 * v] for v in np.linspace(0.2, 0.535, 9)]}}
+    (tmp_path / "bands.json").write_text(json.dumps(bands))
+    volts = np.linspace(0.2, 0.465, 31)
+    write_sweep(tmp_path / "up.txt", volts, np.full(31, 30e-6))
+    write_sweep(tmp_path / "down.txt", volts, np.full(31, 30e-6))
+    paths = [str(tmp_path / name) for name in ("bands.json", "up.txt", "down.txt")]
+    assert gain.main(paths) == 1
+    capsys.readouterr()
+    assert gain.main(paths + ["--window", "0.2", "0.465"]) == 0
+    output = capsys.readouterr().out
+    assert "7 of their 9 points fitted, Kvco x Icp over 0.200 to 0.451 V of the run's 0.200 to 0.465 V window" in output
+    assert "gain_spread_max = 1.0000" in output
+
+
+def test_command_line_with_the_table_window_prints_no_span(tmp_path, capsys):
+    bands = {"vdd": 0.7, "vlo": 0.2, "vhi": 0.5, "bands": {"12": quadratic(1e9, 2e9, 3e9)}}
+    (tmp_path / "bands.json").write_text(json.dumps(bands))
+    volts = np.linspace(0.2, 0.5, 31)
+    write_sweep(tmp_path / "up.txt", volts, np.full(31, 30e-6))
+    write_sweep(tmp_path / "down.txt", volts, np.full(31, 30e-6))
+    paths = [str(tmp_path / name) for name in ("bands.json", "up.txt", "down.txt")]
+    assert gain.main(paths + ["--window", "0.2", str(0.7 - 0.2)]) == 0
+    output = capsys.readouterr().out
+    assert "points fitted" not in output
+    assert "gain_spread_max = 1.5625" in output

@@ -178,8 +178,9 @@ INVx2 input of two 3-fin devices a side), and ckd takes the same load in place o
 divider. Each transient wakes the ring from park at 0.1 ns. The bench searches the band code at
 vctrl = vdd/2 and then tunes vctrl until the ring runs within 0.2 % of 3.75 GHz. Edges are taken
 at vdd/2 over five cycles after 2 ns, with a 1 ps step. The node capacitances come from an AC run
-at 3.75 GHz at the DC operating point of the running ring, with every other ring node held at
-its level.
+at 3.75 GHz at the DC operating point of the running ring. Each ring node is tied through 1 µF
+to its own probe source, so the operating point is the running ring's own while every node is
+held at 3.75 GHz (the coupling adds 42 µΩ). The probes are driven one at a time.
 
 .. list-table:: ``signoff sim signoff/vane_quad.toml quadnom --corner tt_0p70v_25c``
    :header-rows: 1
@@ -197,14 +198,14 @@ its level.
    * - duty_err_pct
      - 0.097
    * - node_cap_ff (mean)
-     - 85.89
+     - 85.92
    * - node_cap_spread_pct
      - 0.0002
    * - buffer_power_mw (eight buffers)
-     - 0.874
+     - 0.875
 
 The four phases rise at 0, 90.000, 180.002 and 270.000 degrees, with duty cycles of 49.903 % to
-49.905 %. The bench took three transients, then the operating point and AC runs, in 881 s of CPU.
+49.905 %. The bench took three transients and the AC run in 612 s of CPU.
 Its runs at ss_0p665v_125c and ff_0p735v_m40c and at the crossings of the corners are in doc/crossings.rst.
 
 Standby

@@ -138,7 +138,9 @@ shape change compares each current's ratio to its value at vref. net_charge_max_
 net charge of one zero-error cycle, taken through vq_pfd at five vctrl points, as a share of
 Icp times the reset pulse width. step_ratio compares the vctrl step after one 1 ns lead of
 ref into vq_lpf with Icp × 1 ns / 10.5 pF. gain_spread_max is the greatest over the least of
-Kvco·Icp over the window, with Kvco from the ring curves in tests/cases (see vq_fold).
+Kvco·Icp over the window, with Kvco from the ring curves in tests/cases (see vq_fold). The
+curves are taken at the corner's own supply. A run at another vdd fits only their points inside
+its own window and gives the figure where the two overlap, and the bench prints that span.
 
 The net charge is largest at the bottom of the window at every corner, where the down sink's
 drain is lowest. Icp falls by a few percent towards vctrl = 0.20 V because the down sink's
