@@ -327,7 +327,8 @@ Crossings
 ---------
 
 Each block's shortest bench was run outside CI at four crossings of the corners (``make crossings``,
-doc/crossings.rst). They found the following, each listed in signoff/pending under the key named.
+doc/crossings.rst). They found the following. Each that is not mended stands in signoff/pending under the key
+named.
 
 .. list-table::
    :header-rows: 1
@@ -349,8 +350,9 @@ doc/crossings.rst). They found the following, each listed in signoff/pending und
      - At ss with low passives the pump current follows 1/R to 45 µA, and trim code 7 errs by 1.89 % against the
        pump's 1.6 % at vctrl = 0.20 V.
      - costs trim accuracy at a crossing
-     - Not mended. A larger down sink and switches would fix it and move the pump, model, loop and spur
-       figures at every corner.
+     - Not mended. The down sink carries 66.5 µA there with 11 mV of saturation margin (21 mV at plain ss), so
+       it stops copying its reference at the bottom of the window. A larger sink and switches would fix it and move
+       the pump, model, loop and spur figures at every corner.
      - pump bench, ss with low passives (crossing_pump_trim_ss_low_passives)
    * - X-3
      - At ss with low passives the ring reaches 3.75 GHz in band 16 with 0.18 V of swing, the buffers' pair
@@ -364,5 +366,7 @@ doc/crossings.rst). They found the following, each listed in signoff/pending und
        and 0.665 V (its stored ring curves end above the window), and quadnom at ff with high passives (the
        operating point of its node-capacitance step).
      - a check that cannot run
-     - Bench repairs (doc/crossings.rst).
-     - pump and quadnom at those cases (crossing_pump_ff_hot_low, crossing_quadnom_ff_high_passives)
+     - The pump bench fits its gain only over the stored curve points inside its own window and says so, and
+       quadnom ties each ring node to its probe through 1 µF, so the operating point is the running circuit's.
+     - pump and quadnom at those two cases, both now passing, and both at tt with every figure unchanged
+       (doc/crossings.rst)
