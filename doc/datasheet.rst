@@ -2,9 +2,10 @@ vane-quad datasheet
 ===================
 
 vane-quad multiplies a 250 MHz reference by N = 8 to 15 and delivers four clocks at 90° from 2.0 to 3.75 GHz.
-It is an integer-N charge-pump PLL in the ASAP7 predictive FinFET kit. Every figure below is from schematic
-simulation in ngspice (the kit has no layout for these blocks), with ideal resistors and capacitors spread by corner
-and 0.15 fF of estimated wire load on every local net. Each figure names the bench run that made it.
+It is an integer-N charge-pump PLL in the ASAP7 predictive FinFET kit. The analog figures below are from schematic
+simulation in ngspice (the analog blocks are not drawn), with ideal resistors and capacitors spread by corner and
+0.15 fF of estimated wire load on every local net, or from the phase-domain model fed with those simulations. The
+logic's timing is from its routed layout. Each figure names the bench run that made it.
 
 Pins
 ----
@@ -81,114 +82,228 @@ Parameters
 ----------
 
 Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
-comes from the schematic or from the phase-domain model fed with the corner's block simulations. The figures come
-from the final CI run of ``signoff run signoff/vane_quad.toml`` (doc/timing.rst), with the trim target S_T of 62.
+comes from the schematic, from the phase-domain model fed with the corner's block simulations, or from the routed
+layout of the logic. The figures come from the final CI run of ``signoff run signoff/vane_quad.toml``
+(doc/timing.rst), with the trim target S_T of 62. The margin in parentheses is the distance from the limit on the
+side where the row is met, taken at the worse of two temperatures where a cell gives both, so a negative margin is a
+miss.
 
 .. list-table::
    :header-rows: 1
+   :widths: 26 10 14 14 14 22
 
    * - parameter
      - limit
      - tt
      - ss
      - ff
-     - bench and source
+     - bench, run and source
    * - Output range, lowest band at vctrl = 0.20 V, −40 / 125 °C
      - ≤ 2.0 GHz
-     - 1.734 / 1.745 GHz
-     - 1.783 / 1.750 GHz
-     - 1.555 / 1.601 GHz
+     - @range_low_tt@
+     - @range_low_ss@
+     - @range_low_ff@
      - ring, schematic
    * - Output range, highest band at vctrl = vdd − 0.20 V, −40 / 125 °C
      - ≥ 3.75 GHz
-     - 4.065 / 4.065 GHz
-     - 4.013 / 3.990 GHz
-     - 4.209 / 4.142 GHz
+     - @range_high_tt@
+     - @range_high_ss@
+     - @range_high_ff@
      - ring, schematic
    * - Overlap of adjacent bands, −40 / 125 °C
      - ≥ 20 %
-     - 57.8 / 63.1 %
-     - 64.8 / 63.5 %
-     - 49.2 / 61.2 %
+     - @band_overlap_tt@
+     - @band_overlap_ss@
+     - @band_overlap_ff@
      - ring, schematic
-   * - Closed-loop bandwidth over the search's bands and the window
-     - 10 to 20 MHz
-     - 11.8 to 17.3 MHz
-     - 14.0 to 18.1 MHz
-     - 12.8 to 15.2 MHz
+   * - Closed-loop bandwidth, least over the search's bands and the window
+     - ≥ 10 MHz
+     - @bw_min_tt@
+     - @bw_min_ss@
+     - @bw_min_ff@
      - model
+   * - Closed-loop bandwidth, greatest
+     - ≤ 20 MHz
+     - @bw_max_tt@
+     - @bw_max_ss@
+     - @bw_max_ff@
+     - model, with Icp as the detector-pump gain (see R4-1 in doc/design_review.rst)
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - 58.2°
-     - 56.9°
-     - 57.9°
+     - @phase_margin_tt@
+     - @phase_margin_ss@
+     - @phase_margin_ff@
+     - model
+   * - Kvco·Icp/N, greatest over least (stretch)
+     - ≤ 1.25
+     - @gain_spread_tt@
+     - @gain_spread_ss@
+     - @gain_spread_ff@
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
-     - 86.1 mV
-     - 72.3 mV
-     - 105.2 mV
+     - @drift_margin_tt@
+     - @drift_margin_ss@
+     - @drift_margin_ff@
      - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
-     - ≤ 5 ps rms
-     - 5.42 ps (not met)
+     - ≤ 5 ps rms (stretch 3.5 ps)
+     - @jitter_tt@
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
-     - −112.3 dBc
-     - −101.2 dBc
-     - −101.2 dBc
+     - @ref_spur_tt@
+     - @ref_spur_ss@
+     - @ref_spur_ff@
      - spur, schematic (tt and ff from ``make spur-corners``, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - 20.47° off (not met)
-     - 18.88° off (not met)
-     - no value (seed 111 loses ck90; 44.68° off over the other 19)
+     - @phase_spacing_tt@
+     - @phase_spacing_ss@
+     - @phase_spacing_ff@
      - quad, schematic
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - 18.43 % off (not met)
-     - 15.69 % off (not met)
-     - no value (6.66 % off over the other 19)
+     - @duty_cycle_tt@
+     - @duty_cycle_ss@
+     - @duty_cycle_ff@
      - quad, schematic
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
-     - 0.244 µs
-     - 0.280 µs
-     - 0.196 µs
+     - @relock_tt@
+     - @relock_ss@
+     - @relock_ff@
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.49 mW
+     - @power_tt@
      -
      -
-     - loop, run transistor_hold (2.43 mW) and the logic (0.068 mW, Yosys and OpenSTA, 0.1 toggles a net a cycle)
+     - loop, run transistor_hold and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 4.06 ps
-     - 2.78 ps
-     - 2.58 ps
+     - @lock_corners_tt@
+     - @lock_corners_ss@
+     - @lock_corners_ff@
      - loop, run settle, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - 0.62 %
-     - 2.03 %
-     - 7.34 %
-     - loop, run transistor_hold against model.step
+     - @model_agreement_tt@
+     - @model_agreement_ss@
+     - @model_agreement_ff@
+     - loop, run transistor_hold (three cycles) against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
-     - 0
-     - 0
-     - 0
+     - @divider_counts_tt@
+     - @divider_counts_ss@
+     - @divider_counts_ff@
      - divspeed, schematic
+   * - Bias currents, largest error over 20 mismatch seeds
+     - ≤ 10 %
+     - @bias_mismatch_current_tt@
+     - @bias_mismatch_current_ss@
+     - @bias_mismatch_current_ff@
+     - biasmc, schematic
+   * - vref, largest error over the same seeds
+     - ≤ 10 %
+     - @bias_mismatch_vref_tt@
+     - @bias_mismatch_vref_ss@
+     - @bias_mismatch_vref_ff@
+     - biasmc, schematic
+   * - vlo and vhi, largest error over the same seeds
+     - ≤ 10 mV
+     - @bias_mismatch_window_tt@
+     - @bias_mismatch_window_ss@
+     - @bias_mismatch_window_ff@
+     - biasmc, schematic
+   * - Buffer outputs not parked at a rail with the ring gated, 20 seeds
+     - 0
+     - @standby_parked_tt@
+     - @standby_parked_ss@
+     - @standby_parked_ff@
+     - standby, schematic
+   * - Logic bench failures, and unknown outputs after reset
+     - 0, 0
+     - @logic_tt@
+     -
+     -
+     - logic, RTL against model.cycle, and the Icarus reset test
+   * - Setup slack of the logic, worst of its slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - @flow_setup_slack_tt@
+     -
+     -
+     - flow, routed layout (doc/flow.rst)
+   * - Hold slack of the logic, worst of its slow and fast corners, 5 % derate
+     - ≥ 0 ns
+     - @flow_hold_slack_tt@
+     -
+     -
+     - flow, routed layout
+   * - Violations left by the detailed router
+     - 0
+     - @flow_route_violations_tt@
+     -
+     -
+     - flow, routed layout
    * - Hold leakage of vctrl at 125 °C
      -
      - 0.17 nA
      - 0.11 nA
      - 0.25 nA
-     - pump, schematic
+     - pump, schematic (``make pump``, before the final CI run)
+
+The ring rows run at both temperature ends of each corner, and the jitter, power, logic and flow rows at tt alone,
+as the specification sets them. The flow times its own slow Liberty (SS, 0.63 V, 100 °C) and fast Liberty (FF,
+0.77 V, 25 °C) in one run, so it has no column of its own for ss and ff.
+
+Power by block
+--------------
+
+The power row is the whole IP's supply in run transistor_hold of the loop bench, at 3 GHz in lock, plus the logic.
+The blocks do not have supplies of their own in vq_pll, so the table below takes each block from the bench that
+runs it alone at tt, and gives the ring, detector and pump as the rest of the loop bench's analog figure.
+
+.. list-table:: Power at tt_0p70v_25c (schematic, logic from its synthesised and routed netlists)
+   :header-rows: 1
+
+   * - block
+     - power
+     - bench and condition
+   * - bias (vq_bias)
+     - 0.132 mW
+     - bias, ``make bias``: the whole block at its operating point, bias_power_uw
+   * - fold (vq_fold)
+     - 0.022 mW
+     - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
+   * - eight buffers (vq_cml2cmos)
+     - 0.875 mW
+     - quadnom, ``make quadnom``: the buffers' supply at 3.75 GHz with their loads
+   * - divider chain (vq_divchain)
+     - @chain_power@
+     - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
+   * - ring, detector and pump
+     - @remainder@
+     - the rest of the loop bench's analog power
+   * - analog blocks in all
+     - @analog@
+     - loop, run transistor_hold, power_analog_mw
+   * - logic, synthesised
+     - @logic@
+     - loop, Yosys and OpenSTA on the typical Liberty, 0.1 toggles a net a reference cycle, no clock tree
+   * - logic, routed
+     - @flow_power@
+     - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
+   * - whole IP
+     - @power@
+     - loop, power_mw (the power row)
+
+The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the
+rest given to the ring, detector and pump is an estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the
+estimate does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP
+would draw 0.08 mW more, against 11.5 mW of margin on the 14 mW limit.
 
 Quadrature over 200 seeds
 -------------------------
@@ -252,6 +367,12 @@ are 20.47° and 18.43 % at tt and 18.88° and 15.69 % at ss with 0.15 fF (final 
 at tt and 19.95° and 16.09 % at ss with 0.3 fF (``make wire2x``). Over the 19 seeds that run at ff, the worst
 are 44.68° and 6.66 % with 0.15 fF and 45.15° and 6.70 % with 0.3 fF.
 
+The flow rows show as not measured in the table below, because its runs came before the flow bench. The flow
+extracts its own wire parasitics from the routed layout, so cwire does not reach it. ``make wire2x-flow`` times the
+routed logic again with every wire capacitance of its final SPEF doubled (doc/flow.rst). The worst setup slack
+falls from 0.271 to 0.222 ns at the slow corner, 18 % of its margin, the worst hold slack moves from 0.017 to
+0.019 ns at the fast corner, and the router's count stays at 0 (routed layout, parasitics doubled).
+
 .. include:: wire2x.rst
 
 Matched devices
@@ -266,13 +387,52 @@ The ring is not built that way yet. Its delay devices are one instance a band bi
 reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the quadrature rows are
 missed, and why a seed can lose ck90 at ff (doc/quad.rst).
 
+Logic pins and registers
+------------------------
+
+The logic (vq_logic, doc/logic.rst) drives every control pin of vq_pll above from flops on ref, so in the system
+on chip you connect only the pins below, the reference and the four clocks. The logic is routed as its own block
+(doc/flow.rst, doc/plots/layout.png).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - rst_ni
+     - input
+     - asynchronous reset, active low, released on ref
+   * - psel_i, penable_i, pwrite_i, paddr_i[3:0], pwdata_i[7:0]
+     - input
+     - APB3 requester, timed on ref with 1600 ps outside the block on each side
+   * - prdata_o[7:0], pready_o, pslverr_o
+     - output
+     - APB3 completer; pready_o is always high
+
+An unknown address or an illegal write answers pslverr_o and changes nothing. The register map below is generated
+from rtl/vq_regs.toml.
+
+.. include:: logic_registers.rst
+
+Crossings
+---------
+
+Each block's shortest bench was run once at four crossings of the corners, outside CI (``make crossings``,
+doc/crossings.rst): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and each process with the
+other end's passives. Three cases miss and stand in signoff/pending. The fold's low shoulder errs by 12.5 % against
+10 % at ss and −40 °C with vref 50 mV low, the pump's trim code 7 errs by 1.89 % against 1.6 % at ss with low
+passives, and without mismatch the duty cycle errs by 3.15 % against 2 % at ss with low passives (quadnom). Every
+other case, the ring's range and overlap rows and the divider's counts among them, passes (schematic).
+
 Plots
 -----
 
 doc/plots/tuning.png shows the ring's frequency against control voltage for the bands that the tuning sweep
 measures, with a panel for each of tt, ss and ff at the corner's own temperature (ringsweep bench, ``make
-ringsweep-corners``, schematic). doc/plots/phase_noise.png shows the phase noise at 3 GHz by source (model
-bench at tt, model estimate). doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench,
-schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz
-in the loop bench's runs settle and transistor_hold (schematic). Both are written by ``make plots`` (measure/plots.py)
-from the benches' own output.
+ringsweep-corners``, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz in
+the loop bench's runs settle and transistor_hold (schematic). doc/plots/phase_noise.png shows the phase noise at
+3 GHz by source (model bench at tt, model estimate). doc/plots/quad200.png shows the spacing and duty errors of
+``make quad200`` at tt and ff (quad bench, schematic). doc/plots/layout.png shows the routed logic (``make flow``
+and ``make layout-plot``, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from
+the benches' own output.
