@@ -63,8 +63,10 @@ periodic noise analysis. What is not met or not built yet is listed in signoff/p
 ## Use
 
 You need the tools of the `chip` machine: ngspice 45 with the ASAP7 BSIM-CMG OSDI model, Tcl 8.6, Python 3.11,
-Icarus Verilog, Verilator, Yosys, OpenSTA and `signoff`, the project's sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF
-OPEN` means that everything that failed is listed in signoff/pending.
+Icarus Verilog, Verilator, Yosys, OpenSTA, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME (asap7 platform),
+KLayout's Python module for the layout plot, and `signoff`, the project's sign-off command. Only a run whose last
+line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending.
 
 | command | what it does |
 |---|---|
@@ -94,6 +96,7 @@ The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed int
 | benches/ | the benches: Tcl command benches with their ngspice decks beside them as plain files |
 | model/ | the phase-domain loop model (numpy, scipy) and the reference-cycle plant that the logic bench runs against |
 | rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches |
+| flow/ | the logic's OpenROAD flow bench: the ORFS configuration, constraints, report readers and layout plot |
 | measure/ | waveform measurements, the results table and the plots, used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | tests/ | pytest |
