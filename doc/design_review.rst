@@ -311,8 +311,9 @@ in its last column until its run exists.
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.
      - costs the CI aim, blocks landing on 2 cores
-     - Partly built. The flow and its layout fault are kept short (doc/flow.rst), and the circuit fault on a
-       transistor row reruns the bias bench of a few seconds. The model bench is not split yet.
+     - Not built yet. The flow bench and its layout fault's rerun cost about 10.5 CPU-minutes each
+       (doc/flow.rst), and the circuit fault on a transistor row reruns the biasmc bench, about 0.2 CPU-minute a
+       corner. The model bench is not split yet.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
 Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
