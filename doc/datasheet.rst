@@ -100,151 +100,151 @@ miss.
      - bench, run and source
    * - Output range, lowest band at vctrl = 0.20 V, −40 / 125 °C
      - ≤ 2.0 GHz
-     - @range_low_tt@
-     - @range_low_ss@
-     - @range_low_ff@
+     - 1.734 / 1.745 GHz (+0.255)
+     - 1.783 / 1.750 GHz (+0.217)
+     - 1.555 / 1.601 GHz (+0.399)
      - ring, schematic
    * - Output range, highest band at vctrl = vdd − 0.20 V, −40 / 125 °C
      - ≥ 3.75 GHz
-     - @range_high_tt@
-     - @range_high_ss@
-     - @range_high_ff@
+     - 4.065 / 4.065 GHz (+0.315)
+     - 4.013 / 3.990 GHz (+0.240)
+     - 4.209 / 4.142 GHz (+0.392)
      - ring, schematic
    * - Overlap of adjacent bands, −40 / 125 °C
      - ≥ 20 %
-     - @band_overlap_tt@
-     - @band_overlap_ss@
-     - @band_overlap_ff@
+     - 57.8 / 63.2 % (+37.8)
+     - 64.8 / 63.5 % (+43.5)
+     - 49.2 / 61.3 % (+29.2)
      - ring, schematic
    * - Closed-loop bandwidth, least over the search's bands and the window
      - ≥ 10 MHz
-     - @bw_min_tt@
-     - @bw_min_ss@
-     - @bw_min_ff@
+     - 11.8 MHz (+1.8)
+     - 14.0 MHz (+4.0)
+     - 12.8 MHz (+2.8)
      - model
    * - Closed-loop bandwidth, greatest
      - ≤ 20 MHz
-     - @bw_max_tt@
-     - @bw_max_ss@
-     - @bw_max_ff@
+     - 17.3 MHz (+2.7)
+     - 18.1 MHz (+1.9)
+     - 15.2 MHz (+4.8)
      - model, with Icp as the detector-pump gain (see R4-1 in doc/design_review.rst)
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - @phase_margin_tt@
-     - @phase_margin_ss@
-     - @phase_margin_ff@
+     - 58.2° (+8.2)
+     - 56.9° (+6.9)
+     - 57.9° (+7.9)
      - model
    * - Kvco·Icp/N, greatest over least (stretch)
      - ≤ 1.25
-     - @gain_spread_tt@
-     - @gain_spread_ss@
-     - @gain_spread_ff@
+     - 1.40 (−0.15, not met)
+     - 1.26 (−0.01, not met)
+     - 1.18 (+0.07)
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
-     - @drift_margin_tt@
-     - @drift_margin_ss@
-     - @drift_margin_ff@
+     - 86.1 mV (+86.1)
+     - 72.3 mV (+72.3)
+     - 105.2 mV (+105.2)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
      - ≤ 5 ps rms (stretch 3.5 ps)
-     - @jitter_tt@
+     - 5.42 ps (−0.42, not met)
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
-     - @ref_spur_tt@
-     - @ref_spur_ss@
-     - @ref_spur_ff@
+     - −112.3 dBc (+77.3)
+     - −101.2 dBc (+66.2)
+     - −101.2 dBc (+66.2)
      - spur, schematic (tt and ff from ``make spur-corners``, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - @phase_spacing_tt@
-     - @phase_spacing_ss@
-     - @phase_spacing_ff@
+     - 20.47° (−17.47, not met)
+     - 18.88° (−15.88, not met)
+     - no value (seed 111 loses ck90)
      - quad, schematic
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - @duty_cycle_tt@
-     - @duty_cycle_ss@
-     - @duty_cycle_ff@
+     - 18.43 % (−16.43, not met)
+     - 15.69 % (−13.69, not met)
+     - no value (seed 111 loses ck90)
      - quad, schematic
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
-     - @relock_tt@
-     - @relock_ss@
-     - @relock_ff@
+     - 0.244 µs (+0.256)
+     - 0.280 µs (+0.220)
+     - 0.196 µs (+0.304)
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - @power_tt@
+     - 2.49 mW (+11.51)
      -
      -
      - loop, run transistor_hold and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - @lock_corners_tt@
-     - @lock_corners_ss@
-     - @lock_corners_ff@
+     - 4.06 ps (+15.94)
+     - 2.78 ps (+17.22)
+     - 2.58 ps (+17.42)
      - loop, run settle, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - @model_agreement_tt@
-     - @model_agreement_ss@
-     - @model_agreement_ff@
+     - 0.62 % (+19.38)
+     - 2.03 % (+17.97)
+     - 7.34 % (+12.66)
      - loop, run transistor_hold (three cycles) against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
-     - @divider_counts_tt@
-     - @divider_counts_ss@
-     - @divider_counts_ff@
+     - 0
+     - 0
+     - 0
      - divspeed, schematic
    * - Bias currents, largest error over 20 mismatch seeds
      - ≤ 10 %
-     - @bias_mismatch_current_tt@
-     - @bias_mismatch_current_ss@
-     - @bias_mismatch_current_ff@
+     - 7.81 % (+2.19)
+     - 7.96 % (+2.04)
+     - 7.58 % (+2.42)
      - biasmc, schematic
    * - vref, largest error over the same seeds
      - ≤ 10 %
-     - @bias_mismatch_vref_tt@
-     - @bias_mismatch_vref_ss@
-     - @bias_mismatch_vref_ff@
+     - 0.00 % (+10.00)
+     - 0.00 % (+10.00)
+     - 0.00 % (+10.00)
      - biasmc, schematic
    * - vlo and vhi, largest error over the same seeds
      - ≤ 10 mV
-     - @bias_mismatch_window_tt@
-     - @bias_mismatch_window_ss@
-     - @bias_mismatch_window_ff@
+     - 0.00 mV (+10.00)
+     - 0.00 mV (+10.00)
+     - 0.00 mV (+10.00)
      - biasmc, schematic
    * - Buffer outputs not parked at a rail with the ring gated, 20 seeds
      - 0
-     - @standby_parked_tt@
-     - @standby_parked_ss@
-     - @standby_parked_ff@
+     - 0
+     - 0
+     - 0
      - standby, schematic
    * - Logic bench failures, and unknown outputs after reset
      - 0, 0
-     - @logic_tt@
+     - 0, 0
      -
      -
      - logic, RTL against model.cycle, and the Icarus reset test
    * - Setup slack of the logic, worst of its slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - @flow_setup_slack_tt@
+     - 0.271 ns (+0.271)
      -
      -
      - flow, routed layout (doc/flow.rst)
    * - Hold slack of the logic, worst of its slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - @flow_hold_slack_tt@
+     - 0.017 ns (+0.017)
      -
      -
      - flow, routed layout
    * - Violations left by the detailed router
      - 0
-     - @flow_route_violations_tt@
+     - 0
      -
      -
      - flow, routed layout
@@ -282,22 +282,22 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.875 mW
      - quadnom, ``make quadnom``: the buffers' supply at 3.75 GHz with their loads
    * - divider chain (vq_divchain)
-     - @chain_power@
+     - 0.0085 mW
      - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
    * - ring, detector and pump
-     - @remainder@
+     - 1.389 mW
      - the rest of the loop bench's analog power
    * - analog blocks in all
-     - @analog@
+     - 2.426 mW
      - loop, run transistor_hold, power_analog_mw
    * - logic, synthesised
-     - @logic@
+     - 0.068 mW
      - loop, Yosys and OpenSTA on the typical Liberty, 0.1 toggles a net a reference cycle, no clock tree
    * - logic, routed
-     - @flow_power@
+     - 0.094 mW (slow), 0.148 mW (fast)
      - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
    * - whole IP
-     - @power@
+     - 2.494 mW
      - loop, power_mw (the power row)
 
 The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the

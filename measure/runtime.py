@@ -6,6 +6,7 @@ import re
 import sys
 
 RUN_LINE = re.compile(r"^(spice|logic): (\S+)(?: \(.*\))? done in ([0-9.]+) s$")
+FLOW_LINE = re.compile(r"^flow: done in [0-9.]+ min, CPU ([0-9.]+) min\b")
 
 
 def run_seconds(log_text):
@@ -16,6 +17,13 @@ def run_seconds(log_text):
         match = RUN_LINE.match(line.strip())
         if match:
             seconds += float(match.group(3))
+            count += 1
+            continue
+
+        # The flow bench reports the CPU of all its steps as one run
+        match = FLOW_LINE.match(line.strip())
+        if match:
+            seconds += 60.0 * float(match.group(1))
             count += 1
     return seconds, count
 
@@ -44,11 +52,18 @@ def main(argv=None):
 
     # Print one line a bench run and the total
     total = 0.0
+    unread = []
     for name, seconds, count in rows:
         print(f"{name}: {seconds / 60:.1f} min in {count} runs")
         total += seconds
+        if count == 0:
+            unread.append(name)
     print(f"total: {total / 60:.1f} min in {len(rows)} bench runs")
-    return 0
+
+    # Fail where a bench logged no run that could be read, since its time is unknown
+    for name in unread:
+        print(f"runtime: no run time could be read in {name}/command.log", file=sys.stderr)
+    return 1 if unread else 0
 
 
 if __name__ == "__main__":

@@ -34,3 +34,24 @@ def test_fails_without_logs(tmp_path):
         runtime.main([str(tmp_path)])
     with pytest.raises(SystemExit):
         runtime.main([str(tmp_path / "missing")])
+
+
+FLOW_LOG = """flow: step synth
+flow: done in 10.7 min, CPU 10.5 min (user and system of every step)
+setup_slack_ns = 0.271303
+"""
+
+
+def test_flow_counts_its_cpu_as_one_run():
+    seconds, count = runtime.run_seconds(FLOW_LOG)
+    assert seconds == pytest.approx(630.0)
+    assert count == 1
+
+
+def test_bench_without_a_readable_run_fails(tmp_path, capsys):
+    for bench, text in (("loop", LOG), ("flow", "flow: done in 10.7 min\n")):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    assert runtime.main([str(tmp_path)]) == 1
+    assert "spec/flow/tt" in capsys.readouterr().err

@@ -44,6 +44,9 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | model against transistors, phase-step response | 0.62 % | 2.03 % | 7.34 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold |
 | power at 3 GHz in lock | 2.49 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
+| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.271 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
+| hold slack of the routed logic, same | 0.017 ns |  |  | 0.019 ns (wire C doubled) | 0 at least | flow, routed layout |
+| violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
 | Kvco·Icp over the window, greatest over least, two bands | 1.05 | 1.18 | 1.17 | not rerun (no row) |  | pump, schematic |
 | pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic |
@@ -53,10 +56,13 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | 0 | divspeed, schematic |
 
-The ring, model, loop, logic, biasmc, standby, divspeed, spur (ss) and quad figures come from the final CI run of
+The ring, model, loop, logic, flow, biasmc, standby, divspeed, spur (ss) and quad figures come from the final CI run of
 `signoff run signoff/vane_quad.toml` (doc/timing.rst), whose benches are the same as `signoff sim` runs. The column
 of doubled wire loads comes from `make wire2x`, which reruns every bench behind a row with `--at cwire=0.3e-15`
 and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
+flow's doubled column comes from `make wire2x-flow`, which times the routed logic with every wire capacitance of its
+extraction doubled (doc/flow.rst). doc/datasheet.rst gives every row at every corner with its margin, the power by
+block and the crossings of the corners (doc/crossings.rst). The
 jitter is an estimate from the ring's impulse sensitivity and the device noise of .noise runs, since ngspice has no
 periodic noise analysis. What is not met or not built yet is listed in signoff/pending with its reason.
 
