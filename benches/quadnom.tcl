@@ -24,23 +24,12 @@ proc sources {band vctrl} {
 # Solve the parked circuit at 25 C once for each band. Its levels are the first
 # guess of every transient in that band, because from an all-zero guess the
 # transient's operating point fails at -40 C (ss and ff). The deck's .save keeps
-# only the clocks, so the solve saves every node itself.
+# only the clocks, so a control block of its own saves every node first.
 set levels [dict create]
 proc parked {band vctrl} {
     global levels
     if {![dict exists $levels $band]} {
-        set body "[sources $band $vctrl].temp 25\n.control\nsave all\nop\nprint all\nquit\n.endc\n"
-        set log [spice::run_deck quadnom.sp $body quadnom_levels_b$band]
-        set nodeset ""
-        foreach line [split $log "\n"] {
-            if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
-                append nodeset ".nodeset v($node)=$level\n"
-            }
-        }
-        if {![string match "*v(o1p)=*" $nodeset]} {
-            error "quadnom: no parked levels in the log of quadnom_levels_b$band"
-        }
-        dict set levels $band $nodeset
+        dict set levels $band [ring::levels quadnom.sp "[sources $band $vctrl].control\nsave all\n.endc\n" quadnom_b$band]
     }
     return [dict get $levels $band]
 }

@@ -510,7 +510,7 @@ namespace eval given {
 }
 proc fake {name body} {
     set log ""
-    if {[string match quadnom_levels_b* $name]} {
+    if {[string match quadnom_b*_levels $name]} {
         append given::parked "$name\n"
         if {$given::drop_parked} {
             return ""
@@ -608,7 +608,7 @@ def test_quadnom_solves_each_band_parked_once(tmp_path):
                  + 'proc exit {args} {puts "parked: [string trim $given::parked]"; real_exit {*}$args}\n')
     figures(done)
     runs = re.findall(r"^quadnom: run \d+, band (\d+),", done.stdout, re.M)
-    parked = re.findall(r"quadnom_levels_b(\d+)", done.stdout)
+    parked = re.findall(r"quadnom_b(\d+)_levels", done.stdout)
     assert len(runs) > len(set(runs))
     assert sorted(parked) == sorted(set(runs))
 
