@@ -2,6 +2,7 @@ rtl/vq_reg_pkg.sv
 rtl/vq_sync.sv
 rtl/vq_reset_sync.sv
 rtl/vq_fb_counter.sv
+rtl/vq_ref_watchdog.sv
 rtl/vq_meter.sv
 rtl/vq_sequencer.sv
 rtl/vq_regs.sv

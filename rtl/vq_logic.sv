@@ -85,25 +85,41 @@ module vq_logic
     .fcount_i  (fcount)
   );
 
+  // Watch for a stopped reference on fb
+  logic watch, stopped, stopped_sync;
+
+  vq_ref_watchdog u_watchdog (
+    .clk_i,
+    .rst_ni         (rst_n),
+    .fb_i,
+    .arm_i          (watch),
+    .stopped_o      (stopped),
+    .stopped_sync_o (stopped_sync)
+  );
+
   // Run the sequence
+  logic pump_en;
+
   vq_sequencer #(
     .CountWidth (CountWidth)
   ) u_sequencer (
     .clk_i,
-    .rst_ni     (rst_n),
-    .en_i       (en),
-    .stby_i     (stby),
-    .div_i      (div),
-    .window_i   (window),
-    .limit_i    (limit),
-    .fb_count_i (fb_count),
-    .state_o    (state),
-    .lol_o      (lol),
-    .fcount_o   (fcount),
+    .rst_ni        (rst_n),
+    .en_i          (en),
+    .stby_i        (stby),
+    .div_i         (div),
+    .window_i      (window),
+    .limit_i       (limit),
+    .fb_count_i    (fb_count),
+    .ref_stopped_i (stopped_sync),
+    .watch_o       (watch),
+    .state_o       (state),
+    .lol_o         (lol),
+    .fcount_o      (fcount),
     .band_o,
     .p_o,
     .trim_o,
-    .pump_en_o,
+    .pump_en_o     (pump_en),
     .ring_en_o,
     .bias_en_o,
     .div_rst_no,
@@ -111,5 +127,9 @@ module vq_logic
     .vc_mid_o,
     .vc_hi_o
   );
+
+  // Drop the pump from the fb domain as soon as ref stops. The flag clears only after
+  // the sequencer has taken pump_en low, so the gate never passes a glitch.
+  assign pump_en_o = pump_en & ~stopped;
 
 endmodule

@@ -9,6 +9,7 @@ module vq_meter #(
   input  logic             start_i,
   input  logic [8:0]       length_i,
   output logic             done_o,
+  output logic             moved_o,
   output logic [Width-1:0] count_o
 );
 
@@ -43,6 +44,7 @@ module vq_meter #(
   end
 
   assign done_o  = done_q;
+  assign moved_o = (fb_count_i != base_q);
   assign count_o = count_q;
 
 endmodule

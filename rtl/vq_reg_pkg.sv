@@ -108,7 +108,7 @@ package vq_reg_pkg;
                                 data[3:0] >= 4'd8;
       STATUS_OFFSET: write_legal = (data & STATUS_RESERVED_MASK) == '0;
       LDCFG_OFFSET: write_legal = (data & LDCFG_RESERVED_MASK) == '0 &&
-                                  data[5:2] >= 4'd1;
+                                  data[5:2] >= 4'd2;
       default: write_legal = 1'b0;
     endcase
   endfunction

@@ -22,6 +22,10 @@ module vq_sequencer
   // fb edges counted in the ref domain
   input  logic [CountWidth-1:0] fb_count_i,
 
+  // Reference watchdog
+  input  logic                  ref_stopped_i,
+  output logic                  watch_o,
+
   // Status
   output state_e                state_o,
   output logic                  lol_o,
@@ -56,7 +60,6 @@ module vq_sequencer
 
   typedef enum logic [1:0] {
     PhaseTrial,
-    PhaseEnd,
     PhaseLow,
     PhaseHigh
   } phase_e;
@@ -64,6 +67,7 @@ module vq_sequencer
   typedef logic [CountWidth-1:0] count_t;
 
   localparam count_t Target = count_t'(SearchCycles);
+  localparam count_t Reach  = count_t'(SlopeCycles);
 
   state_e                state_q, state_d;
   phase_e                phase_q, phase_d;
@@ -77,6 +81,9 @@ module vq_sequencer
   logic [TimerWidth-1:0] timer_q, timer_d;
   logic                  measuring_q, measuring_d;
   logic                  good_q, good_d;
+  logic                  pumping_q, pumping_d;
+  logic                  watch_q, watch_d;
+  logic                  taken_q, taken_d;
   logic [3:0]            windows_q, windows_d;
   logic [8:0]            window_q, window_d;
   logic [7:0]            fcount_q, fcount_d;
@@ -85,6 +92,7 @@ module vq_sequencer
   // Count windows
   logic   start;
   logic   done;
+  logic   moved;
   count_t count;
 
   vq_meter #(
@@ -96,6 +104,7 @@ module vq_sequencer
     .start_i  (start),
     .length_i (window_d),
     .done_o   (done),
+    .moved_o  (moved),
     .count_o  (count)
   );
 
@@ -116,9 +125,18 @@ module vq_sequencer
   logic [4:0]          kept;
   count_t              slope;
   logic [CountWidth:0] wide_count, wide_window;
+  logic                within_one;
+  logic                ref_lost;
 
   assign wide_count  = {1'b0, count};
   assign wide_window = (CountWidth + 1)'(window_q);
+
+  // A lock window reads one high or low at lock, since fb edges sit on the ref edges
+  // and the synchroniser can take either count at each end of the window
+  assign within_one  = wide_count <= wide_window + 1'b1 && wide_count + 1'b1 >= wide_window;
+
+  // Take a stopped reference once, when ref runs again
+  assign ref_lost    = ref_stopped_i && watch_q && !taken_q;
 
   always_comb begin
     state_d     = state_q;
@@ -132,6 +150,7 @@ module vq_sequencer
     ratio_d     = ratio_q;
     measuring_d = measuring_q;
     good_d      = good_q;
+    pumping_d   = pumping_q;
     windows_d   = windows_q;
     window_d    = window_q;
     fcount_d    = fcount_q;
@@ -188,28 +207,15 @@ module vq_sequencer
                 bit_d   = bit_q >> 1;
                 band_d  = kept | (bit_q >> 1);
                 timer_d = TimerWidth'(SettleCycles);
-              end else if (kept == 5'd31 && count == Target) begin
-                band_d  = kept;
-                phase_d = PhaseLow;
-                timer_d = TimerWidth'(PresetCycles);
-              end else if (kept == 5'd31 || kept == 5'd0) begin
-                // An end band is judged at the window end that faces the target
-                band_d  = (kept == 5'd0) ? 5'd1 : 5'd31;
-                phase_d = PhaseEnd;
-                timer_d = TimerWidth'(PresetCycles);
               end else begin
-                band_d  = (Target - below_d <= above_d - Target) ? kept : kept + 5'd1;
+                // Band 0 does not run, so the bottom end is band 1; band 31 has no upper neighbour
+                if (kept == 5'd31 || kept == 5'd0) begin
+                  band_d = (kept == 5'd0) ? 5'd1 : 5'd31;
+                end else begin
+                  band_d = (Target - below_d <= above_d - Target) ? kept : kept + 5'd1;
+                end
                 phase_d = PhaseLow;
                 timer_d = TimerWidth'(PresetCycles);
-              end
-            end
-
-            PhaseEnd: begin
-              if (band_q[4] ? count >= Target : count <= Target) begin
-                phase_d = PhaseLow;
-                timer_d = TimerWidth'(PresetCycles);
-              end else begin
-                state_d = StateCalFail;
               end
             end
 
@@ -219,8 +225,13 @@ module vq_sequencer
               timer_d     = TimerWidth'(PresetCycles);
             end
 
+            // Keep the band only when the target lies between its counts at vlo and vhi, as
+            // model/search.py's pick() does. This is what holds an end band to its reach,
+            // judged at the window end that faces the target, and with overlapping bands it
+            // never turns away the nearest band at vref.
             PhaseHigh: begin
-              if (count < low_count_q || {slope, 2'b00} < (CountWidth + 2)'(SlopeTarget)) begin
+              if (count < low_count_q || {slope, 2'b00} < (CountWidth + 2)'(SlopeTarget) ||
+                  low_count_q > Reach || count < Reach) begin
                 state_d = StateCalFail;
               end else begin
                 trim_d  = trim_code(slope);
@@ -247,11 +258,21 @@ module vq_sequencer
           restart = 1'b1;
         end else if (stby_i) begin
           state_d = StateStandby;
+        end else if (!pumping_q) begin
+          // Enable the pump, and open the first lock window, once the first divided edge
+          // has passed the synchroniser; a window with no edge starts a new search
+          if (moved) begin
+            pumping_d = 1'b1;
+            start     = 1'b1;
+            window_d  = 9'(32) << window_i;
+          end else if (done) begin
+            restart = 1'b1;
+          end
         end else if (measuring_q && done) begin
           start     = 1'b1;
           window_d  = 9'(32) << window_i;
           windows_d = windows_q + 1'b1;
-          good_d    = (count == count_t'(window_q));
+          good_d    = within_one;
           if (good_q && good_d) begin
             state_d = StateLocked;
           end else if (windows_d >= limit_i) begin
@@ -268,7 +289,7 @@ module vq_sequencer
         end else if (measuring_q && done) begin
           start    = 1'b1;
           window_d = 9'(32) << window_i;
-          if (wide_count > wide_window + 1'b1 || wide_count + (CountWidth + 1)'(2) <= wide_window) begin
+          if (!within_one) begin
             lol_d   = 1'b1;
             restart = 1'b1;
           end
@@ -303,12 +324,19 @@ module vq_sequencer
       default: state_d = StateReset;
     endcase
 
-    // Open the first lock window on entering ACQUIRE
+    // Release the divider on entering ACQUIRE and watch its count from there
     if (state_d == StateAcquire && state_q != StateAcquire) begin
       start     = 1'b1;
       window_d  = 9'(32) << window_i;
       windows_d = '0;
       good_d    = 1'b0;
+      pumping_d = 1'b0;
+    end
+
+    // Search again after the reference stopped, with the pump already dropped by the watchdog
+    if (ref_lost) begin
+      lol_d   = 1'b1;
+      restart = 1'b1;
     end
 
     // Start a new search at the new ratio, from the middle band
@@ -349,6 +377,7 @@ module vq_sequencer
       timer_q     <= '0;
       measuring_q <= 1'b0;
       good_q      <= 1'b0;
+      pumping_q   <= 1'b0;
       windows_q   <= '0;
       window_q    <= 9'(SearchCycles);
       fcount_q    <= FCOUNT_COUNT_RESVAL;
@@ -366,6 +395,7 @@ module vq_sequencer
       timer_q     <= timer_d;
       measuring_q <= measuring_d;
       good_q      <= good_d;
+      pumping_q   <= pumping_d;
       windows_q   <= windows_d;
       window_q    <= window_d;
       fcount_q    <= fcount_d;
@@ -390,7 +420,6 @@ module vq_sequencer
         div_rst_n_d = 1'b1;
         unique case (phase_d)
           PhaseTrial: vc_mid_d = 1'b1;
-          PhaseEnd:   {vc_hi_d, vc_lo_d} = band_d[4] ? 2'b10 : 2'b01;
           PhaseLow:   vc_lo_d = 1'b1;
           PhaseHigh:  vc_hi_d = 1'b1;
           default:    vc_mid_d = 1'b1;
@@ -400,7 +429,12 @@ module vq_sequencer
         ring_en_d = 1'b1;
         vc_mid_d  = 1'b1;
       end
-      StateAcquire, StateLocked: begin
+      StateAcquire: begin
+        ring_en_d   = 1'b1;
+        pump_en_d   = pumping_d;
+        div_rst_n_d = 1'b1;
+      end
+      StateLocked: begin
         ring_en_d   = 1'b1;
         pump_en_d   = 1'b1;
         div_rst_n_d = 1'b1;
@@ -429,6 +463,22 @@ module vq_sequencer
     end
   end
 
+  // Arm the watchdog while the divider runs. After a loss it is disarmed one edge after
+  // the pump pin fell, so the watchdog's flag never clears under a high pump_en, and
+  // re-armed once the flag has left the synchroniser.
+  assign taken_d = ref_stopped_i && watch_q;
+  assign watch_d = div_rst_n_d && !taken_q && !(ref_stopped_i && !watch_q);
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      watch_q <= 1'b0;
+      taken_q <= 1'b0;
+    end else begin
+      watch_q <= watch_d;
+      taken_q <= taken_d;
+    end
+  end
+
   assign state_o    = state_q;
   assign lol_o      = lol_q;
   assign fcount_o   = fcount_q;
@@ -436,6 +486,7 @@ module vq_sequencer
   assign p_o        = 3'(ratio_q - 4'd8);
   assign trim_o     = trim_q;
   assign pump_en_o  = pump_en_q;
+  assign watch_o    = watch_q;
   assign ring_en_o  = ring_en_q;
   assign bias_en_o  = 1'b1;
   assign div_rst_no = div_rst_n_q;

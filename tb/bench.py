@@ -2,11 +2,12 @@
 
 import functools
 import os
+import re
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-from harness import OFFSETS, REFERENCE_PS, Apb, Checks, Loop, edges, field, record
+from harness import OFFSETS, REFERENCE_PS, ROOT, Apb, Checks, Loop, edges, field, record, unpack
 from model.bands import BandTable
 from model import trim as trim_rule
 from model.cycle import LoopParameters
@@ -28,6 +29,16 @@ STANDBY_S = 100e-6
 HOLD_CYCLES = 20
 
 TOP_BAND = 31
+
+# fb edges with no ref edge after which the watchdog drops the pump, from the RTL
+QUIET_EDGES = int(re.search(r"QuietEdges\s*=\s*(\d+)", (ROOT / "rtl" / "vq_ref_watchdog.sv").read_text())[1])
+
+# The last ref edge reaches the watchdog's compare on the third fb edge after it, or the
+# fourth when the first fb edge meets the Gray count's change
+WATCHDOG_LATENCY = 4
+
+# Time with ref stopped
+STOPPED_S = 2e-6
 
 
 def case(function):
@@ -62,13 +73,12 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     if not checks.check(f"{label}: locks at N = {ratio}", waited is not None,
                         f"in {waited} cycles" if waited is not None else f"still {loop.state} after {limit} cycles"):
         return False
+    at_lock = loop.plant.frequency_hz
     pins = loop.pins()
     band = pins["band"]
     target = ratio * FREF_HZ
     bands = loop.bands
     checks.check(f"{label}: p pins give N", pins["ratio"] == ratio, f"p = {pins['ratio'] - 8}")
-    frequency = loop.plant.frequency_hz
-    checks.check(f"{label}: ring at N times ref", abs(frequency / target - 1) < 1e-3, f"{frequency / 1e9:.4f} GHz")
 
     # Band: reaches the target across the window, and nearest it at vref within one count
     low = scale * bands.frequency_hz(band, bands.vlo)
@@ -101,10 +111,13 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     checks.check(f"{label}: STATUS shows LOCKED", field("STATUS", "LOCKED", value) == 1
                  and field("STATUS", "CAL_FAIL", value) == 0, f"reads {value:#04x}")
 
-    # Phase error from the plant
+    # Phase error and frequency from the plant. LOCKED can come while the loop still
+    # settles, since two windows within one count cannot see a small frequency error.
     settled = await loop.settled(PHASE_LIMIT_S, HOLD_CYCLES, 1000)
     checks.check(f"{label}: phase error within 20 ps", settled is not None,
-                 f"last {loop.plant.phase_error_s}")
+                 f"last {loop.plant.phase_error_s}, {settled} cycles after LOCKED")
+    checks.check(f"{label}: ring at N times ref once settled", abs(loop.plant.frequency_hz / target - 1) < 1e-3,
+                 f"{loop.plant.frequency_hz / 1e9:.4f} GHz, {at_lock / 1e9:.4f} GHz at LOCKED")
     return True
 
 
@@ -130,6 +143,8 @@ async def cold_start(dut, checks, ratio):
     if await locked(loop, apb, checks, ratio, "cold start"):
         value, _ = await apb.read("FCOUNT")
         checks.check("FCOUNT reads the lock window count within one", abs(value - 64) <= 1, f"reads {value}")
+        value, _ = await apb.read("STATUS")
+        checks.check("no loss of lock on the way", field("STATUS", "LOL", value) == 0, f"STATUS {value:#04x}")
 
 
 @case
@@ -153,6 +168,135 @@ async def long_lock_window(dut, checks):
     checks.check("LDCFG takes a 256-cycle window", await apb.write("LDCFG", 0x3F) == 0)
     await enable(loop, apb, 12)
     await locked(loop, apb, checks, 12, "256-cycle windows")
+
+
+# Sequencer start: the divider released first, the pump on the second ref edge after
+# the one that samples the first divided edge
+def pump_start(loop, checks, label, after):
+    """Check the pins from the ACQUIRE entry found at or after cycle after. Returns the pump's cycle."""
+    history = [entry for entry in loop.history if entry[0] >= after - 1]
+    entry = next((index for index, (_, state, *_) in enumerate(history) if state == "ACQUIRE"), None)
+    if not checks.check(f"{label}: ACQUIRE in the history", entry is not None and entry > 0):
+        return None
+    release = history[entry][0]
+    before, at = history[entry - 1], history[entry]
+    checks.check(f"{label}: divider released on entering ACQUIRE, pump off",
+                 before[2] == 0 and at[2] == 1 and at[3] == 0, f"edge {release}: before {before}, at {at}")
+    tail = history[entry:]
+    first = next((cycle for cycle, _, _, _, count in tail if count > 0), None)
+    pump = next((cycle for cycle, _, _, enabled, _ in tail if enabled), None)
+    if not checks.check(f"{label}: a divided edge and the pump follow", first is not None and pump is not None,
+                        f"first edge in period {first}, pump on at {pump}"):
+        return None
+    sampled = first + 1
+    checks.check(f"{label}: pump on two ref edges after e", pump == sampled + 2,
+                 f"release on edge 0, e = {sampled - release}, pump on edge {pump - release}")
+    checks.check(f"{label}: divider held released", all(entry[2] for entry in tail if entry[0] <= pump))
+    return pump
+
+
+@case
+async def sequencer_start(dut, checks):
+    loop, apb = await setup(dut)
+    await enable(loop, apb, 12)
+    if not await locked(loop, apb, checks, 12, "cold start"):
+        return
+    # Visits are numbered one past the edge that showed them
+    locked_at = [cycle for cycle, state in loop.visits if state == "LOCKED"][-1] - 1
+    acquired = [cycle for cycle, state in loop.visits if state == "ACQUIRE" and cycle <= locked_at][-1] - 1
+    pump = pump_start(loop, checks, "after CLOSE", acquired)
+    if pump is not None:
+        window = 64
+        checks.check("lock windows open with the pump", locked_at >= pump + 2 * window,
+                     f"pump on at {pump}, LOCKED at {locked_at}")
+
+    # The wake path follows the same rule
+    if not await standby(loop, apb, checks, "standby"):
+        return
+    await loop.cycles(100)
+    mark = loop.cycle
+    await apb.write("CTRL", 0x01)
+    waited = await loop.until("LOCKED", STATE_LIMIT)
+    checks.check("locks again after wake", waited is not None, f"states {loop.visited(mark)}")
+    pump_start(loop, checks, "after WAKE", mark)
+
+
+# Lock window limit
+@case
+async def limit_one(dut, checks):
+    loop, apb = await setup(dut)
+    checks.check("LIMIT 3 is taken", await apb.write("LDCFG", 0x0D) == 0)
+    checks.check("LIMIT 1 answers pslverr", await apb.write("LDCFG", 0x05) == 1)
+    value, _ = await apb.read("LDCFG")
+    checks.check("LDCFG keeps LIMIT 3", value == 0x0D, f"reads {value:#04x}")
+    checks.check("LIMIT 0 answers pslverr", await apb.write("LDCFG", 0x01) == 1)
+    value, _ = await apb.read("LDCFG")
+    checks.check("LDCFG still keeps LIMIT 3", value == 0x0D, f"reads {value:#04x}")
+    await enable(loop, apb, 12)
+    await locked(loop, apb, checks, 12, "LIMIT 3 after the refused writes")
+
+
+@case
+async def limit_two(dut, checks):
+    loop, apb = await setup(dut)
+    checks.check("LIMIT 2 is taken", await apb.write("LDCFG", 0x09) == 0)
+    value, _ = await apb.read("LDCFG")
+    checks.check("LDCFG reads LIMIT 2", value == 0x09, f"reads {value:#04x}")
+    await enable(loop, apb, 12)
+    if await locked(loop, apb, checks, 12, "LIMIT 2"):
+        searches = sum(1 for _, state in loop.visits if state == "SEARCH")
+        checks.check("locks in the first ACQUIRE", searches == 1, f"states {loop.visited(0)}")
+
+
+# Reference loss
+async def watch_pump(dut, seen):
+    """Count fb edges, and note the count at which the pump pin first reads low and any rise after it."""
+    while True:
+        await RisingEdge(dut.fb_i)
+        await ReadOnly()
+        seen["edges"] += 1
+        enabled = unpack(int(dut.observed_o.value))["pump_en"]
+        if not enabled and seen["dropped"] is None:
+            seen["dropped"] = seen["edges"]
+        if enabled and seen["dropped"] is not None:
+            seen["rose"] = seen["edges"]
+
+
+@case
+async def reference_stop(dut, checks):
+    loop, apb = await setup(dut)
+    await enable(loop, apb, 12)
+    if not await locked(loop, apb, checks, 12, "first lock"):
+        return
+    checks.check("pump on in LOCKED", loop.pins()["pump_en"] == 1)
+
+    # Stop ref after an edge, with fb running on
+    await RisingEdge(dut.clk_i)
+    seen = {"edges": 0, "dropped": None, "rose": None}
+    watcher = cocotb.start_soon(watch_pump(dut, seen))
+    await loop.stop_reference()
+    await Timer(round(STOPPED_S * 1e12), unit="ps")
+    dut._log.info("logic: pump off on fb edge %s after the last ref edge, %d fb edges with ref stopped",
+                  seen["dropped"], seen["edges"])
+    checks.check("fb runs on", seen["edges"] > STOPPED_S * FREF_HZ / 2, f"{seen['edges']} fb edges")
+    limit = QUIET_EDGES + WATCHDOG_LATENCY
+    checks.check(f"pump dropped within {limit} fb edges", seen["dropped"] is not None and seen["dropped"] <= limit,
+                 f"on fb edge {seen['dropped']}")
+    checks.check("pump held off", seen["rose"] is None, f"rose on fb edge {seen['rose']}")
+
+    # Start ref again: a new search and lock
+    await loop.restart_reference()
+    mark = loop.cycle
+    waited = await loop.until("SEARCH", 8)
+    checks.check("searches again when ref returns", waited is not None, f"states {loop.visited(mark)}")
+    value, _ = await apb.read("STATUS")
+    checks.check("loss of lock flag set", field("STATUS", "LOL", value) == 1
+                 and field("STATUS", "LOCKED", value) == 0, f"STATUS {value:#04x}")
+    checks.check("pump held off until the search", seen["rose"] is None, f"rose on fb edge {seen['rose']}")
+    watcher.cancel()
+    await locked(loop, apb, checks, 12, "after ref returns")
+    value, _ = await apb.read("STATUS")
+    checks.check("loss of lock flag stays set", field("STATUS", "LOL", value) == 1, f"STATUS {value:#04x}")
 
 
 # Loss of lock
@@ -381,6 +525,28 @@ async def beyond_top_band(dut, checks):
 
 
 @case
+async def top_band_just_short(dut, checks):
+    loop, apb = await setup(dut)
+    scale = top_scale(1.0) / 1.01
+    loop.plant.disturb(frequency_scale=scale)
+    await enable(loop, apb, 15)
+    await calibration_fails(loop, apb, checks, "target 1 % over the top band")
+    checks.check("never closes the loop", not {"ACQUIRE", "LOCKED"} & set(loop.visited(0)),
+                 f"states {loop.visited(0)}")
+
+
+@case
+async def top_band_edge(dut, checks):
+    loop, apb = await setup(dut)
+    scale = top_scale(1.0) * 1.01
+    loop.plant.disturb(frequency_scale=scale)
+    await enable(loop, apb, 15)
+    if await locked(loop, apb, checks, 15, "target 1 % under the top band's reach", scale=scale):
+        checks.check("locks in the top band", loop.pins()["band"] == TOP_BAND, f"band {loop.pins()['band']}")
+    checks.check("no CAL_FAIL on the way", "CAL_FAIL" not in loop.visited(0), f"states {loop.visited(0)}")
+
+
+@case
 async def no_band_reaches(dut, checks):
     loop, apb = await setup(dut)
     loop.plant.disturb(frequency_scale=0.25)
@@ -428,6 +594,7 @@ async def apb_errors(dut, checks):
         ("CTRL with a reserved bit", True, OFFSETS["CTRL"], 0x05),
         ("CTRL with the top bit", True, OFFSETS["CTRL"], 0x81),
         ("LDCFG with LIMIT 0", True, OFFSETS["LDCFG"], 0x01),
+        ("LDCFG with LIMIT 1", True, OFFSETS["LDCFG"], 0x05),
         ("LDCFG with a reserved bit", True, OFFSETS["LDCFG"], 0x7D),
         ("STATUS with a reserved bit", True, OFFSETS["STATUS"], 0x0A),
         ("write to BAND", True, OFFSETS["BAND"], 0x10),

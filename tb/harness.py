@@ -7,7 +7,7 @@ import tomllib
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, Event, First, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.cycle import Plant
@@ -15,6 +15,7 @@ from model.cycle import Plant
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 REFERENCE_PS = 4000
 FB_HIGH_PS = 500
+HISTORY_CYCLES = 4096
 
 
 def register_map():
@@ -91,6 +92,8 @@ class Loop:
     Each ref edge reads the state and pins once, hands the pins to the plant,
     and schedules the fb edges that the plant returns for the period.
     Waits are watchers called once a cycle, so a wait costs no trigger of its own.
+    While ref is stopped the plant cannot run a period, so fb runs free at the
+    ring's last frequency from the plant's last edge.
     """
 
     def __init__(self, dut, bands, parameters):
@@ -102,8 +105,13 @@ class Loop:
         self.observed = {}
         self.visits = [(0, "RESET")]
         self.slope_counts = None
+        self.history = collections.deque(maxlen=HISTORY_CYCLES)
+        self.clock = None
+        self.free_edges = 0
         self._watchers = []
         self._edges = collections.deque()
+        self._last_edge = None
+        self._free_running = False
         self._more = Event()
 
     async def start(self):
@@ -115,7 +123,8 @@ class Loop:
         dut.paddr_i.value = 0
         dut.pwdata_i.value = 0
         dut.rst_ni.value = 0
-        cocotb.start_soon(Clock(dut.clk_i, REFERENCE_PS, unit="ps").start())
+        self.clock = Clock(dut.clk_i, REFERENCE_PS, unit="ps")
+        self.clock.start()
         cocotb.start_soon(self._reference())
         cocotb.start_soon(self._feedback())
         await self.cycles(4)
@@ -143,12 +152,15 @@ class Loop:
                     counts = int(self.dut.slope_counts_o.value)
                     self.slope_counts = (counts >> 10, counts & 0x3FF)
                 self.visits.append((self.cycle + 1, self.state))
-            times = self.plant.edge(self.pins())
+            pins = self.pins()
+            times = self.plant.edge(pins)
             for time in times:
                 offset = min(max(1, round(time * 1e12)), REFERENCE_PS - 1)
                 self._edges.append(now + offset)
+                self._last_edge = now + offset
             if times:
                 self._more.set()
+            self.history.append((self.cycle, self.state, pins["div_rst_n"], pins["pump_en"], len(times)))
             self.cycle += 1
             self._watchers = [watcher for watcher in self._watchers if not watcher()]
 
@@ -169,6 +181,36 @@ class Loop:
                 high = min(high, max(1, (self._edges[0] - rise) // 2))
             await Timer(high, unit="ps")
             fb.value = 0
+
+    async def stop_reference(self):
+        """Stop ref low at its next falling edge, and run fb free at the ring's frequency."""
+        await FallingEdge(self.dut.clk_i)
+        self.clock.stop()
+        frequency = self.plant.frequency_hz
+        if frequency <= 0 or self._last_edge is None:
+            raise RuntimeError("ref stopped with the ring or the divider idle, so fb cannot run free")
+        self.free_edges = 0
+        self._free_running = True
+        cocotb.start_soon(self._free_run(round(self.pins()["ratio"] / frequency * 1e12)))
+
+    async def _free_run(self, period_ps):
+        edge = self._last_edge
+        while edge + period_ps <= get_sim_time("ps"):
+            edge += period_ps
+        while self._free_running:
+            edge += period_ps
+            self._edges.append(edge)
+            self.free_edges += 1
+            self._more.set()
+            await Timer(edge - get_sim_time("ps"), unit="ps")
+
+    async def restart_reference(self):
+        """Stop fb's free run, let its last edge pass, and start ref again with a rising edge."""
+        self._free_running = False
+        while self._edges:
+            await Timer(REFERENCE_PS // 4, unit="ps")
+        await Timer(REFERENCE_PS // 4, unit="ps")
+        self.clock.start()
 
     def visited(self, mark):
         """States held from cycle mark on, in order."""

@@ -48,13 +48,18 @@ module reset_tb;
     .vc_hi_o    (vc_hi)
   );
 
-  always #(RefHalf) clk = ~clk;
+  // Let ref stop and start again
+  bit ref_run = 1'b1;
+
+  always #(RefHalf) if (ref_run) clk = ~clk;
 
   // Run fb free at a rate unrelated to ref, so the fb domain is busy across every reset
   always #(FbHalf) fb = ~fb;
 
-  // Check the outputs; a port counts once, however often it is unknown
-  localparam int Ports = 14;
+  // Check the outputs and the watchdog flags behind pump_en_o; a port counts once,
+  // however often it is unknown. The flags are checked on their own because the gate
+  // can hide an unknown flag while the sequencer holds pump_en low.
+  localparam int Ports = 17;
   bit    seen [Ports];
   int    unknown = 0;
   int    checks = 0;
@@ -84,6 +89,9 @@ module reset_tb;
     judge(11, "vc_mid_o", $isunknown(vc_mid));
     judge(12, "vc_hi_o", $isunknown(vc_hi));
     judge(13, "one-hot preset", (vc_lo + vc_mid + vc_hi) > 1);
+    judge(14, "watchdog flag on fb", $isunknown(dut.u_watchdog.stopped_o));
+    judge(15, "watchdog flag on ref", $isunknown(dut.u_watchdog.stopped_sync_o));
+    judge(16, "watchdog arm", $isunknown(dut.u_sequencer.watch_o));
   endtask
 
   // Sample after every edge of either clock, once the reset has been applied
@@ -99,6 +107,14 @@ module reset_tb;
     if (armed) begin
       #0.01 check_outputs();
     end
+  end
+
+  // Count the watchdog's trips
+  int trips = 0;
+
+  always @(posedge dut.u_watchdog.stopped_o) begin
+    trips++;
+    $display("reset: watchdog tripped at %0.3f ns (%s)", $realtime, phase);
   end
 
   // Make an APB3 transfer with no wait state
@@ -148,12 +164,37 @@ module reset_tb;
     cycles(400);
     read_all();
 
+    // Stop ref in the search with fb running, so the watchdog trips, then start it again
+    phase = "ref stopped";
+    @(negedge clk);
+    ref_run = 1'b0;
+    #100;
+    phase = "ref restarted";
+    ref_run = 1'b1;
+    cycles(20);
+    read_all();
+
     // Reset again in the middle of the search, off the clock edge
     phase = "reset mid-run";
     #0.7 rst_n = 1'b0;
     cycles(5);
     read_all();
     phase = "second release";
+    #1.1 rst_n = 1'b1;
+    cycles(8);
+    read_all();
+
+    // Search again, stop ref until the watchdog trips, and reset while ref is stopped
+    phase = "search before the ref stop";
+    apb(1'b1, CTRL_OFFSET, 8'h01);
+    cycles(300);
+    phase = "reset with ref stopped";
+    @(negedge clk);
+    ref_run = 1'b0;
+    #60 rst_n = 1'b0;
+    #40 ref_run = 1'b1;
+    cycles(5);
+    phase = "third release";
     #1.1 rst_n = 1'b1;
     cycles(8);
     read_all();
@@ -169,7 +210,7 @@ module reset_tb;
     cycles(100);
     read_all();
 
-    $display("reset: %0d checks, %0d outputs unknown", checks, unknown);
+    $display("reset: %0d checks, %0d outputs unknown, %0d watchdog trips", checks, unknown, trips);
     $display("reset: unknown outputs %0d", unknown);
     $finish;
   end
