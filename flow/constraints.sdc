@@ -30,10 +30,18 @@ set_output_delay -clock ref -min 0 $apb_outputs
 set_output_delay -clock ref -max 1000 $analog_outputs
 set_output_delay -clock ref -min 0 $analog_outputs
 
-# The fb Gray count reaches ref through two flops, so bound only its skew, to one fb period
+# The fb Gray count and the watchdog's flag reach ref through two flops, so bound only their
+# skew, to one fb period. The same bound holds the flag's gate on pump_en_o, which the pump
+# takes at any phase.
 set_max_delay 1600 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
 # The first synchroniser stage samples fb data at any phase, so it has no hold check
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
+
+# The watchdog's Gray count of ref reaches fb through two flops, and its arm clears the fb side
+# at once and is released by two fb flops, so bound only their skew, to one fb period
+set_max_delay 1600 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks fb]
+# The fb flops take the count and the arm at any phase, so they have no hold or removal check
+set_false_path -hold -from [get_clocks ref] -to [get_clocks fb]
 
 # rst_ni asserts at any time and its release is re-timed in each domain, so bound only its wires
 set_max_delay 1600 -ignore_clock_latency -from [get_ports rst_ni]

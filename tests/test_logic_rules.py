@@ -38,3 +38,33 @@ def test_threshold_form_at_known_spreads():
     assert threshold_code(63, 51) == 1
     assert threshold_code(82, 51) == 0
     assert threshold_code(13, 51) == 7
+
+
+WATCHDOG = RTL.parent / "vq_ref_watchdog.sv"
+REGISTERS = RTL.parent / "vq_regs.toml"
+
+
+def quiet_edges():
+    match = re.search(r"parameter int unsigned QuietEdges\s*=\s*(\d+)", WATCHDOG.read_text())
+    assert match, f"no QuietEdges in {WATCHDOG}"
+    return int(match[1])
+
+
+@pytest.mark.parametrize("table", sorted((RTL.parent.parent / "tests" / "cases").glob("bands_*.json")))
+def test_watchdog_count_above_the_fastest_fb(table):
+    """With ref running, fb edges between moves of the sampled ref count number at most
+    ceil(fb/ref) plus one for a metastable sample; the fastest fb is the top band at vhi over 8."""
+    from model.bands import BandTable
+    bands = BandTable.read(str(table))
+    top = max(bands.codes)
+    ratio = bands.frequency_hz(top, bands.vhi) / (8 * 250e6)
+    assert 2 < ratio < 8
+    assert -(-ratio // 1) + 1 < quiet_edges()
+
+
+def test_limit_below_two_is_illegal():
+    import tomllib
+    block = tomllib.loads(REGISTERS.read_text())
+    limit = [field for register in block["register"] if register["name"] == "LDCFG"
+             for field in register["field"] if field["name"] == "LIMIT"]
+    assert len(limit) == 1 and limit[0]["min"] == 2
