@@ -390,8 +390,9 @@ missed, and why a seed can lose ck90 at ff (doc/quad.rst).
 Logic pins and registers
 ------------------------
 
-The logic (vq_logic, doc/logic.rst) drives every control pin of vq_pll above from flops on ref, so in the system
-on chip you connect only the pins below, the reference and the four clocks. The logic is routed as its own block
+The logic (vq_logic, doc/logic.rst) drives every control pin of vq_pll above from flops on ref, with pump_en also
+gated by a watchdog on fb that drops the pump when the reference stops. In the system on chip you connect only the
+pins below, the reference and the four clocks. The logic is routed as its own block
 (doc/flow.rst, doc/plots/layout.png).
 
 .. list-table::

@@ -253,8 +253,8 @@ Fourth round
 ------------
 
 The fourth round read the landed design beside a clean-clone CI run: the netlists, the loop, quad and spur
-benches, the model and the logic. Every finding below is open. Each stands in signoff/pending under the key named
-in its last column until its run exists.
+benches, the model and the logic. A finding whose test or run is still to come stands in signoff/pending under the
+key named in its last column.
 
 .. list-table::
    :header-rows: 1
@@ -284,22 +284,29 @@ in its last column until its run exists.
      - No run shows the sequencer's own start. ACQUIRE raises pump_en and div_rst_n on one ref edge, so the
        detector drives full UP for about 4.5 ns before the first divided edge.
      - weakens the lock rows and start-up margin
-     - Not built yet. The pump is to be enabled one ref edge after the first divided edge, in rtl/, the model
-       and the benches, and run settle is to start from the preset at vref.
-     - To come: run settle from the sequencer's preset, and the model's cold start on the same sequence
-       (pending r4_3_sequencer_start).
+     - In rtl/, the edge that enters ACQUIRE (from CLOSE or WAKE) releases the divider with the pump off, and the
+       pump is enabled on the second ref edge after e, the edge that samples the first divided edge (e = 2, pump
+       on edge 4). The lock windows open with the pump. Not built yet in the model and the loop bench, where run
+       settle is to start from the preset at vref.
+     - Logic-bench case sequencer_start (e = 2 and the pump on edge 4 after CLOSE and after WAKE), in the logic
+       run of doc/logic.rst. To come: run settle from the sequencer's preset, and the model's cold start on the
+       same sequence (pending r4_3_sequencer_start).
    * - R4-4
      - A legal LDCFG.LIMIT of 1 never locks, because ACQUIRE needs two good windows but restarts after the first.
      - functional
-     - Not built yet.
-     - To come: logic-bench cases with LIMIT at 1 and 2 (pending r4_4_limit_one).
+     - LDCFG.LIMIT must be 2 or more, since lock takes two windows. A write of 0 or 1 answers pslverr and LDCFG
+       keeps the value it held.
+     - Logic-bench cases limit_one (refused, LDCFG keeps LIMIT 3, then locks) and limit_two (locks in its first
+       ACQUIRE), in ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c`` with no failure.
    * - R4-5
      - With the reference lost while locked, every flop stops on ref, STATUS.LOCKED stays set, LOL never sets and
        the detector left in DN pulls vctrl to ground.
      - functional, loss of lock
-     - Not built yet. A watchdog clocked by fb is to set LOL and drop the pump, and a new search is to start on
-       the reference's return.
-     - To come: a logic-bench case with ref stopped while locked and restarted (pending r4_5_ref_loss).
+     - vq_ref_watchdog, clocked by fb, counts the fb edges on which a 3-bit Gray count of ref has not moved and,
+       after 8, takes pump_en_o low at the pin. When ref returns, the sequencer sets LOL and searches again. The
+       crossings are bounded in flow/constraints.sdc.
+     - Logic-bench case reference_stop (pump_en_o low on fb edge 11, LOL set, lock again) and the reset test (two
+       trips, no unknown output), in the same logic run. The flow bench with the watchdog (doc/flow.rst).
    * - R4-6
      - Quadrature misses by a factor of six and a seed loses ck90 at ff (R3-9, R3-10).
      - blocks phase_spacing and duty_cycle
@@ -316,10 +323,12 @@ in its last column until its run exists.
        corner. The model bench is not split yet.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
-Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
-the search does not check that the target lies between the counts at vc_lo and vc_hi, the ring bench's window is
-10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, and the settle deck
-loads iref_cml with 8 fins where the others use 16. signoff/pending lists them as r4_lesser. Two more points of
+Lesser points of the same round: the ring bench's window is 10 mV wider than the bias window at ff, the pump bench's
+Kvco·Icp comes from stored ring curves, and the settle deck loads iref_cml with 8 fins where the others use 16. These
+are open, and signoff/pending lists them as r4_lesser. Two logic points are closed. ACQUIRE now takes a window within
+one count of its length, as LOCKED does, and the search keeps a band only when the target lies between its counts at
+vc_lo and vc_hi, the rule of ``model/search.py``. The logic run covers both, the second with the cases
+top_band_reach, top_band_edge, top_band_just_short and beyond_top_band. Two more points of
 the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
 and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
 flow is missing.

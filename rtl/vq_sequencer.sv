@@ -463,11 +463,12 @@ module vq_sequencer
     end
   end
 
-  // Arm the watchdog while the divider runs. After a loss it is disarmed one edge after
-  // the pump pin fell, so the watchdog's flag never clears under a high pump_en, and
-  // re-armed once the flag has left the synchroniser.
+  // Arm the watchdog while the divider runs. It is disarmed only one edge after pump_en
+  // has fallen, so the watchdog's flag never clears under a high pump_en and the gate at
+  // the pin cannot pass a pulse, and after a loss it is armed again once the flag has
+  // left the synchroniser.
   assign taken_d = ref_stopped_i && watch_q;
-  assign watch_d = div_rst_n_d && !taken_q && !(ref_stopped_i && !watch_q);
+  assign watch_d = (div_rst_n_d || pump_en_q) && !taken_q && !(ref_stopped_i && !watch_q);
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin

@@ -17,7 +17,7 @@ PARAMETERS = LoopParameters.nominal()
 FREF_HZ = PARAMETERS.fref_hz
 VREF = PARAMETERS.vref_v if PARAMETERS.vref_v is not None else (BANDS.vlo + BANDS.vhi) / 2
 
-# Cycle limits: a cold start takes about 2,400 reference cycles
+# Cycle limits: a cold start takes about 2,300 reference cycles
 LOCK_LIMIT = 6000
 SEARCH_LIMIT = 2500
 STATE_LIMIT = 400
@@ -74,6 +74,7 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
                         f"in {waited} cycles" if waited is not None else f"still {loop.state} after {limit} cycles"):
         return False
     at_lock = loop.plant.frequency_hz
+    locked_cycle = loop.cycle
     pins = loop.pins()
     band = pins["band"]
     target = ratio * FREF_HZ
@@ -115,7 +116,8 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     # settles, since two windows within one count cannot see a small frequency error.
     settled = await loop.settled(PHASE_LIMIT_S, HOLD_CYCLES, 1000)
     checks.check(f"{label}: phase error within 20 ps", settled is not None,
-                 f"last {loop.plant.phase_error_s}, {settled} cycles after LOCKED")
+                 f"last {loop.plant.phase_error_s}, from " +
+                 ("never" if settled is None else f"{loop.cycle - HOLD_CYCLES - locked_cycle} cycles after LOCKED"))
     checks.check(f"{label}: ring at N times ref once settled", abs(loop.plant.frequency_hz / target - 1) < 1e-3,
                  f"{loop.plant.frequency_hz / 1e9:.4f} GHz, {at_lock / 1e9:.4f} GHz at LOCKED")
     return True
