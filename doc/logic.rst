@@ -466,7 +466,7 @@ transistor run of the loop.
      - Run
    * - Failed checks of the loop bench
      - 0 of 27 cases
-     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 38.5 s of CPU
+     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 32.4 s of CPU
    * - Outputs unknown during or after reset
      - 0, with 2 watchdog trips
      - The same run, reset test
@@ -486,7 +486,7 @@ transistor run of the loop.
      - −19.0 mV
      - The same run, case standby_wake (model)
    * - Area of the logic
-     - 184.6 µm², 1,416 cells of which 204 are flops
+     - 184.3 µm², 1,410 cells of which 204 are flops
      - ``make synth``, Yosys onto the typical RVT Liberty
    * - Power of the logic at 250 MHz
      - 0.075 mW
