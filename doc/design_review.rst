@@ -305,8 +305,9 @@ key named in its last column.
      - vq_ref_watchdog, clocked by fb, counts the fb edges on which a 3-bit Gray count of ref has not moved and,
        after 8, takes pump_en_o low at the pin. When ref returns, the sequencer sets LOL and searches again. The
        crossings are bounded in flow/constraints.sdc.
-     - Logic-bench case reference_stop (pump_en_o low on fb edge 11, LOL set, lock again) and the reset test (two
-       trips, no unknown output), in the same logic run. The flow bench with the watchdog (doc/flow.rst).
+     - Logic-bench cases reference_stop (pump_en_o low on fb edge 11, LOL set, lock again) and
+       reference_stop_search, and the reset test (two trips, no unknown output), in the same logic run. The flow
+       bench with the watchdog: setup slack 0.295 ns, hold slack 0.017 ns, no route violation (doc/flow.rst).
    * - R4-6
      - Quadrature misses by a factor of six and a seed loses ck90 at ff (R3-9, R3-10).
      - blocks phase_spacing and duty_cycle

@@ -105,13 +105,18 @@ Both clocks have an uncertainty of 50 ps for setup and 20 ps for hold.
 The APB port gives 40 % of the reference cycle to the bus on each side, which leaves 800 ps for the path from
 paddr_i to pslverr_o and prdata_o that the register block decodes without a flop. The pins of vq_pll leave ref flops.
 
-Two asynchronous inputs are bounded instead of timed against a clock, each with a set_max_delay
--ignore_clock_latency and a set_false_path -hold:
+The crossings between ref and fb, and rst_ni, are bounded instead of timed against a clock, each with a
+set_max_delay -ignore_clock_latency and a set_false_path -hold:
 
-- The fb counter's Gray count crosses into ref through the two-flop synchroniser (rtl/vq_fb_counter.sv,
-  rtl/vq_sync.sv). Its paths from fb to ref are held to one fb period (1600 ps), so that every bit of one count
-  arrives within one fb edge of the others and the sample reads the old or the new count. The first synchroniser
-  stage samples at any phase, so the crossing has no hold check.
+- fb to ref. The fb counter's Gray count crosses into ref through the two-flop synchroniser (rtl/vq_fb_counter.sv,
+  rtl/vq_sync.sv), and so does the reference watchdog's flag (rtl/vq_ref_watchdog.sv). Their paths are held to one
+  fb period (1600 ps), so that every bit of one count arrives within one fb edge of the others and the sample reads
+  the old or the new count. The same bound holds the path from the watchdog's flag through the gate to pump_en_o,
+  which the pump takes at any phase. The first synchroniser stage samples at any phase, so these paths have no hold
+  check.
+- ref to fb. The watchdog's 3-bit Gray count of ref edges crosses into fb through two flops, and its arm, a ref flop,
+  clears the watchdog's fb flops at once and is released through a reset synchroniser on fb. Their paths are held to
+  1600 ps, which is well under the 4000 ps between two changes of the count, and have no hold or removal check.
 - rst_ni asserts at any time and is released through a reset synchroniser in each domain (rtl/vq_reset_sync.sv). Its
   paths are held to 1600 ps and have no hold check.
 
@@ -120,10 +125,9 @@ There is no other exception and no clock group.
 Results
 -------
 
-The figures below come from the routed layout of one run of ``make flow`` on this revision. The flow bench of the
-final CI run (doc/timing.rst) gave the same slack, violations and power to the last printed digit, in 11.6
-CPU-minutes. The slack is OpenSTA's
-at the end of the flow, on parasitics that OpenRCX extracted from the routed block.
+The figures below come from the routed layout of one run of ``signoff sim signoff/vane_quad.toml flow --corner
+tt_0p70v_25c`` on this revision, with the reference watchdog and its crossings in. The slack is OpenSTA's at the
+end of the flow, on parasitics that OpenRCX extracted from the routed block.
 
 .. list-table:: Flow bench figures (make flow, routed layout)
    :header-rows: 1
@@ -134,12 +138,12 @@ at the end of the flow, on parasitics that OpenRCX extracted from the routed blo
      - Worst
      - Limit
    * - setup slack
-     - 0.271 ns
-     - 0.532 ns
-     - 0.271 ns
+     - 0.295 ns
+     - 0.521 ns
+     - 0.295 ns
      - 0 at least
    * - hold slack
-     - 0.036 ns
+     - 0.043 ns
      - 0.017 ns
      - 0.017 ns
      - 0 at least
@@ -149,19 +153,22 @@ at the end of the flow, on parasitics that OpenRCX extracted from the routed blo
      - 0
      - 0 at most
    * - power
-     - 0.094 mW
-     - 0.148 mW
+     - 0.110 mW
+     - 0.174 mW
      -
      -
 
-The worst setup path runs from paddr_i to prdata_o through the read decode at the slow corner, and the worst hold
-path is at the fast corner. The block is 26.0 µm square (674 µm² of die, 472 µm² of core), and its cells take
-194 µm², 41 % of the core. The detailed router left 229 violations after its first pass, 20 after its second and
-none after its third.
+The worst setup path runs from paddr_i to pslverr_o through the address decode at the slow corner. The worst hold
+check is the removal check at the fast corner from the watchdog's arm synchroniser to its Gray sample flops, both on
+fb. The watchdog's flag reaches pump_en_o in 176 ps at the slow corner, against the 600 ps that the 1600 ps bound
+leaves after the pin's 1000 ps output delay. The block is 27.1 µm square (734 µm² of die, 522 µm² of core), and its
+cells take 213 µm², 41 % of the core. The detailed router left 286 violations after its first pass, 20 after its
+second, 1 after its third and none after its fourth.
 
-The run took 10.5 CPU-minutes (user and system of every step, as the bench prints it) and 10.7 minutes of wall
-time on one thread, with other jobs on the machine. The detailed router took 6.7 of those minutes (pin access 0.6,
-its three passes 2.6, 2.5 and 0.7), and global routing 0.7.
+The run took 10.8 CPU-minutes (user and system of every step, as the bench prints it), and ``signoff sim`` 10.8
+CPU-minutes in all (618.4 s user and 32.0 s system) and 11.1 minutes of wall time on one thread, with other jobs
+on the machine. Detailed routing took 7.3 of those minutes. Before the watchdog the same bench gave a setup slack of
+0.271 ns, a hold slack of 0.017 ns and 0.094 and 0.148 mW, in 10.5 CPU-minutes.
 
 .. figure:: plots/layout.png
    :width: 60 %
@@ -173,12 +180,13 @@ Power
 
 The power comes from the final ``report_power`` of the flow, at each corner. Every input toggles 0.1 times a
 4000 ps reference cycle and OpenSTA carries that through the logic and the registers, while the clock nets toggle at
-their own periods. The loop bench's estimate of the logic is 0.068 mW, from Yosys and OpenSTA on the typical
-Liberty with 0.1 toggles a net a reference cycle and fb at the reference rate (benches/lib/logic.tcl).
+their own periods. The loop bench's estimate of the logic is 0.075 mW on this revision, from Yosys and OpenSTA on
+the typical Liberty with 0.1 toggles a net a reference cycle and fb at the reference rate (benches/lib/logic.tcl,
+``tclsh benches/lib/logic.tcl power``).
 
-The flow's figures lie 38 % (slow) and 118 % (fast) above the estimate, and the difference has four causes. The
-clock tree, which the synthesised netlist of the estimate does not have, takes 54 % of the flow's power at both
-corners (0.051 mW at slow). The flow clocks fb at its 1600 ps timing period where the estimate takes the reference
+The flow's figures lie 46 % (slow) and 131 % (fast) above the estimate, and the difference has four causes. The
+clock tree, which the synthesised netlist of the estimate does not have, takes 55 % of the flow's power at slow and
+56 % at fast (0.060 mW at slow). The flow clocks fb at its 1600 ps timing period where the estimate takes the reference
 rate, so the fb counter and its share of the tree switch 2.5 times as often. The fast corner runs at 0.77 V, whose
 energy a toggle is about 21 % above that at 0.70 V. The routed wires add their capacitance too, where the estimate
 has no wire load. Neither figure is a measurement of the logic in lock, where fb runs at the reference rate.
@@ -248,7 +256,8 @@ fresh extraction of the same block gave the same four slacks to 0.001 ps in a si
      - 0
      - 0 at most
 
-The figures come from one run of ``make wire2x-flow`` on this revision. On the flow's own SPEF the script gave
+The figures come from one run of ``make wire2x-flow`` on the revision before the reference watchdog, whose flow
+figures are given at the end of the Results section, and the target has not been run again since. On the flow's own SPEF the script gave
 271.303, 531.835, 35.679 and 16.706 ps, exactly the flow's final slack, and the flow bench gave the same slack and router
 counts (229, 20 and 0 violations) as the run of the Results section above. Every flow row is met with doubled wires. The worst setup slack stays at the slow corner
 and loses 49 ps (18 % of its margin), and the worst hold slack, at the fast corner, rises by 2 ps. The flow bench took
@@ -259,8 +268,10 @@ Layout fault
 
 fault_layout (``tests/faults/flow_fb_period_in_ns.patch``) writes the fb period as 1.6, as if the constraints were
 in ns. The flow then times every register path in the fb domain against 1.6 ps, and the bench, run on a patched
-copy of this revision with ``signoff sim signoff/vane_quad.toml flow --corner tt_0p70v_25c``, gives a setup slack
-of −0.663 ns at the slow corner (−0.331 ns at fast) on the fb counter's carry chain, from binary_q[1] to
-binary_q[9]. The row flow_setup_slack fails. Hold slack (0.007 ns) and route violations (0) still pass. The run
-took 10.6 CPU-minutes, as much as the clean flow, because the router's work is the same. In the final CI run
-``signoff run`` caught the fault with the same setup slack of −0.663 ns, in 10.5 CPU-minutes.
+copy of the revision before the reference watchdog with ``signoff sim signoff/vane_quad.toml flow --corner
+tt_0p70v_25c``, gave a setup slack of −0.663 ns at the slow corner (−0.331 ns at fast) on the fb counter's carry
+chain, from binary_q[1] to binary_q[9]. The row flow_setup_slack fails. Hold slack (0.007 ns) and route
+violations (0) still pass. The run took 10.6 CPU-minutes, as much as the clean flow, because the router's work is
+the same. In the final CI run ``signoff run`` caught the fault with the same setup slack of −0.663 ns, in 10.5
+CPU-minutes. The patch still applies to this revision, and the carry chain it fails on is unchanged, but the
+faulted flow has not been run with the watchdog in.

@@ -420,6 +420,9 @@ any table. A failed check is printed by name.
      - ref stops in LOCKED for 2 µs with fb running. pump_en_o falls within QuietEdges + 4 fb edges of the last
        ref edge and stays low. When ref returns, SEARCH comes within 8 edges, STATUS reads LOL set and LOCKED
        clear, and the loop locks again.
+   * - reference_stop_search
+     - ref stops for 1 µs in the middle of a search window. When ref returns, STATUS reads LOL set, and a new
+       search locks.
    * - loss_of_lock
      - The ring moves until the band misses N·fref. LOL is set, a new search locks in a lower band, LOL stays set,
        and only a write of 1 clears it.
@@ -465,8 +468,8 @@ transistor run of the loop.
      - Value
      - Run
    * - Failed checks of the loop bench
-     - 0 of 27 cases
-     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 32.4 s of CPU
+     - 0 of 28 cases
+     - ``signoff sim signoff/vane_quad.toml logic --corner tt_0p70v_25c``, 46.3 s of CPU
    * - Outputs unknown during or after reset
      - 0, with 2 watchdog trips
      - The same run, reset test
@@ -492,8 +495,8 @@ transistor run of the loop.
      - 0.075 mW
      - ``logic::power_mw`` (Yosys and OpenSTA, typical Liberty, 0.1 toggles a net a cycle, ideal clock)
 
-The same 27 cases also pass with the band table of the ring at 125 °C (``tests/cases/bands_tt_0p70v_125c.json``,
-run with ``make logic-hot`` in 30.8 s of CPU), which shows that they do not depend on the exact bands.
+The same 28 cases also pass with the band table of the ring at 125 °C (``tests/cases/bands_tt_0p70v_125c.json``,
+run with ``make logic-hot`` in 46.1 s of CPU), which shows that they do not depend on the exact bands.
 
 The relock after standby is 144 ns, where the same case gave 256 ns when the pump was enabled together with the
 divider's release and drove full UP current into the filter until the first divided edge.

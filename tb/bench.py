@@ -301,6 +301,26 @@ async def reference_stop(dut, checks):
     checks.check("loss of lock flag stays set", field("STATUS", "LOL", value) == 1, f"STATUS {value:#04x}")
 
 
+@case
+async def reference_stop_search(dut, checks):
+    loop, apb = await setup(dut)
+    await enable(loop, apb, 12)
+    await loop.until("SEARCH", STATE_LIMIT)
+    await loop.cycles(400)
+    checks.check("stop lands in SEARCH", loop.state == "SEARCH", loop.state)
+
+    # Stop ref in the middle of a search window, then start it again
+    await RisingEdge(dut.clk_i)
+    await loop.stop_reference()
+    await Timer(round(STOPPED_S * 1e12 / 2), unit="ps")
+    checks.check("fb runs on", loop.free_edges > STOPPED_S * FREF_HZ / 4, f"{loop.free_edges} fb edges")
+    await loop.restart_reference()
+    await loop.cycles(8)
+    value, _ = await apb.read("STATUS")
+    checks.check("loss of lock flag set", field("STATUS", "LOL", value) == 1, f"STATUS {value:#04x}")
+    await locked(loop, apb, checks, 12, "after ref returns")
+
+
 # Loss of lock
 @case
 async def loss_of_lock(dut, checks):
