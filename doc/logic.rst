@@ -231,11 +231,12 @@ running, the sampled count moves at least every ceil(f_fb / f_ref) + 1 fb edges,
 the count changes. In ACQUIRE and LOCKED fb runs near the reference rate for every N from 8 to 15, so the count of
 still edges stays at 2 or less. The fastest fb the logic can meet is the top band at vhi divided by 8, 3.5 times the
 reference with the band table at 25 °C (6.98 GHz), which gives at most 5. A limit of 8 therefore never trips while
-ref runs, and in lock it drops the pump 11 fb edges (44 ns) after the last ref edge. A Gray count rather than a
-single toggle is used because in lock every fb edge samples the toggle as it changes, and two samples that resolve
-to the old and then the new level would read as no edge. With three bits the count reads still only when fb runs at
-an exact eighth of the reference or a multiple of that period, which would put the ring near band 1 or 2 while the
-search looks for 2 GHz or more.
+ref runs, and in lock it drops the pump 11 fb edges (44 ns) after the last ref edge. A Gray count is used rather
+than a single toggle because in lock every fb edge samples the toggle as it changes. Two samples in a row that
+resolve differently, one to the old level and one to the new, read as no edge, and a run of them could trip the
+watchdog in lock. A Gray count of two bits or more shows at most one such still edge in a row. With three bits the
+count reads still only when fb runs at an exact eighth of the reference or a multiple of that period, which would
+put the ring near band 1 or 2 while the search looks for 2 GHz or more.
 
 In CLOSE, STANDBY and WAKE the divider is held, the watchdog is not armed and pump_en is already low, so a stopped
 ref only pauses the sequence.
@@ -248,7 +249,7 @@ ref only pauses the sequence.
    * - pump_en_o falls
      - On fb edge QuietEdges + 3 (11) after the last ref edge, or one edge later when the first fb edge meets the
        Gray count's change
-   * - STATE leaves LOCKED, pump_en falls in the sequencer
+   * - STATE goes to SEARCH and the sequencer's pump_en falls
      - Third ref edge after ref returns
    * - STATUS.LOL reads 1
      - Fourth ref edge after ref returns
@@ -262,8 +263,10 @@ starts a new search, whatever state it was frozen in. A stop in SEARCH is taken 
 window spoiled by the gap cannot decide the band.
 
 If fb stops as well, the watchdog has no clock. When fb stops within 11 fb edges of ref, the flag is never set, and
-the pins and the detector stay as they were left. Once ref returns, the next lock window counts no fb edge, so
-LOCKED sets STATUS.LOL and searches again, and the search ends in CAL_FAIL if the ring still does not run. A ring
+the pins and the detector stay as they were left. pump_en stays high in LOCKED, so if the last edge left the
+detector in UP or DN, the pump drives vctrl toward that rail until ref returns. Once ref returns, the next lock
+window counts no fb edge, so LOCKED sets STATUS.LOL and searches again, and the search ends in CAL_FAIL if the ring
+still does not run. A ring
 that stops while ref runs is caught by the lock detector in the same way. The ring does not stop on its own when
 vctrl falls, since its bands are set by the slice currents and vctrl only adds a tuning current.
 

@@ -13,9 +13,10 @@ module vq_ref_watchdog #(
 
   localparam int unsigned QuietWidth = $clog2(QuietEdges + 1);
 
-  // Count ref edges in Gray. A single toggle would not do: in lock every fb edge
-  // samples it as it changes, and a read of two toggles as one looks like no edge.
-  // Three bits also keep a slow fb (down to an eighth of ref) from aliasing.
+  // Count ref edges in Gray. A single toggle would not do, because in lock every fb
+  // edge samples it as it changes and any two samples that resolve differently read as
+  // no edge; a Gray count shows at most one such edge in a row. Three bits also keep a
+  // slow fb, down to an eighth of ref, from reading a running ref as still.
   logic [2:0] binary_q, gray_q, binary_next;
 
   assign binary_next = binary_q + 1'b1;
