@@ -15,11 +15,15 @@ set started [clock milliseconds]
 set unknown [logic::reset_test [file join $folder reset]]
 
 # Cases around the loop model
-lassign [logic::bench [file join $folder bench] $bands] failures names
+lassign [logic::bench [file join $folder bench] $bands] failures names missed
 foreach name $names {
     puts "logic: FAILED $name"
+}
+foreach name $missed {
+    puts "logic: listed miss, not counted as a failure: $name"
 }
 puts [format "logic: whole bench took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
 spice::figure reset_unknown_outputs $unknown
+spice::figure listed_misses [llength $missed]
 spice::figure failures $failures

@@ -206,7 +206,9 @@ repeats without end. The reset value is 15.
 
 Note that the windows resolve one count in their length (1.6 % with 64 cycles), so LOCKED can come while the loop
 still settles. Near the edge of a band's reach the ring ran 0.19 % slow when LOCKED was set (3.7429 GHz against
-3.75 GHz, case top_band_edge below), and the phase error was within 20 ps 7 cycles later.
+3.75 GHz, case top_band_edge below), and the phase error was within 20 ps 7 cycles later. The bench's check that
+the ring runs within 0.1 % of N·fref on the edge that sets LOCKED therefore fails in that case. It stays in as a
+listed miss (LISTED_MISSES in tb/bench.py), which the bench prints and counts as listed_misses, not as a failure.
 
 Standby and wake
 ~~~~~~~~~~~~~~~~
@@ -407,7 +409,8 @@ any table. A failed check is printed by name.
      - Lock at N from reset with STATUS.LOL clear. In every case that locks, the band reaches N·fref across the
        window and counts within one of the nearest band at vref, the trim code equals the model's rule on the
        counts that the band table gives at vlo and vhi, BAND and STATUS agree with the pins, the phase error
-       settles within 20 ps, and the ring then runs within 0.1 % of N·fref.
+       settles within 20 ps, and the ring runs within 0.1 % of N·fref on the edge that sets LOCKED and again
+       once the phase error has settled.
    * - long_lock_window
      - Lock with 256-cycle lock windows (LDCFG.WINDOW = 3)
    * - sequencer_start
@@ -446,7 +449,8 @@ any table. A failed check is printed by name.
    * - top_band_just_short
      - 3.75 GHz lies 1 % above band 31 at vhi. The logic ends in CAL_FAIL and never enters ACQUIRE or LOCKED.
    * - top_band_edge
-     - 3.75 GHz lies 1 % below band 31 at vhi. The logic locks in band 31 without CAL_FAIL.
+     - 3.75 GHz lies 1 % below band 31 at vhi. The logic locks in band 31 without CAL_FAIL. The frequency check
+       on the edge that sets LOCKED is a listed miss (0.19 % slow).
    * - no_band_reaches
      - The ring runs at a quarter of the table, so calibration cannot succeed. The logic ends in CAL_FAIL.
    * - ring_does_not_tune

@@ -40,13 +40,21 @@ WATCHDOG_LATENCY = 4
 # Time with ref stopped
 STOPPED_S = 2e-6
 
+# Checks that fail and stay in as listed misses, with the reason. The logic bench prints
+# them and does not count them as failures.
+LISTED_MISSES = {
+    "top_band_edge: target 1 % under the top band's reach: ring at N times ref":
+        "LOCKED is set after two windows within one count, which a 0.2 % frequency error near the top "
+        "band's reach passes; the ring reaches N times ref 7 cycles later",
+}
+
 
 def case(function):
     """A cocotb test whose checks, and any exception, go to the results file."""
 
     @functools.wraps(function)
     async def run(dut):
-        checks = Checks(function.__name__, dut._log)
+        checks = Checks(function.__name__, dut._log, LISTED_MISSES)
         try:
             await function(dut, checks)
         except Exception as error:
@@ -80,6 +88,7 @@ async def locked(loop, apb, checks, ratio, label, scale=1.0, limit=LOCK_LIMIT):
     target = ratio * FREF_HZ
     bands = loop.bands
     checks.check(f"{label}: p pins give N", pins["ratio"] == ratio, f"p = {pins['ratio'] - 8}")
+    checks.check(f"{label}: ring at N times ref", abs(at_lock / target - 1) < 1e-3, f"{at_lock / 1e9:.4f} GHz")
 
     # Band: reaches the target across the window, and nearest it at vref within one count
     low = scale * bands.frequency_hz(band, bands.vlo)

@@ -46,10 +46,12 @@ def field(register, name, value):
 class Checks:
     """Named checks of one case; every failed one is kept by name."""
 
-    def __init__(self, case, log):
+    def __init__(self, case, log, listed=None):
         self.case = case
         self.log = log
+        self.listed = listed or {}
         self.failed = []
+        self.missed = []
         self.passed = 0
 
     def check(self, name, condition, detail=""):
@@ -57,6 +59,9 @@ class Checks:
         if condition:
             self.passed += 1
             self.log.info("pass  %s %s", label, detail)
+        elif label in self.listed:
+            self.missed.append(f"{label} {detail}".strip())
+            self.log.warning("MISS  %s %s (listed: %s)", label, detail, self.listed[label])
         else:
             self.failed.append(f"{label} {detail}".strip())
             self.log.error("FAIL  %s %s", label, detail)
@@ -66,8 +71,9 @@ class Checks:
 def record(checks, results=None):
     """Append a case's checks to the results file that the bench reads, one line a check that failed."""
     path = pathlib.Path(results or os.environ.get("LOGIC_RESULTS", "logic_results.txt"))
-    lines = [f"case {checks.case} passed {checks.passed} failed {len(checks.failed)}"]
+    lines = [f"case {checks.case} passed {checks.passed} failed {len(checks.failed)} missed {len(checks.missed)}"]
     lines += ["failed " + " ".join(text.split()) for text in checks.failed]
+    lines += ["missed " + " ".join(text.split()) for text in checks.missed]
     with path.open("a") as handle:
         handle.write("\n".join(lines) + "\n")
 

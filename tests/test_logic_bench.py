@@ -28,10 +28,11 @@ RESET = """reset: 4383 checks, 0 outputs unknown
 reset: unknown outputs 0
 """
 
-RESULTS = """case cold_start_8 passed 12 failed 0
-case loss_of_lock passed 20 failed 2
+RESULTS = """case cold_start_8 passed 12 failed 0 missed 0
+case loss_of_lock passed 20 failed 2 missed 1
 failed loss_of_lock: loss of lock flag set STATUS 0x51
 failed loss_of_lock: relock: locks at N = 12 still SEARCH after 6000 cycles
+missed loss_of_lock: relock: ring at N times ref 3.0100 GHz
 """
 
 
@@ -88,13 +89,17 @@ def test_case_results(tmp_path):
 puts [dict get $data cold_start_8 passed]
 puts [llength [dict get $data loss_of_lock failed]]
 puts [lindex [dict get $data loss_of_lock failed] 1]
+puts [dict get $data loss_of_lock missed]
 """
     assert value(script, tmp_path).splitlines() == [
-        "12", "2", "loss_of_lock: relock: locks at N = 12 still SEARCH after 6000 cycles"]
+        "12", "2", "loss_of_lock: relock: locks at N = 12 still SEARCH after 6000 cycles",
+        "{loss_of_lock: relock: ring at N times ref 3.0100 GHz}"]
 
 
 @pytest.mark.parametrize("text", [
     RESULTS.replace("failed 2", "failed 3"),
+    RESULTS.replace("missed 1", "missed 0"),
+    RESULTS.replace("failed 0 missed 0", "failed 0"),
     RESULTS + "cold_start_8 passed\n",
 ])
 def test_garbled_case_results_fail(tmp_path, text):

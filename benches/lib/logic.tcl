@@ -267,7 +267,7 @@ proc logic::reset_test {folder} {
 }
 
 # The cocotb bench on Icarus around the loop model. Returns the number of
-# failed checks and their names.
+# failed checks, their names, and the listed misses.
 proc logic::bench {folder bands} {
     variable root
     file mkdir $folder
@@ -323,6 +323,7 @@ proc logic::bench {folder bands} {
     set data [logic::results [spice::slurp $results]]
     set failures 0
     set names {}
+    set missed {}
     foreach {- test} $tests {
         if {![dict exists $data $test]} {
             incr failures
@@ -333,35 +334,38 @@ proc logic::bench {folder bands} {
             incr failures
             lappend names $name
         }
-        puts [format "logic: %-20s %3d passed, %d failed" $test [dict get $data $test passed] \
-            [llength [dict get $data $test failed]]]
+        lappend missed {*}[dict get $data $test missed]
+        puts [format "logic: %-20s %3d passed, %d failed, %d listed misses" $test [dict get $data $test passed] \
+            [llength [dict get $data $test failed]] [llength [dict get $data $test missed]]]
     }
     if {[regexp -all {<failure|<error} $xml] > 0} {
         incr failures
         lappend names "a case ended in a cocotb failure, see $junit"
     }
-    return [list $failures $names]
+    return [list $failures $names $missed]
 }
 
-# The bench's results: 'case NAME passed N failed M' lines, each followed by
-# M 'failed TEXT' lines
+# The bench's results: 'case NAME passed N failed M missed K' lines, each followed
+# by M 'failed TEXT' lines and K 'missed TEXT' lines for the listed misses
 proc logic::results {text} {
     set data [dict create]
     set name ""
     foreach line [split $text "\n"] {
-        if {[regexp {^case (\S+) passed (\d+) failed (\d+)$} $line -> name passed count]} {
-            dict set data $name [dict create passed $passed count $count failed {}]
-        } elseif {[regexp {^failed (.*)$} $line -> failure] && $name ne ""} {
+        if {[regexp {^case (\S+) passed (\d+) failed (\d+) missed (\d+)$} $line -> name passed count listed]} {
+            dict set data $name [dict create passed $passed count $count listed $listed failed {} missed {}]
+        } elseif {[regexp {^(failed|missed) (.*)$} $line -> kind text] && $name ne ""} {
             dict with data $name {
-                lappend failed $failure
+                lappend $kind $text
             }
         } elseif {[string trim $line] ne ""} {
             error "logic: unreadable line in the bench results: '$line'"
         }
     }
     dict for {name case} $data {
-        if {[llength [dict get $case failed]] != [dict get $case count]} {
-            error "logic: case $name lists [llength [dict get $case failed]] of its [dict get $case count] failures"
+        if {[llength [dict get $case failed]] != [dict get $case count]
+                || [llength [dict get $case missed]] != [dict get $case listed]} {
+            error "logic: case $name lists [llength [dict get $case failed]] of its [dict get $case count] failures\
+                and [llength [dict get $case missed]] of its [dict get $case listed] listed misses"
         }
     }
     return $data
