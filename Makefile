@@ -13,7 +13,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom standby bias fold pfd pump divrese
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep kvco-tables wire2x wire2x-flow spur-corners quad200 crossings $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep wire2x wire2x-flow spur-corners quad200 crossings $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -158,18 +158,6 @@ review: $(REVIEW_BENCHES)
 
 $(REVIEW_BENCHES): $(VENV)/done
 	$(SIM) $@ --corner $(TYPICAL) | tee build/$@.txt
-
-# ring gain tables of the pump bench, outside signoff (about 15 CPU-minutes a corner)
-KVCO_CORNERS := tt_0p70v_25c:0.70 ss_0p665v_125c:0.665 ff_0p735v_m40c:0.735
-kvco-tables: $(VENV)/done
-	mkdir -p build
-	printf 'include = "signoff/vane_quad.toml"\n\n[[bench]]\nname = "kvcowalk"\ncommand = "tclsh benches/kvcowalk.tcl"\ncell = ["vq_bias", "vq_ring", "vq_cml2cmos"]\nminutes = 30\n' > build/kvcowalk.toml
-	for pair in $(KVCO_CORNERS); do \
-		corner=$${pair%%:*}; vdd=$${pair##*:}; \
-		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim build/kvcowalk.toml kvcowalk --corner $$corner --out build/kvcowalk || exit 1; \
-		$(PYTHON) -m measure.bandtable build/kvcowalk/spec/kvcowalk/$$corner/command.log tests/cases/kvco_$$corner.json \
-			--vdd $$vdd --command "make kvco-tables (benches/kvcowalk.tcl)" || exit 1; \
-	done
 
 # every bench behind a row with the wire loads doubled, against a sign-off run at 0.15 fF
 WIRE2X_BENCHES := ring model loop standby divspeed biasmc logic quad spur

@@ -201,22 +201,6 @@ foreach code $trim_codes {
 spice::figure trim_err_max_pct $trim_worst
 spice::figure trim_shape_change_pct $shape_worst
 
-# Loop gain over the window against the ring's measured curves at this corner.
-# The curves are the corner's own, so a run that moves vdd has a different
-# window. measure.gain then fits only their points inside it and prints the
-# span it used.
-set corner $::env(SIGNOFF_CORNER)
-set bands [file join tests cases kvco_$corner.json]
-puts "pump: Kvco x Icp over the window with the ring curves of $bands"
-set output [exec python3 -m measure.gain $bands [file join $folder pump_up.txt] [file join $folder pump_down.txt] \
-    --window $window_low $window_high]
-foreach line [split $output "\n"] {
-    if {[string match "gain: *" $line]} {
-        puts $line
-    }
-}
-spice::figure gain_spread_max [spice::value $output gain_spread_max]
-
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"
 set log [spice::run_deck pump_lock.sp [lock_control $vdd $lock_points]]

@@ -3,9 +3,6 @@ source benches/lib/spice.tcl
 source benches/lib/loop.tcl
 source benches/lib/ring.tcl
 
-set vdd [spice::env SIGNOFF_VDD]
-set low_volts 0.20
-set high_volts [format %.3f [expr {$vdd - 0.20}]]
 set bottom 2.0
 set top 3.75
 set probe_bands {12 20}
@@ -93,7 +90,12 @@ if {[spice::env SIGNOFF_PROCESS] eq "ff"} {
     set ring::steps {1.5p 1p}
 }
 
-puts "ring: corner $::env(SIGNOFF_CORNER) at $::env(SIGNOFF_TEMP) C, window $low_volts to [format %.3f $high_volts] V"
+# Take the window from the bias at the corner, rounded inward to the millivolt
+lassign [loop::references] vlo vref vhi
+set low_volts [format %.3f [expr {ceil($vlo * 1000.0 - 0.01) / 1000.0}]]
+set high_volts [format %.3f [expr {floor($vhi * 1000.0 + 0.01) / 1000.0}]]
+puts [format "ring: bias window vlo %.4f V, vhi %.4f V" $vlo $vhi]
+puts "ring: corner $::env(SIGNOFF_CORNER) at $::env(SIGNOFF_TEMP) C, window $low_volts to $high_volts V"
 set started [clock seconds]
 set measured [dict create]
 

@@ -58,7 +58,7 @@ it on a quiet machine and not beside CI, because each bench's ``minutes`` is a w
      - pump
      - the bench's own checks (a reset pulse at every point, vctrl stepping the right way); trim_err_max_pct of
        1.6 % at most (doc/blocks/vq_pump.rst); hold_leak_125c_na of 2 nA at most (20 mV on vctrl in 100 µs of standby);
-       gain_spread_max of 1.25 at most (DR-8)
+       gain_spread_max of 1.25 at most (DR-8) in the runs below, a figure that the pump bench no longer prints
    * - vq_pfd
      - pfd
      - reset_pulse_ps under 80, dead_zone_ps and order_errors of 0 (doc/blocks/vq_pfd.rst)

@@ -317,10 +317,13 @@ in its last column until its run exists.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
 Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
-the search does not check that the target lies between the counts at vc_lo and vc_hi, the ring bench's window is
-10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, and the settle deck
-loads iref_cml with 8 fins where the others use 16. signoff/pending lists them as r4_lesser. Two more points of
-the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
+the search does not check that the target lies between the counts at vc_lo and vc_hi, and the settle deck loads
+iref_cml with 8 fins where the others use 16. signoff/pending lists them as r4_lesser. The ring bench's window was
+10 mV wider than the bias window at ff. The bench now walks vlo and vhi of vq_bias at the run's corner and
+temperature, rounded inward to the millivolt, which the ring bench runs at tt, ss and ff at both temperature ends
+cover (doc/blocks/vq_ring.rst). The pump bench's Kvco·Icp came from stored ring curves. The bench no longer prints
+it, and the model bench's kicp_spread gives Kvco·Icp/N at every corner from its own ring walks and pump sweep
+(doc/blocks/vq_pump.rst). Two more points of the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
 and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
 flow is missing.
 

@@ -452,39 +452,6 @@ def test_pump_bench_fails_on_a_falling_step(tmp_path):
     assert "stepped the wrong way" in done.stderr
 
 
-def test_pump_bench_gain_spread_from_the_ring_table(tmp_path):
-    from measure import gain
-    from model.bands import BandTable
-    ring = BandTable.read(CASES / "kvco_tt_0p70v_25c.json")
-    flat = [20e-6] * 31
-    found = figures(pump(tmp_path, flat, flat))
-    expected = max(gain.spread(gain.kvco(ring.curves[band], VOLTS)) for band in ring.codes)
-    assert found["gain_spread_max"] == pytest.approx(expected, rel=1e-4)
-    assert found["gain_spread_max"] > 1.2
-
-
-def test_pump_bench_gain_at_a_lower_supply_than_the_ring_table(tmp_path):
-    from measure import gain
-    from model.bands import BandTable
-    stored = BandTable.read(CASES / "kvco_ff_0p735v_m40c.json")
-    volts = [0.2 + 0.265 * index / 30 for index in range(31)]
-    flat = [20e-6] * 31
-    done = pump(tmp_path, flat, flat, volts=volts, SIGNOFF_CORNER="ff_0p735v_m40c", SIGNOFF_VDD="0.665")
-    found = figures(done)
-    assert "Kvco x Icp over 0.200 to 0.451 V of the run's 0.200 to 0.465 V window" in done.stdout
-    ring = gain.within(stored, 0.2, 0.465)
-    inside = [point for point in volts if point <= 0.451 + 1e-6]
-    expected = max(gain.spread(gain.kvco(ring.curves[band], inside)) for band in ring.codes)
-    assert found["gain_spread_max"] == pytest.approx(expected, rel=1e-4)
-    assert "net_charge_max_pct" in found and "step_ratio" in found
-
-
-def test_pump_bench_without_a_ring_table_fails(tmp_path):
-    done = pump(tmp_path, SIGNOFF_CORNER="xx_0p70v_25c")
-    assert done.returncode != 0
-    assert "gain_spread_max" not in done.stdout
-
-
 @pytest.mark.parametrize("arguments, message", [
     ({"up": [20e-6] * 12 + [0.0] + [20e-6] * 18}, "no current at vctrl = 3.2"),
     ({"down": table([20e-6] * 30)}, "holds 30 points"),
@@ -753,6 +720,7 @@ RING = r"""
 namespace eval given {
     variable bands {}
     variable walks {}
+    variable references {0.20 0.35 0.50}
 }
 proc given::frequency {band vctrl} {
     set ends [list [expr {0.2 * $band}] [expr {0.25 * $band}]]
@@ -764,6 +732,11 @@ proc given::frequency {band vctrl} {
 rename source source_file
 proc source {path} {
     uplevel 1 [list source_file $path]
+    if {[file tail $path] eq "loop.tcl"} {
+        proc ::loop::references {} {
+            return $given::references
+        }
+    }
     if {[file tail $path] eq "ring.tcl"} {
         proc ::ring::probe {name points {unit {}}} {
             return [lmap point $points {list [given::frequency {*}$point] 0.3}]
@@ -785,8 +758,8 @@ proc source {path} {
 """
 
 
-def ring(tmp_path, bands=None, after=""):
-    settings = "".join(f"dict set given::bands {band} {{{ends}}}\n" for band, ends in (bands or {}).items())
+def ring(tmp_path, bands=None, after="", settings=""):
+    settings += "".join(f"dict set given::bands {band} {{{ends}}}\n" for band, ends in (bands or {}).items())
     script = RING + settings + "\nsource benches/ring.tcl\n" + after
     return tclsh(script, tmp_path)
 
@@ -803,10 +776,18 @@ def test_ring_range_and_least_overlap(tmp_path):
 def test_ring_walks_only_what_the_rows_need(tmp_path):
     done = ring(tmp_path, after="puts \"walks: $given::walks\"\n")
     walks = re.search(r"walks: (.*)", done.stdout).group(1)
-    low = re.findall(r"\{(\d+) 0.20\}", walks)
+    low = re.findall(r"\{(\d+) 0.200\}", walks)
     high = re.findall(r"\{(\d+) 0.500\}", walks)
     assert low == [str(band) for band in range(9, 16)]
     assert high == [str(band) for band in range(16, 9, -1)]
+
+
+def test_ring_window_is_the_bias_window_rounded_inward(tmp_path):
+    done = ring(tmp_path, after="puts \"walks: $given::walks\"\n",
+                settings="set given::references {0.2127 0.35 0.4871}\n")
+    assert "window 0.213 to 0.487 V" in done.stdout
+    walks = re.search(r"walks: (.*)", done.stdout).group(1)
+    assert set(re.findall(r"\{\d+ (0\.\d+)\}", walks)) == {"0.213", "0.487"}
 
 
 def test_ring_least_overlap_later_in_the_range(tmp_path):

@@ -30,7 +30,7 @@ fins, so it hands over at vref, where the upper pair's takeover has not yet begu
 each pair steers only on its own side of vref. The sum is taken in Nsumdiode and mirrored by the
 trim units into icp_ctl.
 
-.. list-table:: Kvco·Icp over the window (pump bench, schematic, k = 3, greatest over least)
+.. list-table:: Kvco·Icp over the window (pump bench of an earlier revision, schematic, k = 3, greatest over least)
    :header-rows: 1
 
    * - corner
@@ -46,8 +46,11 @@ trim units into icp_ctl.
      - 1.173 (band 8)
      - 1.169 (band 13)
 
-The pump bench takes the ring's curves from tests/cases/kvco_CORNER.json (``make kvco-tables``)
-and the pump current from its own DC sweep. The ring's rise at the top is steeper at ss than at
+These figures come from the pump bench of an earlier revision, which took the ring's curves
+from a stored walk of two bands at nine points a corner and the pump current from its own DC
+sweep. The pump bench no longer prints them, because those curves were not simulated at the
+run's own corner. The model bench's kicp_spread gives Kvco·Icp/N at each corner from its own
+ring walks and pump sweep (doc/model.rst). The ring's rise at the top is steeper at ss than at
 ff, while the fold falls most at ff, where the window reaches furthest above vref. Rupper
 therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 14.7 kΩ gives
 1.17 at ss and 1.19 at ff, against 1.18 and 1.17 with the 14.8 kΩ that is built. The takeover is exponential, so a 1.5 % change of Rupper moves either figure by about

@@ -137,10 +137,11 @@ current at k = 0 and k = 7 with (5 + k)/8 of the current at k = 3 over the windo
 shape change compares each current's ratio to its value at vref. net_charge_max_pct is the
 net charge of one zero-error cycle, taken through vq_pfd at five vctrl points, as a share of
 Icp times the reset pulse width. step_ratio compares the vctrl step after one 1 ns lead of
-ref into vq_lpf with Icp × 1 ns / 10.5 pF. gain_spread_max is the greatest over the least of
-Kvco·Icp over the window, with Kvco from the ring curves in tests/cases (see vq_fold). The
-curves are taken at the corner's own supply. A run at another vdd fits only their points inside
-its own window and gives the figure where the two overlap, and the bench prints that span.
+ref into vq_lpf with Icp × 1 ns / 10.5 pF. The bench gives no figure of Kvco·Icp. The ring
+is not in its netlist, and ring curves stored from another run are not the corner's own. The
+model bench gives Kvco·Icp/N at each corner (kicp_spread, and a trim line for every N), with
+the ring walked and the pump swept in the same netlist, and the loop bench prints Kvco·Icp
+across the window of the band that it walks.
 
 The net charge is largest at the bottom of the window at every corner, where the down sink's
 drain is lowest. Icp falls by a few percent towards vctrl = 0.20 V because the down sink's
