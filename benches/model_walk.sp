@@ -10,7 +10,10 @@
 .include header.spice
 .include cells.spice
 .include params.spice
-.options method=trap
+* abstol=1e-9 lets the walks run at a 2 ps step. With the default 1e-12, 2 ps walks
+* stopped with "timestep too small" on the branch current of vdrive, a static source of
+* about 1 nA, right after a step of the control or band sources.
+.options method=trap abstol=1e-9
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}

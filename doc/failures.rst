@@ -83,9 +83,13 @@ Settle run started far from lock
    reference edge, and stops at 240 ns.
 
 Model bench walks stopped at 2 ps
-   Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small", so such walks
-   start at 1.5 ps. A walk that still stops keeps the points it finished, and its rest runs as a new walk at the
-   next smaller step, down to 1 ps. The first walk and the kick run are run again whole.
+   Walks with band steps that flip several bits of the slice ring stopped at 2 ps with "timestep too small", so
+   such walks started at 1.5 ps. The log names the branch current of vdrive, a static source of about 1 nA, at the
+   breakpoint of a control or band step, with a time step of 2.5·10⁻²⁴ s. With abstol at 1e-9 in
+   benches/model_walk.sp the same walks run through at 2 ps. The drift walks now run at 2 ps. The corner walks
+   keep 1.5 ps, because at 2 ps their points read up to 1.6·10⁻⁴ lower and the figures moved (doc/timing.rst). A
+   walk that still stops keeps the points it finished, and its rest runs as a new walk at the next smaller step,
+   down to 1 ps. The first walk and the kick run are run again whole.
 
 Shorter first dwell moved the walk's points
    A walk's first point was let dwell only for band 10's own settling from park. Every later step of the tt window

@@ -236,7 +236,9 @@ tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps t
 the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
 control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
-5 ns. The first point of a walk dwells for the wake-up and the longer settling.
+5 ns. The first point of a walk dwells for the wake-up and the longer settling. A drift walk settles to twice
+that tolerance (0.2 %), since its points feed drift_margin alone, where 0.2 % of frequency moves a lock voltage
+by about 3 mV.
 
 These dwells leave little room. The timed period often begins within a period of the step, so a point's reading
 depends on where in the ring's cycle its step falls, and a change of any dwell moves every later point of the
@@ -247,9 +249,11 @@ both after a band step that flips five bits). That gave a bandwidth of 8.61 to 2
 so its kicks did not spread over the cycle. Any change of the dwells must therefore be checked against the figures
 at every corner, not only against the CPU time.
 
-The walks run at a 2 ps maximum step. A band step that flips more than one bit stopped most 2 ps walks of the
-slice ring with "timestep too small", so a walk with such a step starts at 1.5 ps. Started at 2 ps, the window
-and drift walks at tt stopped 15.6 to 16.2 ns into the run, and ramping those steps over 100 ps did not help.
+The walks run at a 2 ps maximum step, with abstol at 1e-9. With the default abstol, 2 ps walks stopped with
+"timestep too small" on the branch current of the static source vdrive, right after a step of the sources
+(the window and drift walks at tt 15.6 to 16.5 ns into the run), and the looser abstol lets them run through.
+A corner walk with a band step that flips more than one bit still starts at 1.5 ps, because at 2 ps its points
+read up to 1.6·10⁻⁴ lower, which moved the bench's figures (doc/timing.rst). The drift walks run at 2 ps.
 KLU is not used, because with it the ss drift walk at −40 °C failed its transient operating point at 2, 1.5
 and 1 ps.
 

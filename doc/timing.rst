@@ -137,6 +137,168 @@ times its routed block twice more (0.4 CPU-minute).
      - 144
 
 The 2 ps step cap is a trap of the kit (at 3 and 5 ps, trap or gear, runs stop with "timestep too small" on static
-nodes), and band steps of the slice ring that flip several bits need 1.5 ps, so the time is won by simulating fewer
-nanoseconds. The benches' ``minutes`` in signoff/vane_quad.toml are wall-time limits with room for a loaded
+nodes), and the model bench's corner walks with band steps that flip several bits keep 1.5 ps (see Model bench
+walks below), so the time is won by simulating fewer nanoseconds. The benches' ``minutes`` in signoff/vane_quad.toml are wall-time limits with room for a loaded
 machine: ring 20, model 60, loop 75, quad 80, flow 30 and spur 15.
+
+Model bench walks
+-----------------
+
+The model bench spends most of its CPU in the ring walks, which run at the kit's step cap. A walk's time is its
+simulated nanoseconds over the maximum step, times about three Newton iterations a point, and the device load
+takes nine tenths of each iteration. Every figure of the bench moves when the corner walks' points move by a few
+parts in 10⁵. Random errors of 10⁻⁵ on the ring points of the ss run move kicp_spread by up to 0.001 (figures step
+rerun on the final CI run's measured lines), and a tenth of its margin at ss is 0.00084. At ff the trim count of
+band 13 at N = 14 lies at a code boundary, so a small shift there moves bw_max, kicp_spread and relock by a whole
+trim step. The drift walks feed drift_margin alone, whose margin is 72 mV or more. The changes kept here therefore
+leave the corner walks as they were and shorten the drift walks:
+
+- benches/model_walk.sp sets abstol to 1e-9. With the default 1e-12, walks at a 2 ps step stopped with
+  "timestep too small" on the branch current of vdrive (about 1 nA) right after a step of the control or band
+  sources. On the ring_vref walk of the final CI run at tt, rerun by hand from its folder, abstol at 1e-9 moved
+  the points by at most 3.5·10⁻⁷ and left the Newton iterations as they were (23,589 against 23,634).
+- The drift walks run at 2 ps, where a walk with a multi-bit band step used to start at 1.5 ps. The corner walks
+  keep that rule.
+- The drift walks settle to 0.2 % instead of 0.1 % (model/bench.py, DRIFT_TOLERANCE). A frequency error of 0.2 %
+  moves a lock voltage by about 3 mV.
+
+The table compares the rows of the final CI run with one ``signoff sim signoff/vane_quad.toml model --corner
+CORNER -j 1`` run a corner with these changes, and with a run of each corner that also took the corner walks at
+2 ps. The limit of each row is the specification's, and the allowance is a tenth of the CI run's margin to it.
+
+.. list-table:: Rows of the model bench (model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - final CI run
+     - kept changes
+     - corner walks at 2 ps too
+     - allowance
+   * - bw_min_mhz
+     - tt / ss / ff
+     - 11.84 / 14.02 / 12.78
+     - 11.84 / 14.02 / 12.78
+     - 11.84 / 14.02 / 12.76
+     - 0.18 / 0.40 / 0.28
+   * - bw_max_mhz
+     - tt / ss / ff
+     - 17.31 / 18.09 / 15.21
+     - 17.31 / 18.09 / 15.21
+     - 17.33 / 18.07 / 17.05
+     - 0.27 / 0.19 / 0.48
+   * - pm_min_deg
+     - tt / ss / ff
+     - 58.16 / 56.85 / 57.85
+     - 58.16 / 56.85 / 57.85
+     - 58.15 / 56.85 / 57.85
+     - 0.82 / 0.69 / 0.79
+   * - kicp_spread
+     - tt / ss / ff
+     - 1.4022 / 1.2584 / 1.1759
+     - 1.4022 / 1.2584 / 1.1759
+     - 1.4029 / 1.2574 / 1.3030
+     - 0.0152 / 0.00084 / 0.0074
+   * - drift_margin_mv
+     - tt / ss / ff
+     - 86.13 / 72.25 / 105.2
+     - 85.50 / 72.09 / 105.1
+     - 86.19 / 76.48 / 105.1
+     - 8.6 / 7.2 / 10.5
+   * - relock_us
+     - tt / ss / ff
+     - 0.244 / 0.280 / 0.196
+     - 0.244 / 0.280 / 0.196
+     - 0.244 / 0.280 / 0.292
+     - 0.026 / 0.022 / 0.030
+   * - jitter_ps
+     - tt
+     - 5.42
+     - 5.42
+     - 5.408
+     - 0.042
+
+With the kept changes every corner walk reads the final CI run's points to the four decimals that the log
+carries, but for one point at ss (band 21 at vhi, 3.6613 against 3.6614 GHz), and every row moves by less than
+its allowance. Only drift_margin moves, by 0.63 mV at tt, 0.16 mV at ss and 0.07 mV at ff. With the corner
+walks at 2 ps too, their points read 10⁻⁵ to 1.6·10⁻⁴ lower, most in the fastest bands. kicp_spread at ss then
+moves by 0.0010 against 0.00084, and at ff band 13 counts a spread of 52 instead of 53 at N = 14, takes trim code 5
+instead of 4, and bw_max, kicp_spread and relock move by several times their allowance. That step is not kept.
+
+.. list-table:: Drift walks of the model bench (time points, and seconds of one thread as the bench logged them)
+   :header-rows: 1
+
+   * - corner
+     - final CI run
+     - kept changes
+   * - tt_0p70v_25c (two walks)
+     - 22,778 points, 234 s
+     - 15,932 points, 171 s
+   * - ss_0p665v_125c
+     - 19,706 points, 213 s
+     - 10,866 points, 117 s
+   * - ff_0p735v_m40c
+     - 12,639 points, 126 s
+     - 7,329 points, 69 s
+
+Scaled by time points to the CI run's seconds a point, the drift walks take 70 s less at tt, 96 s at ss and
+53 s at ff, 3.7 CPU-minutes over the three model runs, and the same again in each rerun of the model bench
+under a fault. The other walks run as before. That is short of the 10 CPU-minutes sought for the model bench,
+because the corner walks could not be cut without moving the rows beyond their allowance, and the kick run was
+left as it was. The runs logged 790 s (tt), 705 s (ss) and 456 s (ff) of ngspice, on a machine shared with
+other benches, against 888, 816 and 546 s in the CI run.
+
+Solver settings tried on single walks and not kept, each on the ring_vref walk of the final CI run at tt (11 points,
+7,690 time points, 23,634 Newton iterations of the transient at 1.5 ps):
+
+.. list-table:: Single-walk trials (ngspice run by hand from the CI run's folder)
+   :header-rows: 1
+
+   * - setting
+     - transient iterations
+     - largest move of a point
+   * - reltol 1e-2
+     - 21,433 (−9.3 %)
+     - 2.3·10⁻⁴
+   * - vntol 1e-5
+     - 23,517 (−0.5 %)
+     - 5.2·10⁻⁶
+   * - abstol 1e-9
+     - 23,589 (−0.2 %)
+     - 3.5·10⁻⁷
+   * - KLU
+     - 23,634 (factor and solve 1.3 s less of about 80 s)
+     - none
+   * - nodesets from a parked operating point
+     - 23,634 (operating point 4 iterations instead of 1,675, about 5 s a walk)
+     - none
+   * - 2 ps step with abstol 1e-9
+     - 18,156 (−23 %)
+     - 1.35·10⁻⁴
+
+The operating point of a walk from park needs dynamic gmin stepping (about 1,675 iterations, 5 s). Nodesets
+from an earlier walk would save that at every later walk, about 1 CPU-minute over the three runs, and were left
+out for that small a gain.
+
+.. list-table:: Runs behind this section and the ring bench's bias window (user and system CPU, machine shared with other benches)
+   :header-rows: 1
+
+   * - run
+     - CPU
+   * - ring bench at tt, ss and ff, both temperature ends, window from vq_bias (doc/blocks/vq_ring.rst)
+     - 579, 584 and 627 s
+   * - model bench at tt, every walk at 2 ps with the default abstol, stopped by hand after its window and
+       drift walks had stopped and restarted at 1.5 ps
+     - more than 456 s (its logged runs)
+   * - model bench at tt, ss and ff, every walk at 2 ps with abstol 1e-9
+     - 884, 758 and 487 s
+   * - model bench at tt, drift walks at 2 ps with abstol 1e-9 (every row as in the CI run)
+     - 862 s
+   * - model bench at ss, the same, stopped by hand in its first walk
+     - about 100 s
+   * - model bench at tt, ss and ff with the kept changes
+     - 810, 722 and 472 s
+   * - single walks of the CI run's folders rerun by hand (the trials above; the tt window walk at 2 ps with
+       every source step moved by 0.3 ps, which stopped at the same step, and with abstol 1e-9; the ss drift walk
+       at 2 ps; two trials stopped by hand)
+     - about 1,740 s

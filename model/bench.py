@@ -35,6 +35,10 @@ TIMING_PERIODS = 1
 # The band probe steps from FIRST_GUESS by one code, and the control probe from vref to vhi
 BAND_PROBE_STEP = 1 / 10
 
+# Drift walks settle to twice the probes' 0.1 % tolerance. Their points feed drift_margin alone,
+# where 0.2 % of frequency moves a lock voltage by about 3 mV against margins of 70 mV or more.
+DRIFT_TOLERANCE = 2
+
 # Impulse sensitivity: kicks into o1p, spaced by four periods and a fraction
 KICKS = 20
 KICK_CHARGE = 0.5e-15
@@ -108,11 +112,11 @@ class Settling:
                 return DWELL_MOST if settle is None else settle
         return DWELL_MOST
 
-    def step(self, before, after):
-        """Settling from point (band, vctrl) before to point after."""
+    def step(self, before, after, tolerance=1):
+        """Settling from point (band, vctrl) before to point after, to tolerance times the probes'."""
         (band_before, volts_before), (band_after, volts_after) = before, after
-        band = abs(band_after / band_before - 1) / BAND_PROBE_STEP
-        control = abs(volts_after - volts_before) / self.control_probe
+        band = abs(band_after / band_before - 1) / BAND_PROBE_STEP / tolerance
+        control = abs(volts_after - volts_before) / self.control_probe / tolerance
         return max(self.after("band", band), self.after("control", control))
 
 
@@ -126,7 +130,7 @@ def _frequency_guess(frequencies, band):
     return frequencies[nearest] * band / nearest
 
 
-def _plan(points, settling=None, frequencies=None):
+def _plan(points, settling=None, frequencies=None, tolerance=1):
     """[(band, volts, dwell)] of a walk. A point that names no dwell settles from the step to it,
     and is then timed over TIMING_PERIODS periods; the first point settles from park."""
     planned = []
@@ -135,16 +139,16 @@ def _plan(points, settling=None, frequencies=None):
         if dwell is None:
             guess = _frequency_guess(frequencies or {}, band)
             timing = TIMING_PERIODS / (0.8 * guess) if guess else DWELL_TIMING
-            settle = settling.park if index == 0 else settling.step(previous, (band, volts))
+            settle = settling.park if index == 0 else settling.step(previous, (band, volts), tolerance)
             dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
         planned.append((band, volts, dwell))
         previous = (band, volts)
     return planned
 
 
-def _walk(name, temperature, points, settling=None, frequencies=None):
+def _walk(name, temperature, points, settling=None, frequencies=None, tolerance=1):
     """Request text of a walk."""
-    items = [f"{band}:{volts:.3f}:{dwell:.3g}" for band, volts, dwell in _plan(points, settling, frequencies)]
+    items = [f"{band}:{volts:.3f}:{dwell:.3g}" for band, volts, dwell in _plan(points, settling, frequencies, tolerance)]
     where = "corner" if temperature is None else f"{temperature:g}"
     return f"walk {name} {where} {','.join(items)}"
 
@@ -223,7 +227,8 @@ def next_request(log, temperature):
             order = bands if index % 2 == 0 else bands[::-1]
             points += [(band, round(end, 3), None) for band in order if not _has(taken.get(band, {}), round(end, 3))]
         if points:
-            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
+            return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref,
+                         DRIFT_TOLERANCE)
 
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):

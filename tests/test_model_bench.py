@@ -97,6 +97,20 @@ def test_smaller_steps_take_the_shorter_settling():
     assert settling.step((10, 0.35), (30, 0.35)) == bench.DWELL_MOST
 
 
+def test_drift_walks_settle_to_twice_the_tolerance():
+    settling = bench.Settling(BenchLog("\n".join(base())))
+    # a control step of the whole window is twice the probe's, and half of that is listed
+    assert settling.step((10, 0.2), (10, 0.5)) == pytest.approx(3.0e-9)
+    assert settling.step((10, 0.2), (10, 0.5), bench.DRIFT_TOLERANCE) == pytest.approx(2.5e-9)
+    assert settling.step((20, 0.2), (22, 0.2)) == pytest.approx(0.8e-9)
+    assert settling.step((20, 0.2), (22, 0.2), bench.DRIFT_TOLERANCE) == pytest.approx(0.5e-9)
+    found = request(base() + ring(range(6, 14)))
+    assert found.startswith("walk drift_m40c -40 ")
+    walked = [(int(band), volts, None) for band, volts, _ in points(found)]
+    corner = bench._plan(walked, settling, {band: frequency(band, 0.35) for band in range(6, 14)})
+    assert sum(dwells_of(found)) < sum(dwell for _, _, dwell in corner)
+
+
 def test_unsettled_or_missing_settling_fails_safe():
     slow = BenchLog("\n".join(base() + ["settle_band_ns = 3.95", "settle_control_ns = 0.1"]))
     assert bench._walk("walk", None, [(10, 0.35, None), (11, 0.35, None)], bench.Settling(slow), {}).endswith(

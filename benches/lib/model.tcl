@@ -178,13 +178,16 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
     set kind [regsub {_\d+$} $name {}]
     set first [expr {[dict exists $first_step $kind] ? [dict get $first_step $kind] : 0}]
 
-    # Start a walk with a band step that flips more than one bit at 1.5 ps, since such
-    # steps stopped most 2 ps walks with their step too small
-    foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
-        set flipped [expr {$before ^ $after}]
-        if {$flipped & ($flipped - 1)} {
-            set first [expr {max($first, 1)}]
-            break
+    # Start a corner walk with a band step that flips more than one bit at 1.5 ps. At 2 ps
+    # such a walk reads its points up to 1.6e-4 low and moves kicp_spread at ss by 0.001.
+    # A walk at another temperature feeds drift_margin alone and runs at 2 ps.
+    if {$temperature eq {}} {
+        foreach before [lrange $bands 0 end-1] after [lrange $bands 1 end] {
+            set flipped [expr {$before ^ $after}]
+            if {$flipped & ($flipped - 1)} {
+                set first [expr {max($first, 1)}]
+                break
+            }
         }
     }
     set steps [lrange $ring::steps $first end]
