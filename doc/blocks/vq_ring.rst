@@ -142,110 +142,6 @@ window end now lets band 14 reach 2.0 GHz, so band 13 is the neighbour below and
 points of the least overlap at -40 C (49.2 % with the fixed levels) and 32 to 36 MHz of f_high.
 
 The least overlap is that of the two lowest covering bands, where a band step is largest,
-except at tt at 125 C and ss at 125 C, where it is that of bands 15 and 16, across which every
-bit changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at
-ff between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
-
-Tuning
-~~~~~~
-
-vctrl sets the feed current and leaves the main current alone. A rail-to-rail amplifier
-(an NMOS and a PMOS pair with summing mirrors, as in the pump's dummy buffer) holds vr at
-vctrl across Rvi (43 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
-the feed-tail reference. Each unit then carries
-
-* 24 uA in its main tails, from the 20 uA of iref, and
-* 2.7 uA to 7.2 uA in its feed tails, 4/3 of vctrl / Rvi per unit,
-
-both at tt, and both scaling with vdd / R. Kvco/f is the slope of the feed share times
-the ring's sensitivity to it, so it is set by a resistor ratio and by the ring's structure
-rather than by a threshold or a subthreshold slope. It stays within 0.63 to 0.82 /V over
-every corner, temperature end and band that covers 2.0 to 3.75 GHz, and within about
-5 % of its mean across the window.
-
-Bands, enable and park
-~~~~~~~~~~~~~~~~~~~~~~
-
-A bit runs when it is set and en is high. Its run switches then close under the tails and
-its top switches connect the loads. Each bit's inverter chain is scaled with the bit, so
-all bits switch within 30 ps of each other and a band step settles within one period. A
-clear bit must not join the outputs: its top switches are split per side, and two 1-fin
-lifts hold its pair sources at vdd, which turns its pairs off.
-
-With en low every tail and load is off, both tail references are grounded, and strong
-devices hold each o_p at vss and each o_n at vdd. The buffers then rest at a rail with
-the full supply across their inputs. When en rises, stage 1 disagrees with its inputs and
-the ring starts within its first period.
-
-Ports
------
-
-======== ========= ===================================================================
-Port     Direction Function
-======== ========= ===================================================================
-vdd      supply    0.70 V
-vss      supply    ground
-vctrl    input     control voltage, window 0.20 V to vdd - 0.20 V, gates only
-iref     input     20 uA sourced by vq_bias into the input diode (gate about 0.33 V)
-en       input     high runs the ring, low parks it; one 3-fin inverter
-b0..b4   input     band code, CMOS levels; one 3-fin inverter each
-o1p..o4n output    differential outputs, 0.39 V static swing, about 0.2 V at speed
-======== ========= ===================================================================
-
-Band code 0 has no current and does not oscillate.
-
-Devices
--------
-
-The cell has 352 transistors. The table gives one unit slice of one stage. A bit k has
-2^k units, with every width of the slice scaled by 2^k except the lifts.
-
-========================== ============================== ==========================================
-Devices                    Size                           Reason
-========================== ============================== ==========================================
-Nmainn, Nmainp             nmos_slvt, 8 fins, 40 nm       full steering with 0.2 V of input
-Nfeedn, Nfeedp             nmos_slvt, 2 fins, 40 nm       the main pair's current density
-Nmaintail, Nfeedtail       nmos_lvt, 8 and 2 fins, 40 nm  a quarter of the reference diodes
-Nrun                       nmos_lvt, 6 fins, 20 nm        20 mV at 30 uA, copied by Nrundiode
-Nmainlift, Nfeedlift       pmos_lvt, 1 fin                hold a clear bit's pairs off
-Ntopn, Ntopp               pmos_lvt, 6 fins, 20 nm        15 mV at 30 uA
-Rloadn, Rloadp             13 kOhm                        0.39 V at 30 uA
-Cn, Cp (per node)          70 fF                          about 0.2 GHz per band code
-========================== ============================== ==========================================
-
-The reference diodes carry four units of current, so vbm and vbf settle in well under a
-nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole
-and settles from one window end to the other in under 1 ns without ringing at every corner.
-
-Results
--------
-
-Every figure below is from schematic simulation in ngspice (ASAP7 BSIM-CMG), with vq_bias
-feeding iref and the eight vq_cml2cmos buffers on the ring as in vq_pll. Each clock output
-carries the loop decks' load (loop::load). CPU times are user seconds of one ``signoff sim``
-command. Each command here runs one temperature end (``--at temp=-40`` or ``--at temp=125``),
-so that no run passes 40 CPU-minutes.
-
-Band coverage
-~~~~~~~~~~~~~
-
-``signoff sim signoff/vane_quad.toml ring --corner CORNER --at temp=T`` runs the ring bench at
-one temperature end. f_low is the low end of the band below the covering bands and f_high the
-high end of the band above them. The overlap is the least over adjacent covering bands, as a
-share of the narrower band's width.
-
-============== ======== ============== =========== ============ =========== =======
-Corner         temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%) CPU (s)
-============== ======== ============== =========== ============ =========== =======
-tt_0p70v_25c   -40      10 to 17       1.734       4.065        57.8        352
-tt_0p70v_25c   125      10 to 17       1.745       4.065        63.1        338
-ss_0p665v_125c -40      13 to 22       1.783       4.013        64.8        371
-ss_0p665v_125c 125      13 to 23       1.750       3.990        63.5        348
-ff_0p735v_m40c -40      7 to 13        1.555       4.209        49.2        353
-ff_0p735v_m40c 125      7 to 13        1.601       4.142        61.2        368
-============== ======== ============== =========== ============ =========== =======
-
-The least overlap is that of the two lowest covering bands, where a band step is largest,
 except at tt and ss at 125 C, where it is that of bands 15 and 16, across which every bit
 changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at ff
 between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
