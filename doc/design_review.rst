@@ -324,13 +324,16 @@ key named in its last column.
        corner. The model bench is not split yet.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
-Lesser points of the same round: the ring bench's window is 10 mV wider than the bias window at ff, the pump bench's
-Kvco·Icp comes from stored ring curves, and the settle deck loads iref_cml with 8 fins where the others use 16. These
-are open, and signoff/pending lists them as r4_lesser. Two logic points are closed. ACQUIRE now takes a window within
+Lesser points of the same round: the settle deck loads iref_cml with 8 fins where the others use 16, which
+signoff/pending lists as r4_lesser. Two logic points are closed. ACQUIRE now takes a window within
 one count of its length, as LOCKED does, and the search keeps a band only when the target lies between its counts at
 vc_lo and vc_hi, the rule of ``model/search.py``. The logic run covers both, the second with the cases
-top_band_reach, top_band_edge, top_band_just_short and beyond_top_band. Two more points of
-the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
+top_band_reach, top_band_edge, top_band_just_short and beyond_top_band. The ring bench's window was
+10 mV wider than the bias window at ff. The bench now walks vlo and vhi of vq_bias at the run's corner and
+temperature, rounded inward to the millivolt, which the ring bench runs at tt, ss and ff at both temperature ends
+cover (doc/blocks/vq_ring.rst). The pump bench's Kvco·Icp came from stored ring curves. The bench no longer prints
+it, and the model bench's kicp_spread gives Kvco·Icp/N at every corner from its own ring walks and pump sweep
+(doc/blocks/vq_pump.rst). Two more points of the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
 and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
 flow is missing.
 
