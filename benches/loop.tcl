@@ -45,29 +45,33 @@ if {$least <= 0} {
 spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 
 # Hold on transistors from the divider's release (run 'transistor_hold'). The
-# first reference edge is placed offset ahead of the predicted first divided
-# edge, and the pump is enabled after both. When the whole loop's operating
-# point fails, the run starts from the levels of run hold_levels instead.
-set offset 60e-12
-set cycles 3
+# first reference edge is placed step ahead of the predicted first divided edge,
+# and the pump is enabled after both. When the whole loop's operating point
+# fails, the run starts from the levels of run hold_levels instead.
+set step 150e-12
+set cycles 10
 set period $loop::reference_period
 set held $vstart
 set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
 set wave [file join $folder hold.txt]
 set request 1e-9
 set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
-set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $offset}] [expr {$period / 2 - 20e-12}] $period]
+set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $step}] [expr {$period / 2 - 20e-12}] $period]
 set enable [expr {$guess + 0.5e-9}]
-set stop [expr {$guess + $cycles * $period + 0.5e-9}]
+set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 set handover 0
-if {[catch {loop::run_stepped transistor_hold $deck} message]} {
+set first_step [loop::walked_step]
+if {$first_step ne [lindex $ring::steps 0]} {
+    puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold starts there"
+}
+if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
     puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
     set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    loop::run_stepped transistor_hold [loop::handover $deck $levels]
+    loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
     set handover 1
 }
 spice::figure hold_handover $handover
@@ -77,7 +81,7 @@ lassign [loop::divided_start $wave $stop $enable $request] first measured
 set predicted [expr {$expected / 1e9}]
 set latency [expr {($first - $request) * $measured * 1e9}]
 puts [format "loop: first divided edge %.4f ns after the request (%.3f clock cycles), %.1f ps after the reference edge; divider clock %.4f GHz in the loop against %.4f GHz from the walk" \
-    [expr {($first - $request) * 1e9}] $latency [expr {($first - $guess + $offset) * 1e12}] $measured $predicted]
+    [expr {($first - $request) * 1e9}] $latency [expr {($first - $guess + $step) * 1e12}] $measured $predicted]
 if {$first > $enable - 0.1e-9} {
     error "loop: the first divided edge came less than 0.1 ns before the pump was enabled, so the hold did not start in lock"
 }
@@ -88,27 +92,45 @@ puts "loop: the figures below come from run 'transistor_hold' (transistors in ev
 foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
     spice::figure $name [dict get $hold $name]
 }
+puts "loop: run transistor_hold held [dict get $hold hold_cycles] reference cycles on transistors from a [format %.0f [expr {$step * 1e12}]] ps step, fb late"
+spice::figure hold_cycles [dict get $hold hold_cycles]
 
-# Shift the walked curve to the loop's own frequency, and move the preset to match
+# Shift the walked curve to the loop's own frequency
 set shifted {}
 foreach frequency $curve {
     lappend shifted [expr {$frequency + $measured - $predicted}]
 }
 set curve $shifted
-set vstart [loop::interpolate $points $curve [expr {$target / 1e9}]]
-puts [format "loop: preset moved to %.4f V for run settle" $vstart]
-spice::figure vctrl_preset_v $vstart
+spice::figure vctrl_preset_v $vref
 
-# Settle on the fitted oscillator and divider (run 'settle'). The divider is
-# released so that its first edge comes offset after the third reference edge,
-# as in the hold, and the pump is enabled 0.5 ns later. Released on a reference
-# edge as the sequencer does, the loop starts near 600 ps off and needs 300 ns.
-set settle_stop 240e-9
-set settle_first [expr {0.5e-9 + 2 * $period + $offset}]
-set release [expr {$settle_first - $latency / ($target / 1e9) * 1e-9}]
+# Detector-pump gain over Icp that the model takes (1.0 takes Icp alone)
+set gain_ratio 1.0
+
+# Measure the filter, and model the cold start from vref on the shifted curve
+spice::run_deck model_filter.sp ""
+set passives [spice::measured measure.blocks [list filter $folder]]
+set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
+    [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
+set start [spice::measured model.sequence [list --vdd $vdd --band $band --ratio $ratio --trim $trim --vref $vref \
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --gain-ratio $gain_ratio]]
+set modelled [dict get $start cold_lock_us]
+spice::figure cold_lock_us $modelled
+
+# Settle on the fitted oscillator and divider from the sequencer's preset
+# (run 'settle'): vctrl and the filter at vref, the divider released on ref
+# edge 0, and the pump enabled on edge e + 2, e predicted from the fitted
+# divider at vref. The run lasts the model's cold start with a quarter to
+# spare and the 20 cycles that lock_error reads.
+set at_vref [loop::value_at $points $curve $vref]
+lassign [loop::settle_times $latency $at_vref] release predicted_first sampled pump_on
+set acquire [expr {$loop::settle_first_edge}]
+set settle_cycles [expr {int(ceil(1.25 * $modelled * 1e-6 / $period)) + 20}]
+set settle_stop [expr {$acquire + $settle_cycles * $period + $period / 2}]
+puts [format "loop: run settle releases the divider at %.3f ns, expects its first divided edge at %.3f ns (e = ref edge %d), enables the pump at %.3f ns and stops at %.1f ns" \
+    [expr {$release * 1e9}] [expr {$predicted_first * 1e9}] $sampled [expr {$pump_on * 1e9}] [expr {$settle_stop * 1e9}]]
 set settle_wave [file join $folder settle.txt]
-set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vstart $settle_stop \
-    $settle_wave $trim $release [expr {$settle_first + 0.5e-9}]]
+set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vref $settle_stop \
+    $settle_wave $trim $release $pump_on]
 if {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
@@ -116,21 +138,25 @@ if {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
     puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
     spice::run_deck loop_settle.sp [loop::detector_free $deck] settle
 }
-set settle [spice::measured measure.waveform [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle]]
-puts "loop: lock_error_ps, static_offset_ps and start_error_ps come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
+set divided [loop::check_first_edge $settle_wave $settle_stop $sampled]
+puts [format "loop: run settle's first divided edge at %.3f ns, %.1f ps from the prediction" [expr {$divided * 1e9}] \
+    [expr {($divided - $predicted_first) * 1e12}]]
+set settle [spice::measured measure.waveform [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle \
+    --start $acquire --tolerance 20e-12]]
+puts "loop: lock_error_ps, static_offset_ps, start_error_ps and settle_us come from run 'settle' (fitted oscillator and divider, transistor detector, pump, fold, bias and filter)"
 spice::figure static_offset_ps [dict get $settle static_offset_ps]
 spice::figure start_error_ps [dict get $settle start_error_ps]
+if {[dict exists $settle settle_us]} {
+    puts [format "loop: run settle stays within 20 ps from %.3f us after ACQUIRE, the model from %.3f us" [dict get $settle settle_us] $modelled]
+    spice::figure settle_us [dict get $settle settle_us]
+}
 
 # Compare the model with run transistor_hold, cycle by cycle, on the shifted curve from the hold's own preset,
 # with the untrimmed pump currents, the filter and the static offset that run settle ends on
-spice::run_deck model_filter.sp ""
-set passives [spice::measured measure.blocks [list filter $folder]]
-set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get $passives filter_c1_pf] * 1e-12}] \
-    [expr {[dict get $passives filter_c2_pf] * 1e-12}]]
 set static [expr {[dict get $settle static_offset_ps] * 1e-12}]
 set agreement [spice::measured model.step [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --trim $trim --vstart $held \
-    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --offset=$static]]
-puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' from its first cycle with the pump on"
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --gain-ratio $gain_ratio --offset=$static]]
+puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' over its $cycles cycles from the first with the pump on"
 spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]
 
 # Add the logic's power to the analog power of run transistor_hold
@@ -144,7 +170,7 @@ set wrong [dict get $hold count_errors]
 set periods [dict get $hold divided_periods]
 set right [dict get $hold correction_right]
 puts [format "loop: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
-if {$wrong != 0 || $periods < $cycles || $right != 1} {
+if {$wrong != 0 || $periods < $cycles || [dict get $hold hold_cycles] < $cycles || $right != 1} {
     error "loop: run transistor_hold counts $wrong of $periods divided periods off N = $ratio and corrects with the [expr {$right == 1 ? {right} : {wrong}}] sign, so no lock error is reported"
 }
 spice::figure lock_error_ps [dict get $settle lock_error_ps]

@@ -53,5 +53,5 @@ Xlpf vctrl 0 vq_lpf
 Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
 .lib params.spice oscillator
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=8
+Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
 .end

@@ -118,6 +118,17 @@ def static_offset(times, errors, cycles, period):
     return float(np.mean(errors[-cycles:]))
 
 
+def settle_time(times, errors, tolerance, start):
+    """Time from start to the ref edge from which every later |phase error| stays within
+    tolerance, or None when the last one does not."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if errors.size == 0 or (outside.size and outside[-1] == errors.size - 1):
+        return None
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    return float(times[first] - start)
+
+
 def counts_per_period(clock_edges, divided_edges):
     """Clock rising edges in each period of the divided clock.
 
@@ -283,6 +294,12 @@ def _lock(arguments):
     print(f"static_offset_ps = {offset * 1e12:.4g}")
     print(f"start_error_ps = {errors[0] * 1e12:.4g}")
     print(f"final_error_ps = {errors[-1] * 1e12:.4g}")
+    if arguments.start is not None:
+        settled = settle_time(times, errors, arguments.tolerance, arguments.start)
+        if settled is None:
+            print(f"{arguments.run}: the phase error is still outside {arguments.tolerance * 1e12:.0f} ps at the last ref edge")
+        else:
+            print(f"settle_us = {settled * 1e6:.4g}")
 
 
 def _hold(arguments):
@@ -297,16 +314,20 @@ def _hold(arguments):
     step = np.interp(stop, time, control) - np.interp(start, time, control)
     # A late feedback clock must raise the control voltage and come earlier
     # from cycle to cycle: the change of phase error per cycle (its drift)
-    # must fall by more than 0.5 ps over the run.
+    # must fall by more than 0.5 ps below its first value. The lowest drift is
+    # taken rather than the last, because over ten cycles the loop can pass
+    # its lock point and the drift turns back.
     drift = np.diff(errors)
     if drift.size < 2:
         raise MeasureError("too few cycles to see a correction")
     late = np.mean(errors)
-    right = late * step > 0 and late * (drift[-1] - drift[0]) < 0 and abs(drift[-1] - drift[0]) > 0.5e-12
+    turned = (drift.min() if late > 0 else drift.max()) - drift[0]
+    right = late * step > 0 and late * turned < 0 and abs(turned) > 0.5e-12
     supply_time, supply_current = columns["supply"]
     power = average_power(supply_time, supply_current, arguments.vdd, start, stop)
     print(f"count_errors = {wrong}")
     print(f"divided_periods = {counts.size}")
+    print(f"hold_cycles = {times.size - 1}")
     print(f"hold_first_error_ps = {errors[0] * 1e12:.4g}")
     print(f"hold_last_error_ps = {errors[-1] * 1e12:.4g}")
     print(f"hold_vctrl_step_mv = {step * 1e3:.4g}")
@@ -331,6 +352,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     lock = commands.add_parser("lock", help="phase error over the last cycles of a settling run")
     lock.add_argument("file", help="wrdata file with ref and fb")
+    lock.add_argument("--start", type=float, help="time the settling is counted from, s")
+    lock.add_argument("--tolerance", type=float, default=20e-12, help="phase error counted as settled, s")
     hold = commands.add_parser("hold", help="count, correction and power of a run started in lock")
     hold.add_argument("file", help="wrdata file with ref, fb, ckd, the control (filter capacitor) voltage and the supply current")
     hold.add_argument("--ratio", type=int, required=True)

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from model import noise, search, trim
+from model import noise, search, sequence, trim
 from model.cycle import LoopParameters
 from model.figures import BenchLog, FigureError
 from model.loop import Loop, LoopError
@@ -468,6 +468,20 @@ def figures(log, name, temperature, table_path=None):
               f"{result['first_error_s'] * 1e12:.0f} ps")
         worst = max(worst, result["relock_s"])
     print(f"relock_us = {worst * 1e6:.4g}")
+
+    # Cold start from CLOSE at vref through ACQUIRE, the pump on from edge e + 2
+    slowest = 0.0
+    for ratio, target, band, _, code in locked:
+        try:
+            result = sequence.cold_start(corner, parameters, band, ratio, code, run_s=RELOCK_RUN_S)
+        except sequence.SequenceError as error:
+            print(f"model: cold start at N = {ratio:2d}: {error}, so cold_lock_us is printed as that run's length")
+            slowest = max(slowest, RELOCK_RUN_S)
+            continue
+        print(f"model: cold start at N = {ratio:2d}: divider released on ACQUIRE's first ref edge, pump on from "
+              f"edge {result['enabled']} (e = {result['sampled']}), {result['lock_s'] * 1e6:.3f} us to 20 ps")
+        slowest = max(slowest, result["lock_s"])
+    print(f"cold_lock_us = {slowest * 1e6:.4g}")
 
     if len(other_temperatures(temperature)) == 2:
         total = jitter(log, parameters, corner, temperature, table_path)

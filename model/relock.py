@@ -2,6 +2,9 @@
 
 from model.cycle import Plant
 from model.search import lock_voltage
+from model.sequence import SequenceError, acquire, settled_since
+
+__all__ = ["RelockError", "WAKE_CYCLES", "pins", "relock", "settled_since"]
 
 
 class RelockError(ValueError):
@@ -15,15 +18,6 @@ def pins(band, ratio, trim, **changes):
     return values
 
 
-def settled_since(errors, tolerance_s):
-    """Index of the first error from which every later one stays within tolerance, or None."""
-    for index in range(len(errors) - 1, -1, -1):
-        error = errors[index]
-        if error is None or abs(error) > tolerance_s:
-            return index + 1 if index + 1 < len(errors) else None
-    return 0
-
-
 # Ref cycles that the sequencer's WAKE state gives the ring before it releases the divider
 WAKE_CYCLES = 16
 
@@ -33,8 +27,8 @@ def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=2
     """Lock, hold in standby, wake and relock. Returns the time from the ref edge that
     leaves standby until the phase error stays within tolerance, and the errors after it.
 
-    On wake the ring is enabled at once, and settle_cycles later the divider is released
-    and the pump enabled on the same ref edge, as the sequencer's WAKE and ACQUIRE do.
+    On wake the ring is enabled at once, and settle_cycles later ACQUIRE releases the divider
+    and enables the pump as the cold start does (model.sequence.acquire).
     """
     period = 1 / parameters.fref_hz
     target = ratio * parameters.fref_hz
@@ -57,9 +51,11 @@ def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=2
     for _ in range(settle_cycles):
         plant.edge(pins(band, ratio, trim, pump_en=0, div_rst_n=0))
         errors.append(plant.phase_error_s)
-    for _ in range(round(run_s / period) - settle_cycles):
-        plant.edge(pins(band, ratio, trim))
-        errors.append(plant.phase_error_s)
+    try:
+        acquired, _, enabled = acquire(plant, band, ratio, trim, round(run_s / period) - settle_cycles)
+    except SequenceError as error:
+        raise RelockError(str(error)) from None
+    errors += acquired
     index = settled_since(errors, tolerance_s)
     if index is None or index > len(errors) - 50:
         raise RelockError(f"the phase error does not stay within {tolerance_s * 1e12:.0f} ps within {run_s * 1e6:.1f} us")
@@ -69,4 +65,5 @@ def relock(bands, parameters, band, ratio, trim, standby_s=100e-6, tolerance_s=2
         "drifted_v": drifted,
         "errors": errors,
         "first_error_s": next((error for error in errors if error is not None), None),
+        "enabled": settle_cycles + enabled,
     }

@@ -8,7 +8,8 @@ import numpy as np
 
 from measure import waveform
 from model.bands import BandTable
-from model.cycle import LoopParameters, Plant
+from model.cycle import Plant
+from model.sequence import SequenceError, loop_parameters
 
 
 class StepError(ValueError):
@@ -66,6 +67,8 @@ def main(argv=None):
     parser.add_argument("--icp", required=True, help="the pump current at those voltages, A")
     parser.add_argument("--filter", required=True, help="R (Ohm), C1 and C2 (F) of the loop filter")
     parser.add_argument("--enable", type=int, default=1, help="the first ref edge with the pump on")
+    parser.add_argument("--gain-ratio", type=float, default=1.0,
+                        help="charge the detector and pump move a unit of phase near lock, over Icp")
     parser.add_argument("--offset", type=float, default=0.0,
                         help="static phase offset of the loop in lock, s (fb less ref), from its settling run")
     arguments = parser.parse_args(argv)
@@ -81,8 +84,8 @@ def main(argv=None):
             raise StepError("the curve and pump currents need equal lists of two points or more")
         bands = BandTable({arguments.band: [(v, f * 1e9) for v, f in zip(volts, ghz)]},
                           vdd=arguments.vdd, vlo=min(volts), vhi=max(volts))
-        parameters = LoopParameters(icp_a=icp[len(icp) // 2], r_ohm=resistor, c1_f=c1, c2_f=c2,
-                                    icp_curve=tuple(zip(volts, icp)), static_offset_s=arguments.offset)
+        parameters = loop_parameters(arguments.gain_ratio, icp_a=icp[len(icp) // 2], r_ohm=resistor, c1_f=c1,
+                                     c2_f=c2, icp_curve=tuple(zip(volts, icp)), static_offset_s=arguments.offset)
         columns = waveform.read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
         waveform.reaches(columns["ref"][0], arguments.stop)
         level = arguments.vdd / 2
@@ -95,7 +98,7 @@ def main(argv=None):
         compared = slice(arguments.enable, None)
         print(f"step: compared from ref edge {arguments.enable}, the first with the pump on")
         print(f"step_mismatch_pct = {mismatch_pct(transistor[compared], model[compared]):.4g}")
-    except (StepError, waveform.MeasureError, ValueError) as error:
+    except (StepError, SequenceError, waveform.MeasureError, ValueError) as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
     return 0

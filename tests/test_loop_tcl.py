@@ -3,6 +3,7 @@
 import pathlib
 import subprocess
 
+import numpy as np
 import pytest
 
 from model import trim
@@ -246,3 +247,67 @@ def test_other_failure_is_not_retried(tmp_path):
     result = tcl(script, tmp_path)
     assert result.returncode != 0
     assert "unknown subckt" in result.stderr
+
+
+def test_stepped_run_starts_at_the_given_step(tmp_path):
+    runs = "set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n    return ok\n}\n"
+    result = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 1.5p\nputs [llength $::decks]\nputs [lindex $::decks 0]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[0] == "1"
+    assert "tran 1p 2e-9 0 1.5p\n" in result.stdout
+    refused = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 3p\n", tmp_path)
+    assert refused.returncode != 0
+    assert "not one of the maximum steps" in refused.stderr
+
+
+@pytest.mark.parametrize("steps, least", [(["2p"], "2p"), (["2p", "1.5p"], "1.5p"), (["1p", "2p"], "1p")])
+def test_walked_step_takes_the_smallest_walk(tmp_path, steps, least):
+    for index, step in enumerate(steps):
+        (tmp_path / f"loop_walk_{index + 1}.params.spice").write_text(f".control\nset walk_step = {step}\n.endc\n")
+    result = tcl(f"set ::env(SIGNOFF_DIR) {tmp_path}\nputs [loop::walked_step]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == least
+
+
+def test_walked_step_without_a_walk_fails(tmp_path):
+    result = tcl(f"set ::env(SIGNOFF_DIR) {tmp_path}\nloop::walked_step\n", tmp_path)
+    assert result.returncode != 0
+    assert "no band walk" in result.stderr
+
+
+@pytest.mark.parametrize("ghz, sampled", [(3.0, 2), (3.5, 1), (2.5, 2)])
+def test_settle_enables_the_pump_two_edges_after_the_sampled_one(tmp_path, ghz, sampled):
+    print(f"loop: fitted divider at {ghz} GHz, 13.65 cycles from its release")
+    result = tcl(f"puts [loop::settle_times 13.65 {ghz}]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    release, first, edge, enable = (float(value) for value in result.stdout.split())
+    assert release == pytest.approx(0.55e-9)
+    assert first == pytest.approx(0.55e-9 + 13.65 / (ghz * 1e9))
+    assert edge == sampled
+    assert 0.5e-9 + (edge - 1) * 4e-9 < first < 0.5e-9 + edge * 4e-9
+    assert enable == pytest.approx(0.5e-9 + (edge + 2) * 4e-9 + 50e-12)
+
+
+def settle_wave(path, first):
+    """ref from 0.5 ns every 4 ns and fb from first every 4 ns, as wrdata writes them."""
+    time = np.arange(0, 30e-9, 5e-12)
+
+    def clock(start):
+        phase = np.where(time >= start, ((time - start) % 4e-9) < 2e-9, False)
+        return 0.7 * phase
+
+    np.savetxt(path, np.column_stack([time, clock(0.5e-9), time, clock(first)]))
+    return time[-1]
+
+
+@pytest.mark.parametrize("first, passes", [(5.1e-9, True), (3.9e-9, False), (9.0e-9, False)])
+def test_settle_checks_its_first_divided_edge(tmp_path, first, passes):
+    path = tmp_path / "settle.txt"
+    stop = settle_wave(path, first)
+    result = tcl(f"set ::env(SIGNOFF_VDD) 0.7\nputs [loop::check_first_edge {path} {stop} 2]\n", tmp_path)
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert float(result.stdout) == pytest.approx(first, abs=10e-12)
+    else:
+        assert result.returncode != 0
+        assert "falls outside ref edges 1 and 2" in result.stderr

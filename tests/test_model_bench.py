@@ -187,6 +187,8 @@ def test_figures_of_the_made_up_ring(capsys):
             margins.append(min(locked - 0.2, 0.5 - locked))
     assert found["drift_margin_mv"] == pytest.approx(1e3 * min(margins), abs=1.0)
     assert 0 < found["relock_us"] < 0.5
+    assert 0 < found["cold_lock_us"] < 1.0
+    assert "pump on from edge 4 (e = 2)" in output
     assert found["jitter_ps"] > 0
     assert "trim: tt_0p70v_25c ratio 12 band 10 spread" in output
 

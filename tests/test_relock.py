@@ -29,8 +29,8 @@ def test_relock_after_standby():
     print(f"relock: {result['relock_s'] * 1e6:.3f} us, first error {result['first_error_s'] * 1e12:.0f} ps")
     assert result["drifted_v"] - result["locked_v"] == pytest.approx(-2e-9 * 100e-6 / 10.5e-12, rel=1e-2)
     assert 0.05e-6 < result["relock_s"] < 1e-6
-    # the pump runs from the release to the first fb edge, so the ring comes back fast and fb early
-    assert result["first_error_s"] < 0
+    # the pump waits for the first divided edge, which comes late by the divider's latency beyond one period
+    assert 0 < result["first_error_s"] < 2e-9
 
 
 @pytest.mark.parametrize("leakage", [5e-9, -20e-9])

@@ -111,3 +111,18 @@ def test_static_offset_sets_where_the_model_settles():
     assert errors[-1] == pytest.approx(-7e-12, abs=0.2e-12)
     errors = step.model_errors(table(), LoopParameters(static_offset_s=5e-12), 10, 12, 3, 0.35, -30e-12, 400)
     assert errors[-1] == pytest.approx(5e-12, abs=0.2e-12)
+
+
+def test_gain_ratio_reaches_the_model_or_fails(tmp_path, capsys):
+    errors = response(LoopParameters(), cycles=11)
+    path = tmp_path / "hold.txt"
+    stop = wave(path, errors)
+    assert step.main(arguments(path, stop) + ["--gain-ratio", "1.0"]) == 0
+    assert float(capsys.readouterr().out.split("step_mismatch_pct = ")[1]) < 1.0
+    code = step.main(arguments(path, stop) + ["--gain-ratio", "1.32"])
+    if "gain_ratio" in {field.name for field in dataclasses.fields(LoopParameters)}:
+        assert code == 0
+        assert float(capsys.readouterr().out.split("step_mismatch_pct = ")[1]) > 5
+    else:
+        print("step: LoopParameters has no gain_ratio, so a ratio other than 1.0 must fail")
+        assert code == 1

@@ -127,6 +127,26 @@ def test_lock_command_on_a_written_file(tmp_path, capsys):
     assert found["static_offset_ps"] == pytest.approx(12, abs=0.2)
 
 
+def test_settle_time_from_the_last_excursion():
+    times = 4e-9 * np.arange(6)
+    errors = np.array([300e-12, 120e-12, -25e-12, 10e-12, -5e-12, 2e-12])
+    assert measure.settle_time(times, errors, 20e-12, 1e-9) == pytest.approx(12e-9 - 1e-9)
+    assert measure.settle_time(times, np.full(6, 1e-12), 20e-12, 0.0) == 0.0
+    assert measure.settle_time(times, errors[::-1], 20e-12, 0.0) is None
+
+
+def test_lock_command_prints_the_settle_time(tmp_path, capsys):
+    time = np.arange(0, 120e-9, 5e-12)
+    table = np.column_stack([time, clock(time, 250e6), time, clock(time, 250e6, delay=12e-12)])
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, table)
+    arguments = ["lock", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--start", "0"]
+    assert measure.main(arguments) == 0
+    assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(0.0, abs=4e-3)
+    assert measure.main(arguments + ["--tolerance", "5e-12"]) == 0
+    assert "settle_us" not in figures(capsys.readouterr().out)
+
+
 def test_a_run_that_ended_early_fails(tmp_path):
     time = np.arange(0, 120e-9, 5e-12)
     table = np.column_stack([time, clock(time, 250e6), time, clock(time, 250e6)])
@@ -166,6 +186,22 @@ def test_hold_command_sign_of_the_correction(tmp_path, capsys):
     np.savetxt(path, table)
     assert measure.main(["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10", "--ratio", "12"]) == 0
     assert figures(capsys.readouterr().out)["hold_vctrl_step_mv"] < 0
+
+
+def test_hold_command_sees_a_correction_that_overshoots(tmp_path, capsys):
+    time = np.arange(0, 50e-9, 2e-12)
+    # feedback 150 ps late, pulled past lock by the fourth cycle and back by the tenth
+    cycles = 250e6 * time
+    delay = 150e-12 * np.exp(-cycles / 4) * np.cos(np.pi * cycles / 6)
+    feedback = np.interp(time - delay, time, clock(time, 250e6))
+    columns = [clock(time, 250e6), feedback, clock(time, 3e9), 0.35 + 1e6 * time, np.full(time.size, 1e-3)]
+    table = np.column_stack([column for values in columns for column in (time, values)])
+    path = tmp_path / "hold.txt"
+    np.savetxt(path, table)
+    assert measure.main(["hold", str(path), "--vdd", "0.7", "--stop", str(time[-1]), "--cycles", "10", "--ratio", "12"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["hold_last_drift_ps"] > found["hold_first_drift_ps"]
+    assert found["correction_right"] == 1
 
 
 @pytest.mark.parametrize("text", ["", "1 2 3\n4 5 6\n", "0 0.1 0 nan\n1 0.1 1 0.3\n"])

@@ -8,6 +8,22 @@ namespace eval loop {
     # It places the hold's first reference edge; the hold measures its own.
     variable release_cycles 1.65
     variable cells {vq_bias vq_fold vq_pump vq_pfd vq_ring vq_cml2cmos}
+
+    # The sequencer raises pump_en this many ref edges after edge e, the first
+    # ref edge after the first divided edge: the fb count crosses into the ref
+    # domain through a two-flop Gray synchroniser and the pin is registered once
+    # more (model.sequence.PUMP_ENABLE_EDGES holds the same rule)
+    variable enable_edges 2
+
+    # First rising ref edge of benches/loop_settle.sp, and the logic's delay
+    # from a ref edge to its registered pins
+    variable settle_first_edge 0.5e-9
+    variable pin_delay 50e-12
+
+    # Solver tolerance of the transistor runs. A looser reltol saves about a
+    # tenth of the Newton iterations at the 2 ps maximum step, which every
+    # step of these runs takes; doc/timing.rst has the run that checks it.
+    variable transistor_options {reltol=1e-2}
 }
 
 # Return the text of vq_pll with the named blocks swapped for their
@@ -89,6 +105,7 @@ proc loop::transistor_deck {band ratio vstart stop enable reference wave behavio
         append text ".include [file join $spice::root spice vq_divchain.sp]\n"
     }
     append text ".ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
+.options $loop::transistor_options
 .control
 save v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) i(vdd)
 tran 1p $stop 0 2p
@@ -143,23 +160,57 @@ proc loop::divided_start {wave stop until {request 0}} {
     return [list [lindex $edges 0] $frequency]
 }
 
+# Times of the sequencer's start in run settle: the divider released on ref
+# edge 0 and the pump enabled on edge e + enable_edges, e predicted from the
+# fitted divider's first edge with vctrl held at the preset. Returns the
+# release, the predicted first divided edge, e and the pump's enable.
+proc loop::settle_times {latency ghz} {
+    variable reference_period
+    variable settle_first_edge
+    variable pin_delay
+    variable enable_edges
+    set release [expr {$settle_first_edge + $pin_delay}]
+    set first [expr {$release + $latency / ($ghz * 1e9)}]
+    set sampled [expr {int(floor(($first - $settle_first_edge) / $reference_period)) + 1}]
+    set enable [expr {$settle_first_edge + ($sampled + $enable_edges) * $reference_period + $pin_delay}]
+    return [list $release $first $sampled $enable]
+}
+
+# Fail unless the run's first divided edge falls between ref edges e - 1 and
+# e, where the settle's enable was placed from
+proc loop::check_first_edge {wave stop sampled} {
+    variable reference_period
+    variable settle_first_edge
+    set found {}
+    foreach edge [exec python3 -m measure.waveform edges $wave --vdd $::env(SIGNOFF_VDD) --stop $stop \
+            --column fb --columns ref,fb] {
+        if {$edge > $settle_first_edge} {
+            lappend found $edge
+        }
+    }
+    if {[llength $found] == 0} {
+        error "loop: run settle has no divided edge"
+    }
+    set first [lindex $found 0]
+    set low [expr {$settle_first_edge + ($sampled - 1) * $reference_period}]
+    set high [expr {$low + $reference_period}]
+    if {$first <= $low || $first >= $high} {
+        error [format "loop: run settle's first divided edge at %.3f ns falls outside ref edges %d and %d (%.3f to %.3f ns), so its pump was not enabled on edge e + %d" \
+            [expr {$first * 1e9}] [expr {$sampled - 1}] $sampled [expr {$low * 1e9}] [expr {$high * 1e9}] $loop::enable_edges]
+    }
+    return $first
+}
+
 # Sections of benches/loop_settle.sp for run 'settle': behavioural oscillator
 # and divider fitted at the corner, transistors in the bias, fold, pump, filter
-# and detector. The divider is released on a reference edge and the pump
-# enabled two edges later, as the sequencer does, unless the release and
-# enable times are given.
-proc loop::settle_deck {points curve ratio latency vstart stop wave {trim 3} {release {}} {enable {}}} {
+# and detector. vctrl and the filter start at the preset level, and the divider
+# release and pump enable come at the given times.
+proc loop::settle_deck {points curve ratio latency vstart stop wave trim release enable} {
     variable reference_period
+    variable settle_first_edge
     set vdd $::env(SIGNOFF_VDD)
-    if {$reference_period != 4e-9} {
-        error "loop: benches/loop_settle.sp runs the reference at 4 ns, not $reference_period s"
-    }
-    set period $reference_period
-    if {$release eq {}} {
-        set release [expr {0.5e-9 + $period + 50e-12}]
-    }
-    if {$enable eq {}} {
-        set enable [expr {0.5e-9 + 3 * $period + 50e-12}]
+    if {$reference_period != 4e-9 || $settle_first_edge != 0.5e-9} {
+        error "loop: benches/loop_settle.sp runs the reference at 4 ns from 0.5 ns, not $reference_period s from $settle_first_edge s"
     }
     set fit ""
     foreach volts $points frequency $curve index {0 1 2 3 4} {
@@ -325,15 +376,20 @@ proc loop::slopes {volts values} {
     return $result
 }
 
-# Run a transistor deck at the first maximum step that runs through. Some
-# corners stop a 2 ps run with "timestep too small" where a clock output rests
-# at a rail while another switches, and a smaller step runs through.
-proc loop::run_stepped {name text} {
+# Run a transistor deck at the first maximum step that runs through, from the
+# given one. Some corners stop a 2 ps run with "timestep too small" where a
+# clock output rests at a rail while another switches, and a smaller step runs
+# through.
+proc loop::run_stepped {name text {first 2p}} {
     set pattern {^(tran \S+ \S+ 0) 2p( uic)?$}
     if {![regexp -line $pattern $text]} {
         error "loop: $name has no 2 ps transient to step down"
     }
-    foreach step $ring::steps {
+    set start [lsearch -exact $ring::steps $first]
+    if {$start < 0} {
+        error "loop: $first is not one of the maximum steps $ring::steps"
+    }
+    foreach step [lrange $ring::steps $start end] {
         set deck [regsub -line $pattern $text "\\1 $step\\2"]
         if {![catch {spice::run_deck loop_transistor.sp $deck $name} message]} {
             return $message
@@ -344,6 +400,32 @@ proc loop::run_stepped {name text} {
         }
         puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
+}
+
+# The smallest maximum step that the band walks of this bench ran at, from
+# their parameter files. A corner whose walk stops at 2 ps stops the hold
+# there too, so the hold starts at the walk's step.
+proc loop::walked_step {} {
+    set steps {}
+    foreach path [glob -nocomplain -directory $::env(SIGNOFF_DIR) loop_walk_*.params.spice] {
+        if {[regexp -line {^set walk_step = (\S+)$} [spice::slurp $path] -> step]} {
+            lappend steps $step
+        }
+    }
+    if {[llength $steps] == 0} {
+        error "loop: no band walk of this run names its maximum step"
+    }
+    set least [lindex $ring::steps 0]
+    foreach step $steps {
+        set index [lsearch -exact $ring::steps $step]
+        if {$index < 0} {
+            error "loop: a band walk ran at $step, not one of the maximum steps $ring::steps"
+        }
+        if {$index > [lsearch -exact $ring::steps $least]} {
+            set least $step
+        }
+    }
+    return $least
 }
 
 # Levels of the whole loop at the start of a transistor deck, from its own
