@@ -44,10 +44,13 @@ if {$least <= 0} {
 }
 spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 
-# Hold on transistors from the divider's release (run 'transistor_hold'). The
-# first reference edge is placed step ahead of the predicted first divided edge,
-# and the pump is enabled after both. When the whole loop's operating point
-# fails, the run starts from the levels of run hold_levels instead.
+# Hold on transistors from the divider's release (run 'transistor_hold'). Ref
+# edge 0 is placed step ahead of the predicted first divided edge, and the pump
+# is enabled after both. The reference starts one period earlier, because fb
+# lifts as the divider settles into its reset and leaves the detector in DN,
+# and a late fb edge 0 would then start a new DN pulse instead of ending UP.
+# When the whole loop's operating point fails, the run starts from the levels
+# of run hold_levels instead.
 set step 150e-12
 set cycles 10
 set period $loop::reference_period
@@ -56,7 +59,7 @@ set expected [expr {[loop::value_at $points $curve $held] * 1e9}]
 set wave [file join $folder hold.txt]
 set request 1e-9
 set guess [expr {$request + ($ratio + $loop::release_cycles) / $expected}]
-set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $step}] [expr {$period / 2 - 20e-12}] $period]
+set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $step - $period}] [expr {$period / 2 - 20e-12}] $period]
 set enable [expr {$guess + 0.5e-9}]
 set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
@@ -155,7 +158,7 @@ if {[dict exists $settle settle_us]} {
 # with the untrimmed pump currents, the filter and the static offset that run settle ends on
 set static [expr {[dict get $settle static_offset_ps] * 1e-12}]
 set agreement [spice::measured model.step [list $wave --vdd $vdd --stop $stop --band $band --ratio $ratio --trim $trim --vstart $held \
-    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --gain-ratio $gain_ratio --offset=$static]]
+    --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --gain-ratio $gain_ratio --release $request --offset=$static]]
 puts "loop: step_mismatch_pct compares the model with run 'transistor_hold' over its $cycles cycles from the first with the pump on"
 spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]
 

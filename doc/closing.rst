@@ -30,12 +30,22 @@ top level by name (``loop::top``), so a run can hold any mix of stand-ins and tr
 With every block on transistors the loop costs about 45 s of CPU for each nanosecond simulated, so it cannot
 settle from its release phase error within a bench run. The loop bench therefore splits the work into two runs.
 
-Run ``transistor_hold`` holds every block on transistors. The ring is started from park by ``ring_en``, the divider
-reset is released at 1 ns, and the first reference edge is placed 60 ps ahead of the predicted first divided edge.
-The pump is enabled 0.5 ns after that edge pair, and the run stops 0.5 ns after the third divided period. The run
-first serves as the start measurement: the first divided edge gives the release latency in clock cycles, and the
-divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
-that every divided period counts N and that the correction has the right sign, and it gives the analog power.
+Run ``transistor_hold`` holds every block on transistors for ten reference cycles. The ring is started from park
+by ``ring_en``, the divider reset is released at 1 ns, and the first reference edge is placed 150 ps ahead of the
+predicted first divided edge, so fb starts 150 ps late. The pump is enabled 0.5 ns after that edge pair, and the
+run stops 0.5 ns after the tenth reference cycle. A late fb was chosen because the sequencer's own start leaves fb
+late at its first pump pulse (by the divider's latency beyond one reference period), so the hold shows the
+correction that the start relies on. The run first serves as the start measurement: the first divided edge gives
+the release latency in clock cycles, and the divider clock over the 3 ns before the pump starts gives the loop's
+own frequency at the preset. It then checks that every divided period counts N and that the correction has the
+right sign, and it gives the analog power. The correction is right when vctrl moves with the mean phase error and
+the phase error's change per cycle falls by more than 0.5 ps below its first value (rises, for an early fb). The
+lowest change is taken rather than the last, because within ten cycles the loop passes its lock point and the
+change turns back.
+
+The hold runs at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
+with "timestep too small" and so does a 2 ps hold, so both run at 1.5 ps there and the hold does not repeat the
+failed attempt.
 
 Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels`` solves
 the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's outputs
@@ -48,10 +58,20 @@ settle within 0.1 ns, before the ring is enabled. The divider lifts ``fb`` as it
 hold counts divided periods only from edges after the divider's release.
 
 Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
-fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
-which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
-its last 20 reference cycles. Released on a reference edge as the sequencer does, the loop would start about
-600 ps off and would need 300 ns more.
+fitted at the corner, and starts as the sequencer leaves CLOSE. vctrl and the filter's capacitors start at vref
+(the bias's level at the corner, from run references), the band is the one the search picks, and the divider is
+released on the first reference edge (ref edge 0, 0.5 ns) through the logic's delay of 50 ps. The pump is enabled on
+ref edge e + 2, where e is the first reference edge after the first divided edge, as the sequencer's
+synchroniser gives it. The bench predicts e from the fitted divider's latency and its frequency at vref, and fails
+when the run's first divided edge falls outside ref edges e − 1 and e. At N = 12 the first divided edge comes
+between ref edges 1 and 2, so the pump is enabled on edge 4 and its first pulse carries only the loop's phase
+error then, about 300 ps with fb late.
+
+The run's length comes from the model: the model's cold start on the same sequence and on the same curve, pump
+currents and filter (``python -m model.sequence``, printed as cold_lock_us) is taken with a quarter to spare,
+and the 20 reference cycles that the lock error is taken over are added. The lock error and the static offset are
+taken over the last 20 reference cycles. settle_us is the time from ref edge 0 to the reference edge from which
+the phase error stays within 20 ps, the lock row's limit, and it is printed beside the model's.
 
 Where the operating point of run ``settle`` fails with the detector's outputs forced, as at ff_0p735v_m40c, the run
 is repeated with them as nodesets. The detector sees a reference edge and a divided edge before the pump is

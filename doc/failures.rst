@@ -79,8 +79,16 @@ Band guess from the bias and ring alone
 
 Settle run started far from lock
    Released on a reference edge, the divider's first edge came about 600 ps after the next reference edge, and
-   the loop needed 300 ns to settle. The loop bench now releases it so that its first edge comes 60 ps after a
-   reference edge, and stops at 240 ns.
+   the loop needed 300 ns to settle. The loop bench then released it so that its first edge came 60 ps after a
+   reference edge, and stopped at 240 ns, which showed no start of the sequencer's own. Run settle now starts as
+   the sequencer does, from vref with the pump enabled on ref edge e + 2, and its length follows the model's cold
+   start (doc/closing.rst).
+
+Settle run at a larger step
+   Run settle simulates about 360 ns at a 4 ps maximum step, and with 2.2 Newton iterations a step there is
+   little to gain from the tolerances. At 5, 6 and 10 ps with trap, and at 8 ps with gear, a 60 ns run stopped
+   with "timestep too small" at the first reference edge (0.51 to 0.54 ns), at refin_a, the input of the
+   reference's driver. The run stays at 4 ps.
 
 Model bench walks stopped at 2 ps
    Band steps that flip several bits of the slice ring stop a 2 ps run with "timestep too small", so such walks

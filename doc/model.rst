@@ -137,6 +137,20 @@ detector is a three-state machine that the pump follows.
      - the detector sees fb that much earlier, so the loop settles where fb trails ref by static_offset_s,
        as a pump with net charge at zero phase error does
 
+Start of the sequencer
+~~~~~~~~~~~~~~~~~~~~~~
+
+On the ref edge that enters ACQUIRE (edge 0, from CLOSE or from WAKE) the divider is released and the pump stays
+off. The fb count reaches the ref domain through a two-flop Gray synchroniser, so with e the first ref edge after
+the first divided edge, the synchroniser's second stage takes the count on e + 1 and pump_en rises on e + 2.
+``model.sequence.PUMP_ENABLE_EDGES`` holds the 2, and ``loop::enable_edges`` in benches/lib/loop.tcl holds the same
+rule for run settle. ``model.sequence.acquire`` drives the plant through ACQUIRE on that rule, for relock and for
+the cold start. The detector runs from the release, so when the pump is enabled it pairs each fb edge with its own
+ref edge, and the first pump pulse carries only the loop's phase error. At N = 12 the divider's latency of about
+14 ring cycles (4.7 ns at 3 GHz) puts the first divided edge between edges 1 and 2, so e is 2 and the pump is on
+from edge 4. ``python -m model.sequence`` runs the cold start on a curve, pump currents and filter given on its
+command line and prints cold_lock_us, which the loop bench uses.
+
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
 distance, because the frequency follows the number of enabled slices. Outside its measured points a band's
@@ -294,9 +308,13 @@ Figures
        and both directions count. The least distance of the locked vctrl from vlo or vhi, negative outside
    * - relock_us
      - The plant locked at every N, then 100 µs of standby (pump off, ring off, divider held) with the hold
-       leakage at 125 °C at the locked vctrl, then the sequencer's wake: the ring on, 16 cycles later the
-       divider released and the pump on, and the time from leaving standby until the phase error stays within
-       20 ps. The worst N is printed
+       leakage at 125 °C at the locked vctrl, then the sequencer's wake: the ring on, 16 cycles later ACQUIRE
+       with the start of the sequencer (below), and the time from leaving standby until the phase error stays
+       within 20 ps. The worst N is printed
+   * - cold_lock_us
+     - The plant at every N from CLOSE, with vctrl at vref and the ring running, through ACQUIRE with the start
+       of the sequencer, and the time from the ref edge that enters ACQUIRE until the phase error stays within
+       20 ps. The worst N is printed. No row holds it; run settle of the loop bench takes its length from it
    * - jitter_ps (tt)
      - The estimate described below; other corners print that it is not estimated there
    * - unlocked_ratios
@@ -518,6 +536,27 @@ bench before the dwells followed each step's own settling (121 ns against about 
      - not estimated
      - not estimated
 
+With the start of the sequencer (the pump on from edge e + 2), the figures step run again on the measured lines of
+the final CI run's model benches (``python -m model.bench figures``, model) gives the rows below. Relock takes 8 to
+18 % longer than with the pump on at the release, because the first pump pulse no longer pulls the ring in before
+the first divided edge, and every corner keeps more than 0.19 µs to the limit.
+
+.. list-table:: Relock and cold start with the start of the sequencer (model, measured lines of the final CI run)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - relock_us (limit 0.5)
+     - 0.264
+     - 0.308
+     - 0.232
+   * - cold_lock_us
+     - 0.256
+     - 0.328
+     - 0.188
+
 fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
 ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
 7.45 MHz and a relock of 0.644 µs, in 941 s of CPU. Only the filter measurement reads vq_lpf, so the clean runs'
@@ -527,17 +566,19 @@ The fault reruns the model bench at each of the three corners, which costs about
 Comparison with the transistors
 -------------------------------
 
-The loop bench starts the plant as run transistor_hold starts: the same band, trim code 3 and preset voltage,
-the ring curve and pump currents that the loop bench measured, its own filter measurement, fb as late as in the
-run's first cycle, and the pump on from the second ref edge. The plant's static offset is the mean phase error
-that run settle ends on. ``python -m model.step`` compares the two runs' phase errors ref edge by ref edge, from
-the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over the RMS of the
-transistors' error.
+The loop bench starts the plant as run transistor_hold starts: the same band, trim code and preset voltage, the
+ring curve and pump currents that the loop bench measured, its own filter measurement, fb as late as in the run's
+first cycle, and the pump on from the second ref edge. The plant's static offset is the mean phase error that run
+settle ends on. Run transistor_hold lasts ten reference cycles from a step of 150 ps with fb late, so the response
+is compared over ten cycles with the pump on. ``python -m model.step`` compares the two runs' phase errors ref edge
+by ref edge, from the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over
+the RMS of the transistors' error. ``--gain-ratio`` passes the detector-pump gain over Icp into LoopParameters; it
+is 1.0 until LoopParameters takes a gain_ratio, and any other value then fails.
 
-The comparison was tried on one transistor_hold wave at tt, from the loop bench's own steps without run settle
-and with pump_en stepped by an ideal source, because with the enable's driver the run's operating point did
-not converge at that preset. The model read 22.9 % without a static offset and 4.6 % with −7.4 ps, the offset
-that run settle gave at tt in an earlier run of the loop bench. It has not been run in the loop bench itself.
+The first trial of the comparison, before the loop bench ran it, used one transistor_hold wave at tt from the loop
+bench's own steps without run settle and with pump_en stepped by an ideal source, because with the enable's driver
+the run's operating point did not converge at that preset. The model read 22.9 % without a static offset and
+4.6 % with −7.4 ps, the offset that run settle gave at tt in an earlier run of the loop bench.
 
 .. list-table:: Phase error after a 38 ps start, tt, band 10, N = 12 (transistors and model)
    :header-rows: 1

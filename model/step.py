@@ -67,6 +67,8 @@ def main(argv=None):
     parser.add_argument("--icp", required=True, help="the pump current at those voltages, A")
     parser.add_argument("--filter", required=True, help="R (Ohm), C1 and C2 (F) of the loop filter")
     parser.add_argument("--enable", type=int, default=1, help="the first ref edge with the pump on")
+    parser.add_argument("--release", type=float, default=0.0,
+                        help="time of the divider's release, s: fb edges up to it are no divided edges")
     parser.add_argument("--gain-ratio", type=float, default=1.0,
                         help="charge the detector and pump move a unit of phase near lock, over Icp")
     parser.add_argument("--offset", type=float, default=0.0,
@@ -89,8 +91,9 @@ def main(argv=None):
         columns = waveform.read_columns(arguments.file, ["ref", "fb", "ckd", "vctrl", "supply"])
         waveform.reaches(columns["ref"][0], arguments.stop)
         level = arguments.vdd / 2
+        feedback = waveform.crossings(*columns["fb"], level)
         _, transistor = waveform.phase_errors(waveform.crossings(*columns["ref"], level),
-                                              waveform.crossings(*columns["fb"], level))
+                                              feedback[feedback > arguments.release])
         model = model_errors(bands, parameters, arguments.band, arguments.ratio, arguments.trim, arguments.vstart,
                              transistor[0], transistor.size, arguments.enable)
         for cycle, (measured, modelled) in enumerate(zip(transistor, model)):

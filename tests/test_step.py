@@ -126,3 +126,14 @@ def test_gain_ratio_reaches_the_model_or_fails(tmp_path, capsys):
     else:
         print("step: LoopParameters has no gain_ratio, so a ratio other than 1.0 must fail")
         assert code == 1
+
+
+def test_feedback_before_the_release_is_left_out(tmp_path, capsys):
+    errors = response(LoopParameters(), cycles=11)
+    path = tmp_path / "hold.txt"
+    stop = wave(path, [-0.95e-9] + list(errors), start=1e-9)
+    print("step: an fb lift at 50 ps and a ref edge one period ahead of the step")
+    assert step.main(arguments(path, stop) + ["--release", "1e-9"]) == 0
+    assert float(capsys.readouterr().out.split("step_mismatch_pct = ")[1]) < 1.0
+    code = step.main(arguments(path, stop))
+    assert code == 1 or float(capsys.readouterr().out.split("step_mismatch_pct = ")[1]) > 20
