@@ -134,15 +134,9 @@ puts [format "loop: run settle releases the divider at %.3f ns, expects its firs
 set settle_wave [file join $folder settle.txt]
 set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vref $settle_stop \
     $settle_wave $trim $release $pump_on]
-if {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
-    if {![string match "*Transient op failed*" $message]} {
-        error $message
-    }
-    puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
-    spice::run_deck loop_settle.sp [loop::detector_free $deck] settle
-}
+set settle_step [loop::run_settle $deck]
 set divided [loop::check_first_edge $settle_wave $settle_stop $sampled]
-puts [format "loop: run settle's first divided edge at %.3f ns, %.1f ps from the prediction" [expr {$divided * 1e9}] \
+puts [format "loop: run settle ran at a %s maximum step, its first divided edge at %.3f ns, %.1f ps from the prediction" $settle_step [expr {$divided * 1e9}] \
     [expr {($divided - $predicted_first) * 1e12}]]
 set settle [spice::measured measure.waveform [list lock $settle_wave --vdd $vdd --stop $settle_stop --cycles 20 --run settle \
     --start $acquire --tolerance 20e-12]]

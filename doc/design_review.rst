@@ -253,8 +253,8 @@ Fourth round
 ------------
 
 The fourth round read the landed design beside a clean-clone CI run: the netlists, the loop, quad and spur
-benches, the model and the logic. Every finding below is open. Each stands in signoff/pending under the key named
-in its last column until its run exists.
+benches, the model and the logic. Every finding below was open when the round closed. Each stands in
+signoff/pending under the key named in its last column until its run exists.
 
 .. list-table::
    :header-rows: 1
@@ -278,16 +278,21 @@ in its last column until its run exists.
      - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the
        model's agreement cannot see a 32 % gain error (8.3 % against 22.5 % over ten, the model against itself).
      - weakens lock_corners and model_agreement
-     - Not built yet. Ten cycles on transistors from a step of 100 ps or more, within 40 CPU-minutes a run.
-     - To come: the loop rows from ten cycles at three corners (pending r4_2_ten_cycles).
+     - Run transistor_hold now lasts ten reference cycles on transistors from a step of 150 ps with fb late, and
+       step_mismatch_pct compares the model with those ten cycles. The hold starts at the step the band walk ran
+       at, and the transistor runs take reltol at 1e-2 (doc/timing.rst).
+     - The loop bench at three corners (doc/closing.rst), which prints hold_cycles = 10 with count_errors,
+       correction_right and step_mismatch_pct from those cycles.
    * - R4-3
      - No run shows the sequencer's own start. ACQUIRE raises pump_en and div_rst_n on one ref edge, so the
        detector drives full UP for about 4.5 ns before the first divided edge.
      - weakens the lock rows and start-up margin
-     - Not built yet. The pump is to be enabled one ref edge after the first divided edge, in rtl/, the model
-       and the benches, and run settle is to start from the preset at vref.
-     - To come: run settle from the sequencer's preset, and the model's cold start on the same sequence
-       (pending r4_3_sequencer_start).
+     - The model and run settle enable the pump on ref edge e + 2, e being the first ref edge after the first
+       divided edge (model.sequence.PUMP_ENABLE_EDGES, loop::enable_edges); rtl/ follows the same rule. Run
+       settle starts from vctrl and the filter at vref, releases the divider on ref edge 0, checks e against its
+       own first divided edge and lasts the model's cold start with a quarter to spare and 20 cycles.
+     - Run settle of the loop bench at three corners (lock_error_ps, settle_us beside the model's cold_lock_us),
+       and the model bench's cold_lock_us and relock_us on the same sequence (doc/model.rst).
    * - R4-4
      - A legal LDCFG.LIMIT of 1 never locks, because ACQUIRE needs two good windows but restarts after the first.
      - functional
@@ -318,11 +323,11 @@ in its last column until its run exists.
 
 Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
 the search does not check that the target lies between the counts at vc_lo and vc_hi, the ring bench's window is
-10 mV wider than the bias window at ff, the pump bench's Kvco·Icp comes from stored ring curves, and the settle deck
-loads iref_cml with 8 fins where the others use 16. signoff/pending lists them as r4_lesser. Two more points of
-the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
-and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
-flow is missing.
+10 mV wider than the bias window at ff, and the pump bench's Kvco·Icp comes from stored ring curves.
+signoff/pending lists them as r4_lesser. Three more points of the round are closed: the settle deck loads
+iref_cml with 16 fins as the other decks do, the stray output t2f.txt is gone from the root, and .ci/run installs
+Tcl, Icarus, Verilator and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff,
+OpenSTA, OpenROAD or the flow is missing.
 
 Crossings
 ---------

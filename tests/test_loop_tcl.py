@@ -311,3 +311,33 @@ def test_settle_checks_its_first_divided_edge(tmp_path, first, passes):
     else:
         assert result.returncode != 0
         assert "falls outside ref edges 1 and 2" in result.stderr
+
+
+
+SETTLE_RUN = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
+              "    set failure [lindex $::failures [expr {[llength $::decks] - 1}]]\n"
+              "    if {$failure ne {}} { error \"spice: $name failed: $failure\" }\n    return ok\n}\n")
+
+SETTLE_DECK = ".ic v(up)=0 v(dn)=0 v(upb)=0.7 v(dnb)=0.7 v(vctrl)=0.35 v(xlpf.nz)=0.35\\n.control\\ntran 1p 3e-7 0 4p\\n.endc\\n"
+
+
+@pytest.mark.parametrize("failures, step, runs", [
+    ([], "4p", 1),
+    (["Timestep too small; trouble with node release_a"], "3p", 2),
+    (["Error: Transient op failed", "Timestep too small; trouble with node refin_a"], "3p", 3),
+])
+def test_settle_frees_the_detector_and_steps_down(tmp_path, failures, step, runs):
+    script = SETTLE_RUN + f"set ::failures {{{' '.join('{' + failure + '}' for failure in failures)}}}\n"
+    result = tcl(script + f"puts [loop::run_settle \"{SETTLE_DECK}\"]\nputs [llength $::decks]\nputs [lindex $::decks end]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.split("\n") if not line.startswith("loop: ")]
+    assert lines[:2] == [step, str(runs)]
+    assert f"tran 1p 3e-7 0 {step}\n" in result.stdout
+    assert (".nodeset v(up)=0" in result.stdout) == (len(failures) == 2)
+
+
+def test_settle_that_stops_at_3ps_fails(tmp_path):
+    script = SETTLE_RUN + "set ::failures {{Timestep too small} {Timestep too small}}\n"
+    result = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\"\n", tmp_path)
+    assert result.returncode != 0
+    assert "Timestep too small" in result.stderr

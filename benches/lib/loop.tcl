@@ -19,6 +19,7 @@ namespace eval loop {
     # from a ref edge to its registered pins
     variable settle_first_edge 0.5e-9
     variable pin_delay 50e-12
+    variable settle_steps {4p 3p}
 
     # Solver tolerance of the transistor runs. A looser reltol saves about a
     # tenth of the Newton iterations at the 2 ps maximum step, which every
@@ -237,6 +238,37 @@ Vpumpon pumpon_src 0 pulse(0 {vdd} $enable 20p 20p 1 2)
 Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
 .endl oscillator
 "
+}
+
+# Run 'settle' from the given deck. Where its operating point fails with the
+# detector's outputs forced, as at ff_0p735v_m40c, it runs with them as
+# nodesets. Where it stops with "timestep too small" it runs again at the next
+# maximum step: at ff_0p735v_m40c the start from vref stopped at 4 ps on the
+# inputs of the reference's and the release's drivers, and ran at 3 ps.
+proc loop::run_settle {text} {
+    variable settle_steps
+    set pattern {^(tran \S+ \S+ 0) 4p$}
+    if {![regexp -line $pattern $text]} {
+        error "loop: the settle deck has no 4 ps transient to step down"
+    }
+    set deck $text
+    set freed 0
+    set index 0
+    while {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
+        if {!$freed && [string match "*Transient op failed*" $message]} {
+            puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
+            set deck [loop::detector_free $deck]
+            set freed 1
+        } elseif {[string match "*Timestep too small*" $message] && $index < [llength $settle_steps] - 1} {
+            incr index
+            set step [lindex $settle_steps $index]
+            puts "loop: settle stopped with its step too small, running it again at a $step maximum step"
+            set deck [regsub -line {^(tran \S+ \S+ 0) \S+$} $deck "\\1 $step"]
+        } else {
+            error $message
+        }
+    }
+    return [lindex $settle_steps $index]
 }
 
 # Five control voltages evenly across the window
