@@ -117,17 +117,20 @@ set filter [format "%g,%g,%g" [dict get $passives filter_r_ohm] [expr {[dict get
 set start [spice::measured model.sequence [list --vdd $vdd --band $band --ratio $ratio --trim $trim --vref $vref \
     --volts [join $points ,] --ghz [join $curve ,] --icp [join $untrimmed ,] --filter $filter --gain-ratio $gain_ratio]]
 set modelled [dict get $start cold_lock_us]
+set quiet [dict get $start cold_settled_us]
 spice::figure cold_lock_us $modelled
 
 # Settle on the fitted oscillator and divider from the sequencer's preset
 # (run 'settle'): vctrl and the filter at vref, the divider released on ref
 # edge 0, and the pump enabled on edge e + 2, e predicted from the fitted
-# divider at vref. The run lasts the model's cold start with a quarter to
-# spare and the 20 cycles that lock_error reads.
+# divider at vref. The run lasts until the model's cold start stays within
+# 5 ps, with a quarter to spare, and then the 20 cycles that lock_error reads.
+# The model's time to 20 ps alone left run settle at ss on the filter zero's
+# slow tail (18.4 ps in its last 20 cycles, falling to 7.5 ps).
 set at_vref [loop::value_at $points $curve $vref]
 lassign [loop::settle_times $latency $at_vref] release predicted_first sampled pump_on
 set acquire [expr {$loop::settle_first_edge}]
-set settle_cycles [expr {int(ceil(1.25 * $modelled * 1e-6 / $period)) + 20}]
+set settle_cycles [expr {int(ceil(1.25 * $quiet * 1e-6 / $period)) + 20}]
 set settle_stop [expr {$acquire + $settle_cycles * $period + $period / 2}]
 puts [format "loop: run settle releases the divider at %.3f ns, expects its first divided edge at %.3f ns (e = ref edge %d), enables the pump at %.3f ns and stops at %.1f ns" \
     [expr {$release * 1e9}] [expr {$predicted_first * 1e9}] $sampled [expr {$pump_on * 1e9}] [expr {$settle_stop * 1e9}]]

@@ -18,6 +18,9 @@ CLOSE_CYCLES = 8
 
 LOCK_TOLERANCE_S = 20e-12
 
+# A start counts as settled once its phase error stays within this share of the lock tolerance
+SETTLED_SHARE = 0.25
+
 
 class SequenceError(ValueError):
     """A start that never enables the pump or never settles."""
@@ -70,8 +73,8 @@ def acquire(plant, band, ratio, trim, cycles):
 
 def cold_start(bands, parameters, band, ratio, trim, run_s=2e-6, tolerance_s=LOCK_TOLERANCE_S):
     """CLOSE with vctrl at vref and the ring running, then ACQUIRE. Returns the time from the
-    ref edge that enters ACQUIRE until the phase error stays within tolerance, e, the
-    pump's enabling edge and the errors."""
+    ref edge that enters ACQUIRE until the phase error stays within tolerance, the time until
+    it stays within SETTLED_SHARE of it, e, the pump's enabling edge and the errors."""
     period = 1 / parameters.fref_hz
     vref = parameters.vref_v if parameters.vref_v is not None else (bands.vlo + bands.vhi) / 2
     plant = Plant(bands, parameters, vctrl_v=vref)
@@ -79,10 +82,12 @@ def cold_start(bands, parameters, band, ratio, trim, run_s=2e-6, tolerance_s=LOC
         plant.edge(pins(band, ratio, trim, vc_mid=1, div_rst_n=0))
     errors, sampled, enabled = acquire(plant, band, ratio, trim, round(run_s / period))
     index = settled_since(errors, tolerance_s)
-    if index is None or index > len(errors) - 50:
-        raise SequenceError(f"the cold start does not stay within {tolerance_s * 1e12:.0f} ps within {run_s * 1e6:.1f} us")
-    return {"lock_s": index * period, "sampled": sampled, "enabled": enabled, "errors": errors,
-            "vref_v": vref}
+    settled = settled_since(errors, SETTLED_SHARE * tolerance_s)
+    if settled is None or settled > len(errors) - 50:
+        raise SequenceError(f"the cold start does not stay within {SETTLED_SHARE * tolerance_s * 1e12:.0f} ps "
+                            f"within {run_s * 1e6:.1f} us")
+    return {"lock_s": index * period, "settled_s": settled * period, "sampled": sampled, "enabled": enabled,
+            "errors": errors, "vref_v": vref}
 
 
 def _numbers(text, what):
@@ -126,6 +131,7 @@ def main(argv=None):
         print(f"start: divider released on ref edge 0, first ref edge after the first divided edge {result['sampled']}, "
               f"pump on from edge {result['enabled']}, first pump pulse on {first * 1e12:+.1f} ps")
         print(f"cold_lock_us = {result['lock_s'] * 1e6:.4g}")
+        print(f"cold_settled_us = {result['settled_s'] * 1e6:.4g}")
     except (SequenceError, ValueError) as error:
         print(f"start: {error}", file=sys.stderr)
         return 1

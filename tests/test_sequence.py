@@ -77,8 +77,9 @@ def test_cold_start_settles_and_reports_its_edges():
     result = sequence.cold_start(table(), LoopParameters(vref_v=0.35), 10, 12, 3)
     print(f"sequence: cold start locks in {result['lock_s'] * 1e6:.3f} us, pump on from edge {result['enabled']}")
     assert result["enabled"] == result["sampled"] + sequence.PUMP_ENABLE_EDGES
-    assert 0 < result["lock_s"] < 1e-6
+    assert 0 < result["lock_s"] < result["settled_s"] < 1e-6
     assert all(abs(error) <= 20e-12 for error in result["errors"][round(result["lock_s"] / PERIOD):])
+    assert all(abs(error) <= 5e-12 for error in result["errors"][round(result["settled_s"] / PERIOD):])
 
 
 def test_cold_start_from_off_vref_takes_longer():
@@ -110,7 +111,7 @@ def test_command_prints_the_cold_lock(capsys):
                           "--icp", "41e-6,41e-6,41e-6", "--filter", "8e3,10e-12,0.5e-12"])
     output = capsys.readouterr().out
     assert code == 0
-    assert 0 < float(output.split("cold_lock_us = ")[1]) < 1
+    assert 0 < float(output.split("cold_lock_us = ")[1].split()[0]) < float(output.split("cold_settled_us = ")[1]) < 1
 
 
 def test_command_with_garbled_curve_fails(capsys):
