@@ -95,9 +95,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` on the schematics, one
-run a corner. The lock error, static offset and start error are from run ``settle``, the count, correction and
-analog power from run ``transistor_hold``, and the mismatch compares the model with that run. The logic's power is
-OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycle.
+run a corner (doc/timing.rst gives their CPU). The lock error, static offset, start error and settle time are from
+run ``settle``, the count, correction, cycles held and analog power from run ``transistor_hold``, and the mismatch
+compares the model with that run. The logic's power is OpenSTA's report at 250 MHz on the typical Liberty with
+0.1 toggles a net a cycle.
 
 .. list-table:: loop bench at 3 GHz (N = 12)
    :header-rows: 1
@@ -114,45 +115,55 @@ OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycl
      - 1.31
      - 1.35
      - 1.30
-   * - start of run transistor_hold
-     - operating point
-     - operating point
-     - levels of run hold_levels
-   * - lock_error_ps (limit 20)
-     - 4.06
-     - 2.78
-     - 2.58
-   * - static_offset_ps
-     - −2.66
-     - −2.28
-     - −1.21
-   * - count errors, correction sign
-     - 0 of 3, right
-     - 0 of 3, right
-     - 0 of 3, right
+   * - run transistor_hold: start, maximum step
+     - operating point, 2 ps
+     - operating point, 2 ps
+     - operating point, 1.5 ps
+   * - cycles held, count errors, correction sign
+     - 10, 0 of 10, right
+     - 10, 0 of 10, right
+     - 10, 0 of 10, right
+   * - phase error at ref edge 0 and 10 of the hold
+     - +135.3, −6.4 ps
+     - +153.6, −33.3 ps
+     - +119.8, −7.5 ps
    * - step_mismatch_pct (limit 20)
-     - 0.62
-     - 2.03
-     - 7.34
+     - 1.08
+     - 3.59
+     - 0.52
+   * - run settle: first divided edge, against the prediction
+     - 5.045 ns, +19.0 ps
+     - 5.157 ns, +18.9 ps
+     - 5.050 ns, +18.2 ps
+   * - start_error_ps (ref edge 1, pump off)
+     - +526.3
+     - +637.3
+     - +533.4
+   * - settle_us to 20 ps, model's cold_lock_us
+     - 0.228, 0.228
+     - 0.168, 0.132
+     - 0.176, 0.180
+   * - lock_error_ps (limit 20)
+     - 6.93
+     - 3.59
+     - 1.98
+   * - static_offset_ps
+     - −4.67
+     - −2.73
+     - −1.78
    * - power_analog_mw + power_logic_mw
      - 2.43 + 0.068
-     - 2.20 + 0.068
-     - 2.76 + 0.068
-   * - CPU of the bench run
-     - 17.1 min
-     - 16.7 min
-     - 22.6 min
+     - 2.21 + 0.068
+     - 2.77 + 0.068
 
-Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
-carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−4.06 ps, falling to
-−2.16 ps) and the static offset is their mean rather than the settled offset. The mismatch is small partly because
-the hold's three cycles move the phase error by only 4 to 35 ps against a start of 27 to 64 ps, and the RMS of the
-transistors' error includes that start.
+The first divided edge of run settle comes between ref edges 1 and 2 at every corner, so e is 2 and the pump is
+enabled on ref edge 4. The phase error of ref edge 1 (start_error_ps) is the divider's latency beyond one period,
+and the fitted ring at vref runs 1.7 % fast at tt, so by ref edge 4 the first pump pulse is about 330 ps. The loop
+overshoots to about −280 ps at tt and then settles on the filter zero's slow tail. At ss the transistors reach
+20 ps 36 ns later than the model and overshoot further (−62 against −37 ps), and at tt and ff the two agree
+within 4 ns.
 
-At ff_0p735v_m40c the whole loop's operating point fails, so run ``transistor_hold`` starts at the levels of run
-``hold_levels`` (see above) and runs through at a 1.5 ps step. The loop's own divider clock is 2.9991 GHz against
-3.0000 GHz from the walk, and the first divided edge comes 13.60 clock cycles after the release. Run ``settle``
-runs with the detector's outputs as nodesets at that corner. With cwire at 0.3 fF at tt (``--at cwire=0.3e-15``)
-the operating point fails too, and the same start gives a divider clock of 3.0001 GHz, the right correction sign,
-a lock error of 4.07 ps and a mismatch of 4.04 % in 20.0 minutes of CPU.
-
+At ff_0p735v_m40c run ``transistor_hold`` solved its own operating point in these runs, and run ``settle`` solved
+its own only with the detector's outputs as nodesets and stopped at 4 ps, so it ran at 3 ps. Where the whole
+loop's operating point fails, as in the final CI run at ff and at tt with cwire at 0.3 fF, run ``hold_levels``
+gives the start (see above).

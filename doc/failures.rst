@@ -84,6 +84,28 @@ Settle run started far from lock
    the sequencer does, from vref with the pump enabled on ref edge e + 2, and its length follows the model's cold
    start (doc/closing.rst).
 
+Hold started with the detector in DN
+   The first ten-cycle hold at tt placed ref edge 0 150 ps ahead of the first divided edge, and the ring fell from
+   3.0 to 2.45 GHz within 8 ns of the pump's enable. fb lifts as the divider settles into its reset, which leaves
+   the detector in DN before any reference edge. Ref edge 0 cleared that state, and divided edge 0 then started a
+   DN pulse that lasted until ref edge 1, so the pump sank its full current for 3.4 ns a cycle. With the earlier
+   start of 60 ps, divided edge 0 fell within the detector's reset and was lost, which hid the fault. The
+   reference now starts one period ahead of ref edge 0, and that edge clears the detector's state.
+
+Settle run at ff stopped at the release
+   Started from vref, run settle at ff_0p735v_m40c failed its operating point with the detector's outputs forced,
+   and with them as nodesets it stopped with "timestep too small" at release_a, the input of the release's driver,
+   0.56 ns into the run. Short runs of the same deck stopped there with the release at 0.55 and 0.75 ns and ran
+   with it at 0.65 ns. With the release and enable ramped over 100 ps the run stopped at 9.07 ns at refin_a, and at
+   a 3 ps maximum step it ran with either ramp. Run settle now runs again at 3 ps where 4 ps stops.
+
+Settle run too short at ss
+   Run settle first lasted the model's time to 20 ps with a quarter to spare, plus 20 cycles (250.5 ns at ss). At
+   ss the transistors settle more slowly than the model (0.168 against 0.132 µs to 20 ps) and overshoot further
+   (−62 against −37 ps), so the last 20 cycles sat on the filter zero's slow tail and read 18.42 ps, falling to
+   7.5 ps, and the static offset given to the model came out at −12.0 ps. The run now lasts until the model stays
+   within 5 ps, with a quarter to spare, plus 20 cycles.
+
 Settle run at a larger step
    Run settle simulates about 360 ns at a 4 ps maximum step, and with 2.2 Newton iterations a step there is
    little to gain from the tolerances. At 5, 6 and 10 ps with trap, and at 8 ps with gear, a 60 ns run stopped

@@ -580,33 +580,76 @@ bench's own steps without run settle and with pump_en stepped by an ideal source
 the run's operating point did not converge at that preset. The model read 22.9 % without a static offset and
 4.6 % with −7.4 ps, the offset that run settle gave at tt in an earlier run of the loop bench.
 
-.. list-table:: Phase error after a 38 ps start, tt, band 10, N = 12 (transistors and model)
+.. list-table:: Phase error of run transistor_hold and of the model over the ten cycles (loop bench, schematic and model)
    :header-rows: 1
 
    * - ref edge
-     - transistors
-     - model, offset −7.4 ps
-     - model, no offset
-   * - 1
-     - +37.4 ps
-     - +38.2 ps
-     - +38.2 ps
-   * - 3
-     - +25.7 ps
-     - +24.9 ps
-     - +27.1 ps
-   * - 5
-     - +11.3 ps
-     - +11.1 ps
-     - +15.5 ps
-   * - 7
-     - +1.1 ps
-     - +0.9 ps
+     - tt, transistors
+     - tt, model
+     - ss, transistors
+     - ss, model
+     - ff, transistors
+     - ff, model
+   * - 0 (pump off)
+     - +135.3 ps
+     - +135.3 ps
+     - +153.6 ps
+     - +153.6 ps
+     - +119.9 ps
+     - +119.9 ps
+   * - 2
+     - +118.8 ps
+     - +117.7 ps
+     - +123.6 ps
+     - +120.6 ps
+     - +102.5 ps
+     - +102.0 ps
+   * - 4
+     - +69.8 ps
+     - +69.0 ps
+     - +58.5 ps
+     - +54.2 ps
+     - +59.5 ps
+     - +59.5 ps
+   * - 6
+     - +31.2 ps
+     - +31.0 ps
      - +6.9 ps
+     - +4.9 ps
+     - +27.1 ps
+     - +27.4 ps
+   * - 8
+     - +6.8 ps
+     - +6.6 ps
+     - −22.0 ps
+     - −22.7 ps
+     - +5.5 ps
+     - +5.9 ps
    * - 10
      - −6.4 ps
-     - −8.4 ps
-     - −0.8 ps
+     - −7.7 ps
+     - −33.3 ps
+     - −34.9 ps
+     - −7.5 ps
+     - −7.6 ps
+   * - step_mismatch_pct
+     - 1.08
+     -
+     - 3.59
+     -
+     - 0.52
+     -
+
+Over ten cycles from a 150 ps step the model follows the transistors within 1.3 ps at tt and ff and within 4.3 ps
+at ss, where the transistors pull in more slowly in the first cycles. The detector and pump move about 1.32 × Icp
+a picosecond within a few picoseconds of lock (R4-1). Over this step, whose pump pulses run from 150 ps down to a
+few picoseconds, the plant with Icp alone agrees with the transistors, so the ten cycles do not show that
+small-signal gain. The static offset given to the model moves the mismatch: in a first run at ss,
+whose run settle stopped on the filter zero's tail and gave −12.0 ps, the mismatch read 12.4 %.
+
+Run settle is compared with the model's cold start on the same sequence, curve, pump currents and filter
+(``python -m model.sequence``). The transistors reach 20 ps at 0.228 µs at tt, 0.168 µs at ss and 0.176 µs at ff,
+against the model's 0.228, 0.132 and 0.180 µs (doc/closing.rst).
 
 What the model leaves out
 -------------------------

@@ -140,3 +140,86 @@ The 2 ps step cap is a trap of the kit (at 3 and 5 ps, trap or gear, runs stop w
 nodes), and band steps of the slice ring that flip several bits need 1.5 ps, so the time is won by simulating fewer
 nanoseconds. The benches' ``minutes`` in signoff/vane_quad.toml are wall-time limits with room for a loaded
 machine: ring 20, model 60, loop 75, quad 80, flow 30 and spur 15.
+
+Loop bench with ten transistor cycles
+-------------------------------------
+
+Run transistor_hold now lasts ten reference cycles and run settle starts from vref and lasts until the model's
+cold start has settled, so the loop bench costs more than in the final CI run above. The figures below come from
+``signoff sim signoff/vane_quad.toml loop --corner CORNER -j 1``, one run a corner, three at a time on the 8-core
+machine beside other work (load average about 7). They are not from a CI run. The bench's CPU is the user and
+system time of the ``signoff sim`` process tree (``/usr/bin/time``), and each run's time is its single-thread
+time as the bench logs it.
+
+.. list-table:: CPU of the loop bench with ten cycles (schematic)
+   :header-rows: 1
+
+   * - corner
+     - bench (user + sys)
+     - transistor_hold
+     - settle
+     - probe and band walk
+   * - tt_0p70v_25c
+     - 28.3 min
+     - 1099 s (45.9 ns at 2 ps)
+     - 415 s (370.5 ns at 4 ps)
+     - 189 s
+   * - ss_0p665v_125c
+     - 22.5 min
+     - 865 s (45.9 ns at 2 ps)
+     - 354 s (394.5 ns at 4 ps)
+     - 113 s
+   * - ff_0p735v_m40c
+     - 30.3 min
+     - 1194 s (45.9 ns at 1.5 ps)
+     - 425 s (358.5 ns at 3 ps, after 4 ps stopped)
+     - 147 s
+
+The three runs add up to 81.1 CPU-minutes, against 48.7 in the final CI run and about 75 planned for the loop bench,
+and no run passes 40 minutes. The same runs in the final CI run's conditions took less: the three-cycle hold
+there ran at about 20.5 s a simulated nanosecond at tt (its operating point taken off), and here at about 23 s.
+The hold costs most, and its 45.9 ns are the ten cycles (40 ns), the first divided edge 5.4 ns after the start
+(the ring's wake from park and the divider's latency) and 0.5 ns to the stop. At ff the hold starts at the band
+walk's 1.5 ps step and no longer repeats a failed 2 ps attempt, which cost part of the 668 s of the final CI run.
+
+The transistor runs take ``.options reltol=1e-2`` (``loop::transistor_options``). On 6 ns of the hold deck at tt
+it took 10,576 Newton iterations for 3,027 time points against 11,651 for 3,030 at the default 1e-3, and 211 s of
+CPU against 236 s, and the divider clock's edges moved by 0.04 ps at most. vntol at 1e-5, abstol at 1e-10 and
+chgtol at 1e-13 on top gave no fewer iterations, so they are not used. Every time point of these runs is at the
+maximum step, so trtol and the truncation error change nothing. A whole loop bench at tt with reltol at 1e-3
+(the revision before run settle's length followed the 5 ps rule, the same transistor runs) gave the figures below
+against the same bench with 1e-2. Every figure moved by far less than a tenth of its margin. The bench CPU of the
+two runs (1532 and 1699 s) differs by the machine's load more than by the option: their band walks, which the
+option does not reach, took 95 and 139 s.
+
+.. list-table:: Figures of the loop bench at tt with reltol at 1e-3 and 1e-2 in the transistor runs (schematic)
+   :header-rows: 1
+
+   * - figure
+     - reltol 1e-3
+     - reltol 1e-2
+     - a tenth of the margin
+   * - lock_error_ps (limit 20)
+     - 6.927
+     - 6.927
+     - 1.31
+   * - step_mismatch_pct (limit 20)
+     - 1.071
+     - 1.075
+     - 1.89
+   * - power_mw (limit 14)
+     - 2.498
+     - 2.498
+     - 1.15
+   * - count_errors, correction_right, hold_cycles
+     - 0, 1, 10
+     - 0, 1, 10
+     - none may move
+   * - hold_last_error_ps
+     - −6.41
+     - −6.406
+     -
+
+Run settle stays at a 4 ps maximum step. It takes about 2.2 Newton iterations a point, so the tolerances have
+little to give, and at 5, 6 and 10 ps with trap and at 8 ps with gear it stopped at the first reference edge
+(doc/failures.rst). Where 4 ps stops it runs again at 3 ps, which happens at ff_0p735v_m40c.
