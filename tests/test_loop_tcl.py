@@ -264,6 +264,7 @@ def test_stepped_run_starts_at_the_given_step(tmp_path):
 def test_walked_step_takes_the_smallest_walk(tmp_path, steps, least):
     for index, step in enumerate(steps):
         (tmp_path / f"loop_walk_{index + 1}.params.spice").write_text(f".control\nset walk_step = {step}\n.endc\n")
+    (tmp_path / "loop_walk_1_levels.params.spice").write_text(".control\nset walk_step = 1p\n.endc\n")
     result = tcl(f"set ::env(SIGNOFF_DIR) {tmp_path}\nputs [loop::walked_step]\n", tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == least

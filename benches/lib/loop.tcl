@@ -440,6 +440,9 @@ proc loop::run_stepped {name text {first 2p}} {
 proc loop::walked_step {} {
     set steps {}
     foreach path [glob -nocomplain -directory $::env(SIGNOFF_DIR) loop_walk_*.params.spice] {
+        if {![regexp {^loop_walk_[0-9]+\.params\.spice$} [file tail $path]]} {
+            continue
+        }
         if {[regexp -line {^set walk_step = (\S+)$} [spice::slurp $path] -> step]} {
             lappend steps $step
         }
