@@ -32,8 +32,10 @@ settle from its release phase error within a bench run. The loop bench therefore
 
 Run ``transistor_hold`` holds every block on transistors for ten reference cycles. The ring is started from park
 by ``ring_en``, the divider reset is released at 1 ns, and the first reference edge is placed 150 ps ahead of the
-predicted first divided edge, so fb starts 150 ps late. The pump is enabled 0.5 ns after that edge pair, and the
-run stops 0.5 ns after the tenth reference cycle. A late fb was chosen because the sequencer's own start leaves fb
+predicted first divided edge, so fb starts 150 ps late. The reference starts one period before that edge, so that
+its first edge clears the DN state that the divider's reset leaves in the detector (``fb`` lifts as the divider
+settles into its reset). The pump is enabled 0.5 ns after the edge pair, and the run stops 0.5 ns after the tenth
+reference cycle. A late fb was chosen because the sequencer's own start leaves fb
 late at its first pump pulse (by the divider's latency beyond one reference period), so the hold shows the
 correction that the start relies on. The run first serves as the start measurement: the first divided edge gives
 the release latency in clock cycles, and the divider clock over the 3 ns before the pump starts gives the loop's
@@ -65,16 +67,18 @@ ref edge e + 2, where e is the first reference edge after the first divided edge
 synchroniser gives it. The bench predicts e from the fitted divider's latency and its frequency at vref, and fails
 when the run's first divided edge falls outside ref edges e − 1 and e. At N = 12 the first divided edge comes
 between ref edges 1 and 2, so the pump is enabled on edge 4 and its first pulse carries only the loop's phase
-error then, about 300 ps with fb late.
+error then, about 330 ps with fb late at tt.
 
-The run's length comes from the model: the model's cold start on the same sequence and on the same curve, pump
-currents and filter (``python -m model.sequence``, printed as cold_lock_us) is taken with a quarter to spare,
-and the 20 reference cycles that the lock error is taken over are added. The lock error and the static offset are
+The run's length comes from the model's cold start on the same sequence, curve, pump currents and filter
+(``python -m model.sequence``). The run lasts until the model's phase error stays within 5 ps, a quarter of the
+lock limit, with a quarter of that time to spare, and then the 20 reference cycles that the lock error is taken
+over. The model's time to 20 ps is printed as cold_lock_us. The lock error and the static offset are
 taken over the last 20 reference cycles. settle_us is the time from ref edge 0 to the reference edge from which
 the phase error stays within 20 ps, the lock row's limit, and it is printed beside the model's.
 
 Where the operating point of run ``settle`` fails with the detector's outputs forced, as at ff_0p735v_m40c, the run
-is repeated with them as nodesets. The detector sees a reference edge and a divided edge before the pump is
+is repeated with them as nodesets. Where it stops with "timestep too small" at its 4 ps maximum step, as at
+ff_0p735v_m40c, it runs again at 3 ps. The detector sees a reference edge and a divided edge before the pump is
 enabled, so its start does not reach the loop.
 
 Band and trim

@@ -149,7 +149,8 @@ the cold start. The detector runs from the release, so when the pump is enabled 
 ref edge, and the first pump pulse carries only the loop's phase error. At N = 12 the divider's latency of about
 14 ring cycles (4.7 ns at 3 GHz) puts the first divided edge between edges 1 and 2, so e is 2 and the pump is on
 from edge 4. ``python -m model.sequence`` runs the cold start on a curve, pump currents and filter given on its
-command line and prints cold_lock_us, which the loop bench uses.
+command line and prints cold_lock_us and cold_settled_us, the times to 20 ps and to 5 ps, which the loop bench
+uses.
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
@@ -572,8 +573,8 @@ first cycle, and the pump on from the second ref edge. The plant's static offset
 settle ends on. Run transistor_hold lasts ten reference cycles from a step of 150 ps with fb late, so the response
 is compared over ten cycles with the pump on. ``python -m model.step`` compares the two runs' phase errors ref edge
 by ref edge, from the first edge with the pump on, and prints step_mismatch_pct: the RMS of the difference over
-the RMS of the transistors' error. ``--gain-ratio`` passes the detector-pump gain over Icp into LoopParameters; it
-is 1.0 until LoopParameters takes a gain_ratio, and any other value then fails.
+the RMS of the transistors' error. ``--gain-ratio`` passes the detector-pump gain over Icp into LoopParameters (1.0 by
+default). Until LoopParameters takes a gain_ratio, any other value fails.
 
 The first trial of the comparison, before the loop bench ran it, used one transistor_hold wave at tt from the loop
 bench's own steps without run settle and with pump_en stepped by an ideal source, because with the enable's driver
