@@ -132,7 +132,7 @@ compares the model with that run. The logic's power is OpenSTA's report at 250 M
      - +153.6, −33.3 ps
      - +119.8, −7.5 ps
    * - step_mismatch_pct (limit 20)
-     - 1.08
+     - 2.02
      - 3.59
      - 0.52
    * - run settle: first divided edge, against the prediction
@@ -148,11 +148,11 @@ compares the model with that run. The logic's power is OpenSTA's report at 250 M
      - 0.168, 0.132
      - 0.176, 0.180
    * - lock_error_ps (limit 20)
-     - 6.93
+     - 2.33
      - 3.59
      - 1.98
    * - static_offset_ps
-     - −4.67
+     - −2.12
      - −2.73
      - −1.78
    * - power_analog_mw + power_logic_mw

@@ -600,48 +600,48 @@ the run's operating point did not converge at that preset. The model read 22.9 %
      - +119.9 ps
    * - 2
      - +118.8 ps
-     - +117.7 ps
+     - +118.1 ps
      - +123.6 ps
      - +120.6 ps
      - +102.5 ps
      - +102.0 ps
    * - 4
      - +69.8 ps
-     - +69.0 ps
+     - +70.3 ps
      - +58.5 ps
      - +54.2 ps
      - +59.5 ps
      - +59.5 ps
    * - 6
      - +31.2 ps
-     - +31.0 ps
+     - +33.0 ps
      - +6.9 ps
      - +4.9 ps
      - +27.1 ps
      - +27.4 ps
    * - 8
      - +6.8 ps
-     - +6.6 ps
+     - +9.1 ps
      - −22.0 ps
      - −22.7 ps
      - +5.5 ps
      - +5.9 ps
    * - 10
      - −6.4 ps
-     - −7.7 ps
+     - −5.0 ps
      - −33.3 ps
      - −34.9 ps
      - −7.5 ps
      - −7.6 ps
    * - step_mismatch_pct
-     - 1.08
+     - 2.02
      -
      - 3.59
      -
      - 0.52
      -
 
-Over ten cycles from a 150 ps step the model follows the transistors within 1.3 ps at tt and ff and within 4.3 ps
+Over ten cycles from a 150 ps step the model follows the transistors within 2.3 ps at tt, 0.4 ps at ff and 4.3 ps
 at ss, where the transistors pull in more slowly in the first cycles. The detector and pump move about 1.32 × Icp
 a picosecond within a few picoseconds of lock (R4-1). Over this step, whose pump pulses run from 150 ps down to a
 few picoseconds, the plant with Icp alone agrees with the transistors, so the ten cycles do not show that

@@ -160,10 +160,10 @@ time as the bench logs it.
      - settle
      - probe and band walk
    * - tt_0p70v_25c
-     - 28.3 min
-     - 1099 s (45.9 ns at 2 ps)
-     - 415 s (370.5 ns at 4 ps)
-     - 189 s
+     - 24.5 min
+     - 925 s (45.9 ns at 2 ps)
+     - 416 s (470.5 ns at 4 ps)
+     - 109 s
    * - ss_0p665v_125c
      - 22.5 min
      - 865 s (45.9 ns at 2 ps)
@@ -175,11 +175,11 @@ time as the bench logs it.
      - 425 s (358.5 ns at 3 ps, after 4 ps stopped)
      - 147 s
 
-The three runs add up to 81.1 CPU-minutes, against 48.7 in the final CI run and about 75 planned for the loop bench,
-and no run passes 40 minutes. The same runs in the final CI run's conditions took less: the three-cycle hold
-there ran at about 20.5 s a simulated nanosecond at tt (its operating point taken off), and here at about 23 s.
-The hold costs most, and its 45.9 ns are the ten cycles (40 ns), the first divided edge 5.4 ns after the start
-(the ring's wake from park and the divider's latency) and 0.5 ns to the stop. At ff the hold starts at the band
+The three runs add up to 77.3 CPU-minutes, 2.3 over the 75 planned for the loop bench and 28.6 over its 48.7 in
+the final CI run, and the longest is 30.3 minutes at ff. The machine's load moves these sums: the hold ran at 20 to
+24 s a simulated nanosecond at tt in the runs of this section, against about 20.5 s for the three-cycle hold of the
+final CI run. The hold costs most. Its 45.9 ns are the ten cycles (40 ns), 5.4 ns from the start to ref edge 0 (the
+ring's wake from park and the divider's latency) and 0.5 ns to the stop. At ff the hold starts at the band
 walk's 1.5 ps step and no longer repeats a failed 2 ps attempt, which cost part of the 668 s of the final CI run.
 
 The transistor runs take ``.options reltol=1e-2`` (``loop::transistor_options``). On 6 ns of the hold deck at tt
