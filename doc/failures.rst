@@ -107,8 +107,8 @@ Settle run too short at ss
    within 5 ps, with a quarter to spare, plus 20 cycles.
 
 Settle run at a larger step
-   Run settle simulates about 360 ns at a 4 ps maximum step, and with 2.2 Newton iterations a step there is
-   little to gain from the tolerances. At 5, 6 and 10 ps with trap, and at 8 ps with gear, a 60 ns run stopped
+   Run settle simulates 360 to 470 ns at a 4 ps maximum step, and with 2.2 Newton iterations a step there is
+   little to gain from the tolerances. At tt, at 5, 6 and 10 ps with trap and at 8 ps with gear, a 60 ns run stopped
    with "timestep too small" at the first reference edge (0.51 to 0.54 ns), at refin_a, the input of the
    reference's driver. The run stays at 4 ps.
 
