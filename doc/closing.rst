@@ -30,12 +30,24 @@ top level by name (``loop::top``), so a run can hold any mix of stand-ins and tr
 With every block on transistors the loop costs about 45 s of CPU for each nanosecond simulated, so it cannot
 settle from its release phase error within a bench run. The loop bench therefore splits the work into two runs.
 
-Run ``transistor_hold`` holds every block on transistors. The ring is started from park by ``ring_en``, the divider
-reset is released at 1 ns, and the first reference edge is placed 60 ps ahead of the predicted first divided edge.
-The pump is enabled 0.5 ns after that edge pair, and the run stops 0.5 ns after the third divided period. The run
-first serves as the start measurement: the first divided edge gives the release latency in clock cycles, and the
-divider clock over the 3 ns before the pump starts gives the loop's own frequency at the preset. It then checks
-that every divided period counts N and that the correction has the right sign, and it gives the analog power.
+Run ``transistor_hold`` holds every block on transistors for ten reference cycles. The ring is started from park
+by ``ring_en``, the divider reset is released at 1 ns, and the first reference edge is placed 150 ps ahead of the
+predicted first divided edge, so fb starts 150 ps late. The reference starts one period before that edge, so that
+its first edge clears the DN state that the divider's reset leaves in the detector (``fb`` lifts as the divider
+settles into its reset). The pump is enabled 0.5 ns after the edge pair, and the run stops 0.5 ns after the tenth
+reference cycle. A late fb was chosen because the sequencer's own start leaves fb
+late at its first pump pulse (by the divider's latency beyond one reference period), so the hold shows the
+correction that the start relies on. The run first serves as the start measurement: the first divided edge gives
+the release latency in clock cycles, and the divider clock over the 3 ns before the pump starts gives the loop's
+own frequency at the preset. It then checks that every divided period counts N and that the correction has the
+right sign, and it gives the analog power. The correction is right when vctrl moves with the mean phase error and
+the phase error's change per cycle falls by more than 0.5 ps below its first value (rises, for an early fb). The
+lowest change is taken rather than the last, because within ten cycles the loop passes its lock point and the
+change turns back.
+
+The hold runs at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
+with "timestep too small" and so does a 2 ps hold, so both run at 1.5 ps there and the hold does not repeat the
+failed attempt.
 
 Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels`` solves
 the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's outputs
@@ -48,13 +60,25 @@ settle within 0.1 ns, before the ring is enabled. The divider lifts ``fb`` as it
 hold counts divided periods only from edges after the divider's release.
 
 Run ``settle`` holds the detector, pump, fold, bias and filter on transistors, with the oscillator and divider
-fitted at the corner. The divider is released so that its first edge comes 60 ps after the third reference edge,
-which is the hold's starting step, and the run stops at 240 ns. The lock error and the static offset are taken over
-its last 20 reference cycles. Released on a reference edge as the sequencer does, the loop would start about
-600 ps off and would need 300 ns more.
+fitted at the corner, and starts as the sequencer leaves CLOSE. vctrl and the filter's capacitors start at vref
+(the bias's level at the corner, from run references), the band is the one the search picks, and the divider is
+released on the first reference edge (ref edge 0, 0.5 ns) through the logic's delay of 50 ps. The pump is enabled on
+ref edge e + 2, where e is the first reference edge after the first divided edge, as the sequencer's
+synchroniser gives it. The bench predicts e from the fitted divider's latency and its frequency at vref, and fails
+when the run's first divided edge falls outside ref edges e − 1 and e. At N = 12 the first divided edge comes
+between ref edges 1 and 2, so the pump is enabled on edge 4 and its first pulse carries only the loop's phase
+error then, about 330 ps with fb late at tt.
+
+The run's length comes from the model's cold start on the same sequence, curve, pump currents and filter
+(``python -m model.sequence``). The run lasts until the model's phase error stays within 5 ps, a quarter of the
+lock limit, with a quarter of that time to spare, and then the 20 reference cycles that the lock error is taken
+over. The model's time to 20 ps is printed as cold_lock_us. The lock error and the static offset are
+taken over the last 20 reference cycles. settle_us is the time from ref edge 0 to the reference edge from which
+the phase error stays within 20 ps, the lock row's limit, and it is printed beside the model's.
 
 Where the operating point of run ``settle`` fails with the detector's outputs forced, as at ff_0p735v_m40c, the run
-is repeated with them as nodesets. The detector sees a reference edge and a divided edge before the pump is
+is repeated with them as nodesets. Where it stops with "timestep too small" at its 4 ps maximum step, as at
+ff_0p735v_m40c, it runs again at 3 ps. The detector sees a reference edge and a divided edge before the pump is
 enabled, so its start does not reach the loop.
 
 Band and trim
@@ -75,9 +99,10 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` on the schematics, one
-run a corner. The lock error, static offset and start error are from run ``settle``, the count, correction and
-analog power from run ``transistor_hold``, and the mismatch compares the model with that run. The logic's power is
-OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycle.
+run a corner (doc/timing.rst gives their CPU). The lock error, static offset, start error and settle time are from
+run ``settle``, the count, correction, cycles held and analog power from run ``transistor_hold``, and the mismatch
+compares the model with that run. The logic's power is OpenSTA's report at 250 MHz on the typical Liberty with
+0.1 toggles a net a cycle.
 
 .. list-table:: loop bench at 3 GHz (N = 12)
    :header-rows: 1
@@ -94,45 +119,55 @@ OpenSTA's report at 250 MHz on the typical Liberty with 0.1 toggles a net a cycl
      - 1.31
      - 1.35
      - 1.30
-   * - start of run transistor_hold
-     - operating point
-     - operating point
-     - levels of run hold_levels
-   * - lock_error_ps (limit 20)
-     - 4.06
-     - 2.78
-     - 2.58
-   * - static_offset_ps
-     - −2.66
-     - −2.28
-     - −1.21
-   * - count errors, correction sign
-     - 0 of 3, right
-     - 0 of 3, right
-     - 0 of 3, right
+   * - run transistor_hold: start, maximum step
+     - operating point, 2 ps
+     - operating point, 2 ps
+     - operating point, 1.5 ps
+   * - cycles held, count errors, correction sign
+     - 10, 0 of 10, right
+     - 10, 0 of 10, right
+     - 10, 0 of 10, right
+   * - phase error at ref edge 0 and 10 of the hold
+     - +135.3, −6.4 ps
+     - +153.6, −33.3 ps
+     - +119.8, −7.5 ps
    * - step_mismatch_pct (limit 20)
-     - 0.62
-     - 2.03
-     - 7.34
+     - 2.02
+     - 3.59
+     - 0.52
+   * - run settle: first divided edge, against the prediction
+     - 5.045 ns, +19.0 ps
+     - 5.157 ns, +18.9 ps
+     - 5.050 ns, +18.2 ps
+   * - start_error_ps (ref edge 1, pump off)
+     - +526.3
+     - +637.3
+     - +533.4
+   * - settle_us to 20 ps, model's cold_lock_us
+     - 0.228, 0.228
+     - 0.168, 0.132
+     - 0.176, 0.180
+   * - lock_error_ps (limit 20)
+     - 2.33
+     - 3.59
+     - 1.98
+   * - static_offset_ps
+     - −2.12
+     - −2.73
+     - −1.78
    * - power_analog_mw + power_logic_mw
      - 2.43 + 0.068
-     - 2.20 + 0.068
-     - 2.76 + 0.068
-   * - CPU of the bench run
-     - 17.1 min
-     - 16.7 min
-     - 22.6 min
+     - 2.21 + 0.068
+     - 2.77 + 0.068
 
-Note that run ``settle`` has not reached its steady state at 240 ns. Its last 20 cycles (160 to 240 ns) still
-carry the tail of the 60 ps starting step, so at tt the lock error is the first of them (−4.06 ps, falling to
-−2.16 ps) and the static offset is their mean rather than the settled offset. The mismatch is small partly because
-the hold's three cycles move the phase error by only 4 to 35 ps against a start of 27 to 64 ps, and the RMS of the
-transistors' error includes that start.
+The first divided edge of run settle comes between ref edges 1 and 2 at every corner, so e is 2 and the pump is
+enabled on ref edge 4. The phase error of ref edge 1 (start_error_ps) is the divider's latency beyond one period,
+and the fitted ring at vref runs 1.7 % fast at tt, so by ref edge 4 the first pump pulse is about 330 ps. The loop
+overshoots to about −280 ps at tt and then settles on the filter zero's slow tail. At ss the transistors reach
+20 ps 36 ns later than the model and overshoot further (−62 against −37 ps), and at tt and ff the two agree
+within 4 ns.
 
-At ff_0p735v_m40c the whole loop's operating point fails, so run ``transistor_hold`` starts at the levels of run
-``hold_levels`` (see above) and runs through at a 1.5 ps step. The loop's own divider clock is 2.9991 GHz against
-3.0000 GHz from the walk, and the first divided edge comes 13.60 clock cycles after the release. Run ``settle``
-runs with the detector's outputs as nodesets at that corner. With cwire at 0.3 fF at tt (``--at cwire=0.3e-15``)
-the operating point fails too, and the same start gives a divider clock of 3.0001 GHz, the right correction sign,
-a lock error of 4.07 ps and a mismatch of 4.04 % in 20.0 minutes of CPU.
-
+At ff_0p735v_m40c run ``transistor_hold`` solved its own operating point in these runs, and run ``settle`` solved
+its own only with the detector's outputs as nodesets and stopped at 4 ps, so it ran at 3 ps. Where the whole
+loop's operating point fails, as in the final CI run at ff and at tt with cwire at 0.3 fF, run ``hold_levels``
+gives the start (see above).

@@ -278,19 +278,25 @@ key named in its last column.
      - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the
        model's agreement cannot see a 32 % gain error (8.3 % against 22.5 % over ten, the model against itself).
      - weakens lock_corners and model_agreement
-     - Not built yet. Ten cycles on transistors from a step of 100 ps or more, within 40 CPU-minutes a run.
-     - To come: the loop rows from ten cycles at three corners (pending r4_2_ten_cycles).
+     - Run transistor_hold now lasts ten reference cycles on transistors from a step of 150 ps with fb late, and
+       step_mismatch_pct compares the model with those ten cycles. The hold starts at the step the band walk ran
+       at, and the transistor runs take reltol at 1e-2 (doc/timing.rst).
+     - The loop bench at three corners (doc/closing.rst), which prints hold_cycles = 10 with count_errors,
+       correction_right and step_mismatch_pct from those cycles.
    * - R4-3
      - No run shows the sequencer's own start. ACQUIRE raises pump_en and div_rst_n on one ref edge, so the
        detector drives full UP for about 4.5 ns before the first divided edge.
      - weakens the lock rows and start-up margin
      - In rtl/, the edge that enters ACQUIRE (from CLOSE or WAKE) releases the divider with the pump off, and the
        pump is enabled on the second ref edge after e, the edge that samples the first divided edge (e = 2, pump
-       on edge 4). The lock windows open with the pump. Not built yet in the model and the loop bench, where run
-       settle is to start from the preset at vref.
+       on edge 4). The lock windows open with the pump. The model and run settle follow the same rule
+       (model.sequence.PUMP_ENABLE_EDGES, loop::enable_edges). Run settle starts from vctrl and the filter at
+       vref, releases the divider on ref edge 0, checks e against its own first divided edge and lasts the
+       model's cold start with a quarter to spare and 20 cycles.
      - Logic-bench case sequencer_start (e = 2 and the pump on edge 4 after CLOSE and after WAKE), in the logic
-       run of doc/logic.rst. To come: run settle from the sequencer's preset, and the model's cold start on the
-       same sequence (pending r4_3_sequencer_start).
+       run of doc/logic.rst; run settle of the loop bench at three corners (lock_error_ps, settle_us beside the
+       model's cold_lock_us), and the model bench's cold_lock_us and relock_us on the same sequence
+       (doc/model.rst).
    * - R4-4
      - A legal LDCFG.LIMIT of 1 never locks, because ACQUIRE needs two good windows but restarts after the first.
      - functional
@@ -324,8 +330,8 @@ key named in its last column.
        corner. The model bench is not split yet.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
-Lesser points of the same round: the settle deck loads iref_cml with 8 fins where the others use 16, which
-signoff/pending lists as r4_lesser. Two logic points are closed. ACQUIRE now takes a window within
+Every lesser point of the same round is closed. The settle deck loads iref_cml with 16 fins as the other decks
+do. Two logic points are closed. ACQUIRE now takes a window within
 one count of its length, as LOCKED does, and the search keeps a band only when the target lies between its counts at
 vc_lo and vc_hi, the rule of ``model/search.py``. The logic run covers both, the second with the cases
 top_band_reach, top_band_edge, top_band_just_short and beyond_top_band. The ring bench's window was
