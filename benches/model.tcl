@@ -3,6 +3,7 @@ source benches/lib/spice.tcl
 source benches/lib/ring.tcl
 source benches/lib/loop.tcl
 source benches/lib/model.tcl
+source benches/lib/gain.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set temperature [spice::env SIGNOFF_TEMP]
@@ -80,6 +81,15 @@ for {set step 1} {$step <= 16} {incr step} {
             model::pump_noise $vctrl $code $noise_grid
             keep [exec python3 -m measure.blocks noise $folder --positions [join $positions ,] --mirror]
             model::detector $vctrl $code
+        }
+        gain {
+            lassign $request - band vctrl code
+            set detector [gain::detector $vdd $vctrl $code 0 model_gain]
+            puts [format "model: detector-pump gain at the N = 12 lock point, band %d, %.4f V, code %d, Icp %.3f uA" \
+                $band $vctrl $code [dict get $detector icp_ua]]
+            foreach name {gain_lock_delay_ps gain_slope_fc_per_ps gain_ratio} key {lock_delay_ps slope_fc_per_ps gain_ratio} {
+                model::note "$name = [dict get $detector $key]"
+            }
         }
         done {
             break

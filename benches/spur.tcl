@@ -2,6 +2,7 @@
 source benches/lib/spice.tcl
 source benches/lib/ring.tcl
 source benches/lib/loop.tcl
+source benches/lib/gain.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -86,87 +87,12 @@ puts [format "spur: %.4f and %.4f GHz at vlo and vhi on that line, count spread 
     $low_ghz $high_ghz $count_spread $trim]
 
 # Read the filter's capacitors from vq_lpf as netlisted
-proc filter_capacitors {} {
-    set text [spice::slurp [spice::env SIGNOFF_NETLIST]]
-    set begin [string first "\n.subckt vq_lpf " $text]
-    set end [string first "\n.ends" $text [expr {$begin + 1}]]
-    if {$begin < 0 || $end < 0} {
-        error "spur: no vq_lpf in [spice::env SIGNOFF_NETLIST]"
-    }
-    set cell [string range $text $begin $end]
-    set spread [spice::env SIGNOFF_CSPREAD]
-    set values {}
-    foreach name {C1 C2} {
-        if {![regexp -line "^$name \\S+ \\S+ \\{(\[0-9.\]+)p\\*cspread\\}" $cell -> picofarads]} {
-            error "spur: no $name of the form {Np*cspread} in vq_lpf"
-        }
-        lappend values [expr {$picofarads * 1e-12 * $spread}]
-    }
-    return $values
-}
-lassign [filter_capacitors] c1 c2
+lassign [gain::filter_capacitors] c1 c2
 
 # Pump current at the lock voltage, for the first secant step
 set icp [lindex [loop::pump_currents $vdd fold [list $vlock] $trim] 0]
 set capacitance [expr {$c1 + $c2}]
 puts [format "spur: Icp %.2f uA at %.4f V, filter capacitance %.2f pF" [expr {$icp * 1e6}] $vlock [expr {$capacitance * 1e12}]]
-
-# Cut the ring's own reference and control amplifier out of vq_ring as
-# signoff netlists it: the instances ahead of the enable logic, with their
-# wire loads. The control amplifier's inputs load vctrl as in lock, while the
-# whole ring, even parked, would double the cost of every held run.
-proc ring_control {} {
-    set inside false
-    set kept {}
-    set nodes [dict create]
-    set loads {}
-    foreach line [split [spice::slurp [spice::env SIGNOFF_NETLIST]] "\n"] {
-        if {[regexp {^\.subckt vq_ring } $line]} {
-            set inside true
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        if {[regexp {^(\*|$)} $line]} {
-            continue
-        }
-        if {![regexp {^[NRC]\S*\s} $line]} {
-            if {![info exists cut]} {
-                error "spur: '$line' of vq_ring is no device, resistor or capacitor the cut can keep"
-            }
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string match "Cw*" [lindex $fields 0]]} {
-            lappend loads $fields
-            continue
-        }
-        set pins [lrange $fields 1 [expr {[string match N* [lindex $fields 0]] ? 4 : 2}]]
-        if {"en" in $pins} {
-            set cut true
-        }
-        if {[info exists cut]} {
-            continue
-        }
-        lappend kept $line
-        foreach pin $pins {
-            dict set nodes $pin 1
-        }
-    }
-    if {![info exists cut] || ![dict exists $nodes vctrl] || ![dict exists $nodes park]} {
-        error "spur: no control amplifier ahead of the enable logic in vq_ring of [spice::env SIGNOFF_NETLIST]"
-    }
-    foreach fields $loads {
-        if {[dict exists $nodes [lindex $fields 1]] && [lindex $fields 1] ni {vctrl park}} {
-            lappend kept [join $fields]
-        }
-    }
-    return ".subckt vq_ring_control vdd vss vctrl iref park\n[join $kept \n]\n.ends vq_ring_control\n"
-}
 
 # Write a held run's parameters: ref and fb through equal drivers, fb later by delay
 set first 0.5e-9
@@ -177,7 +103,7 @@ proc window {cycles} {
     set start [expr {$first + $from * $period - 0.25 * $period}]
     return [list $start [expr {$start + $count * $period + 0.1e-9}] $count]
 }
-set control [ring_control]
+set control [gain::ring_control]
 proc held {delay wave stop} {
     global vdd period first enable band trim vlock control
     set half [expr {$period / 2 - 20e-12}]

@@ -225,16 +225,20 @@ def next_request(log, temperature):
         if points:
             return _walk(f"drift_{'m' if other < 0 else ''}{abs(other):g}c", other, points, settling, at_vref)
 
+    # Detector-pump gain at the N = 12 lock point, at every corner
+    target = search.target_hz(12, FREF_HZ)
+    band = search.pick(corner, target, vref)
+    if band is None:
+        raise BenchError("no band reaches 3 GHz")
+    locked = search.lock_voltage(corner, band, target)
+    _, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), 12)
+    if code is None:
+        raise BenchError(f"band {band} ends in CAL_FAIL at N = 12")
+    if not log.has("gain_ratio"):
+        return f"gain {band} {locked:.4f} {code}"
+
     # Impulse sensitivity and device noise at 3 GHz, at the typical corner
     if len(other_temperatures(temperature)) == 2 and not log.lines("isf:"):
-        target = search.target_hz(12, FREF_HZ)
-        band = search.pick(corner, target, vref)
-        if band is None:
-            raise BenchError("no band reaches 3 GHz")
-        locked = search.lock_voltage(corner, band, target)
-        _, code = trim.code_from_frequencies(corner.frequency_hz(band, vlo), corner.frequency_hz(band, vhi), 12)
-        if code is None:
-            raise BenchError(f"band {band} ends in CAL_FAIL at N = 12")
         period = 1 / target
         start = min(max(settling.park + DWELL_TIMING, DWELL_LEAST), DWELL_START)
         kicks = [start + index * (4 * period + period / KICKS) for index in range(KICKS)]
@@ -257,8 +261,10 @@ def sweep_points(vlo, vref, vhi, peak):
 
 
 def loop_at(parameters, kvco_hz_per_v, volts, code, ratio):
-    return Loop(icp_a=parameters.icp_at(volts, code), kvco_hz_per_v=kvco_hz_per_v, ratio=ratio,
-                r_ohm=parameters.r_ohm, c1_f=parameters.c1_f, c2_f=parameters.c2_f, fref_hz=FREF_HZ)
+    """The linear loop at a control voltage. Near lock the detector and pump move gain_ratio
+    times Icp of charge a unit of phase, so that product stands for the pump current."""
+    return Loop(icp_a=parameters.icp_at(volts, code) * parameters.gain_ratio, kvco_hz_per_v=kvco_hz_per_v,
+                ratio=ratio, r_ohm=parameters.r_ohm, c1_f=parameters.c1_f, c2_f=parameters.c2_f, fref_hz=FREF_HZ)
 
 
 def locking(log, corner):
@@ -428,11 +434,14 @@ def jitter(log, parameters, corner, temperature, table_path=None):
 
 
 def figures(log, name, temperature, table_path=None):
+    if not log.has("gain_ratio"):
+        raise BenchError("the log holds no detector-pump gain (gain_ratio)")
     parameters = LoopParameters.from_log(log)
     corner = corner_table(log)
     print(f"model: filter R {parameters.r_ohm / 1e3:.3f} kOhm, C1 {parameters.c1_f * 1e12:.3f} pF, "
           f"C2 {parameters.c2_f * 1e12:.4f} pF, wake {parameters.wake_s * 1e9:.2f} ns, "
           f"hold leakage {parameters.leakage_a * 1e9:.3f} nA")
+    print(f"model: the detector and pump move {parameters.gain_ratio:.4f} times Icp near lock, and the loop takes that")
     print(f"model: code 7 gives {log.value('trim_ratio_7'):.4f} of the pump current of code 3, against 1.5 in the model")
     found = locking(log, corner)
     locked = [case for case in found if case[4] is not None]

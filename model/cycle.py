@@ -10,6 +10,11 @@ from model.figures import BenchLog
 
 __all__ = ["BandTable", "LoopParameters", "PinError", "Plant"]
 
+# Phase error over which the detector's excess charge levels off. The detector and
+# pump bench at tt gave an excess of 0.21 Icp a picosecond near lock that reaches
+# about Icp times 1 ps by 10 ps and holds it to 50 ps.
+GAIN_SPAN_S = 5e-12
+
 PINS = ("band", "ratio", "trim", "pump_en", "ring_en", "bias_en", "div_rst_n", "vc_lo", "vc_mid", "vc_hi")
 
 
@@ -21,7 +26,8 @@ class PinError(ValueError):
 class LoopParameters:
     """Loop values in SI units. icp_a and icp_curve are the pump current at trim code 3, and
     static_offset_s is the phase error (fb less ref) at which the detector and pump put no net
-    charge into the filter."""
+    charge into the filter. gain_ratio is the detector and pump's net charge a unit of phase
+    error near lock over Icp, as the model bench measures it."""
 
     icp_a: float = 41e-6
     r_ohm: float = 8e3
@@ -35,9 +41,10 @@ class LoopParameters:
     fref_hz: float = 250e6
     vref_v: float | None = None
     icp_curve: tuple = ()
+    gain_ratio: float = 1.0
 
     def __post_init__(self):
-        for name in ("icp_a", "r_ohm", "c1_f", "c2_f", "preset_ohm", "fref_hz"):
+        for name in ("icp_a", "r_ohm", "c1_f", "c2_f", "preset_ohm", "fref_hz", "gain_ratio"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
@@ -74,6 +81,7 @@ class LoopParameters:
             fb_delay_s=log.value("fb_delay_ps") * 1e-12 if log.has("fb_delay_ps") else cls.fb_delay_s,
             vref_v=log.value("vref_v"),
             icp_curve=curve,
+            gain_ratio=log.value("gain_ratio") if log.has("gain_ratio") else cls.gain_ratio,
         )
 
     def icp_at(self, vctrl_v, trim=3):
@@ -91,6 +99,14 @@ class LoopParameters:
         else:
             current = self.icp_a
         return current * (5 + trim) / 8
+
+    def excess_charge(self, width_s, vctrl_v, trim=3):
+        """Charge beyond Icp times the width that a detector pulse of width_s (signed) adds.
+
+        The excess follows gain_ratio for errors well inside GAIN_SPAN_S and levels off
+        at (gain_ratio - 1) Icp GAIN_SPAN_S beyond it, so a large error pumps Icp."""
+        spread = (self.gain_ratio - 1.0) * GAIN_SPAN_S
+        return self.icp_at(vctrl_v, trim) * spread * math.tanh(width_s / GAIN_SPAN_S)
 
 
 class Filter:
@@ -164,6 +180,7 @@ class Plant:
         self._scale = 1.0
         self._pins = None
         self._phase_error = None
+        self._pulse = (0, 0.0)
 
     # Pin checks
     def _check(self, pins):
@@ -319,8 +336,19 @@ class Plant:
         v2, v1 = self.filter.advance(self._v2, self._v1, a, g, dt)
         return self._clamp(v2), self._clamp(v1)
 
+    def _pulse_end(self, time, pins):
+        """Put a finished detector pulse's excess charge onto vctrl, and note when a new one starts."""
+        sign, begun = self._pulse
+        if self._detector == sign:
+            return
+        if sign and pins["pump_en"] and pins["bias_en"] and self.parameters.gain_ratio != 1.0:
+            charge = self.parameters.excess_charge(sign * (time - begun), self._v2, pins["trim"])
+            self._v2 = self._clamp(self._v2 + charge / self.parameters.c2_f)
+        self._pulse = (self._detector, time)
+
     def _integrate(self, time, boundary, pins):
         """Advance to boundary with the drive held, or stop early at an fb edge that lands first."""
+        self._pulse_end(time, pins)
         a, g = self._drive(pins)
         running = self._ring_start is not None and time >= self._ring_start
         pieces = max(1, math.ceil((boundary - time) / self.period * self.PIECES - 1e-9)) if running else 1

@@ -65,9 +65,10 @@ Np_delay_b reset reset_late vdd vdd pmos_lvt l=20n nfin=2
 Nn_delay_b reset reset_late vss vss nmos_lvt l=20n nfin=2
 
 * Up outputs
-* 2 fins each: drives the output inverter and pass gate
-Np_up_inv up_state ref_second vdd vdd pmos_lvt l=20n nfin=2
-Nn_up_inv up_state ref_second vss vss nmos_lvt l=20n nfin=2
+* 4 fins each: up_state must settle before the reset comes. At 2 fins the side that fired last was still
+* rising when reset arrived and fell sooner, so near lock the net charge moved 1.21 x Icp a ps of error.
+Np_up_inv up_state ref_second vdd vdd pmos_lvt l=20n nfin=4
+Nn_up_inv up_state ref_second vss vss nmos_lvt l=20n nfin=4
 * 2 fins each: inverter for upb
 Np_upb_inv upb up_state vdd vdd pmos_lvt l=20n nfin=2
 Nn_upb_inv upb up_state vss vss nmos_lvt l=20n nfin=2
@@ -76,9 +77,9 @@ Nn_up_pass up_state vdd up vss nmos_lvt l=20n nfin=1
 Np_up_pass up_state vss up vdd pmos_lvt l=20n nfin=1
 
 * Down outputs
-* Same sizes as the up outputs
-Np_dn_inv dn_state fb_second vdd vdd pmos_lvt l=20n nfin=2
-Nn_dn_inv dn_state fb_second vss vss nmos_lvt l=20n nfin=2
+* Same sizes as the up outputs, 4 fins each so that dn_state settles before the reset too
+Np_dn_inv dn_state fb_second vdd vdd pmos_lvt l=20n nfin=4
+Nn_dn_inv dn_state fb_second vss vss nmos_lvt l=20n nfin=4
 Np_dnb_inv dnb dn_state vdd vdd pmos_lvt l=20n nfin=2
 Nn_dnb_inv dnb dn_state vss vss nmos_lvt l=20n nfin=2
 Nn_dn_pass dn_state vdd dn vss nmos_lvt l=20n nfin=1

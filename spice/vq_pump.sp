@@ -2,8 +2,8 @@
 .subckt vq_pump vdd vss up upb dn dnb en icp_ctl vc_lo vc_mid vc_hi vlo vref vhi vctrl
 
 * Reference mirror
-* The diode sits behind a quarter copy of the down switch, so its drain sees the
-* same switch drop as the sink at every trim code and Icp stays 4 x I_ctl.
+* The diode sits behind a quarter copy of the down switch, so its drain sees about the
+* same switch drop as the sink at every trim code and Icp stays 3.625 x I_ctl.
 * 3 fins slvt: a quarter of Nn_dn, always on
 Nn_ref_switch icp_ctl vdd ref_drain vss nmos_slvt l=20n nfin=3
 * 32 fins, 80 nm: 0.6 uA a fin at 19 uA keeps the mirror near weak inversion, so the
@@ -15,8 +15,9 @@ Nn_copy pbias icp_ctl vss vss nmos_lvt l=80n nfin=32
 Np_bias pbias pbias vdd vdd pmos_lvt l=40n nfin=6
 
 * Down sink and up source
-* 128 fins: four times the reference for Icp = 4 x I_ctl
-Nn_sink sink sink_bias vss vss nmos_lvt l=80n nfin=128
+* 116 fins: 3.625 times the reference. The detector and pump move 1.08 x Icp a ps near lock,
+* so Icp is 0.906 of the loop budget's 4 x I_ctl to keep the bandwidth centred.
+Nn_sink sink sink_bias vss vss nmos_lvt l=80n nfin=116
 * 32 fins: stays a source for 1.5 times the untrimmed Icp at the top of the window at 0.665 V
 Np_source feed source_bias vdd vdd pmos_lvt l=20n nfin=32
 
@@ -32,11 +33,11 @@ Nn_sink_off sink_bias enb vss vss nmos_lvt l=20n nfin=1
 Np_source_off source_bias en vdd vdd pmos_lvt l=20n nfin=1
 
 * Steering switches
-* 12 fins slvt: 62 uA (k = 7) at the top of the window with a drop that the reference switch copies
+* 12 fins slvt: 56 uA (k = 7) at the top of the window with a drop that the reference switch copies
 Nn_dn sink dn_drive vctrl vss nmos_slvt l=20n nfin=12
 * 12 fins slvt: matches the vctrl switch so the sink sees the same drop
 Nn_dnb sink dnb_drive dummy vss nmos_slvt l=20n nfin=12
-* 12 fins slvt: 62 uA (k = 7) at the bottom of the window
+* 12 fins slvt: 56 uA (k = 7) at the bottom of the window
 Np_up feed upb_drive vctrl vdd pmos_slvt l=20n nfin=12
 * 12 fins slvt: matches the vctrl switch
 Np_upb feed up_drive dummy vdd pmos_slvt l=20n nfin=12
@@ -48,8 +49,8 @@ Np_replica replica_feed pset vdd vdd pmos_lvt l=20n nfin=8
 Np_replica_switch replica_feed vss replica vdd pmos_slvt l=20n nfin=3
 * 3 fins: quarter of a steering switch, always on
 Nn_replica_switch replica_sink vdd replica vss nmos_slvt l=20n nfin=3
-* 32 fins: quarter of the down sink
-Nn_replica replica_sink icp_ctl vss vss nmos_lvt l=80n nfin=32
+* 29 fins: quarter of the down sink
+Nn_replica replica_sink icp_ctl vss vss nmos_lvt l=80n nfin=29
 
 * Enable gating of the switch drives
 * 1 fin each: inverter drives four static gates
@@ -131,7 +132,7 @@ Np_buffer_mid buffer_mid buffer_nleft vdd vdd pmos_slvt l=40n nfin=2
 Nn_buffer_mid buffer_mid buffer_pleft vss vss nmos_slvt l=40n nfin=2
 
 * Dummy buffer output stage
-* 36 fins, 40 nm: six times the PMOS bias, 60 uA against Icp of 41 uA
+* 36 fins, 40 nm: six times the PMOS bias, 60 uA against Icp of 37 uA
 Np_buffer_load dummy pbias vdd vdd pmos_lvt l=40n nfin=36
 * 24 fins, 40 nm: same current density as the diode loads, so the first stage sits balanced
 Nn_buffer_drive dummy buffer_mid vss vss nmos_slvt l=40n nfin=24

@@ -316,3 +316,39 @@ def test_garbled_log_fails(broken):
 def test_garbled_ring_line_fails():
     with pytest.raises(FigureError):
         BenchLog(LOG + "ring: band 11 at 0.2 V: ? GHz\n")
+
+
+# Detector-pump gain
+def pulse_charge(gain_ratio, error_s):
+    """Net charge into the filter of one pumped cycle started error_s from lock."""
+    parameters = LoopParameters(gain_ratio=gain_ratio, fb_delay_s=0.0, leakage_a=0.0)
+    plant = Plant(table(), parameters)
+    plant.start_in_lock(10, 12, 3, 0.35, error_s)
+    plant.edge(pins(pump_en=1))
+    # Let C1 and C2 share the charge, with the pump off
+    run(plant, 12)
+    return (parameters.c1_f + parameters.c2_f) * (plant.vctrl_v - 0.35)
+
+
+def test_small_error_pumps_the_measured_gain():
+    print("plant: a 2 ps error with a detector-pump gain of 1.3")
+    ratio = pulse_charge(1.3, 2e-12) / pulse_charge(1.0, 2e-12)
+    # the excess is 0.3 Icp GAIN_SPAN_S tanh(2/5), so the charge is 1.285 times Icp's
+    assert ratio == pytest.approx(1 + 0.3 * 5 * math.tanh(0.4) / 2, rel=0.01)
+    assert pulse_charge(1.0, 2e-12) == pytest.approx(41e-6 * 2e-12, rel=0.02)
+
+
+def test_large_error_pumps_icp_with_a_fixed_excess():
+    print("plant: a 60 ps error with a detector-pump gain of 1.3")
+    excess = pulse_charge(1.3, 60e-12) - pulse_charge(1.0, 60e-12)
+    assert excess == pytest.approx(0.3 * 41e-6 * 5e-12, rel=0.02)
+    assert pulse_charge(1.3, -60e-12) - pulse_charge(1.0, -60e-12) == pytest.approx(-excess, rel=0.05)
+
+
+def test_gain_from_the_log_and_its_default():
+    assert LoopParameters.from_log(LOG).gain_ratio == 1.0
+    assert LoopParameters.from_log(LOG + "gain_ratio = 1.22\n").gain_ratio == pytest.approx(1.22)
+    with pytest.raises(FigureError):
+        LoopParameters.from_log(LOG + "gain_ratio = many\n")
+    with pytest.raises(ValueError):
+        LoopParameters(gain_ratio=-1.0)

@@ -22,7 +22,8 @@ def base():
              "filter_c1_pf = 10", "filter_c2_pf = 0.5", "preset_kohm = 9.8", "hold_leak_na = -0.05", "wake_ns = 2.1",
              "trim_ratio_7 = 1.5", "settle_band_ns = 0.8", "settle_control_ns = 2.5",
              "settle: after 2 of the band probe's step: 1.0 ns", "settle: after 0.5 of the band probe's step: 0.5 ns",
-             "settle: after 2 of the control probe's step: 3.0 ns", "settle: after 0.5 of the control probe's step: 2.0 ns"]
+             "settle: after 2 of the control probe's step: 3.0 ns", "settle: after 0.5 of the control probe's step: 2.0 ns",
+             "gain_ratio = 1.0"]
     lines += [f"pump: at {volts:.3f} V: 41.000 uA" for volts in np.arange(0.15, 0.551, 0.05)]
     lines += [f"leak: at {volts:.3f} V: -0.05000 nA" for volts in np.arange(0.15, 0.551, 0.05)]
     return lines
@@ -163,6 +164,16 @@ def test_done_after_the_noise():
     assert request(lines) == "done"
 
 
+def test_gain_is_asked_at_the_lock_point_after_the_drift_walks():
+    lines = [line for line in base() if not line.startswith("gain_ratio")] + ring(range(6, 14))
+    asked = request(lines + drift(-40, 1.01), 125).split()
+    # band 10 runs 3 GHz at vref, where N = 12 locks, at the code that its count gives
+    _, code = bench.trim.code_from_frequencies(frequency(10, 0.2), frequency(10, 0.5), 12)
+    assert asked[0] == "gain" and asked[1] == "10" and float(asked[2]) == pytest.approx(0.35, abs=1e-3)
+    assert asked[3] == str(code)
+    assert request(lines + drift(-40, 1.01) + ["gain_ratio = 1.05"], 125) == "done"
+
+
 def run_figures(lines, temperature, capsys):
     bench.figures(BenchLog("\n".join(lines)), "tt_0p70v_25c", temperature)
     output = capsys.readouterr().out
@@ -199,6 +210,22 @@ def test_a_twice_as_strong_pump_widens_the_loop(capsys):
     # the trim takes the pump from the count alone, so the bandwidth follows the doubled current
     assert doubled["bw_min_mhz"] > 1.5 * nominal["bw_min_mhz"]
     assert "jitter_ps" not in doubled
+
+
+def test_detector_gain_widens_the_loop_as_the_pump_current_does(capsys):
+    lines = base() + ring(range(6, 14)) + drift(125, 0.99)
+    stronger_pump, _ = run_figures([line.replace("41.000 uA", "53.300 uA") for line in lines], -40.0, capsys)
+    stronger_gain, output = run_figures([line.replace("gain_ratio = 1.0", "gain_ratio = 1.3") for line in lines],
+                                        -40.0, capsys)
+    assert stronger_gain["bw_max_mhz"] == pytest.approx(stronger_pump["bw_max_mhz"], rel=1e-6)
+    assert stronger_gain["pm_min_deg"] == pytest.approx(stronger_pump["pm_min_deg"], rel=1e-6)
+    assert "1.3000 times Icp near lock" in output
+
+
+def test_figures_without_the_detector_gain_fail(capsys):
+    lines = [line for line in base() if not line.startswith("gain_ratio")] + ring(range(6, 14)) + drift(125, 0.99)
+    with pytest.raises(bench.BenchError):
+        run_figures(lines, -40.0, capsys)
 
 
 def test_figures_without_drift_points_fail(capsys):

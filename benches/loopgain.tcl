@@ -1,0 +1,103 @@
+# Loop gain at the lock point
+source benches/lib/spice.tcl
+source benches/lib/ring.tcl
+source benches/lib/loop.tcl
+source benches/lib/gain.tcl
+
+set vdd [spice::env SIGNOFF_VDD]
+set folder [spice::env SIGNOFF_DIR]
+set corner [spice::env SIGNOFF_CORNER]
+set ratio 12
+set target [expr {$ratio * 250e6}]
+set goal [expr {$target / 1e9}]
+set started [clock milliseconds]
+
+# Band nearest 3 GHz at vref at each corner, as the search picks it; the walk
+# checks the choice and moves to a neighbour that lies nearer
+set guesses {tt_0p70v_25c 15 ss_0p665v_125c 19 ff_0p735v_m40c 11}
+set spread 0.04
+
+# Read the window from the bias
+lassign [loop::references] vlo vref vhi
+puts [format "loopgain: vlo %.4f V, vref %.4f V, vhi %.4f V at %s" $vlo $vref $vhi $corner]
+
+# Fit the filter from its impedance
+spice::run_deck model_filter.sp ""
+set filter [spice::measured measure.blocks [list filter $folder]]
+foreach name {filter_r_ohm filter_c1_pf filter_c2_pf} {
+    if {![dict exists $filter $name]} {
+        error "loopgain: the filter fit gave no $name"
+    }
+}
+set resistance [dict get $filter filter_r_ohm]
+set c1 [expr {[dict get $filter filter_c1_pf] * 1e-12}]
+set c2 [expr {[dict get $filter filter_c2_pf] * 1e-12}]
+puts [format "loopgain: filter R %.4g kOhm, C1 %.4g pF, C2 %.4g pF" [expr {$resistance / 1e3}] \
+    [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+
+# Walk the band at two points around vref in one transient (run 'loopgain_ring_N')
+if {![dict exists $guesses $corner]} {
+    error "loopgain: no starting band for corner $corner"
+}
+set band [dict get $guesses $corner]
+set below [expr {$vref - $spread}]
+set above [expr {$vref + $spread}]
+for {set walk 1} {$walk <= 2} {incr walk} {
+    set curve [lmap result [ring::walk loopgain_ring_$walk [list [list $band $below] [list $band $above]]] {lindex $result 0}]
+    lassign $curve below_ghz above_ghz
+    set middle [expr {($below_ghz + $above_ghz) / 2}]
+    set next [expr {$band + ($middle < $goal ? 1 : -1)}]
+    if {abs($middle * $next / $band - $goal) >= abs($middle - $goal)} {
+        break
+    }
+    puts [format "loopgain: band %d gives %.4f GHz near vref, so band %d lies nearer %.2f GHz" $band $middle $next $goal]
+    set band $next
+}
+if {$walk > 2} {
+    error "loopgain: no band settled within two walks"
+}
+
+# Find the lock voltage and Kvco between the two points
+set kvco [expr {($above_ghz - $below_ghz) * 1e9 / ($above - $below)}]
+if {$kvco <= 0} {
+    error "loopgain: band $band does not tune between [format %.3f $below] and [format %.3f $above] V"
+}
+set vlock [expr {$below + ($goal - $below_ghz) * 1e9 / $kvco}]
+if {$vlock < $vlo || $vlock > $vhi} {
+    error [format "loopgain: band %d reaches %.2f GHz at %.4f V, outside the window" $band $goal $vlock]
+}
+puts [format "loopgain: band %d, Kvco %.4f GHz/V between %.3f and %.3f V, lock at %.4f V" \
+    $band [expr {$kvco / 1e9}] $below $above $vlock]
+
+# Take the trim code by the logic's rule from the line's ends at vlo and vhi
+set low_ghz [expr {$goal + $kvco * ($vlo - $vlock) / 1e9}]
+set high_ghz [expr {$goal + $kvco * ($vhi - $vlock) / 1e9}]
+lassign [loop::trim_code $low_ghz $high_ghz $ratio] count_spread trim
+puts [format "loopgain: count spread %d over the window, trim code %d" $count_spread $trim]
+
+# Measure the detector-pump gain at the lock voltage (run 'loopgain_gain')
+set detector [gain::detector $vdd $vlock $trim 0 loopgain_gain]
+set icp [expr {[dict get $detector icp_ua] * 1e-6}]
+set ratio_measured [dict get $detector gain_ratio]
+
+# Ask the model for the loop at that point
+set point [spice::measured model.lockpoint [list --icp $icp --gain-ratio $ratio_measured --kvco $kvco \
+    --ratio $ratio --r $resistance --c1 $c1 --c2 $c2]]
+foreach name {bandwidth_mhz pm_deg} {
+    if {![dict exists $point $name]} {
+        error "loopgain: the model gave no $name"
+    }
+}
+puts "loopgain: the figures below come from runs 'loopgain_ring_$walk' (Kvco), 'pump_fold' (Icp), 'loopgain_gain' (gain) and model_filter (filter), and the model's linear loop"
+spice::figure band $band
+spice::figure trim $trim
+spice::figure vctrl_lock_v $vlock
+spice::figure kvco_ghz_per_v [expr {$kvco / 1e9}]
+spice::figure icp_ua [expr {$icp * 1e6}]
+spice::figure filter_r_kohm [expr {$resistance / 1e3}]
+spice::figure lock_delay_ps [dict get $detector lock_delay_ps]
+spice::figure slope_fc_per_ps [dict get $detector slope_fc_per_ps]
+spice::figure gain_ratio $ratio_measured
+spice::figure bandwidth_mhz [dict get $point bandwidth_mhz]
+puts [format "loopgain: bench done in %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
+spice::figure pm_deg [dict get $point pm_deg]

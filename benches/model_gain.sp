@@ -1,0 +1,55 @@
+* Detector-pump gain: detector, pump, fold, bias and filter held at lock, fb's delay walked
+*
+* params.spice holds vq_ring_control (the reference and control amplifier of
+* vq_ring, cut from the netlisted cell), the reference and feedback drivers
+* (fb from a PWL that moves its delay every few cycles), the pump enable, the
+* trim pins, the lock preset (.ic) and the run's control variables (gain_step,
+* gain_stop, gain_wave). To run it by hand, cd to a run folder of a bench
+* that uses it (it holds header.spice, cells.spice and params.spice) and type,
+* with SPICE_USERINIT_DIR set to the spice folder that signoff writes beside
+* the run folders,
+*   ngspice -b <project>/benches/model_gain.sp
+.include header.spice
+.include cells.spice
+.include params.spice
+
+.options method=trap
+Vdd vdd 0 {vdd}
+Vdrive vdrive 0 {vdd}
+Vbias bias_en 0 {vdd}
+Voff off 0 0
+
+* bias, pump current and loop filter as in vq_pll
+Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
+Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
+Xlpf vctrl 0 vq_lpf
+Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
+
+* ring's control input and references, running as in lock
+Xring vdd 0 vctrl iref_ring 0 vq_ring_control
+* buffers' reference input
+Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
+
+* wire load
+Cw1 iref_pump 0 {cwire}
+Cw2 iref_ring 0 {cwire}
+Cw3 iref_cml 0 {cwire}
+Cw4 vref 0 {cwire}
+Cw5 vlo 0 {cwire}
+Cw6 vhi 0 {cwire}
+Cw7 vctrl 0 {cwire}
+Cw8 icp_ctl 0 {cwire}
+Cw9 up 0 {cwire}
+Cw10 upb 0 {cwire}
+Cw11 dn 0 {cwire}
+Cw12 dnb 0 {cwire}
+Cw13 ref 0 {cwire}
+Cw14 fb 0 {cwire}
+
+.control
+save v(ref) v(fb) v(vctrl) v(xlpf.nz)
+tran 1p $gain_stop 0 $gain_step
+wrdata $gain_wave v(ref) v(fb) v(vctrl) v(xlpf.nz)
+.endc
+.end
