@@ -172,7 +172,7 @@ kvco-tables: $(VENV)/done
 	done
 
 # every bench behind a row with the wire loads doubled, against a sign-off run at 0.15 fF
-WIRE2X_BENCHES := ring model loop standby divspeed biasmc logic quad spur
+WIRE2X_BENCHES := ring model loop loopgain standby divspeed biasmc logic quad spur
 WIRE2X_BASE ?= build/signoff/vane_quad/spec/values.csv
 WIRE2X_BASE_RUN ?= the sign-off run in build/signoff/vane_quad
 WIRE2X_JOBS ?= 2

@@ -128,6 +128,30 @@ Settle run without an operating point at ff
    them the deck solves, so the run is repeated with those four levels as nodesets. The detector sees a
    reference and a divided edge before the pump is enabled.
 
+Detector-pump gain above Icp near lock
+   Near lock the detector and pump moved 1.32 times Icp of net charge a picosecond of fb delay (spur bench), while
+   the model took Icp, so bw_min, bw_max and phase_margin were shown met on a gain the loop did not have. The pfd
+   deck at tt gave 0.0505 fC/ps between −1 and +1 ps and 0.0417 fC/ps (the pump current) between 10 and 50 ps,
+   so the excess charge levelled off at about Icp times 1 ps. Short transients of the same deck at 0 and ±1 ps,
+   timed at every node, showed where it came from. The reset followed the later input by 0.62 ps a picosecond,
+   which both pulses share. With fb 1 ps late, up_state fell 0.67 ps later and dn_state only 0.56 ps later,
+   because the 2-fin state inverters were still pulling the state that had fired last towards vdd when the reset
+   came, and the lower level fell through its threshold sooner. The pulse widths at the switch gates therefore
+   moved apart by 1.14 ps a picosecond. The other suspects give a fixed charge a cycle and no slope: both switches
+   conduct during the reset pulse (31.5 ps), switch charge and feedthrough come once a pulse, the up and down
+   paths carry the same number of inversions (skews of 0.1 and 0.5 ps), and the dummy buffer holds its node for
+   the whole pulse.
+
+   The state inverters are now 4 fins, which settle both states before the reset. The two states' falls then
+   differ by 0.03 ps a picosecond, and the detector-pump gain at tt fell from 1.221 times Icp (the same walk
+   before the change) to 1.073 (run loopgain_gain of the loopgain bench). What is left comes from the fb input path, which moves 1.02 ps a picosecond,
+   and from the switch current at the end of a 34 ps pulse, about 3.6 % above the settled Icp while the source and
+   sink nodes recover. Neither went further with the other changes tried in the pfd deck at tt: 6-fin state
+   inverters gave 1.045 of the 10 to 40 ps slope at ±2 ps, a reset stretched by 3 ps (40 nm first delay
+   inverter) 1.053, and 2-fin output transmission gates 1.065, against 1.044 with the change kept. That rest is
+   measured at every corner and taken by the model, and Icp was lowered to 0.906 of its value (116-fin sink)
+   to keep the bandwidth centred.
+
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
    first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded unit slices 11.77 ps at

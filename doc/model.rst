@@ -21,7 +21,9 @@ Communications, November 1980), with the filter's ripple capacitor and the detec
    Z(s) = \frac{1 + sRC_1}{s (C_1 + C_2)\left(1 + sR\frac{C_1 C_2}{C_1 + C_2}\right)}
 
 The detector compares the phases once a reference period, and the delay of half a period stands for that
-sampling. The closed loop from the reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the
+sampling. Near lock the detector and pump move more charge a unit of phase than Icp alone would, so the model
+takes Icp times the detector-pump gain ratio measured at the corner (gain_ratio, below) wherever the equation
+says Icp. The pump's noise current then reaches the output through that product too. The closed loop from the reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the
 frequency at which \|H\| falls to 1/√2 below half the reference frequency, and the phase margin is 180° plus the
 phase of G where \|G\| is 1.
 
@@ -130,12 +132,22 @@ detector is a three-state machine that the pump follows.
      - fb is held; a rise, taken on a ref edge, releases the chain on the second ckd edge after it, and fb
        rises N ckd periods and fb_delay_s later
    * - pump_en high
-     - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve
+     - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve,
+       and each pulse of width w adds the detector's excess charge (below) when it ends
    * - pump off and no preset
      - vctrl drifts with the hold leakage
    * - static_offset_s set
      - the detector sees fb that much earlier, so the loop settles where fb trails ref by static_offset_s,
        as a pump with net charge at zero phase error does
+
+A pulse of width w (positive up) puts Icp·w into the filter as the current flows, and at its end the excess
+Icp·(g − 1)·w₀·tanh(w/w₀) lands on vctrl, where g is gain_ratio and w₀ is 10 ps (GAIN_SPAN_S in
+model/cycle.py). A small error thus pumps g·Icp a unit of phase, and a large one Icp plus a fixed excess of
+(g − 1)·Icp·w₀. That is the detector's own shape: the excess grows with the error near lock and then stays. In
+the pfd deck at tt the charge moved 0.0431 fC/ps between ±2 ps, 0.0435 fC/ps between ±10 ps and 0.0413 fC/ps (the pump
+current) from 10 to 40 ps. With the earlier 2-fin state inverters the excess was 0.21·Icp a picosecond near
+lock and stopped growing by 10 ps, at 40 aC for a late fb and 64 aC for an early one. A pulse that is already
+running when the plant starts in lock is counted from the first ref edge.
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by
@@ -161,8 +173,9 @@ devices hold them when the loop asks for a frequency that the band cannot reach.
    * - ``start_in_lock(band, ratio, trim, vctrl_v, phase_error_s)``
      - the ring running at vctrl_v and the next fb edge phase_error_s after the next ref edge
    * - ``LoopParameters``
-     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, static_offset_s, fref_hz, vref_v
-       and icp_curve; ``nominal()`` gives the loop budget's values and ``from_log()`` reads the model bench's log
+     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, static_offset_s, fref_hz, vref_v,
+       icp_curve and gain_ratio (1.0 unless the log holds one); ``nominal()`` gives the loop budget's values and
+       ``from_log()`` reads the model bench's log
 
 Pump trim
 ---------
@@ -215,6 +228,9 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
      - at each other temperature end, every picked band at vlo and at vhi
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
+   * - benches/model_gain.sp
+     - the detector-pump gain at the N = 12 lock point (band, control voltage and trim code from the walks),
+       gain_ratio, described below
    * - benches/model_ringnoise.sp (tt)
      - the common and differential noise currents of stage 1 at 6 points of the first half of the cycle
    * - benches/model_pumpnoise.sp, benches/model_pfd.sp (tt)
@@ -271,6 +287,28 @@ source) and writes the band tables of the logic bench.
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
 across the window, scaled to its frequency at vref.
+
+Detector-pump gain
+~~~~~~~~~~~~~~~~~~
+
+Once the walks have placed the N = 12 lock point (the band the search picks, its lock voltage and trim code),
+the bench measures the detector and pump there (benches/model_gain.sp, run model_gain). The deck holds the
+bias, fold, pump, filter and detector at the lock voltage as the spur bench does, with the ring's reference and
+control amplifier on vctrl, and feeds ref and fb through equal inverter drivers. fb comes from a PWL source
+whose delay against ref is walked in one transient: two cycles at the centre while C1 and C2 share the pump's
+start charge, then one cycle each at 0, −8, −4, +4, +8 and 0 ps. Out and back, the pump's short memory of the
+last point falls on both sides alike. At tt, three cycles a point gave a first cycle within 0.6 % of the next
+two and a gain within 0.4 % of theirs.
+
+``python3 -m measure.pumpgain`` takes each cycle's net charge as the step of (C1 + C2) times the filter's
+charge voltage (C1·v(nz) + C2·v(vctrl))/(C1 + C2), between instants a tenth of a period before successive ref
+edges, and the delay of fb at the detector's pins. The least-squares line through the points gives the lock
+point (its zero) and the slope, and gain_ratio is the slope over the pump current at the lock voltage and code
+(an operating point of benches/loop_pump.sp). The measurement fails when a point lies more than 10 ps from the
+lock point, when fewer than five points remain, when the charge falls with the delay (up and down swapped) and
+on a missing or garbled wave. The bench prints gain_ratio, gain_slope_fc_per_ps and gain_lock_delay_ps, and
+the figures step fails without gain_ratio. The same procedure (benches/lib/gain.tcl, ``gain::detector``) serves
+the loopgain bench.
 
 Figures
 ~~~~~~~

@@ -123,10 +123,41 @@ The spur rises quickly with a static error of fb's delay. At ss, run spur_hold_1
 1.5 µV at the first harmonic. Note that the transient is noiseless, so the figure is the deterministic spur
 alone.
 
-Near lock the net charge moves by 1.32 to 1.33 times Icp for each picosecond of fb's delay (charge_gain_ratio,
-the secant through the first two held runs: 1.324 at ss, 1.318 at tt and 1.327 at ff). For phase errors of a
-few picoseconds the detector and pump therefore have about a third more gain than Icp alone gives. The held
-runs keep only ref, fb, vctrl and the filter node, so the cause inside the detector and pump is not traced here.
+The table above was made with the detector's 2-fin state inverters and the 128-fin pump sink. Near lock the net
+charge then moved by 1.32 to 1.33 times Icp for each picosecond of fb's delay (charge_gain_ratio, the secant
+through the first two held runs: 1.324 at ss, 1.318 at tt and 1.327 at ff). The cause lay in the detector's
+state inverters (doc/failures.rst). With 4-fin state inverters and the 116-fin sink, the bench at ss gives the
+figures below (``signoff sim signoff/vane_quad.toml spur --corner ss_0p665v_125c``, schematic, runs spur_ring_1
+and spur_hold_3, 245 s of CPU). tt and ff were not run again.
+
+.. list-table:: Spur bench at ss with the 4-fin state inverters and the 116-fin sink (schematic)
+   :header-rows: 1
+
+   * - figure
+     - now
+     - before
+   * - Icp at the lock voltage (0.3350 V, band 19, code 4)
+     - 34.5 µA
+     - 38.0 µA
+   * - fb delay at lock (at the detector's pins)
+     - −0.084 ps (−0.084 ps)
+     - +0.343 ps (+0.349 ps)
+   * - charge_gain_ratio
+     - 1.095
+     - 1.324
+   * - V_1 to V_5
+     - 1.95, 1.68, 1.61, 1.57, 1.56 µV
+     - 1.99, 1.65, 1.57, 1.53, 1.51 µV
+   * - spur_1_dbc to spur_5_dbc
+     - −101.35, −108.68, −112.59, −115.29, −117.28
+     - −101.20, −108.83, −112.81, −115.53, −117.55
+   * - ref_spur_dbc
+     - −101.35 dBc (k = 1)
+     - −101.20 dBc (k = 1)
+
+The first harmonic, which sets the row, fell by 0.15 dB, and the higher harmonics rose by 0.15 to 0.27 dB.
+charge_gain_ratio is a secant through −2.3 and +0.1 ps, so it reads a little above the model bench's
+gain_ratio, a least-squares line through ±8 ps (doc/model.rst).
 
 Run time
 --------

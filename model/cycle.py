@@ -10,10 +10,10 @@ from model.figures import BenchLog
 
 __all__ = ["BandTable", "LoopParameters", "PinError", "Plant"]
 
-# Phase error over which the detector's excess charge levels off. The detector and
-# pump bench at tt gave an excess of 0.21 Icp a picosecond near lock that reaches
-# about Icp times 1 ps by 10 ps and holds it to 50 ps.
-GAIN_SPAN_S = 5e-12
+# Phase error over which the detector's excess charge levels off. With the 4-fin
+# state inverters the pfd deck at tt kept the excess linear to 10 ps, and the
+# slope from 10 to 40 ps was the pump current.
+GAIN_SPAN_S = 10e-12
 
 PINS = ("band", "ratio", "trim", "pump_en", "ring_en", "bias_en", "div_rst_n", "vc_lo", "vc_mid", "vc_hi")
 

@@ -8,7 +8,7 @@ import pytest
 from scipy.linalg import expm
 
 from model.bands import BandError, BandTable
-from model.cycle import Filter, LoopParameters, PinError, Plant
+from model.cycle import GAIN_SPAN_S, Filter, LoopParameters, PinError, Plant
 from model.figures import BenchLog, FigureError
 
 PERIOD = 4e-9
@@ -333,15 +333,18 @@ def pulse_charge(gain_ratio, error_s):
 def test_small_error_pumps_the_measured_gain():
     print("plant: a 2 ps error with a detector-pump gain of 1.3")
     ratio = pulse_charge(1.3, 2e-12) / pulse_charge(1.0, 2e-12)
-    # the excess is 0.3 Icp GAIN_SPAN_S tanh(2/5), so the charge is 1.285 times Icp's
-    assert ratio == pytest.approx(1 + 0.3 * 5 * math.tanh(0.4) / 2, rel=0.01)
+    # the excess is 0.3 Icp GAIN_SPAN_S tanh(2 ps / GAIN_SPAN_S), near 0.3 Icp 2 ps
+    span = GAIN_SPAN_S * 1e12
+    assert ratio == pytest.approx(1 + 0.3 * span * math.tanh(2 / span) / 2, rel=0.01)
+    assert ratio == pytest.approx(1.3, abs=0.01)
     assert pulse_charge(1.0, 2e-12) == pytest.approx(41e-6 * 2e-12, rel=0.02)
 
 
 def test_large_error_pumps_icp_with_a_fixed_excess():
     print("plant: a 60 ps error with a detector-pump gain of 1.3")
     excess = pulse_charge(1.3, 60e-12) - pulse_charge(1.0, 60e-12)
-    assert excess == pytest.approx(0.3 * 41e-6 * 5e-12, rel=0.02)
+    assert excess == pytest.approx(0.3 * 41e-6 * GAIN_SPAN_S * math.tanh(60e-12 / GAIN_SPAN_S), rel=0.02)
+    assert pulse_charge(1.3, 60e-12) / pulse_charge(1.0, 60e-12) < 1.06
     assert pulse_charge(1.3, -60e-12) - pulse_charge(1.0, -60e-12) == pytest.approx(-excess, rel=0.05)
 
 

@@ -75,9 +75,12 @@ other edge.
    * - Reset delay inverters
      - 1 fin, then 2 fins
      - delay, then drive for the four reset gates
-   * - Output inverters
+   * - State inverters (Np_up_inv, Np_dn_inv and their NMOS)
+     - 4 fins
+     - up_state and dn_state settle before the reset arrives, so the reset ends both pulses alike
+   * - Output inverters (Np_upb_inv, Np_dnb_inv and their NMOS)
      - 2 fins
-     - drive the pump pass gates and the next inverter
+     - drive the pump pass gates
    * - Output transmission gates
      - 1 fin
      - delay matches the complement inverter

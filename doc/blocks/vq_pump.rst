@@ -5,8 +5,10 @@ Design
 ------
 
 The pump takes I_ctl from vq_fold into a diode-connected NMOS at icp_ctl. A copy of that diode
-four times its size sinks the down current, so Icp is 4 x I_ctl (about 39 µA from the bottom of
-the window to vref at tt, with the trim at k = 3). The up current comes from a PMOS whose gate is set by a
+3.625 times its size sinks the down current, so Icp is 3.625 x I_ctl (about 35 µA from the bottom of
+the window to vref at tt, with the trim at k = 3). The ratio was 4 until the model took the
+detector-pump gain measured near lock (1.08 x Icp at tt, doc/model.rst), and it was then lowered so
+that the loop's bandwidth stays centred between 10 and 20 MHz. The up current comes from a PMOS whose gate is set by a
 replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
 sink is held at vctrl by a rail-to-rail amplifier, which moves the PMOS gate until the replica
 up current equals the replica down current at the same drain voltages. The up current
@@ -16,7 +18,7 @@ The reference diode sits behind a quarter copy of the down switch (Nn_ref_switch
 so its drain sees the same switch drop as the sink at the same current density. Without it the
 sink lost its drain voltage to the switch as the trim raised the current, and Icp fell 4 to 8 %
 short of (5 + k)/8 at k = 7. The mirror devices are 80 nm long and run at a quarter of the
-earlier density, near weak inversion, so the 4:1 ratio holds within 1.6 % from k = 0 to 7 at
+earlier density, near weak inversion, so the ratio holds within 1.6 % from k = 0 to 7 at
 every corner. The switches are 12 fins, enough for 1.5 times the untrimmed current at the end
 of the window where their gate drive is least (0.2 V at 0.665 V).
 
@@ -86,17 +88,17 @@ be high, and only while en is low.
      - lvt, 6 fins, 40 nm
      - low density gives the PMOS tails and the buffer load headroom
    * - Down sink
-     - nmos_lvt, 128 fins, 80 nm
-     - four times the reference diode
+     - nmos_lvt, 116 fins, 80 nm
+     - 3.625 times the reference diode, which centres the loop's bandwidth with the measured detector-pump gain
    * - Up source
      - pmos_lvt, 32 fins, 20 nm
      - stays a source for 1.5 times the untrimmed Icp at the top of the window at 0.665 V
    * - Replica source, switches and sink
-     - 8, 3, 3 and 32 fins
+     - 8, 3, 3 and 29 fins
      - one quarter of the main devices
    * - Steering switches
      - slvt, 12 fins
-     - 62 µA at the end of the window with the least gate drive
+     - 56 µA (k = 7) at the end of the window with the least gate drive
    * - Switch drivers, first stage
      - lvt, 2 fins against 1 fin
      - the switch turning on leads the one turning off, so the pair overlaps at every crossing
@@ -114,7 +116,7 @@ be high, and only while en is low.
      - low diode voltages keep the input pairs saturated at both window ends
    * - Buffer output stage
      - 36-fin PMOS load, 24-fin slvt NMOS
-     - six times I_ctl against Icp of four times, at the summing mirrors' current density
+     - six times I_ctl against Icp of 3.625 times, at the summing mirrors' current density
    * - Preset transmission gates
      - rvt, 2 fins
      - settle the filter in well under 1 µs with low leakage
