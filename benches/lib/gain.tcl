@@ -153,9 +153,9 @@ proc gain::params {vdd vlock trim delays wave stop} {
 
 # Run the walk at the first maximum step that runs through. Where the initial
 # point fails from an all-zero guess (ff_0p735v_m40c), the run starts again
-# from the levels solved at 25 C. The detector's own levels are left out,
-# because its solve at 25 C can leave dn high against the deck's .ic, and the
-# operating point then fails on a singular matrix at the output inverters.
+# from the levels solved at 25 C, with the detector's start as nodesets rather
+# than .ic and its own levels left out. Forced, or started from its 25 C state
+# with dn high, the detector's output inverters leave the solve singular there.
 proc gain::run {name params} {
     set nodesets ""
     set steps $ring::steps
@@ -169,6 +169,7 @@ proc gain::run {name params} {
             puts "gain: $name found no initial point, so it starts again from the levels solved at 25 C"
             set nodesets [regsub -all -line {^\.nodeset v\((up|dn|upb|dnb|xpfd\.[^)]*)\)=\S+\n} \
                 [ring::levels model_gain.sp $params $name vref] ""]
+            set params [loop::detector_free $params]
         } elseif {![string match "*Transient op failed*" $message] && [string match "*Timestep too small*" $message]} {
             puts "gain: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
             set steps [lrange $steps 1 end]
