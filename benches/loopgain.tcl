@@ -88,7 +88,8 @@ foreach name {bandwidth_mhz pm_deg} {
         error "loopgain: the model gave no $name"
     }
 }
-puts "loopgain: the figures below come from runs 'loopgain_ring_$walk' (Kvco), 'pump_fold' (Icp), 'loopgain_gain' (gain) and model_filter (filter), and the model's linear loop"
+set pump_run [expr {$trim == 3 ? "pump_fold" : "pump_fold_k$trim"}]
+puts "loopgain: the figures below come from runs 'loopgain_ring_$walk' (Kvco), '$pump_run' (Icp), 'loopgain_gain' (gain) and 'model_filter' (filter), and the model's linear loop"
 spice::figure band $band
 spice::figure trim $trim
 spice::figure vctrl_lock_v $vlock

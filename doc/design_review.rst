@@ -231,8 +231,7 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - Near lock the detector and pump move the net charge by 1.32 to 1.33 times Icp for each picosecond of fb's
        delay, while the model's loop gain takes Icp alone.
      - costs bw_max margin
-     - Not traced yet. The loop gain near lock may be about a third above the model's, which could lift the
-       greatest bandwidth at ss (18.1 MHz) toward its 20 MHz limit. signoff/pending carries the finding.
+     - Traced and fixed under R4-1 below.
      - The spur bench prints charge_gain_ratio at every corner: 1.324 at ss, 1.318 at tt and 1.327 at ff
        (doc/spur.rst).
    * - R3-12
@@ -253,8 +252,8 @@ Fourth round
 ------------
 
 The fourth round read the landed design beside a clean-clone CI run: the netlists, the loop, quad and spur
-benches, the model and the logic. Every finding below is open. Each stands in signoff/pending under the key named
-in its last column until its run exists.
+benches, the model and the logic. R4-1 is closed by the runs in its last column. Every other finding below is
+open and stands in signoff/pending under the key named in its last column until its run exists.
 
 .. list-table::
    :header-rows: 1
@@ -270,10 +269,14 @@ in its last column until its run exists.
        ff (spur bench, charge_gain_ratio), while the model takes Icp. With the measured gain the greatest bandwidth
        is about 23.6 MHz at tt, 24.0 at ss and 20.9 at ff, and the phase margin at ss about 52°.
      - blocks bw_max at every corner
-     - Not built yet. The excess charge is to be traced in vq_pfd and vq_pump and fixed at its cause, the model is
-       to take the gain measured near lock at its corner, and Icp or R re-centred on it.
-     - To come: a model-bench figure of the detector-pump gain at each corner, with bw_min, bw_max and
-       phase_margin from it (pending r4_1_pump_gain).
+     - The detector's 2-fin state inverters were still rising when the reset came, so the state that fired last
+       fell sooner and the pulse widths moved apart by 1.14 ps a picosecond (doc/failures.rst). They are 4 fins
+       now, and the gain at tt fell from 1.221 to 1.073. The model bench measures the gain at the N = 12 lock
+       point (benches/model_gain.sp) and the loop takes Icp times it, and the plant adds the matching excess
+       charge. Icp was lowered to 3.625 x I_ctl (116-fin sink) to re-centre the bandwidth.
+     - Model bench at three corners: gain_ratio 1.073, 1.081 and @FF_GAIN@ at tt, ss and ff, bandwidth 11.50 to
+       16.78, 13.71 to 17.71 and @FF_BWMIN@ to @FF_BWMAX@ MHz, phase margin 58.38°, 57.10° and @FF_PM@ (doc/model.rst).
+       The loopgain bench's row lock_phase_margin at every corner, which fault_circuit_model fails.
    * - R4-2
      - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the
        model's agreement cannot see a 32 % gain error (8.3 % against 22.5 % over ten, the model against itself).

@@ -144,13 +144,22 @@ Detector-pump gain above Icp near lock
 
    The state inverters are now 4 fins, which settle both states before the reset. The two states' falls then
    differ by 0.03 ps a picosecond, and the detector-pump gain at tt fell from 1.221 times Icp (the same walk
-   before the change) to 1.073 (run loopgain_gain of the loopgain bench). What is left comes from the fb input path, which moves 1.02 ps a picosecond,
-   and from the switch current at the end of a 34 ps pulse, about 3.6 % above the settled Icp while the source and
-   sink nodes recover. Neither went further with the other changes tried in the pfd deck at tt: 6-fin state
-   inverters gave 1.045 of the 10 to 40 ps slope at ±2 ps, a reset stretched by 3 ps (40 nm first delay
-   inverter) 1.053, and 2-fin output transmission gates 1.065, against 1.044 with the change kept. That rest is
-   measured at every corner and taken by the model, and Icp was lowered to 0.906 of its value (116-fin sink)
-   to keep the bandwidth centred.
+   before the change) to 1.073 (run loopgain_gain of the loopgain bench). What is left comes from the fb input
+   path, which moves 1.02 ps a picosecond, and from the switch current at the end of a 34 ps pulse, about 3.6 %
+   above the settled Icp while the source and sink nodes recover. The other changes tried in the pfd deck at tt
+   did no better: 6-fin state inverters gave 1.045 of the 10 to 40 ps slope at ±2 ps, a reset stretched by 3 ps
+   (40 nm first delay inverter) 1.053, and 2-fin output transmission gates 1.065, against 1.044 with the change
+   kept. The rest is measured at every corner and taken by the model, and Icp was lowered to 0.906 of its value
+   (116-fin sink) to keep the bandwidth centred. The wider state inverters stretch the reset pulse from 42.7 to
+   47.2 ps at ss and move the net charge at zero error from −0.002 to 0.016 fC there (pfd bench).
+
+Gain walk without an operating point at ff
+   At ff_0p735v_m40c the gain walk's initial point failed from an all-zero guess, as the spur bench's held runs
+   do. Started from the levels solved at 25 °C it failed again on a singular matrix at the detector's output
+   inverters, because that solve left dn high against the deck's .ic, and it failed as well with the detector's
+   levels left out. The walk now starts from the 25 °C levels without the detector's, and with the detector's
+   start as nodesets instead of .ic, as run settle does at ff. The pump is enabled only after the first pair of
+   edges, so the detector's start does not reach the filter.
 
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The

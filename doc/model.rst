@@ -368,6 +368,84 @@ datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last ru
 Results
 -------
 
+Rows with the measured detector-pump gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the model bench on the schematic (``signoff sim signoff/vane_quad.toml model
+--corner CORNER``) with the detector's 4-fin state inverters and the pump's 116-fin sink (Icp of 3.625 x I_ctl).
+Each corner was run once, and the limits are the specification's.
+
+.. list-table:: Rows of the model bench with the measured gain (model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - gain_ratio (run model_gain)
+     - 1.073
+     - 1.081
+     - @FF_GAIN@
+     -
+   * - bw_min_mhz
+     - 11.50
+     - 13.71
+     - @FF_BWMIN@
+     - 10 or more
+   * - bw_max_mhz
+     - 16.78
+     - 17.71
+     - @FF_BWMAX@
+     - 20 or less
+   * - pm_min_deg
+     - 58.38
+     - 57.10
+     - @FF_PM@
+     - 50 or more
+   * - kicp_spread
+     - 1.402 (missed)
+     - 1.258 (missed)
+     - @FF_KICP@
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - +86.13
+     - +72.25
+     - @FF_DRIFT@
+     - 0 or more
+   * - relock_us
+     - 0.248
+     - 0.284
+     - @FF_RELOCK@
+     - 0.5 or less
+   * - jitter_ps
+     - 5.472 (missed), ring 5.41
+     - not estimated
+     - not estimated
+     - 5 or less at tt (3.5 stretch)
+   * - CPU (user + system)
+     - 1295 s
+     - 1194 s
+     - @FF_CPU@
+     -
+
+The gain is measured at the N = 12 lock point: band 15 at 0.3222 V with code 4 at tt (Icp 40.6 µA), band 19 at
+0.3337 V with code 3 at ss (30.8 µA) and @FF_BAND@ at ff. With the gain taken as 1.0 and Icp at 4 x I_ctl, the runs of the table further
+below gave 11.84 to 17.31 MHz at tt, 14.02 to 18.09 MHz at ss and 12.78 to 15.21 MHz at ff. Taken with the gain
+of 1.32 that the detector had before its state inverters were widened, those runs' measured lines give 16.16 to
+23.62, 19.04 to 24.00 and 17.33 to 20.90 MHz, with a phase margin of 52.35° at ss (``python -m model.bench
+figures`` on the lines with the gain added), so bw_max was missed at every corner. Icp was then set from the same
+lines: with a gain of 1.076, 0.906 of the pump current gave 11.52 to 16.82, 13.62 to 17.60 and 12.44 to
+14.79 MHz, which leaves about the same room to each edge, and the sink was cut to 116 fins to match. The runs
+above confirm it: the lowest bandwidth lies 15 % above 10 MHz and the highest 11 % below 20 MHz. The jitter
+rises from 5.42 to 5.47 ps because the loop at N = 12 is a little narrower. kicp_spread, drift_margin_mv and the
+trim codes are unchanged, since the gain and Icp scale every point alike.
+
+The tables below come from earlier runs, in which the model took Icp alone (gain 1.0) and Icp was 4 x I_ctl.
+
+Earlier runs
+~~~~~~~~~~~~
+
 Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
 CORNER``, with the ring of banded unit slices and fixed main tails, the fold shaped to the ring's Kvco rise above
 vref, and S_T at 58 (the figures step run again on each run's measured lines after the derivation). The limits
@@ -558,9 +636,65 @@ bench before the dwells followed each step's own settling (121 ns against about 
 
 fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
 ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
-7.45 MHz and a relock of 0.644 µs, in 941 s of CPU. Only the filter measurement reads vq_lpf, so the clean runs'
-measured lines with the filter's R at 2 kΩ (times rspread) give the other corners: 21.5° at tt and 26.7° at ss.
-The fault reruns the model bench at each of the three corners, which costs about as much CPU as the clean runs.
+7.45 MHz and a relock of 0.644 µs, in 941 s of CPU, before the gain was measured. The fault now aims at the
+loopgain bench's row lock_phase_margin (below), which costs about a seventh of the model bench.
+
+Loop gain at the lock point
+---------------------------
+
+The loopgain bench (``signoff sim signoff/vane_quad.toml loopgain --corner CORNER``, benches/loopgain.tcl) measures
+at its corner only what the phase margin at the loop bench's lock point needs, N = 12 at 3 GHz, and asks the
+model for it. It reads vlo, vref and vhi from the bias, fits the filter (benches/model_filter.sp), walks the band
+that the search picks at vref ± 40 mV in one transient as the spur bench does (run loopgain_ring_1, the band
+checked against its neighbour), and places the lock voltage and Kvco on the line through the two points. The trim
+code follows the logic's rule from that line's ends at vlo and vhi. ``gain::detector`` then takes Icp at the lock
+voltage and code and the detector-pump gain there (run loopgain_gain), and ``python3 -m model.lockpoint`` gives
+the linear loop's bandwidth and phase margin with Icp times the gain. The row lock_phase_margin holds pm_deg to
+50° at every corner, and bandwidth_mhz is printed beside it. The rows bw_min, bw_max and phase_margin stay on the
+model bench, which sweeps every ratio, band and control voltage.
+
+.. list-table:: loopgain bench (model, with Kvco, Icp, gain and filter from the corner's schematic runs)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - band, trim code, lock voltage
+     - 15, 4, 0.3246 V
+     - 19, 4, 0.3350 V
+     - 11, 5, 0.3480 V
+   * - Kvco, Icp
+     - 2.094 GHz/V, 40.53 µA
+     - 2.193 GHz/V, 34.51 µA
+     - 1.909 GHz/V, 53.80 µA
+   * - gain_ratio
+     - 1.073
+     - 1.080
+     - 1.060
+   * - bandwidth_mhz
+     - 15.76
+     - 16.27
+     - 16.10
+   * - pm_deg (lock_phase_margin)
+     - 58.76
+     - 58.02
+     - 57.97
+   * - CPU (user + system)
+     - 197 s
+     - 155 s
+     - 197 s
+   * - pm_deg with fault_circuit_model
+     - 25.15 (171 s)
+     - 29.14 (164 s)
+     - @FA_FF@
+
+The bandwidth here is above the model bench's figure at N = 12 because the line through two points reads Kvco
+at the lock point as a secant, and its trim code (4 at tt) can differ from the model bench's, whose curve comes
+from five points. The gain agrees with the model bench's within 0.2 % at tt and ss, although the two benches
+take slightly different lock voltages, and at ss different codes (3 in the model bench, 4 here). The
+fault runs applied tests/faults/fault_circuit_model.patch to a clone of the branch and ran the same command
+there.
 
 Comparison with the transistors
 -------------------------------
