@@ -274,8 +274,8 @@ open and stands in signoff/pending under the key named in its last column until 
        now, and the gain at tt fell from 1.221 to 1.073. The model bench measures the gain at the N = 12 lock
        point (benches/model_gain.sp) and the loop takes Icp times it, and the plant adds the matching excess
        charge. Icp was lowered to 3.625 x I_ctl (116-fin sink) to re-centre the bandwidth.
-     - Model bench at three corners: gain_ratio 1.073, 1.081 and @FF_GAIN@ at tt, ss and ff, bandwidth 11.50 to
-       16.78, 13.71 to 17.71 and @FF_BWMIN@ to @FF_BWMAX@ MHz, phase margin 58.38°, 57.10° and @FF_PM@ (doc/model.rst).
+     - Model bench at three corners: gain_ratio 1.073, 1.081 and 1.061 at tt, ss and ff, bandwidth 11.50 to
+       16.78, 13.71 to 17.71 and 12.28 to 14.58 MHz, phase margin 58.38°, 57.10° and 57.72° (doc/model.rst).
        The loopgain bench's row lock_phase_margin at every corner, which fault_circuit_model fails.
    * - R4-2
      - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the

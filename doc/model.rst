@@ -386,37 +386,37 @@ Each corner was run once, and the limits are the specification's.
    * - gain_ratio (run model_gain)
      - 1.073
      - 1.081
-     - @FF_GAIN@
+     - 1.061
      -
    * - bw_min_mhz
      - 11.50
      - 13.71
-     - @FF_BWMIN@
+     - 12.28
      - 10 or more
    * - bw_max_mhz
      - 16.78
      - 17.71
-     - @FF_BWMAX@
+     - 14.58
      - 20 or less
    * - pm_min_deg
      - 58.38
      - 57.10
-     - @FF_PM@
+     - 57.72
      - 50 or more
    * - kicp_spread
      - 1.402 (missed)
      - 1.258 (missed)
-     - @FF_KICP@
+     - 1.176
      - 1.25 or less (stretch)
    * - drift_margin_mv
      - +86.13
      - +72.25
-     - @FF_DRIFT@
+     - +105.2
      - 0 or more
    * - relock_us
      - 0.248
      - 0.284
-     - @FF_RELOCK@
+     - 0.200
      - 0.5 or less
    * - jitter_ps
      - 5.472 (missed), ring 5.41
@@ -426,20 +426,22 @@ Each corner was run once, and the limits are the specification's.
    * - CPU (user + system)
      - 1295 s
      - 1194 s
-     - @FF_CPU@
+     - 716 s
      -
 
 The gain is measured at the N = 12 lock point: band 15 at 0.3222 V with code 4 at tt (Icp 40.6 µA), band 19 at
-0.3337 V with code 3 at ss (30.8 µA) and @FF_BAND@ at ff. With the gain taken as 1.0 and Icp at 4 x I_ctl, the runs of the table further
-below gave 11.84 to 17.31 MHz at tt, 14.02 to 18.09 MHz at ss and 12.78 to 15.21 MHz at ff. Taken with the gain
-of 1.32 that the detector had before its state inverters were widened, those runs' measured lines give 16.16 to
-23.62, 19.04 to 24.00 and 17.33 to 20.90 MHz, with a phase margin of 52.35° at ss (``python -m model.bench
-figures`` on the lines with the gain added), so bw_max was missed at every corner. Icp was then set from the same
-lines: with a gain of 1.076, 0.906 of the pump current gave 11.52 to 16.82, 13.62 to 17.60 and 12.44 to
-14.79 MHz, which leaves about the same room to each edge, and the sink was cut to 116 fins to match. The runs
-above confirm it: the lowest bandwidth lies 15 % above 10 MHz and the highest 11 % below 20 MHz. The jitter
-rises from 5.42 to 5.47 ps because the loop at N = 12 is a little narrower. kicp_spread, drift_margin_mv and the
-trim codes are unchanged, since the gain and Icp scale every point alike.
+0.3337 V with code 3 at ss (30.8 µA) and band 11 at 0.3483 V with code 4 at ff (48.5 µA).
+
+With the gain taken as 1.0 and Icp at 4 x I_ctl, the model benches of the final CI run gave 11.84 to 17.31 MHz
+at tt, 14.02 to 18.09 MHz at ss and 12.78 to 15.21 MHz at ff, as in the last table below. Their measured lines,
+with a gain of 1.32 added and run again through ``python -m model.bench figures``, give 16.16 to 23.62, 19.04 to
+24.00 and 17.33 to 20.90 MHz and a phase margin of 52.35° at ss, so bw_max was missed at every corner. Icp was
+set from the same lines. With a gain of 1.076 (the walk at tt with the 4-fin state inverters), 0.906 of the
+pump current gave 11.52 to 16.82, 13.62 to 17.60 and 12.44 to 14.79 MHz, which leaves about the same room to
+each edge, and the sink was cut from 128 to 116 fins to match. The runs in the table confirm it: the lowest
+bandwidth lies 15 % above 10 MHz and the highest 11 % below 20 MHz. The jitter rises from 5.42 to 5.47 ps
+because the loop at N = 12 is a little narrower. kicp_spread, drift_margin_mv and the trim codes are unchanged,
+since the gain and Icp scale every point alike.
 
 The tables below come from earlier runs, in which the model took Icp alone (gain 1.0) and Icp was 4 x I_ctl.
 
@@ -687,7 +689,7 @@ model bench, which sweeps every ratio, band and control voltage.
    * - pm_deg with fault_circuit_model
      - 25.15 (171 s)
      - 29.14 (164 s)
-     - @FA_FF@
+     - 21.51 (208 s)
 
 The bandwidth here is above the model bench's figure at N = 12 because the line through two points reads Kvco
 at the lock point as a secant, and its trim code (4 at tt) can differ from the model bench's, whose curve comes

@@ -132,13 +132,37 @@ sweeps the phase error through 0, ±1, ±2, ±5, ±10 and ±50 ps.
      - 0
      - 0
 
-The table above was made with 2-fin state inverters. With the 4-fin state inverters the bench at ss
-(``signoff sim signoff/vane_quad.toml pfd --corner ss_0p665v_125c``, with the 116-fin pump sink, 287 s of CPU)
-gives reset_pulse_ps 47.2 (42.7 before), up_skew_ps −0.17 and dn_skew_ps 0.15 (0.50 and 0.89), zero_charge_fc
-0.016 (−0.002), dead_zone_ps 0, gain_ratio_2ps 1.048 (1.14) and order_errors 0. The wider state inverters load
-the second stage, so the reset pulse grows by 4.5 ps and stays under 80 ps, and the net charge at zero error
-rises to about 0.4 ps of Icp. tt and ff were not run again with the bench, and a deck outside the benches gave
-1.044 for gain_ratio_2ps at tt (1.21 before).
+The table above was made with 2-fin state inverters and the 128-fin pump sink. With the 4-fin state inverters
+and the 116-fin sink the bench gives the figures below (``signoff sim signoff/vane_quad.toml pfd --corner
+CORNER``, 287 s of CPU at ss and 218 s at tt). ff was not run again.
+
+.. list-table:: pfd bench with the 4-fin state inverters (schematic), the earlier figures in brackets
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+   * - reset_pulse_ps
+     - 34.9 (31.5)
+     - 47.2 (42.7)
+   * - up_skew_ps, dn_skew_ps
+     - −0.21, 0.09 (0.14, 0.52)
+     - −0.17, 0.15 (0.50, 0.89)
+   * - zero_charge_fc
+     - 0.013 (0.003)
+     - 0.016 (−0.002)
+   * - dead_zone_ps
+     - 0 (0)
+     - 0 (0)
+   * - gain_ratio_2ps
+     - 1.032 (1.18)
+     - 1.048 (1.14)
+   * - order_errors
+     - 0 (0)
+     - 0 (0)
+
+The wider state inverters load the second stage, so the reset pulse grows by 3.4 to 4.5 ps and stays under
+80 ps, and the net charge at zero error rises to about 0.4 ps of Icp.
 
 dead_zone_ps is the largest error at which the charge after the zero-error offset has the
 wrong sign or less than half of its linear value. gain_ratio_2ps is the charge gain at ±2 ps
