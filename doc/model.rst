@@ -748,6 +748,9 @@ What the model leaves out
   first walk's probe) is a pole of 690 MHz (tt) to 250 MHz (ss) in Kvco, which costs 1° to 2.5° of phase
   margin near 10 MHz. The linear model leaves it out.
 - The model bench does not measure the static phase offset, so its relock figure takes none.
+- The detector-pump gain is measured at the N = 12 lock point of each corner and taken for every band, ratio
+  and control voltage. It was 1.061 to 1.081 over the three corners, at control voltages from 0.322 to 0.348 V
+  and trim codes 3 and 4, and it has not been measured across the window.
 - Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
 - The drift walks take every band at vlo and vhi only, so the curve's shape between them at the other
   temperature is the corner's, scaled linearly in vctrl.
