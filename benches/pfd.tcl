@@ -1,5 +1,6 @@
 # Phase detector bench
 source benches/lib/spice.tcl
+source benches/lib/ring.tcl
 
 set errors_ps {0 1 -1 2 -2 5 -5 10 -10 50 -50}
 set small_ps 2
@@ -113,7 +114,16 @@ proc dead_zone_ps {runs large_ps} {
 }
 
 puts "pfd: [llength $errors_ps] phase errors at $::env(SIGNOFF_CORNER)"
-set log [spice::run_deck pfd.sp [control $errors_ps]]
+
+# Start every run from the levels solved at 25 C where the initial point fails from an all-zero guess
+# (ff_0p735v_m40c with the 116-fin sink, where gmin stepping stops on a singular matrix at the off preset gates)
+if {[catch {spice::run_deck pfd.sp [control $errors_ps]} log]} {
+    if {![string match "*Transient op failed*" $log]} {
+        error $log
+    }
+    puts "pfd: no initial point, so every run starts again from the levels solved at 25 C"
+    set log [spice::run_deck pfd.sp "[ring::levels pfd.sp {} pfd icp_ctl][control $errors_ps]"]
+}
 set runs [read_runs $log $errors_ps]
 
 # Report the reset pulse and output alignment at zero error

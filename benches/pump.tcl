@@ -1,5 +1,6 @@
 # Charge pump bench
 source benches/lib/spice.tcl
+source benches/lib/ring.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -126,6 +127,20 @@ proc trim_errors {up down trimmed code low high vref} {
 }
 
 # Zero-error cycles at each lock point, as the deck's control block
+# Run a transient deck, and where its initial point fails from an all-zero guess (ff_0p735v_m40c with the
+# 116-fin sink), run it again from the levels solved at 25 C
+proc run_solved {deck params} {
+    if {![catch {spice::run_deck $deck $params} log]} {
+        return $log
+    }
+    if {![string match "*Transient op failed*" $log]} {
+        error $log
+    }
+    set name [file rootname $deck]
+    puts "pump: $name found no initial point, so it starts again from the levels solved at 25 C"
+    return [spice::run_deck $deck "[ring::levels $deck {} $name icp_ctl]$params"]
+}
+
 proc lock_control {vdd points} {
     set half [expr {$vdd / 2.0}]
     set body ".control\n"
@@ -219,7 +234,7 @@ spice::figure gain_spread_max [spice::value $output gain_spread_max]
 
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"
-set log [spice::run_deck pump_lock.sp [lock_control $vdd $lock_points]]
+set log [run_solved pump_lock.sp [lock_control $vdd $lock_points]]
 set worst 0
 set index 0
 foreach point $lock_points {
@@ -241,7 +256,7 @@ spice::figure net_charge_max_pct $worst
 
 # Step of vctrl from a 1 ns phase error into the loop filter
 puts "pump: 1 ns phase error into the loop filter"
-set log [spice::run_deck pump_step.sp ""]
+set log [run_solved pump_step.sp ""]
 set step [expr {[spice::value $log vctrl_after] - [spice::value $log vctrl_before]}]
 set capacitance [expr {10.5e-12 * [spice::env SIGNOFF_CSPREAD]}]
 set expected [expr {[table_at $up 0.35] * 1e-9 / $capacitance}]

@@ -134,7 +134,10 @@ sweeps the phase error through 0, ±1, ±2, ±5, ±10 and ±50 ps.
 
 The table above was made with 2-fin state inverters and the 128-fin pump sink. With the 4-fin state inverters
 and the 116-fin sink the bench gives the figures below (``signoff sim signoff/vane_quad.toml pfd --corner
-CORNER``, 287 s of CPU at ss and 218 s at tt). ff was not run again.
+CORNER``, 218 s of CPU at tt, 287 s at ss and 238 s at ff). At ff_0p735v_m40c the deck's initial point now
+fails from an all-zero guess (gmin stepping stops on a singular matrix at the pump's off preset gates), so the
+bench then solves the deck at 25 °C and starts every run from those levels, as the spur bench does. The ff
+figures in brackets come from a run of the commit before the change (204 s), which still solved directly.
 
 .. list-table:: pfd bench with the 4-fin state inverters (schematic), the earlier figures in brackets
    :header-rows: 1
@@ -142,26 +145,33 @@ CORNER``, 287 s of CPU at ss and 218 s at tt). ff was not run again.
    * - figure
      - tt_0p70v_25c
      - ss_0p665v_125c
+     - ff_0p735v_m40c
    * - reset_pulse_ps
      - 34.9 (31.5)
      - 47.2 (42.7)
+     - 27.0 (24.3)
    * - up_skew_ps, dn_skew_ps
      - −0.21, 0.09 (0.14, 0.52)
      - −0.17, 0.15 (0.50, 0.89)
+     - −0.19, 0.11 (0.02, 0.39)
    * - zero_charge_fc
      - 0.013 (0.003)
      - 0.016 (−0.002)
+     - 0.019 (0.013)
    * - dead_zone_ps
+     - 0 (0)
      - 0 (0)
      - 0 (0)
    * - gain_ratio_2ps
      - 1.032 (1.18)
      - 1.048 (1.14)
+     - 1.085 (1.11)
    * - order_errors
      - 0 (0)
      - 0 (0)
+     - 0 (0)
 
-The wider state inverters load the second stage, so the reset pulse grows by 3.4 to 4.5 ps and stays under
+The wider state inverters load the second stage, so the reset pulse grows by 2.7 to 4.5 ps and stays under
 80 ps, and the net charge at zero error rises to about 0.4 ps of Icp.
 
 dead_zone_ps is the largest error at which the charge after the zero-error offset has the

@@ -127,42 +127,43 @@ Results
 Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold, run with
 ``signoff sim signoff/vane_quad.toml pump --corner CORNER``.
 
-.. list-table:: pump bench at ss_0p665v_125c (schematic), with the 116-fin sink and the 128-fin sink before it
+.. list-table:: pump bench (schematic), 116-fin sink with the 128-fin sink before it in brackets
    :header-rows: 1
 
    * - figure
-     - 116-fin sink
-     - 128-fin sink
+     - tt_0p70v_25c
+     - ss_0p665v_125c
    * - icp_low_ua, icp_mid_ua, icp_high_ua
-     - 31.57, 30.83, 23.07
-     - 34.77, 33.98, 25.43
+     - 35.94, 35.19, 24.75 (39.62, 38.80, 27.29)
+     - 31.57, 30.83, 23.07 (34.77, 33.98, 25.43)
    * - icp_mismatch_max_pct
-     - 1.29
-     - 1.26
+     - 0.425 (0.411)
+     - 1.29 (1.26)
    * - dummy_error_max_mv
-     - 6.41
-     - 6.41
+     - 3.61 (3.61)
+     - 6.41 (6.41)
    * - hold_leak_na, hold_leak_125c_na
-     - 0.106, 0.106
-     - 0.106, 0.106
+     - 0.0317, 0.166 (0.0322, 0.166)
+     - 0.106, 0.106 (0.106, 0.106)
    * - trim_err_max_pct, trim_shape_change_pct
-     - 1.38, 0.55
-     - 1.50, 0.62
+     - 0.91, 0.29 (0.97, 0.32)
+     - 1.38, 0.55 (1.50, 0.62)
    * - gain_spread_max
-     - 1.178
-     - 1.179
+     - 1.053 (1.053)
+     - 1.178 (1.179)
    * - net_charge_max_pct
-     - 2.37
-     - 3.37
+     - 1.34 (1.72)
+     - 2.37 (3.37)
    * - step_mv, step_expected_mv, step_ratio
-     - 2.774, 2.631, 1.054
-     - 3.035, 2.899, 1.047
+     - 3.362, 3.357, 1.002 (3.689, 3.701, 0.997)
+     - 2.774, 2.631, 1.054 (3.035, 2.899, 1.047)
 
-Both columns are ``signoff sim signoff/vane_quad.toml pump --corner ss_0p665v_125c``. The 116-fin column has the
-detector's 4-fin state inverters too (376 s of CPU), and the 128-fin column is the commit before both changes,
-run from a clone (331 s). The currents fall by 9.2 % as intended. The step after a 1 ns lead carries the
-detector's fixed excess charge, which is a larger share of the smaller Icp, so step_ratio rises by 0.7 %, and
-the mismatch rises by 0.03 points.
+Every figure is ``signoff sim signoff/vane_quad.toml pump --corner CORNER``. The 116-fin runs have the detector's
+4-fin state inverters too (293 s of CPU at tt, 376 s at ss), and the figures in brackets come from the commit
+before both changes, run from a clone (290 s and 331 s). The currents fall by 9.2 % as intended. The step after
+a 1 ns lead carries the detector's fixed excess charge, which is a larger share of the smaller Icp, so
+step_ratio at ss rises by 0.7 %, and the mismatch rises by 0.01 to 0.03 points. The other figures hold or
+improve. @PUMPFF@
 
 The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
 vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
