@@ -141,10 +141,46 @@ proc run_solved {deck params} {
     return [spice::run_deck $deck "[ring::levels $deck {} $name icp_ctl]$params"]
 }
 
-proc lock_control {vdd points} {
+# Levels of the lock deck solved at 25 C with vctrl held at a point, as nodesets
+proc lock_levels {point} {
+    set log [spice::run_deck pump_lock.sp ".temp 25\n.control\nalter Vhold dc=$point\nop\nprint all\nquit\n.endc\n" \
+        pump_lock_levels]
+    set nodeset ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
+            append nodeset ".nodeset v($node)=$level\n"
+        }
+    }
+    if {![string match "*v(icp_ctl)=*" $nodeset]} {
+        error "pump: no levels in the log of pump_lock_levels"
+    }
+    return $nodeset
+}
+
+# Run the zero-error cycles at every lock point in one deck. Where an initial point fails from an
+# all-zero guess (ff_0p735v_m40c with the 116-fin sink, at one point of five), every point runs in
+# its own deck from the levels solved at 25 C at that point.
+proc lock_runs {vdd points} {
+    if {![catch {spice::run_deck pump_lock.sp [lock_control $vdd $points]} log]} {
+        return $log
+    }
+    if {![string match "*Transient op failed*" $log]} {
+        error $log
+    }
+    puts "pump: pump_lock found no initial point at every lock point, so each starts from the levels solved at 25 C"
+    set log ""
+    set index 0
+    foreach point $points {
+        append log [spice::run_deck pump_lock.sp "[lock_levels $point][lock_control $vdd [list $point] $index]" \
+            pump_lock_$index]
+        incr index
+    }
+    return $log
+}
+
+proc lock_control {vdd points {index 0}} {
     set half [expr {$vdd / 2.0}]
     set body ".control\n"
-    set index 0
     foreach point $points {
         append body "alter Vhold dc=$point\n"
         append body "tran 1p 9.5n 0 1p\n"
@@ -234,7 +270,7 @@ spice::figure gain_spread_max [spice::value $output gain_spread_max]
 
 # Net charge at zero phase error against Icp times the reset time
 puts "pump: zero-error cycles at [llength $lock_points] lock points"
-set log [run_solved pump_lock.sp [lock_control $vdd $lock_points]]
+set log [lock_runs $vdd $lock_points]
 set worst 0
 set index 0
 foreach point $lock_points {
