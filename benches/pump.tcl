@@ -1,6 +1,5 @@
 # Charge pump bench
 source benches/lib/spice.tcl
-source benches/lib/ring.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
 set folder [spice::env SIGNOFF_DIR]
@@ -127,20 +126,6 @@ proc trim_errors {up down trimmed code low high vref} {
 }
 
 # Zero-error cycles at each lock point, as the deck's control block
-# Run a transient deck, and where its initial point fails from an all-zero guess (ff_0p735v_m40c with the
-# 116-fin sink), run it again from the levels solved at 25 C
-proc run_solved {deck params} {
-    if {![catch {spice::run_deck $deck $params} log]} {
-        return $log
-    }
-    if {![string match "*Transient op failed*" $log]} {
-        error $log
-    }
-    set name [file rootname $deck]
-    puts "pump: $name found no initial point, so it starts again from the levels solved at 25 C"
-    return [spice::run_deck $deck "[ring::levels $deck {} $name icp_ctl]$params"]
-}
-
 # Levels of the lock deck solved at 25 C with vctrl held at a point, as nodesets
 proc lock_levels {point} {
     set log [spice::run_deck pump_lock.sp ".temp 25\n.control\nalter Vhold dc=$point\nop\nprint all\nquit\n.endc\n" \
@@ -292,7 +277,15 @@ spice::figure net_charge_max_pct $worst
 
 # Step of vctrl from a 1 ns phase error into the loop filter
 puts "pump: 1 ns phase error into the loop filter"
-set log [run_solved pump_step.sp ""]
+# Start the step from the lock deck's levels at its preset (0.35 V), solved at 25 C, where its own initial
+# point fails from an all-zero guess (ff_0p735v_m40c with the 116-fin sink)
+if {[catch {spice::run_deck pump_step.sp ""} log]} {
+    if {![string match "*Transient op failed*" $log]} {
+        error $log
+    }
+    puts "pump: pump_step found no initial point, so it starts again from the lock deck's levels at 0.35 V and 25 C"
+    set log [spice::run_deck pump_step.sp [lock_levels 0.35]]
+}
 set step [expr {[spice::value $log vctrl_after] - [spice::value $log vctrl_before]}]
 set capacitance [expr {10.5e-12 * [spice::env SIGNOFF_CSPREAD]}]
 set expected [expr {[table_at $up 0.35] * 1e-9 / $capacitance}]

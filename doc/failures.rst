@@ -159,8 +159,9 @@ Gain walk, pfd and pump decks without an operating point at ff
    a singular matrix at the pump's off preset gates, and a plain operating point at 25 °C converged. The pfd
    bench now solves its deck at 25 °C and starts from those levels when that happens, as the spur bench does.
    pump_lock.sp failed at one of its five lock points (0.451 V) even from the levels solved at 0.35 V, so the
-   pump bench then runs each point in its own deck from the levels solved at 25 °C at that point. Their rerun
-   figures are in doc/blocks. From those levels the gain walk failed again on a singular
+   pump bench then runs each point in its own deck from the levels solved at 25 °C at that point. pump_step.sp
+   failed from its own 25 °C levels, which rail vctrl with the filter free, and starts from the lock deck's
+   levels at its 0.35 V preset instead. The rerun figures are in doc/blocks. From those levels the gain walk failed again on a singular
    matrix at the detector's output inverters, because that solve left dn high against the deck's .ic, and it
    failed as well with the detector's levels left out. The walk now starts from the 25 °C levels without the
    detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff. The pump is
