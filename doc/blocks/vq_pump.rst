@@ -133,37 +133,48 @@ Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold
    * - figure
      - tt_0p70v_25c
      - ss_0p665v_125c
+     - ff_0p735v_m40c
    * - icp_low_ua, icp_mid_ua, icp_high_ua
      - 35.94, 35.19, 24.75 (39.62, 38.80, 27.29)
      - 31.57, 30.83, 23.07 (34.77, 33.98, 25.43)
+     - 42.92, 42.09, 28.45 (47.32, 46.41, 31.37)
    * - icp_mismatch_max_pct
      - 0.425 (0.411)
      - 1.29 (1.26)
+     - 0.353 (0.340)
    * - dummy_error_max_mv
      - 3.61 (3.61)
      - 6.41 (6.41)
+     - 3.08 (3.08)
    * - hold_leak_na, hold_leak_125c_na
      - 0.0317, 0.166 (0.0322, 0.166)
      - 0.106, 0.106 (0.106, 0.106)
+     - 0.0546, 0.250 (0.0555, 0.250)
    * - trim_err_max_pct, trim_shape_change_pct
      - 0.91, 0.29 (0.97, 0.32)
      - 1.38, 0.55 (1.50, 0.62)
+     - 0.75, 0.18 (0.77, 0.19)
    * - gain_spread_max
      - 1.053 (1.053)
      - 1.178 (1.179)
+     - 1.173 (1.173)
    * - net_charge_max_pct
      - 1.34 (1.72)
      - 2.37 (3.37)
+     - 1.66 (1.59)
    * - step_mv, step_expected_mv, step_ratio
      - 3.362, 3.357, 1.002 (3.689, 3.701, 0.997)
      - 2.774, 2.631, 1.054 (3.035, 2.899, 1.047)
+     - 4.461, 4.561, 0.978 (4.878, 5.029, 0.970)
 
 Every figure is ``signoff sim signoff/vane_quad.toml pump --corner CORNER``. The 116-fin runs have the detector's
-4-fin state inverters too (293 s of CPU at tt, 376 s at ss), and the figures in brackets come from the commit
-before both changes, run from a clone (290 s and 331 s). The currents fall by 9.2 % as intended. The step after
-a 1 ns lead carries the detector's fixed excess charge, which is a larger share of the smaller Icp, so
-step_ratio at ss rises by 0.7 %, and the mismatch rises by 0.01 to 0.03 points. The other figures hold or
-improve. @PUMPFF@
+4-fin state inverters too (293 s of CPU at tt, 376 s at ss and 347 s at ff), and the figures in brackets come
+from the commit before both changes, run from a clone (290 s, 331 s and 284 s). The currents fall by 9.2 % as
+intended. The step after a 1 ns lead carries the detector's fixed excess charge, which is a larger share of the
+smaller Icp, so step_ratio at ss rises by 0.7 %. The mismatch rises by 0.01 to 0.03 points and the net charge
+at ff by 0.08 points, and the other figures hold or improve. At ff_0p735v_m40c the lock and step decks now lose
+their initial point from an all-zero guess, so the bench starts each lock point from its own levels solved at
+25 °C and the step from the lock deck's levels at 0.35 V (doc/failures.rst).
 
 The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
 vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
