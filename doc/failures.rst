@@ -161,9 +161,9 @@ Gain walk, pfd and pump decks without an operating point at ff
    pump_lock.sp failed at one of its five lock points (0.451 V) even from the levels solved at 0.35 V, so the
    pump bench then runs each point in its own deck from the levels solved at 25 °C at that point. pump_step.sp
    failed from its own 25 °C levels, which rail vctrl with the filter free, and starts from the lock deck's
-   levels at its 0.35 V preset instead. The rerun figures are in doc/blocks. From those levels the gain walk failed again on a singular
-   matrix at the detector's output inverters, because that solve left dn high against the deck's .ic, and it
-   failed as well with the detector's levels left out. The walk now starts from the 25 °C levels without the
+   levels at its 0.35 V preset instead. The rerun figures are in doc/blocks. The gain walk failed again from the
+   levels solved at 25 °C, on a singular matrix at the detector's output inverters, because that solve left dn
+   high against the deck's .ic, and it failed as well with the detector's levels left out. The walk now starts from the 25 °C levels without the
    detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff. The pump is
    enabled only after the first pair of edges, so the detector's start does not reach the filter. The loop
    bench's decks were not run with the new cells.

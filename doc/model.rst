@@ -23,9 +23,9 @@ Communications, November 1980), with the filter's ripple capacitor and the detec
 The detector compares the phases once a reference period, and the delay of half a period stands for that
 sampling. Near lock the detector and pump move more charge a unit of phase than Icp alone would, so the model
 takes Icp times the detector-pump gain ratio measured at the corner (gain_ratio, below) wherever the equation
-says Icp. The pump's noise current then reaches the output through that product too. The closed loop from the reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the
-frequency at which \|H\| falls to 1/√2 below half the reference frequency, and the phase margin is 180° plus the
-phase of G where \|G\| is 1.
+says Icp. The pump's noise current then reaches the output through that product too. The closed loop from the
+reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the frequency at which \|H\| falls to
+1/√2 below half the reference frequency, and the phase margin is 180° plus the phase of G where \|G\| is 1.
 
 The tests check the model against the closed form of a second-order loop (C2 and the delay removed), against
 the loop budget, and show that a factor of 2 in Icp, Kvco, N, R or the capacitors moves the budget's figures
@@ -144,10 +144,10 @@ A pulse of width w (positive up) puts Icp·w into the filter as the current flow
 Icp·(g − 1)·w₀·tanh(w/w₀) lands on vctrl, where g is gain_ratio and w₀ is 10 ps (GAIN_SPAN_S in
 model/cycle.py). A small error thus pumps g·Icp a unit of phase, and a large one Icp plus a fixed excess of
 (g − 1)·Icp·w₀. That is the detector's own shape: the excess grows with the error near lock and then stays. In
-the pfd deck at tt the charge moved 0.0431 fC/ps between ±2 ps, 0.0435 fC/ps between ±10 ps and 0.0413 fC/ps (the pump
-current) from 10 to 40 ps. With the earlier 2-fin state inverters the excess was 0.21·Icp a picosecond near
-lock and stopped growing by 10 ps, at 40 aC for a late fb and 64 aC for an early one. A pulse that is already
-running when the plant starts in lock is counted from the first ref edge.
+the pfd deck at tt the charge moved 0.0431 fC/ps between ±2 ps, 0.0435 fC/ps between ±10 ps and 0.0413 fC/ps
+(the pump current) from 10 to 40 ps. With the earlier 2-fin state inverters the excess was 0.21·Icp a
+picosecond near lock and stopped growing by 10 ps, at 40 aC for a late fb and 64 aC for an early one. A pulse
+that is already running when the plant starts in lock is counted from the first ref edge.
 
 The band table is the JSON of tests/cases/ (or the lines ``ring: band B at V V: F GHz`` of a bench log). A band
 that was not measured takes its two measured neighbours, each scaled by the ratio of band codes and weighted by

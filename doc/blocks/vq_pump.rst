@@ -7,9 +7,9 @@ Design
 The pump takes I_ctl from vq_fold into a diode-connected NMOS at icp_ctl. A copy of that diode
 3.625 times its size sinks the down current, so Icp is 3.625 x I_ctl (about 35 µA from the bottom of
 the window to vref at tt, with the trim at k = 3). The ratio was 4 until the model took the
-detector-pump gain measured near lock (1.08 x Icp at tt, doc/model.rst), and it was then lowered so
-that the loop's bandwidth stays centred between 10 and 20 MHz. The up current comes from a PMOS whose gate is set by a
-replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
+detector-pump gain measured near lock (1.07 x Icp at tt, doc/model.rst), and it was then lowered so
+that the loop's bandwidth stays centred between 10 and 20 MHz. The up current comes from a PMOS whose
+gate is set by a replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
 sink is held at vctrl by a rail-to-rail amplifier, which moves the PMOS gate until the replica
 up current equals the replica down current at the same drain voltages. The up current
 therefore follows the down current over the whole window.
