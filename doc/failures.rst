@@ -156,17 +156,17 @@ Detector-pump gain above Icp near lock
 Gain walk, pfd and pump decks without an operating point at ff
    With the 116-fin sink the pfd deck, pump_lock.sp and the gain walk lost their initial point at ff_0p735v_m40c
    from an all-zero guess, where the pfd and pump decks had solved with the 128-fin sink. Gmin stepping stopped on
-   a singular matrix at the pump's off preset gates, and a plain operating point at 25 °C converged. The pfd
-   bench now solves its deck at 25 °C and starts from those levels when that happens, as the spur bench does.
-   pump_lock.sp failed at one of its five lock points (0.451 V) even from the levels solved at 0.35 V, so the
-   pump bench then runs each point in its own deck from the levels solved at 25 °C at that point. pump_step.sp
-   failed from its own 25 °C levels, which rail vctrl with the filter free, and starts from the lock deck's
-   levels at its 0.35 V preset instead. The rerun figures are in doc/blocks. The gain walk failed again from the
-   levels solved at 25 °C, on a singular matrix at the detector's output inverters, because that solve left dn
-   high against the deck's .ic, and it failed as well with the detector's levels left out. The walk now starts from the 25 °C levels without the
-   detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff. The pump is
-   enabled only after the first pair of edges, so the detector's start does not reach the filter. The loop
-   bench's decks were not run with the new cells.
+   a singular matrix at the pump's off preset gates, and a plain operating point at 25 °C converged. The pfd bench
+   now solves its deck at 25 °C and starts from those levels when that happens, as the spur bench does.
+   pump_lock.sp failed at one of its five lock points (0.451 V) even from the levels solved at 0.35 V, so the pump
+   bench then runs each point in its own deck from the levels solved at 25 °C at that point. pump_step.sp failed
+   from its own 25 °C levels, which rail vctrl with the filter free, and starts from the lock deck's levels at its
+   0.35 V preset instead. The rerun figures are in doc/blocks. The gain walk failed again from the levels solved
+   at 25 °C, on a singular matrix at the detector's output inverters, because that solve left dn high against the
+   deck's .ic, and it failed as well with the detector's levels left out. The walk now starts from the 25 °C
+   levels without the detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff.
+   The pump is enabled only after the first pair of edges, so the detector's start does not reach the filter. The
+   loop bench's decks were not run with the new cells.
 
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
