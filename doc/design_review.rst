@@ -316,7 +316,8 @@ open and stands in signoff/pending under the key named in its last column until 
      - costs the CI aim, blocks landing on 2 cores
      - Not built yet. The flow bench and its layout fault's rerun cost about 10.5 CPU-minutes each
        (doc/flow.rst), and the circuit fault on a transistor row reruns the biasmc bench, about 0.2 CPU-minute a
-       corner. The model bench is not split yet.
+       corner. fault_circuit_model now reruns the loopgain bench, whose row lock_phase_margin it fails at every
+       corner (25.2°, 29.1° and 21.5° in 171, 164 and 208 s of CPU at tt, ss and ff), instead of the model bench.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
 Lesser points of the same round, each open: ACQUIRE wants an exact count where the synchroniser can read one off,
