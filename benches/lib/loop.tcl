@@ -284,7 +284,27 @@ end
 .endl run
 "
     set name pump_$source[expr {$trim == 3 ? "" : "_k$trim"}]
-    set log [spice::run_deck loop_pump.sp $body $name]
+
+    # At ff_0p735v_m40c with the 116-fin sink the operating point at vlo fails from the previous point's
+    # solution, and converges from the levels solved at 25 C, given as nodesets in the control section
+    if {[catch {spice::run_deck loop_pump.sp $body $name} log]} {
+        if {![string match "*Transient op failed*" $log]} {
+            error $log
+        }
+        puts "loop: $name found no operating point, so it starts again from the levels solved at 25 C"
+        set levels [regsub {\.lib run\n.*\.endl run\n} $body ".lib run\n.temp 25\n.control\nop\nprint all\nquit\n.endc\n.endl run\n"]
+        set nodesets ""
+        foreach line [split [spice::run_deck loop_pump.sp $levels ${name}_levels] "\n"] {
+            if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
+                    && $node ne "vctrl"} {
+                append nodesets ".nodeset v($node)=$level\n"
+            }
+        }
+        if {![string match "*v(icp_ctl)=*" $nodesets]} {
+            error "loop: no levels in the log of ${name}_levels"
+        }
+        set log [spice::run_deck loop_pump.sp [string map [list ".endl control\n" "$nodesets.endl control\n"] $body] $name]
+    }
     set sources [spice::values $log source]
     set sinks [spice::values $log sink]
     set count [llength $points]
