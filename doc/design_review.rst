@@ -273,7 +273,9 @@ open and stands in signoff/pending under the key named in its last column until 
        fell sooner and the pulse widths moved apart by 1.14 ps a picosecond (doc/failures.rst). They are 4 fins
        now, and the gain at tt fell from 1.221 to 1.073. The model bench measures the gain at the N = 12 lock
        point (benches/model_gain.sp) and the loop takes Icp times it, and the plant adds the matching excess
-       charge. Icp was lowered to 3.625 x I_ctl (116-fin sink) to re-centre the bandwidth.
+       charge. Icp was lowered to 3.625 x I_ctl (116-fin sink) to re-centre the bandwidth. At ff the loop
+       bench's whole-loop start (run hold_levels) no longer solves with the 4-fin inverters, so lock_corners and
+       model_agreement at ff stand in signoff/pending (doc/failures.rst).
      - Model bench at three corners: gain_ratio 1.073, 1.081 and 1.061 at tt, ss and ff, bandwidth 11.50 to
        16.78, 13.71 to 17.71 and 12.28 to 14.58 MHz, phase margin 58.38°, 57.10° and 57.72° (doc/model.rst).
        The loopgain bench's row lock_phase_margin at every corner, which fault_circuit_model fails.

@@ -165,8 +165,18 @@ Gain walk, pfd and pump decks without an operating point at ff
    at 25 °C, on a singular matrix at the detector's output inverters, because that solve left dn high against the
    deck's .ic, and it failed as well with the detector's levels left out. The walk now starts from the 25 °C
    levels without the detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff.
-   The pump is enabled only after the first pair of edges, so the detector's start does not reach the filter. The
-   loop bench's decks were not run with the new cells.
+   The pump is enabled only after the first pair of edges, so the detector's start does not reach the filter.
+
+Whole-loop levels at ff with the 4-fin state inverters
+   The loop bench at ff_0p735v_m40c (``signoff sim signoff/vane_quad.toml loop --corner ff_0p735v_m40c``) now
+   stops at run hold_levels, whose operating point, with the buffers and the divider as stand-ins, fails on a
+   singular matrix in the ring. Its pump currents first failed at vlo with the 116-fin sink as well, and
+   benches/lib/loop.tcl now starts them from the levels solved at 25 °C. The hold_levels deck of that run was
+   solved by hand with each change apart: with the 2-fin state inverters and the 128-fin sink it converges, and
+   with the 4-fin state inverters it fails with the 128-fin, 116-fin and 112-fin sinks alike, so the state
+   inverters move that solve, as the sink's size moved the pfd and pump decks' solves. The loop bench at tt
+   meets its rows with the new cells (lock error 4.10 ps, model agreement 1.57 %, static offset −3.39 ps).
+   lock_corners and model_agreement at ff stand in signoff/pending until the whole loop's start at ff solves.
 
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
