@@ -174,8 +174,9 @@ Whole-loop levels at ff with the 4-fin state inverters
    benches/lib/loop.tcl now starts them from the levels solved at 25 °C. The hold_levels deck of that run was
    solved by hand with each change apart: with the 2-fin state inverters and the 128-fin sink it converges, and
    with the 4-fin state inverters it fails with the 128-fin, 116-fin and 112-fin sinks alike, so the state
-   inverters move that solve, as the sink's size moved the pfd and pump decks' solves. The loop bench at tt
-   meets its rows with the new cells (lock error 4.10 ps, model agreement 1.57 %, static offset −3.39 ps).
+   inverters move that solve, as the sink's size moved the pfd and pump decks' solves. The loop bench at tt and
+   ss meets its rows with the new cells (lock error 4.10 and 3.75 ps, model agreement 1.57 % and 2.93 %, static
+   offset −3.39 and −3.10 ps).
    lock_corners and model_agreement at ff stand in signoff/pending until the whole loop's start at ff solves.
 
 Jitter over the row
