@@ -231,8 +231,7 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - Near lock the detector and pump move the net charge by 1.32 to 1.33 times Icp for each picosecond of fb's
        delay, while the model's loop gain takes Icp alone.
      - costs bw_max margin
-     - Not traced yet. The loop gain near lock may be about a third above the model's, which could lift the
-       greatest bandwidth at ss (18.1 MHz) toward its 20 MHz limit. signoff/pending carries the finding.
+     - Traced and fixed under R4-1 below.
      - The spur bench prints charge_gain_ratio at every corner: 1.324 at ss, 1.318 at tt and 1.327 at ff
        (doc/spur.rst).
    * - R3-12
@@ -270,10 +269,16 @@ key named in its last column.
        ff (spur bench, charge_gain_ratio), while the model takes Icp. With the measured gain the greatest bandwidth
        is about 23.6 MHz at tt, 24.0 at ss and 20.9 at ff, and the phase margin at ss about 52°.
      - blocks bw_max at every corner
-     - Not built yet. The excess charge is to be traced in vq_pfd and vq_pump and fixed at its cause, the model is
-       to take the gain measured near lock at its corner, and Icp or R re-centred on it.
-     - To come: a model-bench figure of the detector-pump gain at each corner, with bw_min, bw_max and
-       phase_margin from it (pending r4_1_pump_gain).
+     - The detector's 2-fin state inverters were still rising when the reset came, so the state that fired last
+       fell sooner and the pulse widths moved apart by 1.14 ps a picosecond (doc/failures.rst). They are 4 fins
+       now, and the gain at tt fell from 1.221 to 1.073. The model bench measures the gain at the N = 12 lock
+       point (benches/model_gain.sp) and the loop takes Icp times it, and the plant adds the matching excess
+       charge. Icp was lowered to 3.625 x I_ctl (116-fin sink) to re-centre the bandwidth. At ff the loop
+       bench's whole-loop start (run hold_levels) no longer solves with the 4-fin inverters, so lock_corners and
+       model_agreement at ff stand in signoff/pending (doc/failures.rst).
+     - Model bench at three corners: gain_ratio 1.073, 1.081 and 1.061 at tt, ss and ff, bandwidth 11.50 to
+       16.78, 13.71 to 17.71 and 12.28 to 14.58 MHz, phase margin 58.38°, 57.10° and 57.72° (doc/model.rst).
+       The loopgain bench's row lock_phase_margin at every corner, which fault_circuit_model fails.
    * - R4-2
      - Run transistor_hold lasts three reference cycles where the fallback asks ten. Over three cycles the
        model's agreement cannot see a 32 % gain error (8.3 % against 22.5 % over ten, the model against itself).
@@ -327,7 +332,8 @@ key named in its last column.
      - costs the CI aim, blocks landing on 2 cores
      - Not built yet. The flow bench and its layout fault's rerun cost about 10.5 CPU-minutes each
        (doc/flow.rst), and the circuit fault on a transistor row reruns the biasmc bench, about 0.2 CPU-minute a
-       corner. The model bench is not split yet.
+       corner. fault_circuit_model now reruns the loopgain bench, whose row lock_phase_margin it fails at every
+       corner (25.2°, 29.1° and 21.5° in 171, 164 and 208 s of CPU at tt, ss and ff), instead of the model bench.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
 Every lesser point of the same round is closed. The settle deck loads iref_cml with 16 fins as the other decks

@@ -162,6 +162,57 @@ Settle run without an operating point at ff
    them the deck solves, so the run is repeated with those four levels as nodesets. The detector sees a
    reference and a divided edge before the pump is enabled.
 
+Detector-pump gain above Icp near lock
+   Near lock the detector and pump moved 1.32 times Icp of net charge a picosecond of fb delay (spur bench), while
+   the model took Icp, so bw_min, bw_max and phase_margin were shown met on a gain the loop did not have. The pfd
+   deck at tt gave 0.0505 fC/ps between −1 and +1 ps and 0.0417 fC/ps (the pump current) between 10 and 50 ps,
+   so the excess charge levelled off at about Icp times 1 ps. Short transients of the same deck at 0 and ±1 ps,
+   timed at every node, showed where it came from. The reset followed the later input by 0.62 ps a picosecond,
+   which both pulses share. With fb 1 ps late, up_state fell 0.67 ps later and dn_state only 0.56 ps later,
+   because the 2-fin state inverters were still pulling the state that had fired last towards vdd when the reset
+   came, and the lower level fell through its threshold sooner. The pulse widths at the switch gates therefore
+   moved apart by 1.14 ps a picosecond. The other suspects give a fixed charge a cycle and no slope: both switches
+   conduct during the reset pulse (31.5 ps), switch charge and feedthrough come once a pulse, the up and down
+   paths carry the same number of inversions (skews of 0.1 and 0.5 ps), and the dummy buffer holds its node for
+   the whole pulse.
+
+   The state inverters are now 4 fins, which settle both states before the reset. The two states' falls then
+   differ by 0.03 ps a picosecond, and the detector-pump gain at tt fell from 1.221 times Icp (the same walk
+   before the change) to 1.073 (run loopgain_gain of the loopgain bench). What is left comes from the fb input
+   path, which moves 1.02 ps a picosecond, and from the switch current at the end of a 34 ps pulse, about 3.6 %
+   above the settled Icp while the source and sink nodes recover. The other changes tried in the pfd deck at tt
+   did no better: 6-fin state inverters gave 1.045 of the 10 to 40 ps slope at ±2 ps, a reset stretched by 3 ps
+   (40 nm first delay inverter) 1.053, and 2-fin output transmission gates 1.065, against 1.044 with the change
+   kept. The rest is measured at every corner and taken by the model, and Icp was lowered to 0.906 of its value
+   (116-fin sink) to keep the bandwidth centred. The wider state inverters stretch the reset pulse from 42.7 to
+   47.2 ps at ss and move the net charge at zero error from −0.002 to 0.016 fC there (pfd bench).
+
+Gain walk, pfd and pump decks without an operating point at ff
+   With the 116-fin sink the pfd deck, pump_lock.sp and the gain walk lost their initial point at ff_0p735v_m40c
+   from an all-zero guess, where the pfd and pump decks had solved with the 128-fin sink. Gmin stepping stopped on
+   a singular matrix at the pump's off preset gates, and a plain operating point at 25 °C converged. The pfd bench
+   now solves its deck at 25 °C and starts from those levels when that happens, as the spur bench does.
+   pump_lock.sp failed at one of its five lock points (0.451 V) even from the levels solved at 0.35 V, so the pump
+   bench then runs each point in its own deck from the levels solved at 25 °C at that point. pump_step.sp failed
+   from its own 25 °C levels, which rail vctrl with the filter free, and starts from the lock deck's levels at its
+   0.35 V preset instead. The rerun figures are in doc/blocks. The gain walk failed again from the levels solved
+   at 25 °C, on a singular matrix at the detector's output inverters, because that solve left dn high against the
+   deck's .ic, and it failed as well with the detector's levels left out. The walk now starts from the 25 °C
+   levels without the detector's, with the detector's start as nodesets instead of .ic, as run settle does at ff.
+   The pump is enabled only after the first pair of edges, so the detector's start does not reach the filter.
+
+Whole-loop levels at ff with the 4-fin state inverters
+   The loop bench at ff_0p735v_m40c (``signoff sim signoff/vane_quad.toml loop --corner ff_0p735v_m40c``) now
+   stops at run hold_levels, whose operating point, with the buffers and the divider as stand-ins, fails on a
+   singular matrix in the ring. Its pump currents first failed at vlo with the 116-fin sink as well, and
+   benches/lib/loop.tcl now starts them from the levels solved at 25 °C. The hold_levels deck of that run was
+   solved by hand with each change apart: with the 2-fin state inverters and the 128-fin sink it converges, and
+   with the 4-fin state inverters it fails with the 128-fin, 116-fin and 112-fin sinks alike, so the state
+   inverters move that solve, as the sink's size moved the pfd and pump decks' solves. The loop bench at tt and
+   ss meets its rows with the new cells (lock error 4.10 and 3.75 ps, model agreement 1.57 % and 2.93 %, static
+   offset −3.39 and −3.10 ps).
+   lock_corners and model_agreement at ff stand in signoff/pending until the whole loop's start at ff solves.
+
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
    first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded unit slices 11.77 ps at

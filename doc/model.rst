@@ -21,9 +21,11 @@ Communications, November 1980), with the filter's ripple capacitor and the detec
    Z(s) = \frac{1 + sRC_1}{s (C_1 + C_2)\left(1 + sR\frac{C_1 C_2}{C_1 + C_2}\right)}
 
 The detector compares the phases once a reference period, and the delay of half a period stands for that
-sampling. The closed loop from the reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the
-frequency at which \|H\| falls to 1/√2 below half the reference frequency, and the phase margin is 180° plus the
-phase of G where \|G\| is 1.
+sampling. Near lock the detector and pump move more charge a unit of phase than Icp alone would, so the model
+takes Icp times the detector-pump gain ratio measured at the corner (gain_ratio, below) wherever the equation
+says Icp. The pump's noise current then reaches the output through that product too. The closed loop from the
+reference to the output, divided by N, is H = G/(1 + G). The bandwidth is the frequency at which \|H\| falls to
+1/√2 below half the reference frequency, and the phase margin is 180° plus the phase of G where \|G\| is 1.
 
 The tests check the model against the closed form of a second-order loop (C2 and the delay removed), against
 the loop budget, and show that a factor of 2 in Icp, Kvco, N, R or the capacitors moves the budget's figures
@@ -130,12 +132,22 @@ detector is a three-state machine that the pump follows.
      - fb is held; a rise, taken on a ref edge, releases the chain on the second ckd edge after it, and fb
        rises N ckd periods and fb_delay_s later
    * - pump_en high
-     - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve
+     - the detector's up and down states drive Icp·(5 + trim)/8 into the filter, Icp from the fold's curve,
+       and each pulse of width w adds the detector's excess charge (below) when it ends
    * - pump off and no preset
      - vctrl drifts with the hold leakage
    * - static_offset_s set
      - the detector sees fb that much earlier, so the loop settles where fb trails ref by static_offset_s,
        as a pump with net charge at zero phase error does
+
+A pulse of width w (positive up) puts Icp·w into the filter as the current flows, and at its end the excess
+Icp·(g − 1)·w₀·tanh(w/w₀) lands on vctrl, where g is gain_ratio and w₀ is 10 ps (GAIN_SPAN_S in
+model/cycle.py). A small error thus pumps g·Icp a unit of phase, and a large one Icp plus a fixed excess of
+(g − 1)·Icp·w₀. That is the detector's own shape: the excess grows with the error near lock and then stays. In
+the pfd deck at tt the charge moved 0.0431 fC/ps between ±2 ps, 0.0435 fC/ps between ±10 ps and 0.0413 fC/ps
+(the pump current) from 10 to 40 ps. With the earlier 2-fin state inverters the excess was 0.21·Icp a
+picosecond near lock and stopped growing by 10 ps, at 40 aC for a late fb and 64 aC for an early one. A pulse
+that is already running when the plant starts in lock is counted from the first ref edge.
 
 Start of the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -176,8 +188,9 @@ devices hold them when the loop asks for a frequency that the band cannot reach.
    * - ``start_in_lock(band, ratio, trim, vctrl_v, phase_error_s)``
      - the ring running at vctrl_v and the next fb edge phase_error_s after the next ref edge
    * - ``LoopParameters``
-     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, static_offset_s, fref_hz, vref_v
-       and icp_curve; ``nominal()`` gives the loop budget's values and ``from_log()`` reads the model bench's log
+     - icp_a, r_ohm, c1_f, c2_f, leakage_a, wake_s, preset_ohm, fb_delay_s, static_offset_s, fref_hz, vref_v,
+       icp_curve and gain_ratio (1.0 unless the log holds one); ``nominal()`` gives the loop budget's values and
+       ``from_log()`` reads the model bench's log
 
 Pump trim
 ---------
@@ -230,6 +243,9 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
      - at each other temperature end, every picked band at vlo and at vhi
    * - model_walk.sp with kicks (tt)
      - 20 charge kicks of 0.5 fC into o1p, four periods apart, at 3 GHz
+   * - benches/model_gain.sp
+     - the detector-pump gain at the N = 12 lock point (band, control voltage and trim code from the walks),
+       gain_ratio, described below
    * - benches/model_ringnoise.sp (tt)
      - the common and differential noise currents of stage 1 at 6 points of the first half of the cycle
    * - benches/model_pumpnoise.sp, benches/model_pfd.sp (tt)
@@ -290,6 +306,28 @@ source) and writes the band tables of the logic bench.
 The search's pick is the band whose frequency at vref lies nearest N × 250 MHz, or none when that band cannot
 reach it between vlo and vhi. A band that is measured only at vref takes the curve of the nearest band measured
 across the window, scaled to its frequency at vref.
+
+Detector-pump gain
+~~~~~~~~~~~~~~~~~~
+
+Once the walks have placed the N = 12 lock point (the band the search picks, its lock voltage and trim code),
+the bench measures the detector and pump there (benches/model_gain.sp, run model_gain). The deck holds the
+bias, fold, pump, filter and detector at the lock voltage as the spur bench does, with the ring's reference and
+control amplifier on vctrl, and feeds ref and fb through equal inverter drivers. fb comes from a PWL source
+whose delay against ref is walked in one transient: two cycles at the centre while C1 and C2 share the pump's
+start charge, then one cycle each at 0, −8, −4, +4, +8 and 0 ps. Out and back, the pump's short memory of the
+last point falls on both sides alike. At tt, three cycles a point gave a first cycle within 0.6 % of the next
+two and a gain within 0.4 % of theirs.
+
+``python3 -m measure.pumpgain`` takes each cycle's net charge as the step of (C1 + C2) times the filter's
+charge voltage (C1·v(nz) + C2·v(vctrl))/(C1 + C2), between instants a tenth of a period before successive ref
+edges, and the delay of fb at the detector's pins. The least-squares line through the points gives the lock
+point (its zero) and the slope, and gain_ratio is the slope over the pump current at the lock voltage and code
+(an operating point of benches/loop_pump.sp). The measurement fails when a point lies more than 10 ps from the
+lock point, when fewer than five points remain, when the charge falls with the delay (up and down swapped) and
+on a missing or garbled wave. The bench prints gain_ratio, gain_slope_fc_per_ps and gain_lock_delay_ps, and
+the figures step fails without gain_ratio. The same procedure (benches/lib/gain.tcl, ``gain::detector``) serves
+the loopgain bench.
 
 Figures
 ~~~~~~~
@@ -352,6 +390,86 @@ datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last ru
 
 Results
 -------
+
+Rows with the measured detector-pump gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from the model bench on the schematic (``signoff sim signoff/vane_quad.toml model
+--corner CORNER``) with the detector's 4-fin state inverters and the pump's 116-fin sink (Icp of 3.625 x I_ctl).
+Each corner was run once, and the limits are the specification's.
+
+.. list-table:: Rows of the model bench with the measured gain (model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - gain_ratio (run model_gain)
+     - 1.073
+     - 1.081
+     - 1.061
+     -
+   * - bw_min_mhz
+     - 11.50
+     - 13.71
+     - 12.28
+     - 10 or more
+   * - bw_max_mhz
+     - 16.78
+     - 17.71
+     - 14.58
+     - 20 or less
+   * - pm_min_deg
+     - 58.38
+     - 57.10
+     - 57.72
+     - 50 or more
+   * - kicp_spread
+     - 1.402 (missed)
+     - 1.258 (missed)
+     - 1.176
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - +86.13
+     - +72.25
+     - +105.2
+     - 0 or more
+   * - relock_us
+     - 0.248
+     - 0.284
+     - 0.200
+     - 0.5 or less
+   * - jitter_ps
+     - 5.472 (missed), ring 5.41
+     - not estimated
+     - not estimated
+     - 5 or less at tt (3.5 stretch)
+   * - CPU (user + system)
+     - 1295 s
+     - 1194 s
+     - 716 s
+     -
+
+The gain is measured at the N = 12 lock point: band 15 at 0.3222 V with code 4 at tt (Icp 40.6 µA), band 19 at
+0.3337 V with code 3 at ss (30.8 µA) and band 11 at 0.3483 V with code 4 at ff (48.5 µA).
+
+With the gain taken as 1.0 and Icp at 4 x I_ctl, the model benches of the final CI run gave 11.84 to 17.31 MHz
+at tt, 14.02 to 18.09 MHz at ss and 12.78 to 15.21 MHz at ff, as in the last table below. Their measured lines,
+with a gain of 1.32 added and run again through ``python -m model.bench figures``, give 16.16 to 23.62, 19.04 to
+24.00 and 17.33 to 20.90 MHz and a phase margin of 52.35° at ss, so bw_max was missed at every corner. Icp was
+set from the same lines. With a gain of 1.076 (the walk at tt with the 4-fin state inverters), 0.906 of the
+pump current gave 11.52 to 16.82, 13.62 to 17.60 and 12.44 to 14.79 MHz, which leaves about the same room to
+each edge, and the sink was cut from 128 to 116 fins to match. The runs in the table confirm it: the lowest
+bandwidth lies 15 % above 10 MHz and the highest 11 % below 20 MHz. The jitter rises from 5.42 to 5.47 ps
+because the loop at N = 12 is a little narrower. kicp_spread, drift_margin_mv and the trim codes are unchanged,
+since the gain and Icp scale every point alike.
+
+The tables below come from earlier runs, in which the model took Icp alone (gain 1.0) and Icp was 4 x I_ctl.
+
+Earlier runs
+~~~~~~~~~~~~
 
 Every figure below is from the model bench on the schematic, ``signoff sim signoff/vane_quad.toml model --corner
 CORNER``, with the ring of banded unit slices and fixed main tails, the fold shaped to the ring's Kvco rise above
@@ -564,9 +682,65 @@ the first divided edge, and every corner keeps more than 0.19 µs to the limit.
 
 fault_circuit_model writes the zero resistor of vq_lpf as 2 kΩ. A run of the model bench on a patched copy at
 ff_0p735v_m40c ran to its end with a phase margin of 18.25° against the limit of 50°, a bandwidth of 6.76 to
-7.45 MHz and a relock of 0.644 µs, in 941 s of CPU. Only the filter measurement reads vq_lpf, so the clean runs'
-measured lines with the filter's R at 2 kΩ (times rspread) give the other corners: 21.5° at tt and 26.7° at ss.
-The fault reruns the model bench at each of the three corners, which costs about as much CPU as the clean runs.
+7.45 MHz and a relock of 0.644 µs, in 941 s of CPU, before the gain was measured. The fault now aims at the
+loopgain bench's row lock_phase_margin (below), which costs about a seventh of the model bench.
+
+Loop gain at the lock point
+---------------------------
+
+The loopgain bench (``signoff sim signoff/vane_quad.toml loopgain --corner CORNER``, benches/loopgain.tcl) measures
+at its corner only what the phase margin at the loop bench's lock point needs, N = 12 at 3 GHz, and asks the
+model for it. It reads vlo, vref and vhi from the bias, fits the filter (benches/model_filter.sp), walks the band
+that the search picks at vref ± 40 mV in one transient as the spur bench does (run loopgain_ring_1, the band
+checked against its neighbour), and places the lock voltage and Kvco on the line through the two points. The trim
+code follows the logic's rule from that line's ends at vlo and vhi. ``gain::detector`` then takes Icp at the lock
+voltage and code and the detector-pump gain there (run loopgain_gain), and ``python3 -m model.lockpoint`` gives
+the linear loop's bandwidth and phase margin with Icp times the gain. The row lock_phase_margin holds pm_deg to
+50° at every corner, and bandwidth_mhz is printed beside it. The rows bw_min, bw_max and phase_margin stay on the
+model bench, which sweeps every ratio, band and control voltage.
+
+.. list-table:: loopgain bench (model, with Kvco, Icp, gain and filter from the corner's schematic runs)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - band, trim code, lock voltage
+     - 15, 4, 0.3246 V
+     - 19, 4, 0.3350 V
+     - 11, 5, 0.3480 V
+   * - Kvco, Icp
+     - 2.094 GHz/V, 40.53 µA
+     - 2.193 GHz/V, 34.51 µA
+     - 1.909 GHz/V, 53.80 µA
+   * - gain_ratio
+     - 1.073
+     - 1.080
+     - 1.060
+   * - bandwidth_mhz
+     - 15.76
+     - 16.27
+     - 16.10
+   * - pm_deg (lock_phase_margin)
+     - 58.76
+     - 58.02
+     - 57.97
+   * - CPU (user + system)
+     - 197 s
+     - 155 s
+     - 197 s
+   * - pm_deg with fault_circuit_model
+     - 25.15 (171 s)
+     - 29.14 (164 s)
+     - 21.51 (208 s)
+
+The bandwidth here is above the model bench's figure at N = 12 because the line through two points reads Kvco
+at the lock point as a secant, and its trim code (4 at tt) can differ from the model bench's, whose curve comes
+from five points. The gain agrees with the model bench's within 0.2 % at tt and ss, although the two benches
+take slightly different lock voltages, and at ss different codes (3 in the model bench, 4 here). The
+fault runs applied tests/faults/fault_circuit_model.patch to a clone of the branch and ran the same command
+there.
 
 Comparison with the transistors
 -------------------------------
@@ -663,6 +837,9 @@ What the model leaves out
   first walk's probe) is a pole of 690 MHz (tt) to 250 MHz (ss) in Kvco, which costs 1° to 2.5° of phase
   margin near 10 MHz. The linear model leaves it out.
 - The model bench does not measure the static phase offset, so its relock figure takes none.
+- The detector-pump gain is measured at the N = 12 lock point of each corner and taken for every band, ratio
+  and control voltage. It was 1.061 to 1.081 over the three corners, at control voltages from 0.322 to 0.348 V
+  and trim codes 3 and 4, and it has not been measured across the window.
 - Noise shared by every stage through the ring's bias lines is counted once a stage, as if uncorrelated.
 - The drift walks take every band at vlo and vhi only, so the curve's shape between them at the other
   temperature is the corner's, scaled linearly in vctrl.

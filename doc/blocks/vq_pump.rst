@@ -5,9 +5,11 @@ Design
 ------
 
 The pump takes I_ctl from vq_fold into a diode-connected NMOS at icp_ctl. A copy of that diode
-four times its size sinks the down current, so Icp is 4 x I_ctl (about 39 µA from the bottom of
-the window to vref at tt, with the trim at k = 3). The up current comes from a PMOS whose gate is set by a
-replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
+3.625 times its size sinks the down current, so Icp is 3.625 x I_ctl (about 35 µA from the bottom of
+the window to vref at tt, with the trim at k = 3). The ratio was 4 until the model took the
+detector-pump gain measured near lock (1.07 x Icp at tt, doc/model.rst), and it was then lowered so
+that the loop's bandwidth stays centred between 10 and 20 MHz. The up current comes from a PMOS whose
+gate is set by a replica loop. A quarter-size replica of the up source, its switch, the down switch and the down
 sink is held at vctrl by a rail-to-rail amplifier, which moves the PMOS gate until the replica
 up current equals the replica down current at the same drain voltages. The up current
 therefore follows the down current over the whole window.
@@ -16,7 +18,7 @@ The reference diode sits behind a quarter copy of the down switch (Nn_ref_switch
 so its drain sees the same switch drop as the sink at the same current density. Without it the
 sink lost its drain voltage to the switch as the trim raised the current, and Icp fell 4 to 8 %
 short of (5 + k)/8 at k = 7. The mirror devices are 80 nm long and run at a quarter of the
-earlier density, near weak inversion, so the 4:1 ratio holds within 1.6 % from k = 0 to 7 at
+earlier density, near weak inversion, so the ratio holds within 1.6 % from k = 0 to 7 at
 every corner. The switches are 12 fins, enough for 1.5 times the untrimmed current at the end
 of the window where their gate drive is least (0.2 V at 0.665 V).
 
@@ -86,17 +88,17 @@ be high, and only while en is low.
      - lvt, 6 fins, 40 nm
      - low density gives the PMOS tails and the buffer load headroom
    * - Down sink
-     - nmos_lvt, 128 fins, 80 nm
-     - four times the reference diode
+     - nmos_lvt, 116 fins, 80 nm
+     - 3.625 times the reference diode, which centres the loop's bandwidth with the measured detector-pump gain
    * - Up source
      - pmos_lvt, 32 fins, 20 nm
      - stays a source for 1.5 times the untrimmed Icp at the top of the window at 0.665 V
    * - Replica source, switches and sink
-     - 8, 3, 3 and 32 fins
+     - 8, 3, 3 and 29 fins
      - one quarter of the main devices
    * - Steering switches
      - slvt, 12 fins
-     - 62 µA at the end of the window with the least gate drive
+     - 56 µA (k = 7) at the end of the window with the least gate drive
    * - Switch drivers, first stage
      - lvt, 2 fins against 1 fin
      - the switch turning on leads the one turning off, so the pair overlaps at every crossing
@@ -114,7 +116,7 @@ be high, and only while en is low.
      - low diode voltages keep the input pairs saturated at both window ends
    * - Buffer output stage
      - 36-fin PMOS load, 24-fin slvt NMOS
-     - six times I_ctl against Icp of four times, at the summing mirrors' current density
+     - six times I_ctl against Icp of 3.625 times, at the summing mirrors' current density
    * - Preset transmission gates
      - rvt, 2 fins
      - settle the filter in well under 1 µs with low leakage
@@ -125,8 +127,54 @@ Results
 Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold, run with
 ``signoff sim signoff/vane_quad.toml pump --corner CORNER``.
 
-.. list-table:: pump bench
+.. list-table:: pump bench (schematic), 116-fin sink with the 128-fin sink before it in brackets
    :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - icp_low_ua, icp_mid_ua, icp_high_ua
+     - 35.94, 35.19, 24.75 (39.62, 38.80, 27.29)
+     - 31.57, 30.83, 23.07 (34.77, 33.98, 25.43)
+     - 42.92, 42.09, 28.45 (47.32, 46.41, 31.37)
+   * - icp_mismatch_max_pct
+     - 0.425 (0.411)
+     - 1.29 (1.26)
+     - 0.353 (0.340)
+   * - dummy_error_max_mv
+     - 3.61 (3.61)
+     - 6.41 (6.41)
+     - 3.08 (3.08)
+   * - hold_leak_na, hold_leak_125c_na
+     - 0.0317, 0.166 (0.0322, 0.166)
+     - 0.106, 0.106 (0.106, 0.106)
+     - 0.0546, 0.250 (0.0555, 0.250)
+   * - trim_err_max_pct, trim_shape_change_pct
+     - 0.91, 0.29 (0.97, 0.32)
+     - 1.38, 0.55 (1.50, 0.62)
+     - 0.75, 0.18 (0.77, 0.19)
+   * - gain_spread_max
+     - 1.053 (1.053)
+     - 1.178 (1.179)
+     - 1.173 (1.173)
+   * - net_charge_max_pct
+     - 1.34 (1.72)
+     - 2.37 (3.37)
+     - 1.66 (1.59)
+   * - step_mv, step_expected_mv, step_ratio
+     - 3.362, 3.357, 1.002 (3.689, 3.701, 0.997)
+     - 2.774, 2.631, 1.054 (3.035, 2.899, 1.047)
+     - 4.461, 4.561, 0.978 (4.878, 5.029, 0.970)
+
+Every figure is ``signoff sim signoff/vane_quad.toml pump --corner CORNER``. The 116-fin runs have the detector's
+4-fin state inverters too (293 s of CPU at tt, 376 s at ss and 347 s at ff), and the figures in brackets come
+from the commit before both changes, run from a clone (290 s, 331 s and 284 s). The currents fall by 9.2 % as
+intended. The step after a 1 ns lead carries the detector's fixed excess charge, which is a larger share of the
+smaller Icp, so step_ratio at ss rises by 0.7 %. The mismatch rises by 0.01 to 0.03 points and the net charge
+at ff by 0.08 points, and the other figures hold or improve. At ff_0p735v_m40c the lock and step decks now lose
+their initial point from an all-zero guess, so the bench starts each lock point from its own levels solved at
+25 °C and the step from the lock deck's levels at 0.35 V (doc/failures.rst).
 
 The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
 vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
