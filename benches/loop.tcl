@@ -2,6 +2,7 @@
 source benches/lib/spice.tcl
 source benches/lib/ring.tcl
 source benches/lib/loop.tcl
+source benches/lib/gain.tcl
 source benches/lib/logic.tcl
 
 set vdd [spice::env SIGNOFF_VDD]
@@ -106,8 +107,11 @@ foreach frequency $curve {
 set curve $shifted
 spice::figure vctrl_preset_v $vref
 
-# Detector-pump gain over Icp that the model takes (1.0 takes Icp alone)
-set gain_ratio 1.0
+# Measure the detector-pump gain over Icp near lock at the hold's control voltage (run 'loop_gain')
+set detector [gain::detector $vdd $held $trim 0 loop_gain]
+set gain_ratio [dict get $detector gain_ratio]
+puts [format "loop: the model takes a detector-pump gain of %.4f times Icp from run 'loop_gain'" $gain_ratio]
+spice::figure gain_ratio $gain_ratio
 
 # Measure the filter, and model the cold start from vref on the shifted curve
 spice::run_deck model_filter.sp ""
