@@ -39,35 +39,8 @@ puts [format "loopgain: filter R %.4g kOhm, C1 %.4g pF, C2 %.4g pF" [expr {$resi
 if {![dict exists $guesses $corner]} {
     error "loopgain: no starting band for corner $corner"
 }
-set band [dict get $guesses $corner]
-set below [expr {$vref - $spread}]
-set above [expr {$vref + $spread}]
-for {set walk 1} {$walk <= 2} {incr walk} {
-    set curve [lmap result [ring::walk loopgain_ring_$walk [list [list $band $below] [list $band $above]]] {lindex $result 0}]
-    lassign $curve below_ghz above_ghz
-    set middle [expr {($below_ghz + $above_ghz) / 2}]
-    set next [expr {$band + ($middle < $goal ? 1 : -1)}]
-    if {abs($middle * $next / $band - $goal) >= abs($middle - $goal)} {
-        break
-    }
-    puts [format "loopgain: band %d gives %.4f GHz near vref, so band %d lies nearer %.2f GHz" $band $middle $next $goal]
-    set band $next
-}
-if {$walk > 2} {
-    error "loopgain: no band settled within two walks"
-}
-
-# Find the lock voltage and Kvco between the two points
-set kvco [expr {($above_ghz - $below_ghz) * 1e9 / ($above - $below)}]
-if {$kvco <= 0} {
-    error "loopgain: band $band does not tune between [format %.3f $below] and [format %.3f $above] V"
-}
-set vlock [expr {$below + ($goal - $below_ghz) * 1e9 / $kvco}]
-if {$vlock < $vlo || $vlock > $vhi} {
-    error [format "loopgain: band %d reaches %.2f GHz at %.4f V, outside the window" $band $goal $vlock]
-}
-puts [format "loopgain: band %d, Kvco %.4f GHz/V between %.3f and %.3f V, lock at %.4f V" \
-    $band [expr {$kvco / 1e9}] $below $above $vlock]
+set point [gain::lock_point loopgain [dict get $guesses $corner] $goal $vref $spread $vlo $vhi]
+dict with point {}
 
 # Take the trim code by the logic's rule from the line's ends at vlo and vhi
 set low_ghz [expr {$goal + $kvco * ($vlo - $vlock) / 1e9}]

@@ -47,36 +47,9 @@ puts [format "spur: vlo %.4f V, vref %.4f V, vhi %.4f V at %s" $vlo $vref $vhi $
 if {![dict exists $guesses $corner]} {
     error "spur: no starting band for corner $corner"
 }
-set band [dict get $guesses $corner]
-set below [expr {$vref - $spread}]
-set above [expr {$vref + $spread}]
 set goal [expr {$target / 1e9}]
-for {set walk 1} {$walk <= 2} {incr walk} {
-    set curve [lmap result [ring::walk spur_ring_$walk [list [list $band $below] [list $band $above]]] {lindex $result 0}]
-    lassign $curve below_ghz above_ghz
-    set middle [expr {($below_ghz + $above_ghz) / 2}]
-    set next [expr {$band + ($middle < $goal ? 1 : -1)}]
-    if {abs($middle * $next / $band - $goal) >= abs($middle - $goal)} {
-        break
-    }
-    puts [format "spur: band %d gives %.4f GHz near vref, so band %d lies nearer %.2f GHz" $band $middle $next $goal]
-    set band $next
-}
-if {$walk > 2} {
-    error "spur: no band settled within two walks"
-}
-
-# Find the lock voltage and Kvco between the two points
-set kvco [expr {($above_ghz - $below_ghz) * 1e9 / ($above - $below)}]
-if {$kvco <= 0} {
-    error "spur: band $band does not tune between [format %.3f $below] and [format %.3f $above] V"
-}
-set vlock [expr {$below + ($goal - $below_ghz) * 1e9 / $kvco}]
-if {$vlock < $vlo || $vlock > $vhi} {
-    error [format "spur: band %d reaches %.2f GHz at %.4f V, outside the window" $band $goal $vlock]
-}
-puts [format "spur: band %d, Kvco %.4f GHz/V between %.3f and %.3f V, lock at %.4f V" \
-    $band [expr {$kvco / 1e9}] $below $above $vlock]
+set point [gain::lock_point spur [dict get $guesses $corner] $goal $vref $spread $vlo $vhi]
+dict with point {}
 
 # Trim the pump current by the loop's rule, with the band's frequencies at vlo
 # and vhi taken on the line through the two points

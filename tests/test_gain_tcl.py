@@ -34,3 +34,40 @@ def test_clock_rises_at_each_cycle_plus_its_delay(tmp_path):
     pairs = list(zip(fields[2::2], fields[3::2]))
     rises = [float(time) for (time, level), (_, after) in zip(pairs, pairs[1:]) if level == "0" and after == "{vdd}"]
     assert rises == pytest.approx([0.5e-9, 4.5e-9 - 8e-12, 8.5e-9 + 4e-12])
+
+
+def walked(tmp_path, frequencies, guess=15):
+    """Run gain::lock_point with a stand-in walk that returns the given pairs of GHz, one pair a walk."""
+    script = f"""set walks {{{' '.join('{' + ' '.join(str(value) for value in pair) + '}' for pair in frequencies)}}}
+proc ring::walk {{name points}} {{
+    global walks
+    set pair [lindex $walks 0]
+    set walks [lrange $walks 1 end]
+    return [lmap value $pair {{list $value}}]
+}}
+puts [gain::lock_point spur {guess} 3.0 0.35 0.04 0.2 0.5]
+"""
+    return tcl(script, tmp_path)
+
+
+def test_lock_point_from_two_points(tmp_path):
+    result = walked(tmp_path, [(2.9, 3.1)])
+    assert result.returncode == 0, result.stderr
+    values = dict(zip(*[iter(result.stdout.splitlines()[-1].split())] * 2))
+    assert int(values["band"]) == 15 and int(values["walk"]) == 1
+    assert float(values["kvco"]) == pytest.approx(2.5e9)
+    assert float(values["vlock"]) == pytest.approx(0.35)
+
+
+def test_lock_point_moves_to_a_nearer_band(tmp_path):
+    result = walked(tmp_path, [(3.15, 3.25), (2.9, 3.1)])
+    assert result.returncode == 0, result.stderr
+    values = dict(zip(*[iter(result.stdout.splitlines()[-1].split())] * 2))
+    assert int(values["band"]) == 14 and int(values["walk"]) == 2
+
+
+@pytest.mark.parametrize("frequencies", [[(3.1, 2.9)], [(2.96, 2.97)], [(3.15, 3.25), (3.15, 3.25)]])
+def test_lock_point_that_cannot_lock_fails(tmp_path, frequencies):
+    result = walked(tmp_path, frequencies)
+    assert result.returncode != 0
+    assert "spur: " in result.stderr

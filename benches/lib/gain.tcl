@@ -77,6 +77,43 @@ proc gain::ring_control {} {
     return ".subckt vq_ring_control vdd vss vctrl iref park\n[join $kept \n]\n.ends vq_ring_control\n"
 }
 
+# Band nearest the goal (GHz) at vref, walked at vref +- spread in one transient
+# (runs 'NAME_ring_N'), starting at the guessed band and moving once to a
+# neighbour that lies nearer. Returns a dict of band, kvco (Hz/V), vlock and
+# the walk's count, or fails with a line that names the bench.
+proc gain::lock_point {bench guess goal vref spread vlo vhi} {
+    set band $guess
+    set below [expr {$vref - $spread}]
+    set above [expr {$vref + $spread}]
+    for {set walk 1} {$walk <= 2} {incr walk} {
+        set curve [lmap result [ring::walk ${bench}_ring_$walk [list [list $band $below] [list $band $above]]] {lindex $result 0}]
+        lassign $curve below_ghz above_ghz
+        set middle [expr {($below_ghz + $above_ghz) / 2}]
+        set next [expr {$band + ($middle < $goal ? 1 : -1)}]
+        if {abs($middle * $next / $band - $goal) >= abs($middle - $goal)} {
+            break
+        }
+        puts [format "%s: band %d gives %.4f GHz near vref, so band %d lies nearer %.2f GHz" $bench $band $middle $next $goal]
+        set band $next
+    }
+    if {$walk > 2} {
+        error "$bench: no band settled within two walks"
+    }
+
+    # Find the lock voltage and Kvco between the two points
+    set kvco [expr {($above_ghz - $below_ghz) * 1e9 / ($above - $below)}]
+    if {$kvco <= 0} {
+        error "$bench: band $band does not tune between [format %.3f $below] and [format %.3f $above] V"
+    }
+    set vlock [expr {$below + ($goal - $below_ghz) * 1e9 / $kvco}]
+    if {$vlock < $vlo || $vlock > $vhi} {
+        error [format "%s: band %d reaches %.2f GHz at %.4f V, outside the window" $bench $band $goal $vlock]
+    }
+    puts [format "%s: band %d, Kvco %.4f GHz/V between %.3f and %.3f V, lock at %.4f V" \
+        $bench $band [expr {$kvco / 1e9}] $below $above $vlock]
+    return [dict create band $band kvco $kvco vlock $vlock walk $walk]
+}
+
 # C1 and C2 of vq_lpf as netlisted, in farads
 proc gain::filter_capacitors {} {
     set text [spice::slurp [spice::env SIGNOFF_NETLIST]]
