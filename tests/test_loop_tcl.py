@@ -342,3 +342,39 @@ def test_settle_that_stops_at_3ps_fails(tmp_path):
     result = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\"\n", tmp_path)
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr
+
+
+SETTLE = """.lib run
+.nodeset v(up)=0 v(dn)=0 v(upb)=0.7 v(dnb)=0.7
+.ic v(vctrl)=0.35 v(xlpf.nz)=0.35
+.control
+tran 1p 300n 0 4p
+.endc
+.endl run
+"""
+
+
+def braced(text):
+    return "{" + text + "}"
+
+
+def test_settle_levels_become_nodesets_without_the_detector(tmp_path):
+    runs = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
+            "    return \"vref = 0.36\\nup = 0.7\\nxpfd.a = 0.1\\nxpump.n1 = 0.2\\nvdd#branch = -1e-3\\n\"\n}\n")
+    result = tcl(runs + f"puts [loop::settle_levels {braced(SETTLE)}]\nputs ==\nputs [lindex $::decks 0]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    deck, solve = result.stdout.split("==\n")
+    assert ".nodeset v(vref)=0.36\n" in deck and ".nodeset v(xpump.n1)=0.2\n" in deck
+    assert "v(up)=0.7" not in deck and "xpfd." not in deck and "branch" not in deck
+    assert deck.index(".nodeset v(vref)") < deck.index(".control") < deck.index("tran 1p 300n")
+    assert ".temp 25" in solve and "\nop\n" in solve and "tran" not in solve and ".nodeset" not in solve
+
+
+def test_settle_levels_without_vref_fail(tmp_path):
+    runs = "proc spice::run_deck {deck text {name \"\"} {levels {}}} { return \"xpump.n1 = 0.2\\n\" }\n"
+    assert tcl(runs + f"loop::settle_levels {braced(SETTLE)}\n", tmp_path).returncode != 0
+
+
+def test_settle_levels_without_a_control_block_fail(tmp_path):
+    runs = "proc spice::run_deck {deck text {name \"\"} {levels {}}} { return \"vref = 0.36\\n\" }\n"
+    assert tcl(runs + "loop::settle_levels {.lib run\n.endl run\n}\n", tmp_path).returncode != 0

@@ -253,12 +253,17 @@ proc loop::run_settle {text} {
     }
     set deck $text
     set freed 0
+    set leveled 0
     set index 0
     while {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
         if {!$freed && [string match "*Transient op failed*" $message]} {
             puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
             set deck [loop::detector_free $deck]
             set freed 1
+        } elseif {!$leveled && [string match "*Transient op failed*" $message]} {
+            puts "loop: settle found no operating point at the corner, so it starts from the levels solved at 25 C (run settle_levels)"
+            set deck [loop::settle_levels $deck]
+            set leveled 1
         } elseif {[string match "*Timestep too small*" $message] && $index < [llength $settle_steps] - 1} {
             incr index
             set step [lindex $settle_steps $index]
@@ -269,6 +274,29 @@ proc loop::run_settle {text} {
         }
     }
     return [lindex $settle_steps $index]
+}
+
+# The settle deck with nodesets from its own operating point at 25 C (run
+# settle_levels), the detector's nodes left out. At ff_0p735v_m40c the solve
+# from an all-zero guess fails with the detector's 4-fin state inverters.
+proc loop::settle_levels {text} {
+    set solve [regsub {\.control\n.*?\.endc\n} $text ".temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
+    set solve [regsub -all -line {^\.nodeset .*\n} $solve ""]
+    if {$solve eq $text} {
+        error "loop: the settle deck has no control block to solve its levels from"
+    }
+    set log [spice::run_deck loop_settle.sp $solve settle_levels]
+    set nodesets ""
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
+                && ![regexp {^(up|dn|upb|dnb)$|^xpfd\.} $node]} {
+            append nodesets ".nodeset v($node)=$level\n"
+        }
+    }
+    if {![string match "*v(vref)=*" $nodesets]} {
+        error "loop: run settle_levels printed no level of vref"
+    }
+    return [regsub {\.control\n} $text "$nodesets.control\n"]
 }
 
 # Five control voltages evenly across the window
