@@ -211,7 +211,14 @@ Whole-loop levels at ff with the 4-fin state inverters
    inverters move that solve, as the sink's size moved the pfd and pump decks' solves. The loop bench at tt and
    ss meets its rows with the new cells (lock error 4.10 and 3.75 ps, model agreement 1.57 % and 2.93 %, static
    offset −3.39 and −3.10 ps).
-   lock_corners and model_agreement at ff stand in signoff/pending until the whole loop's start at ff solves.
+
+   With the transistor runs at a relative tolerance of 1e-2 (``loop::transistor_options``), run transistor_hold
+   at ff_0p735v_m40c finds its own operating point and no longer needs run hold_levels (loop bench at ff on the
+   merged revision: ten cycles from +119.9 ps to −2.5 ps, every divided period at N). Run settle then failed its
+   operating point at ff with the detector's outputs forced and with them as nodesets. It now solves its own deck
+   at 25 °C (run settle_levels, ``loop::settle_levels``) and starts from those levels as nodesets, the detector's
+   left out, and runs at 3 ps where 4 ps stops. A 40 ns settle from the ff run's deck ran through that way by hand
+   through ``loop::run_settle``.
 
 Jitter over the row
    The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
