@@ -98,42 +98,48 @@ miss.
      - ss
      - ff
      - bench, run and source
-   * - Output range, lowest band at vctrl = 0.20 V, −40 / 125 °C
+   * - Output range, lowest band at the bias's vlo, −40 / 125 °C
      - ≤ 2.0 GHz
      - 1.734 / 1.745 GHz (+0.255)
-     - 1.783 / 1.750 GHz (+0.217)
-     - 1.555 / 1.601 GHz (+0.399)
+     - 1.769 / 1.865 GHz (+0.135)
+     - 1.566 / 1.616 GHz (+0.384)
      - ring, schematic
-   * - Output range, highest band at vctrl = vdd − 0.20 V, −40 / 125 °C
+   * - Output range, highest band at the bias's vhi, −40 / 125 °C
      - ≥ 3.75 GHz
      - 4.065 / 4.065 GHz (+0.315)
-     - 4.013 / 3.990 GHz (+0.240)
-     - 4.209 / 4.142 GHz (+0.392)
+     - 4.034 / 4.000 GHz (+0.250)
+     - 4.177 / 4.106 GHz (+0.356)
      - ring, schematic
    * - Overlap of adjacent bands, −40 / 125 °C
      - ≥ 20 %
      - 57.8 / 63.2 % (+37.8)
-     - 64.8 / 63.5 % (+43.5)
-     - 49.2 / 61.3 % (+29.2)
+     - 67.8 / 66.5 % (+46.5)
+     - 45.4 / 58.1 % (+25.4)
      - ring, schematic
    * - Closed-loop bandwidth, least over the search's bands and the window
      - ≥ 10 MHz
-     - 11.8 MHz (+1.8)
-     - 14.0 MHz (+4.0)
-     - 12.8 MHz (+2.8)
+     - 11.5 MHz (+1.5)
+     - 13.7 MHz (+3.7)
+     - 12.3 MHz (+2.3)
      - model
    * - Closed-loop bandwidth, greatest
      - ≤ 20 MHz
-     - 17.3 MHz (+2.7)
-     - 18.1 MHz (+1.9)
-     - 15.2 MHz (+4.8)
-     - model, with Icp as the detector-pump gain (see R4-1 in doc/design_review.rst)
+     - 16.8 MHz (+3.2)
+     - 17.7 MHz (+2.3)
+     - 14.6 MHz (+5.4)
+     - model, with the detector-pump gain measured near lock (run model_gain)
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - 58.2° (+8.2)
-     - 56.9° (+6.9)
-     - 57.9° (+7.9)
+     - 58.4° (+8.4)
+     - 57.1° (+7.1)
+     - 57.7° (+7.7)
      - model
+   * - Phase margin at the lock point, N = 12 at 3 GHz (project row)
+     - ≥ 50°
+     - 58.8° (+8.8)
+     - 58.0° (+8.0)
+     - 58.0° (+8.0)
+     - loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco
    * - Kvco·Icp/N, greatest over least (stretch)
      - ≤ 1.25
      - 1.40 (−0.15, not met)
@@ -142,22 +148,22 @@ miss.
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
-     - 86.1 mV (+86.1)
-     - 72.3 mV (+72.3)
-     - 105.2 mV (+105.2)
+     - 85.5 mV (+85.5)
+     - 72.1 mV (+72.1)
+     - 105.1 mV (+105.1)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
      - ≤ 5 ps rms (stretch 3.5 ps)
-     - 5.42 ps (−0.42, not met)
+     - 5.47 ps (−0.47, not met)
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
-     - −112.3 dBc (+77.3)
-     - −101.2 dBc (+66.2)
-     - −101.2 dBc (+66.2)
-     - spur, schematic (tt and ff from ``make spur-corners``, outside the row)
+     - not run
+     - −101.3 dBc (+66.3)
+     - not run
+     - spur, schematic (``make spur-corners`` gives tt and ff outside the row; not rerun since the detector's state inverters changed)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
      - 20.47° (−17.47, not met)
@@ -172,28 +178,28 @@ miss.
      - quad, schematic
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
-     - 0.244 µs (+0.256)
-     - 0.280 µs (+0.220)
-     - 0.196 µs (+0.304)
+     - 0.272 µs (+0.228)
+     - 0.316 µs (+0.184)
+     - 0.240 µs (+0.260)
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.49 mW (+11.51)
+     - 2.50 mW (+11.50)
      -
      -
      - loop, run transistor_hold and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 4.06 ps (+15.94)
-     - 2.78 ps (+17.22)
-     - 2.58 ps (+17.42)
-     - loop, run settle, schematic with the oscillator and divider fitted
+     - 3.73 ps (+16.27)
+     - 4.54 ps (+15.46)
+     - 0.83 ps (+19.17)
+     - loop, run settle from the sequencer's preset at vref, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - 0.62 % (+19.38)
-     - 2.03 % (+17.97)
-     - 7.34 % (+12.66)
-     - loop, run transistor_hold (three cycles) against model.step
+     - 1.05 % (+18.95)
+     - 5.68 % (+14.32)
+     - 0.65 % (+19.35)
+     - loop, run transistor_hold (ten cycles from a 150 ps step) against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
      - 0
@@ -232,7 +238,7 @@ miss.
      - logic, RTL against model.cycle, and the Icarus reset test
    * - Setup slack of the logic, worst of its slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.271 ns (+0.271)
+     - 0.295 ns (+0.295)
      -
      -
      - flow, routed layout (doc/flow.rst)
@@ -285,25 +291,25 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.0085 mW
      - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
    * - ring, detector and pump
-     - 1.389 mW
+     - 1.390 mW
      - the rest of the loop bench's analog power
    * - analog blocks in all
-     - 2.426 mW
+     - 2.427 mW
      - loop, run transistor_hold, power_analog_mw
    * - logic, synthesised
-     - 0.068 mW
+     - 0.075 mW
      - loop, Yosys and OpenSTA on the typical Liberty, 0.1 toggles a net a reference cycle, no clock tree
    * - logic, routed
-     - 0.094 mW (slow), 0.148 mW (fast)
+     - 0.110 mW (slow), 0.174 mW (fast)
      - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
    * - whole IP
-     - 2.494 mW
+     - 2.502 mW
      - loop, power_mw (the power row)
 
 The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the
 rest given to the ring, detector and pump is an estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the
 estimate does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP
-would draw 0.08 mW more, against 11.5 mW of margin on the 14 mW limit.
+would draw 0.10 mW more, against 11.5 mW of margin on the 14 mW limit.
 
 Quadrature over 200 seeds
 -------------------------

@@ -330,10 +330,13 @@ key named in its last column.
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.
      - costs the CI aim, blocks landing on 2 cores
-     - Not built yet. The flow bench and its layout fault's rerun cost about 10.5 CPU-minutes each
-       (doc/flow.rst), and the circuit fault on a transistor row reruns the biasmc bench, about 0.2 CPU-minute a
-       corner. fault_circuit_model now reruns the loopgain bench, whose row lock_phase_margin it fails at every
-       corner (25.2°, 29.1° and 21.5° in 171, 164 and 208 s of CPU at tt, ss and ff), instead of the model bench.
+     - Partly met. fault_circuit_model now reruns the loopgain bench, whose row lock_phase_margin it fails at
+       every corner (8.1 CPU-minutes in the final CI run against 42.8 for the model bench), the model's drift
+       walks save about 3.7 CPU-minutes, and the loop's transistor runs take a relative tolerance of 1e-2 after a
+       run showing that its figures moved by far less than a tenth of their margin. The ten-cycle hold and the
+       settle from vref took the loop bench to 112.6 CPU-minutes, so the whole job took 318.5 minutes of user
+       CPU and the loop bench at ff 40.2 minutes, on a machine that ran the unchanged quad bench 1.35 times
+       slower than before.
      - doc/timing.rst from the final CI run (pending r3_6_ci_time).
 
 Every lesser point of the same round is closed. The settle deck loads iref_cml with 16 fins as the other decks

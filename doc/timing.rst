@@ -17,73 +17,77 @@ run. The Python steps between runs are not in these sums.
      - ff
      - total
    * - ring (both temperature ends: −40 / 125 °C)
-     - 3.5 / 3.4
-     - 3.9 / 4.0
-     - 4.0 / 3.8
-     - 22.7
+     - 4.3 / 4.1
+     - 4.6 / 6.3
+     - 5.0 / 4.8
+     - 29.1
    * - model
-     - 14.8
-     - 13.6
-     - 9.1
-     - 37.5
-   * - model under fault_circuit_model
+     - 21.6
+     - 19.6
+     - 15.1
+     - 56.3
+   * - loopgain, and under fault_circuit_model
+     - 3.0 and 2.5
+     - 2.9 and 2.5
+     - 3.1 and 3.1
      - 17.1
-     - 15.6
-     - 10.1
-     - 42.8
-   * - loop
-     - 14.3
-     - 14.0
-     - 20.4 (transistor_hold from run hold_levels)
-     - 48.7
+   * - loop (ten-cycle transistor_hold, settle from vref)
+     - 39.1
+     - 33.3
+     - 40.2
+     - 112.6
    * - quad (20 seeds)
-     - 11.4
-     - 10.2
-     - 16.1 (seed 111 loses ck90, the bench fails)
-     - 37.7
+     - 16.2
+     - 15.2
+     - 20.6 (seed 111 loses ck90, the bench fails)
+     - 52.0
    * - spur
      -
-     - 3.0
+     - 5.2
      -
-     - 3.0
+     - 5.2
    * - standby (20 seeds)
-     - 1.3
      - 1.2
-     - 1.3
-     - 3.8
+     - 1.5
+     - 1.4
+     - 4.1
    * - divspeed (ten cases in one transient)
-     - 3.3
+     - 3.4
      - 3.6
-     - 3.3
-     - 10.1
+     - 3.4
+     - 10.4
    * - biasmc (20 seeds, operating points), and under fault_circuit_row
      - 0.2 and 0.1
      - 0.2 and 0.1
      - 0.2 and 0.1
      - 0.9
    * - logic, and logic under fault_logic
-     - 0.4 and 0.9
+     - 1.0 and 0.9
      -
      -
-     - 1.3
+     - 1.9
    * - flow (CPU of every step), and flow under fault_layout
-     - 11.6 and 10.5
+     - 11.8 and 12.1
      -
      -
-     - 22.1
+     - 23.9
 
-The bench runs add up to 230.8 minutes. The whole job, with the Python installation, ``make test`` (lint,
-synthesis and pytest) and the sign-off, took 235.3 minutes of user CPU and 1.9 minutes of system CPU, 237.2 in all,
-and 3,775 s (63 minutes) of wall time. No bench run passed 40 minutes. The longest was the loop bench at ff
-(20.4 minutes), because its transistor hold starts from the levels of run hold_levels.
+The bench runs add up to 313.6 minutes. The whole job, with the Python installation, ``make test`` (lint,
+synthesis and pytest) and the sign-off, took 318.5 minutes of user CPU and 2.1 minutes of system CPU, 320.6 in all,
+and 4,607 s (77 minutes) of wall time on 8 cores. That is over the 240 core-minutes that the job must stay within,
+and the loop bench at ff took 40.2 minutes, just over the 40 that a bench run may take, so both stand in
+signoff/pending (r3_6_ci_time).
 
-Against the CI run before this revision (239.6 minutes of user CPU on a machine loaded by other runs), the flow
-bench and its layout fault added 22.1 minutes, and the circuit fault on biasmc 0.3. The same benches ran faster on
-the quiet machine (ring 22.7 minutes against 37.5, quad 37.7 against 60.1), so the job still fits the 240
-core-minutes of user CPU. On a machine with 2 cores, where ``signoff run`` runs two benches at a time, it would take
-about 119 minutes (the CPU over two cores). That misses the aim of 160 core-minutes and sits at CI's limit of
-120 minutes on such a machine, so the finding stands in signoff/pending. The fault reruns cost 54.5 minutes, of
-which fault_circuit_model's three model benches take 42.8, and the quad bench at ff runs 20 seeds before it fails.
+Three changes cut CPU. fault_circuit_model now reruns the loopgain bench (8.1 minutes) instead of the model bench
+(42.8), the model bench's drift walks run at 2 ps and settle to 0.2 % (about 3.7 minutes over three runs, section
+below), and the transistor runs of the loop bench take a relative tolerance of 1e-2. They were outweighed by the
+runs added: the loop bench's ten-cycle hold (about 46 simulated ns against 18) and its settle from vref, now at a 3
+ps step at tt and ff where 4 ps stops with the new detector, the detector-pump gain walk in the model, loop and
+loopgain benches (about 1.5 minutes a run), and the loopgain bench itself. The machine was also slower than in the
+CI run before this revision: the quad bench, whose circuits and deck did not change, took 52.0 minutes against 37.7,
+and the ring bench 29.1 against 22.7. Scaled by that ratio (about 1.35), the job would have taken about 236
+minutes on the earlier machine state. On a machine with 2 cores it would take about 160 minutes at this run's
+speed, over CI's 120-minute limit.
 
 Runs outside CI
 ---------------
@@ -104,7 +108,7 @@ on a shared machine.
 (doc/crossings.rst gives each run's CPU). ``make wire2x-flow`` runs the flow bench once (10.1 CPU-minutes) and
 times its routed block twice more (0.4 CPU-minute).
 
-.. list-table:: Costly single runs in the final CI run (seconds of one thread, sign-off phase; fault phase in parentheses)
+.. list-table:: Costly single runs in the CI run of the revision before this one (seconds of one thread, sign-off phase; fault phase in parentheses)
    :header-rows: 1
 
    * - run

@@ -26,30 +26,31 @@ benches, run with `signoff sim signoff/vane_quad.toml BENCH --corner CORNER` (th
 temp=-40` and `--at temp=125`), and a figure from the loop bench names its run within the bench (doc/closing.rst
 explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C).
 
-| figure | tt | ss | ff | wire loads doubled, worst corner | limit | bench, run and source |
+| figure | tt | ss | ff | wire loads doubled, worst corner (revision before this one) | limit | bench, run and source |
 |---|---|---|---|---|---|---|
-| lowest band at vctrl = 0.20 V, −40 / 125 °C | 1.734 / 1.745 GHz | 1.783 / 1.750 GHz | 1.555 / 1.601 GHz | 1.776 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
-| highest band at vctrl = vdd − 0.20 V, −40 / 125 °C | 4.065 / 4.065 GHz | 4.013 / 3.990 GHz | 4.209 / 4.142 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
-| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.1 % | 64.8 / 63.5 % | 49.2 / 61.2 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
-| closed-loop bandwidth, least and greatest over the bands and window | 11.8 to 17.3 MHz | 14.0 to 18.1 MHz | 12.8 to 15.2 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
-| phase margin, least | 58.2° | 56.9° | 57.9° | 56.6° (ss) | 50° at least | model |
+| lowest band at the bias's vlo, −40 / 125 °C | 1.734 / 1.745 GHz | 1.769 / 1.865 GHz | 1.566 / 1.616 GHz | 1.776 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
+| highest band at the bias's vhi, −40 / 125 °C | 4.065 / 4.065 GHz | 4.034 / 4.000 GHz | 4.177 / 4.106 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
+| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.2 % | 67.8 / 66.5 % | 45.4 / 58.1 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
+| closed-loop bandwidth, least and greatest over the bands and window | 11.5 to 16.8 MHz | 13.7 to 17.7 MHz | 12.3 to 14.6 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
+| phase margin, least | 58.4° | 57.1° | 57.7° | 56.6° (ss) | 50° at least | model |
 | Kvco·Icp/N, greatest over least (stretch) | 1.40 | 1.26 | 1.18 | 1.58 (tt) | 1.25 | model |
-| drift margin, search at one temperature end and lock at the other | +86.1 mV | +72.3 mV | +105.2 mV | +71.2 mV (ss) | 0 at least | model |
-| relock after 100 µs of standby | 0.244 µs | 0.280 µs | 0.196 µs | 0.284 µs (ss) | 0.5 µs at most | model |
-| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.42 ps |  |  | 5.55 ps | 5 ps at most (not met) | model |
-| reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.2 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners` |
+| drift margin, search at one temperature end and lock at the other | +85.5 mV | +72.1 mV | +105.1 mV | +71.2 mV (ss) | 0 at least | model |
+| relock after 100 µs of standby | 0.272 µs | 0.316 µs | 0.240 µs | 0.284 µs (ss) | 0.5 µs at most | model |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.47 ps |  |  | 5.55 ps | 5 ps at most (not met) | model |
+| reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.3 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners`, before the detector's state inverters changed |
 | phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 20.47° off | 18.88° off | no value (seed 111 loses ck90; 44.68° off over 19 seeds) | 19.22° (tt), 19.95° (ss) off; ff no value | 90 ± 3° (not met) | quad, schematic |
 | duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 18.43 % off | 15.69 % off | no value (6.66 % off over 19 seeds) | 18.03 % (tt), 16.09 % (ss) off; ff no value | 50 ± 2 % (not met) | quad, schematic |
-| largest phase error, last 20 reference cycles at 3 GHz | 4.06 ps | 2.78 ps | 2.58 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 0.62 % | 2.03 % | 7.34 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold |
-| power at 3 GHz in lock | 2.49 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.068 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| largest phase error, last 20 reference cycles at 3 GHz | 3.73 ps | 4.54 ps | 0.83 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 1.05 % | 5.68 % | 0.65 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
+| power at 3 GHz in lock | 2.50 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.075 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
-| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.271 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
+| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
 | hold slack of the routed logic, same | 0.017 ns |  |  | 0.019 ns (wire C doubled) | 0 at least | flow, routed layout |
 | violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
+| phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.8° | 58.0° | 58.0° | not run | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain (1.073, 1.080, 1.060 × Icp) and Kvco |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
-| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic |
-| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic |
+| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic, before the pump current was re-centred (doc/blocks/vq_pump.rst has the reruns) |
+| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic, before the pump current was re-centred |
 | bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.96 % | 7.58 % | 7.96 % (ss) | 10 % | biasmc, schematic |
 | buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | 0 | standby, schematic |
 | quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
@@ -57,7 +58,7 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 
 The ring, model, loop, logic, flow, biasmc, standby, divspeed, spur (ss) and quad figures come from the final CI run of
 `signoff run signoff/vane_quad.toml` (doc/timing.rst), whose benches are the same as `signoff sim` runs. The column
-of doubled wire loads comes from `make wire2x`, which reruns every bench behind a row with `--at cwire=0.3e-15`
+of doubled wire loads comes from `make wire2x` on the revision before the detector's state inverters and the pump current changed, and was not rerun, which reruns every bench behind a row with `--at cwire=0.3e-15`
 and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
 flow's doubled column comes from `make wire2x-flow`, which times the routed logic with every wire capacitance of its
 extraction doubled (doc/flow.rst). doc/datasheet.rst gives every row at every corner with its margin, the power by
