@@ -171,7 +171,7 @@ Gain count and trim
 
 In the chosen band, with the pump off, the sequencer presets vctrl to vlo, waits 250 cycles and counts fb over
 W = 256 cycles (c_lo), then does the same at vhi (c_hi). The slope count S = c_hi − c_lo sets the trim code k, the
-value from 0 to 7 that minimises |(5 + k)·S − 8·S_T| with S_T = 62, ties going to the smaller k. The RTL finds k
+value from 0 to 7 that minimises the magnitude of (5 + k)·S − 8·S_T with S_T = 62, ties going to the smaller k. The RTL finds k
 from seven comparisons of S with the thresholds (16·S_T − 1)/(11 + 2j) for j = 0 to 6, which gives the same code
 because the error is convex in k. When S is below S_T/4 the ring does not tune, and the sequencer goes to CAL_FAIL.
 
