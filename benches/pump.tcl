@@ -130,12 +130,7 @@ proc trim_errors {up down trimmed code low high vref} {
 proc lock_levels {point} {
     set log [spice::run_deck pump_lock.sp ".temp 25\n.control\nalter Vhold dc=$point\nop\nprint all\nquit\n.endc\n" \
         pump_lock_levels]
-    set nodeset ""
-    foreach line [split $log "\n"] {
-        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
-            append nodeset ".nodeset v($node)=$level\n"
-        }
-    }
+    set nodeset [spice::nodesets $log]
     if {![string match "*v(icp_ctl)=*" $nodeset]} {
         error "pump: no levels in the log of pump_lock_levels"
     }

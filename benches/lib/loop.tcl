@@ -286,13 +286,7 @@ proc loop::settle_levels {text} {
         error "loop: the settle deck has no control block to solve its levels from"
     }
     set log [spice::run_deck loop_settle.sp $solve settle_levels]
-    set nodesets ""
-    foreach line [split $log "\n"] {
-        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
-                && ![regexp {^(up|dn|upb|dnb)$|^xpfd\.} $node]} {
-            append nodesets ".nodeset v($node)=$level\n"
-        }
-    }
+    set nodesets [spice::nodesets $log {^(up|dn|upb|dnb)$|^xpfd\.}]
     if {![string match "*v(vref)=*" $nodesets]} {
         error "loop: run settle_levels printed no level of vref"
     }
@@ -404,13 +398,7 @@ end
         }
         puts "loop: $name found no operating point, so it starts again from the levels solved at 25 C"
         set levels [regsub {\.lib run\n.*\.endl run\n} $body ".lib run\n.temp 25\n.control\nop\nprint all\nquit\n.endc\n.endl run\n"]
-        set nodesets ""
-        foreach line [split [spice::run_deck loop_pump.sp $levels ${name}_levels] "\n"] {
-            if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
-                    && $node ne "vctrl"} {
-                append nodesets ".nodeset v($node)=$level\n"
-            }
-        }
+        set nodesets [spice::nodesets [spice::run_deck loop_pump.sp $levels ${name}_levels] {^vctrl$}]
         if {![string match "*v(icp_ctl)=*" $nodesets]} {
             error "loop: no levels in the log of ${name}_levels"
         }

@@ -223,12 +223,7 @@ proc ring::run {deck columns loads name points unit allow_dead} {
 # named node must be among the levels.
 proc ring::levels {deck params name {node o1p}} {
     set log [spice::run_deck $deck "$params.temp 25\n.control\nop\nprint all\nquit\n.endc\n" ${name}_levels]
-    set nodeset ""
-    foreach line [split $log "\n"] {
-        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]} {
-            append nodeset ".nodeset v($node)=$level\n"
-        }
-    }
+    set nodeset [spice::nodesets $log]
     if {![string match "*v($node)=*" $nodeset]} {
         error "ring: no parked levels in the log of ${name}_levels"
     }

@@ -105,6 +105,19 @@ proc spice::values {output name} {
     return $found
 }
 
+# Nodesets from the 'node = level' lines that an op with 'print all' logs,
+# leaving out the nodes that match the pattern given
+proc spice::nodesets {output {leave {}}} {
+    set nodesets ""
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*([a-z][\w.]*)\s*=\s*(\S+)\s*$} $line -> node level] && [string is double -strict $level]
+                && ($leave eq {} || ![regexp -- $leave $node])} {
+            append nodesets ".nodeset v($node)=$level\n"
+        }
+    }
+    return $nodesets
+}
+
 # One measured value; a missing, failed or garbled one stops the bench
 proc spice::value {output name} {
     set found [spice::values $output $name]
