@@ -40,7 +40,8 @@ Mismatch
 
 The bench runs 20 fixed seeds, 101 to 120, which are a constant of the bench. For each seed, Tcl's generator is
 seeded and every transistor instance of vq_bias, vq_ring and the eight buffers gets its own delvtrand from a
-Gaussian of 10 mV sigma (benches/lib/mismatch.tcl). The cells are copied in a fixed order, so a seed gives the
+Gaussian of 10 mV sigma (benches/lib/mismatch.tcl). A transistor written with m=N stands for N unit instances in
+the layout, so the copy writes it out as N instances, each with its own offset. The cells are copied in a fixed order, so a seed gives the
 same offsets in every run. Before the seeds, a check confirms that delvtrand moves the drain current of a kit
 device.
 

@@ -663,6 +663,29 @@ def test_mismatch_read_cells_joins_lines_and_drops_comments(tmp_path):
     assert "R1 vref vss 1k" in cells
 
 
+def test_mismatch_writes_each_unit_of_a_multiplier_with_its_own_offset(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt vq_x vdd vss a b\nNa a b vss vss nmos_lvt l=40n nfin=8 m=3 $ three units\n"
+                     "Nb b b vss vss nmos_lvt l=40n nfin=2\nR1 a b 1k\n.ends vq_x\n")
+    script = MISMATCH + f"mismatch::read_cells {cells}\nexpr {{srand(3)}}\nmismatch::spread vq_x s1 0.01\n"
+    script += "puts [mismatch::text]\nputs \"counts [mismatch::counts]\"\n"
+    text = call(script, tmp_path)
+    units = [line for line in text.splitlines() if line.startswith("Na")]
+    assert [line.split()[0] for line in units] == ["Na_1", "Na_2", "Na_3"]
+    assert all("m=" not in line and " nfin=8 delvtrand=" in line for line in units)
+    assert len({line.split("=")[-1] for line in units}) == 3
+    assert "counts vq_x 4" in text
+
+
+def test_mismatch_refuses_a_multiplier_that_is_no_count(tmp_path):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(".subckt vq_x vdd vss a b\nNa a b vss vss nmos_lvt l=40n nfin=8 m=2.5\n.ends vq_x\n")
+    script = MISMATCH + f"mismatch::read_cells {cells}\nmismatch::spread vq_x s1 0.01\n"
+    done = tclsh(script, tmp_path)
+    assert done.returncode != 0
+    assert "not a unit count" in done.stderr
+
+
 def test_mismatch_gaussian_has_unit_sigma(tmp_path):
     script = MISMATCH + "expr {srand(7)}\nset sum 0.0\nset squares 0.0\n"
     script += "for {set k 0} {$k < 20000} {incr k} {set x [mismatch::gaussian]; set sum [expr {$sum + $x}]; "

@@ -67,8 +67,8 @@ proc mismatch::spread {cell tag deviation} {
     foreach line $body {
         set first [string index $line 0]
         if {[string equal -nocase $first N]} {
-            append text [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [mismatch::gaussian]}]]
-            dict incr devices $cell
+            append text [mismatch::units $line $deviation]
+            dict incr devices $cell [mismatch::multiplier $line]
         } elseif {[string equal -nocase $first X]} {
             set words [split [regsub -all {\s+} $line " "]]
             set index [expr {[llength $words] - 1}]
@@ -84,6 +84,35 @@ proc mismatch::spread {cell tag deviation} {
     append text ".ends $copy\n"
     append copies $text
     return $copy
+}
+
+# The unit count of a transistor line, from its m= (1 without one)
+proc mismatch::multiplier {line} {
+    if {![regexp -nocase {\sm=(\S+)} $line -> count]} {
+        return 1
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "mismatch: m=$count is not a unit count in: $line"
+    }
+    return $count
+}
+
+# Write a transistor line as its units, each with an offset of its own.
+# A line with m=N stands for N unit instances in the layout, so it is
+# written out as N instances rather than sharing one offset.
+proc mismatch::units {line deviation} {
+    set count [mismatch::multiplier $line]
+    if {$count == 1} {
+        return [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [mismatch::gaussian]}]]
+    }
+    set words [split [regsub -all {\s+} [regsub -nocase {\sm=\S+} $line {}] " "]]
+    set name [lindex $words 0]
+    set text ""
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        append text [format "%s %s delvtrand=%.6f\n" ${name}_$unit [join [lrange $words 1 end]] \
+            [expr {$deviation * [mismatch::gaussian]}]]
+    }
+    return $text
 }
 
 # Transistors that received an offset, by cell, since the last clear
