@@ -686,6 +686,129 @@ def test_mismatch_refuses_a_multiplier_that_is_no_count(tmp_path):
     assert "not a unit count" in done.stderr
 
 
+# ---- quadsens ----
+
+# The ring runs at 0.2 GHz per band code at vctrl 0.35 V with 67 % more per
+# volt. Each shifted unit of the ring copy moves ck90 by 0.5 deg and each of
+# the ck0 buffer copy moves ck0's duty cycle by 0.1 %. Waves are square, in
+# steps of a 2000th of a period.
+QUADSENS = r"""
+proc fake {name body} {
+    if {$name eq "quadsens_check"} {
+        return "current_ratio = 1.18\n"
+    }
+    if {[string match *_levels $name]} {
+        return "o1p = 0.35\nxring.vr = 0.3\n"
+    }
+    set band 0
+    foreach {- bit level} [regexp -all -inline {Vb(\d) b\d 0 (\S+)} $body] {
+        if {$level ne "0"} {
+            incr band [expr {1 << $bit}]
+        }
+    }
+    regexp {Vc vctrl 0 (\S+)} $body -> vctrl
+    regexp {set quad_stop = (\S+)} $body -> stop
+    regexp {set quad_wave = (\S+)} $body -> wave
+    set ring 0
+    set buffer 0
+    set copy ""
+    foreach line [split $body "\n"] {
+        regexp {^\.subckt (\S+)} $line -> copy
+        if {[string match "*delvtrand=0.010000*" $line]} {
+            if {$copy eq "vq_ring_quad"} {incr ring}
+            if {$copy eq "vq_cml2cmos_ck0"} {incr buffer}
+        }
+    }
+    set frequency [expr {0.2e9 * $band * (1 + 0.67 * ($vctrl - 0.35))}]
+    set angles [list 0 [expr {90 + 0.5 * $ring}] 180 270]
+    set duties [list [expr {50 + 0.1 * $buffer}] 50 50 50]
+    set step [expr {1.0 / $frequency / 2000}]
+    set channel [open $wave w]
+    for {set time 0.0} {$time <= $stop + $step} {set time [expr {$time + $step}]} {
+        set row {}
+        foreach angle $angles duty $duties {
+            set phase [expr {fmod($time * $frequency - $angle / 360.0 + 10.0, 1.0)}]
+            lappend row $time [expr {$phase < $duty / 100.0 ? 0.7 : 0.0}]
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return ""
+}
+"""
+
+
+def quadsens(tmp_path, groups="ring_main_pair ring_references ck0_first_inverter"):
+    return bench("quadsens", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "quadsens_cells.sp"),
+                 QUADSENS_GROUPS=groups)
+
+
+def test_quadsens_changes_follow_the_shifted_units(tmp_path):
+    print("quadsens: three groups on a fake ring whose ck90 and ck0 duty follow the shifted units")
+    done = quadsens(tmp_path)
+    found = figures(done)
+    assert found["band"] == 19
+    assert found["ring_main_pair_spacing_deg"] == pytest.approx(0.5 * 17, abs=0.2)
+    assert found["ring_references_spacing_deg"] == pytest.approx(0.5 * 13, abs=0.2)
+    assert found["ring_main_pair_duty_pct"] == pytest.approx(0.0, abs=0.05)
+    assert found["ck0_first_inverter_duty_pct"] == pytest.approx(0.2, abs=0.05)
+    assert found["ck0_first_inverter_spacing_deg"] == pytest.approx(0.0, abs=0.2)
+    assert "ring_main_pair, 17 units" in done.stdout
+    table = (tmp_path / "run" / "quadsens.txt").read_text().splitlines()
+    assert [line.split()[0] for line in table[1:]] == ["ring_main_pair", "ring_references", "ck0_first_inverter"]
+
+
+def test_quadsens_unknown_group_fails(tmp_path):
+    fails(quadsens(tmp_path, "nokit_group"), "no group 'nokit_group'")
+
+
+def test_quadsens_group_that_matches_nothing_fails(tmp_path):
+    fails(bench("quadsens", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "standby_cells.sp"),
+                QUADSENS_GROUPS="ring_main_pair"), "matches Nmainp1_*")
+
+
+SHIFT_CELLS = (".subckt vq_x vdd vss a b\nNmainp1_4 a b vss vss nmos_slvt l=40n nfin=8 m=3\n"
+               "Nmainn1_4 b a vss vss nmos_slvt l=40n nfin=8 m=3\nNmainp3_4 a b vss vss nmos_slvt l=40n nfin=8\n"
+               "R1 a b 1k\n.ends vq_x\n.subckt vq_y a b\nNmainp1_4 a b 0 0 nmos_lvt l=20n nfin=1\n.ends vq_y\n")
+
+
+def shift(tmp_path, copy, patterns):
+    cells = tmp_path / "cells.sp"
+    cells.write_text(SHIFT_CELLS)
+    script = MISMATCH + f"mismatch::read_cells {cells}\nexpr {{srand(3)}}\nmismatch::spread vq_x s1 0.0\n"
+    script += f"mismatch::spread vq_y s1 0.0\nlassign [mismatch::shift [mismatch::text] {copy} {{{patterns}}} 0.01] text moved\n"
+    script += "puts $text\nputs \"moved $moved\"\n"
+    return tclsh(script, tmp_path)
+
+
+def test_mismatch_shift_moves_every_unit_of_the_matched_lines_only(tmp_path):
+    print("mismatch: +10 mV on one side of stage 1 in one copy")
+    done = shift(tmp_path, "vq_x_s1", "Nmainp1_*")
+    assert done.returncode == 0, done.stderr
+    text, copy_y = done.stdout.split(".subckt vq_y_s1")
+    offsets = dict(line.split()[0:1] + [line.split("delvtrand=")[1]] for line in text.splitlines()
+                   if line.startswith("N"))
+    assert [offsets[f"Nmainp1_4_{unit}"] for unit in (1, 2, 3)] == ["0.010000"] * 3
+    assert all(float(offsets[f"Nmainn1_4_{unit}"]) == 0.0 for unit in (1, 2, 3))
+    assert float(offsets["Nmainp3_4"]) == 0.0
+    assert "delvtrand=0.010000" not in copy_y
+    assert "moved 3" in done.stdout
+    assert "R1 a b 1k" in text
+
+
+def test_mismatch_shift_takes_several_patterns(tmp_path):
+    done = shift(tmp_path, "vq_x_s1", "Nmainp3_4 Nmainn1_*")
+    assert done.returncode == 0, done.stderr
+    assert "moved 4" in done.stdout
+
+
+@pytest.mark.parametrize("copy, patterns", [("vq_x_s1", "Nfeed*"), ("nokit_copy", "Nmainp1_*")])
+def test_mismatch_shift_that_matches_nothing_fails(tmp_path, copy, patterns):
+    done = shift(tmp_path, copy, patterns)
+    assert done.returncode != 0
+    assert "matches" in done.stderr
+
+
 def test_mismatch_gaussian_has_unit_sigma(tmp_path):
     script = MISMATCH + "expr {srand(7)}\nset sum 0.0\nset squares 0.0\n"
     script += "for {set k 0} {$k < 20000} {incr k} {set x [mismatch::gaussian]; set sum [expr {$sum + $x}]; "

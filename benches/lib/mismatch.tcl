@@ -145,3 +145,36 @@ proc mismatch::text {} {
     variable copies
     return $copies
 }
+
+# Set one threshold offset on the transistors of one copy whose names match
+# any of the glob patterns, in copies text from mismatch::text. A unit written
+# out from m=N is named after its line (Nmain_4_1 to Nmain_4_16), so the line's
+# pattern takes every unit. Returns the text and the number of units moved.
+proc mismatch::shift {text copy patterns offset} {
+    set result ""
+    set inside 0
+    set moved 0
+    foreach line [split [string trimright $text "\n"] "\n"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal $name $copy]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [string equal -nocase [string index $line 0] N]} {
+            set name [lindex [split $line " "] 0]
+            foreach pattern $patterns {
+                if {[string match $pattern $name]} {
+                    if {![regsub {\sdelvtrand=\S+} $line [format " delvtrand=%.6f" $offset] line]} {
+                        error "mismatch: no delvtrand on $name in $copy"
+                    }
+                    incr moved
+                    break
+                }
+            }
+        }
+        append result "$line\n"
+    }
+    if {$moved == 0} {
+        error "mismatch: no transistor of $copy matches [join $patterns {, }]"
+    }
+    return [list $result $moved]
+}
