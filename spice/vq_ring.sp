@@ -175,13 +175,13 @@ Cws1_0 s1_0 vss {cwire}
 Cwun1_0 un1_0 vss {cwire}
 Cwup1_0 up1_0 vss {cwire}
 
-* stage 1, bit 1: two units, every width 2 times the unit
-Nmainn1_1 o1n o4n tm1_1 vss nmos_slvt l=40n nfin=16
-Nmainp1_1 o1p o4p tm1_1 vss nmos_slvt l=40n nfin=16
-Nfeedn1_1 o1n o3n tf1_1 vss nmos_slvt l=40n nfin=4
-Nfeedp1_1 o1p o3p tf1_1 vss nmos_slvt l=40n nfin=4
-Nmaintail1_1 tm1_1 vbm s1_1 vss nmos_lvt l=40n nfin=16
-Nfeedtail1_1 tf1_1 vbf s1_1 vss nmos_lvt l=40n nfin=4
+* stage 1, bit 1: two units, pairs and tails as 2 unit instances, switches and loads 2 times the unit
+Nmainn1_1 o1n o4n tm1_1 vss nmos_slvt l=40n nfin=8 m=2
+Nmainp1_1 o1p o4p tm1_1 vss nmos_slvt l=40n nfin=8 m=2
+Nfeedn1_1 o1n o3n tf1_1 vss nmos_slvt l=40n nfin=2 m=2
+Nfeedp1_1 o1p o3p tf1_1 vss nmos_slvt l=40n nfin=2 m=2
+Nmaintail1_1 tm1_1 vbm s1_1 vss nmos_lvt l=40n nfin=8 m=2
+Nfeedtail1_1 tf1_1 vbf s1_1 vss nmos_lvt l=40n nfin=2 m=2
 Nrun1_1 s1_1 ge1 vss vss nmos_lvt l=20n nfin=12
 Nmainlift1_1 tm1_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift1_1 tf1_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
@@ -195,13 +195,13 @@ Cws1_1 s1_1 vss {cwire}
 Cwun1_1 un1_1 vss {cwire}
 Cwup1_1 up1_1 vss {cwire}
 
-* stage 1, bit 2: four units, every width 4 times the unit
-Nmainn1_2 o1n o4n tm1_2 vss nmos_slvt l=40n nfin=32
-Nmainp1_2 o1p o4p tm1_2 vss nmos_slvt l=40n nfin=32
-Nfeedn1_2 o1n o3n tf1_2 vss nmos_slvt l=40n nfin=8
-Nfeedp1_2 o1p o3p tf1_2 vss nmos_slvt l=40n nfin=8
-Nmaintail1_2 tm1_2 vbm s1_2 vss nmos_lvt l=40n nfin=32
-Nfeedtail1_2 tf1_2 vbf s1_2 vss nmos_lvt l=40n nfin=8
+* stage 1, bit 2: four units, pairs and tails as 4 unit instances, switches and loads 4 times the unit
+Nmainn1_2 o1n o4n tm1_2 vss nmos_slvt l=40n nfin=8 m=4
+Nmainp1_2 o1p o4p tm1_2 vss nmos_slvt l=40n nfin=8 m=4
+Nfeedn1_2 o1n o3n tf1_2 vss nmos_slvt l=40n nfin=2 m=4
+Nfeedp1_2 o1p o3p tf1_2 vss nmos_slvt l=40n nfin=2 m=4
+Nmaintail1_2 tm1_2 vbm s1_2 vss nmos_lvt l=40n nfin=8 m=4
+Nfeedtail1_2 tf1_2 vbf s1_2 vss nmos_lvt l=40n nfin=2 m=4
 Nrun1_2 s1_2 ge2 vss vss nmos_lvt l=20n nfin=24
 Nmainlift1_2 tm1_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift1_2 tf1_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
@@ -215,13 +215,13 @@ Cws1_2 s1_2 vss {cwire}
 Cwun1_2 un1_2 vss {cwire}
 Cwup1_2 up1_2 vss {cwire}
 
-* stage 1, bit 3: eight units, every width 8 times the unit
-Nmainn1_3 o1n o4n tm1_3 vss nmos_slvt l=40n nfin=64
-Nmainp1_3 o1p o4p tm1_3 vss nmos_slvt l=40n nfin=64
-Nfeedn1_3 o1n o3n tf1_3 vss nmos_slvt l=40n nfin=16
-Nfeedp1_3 o1p o3p tf1_3 vss nmos_slvt l=40n nfin=16
-Nmaintail1_3 tm1_3 vbm s1_3 vss nmos_lvt l=40n nfin=64
-Nfeedtail1_3 tf1_3 vbf s1_3 vss nmos_lvt l=40n nfin=16
+* stage 1, bit 3: eight units, pairs and tails as 8 unit instances, switches and loads 8 times the unit
+Nmainn1_3 o1n o4n tm1_3 vss nmos_slvt l=40n nfin=8 m=8
+Nmainp1_3 o1p o4p tm1_3 vss nmos_slvt l=40n nfin=8 m=8
+Nfeedn1_3 o1n o3n tf1_3 vss nmos_slvt l=40n nfin=2 m=8
+Nfeedp1_3 o1p o3p tf1_3 vss nmos_slvt l=40n nfin=2 m=8
+Nmaintail1_3 tm1_3 vbm s1_3 vss nmos_lvt l=40n nfin=8 m=8
+Nfeedtail1_3 tf1_3 vbf s1_3 vss nmos_lvt l=40n nfin=2 m=8
 Nrun1_3 s1_3 ge3 vss vss nmos_lvt l=20n nfin=48
 Nmainlift1_3 tm1_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift1_3 tf1_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
@@ -235,13 +235,13 @@ Cws1_3 s1_3 vss {cwire}
 Cwun1_3 un1_3 vss {cwire}
 Cwup1_3 up1_3 vss {cwire}
 
-* stage 1, bit 4: sixteen units, every width 16 times the unit
-Nmainn1_4 o1n o4n tm1_4 vss nmos_slvt l=40n nfin=128
-Nmainp1_4 o1p o4p tm1_4 vss nmos_slvt l=40n nfin=128
-Nfeedn1_4 o1n o3n tf1_4 vss nmos_slvt l=40n nfin=32
-Nfeedp1_4 o1p o3p tf1_4 vss nmos_slvt l=40n nfin=32
-Nmaintail1_4 tm1_4 vbm s1_4 vss nmos_lvt l=40n nfin=128
-Nfeedtail1_4 tf1_4 vbf s1_4 vss nmos_lvt l=40n nfin=32
+* stage 1, bit 4: sixteen units, pairs and tails as 16 unit instances, switches and loads 16 times the unit
+Nmainn1_4 o1n o4n tm1_4 vss nmos_slvt l=40n nfin=8 m=16
+Nmainp1_4 o1p o4p tm1_4 vss nmos_slvt l=40n nfin=8 m=16
+Nfeedn1_4 o1n o3n tf1_4 vss nmos_slvt l=40n nfin=2 m=16
+Nfeedp1_4 o1p o3p tf1_4 vss nmos_slvt l=40n nfin=2 m=16
+Nmaintail1_4 tm1_4 vbm s1_4 vss nmos_lvt l=40n nfin=8 m=16
+Nfeedtail1_4 tf1_4 vbf s1_4 vss nmos_lvt l=40n nfin=2 m=16
 Nrun1_4 s1_4 ge4 vss vss nmos_lvt l=20n nfin=96
 Nmainlift1_4 tm1_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift1_4 tf1_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
@@ -264,7 +264,7 @@ Cn1 o1n vss {70f*cspread} $ sets the unit at about 0.2 GHz, so 2.0 to 3.75 GHz f
 Cp1 o1p vss {70f*cspread} $ matches Cn1
 
 * stage 2
-* stage 2, bit 0: one unit, every width 1 times the unit
+* stage 2, bit 0: one unit
 Nmainn2_0 o2n o1p tm2_0 vss nmos_slvt l=40n nfin=8
 Nmainp2_0 o2p o1n tm2_0 vss nmos_slvt l=40n nfin=8
 Nfeedn2_0 o2n o4n tf2_0 vss nmos_slvt l=40n nfin=2
@@ -284,13 +284,13 @@ Cws2_0 s2_0 vss {cwire}
 Cwun2_0 un2_0 vss {cwire}
 Cwup2_0 up2_0 vss {cwire}
 
-* stage 2, bit 1: two units, every width 2 times the unit
-Nmainn2_1 o2n o1p tm2_1 vss nmos_slvt l=40n nfin=16
-Nmainp2_1 o2p o1n tm2_1 vss nmos_slvt l=40n nfin=16
-Nfeedn2_1 o2n o4n tf2_1 vss nmos_slvt l=40n nfin=4
-Nfeedp2_1 o2p o4p tf2_1 vss nmos_slvt l=40n nfin=4
-Nmaintail2_1 tm2_1 vbm s2_1 vss nmos_lvt l=40n nfin=16
-Nfeedtail2_1 tf2_1 vbf s2_1 vss nmos_lvt l=40n nfin=4
+* stage 2, bit 1: two units, pairs and tails as 2 unit instances, switches and loads 2 times the unit
+Nmainn2_1 o2n o1p tm2_1 vss nmos_slvt l=40n nfin=8 m=2
+Nmainp2_1 o2p o1n tm2_1 vss nmos_slvt l=40n nfin=8 m=2
+Nfeedn2_1 o2n o4n tf2_1 vss nmos_slvt l=40n nfin=2 m=2
+Nfeedp2_1 o2p o4p tf2_1 vss nmos_slvt l=40n nfin=2 m=2
+Nmaintail2_1 tm2_1 vbm s2_1 vss nmos_lvt l=40n nfin=8 m=2
+Nfeedtail2_1 tf2_1 vbf s2_1 vss nmos_lvt l=40n nfin=2 m=2
 Nrun2_1 s2_1 ge1 vss vss nmos_lvt l=20n nfin=12
 Nmainlift2_1 tm2_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift2_1 tf2_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
@@ -304,13 +304,13 @@ Cws2_1 s2_1 vss {cwire}
 Cwun2_1 un2_1 vss {cwire}
 Cwup2_1 up2_1 vss {cwire}
 
-* stage 2, bit 2: four units, every width 4 times the unit
-Nmainn2_2 o2n o1p tm2_2 vss nmos_slvt l=40n nfin=32
-Nmainp2_2 o2p o1n tm2_2 vss nmos_slvt l=40n nfin=32
-Nfeedn2_2 o2n o4n tf2_2 vss nmos_slvt l=40n nfin=8
-Nfeedp2_2 o2p o4p tf2_2 vss nmos_slvt l=40n nfin=8
-Nmaintail2_2 tm2_2 vbm s2_2 vss nmos_lvt l=40n nfin=32
-Nfeedtail2_2 tf2_2 vbf s2_2 vss nmos_lvt l=40n nfin=8
+* stage 2, bit 2: four units, pairs and tails as 4 unit instances, switches and loads 4 times the unit
+Nmainn2_2 o2n o1p tm2_2 vss nmos_slvt l=40n nfin=8 m=4
+Nmainp2_2 o2p o1n tm2_2 vss nmos_slvt l=40n nfin=8 m=4
+Nfeedn2_2 o2n o4n tf2_2 vss nmos_slvt l=40n nfin=2 m=4
+Nfeedp2_2 o2p o4p tf2_2 vss nmos_slvt l=40n nfin=2 m=4
+Nmaintail2_2 tm2_2 vbm s2_2 vss nmos_lvt l=40n nfin=8 m=4
+Nfeedtail2_2 tf2_2 vbf s2_2 vss nmos_lvt l=40n nfin=2 m=4
 Nrun2_2 s2_2 ge2 vss vss nmos_lvt l=20n nfin=24
 Nmainlift2_2 tm2_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift2_2 tf2_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
@@ -324,13 +324,13 @@ Cws2_2 s2_2 vss {cwire}
 Cwun2_2 un2_2 vss {cwire}
 Cwup2_2 up2_2 vss {cwire}
 
-* stage 2, bit 3: eight units, every width 8 times the unit
-Nmainn2_3 o2n o1p tm2_3 vss nmos_slvt l=40n nfin=64
-Nmainp2_3 o2p o1n tm2_3 vss nmos_slvt l=40n nfin=64
-Nfeedn2_3 o2n o4n tf2_3 vss nmos_slvt l=40n nfin=16
-Nfeedp2_3 o2p o4p tf2_3 vss nmos_slvt l=40n nfin=16
-Nmaintail2_3 tm2_3 vbm s2_3 vss nmos_lvt l=40n nfin=64
-Nfeedtail2_3 tf2_3 vbf s2_3 vss nmos_lvt l=40n nfin=16
+* stage 2, bit 3: eight units, pairs and tails as 8 unit instances, switches and loads 8 times the unit
+Nmainn2_3 o2n o1p tm2_3 vss nmos_slvt l=40n nfin=8 m=8
+Nmainp2_3 o2p o1n tm2_3 vss nmos_slvt l=40n nfin=8 m=8
+Nfeedn2_3 o2n o4n tf2_3 vss nmos_slvt l=40n nfin=2 m=8
+Nfeedp2_3 o2p o4p tf2_3 vss nmos_slvt l=40n nfin=2 m=8
+Nmaintail2_3 tm2_3 vbm s2_3 vss nmos_lvt l=40n nfin=8 m=8
+Nfeedtail2_3 tf2_3 vbf s2_3 vss nmos_lvt l=40n nfin=2 m=8
 Nrun2_3 s2_3 ge3 vss vss nmos_lvt l=20n nfin=48
 Nmainlift2_3 tm2_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift2_3 tf2_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
@@ -344,13 +344,13 @@ Cws2_3 s2_3 vss {cwire}
 Cwun2_3 un2_3 vss {cwire}
 Cwup2_3 up2_3 vss {cwire}
 
-* stage 2, bit 4: sixteen units, every width 16 times the unit
-Nmainn2_4 o2n o1p tm2_4 vss nmos_slvt l=40n nfin=128
-Nmainp2_4 o2p o1n tm2_4 vss nmos_slvt l=40n nfin=128
-Nfeedn2_4 o2n o4n tf2_4 vss nmos_slvt l=40n nfin=32
-Nfeedp2_4 o2p o4p tf2_4 vss nmos_slvt l=40n nfin=32
-Nmaintail2_4 tm2_4 vbm s2_4 vss nmos_lvt l=40n nfin=128
-Nfeedtail2_4 tf2_4 vbf s2_4 vss nmos_lvt l=40n nfin=32
+* stage 2, bit 4: sixteen units, pairs and tails as 16 unit instances, switches and loads 16 times the unit
+Nmainn2_4 o2n o1p tm2_4 vss nmos_slvt l=40n nfin=8 m=16
+Nmainp2_4 o2p o1n tm2_4 vss nmos_slvt l=40n nfin=8 m=16
+Nfeedn2_4 o2n o4n tf2_4 vss nmos_slvt l=40n nfin=2 m=16
+Nfeedp2_4 o2p o4p tf2_4 vss nmos_slvt l=40n nfin=2 m=16
+Nmaintail2_4 tm2_4 vbm s2_4 vss nmos_lvt l=40n nfin=8 m=16
+Nfeedtail2_4 tf2_4 vbf s2_4 vss nmos_lvt l=40n nfin=2 m=16
 Nrun2_4 s2_4 ge4 vss vss nmos_lvt l=20n nfin=96
 Nmainlift2_4 tm2_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift2_4 tf2_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
@@ -373,7 +373,7 @@ Cn2 o2n vss {70f*cspread}
 Cp2 o2p vss {70f*cspread}
 
 * stage 3
-* stage 3, bit 0: one unit, every width 1 times the unit
+* stage 3, bit 0: one unit
 Nmainn3_0 o3n o2p tm3_0 vss nmos_slvt l=40n nfin=8
 Nmainp3_0 o3p o2n tm3_0 vss nmos_slvt l=40n nfin=8
 Nfeedn3_0 o3n o1p tf3_0 vss nmos_slvt l=40n nfin=2
@@ -393,13 +393,13 @@ Cws3_0 s3_0 vss {cwire}
 Cwun3_0 un3_0 vss {cwire}
 Cwup3_0 up3_0 vss {cwire}
 
-* stage 3, bit 1: two units, every width 2 times the unit
-Nmainn3_1 o3n o2p tm3_1 vss nmos_slvt l=40n nfin=16
-Nmainp3_1 o3p o2n tm3_1 vss nmos_slvt l=40n nfin=16
-Nfeedn3_1 o3n o1p tf3_1 vss nmos_slvt l=40n nfin=4
-Nfeedp3_1 o3p o1n tf3_1 vss nmos_slvt l=40n nfin=4
-Nmaintail3_1 tm3_1 vbm s3_1 vss nmos_lvt l=40n nfin=16
-Nfeedtail3_1 tf3_1 vbf s3_1 vss nmos_lvt l=40n nfin=4
+* stage 3, bit 1: two units, pairs and tails as 2 unit instances, switches and loads 2 times the unit
+Nmainn3_1 o3n o2p tm3_1 vss nmos_slvt l=40n nfin=8 m=2
+Nmainp3_1 o3p o2n tm3_1 vss nmos_slvt l=40n nfin=8 m=2
+Nfeedn3_1 o3n o1p tf3_1 vss nmos_slvt l=40n nfin=2 m=2
+Nfeedp3_1 o3p o1n tf3_1 vss nmos_slvt l=40n nfin=2 m=2
+Nmaintail3_1 tm3_1 vbm s3_1 vss nmos_lvt l=40n nfin=8 m=2
+Nfeedtail3_1 tf3_1 vbf s3_1 vss nmos_lvt l=40n nfin=2 m=2
 Nrun3_1 s3_1 ge1 vss vss nmos_lvt l=20n nfin=12
 Nmainlift3_1 tm3_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift3_1 tf3_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
@@ -413,13 +413,13 @@ Cws3_1 s3_1 vss {cwire}
 Cwun3_1 un3_1 vss {cwire}
 Cwup3_1 up3_1 vss {cwire}
 
-* stage 3, bit 2: four units, every width 4 times the unit
-Nmainn3_2 o3n o2p tm3_2 vss nmos_slvt l=40n nfin=32
-Nmainp3_2 o3p o2n tm3_2 vss nmos_slvt l=40n nfin=32
-Nfeedn3_2 o3n o1p tf3_2 vss nmos_slvt l=40n nfin=8
-Nfeedp3_2 o3p o1n tf3_2 vss nmos_slvt l=40n nfin=8
-Nmaintail3_2 tm3_2 vbm s3_2 vss nmos_lvt l=40n nfin=32
-Nfeedtail3_2 tf3_2 vbf s3_2 vss nmos_lvt l=40n nfin=8
+* stage 3, bit 2: four units, pairs and tails as 4 unit instances, switches and loads 4 times the unit
+Nmainn3_2 o3n o2p tm3_2 vss nmos_slvt l=40n nfin=8 m=4
+Nmainp3_2 o3p o2n tm3_2 vss nmos_slvt l=40n nfin=8 m=4
+Nfeedn3_2 o3n o1p tf3_2 vss nmos_slvt l=40n nfin=2 m=4
+Nfeedp3_2 o3p o1n tf3_2 vss nmos_slvt l=40n nfin=2 m=4
+Nmaintail3_2 tm3_2 vbm s3_2 vss nmos_lvt l=40n nfin=8 m=4
+Nfeedtail3_2 tf3_2 vbf s3_2 vss nmos_lvt l=40n nfin=2 m=4
 Nrun3_2 s3_2 ge2 vss vss nmos_lvt l=20n nfin=24
 Nmainlift3_2 tm3_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift3_2 tf3_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
@@ -433,13 +433,13 @@ Cws3_2 s3_2 vss {cwire}
 Cwun3_2 un3_2 vss {cwire}
 Cwup3_2 up3_2 vss {cwire}
 
-* stage 3, bit 3: eight units, every width 8 times the unit
-Nmainn3_3 o3n o2p tm3_3 vss nmos_slvt l=40n nfin=64
-Nmainp3_3 o3p o2n tm3_3 vss nmos_slvt l=40n nfin=64
-Nfeedn3_3 o3n o1p tf3_3 vss nmos_slvt l=40n nfin=16
-Nfeedp3_3 o3p o1n tf3_3 vss nmos_slvt l=40n nfin=16
-Nmaintail3_3 tm3_3 vbm s3_3 vss nmos_lvt l=40n nfin=64
-Nfeedtail3_3 tf3_3 vbf s3_3 vss nmos_lvt l=40n nfin=16
+* stage 3, bit 3: eight units, pairs and tails as 8 unit instances, switches and loads 8 times the unit
+Nmainn3_3 o3n o2p tm3_3 vss nmos_slvt l=40n nfin=8 m=8
+Nmainp3_3 o3p o2n tm3_3 vss nmos_slvt l=40n nfin=8 m=8
+Nfeedn3_3 o3n o1p tf3_3 vss nmos_slvt l=40n nfin=2 m=8
+Nfeedp3_3 o3p o1n tf3_3 vss nmos_slvt l=40n nfin=2 m=8
+Nmaintail3_3 tm3_3 vbm s3_3 vss nmos_lvt l=40n nfin=8 m=8
+Nfeedtail3_3 tf3_3 vbf s3_3 vss nmos_lvt l=40n nfin=2 m=8
 Nrun3_3 s3_3 ge3 vss vss nmos_lvt l=20n nfin=48
 Nmainlift3_3 tm3_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift3_3 tf3_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
@@ -453,13 +453,13 @@ Cws3_3 s3_3 vss {cwire}
 Cwun3_3 un3_3 vss {cwire}
 Cwup3_3 up3_3 vss {cwire}
 
-* stage 3, bit 4: sixteen units, every width 16 times the unit
-Nmainn3_4 o3n o2p tm3_4 vss nmos_slvt l=40n nfin=128
-Nmainp3_4 o3p o2n tm3_4 vss nmos_slvt l=40n nfin=128
-Nfeedn3_4 o3n o1p tf3_4 vss nmos_slvt l=40n nfin=32
-Nfeedp3_4 o3p o1n tf3_4 vss nmos_slvt l=40n nfin=32
-Nmaintail3_4 tm3_4 vbm s3_4 vss nmos_lvt l=40n nfin=128
-Nfeedtail3_4 tf3_4 vbf s3_4 vss nmos_lvt l=40n nfin=32
+* stage 3, bit 4: sixteen units, pairs and tails as 16 unit instances, switches and loads 16 times the unit
+Nmainn3_4 o3n o2p tm3_4 vss nmos_slvt l=40n nfin=8 m=16
+Nmainp3_4 o3p o2n tm3_4 vss nmos_slvt l=40n nfin=8 m=16
+Nfeedn3_4 o3n o1p tf3_4 vss nmos_slvt l=40n nfin=2 m=16
+Nfeedp3_4 o3p o1n tf3_4 vss nmos_slvt l=40n nfin=2 m=16
+Nmaintail3_4 tm3_4 vbm s3_4 vss nmos_lvt l=40n nfin=8 m=16
+Nfeedtail3_4 tf3_4 vbf s3_4 vss nmos_lvt l=40n nfin=2 m=16
 Nrun3_4 s3_4 ge4 vss vss nmos_lvt l=20n nfin=96
 Nmainlift3_4 tm3_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift3_4 tf3_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
@@ -482,7 +482,7 @@ Cn3 o3n vss {70f*cspread}
 Cp3 o3p vss {70f*cspread}
 
 * stage 4
-* stage 4, bit 0: one unit, every width 1 times the unit
+* stage 4, bit 0: one unit
 Nmainn4_0 o4n o3p tm4_0 vss nmos_slvt l=40n nfin=8
 Nmainp4_0 o4p o3n tm4_0 vss nmos_slvt l=40n nfin=8
 Nfeedn4_0 o4n o2p tf4_0 vss nmos_slvt l=40n nfin=2
@@ -502,13 +502,13 @@ Cws4_0 s4_0 vss {cwire}
 Cwun4_0 un4_0 vss {cwire}
 Cwup4_0 up4_0 vss {cwire}
 
-* stage 4, bit 1: two units, every width 2 times the unit
-Nmainn4_1 o4n o3p tm4_1 vss nmos_slvt l=40n nfin=16
-Nmainp4_1 o4p o3n tm4_1 vss nmos_slvt l=40n nfin=16
-Nfeedn4_1 o4n o2p tf4_1 vss nmos_slvt l=40n nfin=4
-Nfeedp4_1 o4p o2n tf4_1 vss nmos_slvt l=40n nfin=4
-Nmaintail4_1 tm4_1 vbm s4_1 vss nmos_lvt l=40n nfin=16
-Nfeedtail4_1 tf4_1 vbf s4_1 vss nmos_lvt l=40n nfin=4
+* stage 4, bit 1: two units, pairs and tails as 2 unit instances, switches and loads 2 times the unit
+Nmainn4_1 o4n o3p tm4_1 vss nmos_slvt l=40n nfin=8 m=2
+Nmainp4_1 o4p o3n tm4_1 vss nmos_slvt l=40n nfin=8 m=2
+Nfeedn4_1 o4n o2p tf4_1 vss nmos_slvt l=40n nfin=2 m=2
+Nfeedp4_1 o4p o2n tf4_1 vss nmos_slvt l=40n nfin=2 m=2
+Nmaintail4_1 tm4_1 vbm s4_1 vss nmos_lvt l=40n nfin=8 m=2
+Nfeedtail4_1 tf4_1 vbf s4_1 vss nmos_lvt l=40n nfin=2 m=2
 Nrun4_1 s4_1 ge1 vss vss nmos_lvt l=20n nfin=12
 Nmainlift4_1 tm4_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift4_1 tf4_1 lg1 vdd vdd pmos_lvt l=20n nfin=1
@@ -522,13 +522,13 @@ Cws4_1 s4_1 vss {cwire}
 Cwun4_1 un4_1 vss {cwire}
 Cwup4_1 up4_1 vss {cwire}
 
-* stage 4, bit 2: four units, every width 4 times the unit
-Nmainn4_2 o4n o3p tm4_2 vss nmos_slvt l=40n nfin=32
-Nmainp4_2 o4p o3n tm4_2 vss nmos_slvt l=40n nfin=32
-Nfeedn4_2 o4n o2p tf4_2 vss nmos_slvt l=40n nfin=8
-Nfeedp4_2 o4p o2n tf4_2 vss nmos_slvt l=40n nfin=8
-Nmaintail4_2 tm4_2 vbm s4_2 vss nmos_lvt l=40n nfin=32
-Nfeedtail4_2 tf4_2 vbf s4_2 vss nmos_lvt l=40n nfin=8
+* stage 4, bit 2: four units, pairs and tails as 4 unit instances, switches and loads 4 times the unit
+Nmainn4_2 o4n o3p tm4_2 vss nmos_slvt l=40n nfin=8 m=4
+Nmainp4_2 o4p o3n tm4_2 vss nmos_slvt l=40n nfin=8 m=4
+Nfeedn4_2 o4n o2p tf4_2 vss nmos_slvt l=40n nfin=2 m=4
+Nfeedp4_2 o4p o2n tf4_2 vss nmos_slvt l=40n nfin=2 m=4
+Nmaintail4_2 tm4_2 vbm s4_2 vss nmos_lvt l=40n nfin=8 m=4
+Nfeedtail4_2 tf4_2 vbf s4_2 vss nmos_lvt l=40n nfin=2 m=4
 Nrun4_2 s4_2 ge2 vss vss nmos_lvt l=20n nfin=24
 Nmainlift4_2 tm4_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift4_2 tf4_2 lg2 vdd vdd pmos_lvt l=20n nfin=1
@@ -542,13 +542,13 @@ Cws4_2 s4_2 vss {cwire}
 Cwun4_2 un4_2 vss {cwire}
 Cwup4_2 up4_2 vss {cwire}
 
-* stage 4, bit 3: eight units, every width 8 times the unit
-Nmainn4_3 o4n o3p tm4_3 vss nmos_slvt l=40n nfin=64
-Nmainp4_3 o4p o3n tm4_3 vss nmos_slvt l=40n nfin=64
-Nfeedn4_3 o4n o2p tf4_3 vss nmos_slvt l=40n nfin=16
-Nfeedp4_3 o4p o2n tf4_3 vss nmos_slvt l=40n nfin=16
-Nmaintail4_3 tm4_3 vbm s4_3 vss nmos_lvt l=40n nfin=64
-Nfeedtail4_3 tf4_3 vbf s4_3 vss nmos_lvt l=40n nfin=16
+* stage 4, bit 3: eight units, pairs and tails as 8 unit instances, switches and loads 8 times the unit
+Nmainn4_3 o4n o3p tm4_3 vss nmos_slvt l=40n nfin=8 m=8
+Nmainp4_3 o4p o3n tm4_3 vss nmos_slvt l=40n nfin=8 m=8
+Nfeedn4_3 o4n o2p tf4_3 vss nmos_slvt l=40n nfin=2 m=8
+Nfeedp4_3 o4p o2n tf4_3 vss nmos_slvt l=40n nfin=2 m=8
+Nmaintail4_3 tm4_3 vbm s4_3 vss nmos_lvt l=40n nfin=8 m=8
+Nfeedtail4_3 tf4_3 vbf s4_3 vss nmos_lvt l=40n nfin=2 m=8
 Nrun4_3 s4_3 ge3 vss vss nmos_lvt l=20n nfin=48
 Nmainlift4_3 tm4_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift4_3 tf4_3 lg3 vdd vdd pmos_lvt l=20n nfin=1
@@ -562,13 +562,13 @@ Cws4_3 s4_3 vss {cwire}
 Cwun4_3 un4_3 vss {cwire}
 Cwup4_3 up4_3 vss {cwire}
 
-* stage 4, bit 4: sixteen units, every width 16 times the unit
-Nmainn4_4 o4n o3p tm4_4 vss nmos_slvt l=40n nfin=128
-Nmainp4_4 o4p o3n tm4_4 vss nmos_slvt l=40n nfin=128
-Nfeedn4_4 o4n o2p tf4_4 vss nmos_slvt l=40n nfin=32
-Nfeedp4_4 o4p o2n tf4_4 vss nmos_slvt l=40n nfin=32
-Nmaintail4_4 tm4_4 vbm s4_4 vss nmos_lvt l=40n nfin=128
-Nfeedtail4_4 tf4_4 vbf s4_4 vss nmos_lvt l=40n nfin=32
+* stage 4, bit 4: sixteen units, pairs and tails as 16 unit instances, switches and loads 16 times the unit
+Nmainn4_4 o4n o3p tm4_4 vss nmos_slvt l=40n nfin=8 m=16
+Nmainp4_4 o4p o3n tm4_4 vss nmos_slvt l=40n nfin=8 m=16
+Nfeedn4_4 o4n o2p tf4_4 vss nmos_slvt l=40n nfin=2 m=16
+Nfeedp4_4 o4p o2n tf4_4 vss nmos_slvt l=40n nfin=2 m=16
+Nmaintail4_4 tm4_4 vbm s4_4 vss nmos_lvt l=40n nfin=8 m=16
+Nfeedtail4_4 tf4_4 vbf s4_4 vss nmos_lvt l=40n nfin=2 m=16
 Nrun4_4 s4_4 ge4 vss vss nmos_lvt l=20n nfin=96
 Nmainlift4_4 tm4_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
 Nfeedlift4_4 tf4_4 lg4 vdd vdd pmos_lvt l=20n nfin=1
