@@ -13,20 +13,17 @@ set run_limit 8
 set guesses {tt 18 ss 24 ff 14}
 set process [spice::env SIGNOFF_PROCESS]
 set start_band [expr {[dict exists $guesses $process] ? [dict get $guesses $process] : 16}]
-set cycles 2
+set cycles $quad::cycles
 set period [expr {1.0 / $quad::target}]
+lassign [quad::window] start stop
 
-# Measure from 0.75 ns after the enable, so that the first measured cycle is the third
-# after the wake or a later one. The third cycle opened 0.75 to 0.83 ns after the enable
-# in every run of the settling study and came within 0.03 deg and 0.03 % of the settled
-# values, while the second, at 0.48 to 0.55 ns, was up to 0.26 deg (5 %) off. The
-# margin is 0.2 ns over the latest second cycle seen.
-set settle 0.75e-9
-set start [expr {$quad::enable + $settle}]
-
-# Stop two periods after the measured cycles, so that ck270 finishes its last cycle in a
-# seed up to 17 % slower than the target; a slower seed is run again with a longer tail
-set stop [expr {$start + ($cycles + 2) * $period}]
+# Run every seed on to QUAD_STOP_NS, for a settling study on the kept waves
+if {[info exists ::env(QUAD_STOP_NS)]} {
+    if {![string is double -strict $::env(QUAD_STOP_NS)] || $::env(QUAD_STOP_NS) * 1e-9 <= $stop} {
+        error "quad: QUAD_STOP_NS holds '$::env(QUAD_STOP_NS)', not a stop after [format %.3f [expr {$stop * 1e9}]] ns"
+    }
+    set stop [expr {$::env(QUAD_STOP_NS) * 1e-9}]
+}
 
 # Take another seed list from QUAD_SEEDS, to rerun a seed alone or to spread many over runs
 if {[info exists ::env(QUAD_SEEDS)]} {

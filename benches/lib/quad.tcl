@@ -12,6 +12,27 @@ namespace eval quad {
     variable tolerance 0.002
     variable enable 20e-12
     variable steps $ring::steps
+
+    # Measure one cycle from 0.75 ns after the enable, so that it is the third after the
+    # wake or a later one (doc/quad.rst, settling study). A run holds exactly one cycle
+    # because the offsets are static and the cycles after the third repeat within 0.05 deg.
+    variable settle 0.75e-9
+    variable cycles 1
+
+    # Stop 1.75 periods after the measured cycle. The cycle opens up to a period after its
+    # start and ck270 falls 1.3 periods after that, so seeds down to 3.14 GHz fit.
+    variable tail 1.75
+}
+
+# Start of the measured cycles and the stop time of a run
+proc quad::window {} {
+    variable enable
+    variable settle
+    variable cycles
+    variable tail
+    variable target
+    set start [expr {$enable + $settle}]
+    return [list $start [expr {$start + ($cycles + $tail) / $target}]]
 }
 
 # Copies of the bias, the ring and every buffer for one sample, named as
