@@ -694,7 +694,7 @@ def test_mismatch_refuses_a_multiplier_that_is_no_count(tmp_path):
 # steps of a 2000th of a period.
 QUADSENS = r"""
 proc fake {name body} {
-    if {$name eq "quadsens_check"} {
+    if {[string match *_check $name]} {
         return "current_ratio = 1.18\n"
     }
     if {[string match *_levels $name]} {
@@ -765,6 +765,33 @@ def test_quadsens_unknown_group_fails(tmp_path):
 def test_quadsens_group_that_matches_nothing_fails(tmp_path):
     fails(bench("quadsens", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "standby_cells.sp"),
                 QUADSENS_GROUPS="ring_main_pair"), "matches Nmainp1_*")
+
+
+def quad(tmp_path, **extra):
+    return bench("quad", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "quadsens_cells.sp"),
+                 QUAD_SEEDS="101 102", **extra)
+
+
+def test_quad_window_holds_one_cycle_after_the_settle(tmp_path):
+    print("quad: two seeds on the fake ring, one cycle from 0.77 ns")
+    done = quad(tmp_path)
+    found = figures(done)
+    assert found["phase_err_deg"] == pytest.approx(0.0, abs=0.2)
+    assert found["seeds"] == 2
+    assert "measures 1 cycles from 0.770 ns to 1.503 ns" in done.stdout
+    params = (tmp_path / "run" / "quad_seed102.params.spice").read_text()
+    assert "set quad_stop = 1.5033e-09" in params
+
+
+def test_quad_stop_for_a_settling_study(tmp_path):
+    done = quad(tmp_path, QUAD_STOP_NS="3.0")
+    figures(done)
+    assert "set quad_stop = 3.0000e-09" in (tmp_path / "run" / "quad_seed101.params.spice").read_text()
+
+
+@pytest.mark.parametrize("stop", ["1.0", "soon"])
+def test_quad_stop_inside_the_window_fails(tmp_path, stop):
+    fails(quad(tmp_path, QUAD_STOP_NS=stop), f"QUAD_STOP_NS holds '{stop}'")
 
 
 SHIFT_CELLS = (".subckt vq_x vdd vss a b\nNmainp1_4 a b vss vss nmos_slvt l=40n nfin=8 m=3\n"
