@@ -44,8 +44,9 @@ if {[info exists ::env(QUAD_CELLS)]} {
     set cells [split [string trim [regsub -all {[\s,]+} $::env(QUAD_CELLS) " "]] " "]
 }
 puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor of [join $cells {, }]"
-puts [format "quad: each run wakes the ring at %.3f ns and measures %d cycles from %.3f ns to %.3f ns" \
-    [expr {$quad::enable * 1e9}] $cycles [expr {$start * 1e9}] [expr {$stop * 1e9}]]
+puts [format "quad: each run wakes the ring at %.3f ns and measures %s of ck0 from %.3f ns, stopping at %.3f ns" \
+    [expr {$quad::enable * 1e9}] [expr {$cycles == 1 ? "one period" : "$cycles periods"}] \
+    [expr {$start * 1e9}] [expr {$stop * 1e9}]]
 
 # Check the offsets, then read the listed cells
 mismatch::check quad_check

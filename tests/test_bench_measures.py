@@ -778,7 +778,7 @@ def test_quad_window_holds_one_cycle_after_the_settle(tmp_path):
     found = figures(done)
     assert found["phase_err_deg"] == pytest.approx(0.0, abs=0.2)
     assert found["seeds"] == 2
-    assert "measures 1 cycles from 0.770 ns to 1.503 ns" in done.stdout
+    assert "measures one period of ck0 from 0.770 ns, stopping at 1.503 ns" in done.stdout
     params = (tmp_path / "run" / "quad_seed102.params.spice").read_text()
     assert "set quad_stop = 1.5033e-09" in params
 

@@ -79,8 +79,14 @@ Band code 0 has no current and does not oscillate.
 Devices
 -------
 
-The cell has 352 transistors. The table gives one unit slice of one stage. A bit k has
-2^k units, with every width of the slice scaled by 2^k except the lifts.
+The cell has 352 transistor lines. The table gives one unit slice of one stage. A bit k has
+2^k units. Its main pair, feed pair and both tails are written as one line each with m=2^k
+of the unit device, so they stand for 2^k unit instances in the layout and each unit draws
+its own threshold offset in the quad bench. The run and top switches are one instance a bit,
+with the width scaled by 2^k, and the lifts are 1 fin in every bit. The sensitivity table in
+doc/quad.rst gives the reason for the split: a +10 mV offset on every main pair device of
+one side of a stage moves a spacing by 2.5 degrees, while the same offset on the run or top
+switches moves it by under 0.1 degree.
 
 ========================== ============================== ==========================================
 Devices                    Size                           Reason
