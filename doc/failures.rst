@@ -241,8 +241,9 @@ Quad seeds read before they settled
 
 Slow seeds outran the window
    The offsets move a seed's frequency by up to 20 % at the search's band and control voltage, so two periods of a
-   slow seed did not fit in a window sized for 3.75 GHz. Each run carries two periods of tail, and a seed that is
-   still too slow is run again with two more.
+   slow seed did not fit in a window sized for 3.75 GHz. Each run now carries 1.75 periods of tail after its one
+   measured period, which fits every seed at 3.14 GHz or faster, and a seed that is still too slow is run again
+   with two more.
 
 Quad runs at ff stopped at 2 ps
    At ff_0p735v_m40c the seed runs stop with the time step too small at a 2 ps maximum step. The bench runs there
@@ -253,7 +254,16 @@ Quadrature lost to single-instance devices
    are one instance a band bit, so at band 18 the bit-4 pair of every stage carries a full 10 mV, and the bench
    gives 20.47° and 18.43 % at tt against 3° and 2 %. With the ring as unit instances and the reference mirrors
    and buffer inputs repeated, the figures are 7.48° and 2.14 % over 20 seeds at tt (attempt 2 in doc/quad.rst,
-   on netlists outside spice/). The rows are still missed.
+   on netlists outside spice/). The rows are still missed. The ring's main and feed pairs and tails are now unit
+   instances in spice/ (m= of the bit-0 device, so the nominal circuit does not move), which takes the ring's
+   own share at tt from 20.46° and 18.42 % in seed 111 to 8.37° and 3.41 % (doc/quad.rst).
+
+Seed 111 settled late
+   With the ring's pairs as unit instances, seed 111's spacing error at tt rose from 8.81° in the third cycle after
+   the enable to 9.03° to 9.12° from the fourth, while the other seeds of the settling study came within 0.05°
+   by the third. Its single-instance reference mirrors move the tail current that the stages settle to. The
+   bench keeps its start at 0.75 ns, so such a seed reads about 3 % of its own error low, and the start can move
+   once the mirrors are unit instances.
 
 ck90 stopped at ff under mismatch
    At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable. The ring's tail reference mirrors

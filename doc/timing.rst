@@ -99,6 +99,27 @@ lower priority beside CI and the other benches, so that sum is mostly waiting. F
 (45 s at tt, 63 s at ff) and of the band search, it needs about 165 CPU-minutes at tt and 290 at ff, so it is
 kept out of CI.
 
+The quad bench changed after that CI run. The ring's pairs and tails are unit instances, which take a seed's
+copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods
+later (1.50 ns against 1.84 ns). Runs of ``signoff sim signoff/vane_quad.toml quad --corner CORNER`` outside CI,
+on the shared machine, took the user CPU below. The quadsens bench took 676 s at tt.
+
+.. list-table:: CPU of the quad bench with the unit-instance ring (minutes, user time)
+   :header-rows: 1
+
+   * - offsets on
+     - tt
+     - ss
+     - ff
+   * - every cell
+     - 20.8
+     - SS_ALL
+     - FF_ALL
+   * - vq_ring alone (QUAD_CELLS=vq_ring)
+     - 21.2
+     - SS_RING
+     - FF_RING
+
 ``make ringsweep-corners`` runs the ringsweep bench at tt, ss and ff for the datasheet's tuning plot. Its runs
 took 968, 1632 and 1357 s of CPU (user and system of each ``signoff sim`` run, 66 minutes in all), two at a time
 on a shared machine.
