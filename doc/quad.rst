@@ -67,7 +67,7 @@ up to one of the seed's periods after that start, and ck270 falls about 1.3 peri
 so every seed at 3.14 GHz or faster fits. A slower seed fits when its period opens early, as seed 114
 (3.03 GHz) did at tt. One that does not fit fails its measurement and is run again with two more periods of
 tail, as a run that stops is. The tail is sized for the spread that the ring's single-instance reference
-mirrors give (3.03 to 3.89 GHz at tt), and it can shrink with theirs.
+mirrors give (3.03 to 3.89 GHz at tt), and it can be shortened when that spread shrinks.
 
 Settling
 ~~~~~~~~
@@ -115,9 +115,9 @@ below used the ring with unit-instance pairs and tails::
 
 The second cycle opened between 0.48 ns and 0.57 ns after the enable, and in seed 111 its spacing error was
 1.6° under the settled value, so the measured period must be the third or a later one. The third cycle opened
-at 0.75 ns to 0.85 ns. It was within 0.05° and 0.02 % of the settled values in the other runs, and 0.21° and
-0.03 % under them in seed 111, which settles more slowly because its single-instance reference mirrors move
-the tail current that the stages settle to. The start of 0.75 ns after the enable lies 0.18 ns past the latest
+at 0.75 ns to 0.85 ns. It was within 0.05° and 0.02 % of the settled values in the other runs. In seed 111 it was
+0.21° under and 0.03 % over them. That seed settles more slowly because its single-instance reference mirrors
+move the tail current that the stages settle to. The start of 0.75 ns after the enable lies 0.18 ns past the latest
 second cycle seen. The figures therefore read up to about 3 % of a seed's own error low, which is 0.1° at the
 3° limit.
 
