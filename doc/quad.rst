@@ -244,6 +244,14 @@ sets ``QUAD_CELLS=vq_ring``, so only the ring's own offsets are drawn, which is 
      - 4 of 20
      - 3.03 to 3.89 GHz
      - 1253 s
+   * - ss_0p665v_125c
+     - 24, 0.3510 V
+     - 0.049°, 0.896 %
+     - 6.65 (seed 111)
+     - 3.69 (seed 111)
+     - 3 of 20
+     - 3.06 to 3.94 GHz
+     - 1180 s
 TABLE_ALL
 
 .. list-table:: Offsets on vq_ring alone (``QUAD_CELLS=vq_ring``), schematic, 20 seeds
@@ -263,23 +271,41 @@ TABLE_ALL
      - 16 of 20
      - 3.03 to 3.89 GHz
      - 1274 s
-TABLE_RING
+   * - ss_0p665v_125c
+     - 4.48 (seed 111)
+     - 3.82 (seed 111)
+     - 103 (3.22°, 1.72 %), 118 (2.35°, 2.05 %), 107 (2.84°, 1.93 %)
+     - 17 of 20
+     - 3.06 to 3.94 GHz
+     - 1131 s
+   * - ff_0p735v_m40c
+     - 5.07 (seed 112)
+     - 2.17 (seed 102)
+     - 103 (4.28°, 0.89 %), 102 (4.05°, 2.17 %), 108 (3.87°, 1.23 %)
+     - 14 of 20
+     - 2.99 to 3.88 GHz
+     - 1568 s
 
-The ring alone now gives 1.54° and 0.91 % in seed 101, against 6.31° and 2.58 % before its pairs and tails
-were unit instances, and seed 111 gives 8.37° and 3.41 % against 35.94° and 15.14 %. Seed 111 is still the worst,
-because its single-instance reference mirrors (Nin +8.4 mV against Npsink −17.3 mV, and Nprefdiode +8.7 mV
-against Nmainref −17.3 mV) cut the ring's tail current and swing. Its deck run by hand with the offsets of the
-seven reference devices (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode, Nfeeddiode and Nrundiode) set to zero
-gives 4.26° and 1.32 % at 3.665 GHz (52 s of CPU). Those devices are being made unit instances in their own
-right. Without them the stages alone still give 3.2° to 4.3° in the worst seeds, so the spacing row needs
-about 1.5 times less error from the stages than their unit instances give. The sensitivity table points at
-the main pairs, whose effect falls with the ring's swing.
+The ring alone now gives 1.54° and 0.91 % in seed 101 at tt, against 6.31° and 2.58 % before its pairs and
+tails were unit instances, and seed 111 gives 8.37° and 3.41 % against 35.94° and 15.14 %. Seed 111 is still
+the worst at tt and ss, because its single-instance reference mirrors (Nin +8.4 mV against Npsink −17.3 mV,
+and Nprefdiode +8.7 mV against Nmainref −17.3 mV) cut the ring's tail current and swing. Its tt deck run by
+hand with the offsets of the seven reference devices (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode,
+Nfeeddiode and Nrundiode) set to zero gives 4.26° and 1.32 % at 3.665 GHz (52 s of CPU). The reference mirrors
+are not unit instances yet.
+
+Without seed 111, the ring's stages alone give up to 3.4° at tt, 3.2° at ss and 5.1° at ff, with 4, 2 and 6
+seeds over 3°. The ff point is band 14, where a stage runs on 14 units in place of 18, so each role averages
+fewer offsets. The spacing row therefore needs about 1.5 to 2 times less error from the stages than their unit
+instances give. The sensitivity table points at the main pairs, whose effect falls as the ring's swing grows.
+At ss the circuit's duty error without mismatch is already 0.90 %, which takes almost half of the duty limit.
 
 The frequency spread of the seeds did not shrink, because it comes from the reference mirrors, which set
-every tail at once. With offsets on the ring alone, seeds 114 and 107 run at 3.03 GHz and 3.12 GHz.
+every tail at once. With offsets on the ring alone, seeds 114 and 107 run at 3.03 GHz and 3.12 GHz at tt.
 
 With every cell's offsets the buffers add to the ring's error. At tt seed 108 goes from 2.84° and 1.19 % with
-the ring alone to 7.65° and 2.88 % with all cells. 15 of the 20 seeds miss the spacing limit and 10 the duty limit, against 4 and 1 with the ring alone.
+the ring alone to 7.65° and 2.88 % with all cells. At tt 15 of the 20 seeds miss the spacing limit and 10 the
+duty limit, against 4 and 1 with the ring alone.
 
 Before the unit-instance ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -580,8 +606,23 @@ at and under the 40 minutes that one bench run may take.
    * - tt_0p70v_25c
      - vq_ring
      - 1271 s
-     - 42 s to 69 s
-     - 2 runs
+     - 42 s to 69 s (57 s)
+     - 156 s (2 runs)
+   * - ss_0p665v_125c
+     - every cell
+     - 1180 s
+     - 39 s to 62 s (53 s)
+     - 135 s (2 runs)
+   * - ss_0p665v_125c
+     - vq_ring
+     - 1131 s
+     - 38 s to 62 s (50 s)
+     - 161 s (2 runs)
+   * - ff_0p735v_m40c
+     - vq_ring
+     - 1568 s
+     - 58 s to 80 s (68 s)
+     - 203 s (2 runs, the first repeated at 1.5 ps)
 COST_ROWS
 
 The settling study (three seeds and the search, run to 3 ns) took 595 s and the sensitivity run 676 s.
