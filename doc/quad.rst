@@ -294,7 +294,7 @@ hand with the offsets of the seven reference devices (Nin, Npsink, Nprefdiode, N
 Nfeeddiode and Nrundiode) set to zero gives 4.26° and 1.32 % at 3.665 GHz (52 s of CPU). The reference mirrors
 are not unit instances yet.
 
-Without seed 111, the ring's stages alone give up to 3.4° at tt, 3.2° at ss and 5.1° at ff, with 4, 2 and 6
+Without seed 111, the ring's stages alone give up to 3.4° at tt, 3.2° at ss and 5.1° at ff, with 3, 1 and 6
 seeds over 3°. The ff point is band 14, where a stage runs on 14 units in place of 18, so each role averages
 fewer offsets. The spacing row therefore needs about 1.5 to 2 times less error from the stages than their unit
 instances give. The sensitivity table points at the main pairs, whose effect falls as the ring's swing grows.
@@ -349,6 +349,8 @@ seed 102, with spacings of 45.3°, 84.6°, 103.9° and 126.2°.
 
 Seed 111 at ff_0p735v_m40c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This section describes the ring before its pairs and tails became unit instances.
 
 The ring keeps oscillating in its quadrature mode, and it is the ck90 buffer that stops. The ring's tail
 current falls to about a third, so its swing collapses, and the ck90 buffer's own offsets then hold its
@@ -407,7 +409,8 @@ Share of each block
 -------------------
 
 The runs below used the quad deck at the tt point (band 18, vctrl 0.3901 V) with the offsets of the seed on the
-named cells only, which is what QUAD_CELLS selects.
+named cells only, which is what QUAD_CELLS selects. They were made before the ring's pairs and tails became unit
+instances, with two measured periods.
 
 .. list-table:: Spacing and duty error of one seed with the offsets on one block, tt_0p70v_25c, schematic
    :header-rows: 1
@@ -547,7 +550,7 @@ of a stage where there were 5) and simulation time. Attempt 2 adds 4 input fins 
 fins in all, which loads each ring node with 8 more fins and costs one band at tt (19 in place of 18, so about
 6 % more stage current). The bands at ss_0p665v_125c and the band overlap were not run
 for attempts 2 and 3. A seed costs about 63 s of CPU in attempt 1, 78 s in attempt 2 and 98 s in attempt 3 at tt,
-against 45 s for the circuit in spice/. The 20 seeds of attempt 2 took 33 minutes of CPU at tt and 42 minutes
+against 45 s for the circuit then in spice/. The 20 seeds of attempt 2 took 33 minutes of CPU at tt and 42 minutes
 at ff_0p735v_m40c (about 105 s a run), which is over the 40 minutes that one bench run may take.
 
 With a 10 mV offset on every instance, an error falls only as the square root of the instance count. The rms
