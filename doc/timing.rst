@@ -102,7 +102,10 @@ kept out of CI.
 The quad bench changed after that CI run. The ring's pairs and tails are unit instances, which take a seed's
 copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods
 later (1.50 ns against 1.84 ns). Runs of ``signoff sim signoff/vane_quad.toml quad --corner CORNER`` outside CI,
-on the shared machine, took the user CPU below. The quadsens bench took 676 s at tt.
+on the shared machine, took the user CPU below. The quadsens bench took 676 s at tt, and the standby bench,
+whose ring copies now hold the unit instances too, 147 s at tt against 1.2 minutes in the CI run. A seed of the quad
+bench now costs about 56 s of CPU at tt and 68 s at ff with offsets on the ring alone, so ``make quad200`` would
+need about 190 CPU-minutes at tt and 230 at ff.
 
 .. list-table:: CPU of the quad bench with the unit-instance ring (minutes, user time)
    :header-rows: 1
@@ -113,12 +116,12 @@ on the shared machine, took the user CPU below. The quadsens bench took 676 s at
      - ff
    * - every cell
      - 20.8
-     - SS_ALL
+     - 19.7
      - FF_ALL
    * - vq_ring alone (QUAD_CELLS=vq_ring)
      - 21.2
-     - SS_RING
-     - FF_RING
+     - 18.9
+     - 26.1
 
 ``make ringsweep-corners`` runs the ringsweep bench at tt, ss and ff for the datasheet's tuning plot. Its runs
 took 968, 1632 and 1357 s of CPU (user and system of each ``signoff sim`` run, 66 minutes in all), two at a time
