@@ -271,6 +271,8 @@ ck90 stopped at ff under mismatch
    current to a third and the ring swing from 0.233 V to 0.07 V. The ck90 buffer's own offsets then hold its
    first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
    The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
+   With the ring's pairs and tails as unit instances in spice/ and the mirrors still single instances, every
+   seed toggles at ff as well, but seed 111 gives 25.36° there with every cell's offsets (doc/quad.rst).
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump

@@ -252,7 +252,14 @@ sets ``QUAD_CELLS=vq_ring``, so only the ring's own offsets are drawn, which is 
      - 3 of 20
      - 3.06 to 3.94 GHz
      - 1180 s
-TABLE_ALL
+   * - ff_0p735v_m40c
+     - 14, 0.3598 V
+     - 0.036°, 0.076 %
+     - 25.36 (seed 111)
+     - 3.96 (seed 111)
+     - 8 of 20
+     - 2.99 to 3.88 GHz
+     - 1572 s
 
 .. list-table:: Offsets on vq_ring alone (``QUAD_CELLS=vq_ring``), schematic, 20 seeds
    :header-rows: 1
@@ -306,6 +313,11 @@ every tail at once. With offsets on the ring alone, seeds 114 and 107 run at 3.0
 With every cell's offsets the buffers add to the ring's error. At tt seed 108 goes from 2.84° and 1.19 % with
 the ring alone to 7.65° and 2.88 % with all cells. At tt 15 of the 20 seeds miss the spacing limit and 10 the
 duty limit, against 4 and 1 with the ring alone.
+
+At ff_0p735v_m40c every seed now toggles, seed 111 included. That seed gives 2.01° and 1.80 % with the ring's
+offsets alone but 25.36° and 3.96 % with every cell's, so the buffers' offsets still meet the swing that its
+reference mirrors cut, as in the section on seed 111 below. The next worst seeds at ff are 102 (10.11°) and
+120 (8.68°).
 
 Before the unit-instance ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -626,6 +638,10 @@ at and under the 40 minutes that one bench run may take.
      - 1568 s
      - 58 s to 80 s (68 s)
      - 203 s (2 runs, the first repeated at 1.5 ps)
-COST_ROWS
+   * - ff_0p735v_m40c
+     - every cell
+     - 1572 s
+     - 53 s to 83 s (67 s)
+     - 205 s (2 runs, the first repeated at 1.5 ps)
 
 The settling study (three seeds and the search, run to 3 ns) took 595 s and the sensitivity run 676 s.

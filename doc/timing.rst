@@ -117,7 +117,7 @@ need about 190 CPU-minutes at tt and 230 at ff.
    * - every cell
      - 20.8
      - 19.7
-     - FF_ALL
+     - 26.2
    * - vq_ring alone (QUAD_CELLS=vq_ring)
      - 21.2
      - 18.9
