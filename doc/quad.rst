@@ -59,7 +59,7 @@ order (ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to ck0), so a clock 
 error near 180°. The duty cycle is the high time over ck0's period.
 
 For each seed the bench prints the frequency, the four spacings and the four duty cycles. The figures are the
-worst |spacing − 90°| and |duty − 50 %| over the phases and the seeds, and the bench names the seed of each so
+largest distance of a spacing from 90° and of a duty cycle from 50 % over the phases and the seeds, and the bench names the seed of each so
 that you can run it again alone.
 
 Each run stops 1.75 periods of 3.75 GHz after the measured period's earliest start. The measured period opens
