@@ -2,6 +2,7 @@
 source benches/lib/spice.tcl
 source benches/lib/ring.tcl
 source benches/lib/loop.tcl
+source benches/lib/model.tcl
 source benches/lib/gain.tcl
 source benches/lib/logic.tcl
 
@@ -93,11 +94,19 @@ if {$first > $enable - 0.1e-9} {
 # Report the hold
 set hold [spice::measured measure.waveform [list hold $wave --vdd $vdd --stop $stop --cycles $cycles --ratio $ratio --release $request --run transistor_hold]]
 puts "loop: the figures below come from run 'transistor_hold' (transistors in every block, pump on from the first pair of edges)"
-foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right power_analog_mw} {
+foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_ps hold_vctrl_step_mv hold_first_drift_ps hold_last_drift_ps correction_right} {
     spice::figure $name [dict get $hold $name]
 }
 puts "loop: run transistor_hold held [dict get $hold hold_cycles] reference cycles on transistors from a [format %.0f [expr {$step * 1e12}]] ps step, fb late"
 spice::figure hold_cycles [dict get $hold hold_cycles]
+
+# Take the power of the buffers that the hold keeps as input copies from the whole loop with them whole (run 'buffer_power')
+set buffers [loop::buffer_power $band $ratio $held $measured $first_step $trim]
+set core [dict get $hold power_supply_mw]
+puts [format "loop: run transistor_hold draws %.4f mW without the metered buffers, which draw %.4f mW whole in run buffer_power" $core $buffers]
+spice::figure power_core_mw $core
+spice::figure power_buffers_mw $buffers
+spice::figure power_analog_mw [expr {$core + $buffers}]
 
 # Shift the walked curve to the loop's own frequency
 set shifted {}
@@ -165,9 +174,9 @@ spice::figure step_mismatch_pct [dict get $agreement step_mismatch_pct]
 
 # Add the logic's power to the analog power of run transistor_hold
 set logic [logic::power_mw [file join $folder logic]]
-puts "loop: power_mw is power_analog_mw of run 'transistor_hold' plus the logic synthesised on the typical Liberty at $logic::activity toggles a net a cycle"
+puts "loop: power_mw is power_core_mw of run 'transistor_hold' and power_buffers_mw of run 'buffer_power', plus the logic synthesised on the typical Liberty at $logic::activity toggles a net a cycle"
 spice::figure power_logic_mw $logic
-spice::figure power_mw [expr {[dict get $hold power_analog_mw] + $logic}]
+spice::figure power_mw [expr {$core + $buffers + $logic}]
 
 # Report lock only with every divided period at N and the correction's sign right
 set wrong [dict get $hold count_errors]

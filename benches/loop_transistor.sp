@@ -1,11 +1,12 @@
 * Loop on transistors: vq_pll with its pins driven, the clocks loaded as the user's
 *
 * The ring is enabled at 0.2 ns from its parked state and the divider reset is
-* requested at 1 ns, each through an inverter pair. params.spice holds four
-* sections: vq_pll (with stand-ins where a run asks for them), vq_divchain, the
-* start levels and the control block (run), the pump enable, held low or
-* driven (enable), the band, ratio and trim pins (pins), and the reference
-* source (reference). To run it by hand, put header.spice and cells.spice of a
+* requested at 1 ns, each through an inverter pair. params.spice holds five
+* sections: vq_pll (with stand-ins or input copies of the buffers where a run
+* asks for them), vq_divchain, the start levels and the control block (run),
+* the pump enable, held low or driven (enable), the band, ratio and trim pins
+* (pins), the reference source (reference) and the user's clock loads on the
+* whole buffers (loads). To run it by hand, put header.spice and cells.spice of a
 * loop run folder beside params.spice (or a run's own copy, such as
 * transistor_hold.params.spice, renamed), change to that folder and run, with
 * SPICE_USERINIT_DIR set to the spice folder that signoff writes beside the run
@@ -53,27 +54,5 @@ Nrefin_p2 ref refin_b vdrive vdrive pmos_lvt l=20n nfin=4
 
 Xpll vdd 0 ref b0 b1 b2 b3 b4 p0 p1 p2 t0 t1 t2 pump_en ring_en en div_rst_n off off off fb ck0 ck90 ck180 ck270 vq_pll
 
-Cl_ck0 ck0 0 10f
-Nl_ck0_n1 ck0_x ck0 0 0 nmos_rvt l=20n nfin=3
-Nl_ck0_n2 ck0_x ck0 0 0 nmos_rvt l=20n nfin=3
-Nl_ck0_p1 ck0_x ck0 vload vload pmos_rvt l=20n nfin=3
-Nl_ck0_p2 ck0_x ck0 vload vload pmos_rvt l=20n nfin=3
-
-Cl_ck90 ck90 0 10f
-Nl_ck90_n1 ck90_x ck90 0 0 nmos_rvt l=20n nfin=3
-Nl_ck90_n2 ck90_x ck90 0 0 nmos_rvt l=20n nfin=3
-Nl_ck90_p1 ck90_x ck90 vload vload pmos_rvt l=20n nfin=3
-Nl_ck90_p2 ck90_x ck90 vload vload pmos_rvt l=20n nfin=3
-
-Cl_ck180 ck180 0 10f
-Nl_ck180_n1 ck180_x ck180 0 0 nmos_rvt l=20n nfin=3
-Nl_ck180_n2 ck180_x ck180 0 0 nmos_rvt l=20n nfin=3
-Nl_ck180_p1 ck180_x ck180 vload vload pmos_rvt l=20n nfin=3
-Nl_ck180_p2 ck180_x ck180 vload vload pmos_rvt l=20n nfin=3
-
-Cl_ck270 ck270 0 10f
-Nl_ck270_n1 ck270_x ck270 0 0 nmos_rvt l=20n nfin=3
-Nl_ck270_n2 ck270_x ck270 0 0 nmos_rvt l=20n nfin=3
-Nl_ck270_p1 ck270_x ck270 vload vload pmos_rvt l=20n nfin=3
-Nl_ck270_p2 ck270_x ck270 vload vload pmos_rvt l=20n nfin=3
+.lib params.spice loads
 .end

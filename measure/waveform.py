@@ -334,7 +334,34 @@ def _hold(arguments):
     print(f"hold_first_drift_ps = {drift[0] * 1e12:.4g}")
     print(f"hold_last_drift_ps = {drift[-1] * 1e12:.4g}")
     print(f"correction_right = {int(right)}")
-    print(f"power_analog_mw = {power * 1e3:.4g}")
+    print(f"power_supply_mw = {power * 1e3:.4g}")
+
+
+def clocked_power(time, current, clock, volts, after, periods):
+    """Mean power of a supply current over whole periods of a clock, from its
+    first rising edge after the given time."""
+    if periods < 1:
+        raise MeasureError(f"{periods} periods asked for")
+    edges = crossings(time, clock, volts / 2)
+    edges = edges[edges > after]
+    if edges.size < periods + 1:
+        raise MeasureError(f"only {edges.size} rising clock edges after {after:g} s, {periods + 1} needed")
+    return average_power(time, current, volts, edges[0], edges[periods])
+
+
+def _power(arguments):
+    names = arguments.columns.split(",")
+    for needed in (arguments.clock, arguments.supply):
+        if needed not in names:
+            raise MeasureError(f"no column {needed} among {names}")
+    columns = read_columns(arguments.file, names)
+    time, clock = columns[arguments.clock]
+    reaches(time, arguments.stop)
+    supply_time, current = columns[arguments.supply]
+    if supply_time.shape != time.shape or np.any(supply_time != time):
+        raise MeasureError("the clock and the supply current do not share their time points")
+    power = clocked_power(time, current, clock, arguments.vdd, arguments.after, arguments.periods)
+    print(f"power_mw = {power * 1e3:.4g}")
 
 
 def _edges(arguments):
@@ -377,6 +404,15 @@ def main(argv=None):
     settle.add_argument("--start", type=float, required=True, help="time of the event, s")
     settle.add_argument("--stop", type=float, required=True, help="end of the steady interval, s")
     settle.add_argument("--tolerance", type=float, default=1e-3)
+    power = commands.add_parser("power", help="mean power of a supply current over whole periods of a clock")
+    power.add_argument("file", help="wrdata file with the clock and the supply current")
+    power.add_argument("--columns", required=True, help="names of the file's vectors, in order")
+    power.add_argument("--clock", required=True, help="column of the clock whose periods set the window")
+    power.add_argument("--supply", required=True, help="column of the supply current, A")
+    power.add_argument("--after", type=float, required=True, help="the window opens on the first rising clock edge after this time, s")
+    power.add_argument("--periods", type=int, required=True)
+    power.add_argument("--vdd", type=float, required=True)
+    power.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
     for command in (lock, hold):
         command.add_argument("--vdd", type=float, required=True)
         command.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
@@ -385,7 +421,8 @@ def main(argv=None):
         command.add_argument("--run", default="loop", help="run name for the progress lines")
     arguments = parser.parse_args(argv)
     try:
-        {"lock": _lock, "hold": _hold, "edges": _edges, "walk": _walk, "settle": _settle}[arguments.command](arguments)
+        {"lock": _lock, "hold": _hold, "edges": _edges, "walk": _walk, "settle": _settle,
+         "power": _power}[arguments.command](arguments)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

@@ -172,7 +172,7 @@ def test_hold_command_counts_and_correction(tmp_path, capsys):
     assert measure.main(arguments + ["--ratio", "12"]) == 0
     found = figures(capsys.readouterr().out)
     assert found["count_errors"] == 0
-    assert found["power_analog_mw"] == pytest.approx(7.0, rel=1e-3)
+    assert found["power_supply_mw"] == pytest.approx(7.0, rel=1e-3)
     assert found["hold_vctrl_step_mv"] > 0
     # a constant error has no period error to shrink, so it is no correction
     assert found["correction_right"] == 0
@@ -372,3 +372,51 @@ def test_hold_command_skips_a_feedback_edge_before_the_release(tmp_path, capsys)
     found = figures(capsys.readouterr().out)
     assert found["count_errors"] == 0
     assert found["divided_periods"] == 11
+
+
+def power_table(current):
+    """A 3 GHz clock from 0.1 ns and a supply current sampled with it."""
+    time = np.arange(0, 3e-9, 1e-12)
+    return time, np.column_stack([time, clock(time, 3e9, delay=0.1e-9), time, current(time)])
+
+
+def test_clocked_power_of_a_known_current(tmp_path, capsys):
+    # 1 mA with a 3 GHz ripple averages to 1 mA over whole periods only
+    time, table = power_table(lambda time: 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 3e9 * time))
+    path = tmp_path / "power.txt"
+    np.savetxt(path, table)
+    arguments = ["power", str(path), "--columns", "ckd,metered", "--clock", "ckd", "--supply", "metered",
+                 "--vdd", "0.7", "--stop", str(time[-1]), "--after", "1e-9"]
+    assert measure.main(arguments + ["--periods", "4"]) == 0
+    assert figures(capsys.readouterr().out)["power_mw"] == pytest.approx(0.7, rel=1e-3)
+
+
+def test_clocked_power_takes_the_window_after_the_given_time(tmp_path, capsys):
+    time, table = power_table(lambda time: np.where(time < 1.5e-9, 2e-3, 1e-3))
+    path = tmp_path / "power.txt"
+    np.savetxt(path, table)
+    arguments = ["power", str(path), "--columns", "ckd,metered", "--clock", "ckd", "--supply", "metered",
+                 "--vdd", "0.7", "--stop", str(time[-1]), "--periods", "3"]
+    assert measure.main(arguments + ["--after", "1.6e-9"]) == 0
+    assert figures(capsys.readouterr().out)["power_mw"] == pytest.approx(0.7, rel=1e-3)
+    assert measure.main(arguments + ["--after", "0.2e-9"]) == 0
+    assert figures(capsys.readouterr().out)["power_mw"] == pytest.approx(1.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [["--periods", "10"], ["--periods", "0"], ["--clock", "ck0"],
+                                    ["--supply", "supply"], ["--stop", "5e-9"]])
+def test_clocked_power_refuses_what_it_cannot_measure(tmp_path, change):
+    time, table = power_table(lambda time: np.full(time.size, 1e-3))
+    path = tmp_path / "power.txt"
+    np.savetxt(path, table)
+    arguments = {"--columns": "ckd,metered", "--clock": "ckd", "--supply": "metered", "--vdd": "0.7",
+                 "--stop": str(time[-1]), "--after": "1e-9", "--periods": "3"}
+    arguments[change[0]] = change[1]
+    assert measure.main(["power", str(path)] + [part for pair in arguments.items() for part in pair]) == 1
+
+
+def test_clocked_power_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "power.txt"
+    path.write_text("0 0.7 0 1e-3\n1e-12 nan 1e-12 1e-3\n")
+    assert measure.main(["power", str(path), "--columns", "ckd,metered", "--clock", "ckd", "--supply", "metered",
+                         "--vdd", "0.7", "--stop", "1e-12", "--after", "0", "--periods", "1"]) == 1

@@ -1,5 +1,9 @@
 # Closed-loop decks
 
+if {![namespace exists ::model]} {
+    source [file join [file dirname [info script]] model.tcl]
+}
+
 namespace eval loop {
     variable reference_period 4e-9
 
@@ -21,6 +25,11 @@ namespace eval loop {
     variable pin_delay 50e-12
     variable settle_steps {4p 3p}
 
+    # Buffer outputs that a transistor run reads. Every other buffer runs on
+    # the metered supply vcopies inside vq_pll, as an input copy in run
+    # transistor_hold and whole in run buffer_power.
+    variable read_outputs {ckd}
+
     # Solver tolerance of the transistor runs. A looser reltol saves about a
     # tenth of the Newton iterations at the 2 ps maximum step, which every
     # step of these runs takes; doc/timing.rst has the run that checks it.
@@ -38,6 +47,66 @@ proc loop::top {behavioural} {
         set text [regsub -all -line -- "^(X\\S+ .*) $cell\$" $text "\\1 ${cell}_behav"]
     }
     return $text
+}
+
+# Put every buffer of vq_pll whose output no transistor run reads on the
+# metered supply vcopies, whole or as an input copy (model::input_stage),
+# and drop the wire load of a copy's own output net, which nothing drives.
+# Returns the text, the input copy's cell when asked for, and the outputs.
+proc loop::buffers {text form} {
+    variable read_outputs
+    if {$form ni {whole input}} {
+        error "loop: buffers run whole or as input copies, not '$form'"
+    }
+    set netlist [spice::env SIGNOFF_NETLIST]
+    if {![regexp -line -nocase {^\.subckt\s+vq_cml2cmos\s+(.*)$} [spice::slurp $netlist] -> ports]} {
+        error "loop: no vq_cml2cmos in $netlist"
+    }
+    set supply [lsearch -exact $ports vdd]
+    set output [lsearch -exact $ports out]
+    if {$supply < 0 || $output < 0} {
+        error "loop: vq_cml2cmos has no port vdd or out among '$ports'"
+    }
+
+    set lines {}
+    set outputs {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^(X\S+) (.*) vq_cml2cmos$} $line -> name nets]} {
+            if {[llength $nets] != [llength $ports]} {
+                error "loop: $name has [llength $nets] nets for the [llength $ports] ports of vq_cml2cmos"
+            }
+            set net [lindex $nets $output]
+            if {$net ni $read_outputs} {
+                if {[lindex $nets $supply] ne "vdd"} {
+                    error "loop: $name runs from [lindex $nets $supply], not vdd"
+                }
+                lappend outputs $net
+                set cell [expr {$form eq "input" ? "vq_cml2cmos_input" : "vq_cml2cmos"}]
+                set line "$name [lreplace $nets $supply $supply vcopies] $cell"
+            }
+        }
+        lappend lines $line
+    }
+    if {[llength $outputs] == 0} {
+        error "loop: vq_pll has no buffer whose output goes unread"
+    }
+
+    # Meter the copies' supply, and unload the nets that a copy leaves open
+    set kept {}
+    foreach line $lines {
+        if {$form eq "input" && [regexp {^C\S+ (\S+) vss \{cwire\}$} $line -> net] && $net in $outputs} {
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            lappend kept "Vcopies vdd vcopies 0"
+        }
+        lappend kept $line
+    }
+    set result [join $kept "\n"]
+    if {$form eq "input"} {
+        set result "[model::input_stage $netlist]$result"
+    }
+    return [list $result $outputs]
 }
 
 # Band bits, divider pins and Icp trim pins as supply levels
@@ -93,12 +162,26 @@ Nl_@O_p2 @O_x @O vload vload pmos_rvt l=20n nfin=3
 # enables the ring at 0.2 ns from its parked state, so it starts the same way
 # in every run, and requests the divider reset at 1 ns. The pump is enabled at
 # the given time, or never when it is empty, after the detector has seen its
-# first pair of edges: the detector's power-up state is undefined. The wave
-# carries the filter capacitor's voltage, which integrates the pump's charge
-# without the ripple that the zero resistor puts on vctrl.
-proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3}} {
+# first pair of edges: the detector's power-up state is undefined. The buffers
+# whose outputs go unread run in the given form (loop::buffers), and only
+# whole ones drive the user's clock loads. The wave carries the given vectors,
+# by default those of run transistor_hold: the filter capacitor's voltage,
+# which integrates the pump's charge without the ripple that the zero resistor
+# puts on vctrl, and the supply current without the metered buffers.
+proc loop::transistor_deck {band ratio vstart stop enable reference wave behavioural {trim 3} {form input}
+        {vectors {v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply}}} {
     set vdd $::env(SIGNOFF_VDD)
-    set text ".lib run\n[loop::top $behavioural]\n"
+    set top [loop::top $behavioural]
+    set copies {}
+    if {"vq_cml2cmos" in $behavioural} {
+        set top [regsub -line -nocase {^\.ends vq_pll$} $top "Vcopies vdd vcopies 0\n&"]
+    } else {
+        lassign [loop::buffers $top $form] top outputs
+        if {$form eq "input"} {
+            set copies $outputs
+        }
+    }
+    set text ".lib run\n$top\n"
     foreach cell $behavioural {
         append text ".include [file join $spice::root spice behav ${cell}_behav.sp]\n"
     }
@@ -108,10 +191,11 @@ proc loop::transistor_deck {band ratio vstart stop enable reference wave behavio
     append text ".ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)=$vdd v(xpll.dnb)=$vdd v(xpll.vctrl)=$vstart v(xpll.xlpf.nz)=$vstart
 .options $loop::transistor_options
 .control
-save v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) i(vdd)
+save v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) i(vdd) i(v.xpll.vcopies)
 tran 1p $stop 0 2p
-let supply = -i(vdd)
-wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply
+let supply = -i(vdd) - i(v.xpll.vcopies)
+let metered = i(v.xpll.vcopies)
+wrdata $wave $vectors
 .endc
 .endl run
 "
@@ -120,7 +204,31 @@ wrdata $wave v(ref) v(fb) v(xpll.ckd) v(xpll.xlpf.nz) supply
     append text ".endl enable\n"
     append text ".lib pins\n[loop::pins $band $ratio $trim].endl pins\n"
     append text ".lib reference\nVrefin refin_src 0 pulse($reference)\n.endl reference\n"
+    append text ".lib loads\n"
+    foreach clock {ck0 ck90 ck180 ck270} {
+        if {$clock ni $copies} {
+            append text [string trimleft [loop::load $clock] "\n"]
+        }
+    }
+    append text ".endl loads\n"
     return $text
+}
+
+# Run 'buffer_power': the whole loop on transistors with every buffer whole,
+# the pump off and no reference, at the hold's band and preset. Returns the
+# power (mW) of the buffers that run transistor_hold keeps as input copies,
+# over whole periods of the divider clock once the ring has woken.
+proc loop::buffer_power {band ratio vstart ghz first_step {trim 3}} {
+    set after 1.8e-9
+    set periods 4
+    set stop [format %.6e [expr {$after + ($periods + 2) / ($ghz * 1e9)}]]
+    set wave [file join $::env(SIGNOFF_DIR) buffer_power.txt]
+    set deck [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {} $trim whole \
+        {v(xpll.ckd) metered}]
+    loop::run_stepped buffer_power $deck $first_step
+    set power [spice::measured measure.waveform [list power $wave --columns ckd,metered --clock ckd --supply metered \
+        --after $after --periods $periods --vdd $::env(SIGNOFF_VDD) --stop $stop]]
+    return [dict get $power power_mw]
 }
 
 # Run 'transistor_start': the whole loop on transistors with the pump off
