@@ -66,17 +66,13 @@ set enable [expr {$guess + 0.5e-9}]
 set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 set handover 0
-set first_step [loop::walked_step]
-if {$first_step ne [lindex $ring::steps 0]} {
-    puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold starts there"
-}
-if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
+if {[catch {loop::run_stepped transistor_hold $deck} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
     puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
     set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
+    loop::run_stepped transistor_hold [loop::handover $deck $levels]
     set handover 1
 }
 spice::figure hold_handover $handover
@@ -100,7 +96,13 @@ foreach name {count_errors divided_periods hold_first_error_ps hold_last_error_p
 puts "loop: run transistor_hold held [dict get $hold hold_cycles] reference cycles on transistors from a [format %.0f [expr {$step * 1e12}]] ps step, fb late"
 spice::figure hold_cycles [dict get $hold hold_cycles]
 
-# Take the power of the buffers that the hold keeps as input copies from the whole loop with them whole (run 'buffer_power')
+# Take the power of the buffers that the hold keeps as input copies from the
+# whole loop with them whole (run 'buffer_power'). Its clock outputs stop a 2 ps
+# run where the band walk's do, so it starts at the walk's step.
+set first_step [loop::walked_step]
+if {$first_step ne [lindex $ring::steps 0]} {
+    puts "loop: the band walk ran at a $first_step maximum step, so buffer_power starts there"
+}
 set buffers [loop::buffer_power $band $ratio $held $measured $first_step $trim]
 set core [dict get $hold power_supply_mw]
 puts [format "loop: run transistor_hold draws %.4f mW without the metered buffers, which draw %.4f mW whole in run buffer_power" $core $buffers]
