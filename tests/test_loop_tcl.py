@@ -378,3 +378,115 @@ def test_settle_levels_without_vref_fail(tmp_path):
 def test_settle_levels_without_a_control_block_fail(tmp_path):
     runs = "proc spice::run_deck {deck text {name \"\"} {levels {}}} { return \"vref = 0.36\\n\" }\n"
     assert tcl(runs + "loop::settle_levels {.lib run\n.endl run\n}\n", tmp_path).returncode != 0
+
+
+BUFFER = """* cells
+.subckt vq_cml2cmos vdd vss iref inp inn out
+Nbias iref iref vss vss nmos_lvt l=40n nfin=1
+Ntail1 tail iref vss vss nmos_lvt l=40n nfin=5
+Ninp1 diffn inp tail vss nmos_lvt l=20n nfin=1
+Ninn1 diffp inn tail vss nmos_lvt l=20n nfin=1
+Rloadp vdd diffp {6k*rspread}
+Rloadn vdd diffn {6k*rspread}
+Noutn1 out diffn vss vss nmos_lvt l=20n nfin=4
+.ends vq_cml2cmos
+"""
+
+TOP = """.subckt vq_pll vdd vss ck0 ck90
+Xring vdd vss o1p o1n o2p o2n vq_ring
+Xck0 vdd vss iref_cml o1p o1n ck0 vq_cml2cmos
+Xck90 vdd vss iref_cml o2p o2n ck90 vq_cml2cmos
+Xckd vdd vss iref_cml o1n o1p ckd vq_cml2cmos
+Xdummy2 vdd vss iref_cml o2n o2p dummy2 vq_cml2cmos
+Cw1 o1p vss {cwire}
+Cw2 ckd vss {cwire}
+Cw3 dummy2 vss {cwire}
+.ends vq_pll"""
+
+
+def buffers(tmp_path, form, top=TOP, netlist=BUFFER):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist)
+    script = (f"source benches/lib/model.tcl\nset ::env(SIGNOFF_NETLIST) {cells}\n"
+              f"lassign [loop::buffers {{{top}}} {form}] text outputs\nputs $text\nputs \"outputs $outputs\"\n")
+    return tcl(script, tmp_path)
+
+
+def test_input_copies_meter_every_unread_buffer(tmp_path):
+    result = buffers(tmp_path, "input")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == ".subckt vq_cml2cmos_input vdd vss iref inp inn out"
+    assert "Xck0 vcopies vss iref_cml o1p o1n ck0 vq_cml2cmos_input" in lines
+    assert "Xck90 vcopies vss iref_cml o2p o2n ck90 vq_cml2cmos_input" in lines
+    assert "Xdummy2 vcopies vss iref_cml o2n o2p dummy2 vq_cml2cmos_input" in lines
+    assert "Xckd vdd vss iref_cml o1n o1p ckd vq_cml2cmos" in lines
+    # a copy leaves its output open, so its wire load goes; the others stay
+    assert "Cw3 dummy2 vss {cwire}" not in lines
+    assert "Cw1 o1p vss {cwire}" in lines and "Cw2 ckd vss {cwire}" in lines
+    assert lines[-3:] == ["Vcopies vdd vcopies 0", ".ends vq_pll", "outputs ck0 ck90 dummy2"]
+
+
+def test_whole_buffers_are_metered_alike(tmp_path):
+    result = buffers(tmp_path, "whole")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "vq_cml2cmos_input" not in result.stdout
+    assert "Xck0 vcopies vss iref_cml o1p o1n ck0 vq_cml2cmos" in lines
+    assert "Xckd vdd vss iref_cml o1n o1p ckd vq_cml2cmos" in lines
+    assert "Cw3 dummy2 vss {cwire}" in lines
+    assert lines[-3:] == ["Vcopies vdd vcopies 0", ".ends vq_pll", "outputs ck0 ck90 dummy2"]
+
+
+@pytest.mark.parametrize("change,message", [
+    (("Xck0 vdd vss", "Xck0 vaux vss"), "runs from vaux"),
+    (("o1p o1n ck0 vq_cml2cmos", "o1p ck0 vq_cml2cmos"), "5 nets for the 6 ports"),
+    (("ck0 vq_cml2cmos\nXck90 vdd vss iref_cml o2p o2n ck90 vq_cml2cmos\nXckd vdd vss iref_cml o1n o1p ckd vq_cml2cmos\n"
+      "Xdummy2 vdd vss iref_cml o2n o2p dummy2 vq_cml2cmos", "ck0 vq_cml2cmos_behav"), "no buffer whose output"),
+])
+def test_buffers_that_cannot_be_metered_fail(tmp_path, change, message):
+    top = TOP.replace(*change)
+    assert top != TOP
+    result = buffers(tmp_path, "input", top=top)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("netlist,message", [
+    (BUFFER.replace("inn out", "inn drive"), "no port vdd or out"),
+    (BUFFER.replace("vq_cml2cmos", "vq_other"), "no vq_cml2cmos"),
+])
+def test_buffers_need_the_buffer_ports(tmp_path, netlist, message):
+    result = buffers(tmp_path, "input", netlist=netlist)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_buffers_take_no_third_form(tmp_path):
+    result = buffers(tmp_path, "behavioural")
+    assert result.returncode != 0
+    assert "not 'behavioural'" in result.stderr
+
+
+@pytest.mark.parametrize("form,loaded", [("input", []), ("whole", ["ck0", "ck90", "ck180", "ck270"])])
+def test_clock_loads_sit_on_whole_buffers_only(tmp_path, form, loaded):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(BUFFER)
+    script = (f"source benches/lib/model.tcl\nset ::env(SIGNOFF_NETLIST) {cells}\nset ::env(SIGNOFF_VDD) 0.7\n"
+              f"puts [loop::transistor_deck 15 12 0.32 5e-9 {{}} {{0 0 0 20p 20p 1 2}} w.txt {{}} 4 {form}]\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    section = result.stdout.split(".lib loads\n")[1].split(".endl loads")[0]
+    assert sorted({line.split()[1] for line in section.splitlines() if line.startswith("Cl_")}) == sorted(loaded)
+    assert "let supply = -i(vdd) - i(v.xpll.vcopies)" in result.stdout
+    assert "Vcopies vdd vcopies 0\n.ends vq_pll" in result.stdout
+
+
+def test_stand_in_buffers_keep_the_metered_supply(tmp_path):
+    script = ("set ::env(SIGNOFF_VDD) 0.7\n"
+              "puts [loop::transistor_deck 15 12 0.32 5e-9 {} {0 0 0 20p 20p 1 2} w.txt {vq_cml2cmos vq_divchain} 4]\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "Vcopies vdd vcopies 0\n.ends vq_pll" in result.stdout
+    assert "vq_cml2cmos_input" not in result.stdout
+    assert result.stdout.count("Cl_ck") == 4
