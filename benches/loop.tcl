@@ -66,13 +66,17 @@ set enable [expr {$guess + 0.5e-9}]
 set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 set handover 0
-if {[catch {loop::run_stepped transistor_hold $deck} message]} {
+set first_step [loop::walked_step]
+if {$first_step ne [lindex $ring::steps 0]} {
+    puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold and buffer_power start there"
+}
+if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
     puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
     set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    loop::run_stepped transistor_hold [loop::handover $deck $levels]
+    loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
     set handover 1
 }
 spice::figure hold_handover $handover
@@ -97,12 +101,7 @@ puts "loop: run transistor_hold held [dict get $hold hold_cycles] reference cycl
 spice::figure hold_cycles [dict get $hold hold_cycles]
 
 # Take the power of the buffers that the hold keeps as input copies from the
-# whole loop with them whole (run 'buffer_power'). Its clock outputs stop a 2 ps
-# run where the band walk's do, so it starts at the walk's step.
-set first_step [loop::walked_step]
-if {$first_step ne [lindex $ring::steps 0]} {
-    puts "loop: the band walk ran at a $first_step maximum step, so buffer_power starts there"
-}
+# whole loop with them whole (run 'buffer_power')
 set buffers [loop::buffer_power $band $ratio $held $measured $first_step $trim]
 set core [dict get $hold power_supply_mw]
 puts [format "loop: run transistor_hold draws %.4f mW without the metered buffers, which draw %.4f mW whole in run buffer_power" $core $buffers]
