@@ -112,6 +112,19 @@ Settle run at a larger step
    with "timestep too small" at the first reference edge (0.51 to 0.54 ns), at refin_a, the input of the
    reference's driver. The run stays at 4 ps.
 
+   A later trial on the tt deck of the final CI run ran 6 ns at a 10 ps maximum step with each of these changes
+   apart: abstol at 1e-9, with vntol at 1e-4 on top, trtol at 20, reltol at 1e-2, gear, 100 ps source edges,
+   2 fF on refin_a and refin_b, and 20 fF on the input of every driver. Every run stopped with a step of
+   1.25·10⁻²³ s at refin_a or refin_b, the nodes of the reference's driver, 15 to 21 ps after the end of an edge
+   (at 0.535 to 0.557 ns, and at 2.527 ns on the falling edge with 2 fF). The step had doubled from 1 ps to 8 ps
+   after the edge, and no smaller step converged from the point reached, so the tolerances are not the cause.
+   At 3 and 4 ps the same 6 ns ran through.
+
+Hold at 2 ps with input copies at ff
+   The band walk at ff_0p735v_m40c stops at a 2 ps maximum step, and so did run transistor_hold with the whole
+   buffers. With the unread buffers as input copies, which drive no clock output, the hold still stopped at 2 ps,
+   2.32 ns into the run. The hold therefore starts at the band walk's step again, and run buffer_power does too.
+
 Model bench walks stopped at 2 ps
    Walks with band steps that flip several bits of the slice ring stopped at 2 ps with "timestep too small", so
    such walks started at 1.5 ps. The log names the branch current of vdrive, a static source of about 1 nA, at the

@@ -30,10 +30,12 @@ namespace eval loop {
     # transistor_hold and whole in run buffer_power.
     variable read_outputs {ckd}
 
-    # Solver tolerance of the transistor runs. A looser reltol saves about a
+    # Solver settings of the transistor runs. A looser reltol saves about a
     # tenth of the Newton iterations at the 2 ps maximum step, which every
-    # step of these runs takes; doc/timing.rst has the run that checks it.
-    variable transistor_options {reltol=1e-2}
+    # step of these runs takes. Their operating point needs source stepping at
+    # every corner, so gmin stepping, which fails first, is left out. doc/timing.rst
+    # has the runs that check both.
+    variable transistor_options {reltol=1e-2 gminsteps=0}
 }
 
 # Return the text of vq_pll with the named blocks swapped for their
@@ -219,9 +221,9 @@ wrdata $wave $vectors
 # power (mW) of the buffers that run transistor_hold keeps as input copies,
 # over whole periods of the divider clock once the ring has woken.
 proc loop::buffer_power {band ratio vstart ghz first_step {trim 3}} {
-    set after 1.8e-9
-    set periods 4
-    set stop [format %.6e [expr {$after + ($periods + 2) / ($ghz * 1e9)}]]
+    set after 1.5e-9
+    set periods 2
+    set stop [format %.6e [expr {$after + ($periods + 1.5) / ($ghz * 1e9)}]]
     set wave [file join $::env(SIGNOFF_DIR) buffer_power.txt]
     set deck [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {} $trim whole \
         {v(xpll.ckd) metered}]
