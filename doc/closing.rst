@@ -40,12 +40,23 @@ late at its first pump pulse (by the divider's latency beyond one reference peri
 correction that the start relies on. The run first serves as the start measurement: the first divided edge gives
 the release latency in clock cycles, and the divider clock over the 3 ns before the pump starts gives the loop's
 own frequency at the preset. It then checks that every divided period counts N and that the correction has the
-right sign, and it gives the analog power. The correction is right when vctrl moves with the mean phase error and
+right sign, and it gives the analog power of every block but seven buffers. The correction is right when vctrl moves with the mean phase error and
 the phase error's change per cycle falls by more than 0.5 ps below its first value (rises, for an early fb). The
 lowest change is taken rather than the last, because within ten cycles the loop passes its lock point and the
 change turns back.
 
-The hold runs at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
+No figure reads the outputs of ck0, ck90, ck180, ck270 and the three dummy buffers, so run ``transistor_hold``
+runs those seven as input copies (``model::input_stage``, as in the model bench's walks): the input pair with its
+tail and loads and the first inverters, which load the ring as the whole buffer does. Their outputs stay open and
+carry neither the user's loads nor wire load. ``loop::buffers`` puts the seven on a supply branch of their own
+inside vq_pll (vcopies, metered by a 0 V source), and the hold's power figure (power_core_mw) leaves that branch
+out. Run ``buffer_power`` gives the rest: the same deck with every buffer whole and the user's loads on, the pump
+off and the reference held low, at the hold's band, trim code and preset. It averages the metered branch over two
+periods of ckd from its first rising edge after 1.5 ns (power_buffers_mw). The ckd buffer is whole in both runs
+and counted in the hold. With the buffers whole the hold deck holds 1,472 transistors, and 987 with the copies
+(doc/timing.rst).
+
+The hold and run buffer_power run at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
 with "timestep too small" and so does a 2 ps hold, so both run at 1.5 ps there and the hold does not repeat the
 failed attempt.
 
@@ -100,7 +111,8 @@ Results
 
 The figures below come from ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` on the schematics, one
 run a corner (doc/timing.rst gives their CPU). The lock error, static offset, start error and settle time are from
-run ``settle``, the count, correction, cycles held and analog power from run ``transistor_hold``, and the mismatch
+run ``settle``, the count, correction and cycles held from run ``transistor_hold``, the analog power from runs
+``transistor_hold`` and ``buffer_power`` (before the copies, from run ``transistor_hold`` alone), and the mismatch
 compares the model with that run. The logic's power is OpenSTA's report at 250 MHz on the typical Liberty with
 0.1 toggles a net a cycle.
 

@@ -187,7 +187,7 @@ miss.
      - 2.50 mW (+11.50)
      -
      -
-     - loop, run transistor_hold and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
+     - loop, runs transistor_hold and buffer_power and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
      - 3.73 ps (+16.27)
@@ -268,7 +268,8 @@ as the specification sets them. The flow times its own slow Liberty (SS, 0.63 V,
 Power by block
 --------------
 
-The power row is the whole IP's supply in run transistor_hold of the loop bench, at 3 GHz in lock, plus the logic.
+The power row is the whole IP's supply at 3 GHz in lock, from run transistor_hold of the loop bench and, for the
+seven buffers that the hold runs as input copies, run buffer_power (doc/closing.rst), plus the logic.
 The blocks do not have supplies of their own in vq_pll, so the table below takes each block from the bench that
 runs it alone at tt, and gives the ring, detector and pump as the rest of the loop bench's analog figure.
 

@@ -389,3 +389,158 @@ option does not reach, took 95 and 139 s.
 Run settle stays at a 4 ps maximum step. It takes about 2.2 Newton iterations a point, so the tolerances have
 little to give, and at 5, 6 and 10 ps with trap and at 8 ps with gear it stopped at the first reference edge
 (doc/failures.rst). Where 4 ps stops it runs again at 3 ps, which happens at ff_0p735v_m40c.
+
+Input copies in the loop's hold
+-------------------------------
+
+In the final CI run the loop bench took 112.6 CPU-minutes, two thirds of it in run transistor_hold (1275, 1167
+and 1535 s at tt, ss and ff) and a quarter in run settle (785, 527 and 539 s). Every time point of the hold is at
+the maximum step, so its cost follows the transistors in the deck. The hold reads ref, fb, ckd, the filter
+capacitor and the supply current, and no figure reads the outputs of ck0, ck90, ck180, ck270 or the three dummy
+buffers. Run transistor_hold now runs those seven as input copies on a metered supply branch, and run
+buffer_power gives their power whole (doc/closing.rst).
+
+.. list-table:: Transistors in the deck of run transistor_hold (schematic)
+   :header-rows: 1
+
+   * - block
+     - buffers whole
+     - input copies
+   * - vq_bias, vq_fold, vq_pump, vq_pfd
+     - 73, 51, 92, 44
+     - 73, 51, 92, 44
+   * - vq_ring
+     - 351
+     - 351
+   * - vq_cml2cmos driving ckd
+     - 77
+     - 77
+   * - the other seven vq_cml2cmos
+     - 539
+     - 70
+   * - vq_divchain
+     - 213
+     - 213
+   * - drivers of ring_en, div_rst_n, ref and pump_en
+     - 16
+     - 16
+   * - the user's loads on ck0 to ck270
+     - 16
+     -
+   * - total
+     - 1,472
+     - 987
+
+The transistor runs also leave out gmin stepping (``.options gminsteps=0``). Their operating point failed dynamic
+and true gmin stepping and converged by source stepping at every corner of the final CI run, and without the
+failed attempts the hold's operating point at ff took 2.5 s of CPU instead of 20.9 s, and buffer_power's 8.9 s
+instead of 46.3 s (the runs' decks cut to 3 ps by hand), with the same levels at every saved node to the ten
+digits that wrdata writes.
+
+Each change was kept only where one run shows every figure it moves moving by less than a tenth of the figure's
+margin against its limit in signoff/vane_quad.limits.toml. The table compares the final CI run with
+``signoff sim signoff/vane_quad.toml loop --corner CORNER`` runs of this revision: tt and ss with the input
+copies (buffer_power over four periods from 1.8 ns, gmin stepping on), and ff with every change. The allowance is
+a tenth of the CI run's margin. power_mw is a row at tt alone, and the other corners use the same rule.
+
+.. list-table:: Loop bench figures before and after the input copies (schematic)
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - final CI run
+     - input copies
+     - allowance
+   * - lock_error_ps (limit 20)
+     - tt / ss / ff
+     - 3.732 / 4.539 / 0.832
+     - 3.730 / SS_LOCK / FF_LOCK
+     - 1.63 / 1.55 / 1.92
+   * - step_mismatch_pct (limit 20)
+     - tt / ss / ff
+     - 1.047 / 5.683 / 0.652
+     - 1.028 / SS_STEP / FF_STEP
+     - 1.90 / 1.43 / 1.93
+   * - power_mw (limit 14)
+     - tt / ss / ff
+     - 2.5022 / 2.2772 / 2.8362
+     - 2.5013 / SS_POWER / FF_POWER
+     - 1.15 / 1.17 / 1.12
+   * - count_errors, correction_right, hold_cycles
+     - every corner
+     - 0, 1, 10
+     - 0, 1, 10
+     - none may move
+
+The hold's phase errors moved by up to 0.9 ps (tt, ref edge 10: +0.24 against −0.67 ps), because the copies'
+merged input devices change the ring's load in the last digits and the divider clock with it (2.9985 against
+2.9986 GHz at tt). The analog power moved by less than 0.001 mW. The power of the seven buffers read the same to
+four digits over two periods from 1.5 ns as over four from 1.8 ns (0.7221 mW at tt, 0.9264 mW at ff, measured on
+the waves of the runs above), so run buffer_power now stops 1.2 ns earlier.
+
+.. list-table:: CPU of the loop bench's runs (seconds of one thread as the bench logs them, bench in CPU-minutes)
+   :header-rows: 1
+
+   * - run
+     - final CI run (tt / ss / ff)
+     - this revision (tt / ss / ff)
+   * - transistor_hold
+     - 1275 / 1167 / 1535
+     - 748 / SS_HOLD / FF_HOLD
+   * - buffer_power
+     -
+     - 164 / SS_BUF / FF_BUF
+   * - settle (deck unchanged)
+     - 785 / 527 / 539
+     - 876 / SS_SETTLE / FF_SETTLE
+   * - loop_gain and band walk (decks unchanged)
+     - 210 / 240 / 274
+     - 277 / SS_GW / FF_GW
+   * - bench, user + sys
+     - 39.1 / 33.3 / 40.2
+     - 35.6 / SS_BENCH / FF_BENCH
+
+The runs of this revision shared the 8-core machine with other benches, and the runs whose decks did not change
+took LOADNOTE. The hold took 41 % less CPU at tt and HOLDFF at ff on that slower machine. The
+first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold (doc/failures.rst) and ran
+buffer_power over four periods with gmin stepping, which took 337 s.
+
+What was examined and not changed:
+
+- Run settle and run transistor_hold cannot share one transient. The settle puts the fitted oscillator and
+  divider where the hold has transistors, so one deck would carry both circuits for the settle's 360 to 460 ns
+  at the hold's 2 ps step.
+- The hold simulates 5.4 ns before ref edge 0: the ring's wake from park and the divider's 13.65 clock cycles
+  from the reset request at 1 ns. An earlier request would count the ring's first slow cycles and move the
+  placement of ref edge 0, for at most 1 ns (2 %) of the run. The 0.5 ns after the tenth cycle carries the last
+  fb edge.
+- Run settle stays at 4 ps (3 ps where 4 ps stops, at tt and ff). A larger step stopped at the reference's driver
+  with every setting tried (doc/failures.rst).
+- The band walk of the loop bench and the ring bench's walks run ring_walk.sp, whose eight buffers are whole while
+  only ck0 is read (its rail-to-rail check). Input copies for the other seven would take about 45 % of the
+  transistors out of those walks, about 100 s of each ring bench run (10 CPU-minutes over its six runs) and 60 s of
+  each loop bench run. The buffer's instance lines in that deck change with its redesign, so the walk is left as
+  it is until then.
+- The model bench's walks already run the buffers as input copies. Their dwells follow each point's measured
+  settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
+  against an allowance of 0.042 ps. No cut of the model bench is kept here.
+
+JOBNOTE
+
+.. list-table:: Runs behind this section (user and system CPU, machine shared with other benches)
+   :header-rows: 1
+
+   * - run
+     - CPU
+   * - loop bench at tt_0p70v_25c and ss_0p665v_125c with the input copies
+     - 2138.5 s and SS_CPU
+   * - loop bench at ff_0p735v_m40c with the input copies (a 2 ps hold attempt, buffer_power over four periods)
+     - 2458.5 s
+   * - loop bench at ff_0p735v_m40c with every change
+     - FF2_CPU
+   * - a loop bench at ff_0p735v_m40c stopped by hand in its probe
+     - about 20 s
+   * - the hold and buffer_power decks at ff cut to 3 ps (with and without gmin stepping), and to 0.3 ns at tt
+     - 141.2 s
+   * - 6 ns of run settle's deck at tt with eleven settings (doc/failures.rst)
+     - 79.2 s
