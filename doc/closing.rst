@@ -47,7 +47,8 @@ change turns back.
 
 No figure reads the outputs of ck0, ck90, ck180, ck270 and the three dummy buffers, so run ``transistor_hold``
 runs those seven as input copies (``model::input_stage``, as in the model bench's walks): the input pair with its
-tail and loads and the first inverters, which load the ring as the whole buffer does. Their outputs stay open and
+tail and loads and the first inverters, which give the ring the frequency that the whole buffers give to within
+0.02 % (doc/model.rst). Their outputs stay open and
 carry neither the user's loads nor wire load. ``loop::buffers`` puts the seven on a supply branch of their own
 inside vq_pll (vcopies, metered by a 0 V source), and the hold's power figure (power_core_mw) leaves that branch
 out. Run ``buffer_power`` gives the rest: the same deck with every buffer whole and the user's loads on, the pump

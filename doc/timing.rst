@@ -432,13 +432,28 @@ buffer_power gives their power whole (doc/closing.rst).
      - 987
 
 The transistor runs also leave out gmin stepping (``.options gminsteps=0``). Their operating point failed dynamic
-and true gmin stepping and converged by source stepping at every corner of the final CI run, and without the
-failed attempts the hold's operating point at ff took 2.5 s of CPU instead of 20.9 s, and buffer_power's 8.9 s
-instead of 46.3 s (the runs' decks cut to 3 ps by hand), with the same levels at every saved node to the ten
-digits that wrdata writes.
+and true gmin stepping and converged by source stepping at every corner of the final CI run. The decks of the
+hold and of buffer_power from the runs of this section, cut by hand to their operating point and two time points, wrote
+the same wave file byte for byte without gmin stepping, and took less CPU:
 
-Each change was kept only where one run shows every figure it moves moving by less than a tenth of the figure's
-margin against its limit in signoff/vane_quad.limits.toml. The table compares the final CI run with
+.. list-table:: Operating point and two time points of the transistor decks (seconds of CPU)
+   :header-rows: 1
+
+   * - deck
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+   * - transistor_hold, with and without gmin stepping
+     - 23.8 and 4.2
+     - 17.1 and 1.5
+     - 21.0 and 2.6
+   * - buffer_power, with and without gmin stepping
+     - 38.9 and 5.8
+     - 33.6 and 4.2
+     - 46.4 and 8.9
+
+Each change is kept because one run a corner shows every figure that it moves moving by less than a tenth of the
+figure's margin against its limit in signoff/vane_quad.limits.toml. The table compares the final CI run with
 ``signoff sim signoff/vane_quad.toml loop --corner CORNER`` runs of this revision: tt and ss with the input
 copies (buffer_power over four periods from 1.8 ns, gmin stepping on), and ff with every change. The allowance is
 a tenth of the CI run's margin. power_mw is a row at tt alone, and the other corners use the same rule.
@@ -454,17 +469,17 @@ a tenth of the CI run's margin. power_mw is a row at tt alone, and the other cor
    * - lock_error_ps (limit 20)
      - tt / ss / ff
      - 3.732 / 4.539 / 0.832
-     - 3.730 / SS_LOCK / FF_LOCK
+     - 3.730 / 4.505 / 0.832
      - 1.63 / 1.55 / 1.92
    * - step_mismatch_pct (limit 20)
      - tt / ss / ff
      - 1.047 / 5.683 / 0.652
-     - 1.028 / SS_STEP / FF_STEP
+     - 1.028 / 6.219 / 0.668
      - 1.90 / 1.43 / 1.93
    * - power_mw (limit 14)
      - tt / ss / ff
      - 2.5022 / 2.2772 / 2.8362
-     - 2.5013 / SS_POWER / FF_POWER
+     - 2.5013 / 2.2763 / 2.8356
      - 1.15 / 1.17 / 1.12
    * - count_errors, correction_right, hold_cycles
      - every corner
@@ -486,22 +501,23 @@ the waves of the runs above), so run buffer_power now stops 1.2 ns earlier.
      - this revision (tt / ss / ff)
    * - transistor_hold
      - 1275 / 1167 / 1535
-     - 748 / SS_HOLD / FF_HOLD
+     - 748 / 689 / 975
    * - buffer_power
      -
-     - 164 / SS_BUF / FF_BUF
+     - 164 / 137 / 176
    * - settle (deck unchanged)
      - 785 / 527 / 539
-     - 876 / SS_SETTLE / FF_SETTLE
+     - 876 / 592 / 734
    * - loop_gain and band walk (decks unchanged)
      - 210 / 240 / 274
-     - 277 / SS_GW / FF_GW
+     - 277 / 214 / 271
    * - bench, user + sys
      - 39.1 / 33.3 / 40.2
-     - 35.6 / SS_BENCH / FF_BENCH
+     - 35.6 / 28.1 / 38.8
 
 The runs of this revision shared the 8-core machine with other benches, and the runs whose decks did not change
-took LOADNOTE. The hold took 41 % less CPU at tt and HOLDFF at ff on that slower machine. The
+took 16 %, 5 % and 24 % more CPU at tt, ss and ff than in the CI run. The hold took 41 % less CPU at tt and ss and
+36 % less at ff even so. The
 first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold (doc/failures.rst) and ran
 buffer_power over four periods with gmin stepping, which took 337 s.
 
@@ -525,7 +541,13 @@ What was examined and not changed:
   settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
   against an allowance of 0.042 ps. No cut of the model bench is kept here.
 
-JOBNOTE
+Taken from these runs, the hold's cut less run buffer_power saves 363, 341 and 384 s at tt, ss and ff, about 18
+CPU-minutes over the loop bench's three runs, so the loop bench would take about 95 CPU-minutes at the CI run's
+speed and its ff run about 34. With the other benches as in the final CI run the whole job would take about 300
+core-minutes, over the 240 that it must stay within and far from the 200 sought, and about 150 minutes on 2
+cores. Run settle (about 31 CPU-minutes over three corners) and the hold on 987 transistors (about 37) keep most
+of the loop bench: R4-2 sets the hold's ten cycles, R4-3 the settle's length, and the kit's step caps (2 ps on
+the whole loop, 3 to 4 ps on the settle) set the time points. The rest of the cut must come from other benches.
 
 .. list-table:: Runs behind this section (user and system CPU, machine shared with other benches)
    :header-rows: 1
@@ -533,14 +555,15 @@ JOBNOTE
    * - run
      - CPU
    * - loop bench at tt_0p70v_25c and ss_0p665v_125c with the input copies
-     - 2138.5 s and SS_CPU
+     - 2138.5 s and 1685.5 s
    * - loop bench at ff_0p735v_m40c with the input copies (a 2 ps hold attempt, buffer_power over four periods)
      - 2458.5 s
    * - loop bench at ff_0p735v_m40c with every change
-     - FF2_CPU
+     - 2327.5 s
    * - a loop bench at ff_0p735v_m40c stopped by hand in its probe
-     - about 20 s
-   * - the hold and buffer_power decks at ff cut to 3 ps (with and without gmin stepping), and to 0.3 ns at tt
-     - 141.2 s
-   * - 6 ns of run settle's deck at tt with eleven settings (doc/failures.rst)
+     - about 40 s
+   * - the hold and buffer_power decks of the runs above cut to 3 ps, with and without gmin stepping, at tt, ss and ff, and
+       cut to 0.3 ns at tt
+     - 271.4 s
+   * - 6 ns of run settle's deck at tt with 3, 4 and 10 ps, eight settings at 10 ps (doc/failures.rst)
      - 79.2 s
