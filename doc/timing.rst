@@ -487,11 +487,13 @@ a tenth of the CI run's margin. power_mw is a row at tt alone, and the other cor
      - 0, 1, 10
      - none may move
 
-The hold's phase errors moved by up to 0.9 ps (tt, ref edge 10: +0.24 against −0.67 ps), because the copies'
-merged input devices change the ring's load in the last digits and the divider clock with it (2.9985 against
-2.9986 GHz at tt). The analog power moved by less than 0.001 mW. The power of the seven buffers read the same to
-four digits over two periods from 1.5 ns as over four from 1.8 ns (0.7221 mW at tt, 0.9264 mW at ff, measured on
-the waves of the runs above), so run buffer_power now stops 1.2 ns earlier.
+The hold's phase errors moved by up to 0.91 ps at tt (ref edge 10: +0.24 against −0.67 ps), 1.72 ps at ss and
+0.19 ps at ff, because the copies' merged input devices change the ring's load in the last digits and the divider
+clock with it (2.9985 against 2.9986 GHz at tt, 3.0037 against 3.0039 GHz at ss). The model follows the hold's
+own clock, so step_mismatch_pct moved by 0.54 at ss against an allowance of 1.43. The analog power moved by less
+than 0.001 mW. The power of the seven buffers read the same to four digits over two periods from 1.5 ns as over
+four from 1.8 ns (0.7221 mW at tt, 0.9264 mW at ff, measured on the waves of the runs above), so run buffer_power
+now stops 1.2 ns earlier.
 
 .. list-table:: CPU of the loop bench's runs (seconds of one thread as the bench logs them, bench in CPU-minutes)
    :header-rows: 1
@@ -517,8 +519,7 @@ the waves of the runs above), so run buffer_power now stops 1.2 ns earlier.
 
 The runs of this revision shared the 8-core machine with other benches, and the runs whose decks did not change
 took 16 %, 5 % and 24 % more CPU at tt, ss and ff than in the CI run. The hold took 41 % less CPU at tt and ss and
-36 % less at ff even so. The
-first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold (doc/failures.rst) and ran
+36 % less at ff even so. The first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold (doc/failures.rst) and ran
 buffer_power over four periods with gmin stepping, which took 337 s.
 
 What was examined and not changed:
@@ -534,8 +535,8 @@ What was examined and not changed:
   with every setting tried (doc/failures.rst).
 - The band walk of the loop bench and the ring bench's walks run ring_walk.sp, whose eight buffers are whole while
   only ck0 is read (its rail-to-rail check). Input copies for the other seven would take about 45 % of the
-  transistors out of those walks, about 100 s of each ring bench run (10 CPU-minutes over its six runs) and 60 s of
-  each loop bench run. The buffer's instance lines in that deck change with its redesign, so the walk is left as
+  transistors out of those walks, by the device count about 100 s of each ring bench run (10 CPU-minutes over its
+  six runs) and 60 s of each loop bench run. The buffer's instance lines in that deck change with its redesign, so the walk is left as
   it is until then.
 - The model bench's walks already run the buffers as input copies. Their dwells follow each point's measured
   settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
@@ -544,8 +545,7 @@ What was examined and not changed:
 Taken from these runs, the hold's cut less run buffer_power saves 363, 341 and 384 s at tt, ss and ff, about 18
 CPU-minutes over the loop bench's three runs, so the loop bench would take about 95 CPU-minutes at the CI run's
 speed and its ff run about 34. With the other benches as in the final CI run the whole job would take about 300
-core-minutes, over the 240 that it must stay within and far from the 200 sought, and about 150 minutes on 2
-cores. Run settle (about 31 CPU-minutes over three corners) and the hold on 987 transistors (about 37) keep most
+core-minutes, over the 240 that it must stay within, and about 150 minutes on 2 cores. Run settle (about 31 CPU-minutes over three corners) and the hold on 987 transistors (about 35) keep most
 of the loop bench: R4-2 sets the hold's ten cycles, R4-3 the settle's length, and the kit's step caps (2 ps on
 the whole loop, 3 to 4 ps on the settle) set the time points. The rest of the cut must come from other benches.
 
@@ -566,4 +566,4 @@ the whole loop, 3 to 4 ps on the settle) set the time points. The rest of the cu
        cut to 0.3 ns at tt
      - 271.4 s
    * - 6 ns of run settle's deck at tt with 3, 4 and 10 ps, eight settings at 10 ps (doc/failures.rst)
-     - 79.2 s
+     - 79.3 s
