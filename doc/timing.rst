@@ -433,8 +433,8 @@ buffer_power gives their power whole (doc/closing.rst).
 
 The transistor runs also leave out gmin stepping (``.options gminsteps=0``). Their operating point failed dynamic
 and true gmin stepping and converged by source stepping at every corner of the final CI run. The decks of the
-hold and of buffer_power from the runs of this section, cut by hand to their operating point and two time points, wrote
-the same wave file byte for byte without gmin stepping, and took less CPU:
+hold and of buffer_power from the runs of this section, cut by hand to their operating point and two time
+points, wrote the same wave file byte for byte without gmin stepping, and took less CPU:
 
 .. list-table:: Operating point and two time points of the transistor decks (seconds of CPU)
    :header-rows: 1
@@ -519,8 +519,8 @@ now stops 1.2 ns earlier.
 
 The runs of this revision shared the 8-core machine with other benches, and the runs whose decks did not change
 took 16 %, 5 % and 24 % more CPU at tt, ss and ff than in the CI run. The hold took 41 % less CPU at tt and ss and
-36 % less at ff even so. The first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold (doc/failures.rst) and ran
-buffer_power over four periods with gmin stepping, which took 337 s.
+36 % less at ff even so. The first ff run (every figure as above) also repeated a failed 2 ps attempt of the hold
+(doc/failures.rst) and ran buffer_power over four periods with gmin stepping, which took 337 s.
 
 What was examined and not changed:
 
@@ -536,8 +536,8 @@ What was examined and not changed:
 - The band walk of the loop bench and the ring bench's walks run ring_walk.sp, whose eight buffers are whole while
   only ck0 is read (its rail-to-rail check). Input copies for the other seven would take about 45 % of the
   transistors out of those walks, by the device count about 100 s of each ring bench run (10 CPU-minutes over its
-  six runs) and 60 s of each loop bench run. The buffer's instance lines in that deck change with its redesign, so the walk is left as
-  it is until then.
+  six runs) and 60 s of each loop bench run. The buffer's instance lines in that deck change with its redesign,
+  so the walk is left as it is until then.
 - The model bench's walks already run the buffers as input copies. Their dwells follow each point's measured
   settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
   against an allowance of 0.042 ps. No cut of the model bench is kept here.
@@ -545,9 +545,10 @@ What was examined and not changed:
 Taken from these runs, the hold's cut less run buffer_power saves 363, 341 and 384 s at tt, ss and ff, about 18
 CPU-minutes over the loop bench's three runs, so the loop bench would take about 95 CPU-minutes at the CI run's
 speed and its ff run about 34. With the other benches as in the final CI run the whole job would take about 300
-core-minutes, over the 240 that it must stay within, and about 150 minutes on 2 cores. Run settle (about 31 CPU-minutes over three corners) and the hold on 987 transistors (about 35) keep most
-of the loop bench: R4-2 sets the hold's ten cycles, R4-3 the settle's length, and the kit's step caps (2 ps on
-the whole loop, 3 to 4 ps on the settle) set the time points. The rest of the cut must come from other benches.
+core-minutes, over the 240 that it must stay within, and about 150 minutes on 2 cores. Run settle (about 31
+CPU-minutes over three corners) and the hold on 987 transistors (about 35) keep most of the loop bench. R4-2 sets
+the hold's ten cycles and R4-3 the settle's length, and the kit's step caps (2 ps on the whole loop, 3 to 4 ps on
+the settle) set their time points. The rest of the cut must come from other benches.
 
 .. list-table:: Runs behind this section (user and system CPU, machine shared with other benches)
    :header-rows: 1
@@ -562,8 +563,8 @@ the whole loop, 3 to 4 ps on the settle) set the time points. The rest of the cu
      - 2327.5 s
    * - a loop bench at ff_0p735v_m40c stopped by hand in its probe
      - about 40 s
-   * - the hold and buffer_power decks of the runs above cut to 3 ps, with and without gmin stepping, at tt, ss and ff, and
-       cut to 0.3 ns at tt
+   * - the hold and buffer_power decks of the runs above cut to 3 ps, with and without gmin stepping, at tt, ss
+       and ff, and cut to 0.3 ns at tt
      - 271.4 s
    * - 6 ns of run settle's deck at tt with 3, 4 and 10 ps, eight settings at 10 ps (doc/failures.rst)
      - 79.3 s
