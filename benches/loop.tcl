@@ -52,7 +52,8 @@ spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 # lifts as the divider settles into its reset and leaves the detector in DN,
 # and a late fb edge 0 would then start a new DN pulse instead of ending UP.
 # When the whole loop's operating point fails, the run starts from the levels
-# of run hold_levels instead.
+# of run hold_levels instead. The buffers whose outputs no figure reads run as
+# input copies (loop::buffers), and run buffer_power gives their power.
 set step 150e-12
 set cycles 10
 set period $loop::reference_period
