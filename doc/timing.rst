@@ -503,10 +503,10 @@ now stops 1.2 ns earlier.
      - this revision (tt / ss / ff)
    * - transistor_hold
      - 1275 / 1167 / 1535
-     - 748 / 689 / 975
+     - 748 (721 with every change) / 689 / 975
    * - buffer_power
      -
-     - 164 / 137 / 176
+     - 164 (109 with every change) / 137 / 176
    * - settle (deck unchanged)
      - 785 / 527 / 539
      - 876 / 592 / 734
@@ -542,9 +542,9 @@ What was examined and not changed:
   settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
   against an allowance of 0.042 ps. No cut of the model bench is kept here.
 
-Taken from these runs, the hold's cut less run buffer_power saves 363, 341 and 384 s at tt, ss and ff, about 18
-CPU-minutes over the loop bench's three runs, so the loop bench would take about 95 CPU-minutes at the CI run's
-speed and its ff run about 34. With the other benches as in the final CI run the whole job would take about 300
+Taken from these runs, the hold's cut less run buffer_power saves 446, 341 and 384 s at tt, ss and ff (tt with
+every change, ss without the last two), about 19 CPU-minutes over the loop bench's three runs, so the loop bench
+would take about 93 CPU-minutes at the CI run's speed and its ff run about 34. With the other benches as in the final CI run the whole job would take about 300
 core-minutes, over the 240 that it must stay within, and about 150 minutes on 2 cores. Run settle (about 31
 CPU-minutes over three corners) and the hold on 987 transistors (about 35) keep most of the loop bench. R4-2 sets
 the hold's ten cycles and R4-3 the settle's length, and the kit's step caps (2 ps on the whole loop, 3 to 4 ps on
@@ -561,6 +561,8 @@ the settle) set their time points. The rest of the cut must come from other benc
      - 2458.5 s
    * - loop bench at ff_0p735v_m40c with every change
      - 2327.5 s
+   * - loop bench at tt_0p70v_25c with every change
+     - TT2_CPU
    * - a loop bench at ff_0p735v_m40c stopped by hand in its probe
      - about 40 s
    * - the hold and buffer_power decks of the runs above cut to 3 ps, with and without gmin stepping, at tt, ss
