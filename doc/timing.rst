@@ -562,7 +562,7 @@ the settle) set their time points. The rest of the cut must come from other benc
    * - loop bench at ff_0p735v_m40c with every change
      - 2327.5 s
    * - loop bench at tt_0p70v_25c with every change
-     - TT2_CPU
+     - 2058.1 s (34.3 min, every figure as in the tt run above)
    * - a loop bench at ff_0p735v_m40c stopped by hand in its probe
      - about 40 s
    * - the hold and buffer_power decks of the runs above cut to 3 ps, with and without gmin stepping, at tt, ss
