@@ -5,6 +5,8 @@ namespace eval model {
     # Index of the maximum step in ring::steps that the rest of a stopped walk starts at
     variable first_step [dict create]
     variable measured {}
+    # Parked levels at 25 C, the first guess of a walk at another temperature
+    variable parked {}
 }
 
 # Print a measured line and keep it for the model
@@ -167,6 +169,16 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
             append wave [format " %.6g 0 %.6g %.6g %.6g 0" [expr {$kick - 10e-12}] $kick $peak [expr {$kick + 10e-12}]]
         }
         append params "Ikick 0 o1p pwl($wave)\n"
+    }
+
+    # Start a walk at another temperature from the parked levels at 25 C. From an
+    # all-zero guess its operating point can fail at -40 C, as in the ring bench.
+    if {$temperature ne {}} {
+        variable parked
+        if {$parked eq {}} {
+            set parked [ring::levels model_walk.sp [regsub {^\.temp \S+\n} $params {}] walk]
+        }
+        append params $parked
     }
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 

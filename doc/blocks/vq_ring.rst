@@ -33,7 +33,7 @@ Tuning
 
 vctrl sets the feed current and leaves the main current alone. A rail-to-rail amplifier
 (an NMOS and a PMOS pair with summing mirrors, as in the pump's dummy buffer) holds vr at
-vctrl across Rvi (43 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
+vctrl across Rvi (10.75 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
 the feed-tail reference. Each unit then carries
 
 * 24 uA in its main tails, from the 20 uA of iref, and
@@ -44,6 +44,31 @@ the ring's sensitivity to it, so it is set by a resistor ratio and by the ring's
 rather than by a threshold or a subthreshold slope. It stays within 0.63 to 0.82 /V over
 every corner, temperature end and band that covers 2.0 to 3.75 GHz, and within about
 5 % of its mean across the window.
+
+References
+~~~~~~~~~~
+
+The 20 uA of iref enters the diode Nin. Npsink copies it into the PMOS diode Nprefdiode,
+and Nmainref mirrors that through the RC filter (Rpref and Cpref, corner 0.8 MHz) into the
+main-tail diode Nmaindiode. Nmaindiode and Nfeeddiode each stand for eight unit tails and
+Nrundiode for eight run switches, so the tails of a stage in band n copy them n/8 times.
+
+Nprefdiode, Nmainref and the amplifier's PMOS tail Nptail sit on source resistors that
+drop 90 mV. The degeneration divides the noise current of Nmainref, and its gain from
+preff, by about two, so Rpref and every device before the filter count for less. It also
+divides a threshold offset between the two sides of the mirror by the same factor.
+Nmainref has 80 fins where the ratio asks 76, because its drain lies 90 mV lower than that
+of Nprefdiode and the lower drain voltage takes about 5 % of its current.
+
+The feed path runs at four times the current of the tuning that it copies. Rvi carries
+19 to 50 uA over the window, Nvicopy copies 7/6 of Nviout into Nfeeddiode, and Nvitrim
+takes away 7/6 of the fixed 30 uA of Nvibase. Every current density and drain voltage in
+the path is that of the 43 kOhm version, so the feed current follows vctrl as before, and
+the noise of Rvi, Nviout and Nvibase falls by half against the feed current.
+
+Every matched device of the references and the amplifier is written as unit instances
+(``nfin=1 m=8`` and so on), so that each unit carries its own offset under mismatch, as
+it would in the layout. The sizes are in the device table below.
 
 Bands, enable and park
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -95,7 +120,31 @@ Rloadn, Rloadp             13 kOhm                        0.39 V at 30 uA
 Cn, Cp (per node)          70 fF                          about 0.2 GHz per band code
 ========================== ============================== ==========================================
 
-The reference diodes carry four units of current, so vbm and vbf settle in well under a
+The references and the control amplifier are listed below, each as its unit and the
+number of units (m).
+
+========================== ================================== ======================================
+Devices                    Unit and count                     Reason
+========================== ================================== ======================================
+Nin, Npsink                nmos_lvt, 1 fin, 40 nm, m=8        2.5 uA a fin from iref
+Nprefdiode                 pmos_lvt, 1 fin, 80 nm, m=8        output resistance for the reference
+Rprefdeg, Rmainrefdeg      4.5 kOhm, 450 Ohm                  90 mV of degeneration
+Rpref, Cpref               50 kOhm, 4 pF to vdd               corner of 0.8 MHz, settles in 1 us
+Nmainref                   pmos_lvt, 1 fin, 80 nm, m=80       190 uA, eight units of main current
+Nmaindiode                 nmos_lvt, 8 fins, 40 nm, m=8       eight Nmaintail units
+Nfeeddiode                 nmos_lvt, 2 fins, 40 nm, m=8       eight Nfeedtail units
+Nrundiode                  nmos_lvt, 6 fins, 20 nm, m=8       eight Nrun units
+Nnplus, Nnminus            nmos_slvt, 1 fin, 40 nm, m=4       input from 0.30 V up at 0.665 V
+Npplus, Npminus            pmos_slvt, 1 fin, 40 nm, m=4       input up to 0.40 V at 0.665 V
+Nntail, Nptail             1 fin, m=2 (nmos), m=4 (pmos)      5 uA and 10 uA
+mirrors, Nup, Ndown        slvt, 1 fin, 40 nm, m=4            summing at unit ratio
+Ndrive, Nvidiode           nmos 16 fins, pmos 48 fins, 80 nm  output stage, not matched
+Nviout, Nvicopy            pmos_lvt, 4 fins, 80 nm, m=12, 14  copy ratio 7/6
+Nvibase, Nvitrim           nmos_lvt, 1 fin, 40 nm, m=12, 14   30 uA and its 7/6 copy
+Rvi                        10.75 kOhm                         19 to 50 uA over the window
+========================== ================================== ======================================
+
+The reference diodes carry eight units of current, so vbm and vbf settle in well under a
 nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole
 and settles from one window end to the other in under 1 ns without ringing at every corner.
 
