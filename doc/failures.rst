@@ -228,7 +228,9 @@ Jitter over the row
    which every stage shares through a current gain of about 18, so an RC filter (50 kΩ, 4 pF) now sits on the
    reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left at 100 MHz
    comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
-   references by about 1.2 would meet the row at about 0.3 mW more.
+   references by about 1.2 would meet the row at about 0.3 mW more. The references now carry eight units
+   where they carried four, the PMOS mirror is degenerated and the V-to-I runs at four times the current,
+   which cuts the stage's noise at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz (doc/model.rst).
 
 Quadrature and spur benches
 ---------------------------
@@ -261,6 +263,15 @@ ck90 stopped at ff under mismatch
    current to a third and the ring swing from 0.233 V to 0.07 V. The ck90 buffer's own offsets then hold its
    first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
    The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
+   vq_ring now writes the mirrors as unit instances and degenerates the PMOS mirror by 90 mV. With seed 111 at
+   ff the ring keeps 0.231 V of swing and every clock toggles (doc/quad.rst).
+
+Drift walk without an operating point at -40 C
+   With the ring's references written as unit instances (m=) the model bench stopped at its first walk at
+   -40 C (tt): the transient's operating point failed from an all-zero guess, at 2, 1.5 and 1 ps alike, while
+   the same circuit with the units written as wide devices converged, and so did any one group of them alone.
+   The convergence there is a matter of the first guess, not of the circuit. A walk at another temperature now
+   starts from the parked levels at 25 C as nodesets, as the ring bench does.
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump

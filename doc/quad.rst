@@ -197,6 +197,34 @@ To avoid the collapse, the reference mirrors must average their offsets like the
 mirrors written as unit instances (attempt 2 below), all 20 seeds toggle at ff_0p735v_m40c. Their offsets are
 other draws than those above, so that run shows the spread over seeds, not seed 111 repaired.
 
+vq_ring now writes every matched device of its references and control amplifier as unit instances (Nin,
+Npsink and Nprefdiode as 8 × 1 fin, Nmainref as 80 × 1 fin, the reference diodes as 8 units of the tail they
+copy), and the PMOS mirror has 90 mV of source degeneration (doc/blocks/vq_ring.rst). The stage devices are
+still one instance a band bit. The runs below are the bench with QUAD_SEEDS=111 at ff_0p735v_m40c. The search
+found band 14 at 0.3600 V, with 0.016° and 0.080 % without mismatch. The node swing comes from the seed's deck
+run by hand with o1 and o3 saved, over the window from 1 ns.
+
+.. list-table:: Seed 111 at ff_0p735v_m40c with unit-instance reference mirrors, band 14, vctrl 0.3600 V, schematic
+   :header-rows: 1
+
+   * - offsets on
+     - result
+     - ring node swing (o3p)
+     - CPU of the run
+   * - vq_ring only (QUAD_CELLS=vq_ring)
+     - 3.7816 GHz, 4.29°, 1.94 %, every clock toggles
+     - 0.231 V (0.421 V to 0.652 V)
+     - 271 s
+   * - all three
+     - 3.7850 GHz, 3.82°, 2.87 %, every clock toggles
+     - not saved
+     - 235 s
+
+The ring keeps its swing under the seed's offsets (0.231 V against 0.233 V without mismatch, where the single
+instances gave 0.068 V), and its frequency moves by 0.8 % where it moved by 9 %. The spacing and duty errors
+that are left come from the stage devices and the buffers. The unit instances draw other offsets than the
+single instances, so the figures are not those of seed 111 repaired device by device.
+
 Share of each block
 -------------------
 

@@ -51,7 +51,7 @@ Npcross pleft nright vdd vdd pmos_slvt l=40n nfin=1 m=4
 Nncross nleft pright vss vss nmos_slvt l=40n nfin=1 m=4
 Nup vx nleft vdd vdd pmos_slvt l=40n nfin=1 m=4
 Ndown vx pleft vss vss nmos_slvt l=40n nfin=1 m=4
-Cvx vx vss {150f*cspread} $ dominant pole: the loop settles in under 1 ns without ringing at every corner
+Cvx vx vss {135f*cspread} $ dominant pole: 135 fF gives the feed current the step response it had at a quarter of the current
 * Run Rvi and its devices at four times the current and copy a quarter as much.
 * Their noise then falls by half against the feed current. Every current density
 * is kept, so the feed current follows vctrl exactly as at the lower current.

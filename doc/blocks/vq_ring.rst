@@ -145,8 +145,11 @@ Rvi                        10.75 kOhm                         19 to 50 uA over t
 ========================== ================================== ======================================
 
 The reference diodes carry eight units of current, so vbm and vbf settle in well under a
-nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole
-and settles from one window end to the other in under 1 ns without ringing at every corner.
+nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole.
+At ff and 125 C, with band 0 and a 50 ps step of vctrl between the window ends, the feed
+current settles to 1 % of the step in 1.10 ns upward and 0.90 ns downward without overshoot,
+against 0.90 ns and 0.77 ns for the V-to-I at a quarter of the current (an operating point
+and transient of vq_bias and both versions of vq_ring side by side, 117 s of CPU).
 
 Results
 -------
@@ -272,7 +275,9 @@ Power
 ~~~~~
 
 At tt and 3.06 GHz (band 15, vctrl 0.35 V) the ring and its references draw about 1.87 mA,
-1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The buffers
+1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The
+references of eight units and the V-to-I at four times the current add 0.23 mA (0.16 mW), from
+an operating point of vq_bias and vq_ring at band 15 and 0.35 V, before and after the change. The buffers
 draw 0.87 mW more at 3.75 GHz (quadnom).
 
 Noise
@@ -284,7 +289,9 @@ estimate. The ringnoise bench runs band 15 at vdd/2 (3.052 GHz at tt) into a ste
 each ring node at its level at four points of the last cycle, and takes the noise current that
 flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
 and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
-at the crossing, summed by device group. The run took 260 s of CPU.
+at the crossing, summed by device group, for the references of eight units, the degenerated
+mirror and the V-to-I at four times the current. The run gave 3.0506 GHz and 223 mV of swing,
+and took 219 s of CPU (user and system).
 
 .. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
    :header-rows: 1
@@ -294,63 +301,68 @@ at the crossing, summed by device group. The run took 260 s of CPU.
      - share
      - at 1 MHz (pA/√Hz)
      - share
-   * - tail references (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode, Nfeeddiode, Nrundiode)
-     - 22.8
-     - 72.6 %
-     - 25.3
-     - 46.3 %
-   * - control amplifier and Rvi
-     - 9.9
-     - 13.8 %
-     - 10.5
-     - 8.0 %
-   * - vq_bias (iref_ring)
-     - 8.6
-     - 10.3 %
-     - 24.6
-     - 43.7 %
+   * - control amplifier, Rvi and the feed copy
+     - 6.04
+     - 39.9 %
+     - 6.41
+     - 7.0 %
+   * - tail references, with Rpref and the degeneration resistors
+     - 5.58
+     - 34.0 %
+     - 18.80
+     - 60.1 %
    * - load resistors
-     - 2.8
-     - 1.1 %
-     - 2.8
-     - 0.6 %
+     - 2.82
+     - 8.7 %
+     - 2.82
+     - 1.4 %
    * - main tails
-     - 2.4
-     - 0.8 %
-     - 2.8
-     - 0.6 %
+     - 2.43
+     - 6.4 %
+     - 2.77
+     - 1.3 %
    * - run switches
-     - 2.3
-     - 0.8 %
-     - 2.5
-     - 0.5 %
+     - 2.33
+     - 5.9 %
+     - 2.56
+     - 1.1 %
    * - main pairs
-     - 1.4
-     - 0.3 %
-     - 1.5
-     - 0.2 %
+     - 1.44
+     - 2.3 %
+     - 1.46
+     - 0.4 %
    * - feed tails and feed pairs
-     - 1.3
-     - 0.2 %
-     - 1.5
+     - 1.31
+     - 1.9 %
+     - 1.46
+     - 0.3 %
+   * - vq_bias (iref_ring)
+     - 0.27
      - 0.1 %
+     - 12.91
+     - 28.3 %
    * - total
-     - 26.8
+     - 9.57
      -
-     - 37.2
+     - 24.25
      -
 
-The stage's own devices add little. Nearly all of the noise (96.7 % of the power at
-100 MHz) comes from sources that every unit shares, and three devices of the reference
-chain give 63 %: Npsink (24.4 %), Nin (22.8 %) and Nprefdiode (15.6 %). The chain has a
-large current gain. Nin and Npsink carry the 20 uA of iref, Nmainref mirrors it to 95 uA
-(4.75 times), and the tails of one stage in band 15 copy Nmaindiode 3.75 times, so each
-stage's tails carry 18 times the noise current of the reference input. The reference is
-common to all four stages, and its noise moves every tail together. The common half is
-29.0 pA/√Hz at 100 MHz with the same groups in the lead, and between the crossings (point
-0.25) the differential half is 26.5 pA/√Hz, 96 % of it again from the references and
-vq_bias. Noise in the feed path (the control amplifier, Rvi, Nviout and Nvicopy) reaches
-the outputs only at the crossings, where the feed pair is steered to one side.
+At 100 MHz the largest single devices are Nmaindiode (10.6 % of the power), Nviout (10.2 %),
+Nrundiode (10.0 %), Nvicopy (8.9 %), Rmainrefdeg (5.9 %), Nvibase (5.9 %), Nvitrim (5.1 %)
+and Nmainref (4.3 %). At 1 MHz, below the loop's bandwidth, Rpref leads (29 %), then Npsink,
+Nin and the resistors of vq_bias, all of which reach the tails through the filter.
+
+The same bench on the references of four units, without degeneration and with Rvi at
+43 kOhm, gave 13.91 pA/√Hz at 100 MHz and 36.81 pA/√Hz at 1 MHz (213 s of CPU). The control
+amplifier with Rvi then gave 51.0 % of the power at 100 MHz, led by Nviout (19.4 %) and Nvibase
+(11.2 %), and the tail references 36.6 %, led by Nmainref (14.3 %), Nmaindiode (10.0 %) and
+Nrundiode (9.4 %). Each change took out the part that it aimed at: Nviout and Nvibase fell by
+half in current, Nmaindiode, Nrundiode, Nvicopy and Nvitrim by 1/√2, and Nmainref with its
+degeneration resistor by 42 %. The stage's own devices (about 26 % of the power now) set a
+floor of about 4.9 pA/√Hz, which only a scaled ring would lower.
+
+In the earlier run Rpref counted among the other ring devices. Rpref, Rprefdeg and Rmainrefdeg
+now count as tail references, and Rptaildeg with the control amplifier.
 
 Scaling
 ~~~~~~~
@@ -445,8 +457,8 @@ Known limits
   8 % of its value at vdd/2 at -40 C and 14 % at 125 C. The loop gain follows Kvco/f.
 - Kvco/f falls by up to 12 % from the lowest band of the search to the highest. The Icp trim,
   taken in the chosen band, removes it.
-- The stage's noise comes almost entirely from the reference chain and vq_bias, which all
-  units share (see Noise).
+- About three quarters of the stage's noise at 100 MHz still comes from the references and
+  the feed path, which all units share (see Noise).
 - The 2 ps step fails at ff_0p735v_m40c where a clock output rests at vss while another
   clock switches, so ff runs take 1.5 ps steps and cost about a third more.
 - A ringsweep run at ff takes about 28 CPU-minutes for one temperature end, so ringsweep is
