@@ -230,7 +230,16 @@ Jitter over the row
    comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
    references by about 1.2 would meet the row at about 0.3 mW more. The references now carry eight units
    where they carried four, the PMOS mirror is degenerated and the V-to-I runs at four times the current,
-   which cuts the stage's noise at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz (doc/model.rst).
+   which cuts the stage's noise at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz. The model bench at tt
+   then estimates 4.007 ps, the ring 3.93 ps of it (doc/model.rst).
+
+Walk readings moved by the control amplifier's settling
+   The V-to-I at four times the current, with Cvx kept at 150 fF, settled the ring's frequency after a control
+   step in 1.93 ns where it took about 1.5 ns. The model bench sets its walk dwells from that figure, and its
+   readings moved by up to 0.8 %, enough to read bw_max at 20.78 MHz at tt with an unchanged feed current.
+   Cvx at 135 fF restores the step response (1.33 ns to 1 % at tt, as before), but in the next run single
+   points after a band step at vlo read up to 4 % off the band table, and bw_min, bw_max and kicp_spread read
+   as missed. The walk's readings, not the circuit, must be fixed (listed in signoff/pending).
 
 Quadrature and spur benches
 ---------------------------

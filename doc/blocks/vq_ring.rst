@@ -145,11 +145,20 @@ Rvi                        10.75 kOhm                         19 to 50 uA over t
 ========================== ================================== ======================================
 
 The reference diodes carry eight units of current, so vbm and vbf settle in well under a
-nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole.
-At ff and 125 C, with band 0 and a 50 ps step of vctrl between the window ends, the feed
-current settles to 1 % of the step in 1.10 ns upward and 0.90 ns downward without overshoot,
-against 0.90 ns and 0.77 ns for the V-to-I at a quarter of the current (an operating point
-and transient of vq_bias and both versions of vq_ring side by side, 117 s of CPU).
+nanosecond after a band step. The control amplifier has Cvx (135 fF) as its dominant pole.
+With band 0 and a 50 ps step of vctrl between the window ends, the feed current settles to
+1 % of the step as below, without overshoot. The figures come from a transient of vq_bias and
+both versions of vq_ring side by side (130 s of CPU at tt, 122 s at ff).
+
+=================== ============== ================ ==================================
+Corner              step up (ns)   step down (ns)   V-to-I at a quarter of the current
+=================== ============== ================ ==================================
+tt, 25 C            1.33           0.88             1.33 and 0.87 ns
+ff, 125 C           0.97           0.79             0.90 and 0.77 ns
+=================== ============== ================ ==================================
+
+With Cvx at 150 fF the larger output stage settled 13 % to 25 % more slowly, which moved the
+model bench's walk readings (doc/model.rst), so Cvx was cut to restore the earlier response.
 
 Results
 -------
@@ -197,6 +206,26 @@ The least overlap is that of the two lowest covering bands, where a band step is
 except at tt and ss at 125 C, where it is that of bands 15 and 16, across which every bit
 changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at ff
 between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
+
+With the references of eight units, the degenerated mirror and the V-to-I at four times the
+current, the bench gives the rows below (one ``signoff sim`` run a corner, at both
+temperature ends). The ff runs were made with Cvx at 150 fF, which moves no operating point.
+The covering bands are those of the table above, and every figure lies within 0.5 % of it
+(f_low and f_high) or 0.7 points (overlap).
+
+============== ======== ============== =========== ============ =========== =======
+Corner         temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%) CPU (s)
+============== ======== ============== =========== ============ =========== =======
+tt_0p70v_25c   -40      10 to 17       1.738       4.064        57.6        576
+tt_0p70v_25c   125      10 to 17       1.744       4.068        62.6        (both)
+ss_0p665v_125c -40      13 to 22       1.772       4.034        67.7        654
+ss_0p665v_125c 125      14 to 23       1.863       4.019        66.9        (both)
+ff_0p735v_m40c -40      7 to 13        1.570       4.175        45.1        325
+ff_0p735v_m40c 125      7 to 13        1.616       4.102        58.2        415
+============== ======== ============== =========== ============ =========== =======
+
+The CPU is user and system time of the whole run. The ff run at 125 C includes part of a run
+at -40 C that was stopped, and the ff run at -40 C was made alone (``--at temp=-40``).
 
 Tuning
 ~~~~~~
@@ -290,8 +319,8 @@ each ring node at its level at four points of the last cycle, and takes the nois
 flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
 and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
 at the crossing, summed by device group, for the references of eight units, the degenerated
-mirror and the V-to-I at four times the current. The run gave 3.0506 GHz and 223 mV of swing,
-and took 219 s of CPU (user and system).
+mirror and the V-to-I at four times the current, with Cvx still at 150 fF. The run gave
+3.0506 GHz and 223 mV of swing, and took 219 s of CPU (user and system).
 
 .. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
    :header-rows: 1
