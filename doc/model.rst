@@ -569,7 +569,9 @@ The jitter row is met with 1 ps of margin, and the stretch row is missed by 0.5 
 kicp_spread are read as missed in runs 2 and 3. The feed current against vctrl and the tail currents are those
 of the earlier circuit (above), and the ring bench gives the earlier band coverage at every corner, yet single
 points of the window walk read far from the band table. In run 3, band 11 at vlo read 1.9941 GHz after a band
-step (2.0999 in run 2 and 2.0843 in the band table), which alone gives N = 9 its 28.90 MHz. The 9.30 MHz of
+step (2.0999 in run 2 and 2.0843 in the band table), which alone gives N = 9 its 28.90 MHz. The ring bench
+on the same circuit at tt and 25 °C (``--at temp=25``, 323 s of CPU) times band 11 at vlo at 2.0865 GHz and
+band 13 at 2.4194 GHz, within 0.1 % of the band table, so the 1.9941 GHz is a misreading of the walk. The 9.30 MHz of
 N = 11 at vlo was not traced. A walk reading can move by a few percent when a dwell moves by a few
 picoseconds (Model bench above), and settle_band_ns moved from 0.3411 to 0.3378 ns between the runs. The rows
 must be read again once the walks time every point after it has settled, and until then they stand as missed
