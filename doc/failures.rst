@@ -241,7 +241,18 @@ Jitter over the row
    which every stage shares through a current gain of about 18, so an RC filter (50 kΩ, 4 pF) now sits on the
    reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left at 100 MHz
    comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
-   references by about 1.2 would meet the row at about 0.3 mW more.
+   references by about 1.2 would meet the row at about 0.3 mW more. The references now carry eight units
+   where they carried four, the PMOS mirror is degenerated and the V-to-I runs at four times the current,
+   which cuts the stage's noise at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz. The model bench at tt
+   then estimates 4.007 ps, the ring 3.93 ps of it (doc/model.rst).
+
+Walk readings moved by the control amplifier's settling
+   The V-to-I at four times the current, with Cvx kept at 150 fF, settled the ring's frequency after a control
+   step in 1.93 ns where it took about 1.5 ns. The model bench sets its walk dwells from that figure, and its
+   readings moved by up to 0.8 %, enough to read bw_max at 20.78 MHz at tt with an unchanged feed current.
+   Cvx at 135 fF restores the step response (1.33 ns to 1 % at tt, as before), but in the next run single
+   points after a band step at vlo read up to 4 % off the band table, and bw_min, bw_max and kicp_spread read
+   as missed. The walk's readings, not the circuit, must be fixed (listed in signoff/pending).
 
 Quadrature and spur benches
 ---------------------------
@@ -284,8 +295,15 @@ ck90 stopped at ff under mismatch
    current to a third and the ring swing from 0.233 V to 0.07 V. The ck90 buffer's own offsets then hold its
    first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
    The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
-   With the ring's pairs and tails as unit instances in spice/ and the mirrors still single instances, every
-   seed toggles at ff as well, but seed 111 gives 25.36° there with every cell's offsets (doc/quad.rst).
+   With the ring's pairs, tails and reference mirrors as unit instances in spice/, every seed toggles at ff, and
+   with seed 111 the ring keeps 0.231 V of swing (doc/quad.rst).
+
+Drift walk without an operating point at -40 C
+   With the ring's references written as unit instances (m=) the model bench stopped at its first walk at
+   -40 C (tt): the transient's operating point failed from an all-zero guess, at 2, 1.5 and 1 ps alike, while
+   the same circuit with the units written as wide devices converged, and so did any one group of them alone.
+   The convergence there is a matter of the first guess, not of the circuit. A walk at another temperature now
+   starts from the parked levels at 25 C as nodesets, as the ring bench does.
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump

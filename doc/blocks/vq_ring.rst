@@ -33,7 +33,7 @@ Tuning
 
 vctrl sets the feed current and leaves the main current alone. A rail-to-rail amplifier
 (an NMOS and a PMOS pair with summing mirrors, as in the pump's dummy buffer) holds vr at
-vctrl across Rvi (43 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
+vctrl across Rvi (10.75 kOhm), and a mirror of the current in Rvi, less a fixed part, feeds
 the feed-tail reference. Each unit then carries
 
 * 24 uA in its main tails, from the 20 uA of iref, and
@@ -44,6 +44,31 @@ the ring's sensitivity to it, so it is set by a resistor ratio and by the ring's
 rather than by a threshold or a subthreshold slope. It stays within 0.63 to 0.82 /V over
 every corner, temperature end and band that covers 2.0 to 3.75 GHz, and within about
 5 % of its mean across the window.
+
+References
+~~~~~~~~~~
+
+The 20 uA of iref enters the diode Nin. Npsink copies it into the PMOS diode Nprefdiode,
+and Nmainref mirrors that through the RC filter (Rpref and Cpref, corner 0.8 MHz) into the
+main-tail diode Nmaindiode. Nmaindiode and Nfeeddiode each stand for eight unit tails and
+Nrundiode for eight run switches, so the tails of a stage in band n copy them n/8 times.
+
+Nprefdiode, Nmainref and the amplifier's PMOS tail Nptail sit on source resistors that
+drop 90 mV. The degeneration divides the noise current of Nmainref, and its gain from
+preff, by about two, so Rpref and every device before the filter count for less. It also
+divides a threshold offset between the two sides of the mirror by the same factor.
+Nmainref has 80 fins where the ratio asks 76, because its drain lies 90 mV lower than that
+of Nprefdiode and the lower drain voltage takes about 5 % of its current.
+
+The feed path runs at four times the current of the tuning that it copies. Rvi carries
+19 to 50 uA over the window, Nvicopy copies 7/6 of Nviout into Nfeeddiode, and Nvitrim
+takes away 7/6 of the fixed 30 uA of Nvibase. Every current density and drain voltage in
+the path is that of the 43 kOhm version, so the feed current follows vctrl as before, and
+the noise of Rvi, Nviout and Nvibase falls by half against the feed current.
+
+Every matched device of the references and the amplifier is written as unit instances
+(``nfin=1 m=8`` and so on), so that each unit carries its own offset under mismatch, as
+it would in the layout. The sizes are in the device table below.
 
 Bands, enable and park
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -101,9 +126,45 @@ Rloadn, Rloadp             13 kOhm                        0.39 V at 30 uA
 Cn, Cp (per node)          70 fF                          about 0.2 GHz per band code
 ========================== ============================== ==========================================
 
-The reference diodes carry four units of current, so vbm and vbf settle in well under a
-nanosecond after a band step. The control amplifier has Cvx (150 fF) as its dominant pole
-and settles from one window end to the other in under 1 ns without ringing at every corner.
+The references and the control amplifier are listed below, each as its unit and the
+number of units (m).
+
+========================== ================================== ======================================
+Devices                    Unit and count                     Reason
+========================== ================================== ======================================
+Nin, Npsink                nmos_lvt, 1 fin, 40 nm, m=8        2.5 uA a fin from iref
+Nprefdiode                 pmos_lvt, 1 fin, 80 nm, m=8        output resistance for the reference
+Rprefdeg, Rmainrefdeg      4.5 kOhm, 450 Ohm                  90 mV of degeneration
+Rpref, Cpref               50 kOhm, 4 pF to vdd               corner of 0.8 MHz, settles in 1 us
+Nmainref                   pmos_lvt, 1 fin, 80 nm, m=80       190 uA, eight units of main current
+Nmaindiode                 nmos_lvt, 8 fins, 40 nm, m=8       eight Nmaintail units
+Nfeeddiode                 nmos_lvt, 2 fins, 40 nm, m=8       eight Nfeedtail units
+Nrundiode                  nmos_lvt, 6 fins, 20 nm, m=8       eight Nrun units
+Nnplus, Nnminus            nmos_slvt, 1 fin, 40 nm, m=4       input from 0.30 V up at 0.665 V
+Npplus, Npminus            pmos_slvt, 1 fin, 40 nm, m=4       input up to 0.40 V at 0.665 V
+Nntail, Nptail             1 fin, m=2 (nmos), m=4 (pmos)      5 uA and 10 uA
+mirrors, Nup, Ndown        slvt, 1 fin, 40 nm, m=4            summing at unit ratio
+Ndrive, Nvidiode           nmos 16 fins, pmos 48 fins, 80 nm  output stage, not matched
+Nviout, Nvicopy            pmos_lvt, 4 fins, 80 nm, m=12, 14  copy ratio 7/6
+Nvibase, Nvitrim           nmos_lvt, 1 fin, 40 nm, m=12, 14   30 uA and its 7/6 copy
+Rvi                        10.75 kOhm                         19 to 50 uA over the window
+========================== ================================== ======================================
+
+The reference diodes carry eight units of current, so vbm and vbf settle in well under a
+nanosecond after a band step. The control amplifier has Cvx (135 fF) as its dominant pole.
+With band 0 and a 50 ps step of vctrl between the window ends, the feed current settles to
+1 % of the step as below, without overshoot. The figures come from a transient of vq_bias and
+both versions of vq_ring side by side (130 s of CPU at tt, 122 s at ff).
+
+=================== ============== ================ ==================================
+Corner              step up (ns)   step down (ns)   V-to-I at a quarter of the current
+=================== ============== ================ ==================================
+tt, 25 C            1.33           0.88             1.33 and 0.87 ns
+ff, 125 C           0.97           0.79             0.90 and 0.77 ns
+=================== ============== ================ ==================================
+
+With Cvx at 150 fF the larger output stage settled 13 % to 25 % more slowly, which moved the
+model bench's walk readings (doc/model.rst), so Cvx was cut to restore the earlier response.
 
 Results
 -------
@@ -151,6 +212,26 @@ The least overlap is that of the two lowest covering bands, where a band step is
 except at tt and ss at 125 C, where it is that of bands 15 and 16, across which every bit
 changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at ff
 between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
+
+With the references of eight units, the degenerated mirror and the V-to-I at four times the
+current, the bench gives the rows below (one ``signoff sim`` run a corner, at both
+temperature ends). The ff runs were made with Cvx at 150 fF, which moves no operating point.
+The covering bands are those of the table above, and every figure lies within 0.5 % of it
+(f_low and f_high) or 0.7 points (overlap).
+
+============== ======== ============== =========== ============ =========== =======
+Corner         temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%) CPU (s)
+============== ======== ============== =========== ============ =========== =======
+tt_0p70v_25c   -40      10 to 17       1.738       4.064        57.6        576
+tt_0p70v_25c   125      10 to 17       1.744       4.068        62.6        (both)
+ss_0p665v_125c -40      13 to 22       1.772       4.034        67.7        654
+ss_0p665v_125c 125      14 to 23       1.863       4.019        66.9        (both)
+ff_0p735v_m40c -40      7 to 13        1.570       4.175        45.1        325
+ff_0p735v_m40c 125      7 to 13        1.616       4.102        58.2        415
+============== ======== ============== =========== ============ =========== =======
+
+The CPU is user and system time of the whole run. The ff run at 125 C includes part of a run
+at -40 C that was stopped, and the ff run at -40 C was made alone (``--at temp=-40``).
 
 Tuning
 ~~~~~~
@@ -229,7 +310,9 @@ Power
 ~~~~~
 
 At tt and 3.06 GHz (band 15, vctrl 0.35 V) the ring and its references draw about 1.87 mA,
-1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The buffers
+1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The
+references of eight units and the V-to-I at four times the current add 0.23 mA (0.16 mW), from
+an operating point of vq_bias and vq_ring at band 15 and 0.35 V, before and after the change. The buffers
 draw 0.87 mW more at 3.75 GHz (quadnom).
 
 Noise
@@ -241,7 +324,9 @@ estimate. The ringnoise bench runs band 15 at vdd/2 (3.052 GHz at tt) into a ste
 each ring node at its level at four points of the last cycle, and takes the noise current that
 flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
 and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
-at the crossing, summed by device group. The run took 260 s of CPU.
+at the crossing, summed by device group, for the references of eight units, the degenerated
+mirror and the V-to-I at four times the current, with Cvx still at 150 fF. The run gave
+3.0506 GHz and 223 mV of swing, and took 219 s of CPU (user and system).
 
 .. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
    :header-rows: 1
@@ -251,63 +336,68 @@ at the crossing, summed by device group. The run took 260 s of CPU.
      - share
      - at 1 MHz (pA/√Hz)
      - share
-   * - tail references (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode, Nfeeddiode, Nrundiode)
-     - 22.8
-     - 72.6 %
-     - 25.3
-     - 46.3 %
-   * - control amplifier and Rvi
-     - 9.9
-     - 13.8 %
-     - 10.5
-     - 8.0 %
-   * - vq_bias (iref_ring)
-     - 8.6
-     - 10.3 %
-     - 24.6
-     - 43.7 %
+   * - control amplifier, Rvi and the feed copy
+     - 6.04
+     - 39.9 %
+     - 6.41
+     - 7.0 %
+   * - tail references, with Rpref and the degeneration resistors
+     - 5.58
+     - 34.0 %
+     - 18.80
+     - 60.1 %
    * - load resistors
-     - 2.8
-     - 1.1 %
-     - 2.8
-     - 0.6 %
+     - 2.82
+     - 8.7 %
+     - 2.82
+     - 1.4 %
    * - main tails
-     - 2.4
-     - 0.8 %
-     - 2.8
-     - 0.6 %
+     - 2.43
+     - 6.4 %
+     - 2.77
+     - 1.3 %
    * - run switches
-     - 2.3
-     - 0.8 %
-     - 2.5
-     - 0.5 %
+     - 2.33
+     - 5.9 %
+     - 2.56
+     - 1.1 %
    * - main pairs
-     - 1.4
-     - 0.3 %
-     - 1.5
-     - 0.2 %
+     - 1.44
+     - 2.3 %
+     - 1.46
+     - 0.4 %
    * - feed tails and feed pairs
-     - 1.3
-     - 0.2 %
-     - 1.5
+     - 1.31
+     - 1.9 %
+     - 1.46
+     - 0.3 %
+   * - vq_bias (iref_ring)
+     - 0.27
      - 0.1 %
+     - 12.91
+     - 28.3 %
    * - total
-     - 26.8
+     - 9.57
      -
-     - 37.2
+     - 24.25
      -
 
-The stage's own devices add little. Nearly all of the noise (96.7 % of the power at
-100 MHz) comes from sources that every unit shares, and three devices of the reference
-chain give 63 %: Npsink (24.4 %), Nin (22.8 %) and Nprefdiode (15.6 %). The chain has a
-large current gain. Nin and Npsink carry the 20 uA of iref, Nmainref mirrors it to 95 uA
-(4.75 times), and the tails of one stage in band 15 copy Nmaindiode 3.75 times, so each
-stage's tails carry 18 times the noise current of the reference input. The reference is
-common to all four stages, and its noise moves every tail together. The common half is
-29.0 pA/√Hz at 100 MHz with the same groups in the lead, and between the crossings (point
-0.25) the differential half is 26.5 pA/√Hz, 96 % of it again from the references and
-vq_bias. Noise in the feed path (the control amplifier, Rvi, Nviout and Nvicopy) reaches
-the outputs only at the crossings, where the feed pair is steered to one side.
+At 100 MHz the largest single devices are Nmaindiode (10.6 % of the power), Nviout (10.2 %),
+Nrundiode (10.0 %), Nvicopy (8.9 %), Rmainrefdeg (5.9 %), Nvibase (5.9 %), Nvitrim (5.1 %)
+and Nmainref (4.3 %). At 1 MHz, below the loop's bandwidth, Rpref leads (29 %), then Npsink,
+Nin and the resistors of vq_bias, all of which reach the tails through the filter.
+
+The same bench on the references of four units, without degeneration and with Rvi at
+43 kOhm, gave 13.91 pA/√Hz at 100 MHz and 36.81 pA/√Hz at 1 MHz (213 s of CPU). The control
+amplifier with Rvi then gave 51.0 % of the power at 100 MHz, led by Nviout (19.4 %) and Nvibase
+(11.2 %), and the tail references 36.6 %, led by Nmainref (14.3 %), Nmaindiode (10.0 %) and
+Nrundiode (9.4 %). Each change took out the part that it aimed at: Nviout and Nvibase fell by
+half in current, Nmaindiode, Nrundiode, Nvicopy and Nvitrim by 1/√2, and Nmainref with its
+degeneration resistor by 42 %. The stage's own devices (about 26 % of the power now) set a
+floor of about 4.9 pA/√Hz, which only a scaled ring would lower.
+
+In the earlier run Rpref counted among the other ring devices. Rpref, Rprefdeg and Rmainrefdeg
+now count as tail references, and Rptaildeg with the control amplifier.
 
 Scaling
 ~~~~~~~
@@ -402,8 +492,8 @@ Known limits
   8 % of its value at vdd/2 at -40 C and 14 % at 125 C. The loop gain follows Kvco/f.
 - Kvco/f falls by up to 12 % from the lowest band of the search to the highest. The Icp trim,
   taken in the chosen band, removes it.
-- The stage's noise comes almost entirely from the reference chain and vq_bias, which all
-  units share (see Noise).
+- About three quarters of the stage's noise at 100 MHz still comes from the references and
+  the feed path, which all units share (see Noise).
 - The 2 ps step fails at ff_0p735v_m40c where a clock output rests at vss while another
   clock switches, so ff runs take 1.5 ps steps and cost about a third more.
 - A ringsweep run at ff takes about 28 CPU-minutes for one temperature end, so ringsweep is
