@@ -2,36 +2,28 @@
 .subckt vq_ring vdd vss vctrl iref en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n
 
 * reference mirrors
-* Every matched device is a line of unit instances (m=), so that each unit
-* draws its own offset. A single wide mirror device carries a whole 10 mV.
+* Every matched device is a line of unit instances (m=), so that each unit draws its
+* own offset. A single wide mirror device carries a whole 10 mV into every tail.
 Nin iref iref vss vss nmos_lvt l=40n nfin=1 m=8 $ 2.5 uA a fin from the 20 uA of vq_bias
 Npsink pref iref vss vss nmos_lvt l=40n nfin=1 m=8 $ matches Nin
-* Degenerate the PMOS mirror by 90 mV. It cuts the noise of Nmainref and its gain
-* from preff, so Rpref and the devices before it count for less, and it cuts the
-* mirror's offset by the same factor.
-Rprefdeg vdd prefs {4.5k*rspread} $ 90 mV at 20 uA
-Nprefdiode pref pref prefs vdd pmos_lvt l=80n nfin=1 m=8 $ 80 nm: output resistance for the tail reference
+Nprefdiode pref pref vdd vdd pmos_lvt l=80n nfin=1 m=8 $ 80 nm: output resistance for the tail reference
 * Filter the tail reference below the loop's bandwidth. The reference chain's noise reaches
 * every tail at once; the loop suppresses what is left under the corner of about 0.8 MHz.
 * The 0.2 us time constant settles within BIAS_WAIT.
 Rpref pref preff {50k*rspread} $ 50 kOhm with 4 pF: corner 0.8 MHz, and its own noise filtered above it
-Cpref preff vdd {4p*cspread} $ to vdd, so a supply step moves no tail current
-Rmainrefdeg vdd mainrefs {450*rspread} $ 8/80 of Rprefdeg
-* Nmainref has 80 fins where 76 would give the ratio, because its drain voltage
-* lies 90 mV under that of Nprefdiode.
-Nmainref vbm preff mainrefs vdd pmos_lvt l=80n nfin=1 m=80 $ 190 uA, eight units of main tail current
+Cpref preff vdd {4p*cspread} $ to vdd, the PMOS sources, so a supply step moves no tail current
+Nmainref vbm preff vdd vdd pmos_lvt l=80n nfin=1 m=38 $ 95 uA, four units of main tail current
 
 * tail references
-* The diodes carry eight units, which halves their noise against a tail's current, and
-* vbm and vbf settle in well under a nanosecond after a band step. Both sit on Nrundiode,
-* which copies the drop of the run switches under the tails.
-Nmaindiode vbm vbm sd vss nmos_lvt l=40n nfin=8 m=8 $ eight Nmaintail units
-Nfeeddiode vbf vbf sd vss nmos_lvt l=40n nfin=2 m=8 $ eight Nfeedtail units
-Nrundiode sd vdd vss vss nmos_lvt l=20n nfin=6 m=8 $ eight Nrun units
+* The diodes carry four units, so vbm and vbf settle in well under a nanosecond after a band step.
+* Both sit on Nrundiode, which copies the drop of the run switches under the tails.
+Nmaindiode vbm vbm sd vss nmos_lvt l=40n nfin=8 m=4 $ four Nmaintail units
+Nfeeddiode vbf vbf sd vss nmos_lvt l=40n nfin=2 m=4 $ four Nfeedtail units
+Nrundiode sd vdd vss vss nmos_lvt l=20n nfin=6 m=4 $ four Nrun units
 * Ground both references in park. Stage 2 sees one high input on each side, and with its
 * tails running the parked outputs would be joined through the shared run switch node.
-Nmainoff vbm park vss vss nmos_lvt l=20n nfin=8 $ 8 fins: sinks the 190 uA of Nmainref
-Nfeedoff vbf park vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the feed current
+Nmainoff vbm park vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the 95 uA of Nmainref
+Nfeedoff vbf park vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sinks the feed current
 
 * control voltage to current
 * A rail-to-rail amplifier holds vr at vctrl across Rvi, so the feed current is vctrl / Rvi
@@ -39,8 +31,7 @@ Nfeedoff vbf park vss vss nmos_lvt l=20n nfin=4 $ 4 fins: sinks the feed current
 Nntail ntail iref vss vss nmos_lvt l=40n nfin=1 m=2 $ 5 uA
 Nnplus nleft vctrl ntail vss nmos_slvt l=40n nfin=1 m=4 $ slvt: works from 0.30 V up at 0.665 V
 Nnminus nright vr ntail vss nmos_slvt l=40n nfin=1 m=4 $ matches Nnplus
-Rptaildeg vdd ptails {9k*rspread} $ the degeneration of Nprefdiode, scaled to 4 fins
-Nptail ptail preff ptails vdd pmos_lvt l=80n nfin=1 m=4 $ 10 uA
+Nptail ptail preff vdd vdd pmos_lvt l=80n nfin=1 m=4 $ 10 uA
 Npplus pleft vctrl ptail vdd pmos_slvt l=40n nfin=1 m=4 $ slvt: works up to 0.40 V at 0.665 V
 Npminus pright vr ptail vdd pmos_slvt l=40n nfin=1 m=4 $ matches Npplus
 Nnleft nleft nleft vdd vdd pmos_slvt l=40n nfin=1 m=4 $ summing mirrors at unit ratio
@@ -54,14 +45,14 @@ Ndown vx pleft vss vss nmos_slvt l=40n nfin=1 m=4
 Cvx vx vss {135f*cspread} $ dominant pole: 135 fF gives the feed current the step response it had at a quarter of the current
 * Run Rvi and its devices at four times the current and copy a quarter as much.
 * Their noise then falls by half against the feed current. Every current density
-* is kept, so the feed current follows vctrl exactly as at the lower current.
+* is kept, so the feed current follows vctrl as at the lower current.
 Ndrive vdrive vx vss vss nmos_lvt l=80n nfin=16 $ keeps vx near 0.35 V, inside both pairs' output range
 Nvidiode vdrive vdrive vdd vdd pmos_lvt l=80n nfin=48 $ saturated with 0.2 V to spare at vctrl = vdd - 0.20 V
 Nviout vr vdrive vdd vdd pmos_lvt l=80n nfin=4 m=12 $ matches Nvidiode
 Rvi vr vss {10.75k*rspread} $ sets Kvco/f near 0.7 /V: 19 to 50 uA over the window
 Nvibase vr iref vss vss nmos_lvt l=40n nfin=1 m=12 $ 30 uA keeps Nviout conducting at the low end of the window
-Nvicopy vbf vdrive vdd vdd pmos_lvt l=80n nfin=4 m=14 $ 7/6 of Nviout, for the eight feed units of Nfeeddiode
-Nvitrim vbf iref vss vss nmos_lvt l=40n nfin=1 m=14 $ 7/6 of Nvibase, so vbf carries only the vctrl part
+Nvicopy vbf vdrive vdd vdd pmos_lvt l=80n nfin=4 m=7 $ 7/12 of Nviout, for the four feed units of Nfeeddiode
+Nvitrim vbf iref vss vss nmos_lvt l=40n nfin=1 m=7 $ 7/12 of Nvibase, so vbf carries only the vctrl part
 
 * band and enable logic
 * A bit runs when it is set and en is high. sel is low then, ge drives the run switches
@@ -605,15 +596,12 @@ Cn4 o4n vss {70f*cspread}
 Cp4 o4p vss {70f*cspread}
 
 * wire load
-Cw_prefs prefs vss {cwire}
 Cw_pref pref vss {cwire}
 Cw_preff preff vss {cwire}
-Cw_mainrefs mainrefs vss {cwire}
 Cw_vbm vbm vss {cwire}
 Cw_vbf vbf vss {cwire}
 Cw_sd sd vss {cwire}
 Cw_ntail ntail vss {cwire}
-Cw_ptails ptails vss {cwire}
 Cw_ptail ptail vss {cwire}
 Cw_nleft nleft vss {cwire}
 Cw_nright nright vss {cwire}
