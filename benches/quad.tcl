@@ -16,12 +16,10 @@ set start_band [expr {[dict exists $guesses $process] ? [dict get $guesses $proc
 set cycles 2
 set period [expr {1.0 / $quad::target}]
 
-# Measure from 0.75 ns after the enable, so that the first measured cycle is the third
-# after the wake or a later one. The third cycle opened 0.75 to 0.83 ns after the enable
-# in every run of the settling study and came within 0.03 deg and 0.03 % of the settled
-# values, while the second, at 0.48 to 0.55 ns, was up to 0.26 deg (5 %) off. The
-# margin is 0.2 ns over the latest second cycle seen.
-set settle 0.75e-9
+# Measure from 1.5 ns after the enable. The buffers' coupling capacitors take up the step of the
+# ring's common mode at the wake through their feedback resistors, and without mismatch the cycle
+# opening 1.3 ns after the enable is still 0.7 deg and 0.3 % from the settled values.
+set settle 1.5e-9
 set start [expr {$quad::enable + $settle}]
 
 # Stop two periods after the measured cycles, so that ck270 finishes its last cycle in a
