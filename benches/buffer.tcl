@@ -76,39 +76,18 @@ proc listed {values} {
     return [join [lmap value $values {format %.3f $value}] " / "]
 }
 
-# Put +10 mV on every instance of one device group of the ck0 buffer
-proc shifted {copies prefix} {
-    set text {}
-    set inside 0
-    set hits 0
-    foreach line [split $copies "\n"] {
-        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
-            set inside [expr {$name eq "vq_cml2cmos_ck0"}]
-        }
-        if {$inside && [string match -nocase "${prefix}_*" $line] || $inside && [string match -nocase "$prefix *" $line]} {
-            set line [regsub {delvtrand=\S+} $line {delvtrand=0.010000}]
-            incr hits
-        }
-        lappend text $line
-    }
-    if {$hits == 0} {
-        error "buffer: no device $prefix in the ck0 buffer"
-    }
-    return [list [join $text "\n"] $hits]
-}
-
 # Sensitivity of the ck0 buffer, one device group at a time
 if {$mode eq "sensitivity"} {
     lassign [sample buffer_base $nominal] - base_spacings base_duties
     puts "buffer: nominal spacings [listed $base_spacings] deg, duty [listed $base_duties] %"
     set groups {
         inverter_p_nmos Ninvpn inverter_p_pmos Ninvpp inverter_n_nmos Ninvnn inverter_n_pmos Ninvnp
-        cross_nmos Nxpn cross_pmos Nxpp cross_n_nmos Nxnn cross_n_pmos Nxnp
+        cross_p_nmos Nxpn cross_p_pmos Nxpp cross_n_nmos Nxnn cross_n_pmos Nxnp
         second_nmos Nmidn second_pmos Nmidp spare_nmos Nsparen spare_pmos Nsparep
-        driver_nmos Noutn driver_pmos Noutp park Nparkpn enable Nenbn
+        driver_nmos Noutn driver_pmos Noutp park_p_nmos Nparkpn enable_nmos Nenbn
     }
     foreach {group prefix} $groups {
-        lassign [shifted $nominal $prefix] copies hits
+        lassign [mismatch::shifted $nominal vq_cml2cmos_ck0 $prefix 0.010] copies hits
         lassign [sample buffer_$group $copies] - spacings duties
         set spacing_change [lmap value $spacings base $base_spacings {expr {$value - $base}}]
         set duty_change [lmap value $duties base $base_duties {expr {$value - $base}}]

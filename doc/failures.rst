@@ -262,6 +262,21 @@ ck90 stopped at ff under mismatch
    first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
    The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
 
+Coupled buffer settled slowly after the wake
+   The first AC-coupled buffer had 500 kΩ feedback resistors. At the wake the ring's nodes move from the rails to
+   their running mean (about 0.51 V) while the inverters settle at about 0.34 V, and the feedback can only slew
+   that step with vdd/2 over 500 kΩ into the coupling capacitor. In a run of the quad deck by hand at tt (band 18,
+   vctrl 0.39 V, no mismatch), ck0 ran at a 43 % duty cycle in the first cycle and was still 0.9 % off at 3.4 ns. With 200 kΩ the figures settle within about 1.5 ns, and the quad bench now
+   measures from 1.5 ns after the enable. A lower resistor was not taken, because the feedback current then
+   cancels a growing part of the input at 2 GHz.
+
+Coupled buffer duty cycle followed its inverters' offsets
+   With the self-biased inverters as 2 units of 1 fin, seed 101 with offsets on the buffers only gave a duty
+   error of 2.07 % at tt. Each inverter swings rail to rail, so its feedback holds the mean of its output, and
+   with it the duty cycle, at its own switching point over vdd. The offset left between the two sides is then
+   cancelled only in part. The inverters are now 4 units each, and the second inverter's NMOS is 3 units over
+   2 of PMOS, which brought the nominal duty error from 0.81 % to 0.26 % at tt.
+
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump
    starts. It now takes the drift on the filter's charge voltage, which steps by exactly the pump's net charge each

@@ -1254,7 +1254,7 @@ def test_divspeed_missing_current_fails(tmp_path):
 
 BIAS_OPERATING = {"pump_ua": 10.0, "ring_ua": 20.0, "vlo_v": 0.2013, "vref_v": 0.35,
                   "vhi_v": 0.499, "power_uw": 50.0, "pump_low_ua": 10.2, "ring_low_ua": 20.1,
-                  "pump_high_ua": 9.9, "ring_high_ua": 20.1, "off_na": 0.5}
+                  "pump_high_ua": 9.9, "ring_high_ua": 19.3, "off_na": 0.5}
 
 
 def bias(tmp_path, starts=None, operating=None):

@@ -145,3 +145,30 @@ proc mismatch::text {} {
     variable copies
     return $copies
 }
+
+# Set one offset on every unit of a device in one copy, in copies text, and
+# return the text with the count of units changed
+proc mismatch::shifted {copies copy device offset} {
+    set text {}
+    set inside 0
+    set hits 0
+    foreach line [split $copies "\n"] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal $name $copy]
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp "^(\\S+)\\s" $line -> instance]
+                  && ([string equal -nocase $instance $device] || [regexp -nocase "^${device}_\\d+$" $instance])} {
+            if {![regexp {delvtrand=\S+} $line]} {
+                error "mismatch: $instance in $copy has no offset to set"
+            }
+            set line [regsub {delvtrand=\S+} $line [format delvtrand=%.6f $offset]]
+            incr hits
+        }
+        lappend text $line
+    }
+    if {$hits == 0} {
+        error "mismatch: no device $device in $copy"
+    }
+    return [list [join $text "\n"] $hits]
+}
