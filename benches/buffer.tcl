@@ -102,9 +102,10 @@ if {$mode eq "sensitivity"} {
 set params [quad::params $band $vctrl $nominal]
 set quad_wave [file join $folder buffer_quad.txt]
 set taps_wave [file join $folder buffer_taps.txt]
+set load_wave [file join $folder buffer_load.txt]
 append params [nodeset $band $vctrl]
 append params ".control\nset buffer_start = [format %.4e $start]\nset buffer_stop = [format %.4e $long_stop]\n"
-append params "set buffer_quad = $quad_wave\nset buffer_taps = $taps_wave\nset buffer_step = [lindex $quad::steps 0]\n.endc\n"
+append params "set buffer_quad = $quad_wave\nset buffer_taps = $taps_wave\nset buffer_load = $load_wave\nset buffer_step = [lindex $quad::steps 0]\n.endc\n"
 set log [spice::run_deck buffer.sp $params buffer_nominal]
 set current [expr {-[spice::value $log buffer_current]}]
 set level [spice::value $log ring_mean]
@@ -112,14 +113,16 @@ set delay [exec python3 -m measure.buffer delay $taps_wave --vdd $vdd --stop $lo
 puts $delay
 set settling [exec python3 -m measure.quad settle $quad_wave --vdd $vdd --stop $long_stop --enable $quad::enable]
 puts $settling
+set load [exec python3 -m measure.buffer load $load_wave --frequency $frequency --start $start --stop $long_stop]
+puts $load
+set capacitance [spice::value $load input_cap_ff]
 
-# Measure the input capacitance and the coupling corner of one buffer at the ring's mean level
+# Measure the small-signal coupling corner of one buffer at the ring's mean level
 mismatch::clear
 set copy [mismatch::spread vq_cml2cmos ck0 0.0]
 set input [spice::run_deck buffer_input.sp "[mismatch::text][loop::load ck0].param buffer_level=$level\n" buffer_input]
-set capacitance [expr {[spice::value $input input_cap_f] * 1e15}]
 set corner [expr {[spice::value $input corner_hz] * 1e-6}]
-puts [format "buffer: ring mean level %.3f V, input capacitance %.3f fF a buffer input, coupling corner %.0f MHz" $level $capacitance $corner]
+puts [format "buffer: ring mean level %.3f V, input capacitance on the running ring %.3f fF a buffer input, coupling corner %.0f MHz" $level $capacitance $corner]
 
 # Run every seed with offsets on the buffers only
 set table [file join $folder buffer_seeds.txt]
@@ -142,6 +145,7 @@ spice::figure band $band
 spice::figure vctrl_v $vctrl
 spice::figure freq_ghz [expr {$frequency * 1e-9}]
 spice::figure input_cap_ff $capacitance
+spice::figure input_conductance_us [spice::value $load input_conductance_us]
 spice::figure coupling_corner_mhz $corner
 spice::figure delay_ps [spice::value $delay delay_ps]
 spice::figure settle_ns [spice::value $settling settle_ns]

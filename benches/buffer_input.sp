@@ -1,4 +1,4 @@
-* Buffer input: one buffer at its self-biased point, inputs at the ring's mean level
+* Buffer coupling corner: one buffer at its self-biased point, inputs at the ring's mean level
 *
 * params.spice holds the buffer copy vq_cml2cmos_ck0, the clock load on ck0 and
 * buffer_level, the ring's mean level. To run it by hand, put header.spice and
@@ -22,10 +22,8 @@ Cw1 ck0 0 {cwire}
 .control
 ac dec 50 1e7 1e11
 
-* input capacitance of one input, and the coupling gain to ap and an
-let input_cap = imag(-i(vinp)) / (2 * pi * frequency * 0.5)
+* coupling gain to ap and an
 let coupling = mag(v(xck0.ap) - v(xck0.an))
-meas ac input_cap_f find input_cap at=3.75e9
 meas ac coupling_high find coupling at=3.75e9
 let relative = coupling / coupling_high
 meas ac corner_hz when relative=0.7071 cross=1

@@ -36,6 +36,35 @@ def delays(time, positive, negative, output, vdd, start):
     return tuple(result)
 
 
+def admittance(time, voltage, current, frequency, start, stop):
+    """Capacitance and conductance of the fundamental of current over voltage, over the whole
+    periods between start and stop. current flows into the load."""
+    time, voltage, current = (np.asarray(values, float) for values in (time, voltage, current))
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"no whole period of {frequency:g} Hz between {start:g} and {stop:g} s")
+    end = start + periods / frequency
+    if time[0] > start or time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"the waveform does not cover {start:g} to {end:g} s")
+    grid = np.linspace(start, end, 200 * periods, endpoint=False)
+    rotation = np.exp(-2j * np.pi * frequency * grid)
+    voltage_phasor = np.mean(np.interp(grid, time, voltage) * rotation)
+    current_phasor = np.mean(np.interp(grid, time, current) * rotation)
+    if abs(voltage_phasor) == 0:
+        raise MeasureError("the voltage has no component at the frequency")
+    ratio = current_phasor / voltage_phasor
+    return float(ratio.imag / (2 * np.pi * frequency)), float(ratio.real)
+
+
+def _load(arguments):
+    waves = read_columns(arguments.file, ["voltage", "current"])
+    reaches(waves["voltage"][0], arguments.stop)
+    capacitance, conductance = admittance(waves["voltage"][0], waves["voltage"][1], waves["current"][1],
+                                          arguments.frequency, arguments.start, arguments.stop)
+    print(f"input_cap_ff = {capacitance * 1e15:.4f}")
+    print(f"input_conductance_us = {conductance * 1e6:.4f}")
+
+
 def _delay(arguments):
     names = list(TAPS) + ["o1p", "o1n", "o3p", "o3n"]
     waves = read_columns(arguments.file, names)
@@ -58,9 +87,14 @@ def main(argv=None):
     delay.add_argument("--vdd", type=float, required=True)
     delay.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
     delay.add_argument("--start", type=float, required=True, help="first input crossing measured, s")
+    load = commands.add_parser("load", help="input capacitance and conductance of one buffer input")
+    load.add_argument("file", help="wrdata file with the node voltage and the current into the input")
+    load.add_argument("--frequency", type=float, required=True, help="Hz")
+    load.add_argument("--start", type=float, required=True, help="s")
+    load.add_argument("--stop", type=float, required=True, help="the run's stop time, s")
     arguments = parser.parse_args(argv)
     try:
-        _delay(arguments)
+        {"delay": _delay, "load": _load}[arguments.command](arguments)
     except MeasureError as error:
         print(f"buffer: {error}", file=sys.stderr)
         return 1

@@ -141,3 +141,33 @@ def test_shift_of_an_absent_device_fails(tmp_path, copy, device):
     done = shift(tmp_path, copy, device)
     assert done.returncode != 0
     assert "no device" in done.stderr
+
+
+@pytest.mark.parametrize("capacitance, conductance", [(1.2e-15, 2e-6), (0.3e-15, -1e-6)])
+def test_admittance_of_a_known_load(capacitance, conductance):
+    print(f"buffer: {capacitance * 1e15} fF and {conductance * 1e6} uS at 3.75 GHz")
+    frequency = 3.75e9
+    omega = 2 * np.pi * frequency
+    voltage = 0.5 + 0.1 * np.sin(omega * TIME + 0.3)
+    current = capacitance * 0.1 * omega * np.cos(omega * TIME + 0.3) + conductance * (voltage - 0.5)
+    found = buffer.admittance(TIME, voltage, current, frequency, 0.5e-9, 1.9e-9)
+    assert found[0] == pytest.approx(capacitance, rel=1e-3)
+    assert found[1] == pytest.approx(conductance, rel=1e-3, abs=1e-9)
+
+
+def test_admittance_needs_a_whole_period():
+    voltage = np.sin(2 * np.pi * 3.75e9 * TIME)
+    with pytest.raises(MeasureError, match="no whole period"):
+        buffer.admittance(TIME, voltage, voltage, 3.75e9, 1.9e-9, 2.0e-9)
+
+
+def test_load_command_prints_and_rejects_a_short_file(tmp_path, capsys):
+    omega = 2 * np.pi * 3.75e9
+    voltage = 0.5 + 0.1 * np.sin(omega * TIME)
+    current = 1e-15 * 0.1 * omega * np.cos(omega * TIME)
+    path = tmp_path / "load.txt"
+    np.savetxt(path, np.column_stack([TIME, voltage, TIME, current]))
+    assert buffer.main(["load", str(path), "--frequency", "3.75e9", "--start", "0.5e-9", "--stop", "2e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["input_cap_ff"]) == pytest.approx(1.0, rel=1e-3)
+    assert buffer.main(["load", str(path), "--frequency", "3.75e9", "--start", "0.5e-9", "--stop", "3e-9"]) == 1
