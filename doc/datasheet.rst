@@ -34,7 +34,7 @@ Pins
        vc_lo and vc_hi
    * - pump_en, ring_en, bias_en
      - input
-     - block enables (active high)
+     - block enables (active high); ring_en low also parks the output buffers at the parked ring's levels
    * - div_rst_n
      - input
      - divider reset request, released on a ref edge and synchronised to the divider clock inside
@@ -384,14 +384,14 @@ falls from 0.271 to 0.222 ns at the slow corner, 18 % of its margin, the worst h
 Matched devices
 ---------------
 
-Every device in the edge path of vq_cml2cmos is repeated as separate instances, so the 10 mV threshold mismatch
-of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
-inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
-lists every device.
+vq_cml2cmos takes its edge from AC-coupled, self-biased inverters, so their threshold offsets move their bias
+rather than the edge, and what is left of the offset between the two sides shows as a small duty-cycle error.
+The inverters are 4 unit instances of 1 fin each, with equal counts on matched sides.
+doc/blocks/vq_cml2cmos.rst lists every device.
 
-The ring is not built that way yet. Its delay devices are one instance a band bit in each stage, and its two tail
-reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the quadrature rows are
-missed, and why a seed can lose ck90 at ff (doc/quad.rst).
+The ring's devices are not unit instances yet. Its delay devices are one instance a band bit in each stage, and
+its two tail reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the spacing
+row is missed (doc/quad.rst).
 
 Logic pins and registers
 ------------------------

@@ -48,7 +48,7 @@ device.
 Measurement
 -----------
 
-The first measured period of ck0 opens at least 0.75 ns after the enable, and two periods are measured.
+The first measured period of ck0 opens at least 1.5 ns after the enable, and two periods are measured.
 measure/quad.py takes the crossings of vdd/2. In every period of ck0 each clock must rise exactly once and fall
 within a period of that edge, otherwise the wave is rejected. A clock's angle is the delay of its rising edge
 from ck0's, as a fraction of the period, averaged over the two periods. The spacings are taken in the named
@@ -59,50 +59,10 @@ For each seed the bench prints the frequency, the four spacings and the four dut
 worst |spacing − 90°| and |duty − 50 %| over the phases and the seeds, and the bench names the seed of each so
 that you can run it again alone.
 
-The settling time comes from runs of 3 ns of the same deck at the search's point, measured cycle by cycle after
-the enable with ``python3 -m measure.quad settle``. In every run the third cycle after the wake came within 0.03°
-and 0.03 % of the settled values, while the second was up to 0.26° off. The first measured cycle is therefore the third or a later one, with 0.2 ns of margin over the latest
-second cycle seen.
-
-.. list-table:: Cycles after the enable (runs of 3 ns, schematic)
-   :header-rows: 1
-
-   * - run
-     - second cycle opens
-     - its spacing error
-     - third cycle opens
-     - its spacing error
-     - settled spacing error
-   * - tt, no mismatch
-     - 0.486 ns
-     - 0.107°
-     - 0.753 ns
-     - 0.050°
-     - 0.038° to 0.053°
-   * - tt, seed 101
-     - 0.478 ns
-     - 6.246°
-     - 0.765 ns
-     - 6.213°
-     - 6.205° to 6.250°
-   * - tt, seed 102
-     - 0.550 ns
-     - 10.317°
-     - 0.833 ns
-     - 10.116°
-     - 10.091° to 10.099°
-   * - ss, no mismatch
-     - 0.501 ns
-     - 0.231°
-     - 0.768 ns
-     - 0.045°
-     - 0.021° to 0.038°
-   * - ss, seed 103
-     - 0.533 ns
-     - 5.368°
-     - 0.818 ns
-     - 5.654°
-     - 5.588° to 5.630°
+The window opens 1.5 ns after the enable because the buffers' coupling capacitors must take up the step of the
+ring's common mode at the wake (doc/blocks/vq_cml2cmos.rst). In the buffer bench's nominal run of 3.5 ns at tt the
+spacing error is 0.56° in the cycle that opens 1.29 ns after the enable and 0.17° in the one at 1.56 ns, and the
+duty error moves from 0.26 % to 0.41 % between 1.5 ns and 2.9 ns.
 
 Results
 -------
@@ -116,30 +76,155 @@ Results
      - phase_err_deg
      - duty_err_pct
      - seed frequencies
+     - CPU
    * - tt_0p70v_25c
-     - 18, 0.3901 V
-     - 0.021°, 0.125 %
-     - 20.46 (seed 111)
-     - 18.42 (seed 111)
-     - 3.02 to 3.96 GHz
+     - 18, 0.3632 V
+     - 0.166°, 0.264 %
+     - 5.38 (seed 120)
+     - 1.30 (seed 103)
+     - 3.06 to 4.89 GHz
+     - 858 s
    * - ss_0p665v_125c
-     - 24, 0.3516 V
-     - 0.033°, 0.892 %
-     - 18.93 (seed 111)
-     - 15.69 (seed 111)
-     - 3.07 to 4.02 GHz
+     - 24, 0.3325 V
+     - 0.673°, 0.244 %
+     - 4.88 (seed 101)
+     - 1.35 (seed 103)
+     - 3.23 to 4.57 GHz
+     - 741 s
    * - ff_0p735v_m40c
-     - 14, 0.3598 V
-     - 0.036°, 0.076 %
-     - not measured (44.68 over 19 seeds, seed 102)
-     - not measured (6.66 over 19 seeds, seed 102)
-     - 2.99 to 3.95 GHz
+     - 14, 0.3288 V
+     - 0.022°, 0.315 %
+     - 6.29 (seed 103)
+     - 1.30 (seed 103)
+     - 2.68 to 5.06 GHz
+     - 930 s
 
-Both rows are missed by a wide margin at tt and ss, and at ff the bench fails. Seed 111 is the worst at tt and ss. Its ck0 runs at a
-duty cycle of 31.6 % at tt, and its spacings are 79.4°, 69.5°, 101.5° and 109.6°. Only seed 117 meets both
-limits at tt (2.96° and 0.53 %). At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable
-and stays low, so that seed has no spacing and the bench fails there. Over the other 19 seeds the worst is
-seed 102, with spacings of 45.3°, 84.6°, 103.9° and 126.2°.
+These runs use the coupled buffer of doc/blocks/vq_cml2cmos.rst. The duty-cycle row is met at every corner and
+the spacing row is still missed. Every seed is measured at ff, and seed 111 keeps ck90 running there. At ff seed
+120 was run a second time with a longer tail, because ck270 had not fallen before the end of the first run.
+
+With the previous buffer, a resistor-loaded NMOS pair with a tail mirrored from iref_cml, the same bench gave
+20.46° and 18.42 % at tt (seed 111), 18.93° and 15.69 % at ss, and failed at ff where ck90 of seed 111 stopped.
+Its worst seed at tt ran ck0 at a duty cycle of 31.6 %. The sections from here to the design attempts describe
+runs with that buffer.
+
+Coupled buffer
+--------------
+
+The buffer takes its edge from AC-coupled, self-biased inverters (doc/blocks/vq_cml2cmos.rst). An inverter's
+threshold offset moves its bias and not its edge, but because it swings rail to rail its feedback holds its
+output's mean, and with it its duty cycle, near its switching point over vdd. What is left of the offset between
+the two sides therefore moves the duty cycle a little, and the edges by half of that. The buffer bench runs the 20
+seeds with offsets on the buffers only and the ring nominal (``signoff sim signoff/vane_quad.toml buffer --corner
+tt_0p70v_25c``). The worst errors are 3.47° and 1.09 % (both seed 103), 17 seeds meet both limits, and the rms
+errors over the seeds and phases are 1.21° and 0.41 %. The previous buffer gave 4.8° and 1.4 % to 2.2 % on one
+seed alone (Share of each block, below).
+
+Sensitivity
+~~~~~~~~~~~
+
+The buffersens bench (``signoff sim signoff/vane_quad.toml buffersens --corner tt_0p70v_25c``, the same script
+with the argument ``sensitivity``) runs the ring and buffers without mismatch at the point of 3.75 GHz and then
+once for each device group of the ck0 buffer with +10 mV on every unit of that group, all other offsets at zero
+(mismatch::shifted). The table gives the change of ck0's two spacings (ck270 to ck0 changes by the opposite
+amount) and of ck0's duty cycle. The other clocks moved by at most 0.007° and 0.004 %. A random offset of 10 mV
+sigma on each of N units moves a figure by the table's value over √N (one sigma).
+
+.. list-table:: +10 mV on every unit of one group of the ck0 buffer, tt_0p70v_25c, band 18, vctrl 0.3632 V, schematic
+   :header-rows: 1
+
+   * - group
+     - units
+     - ck0 to ck90
+     - ck0 duty
+     - one sigma on ck0's edge
+   * - p-side inverter NMOS (Ninvpn)
+     - 4
+     - +0.861°
+     - +0.206 %
+     - 0.43°
+   * - p-side inverter PMOS (Ninvpp)
+     - 4
+     - −0.056°
+     - −0.186 %
+     - 0.03°
+   * - n-side inverter NMOS (Ninvnn)
+     - 4
+     - −0.054°
+     - −0.348 %
+     - 0.03°
+   * - n-side inverter PMOS (Ninvnp)
+     - 4
+     - +0.992°
+     - +0.333 %
+     - 0.50°
+   * - cross-coupled pair, NMOS on bp (Nxpn)
+     - 1
+     - −0.054°
+     - +0.038 %
+     - 0.05°
+   * - cross-coupled pair, PMOS on bp (Nxpp)
+     - 1
+     - −0.178°
+     - −0.035 %
+     - 0.18°
+   * - cross-coupled pair, NMOS on bn (Nxnn)
+     - 1
+     - −0.261°
+     - −0.074 %
+     - 0.26°
+   * - cross-coupled pair, PMOS on bn (Nxnp)
+     - 1
+     - +0.035°
+     - +0.081 %
+     - 0.04°
+   * - second inverter NMOS (Nmidn)
+     - 3
+     - +0.291°
+     - +0.101 %
+     - 0.17°
+   * - second inverter PMOS (Nmidp)
+     - 2
+     - −0.043°
+     - −0.121 %
+     - 0.03°
+   * - inverter on bp, NMOS (Nsparen)
+     - 3
+     - −0.019°
+     - +0.004 %
+     - 0.01°
+   * - inverter on bp, PMOS (Nsparep)
+     - 2
+     - −0.030°
+     - −0.004 %
+     - 0.02°
+   * - driver NMOS (Noutn)
+     - 2
+     - −0.044°
+     - −0.146 %
+     - 0.03°
+   * - driver PMOS (Noutp)
+     - 2
+     - +0.498°
+     - +0.157 %
+     - 0.35°
+   * - park switch NMOS (Nparkpn)
+     - 1
+     - 0.000°
+     - 0.000 %
+     - 0
+   * - enable inverter NMOS (Nenbn)
+     - 1
+     - 0.000°
+     - 0.000 %
+     - 0
+
+ck0 rises when inp rises, so ap rises and an falls, and the rising edge is made by the p-side NMOS pulling bp
+down and the n-side PMOS pulling bn up. Those two groups move ck0's edge, while their partners move only the falling
+edge and so the duty cycle. The driver PMOS, which makes out's rising edge, comes third. Summed over the groups the
+edge of one buffer moves by 0.83° (one sigma), and a spacing, which takes two buffers, by 1.18°, close to the 1.21°
+rms of the seeds. Eight units of 1 fin in the first inverters and 8 of 1 fin in the driver would bring the buffer's
+share to about 0.9° rms by this table. The run took 19 transients after its search, and 642 s of CPU.
 
 Seed 111 at ff_0p735v_m40c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -367,34 +452,31 @@ and the histogram doc/plots/quad200.png.
 Cost
 ----
 
-Each seed is one transient of 1.84 ns (the enable at 20 ps, 0.75 ns of settling, two periods and two periods
-of tail) at a 2 ps maximum step. At ff_0p735v_m40c the 2 ps runs stop with the time step too small, so the bench
-runs there at 1.5 ps after the first stop. The search adds two or three runs of the same length and an operating
+Each seed is one transient of 2.59 ns (the enable at 20 ps, 1.5 ns of settling, two periods and two periods
+of tail) at a 2 ps maximum step. A run that stops with the time step too small is run again at 1.5 ps and then
+1 ps, though none did in the runs below. The search adds two or three runs of the same length and an operating
 point at 25 °C for each band it visits.
 
-.. list-table:: CPU of one ``signoff sim`` run of the bench (``/usr/bin/time``, user time), 8 cores shared with other runs
+.. list-table:: CPU of one ``signoff sim`` run of the bench (``/usr/bin/time``, user and system time), machine shared with other runs
    :header-rows: 1
 
    * - corner
      - whole run
-     - each seed
-     - search
+     - each seed (wall time of the ngspice run)
+     - search (wall time)
    * - tt_0p70v_25c
-     - 984 s
-     - 32 s to 58 s (45 s mean)
-     - 109 s (2 runs)
+     - 858 s
+     - 26 s to 60 s (41 s mean)
+     - 73 s (2 runs and an operating point)
    * - ss_0p665v_125c
-     - 983 s
-     - 31 s to 49 s (41 s mean)
-     - 184 s (3 runs)
+     - 741 s
+     - 24 s to 47 s (35 s mean)
+     - 38 s (1 run and an operating point)
    * - ff_0p735v_m40c
-     - 1599 s
-     - 44 s to 118 s (63 s mean)
-     - 249 s (3 runs)
+     - 930 s
+     - 27 s to 64 s (42 s mean, 21 runs with seed 120's rerun)
+     - 84 s (3 runs and an operating point)
 
-A seed costs 22 s to 24 s of CPU a simulated nanosecond on the shared machine. It needs 1.84 ns because the
-settling takes 0.75 ns and because the offsets move a seed's frequency by up to 20 %, so the window must hold two
-whole periods of a slow seed. The runs above started the band search at band 18 at every corner. The bench now starts
-it from the band found for the process, which saves a run and an operating point at ss and ff. At ff the run
-above also spent 112 s on a retry of seed 111, which the bench now leaves out for a clock that misses its
-edges.
+A seed needs 2.59 ns because the coupled buffers settle over 1.5 ns and because the offsets move a seed's
+frequency by up to 30 %, so the window must hold two whole periods of a slow seed. The settling window, which was
+0.75 ns with the previous buffer, makes a seed about 40 % longer.

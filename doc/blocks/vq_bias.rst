@@ -7,8 +7,8 @@ Design
 vq_bias makes every current as a voltage over an ideal resistor, so the pump current follows
 1/R and Icp·R holds over resistor spread. A divider (R5, R6) sets 3/7 of vdd, which an error
 amplifier forces across Rset (30 kΩ) through the eight Nmain devices. The amplifier drives
-pbias, whose dominant pole is C2 (1 pF to vdd). The outputs mirror the core 1:1 (iref_pump),
-2:1 (iref_ring) and 4:1 (iref_cml). The set point is ratiometric, so the currents also move
+pbias, whose dominant pole is C2 (1 pF to vdd). The outputs mirror the core 1:1 (iref_pump)
+and 2:1 (iref_ring). The set point is ratiometric, so the currents also move
 with vdd, by ±5 %.
 
 Each current-carrying PMOS sits on its own source resistor with 0.15 V across it, and every
@@ -48,9 +48,6 @@ ladder stays on with en low, so vlo, vref and vhi remain valid.
    * - iref_ring
      - output
      - 20 µA sourced into vq_ring's iref
-   * - iref_cml
-     - output
-     - 40 µA sourced into the eight vq_cml2cmos iref pins
    * - vlo, vref, vhi
      - output
      - 0.20 V, vdd/2 and vdd − 0.20 V from the ladder
@@ -73,9 +70,9 @@ ladder stays on with en low, so vlo, vref and vhi remain valid.
    * - Nmain1 to 8 on Rmain1 to 8
      - pmos_lvt, l = 80n, 2 fins, 120 kΩ each
      - 1.25 µA an instance with 0.15 V of degeneration
-   * - Npump, Nring, Ncml (8 each)
-     - pmos_lvt, l = 80n, 2, 4 and 8 fins on 120, 60 and 30 kΩ
-     - 10, 20 and 40 µA at the core's density and degeneration
+   * - Npump, Nring (8 each)
+     - pmos_lvt, l = 80n, 2 and 4 fins on 120 and 60 kΩ
+     - 10 and 20 µA at the core's density and degeneration
    * - Ntail on Rtail
      - pmos_lvt, l = 80n, 8 fins on 30 kΩ
      - 5 µA amplifier tail
@@ -155,7 +152,7 @@ range, where 0.45 V leaves an output 75 mV across its device.
 The biasmc bench solves the nominal bias and 20 copies in one operating point. Each copy has
 its own delvtrand on every transistor instance, drawn from a Gaussian of 10 mV sigma with
 Tcl's generator seeded by the seed number (1 to 20). Each copy drives the loads its consumers
-present (the fold's reference diode, the ring's diode and eight buffer diodes). The figures are
+present (the fold's reference diode and the ring's diode). The figures are
 the largest changes from the nominal bias.
 
 .. list-table:: biasmc bench (limits: 10 %, 10 % and 10 mV)
@@ -194,7 +191,7 @@ at a time (tt, the loads of the biasmc bench):
    * - Nmain
      - −0.59 %
      - −13.6 %
-   * - Npump, Nring, Ncml (own output only)
+   * - Npump, Nring (own output only)
      - +0.60 %
      - +15.0 %
    * - Ninx, Ninset, Nload, Nloadout

@@ -19,7 +19,8 @@ of inp and inn. A second inverter on bn and the output driver follow. An equal i
 keeps the loads of bp and bn equal.
 
 The buffer has no bias current and no tail. Its only DC path in operation is the crowbar current
-of its inverters at their switching point, about 50 µA a buffer at tt.
+of its inverters at their switching point. The eight buffers draw 278 µW at 3.75 GHz and tt
+(buffer bench), against 875 µW for the previous design (quadnom bench).
 
 out is high when inp is above inn.
 
@@ -122,4 +123,155 @@ with a resistor-loaded pair had 93 transistors.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Every figure below is from schematic simulation in ngspice.
+
+Buffer bench
+~~~~~~~~~~~~
+
+The buffer bench (benches/buffer.tcl) runs the quad deck with the ring, the bias and the eight
+buffers as in vq_pll, and puts offsets on the buffers only, so the ring waveform is the nominal one
+in every run. It finds the band and control voltage of 3.75 GHz as the quad bench does, then runs
+the nominal circuit for 3.5 ns after the enable. From that run it takes the delay from each ring
+crossing (inp − inn through zero) to out at vdd/2, the cycle-by-cycle settling after the wake, the
+buffers' supply power over the measured window, and the input capacitance. The input capacitance
+is the fundamental of the current into ck0's inp (through a 0 V sense source) over the fundamental
+of o1p, on the running ring. The coupling corner comes from an AC run of one buffer at its
+self-biased point with its inputs at the ring's mean level, as the frequency at which the
+differential gain to ap and an falls to 0.707 of its value at 3.75 GHz. The 20 quad seeds (101 to
+120) follow, each measured over one cycle from 1.5 ns after the enable. The draws are those of the
+quad bench with QUAD_CELLS=vq_cml2cmos.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml buffer --corner tt_0p70v_25c``, schematic
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - band, vctrl_v, freq_ghz
+     - 18, 0.3632 V, 3.7501 GHz
+   * - input_cap_ff (one input, running ring)
+     - 0.782 fF
+   * - input_conductance_us
+     - 21.1 µS
+   * - coupling_corner_mhz (small signal)
+     - 808 MHz
+   * - delay_ps (worst of ck0 to ck270, rise and fall)
+     - 35.6 ps (rise 34.7 ps to 34.8 ps, fall 35.6 ps)
+   * - settle_ns
+     - 2.36 ns
+   * - buffer_power_uw (eight buffers)
+     - 278 µW
+   * - phase_err_deg (offsets on the buffers only)
+     - 3.47 (seed 103)
+   * - duty_err_pct (offsets on the buffers only)
+     - 1.09 (seed 103)
+
+The four clocks rise 34.7 ps to 34.8 ps after their ring crossings and fall 35.6 ps after them.
+The coupling corner of 808 MHz is the small-signal one at the self-biased point. In operation the
+inverters swing rail to rail, and the feedback then cancels the input only where vdd/2 over
+200 kΩ, integrated over a quarter period on the coupling capacitor, reaches the input amplitude
+(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 21 µS is the loss in the coupling
+path at 3.75 GHz.
+
+The ring reaches 3.75 GHz in band 18 at vctrl 0.3632 V, against 0.3901 V with the previous buffer
+(quad bench), so the new buffers load each ring node a little less than the old ones did, and the
+ring bench at tt (below) shows the ends of the range moved by 2.4 % at most. Bands 10 to 17 cover 2.0 to
+3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
+
+Settling is counted from the first cycle that stays within 0.05° and 0.05 % of the last one. By
+that rule it ends 2.36 ns after the enable, because the duty cycle still creeps from 0.26 % to
+0.41 % off 50 % between 1.5 ns and 2.9 ns. The spacing is within 0.17° from 1.56 ns. The quad
+bench measures from 1.5 ns, where the nominal errors are 0.17° and 0.26 %.
+
+Over the 20 seeds with offsets on the buffers only, 17 seeds meet both limits (3° and 2 %), and the
+rms errors over the seeds and phases are 1.21° and 0.41 %. With the previous buffer the same kind
+of run gave 4.78° and 1.43 % for seed 101 and 4.82° and 2.18 % for seed 111 (doc/quad.rst, Share
+of each block).
+
+The run took 762 s of CPU (user and system): 2 search runs, a parked operating point, the
+nominal run, the AC run and 20 seeds of 2.19 ns.
+
+Ring bench
+~~~~~~~~~~
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml ring --corner tt_0p70v_25c --at temp=T``, schematic
+   :header-rows: 1
+
+   * - temp
+     - range_low (f_low_ghz)
+     - range_high (f_high_ghz)
+     - band_overlap (overlap_min_pct)
+     - with the previous buffer
+     - CPU
+   * - −40 °C
+     - 1.757
+     - 4.148
+     - 58.4
+     - 1.734, 4.065, 57.8
+     - 147 s
+   * - 125 °C
+     - 1.769
+     - 3.968
+     - 64.7
+     - 1.745, 4.065, 63.2
+     - 152 s
+
+Quad and standby benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With offsets on every transistor of the bias, the ring and the buffers, the quad bench gives the
+figures below. doc/quad.rst has the seeds and the buffer's sensitivity to each device group.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - phase_err_deg
+     - duty_err_pct
+   * - tt_0p70v_25c
+     - 5.38 (seed 120)
+     - 1.30 (seed 103)
+   * - ss_0p665v_125c
+     - 4.88 (seed 101)
+     - 1.35 (seed 103)
+   * - ff_0p735v_m40c
+     - 6.29 (seed 103)
+     - 1.30 (seed 103)
+
+The standby bench gates the ring with the bias on and runs 20 seeds with offsets on every
+transistor. An output counts as parked when it stays within 10 % of vdd of one rail for the whole
+run, and standby_current_ua is the buffers' supply current of the worst seed.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml standby --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - unparked_outputs
+     - parked_worst_mv
+     - standby_current_ua
+     - CPU
+   * - tt_0p70v_25c
+     - 0
+     - 0.003
+     - 26.8
+     - 63 s
+   * - ss_0p665v_125c
+     - 0
+     - 0.091
+     - 22.8
+     - 56 s
+   * - ff_0p735v_m40c
+     - 0
+     - 0.0001
+     - 33.4
+     - 63 s
+
+The buffers' supply carries the p-side feedback current only (vdd over 200 kΩ, since ap sits at
+vss and bp at vdd). The n-side current, about as large, flows from the parked o_n nodes through the
+ring's park devices, which hold o_n within 1 mV of vdd. The previous buffer drew 702 µA at tt in
+standby, because its tail stayed on with the bias.
+
+Not done yet
+------------
+
+The buffer bench and its sensitivity run were made at tt_0p70v_25c only. The crossings of the
+corners (doc/crossings.rst) and the quadnom bench were not rerun with this buffer.
