@@ -279,14 +279,14 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - power
      - bench and condition
    * - bias (vq_bias)
-     - 0.132 mW
+     - 0.104 mW
      - bias, ``make bias``: the whole block at its operating point, bias_power_uw
    * - fold (vq_fold)
      - 0.022 mW
      - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
    * - eight buffers (vq_cml2cmos)
-     - 0.875 mW
-     - quadnom, ``make quadnom``: the buffers' supply at 3.75 GHz with their loads
+     - 0.278 mW
+     - buffer: the buffers' supply at 3.75 GHz with their loads, buffer_power_uw
    * - divider chain (vq_divchain)
      - 0.0085 mW
      - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
@@ -306,7 +306,11 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 2.502 mW
      - loop, power_mw (the power row)
 
-The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the
+The bias and buffer figures are from runs with the self-biased buffers and without the bias block's iref_cml
+output, while the loop bench's figures above were made with the previous buffers, which drew 0.875 mW, and the
+40 µA iref_cml branch (28 µW), and the row for the ring, detector and pump subtracts those earlier figures. The
+loop bench has not been rerun since. The buffers' figure is taken at 3.75 GHz,
+where the buffer bench runs, and was not measured at 3 GHz, so the
 rest given to the ring, detector and pump is an estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the
 estimate does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP
 would draw 0.10 mW more, against 11.5 mW of margin on the 14 mW limit.

@@ -95,7 +95,7 @@ Results
 Every figure is from the schematic in ngspice, run with
 ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER`` from the project root.
 
-.. list-table:: bias bench
+.. list-table:: bias bench (runs after the iref_cml output was removed)
    :header-rows: 1
 
    * - figure
@@ -110,10 +110,6 @@ Every figure is from the schematic in ngspice, run with
      - 20.06
      - 16.66
      - 24.79
-   * - iref_cml_ua
-     - 40.13
-     - 33.33
-     - 49.58
    * - vlo_mv, vref_mv, vhi_mv
      - 200, 350, 500
      - 190, 332.5, 475
@@ -123,9 +119,9 @@ Every figure is from the schematic in ngspice, run with
      - 10, 10
      - 10, 10
    * - bias_power_uw
-     - 132.4
-     - 104.3
-     - 171.7
+     - 104.4
+     - 82.1
+     - 135.3
    * - startup_ok
      - 1
      - 1
@@ -135,13 +131,21 @@ Every figure is from the schematic in ngspice, run with
      - 10.6 %
      - 1.7 %
    * - leakage with en low (all outputs)
-     - 2.9 nA
-     - 139 nA
-     - 0.05 nA
+     - 1.2 nA
+     - 60 nA
+     - 0.02 nA
    * - preset of the filter from 0.50 V onto vlo, to 5 mV
      - 470 ns
      - 678 ns
      - 317 ns
+   * - CPU (user and system)
+     - 103 s
+     - 102 s
+     - 88 s
+
+The block had a third output, iref_cml (40 µA for the tails of the previous output buffers), until the
+buffers became self-biased and stopped using it. Its eight mirror devices and their resistors were removed, which
+saves 28 µW at tt and left iref_pump and iref_ring within 0.01 µA of their earlier values.
 
 The product of iref_pump and rspread, which stands for Icp·R, is 10.07, 9.66 and 10.55 µA at
 tt, ss and ff. Most of that spread is the ratiometric set point. The start-up check compares
@@ -155,7 +159,7 @@ Tcl's generator seeded by the seed number (1 to 20). Each copy drives the loads 
 present (the fold's reference diode and the ring's diode). The figures are
 the largest changes from the nominal bias.
 
-.. list-table:: biasmc bench (limits: 10 %, 10 % and 10 mV)
+.. list-table:: biasmc bench (limits: 10 %, 10 % and 10 mV; runs after the iref_cml output was removed)
    :header-rows: 1
 
    * - figure
@@ -164,7 +168,7 @@ the largest changes from the nominal bias.
      - ff_0p735v_m40c
    * - worst_current_err_pct
      - 7.81
-     - 7.96
+     - 7.89
      - 7.58
    * - worst_current_seed
      - 17
@@ -201,6 +205,7 @@ at a time (tt, the loads of the biasmc bench):
      - under 0.01 %
      - under 0.01 %
 
+The sensitivity runs above and the fault run below were made while the block still had its iref_cml output.
 Summed over all instances the one-sigma change of each output is 3.6 % (1.7 % from the core,
 1.7 % from the output mirror and 2.7 % from the amplifier), against 21 % before. The worst of
 20 seeds then lands near 2.2 sigma.
@@ -209,7 +214,7 @@ The fault fault_circuit_row (tests/faults/bias_amplifier_wide_instances.patch) w
 Ninset, Nload and Nloadout as one 8-fin instance each. Its nominal currents read the same as the
 clean bias's, so the slip shows only under mismatch. The biasmc bench on a patched copy gives 15.16 %, 15.57 % and
 14.65 % at tt, ss and ff against the limit of 10 %, in 6 to 8 s of CPU a corner. In the worst
-seed (8) the three outputs move together, by +15.2 %, +14.4 % and +10.5 % at tt.
+seed (8) the three outputs of that time moved together, by +15.2 %, +14.4 % and +10.5 % at tt.
 
 .. list-table:: run times (one bench, one corner, CPU)
    :header-rows: 1
