@@ -12,8 +12,9 @@ Each input is AC-coupled through a 4 fF capacitor (Ccp, Ccn) into an inverter wh
 back to its input through 200 kΩ (Rfp, Rfn). With no DC path to the ring, each inverter settles
 at its own switching point, so its threshold offset moves its bias and not the point at which it
 switches against the ring waveform. Because the inverter swings its output from rail to rail, the
-feedback holds the mean of its output at its input level, and an offset left between the two
-sides becomes a small duty-cycle error, not a delay. A weak cross-coupled pair (Nxpn, Nxpp, Nxnn,
+feedback holds the mean of its output, and so its duty cycle, near its switching point over vdd.
+Part of an offset is therefore left, and it moves one edge of the clock: 10 mV on all four units
+of one inverter device moves an edge by under 1° (doc/quad.rst, Sensitivity). A weak cross-coupled pair (Nxpn, Nxpp, Nxnn,
 Nxnp) ties the two inverter outputs (bp, bn), so both switch together at the differential crossing
 of inp and inn. A second inverter on bn and the output driver follow. An equal inverter on bp
 keeps the loads of bp and bn equal.
@@ -58,9 +59,10 @@ dummy4n. The only current left is that of the feedback resistors, vdd over 200 k
 
 The switches also set the start of the wake. With en low each coupling capacitor holds no
 charge, and when the ring starts its nodes move to their running mean (about 0.51 V at tt) while
-the inverters settle at about 0.34 V. The feedback takes up that step of about 0.17 V, and the
-figures settle within about 1.5 ns of the enable (settle_ns below). The quad bench measures from
-1.5 ns after the enable for that reason.
+the inverters settle at about 0.34 V. The feedback takes up that step of about 0.17 V. The
+spacing comes within 0.2° of its settled value 1.56 ns after the enable, while the duty cycle
+creeps by another 0.15 % until about 2.4 ns (settle_ns below). The quad bench measures from 1.5 ns
+after the enable for that reason.
 
 Devices
 -------
@@ -169,12 +171,14 @@ The four clocks rise 34.7 ps to 34.8 ps after their ring crossings and fall 35.6
 The coupling corner of 808 MHz is the small-signal one at the self-biased point. In operation the
 inverters swing rail to rail, and the feedback then cancels the input only where vdd/2 over
 200 kΩ, integrated over a quarter period on the coupling capacitor, reaches the input amplitude
-(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 21 µS is the loss in the coupling
-path at 3.75 GHz.
+(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 21 µS is the loss in
+the coupling path at 3.75 GHz.
 
 The ring reaches 3.75 GHz in band 18 at vctrl 0.3632 V, against 0.3901 V with the previous buffer
-(quad bench), so the new buffers load each ring node a little less than the old ones did, and the
-ring bench at tt (below) shows the ends of the range moved by 2.4 % at most. Bands 10 to 17 cover 2.0 to
+(quad bench), so the new buffers slow the ring a little less than the old ones did. The old
+buffer's input capacitance (0.38 fF) came from an AC run at a static point and was not measured on
+the running ring, so the two capacitances do not compare. The ring bench at tt (below) shows the
+ends of the range moved by 2.4 % at most. Bands 10 to 17 cover 2.0 to
 3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
 
 Settling is counted from the first cycle that stays within 0.05° and 0.05 % of the last one. By
