@@ -18,7 +18,7 @@ set period [expr {1.0 / $quad::target}]
 
 # Measure from 1.5 ns after the enable. The buffers' coupling capacitors take up the step of the
 # ring's common mode at the wake through their feedback resistors, and without mismatch the cycle
-# opening 1.3 ns after the enable is still 0.7 deg and 0.3 % from the settled values.
+# opening 1.29 ns after the enable is still 0.5 deg and 0.2 % from the settled values (buffer bench).
 set settle 1.5e-9
 set start [expr {$quad::enable + $settle}]
 
