@@ -105,8 +105,7 @@ the spacing row is still missed. Every seed is measured at ff, and seed 111 keep
 
 With the previous buffer, a resistor-loaded NMOS pair with a tail mirrored from iref_cml, the same bench gave
 20.46° and 18.42 % at tt (seed 111), 18.93° and 15.69 % at ss, and failed at ff where ck90 of seed 111 stopped.
-Its worst seed at tt ran ck0 at a duty cycle of 31.6 %. The sections from here to the design attempts describe
-runs with that buffer.
+Its worst seed at tt ran ck0 at a duty cycle of 31.6 %.
 
 Coupled buffer
 --------------
@@ -225,6 +224,11 @@ edge and so the duty cycle. The driver PMOS, which makes out's rising edge, come
 edge of one buffer moves by 0.83° (one sigma), and a spacing, which takes two buffers, by 1.18°, close to the 1.21°
 rms of the seeds. Eight units of 1 fin in the first inverters and 8 of 1 fin in the driver would bring the buffer's
 share to about 0.9° rms by this table. The run took 19 transients after its search, and 642 s of CPU.
+
+Previous buffer
+---------------
+
+The runs in this section and in Share of each block and Design attempts were made with the previous buffer.
 
 Seed 111 at ff_0p735v_m40c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
