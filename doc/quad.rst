@@ -119,6 +119,39 @@ tt_0p70v_25c``). The worst errors are 3.47° and 1.09 % (both seed 103), 17 seed
 errors over the seeds and phases are 1.21° and 0.41 %. The previous buffer gave 4.8° and 1.4 % to 2.2 % on one
 seed alone (Share of each block, below).
 
+The quad bench itself, with QUAD_CELLS=vq_cml2cmos, draws the same offsets and measures two cycles:
+
+.. list-table:: ``QUAD_CELLS=vq_cml2cmos signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - phase_err_deg
+     - duty_err_pct
+     - seeds within both limits
+     - rms over seeds and phases
+     - CPU
+   * - tt_0p70v_25c
+     - 3.55 (seed 103)
+     - 1.13 (seed 103)
+     - 18
+     - 1.20°, 0.42 %
+     - 847 s
+   * - ss_0p665v_125c
+     - QB_SS_PHASE
+     - QB_SS_DUTY
+     - QB_SS_WITHIN
+     - QB_SS_RMS
+     - QB_SS_CPU
+   * - ff_0p735v_m40c
+     - 3.16 (seed 103)
+     - 1.09 (seed 103)
+     - 19
+     - 1.02°, 0.41 %
+     - 901 s
+
+With every cell's offsets the worst errors are 5.38°, 4.88° and 6.29° (Results), so most of the spacing error
+now comes from the ring.
+
 Sensitivity
 ~~~~~~~~~~~
 
