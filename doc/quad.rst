@@ -150,7 +150,8 @@ The quad bench itself, with QUAD_CELLS=vq_cml2cmos, draws the same offsets and m
      - 901 s
 
 With every cell's offsets the worst errors are 5.38°, 4.88° and 6.29° (Results), so most of the spacing error
-now comes from the ring.
+now comes from the ring and its references (about 4° of the 5.38° at tt when the two shares are taken as
+independent).
 
 Sensitivity
 ~~~~~~~~~~~
