@@ -278,4 +278,7 @@ Not done yet
 ------------
 
 The buffer bench and its sensitivity run were made at tt_0p70v_25c only. The crossings of the
-corners (doc/crossings.rst) and the quadnom bench were not rerun with this buffer.
+corners (doc/crossings.rst), the quadnom bench and the loop, model and spur benches were not rerun
+with this buffer. By the sensitivity table, eight units of 1 fin in the first inverters and in the
+driver would lower the buffers' own spacing error by about a quarter, at twice the inverters' input
+capacitance, and that has not been simulated.
