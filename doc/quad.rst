@@ -112,8 +112,8 @@ Coupled buffer
 
 The buffer takes its edge from AC-coupled, self-biased inverters (doc/blocks/vq_cml2cmos.rst). An inverter's
 threshold offset moves its bias and not its edge, but because it swings rail to rail its feedback holds its
-output's mean, and with it its duty cycle, near its switching point over vdd. What is left of the offset between
-the two sides therefore moves the duty cycle a little, and the edges by half of that. The buffer bench runs the 20
+output's mean, and with it its duty cycle, near its switching point over vdd. Part of each offset is therefore
+left, and it moves one edge of the clock (Sensitivity, below). The buffer bench runs the 20
 seeds with offsets on the buffers only and the ring nominal (``signoff sim signoff/vane_quad.toml buffer --corner
 tt_0p70v_25c``). The worst errors are 3.47° and 1.09 % (both seed 103), 17 seeds meet both limits, and the rms
 errors over the seeds and phases are 1.21° and 0.41 %. The previous buffer gave 4.8° and 1.4 % to 2.2 % on one
