@@ -137,11 +137,11 @@ The quad bench itself, with QUAD_CELLS=vq_cml2cmos, draws the same offsets and m
      - 1.20°, 0.42 %
      - 847 s
    * - ss_0p665v_125c
-     - QB_SS_PHASE
-     - QB_SS_DUTY
-     - QB_SS_WITHIN
-     - QB_SS_RMS
-     - QB_SS_CPU
+     - 3.72 (seed 103)
+     - 1.25 (seed 117)
+     - 17
+     - 1.43°, 0.50 %
+     - 784 s
    * - ff_0p735v_m40c
      - 3.16 (seed 103)
      - 1.09 (seed 103)
