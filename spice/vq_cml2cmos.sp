@@ -13,28 +13,28 @@ Nparknn inn enb an vss nmos_lvt l=20n nfin=1
 Nparknp inn en an vdd pmos_lvt l=20n nfin=1
 
 * coupling capacitors
-* 4 fF: four times the inverters' input, so ap and an keep 0.8 of the ring swing
-Ccp inp ap {4f*cspread}
-Ccn inn an {4f*cspread}
+* 8 fF: four times the inverters' input, so ap and an keep 0.8 of the ring swing
+Ccp inp ap {8f*cspread}
+Ccn inn an {8f*cspread}
 
 * feedback resistors
-* 200 kOhm: the rail-to-rail feedback current cancels the input only well below 2 GHz, and the
-* 0.17 V step of the ring's common mode at the wake is taken up within about 1.5 ns
-Rfp ap bp {200k*rspread}
-Rfn an bn {200k*rspread}
+* 100 kOhm: with 8 fF the rail-to-rail feedback current cancels the input only well below 2 GHz,
+* and the 0.17 V step of the ring's common mode at the wake is taken up within about 1.5 ns
+Rfp ap bp {100k*rspread}
+Rfn an bn {100k*rspread}
 
 * self-biased inverters
-Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4 $ 4 x 1 fin: their switching points set the duty cycle, so they average most
-Ninvpp bp ap vdd vdd pmos_lvt l=20n nfin=1 m=4 $ equal fins put the switching point near 0.34 V
-Ninvnn bn an vss vss nmos_lvt l=20n nfin=1 m=4
-Ninvnp bn an vdd vdd pmos_lvt l=20n nfin=1 m=4
+Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=8 $ 8 x 1 fin: what is left of their offsets moves the edges, so they average most
+Ninvpp bp ap vdd vdd pmos_lvt l=20n nfin=1 m=8 $ equal fins put the switching point near 0.34 V
+Ninvnn bn an vss vss nmos_lvt l=20n nfin=1 m=8
+Ninvnp bn an vdd vdd pmos_lvt l=20n nfin=1 m=8
 
 * cross-coupled pair
-* 1 fin, a quarter of the inverters: ties bp and bn to switch together without holding a state
-Nxpn bp bn vss vss nmos_lvt l=20n nfin=1
-Nxpp bp bn vdd vdd pmos_lvt l=20n nfin=1
-Nxnn bn bp vss vss nmos_lvt l=20n nfin=1
-Nxnp bn bp vdd vdd pmos_lvt l=20n nfin=1
+* 2 x 1 fin, a quarter of the inverters: ties bp and bn to switch together without holding a state
+Nxpn bp bn vss vss nmos_lvt l=20n nfin=1 m=2
+Nxpp bp bn vdd vdd pmos_lvt l=20n nfin=1 m=2
+Nxnn bn bp vss vss nmos_lvt l=20n nfin=1 m=2
+Nxnp bn bp vdd vdd pmos_lvt l=20n nfin=1 m=2
 
 * second inverters
 * NMOS 3 x 1 fin over PMOS 2 x 1 fin: a lower switching point on bn centres the duty cycle
@@ -45,8 +45,9 @@ Nsparen spare bp vss vss nmos_lvt l=20n nfin=1 m=3
 Nsparep spare bp vdd vdd pmos_lvt l=20n nfin=1 m=2
 
 * output driver
-Noutn out mid vss vss nmos_lvt l=20n nfin=4 m=2 $ 2 x 4 fins: 11 fF load, under 10 ps from 20 % to 80 %
-Noutp out mid vdd vdd pmos_lvt l=20n nfin=4 m=2
+* 8 x 1 fin: 11 fF load with edges under 10 ps, and units because the PMOS makes out's rising edge
+Noutn out mid vss vss nmos_lvt l=20n nfin=1 m=8
+Noutp out mid vdd vdd pmos_lvt l=20n nfin=1 m=8
 
 * wire loads
 Cw1 enb vss {cwire}
