@@ -50,7 +50,7 @@ device.
 Measurement
 -----------
 
-One period of ck0 is measured, the first that opens at least 0.75 ns after the enable. The offsets are static
+One period of ck0 is measured, the first that opens at least 1.5 ns after the enable. The offsets are static
 and the deck is noiseless, so every settled period gives the same figures within 0.05°, and a second period
 would only lengthen the run. measure/quad.py takes the crossings of vdd/2. In the measured period each clock
 must rise exactly once and fall within a period of that edge, otherwise the wave is rejected. A clock's angle
@@ -218,6 +218,11 @@ In the buffer the input pair dominates, with 2.7° and 1.6 % for 10 mV on one si
 the ring's own outputs moves by 0.7 % for 10 mV on one side of a main pair, which a larger swing would reduce
 in proportion, because the offset shifts the crossing by its ratio to the swing.
 
+The window opens 1.5 ns after the enable because the buffers' coupling capacitors must take up the step of the
+ring's common mode at the wake (doc/blocks/vq_cml2cmos.rst). In the buffer bench's nominal run of 3.5 ns at tt the
+spacing error is 0.56° in the cycle that opens 1.29 ns after the enable and 0.17° in the one at 1.56 ns, and the
+duty error moves from 0.26 % to 0.41 % between 1.5 ns and 2.9 ns.
+
 Results
 -------
 
@@ -334,30 +339,193 @@ measured periods from 0.75 ns and two periods of tail.
      - phase_err_deg
      - duty_err_pct
      - seed frequencies
+     - CPU
    * - tt_0p70v_25c
-     - 18, 0.3901 V
-     - 0.021°, 0.125 %
-     - 20.46 (seed 111)
-     - 18.42 (seed 111)
-     - 3.02 to 3.96 GHz
+     - 18, 0.3632 V
+     - 0.166°, 0.264 %
+     - 5.38 (seed 120)
+     - 1.30 (seed 103)
+     - 3.06 to 4.89 GHz
+     - 858 s
    * - ss_0p665v_125c
-     - 24, 0.3516 V
-     - 0.033°, 0.892 %
-     - 18.93 (seed 111)
-     - 15.69 (seed 111)
-     - 3.07 to 4.02 GHz
+     - 24, 0.3325 V
+     - 0.673°, 0.244 %
+     - 4.88 (seed 101)
+     - 1.35 (seed 103)
+     - 3.23 to 4.57 GHz
+     - 741 s
    * - ff_0p735v_m40c
-     - 14, 0.3598 V
-     - 0.036°, 0.076 %
-     - not measured (44.68 over 19 seeds, seed 102)
-     - not measured (6.66 over 19 seeds, seed 102)
-     - 2.99 to 3.95 GHz
+     - 14, 0.3288 V
+     - 0.022°, 0.315 %
+     - 6.29 (seed 103)
+     - 1.30 (seed 103)
+     - 2.68 to 5.06 GHz
+     - 930 s
 
-Both rows are missed by a wide margin at tt and ss, and at ff the bench fails. Seed 111 is the worst at tt and ss. Its ck0 runs at a
-duty cycle of 31.6 % at tt, and its spacings are 79.4°, 69.5°, 101.5° and 109.6°. Only seed 117 meets both
-limits at tt (2.96° and 0.53 %). At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable
-and stays low, so that seed has no spacing and the bench fails there. Over the other 19 seeds the worst is
-seed 102, with spacings of 45.3°, 84.6°, 103.9° and 126.2°.
+These runs use the coupled buffer of doc/blocks/vq_cml2cmos.rst. The duty-cycle row is met at every corner and
+the spacing row is still missed. Every seed is measured at ff, and seed 111 keeps ck90 running there. At ff seed
+120 was run a second time with a longer tail, because ck270 had not fallen before the end of the first run.
+
+With the previous buffer, a resistor-loaded NMOS pair with a tail mirrored from iref_cml, the same bench gave
+20.46° and 18.42 % at tt (seed 111), 18.93° and 15.69 % at ss, and failed at ff where ck90 of seed 111 stopped.
+Its worst seed at tt ran ck0 at a duty cycle of 31.6 %.
+
+Coupled buffer
+--------------
+
+The buffer takes its edge from AC-coupled, self-biased inverters (doc/blocks/vq_cml2cmos.rst). An inverter's
+threshold offset moves its bias and not its edge, but because it swings rail to rail its feedback holds its
+output's mean, and with it its duty cycle, near its switching point over vdd. Part of each offset is therefore
+left, and it moves one edge of the clock (Sensitivity, below). The buffer bench runs the 20
+seeds with offsets on the buffers only and the ring nominal (``signoff sim signoff/vane_quad.toml buffer --corner
+tt_0p70v_25c``). The worst errors are 3.47° and 1.09 % (both seed 103), 17 seeds meet both limits, and the rms
+errors over the seeds and phases are 1.21° and 0.41 %. The previous buffer gave 4.8° and 1.4 % to 2.2 % on one
+seed alone (Share of each block, below).
+
+The quad bench itself, with QUAD_CELLS=vq_cml2cmos, draws the same offsets and measures two cycles:
+
+.. list-table:: ``QUAD_CELLS=vq_cml2cmos signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - phase_err_deg
+     - duty_err_pct
+     - seeds within both limits
+     - rms over seeds and phases
+     - CPU
+   * - tt_0p70v_25c
+     - 3.55 (seed 103)
+     - 1.13 (seed 103)
+     - 18
+     - 1.20°, 0.42 %
+     - 847 s
+   * - ss_0p665v_125c
+     - 3.72 (seed 103)
+     - 1.25 (seed 117)
+     - 17
+     - 1.43°, 0.50 %
+     - 784 s
+   * - ff_0p735v_m40c
+     - 3.16 (seed 103)
+     - 1.09 (seed 103)
+     - 19
+     - 1.02°, 0.41 %
+     - 901 s
+
+With every cell's offsets the worst errors are 5.38°, 4.88° and 6.29° (Results), so most of the spacing error
+now comes from the ring and its references (about 4° of the 5.38° at tt when the two shares are taken as
+independent).
+
+Sensitivity
+~~~~~~~~~~~
+
+The buffersens bench (``signoff sim signoff/vane_quad.toml buffersens --corner tt_0p70v_25c``, the same script
+with the argument ``sensitivity``) runs the ring and buffers without mismatch at the point of 3.75 GHz and then
+once for each device group of the ck0 buffer with +10 mV on every unit of that group, all other offsets at zero
+(mismatch::shifted). The table gives the change of ck0's two spacings (ck270 to ck0 changes by the opposite
+amount) and of ck0's duty cycle. The other clocks moved by at most 0.007° and 0.004 %. A random offset of 10 mV
+sigma on each of N units moves a figure by the table's value over √N (one sigma).
+
+.. list-table:: +10 mV on every unit of one group of the ck0 buffer, tt_0p70v_25c, band 18, vctrl 0.3632 V, schematic
+   :header-rows: 1
+
+   * - group
+     - units
+     - ck0 to ck90
+     - ck0 duty
+     - one sigma on ck0's edge
+   * - p-side inverter NMOS (Ninvpn)
+     - 4
+     - +0.861°
+     - +0.206 %
+     - 0.43°
+   * - p-side inverter PMOS (Ninvpp)
+     - 4
+     - −0.056°
+     - −0.186 %
+     - 0.03°
+   * - n-side inverter NMOS (Ninvnn)
+     - 4
+     - −0.054°
+     - −0.348 %
+     - 0.03°
+   * - n-side inverter PMOS (Ninvnp)
+     - 4
+     - +0.992°
+     - +0.333 %
+     - 0.50°
+   * - cross-coupled pair, NMOS on bp (Nxpn)
+     - 1
+     - −0.054°
+     - +0.038 %
+     - 0.05°
+   * - cross-coupled pair, PMOS on bp (Nxpp)
+     - 1
+     - −0.178°
+     - −0.035 %
+     - 0.18°
+   * - cross-coupled pair, NMOS on bn (Nxnn)
+     - 1
+     - −0.261°
+     - −0.074 %
+     - 0.26°
+   * - cross-coupled pair, PMOS on bn (Nxnp)
+     - 1
+     - +0.035°
+     - +0.081 %
+     - 0.04°
+   * - second inverter NMOS (Nmidn)
+     - 3
+     - +0.291°
+     - +0.101 %
+     - 0.17°
+   * - second inverter PMOS (Nmidp)
+     - 2
+     - −0.043°
+     - −0.121 %
+     - 0.03°
+   * - inverter on bp, NMOS (Nsparen)
+     - 3
+     - −0.019°
+     - +0.004 %
+     - 0.01°
+   * - inverter on bp, PMOS (Nsparep)
+     - 2
+     - −0.030°
+     - −0.004 %
+     - 0.02°
+   * - driver NMOS (Noutn)
+     - 2
+     - −0.044°
+     - −0.146 %
+     - 0.03°
+   * - driver PMOS (Noutp)
+     - 2
+     - +0.498°
+     - +0.157 %
+     - 0.35°
+   * - park switch NMOS (Nparkpn)
+     - 1
+     - 0.000°
+     - 0.000 %
+     - 0
+   * - enable inverter NMOS (Nenbn)
+     - 1
+     - 0.000°
+     - 0.000 %
+     - 0
+
+ck0 rises when inp rises, so ap rises and an falls, and the rising edge is made by the p-side NMOS pulling bp
+down and the n-side PMOS pulling bn up. Those two groups move ck0's edge, while their partners move only the falling
+edge and so the duty cycle. The driver PMOS, which makes out's rising edge, comes third. Summed over the groups the
+edge of one buffer moves by 0.83° (one sigma), and a spacing, which takes two buffers, by 1.18°, close to the 1.21°
+rms of the seeds. Eight units of 1 fin in the first inverters and 8 of 1 fin in the driver would bring the buffer's
+share to about 0.9° rms by this table. The run took 19 transients after its search, and 642 s of CPU.
+
+Previous buffer
+---------------
+
+The runs in this section and in Share of each block and Design attempts were made with the previous buffer.
 
 Seed 111 at ff_0p735v_m40c
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
