@@ -285,7 +285,7 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.022 mW
      - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
    * - eight buffers (vq_cml2cmos)
-     - 0.278 mW
+     - 0.417 mW
      - buffer: the buffers' supply at 3.75 GHz with their loads, buffer_power_uw
    * - divider chain (vq_divchain)
      - 0.0085 mW
@@ -390,7 +390,7 @@ Matched devices
 
 vq_cml2cmos takes its edge from AC-coupled, self-biased inverters, so their threshold offsets move their bias
 rather than the edge, and what is left of the offset between the two sides shows as a small duty-cycle error.
-The inverters are 4 unit instances of 1 fin each, with equal counts on matched sides.
+The inverters and the driver are 8 unit instances of 1 fin each, with equal counts on matched sides.
 doc/blocks/vq_cml2cmos.rst lists every device.
 
 The ring's devices are not unit instances yet. Its delay devices are one instance a band bit in each stage, and

@@ -277,6 +277,14 @@ Coupled buffer duty cycle followed its inverters' offsets
    cancelled only in part. The inverters are now 4 units each, and the second inverter's NMOS is 3 units over
    2 of PMOS, which brought the nominal duty error from 0.81 % to 0.26 % at tt.
 
+Coupled buffer spacing above its share
+   With the inverters as 4 units and the driver as 2 x 4 fins, the buffers' offsets alone gave 3.55° at tt,
+   3.72° at ss and 3.16° at ff in the quad bench, against about 1.5° that leaves the rest of the 3° row to the
+   ring. A threshold offset moves an edge by an amount set by vdd and the ring swing, not by the device's
+   width, so only the count of unit instances averages it. The inverters and the driver are now 8 units of
+   1 fin, with 8 fF and 100 kΩ. That gave 1.87° at tt and 1.54° at ff in the quad bench, still above 1.5°. 16 units gave 1.16° over six seeds in the buffer bench, at
+   four times the first input capacitance, and were not taken (doc/quad.rst, Buffer attempts).
+
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump
    starts. It now takes the drift on the filter's charge voltage, which steps by exactly the pump's net charge each

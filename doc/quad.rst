@@ -113,45 +113,138 @@ Coupled buffer
 The buffer takes its edge from AC-coupled, self-biased inverters (doc/blocks/vq_cml2cmos.rst). An inverter's
 threshold offset moves its bias and not its edge, but because it swings rail to rail its feedback holds its
 output's mean, and with it its duty cycle, near its switching point over vdd. Part of each offset is therefore
-left, and it moves one edge of the clock (Sensitivity, below). The buffer bench runs the 20
-seeds with offsets on the buffers only and the ring nominal (``signoff sim signoff/vane_quad.toml buffer --corner
-tt_0p70v_25c``). The worst errors are 3.47° and 1.09 % (both seed 103), 17 seeds meet both limits, and the rms
-errors over the seeds and phases are 1.21° and 0.41 %. The previous buffer gave 4.8° and 1.4 % to 2.2 % on one
-seed alone (Share of each block, below).
+left, and it moves one edge of the clock (Sensitivity, below). The buffer bench runs the 20 seeds with offsets
+on the buffers only and the ring nominal (``signoff sim signoff/vane_quad.toml buffer --corner tt_0p70v_25c``).
+The buffer's share of the spacing error should come down to about 1.5° worst over the 20 seeds at every corner,
+half of the row's 3° for the ring and buffers together.
+
+Buffer attempts
+~~~~~~~~~~~~~~~
+
+Because a threshold offset moves the edge by an amount that does not depend on the device's size, only more
+unit instances lower the buffer's share. Three sizes were simulated:
+
+1. The first design: 4 x 1 fin in each inverter device, a 1-fin cross-coupled pair, the driver as 2 x 4 fins,
+   4 fF and 200 kΩ.
+2. Attempt A, which is in spice/: 8 x 1 fin in each inverter device, the cross-coupled pair 2 x 1 fin, the
+   driver as 8 x 1 fin (the same 8 fins), 8 fF and 100 kΩ. The coupling ratio and the RC stay those of the
+   first design.
+3. Attempt B: 16 x 1 fin in each inverter device, the cross-coupled pair 4 x 1 fin, the second inverter and its
+   copy 6 x 1 fin over 4 x 1 fin, the driver as 8 x 1 fin, 16 fF and 50 kΩ. It ran from a copy of the netlists
+   and is not in spice/. Its run was stopped after seed 106 to free a core for the quad runs of attempt A, so
+   its seed figures cover seeds 101 to 106 only and its power is the nominal run's buffer_current.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml buffer --corner tt_0p70v_25c``, schematic, 20 seeds, offsets on the buffers only
+   :header-rows: 1
+
+   * - figure
+     - first design
+     - attempt A
+     - attempt B
+   * - phase_err_deg
+     - 3.47 (seed 103)
+     - 1.92 (seed 106)
+     - 1.16 (seed 106)
+   * - duty_err_pct
+     - 1.09 (seed 103)
+     - 0.80 (seed 112)
+     - 0.72 (seed 102)
+   * - rms over seeds and phases
+     - 1.21°, 0.41 %
+     - 0.76°, 0.33 %
+     - 0.57°, 0.39 %
+   * - seeds within both limits
+     - 17
+     - 20
+     - 6 of 6
+   * - delay_ps
+     - 35.6
+     - 31.8
+     - 27.7
+   * - input_cap_ff
+     - 0.782
+     - 1.551
+     - 3.078
+   * - settle_ns
+     - 2.36
+     - 2.09
+     - 2.10
+   * - buffer_power_uw (eight buffers)
+     - 278
+     - 417
+     - 722
+   * - band, vctrl_v
+     - 18, 0.3632 V
+     - 18, 0.3551 V
+     - 18, 0.3353 V
+   * - CPU
+     - 762 s
+     - 1053 s
+     - 683 s of ngspice, stopped
+
+Attempt A lowers the rms by a factor of 1.6, a little more than the sensitivity table gives for twice the
+units, but its worst seed stays at 1.92°. In both designs the worst of the 80 spacings is 2.5 to 2.9 times the
+rms. Over its six seeds attempt B comes nearest to the aim, at four times the first design's input capacitance on every ring node
+and 2.6 times its power. Attempt A is kept, because a ring node carrying two inputs of 3.1 fF is a load
+that the ring's bands and jitter were not designed for, and the ring, loop and model benches were not rerun
+with it. The delay falls in both attempts, since the larger first inverters drive the same second inverter.
+
+Both attempts keep the wake. In the nominal run the spacing error is 0.25° (attempt A) and 0.23° (attempt B) in
+the cycle that opens 1.56 ns after the enable, and the quad bench keeps its start at 1.5 ns.
 
 The quad bench itself, with QUAD_CELLS=vq_cml2cmos, draws the same offsets and measures two cycles:
 
 .. list-table:: ``QUAD_CELLS=vq_cml2cmos signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
    :header-rows: 1
 
-   * - corner
+   * - buffer
+     - corner
      - phase_err_deg
      - duty_err_pct
      - seeds within both limits
      - rms over seeds and phases
      - CPU
-   * - tt_0p70v_25c
+   * - attempt A
+     - tt_0p70v_25c
+     - 1.87 (seed 112)
+     - 0.84 (seed 112)
+     - 20
+     - 0.75°, 0.36 %
+     - 1195 s
+   * - attempt A
+     - ff_0p735v_m40c
+     - 1.54 (seed 112)
+     - 0.83 (seed 112)
+     - 20
+     - 0.61°, 0.38 %
+     - 1226 s
+   * - first design
+     - tt_0p70v_25c
      - 3.55 (seed 103)
      - 1.13 (seed 103)
      - 18
      - 1.20°, 0.42 %
      - 847 s
-   * - ss_0p665v_125c
+   * - first design
+     - ss_0p665v_125c
      - 3.72 (seed 103)
      - 1.25 (seed 117)
      - 17
      - 1.43°, 0.50 %
      - 784 s
-   * - ff_0p735v_m40c
+   * - first design
+     - ff_0p735v_m40c
      - 3.16 (seed 103)
      - 1.09 (seed 103)
      - 19
      - 1.02°, 0.41 %
      - 901 s
 
-With every cell's offsets the worst errors are 5.38°, 4.88° and 6.29° (Results), so most of the spacing error
-now comes from the ring and its references (about 4° of the 5.38° at tt when the two shares are taken as
-independent).
+Attempt A misses 1.5° at both corners run, by 0.37° at tt and 0.04° at ff, and keeps the duty error at 0.84 % at
+most. It was not run at ss_0p665v_125c. The runs of the Results table, with every cell's offsets, were made with
+the first design and have not been rerun with attempt A. They gave 5.38°, 4.88° and 6.29°, so most of the
+spacing error comes from the ring and its references (about 4° of the 5.38° at tt when the two shares are taken
+as independent).
 
 Sensitivity
 ~~~~~~~~~~~
@@ -256,8 +349,9 @@ ck0 rises when inp rises, so ap rises and an falls, and the rising edge is made 
 down and the n-side PMOS pulling bn up. Those two groups move ck0's edge, while their partners move only the falling
 edge and so the duty cycle. The driver PMOS, which makes out's rising edge, comes third. Summed over the groups the
 edge of one buffer moves by 0.83° (one sigma), and a spacing, which takes two buffers, by 1.18°, close to the 1.21°
-rms of the seeds. Eight units of 1 fin in the first inverters and 8 of 1 fin in the driver would bring the buffer's
-share to about 0.9° rms by this table. The run took 19 transients after its search, and 642 s of CPU.
+rms of the seeds. By this table, 8 units of 1 fin in the first inverters and in the driver would bring the buffer's share to
+about 0.9° rms, and attempt A gave 0.76°. The run took 19 transients after its search, and 642 s of CPU. It was
+made with the first design and has not been rerun with attempt A.
 
 Previous buffer
 ---------------

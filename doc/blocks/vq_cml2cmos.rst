@@ -8,19 +8,19 @@ vq_cml2cmos turns one differential ring tap into a full-swing CMOS clock. Eight 
 the ring: the four phases ck0, ck90, ck180 and ck270, the divider clock ckd, and three whole
 dummies, so every ring node drives exactly two buffer inputs.
 
-Each input is AC-coupled through a 4 fF capacitor (Ccp, Ccn) into an inverter whose output feeds
-back to its input through 200 kΩ (Rfp, Rfn). With no DC path to the ring, each inverter settles
+Each input is AC-coupled through an 8 fF capacitor (Ccp, Ccn) into an inverter whose output feeds
+back to its input through 100 kΩ (Rfp, Rfn). With no DC path to the ring, each inverter settles
 at its own switching point, so its threshold offset moves its bias and not the point at which it
 switches against the ring waveform. Because the inverter swings its output from rail to rail, the
 feedback holds the mean of its output, and so its duty cycle, near its switching point over vdd.
-Part of an offset is therefore left, and it moves one edge of the clock: 10 mV on all four units
+Part of an offset is therefore left, and it moves one edge of the clock: 10 mV on all units
 of one inverter device moves an edge by under 1° (doc/quad.rst, Sensitivity). A weak cross-coupled pair (Nxpn, Nxpp, Nxnn,
 Nxnp) ties the two inverter outputs (bp, bn), so both switch together at the differential crossing
 of inp and inn. A second inverter on bn and the output driver follow. An equal inverter on bp
 keeps the loads of bp and bn equal.
 
 The buffer has no bias current and no tail. Its only DC path in operation is the crowbar current
-of its inverters at their switching point. The eight buffers draw 278 µW at 3.75 GHz and tt
+of its inverters at their switching point. The eight buffers draw 417 µW at 3.75 GHz and tt
 (buffer bench), against 875 µW for the previous design (quadnom bench).
 
 out is high when inp is above inn.
@@ -55,13 +55,13 @@ lose those levels, so the park switches (a transmission gate a side, Nparkpn/pp 
 close with en low and pass the ring's rails to the inverter inputs ap and an. The inverters then
 sit at the rails and draw no crowbar current, and out takes the level that the previous buffer
 gave for the parked ring: low for ck0, ck90, ckd and dummy4p, high for ck180, ck270, dummy2 and
-dummy4n. The only current left is that of the feedback resistors, vdd over 200 kΩ a side.
+dummy4n. The only current left is that of the feedback resistors, vdd over 100 kΩ a side.
 
 The switches also set the start of the wake. With en low each coupling capacitor holds no
 charge, and when the ring starts its nodes move to their running mean (about 0.51 V at tt) while
 the inverters settle at about 0.34 V. The feedback takes up that step of about 0.17 V. The
-spacing comes within 0.2° of its settled value 1.56 ns after the enable, while the duty cycle
-creeps by another 0.15 % until about 2.4 ns (settle_ns below). The quad bench measures from 1.5 ns
+spacing comes within 0.25° of its settled value 1.56 ns after the enable, while the duty cycle
+creeps by another 0.1 % until about 2.9 ns (settle_ns below). The quad bench measures from 1.5 ns
 after the enable for that reason.
 
 Devices
@@ -91,22 +91,22 @@ instances with an offset each. All lengths are 20 nm and every transistor is lvt
    * - coupling capacitors
      - Ccp, Ccn
      - ideal, scaled by cspread
-     - 4 fF
+     - 8 fF
      - four times the inverter input, so ap and an keep 0.8 of the ring swing
    * - feedback resistors
      - Rfp, Rfn
      - ideal, scaled by rspread
-     - 200 kΩ
+     - 100 kΩ
      - corner well below 2 GHz, wake settled in about 1.5 ns
    * - self-biased inverters
      - Ninvpn/pp, Ninvnn/np
      - nmos, pmos
-     - 4 x 1 each
-     - their switching points set the duty cycle, so they average most
+     - 8 x 1 each
+     - what is left of their offsets moves the edges, so they average most
    * - cross-coupled pair
      - Nxpn/pp, Nxnn/np
      - nmos, pmos
-     - 1 x 1 each
+     - 2 x 1 each
      - a quarter of the inverters, so the pair ties bp and bn without holding a state
    * - second inverter and its copy on bp
      - Nmidn/p, Nsparen/p
@@ -116,10 +116,10 @@ instances with an offset each. All lengths are 20 nm and every transistor is lvt
    * - output driver
      - Noutn, Noutp
      - nmos, pmos
-     - 2 x 4 each
-     - 11 fF load, edges under 10 ps
+     - 8 x 1 each
+     - 11 fF load, edges under 10 ps, units because the PMOS makes the rising edge
 
-A buffer has 40 unit transistors, two capacitors and two resistors, where the previous design
+A buffer has 72 unit transistors, two capacitors and two resistors, where the previous design
 with a resistor-loaded pair had 93 transistors.
 
 Results
@@ -149,49 +149,50 @@ quad bench with QUAD_CELLS=vq_cml2cmos.
    * - figure
      - value
    * - band, vctrl_v, freq_ghz
-     - 18, 0.3632 V, 3.7501 GHz
+     - 18, 0.3551 V, 3.7498 GHz
    * - input_cap_ff (one input, running ring)
-     - 0.782 fF
+     - 1.551 fF
    * - input_conductance_us
-     - 21.1 µS
+     - 43.0 µS
    * - coupling_corner_mhz (small signal)
-     - 808 MHz
+     - 811 MHz
    * - delay_ps (worst of ck0 to ck270, rise and fall)
-     - 35.6 ps (rise 34.7 ps to 34.8 ps, fall 35.6 ps)
+     - 31.8 ps (rise 30.7 ps to 30.8 ps, fall 31.7 ps to 31.8 ps)
    * - settle_ns
-     - 2.36 ns
+     - 2.09 ns
    * - buffer_power_uw (eight buffers)
-     - 278 µW
+     - 417 µW
    * - phase_err_deg (offsets on the buffers only)
-     - 3.47 (seed 103)
+     - 1.92 (seed 106)
    * - duty_err_pct (offsets on the buffers only)
-     - 1.09 (seed 103)
+     - 0.80 (seed 112)
 
-The four clocks rise 34.7 ps to 34.8 ps after their ring crossings and fall 35.6 ps after them.
-The coupling corner of 808 MHz is the small-signal one at the self-biased point. In operation the
+The four clocks rise 30.7 ps to 30.8 ps after their ring crossings and fall 31.7 ps to 31.8 ps after them.
+The coupling corner of 811 MHz is the small-signal one at the self-biased point. In operation the
 inverters swing rail to rail, and the feedback then cancels the input only where vdd/2 over
-200 kΩ, integrated over a quarter period on the coupling capacitor, reaches the input amplitude
-(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 21 µS is the loss in
+100 kΩ, integrated over a quarter period on the coupling capacitor, reaches the input amplitude
+(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 43 µS is the loss in
 the coupling path at 3.75 GHz.
 
-The ring reaches 3.75 GHz in band 18 at vctrl 0.3632 V, against 0.3901 V with the previous buffer
-(quad bench), so the new buffers slow the ring a little less than the old ones did. The old
-buffer's input capacitance (0.38 fF) came from an AC run at a static point and was not measured on
-the running ring, so the two capacitances do not compare. The ring bench at tt (below) shows the
-ends of the range moved by 2.4 % at most. Bands 10 to 17 cover 2.0 to
-3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
+The ring reaches 3.75 GHz in band 18 at vctrl 0.3551 V, against 0.3632 V with 4-unit inverters and 4 fF
+and 0.3901 V with the previous buffer (quad bench). The old buffer's input capacitance (0.38 fF) came from an
+AC run at a static point and was not measured on the running ring, so it does not compare with the figure
+above. The ring bench below was run with 4-unit inverters and 4 fF (0.78 fF an input) and has not been rerun
+with the present sizes. It showed the ends of the range moved by 2.4 % at most against the previous buffer.
+Bands 10 to 17 covered 2.0 to 3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
 
 Settling is counted from the first cycle that stays within 0.05° and 0.05 % of the last one. By
-that rule it ends 2.36 ns after the enable, because the duty cycle still creeps from 0.26 % to
-0.41 % off 50 % between 1.5 ns and 2.9 ns. The spacing is within 0.17° from 1.56 ns. The quad
-bench measures from 1.5 ns, where the nominal errors are 0.17° and 0.26 %.
+that rule it ends 2.09 ns after the enable, because the duty cycle still creeps from 0.36 % to
+0.45 % off 50 % between 1.56 ns and 2.9 ns. The spacing is within 0.25° from 1.56 ns. The quad
+bench measures from 1.5 ns for that reason.
 
-Over the 20 seeds with offsets on the buffers only, 17 seeds meet both limits (3° and 2 %), and the
-rms errors over the seeds and phases are 1.21° and 0.41 %. With the previous buffer the same kind
-of run gave 4.78° and 1.43 % for seed 101 and 4.82° and 2.18 % for seed 111 (doc/quad.rst, Share
-of each block).
+Over the 20 seeds with offsets on the buffers only, every seed meets both limits (3° and 2 %), and the
+rms errors over the seeds and phases are 0.76° and 0.33 %. With 4-unit inverters the same run gave 3.47°,
+1.09 % and 1.21° rms, and doc/quad.rst (Buffer attempts) has that run and one with 16-unit inverters.
+With the previous buffer the same kind of run gave 4.78° and 1.43 % for seed 101 and 4.82° and 2.18 % for
+seed 111 (doc/quad.rst, Share of each block).
 
-The run took 762 s of CPU (user and system): 2 search runs, a parked operating point, the
+The run took 1053 s of CPU (user and system): 2 search runs, a parked operating point, the
 nominal run, the AC run and 20 seeds of 2.19 ns.
 
 Ring bench
@@ -222,8 +223,10 @@ Ring bench
 Quad and standby benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With offsets on every transistor of the bias, the ring and the buffers, the quad bench gives the
-figures below. doc/quad.rst has the seeds and the buffer's sensitivity to each device group.
+With offsets on the buffers only (QUAD_CELLS=vq_cml2cmos), the quad bench gives 1.87° and 0.84 % at tt (seed 112 for both, 1195 s of CPU) and 1.54° and 0.83 % at ff (seed 112, 1226 s), with every seed within both limits. With offsets on
+every transistor of the bias, the ring and the buffers, it gave the figures below with 4-unit inverters, 4 fF
+and 200 kΩ. They have not been rerun with the present sizes. doc/quad.rst has the seeds and the buffer's
+sensitivity to each device group.
 
 .. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
    :header-rows: 1
@@ -255,30 +258,34 @@ run, and standby_current_ua is the buffers' supply current of the worst seed.
      - CPU
    * - tt_0p70v_25c
      - 0
+     - 0.002
+     - 52.3
+     - 86 s
+   * - tt_0p70v_25c, 4-unit inverters and 200 kΩ
+     - 0
      - 0.003
      - 26.8
      - 63 s
-   * - ss_0p665v_125c
+   * - ss_0p665v_125c, 4-unit inverters and 200 kΩ
      - 0
      - 0.091
      - 22.8
      - 56 s
-   * - ff_0p735v_m40c
+   * - ff_0p735v_m40c, 4-unit inverters and 200 kΩ
      - 0
      - 0.0001
      - 33.4
      - 63 s
 
-The buffers' supply carries the p-side feedback current only (vdd over 200 kΩ, since ap sits at
-vss and bp at vdd). The n-side current, about as large, flows from the parked o_n nodes through the
+The buffers' supply carries the p-side feedback current only (vdd over the feedback resistor, since ap sits
+at vss and bp at vdd). The n-side current, about as large, flows from the parked o_n nodes through the
 ring's park devices, which hold o_n within 1 mV of vdd. The previous buffer drew 702 µA at tt in
 standby, because its tail stayed on with the bias.
 
 Not done yet
 ------------
 
-The buffer bench and its sensitivity run were made at tt_0p70v_25c only. The crossings of the
-corners (doc/crossings.rst), the quadnom bench and the loop, model and spur benches were not rerun
-with this buffer. By the sensitivity table, eight units of 1 fin in the first inverters and in the
-driver would lower the buffers' own spacing error by about a quarter, at twice the inverters' input
-capacitance, and that has not been simulated.
+The buffer bench and its sensitivity run were made at tt_0p70v_25c only, and the sensitivity run with
+4-unit inverters only. With the present sizes the quad bench ran with the buffers' offsets alone at tt and ff,
+and the standby bench at tt. The quad bench with every cell's offsets, the ring bench, the crossings of the
+corners (doc/crossings.rst), the quadnom bench and the loop, model and spur benches were not rerun with them.
