@@ -234,25 +234,34 @@ Whole-loop levels at ff with the 4-fin state inverters
    through ``loop::run_settle``.
 
 Jitter over the row
-   The model estimates 5.42 ps at tt against 5 ps in the final CI run, and the ring gives 5.36 ps of it. Four designs were tried. The
-   first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded unit slices 11.77 ps at
-   7.7 MHz. With fixed main tails and the fold reshaped to its Kvco the bandwidth rose to 13.9 MHz at N = 12 and
-   the jitter fell to 8.19 ps. Nearly all of the ring's noise came from the tail reference chain and vq_bias,
-   which every stage shares through a current gain of about 18, so an RC filter (50 kΩ, 4 pF) now sits on the
-   reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left at 100 MHz
-   comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and its
-   references by about 1.2 would meet the row at about 0.3 mW more. The references now carry eight units
-   where they carried four, the PMOS mirror is degenerated and the V-to-I runs at four times the current,
-   which cuts the stage's noise at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz. The model bench at tt
-   then estimates 4.007 ps, the ring 3.93 ps of it (doc/model.rst).
+   The model estimated 5.42 ps at tt against 5 ps in an earlier CI run, and the ring gave 5.36 ps of it. Six
+   designs were tried. The first ring gave 7.06 ps at a loop bandwidth of 7.1 to 12.3 MHz, and the ring of banded
+   unit slices 11.77 ps at 7.7 MHz. With fixed main tails and the fold reshaped to its Kvco the bandwidth rose to
+   13.9 MHz at N = 12 and the jitter fell to 8.19 ps. Nearly all of the ring's noise came from the tail reference
+   chain and vq_bias, which every stage shares through a current gain of about 18, so an RC filter (50 kΩ, 4 pF)
+   now sits on the reference's gate line and the estimate is 5.73 ps at S_T 58 and 5.48 ps at S_T 62. What is left
+   at 100 MHz comes from the control amplifier with Rvi and the reference's output devices. Scaling the ring and
+   its references by about 1.2 was estimated to meet the row at about 0.3 mW more. The scaled references (reference
+   diodes of eight units, a degenerated PMOS mirror and the V-to-I at four times the current) cut the stage's noise
+   at its crossing from 13.9 to 9.6 pA/√Hz at 100 MHz and gave 4.007 ps, but were not kept (see Walk readings off
+   the band table on the scaled references). The circuit in spice/ keeps the references of four units without
+   degeneration and the V-to-I at four times the current. The model bench at tt estimates 4.583 ps on it, the ring
+   4.509 ps of it, which meets the row with 0.42 ps of margin (doc/model.rst).
 
 Walk readings moved by the control amplifier's settling
    The V-to-I at four times the current, with Cvx kept at 150 fF, settled the ring's frequency after a control
    step in 1.93 ns where it took about 1.5 ns. The model bench sets its walk dwells from that figure, and its
    readings moved by up to 0.8 %, enough to read bw_max at 20.78 MHz at tt with an unchanged feed current.
-   Cvx at 135 fF restores the step response (1.33 ns to 1 % at tt, as before), but in the next run single
-   points after a band step at vlo read up to 4 % off the band table, and bw_min, bw_max and kicp_spread read
-   as missed. The walk's readings, not the circuit, must be fixed (listed in signoff/pending).
+   Cvx at 135 fF restores the step response (1.33 ns to 1 % at tt, as before).
+
+Walk readings off the band table on the scaled references
+   With the scaled references and Cvx at 135 fF, single points of the model bench's window walk after a band
+   step at vlo read up to 4 % off the band table (band 11 at 0.2 V at 1.9941 GHz against 2.0843 GHz), and
+   bw_min, bw_max and kicp_spread read as missed at tt. The ring bench on the same circuit timed those bands
+   within 0.1 % of the table, and the feed and tail currents matched the earlier circuit. The cause was not
+   traced beyond the walk. The references of four units without degeneration were kept, with the quieter
+   V-to-I at four times the current. On them the walk reads band 11 at 0.2 V at 2.0843 GHz, as the band table
+   does, and every required row of the model bench is met at the three corners (doc/model.rst).
 
 Quadrature and spur benches
 ---------------------------
@@ -295,8 +304,9 @@ ck90 stopped at ff under mismatch
    current to a third and the ring swing from 0.233 V to 0.07 V. The ck90 buffer's own offsets then hold its
    first inverters and keeper latched. With the mirrors as unit instances (attempt 2), all 20 seeds toggle at ff.
    The bench no longer retries a seed whose clock misses its edges, since a longer run cannot bring them back.
-   With the ring's pairs, tails and reference mirrors as unit instances in spice/, every seed toggles at ff, and
-   with seed 111 the ring keeps 0.231 V of swing (doc/quad.rst).
+   With the ring's pairs and tails as unit instances in spice/, every seed toggles at ff. Seed 111 at ff was
+   then run on the scaled references, whose mirrors were unit instances as well, and the ring kept 0.231 V of
+   swing (doc/quad.rst). The quad figures of the circuit in spice/ are those of the CI run.
 
 Drift walk without an operating point at -40 C
    With the ring's references written as unit instances (m=) the model bench stopped at its first walk at

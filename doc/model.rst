@@ -394,12 +394,204 @@ datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last ru
 Results
 -------
 
+Jitter with the rebuilt ring references
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ring's references and feed path were rebuilt twice to take out the noise that the RC filter on preff does
+not reach (doc/blocks/vq_ring.rst). The circuit in spice/ is the second version. Every matched device of its
+references and control amplifier is written as unit instances at the earlier totals, the reference diodes carry
+four units of tail current, and no mirror is degenerated. The V-to-I runs Rvi (10.75 kΩ), Nviout and Nvibase
+at four times the current, and its copy into the feed diode is cut to 7/12 of Nviout. The feed current and the
+main tail current are those of the circuit with Rvi at 43 kΩ.
+
+.. list-table:: Rows of the model bench on the circuit in spice/ (``signoff sim signoff/vane_quad.toml model --corner CORNER -j 1``, model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - bw_min_mhz
+     - 11.33
+     - 13.77
+     - 12.28
+     - 10 or more
+   * - bw_max_mhz
+     - 16.78
+     - 18.64
+     - 14.58
+     - 20 or less
+   * - pm_min_deg
+     - 58.38
+     - 56.47
+     - 57.72
+     - 50 or more
+   * - kicp_spread
+     - 1.422 (missed)
+     - 1.315 (missed)
+     - 1.176
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - +87.38
+     - +75.6
+     - +105.1
+     - 0 or more
+   * - relock_us
+     - 0.272
+     - 0.316
+     - 0.24
+     - 0.5 or less
+   * - jitter_ps
+     - 4.583, ring 4.509
+     - not estimated
+     - not estimated
+     - 5 or less at tt (3.5 stretch)
+   * - CPU (user + system)
+     - 1368 s
+     - 1191 s
+     - 945 s
+     -
+
+Every required row is met at the three corners. The jitter row is met with 0.42 ps of margin, and the stretch
+of 3.5 ps is missed by 1.08 ps. kicp_spread misses its stretch at tt and ss, as it did with Rvi at 43 kΩ (1.402
+and 1.258). cold_lock_us reads 0.256 µs at tt. In the tt run the window walk reads band 11 at 0.2 V at
+2.0843 GHz, as the band table does. The ff figures equal those of the CI run before the references changed, to
+the last digit, because the feed current and the main tail current are unchanged.
+
+.. list-table:: Jitter at 3 GHz by source, tt (model estimate, the tt runs of this section)
+   :header-rows: 1
+
+   * - source
+     - circuit in spice/
+     - share of the variance
+     - scaled references (run 3)
+     - share of the variance
+   * - ring
+     - 4.509 ps
+     - 96.8 %
+     - 3.930 ps
+     - 96.2 %
+   * - pump and fold
+     - 0.589 ps
+     - 1.7 %
+     - 0.562 ps
+     - 2.0 %
+   * - zero resistor
+     - 0.558 ps
+     - 1.5 %
+     - 0.527 ps
+     - 1.7 %
+   * - reference (−150 dBc/Hz floor)
+     - 0.132 ps
+     - 0.1 %
+     - 0.126 ps
+     - 0.1 %
+   * - detector and divider
+     - 0.045 ps
+     - 0.0 %
+     - 0.043 ps
+     - 0.0 %
+   * - total
+     - 4.583 ps
+     -
+     - 4.007 ps
+     -
+
+The estimate comes from the ring's impulse sensitivity and the .noise of held bias points, since ngspice has
+no periodic noise analysis and its devices are silent in transient. The ring gives 4.509 ps, against 5.41 ps
+with Rvi at 43 kΩ and 3.93 ps on the scaled references. The V-to-I at four times the current halves the noise
+of Rvi, Nviout and Nvibase against the feed current, while the tail references are those of the earlier
+circuit. The phase-noise plot (doc/plots/phase_noise.png) is drawn from the last model run at tt (``make
+phase-noise``).
+
+The first version, the scaled references, was simulated and not kept. Its reference diodes and main mirror
+carried eight units of tail current, the PMOS mirror had 90 mV of source degeneration (Rprefdeg, Rmainrefdeg and
+Rptaildeg), Nmainref was 80 × 1 fin, and Nvicopy and Nvitrim copied 7/6 of Nviout and Nvibase into eight feed
+units. The feed current followed vctrl within 0.06 % of the circuit with Rvi at 43 kΩ, and the main tail current
+moved by −1.7 % to +1.2 % over the corners and temperature ends (an operating point of vq_bias and both versions
+of vq_ring side by side, band 15, vctrl 0.19 V to 0.53 V). The ringnoise bench at tt gave 9.57 pA/√Hz at o1's
+crossing at 100 MHz where it gave 13.91, and 24.25 where it gave 36.81 at 1 MHz.
+
+.. list-table:: Rows of the model bench at tt on the scaled references, not kept (``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c``, model, gains from the corner's block simulations)
+   :header-rows: 1
+
+   * - figure
+     - Rvi at 43 kΩ
+     - scaled references
+     - limit
+   * - bw_min_mhz
+     - 11.50
+     - 9.30 (missed)
+     - 10 or more
+   * - bw_max_mhz
+     - 16.78
+     - 28.90 (missed)
+     - 20 or less
+   * - pm_min_deg
+     - 58.38
+     - 51.55
+     - 50 or more
+   * - kicp_spread
+     - 1.402
+     - 2.843 (missed)
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - +86.13
+     - +57.46
+     - 0 or more
+   * - relock_us
+     - 0.248
+     - 0.288
+     - 0.5 or less
+   * - gain_ratio
+     - 1.073
+     - 1.073
+     -
+   * - jitter_ps
+     - 5.472, ring 5.41
+     - 4.007, ring 3.93
+     - 5 or less (3.5 stretch)
+   * - CPU (user + system)
+     - 1295 s
+     - 1277 s
+     -
+
+The column with Rvi at 43 kΩ is the tt run of the next subsection. Three runs of the model bench were made on
+the scaled references:
+
+1. The first run stopped at its first walk at −40 °C, whose transient operating point failed at every step
+   size. With the references written as unit instances the operating point there depends on the first guess
+   (doc/failures.rst), and walks at another temperature now start from the parked levels at 25 °C.
+2. The second run gave 3.861 ps (ring 3.775 ps), but bw_max read 20.78 MHz, bw_min 10.43 MHz and kicp_spread
+   1.856 (1300 s of CPU). The larger output stage of the V-to-I with Cvx at 150 fF settled the ring's frequency
+   more slowly (settle_control_ns 1.929 against about 1.5), which lengthened every later dwell of the walks and
+   moved their readings by up to 0.8 % (band 11 at 0.2 V and 0.425 V against the band table of tests/cases/).
+   The feed current matched the earlier circuit, so the gain peak at 0.388 V is taken as a reading of the walk.
+3. Cvx at 135 fF gives the feed current the step response of the earlier circuit (1 % of a window step in
+   1.33 ns up and 0.88 ns down at tt, against 1.33 ns and 0.87 ns), and settle_control_ns reads 1.506. That
+   run is the one in the table above and in the jitter by source.
+
+Run 3 met the jitter row with 1 ps of margin, but bw_min, bw_max and kicp_spread read as missed at tt, and the
+ss and ff model benches were not run on this version. The feed current against vctrl and the tail currents were
+those of the earlier circuit, and the ring bench gave the earlier band coverage at every corner, yet single
+points of the window walk read up to 4 % off the band table. In run 3, band 11 at vlo read 1.9941 GHz after a
+band step (2.0999 in run 2 and 2.0843 in the band table), which alone gives N = 9 its 28.90 MHz. The ring bench
+on the same circuit at tt and 25 °C (``--at temp=25``, 323 s of CPU) timed band 11 at vlo at 2.0865 GHz and
+band 13 at 2.4194 GHz, within 0.1 % of the band table, so the 1.9941 GHz is a misreading of the walk. A walk
+reading can move by a few percent when a dwell moves by a few picoseconds (Model bench above), and
+settle_band_ns moved from 0.3411 to 0.3378 ns between the runs. The cause was not traced beyond the walk, and
+the 9.30 MHz of N = 11 at vlo was not traced. The four-unit references without degeneration were kept instead,
+with the quieter V-to-I, and on them the walk reads band 11 at vlo as the band table does and every required
+row is met (above).
+
 Rows with the measured detector-pump gain
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below are from the model bench on the schematic (``signoff sim signoff/vane_quad.toml model
---corner CORNER``) with the detector's 4-fin state inverters and the pump's 116-fin sink (Icp of 3.625 x I_ctl).
-Each corner was run once, and the limits are the specification's.
+--corner CORNER``) with the detector's 4-fin state inverters and the pump's 116-fin sink (Icp of 3.625 x I_ctl),
+on the ring with Rvi at 43 kΩ, before its references were rebuilt. Each corner was run once, and the limits are
+the specification's.
 
 .. list-table:: Rows of the model bench with the measured gain (model, gains from the corner's block simulations)
    :header-rows: 1
@@ -468,121 +660,6 @@ each edge, and the sink was cut from 128 to 116 fins to match. The runs in the t
 bandwidth lies 15 % above 10 MHz and the highest 11 % below 20 MHz. The jitter rises from 5.42 to 5.47 ps
 because the loop at N = 12 is a little narrower. kicp_spread, drift_margin_mv and the trim codes are unchanged,
 since the gain and Icp scale every point alike.
-
-Jitter with the scaled references
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ring's references and feed path were rebuilt to take out the noise that the RC filter on preff does not
-reach (doc/blocks/vq_ring.rst). The tail reference diodes and the main mirror carry eight units of tail current
-where they carried four, the PMOS mirror has 90 mV of source degeneration, and the V-to-I runs Rvi (10.75 kΩ),
-Nviout and Nvibase at four times the current with a copy ratio cut to match. Every current density of the feed
-path is kept, so the feed current follows vctrl within 0.06 % of the earlier circuit, and the main tail current
-moves by −1.7 % to +1.2 % over the corners and temperature ends (an operating point of vq_bias and both versions
-of vq_ring side by side, band 15, vctrl 0.19 V to 0.53 V). The ringnoise bench at tt gives 9.57 pA/√Hz at o1's
-crossing at 100 MHz where it gave 13.91, and 24.25 where it gave 36.81 at 1 MHz.
-
-.. list-table:: Rows of the model bench at tt with the scaled references (``signoff sim signoff/vane_quad.toml model --corner tt_0p70v_25c``, model, gains from the corner's block simulations)
-   :header-rows: 1
-
-   * - figure
-     - before
-     - with the scaled references
-     - limit
-   * - bw_min_mhz
-     - 11.50
-     - 9.30 (missed)
-     - 10 or more
-   * - bw_max_mhz
-     - 16.78
-     - 28.90 (missed)
-     - 20 or less
-   * - pm_min_deg
-     - 58.38
-     - 51.55
-     - 50 or more
-   * - kicp_spread
-     - 1.402
-     - 2.843 (missed)
-     - 1.25 or less (stretch)
-   * - drift_margin_mv
-     - +86.13
-     - +57.46
-     - 0 or more
-   * - relock_us
-     - 0.248
-     - 0.288
-     - 0.5 or less
-   * - gain_ratio
-     - 1.073
-     - 1.073
-     -
-   * - jitter_ps
-     - 5.472, ring 5.41
-     - 4.007, ring 3.93
-     - 5 or less (3.5 stretch)
-   * - CPU (user + system)
-     - 1295 s
-     - 1277 s
-     -
-
-.. list-table:: Jitter at 3 GHz by source, tt, with the scaled references (model estimate, run above)
-   :header-rows: 1
-
-   * - source
-     - jitter
-     - share of the variance
-   * - ring
-     - 3.930 ps
-     - 96.2 %
-   * - pump and fold
-     - 0.562 ps
-     - 2.0 %
-   * - zero resistor
-     - 0.527 ps
-     - 1.7 %
-   * - reference (−150 dBc/Hz floor)
-     - 0.126 ps
-     - 0.1 %
-   * - detector and divider
-     - 0.043 ps
-     - 0.0 %
-   * - total
-     - 4.007 ps
-     -
-
-The estimate comes from the ring's impulse sensitivity and the .noise of held bias points, since ngspice has
-no periodic noise analysis and its devices are silent in transient. doc/plots/phase_noise.png is drawn from
-this run (``make phase-noise``).
-
-Three runs of the model bench were made on the way, each on the whole circuit above:
-
-1. The first run stopped at its first walk at −40 °C, whose transient operating point failed at every step
-   size. With the references written as unit instances the operating point there depends on the first guess
-   (doc/failures.rst), and walks at another temperature now start from the parked levels at 25 °C.
-2. The second run gave 3.861 ps (ring 3.775 ps), but bw_max read 20.78 MHz, bw_min 10.43 MHz and kicp_spread
-   1.856 (1300 s of CPU). The larger output stage of the V-to-I with Cvx at 150 fF settled the ring's frequency
-   more slowly (settle_control_ns 1.929 against about 1.5), which lengthened every later dwell of the walks and
-   moved their readings by up to 0.8 % (band 11 at 0.2 V and 0.425 V against the band table of tests/cases/).
-   The feed current matched the earlier circuit, so the gain peak at 0.388 V is taken as a reading of the walk.
-3. Cvx at 135 fF gives the feed current the step response of the earlier circuit (1 % of a window step in
-   1.33 ns up and 0.88 ns down at tt, against 1.33 ns and 0.87 ns), and settle_control_ns reads 1.506. That
-   run is the one in the tables above.
-
-The jitter row is met with 1 ps of margin, and the stretch row is missed by 0.5 ps. The bandwidth rows and
-kicp_spread are read as missed in runs 2 and 3. The feed current against vctrl and the tail currents are those
-of the earlier circuit (above), and the ring bench gives the earlier band coverage at every corner, yet single
-points of the window walk read far from the band table. In run 3, band 11 at vlo read 1.9941 GHz after a band
-step (2.0999 in run 2 and 2.0843 in the band table), which alone gives N = 9 its 28.90 MHz. The ring bench
-on the same circuit at tt and 25 °C (``--at temp=25``, 323 s of CPU) times band 11 at vlo at 2.0865 GHz and
-band 13 at 2.4194 GHz, within 0.1 % of the band table, so the 1.9941 GHz is a misreading of the walk. The 9.30 MHz of
-N = 11 at vlo was not traced. A walk reading can move by a few percent when a dwell moves by a few
-picoseconds (Model bench above), and settle_band_ns moved from 0.3411 to 0.3378 ns between the runs. The rows
-must be read again once the walks time every point after it has settled, and until then they stand as missed
-on this circuit.
-
-The stage's own devices now give about a quarter of its noise at 100 MHz, and the references and feed path
-the rest. References of 16 units would take the ring's share to about 3.4 ps for about 0.2 mW more (an
-estimate from the ringnoise shares, not run).
 
 The tables below come from earlier runs, in which the model took Icp alone (gain 1.0) and Icp was 4 x I_ctl.
 

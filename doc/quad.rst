@@ -303,8 +303,8 @@ tails were unit instances, and seed 111 gives 8.37° and 3.41 % against 35.94° 
 the worst at tt and ss, because its single-instance reference mirrors (Nin +8.4 mV against Npsink −17.3 mV,
 and Nprefdiode +8.7 mV against Nmainref −17.3 mV) cut the ring's tail current and swing. Its tt deck run by
 hand with the offsets of the seven reference devices (Nin, Npsink, Nprefdiode, Nmainref, Nmaindiode,
-Nfeeddiode and Nrundiode) set to zero gives 4.26° and 1.32 % at 3.665 GHz (52 s of CPU). The reference mirrors
-are not unit instances yet.
+Nfeeddiode and Nrundiode) set to zero gives 4.26° and 1.32 % at 3.665 GHz (52 s of CPU). In these runs the
+reference mirrors were not yet unit instances.
 
 Without seed 111, the ring's stages alone give up to 3.4° at tt, 3.2° at ss and 5.1° at ff, with 3, 1 and 6
 seeds over 3°. The ff point is band 14, where a stage runs on 14 units in place of 18, so each role averages
@@ -679,14 +679,15 @@ To avoid the collapse, the reference mirrors must average their offsets like the
 mirrors written as unit instances (attempt 2 below), all 20 seeds toggle at ff_0p735v_m40c. Their offsets are
 other draws than those above, so that run shows the spread over seeds, not seed 111 repaired.
 
-vq_ring now writes every matched device of its references and control amplifier as unit instances (Nin,
-Npsink and Nprefdiode as 8 × 1 fin, Nmainref as 80 × 1 fin, the reference diodes as 8 units of the tail they
-copy), and the PMOS mirror has 90 mV of source degeneration (doc/blocks/vq_ring.rst). The stage devices are
-still one instance a band bit. The runs below are the bench with QUAD_SEEDS=111 at ff_0p735v_m40c. The search
-found band 14 at 0.3600 V, with 0.016° and 0.080 % without mismatch. The node swing comes from the seed's deck
-run by hand with o1 and o3 saved, over the window from 1 ns.
+Seed 111 at ff was then run on the scaled references, a version of vq_ring that was not kept
+(doc/blocks/vq_ring.rst). It wrote every matched device of the references and control amplifier as unit
+instances (Nin, Npsink and Nprefdiode as 8 × 1 fin, Nmainref as 80 × 1 fin, the reference diodes as 8 units of
+the tail they copy), and its PMOS mirror had 90 mV of source degeneration. The stage devices were still one
+instance a band bit. The runs below are the bench with QUAD_SEEDS=111 at ff_0p735v_m40c. The search found band
+14 at 0.3600 V, with 0.016° and 0.080 % without mismatch. The node swing comes from the seed's deck run by hand
+with o1 and o3 saved, over the window from 1 ns.
 
-.. list-table:: Seed 111 at ff_0p735v_m40c with unit-instance reference mirrors, band 14, vctrl 0.3600 V, schematic
+.. list-table:: Seed 111 at ff_0p735v_m40c on the scaled references, band 14, vctrl 0.3600 V, schematic
    :header-rows: 1
 
    * - offsets on
@@ -702,10 +703,15 @@ run by hand with o1 and o3 saved, over the window from 1 ns.
      - not saved
      - 235 s
 
-The ring keeps its swing under the seed's offsets (0.231 V against 0.233 V without mismatch, where the single
-instances gave 0.068 V), and its frequency moves by 0.8 % where it moved by 9 %. The spacing and duty errors
-that are left come from the stage devices and the buffers. The unit instances draw other offsets than the
-single instances, so the figures are not those of seed 111 repaired device by device.
+On the scaled references the ring kept its swing under the seed's offsets (0.231 V against 0.233 V without
+mismatch, where the single instances gave 0.068 V), and its frequency moved by 0.8 % where it moved by 9 %. With
+every cell's offsets the seed gave 3.82° and 2.87 %. The spacing and duty errors that are left come from the
+stage devices and the buffers. The unit instances draw other offsets than the single instances, so the figures
+are not those of seed 111 repaired device by device.
+
+The circuit in spice/ keeps the reference mirrors as unit instances at the earlier totals (Nin, Npsink and
+Nprefdiode as 8 × 1 fin, Nmainref as 38 × 1 fin, the reference diodes as 4 units) without degeneration. Its quad
+figures are those of the CI run.
 
 Share of each block
 -------------------

@@ -37,7 +37,7 @@ vctrl across Rvi (10.75 kOhm), and a mirror of the current in Rvi, less a fixed 
 the feed-tail reference. Each unit then carries
 
 * 24 uA in its main tails, from the 20 uA of iref, and
-* 2.7 uA to 7.2 uA in its feed tails, 4/3 of vctrl / Rvi per unit,
+* 2.7 uA to 7.2 uA in its feed tails, 7/48 of vctrl / Rvi per unit,
 
 both at tt, and both scaling with vdd / R. Kvco/f is the slope of the feed share times
 the ring's sensitivity to it, so it is set by a resistor ratio and by the ring's structure
@@ -50,21 +50,18 @@ References
 
 The 20 uA of iref enters the diode Nin. Npsink copies it into the PMOS diode Nprefdiode,
 and Nmainref mirrors that through the RC filter (Rpref and Cpref, corner 0.8 MHz) into the
-main-tail diode Nmaindiode. Nmaindiode and Nfeeddiode each stand for eight unit tails and
-Nrundiode for eight run switches, so the tails of a stage in band n copy them n/8 times.
+main-tail diode Nmaindiode. Nmainref has 38 fins and carries 95 uA, four units of main
+tail current. Nmaindiode and Nfeeddiode each stand for four unit tails and Nrundiode for
+four run switches, so the tails of a stage in band n copy them n/4 times. The mirrors have
+no source degeneration.
 
-Nprefdiode, Nmainref and the amplifier's PMOS tail Nptail sit on source resistors that
-drop 90 mV. The degeneration divides the noise current of Nmainref, and its gain from
-preff, by about two, so Rpref and every device before the filter count for less. It also
-divides a threshold offset between the two sides of the mirror by the same factor.
-Nmainref has 80 fins where the ratio asks 76, because its drain lies 90 mV lower than that
-of Nprefdiode and the lower drain voltage takes about 5 % of its current.
-
-The feed path runs at four times the current of the tuning that it copies. Rvi carries
-19 to 50 uA over the window, Nvicopy copies 7/6 of Nviout into Nfeeddiode, and Nvitrim
-takes away 7/6 of the fixed 30 uA of Nvibase. Every current density and drain voltage in
-the path is that of the 43 kOhm version, so the feed current follows vctrl as before, and
-the noise of Rvi, Nviout and Nvibase falls by half against the feed current.
+The V-to-I runs at four times the current that it had with Rvi at 43 kOhm. Rvi
+(10.75 kOhm) carries 19 to 50 uA over the window, Nvibase takes a fixed 30 uA, and
+Nviout, Nvidiode and Ndrive are four times their earlier widths. Nvicopy copies 7/12 of
+Nviout into the four feed units of Nfeeddiode, and Nvitrim takes away 7/12 of Nvibase, so
+both copies keep their earlier 28 and 7 fins. Every current density in the path is kept,
+and the feed current follows vctrl as it did with 43 kOhm. The noise of Rvi, Nviout and
+Nvibase falls by half against the feed current.
 
 Every matched device of the references and the amplifier is written as unit instances
 (``nfin=1 m=8`` and so on), so that each unit carries its own offset under mismatch, as
@@ -104,7 +101,7 @@ Band code 0 has no current and does not oscillate.
 Devices
 -------
 
-The cell has 352 transistor lines. The table gives one unit slice of one stage. A bit k has
+The cell has 351 transistor lines. The table gives one unit slice of one stage. A bit k has
 2^k units. Its main pair, feed pair and both tails are written as one line each with m=2^k
 of the unit device, so they stand for 2^k unit instances in the layout and each unit draws
 its own threshold offset in the quad bench. The run and top switches are one instance a bit,
@@ -134,30 +131,33 @@ Devices                    Unit and count                     Reason
 ========================== ================================== ======================================
 Nin, Npsink                nmos_lvt, 1 fin, 40 nm, m=8        2.5 uA a fin from iref
 Nprefdiode                 pmos_lvt, 1 fin, 80 nm, m=8        output resistance for the reference
-Rprefdeg, Rmainrefdeg      4.5 kOhm, 450 Ohm                  90 mV of degeneration
 Rpref, Cpref               50 kOhm, 4 pF to vdd               corner of 0.8 MHz, settles in 1 us
-Nmainref                   pmos_lvt, 1 fin, 80 nm, m=80       190 uA, eight units of main current
-Nmaindiode                 nmos_lvt, 8 fins, 40 nm, m=8       eight Nmaintail units
-Nfeeddiode                 nmos_lvt, 2 fins, 40 nm, m=8       eight Nfeedtail units
-Nrundiode                  nmos_lvt, 6 fins, 20 nm, m=8       eight Nrun units
+Nmainref                   pmos_lvt, 1 fin, 80 nm, m=38       95 uA, four units of main current
+Nmaindiode                 nmos_lvt, 8 fins, 40 nm, m=4       four Nmaintail units
+Nfeeddiode                 nmos_lvt, 2 fins, 40 nm, m=4       four Nfeedtail units
+Nrundiode                  nmos_lvt, 6 fins, 20 nm, m=4       four Nrun units
+Nmainoff, Nfeedoff         nmos_lvt, 4 and 2 fins, 20 nm      ground vbm and vbf in park
 Nnplus, Nnminus            nmos_slvt, 1 fin, 40 nm, m=4       input from 0.30 V up at 0.665 V
 Npplus, Npminus            pmos_slvt, 1 fin, 40 nm, m=4       input up to 0.40 V at 0.665 V
 Nntail, Nptail             1 fin, m=2 (nmos), m=4 (pmos)      5 uA and 10 uA
 mirrors, Nup, Ndown        slvt, 1 fin, 40 nm, m=4            summing at unit ratio
 Ndrive, Nvidiode           nmos 16 fins, pmos 48 fins, 80 nm  output stage, not matched
-Nviout, Nvicopy            pmos_lvt, 4 fins, 80 nm, m=12, 14  copy ratio 7/6
-Nvibase, Nvitrim           nmos_lvt, 1 fin, 40 nm, m=12, 14   30 uA and its 7/6 copy
+Cvx                        135 fF                             dominant pole of the amplifier
+Nviout, Nvicopy            pmos_lvt, 4 fins, 80 nm, m=12, 7   copy ratio 7/12
+Nvibase, Nvitrim           nmos_lvt, 1 fin, 40 nm, m=12, 7    30 uA and its 7/12 copy
 Rvi                        10.75 kOhm                         19 to 50 uA over the window
 ========================== ================================== ======================================
 
-The reference diodes carry eight units of current, so vbm and vbf settle in well under a
+The reference diodes carry four units of current, so vbm and vbf settle in well under a
 nanosecond after a band step. The control amplifier has Cvx (135 fF) as its dominant pole.
 With band 0 and a 50 ps step of vctrl between the window ends, the feed current settles to
-1 % of the step as below, without overshoot. The figures come from a transient of vq_bias and
-both versions of vq_ring side by side (130 s of CPU at tt, 122 s at ff).
+1 % of the step as below, without overshoot. The figures come from a transient of vq_bias
+with the scaled references (below) and with Rvi at 43 kOhm, side by side (130 s of CPU at
+tt, 122 s at ff). The scaled references had the amplifier, output stage and Cvx of the
+circuit in spice/, with twice its copy device (Nvicopy at 56 fins) on vdrive.
 
 =================== ============== ================ ==================================
-Corner              step up (ns)   step down (ns)   V-to-I at a quarter of the current
+Corner              step up (ns)   step down (ns)   with Rvi at 43 kOhm
 =================== ============== ================ ==================================
 tt, 25 C            1.33           0.88             1.33 and 0.87 ns
 ff, 125 C           0.97           0.79             0.90 and 0.77 ns
@@ -213,11 +213,14 @@ except at tt and ss at 125 C, where it is that of bands 15 and 16, across which 
 changes. At a fixed band and vctrl the frequency moves by up to 4 % at tt and ss and 7 % at ff
 between -40 C and 125 C, which is inside half a band's tuning range (about 11 %).
 
-With the references of eight units, the degenerated mirror and the V-to-I at four times the
-current, the bench gives the rows below (one ``signoff sim`` run a corner, at both
-temperature ends). The ff runs were made with Cvx at 150 fF, which moves no operating point.
-The covering bands are those of the table above, and every figure lies within 0.5 % of it
-(f_low and f_high) or 0.7 points (overlap).
+The rows below were made on the scaled references, a version of the ring that was not kept
+(see Design failures). It had reference diodes of eight units, a PMOS mirror with 90 mV of
+source degeneration and Nvicopy at 7/6 of Nviout, with the V-to-I at four times the current.
+Each corner is one ``signoff sim`` run at both temperature ends. The ff runs were made with
+Cvx at 150 fF, which moves no operating point. The covering bands are those of the table
+above, and every figure lies within 0.5 % of it (f_low and f_high) or 0.7 points (overlap).
+The ring bench figures of the circuit in spice/ are those of the CI run, which the datasheet
+carries.
 
 ============== ======== ============== =========== ============ =========== =======
 Corner         temp (C) covering bands f_low (GHz) f_high (GHz) overlap (%) CPU (s)
@@ -309,11 +312,14 @@ between ring_en and the release of the divider.
 Power
 ~~~~~
 
-At tt and 3.06 GHz (band 15, vctrl 0.35 V) the ring and its references draw about 1.87 mA,
-1.31 mW, from a lite run of vq_bias and vq_ring with the bias current taken out. The
-references of eight units and the V-to-I at four times the current add 0.23 mA (0.16 mW), from
-an operating point of vq_bias and vq_ring at band 15 and 0.35 V, before and after the change. The buffers
-draw 0.87 mW more at 3.75 GHz (quadnom).
+At tt and 3.06 GHz (band 15, vctrl 0.35 V) the ring and its references drew about 1.87 mA,
+1.31 mW, with Rvi at 43 kOhm, from a lite run of vq_bias and vq_ring with the bias current
+taken out. The V-to-I at four times the current raises its two branches (Nvidiode with
+Ndrive, and Nviout) from 15.6 uA to 62.6 uA each at 0.35 V, which adds about 0.09 mA
+(0.07 mW). That figure is calculated from the branch currents and was not simulated. The
+scaled references added 0.23 mA (0.16 mW) in all, from an operating point of vq_bias and
+vq_ring at band 15 and 0.35 V before and after that change. The buffers draw 0.87 mW more at
+3.75 GHz (quadnom).
 
 Noise
 ~~~~~
@@ -324,11 +330,11 @@ estimate. The ringnoise bench runs band 15 at vdd/2 (3.052 GHz at tt) into a ste
 each ring node at its level at four points of the last cycle, and takes the noise current that
 flows into o1p and o1n as its differential and common halves. Points 0 and 0.5 are o1's rising
 and falling crossings, where stage 1's sensitivity peaks. The table gives the differential half
-at the crossing, summed by device group, for the references of eight units, the degenerated
-mirror and the V-to-I at four times the current, with Cvx still at 150 fF. The run gave
-3.0506 GHz and 223 mV of swing, and took 219 s of CPU (user and system).
+at the crossing, summed by device group. It was run on the scaled references, with Cvx still
+at 150 fF. The run gave 3.0506 GHz and 223 mV of swing, and took 219 s of CPU (user and
+system).
 
-.. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
+.. list-table:: Differential noise current of stage 1 at o1's crossing, band 15, tt, on the scaled references (``signoff sim signoff/vane_quad.toml ringnoise --corner tt_0p70v_25c``, schematic)
    :header-rows: 1
 
    * - group
@@ -382,9 +388,9 @@ mirror and the V-to-I at four times the current, with Cvx still at 150 fF. The r
      - 24.25
      -
 
-At 100 MHz the largest single devices are Nmaindiode (10.6 % of the power), Nviout (10.2 %),
-Nrundiode (10.0 %), Nvicopy (8.9 %), Rmainrefdeg (5.9 %), Nvibase (5.9 %), Nvitrim (5.1 %)
-and Nmainref (4.3 %). At 1 MHz, below the loop's bandwidth, Rpref leads (29 %), then Npsink,
+At 100 MHz the largest single devices of that run are Nmaindiode (10.6 % of the power),
+Nviout (10.2 %), Nrundiode (10.0 %), Nvicopy (8.9 %), Rmainrefdeg (5.9 %), Nvibase (5.9 %),
+Nvitrim (5.1 %) and Nmainref (4.3 %). At 1 MHz, below the loop's bandwidth, Rpref leads (29 %), then Npsink,
 Nin and the resistors of vq_bias, all of which reach the tails through the filter.
 
 The same bench on the references of four units, without degeneration and with Rvi at
@@ -393,11 +399,18 @@ amplifier with Rvi then gave 51.0 % of the power at 100 MHz, led by Nviout (19.4
 (11.2 %), and the tail references 36.6 %, led by Nmainref (14.3 %), Nmaindiode (10.0 %) and
 Nrundiode (9.4 %). Each change took out the part that it aimed at: Nviout and Nvibase fell by
 half in current, Nmaindiode, Nrundiode, Nvicopy and Nvitrim by 1/√2, and Nmainref with its
-degeneration resistor by 42 %. The stage's own devices (about 26 % of the power now) set a
-floor of about 4.9 pA/√Hz, which only a scaled ring would lower.
+degeneration resistor by 42 %. The stage's own devices (about 26 % of the power on the scaled
+references) set a floor of about 4.9 pA/√Hz, which only a scaled ring would lower.
 
-In the earlier run Rpref counted among the other ring devices. Rpref, Rprefdeg and Rmainrefdeg
-now count as tail references, and Rptaildeg with the control amplifier.
+In the run with Rvi at 43 kOhm, Rpref counted among the other ring devices. In the run on the
+scaled references, Rpref, Rprefdeg and Rmainrefdeg count as tail references, and Rptaildeg
+with the control amplifier.
+
+The circuit in spice/ keeps the quieter V-to-I of the scaled references, while its tail
+references and the copy into Nfeeddiode are those of the version with Rvi at 43 kOhm. Its noise
+at the crossing is therefore expected to lie between the two runs above. The model bench at tt
+gives the ring's share of the jitter on it as 4.509 ps, against 3.93 ps on the scaled
+references and 5.41 ps with Rvi at 43 kOhm (doc/model.rst).
 
 Scaling
 ~~~~~~~
@@ -438,7 +451,8 @@ same. With it the ringnoise bench at tt gives 13.9 pA/√Hz at the crossing at 1
 the power, and the control amplifier with Rvi gives half of what is left. The model bench at
 tt then estimates 5.73 ps (ring 5.67 ps) at S_T 58 and 5.48 ps (ring 5.43 ps) at S_T 62, against
 8.19 ps without the filter. The row's 5 ps needs the ring's share near 4.93 ps, which a scaling
-of the ring and its references by about 1.2 would give.
+of the ring and its references by about 1.2 would give. The circuit in spice/ meets the row
+without a scaling, at 4.583 ps (doc/model.rst).
 
 Benches
 -------
@@ -492,8 +506,8 @@ Known limits
   8 % of its value at vdd/2 at -40 C and 14 % at 125 C. The loop gain follows Kvco/f.
 - Kvco/f falls by up to 12 % from the lowest band of the search to the highest. The Icp trim,
   taken in the chosen band, removes it.
-- About three quarters of the stage's noise at 100 MHz still comes from the references and
-  the feed path, which all units share (see Noise).
+- Most of the stage's noise at 100 MHz comes from the references and the feed path, which
+  all units share (about three quarters on the scaled references, see Noise).
 - The 2 ps step fails at ff_0p735v_m40c where a clock output rests at vss while another
   clock switches, so ff runs take 1.5 ps steps and cost about a third more.
 - A ringsweep run at ff takes about 28 CPU-minutes for one temperature end, so ringsweep is
@@ -526,7 +540,7 @@ way to this design follow, each with its cause and fix.
   vr missed vctrl by up to 110 mV at the window ends at 125 C. Summing mirrors and a current
   output stage bring the error under 7 mV over the window at every corner.
 - The control loop rang for 2 ns after a step at ff, 125 C. Cvx (150 fF) as the dominant
-  pole settles it in under 1 ns.
+  pole settles it in under 1 ns. With the V-to-I at four times the current, Cvx is 135 fF.
 - A band step from 16 to 15 at vhi disturbed the ring for over 1 ns, because bit 4's gate
   line rose in 500 ps through a 2-fin driver while bits 0 to 3 switched at once. Drivers
   scaled with each bit fixed it.
@@ -539,3 +553,10 @@ way to this design follow, each with its cause and fix.
 - At ff_0p735v_m40c the full walk stopped with "timestep too small" at a clock output
   resting at vss (or at the en driver's input), with trap or gear, more iterations, tighter
   or looser tolerances alike. A 1.5 ps step runs through, so fast-process runs start there.
+- The scaled references (reference diodes of eight units, 90 mV of degeneration on the PMOS
+  mirror, Nmainref at 80 fins, Nvicopy and Nvitrim at 7/6) cut the stage's noise at its
+  crossing from 13.9 to 9.6 pA/√Hz at 100 MHz, but the model bench's window walk then read
+  single points up to 4 % off the band table, and bw_min, bw_max and kicp_spread read as
+  missed at tt. The cause was not traced beyond the walk. The references of four units
+  without degeneration were kept, with the V-to-I at four times the current, and on them
+  every required row of the model bench is met at the three corners (doc/model.rst).
