@@ -322,10 +322,17 @@ key named in its last column.
    * - R4-6
      - Quadrature misses by a factor of six and a seed loses ck90 at ff (R3-9, R3-10).
      - blocks phase_spacing and duty_cycle
-     - Not built yet. A sensitivity table by device group, a buffer that switches on the differential crossing
-       and cancels its own offset, unit-instance reference mirrors and more ring swing.
-     - To come: the quad bench at three corners and ``make quad200`` (pending vane_quad:spec:phase_spacing,
-       vane_quad:spec:duty_cycle and r3_10_buffer_stops).
+     - Partly met. The quadsens bench puts +10 mV on one device group at a time: one side of a ring main pair
+       moves a spacing by 2.5°, its tails by 1.65°, the buffer's input pair by 2.7°, the reference mirrors and
+       the ring's switches by under 0.1° (doc/quad.rst). The ring's pairs and tails and its reference mirrors
+       are now unit instances (m=N lines, written out as N offsets by the mismatch copies). vq_cml2cmos is a new
+       design: coupling capacitors into self-biased inverters of 8 one-fin units, a cross-coupled pair and a
+       short driver, parked through transmission gates on a new en port (ring_en), with 72 unit transistors
+       against 93, so iref_cml left vq_bias. More ring swing was not built.
+     - The quad bench at three corners (20 seeds): duty_cycle met with 0.82, 0.98 and 0.89 %; phase_spacing met
+       at tt with 2.82° and missed with 4.02° at ss and 3.40° at ff (pending vane_quad:spec:phase_spacing); every
+       seed toggles at ff. The standby bench keeps every output parked. ``make quad200`` was not rerun
+       (r3_10_buffer_stops).
    * - R4-7
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.
@@ -387,9 +394,9 @@ named.
      - At ss with low passives the ring reaches 3.75 GHz in band 16 with 0.18 V of swing, the buffers' pair
        outputs come near the first inverters' threshold, and the duty cycle errs by 3.15 % without mismatch.
      - blocks duty_cycle at a crossing
-     - Not mended here. The buffer of R4-6 must take its edge from the differential crossing with more swing.
-     - quadnom, ss with low passives (crossing_quadnom_ss_low_passives); the quad bench at that case is to
-       become a row once the buffer is redesigned
+     - The buffer of R4-6 now takes its edge from the crossing of two self-biased inverters on coupling
+       capacitors, so its threshold no longer depends on the pair outputs' level. Not rerun at this crossing.
+     - quadnom, ss with low passives (crossing_quadnom_ss_low_passives), to be run again on the new buffer
    * - X-4
      - Two design-review benches stopped at a crossing instead of giving a figure: the pump bench at ff, 125 °C
        and 0.665 V (its stored ring curves end above the window), and quadnom at ff with high passives (the

@@ -738,7 +738,7 @@ proc fake {name body} {
 """
 
 
-def quadsens(tmp_path, groups="ring_main_pair ring_references ck0_first_inverter"):
+def quadsens(tmp_path, groups="ring_main_pair ring_references ck0_inverter_p"):
     return bench("quadsens", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "quadsens_cells.sp"),
                  QUADSENS_GROUPS=groups)
 
@@ -751,11 +751,11 @@ def test_quadsens_changes_follow_the_shifted_units(tmp_path):
     assert found["ring_main_pair_spacing_deg"] == pytest.approx(0.5 * 17, abs=0.2)
     assert found["ring_references_spacing_deg"] == pytest.approx(0.5 * 13, abs=0.2)
     assert found["ring_main_pair_duty_pct"] == pytest.approx(0.0, abs=0.05)
-    assert found["ck0_first_inverter_duty_pct"] == pytest.approx(0.2, abs=0.05)
-    assert found["ck0_first_inverter_spacing_deg"] == pytest.approx(0.0, abs=0.2)
+    assert found["ck0_inverter_p_duty_pct"] == pytest.approx(0.2, abs=0.05)
+    assert found["ck0_inverter_p_spacing_deg"] == pytest.approx(0.0, abs=0.2)
     assert "ring_main_pair, 17 units" in done.stdout
     table = (tmp_path / "run" / "quadsens.txt").read_text().splitlines()
-    assert [line.split()[0] for line in table[1:]] == ["ring_main_pair", "ring_references", "ck0_first_inverter"]
+    assert [line.split()[0] for line in table[1:]] == ["ring_main_pair", "ring_references", "ck0_inverter_p"]
 
 
 def test_quadsens_unknown_group_fails(tmp_path):
