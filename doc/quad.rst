@@ -322,9 +322,9 @@ would reduce that in proportion, because the offset shifts the crossing by its r
 previous buffer the input pair dominated, with 2.7° and 1.6 % for 10 mV on one side, and the tail followed with
 0.5° and 0.8 %. Its later stages moved the edge by under 0.3° and 0.5 %.
 
-The buffer groups of the script (ck0_input_pair to ck0_driver) still name the previous buffer's devices. On
-the circuit in spice/ the bench stops at ck0_input_pair, which matches no device, so run the ring groups
-alone with QUADSENS_GROUPS and take the buffer from the buffersens bench below.
+The table's buffer rows come from the previous buffer. The script's buffer groups now name the self-biased
+buffer's devices (ck0_inverter_p, ck0_inverter_n, ck0_cross_pair, ck0_second_inverter and ck0_driver), and the
+bench has not been run with them; the buffersens bench below gives that buffer's table.
 
 Self-biased buffer
 ~~~~~~~~~~~~~~~~~~
