@@ -204,8 +204,8 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - A quad bench whose seed count followed the time budget would end near 5 seeds, whose worst sits near 2.0 σ
        instead of the 2.6 σ that the budget of 0.61 ps a tap assumes.
      - costs phase_spacing as a guard
-     - Twenty fixed seeds, 101 to 120, are a constant of the bench, and each seed is one transient of 1.84 ns from
-       park.
+     - Twenty fixed seeds, 101 to 120, are a constant of the bench, and each seed is one transient from park
+       (about 2.25 ns with the self-biased buffer).
      - The quad bench at tt, ss and ff (doc/quad.rst), and ``make quad200``, 200 seeds at tt and ff outside CI.
    * - R3-9
      - The quad bench draws 10 mV for every transistor instance whatever its fins, and the ring's stage devices

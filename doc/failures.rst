@@ -269,8 +269,8 @@ Quadrature and spur benches
 Quad seeds read before they settled
    The quad bench first measured from 0.55 ns after the enable. Runs of 3 ns measured cycle by cycle showed that
    the second cycle after the enable opens as late as 0.550 ns (seed 102 at tt) and can sit 0.26° off the settled
-   spacing, while the third comes within 0.03°. The first measured period now opens at least 0.75 ns after the
-   enable (doc/quad.rst).
+   spacing, while the third comes within 0.03°. The first measured period opened at least 0.75 ns after the
+   enable, and with the self-biased buffer it opens at least 1.5 ns after it (doc/quad.rst).
 
 Slow seeds outran the window
    The offsets move a seed's frequency by up to 20 % at the search's band and control voltage, so two periods of a
@@ -295,8 +295,7 @@ Seed 111 settled late
    With the ring's pairs as unit instances, seed 111's spacing error at tt rose from 8.81° in the third cycle after
    the enable to 9.03° to 9.12° from the fourth, while the other seeds of the settling study came within 0.05°
    by the third. Its single-instance reference mirrors move the tail current that the stages settle to. The
-   bench keeps its start at 0.75 ns, so such a seed reads about 3 % of its own error low, and the start can move
-   once the mirrors are unit instances.
+   mirrors are unit instances now, and the bench measures from 1.5 ns, which the self-biased buffer's wake needs.
 
 ck90 stopped at ff under mismatch
    At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable. The ring's tail reference mirrors
