@@ -34,7 +34,7 @@ Pins
        vc_lo and vc_hi
    * - pump_en, ring_en, bias_en
      - input
-     - block enables (active high); ring_en low also parks the output buffers at the parked ring's levels
+     - block enables (active high)
    * - div_rst_n
      - input
      - divider reset request, released on a ref edge and synchronised to the divider clock inside
@@ -280,14 +280,14 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - power
      - bench and condition
    * - bias (vq_bias)
-     - 0.104 mW
+     - 0.132 mW
      - bias, ``make bias``: the whole block at its operating point, bias_power_uw
    * - fold (vq_fold)
      - 0.022 mW
      - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
    * - eight buffers (vq_cml2cmos)
-     - 0.417 mW
-     - buffer: the buffers' supply at 3.75 GHz with their loads, buffer_power_uw
+     - 0.875 mW
+     - quadnom, ``make quadnom``: the buffers' supply at 3.75 GHz with their loads
    * - divider chain (vq_divchain)
      - 0.0085 mW
      - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
@@ -307,11 +307,7 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 2.502 mW
      - loop, power_mw (the power row)
 
-The bias and buffer figures are from runs with the self-biased buffers and without the bias block's iref_cml
-output, while the loop bench's figures above were made with the previous buffers, which drew 0.875 mW, and the
-40 µA iref_cml branch (28 µW), and the row for the ring, detector and pump subtracts those earlier figures. The
-loop bench has not been rerun since. The buffers' figure is taken at 3.75 GHz,
-where the buffer bench runs, and was not measured at 3 GHz, so the
+The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the
 rest given to the ring, detector and pump is an estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the
 estimate does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP
 would draw 0.10 mW more, against 11.5 mW of margin on the 14 mW limit.
@@ -389,14 +385,14 @@ falls from 0.271 to 0.222 ns at the slow corner, 18 % of its margin, the worst h
 Matched devices
 ---------------
 
-vq_cml2cmos takes its edge from AC-coupled, self-biased inverters, so their threshold offsets move their bias
-rather than the edge, and what is left of the offset between the two sides shows as a small duty-cycle error.
-The inverters and the driver are 8 unit instances of 1 fin each, with equal counts on matched sides.
-doc/blocks/vq_cml2cmos.rst lists every device.
+Every device in the edge path of vq_cml2cmos is repeated as separate instances, so the 10 mV threshold mismatch
+of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
+inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
+lists every device.
 
-The ring's devices are not unit instances yet. Its delay devices are one instance a band bit in each stage, and
-its two tail reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the spacing
-row is missed (doc/quad.rst).
+The ring is not built that way yet. Its delay devices are one instance a band bit in each stage, and its two tail
+reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the quadrature rows are
+missed, and why a seed can lose ck90 at ff (doc/quad.rst).
 
 Logic pins and registers
 ------------------------

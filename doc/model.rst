@@ -253,12 +253,9 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
        output edge's slope, and the noise of a copy of its output inverter settled before its edge
 
 The walk runs bias and ring as wired in vq_pll. Each ring node carries the input stages of two output buffers,
-cut from vq_cml2cmos in the netlist (the coupling capacitors, park switches, feedback resistors, first inverters
-and enable inverter), with repeated instances merged into one device of their summed fins. With the first ring
-design and the previous buffer (a resistor-loaded pair), at tt, band 10 and 0.35 V, the cut of that buffer gave
-3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time. The cut of the coupled
-buffer leaves out the cross-coupled pair and the stages after it, and its frequency has not been compared with
-the whole buffers.
+cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and the first inverters), with
+repeated instances merged into one device of their summed fins. With the first ring design, at tt, band 10 and
+0.35 V, this load gave 3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time.
 
 Each point is timed over its last period, after the ring has settled. Over the settled points of a window walk
 at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
