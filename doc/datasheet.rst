@@ -316,7 +316,8 @@ Quadrature over 200 seeds
 -------------------------
 
 ``make quad200`` runs the quad bench over seeds 1 to 200 at tt_0p70v_25c and at ff_0p735v_m40c, the corner with
-the worst 20-seed figures, outside CI. The figures below are from its run on the schematics, with tt in chunks of
+the worst 20-seed figures, outside CI. It was not rerun after the ring's pairs, tails and reference mirrors became
+unit instances, so the figures below belong to the single-instance ring. They are from its run on the schematics, with tt in chunks of
 25 seeds, 3 at once, and ff in chunks of 10 seeds, 4 at once (build/quad200.md). doc/plots/quad200.png shows the
 histograms.
 
