@@ -204,8 +204,8 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - A quad bench whose seed count followed the time budget would end near 5 seeds, whose worst sits near 2.0 σ
        instead of the 2.6 σ that the budget of 0.61 ps a tap assumes.
      - costs phase_spacing as a guard
-     - Twenty fixed seeds, 101 to 120, are a constant of the bench, and each seed is one transient from park
-       (about 2.25 ns with the self-biased buffer).
+     - Twenty fixed seeds, 101 to 120, are a constant of the bench, and each seed is one transient of about
+       1.5 ns from park.
      - The quad bench at tt, ss and ff (doc/quad.rst), and ``make quad200``, 200 seeds at tt and ff outside CI.
    * - R3-9
      - The quad bench draws 10 mV for every transistor instance whatever its fins, and the ring's stage devices
@@ -324,15 +324,17 @@ key named in its last column.
      - blocks phase_spacing and duty_cycle
      - Partly met. The quadsens bench puts +10 mV on one device group at a time: one side of a ring main pair
        moves a spacing by 2.5°, its tails by 1.65°, the buffer's input pair by 2.7°, the reference mirrors and
-       the ring's switches by under 0.1° (doc/quad.rst). The ring's pairs and tails and its reference mirrors
-       are now unit instances (m=N lines, written out as N offsets by the mismatch copies). vq_cml2cmos is a new
-       design: coupling capacitors into self-biased inverters of 8 one-fin units, a cross-coupled pair and a
-       short driver, parked through transmission gates on a new en port (ring_en), with 72 unit transistors
-       against 93, so iref_cml left vq_bias. More ring swing was not built.
-     - The quad bench at three corners (20 seeds): duty_cycle met with 0.82, 0.98 and 0.89 %; phase_spacing met
-       at tt with 2.82° and missed with 4.02° at ss and 3.40° at ff (pending vane_quad:spec:phase_spacing); every
-       seed toggles at ff. The standby bench keeps every output parked. ``make quad200`` was not rerun
-       (r3_10_buffer_stops).
+       the ring's switches by under 0.1° (doc/quad.rst). The ring's pairs, tails and reference mirrors are unit
+       instances in spice/ (m=N lines, written out as N offsets by the mismatch copies). A self-biased buffer
+       (coupling capacitors into inverters of 8 one-fin units, a cross-coupled pair and a short driver) was
+       simulated and gave 2.82°, 4.02° and 3.40° and 0.82, 0.98 and 0.89 % at tt, ss and ff over 20 seeds. It
+       is kept out of spice/, because with it the model bench misread band 9 of its walk at tt and the loop's
+       settle found no operating point at ff (doc/failures.rst), so the resistor-loaded buffer is in spice/.
+       More ring swing was not built.
+     - The quad bench at three corners in the final CI run (20 seeds): phase_spacing missed with 11.86°, 12.44°
+       and 9.24° at tt, ss and ff (seed 120 worst at each), duty_cycle missed with 3.91, 3.88 and 3.45 %
+       (pending vane_quad:spec:phase_spacing and vane_quad:spec:duty_cycle); every seed toggles at every corner.
+       ``make quad200`` was not rerun (r3_10_buffer_stops).
    * - R4-7
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.
@@ -394,9 +396,11 @@ named.
      - At ss with low passives the ring reaches 3.75 GHz in band 16 with 0.18 V of swing, the buffers' pair
        outputs come near the first inverters' threshold, and the duty cycle errs by 3.15 % without mismatch.
      - blocks duty_cycle at a crossing
-     - The buffer of R4-6 now takes its edge from the crossing of two self-biased inverters on coupling
-       capacitors, so its threshold no longer depends on the pair outputs' level. Not rerun at this crossing.
-     - quadnom, ss with low passives (crossing_quadnom_ss_low_passives), to be run again on the new buffer
+     - Not mended. The resistor-loaded buffer is in spice/, so its first inverters still switch on the level
+       of the pair outputs. The self-biased buffer of R4-6, whose threshold did not depend on that level, was
+       kept out of spice/ and was not run at this crossing. More swing at the pair outputs or from the ring
+       would fix it.
+     - quadnom, ss with low passives (crossing_quadnom_ss_low_passives)
    * - X-4
      - Two design-review benches stopped at a crossing instead of giving a figure: the pump bench at ff, 125 °C
        and 0.665 V (its stored ring curves end above the window), and quadnom at ff with high passives (the

@@ -269,8 +269,9 @@ Quadrature and spur benches
 Quad seeds read before they settled
    The quad bench first measured from 0.55 ns after the enable. Runs of 3 ns measured cycle by cycle showed that
    the second cycle after the enable opens as late as 0.550 ns (seed 102 at tt) and can sit 0.26° off the settled
-   spacing, while the third comes within 0.03°. The first measured period opened at least 0.75 ns after the
-   enable, and with the self-biased buffer it opens at least 1.5 ns after it (doc/quad.rst).
+   spacing, while the third comes within 0.03°. The first measured period opens at least 0.75 ns after the
+   enable with the resistor-loaded buffer in spice/. The self-biased buffer needed 1.5 ns for its wake, and
+   the bench measured from 1.5 ns while it was in spice/ (doc/quad.rst).
 
 Slow seeds outran the window
    The offsets move a seed's frequency by up to 20 % at the search's band and control voltage, so two periods of a
@@ -295,7 +296,8 @@ Seed 111 settled late
    With the ring's pairs as unit instances, seed 111's spacing error at tt rose from 8.81° in the third cycle after
    the enable to 9.03° to 9.12° from the fourth, while the other seeds of the settling study came within 0.05°
    by the third. Its single-instance reference mirrors move the tail current that the stages settle to. The
-   mirrors are unit instances now, and the bench measures from 1.5 ns, which the self-biased buffer's wake needs.
+   mirrors are unit instances now. The bench still measures from 0.75 ns, and the settling study has not been
+   repeated on the unit-instance mirrors.
 
 ck90 stopped at ff under mismatch
    At ff_0p735v_m40c, ck90 of seed 111 stops toggling 0.57 ns after the enable. The ring's tail reference mirrors
@@ -315,27 +317,41 @@ Drift walk without an operating point at -40 C
    starts from the parked levels at 25 C as nodesets, as the ring bench does.
 
 Coupled buffer settled slowly after the wake
-   The first AC-coupled buffer had 500 kΩ feedback resistors. At the wake the ring's nodes move from the rails to
+   The first AC-coupled buffer (the self-biased buffer of doc/quad.rst, not kept) had 500 kΩ feedback
+   resistors. At the wake the ring's nodes move from the rails to
    their running mean (about 0.51 V) while the inverters settle at about 0.34 V, and the feedback can only slew
    that step with vdd/2 over 500 kΩ into the coupling capacitor. In a run of the quad deck by hand at tt (band 18,
-   vctrl 0.39 V, no mismatch), ck0 ran at a 43 % duty cycle in the first cycle and was still 0.9 % off at 3.4 ns. With 200 kΩ the figures settle within about 1.5 ns, and the quad bench now
-   measures from 1.5 ns after the enable. A lower resistor was not taken, because the feedback current then
-   cancels a growing part of the input at 2 GHz.
+   vctrl 0.39 V, no mismatch), ck0 ran at a 43 % duty cycle in the first cycle and was still 0.9 % off at
+   3.4 ns. With 200 kΩ the figures settled within about 1.5 ns, and the quad bench measured from 1.5 ns after
+   the enable while that buffer was in spice/. A lower resistor was not taken, because the feedback current
+   then cancelled a growing part of the input at 2 GHz.
 
 Coupled buffer duty cycle followed its inverters' offsets
    With the self-biased inverters as 2 units of 1 fin, seed 101 with offsets on the buffers only gave a duty
-   error of 2.07 % at tt. Each inverter swings rail to rail, so its feedback holds the mean of its output, and
-   with it the duty cycle, at its own switching point over vdd. The offset left between the two sides is then
-   cancelled only in part. The inverters are now 4 units each, and the second inverter's NMOS is 3 units over
+   error of 2.07 % at tt. Each inverter swings rail to rail, so its feedback held the mean of its output, and
+   with it the duty cycle, at its own switching point over vdd. The offset left between the two sides was then
+   cancelled only in part. The inverters were made 4 units each, and the second inverter's NMOS 3 units over
    2 of PMOS, which brought the nominal duty error from 0.81 % to 0.26 % at tt.
 
 Coupled buffer spacing above its share
    With the inverters as 4 units and the driver as 2 x 4 fins, the buffers' offsets alone gave 3.55° at tt,
    3.72° at ss and 3.16° at ff in the quad bench, against about 1.5° that leaves the rest of the 3° row to the
    ring. A threshold offset moves an edge by an amount set by vdd and the ring swing, not by the device's
-   width, so only the count of unit instances averages it. The inverters and the driver are now 8 units of
-   1 fin, with 8 fF and 100 kΩ. That gave 1.87° at tt and 1.54° at ff in the quad bench, still above 1.5°. 16 units gave 1.16° over six seeds in the buffer bench, at
-   four times the first input capacitance, and were not taken (doc/quad.rst, Buffer attempts).
+   width, so only the count of unit instances averages it. The inverters and the driver were then made 8 units
+   of 1 fin, with 8 fF and 100 kΩ. That gave 1.87° at tt and 1.54° at ff in the quad bench, still above 1.5°.
+   16 units gave 1.16° over six seeds in the buffer bench, at four times the first input capacitance, and were
+   not taken (doc/quad.rst, Buffer attempts).
+
+Self-biased buffer failed the model walk and the loop settle
+   A CI run on the self-biased buffer of 8-unit inverters (commit 1794463) failed rows that had been met on the
+   resistor-loaded buffer. The model bench at tt read band 9 of its window walk off the band table (1.8797 GHz
+   at 0.275 V, about 2.8 % above the run on the resistor-loaded buffer, and 1.7159 GHz at 0.2 V), so bw_min
+   read 5.547 MHz, bw_max 30.69 MHz and kicp_spread 5.353. The loop bench at ff stopped in run settle with
+   "Transient op failed, timestep too small" after its fallbacks to nodesets and to the levels solved at 25 °C.
+   Neither failure was traced, so the cause is known only as the change of buffer, which moved the load on
+   every ring node (1.55 fF an input against about 0.4 fF) and took iref_cml out of vq_bias. The
+   resistor-loaded buffer and the bias's iref_cml are back in spice/ and every deck. The self-biased buffer's
+   netlist and bench are kept at commit dff9031 (spice/vq_cml2cmos.sp and benches/buffer.tcl).
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump
