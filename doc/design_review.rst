@@ -223,9 +223,9 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
        single-instance tail reference mirrors cuts the ring's swing from 0.233 V to 0.07 V, and the ck90
        buffer's own offsets then hold its latch, so ck90 stays low.
      - blocks the quadrature outputs and the quad bench at ff
-     - Not in spice/ yet. With the reference mirrors as unit instances (attempt 2 of R3-9) every one of the 20
-       seeds toggles at ff.
-     - The quad bench at ff fails on seed 111. ``make quad200`` loses ck90 on seed 8 of 200 at tt and on seeds 8,
+     - The ring's reference mirrors are unit instances in spice/, and every one of the 20 seeds toggles at ff in
+       the final CI run.
+     - The quad bench at ff in the final CI run (every seed toggles). Before the change, seed 111 stopped ck90. ``make quad200`` loses ck90 on seed 8 of 200 at tt and on seeds 8,
        48 and 111 at ff, and no other clock (doc/datasheet.rst).
    * - R3-11
      - Near lock the detector and pump move the net charge by 1.32 to 1.33 times Icp for each picosecond of fb's

@@ -225,7 +225,7 @@ Three parts of the error are known.
 
 * The buffers' share. By the sensitivity table, the input pairs of the buffer alone give about 1.9° rms on a
   spacing (Sensitivity). The self-biased buffer brought the buffers' share to 0.76° rms (Buffer attempts),
-  and on the same ring and references it gave 2.82°, 4.03° and 3.40°, but it was not kept (attempt 5).
+  and on the same ring and references it gave 2.82°, 4.02° and 3.40°, but it was not kept (attempt 5).
 * The ring stages' share. It has not been run alone on this circuit. In the sensitivity run the main pairs
   lead, with 2.5° for +10 mV on one side of a stage. An offset at a ring pair or a buffer pair shifts its
   crossing by its ratio to the ring swing, so a larger ring swing reduces both shares about in proportion. It
@@ -490,7 +490,7 @@ their spread, not seed by seed.
      - 6.29°, 1.30 %
    * - attempt 5, 8-unit self-biased buffer (not kept)
      - 2.82°, 0.82 %
-     - 4.03°, 0.98 %
+     - 4.02°, 0.98 %
      - 3.40°, 0.89 %
    * - attempt 7, the circuit in spice/ (final CI run)
      - 11.86°, 3.91 %
