@@ -29,17 +29,17 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | figure | tt | ss | ff | wire loads doubled, worst corner (revision before this one) | limit | bench, run and source |
 |---|---|---|---|---|---|---|
 | lowest band at the bias's vlo, −40 / 125 °C | 1.734 / 1.745 GHz | 1.769 / 1.865 GHz | 1.566 / 1.616 GHz | 1.776 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
-| highest band at the bias's vhi, −40 / 125 °C | 4.065 / 4.065 GHz | 4.034 / 4.000 GHz | 4.177 / 4.106 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
-| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 63.2 % | 67.8 / 66.5 % | 45.4 / 58.1 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
-| closed-loop bandwidth, least and greatest over the bands and window | 11.5 to 16.8 MHz | 13.7 to 17.7 MHz | 12.3 to 14.6 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
-| phase margin, least | 58.4° | 57.1° | 57.7° | 56.6° (ss) | 50° at least | model |
-| Kvco·Icp/N, greatest over least (stretch) | 1.40 | 1.26 | 1.18 | 1.58 (tt) | 1.25 | model |
-| drift margin, search at one temperature end and lock at the other | +85.5 mV | +72.1 mV | +105.1 mV | +71.2 mV (ss) | 0 at least | model |
+| highest band at the bias's vhi, −40 / 125 °C | 4.065 / 4.072 GHz | 4.042 / 4.021 GHz | 4.177 / 4.106 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
+| least overlap of adjacent bands, −40 / 125 °C | 57.8 / 62.6 % | 67.8 / 66.5 % | 45.4 / 58.1 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
+| closed-loop bandwidth, least and greatest over the bands and window | 11.3 to 16.8 MHz | 13.8 to 18.6 MHz | 12.3 to 14.6 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
+| phase margin, least | 58.4° | 56.5° | 57.7° | 56.6° (ss) | 50° at least | model |
+| Kvco·Icp/N, greatest over least (stretch) | 1.42 | 1.32 | 1.18 | 1.58 (tt) | 1.25 | model |
+| drift margin, search at one temperature end and lock at the other | +87.4 mV | +75.6 mV | +105.1 mV | +71.2 mV (ss) | 0 at least | model |
 | relock after 100 µs of standby | 0.272 µs | 0.316 µs | 0.240 µs | 0.284 µs (ss) | 0.5 µs at most | model |
-| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 5.47 ps |  |  | 5.55 ps | 5 ps at most (not met) | model |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 4.58 ps |  |  | 5.55 ps (before the feed path was quieted) | 5 ps at most | model |
 | reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.3 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners`, before the detector's state inverters changed |
-| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 20.47° off | 18.88° off | no value (seed 111 loses ck90; 44.68° off over 19 seeds) | 19.22° (tt), 19.95° (ss) off; ff no value | 90 ± 3° (not met) | quad, schematic |
-| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 18.43 % off | 15.69 % off | no value (6.66 % off over 19 seeds) | 18.03 % (tt), 16.09 % (ss) off; ff no value | 50 ± 2 % (not met) | quad, schematic |
+| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 11.86° off | 12.44° off | 9.24° off | not rerun on the unit-instance ring | 90 ± 3° (not met) | quad, schematic |
+| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 3.91 % off | 3.88 % off | 3.45 % off | not rerun on the unit-instance ring | 50 ± 2 % (not met) | quad, schematic |
 | largest phase error, last 20 reference cycles at 3 GHz | 3.73 ps | 4.54 ps | 0.83 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
 | model against transistors, phase-step response | 1.05 % | 5.68 % | 0.65 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
 | power at 3 GHz in lock | 2.50 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: 2.43 mW analog (run transistor_hold) and 0.075 mW logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
@@ -47,7 +47,7 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
 | hold slack of the routed logic, same | 0.017 ns |  |  | 0.019 ns (wire C doubled) | 0 at least | flow, routed layout |
 | violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
-| phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.8° | 58.0° | 58.0° | not run | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain (1.073, 1.080, 1.060 × Icp) and Kvco |
+| phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.8° | 57.9° | 58.0° | not run | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
 | pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic, before the pump current was re-centred (doc/blocks/vq_pump.rst has the reruns) |
 | hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic, before the pump current was re-centred |
