@@ -40,8 +40,8 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −101.3 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners`, before the detector's state inverters changed |
 | phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 11.86° off | 12.44° off | 9.24° off | not rerun on the unit-instance ring | 90 ± 3° (not met) | quad, schematic |
 | duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 3.91 % off | 3.88 % off | 3.45 % off | not rerun on the unit-instance ring | 50 ± 2 % (not met) | quad, schematic |
-| largest phase error, last 20 reference cycles at 3 GHz | 3.73 ps | 4.58 ps | not read (CI run unfinished) | 4.07 ps (tt) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 0.90 % | 7.00 % | not read (CI run unfinished) | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
+| largest phase error, last 20 reference cycles at 3 GHz | 3.73 ps | 4.58 ps | 0.83 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 0.90 % | 7.00 % | 0.72 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
 | power at 3 GHz in lock | 2.57 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
 | setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
