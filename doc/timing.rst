@@ -93,8 +93,9 @@ The CI run of the revision with the unit-instance ring and the quieter feed path
 5a9e861) was still running when these notes were written, so its totals are not
 here. The bench runs it had logged by then, in CPU-minutes (``python3 -m measure.runtime build/signoff``): ring 25.3
 (six runs), model 50.0 (tt 19.9, ss 17.1, ff 13.0), loopgain 11.7, loop 63.3 at tt and ss (34.3 and 29.0) and
-28.6 at ff before its settle ended, quad 73.2 (tt 23.2, ss 20.5, ff 29.5), spur 4.3, standby 8.6, divspeed 11.6,
-biasmc 0.6, logic 0.7 and flow 14.1, about 292 before the rest of the loop bench at ff and the fault reruns. The
+40.6 at ff (its settle stopped at 4 ps and ran again at 3 ps), quad 73.2 (tt 23.2, ss 20.5, ff 29.5), spur 4.3, standby 8.6, divspeed 11.6,
+biasmc 0.6, logic 0.7 and flow 14.1, about 304 before the fault reruns. The loop bench at ff is over the 40
+minutes that one bench run may take. The
 quad bench's ring copies hold 1,116 transistors where they held 352, which takes a seed from about 45 s to about
 65 s at tt. The job stays over the 240 core-minutes (pending r3_6_ci_time).
 
