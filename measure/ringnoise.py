@@ -21,9 +21,9 @@ RING_GROUPS = [
     ("load resistors", r"rload[np]\d"),
     ("lifts", r"n(main|feed)lift\d"),
     ("tail references", r"(n(in|psink|prefdiode|mainref|maindiode|feeddiode|rundiode|mainoff|feedoff)"
-                        r"|r(pref|prefdeg|mainrefdeg))$"),
+                        r"|rpref)$"),
     ("control amplifier and Rvi", r"(n(ntail|nplus|nminus|ptail|pplus|pminus|nleft|nright|pleft|pright|pcross|ncross"
-                                  r"|up|down|drive|vidiode|viout|vibase|vicopy|vitrim)|r(vi|ptaildeg))$"),
+                                  r"|up|down|drive|vidiode|viout|vibase|vicopy|vitrim)|rvi)$"),
     ("band and enable logic", r"n(bb[np]|bi[np]|sel[pqnm]|ge[np]|gb[np]|lg[pqnm])\d|n(en[pn]|rundrive[pn]|parkdrive[pn])$"),
     ("park devices", r"n(park[pn]|balance[pn])\d"),
 ]

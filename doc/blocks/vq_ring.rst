@@ -403,8 +403,8 @@ degeneration resistor by 42 %. The stage's own devices (about 26 % of the power 
 references) set a floor of about 4.9 pA/√Hz, which only a scaled ring would lower.
 
 In the run with Rvi at 43 kOhm, Rpref counted among the other ring devices. In the run on the
-scaled references, Rpref, Rprefdeg and Rmainrefdeg count as tail references, and Rptaildeg
-with the control amplifier.
+scaled references, Rpref, Rprefdeg and Rmainrefdeg counted as tail references, and Rptaildeg
+with the control amplifier. measure/ringnoise.py now groups the devices of the circuit in spice/ alone.
 
 The circuit in spice/ keeps the quieter V-to-I of the scaled references, while its tail
 references and the copy into Nfeeddiode are those of the version with Rvi at 43 kOhm. Its noise
