@@ -663,18 +663,46 @@ def test_mismatch_read_cells_joins_lines_and_drops_comments(tmp_path):
     assert "R1 vref vss 1k" in cells
 
 
-def test_mismatch_writes_each_unit_of_a_multiplier_with_its_own_offset(tmp_path):
+UNIT_CELLS = (".subckt vq_x vdd vss a b\nNa a b vss vss nmos_lvt l=40n nfin=8 m=3 $ three units\n"
+              "Nb b b vss vss nmos_lvt l=40n nfin=2\nR1 a b 1k\n.ends vq_x\n")
+
+
+def units(tmp_path, form):
     cells = tmp_path / "cells.sp"
-    cells.write_text(".subckt vq_x vdd vss a b\nNa a b vss vss nmos_lvt l=40n nfin=8 m=3 $ three units\n"
-                     "Nb b b vss vss nmos_lvt l=40n nfin=2\nR1 a b 1k\n.ends vq_x\n")
-    script = MISMATCH + f"mismatch::read_cells {cells}\nexpr {{srand(3)}}\nmismatch::spread vq_x s1 0.01\n"
-    script += "puts [mismatch::text]\nputs \"counts [mismatch::counts]\"\n"
-    text = call(script, tmp_path)
-    units = [line for line in text.splitlines() if line.startswith("Na")]
-    assert [line.split()[0] for line in units] == ["Na_1", "Na_2", "Na_3"]
-    assert all("m=" not in line and " nfin=8 delvtrand=" in line for line in units)
-    assert len({line.split("=")[-1] for line in units}) == 3
+    cells.write_text(UNIT_CELLS)
+    script = MISMATCH + f"mismatch::read_cells {cells}\nmismatch::form {form}\nexpr {{srand(3)}}\n"
+    script += "mismatch::spread vq_x s1 0.01\nputs [mismatch::text]\nputs \"counts [mismatch::counts]\"\n"
+    return call(script, tmp_path)
+
+
+def test_mismatch_writes_each_unit_of_a_multiplier_with_its_own_offset(tmp_path):
+    text = units(tmp_path, "instances")
+    lines = [line for line in text.splitlines() if line.startswith("Na")]
+    assert [line.split()[0] for line in lines] == ["Na_1", "Na_2", "Na_3"]
+    assert all("m=" not in line and " nfin=8 delvtrand=" in line for line in lines)
+    assert len({line.split("=")[-1] for line in lines}) == 3
     assert "counts vq_x 4" in text
+
+
+def test_mismatch_gives_a_multiplier_the_mean_of_its_unit_offsets(tmp_path):
+    print("mismatch: an m=3 line at the mean of the three offsets its units draw when written out")
+    written = units(tmp_path, "instances")
+    text = units(tmp_path, "mean")
+    offsets = {line.split()[0]: float(line.split("delvtrand=")[1]) for line in written.splitlines()
+               if line.startswith("N")}
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert [line.split()[0] for line in lines] == ["Na", "Nb"]
+    assert " nfin=8 m=3 delvtrand=" in lines[0]
+    mean = sum(offsets[f"Na_{unit}"] for unit in (1, 2, 3)) / 3
+    assert float(lines[0].split("delvtrand=")[1]) == pytest.approx(mean, abs=1e-6)
+    assert float(lines[1].split("delvtrand=")[1]) == offsets["Nb"]
+    assert "counts vq_x 4" in text
+
+
+def test_mismatch_refuses_an_unknown_form(tmp_path):
+    done = tclsh(MISMATCH + "mismatch::form nokit\n", tmp_path)
+    assert done.returncode != 0
+    assert "mean or instances, not 'nokit'" in done.stderr
 
 
 def test_mismatch_refuses_a_multiplier_that_is_no_count(tmp_path):
@@ -689,7 +717,7 @@ def test_mismatch_refuses_a_multiplier_that_is_no_count(tmp_path):
 # ---- quadsens ----
 
 # The ring runs at 0.2 GHz per band code at vctrl 0.35 V with 67 % more per
-# volt. Each shifted unit of the ring copy moves ck90 by 0.5 deg and each of
+# volt. Each shifted unit of the ring copy (N for a line with m=N) moves ck90 by 0.5 deg and each of
 # the ck0 buffer copy moves ck0's duty cycle by 0.1 %. Waves are square, in
 # steps of a 2000th of a period.
 QUADSENS = r"""
@@ -715,8 +743,10 @@ proc fake {name body} {
     foreach line [split $body "\n"] {
         regexp {^\.subckt (\S+)} $line -> copy
         if {[string match "*delvtrand=0.010000*" $line]} {
-            if {$copy eq "vq_ring_quad"} {incr ring}
-            if {$copy eq "vq_cml2cmos_ck0"} {incr buffer}
+            set units 1
+            regexp {\sm=(\d+)} $line -> units
+            if {$copy eq "vq_ring_quad"} {incr ring $units}
+            if {$copy eq "vq_cml2cmos_ck0"} {incr buffer $units}
         }
     }
     set frequency [expr {0.2e9 * $band * (1 + 0.67 * ($vctrl - 0.35))}]
@@ -794,37 +824,70 @@ def test_quad_stop_inside_the_window_fails(tmp_path, stop):
     fails(quad(tmp_path, QUAD_STOP_NS=stop), f"QUAD_STOP_NS holds '{stop}'")
 
 
+@pytest.mark.parametrize("form, lines", [(None, 1), ("mean", 1), ("instances", 8)])
+def test_quad_units_set_the_form_of_a_unit_group(tmp_path, form, lines):
+    print(f"quad: the ring's Nin (m=8) with QUAD_UNITS={form}")
+    done = quad(tmp_path, **({"QUAD_UNITS": form} if form else {}))
+    figures(done)
+    params = (tmp_path / "run" / "quad_seed101.params.spice").read_text()
+    ring = params.split(".subckt vq_ring_quad ")[1].split(".ends")[0]
+    assert len(re.findall(r"^Nin(_\d)? ", ring, re.M)) == lines
+    assert ("Nin iref iref vss vss nmos_lvt l=40n nfin=1 m=8 delvtrand=" in ring) == (lines == 1)
+
+
+def test_quad_unknown_units_fail(tmp_path):
+    fails(quad(tmp_path, QUAD_UNITS="nokit"), "QUAD_UNITS holds 'nokit'")
+
+
 SHIFT_CELLS = (".subckt vq_x vdd vss a b\nNmainp1_4 a b vss vss nmos_slvt l=40n nfin=8 m=3\n"
                "Nmainn1_4 b a vss vss nmos_slvt l=40n nfin=8 m=3\nNmainp3_4 a b vss vss nmos_slvt l=40n nfin=8\n"
                "R1 a b 1k\n.ends vq_x\n.subckt vq_y a b\nNmainp1_4 a b 0 0 nmos_lvt l=20n nfin=1\n.ends vq_y\n")
 
 
-def shift(tmp_path, copy, patterns):
+def shift(tmp_path, copy, patterns, form="mean"):
     cells = tmp_path / "cells.sp"
     cells.write_text(SHIFT_CELLS)
-    script = MISMATCH + f"mismatch::read_cells {cells}\nexpr {{srand(3)}}\nmismatch::spread vq_x s1 0.0\n"
-    script += f"mismatch::spread vq_y s1 0.0\nlassign [mismatch::shift [mismatch::text] {copy} {{{patterns}}} 0.01] text moved\n"
+    script = MISMATCH + f"mismatch::read_cells {cells}\nmismatch::form {form}\nexpr {{srand(3)}}\n"
+    script += "mismatch::spread vq_x s1 0.0\nmismatch::spread vq_y s1 0.0\n"
+    script += f"lassign [mismatch::shift [mismatch::text] {copy} {{{patterns}}} 0.01] text moved\n"
     script += "puts $text\nputs \"moved $moved\"\n"
     return tclsh(script, tmp_path)
 
 
-def test_mismatch_shift_moves_every_unit_of_the_matched_lines_only(tmp_path):
-    print("mismatch: +10 mV on one side of stage 1 in one copy")
-    done = shift(tmp_path, "vq_x_s1", "Nmainp1_*")
+def shifted(done):
+    """Offsets of the first copy by instance name, and the second copy's text."""
     assert done.returncode == 0, done.stderr
     text, copy_y = done.stdout.split(".subckt vq_y_s1")
     offsets = dict(line.split()[0:1] + [line.split("delvtrand=")[1]] for line in text.splitlines()
                    if line.startswith("N"))
+    assert "R1 a b 1k" in text
+    return offsets, copy_y
+
+
+def test_mismatch_shift_moves_every_unit_of_the_matched_lines_only(tmp_path):
+    print("mismatch: +10 mV on one side of stage 1 in one copy, units written out")
+    done = shift(tmp_path, "vq_x_s1", "Nmainp1_*", "instances")
+    offsets, copy_y = shifted(done)
     assert [offsets[f"Nmainp1_4_{unit}"] for unit in (1, 2, 3)] == ["0.010000"] * 3
     assert all(float(offsets[f"Nmainn1_4_{unit}"]) == 0.0 for unit in (1, 2, 3))
     assert float(offsets["Nmainp3_4"]) == 0.0
     assert "delvtrand=0.010000" not in copy_y
     assert "moved 3" in done.stdout
-    assert "R1 a b 1k" in text
 
 
-def test_mismatch_shift_takes_several_patterns(tmp_path):
-    done = shift(tmp_path, "vq_x_s1", "Nmainp3_4 Nmainn1_*")
+def test_mismatch_shift_moves_a_multiplier_line_as_its_units(tmp_path):
+    print("mismatch: +10 mV on one side of stage 1 in one copy, one line a unit group")
+    done = shift(tmp_path, "vq_x_s1", "Nmainp1_*")
+    offsets, copy_y = shifted(done)
+    assert offsets == {"Nmainp1_4": "0.010000", "Nmainn1_4": "0.000000", "Nmainp3_4": "0.000000"}
+    assert "Nmainp1_4 a b vss vss nmos_slvt l=40n nfin=8 m=3 delvtrand=0.010000" in done.stdout
+    assert "delvtrand=0.010000" not in copy_y
+    assert "moved 3" in done.stdout
+
+
+@pytest.mark.parametrize("form", ["mean", "instances"])
+def test_mismatch_shift_takes_several_patterns(tmp_path, form):
+    done = shift(tmp_path, "vq_x_s1", "Nmainp3_4 Nmainn1_*", form)
     assert done.returncode == 0, done.stderr
     assert "moved 4" in done.stdout
 

@@ -4,6 +4,7 @@ namespace eval mismatch {
     variable cells [dict create]
     variable copies ""
     variable devices [dict create]
+    variable form mean
 }
 
 # Read the listed cells, one line per statement with inline comments removed
@@ -97,20 +98,41 @@ proc mismatch::multiplier {line} {
     return $count
 }
 
-# Write a transistor line as its units, each with an offset of its own.
-# A line with m=N stands for N unit instances in the layout, so it is
-# written out as N instances rather than sharing one offset.
+# Set how a line with m=N takes its offsets: mean keeps the line and gives it the
+# mean of its N unit draws, instances writes it out as N instances with a draw each
+proc mismatch::form {name} {
+    variable form
+    if {$name ni {mean instances}} {
+        error "mismatch: the form of a unit group is mean or instances, not '$name'"
+    }
+    set form $name
+}
+
+# Write a transistor line with the offsets of its units. A line with m=N stands
+# for N unit instances in the layout, so every unit draws its own offset. The
+# drain currents of N parallel units add up, to first order, to those of one m=N
+# device at the mean offset, and the mean form simulates a third of the ring's
+# transistors. Both forms draw the same numbers in the same order.
 proc mismatch::units {line deviation} {
+    variable form
     set count [mismatch::multiplier $line]
+    set offsets {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend offsets [expr {$deviation * [mismatch::gaussian]}]
+    }
     if {$count == 1} {
-        return [format "%s delvtrand=%.6f\n" $line [expr {$deviation * [mismatch::gaussian]}]]
+        return [format "%s delvtrand=%.6f\n" $line [lindex $offsets 0]]
+    }
+    if {$form eq "mean"} {
+        return [format "%s delvtrand=%.6f\n" $line [expr {[tcl::mathop::+ {*}$offsets] / $count}]]
     }
     set words [split [regsub -all {\s+} [regsub -nocase {\sm=\S+} $line {}] " "]]
     set name [lindex $words 0]
     set text ""
-    for {set unit 1} {$unit <= $count} {incr unit} {
-        append text [format "%s %s delvtrand=%.6f\n" ${name}_$unit [join [lrange $words 1 end]] \
-            [expr {$deviation * [mismatch::gaussian]}]]
+    set unit 0
+    foreach offset $offsets {
+        incr unit
+        append text [format "%s %s delvtrand=%.6f\n" ${name}_$unit [join [lrange $words 1 end]] $offset]
     }
     return $text
 }
@@ -149,7 +171,8 @@ proc mismatch::text {} {
 # Set one threshold offset on the transistors of one copy whose names match
 # any of the glob patterns, in copies text from mismatch::text. A unit written
 # out from m=N is named after its line (Nmain_4_1 to Nmain_4_16), so the line's
-# pattern takes every unit. Returns the text and the number of units moved.
+# pattern takes every unit in either form. Moving an m=N line moves its N units.
+# Returns the text and the number of units moved.
 proc mismatch::shift {text copy patterns offset} {
     set result ""
     set inside 0
@@ -166,7 +189,7 @@ proc mismatch::shift {text copy patterns offset} {
                     if {![regsub {\sdelvtrand=\S+} $line [format " delvtrand=%.6f" $offset] line]} {
                         error "mismatch: no delvtrand on $name in $copy"
                     }
-                    incr moved
+                    incr moved [mismatch::multiplier $line]
                     break
                 }
             }
