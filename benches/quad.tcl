@@ -44,8 +44,8 @@ if {[info exists ::env(QUAD_CELLS)]} {
     set cells [split [string trim [regsub -all {[\s,]+} $::env(QUAD_CELLS) " "]] " "]
 }
 
-# Take the form of the unit groups from QUAD_UNITS, to compare the mean form with the written-out units
-set form mean
+# Take the form of the unit groups from QUAD_UNITS
+set form instances
 if {[info exists ::env(QUAD_UNITS)]} {
     set form $::env(QUAD_UNITS)
     if {$form ni {mean instances}} {
@@ -54,7 +54,7 @@ if {[info exists ::env(QUAD_UNITS)]} {
 }
 mismatch::form $form
 puts "quad: [llength $seeds] seeds ([join $seeds {, }]), sigma [expr {$sigma * 1e3}] mV on every transistor of [join $cells {, }]"
-puts [expr {$form eq "mean" ? "quad: a line with m=N takes the mean of its N unit offsets"
+puts [expr {$form eq "mean" ? "quad: a line with m=N takes the mean of its N unit offsets (QUAD_UNITS=mean)"
     : "quad: a line with m=N is written out as N instances with an offset each"}]
 puts [format "quad: each run wakes the ring at %.3f ns and measures %s of ck0 from %.3f ns, stopping at %.3f ns" \
     [expr {$quad::enable * 1e9}] [expr {$cycles == 1 ? "one period" : "$cycles periods"}] \

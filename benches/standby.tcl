@@ -12,6 +12,19 @@ set vctrl [expr {$vdd / 2}]
 set outputs {ck0 ck90 ck180 ck270 ckd dummy2 dummy4p dummy4n}
 set limit [expr {0.1 * $vdd}]
 
+# Take the form of the unit groups from STANDBY_UNITS
+set form instances
+if {[info exists ::env(STANDBY_UNITS)]} {
+    set form $::env(STANDBY_UNITS)
+    if {$form ni {mean instances}} {
+        error "standby: STANDBY_UNITS holds '$form', not mean or instances"
+    }
+}
+mismatch::form $form
+if {$form eq "mean"} {
+    puts "standby: a line with m=N takes the mean of its N unit offsets (STANDBY_UNITS=mean)"
+}
+
 # Copy the bias, the ring and the eight buffers in the order the draws were made
 proc copies {deviation} {
     mismatch::spread vq_bias bias $deviation

@@ -595,7 +595,7 @@ OUTPUTS = ["ck0", "ck90", "ck180", "ck270", "ckd", "dummy2", "dummy4p", "dummy4n
 MISMATCH = "source benches/lib/spice.tcl\nsource benches/lib/mismatch.tcl\n"
 
 
-def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None, stopped=None):
+def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None, stopped=None, **extra):
     """Every output parked, low ones within 2 mV and high ones within 5 mV of
     their rail, except the (high, low) levels moved by seed and output. A seed
     in stopped ends its first run with the given line and gives its levels in a
@@ -620,7 +620,7 @@ def standby(tmp_path, moved=None, supply=None, ratio=1.25, drop=None, stopped=No
             logs[f"standby_{seed}"] = stopped[seed]
             logs[f"standby_{seed}_fine"] = text
     given(tmp_path, logs)
-    return bench("standby", tmp_path)
+    return bench("standby", tmp_path, **extra)
 
 
 @pytest.mark.parametrize("first, second", [(4, 15), (15, 4)])
@@ -653,6 +653,22 @@ def test_standby_offsets_every_transistor_of_every_copy(tmp_path):
     assert "Xs1 vdd vss o4n o4p o1p o1n vq_stage_ring_Xs1" in copies
     assert ".subckt vq_stage_ring_Xs2 " in copies
     assert "l=40n nfin=2 delvtrand" in copies
+
+
+@pytest.mark.parametrize("form, lines", [(None, 4), ("instances", 4), ("mean", 1)])
+def test_standby_units_set_the_form_of_a_unit_group(tmp_path, form, lines):
+    print(f"standby: the ring's diode as m=4 with STANDBY_UNITS={form}")
+    cells = tmp_path / "cells.sp"
+    cells.write_text((CASES / "standby_cells.sp").read_text().replace("nfin=8\n", "nfin=2 m=4\n"))
+    done = standby(tmp_path, SIGNOFF_NETLIST=str(cells), **({"STANDBY_UNITS": form} if form else {}))
+    assert figures(done)["unparked_outputs"] == 0
+    copies = (tmp_path / "run" / "standby_cells_1.sp").read_text()
+    assert len(re.findall(r"^Ndiode(_\d)? ", copies, re.M)) == lines
+    assert "seed 1, 18 offsets" in done.stdout
+
+
+def test_standby_unknown_units_fail(tmp_path):
+    fails(standby(tmp_path, STANDBY_UNITS="nokit"), "STANDBY_UNITS holds 'nokit'")
 
 
 def test_mismatch_read_cells_joins_lines_and_drops_comments(tmp_path):
@@ -824,7 +840,7 @@ def test_quad_stop_inside_the_window_fails(tmp_path, stop):
     fails(quad(tmp_path, QUAD_STOP_NS=stop), f"QUAD_STOP_NS holds '{stop}'")
 
 
-@pytest.mark.parametrize("form, lines", [(None, 1), ("mean", 1), ("instances", 8)])
+@pytest.mark.parametrize("form, lines", [(None, 8), ("instances", 8), ("mean", 1)])
 def test_quad_units_set_the_form_of_a_unit_group(tmp_path, form, lines):
     print(f"quad: the ring's Nin (m=8) with QUAD_UNITS={form}")
     done = quad(tmp_path, **({"QUAD_UNITS": form} if form else {}))

@@ -4,7 +4,7 @@ namespace eval mismatch {
     variable cells [dict create]
     variable copies ""
     variable devices [dict create]
-    variable form mean
+    variable form instances
 }
 
 # Read the listed cells, one line per statement with inline comments removed
@@ -98,8 +98,8 @@ proc mismatch::multiplier {line} {
     return $count
 }
 
-# Set how a line with m=N takes its offsets: mean keeps the line and gives it the
-# mean of its N unit draws, instances writes it out as N instances with a draw each
+# Set how a line with m=N takes its offsets: instances writes it out as N
+# instances with a draw each, mean keeps the line at the mean of its N draws
 proc mismatch::form {name} {
     variable form
     if {$name ni {mean instances}} {
@@ -110,9 +110,8 @@ proc mismatch::form {name} {
 
 # Write a transistor line with the offsets of its units. A line with m=N stands
 # for N unit instances in the layout, so every unit draws its own offset. The
-# drain currents of N parallel units add up, to first order, to those of one m=N
-# device at the mean offset, and the mean form simulates a third of the ring's
-# transistors. Both forms draw the same numbers in the same order.
+# mean form matches the units only to first order (doc/quad.rst), and both forms
+# draw the same numbers in the same order.
 proc mismatch::units {line deviation} {
     variable form
     set count [mismatch::multiplier $line]
