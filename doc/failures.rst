@@ -309,6 +309,13 @@ ck90 stopped at ff under mismatch
    then run on the scaled references, whose mirrors were unit instances as well, and the ring kept 0.231 V of
    swing (doc/quad.rst). The quad figures of the circuit in spice/ are those of the CI run.
 
+Mean offset of a unit group off by half a degree
+   Giving an m=N line of the ring the mean of its N unit offsets, in place of writing the N units out, halves
+   the quad bench's CPU. On the same 20 seeds a seed's spacing error moved by up to 0.49° at tt and 0.41° at ff,
+   and its duty error by up to 0.14 %. The mean matches the summed current only to first order, and the second
+   term follows the spread of each group's offsets, which differs between the two sides of a pair. The bench
+   writes the units out by default, and the mean form (QUAD_UNITS=mean) is kept for quick runs (doc/quad.rst).
+
 Drift walk without an operating point at -40 C
    With the ring's references written as unit instances (m=) the model bench stopped at its first walk at
    -40 C (tt): the transient's operating point failed from an all-zero guess, at 2, 1.5 and 1 ps alike, while

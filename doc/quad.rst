@@ -133,6 +133,174 @@ that delvtrand moves the drain current of a kit device.
 With the units written out, the copies of one seed hold 1,805 transistors: 1,116 in the ring, 616 in the
 eight buffers and 73 in the bias.
 
+Mean of a unit group
+~~~~~~~~~~~~~~~~~~~~
+
+Only the ring's lines carry m=, and they make up most of a seed's transistors. With QUAD_UNITS=mean the bench
+keeps every m=N line as one instance and gives it the mean of the N offsets that its units draw. The draws are
+the same numbers in the same order as with the units written out, so a seed is the same sample in both forms.
+The copies of one seed then hold 1,040 transistors, 351 of them in the ring. The standby bench takes the same
+choice from STANDBY_UNITS.
+
+To first order the drain currents of N parallel units add up to those of one m=N device at their mean offset.
+The next term is set by the spread of the N offsets about their mean and by the curvature of the drain current.
+Its mean is common to both sides of a pair, but its spread is not, so the two forms differ seed by seed. A
+deterministic offset, the same on every unit of a line (as in the quadsens bench), has no spread, so the two
+forms are the same circuit there.
+
+The two forms were compared on the fixed 20 seeds at tt_0p70v_25c and ff_0p735v_m40c, each corner run once
+each way with ``signoff sim signoff/vane_quad.toml quad --corner CORNER -j 1`` at commit 50e88fc, with
+QUAD_UNITS=instances and QUAD_UNITS=mean. Both forms found the same band and control voltage and the same
+errors without mismatch (to 0.0001), and the written-out runs gave the worst figures of the final CI run
+(Results).
+
+.. list-table:: Quad bench with the units written out and in the mean form, 20 seeds, offsets on every cell, schematic
+   :header-rows: 1
+
+   * - corner
+     - phase_err_deg, written out
+     - phase_err_deg, mean form
+     - duty_err_pct, written out
+     - duty_err_pct, mean form
+     - largest difference of a seed's spacing error
+     - largest difference of a seed's duty error
+     - rms of the seeds' differences
+     - CPU, written out and mean form
+   * - tt_0p70v_25c
+     - 11.863 (seed 120)
+     - 12.349 (seed 120)
+     - 3.915 (seed 104)
+     - 4.058 (seed 104)
+     - 0.486° (seed 120)
+     - 0.143 % (seed 104)
+     - 0.184°, 0.063 %
+     - 762 s, 399 s
+   * - ff_0p735v_m40c
+     - 9.243 (seed 120)
+     - 8.958 (seed 120)
+     - 3.451 (seed 104)
+     - 3.460 (seed 104)
+     - 0.414° (seed 118)
+     - 0.096 % (seed 103)
+     - 0.171°, 0.051 %
+     - 945 s, 468 s
+
+The differences have no sign of their own. Over the 20 seeds they average +0.006° at tt and −0.067° at ff, and
+the worst spacing error is higher in the mean form at tt and lower at ff. A single spacing moved by up to 0.50°
+at tt and 0.49° at ff, and a single duty cycle by up to 0.15 % and 0.12 %. A seed's frequency moved by up to
+0.6 %. These differences are too large against the rows' 3° and 2 % to take the mean form as the same check,
+so the bench writes the units out unless QUAD_UNITS=mean is set. The mean form halves the bench's CPU and
+suits quick runs while a circuit is changed, and its figures must be read as first-order estimates.
+
+.. list-table:: Each seed's spacing and duty error in the two forms, schematic (written out, then mean form)
+   :header-rows: 1
+
+   * - seed
+     - tt_0p70v_25c, spacing
+     - tt_0p70v_25c, duty
+     - ff_0p735v_m40c, spacing
+     - ff_0p735v_m40c, duty
+   * - 101
+     - 3.179°, 2.955°
+     - 1.042 %, 0.993 %
+     - 3.715°, 3.700°
+     - 1.356 %, 1.322 %
+   * - 102
+     - 4.759°, 4.797°
+     - 1.213 %, 1.193 %
+     - 3.212°, 3.009°
+     - 0.661 %, 0.628 %
+   * - 103
+     - 5.832°, 6.071°
+     - 1.838 %, 1.936 %
+     - 6.519°, 6.382°
+     - 1.834 %, 1.738 %
+   * - 104
+     - 5.865°, 6.025°
+     - 3.915 %, 4.058 %
+     - 3.678°, 3.593°
+     - 3.451 %, 3.460 %
+   * - 105
+     - 0.802°, 0.761°
+     - 0.838 %, 0.795 %
+     - 1.837°, 1.910°
+     - 1.209 %, 1.179 %
+   * - 106
+     - 3.636°, 3.620°
+     - 1.319 %, 1.299 %
+     - 2.639°, 2.825°
+     - 1.237 %, 1.169 %
+   * - 107
+     - 2.444°, 2.112°
+     - 1.302 %, 1.238 %
+     - 2.599°, 2.852°
+     - 1.066 %, 1.074 %
+   * - 108
+     - 2.726°, 3.037°
+     - 1.258 %, 1.354 %
+     - 4.410°, 4.261°
+     - 2.413 %, 2.339 %
+   * - 109
+     - 4.367°, 4.355°
+     - 1.634 %, 1.583 %
+     - 5.907°, 5.689°
+     - 2.715 %, 2.644 %
+   * - 110
+     - 2.749°, 2.867°
+     - 1.808 %, 1.866 %
+     - 2.273°, 2.323°
+     - 1.622 %, 1.660 %
+   * - 111
+     - 4.106°, 3.966°
+     - 2.372 %, 2.405 %
+     - 4.322°, 4.291°
+     - 2.065 %, 1.995 %
+   * - 112
+     - 4.004°, 3.894°
+     - 1.331 %, 1.334 %
+     - 3.449°, 3.392°
+     - 2.271 %, 2.275 %
+   * - 113
+     - 1.806°, 1.697°
+     - 0.705 %, 0.681 %
+     - 1.436°, 1.553°
+     - 0.476 %, 0.440 %
+   * - 114
+     - 2.055°, 2.153°
+     - 1.570 %, 1.626 %
+     - 1.484°, 1.534°
+     - 1.274 %, 1.312 %
+   * - 115
+     - 2.077°, 2.009°
+     - 0.483 %, 0.431 %
+     - 2.053°, 1.917°
+     - 0.910 %, 0.833 %
+   * - 116
+     - 5.771°, 5.717°
+     - 2.513 %, 2.532 %
+     - 2.657°, 2.619°
+     - 0.883 %, 0.905 %
+   * - 117
+     - 4.234°, 4.214°
+     - 1.237 %, 1.227 %
+     - 5.815°, 5.618°
+     - 2.172 %, 2.154 %
+   * - 118
+     - 5.812°, 5.744°
+     - 2.763 %, 2.760 %
+     - 4.925°, 4.511°
+     - 2.693 %, 2.598 %
+   * - 119
+     - 4.361°, 4.225°
+     - 1.052 %, 1.040 %
+     - 3.204°, 3.092°
+     - 1.733 %, 1.734 %
+   * - 120
+     - 11.863°, 12.349°
+     - 3.553 %, 3.685 %
+     - 9.243°, 8.958°
+     - 2.471 %, 2.467 %
+
 Measurement
 -----------
 
@@ -403,7 +571,7 @@ The bench runs through signoff, one corner at a time::
 
    signoff sim signoff/vane_quad.toml quad --corner tt_0p70v_25c
 
-Three variables change what it runs, and CI sets none of them.
+Four variables change what it runs, and CI sets none of them.
 
 .. list-table:: Variables of the quad bench
    :header-rows: 1
@@ -417,6 +585,9 @@ Three variables change what it runs, and CI sets none of them.
        block's share of a seed.
    * - QUAD_STOP_NS
      - Runs every seed on to a later stop and keeps the waves, for a settling study.
+   * - QUAD_UNITS
+     - mean gives every m=N line the mean of its units' offsets, at about half the CPU, with the per-seed
+       differences of Mean of a unit group. instances, the default, writes the units out.
 
 The review benches run the same way. ``quadsens`` (or ``make quadsens``) takes QUADSENS_GROUPS, a list of
 group names from its table, to run some groups alone.
@@ -436,7 +607,9 @@ on average), 45 s to 65 s at ss and 64 s to 98 s at ff, where the first search r
 went on at a smaller step. The search adds two or three runs of the same length and a parked operating point at
 25 °C for each band it visits. The run's cost follows the device count and the simulated time, because the step
 stays at its 2 ps limit. On the unit-instance ring stages with the resistor-loaded buffer, KLU made a run slower
-(46.8 s against 41.4 s for seed 102 to 1.0 ns). doc/timing.rst gives the CPU of the bench in CI.
+(46.8 s against 41.4 s for seed 102 to 1.0 ns). In the runs of Mean of a unit group, a seed's transient took
+33 s at tt and 41 s at ff on average with the units written out, and 18 s and 21 s in the mean form (the
+ngspice times of the bench log). doc/timing.rst gives the CPU of the bench in CI.
 
 Design attempts
 ---------------

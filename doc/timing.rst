@@ -133,6 +133,32 @@ need about 190 CPU-minutes at tt and 230 at ff.
      - 18.9
      - 26.1
 
+The quad and standby benches can give every m=N line of the ring the mean of its units' offsets in place of
+writing the units out (QUAD_UNITS=mean and STANDBY_UNITS=mean). This is not the same check, since a seed's
+spacing error moved by up to 0.49° (doc/quad.rst, Mean of a unit group), so CI keeps the units written out.
+The runs below were made with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER -j 1``, two at a time
+on the shared machine, the quad runs at commit 50e88fc and the standby runs at commit 9896334, all on the
+schematic. They took less CPU than the runs of the table above, so compare the two forms within a row.
+
+.. list-table:: CPU of the two forms of a unit group (seconds, user time of the ``signoff sim`` run)
+   :header-rows: 1
+
+   * - bench and corner
+     - units written out
+     - mean form
+   * - quad, tt_0p70v_25c
+     - 762
+     - 399
+   * - quad, ff_0p735v_m40c
+     - 945
+     - 468
+   * - standby, ff_0p735v_m40c
+     - 81
+     - 44
+
+Both standby runs met standby_parked with no output unparked and 73.5 mV of margin, and every seed's line in
+the two logs was the same, apart from one buffer current that differed by 0.1 µA.
+
 ``make ringsweep-corners`` runs the ringsweep bench at tt, ss and ff for the datasheet's tuning plot. Its runs
 took 968, 1632 and 1357 s of CPU (user and system of each ``signoff sim`` run, 66 minutes in all), two at a time
 on a shared machine.
