@@ -171,15 +171,14 @@ proc model::walk {name points {temperature {}} {kicks {}} {charge 0} {partial 0}
         append params "Ikick 0 o1p pwl($wave)\n"
     }
 
-    # Start a walk at another temperature from the parked levels at 25 C. From an
-    # all-zero guess its operating point can fail at -40 C, as in the ring bench.
-    if {$temperature ne {}} {
-        variable parked
-        if {$parked eq {}} {
-            set parked [ring::levels model_walk.sp [regsub {^\.temp \S+\n} $params {}] walk]
-        }
-        append params $parked
+    # Start every walk from the parked levels at 25 C. From an all-zero guess the
+    # operating point of a walk at -40 C can fail, as in the ring bench, and one
+    # at the corner's temperature takes about 1,700 iterations of gmin stepping.
+    variable parked
+    if {$parked eq {}} {
+        set parked [ring::levels model_walk.sp [regsub {^\.temp \S+\n} $params {}] walk]
     }
+    append params $parked
     append params ".control\nset stop = [format %.6g $stop]\nset wave = $name.txt\n.endc\n"
 
     # Rerun a walk that stops with its step too small at the next smaller maximum
