@@ -79,7 +79,7 @@ proc missing {measured points} {
 
 proc record {name points unit} {
     global measured
-    foreach point $points result [ring::walk $name $points $unit] {
+    foreach point $points result [ring::cover $name $points $unit] {
         dict set measured $point [lindex $result 0]
     }
 }

@@ -914,7 +914,7 @@ proc source {path} {
         proc ::ring::probe {name points {unit {}}} {
             return [lmap point $points {list [given::frequency {*}$point] 0.3}]
         }
-        proc ::ring::walk {name points {unit {}} {allow_dead false}} {
+        proc ::ring::cover {name points {unit {}}} {
             lappend given::walks $points
             set results {}
             foreach point $points {
@@ -925,6 +925,9 @@ proc source {path} {
                 lappend results [list $frequency 0.3]
             }
             return $results
+        }
+        proc ::ring::walk {args} {
+            error "ring: the ring bench walked the whole buffers"
         }
     }
 }
@@ -1065,6 +1068,27 @@ def test_ring_walk_reads_each_point_and_starts_from_the_parked_levels(tmp_path):
     assert ".nodeset v(o1p)=1.0e-4" in out and ".nodeset v(xring.enb)=0.7" in out
     assert "vc#branch" not in out.split("{3.0 0.29}")[1]
     assert "Cl_ckd ckd 0 10f" in out
+
+
+def test_ring_cover_keeps_ck0_whole_and_copies_the_other_buffers(tmp_path):
+    script = RUN + "puts [ring::cover ring_test {{10 0.2} {12 0.2}} 0.2]\nputs [lindex $given::params end]\n"
+    out = call(script, tmp_path)
+    assert "ring: band 10 at 0.200 V: 2.5000 GHz" in out
+    assert "{2.5 0.31} {3.0 0.29}" in out
+    assert ".subckt vq_cml2cmos_input vdd vss iref inp inn out" in out
+    assert "Cl_ck0 ck0 0 10f" in out
+    assert "Cl_ckd" not in out and "Cl_ck90" not in out
+    assert ".nodeset v(o1p)=1.0e-4" in out
+
+
+def test_ring_cover_deck_keeps_ck0_whole_alone():
+    deck = (ROOT / "benches" / "ring_cover.sp").read_text()
+    buffers = re.findall(r"^X(ck\w+|dummy\w+) .* (vq_cml2cmos\w*)$", deck, re.M)
+    assert len(buffers) == 8
+    assert [name for name, cell in buffers if cell == "vq_cml2cmos"] == ["ck0"]
+    walk = (ROOT / "benches" / "ring_walk.sp").read_text()
+    assert re.findall(r"^X(?:ck|dummy)\w+ (.*) vq_cml2cmos", walk, re.M) == \
+        re.findall(r"^X(?:ck|dummy)\w+ (.*) vq_cml2cmos\w*$", deck, re.M)
 
 
 def test_ring_probe_prints_apart_from_the_walk(tmp_path):

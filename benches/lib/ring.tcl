@@ -120,6 +120,14 @@ proc ring::walk {name points {unit {}} {allow_dead false}} {
     return [ring::run ring_walk.sp ck0,o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n,supply $loads $name $points $unit $allow_dead]
 }
 
+# The same walk with only ck0's buffer whole and the other seven as input
+# copies (model::input_stage), at about half the cost. The copies load the
+# ring as the whole buffers do, and nothing reads their outputs.
+proc ring::cover {name points {unit {}}} {
+    set params "[model::input_stage [spice::env SIGNOFF_NETLIST]][loop::load ck0]"
+    return [ring::run ring_cover.sp ck0,o1p,o1n,o2p,o2n,o3p,o3n,o4p,o4n $params $name $points $unit false]
+}
+
 # The same walk on the bias and ring alone, a third of the cost, to choose the
 # points of a full walk; its figures are never reported
 proc ring::probe {name points {unit {}}} {
@@ -207,7 +215,7 @@ proc ring::run {deck columns loads name points unit allow_dead} {
                 error "ring: band $band did not oscillate at $vctrl V"
             }
             puts [format "ring: band %2d at %.3f V: does not oscillate" $band $vctrl]
-        } elseif {$deck eq "ring_walk.sp"} {
+        } elseif {$deck ne "ring_probe.sp"} {
             puts [format "ring: band %2d at %.3f V: %.4f GHz" $band $vctrl $frequency]
         } else {
             puts [format "ring: probe, band %2d at %.3f V, %.4f GHz" $band $vctrl $frequency]
