@@ -93,6 +93,9 @@ source benches/lib/ring.tcl
 set runs {{}}
 proc spice::run_deck {{deck params name}} {{
     global runs
+    if {{[string match *_levels $name]}} {{
+        return "o1p = 0.1\nxring.enb = 0.7\n"
+    }}
     regexp {{walk_step = (\\S+)}} $params -> step
     lappend runs $step
     file copy -force {tmp_path / "partial.txt"} [file join [spice::env SIGNOFF_DIR] $name.txt]
@@ -136,3 +139,44 @@ def test_whole_walk_that_stops_at_every_step_fails(tmp_path):
 def test_walk_whose_operating_point_fails_runs_again_at_a_smaller_step(tmp_path):
     done = stopped_walk(tmp_path, 0, "Error: Transient op failed, timestep too small")
     assert "failed 1 runs 2p 1.5p 1p" in done.stdout, done.stdout + done.stderr
+
+
+def test_every_walk_starts_from_the_parked_levels(tmp_path):
+    import sys
+
+    import numpy as np
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(BUFFER)
+    time = np.arange(0, 4.5e-9, 1e-12)
+    columns = []
+    for index in range(8):
+        stage, negative = divmod(index, 2)
+        columns += [time, 0.5 + 0.1 * np.sin(2 * np.pi * (2.5e9 * time - stage / 8 - (0.5 if negative else 0.0)))]
+    np.savetxt(tmp_path / "wave.txt", np.column_stack(columns))
+    script = f"""
+source benches/lib/ring.tcl
+set levels 0
+proc spice::run_deck {{deck params name}} {{
+    global levels
+    if {{[string match *_levels $name]}} {{
+        incr levels
+        return "o1p = 0.1\\nxring.enb = 0.7\\n"
+    }}
+    puts "$name nodeset [regexp {{\\.nodeset v\\(o1p\\)=0\\.1\\n}} $params] temp [regexp {{\\.temp -40}} $params]"
+    file copy -force {tmp_path / "wave.txt"} [file join [spice::env SIGNOFF_DIR] $name.txt]
+    return ""
+}}
+model::walk ring_first_1 {{{{10 0.35 2e-9}} {{10 0.5 2e-9}}}}
+model::walk drift_m40c_2 {{{{10 0.35 2e-9}}}} -40
+puts "levels $levels"
+"""
+    environment = {"PATH": f"{pathlib.Path(sys.executable).parent}:/usr/bin:/bin", "SIGNOFF_VDD": "0.7",
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}
+    path = tmp_path / "script.tcl"
+    path.write_text("source benches/lib/spice.tcl\nsource benches/lib/model.tcl\n" + script)
+    done = subprocess.run(["tclsh", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
+    assert done.returncode == 0, done.stderr
+    assert "ring_first_1 nodeset 1 temp 0" in done.stdout
+    assert "drift_m40c_2 nodeset 1 temp 1" in done.stdout
+    assert "levels 1" in done.stdout
