@@ -85,7 +85,7 @@ proc record {name points unit} {
 }
 
 # Start fast-process runs at a 1.5 ps step: at 2 ps the walk stops with its
-# step too small at ff_0p735v_m40c, and a failed attempt costs a minute
+# step too small at ff_0p735v_m40c, with the buffers whole or as input copies
 if {[spice::env SIGNOFF_PROCESS] eq "ff"} {
     set ring::steps {1.5p 1p}
 }

@@ -56,6 +56,11 @@ Ring bench stopped at −40 °C
    stepping both failed), while a plain operating point converged. The ring now starts from park by en, with the
    parked operating point at 25 °C as nodesets, and runs at ff take a 1.5 ps step.
 
+Ring walk at ff stopped at 2 ps with input copies
+   With seven of the eight buffers as input copies, the ring bench's walk at ff_0p735v_m40c and −40 °C still
+   stopped with "timestep too small" at a 2 ps maximum step, so the idle clock outputs of the whole buffers are
+   not the only cause. Fast-process runs of the ring bench keep starting at 1.5 ps.
+
 Loop gain collapsed at ss
    With replica-biased PMOS loads, the ring's frequency stopped following the band current above band 17 at ss,
    so Kvco/f fell from 0.8 to 0.34 /V and the ss loop settled slowly. The ring was redesigned with fixed main

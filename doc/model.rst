@@ -286,7 +286,9 @@ The walks run at a 2 ps maximum step, with abstol at 1e-9. With the default abst
 A corner walk with a band step that flips more than one bit still starts at 1.5 ps, because at 2 ps its points
 read up to 1.6·10⁻⁴ lower, which moved the bench's figures (doc/timing.rst). The drift walks run at 2 ps.
 KLU is not used, because with it the ss drift walk at −40 °C failed its transient operating point at 2, 1.5
-and 1 ps.
+and 1 ps. Every walk starts from the bias and ring parked at 25 °C (run walk_levels, once a bench run) as
+nodesets. From an all-zero guess a walk at −40 °C can fail its operating point, and at the corner's own
+temperature the nodesets save the gmin stepping of each walk's operating point.
 
 A walk that still stops with its step too small keeps the points it finished before the stop, since ngspice
 writes the wave up to there, and the model asks for the rest in a new walk at the next smaller step, down to

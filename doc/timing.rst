@@ -315,8 +315,8 @@ Solver settings tried on single walks and not kept, each on the ring_vref walk o
      - 1.35·10⁻⁴
 
 The operating point of a walk from park needs dynamic gmin stepping (about 1,675 iterations, 5 s). Nodesets
-from an earlier walk would save that at every later walk, about 1 CPU-minute over the three runs, and were left
-out for that small a gain.
+from an earlier walk would save that at every later walk, about 1 CPU-minute over the three runs. They were
+left out at first for that small a gain and are now taken (Model, ring and divider speed benches, below).
 
 .. list-table:: Runs behind this section and the ring bench's bias window (user and system CPU, machine shared with other benches)
    :header-rows: 1
@@ -567,11 +567,10 @@ What was examined and not changed:
   fb edge.
 - Run settle stays at 4 ps (3 ps where 4 ps stops, at tt and ff). A larger step stopped at the reference's driver
   with every setting tried (doc/failures.rst).
-- The band walk of the loop bench and the ring bench's walks run ring_walk.sp, whose eight buffers are whole while
-  only ck0 is read (its rail-to-rail check). Input copies for the other seven would take about 45 % of the
-  transistors out of those walks, by the device count about 100 s of each ring bench run (10 CPU-minutes over its
-  six runs) and 60 s of each loop bench run. The buffer's instance lines in that deck change with its redesign,
-  so the walk is left as it is until then.
+- The band walk of the loop bench runs ring_walk.sp, whose eight buffers are whole while only ck0 is read (its
+  rail-to-rail check). Input copies for the other seven would take about 45 % of the transistors out of that
+  walk, by the device count about 60 s of each loop bench run. The ring bench's walks now run such copies
+  (section Model, ring and divider speed benches below).
 - The model bench's walks already run the buffers as input copies. Their dwells follow each point's measured
   settling, and shorter dwells moved the rows (doc/model.rst). Halving the kicks moved the jitter by 6 % to 10 %,
   against an allowance of 0.042 ps. No cut of the model bench is kept here.
@@ -604,3 +603,247 @@ the settle) set their time points. The rest of the cut must come from other benc
      - 271.4 s
    * - 6 ns of run settle's deck at tt with 3, 4 and 10 ps, eight settings at 10 ps (doc/failures.rst)
      - 79.3 s
+
+Model, ring and divider speed benches
+-------------------------------------
+
+The model bench, the ring bench and the divspeed bench were profiled with one run each at tt_0p70v_25c
+(``signoff sim signoff/vane_quad.toml BENCH --corner tt_0p70v_25c -j 1``, the ring bench once with ``--at
+temp=-40`` and once with ``--at temp=125``) on commit 9d2fcd9, on the 8-core machine shared with other benches.
+Each run's time is its single-thread time as the bench logs it. All figures are from the schematic, and those of
+the model bench from the model on the schematic's block measurements.
+
+.. list-table:: ngspice runs of the three benches at tt_0p70v_25c, commit 9d2fcd9 (seconds of one thread)
+   :header-rows: 1
+
+   * - bench, run
+     - CPU
+     - simulated
+   * - model, model_pump (window, pump sweep, leakage)
+     - 5.8
+     - operating points and DC sweeps
+   * - model, ring_first_1
+     - 51.0
+     - 13.0 ns at 2 ps
+   * - model, ring_vref_2
+     - 61.2
+     - 11.4 ns at 1.5 ps
+   * - model, ring_window_3
+     - 152.7
+     - 32.1 ns at 1.5 ps
+   * - model, walk_levels (parked operating point)
+     - 3.2
+     - operating point
+   * - model, drift_m40c_4 and drift_125c_5
+     - 59.6 and 58.8
+     - 15.7 ns at 2 ps each
+   * - model, model_gain (and pump_fold_k4)
+     - 54.6 (1.0)
+     - 34.5 ns at 2 ps
+   * - model, isf (20 kicks)
+     - 118.0
+     - 30.2 ns at 2 ps
+   * - model, model_ringnoise
+     - 49.0
+     - .noise at 6 cycle positions, 12 operating points
+   * - model, model_pfd and model_pumpnoise
+     - 19.1 and 0.8
+     - 13 ns at 2 ps and .noise
+   * - model, bench (user CPU of the ``signoff sim`` process tree)
+     - 644.4
+     -
+   * - divspeed, divspeed_walk
+     - 97.9
+     - 121.3 ns at 4 ps, 35,039 time points
+   * - ring at −40 °C, probe and its levels
+     - 11.7 and 2.7
+     - 4.56 ns at 2 ps
+   * - ring at −40 °C, ring_walk and its levels
+     - 109.5 and 7.4
+     - 10.73 ns at 2 ps, 5,493 time points
+   * - ring at 125 °C, probe and its levels
+     - 15.3 and 3.0
+     - 4.56 ns at 2 ps
+   * - ring at 125 °C, ring_walk and its levels
+     - 113.4 and 8.8
+     - 10.87 ns at 2 ps, 5,550 time points
+
+Two changes are kept:
+
+- The ring bench walks benches/ring_cover.sp instead of ring_walk.sp. ck0's buffer stays whole, because the
+  bench checks ck0's swing, and the other seven buffers are input copies (model::input_stage), as in the model
+  bench's walks and the loop bench's hold. The walk costs about 8 ms of CPU a time point instead of 20 ms, over the
+  same simulated time, and the rest of the bench is as before. At ff_0p735v_m40c the walk still stops at a 2 ps
+  maximum step with the copies (doc/failures.rst), so fast-process runs keep 1.5 ps.
+- Every walk of the model bench starts from the parked levels at 25 °C as nodesets (run walk_levels, once a
+  bench run), where only the drift walks did. The operating point of a corner walk then needs no gmin stepping
+  (about 1,700 Newton iterations, 2.6 s a walk on this machine).
+
+The ring bench's rows moved by far less than a tenth of their margins. Every timed point of the six runs lies
+within 4.3·10⁻⁴ of the same point with whole buffers, but band 9 at vhi at ff_0p735v_m40c and 125 °C, which read
+1.2·10⁻³ lower after a band step that flips two bits. Both ss runs at 125 °C walked the same two extra points in
+a second walk.
+
+.. list-table:: Ring bench figures with whole buffers and with input copies (schematic, ``signoff sim signoff/vane_quad.toml ring --corner CORNER --at temp=T -j 1``)
+   :header-rows: 1
+
+   * - corner, temp
+     - f_low_ghz, whole / copies
+     - f_high_ghz, whole / copies
+     - overlap_min_pct, whole / copies
+     - CPU (s), whole / copies
+   * - tt_0p70v_25c, −40 °C
+     - 1.7338 / 1.7337
+     - 4.0654 / 4.0656
+     - 57.773 / 57.773
+     - 131.4 / 62.3
+   * - tt_0p70v_25c, 125 °C
+     - 1.7452 / 1.7450
+     - 4.0717 / 4.0711
+     - 62.605 / 62.604
+     - 141.8 / 72.6
+   * - ss_0p665v_125c, −40 °C
+     - 1.7692 / 1.7692
+     - 4.0417 / 4.0420
+     - 67.771 / 67.776
+     - 152.7 / 70.4
+   * - ss_0p665v_125c, 125 °C
+     - 1.8647 / 1.8645
+     - 4.0209 / 4.0206
+     - 66.518 / 66.504
+     - 189.1 / 82.1
+   * - ff_0p735v_m40c, −40 °C
+     - 1.5656 / 1.5655
+     - 4.1774 / 4.1776
+     - 45.396 / 45.397
+     - 170.3 / 88.5
+   * - ff_0p735v_m40c, 125 °C
+     - 1.6159 / 1.6153
+     - 4.1056 / 4.1051
+     - 58.115 / 58.102
+     - 179.4 / 78.9
+   * - a tenth of the margin
+     - 0.014 to 0.043
+     - 0.027 to 0.043
+     - 2.54 to 4.78
+     -
+
+The whole-buffer runs are of commit 9d2fcd9. The copies runs at ss and at ff and 125 °C are of commit 9d49117,
+whose benches are those of f2ef7b6, and the tt runs and the ff run at −40 °C are from working copies with the same
+decks and procedures. The CPU is the user time of each ``signoff
+sim`` run. The ff copies run at −40 °C first tried the walk at 2 ps (a trial copy of the bench without the
+fast-process rule), which stopped after about 13 s and ran again at 1.5 ps, so its 88.5 s holds that attempt.
+Over the six runs the bench took 965 s with whole buffers and 455 s with copies here (442 s without the failed
+2 ps attempt). Scaled to the CI run's 25.3 CPU-minutes, the ring bench would take about 12 CPU-minutes in CI.
+
+.. list-table:: Model bench figures before and after the parked levels (model, ``signoff sim signoff/vane_quad.toml model --corner CORNER -j 1``)
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - last CI run
+     - commit 9d2fcd9
+     - parked levels (9c1d107)
+     - a tenth of the margin
+   * - bw_min_mhz (min 10)
+     - tt / ss / ff
+     - 11.33 / 13.77 / 12.28
+     - 11.33 / 13.77 / 12.28
+     - 11.33 / 13.77 / 12.28
+     - 0.13 / 0.38 / 0.23
+   * - bw_max_mhz (max 20)
+     - tt / ss / ff
+     - 16.78 / 18.64 / 14.58
+     - 16.78 / 18.64 / 14.58
+     - 16.78 / 18.64 / 14.58
+     - 0.32 / 0.14 / 0.54
+   * - pm_min_deg (min 50)
+     - tt / ss / ff
+     - 58.38 / 56.47 / 57.72
+     - 58.38 / 56.47 / 57.72
+     - 58.38 / 56.47 / 57.72
+     - 0.84 / 0.65 / 0.77
+   * - kicp_spread (max 1.25, stretch)
+     - tt / ss / ff
+     - 1.422 / 1.315 / 1.176
+     - 1.422 / 1.315 / 1.176
+     - 1.422 / 1.315 / 1.176
+     - missed / missed / 0.0074
+   * - drift_margin_mv (min 0)
+     - tt / ss / ff
+     - 87.4 / 75.6 / 105.1
+     - 87.38 / 75.6 / 105.1
+     - 87.38 / 75.6 / 105.1
+     - 8.7 / 7.6 / 10.5
+   * - relock_us (max 0.5)
+     - tt / ss / ff
+     - 0.272 / 0.316 / 0.240
+     - 0.272 / 0.316 / 0.240
+     - 0.272 / 0.316 / 0.240
+     - 0.023 / 0.018 / 0.026
+   * - jitter_ps (max 5)
+     - tt
+     - 4.583
+     - 4.583
+     - 4.583
+     - 0.042
+
+The runs after the change are of commit 9d49117 at ss and ff, whose model bench is that of 9c1d107, and from the
+working tree with the files of 9c1d107 at tt. At every corner they read every point of the corner walks as the
+runs of commit 9d2fcd9 to the four decimals that the log carries, and the lock points, trim codes and figures
+alike. One drift point moved by 10⁻⁴ GHz, band 12 at vhi and 125 °C at tt and band 14 at vlo and 125 °C at ff. At
+tt the kick run's sensitivities moved by up to 9·10⁻⁵ and the ring's noise spectra by up to 10⁻⁵, and the jitter
+read as before.
+
+The operating point of run ring_first_1 at tt, cut by hand to the operating point alone, took 1,695 Newton
+iterations and 2.64 s from an all-zero guess and 4 iterations and 0.04 s from the parked levels. Every bench
+run has three or four corner walks, so the change saves about 10 s a model bench run on this machine, about
+5 s a walk at the CI run's speed and about 1 CPU-minute over the three corners in CI. The model runs logged
+10.6, 9.3 and 7.0 minutes of ngspice before (tt, ss, ff) and 9.7, 8.6 and 6.1 after, and took 644.4, 566.2 and
+437.1 s and 579.0, 530.0 and 378.8 s of user CPU. Most of those differences are the machine's load, which moved
+the runs whose decks did not change by −45 % to +25 % (model_ringnoise at tt 49.0 s and 27.2 s, the drift walk at
+ss 71.4 s and 90.2 s).
+
+Together the two changes take about 14 CPU-minutes off the 337.7 of the last CI run, nearly all of it in the ring
+bench, so the job stays over the 240 core-minutes that it must keep within.
+
+What was examined and not changed:
+
+- The model bench's corner walks (first, vref and window walks, 216 s of 644 at tt with the kick run at
+  118 s) keep their dwells and steps, for the reasons in Model bench walks above. Their dwells are the measured
+  settling plus one timed period, so no settling time is spent that the measured settling does not ask for.
+- The drift walks already settle to twice the probes' tolerance, and their dwells at tt are 0.66 to 0.98 ns a
+  band step, set by the measured settling (0.34 ns) and one period. Only a looser tolerance would shorten them.
+- The kick run uses 20 kicks, the fewest that the method takes. Each kick reads two edges before it and two from
+  two periods after it, and the next kick reuses those edges as its own, so the spacing of four periods and a
+  twentieth is the least that keeps every kick apart from the last one's disturbance.
+- The detector-pump gain walk at a 4 ps maximum step instead of 2 ps (run model_gain of the tt run of commit
+  9d2fcd9, rerun by hand) took 29.9 s against 54.6 s and moved gain_ratio from 1.073 to 1.108 (3.2 %), which moves
+  the bandwidth rows by about as much. It stays at 2 ps.
+- The ring noise run spends most of its time in the 12 operating points. Nodesets from one operating point of the
+  same deck (rerun by hand from the same tt run) cut it from 34.1 s to 24.6 s and moved the spectra by 1.2·10⁻⁷,
+  but dynamic and true gmin stepping failed in some of its operating points, which then fell back to source
+  stepping. It runs at tt alone, so that 10 s is not worth the weaker start, and it is left as it was.
+- The divspeed walk spends 92 % of its CPU in the devices' load (3.08 Newton iterations a time point, 107,970 in
+  all), so KLU or fewer saved vectors would give little. Every case counts three divided periods (12 ns at speed,
+  9.2 ns at 30 % overspeed), the first case adds its release and first count (6 ns), and 13 % of the time points
+  follow the clock's PWL corners. The 4 ps step is 50 steps of the fastest clock and near the 4.5 ps at which runs
+  stopped. No cut was made, and divspeed takes about 11.6 CPU-minutes in CI as before.
+
+.. list-table:: Runs behind this section (user CPU, machine shared with other benches)
+   :header-rows: 1
+
+   * - run
+     - CPU
+   * - model bench at tt, ss and ff, commit 9d2fcd9, and with the parked levels
+     - 644.4, 566.2 and 437.1 s, and 579.0, 530.0 and 378.8 s
+   * - divspeed at tt, commit 9d2fcd9
+     - 97.3 s
+   * - ring bench, whole buffers (commit 9d2fcd9), tt, ss and ff at −40 and 125 °C
+     - 131.4, 141.8, 152.7, 189.1, 170.3 and 179.4 s
+   * - ring bench, input copies, the same six runs
+     - 62.3, 72.6, 70.4, 82.1, 88.5 and 78.9 s
+   * - by hand: the divspeed walk with solver statistics, model_gain at 4 ps, model_ringnoise with statistics,
+       its operating points alone, one levels run and a run with nodesets, ring_first_1's operating point from
+       zero and from the parked levels
+     - 116.0, 29.9, 34.1, 37.3, 2.1, 24.6, 2.6 and 0.04 s

@@ -457,14 +457,19 @@ without a scaling, at 4.583 ps (doc/model.rst).
 Benches
 -------
 
-The ring bench keeps its decks under benches/ (ring_walk.sp for the bias, ring and eight
-buffers, ring_probe.sp for the bias and ring alone) and writes only params.spice. It runs in
-three steps, each of which starts the ring from park by en:
+The ring bench keeps its decks under benches/ (ring_cover.sp for the bias, the ring and the
+eight buffers, ring_probe.sp for the bias and ring alone) and writes only params.spice. In
+ring_cover.sp the buffer of ck0 is whole, because the bench checks that ck0 swings rail to
+rail, and the other seven are input copies (model::input_stage), since no figure reads their
+outputs. Every point reads within 4.3·10⁻⁴ of its frequency with whole buffers (one point
+1.2·10⁻³ lower after a band step that flips two bits), and the walk takes about half the CPU
+(doc/timing.rst). The other benches that walk the ring use ring_walk.sp, whose eight buffers
+are whole. The bench runs in three steps, each of which starts the ring from park by en:
 
 1. A probe on the bias and ring alone times bands 12 and 20 at both window ends. A power law
    through them predicts the covering bands; frequency per band code falls slowly with the
    code (about n^0.94).
-2. One walk of the full circuit steps the band bits and vctrl with PWL sources. It goes up
+2. One walk of ring_cover.sp steps the band bits and vctrl with PWL sources. It goes up
    the bands at vlo, steps vctrl once, and comes down the bands at vhi, timing every covering
    band at both ends and one neighbour each side. If the walk shows a covering band that it
    did not time, a second walk times it (at most two more).
@@ -474,7 +479,8 @@ A point is timed from the zero crossings of all four stages, which come an eight
 period apart. The window opens half a period after a band step (1 ns more after the
 control step, 1.1 ns after en), and four crossing intervals, half a period, are timed at its
 end. Each point prints as ``ring: band %2d at %.3f V: %.4f GHz``. ring::walk in
-benches/lib/ring.tcl does the walk for any list of points, and its settle and intervals can
+benches/lib/ring.tcl does the walk with whole buffers for any list of points (ring::cover
+with the input copies), and its settle and intervals can
 be raised for work that needs more accuracy than the coverage rows (ringsweep uses one
 period of each).
 
