@@ -714,9 +714,9 @@ a second walk.
      - 189.1 / 82.1
    * - ff_0p735v_m40c, −40 °C
      - 1.5656 / 1.5655
-     - 4.1774 / 4.1776
-     - 45.396 / 45.397
-     - 170.3 / 88.5
+     - 4.1774 / 4.1777
+     - 45.396 / 45.396
+     - 170.3 / 79.1
    * - ff_0p735v_m40c, 125 °C
      - 1.6159 / 1.6153
      - 4.1056 / 4.1051
@@ -729,12 +729,11 @@ a second walk.
      -
 
 The whole-buffer runs are of commit 9d2fcd9. The copies runs at ss and at ff and 125 °C are of commit 9d49117,
-whose benches are those of f2ef7b6, and the tt runs and the ff run at −40 °C are from working copies with the same
-decks and procedures. The CPU is the user time of each ``signoff
-sim`` run. The ff copies run at −40 °C first tried the walk at 2 ps (a trial copy of the bench without the
-fast-process rule), which stopped after about 13 s and ran again at 1.5 ps, so its 88.5 s holds that attempt.
-Over the six runs the bench took 965 s with whole buffers and 455 s with copies here (442 s without the failed
-2 ps attempt). Scaled to the CI run's 25.3 CPU-minutes, the ring bench would take about 12 CPU-minutes in CI.
+whose benches are those of f2ef7b6, the ff run at −40 °C is of commit c0c86a3, and the tt runs are from the working
+tree with the same decks and procedures. The CPU is the user time of each ``signoff sim`` run. A trial copy of the
+bench without the fast-process rule tried the ff walk at −40 °C at 2 ps, which stopped after about 13 s and ran
+again at 1.5 ps (88.5 s in all). Over the six runs the bench took 965 s with whole buffers and 446 s with copies
+here. Scaled to the CI run's 25.3 CPU-minutes, the ring bench would take about 12 CPU-minutes in CI.
 
 .. list-table:: Model bench figures before and after the parked levels (model, ``signoff sim signoff/vane_quad.toml model --corner CORNER -j 1``)
    :header-rows: 1
@@ -842,7 +841,9 @@ What was examined and not changed:
    * - ring bench, whole buffers (commit 9d2fcd9), tt, ss and ff at −40 and 125 °C
      - 131.4, 141.8, 152.7, 189.1, 170.3 and 179.4 s
    * - ring bench, input copies, the same six runs
-     - 62.3, 72.6, 70.4, 82.1, 88.5 and 78.9 s
+     - 62.3, 72.6, 70.4, 82.1, 79.1 and 78.9 s
+   * - ring bench at ff and −40 °C, input copies, starting at 2 ps (trial copy)
+     - 88.5 s
    * - by hand: the divspeed walk with solver statistics, model_gain at 4 ps, model_ringnoise with statistics,
        its operating points alone, one levels run and a run with nodesets, ring_first_1's operating point from
        zero and from the parked levels
