@@ -79,13 +79,13 @@ proc missing {measured points} {
 
 proc record {name points unit} {
     global measured
-    foreach point $points result [ring::walk $name $points $unit] {
+    foreach point $points result [ring::cover $name $points $unit] {
         dict set measured $point [lindex $result 0]
     }
 }
 
 # Start fast-process runs at a 1.5 ps step: at 2 ps the walk stops with its
-# step too small at ff_0p735v_m40c, and a failed attempt costs a minute
+# step too small at ff_0p735v_m40c, with the buffers whole or as input copies
 if {[spice::env SIGNOFF_PROCESS] eq "ff"} {
     set ring::steps {1.5p 1p}
 }
