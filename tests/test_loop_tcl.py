@@ -196,11 +196,14 @@ def test_handover_starts_every_other_node_at_its_level(tmp_path):
 
 def test_handover_steps_down_and_keeps_its_start(tmp_path):
     runs = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
-            "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
+            "    if {[llength $::decks] <= 2} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
     script = runs + f"loop::run_stepped hold [loop::handover \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
-    result = tcl(script + "puts [lindex $::decks end]\n", tmp_path)
+    result = tcl(script + "puts [lindex $::decks 1]\nputs ----\nputs [lindex $::decks end]\n", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "tran 1p 2e-9 0 1.5p uic" in result.stdout
+    second, last = result.stdout.split("----\n")
+    assert ".control\noption method=gear\ntran 1p 2e-9 0 2p uic\n" in second
+    assert "tran 1p 2e-9 0 1.5p uic" in last
+    assert "option method" not in last
 
 
 def test_handover_without_a_transient_fails(tmp_path):
@@ -256,6 +259,17 @@ def test_stepped_run_starts_at_the_given_step(tmp_path):
     assert result.stdout.split("\n")[0] == "1"
     assert "tran 1p 2e-9 0 1.5p\n" in result.stdout
     refused = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 3p\n", tmp_path)
+    assert refused.returncode != 0
+    assert "not one of the maximum steps" in refused.stderr
+
+
+def test_stepped_run_starts_with_gear_when_asked(tmp_path):
+    runs = "set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n    return ok\n}\n"
+    result = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 2p gear\nputs [llength $::decks]\nputs [lindex $::decks 0]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[0] == "1"
+    assert ".control\noption method=gear\ntran 1p 2e-9 0 2p\n.endc" in result.stdout
+    refused = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 1.5p gear\n", tmp_path)
     assert refused.returncode != 0
     assert "not one of the maximum steps" in refused.stderr
 
