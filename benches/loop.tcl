@@ -17,8 +17,11 @@ lassign [loop::references] vlo vref vhi
 set points [list $vlo $vref $vhi]
 puts [format "loop: vlo %.4f V, vref %.4f V, vhi %.4f V" $vlo $vref $vhi]
 
-# Choose the band and walk its curve
-lassign [loop::band_curve $target $points] band curve
+# Choose the band and walk its curve. Walks at the fast process start at 1.5
+# ps, as in the ring bench, because at 2 ps they stop with their step too
+# small at ff_0p735v_m40c.
+set walk_steps [expr {[spice::env SIGNOFF_PROCESS] eq "ff" ? {1.5p 1p} : {}}]
+lassign [loop::band_curve $target $points $walk_steps] band curve
 set vstart [loop::interpolate $points $curve [expr {$target / 1e9}]]
 puts [format "loop: band %d, preset %.4f V for %.2f GHz" $band $vstart [expr {$target / 1e9}]]
 spice::figure band $band
@@ -70,7 +73,7 @@ set handover 0
 set first_step [loop::walked_step]
 set hold_step $first_step
 set hold_method trap
-if {$first_step ne [lindex $ring::steps 0]} {
+if {$first_step ne "2p"} {
     set hold_step 2p
     set hold_method gear
     puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold starts at 2p with gear and buffer_power at $first_step"
@@ -156,7 +159,12 @@ puts [format "loop: run settle releases the divider at %.3f ns, expects its firs
 set settle_wave [file join $folder settle.txt]
 set deck [loop::settle_deck [loop::halves $points] [loop::halves $curve] $ratio $latency $vref $settle_stop \
     $settle_wave $trim $release $pump_on]
-set settle_step [loop::run_settle $deck]
+
+# Start run settle at 3 ps at the typical and fast processes, where 4 ps stops
+# in its first reference cycles (at 13 ns at tt_0p70v_25c, 0.56 ns at
+# ff_0p735v_m40c) and the run is repeated at 3 ps
+set settle_first [expr {[spice::env SIGNOFF_PROCESS] eq "ss" ? "4p" : "3p"}]
+set settle_step [loop::run_settle $deck $settle_first]
 set divided [loop::check_first_edge $settle_wave $settle_stop $sampled]
 puts [format "loop: run settle ran at a %s maximum step, its first divided edge at %.3f ns, %.1f ps from the prediction" $settle_step [expr {$divided * 1e9}] \
     [expr {($divided - $predicted_first) * 1e12}]]

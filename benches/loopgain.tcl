@@ -35,11 +35,19 @@ set c2 [expr {[dict get $filter filter_c2_pf] * 1e-12}]
 puts [format "loopgain: filter R %.4g kOhm, C1 %.4g pF, C2 %.4g pF" [expr {$resistance / 1e3}] \
     [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
 
-# Walk the band at two points around vref in one transient (run 'loopgain_ring_N')
+# Walk the band at two points around vref in one transient (run
+# 'loopgain_ring_N'), from 1.5 ps at the fast process as in the ring bench,
+# because at 2 ps the walk stops with its step too small at ff_0p735v_m40c.
+# The gain walk keeps ring::steps.
 if {![dict exists $guesses $corner]} {
     error "loopgain: no starting band for corner $corner"
 }
+set steps $ring::steps
+if {[spice::env SIGNOFF_PROCESS] eq "ff"} {
+    set ring::steps {1.5p 1p}
+}
 set point [gain::lock_point loopgain [dict get $guesses $corner] $goal $vref $spread $vlo $vhi]
+set ring::steps $steps
 dict with point {}
 
 # Take the trim code by the logic's rule from the line's ends at vlo and vhi

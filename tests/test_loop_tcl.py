@@ -351,6 +351,17 @@ def test_settle_frees_the_detector_and_steps_down(tmp_path, failures, step, runs
     assert (".nodeset v(up)=0" in result.stdout) == (len(failures) == 2)
 
 
+def test_settle_starts_at_the_given_step(tmp_path):
+    script = SETTLE_RUN + "set ::failures {}\n"
+    result = tcl(script + f"puts [loop::run_settle \"{SETTLE_DECK}\" 3p]\nputs [llength $::decks]\nputs [lindex $::decks 0]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["3p", "1"]
+    assert "tran 1p 3e-7 0 3p\n" in result.stdout
+    refused = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\" 5p\n", tmp_path)
+    assert refused.returncode != 0
+    assert "not one of the settle's maximum steps" in refused.stderr
+
+
 def test_settle_that_stops_at_3ps_fails(tmp_path):
     script = SETTLE_RUN + "set ::failures {{Timestep too small} {Timestep too small}}\n"
     result = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\"\n", tmp_path)

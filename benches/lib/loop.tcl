@@ -361,17 +361,21 @@ Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
 # detector's outputs forced, as at ff_0p735v_m40c, it runs with them as
 # nodesets. Where it stops with "timestep too small" it runs again at the next
 # maximum step: at ff_0p735v_m40c the start from vref stopped at 4 ps on the
-# inputs of the reference's and the release's drivers, and ran at 3 ps.
-proc loop::run_settle {text} {
+# inputs of the reference's and the release's drivers, and ran at 3 ps. The run
+# starts at the given step, 4 ps by default.
+proc loop::run_settle {text {first 4p}} {
     variable settle_steps
     set pattern {^(tran \S+ \S+ 0) 4p$}
     if {![regexp -line $pattern $text]} {
         error "loop: the settle deck has no 4 ps transient to step down"
     }
-    set deck $text
+    set index [lsearch -exact $settle_steps $first]
+    if {$index < 0} {
+        error "loop: $first is not one of the settle's maximum steps $settle_steps"
+    }
+    set deck [regsub -line $pattern $text "\\1 $first"]
     set freed 0
     set leveled 0
-    set index 0
     while {[catch {spice::run_deck loop_settle.sp $deck settle} message]} {
         if {!$freed && [string match "*Transient op failed*" $message]} {
             puts "loop: settle found no operating point with the detector's outputs forced, so it runs with them as nodesets"
@@ -726,8 +730,9 @@ print(spread, 'none' if code is None else code)"
 # target, and the walk takes both at every point. The band beyond either end
 # of the pair is placed by the same power law across the pair; when it would
 # lie nearer the target, the pair moves one band and is walked again. Returns
-# the band and its frequencies in GHz at the points.
-proc loop::band_curve {target points} {
+# the band and its frequencies in GHz at the points. The walks try the given
+# maximum steps, ring::steps by default, and the probe always takes ring::steps.
+proc loop::band_curve {target points {steps {}}} {
     set goal [expr {$target / 1e9}]
     lassign $points low middle high
     set probe [ring::probe loop_probe [list [list 12 $middle] [list 20 $middle]]]
@@ -746,7 +751,16 @@ proc loop::band_curve {target points} {
         set upper [expr {$lower + 1}]
         set walk [list [list $lower $low] [list $upper $low] [list $upper $middle] [list $lower $middle] \
             [list $lower $high] [list $upper $high]]
-        set results [lmap result [ring::walk loop_walk_$attempt $walk $unit] {lindex $result 0}]
+        set kept $ring::steps
+        if {$steps ne {}} {
+            set ring::steps $steps
+        }
+        set failed [catch {ring::walk loop_walk_$attempt $walk $unit} walked]
+        set ring::steps $kept
+        if {$failed} {
+            error $walked
+        }
+        set results [lmap result $walked {lindex $result 0}]
         set curve($lower) [lmap index {0 3 4} {lindex $results $index}]
         set curve($upper) [lmap index {1 2 5} {lindex $results $index}]
         set below [lindex $curve($lower) 1]
