@@ -71,20 +71,16 @@ set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
 set handover 0
 set first_step [loop::walked_step]
-set hold_step $first_step
-set hold_method trap
-if {$first_step ne "2p"} {
-    set hold_step 2p
-    set hold_method gear
-    puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold starts at 2p with gear and buffer_power at $first_step"
+if {$first_step ne [lindex $ring::steps 0]} {
+    puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold and buffer_power start there"
 }
-if {[catch {loop::run_stepped transistor_hold $deck $hold_step $hold_method} message]} {
+if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
     puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
     set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    loop::run_stepped transistor_hold [loop::handover $deck $levels] $hold_step $hold_method
+    loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
     set handover 1
 }
 spice::figure hold_handover $handover

@@ -121,6 +121,19 @@ def test_trim_code_of_garbled_frequency_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_band_walks_take_the_given_steps_and_the_probe_does_not(tmp_path):
+    stubs = STUBS.replace("proc ring::walk {name points {unit {}} {allow_dead false}} {\n",
+                          "proc ring::walk {name points {unit {}} {allow_dead false}} {\n    puts \"walk steps $ring::steps\"\n")
+    stubs = stubs.replace("proc ring::probe {name points} {\n", "proc ring::probe {name points} {\n    puts \"probe steps $ring::steps\"\n")
+    script = (stubs + f"set ::probe_factor 1.0\nproc ghz {{band volts}} {{ return [expr {{{PROPORTIONAL}}}] }}\n"
+              + "lassign [loop::band_curve 3e9 {0.2 0.35 0.5} {1.5p 1p}] band curve\nputs \"after $ring::steps\"\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "probe") == ["steps", "2p", "1.5p", "1p"]
+    assert fields(result.stdout, "walk") == ["steps", "1.5p", "1p"]
+    assert fields(result.stdout, "after") == ["2p", "1.5p", "1p"]
+
+
 def test_halves_puts_midpoints_between(tmp_path):
     result = tcl("puts [loop::halves {0.2 0.33 0.5}]\n", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -196,14 +209,11 @@ def test_handover_starts_every_other_node_at_its_level(tmp_path):
 
 def test_handover_steps_down_and_keeps_its_start(tmp_path):
     runs = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
-            "    if {[llength $::decks] <= 2} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
+            "    if {[llength $::decks] == 1} { error \"spice: $name failed: Timestep too small\" }\n    return ok\n}\n")
     script = runs + f"loop::run_stepped hold [loop::handover \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
-    result = tcl(script + "puts [lindex $::decks 1]\nputs ----\nputs [lindex $::decks end]\n", tmp_path)
+    result = tcl(script + "puts [lindex $::decks end]\n", tmp_path)
     assert result.returncode == 0, result.stderr
-    second, last = result.stdout.split("----\n")
-    assert ".control\noption method=gear\ntran 1p 2e-9 0 2p uic\n" in second
-    assert "tran 1p 2e-9 0 1.5p uic" in last
-    assert "option method" not in last
+    assert "tran 1p 2e-9 0 1.5p uic" in result.stdout
 
 
 def test_handover_without_a_transient_fails(tmp_path):
@@ -259,17 +269,6 @@ def test_stepped_run_starts_at_the_given_step(tmp_path):
     assert result.stdout.split("\n")[0] == "1"
     assert "tran 1p 2e-9 0 1.5p\n" in result.stdout
     refused = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 3p\n", tmp_path)
-    assert refused.returncode != 0
-    assert "not one of the maximum steps" in refused.stderr
-
-
-def test_stepped_run_starts_with_gear_when_asked(tmp_path):
-    runs = "set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n    return ok\n}\n"
-    result = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 2p gear\nputs [llength $::decks]\nputs [lindex $::decks 0]\n", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.split("\n")[0] == "1"
-    assert ".control\noption method=gear\ntran 1p 2e-9 0 2p\n.endc" in result.stdout
-    refused = tcl(runs + f"loop::run_stepped hold \"{DECK}\" 1.5p gear\n", tmp_path)
     assert refused.returncode != 0
     assert "not one of the maximum steps" in refused.stderr
 

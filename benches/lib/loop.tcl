@@ -36,13 +36,6 @@ namespace eval loop {
     # every corner, so gmin stepping, which fails first, is left out. doc/timing.rst
     # has the runs that check both.
     variable transistor_options {reltol=1e-2 gminsteps=0}
-
-    # Maximum steps and integration methods of the transistor runs, in the
-    # order tried. At ff_0p735v_m40c trap at 2 ps stops run transistor_hold
-    # 1.3 ns in, at the pump enable driver's input, once the drivers' supply
-    # current rings from step to step, while gear at 2 ps runs it through.
-    # Run buffer_power stops at 2 ps there with either method.
-    variable transistor_steps {{2p trap} {2p gear} {1.5p trap} {1p trap}}
 }
 
 # Return the text of vq_pll with the named blocks swapped for their
@@ -565,33 +558,29 @@ proc loop::slopes {volts values} {
     return $result
 }
 
-# Run a transistor deck at the first setting of transistor_steps that runs
-# through, from the given step and method. Some corners stop a 2 ps run with
-# "timestep too small" where a clock output rests at a rail while another
-# switches, and a smaller step runs through.
-proc loop::run_stepped {name text {first 2p} {method trap}} {
-    variable transistor_steps
+# Run a transistor deck at the first maximum step that runs through, from the
+# given one. Some corners stop a 2 ps run with "timestep too small" where a
+# clock output rests at a rail while another switches, and a smaller step runs
+# through.
+proc loop::run_stepped {name text {first 2p}} {
     set pattern {^(tran \S+ \S+ 0) 2p( uic)?$}
     if {![regexp -line $pattern $text]} {
         error "loop: $name has no 2 ps transient to step down"
     }
-    set start [lsearch -exact $transistor_steps [list $first $method]]
+    set start [lsearch -exact $ring::steps $first]
     if {$start < 0} {
-        error "loop: $first with $method is not one of the maximum steps $transistor_steps"
+        error "loop: $first is not one of the maximum steps $ring::steps"
     }
-    set settings [lrange $transistor_steps $start end]
-    foreach setting $settings {
-        lassign $setting step integration
-        set option [expr {$integration eq "trap" ? "" : "option method=$integration\n"}]
-        set deck [regsub -line $pattern $text "$option\\1 $step\\2"]
+    foreach step [lrange $ring::steps $start end] {
+        set deck [regsub -line $pattern $text "\\1 $step\\2"]
         if {![catch {spice::run_deck loop_transistor.sp $deck $name} message]} {
             return $message
         }
         if {[string match "*Transient op failed*" $message] || ![string match "*Timestep too small*" $message]
-                || $setting eq [lindex $settings end]} {
+                || $step eq [lindex $ring::steps end]} {
             error $message
         }
-        puts "loop: $name stopped with its step too small at a $step maximum step with $integration, running it again at the next setting"
+        puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
 }
 
