@@ -53,13 +53,13 @@ carry neither the user's loads nor wire load. ``loop::buffers`` puts the seven o
 inside vq_pll (vcopies, metered by a 0 V source), and the hold's power figure (power_core_mw) leaves that branch
 out. Run ``buffer_power`` gives the rest: the same deck with every buffer whole and the user's loads on, the pump
 off and the reference held low, at the hold's band, trim code and preset. It averages the metered branch over two
-periods of ckd from its first rising edge after 1.5 ns (power_buffers_mw). The ckd buffer is whole in both runs
+periods of ckd from its first rising edge after 1.2 ns (power_buffers_mw). The ckd buffer is whole in both runs
 and counted in the hold. With the buffers whole the hold deck holds 1,472 transistors, and 987 with the copies
 (doc/timing.rst).
 
 The hold and run buffer_power run at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
-with "timestep too small" and so does a 2 ps hold, so both run at 1.5 ps there and the hold does not repeat the
-failed attempt.
+with "timestep too small" and so does a 2 ps hold, so the walk starts at 1.5 ps at the fast process, as in the
+ring bench, and the hold and buffer_power run at 1.5 ps there without repeating a failed attempt.
 
 Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels`` solves
 the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's outputs
@@ -89,8 +89,9 @@ taken over the last 20 reference cycles. settle_us is the time from ref edge 0 t
 the phase error stays within 20 ps, the lock row's limit, and it is printed beside the model's.
 
 Where the operating point of run ``settle`` fails with the detector's outputs forced, as at ff_0p735v_m40c, the run
-is repeated with them as nodesets. Where it stops with "timestep too small" at its 4 ps maximum step, as at
-ff_0p735v_m40c, it runs again at 3 ps. The detector sees a reference edge and a divided edge before the pump is
+is repeated with them as nodesets. The run takes a 4 ps maximum step at the slow process and 3 ps at the
+typical and fast ones, where 4 ps stops with "timestep too small" in the first cycles. Where 4 ps stops at
+a slow-process corner, it runs again at 3 ps. The detector sees a reference edge and a divided edge before the pump is
 enabled, so its start does not reach the loop.
 
 Band and trim

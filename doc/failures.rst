@@ -120,10 +120,24 @@ Settle run at a larger step
    after the edge, and no smaller step converged from the point reached, so the tolerances are not the cause.
    At 3 and 4 ps the same 6 ns ran through.
 
+   With the 4-fin state inverters, run settle at tt_0p70v_25c stops at 4 ps too, at 12.97 ns, on refin_a, during
+   the detector's reset on the third divided edge, before the pump is enabled. Before that the branch current of
+   vdrive alternates by about 0.22 µA from one time point to the next. With gear it stopped at 12.54 ns on the same
+   node. Run settle now starts at 3 ps at tt and ff, where the 4 ps attempt stops within its first cycles, and at 4
+   ps at ss.
+
 Hold at 2 ps with input copies at ff
    The band walk at ff_0p735v_m40c stops at a 2 ps maximum step, and so did run transistor_hold with the whole
    buffers. With the unread buffers as input copies, which drive no clock output, the hold still stopped at 2 ps,
    2.32 ns into the run. The hold therefore starts at the band walk's step again, and run buffer_power does too.
+
+   On the deck of run transistor_hold at ff cut to 4 ns, the 2 ps run stopped at 1.32 ns with "timestep too
+   small" at pumpon_a, the input of the pump enable's driver, which rests at 0 V. Before the stop, the branch
+   current of vdrive, which feeds every driver, alternated by about 1 nA from one time point to the next and
+   grew. abstol at 1e-9 stopped it at the same point, and damped trap (xmu at 0.49) at 1.99 ns. Gear ran the
+   4 ns through, but the whole hold with gear at 2 ps stopped at 9.33 ns, 71 s into the run, and run
+   buffer_power stopped at 2 ps with trap or gear at 0.6 to 0.7 ns at ringon_a. The hold and buffer_power keep
+   the band walk's 1.5 ps at ff.
 
 Model bench walks stopped at 2 ps
    Walks with band steps that flip several bits of the slice ring stopped at 2 ps with "timestep too small", so

@@ -604,3 +604,152 @@ the settle) set their time points. The rest of the cut must come from other benc
      - 271.4 s
    * - 6 ns of run settle's deck at tt with 3, 4 and 10 ps, eight settings at 10 ps (doc/failures.rst)
      - 79.3 s
+
+Loop bench run by run
+---------------------
+
+The loop bench was profiled run by run at each corner and cut where a run could be shortened, or a failed first
+attempt skipped, without moving a figure. The runs below are ``signoff sim signoff/vane_quad.toml loop --corner
+CORNER -j 1`` on the schematic, two at a time on the shared 8-core machine: commit 9d2fcd9 before the cuts, and
+commit 87b440d after them at ss and ff. The tt run after the cuts is of commit 6a1a6ba, which differs from 87b440d
+only in a step setting that the tt hold and buffer_power do not reach, so it runs the same decks. The bench CPU is
+the user and system time of the ``signoff sim`` process tree (``/usr/bin/time``). A run's time is the seconds that
+the bench logs for it, the wall time of one single-thread ngspice process. A failed attempt that is run again and
+the Python steps appear only in the bench CPU, as the unlogged rest.
+
+These changes were kept:
+
+- Run buffer_power averages its two periods of ckd from the first rising edge after 1.2 ns instead of 1.5 ns, so
+  it stops at 2.37 ns instead of 2.67 ns (1,210 time points against 1,360 at tt). On the waves of the runs before
+  the cuts, the power over two periods from 1.2 ns was 0.72207 mW at tt and 0.92637 mW at ff, against 0.72209 and
+  0.92639 mW from 1.5 ns.
+- The band walk at the fast process starts at 1.5 ps, as the ring bench's walks do, and so does the walk of the
+  loopgain bench. At ff_0p735v_m40c the 2 ps attempt stopped at 0.60 ns on ck0 and was run again at 1.5 ps. The
+  probe and the gain walk keep 2 ps.
+- Run settle starts at 3 ps at the typical and fast processes. At tt the 4 ps attempt stopped at 12.97 ns (11.7 s
+  of CPU) and at ff at 0.56 ns after its two failed operating points, and both were then run again at 3 ps. At ss
+  the run keeps 4 ps.
+
+The final decks of every run are those of the runs before the cuts but for the stop time of buffer_power, and
+every figure that the bench prints came out the same at all three corners, to the digits printed.
+
+.. list-table:: Figures of the loop bench before and after the cuts (schematic; tt / ss / ff)
+   :header-rows: 1
+
+   * - figure
+     - before (commit 9d2fcd9)
+     - after
+     - a tenth of the margin
+   * - lock_error_ps (limit 20)
+     - 3.731 / 4.579 / 0.8321
+     - 3.731 / 4.579 / 0.8321
+     - 1.63 / 1.54 / 1.92
+   * - step_mismatch_pct (limit 20)
+     - 0.9014 / 6.999 / 0.7222
+     - 0.9014 / 6.999 / 0.7222
+     - 1.91 / 1.30 / 1.93
+   * - power_mw (limit 14)
+     - 2.56533 / 2.32923 / 2.91963
+     - 2.56533 / 2.32923 / 2.91963
+     - 1.14 / 1.17 / 1.11
+   * - power_buffers_mw
+     - 0.7221 / 0.611 / 0.9264
+     - 0.7221 / 0.611 / 0.9264
+     -
+   * - count_errors, correction_right, hold_cycles
+     - 0, 1, 10 at every corner
+     - 0, 1, 10 at every corner
+     - none may move
+
+.. list-table:: CPU of the loop bench's runs before and after the cuts (seconds as logged; tt / ss / ff)
+   :header-rows: 1
+
+   * - run
+     - length and maximum step
+     - before
+     - after
+   * - probe and its operating point
+     - 2 points at 2 ps
+     - 8.0 / 7.7 / 7.2
+     - 9.7 / 7.7 / 11.2
+   * - band walk and its operating point
+     - 6.0 to 6.2 ns at 2 ps (ff 1.5 ps)
+     - 69.1 / 58.4 / 86.3
+     - 84.2 / 58.6 / 99.6
+   * - pump operating points
+     -
+     - 7.5 / 6.0 / 10.2
+     - 6.8 / 5.8 / 11.4
+   * - transistor_hold
+     - 45.9 ns at 2 ps (ff 1.5 ps)
+     - 362.9 / 343.5 / 500.0
+     - 387.4 / 306.6 / 513.7
+   * - buffer_power
+     - 2.67 ns, then 2.37 ns, at 2 ps (ff 1.5 ps)
+     - 49.5 / 40.2 / 105.5
+     - 50.1 / 31.3 / 90.2
+   * - loop_gain and its operating point
+     - 34.5 ns at 2 ps
+     - 55.4 / 51.9 / 52.5
+     - 56.6 / 45.4 / 50.9
+   * - settle and settle_levels
+     - 458.5 / 394.5 / 354.5 ns at 3 / 4 / 3 ps
+     - 430.2 / 243.0 / 320.0
+     - 377.5 / 241.2 / 302.6
+   * - logic synthesis and power
+     -
+     - 5.7 / 4.3 / 4.7
+     - 4.5 / 4.8 / 4.7
+   * - unlogged rest (failed attempts, Python)
+     -
+     - 16.9 / −4.8 / 77.6
+     - 4.4 / 4.5 / 47.7
+   * - bench, user + sys (CPU-minutes)
+     -
+     - 16.8 / 12.5 / 19.4
+     - 16.4 / 11.8 / 18.9
+
+The cuts take about 150 of 1,335 time points out of buffer_power, the failed settle attempt out of tt and ff, and
+the failed walk attempt out of ff, which is the 12 s and 30 s drop of the unlogged rest at tt and ff. That is about
+2 % to 3 % of a corner. The runs whose decks did not change moved by more than that between the two runs of a
+corner on the shared machine, by 11 % in the ss hold (343.5 against 306.6 s) and 22 % in the tt band walk (69.1
+against 84.2 s), so the bench totals show the machine's load as much as the cuts. The loopgain bench at ff
+(``signoff sim signoff/vane_quad.toml loopgain --corner ff_0p735v_m40c -j 1``, commit 9d2fcd9 against 87b440d)
+printed every figure the same (pm_deg 57.974, gain_ratio 1.0597, band 11, trim 5) and took 112.8 against 106.1 s of
+CPU, without its failed 2 ps walk.
+
+In the CI run of the same decks the loop bench took 34.3, 29.0 and 40.6 CPU-minutes at tt, ss and ff, about
+twice the 16.8, 12.5 and 19.4 of the runs above, with eight bench runs on the machine at once. The cause was not
+examined. The cuts kept here are small beside that spread.
+
+These were examined and not changed:
+
+- The hold and buffer_power at ff keep 1.5 ps. At 2 ps trap stopped the hold at 1.32 ns and buffer_power at
+  0.61 ns, and gear, which ran a 4 ns cut of the hold, stopped the whole hold at 9.33 ns after 71 s and
+  buffer_power at 0.70 ns (doc/failures.rst). abstol at 1e-9 and damped trap did not help.
+- Run settle keeps 3 ps at tt and ff. At 4 ps it stopped at tt with trap and with gear, and with 10 fF on the
+  input of each of its three drivers (2 ps with the 200 Ω) it stopped at the same time point, so the inputs'
+  small time constant is not what stops it.
+- The hold's 5.4 ns before ref edge 0 are mostly the divider's 13.65 clock cycles from the reset request (4.55
+  ns at 3 GHz). In run buffer_power the divider clock's period is within 0.3 % of its final value 0.63 ns after
+  the ring's enable, so an earlier request would save at most about 0.4 ns (1 % of the hold) and move the hold's
+  start.
+- Run settle's length keeps its rule (the model's cold start within 5 ps with a quarter to spare, plus 20 cycles),
+  and the gain walk keeps 2 ps, since its gain feeds the model.
+
+.. list-table:: Runs behind this section (user and system CPU, shared machine)
+   :header-rows: 1
+
+   * - run
+     - CPU
+   * - loop bench before the cuts at tt, ss and ff
+     - 1005.3, 750.4 and 1164.0 s
+   * - loop bench after the cuts at tt, ss and ff
+     - 981.4, 706.1 and 1132.1 s
+   * - loopgain bench at ff before and after
+     - 112.8 and 106.1 s
+   * - two loop bench runs at ff with the hold at 2 ps with gear, stopped by hand
+     - about 870 s
+   * - cuts of the ff hold, buffer_power and band walk decks and of the tt settle deck, run by hand (2 ps with trap,
+       gear, abstol at 1e-9 and damped trap, 3 and 4 ps settles, driver input capacitors)
+     - about 240 s
