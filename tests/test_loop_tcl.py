@@ -121,6 +121,19 @@ def test_trim_code_of_garbled_frequency_fails(tmp_path):
     assert result.returncode != 0
 
 
+def test_band_walks_take_the_given_steps_and_the_probe_does_not(tmp_path):
+    stubs = STUBS.replace("proc ring::walk {name points {unit {}} {allow_dead false}} {\n",
+                          "proc ring::walk {name points {unit {}} {allow_dead false}} {\n    puts \"walk steps $ring::steps\"\n")
+    stubs = stubs.replace("proc ring::probe {name points} {\n", "proc ring::probe {name points} {\n    puts \"probe steps $ring::steps\"\n")
+    script = (stubs + f"set ::probe_factor 1.0\nproc ghz {{band volts}} {{ return [expr {{{PROPORTIONAL}}}] }}\n"
+              + "lassign [loop::band_curve 3e9 {0.2 0.35 0.5} {1.5p 1p}] band curve\nputs \"after $ring::steps\"\n")
+    result = tcl(script, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "probe") == ["steps", "2p", "1.5p", "1p"]
+    assert fields(result.stdout, "walk") == ["steps", "1.5p", "1p"]
+    assert fields(result.stdout, "after") == ["2p", "1.5p", "1p"]
+
+
 def test_halves_puts_midpoints_between(tmp_path):
     result = tcl("puts [loop::halves {0.2 0.33 0.5}]\n", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -335,6 +348,17 @@ def test_settle_frees_the_detector_and_steps_down(tmp_path, failures, step, runs
     assert lines[:2] == [step, str(runs)]
     assert f"tran 1p 3e-7 0 {step}\n" in result.stdout
     assert (".nodeset v(up)=0" in result.stdout) == (len(failures) == 2)
+
+
+def test_settle_starts_at_the_given_step(tmp_path):
+    script = SETTLE_RUN + "set ::failures {}\n"
+    result = tcl(script + f"puts [loop::run_settle \"{SETTLE_DECK}\" 3p]\nputs [llength $::decks]\nputs [lindex $::decks 0]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split("\n")[:2] == ["3p", "1"]
+    assert "tran 1p 3e-7 0 3p\n" in result.stdout
+    refused = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\" 5p\n", tmp_path)
+    assert refused.returncode != 0
+    assert "not one of the settle's maximum steps" in refused.stderr
 
 
 def test_settle_that_stops_at_3ps_fails(tmp_path):
