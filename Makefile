@@ -8,7 +8,7 @@ CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIM := PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG)
-REVIEW_BENCHES := ringsweep ringnoise quadnom quadsens standby bias fold pfd pump divreset divspeed
+REVIEW_BENCHES := ringsweep ringnoise quadnom quadsens buffer buffersens standby bias fold pfd pump divreset divspeed
 
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow

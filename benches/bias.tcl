@@ -9,18 +9,17 @@ puts "bias: operating point, compliance and en low"
 set log [spice::run_deck bias_op.sp ""]
 set pump [spice::value $log pump_ua]
 set ring [spice::value $log ring_ua]
-set cml [spice::value $log cml_ua]
 set vlo [expr {[spice::value $log vlo_v] * 1000.0}]
 set vref [expr {[spice::value $log vref_v] * 1000.0}]
 set vhi [expr {[spice::value $log vhi_v] * 1000.0}]
 set power [spice::value $log power_uw]
 set off [spice::value $log off_na]
-puts [format "bias: outputs %.2f / %.2f / %.2f uA, ladder %.1f / %.1f / %.1f mV" \
-    $pump $ring $cml $vlo $vref $vhi]
+puts [format "bias: outputs %.2f / %.2f uA, ladder %.1f / %.1f / %.1f mV" \
+    $pump $ring $vlo $vref $vhi]
 
 # Report compliance from 0.25 V to 0.45 V at the outputs
 set worst 0.0
-foreach name {pump ring cml} nominal [list $pump $ring $cml] {
+foreach name {pump ring} nominal [list $pump $ring] {
     set low [spice::value $log ${name}_low_ua]
     set high [spice::value $log ${name}_high_ua]
     set spread [expr {100.0 * ($low - $high) / $nominal}]
@@ -63,7 +62,7 @@ puts [format "bias: preset settles within 5 mV of vlo %.0f ns after the gate ope
 set startup 1
 foreach start {fast slow late} log [list $fast $slow $late] {
     set line "bias: $start start"
-    foreach name {pump ring cml} nominal [list $pump $ring $cml] {
+    foreach name {pump ring} nominal [list $pump $ring] {
         set final [spice::value $log ${start}_${name}_ua]
         set error [expr {100.0 * abs($final - $nominal) / $nominal}]
         append line [format ", %s %.2f uA" $name $final]
@@ -77,7 +76,6 @@ foreach start {fast slow late} log [list $fast $slow $late] {
 # Report the figures
 spice::figure iref_pump_ua $pump
 spice::figure iref_ring_ua $ring
-spice::figure iref_cml_ua $cml
 spice::figure vlo_mv $vlo
 spice::figure vref_mv $vref
 spice::figure vhi_mv $vhi

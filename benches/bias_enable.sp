@@ -17,22 +17,13 @@ Nstepp stepb step vdd vdd pmos_lvt l=20n nfin=2
 Nstepn stepb step 0 0 nmos_lvt l=20n nfin=2
 Nenp en stepb vdd vdd pmos_lvt l=20n nfin=2
 Nenn en stepb 0 0 nmos_lvt l=20n nfin=2
-X1 vdd 0 en ip1 ir1 ic1 vr1 vl1 vh1 vq_bias
+X1 vdd 0 en ip1 ir1 vr1 vl1 vh1 vq_bias
 
-* outputs loaded as the fold, the ring and eight buffers load them
+* outputs loaded as the fold and the ring load them
 Vmp1 ip1 lp1 0
 Nlp1 lp1 lp1 0 0 nmos_lvt l=80n nfin=16
 Vmr1 ir1 lr1 0
 Nlr1 lr1 lr1 0 0 nmos_lvt l=40n nfin=8
-Vmc1 ic1 lc1 0
-Nlc10 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc11 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc12 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc13 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc14 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc15 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc16 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 .options method=trap
 .control
@@ -40,7 +31,6 @@ tran 1p 2u 0 $bias_step
 let last = length(time) - 1
 let late_pump_ua = i(vmp1)[last]*1e6
 let late_ring_ua = i(vmr1)[last]*1e6
-let late_cml_ua = i(vmc1)[last]*1e6
-print late_pump_ua late_ring_ua late_cml_ua
+print late_pump_ua late_ring_ua
 .endc
 .end

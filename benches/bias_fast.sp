@@ -10,22 +10,13 @@
 .include cells.spice
 .include params.spice
 Vfast vdd 0 pwl(0 0 10n {vdd})
-X1 vdd 0 vdd ip1 ir1 ic1 vr1 vl1 vh1 vq_bias
+X1 vdd 0 vdd ip1 ir1 vr1 vl1 vh1 vq_bias
 
-* outputs loaded as the fold, the ring and eight buffers load them
+* outputs loaded as the fold and the ring load them
 Vmp1 ip1 lp1 0
 Nlp1 lp1 lp1 0 0 nmos_lvt l=80n nfin=16
 Vmr1 ir1 lr1 0
 Nlr1 lr1 lr1 0 0 nmos_lvt l=40n nfin=8
-Vmc1 ic1 lc1 0
-Nlc10 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc11 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc12 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc13 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc14 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc15 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc16 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 .options method=trap
 * Keep the step at 100 ps or less, because coarser steps fail to converge on enb
@@ -35,7 +26,6 @@ tran 1p 3u 0 100p
 let last = length(time) - 1
 let fast_pump_ua = i(vmp1)[last]*1e6
 let fast_ring_ua = i(vmr1)[last]*1e6
-let fast_cml_ua = i(vmc1)[last]*1e6
-print fast_pump_ua fast_ring_ua fast_cml_ua
+print fast_pump_ua fast_ring_ua
 .endc
 .end

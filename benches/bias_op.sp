@@ -11,54 +11,40 @@
 .include params.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-X1 vdd 0 en ip1 ir1 ic1 vref vlo vhi vq_bias
+X1 vdd 0 en ip1 ir1 vref vlo vhi vq_bias
 
-* outputs loaded as the fold, the ring and eight buffers load them
+* outputs loaded as the fold and the ring load them
 Vmp1 ip1 lp1 0
 Nlp1 lp1 lp1 0 0 nmos_lvt l=80n nfin=16
 Vmr1 ir1 lr1 0
 Nlr1 lr1 lr1 0 0 nmos_lvt l=40n nfin=8
-Vmc1 ic1 lc1 0
-Nlc10 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc11 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc12 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc13 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc14 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc15 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc16 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 * second bias with its outputs held by sources, for compliance
 Vdc vddc 0 {vdd}
-X2 vddc 0 vddc pc rc cc vrefc vloc vhic vq_bias
+X2 vddc 0 vddc pc rc vrefc vloc vhic vq_bias
 Vpc pc 0 0.25
 Vrc rc 0 0.25
-Vcc cc 0 0.25
 
 .control
 op
 let pump_ua = i(vmp1)*1e6
 let ring_ua = i(vmr1)*1e6
-let cml_ua = i(vmc1)*1e6
 let vlo_v = v(vlo)
 let vref_v = v(vref)
 let vhi_v = v(vhi)
 let power_uw = -i(vdd)*v(vdd)*1e6
-print pump_ua ring_ua cml_ua vlo_v vref_v vhi_v power_uw
+print pump_ua ring_ua vlo_v vref_v vhi_v power_uw
 let pump_low_ua = i(vpc)*1e6
 let ring_low_ua = i(vrc)*1e6
-let cml_low_ua = i(vcc)*1e6
-print pump_low_ua ring_low_ua cml_low_ua
+print pump_low_ua ring_low_ua
 alter vpc dc=0.45
 alter vrc dc=0.45
-alter vcc dc=0.45
 alter ven dc=0
 op
 let pump_high_ua = i(vpc)*1e6
 let ring_high_ua = i(vrc)*1e6
-let cml_high_ua = i(vcc)*1e6
-print pump_high_ua ring_high_ua cml_high_ua
-let off_na = (i(vmp1)+i(vmr1)+i(vmc1))*1e9
+print pump_high_ua ring_high_ua
+let off_na = (i(vmp1)+i(vmr1))*1e9
 print off_na
 .endc
 .end

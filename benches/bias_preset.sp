@@ -10,22 +10,13 @@
 .include cells.spice
 .include params.spice
 Vdd vdd 0 {vdd}
-X1 vdd 0 vdd ip1 ir1 ic1 vref vlo vhi vq_bias
+X1 vdd 0 vdd ip1 ir1 vref vlo vhi vq_bias
 
-* outputs loaded as the fold, the ring and eight buffers load them
+* outputs loaded as the fold and the ring load them
 Vmp1 ip1 lp1 0
 Nlp1 lp1 lp1 0 0 nmos_lvt l=80n nfin=16
 Vmr1 ir1 lr1 0
 Nlr1 lr1 lr1 0 0 nmos_lvt l=40n nfin=8
-Vmc1 ic1 lc1 0
-Nlc10 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc11 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc12 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc13 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc14 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc15 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc16 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 * loop filter charged to 0.50 V, onto vlo through a pump-sized transmission gate
 Vgate gate 0 pulse(0 {vdd} 1n 20p 20p 1 2)

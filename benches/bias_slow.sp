@@ -10,22 +10,13 @@
 .include cells.spice
 .include params.spice
 Vslow vdd 0 pwl(0 0 100u {vdd})
-X1 vdd 0 vdd ip1 ir1 ic1 vr1 vl1 vh1 vq_bias
+X1 vdd 0 vdd ip1 ir1 vr1 vl1 vh1 vq_bias
 
-* outputs loaded as the fold, the ring and eight buffers load them
+* outputs loaded as the fold and the ring load them
 Vmp1 ip1 lp1 0
 Nlp1 lp1 lp1 0 0 nmos_lvt l=80n nfin=16
 Vmr1 ir1 lr1 0
 Nlr1 lr1 lr1 0 0 nmos_lvt l=40n nfin=8
-Vmc1 ic1 lc1 0
-Nlc10 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc11 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc12 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc13 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc14 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc15 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc16 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
-Nlc17 lc1 lc1 0 0 nmos_lvt l=40n nfin=2
 
 .options method=trap
 .control
@@ -33,7 +24,6 @@ tran 2n 102u 0 10n
 let last = length(time) - 1
 let slow_pump_ua = i(vmp1)[last]*1e6
 let slow_ring_ua = i(vmr1)[last]*1e6
-let slow_cml_ua = i(vmc1)[last]*1e6
-print slow_pump_ua slow_ring_ua slow_cml_ua
+print slow_pump_ua slow_ring_ua
 .endc
 .end

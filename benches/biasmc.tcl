@@ -4,7 +4,7 @@ source benches/lib/mismatch.tcl
 
 set seeds 20
 set sigma 0.010
-set currents {pump ring cml}
+set currents {pump ring}
 
 # Check the offsets and copy the bias once for each seed
 mismatch::check biasmc_check
@@ -26,7 +26,7 @@ set log [spice::run_deck biasmc.sp [mismatch::text]]
 # Read one case's outputs
 proc outputs {log case} {
     set values [dict create]
-    foreach name {pump_ua ring_ua cml_ua vref_mv vlo_mv vhi_mv} {
+    foreach name {pump_ua ring_ua vref_mv vlo_mv vhi_mv} {
         dict set values $name [spice::value $log ${name}_$case]
     }
     return $values
@@ -39,7 +39,7 @@ foreach name $currents {
         error "biasmc: the nominal bias sources no $name current"
     }
 }
-puts [format "biasmc: nominal %.2f / %.2f / %.2f uA, ladder %.1f / %.1f / %.1f mV" \
+puts [format "biasmc: nominal %.2f / %.2f uA, ladder %.1f / %.1f / %.1f mV" \
     {*}[dict values $nominal]]
 set worst_current 0.0
 set worst_vref 0.0

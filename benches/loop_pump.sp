@@ -23,11 +23,10 @@ Vupb upb 0 0
 Vdn dn 0 0
 Vdnb dnb 0 {vdd}
 .lib params.spice control
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 en iref_pump iref_ring vref vlo vhi vq_bias
 .lib params.spice trim
 Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb en icp_ctl off off off vlo vref vhi vctrl vq_pump
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
 .lib params.spice run
 .end

@@ -10,10 +10,9 @@
 .include params.spice
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 en iref_pump iref_ring vref vlo vhi vq_bias
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
 .control
 op
 let window_low = v(vlo)

@@ -45,7 +45,7 @@ Npumpon_p1 pumpon_b pumpon_a vdrive vdrive pmos_lvt l=20n nfin=4
 Npumpon_n2 pump_en pumpon_b 0 0 nmos_lvt l=20n nfin=4
 Npumpon_p2 pump_en pumpon_b vdrive vdrive pmos_lvt l=20n nfin=4
 
-Xbias vdd 0 en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 en iref_pump iref_ring vref vlo vhi vq_bias
 .lib params.spice trim
 Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
@@ -53,5 +53,4 @@ Xlpf vctrl 0 vq_lpf
 Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
 .lib params.spice oscillator
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
 .end

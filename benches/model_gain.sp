@@ -20,7 +20,7 @@ Vbias bias_en 0 {vdd}
 Voff off 0 0
 
 * bias, pump current and loop filter as in vq_pll
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 bias_en iref_pump iref_ring vref vlo vhi vq_bias
 Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb pump_en icp_ctl off off off vlo vref vhi vctrl vq_pump
 Xlpf vctrl 0 vq_lpf
@@ -28,13 +28,9 @@ Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
 
 * ring's control input and references, running as in lock
 Xring vdd 0 vctrl iref_ring 0 vq_ring_control
-* buffers' reference input
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
-
 * wire load
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
-Cw3 iref_cml 0 {cwire}
 Cw4 vref 0 {cwire}
 Cw5 vlo 0 {cwire}
 Cw6 vhi 0 {cwire}

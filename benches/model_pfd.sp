@@ -14,9 +14,8 @@
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
-Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 vdd iref_pump iref_ring vref vlo vhi vq_bias
 Nring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=8
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=16
 Xfold vdd 0 vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
 Xpump vdd 0 up upb dn dnb en icp_ctl off off off vlo vref vhi vctrl vq_pump
 Xpfd vdd 0 ref fb up upb dn dnb vq_pfd
@@ -35,7 +34,6 @@ Vrep rep_in 0 dc 0 ac 1
 
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
-Cw3 iref_cml 0 {cwire}
 Cw4 vref 0 {cwire}
 Cw5 vlo 0 {cwire}
 Cw6 vhi 0 {cwire}

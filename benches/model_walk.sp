@@ -17,23 +17,22 @@
 
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}
-Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 vdd iref_pump iref_ring vref vlo vhi vq_bias
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
 Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
 
 * buffer input stages, two on every ring node
-Xck0 vdd 0 iref_cml o1p o1n ck0 vq_cml2cmos_input
-Xck180 vdd 0 iref_cml o1n o1p ck180 vq_cml2cmos_input
-Xck90 vdd 0 iref_cml o3p o3n ck90 vq_cml2cmos_input
-Xck270 vdd 0 iref_cml o3n o3p ck270 vq_cml2cmos_input
-Xckd vdd 0 iref_cml o2p o2n ckd vq_cml2cmos_input
-Xdummy2 vdd 0 iref_cml o2n o2p dummy2 vq_cml2cmos_input
-Xdummy4p vdd 0 iref_cml o4p o4n dummy4p vq_cml2cmos_input
-Xdummy4n vdd 0 iref_cml o4n o4p dummy4n vq_cml2cmos_input
+Xck0 vdd 0 en o1p o1n ck0 vq_cml2cmos_input
+Xck180 vdd 0 en o1n o1p ck180 vq_cml2cmos_input
+Xck90 vdd 0 en o3p o3n ck90 vq_cml2cmos_input
+Xck270 vdd 0 en o3n o3p ck270 vq_cml2cmos_input
+Xckd vdd 0 en o2p o2n ckd vq_cml2cmos_input
+Xdummy2 vdd 0 en o2n o2p dummy2 vq_cml2cmos_input
+Xdummy4p vdd 0 en o4p o4n dummy4p vq_cml2cmos_input
+Xdummy4n vdd 0 en o4n o4p dummy4n vq_cml2cmos_input
 
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
-Cw3 iref_cml 0 {cwire}
 Cw4 vref 0 {cwire}
 Cw5 vlo 0 {cwire}
 Cw6 vhi 0 {cwire}

@@ -13,9 +13,8 @@
 
 * supplies and bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 vdd iref_pump iref_ring vref vlo vhi vq_bias
 Vring_sink iref_ring 0 0
-Vcml_sink iref_cml 0 0
 Vt0 t0 0 {vdd}
 Vt1 t1 0 {vdd}
 Vt2 t2 0 0

@@ -20,19 +20,19 @@ Vbias bias_en 0 {vdd}
 Venable en 0 pwl(0 0 0.1n 0 0.12n {vdd})
 .include params.spice
 
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 bias_en iref_pump iref_ring vref vlo vhi vq_bias
 * stands in for the input diode of vq_fold
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2
 Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
 
-Xck0 vddb 0 iref_cml o1p o1n ck0 vq_cml2cmos
-Xck180 vddb 0 iref_cml o1n o1p ck180 vq_cml2cmos
-Xck90 vddb 0 iref_cml o3p o3n ck90 vq_cml2cmos
-Xck270 vddb 0 iref_cml o3n o3p ck270 vq_cml2cmos
-Xckd vddb 0 iref_cml o2p o2n ckd vq_cml2cmos
-Xdummy2 vddb 0 iref_cml o2n o2p dummy2 vq_cml2cmos
-Xdummy4p vddb 0 iref_cml o4p o4n dummy4p vq_cml2cmos
-Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos
+Xck0 vddb 0 en o1p o1n ck0 vq_cml2cmos
+Xck180 vddb 0 en o1n o1p ck180 vq_cml2cmos
+Xck90 vddb 0 en o3p o3n ck90 vq_cml2cmos
+Xck270 vddb 0 en o3n o3p ck270 vq_cml2cmos
+Xckd vddb 0 en o2p o2n ckd vq_cml2cmos
+Xdummy2 vddb 0 en o2n o2p dummy2 vq_cml2cmos
+Xdummy4p vddb 0 en o4p o4n dummy4p vq_cml2cmos
+Xdummy4n vddb 0 en o4n o4p dummy4n vq_cml2cmos
 
 Cl_ck0 ck0 0 10f
 Nl_ck0_n1 ck0_x ck0 0 0 nmos_rvt l=20n nfin=3
@@ -65,7 +65,6 @@ Nl_ckd_p1 ckd_x ckd vload vload pmos_rvt l=20n nfin=3
 Nl_ckd_p2 ckd_x ckd vload vload pmos_rvt l=20n nfin=3
 Cw_iref_pump iref_pump 0 {cwire}
 Cw_iref_ring iref_ring 0 {cwire}
-Cw_iref_cml iref_cml 0 {cwire}
 Cw_vref vref 0 {cwire}
 Cw_vlo vlo 0 {cwire}
 Cw_vhi vhi 0 {cwire}

@@ -23,11 +23,10 @@ set groups {
     {ring_top_switch vq_ring_quad {Ntopp1_*}}
     {ring_references vq_ring_quad {Nin Nin_* Npsink* Nprefdiode* Nmainref* Nmaindiode* Nfeeddiode*}}
     {ring_main_pair_3 vq_ring_quad {Nmainp3_*}}
-    {ck0_input_pair vq_cml2cmos_ck0 {Ninp*}}
-    {ck0_tail vq_cml2cmos_ck0 {Ntail*}}
-    {ck0_first_inverter vq_cml2cmos_ck0 {Nlatchpn* Nlatchpp*}}
-    {ck0_keeper vq_cml2cmos_ck0 {Nkeep*}}
-    {ck0_second_inverter vq_cml2cmos_ck0 {Ndrive* Nspare*}}
+    {ck0_inverter_p vq_cml2cmos_ck0 {Ninvpn* Ninvpp*}}
+    {ck0_inverter_n vq_cml2cmos_ck0 {Ninvnn* Ninvnp*}}
+    {ck0_cross_pair vq_cml2cmos_ck0 {Nx*}}
+    {ck0_second_inverter vq_cml2cmos_ck0 {Nmid* Nspare*}}
     {ck0_driver vq_cml2cmos_ck0 {Nout*}}
 }
 

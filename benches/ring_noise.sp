@@ -18,19 +18,19 @@ Vbias bias_en 0 {vdd}
 Ven en 0 {vdd}
 
 * bias, with the fold's input diode on the pump reference
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 bias_en iref_pump iref_ring vref vlo vhi vq_bias
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
 
 * ring and buffers
 Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
-Xck0 vdd 0 iref_cml o1p o1n ck0 vq_cml2cmos
-Xck180 vdd 0 iref_cml o1n o1p ck180 vq_cml2cmos
-Xck90 vdd 0 iref_cml o3p o3n ck90 vq_cml2cmos
-Xck270 vdd 0 iref_cml o3n o3p ck270 vq_cml2cmos
-Xckd vdd 0 iref_cml o2p o2n ckd vq_cml2cmos
-Xdummy2 vdd 0 iref_cml o2n o2p dummy2 vq_cml2cmos
-Xdummy4p vdd 0 iref_cml o4p o4n dummy4p vq_cml2cmos
-Xdummy4n vdd 0 iref_cml o4n o4p dummy4n vq_cml2cmos
+Xck0 vdd 0 en o1p o1n ck0 vq_cml2cmos
+Xck180 vdd 0 en o1n o1p ck180 vq_cml2cmos
+Xck90 vdd 0 en o3p o3n ck90 vq_cml2cmos
+Xck270 vdd 0 en o3n o3p ck270 vq_cml2cmos
+Xckd vdd 0 en o2p o2n ckd vq_cml2cmos
+Xdummy2 vdd 0 en o2n o2p dummy2 vq_cml2cmos
+Xdummy4p vdd 0 en o4p o4n dummy4p vq_cml2cmos
+Xdummy4n vdd 0 en o4n o4p dummy4n vq_cml2cmos
 
 * ring nodes held at one point of the cycle
 Vo1p o1p 0 0.5
@@ -53,7 +53,6 @@ Rquiet quiet 0 1 noisy=0
 * wire load
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
-Cw3 iref_cml 0 {cwire}
 Cw4 vref 0 {cwire}
 Cw5 vlo 0 {cwire}
 Cw6 vhi 0 {cwire}

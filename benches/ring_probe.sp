@@ -15,15 +15,13 @@
 Vdd vdd 0 {vdd}
 Vbias bias_en 0 {vdd}
 
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd 0 bias_en iref_pump iref_ring vref vlo vhi vq_bias
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=80n nfin=16
-Ncml iref_cml iref_cml 0 0 nmos_lvt l=40n nfin=8
 Xring vdd 0 vctrl iref_ring en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
 
 * wire load
 Cw1 iref_pump 0 {cwire}
 Cw2 iref_ring 0 {cwire}
-Cw3 iref_cml 0 {cwire}
 Cw4 vref 0 {cwire}
 Cw5 vlo 0 {cwire}
 Cw6 vhi 0 {cwire}

@@ -28,17 +28,17 @@ Vb3 b3 0 0
 Vb4 b4 0 {vdd}
 
 * bias on, ring gated, buffers as in vq_pll
-Xbias vdd 0 bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias_bias
+Xbias vdd 0 bias_en iref_pump iref_ring vref vlo vhi vq_bias_bias
 Nfold iref_pump iref_pump 0 0 nmos_lvt l=40n nfin=2
 Xring vdd 0 vctrl iref_ring ring_en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring_ring
-Xck0 vddb 0 iref_cml o1p o1n ck0 vq_cml2cmos_ck0
-Xck180 vddb 0 iref_cml o1n o1p ck180 vq_cml2cmos_ck180
-Xck90 vddb 0 iref_cml o3p o3n ck90 vq_cml2cmos_ck90
-Xck270 vddb 0 iref_cml o3n o3p ck270 vq_cml2cmos_ck270
-Xckd vddb 0 iref_cml o2p o2n ckd vq_cml2cmos_ckd
-Xdummy2 vddb 0 iref_cml o2n o2p dummy2 vq_cml2cmos_dummy2
-Xdummy4p vddb 0 iref_cml o4p o4n dummy4p vq_cml2cmos_dummy4p
-Xdummy4n vddb 0 iref_cml o4n o4p dummy4n vq_cml2cmos_dummy4n
+Xck0 vddb 0 ring_en o1p o1n ck0 vq_cml2cmos_ck0
+Xck180 vddb 0 ring_en o1n o1p ck180 vq_cml2cmos_ck180
+Xck90 vddb 0 ring_en o3p o3n ck90 vq_cml2cmos_ck90
+Xck270 vddb 0 ring_en o3n o3p ck270 vq_cml2cmos_ck270
+Xckd vddb 0 ring_en o2p o2n ckd vq_cml2cmos_ckd
+Xdummy2 vddb 0 ring_en o2n o2p dummy2 vq_cml2cmos_dummy2
+Xdummy4p vddb 0 ring_en o4p o4n dummy4p vq_cml2cmos_dummy4p
+Xdummy4n vddb 0 ring_en o4n o4p dummy4n vq_cml2cmos_dummy4n
 
 
 * clock loads as in the loop decks
@@ -75,7 +75,6 @@ Nl_ckd_p2 ckd_x ckd vload vload pmos_rvt l=20n nfin=3
 * wire loads
 Cw_iref_pump iref_pump 0 {cwire}
 Cw_iref_ring iref_ring 0 {cwire}
-Cw_iref_cml iref_cml 0 {cwire}
 Cw_vref vref 0 {cwire}
 Cw_vlo vlo 0 {cwire}
 Cw_vhi vhi 0 {cwire}

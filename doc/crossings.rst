@@ -366,7 +366,8 @@ instead of 0.251 V, close to the first inverters' switching point (0.31 V at tt 
 longer reaches the supply (0.62 V against 0.64 V). Its high time shrinks from 44.3 % to 41.8 % of the period, and
 ck0's from 49.1 % to 46.9 %. Mending it means more swing at the buffer's pair outputs or from the ring, which moves
 the quad bench (a CI bench) at every corner, so the case is listed in signoff/pending
-(crossing_quadnom_ss_low_passives).
+(crossing_quadnom_ss_low_passives). These runs used the previous buffer, a resistor-loaded pair. The
+self-biased buffer that replaced it has no pair outputs, and the crossings have not been rerun with it.
 
 Cases for a row
 ---------------

@@ -1,5 +1,5 @@
 * Bias currents and window references
-.subckt vq_bias vdd vss en iref_pump iref_ring iref_cml vref vlo vhi
+.subckt vq_bias vdd vss en iref_pump iref_ring vref vlo vhi
 
 * enable inverter
 Nenp enb en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives two switch gates only
@@ -109,22 +109,6 @@ Rring7 vdd ring7 {60k*rspread}
 Nring7 iref_ring pbias ring7 vdd pmos_lvt l=80n nfin=4
 Rring8 vdd ring8 {60k*rspread}
 Nring8 iref_ring pbias ring8 vdd pmos_lvt l=80n nfin=4
-Rcml1 vdd cml1 {30k*rspread}
-Ncml1 iref_cml pbias cml1 vdd pmos_lvt l=80n nfin=8 $ 8 fins: 1/8 of 40 uA at the core's density
-Rcml2 vdd cml2 {30k*rspread}
-Ncml2 iref_cml pbias cml2 vdd pmos_lvt l=80n nfin=8
-Rcml3 vdd cml3 {30k*rspread}
-Ncml3 iref_cml pbias cml3 vdd pmos_lvt l=80n nfin=8
-Rcml4 vdd cml4 {30k*rspread}
-Ncml4 iref_cml pbias cml4 vdd pmos_lvt l=80n nfin=8
-Rcml5 vdd cml5 {30k*rspread}
-Ncml5 iref_cml pbias cml5 vdd pmos_lvt l=80n nfin=8
-Rcml6 vdd cml6 {30k*rspread}
-Ncml6 iref_cml pbias cml6 vdd pmos_lvt l=80n nfin=8
-Rcml7 vdd cml7 {30k*rspread}
-Ncml7 iref_cml pbias cml7 vdd pmos_lvt l=80n nfin=8
-Rcml8 vdd cml8 {30k*rspread}
-Ncml8 iref_cml pbias cml8 vdd pmos_lvt l=80n nfin=8
 
 * start-up
 R7 vdd kick {400k*rspread} $ 1.75 uA: the sense device wins easily once x passes 0.2 V
@@ -171,12 +155,4 @@ Cw30 ring5 vss {cwire}
 Cw31 ring6 vss {cwire}
 Cw32 ring7 vss {cwire}
 Cw33 ring8 vss {cwire}
-Cw34 cml1 vss {cwire}
-Cw35 cml2 vss {cwire}
-Cw36 cml3 vss {cwire}
-Cw37 cml4 vss {cwire}
-Cw38 cml5 vss {cwire}
-Cw39 cml6 vss {cwire}
-Cw40 cml7 vss {cwire}
-Cw41 cml8 vss {cwire}
 .ends vq_bias

@@ -3,7 +3,7 @@
 + vc_lo vc_mid vc_hi fb ck0 ck90 ck180 ck270
 
 * bias and references
-Xbias vdd vss bias_en iref_pump iref_ring iref_cml vref vlo vhi vq_bias
+Xbias vdd vss bias_en iref_pump iref_ring vref vlo vhi vq_bias
 
 * gain correction and charge pump
 Xfold vdd vss vctrl vref iref_pump t0 t1 t2 icp_ctl vq_fold
@@ -15,14 +15,14 @@ Xpfd vdd vss ref fb up upb dn dnb vq_pfd
 Xring vdd vss vctrl iref_ring ring_en b0 b1 b2 b3 b4 o1p o1n o2p o2n o3p o3n o4p o4n vq_ring
 
 * output buffers, two inputs on every ring node
-Xck0 vdd vss iref_cml o1p o1n ck0 vq_cml2cmos
-Xck180 vdd vss iref_cml o1n o1p ck180 vq_cml2cmos
-Xck90 vdd vss iref_cml o3p o3n ck90 vq_cml2cmos
-Xck270 vdd vss iref_cml o3n o3p ck270 vq_cml2cmos
-Xckd vdd vss iref_cml o2p o2n ckd vq_cml2cmos
-Xdummy2 vdd vss iref_cml o2n o2p dummy2 vq_cml2cmos
-Xdummy4p vdd vss iref_cml o4p o4n dummy4p vq_cml2cmos
-Xdummy4n vdd vss iref_cml o4n o4p dummy4n vq_cml2cmos
+Xck0 vdd vss ring_en o1p o1n ck0 vq_cml2cmos
+Xck180 vdd vss ring_en o1n o1p ck180 vq_cml2cmos
+Xck90 vdd vss ring_en o3p o3n ck90 vq_cml2cmos
+Xck270 vdd vss ring_en o3n o3p ck270 vq_cml2cmos
+Xckd vdd vss ring_en o2p o2n ckd vq_cml2cmos
+Xdummy2 vdd vss ring_en o2n o2p dummy2 vq_cml2cmos
+Xdummy4p vdd vss ring_en o4p o4n dummy4p vq_cml2cmos
+Xdummy4n vdd vss ring_en o4n o4p dummy4n vq_cml2cmos
 
 * feedback divider
 Xdiv vdd vss ckd p0 p1 p2 div_rst_n fb vq_divchain
@@ -30,7 +30,6 @@ Xdiv vdd vss ckd p0 p1 p2 div_rst_n fb vq_divchain
 * wire load on every local net
 Cw1 iref_pump vss {cwire}
 Cw2 iref_ring vss {cwire}
-Cw3 iref_cml vss {cwire}
 Cw4 vref vss {cwire}
 Cw5 vlo vss {cwire}
 Cw6 vhi vss {cwire}

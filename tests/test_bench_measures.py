@@ -738,7 +738,7 @@ proc fake {name body} {
 """
 
 
-def quadsens(tmp_path, groups="ring_main_pair ring_references ck0_first_inverter"):
+def quadsens(tmp_path, groups="ring_main_pair ring_references ck0_inverter_p"):
     return bench("quadsens", tmp_path, QUADSENS, SIGNOFF_NETLIST=str(CASES / "quadsens_cells.sp"),
                  QUADSENS_GROUPS=groups)
 
@@ -751,11 +751,11 @@ def test_quadsens_changes_follow_the_shifted_units(tmp_path):
     assert found["ring_main_pair_spacing_deg"] == pytest.approx(0.5 * 17, abs=0.2)
     assert found["ring_references_spacing_deg"] == pytest.approx(0.5 * 13, abs=0.2)
     assert found["ring_main_pair_duty_pct"] == pytest.approx(0.0, abs=0.05)
-    assert found["ck0_first_inverter_duty_pct"] == pytest.approx(0.2, abs=0.05)
-    assert found["ck0_first_inverter_spacing_deg"] == pytest.approx(0.0, abs=0.2)
+    assert found["ck0_inverter_p_duty_pct"] == pytest.approx(0.2, abs=0.05)
+    assert found["ck0_inverter_p_spacing_deg"] == pytest.approx(0.0, abs=0.2)
     assert "ring_main_pair, 17 units" in done.stdout
     table = (tmp_path / "run" / "quadsens.txt").read_text().splitlines()
-    assert [line.split()[0] for line in table[1:]] == ["ring_main_pair", "ring_references", "ck0_first_inverter"]
+    assert [line.split()[0] for line in table[1:]] == ["ring_main_pair", "ring_references", "ck0_inverter_p"]
 
 
 def test_quadsens_unknown_group_fails(tmp_path):
@@ -773,14 +773,14 @@ def quad(tmp_path, **extra):
 
 
 def test_quad_window_holds_one_cycle_after_the_settle(tmp_path):
-    print("quad: two seeds on the fake ring, one cycle from 0.77 ns")
+    print("quad: two seeds on the fake ring, one cycle from 1.52 ns")
     done = quad(tmp_path)
     found = figures(done)
     assert found["phase_err_deg"] == pytest.approx(0.0, abs=0.2)
     assert found["seeds"] == 2
-    assert "measures one period of ck0 from 0.770 ns, stopping at 1.503 ns" in done.stdout
+    assert "measures one period of ck0 from 1.520 ns, stopping at 2.253 ns" in done.stdout
     params = (tmp_path / "run" / "quad_seed102.params.spice").read_text()
-    assert "set quad_stop = 1.5033e-09" in params
+    assert "set quad_stop = 2.2533e-09" in params
 
 
 def test_quad_stop_for_a_settling_study(tmp_path):
@@ -1402,10 +1402,9 @@ def test_divspeed_missing_current_fails(tmp_path):
 
 # ---- bias ----
 
-BIAS_OPERATING = {"pump_ua": 10.0, "ring_ua": 20.0, "cml_ua": 40.0, "vlo_v": 0.2013, "vref_v": 0.35,
+BIAS_OPERATING = {"pump_ua": 10.0, "ring_ua": 20.0, "vlo_v": 0.2013, "vref_v": 0.35,
                   "vhi_v": 0.499, "power_uw": 50.0, "pump_low_ua": 10.2, "ring_low_ua": 20.1,
-                  "cml_low_ua": 40.0, "pump_high_ua": 9.9, "ring_high_ua": 20.1, "cml_high_ua": 41.6,
-                  "off_na": 0.5}
+                  "pump_high_ua": 9.9, "ring_high_ua": 19.3, "off_na": 0.5}
 
 
 def bias(tmp_path, starts=None, operating=None):
@@ -1413,7 +1412,7 @@ def bias(tmp_path, starts=None, operating=None):
     logs = {"bias_op": log({**BIAS_OPERATING, **(operating or {})}),
             "bias_preset": log({"vlo_final": 0.2, "vlo_rise_mv": 3.0, "preset_ns_value": 121.0})}
     for run, start in (("bias_fast", "fast"), ("bias_slow", "slow"), ("bias_enable", "late")):
-        values = {f"{start}_pump_ua": 10.1, f"{start}_ring_ua": 19.9, f"{start}_cml_ua": 40.2}
+        values = {f"{start}_pump_ua": 10.1, f"{start}_ring_ua": 19.9}
         values.update((starts or {}).get(start, {}))
         logs[run] = log(values)
     given(tmp_path, logs)
@@ -1424,7 +1423,8 @@ def test_bias_figures_and_worst_compliance(tmp_path):
     done = bias(tmp_path)
     found = figures(done)
     assert found["iref_pump_ua"] == pytest.approx(10)
-    assert found["iref_cml_ua"] == pytest.approx(40)
+    assert found["iref_ring_ua"] == pytest.approx(20)
+    assert "iref_cml_ua" not in found
     assert found["vlo_mv"] == pytest.approx(201.3)
     assert found["vlo_err_mv"] == pytest.approx(1.3)
     assert found["vhi_err_mv"] == pytest.approx(1.0)
@@ -1436,18 +1436,18 @@ def test_bias_figures_and_worst_compliance(tmp_path):
 
 
 def test_bias_compliance_worst_in_the_other_order(tmp_path):
-    done = bias(tmp_path, operating={"pump_low_ua": 9.5, "pump_high_ua": 10.1, "cml_high_ua": 40.4})
+    done = bias(tmp_path, operating={"pump_low_ua": 9.5, "pump_high_ua": 10.1, "ring_high_ua": 20.2})
     assert "worst compliance spread 6.0 %" in done.stdout
 
 
-@pytest.mark.parametrize("starts", [{"fast": {"fast_ring_ua": 20.5}}, {"late": {"late_cml_ua": 38.9}},
+@pytest.mark.parametrize("starts", [{"fast": {"fast_ring_ua": 20.5}}, {"late": {"late_ring_ua": 19.5}},
                                     {"slow": {"slow_pump_ua": 9.75}}])
 def test_bias_start_off_by_more_than_2_percent(tmp_path, starts):
     assert figures(bias(tmp_path, starts))["startup_ok"] == 0
 
 
-@pytest.mark.parametrize("text, message", [("slow_pump_ua = 10\nslow_cml_ua = 40\n", "no value of slow_ring_ua"),
-                                           ("slow_pump_ua = 10\nslow_ring_ua = x\nslow_cml_ua = 40\n",
+@pytest.mark.parametrize("text, message", [("slow_pump_ua = 10\n", "no value of slow_ring_ua"),
+                                           ("slow_pump_ua = 10\nslow_ring_ua = x\n",
                                             "not a number")])
 def test_bias_bad_start_log_fails(tmp_path, text, message):
     bias(tmp_path)
@@ -1464,7 +1464,7 @@ def test_bias_stopped_enable_step_runs_again_at_20_ps(tmp_path, moved, expected)
     folder = tmp_path / "given"
     rerun = (folder / "bias_enable.log").read_text()
     if moved:
-        rerun = rerun.replace("late_cml_ua = 4.02", "late_cml_ua = 3.8")
+        rerun = rerun.replace("late_ring_ua = 1.99", "late_ring_ua = 1.9")
     (folder / "bias_enable_20p.log").write_text(rerun)
     (folder / "bias_enable.log").write_text(ENABLE_STOPPED)
     done = bench("bias", tmp_path)
@@ -1490,9 +1490,9 @@ def test_bias_enable_step_other_failure_is_not_rerun(tmp_path):
 # ---- biasmc ----
 
 def biasmc(tmp_path, moved=None, drop=None, ratio=1.2):
-    """Nominal bias 10, 20 and 40 uA and a 200/350/500 mV ladder; every seed
+    """Nominal bias 10 and 20 uA and a 200/350/500 mV ladder; every seed
     equal to it except the values moved by (seed, name)."""
-    nominal = {"pump_ua": 10.0, "ring_ua": 20.0, "cml_ua": 40.0, "vref_mv": 350.0, "vlo_mv": 200.0, "vhi_mv": 500.0}
+    nominal = {"pump_ua": 10.0, "ring_ua": 20.0, "vref_mv": 350.0, "vlo_mv": 200.0, "vhi_mv": 500.0}
     values = {}
     for case in range(21):
         for name, value in nominal.items():
@@ -1506,7 +1506,7 @@ def biasmc(tmp_path, moved=None, drop=None, ratio=1.2):
 
 @pytest.mark.parametrize("first, second", [(4, 15), (15, 4)])
 def test_biasmc_worst_current_either_order(tmp_path, first, second):
-    done = biasmc(tmp_path, {(first, "pump_ua"): 10.8, (second, "cml_ua"): 36.4})
+    done = biasmc(tmp_path, {(first, "pump_ua"): 10.8, (second, "ring_ua"): 18.2})
     found = figures(done)
     assert found["worst_current_err_pct"] == pytest.approx(9.0)
     assert found["worst_current_seed"] == second

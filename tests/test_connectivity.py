@@ -84,7 +84,7 @@ def test_bias_feeds_its_consumers(cells):
     assert net("vq_bias", "iref_pump") == net("vq_fold", "iref")
     assert net("vq_fold", "icp_ctl") == net("vq_pump", "icp_ctl")
     assert net("vq_bias", "iref_ring") == net("vq_ring", "iref")
-    assert set(net("vq_cml2cmos", "iref")) == set(net("vq_bias", "iref_cml"))
+    assert set(net("vq_cml2cmos", "en")) == set(net("vq_ring", "en"))
     for reference in ["vlo", "vref", "vhi"]:
         assert net("vq_bias", reference) == net("vq_pump", reference)
     assert net("vq_bias", "vref") == net("vq_fold", "vref")

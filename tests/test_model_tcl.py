@@ -54,6 +54,45 @@ def test_input_stage_keeps_what_loads_the_ring(tmp_path):
     assert "Ntail2 tail iref vss vss nmos_lvt l=40n nfin=10" in body
 
 
+COUPLED = """* cells
+.subckt vq_cml2cmos vdd vss en inp inn out
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ drives the park gates
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1
+Nparkpn inp enb ap vss nmos_lvt l=20n nfin=1
+Nparkpp inp en ap vdd pmos_lvt l=20n nfin=1
+Nparknn inn enb an vss nmos_lvt l=20n nfin=1
+Nparknp inn en an vdd pmos_lvt l=20n nfin=1
+Ccp inp ap {4f*cspread}
+Ccn inn an {4f*cspread}
+Rfp ap bp {200k*rspread}
+Rfn an bn {200k*rspread}
+Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4 $ a comment
+Ninvnn bn an vss vss nmos_lvt l=20n nfin=1 m=4
+Nxpn bp bn vss vss nmos_lvt l=20n nfin=1
+Nmidn mid bn vss vss nmos_lvt l=20n nfin=1 m=3
+Noutn out mid vss vss nmos_lvt l=20n nfin=4 m=2
+Cw1 enb vss {cwire}
+Cw2 ap vss {cwire}
+Cw4 bp vss {cwire}
+.ends vq_cml2cmos
+"""
+
+
+def test_input_stage_of_a_coupled_buffer(tmp_path):
+    print("model: input stage of a buffer with coupling capacitors and park switches")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED)
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.strip().splitlines()
+    assert lines[0] == ".subckt vq_cml2cmos_input vdd vss en inp inn out"
+    body = lines[1:-1]
+    names = sorted(line.split()[0] for line in body)
+    assert names == ["Ccn", "Ccp", "Cw2", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn",
+                     "Nparknn", "Nparknp", "Nparkpn", "Nparkpp", "Rfn", "Rfp"]
+    assert "Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4" in body
+
+
 def test_input_stage_without_the_buffer_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(BUFFER.split(".subckt vq_cml2cmos")[0])

@@ -17,15 +17,13 @@ proc model::note {line} {
 }
 
 # Input stage of the output buffer, cut from vq_cml2cmos in the bench's netlist:
-# the devices gated by the inputs, every device or passive on their drain and
-# source nets or gated by them, and the diodes that bias them. It loads the
-# ring within 0.02 % of the frequency that the whole buffers give, at a sixth
-# of the devices.
+# the devices and passives on the inputs, every device or passive on the nets
+# they reach or gated by them, and the devices that drive their gates.
 proc model::input_stage {netlist} {
     set lines {}
     set inside 0
     foreach line [split [spice::slurp $netlist] "\n"] {
-        set line [string trim $line]
+        set line [string trim [regsub {\s\$.*$} $line {}]]
         if {[regexp -nocase {^\.subckt\s+vq_cml2cmos\s+(.*)$} $line -> ports]} {
             set inside 1
             continue
@@ -43,23 +41,36 @@ proc model::input_stage {netlist} {
     lassign $ports supply ground - positive negative
     set rails [list $supply $ground]
 
-    # Devices gated by the inputs, and the nets they drive
+    # Devices and passives on the inputs, and the nets they reach
+    set inputs [list $positive $negative]
     set kept {}
     set core {}
+    set bias {}
     foreach line $lines {
-        lassign $line name drain gate source
-        if {[string match -nocase N* $name] && $gate in [list $positive $negative]} {
-            lappend kept $line
-            foreach net [list $drain $source] {
-                if {$net ni $rails && $net ni $core} {
-                    lappend core $net
-                }
+        lassign $line name first second third
+        if {[string match -nocase N* $name]} {
+            if {$second in $inputs} {
+                set reached [list $first $third]
+            } elseif {$first in $inputs || $third in $inputs} {
+                set reached [list $first $third]
+                lappend bias $second
+            } else {
+                continue
+            }
+        } elseif {[string match -nocase {[RC]*} $name] && ($first in $inputs || $second in $inputs)} {
+            set reached [list $first $second]
+        } else {
+            continue
+        }
+        lappend kept $line
+        foreach net $reached {
+            if {$net ni $rails && $net ni $inputs && $net ni $core} {
+                lappend core $net
             }
         }
     }
 
     # Everything on those nets or gated by them, and the gates that bias it
-    set bias {}
     foreach line $lines {
         if {$line in $kept} {
             continue
@@ -77,7 +88,7 @@ proc model::input_stage {netlist} {
         }
     }
 
-    # Diodes on the bias nets
+    # Devices that drive the bias nets
     foreach line $lines {
         lassign $line name drain
         if {$line ni $kept && [string match -nocase N* $name] && $drain in $bias} {
@@ -85,7 +96,7 @@ proc model::input_stage {netlist} {
         }
     }
     if {[llength $core] == 0} {
-        error "model: no device of vq_cml2cmos is gated by $positive or $negative"
+        error "model: no device of vq_cml2cmos is on $positive or $negative"
     }
 
     # Merge repeated instances into one device of their summed fins, which

@@ -13,10 +13,13 @@ namespace eval quad {
     variable enable 20e-12
     variable steps $ring::steps
 
-    # Measure one cycle from 0.75 ns after the enable, so that it is the third after the
-    # wake or a later one (doc/quad.rst, settling study). A run holds exactly one cycle
-    # because the offsets are static and the cycles after the third repeat within 0.05 deg.
-    variable settle 0.75e-9
+    # Measure one cycle from 1.5 ns after the enable. The ring's third cycle after the wake
+    # has settled (doc/quad.rst, settling study), but the buffers' coupling capacitors take
+    # up the step of the ring's common mode at the wake through their feedback resistors,
+    # and the cycle opening 1.29 ns after the enable is still 0.5 deg and 0.2 % from the
+    # settled values without mismatch (buffer bench). A run holds exactly one cycle because
+    # the offsets are static and the settled cycles repeat within 0.05 deg.
+    variable settle 1.5e-9
     variable cycles 1
 
     # Stop 1.75 periods after the measured cycle. The cycle opens up to a period after its

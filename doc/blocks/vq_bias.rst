@@ -7,8 +7,8 @@ Design
 vq_bias makes every current as a voltage over an ideal resistor, so the pump current follows
 1/R and Icp·R holds over resistor spread. A divider (R5, R6) sets 3/7 of vdd, which an error
 amplifier forces across Rset (30 kΩ) through the eight Nmain devices. The amplifier drives
-pbias, whose dominant pole is C2 (1 pF to vdd). The outputs mirror the core 1:1 (iref_pump),
-2:1 (iref_ring) and 4:1 (iref_cml). The set point is ratiometric, so the currents also move
+pbias, whose dominant pole is C2 (1 pF to vdd). The outputs mirror the core 1:1 (iref_pump)
+and 2:1 (iref_ring). The set point is ratiometric, so the currents also move
 with vdd, by ±5 %.
 
 Each current-carrying PMOS sits on its own source resistor with 0.15 V across it, and every
@@ -48,9 +48,6 @@ ladder stays on with en low, so vlo, vref and vhi remain valid.
    * - iref_ring
      - output
      - 20 µA sourced into vq_ring's iref
-   * - iref_cml
-     - output
-     - 40 µA sourced into the eight vq_cml2cmos iref pins
    * - vlo, vref, vhi
      - output
      - 0.20 V, vdd/2 and vdd − 0.20 V from the ladder
@@ -73,9 +70,9 @@ ladder stays on with en low, so vlo, vref and vhi remain valid.
    * - Nmain1 to 8 on Rmain1 to 8
      - pmos_lvt, l = 80n, 2 fins, 120 kΩ each
      - 1.25 µA an instance with 0.15 V of degeneration
-   * - Npump, Nring, Ncml (8 each)
-     - pmos_lvt, l = 80n, 2, 4 and 8 fins on 120, 60 and 30 kΩ
-     - 10, 20 and 40 µA at the core's density and degeneration
+   * - Npump, Nring (8 each)
+     - pmos_lvt, l = 80n, 2 and 4 fins on 120 and 60 kΩ
+     - 10 and 20 µA at the core's density and degeneration
    * - Ntail on Rtail
      - pmos_lvt, l = 80n, 8 fins on 30 kΩ
      - 5 µA amplifier tail
@@ -98,7 +95,7 @@ Results
 Every figure is from the schematic in ngspice, run with
 ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER`` from the project root.
 
-.. list-table:: bias bench
+.. list-table:: bias bench (runs after the iref_cml output was removed)
    :header-rows: 1
 
    * - figure
@@ -113,10 +110,6 @@ Every figure is from the schematic in ngspice, run with
      - 20.06
      - 16.66
      - 24.79
-   * - iref_cml_ua
-     - 40.13
-     - 33.33
-     - 49.58
    * - vlo_mv, vref_mv, vhi_mv
      - 200, 350, 500
      - 190, 332.5, 475
@@ -126,9 +119,9 @@ Every figure is from the schematic in ngspice, run with
      - 10, 10
      - 10, 10
    * - bias_power_uw
-     - 132.4
-     - 104.3
-     - 171.7
+     - 104.4
+     - 82.1
+     - 135.3
    * - startup_ok
      - 1
      - 1
@@ -138,13 +131,21 @@ Every figure is from the schematic in ngspice, run with
      - 10.6 %
      - 1.7 %
    * - leakage with en low (all outputs)
-     - 2.9 nA
-     - 139 nA
-     - 0.05 nA
+     - 1.2 nA
+     - 60 nA
+     - 0.02 nA
    * - preset of the filter from 0.50 V onto vlo, to 5 mV
      - 470 ns
      - 678 ns
      - 317 ns
+   * - CPU (user and system)
+     - 103 s
+     - 102 s
+     - 88 s
+
+The block had a third output, iref_cml (40 µA for the tails of the previous output buffers), until the
+buffers became self-biased and stopped using it. Its eight mirror devices and their resistors were removed, which
+saves 28 µW at tt and left iref_pump and iref_ring within 0.01 µA of their earlier values.
 
 The product of iref_pump and rspread, which stands for Icp·R, is 10.07, 9.66 and 10.55 µA at
 tt, ss and ff. Most of that spread is the ratiometric set point. The start-up check compares
@@ -155,10 +156,10 @@ range, where 0.45 V leaves an output 75 mV across its device.
 The biasmc bench solves the nominal bias and 20 copies in one operating point. Each copy has
 its own delvtrand on every transistor instance, drawn from a Gaussian of 10 mV sigma with
 Tcl's generator seeded by the seed number (1 to 20). Each copy drives the loads its consumers
-present (the fold's reference diode, the ring's diode and eight buffer diodes). The figures are
+present (the fold's reference diode and the ring's diode). The figures are
 the largest changes from the nominal bias.
 
-.. list-table:: biasmc bench (limits: 10 %, 10 % and 10 mV)
+.. list-table:: biasmc bench (limits: 10 %, 10 % and 10 mV; runs after the iref_cml output was removed)
    :header-rows: 1
 
    * - figure
@@ -167,7 +168,7 @@ the largest changes from the nominal bias.
      - ff_0p735v_m40c
    * - worst_current_err_pct
      - 7.81
-     - 7.96
+     - 7.89
      - 7.58
    * - worst_current_seed
      - 17
@@ -194,7 +195,7 @@ at a time (tt, the loads of the biasmc bench):
    * - Nmain
      - −0.59 %
      - −13.6 %
-   * - Npump, Nring, Ncml (own output only)
+   * - Npump, Nring (own output only)
      - +0.60 %
      - +15.0 %
    * - Ninx, Ninset, Nload, Nloadout
@@ -204,6 +205,7 @@ at a time (tt, the loads of the biasmc bench):
      - under 0.01 %
      - under 0.01 %
 
+The sensitivity runs above and the fault run below were made while the block still had its iref_cml output.
 Summed over all instances the one-sigma change of each output is 3.6 % (1.7 % from the core,
 1.7 % from the output mirror and 2.7 % from the amplifier), against 21 % before. The worst of
 20 seeds then lands near 2.2 sigma.
@@ -212,7 +214,7 @@ The fault fault_circuit_row (tests/faults/bias_amplifier_wide_instances.patch) w
 Ninset, Nload and Nloadout as one 8-fin instance each. Its nominal currents read the same as the
 clean bias's, so the slip shows only under mismatch. The biasmc bench on a patched copy gives 15.16 %, 15.57 % and
 14.65 % at tt, ss and ff against the limit of 10 %, in 6 to 8 s of CPU a corner. In the worst
-seed (8) the three outputs move together, by +15.2 %, +14.4 % and +10.5 % at tt.
+seed (8) the three outputs of that time moved together, by +15.2 %, +14.4 % and +10.5 % at tt.
 
 .. list-table:: run times (one bench, one corner, CPU)
    :header-rows: 1

@@ -8,24 +8,22 @@ vq_cml2cmos turns one differential ring tap into a full-swing CMOS clock. Eight 
 the ring: the four phases ck0, ck90, ck180 and ck270, the divider clock ckd, and three whole
 dummies, so every ring node drives exactly two buffer inputs.
 
-The edge is taken at the differential crossing by an NMOS pair with resistor loads. Its tail is
-mirrored 20:1 from the buffer's own diode on the shared iref net, which takes 5 µA of the 40 µA
-that vq_bias sources into it, so the pair runs at about 87 µA. The 6 kΩ loads give a swing of
-about 0.5 V at the pair outputs (diffp, diffn), and the crossing sits near 0.44 V. Because the
-loads are ideal resistors, they add no mismatch to the crossing.
+Each input is AC-coupled through an 8 fF capacitor (Ccp, Ccn) into an inverter whose output feeds
+back to its input through 100 kΩ (Rfp, Rfn). With no DC path to the ring, each inverter settles
+at its own switching point, so its threshold offset moves its bias and not the point at which it
+switches against the ring waveform. Because the inverter swings its output from rail to rail, the
+feedback holds the mean of its output, and so its duty cycle, near its switching point over vdd.
+Part of an offset is therefore left, and it moves one edge of the clock: 10 mV on all units
+of one inverter device moves an edge by under 1° (doc/quad.rst, Sensitivity). A weak cross-coupled pair (Nxpn, Nxpp, Nxnn,
+Nxnp) ties the two inverter outputs (bp, bn), so both switch together at the differential crossing
+of inp and inn. A second inverter on bn and the output driver follow. An equal inverter on bp
+keeps the loads of bp and bn equal.
 
-Each pair output drives an inverter (latchp, latchn), and a cross-coupled inverter pair between
-the two inverter outputs pulls both edges together. An offset between the crossing level and the
-inverter threshold then moves the rising and falling edges alike and cancels in the duty cycle.
-The crossing (0.44 V) sits above the threshold of the first inverters (0.31 V), so each latch
-node is flipped by the pull-down of its first inverter. That NMOS is twice the keeper's to avoid
-hysteresis at small input swings. A second inverter and the output driver follow on latchp.
-The NMOS of the second inverter is twice its PMOS, which centres the duty cycle for the ring's
-near-sinusoidal edges. latchn drives an equal spare inverter, so both latch nodes carry the same
-load.
+The buffer has no bias current and no tail. Its only DC path in operation is the crowbar current
+of its inverters at their switching point. The eight buffers draw 417 µW at 3.75 GHz and tt
+(buffer bench), against 875 µW for the previous design (quadnom bench).
 
-out is high when inp is above inn. The input pair presents about 0.4 fF to each ring node, a
-small part of the ring's own node capacitance.
+out is high when inp is above inn.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -39,9 +37,9 @@ small part of the ring's own node capacitance.
    * - vss
      - supply
      - ground
-   * - iref
+   * - en
      - input
-     - bias current sourced into the diode Nbias, 5 µA a buffer
+     - ring_en: high runs the buffer, low parks it with the ring
    * - inp, inn
      - input
      - CML from the ring, high level at vdd, swing 0.2 V to 0.4 V
@@ -49,12 +47,28 @@ small part of the ring's own node capacitance.
      - output
      - CMOS clock, high when inp > inn
 
+Park
+----
+
+With en low the ring parks each o_p at vss and each o_n at vdd. A coupling capacitor alone would
+lose those levels, so the park switches (a transmission gate a side, Nparkpn/pp and Nparknn/np)
+close with en low and pass the ring's rails to the inverter inputs ap and an. The inverters then
+sit at the rails and draw no crowbar current, and out takes the level that the previous buffer
+gave for the parked ring: low for ck0, ck90, ckd and dummy4p, high for ck180, ck270, dummy2 and
+dummy4n. The only current left is that of the feedback resistors, vdd over 100 kΩ a side.
+
+The switches also set the start of the wake. With en low each coupling capacitor holds no
+charge, and when the ring starts its nodes move to their running mean (about 0.51 V at tt) while
+the inverters settle at about 0.34 V. The feedback takes up that step of about 0.17 V. The
+spacing comes within 0.25° of its settled value 1.56 ns after the enable, while the duty cycle
+creeps by another 0.1 % until about 2.9 ns (settle_ns below). The quad bench measures from 1.5 ns
+after the enable for that reason.
+
 Devices
 -------
 
-Every device in the edge path is repeated as separate instances so that the 10 mV threshold
-offset of each instance averages. Matched sides have equal counts. All lengths are 20 nm except
-the mirror, which is 40 nm.
+Every matched device is written with m=N, which the mismatch copies write out as N unit
+instances with an offset each. All lengths are 20 nm and every transistor is lvt.
 
 .. list-table:: Devices of one buffer
    :header-rows: 1
@@ -62,244 +76,216 @@ the mirror, which is 40 nm.
    * - group
      - devices
      - type
-     - instances x fins
-   * - bias diode
-     - Nbias
-     - nmos_lvt
-     - 1 x 1
-   * - tail mirror
-     - Ntail1-4
-     - nmos_lvt
-     - 4 x 5
-   * - input pair
-     - Ninp1-8, Ninn1-8
-     - nmos_lvt
-     - 8 x 1 each side
-   * - loads
-     - Rloadp, Rloadn
-     - ideal resistor
-     - 6 kΩ each
-   * - first inverters
-     - Nlatchpn/pp1-4, Nlatchnn/np1-4
-     - nmos_lvt, pmos_lvt
-     - 4 x 2 NMOS, 4 x 1 PMOS each side
-   * - cross-coupled keeper
-     - Nkeeppn/pp1-4, Nkeepnn/np1-4
-     - nmos_lvt, pmos_lvt
-     - 4 x 1 NMOS, 4 x 1 PMOS each side
-   * - second inverter and spare
-     - Ndriven/p1-4, Nsparen/p1-4
-     - nmos_lvt, pmos_lvt
-     - 4 x 2 NMOS, 4 x 1 PMOS each
+     - units x fins
+     - reason
+   * - enable inverter
+     - Nenbn, Nenbp
+     - nmos, pmos
+     - 1 x 1 each
+     - drives only the four park gates
+   * - park switches
+     - Nparkpn/pp, Nparknn/np
+     - nmos, pmos
+     - 1 x 1 each
+     - pass the parked rails, and only their junctions load the ring when open
+   * - coupling capacitors
+     - Ccp, Ccn
+     - ideal, scaled by cspread
+     - 8 fF
+     - four times the inverter input, so ap and an keep 0.8 of the ring swing
+   * - feedback resistors
+     - Rfp, Rfn
+     - ideal, scaled by rspread
+     - 100 kΩ
+     - corner well below 2 GHz, wake settled in about 1.5 ns
+   * - self-biased inverters
+     - Ninvpn/pp, Ninvnn/np
+     - nmos, pmos
+     - 8 x 1 each
+     - what is left of their offsets moves the edges, so they average most
+   * - cross-coupled pair
+     - Nxpn/pp, Nxnn/np
+     - nmos, pmos
+     - 2 x 1 each
+     - a quarter of the inverters, so the pair ties bp and bn without holding a state
+   * - second inverter and its copy on bp
+     - Nmidn/p, Nsparen/p
+     - nmos, pmos
+     - 3 x 1 NMOS, 2 x 1 PMOS each
+     - the lower switching point on bn centres the duty cycle
    * - output driver
-     - Noutn1-4, Noutp1-4
-     - nmos_lvt, pmos_lvt
-     - 4 x 4 NMOS, 4 x 6 PMOS
+     - Noutn, Noutp
+     - nmos, pmos
+     - 8 x 1 each
+     - 11 fF load, edges under 10 ps, units because the PMOS makes the rising edge
+
+A buffer has 72 unit transistors, two capacitors and two resistors, where the previous design
+with a resistor-loaded pair had 93 transistors.
 
 Results
 -------
 
-All figures below are from schematic simulation in ngspice.
+Every figure below is from schematic simulation in ngspice.
 
-Stand-alone testbench
-~~~~~~~~~~~~~~~~~~~~~
+Buffer bench
+~~~~~~~~~~~~
 
-The buffer was sized in a stand-alone testbench, which is not one of the project's benches. A
-CML stage (an NMOS pair with ideal resistor loads and a 200 µA tail) is driven by pulse sources
-with 20 ps edges through two inverters, and feeds two buffers on swapped inputs, as on the ring.
-Each buffer takes an ideal 5 µA iref and drives 10 fF plus an INVx2 input. Delay is taken from
-the input crossing to out at vdd/2, and power is that of one buffer.
+The buffer bench (benches/buffer.tcl) runs the quad deck with the ring, the bias and the eight
+buffers as in vq_pll, and puts offsets on the buffers only, so the ring waveform is the nominal one
+in every run. It finds the band and control voltage of 3.75 GHz as the quad bench does, then runs
+the nominal circuit for 3.5 ns after the enable. From that run it takes the delay from each ring
+crossing (inp − inn through zero) to out at vdd/2, the cycle-by-cycle settling after the wake, the
+buffers' supply power over the measured window, and the input capacitance. The input capacitance
+is the fundamental of the current into ck0's inp (through a 0 V sense source) over the fundamental
+of o1p, on the running ring. The coupling corner comes from an AC run of one buffer at its
+self-biased point with its inputs at the ring's mean level, as the frequency at which the
+differential gain to ap and an falls to 0.707 of its value at 3.75 GHz. The 20 quad seeds (101 to
+120) follow, each measured over one cycle from 1.5 ns after the enable. The draws are those of the
+quad bench with QUAD_CELLS=vq_cml2cmos.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - clock
-     - input swing
-     - delay rise / fall
-     - duty cycle
-     - power
-   * - tt_0p70v_25c
-     - 3.75 GHz
-     - 0.15 V
-     - 30.1 / 31.2 ps
-     - 50.42 %
-     - 125 µW
-   * - tt_0p70v_25c
-     - 3.75 GHz
-     - 0.2 V
-     - 26.4 / 28.9 ps
-     - 50.93 %
-     - 113 µW
-   * - tt_0p70v_25c
-     - 3.75 GHz
-     - 0.3 V
-     - 24.0 / 27.5 ps
-     - 51.32 %
-     - 102 µW
-   * - tt_0p70v_25c
-     - 3.75 GHz
-     - 0.4 V
-     - 23.7 / 27.4 ps
-     - 51.39 %
-     - 99 µW
-   * - ss_0p665v_125c
-     - 3.75 GHz
-     - 0.3 V
-     - 30.8 / 34.1 ps
-     - 51.25 %
-     - 91 µW
-   * - ss_0p665v_125c
-     - 4.9 GHz
-     - 0.3 V
-     - 30.8 / 34.1 ps
-     - 51.63 %
-     - 101 µW
-   * - ff_0p735v_m40c
-     - 3.75 GHz
-     - 0.3 V
-     - 20.1 / 23.3 ps
-     - 51.17 %
-     - 116 µW
-
-The duty cycle is centred on the ring's waveform (see the next table). The pulse-driven stage
-here has sharper edges and reads about 1.3 % high. With sine sources of 0.27 V swing through
-1 kΩ in its place, the duty cycle at tt is 50.47 %. At tt the output rises from 20 % to 80 % in
-7.4 ps and falls in 9.6 ps (12.3 ps and 14.3 ps at ss_0p665v_125c). The input capacitance
-from an AC run at 1 GHz is 0.38 fF with both inputs at 0.55 V, and 0.25 fF to 0.50 fF with the
-pair switched.
-
-Ring and buffers
-~~~~~~~~~~~~~~~~
-
-The quadnom bench runs vq_bias, vq_ring and the eight buffers wired as in vq_pll, with no
-mismatch. ck0, ck90, ck180, ck270 and ckd each carry the loop decks' load (loop::load: 10 fF and an
-INVx2 input of two 3-fin devices a side), and ckd takes the same load in place of the
-divider. Each transient wakes the ring from park at 0.1 ns. The bench searches the band code at
-vctrl = vdd/2 and then tunes vctrl until the ring runs within 0.2 % of 3.75 GHz. Edges are taken
-at vdd/2 over five cycles after 2 ns, with a 1 ps step. The node capacitances come from an AC run
-at 3.75 GHz at the DC operating point of the running ring. Each ring node is tied through 1 µF
-to its own probe source, so the operating point is the running ring's own while every node is
-held at 3.75 GHz (the coupling adds 42 µΩ). The probes are driven one at a time.
-
-.. list-table:: ``signoff sim signoff/vane_quad.toml quadnom --corner tt_0p70v_25c``
+.. list-table:: ``signoff sim signoff/vane_quad.toml buffer --corner tt_0p70v_25c``, schematic
    :header-rows: 1
 
    * - figure
      - value
-   * - band
-     - 18
-   * - vctrl_v
-     - 0.3899
-   * - freq_ghz
-     - 3.751
-   * - phase_err_deg
-     - 0.003
-   * - duty_err_pct
-     - 0.097
-   * - node_cap_ff (mean)
-     - 85.92
-   * - node_cap_spread_pct
-     - 0.0002
-   * - buffer_power_mw (eight buffers)
-     - 0.875
+   * - band, vctrl_v, freq_ghz
+     - 18, 0.3551 V, 3.7498 GHz
+   * - input_cap_ff (one input, running ring)
+     - 1.551 fF
+   * - input_conductance_us
+     - 43.0 µS
+   * - coupling_corner_mhz (small signal)
+     - 811 MHz
+   * - delay_ps (worst of ck0 to ck270, rise and fall)
+     - 31.8 ps (rise 30.7 ps to 30.8 ps, fall 31.7 ps to 31.8 ps)
+   * - settle_ns
+     - 2.09 ns
+   * - buffer_power_uw (eight buffers)
+     - 417 µW
+   * - phase_err_deg (offsets on the buffers only)
+     - 1.92 (seed 106)
+   * - duty_err_pct (offsets on the buffers only)
+     - 0.80 (seed 112)
 
-The four phases rise at 0, 90.000, 180.002 and 270.000 degrees, with duty cycles of 49.903 % to
-49.905 %. The bench took three transients and the AC run in 612 s of CPU.
-Its runs at ss_0p665v_125c and ff_0p735v_m40c and at the crossings of the corners are in doc/crossings.rst.
+The four clocks rise 30.7 ps to 30.8 ps after their ring crossings and fall 31.7 ps to 31.8 ps after them.
+The coupling corner of 811 MHz is the small-signal one at the self-biased point. In operation the
+inverters swing rail to rail, and the feedback then cancels the input only where vdd/2 over
+100 kΩ, integrated over a quarter period on the coupling capacitor, reaches the input amplitude
+(about 0.1 V). That estimate puts it near 0.9 GHz. The input conductance of 43 µS is the loss in
+the coupling path at 3.75 GHz.
 
-Standby
-~~~~~~~
+The ring reaches 3.75 GHz in band 18 at vctrl 0.3551 V, against 0.3632 V with 4-unit inverters and 4 fF
+and 0.3901 V with the previous buffer (quad bench). The old buffer's input capacitance (0.38 fF) came from an
+AC run at a static point and was not measured on the running ring, so it does not compare with the figure
+above. The ring bench below was run with 4-unit inverters and 4 fF (0.78 fF an input) and has not been rerun
+with the present sizes. It showed the ends of the range moved by 2.4 % at most against the previous buffer.
+Bands 10 to 17 covered 2.0 to 3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
 
-The standby bench gates the ring (en low, bias on, band 16, vctrl at vdd/2) and runs 2 ns for
-each of 20 fixed seeds. Every transistor of vq_bias, vq_ring and the eight buffers gets its own
-delvtrand, drawn from a Gaussian of 10 mV sigma. An output counts as parked when it stays within
-10 % of vdd of one rail for the whole run. parked_margin_mv is that 10 % limit less the largest
-distance of any output from its rail, and parked_worst_mv is that distance. standby_current_ua
-is the supply current of the eight buffers for the worst seed.
+Settling is counted from the first cycle that stays within 0.05° and 0.05 % of the last one. By
+that rule it ends 2.09 ns after the enable, because the duty cycle still creeps from 0.36 % to
+0.45 % off 50 % between 1.56 ns and 2.9 ns. The spacing is within 0.25° from 1.56 ns. The quad
+bench measures from 1.5 ns for that reason.
 
-The operating point is found in steps, because the default start from an all-zero guess is
-unreliable here. From that guess, gmin stepping fails at every seed and only source stepping
-reaches the parked state at tt_0p70v_25c. With an earlier vq_ring (Rtop 70 kΩ, Rmid 10 kΩ) even
-source stepping failed at seed 9 (timestep too small), and at ff_0p735v_m40c it fails without
-any offsets. The bench therefore solves the circuit without offsets at 25 °C, then each seed at
-25 °C from those levels, and starts the transient of the seed at the corner from its own 25 °C
-levels. Each step passes the levels to ngspice as a .nodeset on every node. A nodeset only sets
-the first guess, and the operating point is then solved without it. Seed 2 at tt_0p70v_25c
-settles within 1 mV of the same levels on every node from the all-zero guess and from the
-nodesets.
+Over the 20 seeds with offsets on the buffers only, every seed meets both limits (3° and 2 %), and the
+rms errors over the seeds and phases are 0.76° and 0.33 %. With 4-unit inverters the same run gave 3.47°,
+1.09 % and 1.21° rms, and doc/quad.rst (Buffer attempts) has that run and one with 16-unit inverters.
+With the previous buffer the same kind of run gave 4.78° and 1.43 % for seed 101 and 4.82° and 2.18 % for
+seed 111 (doc/quad.rst, Share of each block).
 
-The transient of each seed is bounded at a 20 ps step instead of the usual 2 ps, because every
-node of a parked seed is static. Seed 1 at tt_0p70v_25c gave the same output levels and buffer
-current within 1 nV and 0.2 nA at both steps, in 2.6 s of CPU instead of 26 s. A ring that
-starts to run does not pass at 20 ps. With the ring enabled, seed 1 stopped at 1.36 ns with
-"timestep too small" on the bias enable inverter, and at 2 ps its ck0 swung from −9 mV to
-709 mV. The bench therefore runs a seed that stops again at 2 ps and judges it from that run.
+The run took 1053 s of CPU (user and system): 2 search runs, a parked operating point, the
+nominal run, the AC run and 20 seeds of 2.19 ns.
 
-.. list-table:: Schematic simulation, ``signoff sim signoff/vane_quad.toml standby --corner <corner>``
+Ring bench
+~~~~~~~~~~
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml ring --corner tt_0p70v_25c --at temp=T``, schematic
+   :header-rows: 1
+
+   * - temp
+     - range_low (f_low_ghz)
+     - range_high (f_high_ghz)
+     - band_overlap (overlap_min_pct)
+     - with the previous buffer
+     - CPU
+   * - −40 °C
+     - 1.757
+     - 4.148
+     - 58.4
+     - 1.734, 4.065, 57.8
+     - 147 s
+   * - 125 °C
+     - 1.769
+     - 3.968
+     - 64.7
+     - 1.745, 4.065, 63.2
+     - 152 s
+
+Quad and standby benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With offsets on the buffers only (QUAD_CELLS=vq_cml2cmos), the quad bench gives 1.87° and 0.84 % at tt (seed 112 for both, 1195 s of CPU) and 1.54° and 0.83 % at ff (seed 112, 1226 s), with every seed within both limits. With offsets on
+every transistor of the bias, the ring and the buffers, it gave the figures below with 4-unit inverters, 4 fF
+and 200 kΩ. They have not been rerun with the present sizes. doc/quad.rst has the seeds and the buffer's
+sensitivity to each device group.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+   :header-rows: 1
+
+   * - corner
+     - phase_err_deg
+     - duty_err_pct
+   * - tt_0p70v_25c
+     - 5.38 (seed 120)
+     - 1.30 (seed 103)
+   * - ss_0p665v_125c
+     - 4.88 (seed 101)
+     - 1.35 (seed 103)
+   * - ff_0p735v_m40c
+     - 6.29 (seed 103)
+     - 1.30 (seed 103)
+
+The standby bench gates the ring with the bias on and runs 20 seeds with offsets on every
+transistor. An output counts as parked when it stays within 10 % of vdd of one rail for the whole
+run, and standby_current_ua is the buffers' supply current of the worst seed.
+
+.. list-table:: ``signoff sim signoff/vane_quad.toml standby --corner <corner>``, schematic, 20 seeds
    :header-rows: 1
 
    * - corner
      - unparked_outputs
-     - parked_margin_mv
      - parked_worst_mv
      - standby_current_ua
-     - run time
+     - CPU
    * - tt_0p70v_25c
      - 0
-     - 70.0
+     - 0.002
+     - 52.3
+     - 86 s
+   * - tt_0p70v_25c, 4-unit inverters and 200 kΩ
+     - 0
      - 0.003
-     - 702
-     - 105 s
-   * - ss_0p665v_125c
+     - 26.8
+     - 63 s
+   * - ss_0p665v_125c, 4-unit inverters and 200 kΩ
      - 0
-     - 66.4
-     - 0.101
-     - 575
-     - 96 s
-   * - ff_0p735v_m40c
+     - 0.091
+     - 22.8
+     - 56 s
+   * - ff_0p735v_m40c, 4-unit inverters and 200 kΩ
      - 0
-     - 73.5
      - 0.0001
-     - 890
-     - 89 s
+     - 33.4
+     - 63 s
 
-The run time is the sum of the corner's ngspice runs, as ``python3 -m measure.runtime`` reads it
-from one ``signoff sim signoff/vane_quad.toml standby -j 1`` command that ran all three corners. No
-seed needed the rerun at 2 ps. The bench also prints the smallest split of the parked ring for each
-seed, which is the lowest gap between the n and p outputs of any stage over the run (o1n less o1p,
-and so on). It is not a figure. Every stage parks at full supply, with a split of 699 mV to 700 mV
-at tt_0p70v_25c, 655 mV to 660 mV at ss_0p665v_125c and 735 mV at ff_0p735v_m40c over the seeds,
-because the park devices of vq_ring hold each o_p at vss and each o_n at vdd.
-
-Note that the buffers keep their tail current in standby, because the bias stays on. The eight
-buffers draw 670 µA to 702 µA over the seeds at tt_0p70v_25c, 568 µA to 575 µA at ss_0p665v_125c
-and 828 µA to 890 µA at ff_0p735v_m40c.
-
-Failures met
-------------
-
-With the keeper as strong as the first inverters (1 fin each), an input swing of 0.15 V slowed
-the edge from 30 ps to 78 ps, and with 8 kΩ loads the buffer stopped toggling. The
-cross-coupled pair held its state because the pair outputs sit above the inverter threshold.
-The first-inverter NMOS was doubled, which gives 30 ps at 0.15 V.
-
-The first sizing was centred on the pulse-driven stand-alone stage, and on the ring it gave a
-duty cycle of 48.58 % at tt (quadnom). The ring's slower edges lengthen the rise delay of out.
-The second-inverter NMOS was doubled, which brought quadnom to 50.08 % on the first ring design.
-
-In the first quadnom runs the ring was started from a split on one stage, and its period still
-grew by 0.8 ps a cycle after 2 ns. The bench now starts all eight ring nodes on the running
-pattern (45 degrees a stage), and the drift after 2 ns is under 0.1 ps a cycle.
-
-A secant step over the band code jumped from bands 24 and 19 to band 6, because the frequency
-flattens in the top bands, and the slow band did not fit the measurement window. The search now
-takes the shorter of the secant and proportional steps, and sizes the window for 2 GHz.
+The buffers' supply carries the p-side feedback current only (vdd over the feedback resistor, since ap sits
+at vss and bp at vdd). The n-side current, about as large, flows from the parked o_n nodes through the
+ring's park devices, which hold o_n within 1 mV of vdd. The previous buffer drew 702 µA at tt in
+standby, because its tail stayed on with the bias.
 
 Not done yet
 ------------
 
-quadnom has been run at every corner and at the four crossings of the corners (doc/crossings.rst). It misses
-the 2 % duty cycle at ss with low passives and times out at ff with high passives. standby has been run at all three corners. The
-buffer alone was run at ss and ff in the stand-alone testbench. The per-device sensitivity run (+10 mV on one instance of each
-device class) was made on an earlier sizing and has not been repeated.
+The buffer bench and its sensitivity run were made at tt_0p70v_25c only, and the sensitivity run with
+4-unit inverters only. With the present sizes the quad bench ran with the buffers' offsets alone at tt and ff,
+and the standby bench at tt. The quad bench with every cell's offsets, the ring bench, the crossings of the
+corners (doc/crossings.rst), the quadnom bench and the loop, model and spur benches were not rerun with them.

@@ -22,14 +22,14 @@ Ntopp1_0 up1_0 vss vdd vdd pmos_lvt l=20n nfin=6
 Nmainp3_0 o3p o2n tm3_0 vss nmos_slvt l=40n nfin=8
 .ends vq_ring
 
-.subckt vq_cml2cmos vdd vss iref inp inn out
-Ntail1 tail iref vss vss nmos_lvt l=40n nfin=5
-Ninp1 diffn inp tail vss nmos_lvt l=20n nfin=1
-Ninn1 diffp inn tail vss nmos_lvt l=20n nfin=1
-Nlatchpn1 latchp diffn vss vss nmos_lvt l=20n nfin=2
-Nlatchpp1 latchp diffn vdd vdd pmos_lvt l=20n nfin=1
-Nkeeppn1 latchp latchn vss vss nmos_lvt l=20n nfin=1
-Ndriven1 drive latchp vss vss nmos_lvt l=20n nfin=2
-Nsparen1 spare latchn vss vss nmos_lvt l=20n nfin=2
-Noutn1 out drive vss vss nmos_lvt l=20n nfin=4
+.subckt vq_cml2cmos vdd vss en inp inn out
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1
+Ccp inp ap 8f
+Rfp ap bp 100k
+Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1
+Ninvpp bp ap vdd vdd pmos_lvt l=20n nfin=1
+Ninvnn bn an vss vss nmos_lvt l=20n nfin=1
+Nxpn bp bn vss vss nmos_lvt l=20n nfin=1
+Nmidn mid bn vss vss nmos_lvt l=20n nfin=1
+Noutn out mid vss vss nmos_lvt l=20n nfin=4
 .ends vq_cml2cmos

@@ -1,6 +1,6 @@
 * Cells for the standby bench tests
 
-.subckt vq_bias vdd vss en ip ir ic vref vlo vhi
+.subckt vq_bias vdd vss en ip ir vref vlo vhi
 N1 ip en vss vss nmos_lvt l=40n nfin=2 $ bias mirror
 N2 ir en vss vss nmos_lvt
 +l=40n nfin=2
@@ -18,6 +18,6 @@ Xs1 vdd vss o4n o4p o1p o1n vq_stage
 Xs2 vdd vss o1p o1n o2p o2n vq_stage m=1
 .ends vq_ring
 
-.subckt vq_cml2cmos vdd vss iref inp inn out
+.subckt vq_cml2cmos vdd vss en inp inn out
 N1 out inp vss vss nmos_lvt l=20n nfin=2
 .ends vq_cml2cmos
