@@ -386,19 +386,32 @@ proc loop::run_settle {text} {
     return [lindex $settle_steps $index]
 }
 
-# The settle deck with nodesets from its own operating point at 25 C (run
-# settle_levels), the detector's nodes left out. At ff_0p735v_m40c the solve
-# from an all-zero guess fails with the detector's 4-fin state inverters.
+# The settle deck with nodesets from its own start at 25 C (run settle_levels),
+# the detector's nodes left out. At ff_0p735v_m40c the solve from an all-zero
+# guess fails with the detector's 4-fin state inverters. The levels come from
+# the transient's first 2 ps, which holds vctrl and the filter at their .ic.
+# A plain op lets them sink to about 0.03 V, and nodesets taken there contradict
+# that .ic on every pump and fold node, so the solve at -40 C still failed.
 proc loop::settle_levels {text} {
-    set solve [regsub {\.control\n.*?\.endc\n} $text ".temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
+    set file [file join $::env(SIGNOFF_DIR) settle_levels.txt]
+    set solve [regsub {\.control\n.*?\.endc\n} $text ".temp 25\n.control\ntran 1p 2p 0 1p\nwrnodev $file\nquit\n.endc\n"]
     set solve [regsub -all -line {^\.nodeset .*\n} $solve ""]
     if {$solve eq $text} {
         error "loop: the settle deck has no control block to solve its levels from"
     }
-    set log [spice::run_deck loop_settle.sp $solve settle_levels]
-    set nodesets [spice::nodesets $log {^(up|dn|upb|dnb)$|^xpfd\.}]
+    file delete $file
+    spice::run_deck loop_settle.sp $solve settle_levels
+    if {![file readable $file]} {
+        error "loop: run settle_levels wrote no levels to $file"
+    }
+    set nodesets ""
+    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::slurp $file]] {
+        if {![regexp {^(up|dn|upb|dnb)$|^xpfd\.} $node] && [string is double -strict $volts]} {
+            append nodesets ".nodeset v($node)=$volts\n"
+        }
+    }
     if {![string match "*v(vref)=*" $nodesets]} {
-        error "loop: run settle_levels printed no level of vref"
+        error "loop: run settle_levels wrote no level of vref"
     }
     return [regsub {\.control\n} $text "$nodesets.control\n"]
 }

@@ -17,8 +17,9 @@ proc model::note {line} {
 }
 
 # Input stage of the output buffer, cut from vq_cml2cmos in the bench's netlist:
-# the devices and passives on the inputs, every device or passive on the nets
-# they reach or gated by them, and the devices that drive their gates.
+# the devices and passives on the inputs, the nets they reach and the nets tied
+# to those by passives, every device or passive on those nets or gated by them,
+# and the devices that drive their gates.
 proc model::input_stage {netlist} {
     set lines {}
     set inside 0
@@ -66,6 +67,26 @@ proc model::input_stage {netlist} {
         foreach net $reached {
             if {$net ni $rails && $net ni $inputs && $net ni $core} {
                 lappend core $net
+            }
+        }
+    }
+
+    # Nets tied to those through a resistor or capacitor. A coupled buffer feeds
+    # its first inverters' outputs back to their inputs through a resistor, so
+    # the loads on those outputs set what the ring sees.
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach line $lines {
+            lassign $line name first second
+            if {![string match -nocase {[RC]*} $name]} {
+                continue
+            }
+            foreach {here there} [list $first $second $second $first] {
+                if {$here in $core && $there ni $rails && $there ni $inputs && $there ni $core} {
+                    lappend core $there
+                    set grown 1
+                }
             }
         }
     }
