@@ -358,25 +358,44 @@ def braced(text):
     return "{" + text + "}"
 
 
+def settle_levels_run(tmp_path, levels):
+    return (f"set ::env(SIGNOFF_DIR) {tmp_path}\nset ::decks {{}}\n"
+            "proc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
+            f"    set channel [open [file join {tmp_path} settle_levels.txt] w]\n"
+            f"    puts $channel {{{levels}}}\n    close $channel\n}}\n")
+
+
 def test_settle_levels_become_nodesets_without_the_detector(tmp_path):
-    runs = ("set ::decks {}\nproc spice::run_deck {deck text {name \"\"} {levels {}}} {\n    lappend ::decks $text\n"
-            "    return \"vref = 0.36\\nup = 0.7\\nxpfd.a = 0.1\\nxpump.n1 = 0.2\\nvdd#branch = -1e-3\\n\"\n}\n")
-    result = tcl(runs + f"puts [loop::settle_levels {braced(SETTLE)}]\nputs ==\nputs [lindex $::decks 0]\n", tmp_path)
+    print("loop: settle's fallback levels from its own 2 ps start at 25 C")
+    levels = ".ic v(vref) = 0.36\n.ic v(up) = 0.7\n.ic v(xpfd.a) = 0.1\n.ic v(xpump.n1) = 0.2\n.ic v(vctrl) = 0.35"
+    result = tcl(settle_levels_run(tmp_path, levels)
+                 + f"puts [loop::settle_levels {braced(SETTLE)}]\nputs ==\nputs [lindex $::decks 0]\n", tmp_path)
     assert result.returncode == 0, result.stderr
     deck, solve = result.stdout.split("==\n")
     assert ".nodeset v(vref)=0.36\n" in deck and ".nodeset v(xpump.n1)=0.2\n" in deck
-    assert "v(up)=0.7" not in deck and "xpfd." not in deck and "branch" not in deck
+    assert ".nodeset v(vctrl)=0.35\n" in deck
+    assert "v(up)=0.7" not in deck and "xpfd." not in deck
     assert deck.index(".nodeset v(vref)") < deck.index(".control") < deck.index("tran 1p 300n")
-    assert ".temp 25" in solve and "\nop\n" in solve and "tran" not in solve and ".nodeset" not in solve
+    assert ".temp 25" in solve and f"tran 1p 2p 0 1p\nwrnodev {tmp_path}/settle_levels.txt\n" in solve
+    assert ".ic v(vctrl)=0.35 v(xlpf.nz)=0.35" in solve
+    assert "tran 1p 300n" not in solve and ".nodeset" not in solve
 
 
 def test_settle_levels_without_vref_fail(tmp_path):
-    runs = "proc spice::run_deck {deck text {name \"\"} {levels {}}} { return \"xpump.n1 = 0.2\\n\" }\n"
-    assert tcl(runs + f"loop::settle_levels {braced(SETTLE)}\n", tmp_path).returncode != 0
+    result = tcl(settle_levels_run(tmp_path, ".ic v(xpump.n1) = 0.2") + f"loop::settle_levels {braced(SETTLE)}\n", tmp_path)
+    assert result.returncode != 0
+    assert "no level of vref" in result.stderr
+
+
+def test_settle_levels_without_a_level_file_fail(tmp_path):
+    runs = f"set ::env(SIGNOFF_DIR) {tmp_path}\nproc spice::run_deck {{deck text {{name \"\"}} {{levels {{}}}}}} {{ return ok }}\n"
+    result = tcl(runs + f"loop::settle_levels {braced(SETTLE)}\n", tmp_path)
+    assert result.returncode != 0
+    assert "wrote no levels" in result.stderr
 
 
 def test_settle_levels_without_a_control_block_fail(tmp_path):
-    runs = "proc spice::run_deck {deck text {name \"\"} {levels {}}} { return \"vref = 0.36\\n\" }\n"
+    runs = f"set ::env(SIGNOFF_DIR) {tmp_path}\nproc spice::run_deck {{deck text {{name \"\"}} {{levels {{}}}}}} {{ return ok }}\n"
     assert tcl(runs + "loop::settle_levels {.lib run\n.endl run\n}\n", tmp_path).returncode != 0
 
 

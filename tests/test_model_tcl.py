@@ -88,9 +88,22 @@ def test_input_stage_of_a_coupled_buffer(tmp_path):
     assert lines[0] == ".subckt vq_cml2cmos_input vdd vss en inp inn out"
     body = lines[1:-1]
     names = sorted(line.split()[0] for line in body)
-    assert names == ["Ccn", "Ccp", "Cw2", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn",
-                     "Nparknn", "Nparknp", "Nparkpn", "Nparkpp", "Rfn", "Rfp"]
+    assert names == ["Ccn", "Ccp", "Cw2", "Cw4", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn", "Nmidn",
+                     "Nparknn", "Nparknp", "Nparkpn", "Nparkpp", "Nxpn", "Rfn", "Rfp"]
     assert "Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4" in body
+
+
+def test_input_stage_keeps_the_loads_behind_a_feedback_resistor(tmp_path):
+    print("model: a coupled buffer's copy keeps what loads its inverter outputs, not the driver")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED)
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    body = done.stdout.strip().splitlines()[1:-1]
+    assert "Nxpn bp bn vss vss nmos_lvt l=20n nfin=1" in body
+    assert "Nmidn mid bn vss vss nmos_lvt l=20n nfin=1 m=3" in body
+    assert "Cw4 bp vss {cwire}" in body
+    assert not any(line.startswith(("Noutn", "Cw1 ")) for line in body)
 
 
 def test_input_stage_without_the_buffer_fails(tmp_path):
