@@ -48,7 +48,7 @@ def test_input_stage_keeps_what_loads_the_ring(tmp_path):
     assert lines[-1] == ".ends vq_cml2cmos_input"
     body = lines[1:-1]
     names = sorted(line.split()[0] for line in body)
-    assert names == ["Cw1", "Nbias", "Ninn2", "Ninp2", "Nlatchpn1", "Nlatchpp1", "Ntail2", "Rloadn", "Rloadp"]
+    assert names == ["Cw1", "Cw4", "Nbias", "Ninn2", "Ninp2", "Nlatchpn1", "Nlatchpp1", "Ntail2", "Rloadn", "Rloadp"]
     # repeated instances merge into one device of their summed fins
     assert "Ninp2 diffn inp tail vss nmos_lvt l=20n nfin=2" in body
     assert "Ntail2 tail iref vss vss nmos_lvt l=40n nfin=10" in body
@@ -88,7 +88,7 @@ def test_input_stage_of_a_coupled_buffer(tmp_path):
     assert lines[0] == ".subckt vq_cml2cmos_input vdd vss en inp inn out"
     body = lines[1:-1]
     names = sorted(line.split()[0] for line in body)
-    assert names == ["Ccn", "Ccp", "Cw2", "Cw4", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn", "Nmidn",
+    assert names == ["Ccn", "Ccp", "Cw1", "Cw2", "Cw4", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn", "Nmidn",
                      "Nparknn", "Nparknp", "Nparkpn", "Nparkpp", "Nxpn", "Rfn", "Rfp"]
     assert "Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4" in body
 
@@ -103,7 +103,18 @@ def test_input_stage_keeps_the_loads_behind_a_feedback_resistor(tmp_path):
     assert "Nxpn bp bn vss vss nmos_lvt l=20n nfin=1" in body
     assert "Nmidn mid bn vss vss nmos_lvt l=20n nfin=1 m=3" in body
     assert "Cw4 bp vss {cwire}" in body
-    assert not any(line.startswith(("Noutn", "Cw1 ")) for line in body)
+    assert not any(line.startswith("Noutn") for line in body)
+
+
+def test_input_stage_keeps_the_wire_loads_of_what_it_drives(tmp_path):
+    print("model: every net that the copy drives keeps its wire load")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED.replace("Cw4 bp vss {cwire}", "Cw4 bp vss {cwire}\nCw6 mid vss {cwire}\nCw8 out vss {cwire}"))
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    body = done.stdout.strip().splitlines()[1:-1]
+    assert "Cw6 mid vss {cwire}" in body and "Cw1 enb vss {cwire}" in body
+    assert "Cw8 out vss {cwire}" not in body
 
 
 def test_input_stage_without_the_buffer_fails(tmp_path):

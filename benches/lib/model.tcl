@@ -19,7 +19,7 @@ proc model::note {line} {
 # Input stage of the output buffer, cut from vq_cml2cmos in the bench's netlist:
 # the devices and passives on the inputs, the nets they reach and the nets tied
 # to those by passives, every device or passive on those nets or gated by them,
-# and the devices that drive their gates.
+# the devices that drive their gates, and the wire loads of what they drive.
 proc model::input_stage {netlist} {
     set lines {}
     set inside 0
@@ -118,6 +118,24 @@ proc model::input_stage {netlist} {
     }
     if {[llength $core] == 0} {
         error "model: no device of vq_cml2cmos is on $positive or $negative"
+    }
+
+    # Wire loads on every net the copy drives. Without them the second inverters'
+    # outputs of a coupled buffer switch into bare drains, and the hold at
+    # ff_0p735v_m40c stopped with its step too small at 2, 1.5 and 1 ps.
+    set nets {}
+    foreach line $kept {
+        lassign $line name first second third
+        if {[string match -nocase N* $name]} {
+            lappend nets $first $third
+        }
+    }
+    foreach line $lines {
+        lassign $line name first second
+        if {$line ni $kept && [string match -nocase C* $name]
+                && (($first in $nets && $second in $rails) || ($second in $nets && $first in $rails))} {
+            lappend kept $line
+        }
     }
 
     # Merge repeated instances into one device of their summed fins, which
