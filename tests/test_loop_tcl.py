@@ -326,6 +326,7 @@ SETTLE_DECK = ".ic v(up)=0 v(dn)=0 v(upb)=0.7 v(dnb)=0.7 v(vctrl)=0.35 v(xlpf.nz
     ([], "4p", 1),
     (["Timestep too small; trouble with node release_a"], "3p", 2),
     (["Error: Transient op failed", "Timestep too small; trouble with node refin_a"], "3p", 3),
+    (["Timestep too small; trouble with node refin_b", "Timestep too small; trouble with node refin_a"], "2p", 3),
 ])
 def test_settle_frees_the_detector_and_steps_down(tmp_path, failures, step, runs):
     script = SETTLE_RUN + f"set ::failures {{{' '.join('{' + failure + '}' for failure in failures)}}}\n"
@@ -334,11 +335,11 @@ def test_settle_frees_the_detector_and_steps_down(tmp_path, failures, step, runs
     lines = [line for line in result.stdout.split("\n") if not line.startswith("loop: ")]
     assert lines[:2] == [step, str(runs)]
     assert f"tran 1p 3e-7 0 {step}\n" in result.stdout
-    assert (".nodeset v(up)=0" in result.stdout) == (len(failures) == 2)
+    assert (".nodeset v(up)=0" in result.stdout) == any("op failed" in failure for failure in failures)
 
 
-def test_settle_that_stops_at_3ps_fails(tmp_path):
-    script = SETTLE_RUN + "set ::failures {{Timestep too small} {Timestep too small}}\n"
+def test_settle_that_stops_at_2ps_fails(tmp_path):
+    script = SETTLE_RUN + "set ::failures {{Timestep too small} {Timestep too small} {Timestep too small}}\n"
     result = tcl(script + f"loop::run_settle \"{SETTLE_DECK}\"\n", tmp_path)
     assert result.returncode != 0
     assert "Timestep too small" in result.stderr

@@ -23,7 +23,7 @@ namespace eval loop {
     # from a ref edge to its registered pins
     variable settle_first_edge 0.5e-9
     variable pin_delay 50e-12
-    variable settle_steps {4p 3p}
+    variable settle_steps {4p 3p 2p}
 
     # Buffer outputs that a transistor run reads. Every other buffer runs on
     # the metered supply vcopies inside vq_pll, as an input copy in run
@@ -354,7 +354,9 @@ Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
 # detector's outputs forced, as at ff_0p735v_m40c, it runs with them as
 # nodesets. Where it stops with "timestep too small" it runs again at the next
 # maximum step: at ff_0p735v_m40c the start from vref stopped at 4 ps on the
-# inputs of the reference's and the release's drivers, and ran at 3 ps.
+# inputs of the reference's and the release's drivers, and ran at 3 ps. With
+# the self-biased buffer's fitted oscillator it stopped at 4 ps (refin_b,
+# 12.7 ns) and at 3 ps (refin_a, 65 ps), and ran at 2 ps.
 proc loop::run_settle {text} {
     variable settle_steps
     set pattern {^(tran \S+ \S+ 0) 4p$}
