@@ -22,15 +22,18 @@ RELOCK_RUN_S = 2e-6
 
 # Dwell of the first walk's first point (from park), and of its two probes of the
 # settling after a control step and after a band step. Later points dwell for the
-# settling measured there, scaled to their own step, and one period at 80 % of their
+# settling measured there, scaled to their own step, and two periods at 80 % of their
 # band's frequency at vref, within the bounds, and a later walk's first point adds the
 # wake-up. A ring that has not settled within a probe gets the longest dwell.
+# The timed period is the last whole one before the end, and it opens up to two periods
+# before the end, so a dwell of one period let it open before the settling or the step.
 DWELL_START = 4e-9
 DWELL_PROBE = 4.5e-9
 DWELL_TIMING = 0.6e-9
 DWELL_LEAST = 0.6e-9
 DWELL_MOST = 5e-9
 TIMING_PERIODS = 1
+GUARD_PERIODS = 1
 
 # The band probe steps from FIRST_GUESS by one code, and the control probe from vref to vhi
 BAND_PROBE_STEP = 1 / 10
@@ -132,13 +135,13 @@ def _frequency_guess(frequencies, band):
 
 def _plan(points, settling=None, frequencies=None, tolerance=1):
     """[(band, volts, dwell)] of a walk. A point that names no dwell settles from the step to it,
-    and is then timed over TIMING_PERIODS periods; the first point settles from park."""
+    and is then timed over TIMING_PERIODS periods after GUARD_PERIODS more; the first point settles from park."""
     planned = []
     previous = None
     for index, (band, volts, dwell) in enumerate(points):
         if dwell is None:
             guess = _frequency_guess(frequencies or {}, band)
-            timing = TIMING_PERIODS / (0.8 * guess) if guess else DWELL_TIMING
+            timing = (TIMING_PERIODS + GUARD_PERIODS) / (0.8 * guess) if guess else DWELL_TIMING
             settle = settling.park if index == 0 else settling.step(previous, (band, volts), tolerance)
             dwell = min(max(settle + timing, DWELL_LEAST), DWELL_MOST)
         planned.append((band, volts, dwell))

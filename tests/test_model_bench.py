@@ -76,13 +76,13 @@ def test_dwells_follow_the_measured_settling_within_bounds():
     log = BenchLog("\n".join(base()))
     settling = bench.Settling(log)
     assert settling.park == pytest.approx(4.6e-9)
-    # band 10 runs 3.0 GHz at vref: one period at 80 % of that takes 0.417 ns
+    # band 10 runs 3.0 GHz at vref: two periods at 80 % of that take 0.833 ns
     found = bench._walk("walk", None, [(10, 0.35, None), (10, 0.5, None), (11, 0.5, None), (13, 0.5, None),
                                        (13, 0.2, None)], settling, {10: 3.0e9, 11: 3.3e9, 20: 6.0e9})
     # from park, after the probe's control step, after the probe's band step, after a band step of
     # 1.8 times the probe's, and after a control step twice the probe's; band 13 is timed at 3.9 GHz,
     # scaled from band 11
-    assert dwells_of(found) == pytest.approx([bench.DWELL_MOST, 2.917e-9, 1.179e-9, 1.321e-9, 3.321e-9], rel=3e-3)
+    assert dwells_of(found) == pytest.approx([bench.DWELL_MOST, 3.333e-9, 1.558e-9, 1.641e-9, 3.641e-9], rel=3e-3)
 
 
 def test_smaller_steps_take_the_shorter_settling():
@@ -130,8 +130,8 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     assert [int(band) for band, _, _ in walked] == [5, 6, 7, 8, 9, 11, 12, 13, 14]
     assert all(volts == 0.35 for _, volts, _ in walked)
     assert walked[0][2] == bench.DWELL_MOST
-    # 11 to 12 is a step of 0.91 of the probe's: 0.8 ns and one period at 80 % of 3.6 GHz
-    assert walked[6][2] == pytest.approx(0.8e-9 + 1 / (0.8 * 3.6e9), rel=5e-3)
+    # 11 to 12 is a step of 0.91 of the probe's: 0.8 ns and two periods at 80 % of 3.6 GHz
+    assert walked[6][2] == pytest.approx(0.8e-9 + 2 / (0.8 * 3.6e9), rel=5e-3)
 
     found = request(base() + ring(range(6, 14), [0.35]))
     assert found.startswith("walk ring_window corner ")
@@ -144,7 +144,7 @@ def test_corner_walk_takes_vref_around_every_target_then_the_picked_bands():
     order = [(band, 0.2) for band in range(7, 13)] + [(band, 0.275) for band in range(12, 6, -1)]
     order += [(band, 0.425) for band in range(7, 13)] + [(band, 0.5) for band in range(12, 6, -1)]
     assert [(int(band), volts) for band, volts, _ in walked] == order
-    assert walked[6][2] == pytest.approx(2.0e-9 + 1 / (0.8 * 3.6e9), rel=5e-3)
+    assert walked[6][2] == pytest.approx(2.0e-9 + 2 / (0.8 * 3.6e9), rel=5e-3)
 
 
 def test_slow_band_steps_walk_band_by_band():
