@@ -46,16 +46,16 @@ lowest change is taken rather than the last, because within ten cycles the loop 
 change turns back.
 
 No figure reads the outputs of ck0, ck90, ck180, ck270 and the three dummy buffers, so run ``transistor_hold``
-runs those seven as input copies (``model::input_stage``, as in the model bench's walks): the input pair with its
-tail and loads and the first inverters, which give the ring the frequency that the whole buffers give to within
-0.02 % (doc/model.rst). Their outputs stay open and
-carry neither the user's loads nor wire load. ``loop::buffers`` puts the seven on a supply branch of their own
+runs those seven as input copies (``model::input_stage``, as in the model bench's walks): every device of the
+buffer but the output driver, which give the ring the frequency that the whole buffers give to within 0.04 %
+(doc/model.rst). Their outputs stay open and carry neither the user's loads nor wire load. ``loop::buffers`` puts the seven on a supply branch of their own
 inside vq_pll (vcopies, metered by a 0 V source), and the hold's power figure (power_core_mw) leaves that branch
 out. Run ``buffer_power`` gives the rest: the same deck with every buffer whole and the user's loads on, the pump
 off and the reference held low, at the hold's band, trim code and preset. It averages the metered branch over two
 periods of ckd from its first rising edge after 1.5 ns (power_buffers_mw). The ckd buffer is whole in both runs
-and counted in the hold. With the buffers whole the hold deck holds 1,472 transistors, and 987 with the copies
-(doc/timing.rst).
+and counted in the hold. With the unit-instance ring and the self-biased buffer, vq_pll in the hold deck holds
+2,157 unit transistors with the buffers whole and 2,045 with the copies (56 of a buffer's 72). doc/timing.rst has
+the counts of the earlier circuit (1,472 and 987).
 
 The hold and run buffer_power run at the maximum step that the band walk of the same bench ran at. At ff_0p735v_m40c a 2 ps walk stops
 with "timestep too small" and so does a 2 ps hold, so both run at 1.5 ps there and the hold does not repeat the

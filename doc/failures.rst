@@ -317,7 +317,7 @@ Drift walk without an operating point at -40 C
    starts from the parked levels at 25 C as nodesets, as the ring bench does.
 
 Coupled buffer settled slowly after the wake
-   The first AC-coupled buffer (the self-biased buffer of doc/quad.rst, not kept) had 500 kΩ feedback
+   The first AC-coupled buffer (an early design of the self-biased buffer of doc/quad.rst) had 500 kΩ feedback
    resistors. At the wake the ring's nodes move from the rails to
    their running mean (about 0.51 V) while the inverters settle at about 0.34 V, and the feedback can only slew
    that step with vdd/2 over 500 kΩ into the coupling capacitor. In a run of the quad deck by hand at tt (band 18,
@@ -344,14 +344,45 @@ Coupled buffer spacing above its share
 
 Self-biased buffer failed the model walk and the loop settle
    A CI run on the self-biased buffer of 8-unit inverters (commit 1794463) failed rows that had been met on the
-   resistor-loaded buffer. The model bench at tt read band 9 of its window walk off the band table (1.8797 GHz
-   at 0.275 V, about 2.8 % above the run on the resistor-loaded buffer, and 1.7159 GHz at 0.2 V), so bw_min
-   read 5.547 MHz, bw_max 30.69 MHz and kicp_spread 5.353. The loop bench at ff stopped in run settle with
-   "Transient op failed, timestep too small" after its fallbacks to nodesets and to the levels solved at 25 °C.
-   Neither failure was traced, so the cause is known only as the change of buffer, which moved the load on
-   every ring node (1.55 fF an input against about 0.4 fF) and took iref_cml out of vq_bias. The
-   resistor-loaded buffer and the bias's iref_cml are back in spice/ and every deck. The self-biased buffer's
-   netlist and bench are kept at commit dff9031 (spice/vq_cml2cmos.sp and benches/buffer.tcl).
+   resistor-loaded buffer. The model bench at tt read band 9 of its window walk off the band table (1.8797 GHz at
+   0.275 V and 1.7159 GHz at 0.2 V), so bw_min read 5.547 MHz, bw_max 30.69 MHz and kicp_spread 5.353. The loop
+   bench at ff stopped in run settle with "Transient op failed, timestep too small" after its fallbacks to nodesets
+   and to the levels solved at 25 °C. The buffer went out of spice/ for a while, and both failures were traced when
+   it came back. Both were in the benches, and the buffer's netlist is unchanged.
+
+   The model walk's input copy (``model::input_stage``) stopped at the first inverters' outputs bp and bn, so it
+   left out the cross-coupled pair and the second inverters that load them. In this buffer bp and bn feed back to
+   the inverter inputs through the 100 kΩ resistors, and their load sets the inverters' Miller charge at the ring
+   node. The copy ran the ring 2.0 % to 2.9 % slower than the whole buffers at every point (band 9 at 0.2 V 1.7159
+   GHz against 1.7557 GHz in the ring bench at 25 °C). Band 9 at 0.275 V read 3 % high besides, because its timed
+   period opened about 30 ps before its band step. The copy now follows every resistor and capacitor from the nets
+   it reaches, and keeps all that loads them, so it holds every device but the driver. In the same walk deck it
+   reads within 0.04 % of the whole buffers (doc/model.rst). The first such copy left the second inverters' outputs
+   bare, and the loop's hold at ff then stopped with its step too small at 2, 1.5 and 1 ps (at 1 ps on
+   xpll.xring.sel0, 9.4 ns into the run). The copy now keeps the wire load of every net it drives, and the hold ran
+   through at 2 ps by hand (529 s of CPU).
+
+   Run settle's fallback solved its deck at 25 °C with a plain op and passed the levels on as nodesets. A plain op
+   ignores the deck's .ic on vctrl and the filter, so vctrl sank to 0.032 V in those levels, against the 0.3675 V
+   that the .ic holds, and the nodesets of every pump and fold node contradicted the start. The bias without
+   iref_cml took another Newton path at −40 °C than before, and from those nodesets it found no point. The old bias
+   with iref_cml converged from the same nodesets, which shows how narrow the path was. ``loop::settle_levels`` now
+   takes the levels from the deck's own transient start at 25 °C (2 ps, written by wrnodev), which holds the .ic.
+   From the failed run's deck, 2 ns of settle then ran at 4 ps by hand. With the mended copy the hold runs the ring
+   at its true frequency, and the settle deck's fitted oscillator moves up by 59 MHz at ff. That deck stopped at 4
+   ps (refin_b, 12.7 ns) and at 3 ps (refin_a, 65 ps), the driver nodes that stopped the settle before, and its
+   358.5 ns ran at 2 ps by hand in 413 s of CPU. Run settle now steps down to 2 ps as well. The loop bench at ff
+   then met every row (lock error 1.695 ps, step_mismatch_pct 3.511, power 2.325 mW) in 17.5 minutes of CPU, at
+   commit 6da9896.
+
+Walk points timed before their settling
+   A walk point dwelt for its settling and one period at 80 % of its band's frequency at vref, and it is timed
+   over the last whole period before its end, which can open up to two periods before the end. With the mended
+   buffer copy the model bench at ff read the first point of its vref and window walks over the first cycle after
+   the wake (band 6 at vref 1.4971 GHz against 1.6966 GHz, band 7 at vlo 1.5642 GHz against 1.7734 GHz), and gave
+   bw_max 43.98 MHz, phase margin 44.99° and drift_margin −21.61 mV (commit 019e82b). Points now dwell two
+   periods after their settling (model/bench.py, GUARD_PERIODS), every timed period of the ff walks opens 0.4 ns
+   or more after its step, and the model bench meets its required rows at the three corners (doc/model.rst).
 
 Spur search too slow to call lock
    The spur bench first judged lock on the drift of vctrl, which takes several cycles to die away after the pump

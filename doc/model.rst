@@ -253,9 +253,15 @@ uses, and one reader (model/figures.py) takes them from it and fails on a missin
        output edge's slope, and the noise of a copy of its output inverter settled before its edge
 
 The walk runs bias and ring as wired in vq_pll. Each ring node carries the input stages of two output buffers,
-cut from vq_cml2cmos in the netlist (the input pair with its tail and loads, and the first inverters), with
-repeated instances merged into one device of their summed fins. With the first ring design, at tt, band 10 and
-0.35 V, this load gave 3.0276 GHz against 3.0282 GHz with the eight whole buffers, at a seventh of the CPU time.
+cut from vq_cml2cmos in the netlist by ``model::input_stage``, with repeated instances merged into one device of
+their summed fins. The cut keeps the devices and passives on the buffer's inputs, the nets they reach and every
+net tied to those by a resistor or capacitor, everything on those nets or gated by them, and the wire loads of
+the nets it drives. For the self-biased buffer in spice/ that is everything but the output driver, because the
+feedback resistors tie the inverter outputs (bp, bn) to their inputs, so the cross-coupled pair and the second
+inverters on bp and bn set the load that the ring sees. A cut that stopped at the inverters' outputs read
+every point 2.0 % to 2.9 % slow at tt. With the whole buffers in the same walk deck (band 9 at 0.2 V, band 12
+at 0.2 V and 0.5 V, band 15 and band 9 at 0.5 V, 3 to 4 ns a point), the cut reads within 0.04 % of them, at
+95 % of their CPU time.
 
 Each point is timed over its last period, after the ring has settled. Over the settled points of a window walk
 at tt with the slice ring, one period read within 5·10⁻⁵ of two. The first walk measures the settling: it
@@ -265,15 +271,20 @@ after each step from which the frequency over every two periods stays within 0.1
 tolerance scaled by 4, 2, 1.5, 0.5, 0.25 and 0.125, give the settling of steps that many times the probe's
 (``settle:`` lines), since a linear response scales with its step. Later points dwell for the settling of
 the smallest listed step that covers their own, taken for the band step (relative to the band code) and the
-control step apart and the longer of the two kept, and one period at 80 % of their band's frequency at vref,
+control step apart and the longer of the two kept, and two periods at 80 % of their band's frequency at vref,
 between 0.6 ns and 5 ns. A step larger than every listed one, or one whose probe had not settled, dwells
 5 ns. The first point of a walk dwells for the wake-up and the longer settling. A drift walk settles to twice
 that tolerance (0.2 %), since its points feed drift_margin alone, where 0.2 % of frequency moves a lock voltage
 by about 3 mV.
 
-These dwells leave little room. The timed period often begins within a period of the step, so a point's reading
-depends on where in the ring's cycle its step falls, and a change of any dwell moves every later point of the
-walk. A trial that let the first point dwell only for band 10's own settling from park started the rest of the
+A point is timed over the last whole period before its end, which opens up to two periods before the end. With
+one period after the settling, as the walks had before, the timed period could open before the settling or even
+before the step, so a point's reading depended on where in the ring's cycle its step fell, and a change of any
+dwell moved every later point of the walk. On the self-biased buffer this read band 9 at 0.275 V 3 % high at tt
+(its period opened about 30 ps before the band step) and the first points of the ff walks, which were timed over
+the first cycle after the wake, up to 12 % low (band 6 at vref 1.4971 GHz against 1.6966 GHz, commit 019e82b
+against 752fa53). With two periods every timed period of the ff walks opens at least 0.4 ns after its step. The
+history below is from the single-period dwells. A trial that let the first point dwell only for band 10's own settling from park started the rest of the
 window walk 0.31 ns earlier at tt, and its points moved by up to 1.9 % (band 15 at 0.275 V and band 16 at vlo,
 both after a band step that flips five bits). That gave a bandwidth of 8.61 to 25.63 MHz, where the bench gives
 11.84 to 17.31 MHz, and the same trial gave 14.00 to 19.04 MHz at ss. At tt the kick run fell 1.2 % below 3 GHz,
@@ -390,6 +401,78 @@ datasheet. ``make phase-noise`` draws doc/plots/phase_noise.png from the last ru
 
 Results
 -------
+
+Self-biased buffer in spice/
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit in spice/ has the 8-unit self-biased buffer (doc/quad.rst, attempt 8) on the unit-instance ring,
+and the walks load the ring with its input copy (Model bench). The figures below come from ``signoff sim
+signoff/vane_quad.toml model --corner CORNER -j 1`` at commit 752fa53, one run a corner, three at a time beside
+other work. They are from the schematic, and the jitter is the model's estimate at tt. CPU is the user and
+system time of the whole run.
+
+.. list-table:: Model bench, self-biased buffer, schematic, commit 752fa53
+   :header-rows: 1
+
+   * - figure
+     - tt_0p70v_25c
+     - ss_0p665v_125c
+     - ff_0p735v_m40c
+     - limit
+   * - bw_min_mhz
+     - 12.45
+     - 14.23
+     - 12.34
+     - 10 or more
+   * - bw_max_mhz
+     - 16.27
+     - 17.89
+     - 16.28
+     - 20 or less
+   * - pm_min_deg
+     - 58.57
+     - 56.98
+     - 57.74
+     - 50 or more
+   * - kicp_spread
+     - 1.268 (missed)
+     - 1.229
+     - 1.292 (missed)
+     - 1.25 or less (stretch)
+   * - drift_margin_mv
+     - +78.83
+     - +74.17
+     - +98.32
+     - 0 or more
+   * - relock_us
+     - 0.276
+     - 0.292
+     - 0.24
+     - 0.5 or less
+   * - jitter_ps
+     - 4.86, ring 4.787
+     - not estimated
+     - not estimated
+     - 5 or less at tt (3.5 stretch)
+   * - CPU (user + system)
+     - 930 s
+     - 790 s
+     - 445 s
+     -
+
+Every required row is met at the three corners. The jitter row is met with 0.14 ps of margin, 0.28 ps less than
+on the resistor-loaded buffer (4.583 ps), and the stretch is missed. kicp_spread misses its stretch at tt and ff.
+On the resistor-loaded buffer it read 1.422 at tt, 1.315 at ss and 1.176 at ff, so the stretch is now met at ss
+and missed at ff.
+
+At tt the window walk's points read within 0.31 % of the ring bench at 25 °C (``signoff sim
+signoff/vane_quad.toml ring --corner tt_0p70v_25c --at temp=25``, commit 78fa6e1), 7 of 15 within 0.1 %.
+Band 9 reads 1.7566 GHz at 0.2 V against 1.7557 GHz and 1.8700 GHz at 0.275 V. The rest of the difference is
+the ring bench's own timing over half a period. The walk deck with the whole buffers and dwells of 3 to 4.5 ns
+read the five points that differ most (band 14, 17 and 18 at 0.5 V, band 14 and 15 at 0.2 V) within 0.01 % of
+the walk, for example band 14 at 0.5 V at 3.3294 GHz, where the walk reads 3.3297 GHz and the ring bench
+3.3195 GHz. Runs before the two-period dwells (commit 019e82b) gave bandwidths within 0.12 MHz and phase
+margins within 0.07° of these at tt and ss, and missed five rows at ff (doc/failures.rst).
 
 Jitter with the rebuilt ring references
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

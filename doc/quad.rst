@@ -62,41 +62,38 @@ instances in the layout, and the bench's mismatch copies write it out as N insta
      - input pairs, tails, summing mirrors, Nviout, Nvibase, Nvicopy, Nvitrim
      - units at their earlier totals (m=2 to m=12)
    * - buffer
-     - input pair Ninp1 to Ninp8 and Ninn1 to Ninn8
-     - 8 × 1 fin a side
+     - self-biased inverters Ninvpn, Ninvpp, Ninvnn and Ninvnp
+     - 8 × 1 fin each
    * - buffer
-     - tail Ntail1 to Ntail4
-     - 4 × 5 fins
+     - cross-coupled pair Nxpn, Nxpp, Nxnn and Nxnp
+     - 2 × 1 fin each
    * - buffer
-     - first inverters Nlatchpn, Nlatchpp, Nlatchnn and Nlatchnp, keeper Nkeeppn, Nkeeppp, Nkeepnn and Nkeepnp
-     - 4 × 2 fins NMOS over 4 × 1 fin PMOS a side, keeper 4 × 1 fin each
-   * - buffer
-     - second inverter Ndriven and Ndrivep on latchp, its copy Nsparen and Nsparep on latchn
-     - 4 × 2 fins NMOS over 4 × 1 fin PMOS
+     - second inverter Nmidn and Nmidp on bn, its copy Nsparen and Nsparep on bp
+     - 3 × 1 fin NMOS over 2 × 1 fin PMOS
    * - buffer
      - driver Noutn, Noutp
-     - 4 × 4 fins NMOS, 4 × 6 fins PMOS
+     - 8 × 1 fin each
 
 The reference mirrors have no source degeneration. The run and top switches stay one instance a bit because
 10 mV on them moves a spacing by under 0.1° (Sensitivity). doc/blocks/vq_ring.rst gives the ring's devices in
-full. The buffer's devices are written out as separate instances, each of which draws its own offset as a unit
-of an m= line does.
+full.
 
-Each buffer takes its edge at the differential crossing of its ring tap with an NMOS pair on 6 kΩ loads. The
-pair's tail is mirrored 20:1 from the buffer's own diode (Nbias) on iref_cml, which vq_bias sources at 40 µA
-for the eight buffers. An offset of the pair moves the crossing, and with it one edge of the clock, by its
-ratio to the ring swing, as in a ring stage. Each pair output drives a first inverter, and the keeper between
-the two inverter outputs (latchp, latchn) pulls both edges together. The first inverters switch where the pair
-outputs pass their threshold, so at a small ring swing the duty cycle follows the level of the pair outputs
-(X-3 in doc/design_review.rst). The second inverter and the driver follow on latchp. doc/blocks/vq_cml2cmos.rst
-describes the buffer. It is called the resistor-loaded buffer below, to tell it from the self-biased buffer of
-attempt 5 (Design attempts), which was not kept.
+Each buffer is the self-biased buffer of attempt 5 (Design attempts). It couples its ring tap through 8 fF
+(Ccp, Ccn) into an inverter whose output feeds back to its input through 100 kΩ (Rfp, Rfn), so an inverter's
+threshold offset moves its bias and not its switching point against the ring waveform. Because the inverter
+swings rail to rail, its feedback holds the mean of its output near its switching point over vdd, and part of
+each offset is left to move one edge of the clock. A cross-coupled pair ties the two inverter outputs (bp, bn)
+so that they switch together at the differential crossing, and a second inverter of 3:2 NMOS over PMOS centres
+the duty cycle. With en low a transmission gate a side passes the parked ring's rails to the inverter inputs.
+The buffer takes no bias current, so vq_bias has no iref_cml. doc/blocks/vq_cml2cmos.rst describes the buffer.
+The buffer with an NMOS pair on 6 kΩ loads that stood in spice/ before it and again at attempt 7 is called the
+resistor-loaded buffer below.
 
 Bench deck
 ~~~~~~~~~~
 
 The deck benches/quad.sp holds vq_bias, vq_ring and the eight vq_cml2cmos buffers wired as in vq_pll, with the
-buffers on iref_cml and the fold's input diode on the pump reference, as in the ring walk. ck0, ck90, ck180,
+buffers on the ring's en and the fold's input diode on the pump reference, as in the ring walk. ck0, ck90, ck180,
 ck270 and ckd each carry the loop decks' load (10 fF and one INVx2 input), and every local net carries its wire
 capacitance. The bench script writes params.spice with the cell copies of one sample, the band and control
 sources and the enable. You can run the deck by hand from a run folder, as its header describes.
@@ -130,18 +127,18 @@ the same offsets in every run. Note that a change of any instance count gives ev
 so a seed of one circuit is not the same sample as that seed of another. Before the seeds, a check confirms
 that delvtrand moves the drain current of a kit device.
 
-With the units written out, the copies of one seed hold 1,805 transistors: 1,116 in the ring, 616 in the
-eight buffers and 73 in the bias.
+With the units written out, the copies of one seed hold 1,757 transistors: 1,116 in the ring, 576 in the
+eight buffers and 65 in the bias.
 
 Measurement
 -----------
 
-One period of ck0 is measured, the first that opens at least 0.75 ns after the enable (0.77 ns into the run).
-quad::window in benches/lib/quad.tcl sets the start and the stop. The start is set by the ring's settling
-(Settling). While the self-biased buffer of attempt 5 was in spice/, the bench measured from 1.5 ns after the
-enable instead, because the coupling capacitors of that buffer took up to 1.5 ns to settle after the wake. The
-offsets are static and the deck is noiseless, so every settled period gives the same figures within 0.05°, and a
-second period would only lengthen the run.
+One period of ck0 is measured, the first that opens at least 1.5 ns after the enable (1.52 ns into the run).
+quad::window in benches/lib/quad.tcl sets the start and the stop. The ring itself settles by its third cycle,
+0.75 ns after the enable (Settling), but the buffers' coupling capacitors take up the step of the ring's common
+mode at the wake through their feedback resistors, which takes about 1.5 ns (Wake of the self-biased buffer).
+The offsets are static and the deck is noiseless, so every settled period gives the same figures within 0.05°,
+and a second period would only lengthen the run.
 
 measure/quad.py takes the crossings of vdd/2. In the measured period each clock must rise exactly once and
 fall within a period of that edge, otherwise the wave is rejected. A clock's angle is the delay of its rising
@@ -153,7 +150,7 @@ For each seed the bench prints the frequency, the four spacings and the four dut
 the largest distance of a spacing from 90° and of a duty cycle from 50 % over the phases and the seeds. The
 bench names the seed of each, so that you can run it again alone.
 
-Each run stops 2.75 periods of 3.75 GHz after the start (one period and 1.75 periods of tail), at 1.503 ns. The
+Each run stops 2.75 periods of 3.75 GHz after the start (one period and 1.75 periods of tail), at 2.253 ns. The
 measured period opens up to one of the seed's periods after the start, and ck270 falls about 1.3 periods after
 the period opens, so every seed at 3.14 GHz or faster fits. A slower seed fits only when its period opens early.
 A seed that does not fit, or whose operating point fails, is run again once from its own parked levels with two
@@ -163,10 +160,12 @@ It is not retried, and it fails the bench after the worst figures of the other s
 Results
 -------
 
-The table comes from the quad bench at the three corners in the final CI run, on the circuit in spice/ with
-offsets on every cell.
+The table comes from the quad bench at the three corners on the circuit in spice/ with offsets on every cell,
+``signoff sim signoff/vane_quad.toml quad --corner CORNER -j 1`` at commit 30941c5 for tt and ss and commit
+019e82b for ff. The runs were made outside CI, three simulations at a time beside other work. CPU is the user
+and system time of the whole run.
 
-.. list-table:: Quad bench, circuit in spice/, final CI run, 20 seeds, offsets on every cell, schematic
+.. list-table:: Quad bench, circuit in spice/ (8-unit self-biased buffer), 20 seeds, offsets on every cell, schematic
    :header-rows: 1
 
    * - corner
@@ -177,61 +176,54 @@ offsets on every cell.
      - seeds within both limits
      - rms of each seed's worst spacing error
      - seed frequencies
-     - ngspice wall time
+     - CPU
    * - tt_0p70v_25c
-     - 18, 0.3900 V
-     - 0.047°, 0.122 %
-     - 11.86 (seed 120), missed
-     - 3.91 (seed 104), missed
-     - 7
-     - 4.71°
-     - 3.54 to 3.94 GHz
-     - 1394 s
+     - 18, 0.3552 V
+     - 0.218°, 0.358 %
+     - 2.820 (seed 120), met
+     - 0.820 (seed 118), met
+     - 20
+     - 1.55°
+     - 3.56 to 4.25 GHz
+     - 877 s
    * - ss_0p665v_125c
-     - 24, 0.3524 V
-     - 0.037°, 0.887 %
-     - 12.44 (seed 120), missed
-     - 3.88 (seed 120), missed
-     - 6
-     - 4.98°
-     - 3.58 to 3.90 GHz
-     - 1229 s
+     - 24, 0.3218 V
+     - 0.952°, 0.442 %
+     - 4.025 (seed 118), missed
+     - 0.984 (seed 118), met
+     - 18
+     - 1.92°
+     - 3.61 to 4.12 GHz
+     - 928 s
    * - ff_0p735v_m40c
-     - 14, 0.3599 V
-     - 0.043°, 0.079 %
-     - 9.24 (seed 120), missed
-     - 3.45 (seed 104), missed
-     - 8
-     - 4.22°
-     - 3.48 to 3.99 GHz
-     - 1772 s
+     - 14, 0.3255 V
+     - 0.095°, 0.374 %
+     - 3.395 (seed 120), missed
+     - 0.891 (seed 103), met
+     - 19
+     - 1.57°
+     - 3.54 to 4.32 GHz
+     - 875 s
 
-The wall time is the sum of the ngspice runs that the bench log prints, on a machine shared with the rest of
-the CI job.
-
-Both rows are missed at every corner. Seed 120 is the worst spacing at every corner, with ck90 to ck180 at
-78.1° at tt, 77.6° at ss and 80.8° at ff. The next worst seeds give 5.87° at tt (seed 104), 7.63° at ss
-(seed 104) and 6.52° at ff (seed 103). Seed 120 has not been traced. Over the seeds and phases the rms
-spacing error is 2.98° at tt, 3.15° at ss and 2.85° at ff, and the rms duty error 1.17 %, 1.39 % and 1.18 %.
-Every seed toggles at every corner, seed 111 included, so each bench run measures all 20 seeds. No seed was
-run again, and the slowest runs at 3.48 GHz, inside the window's reach. Against attempt 4, which had the same
-ring stages and buffer with single-instance reference mirrors, the worst spacing fell at tt and ff (from 8.81°
-and 25.36°) and rose at ss (from 6.65°).
+The figures equal those of attempt 5 at every corner, since the buffer, bias and ring netlists are the same and
+the seeds draw the same offsets. The duty_cycle row is met at every corner with at least 1.0 % to spare. The
+phase_spacing row is met at tt and missed by 1.02° at ss and 0.40° at ff. Every seed toggles at every corner,
+seed 111 included, and no seed was run again. A seed took 35 s to 51 s of CPU at tt, 34 s to 48 s at ss and 36 s to 42 s at ff.
 
 Remaining error
 ~~~~~~~~~~~~~~~
 
-Three parts of the error are known.
+Three parts of the spacing error are known.
 
-* The buffers' share. By the sensitivity table, the input pairs of the buffer alone give about 1.9° rms on a
-  spacing (Sensitivity). The self-biased buffer brought the buffers' share to 0.76° rms (Buffer attempts),
-  and on the same ring and references it gave 2.82°, 4.02° and 3.40°, but it was not kept (attempt 5).
+* The buffers' share. With the buffers' offsets alone the quad bench gave 1.87° at tt and 1.54° at ff (Buffer
+  attempts), against about 1.5° that leaves the rest of the row to the ring. 16-unit inverters gave 1.16° over
+  six seeds in the buffer bench at four times the input capacitance, and were not taken (attempt 6).
 * The ring stages' share. It has not been run alone on this circuit. In the sensitivity run the main pairs
-  lead, with 2.5° for +10 mV on one side of a stage. An offset at a ring pair or a buffer pair shifts its
-  crossing by its ratio to the ring swing, so a larger ring swing reduces both shares about in proportion. It
-  moves the ring's bands, Kvco and power, so the ring, loop and model benches must be rerun with it.
-* The duty error without mismatch at ss. The circuit reads 0.887 % at ss before any offset is drawn, against
-  0.122 % at tt and 0.079 % at ff, which takes almost half of the row's 2 %.
+  lead, with 2.5° for +10 mV on one side of a stage. An offset at a ring pair shifts its crossing by its ratio
+  to the ring swing, so a larger ring swing reduces that share about in proportion. It moves the ring's bands,
+  Kvco and power, so the ring, loop and model benches must be rerun with it.
+* The error without mismatch at ss. The circuit reads 0.952° at ss before any offset is drawn, against 0.218°
+  at tt and 0.095° at ff, which takes a third of the row's 3°.
 
 Sensitivity
 -----------
@@ -389,8 +381,9 @@ resistor-loaded buffer, and have not been repeated on the circuit in spice/::
 The second cycle opened between 0.48 ns and 0.57 ns after the enable, and in seed 111 its spacing error was
 1.6° under the settled value. The third cycle opened at 0.75 ns to 0.85 ns and came within 0.05° and 0.02 % of
 the settled values, except in seed 111, where it was 0.21° under and 0.03 % over them. That seed settled more
-slowly because its single-instance reference mirrors moved the tail current that the stages settle to. This
-study sets the start of 0.75 ns, at which a seed like 111 reads about 3 % of its own error low.
+slowly because its single-instance reference mirrors moved the tail current that the stages settle to. The
+ring alone would allow a start of 0.75 ns, at which a seed like 111 reads about 3 % of its own error low. With
+the self-biased buffer the start is 1.5 ns (Wake of the self-biased buffer).
 
 To repeat the study, set QUAD_STOP_NS to a stop later than 1.503 ns. The bench then runs every seed to that
 stop and keeps each wave (quad_seedN.txt in the run folder), which ``python3 -m measure.quad settle`` reads
@@ -430,10 +423,11 @@ would take about 200 minutes at tt and 270 minutes at ff on one core.
 Cost
 ----
 
-Each seed is one transient of about 1.5 ns (the enable at 20 ps, 0.75 ns of settling, one period and 1.75
-periods of tail) at a 2 ps maximum step. In the final CI run a seed took 51 s to 75 s of wall time at tt (61 s
-on average), 45 s to 65 s at ss and 64 s to 98 s at ff, where the first search run stopped at 2 ps and the bench
-went on at a smaller step. The search adds two or three runs of the same length and a parked operating point at
+Each seed is one transient of about 2.25 ns (the enable at 20 ps, 1.5 ns of settling, one period and 1.75
+periods of tail) at a 2 ps maximum step. In the runs of Results a seed took 35 s to 51 s of CPU at tt (40 s on
+average), 34 s to 48 s at ss and 36 s to 42 s at ff, every one at 2 ps, and a whole run about 15 minutes of CPU.
+With the resistor-loaded buffer, whose runs lasted 1.5 ns, a seed of the final CI run took 51 s to 75 s of wall
+time at tt on the loaded CI machine. The search adds two or three runs of the same length and a parked operating point at
 25 °C for each band it visits. The run's cost follows the device count and the simulated time, because the step
 stays at its 2 ps limit. On the unit-instance ring stages with the resistor-loaded buffer, KLU made a run slower
 (46.8 s against 41.4 s for seed 102 to 1.0 ns). doc/timing.rst gives the CPU of the bench in CI.
@@ -441,9 +435,8 @@ stays at its 2 ps limit. On the unit-instance ring stages with the resistor-load
 Design attempts
 ---------------
 
-The circuit in spice/ was reached in the seven steps below, from the single-instance ring with the
-resistor-loaded buffer. Attempts 1 to 3 and 6 were made on copies of the netlists, and attempts 4 and 5 in
-spice/. A change of the instance count gives a seed other draws, so compare attempts by their worst seed and
+The circuit in spice/ was reached in the eight steps below, from the single-instance ring with the
+resistor-loaded buffer. Attempts 1 to 3 and 6 were made on copies of the netlists, and the others in spice/. A change of the instance count gives a seed other draws, so compare attempts by their worst seed and
 their spread, not seed by seed.
 
 1. The ring written as unit instances on a copy. In every stage a bit of weight N is N parallel instances of
@@ -459,11 +452,14 @@ their spread, not seed by seed.
    first run with the other block as it was, with single-instance reference mirrors.
 5. Both changes of attempt 4, the reference mirrors and amplifier devices as unit instances at their earlier
    totals, and the self-biased buffer's inverters and driver as 8 units of 1 fin with 8 fF and 100 kΩ. It gave
-   the best quadrature so far, but it was not kept, because with it the model bench and the loop bench failed
-   rows in CI that the resistor-loaded buffer meets.
+   the best quadrature so far, but it was taken out again, because with it the model bench and the loop bench
+   failed rows in CI that the resistor-loaded buffer meets.
 6. 16-unit buffer inverters with 16 fF and 50 kΩ, on a copy of the netlists. Not kept.
-7. The circuit in spice/: the ring and references of attempt 5 with the resistor-loaded buffer and the bias's
-   iref_cml, as before attempt 4.
+7. The ring and references of attempt 5 with the resistor-loaded buffer and the bias's iref_cml, as before
+   attempt 4.
+8. The circuit in spice/: attempt 5 again, with the netlists of the buffer and the bias unchanged. The two CI
+   failures were in the benches (doc/failures.rst). The model and loop benches' input copy of the buffer now
+   keeps the loads of the inverter outputs, and the loop's settle starts from levels that hold its .ic.
 
 .. list-table:: Worst figures over 20 seeds, quad bench, offsets on every cell, schematic (phase_err_deg, duty_err_pct)
    :header-rows: 1
@@ -488,14 +484,18 @@ their spread, not seed by seed.
      - 5.38°, 1.30 %
      - 4.88°, 1.35 %
      - 6.29°, 1.30 %
-   * - attempt 5, 8-unit self-biased buffer (not kept)
+   * - attempt 5, 8-unit self-biased buffer
      - 2.82°, 0.82 %
      - 4.02°, 0.98 %
      - 3.40°, 0.89 %
-   * - attempt 7, the circuit in spice/ (final CI run)
+   * - attempt 7, resistor-loaded buffer on the ring of attempt 5 (CI run)
      - 11.86°, 3.91 %
      - 12.44°, 3.88 %
      - 9.24°, 3.45 %
+   * - attempt 8, the circuit in spice/ (Results)
+     - 2.82°, 0.82 %
+     - 4.02°, 0.98 %
+     - 3.40°, 0.89 %
 
 Attempts 1 and 3 ran on three seeds only, and attempt 6 on the buffer bench (Buffer attempts).
 
@@ -776,7 +776,8 @@ in two runs. The copies of one seed held 1,664 transistors, of which the ring ha
 Self-biased buffer (attempts 4 to 6)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The self-biased buffer replaced the resistor-loaded buffer in spice/ from attempt 4 to attempt 5. Each buffer
+The self-biased buffer replaced the resistor-loaded buffer in spice/ from attempt 4 to attempt 5, and again
+at attempt 8. Each buffer
 coupled its ring tap through a capacitor (Ccp, Ccn) into an inverter with feedback through a resistor from its
 output to its input (Rfp, Rfn). An inverter's threshold offset then moved its bias and not its switching point
 against the ring waveform. Because the inverter swings rail to rail, though, its feedback held the mean of its
@@ -786,7 +787,7 @@ switched together at the differential crossing, and a second inverter of 3:2 NMO
 cycle. With en low a transmission gate a side (Nparkpn and Nparkpp, Nparknn and Nparknp) passed the parked
 ring's rails to the inverter inputs. The buffer's ports were vdd, vss, en, inp, inn and out, so it took no
 bias current and iref_cml left vq_bias. Its netlist, the buffer bench (benches/buffer.tcl) and the block note
-are kept at commit dff9031.
+are those of spice/ again since attempt 8.
 
 .. list-table:: Matched devices of the self-biased buffer at attempt 5
    :header-rows: 1
@@ -1171,8 +1172,8 @@ best quadrature of any attempt so far. Three parts of its spacing error were kno
 run alone, but in the sensitivity run the main pairs lead (Sensitivity). The error without mismatch at ss
 (0.952° against 0.218° at tt and 0.095° at ff) took a third of the row's 3°.
 
-The buffer was not kept. A CI run on this circuit (commit 1794463, clean clone) failed rows of two other benches
-that had been met on the resistor-loaded buffer.
+The buffer was taken out after attempt 5. A CI run on this circuit (commit 1794463, clean clone) failed rows of
+two other benches that had been met on the resistor-loaded buffer.
 
 * The model bench at tt read band 9 of its window walk off the band table. Band 9 read 1.8797 GHz at 0.275 V,
   about 2.8 % above the run on the resistor-loaded buffer, and 1.7159 GHz at 0.2 V. bw_min then read
@@ -1181,9 +1182,10 @@ that had been met on the resistor-loaded buffer.
   fallbacks to nodesets and to the levels solved at 25 °C. The hold at ff in that run also started at +200 ps
   for a step of 150 ps.
 
-Neither failure was traced further. The resistor-loaded buffer and the bias's iref_cml went back into spice/
-and every deck, and the buffer and buffersens benches were removed with the self-biased buffer
-(doc/failures.rst). Before attempt 5, the references were run as the scaled references, a version of vq_ring
+Neither failure was traced at first. The resistor-loaded buffer and the bias's iref_cml went back into spice/
+and every deck (attempt 7), and the buffer and buffersens benches were removed with the self-biased buffer. Both
+failures were then traced to the benches, not the buffer (doc/failures.rst), and attempt 8 brought the buffer,
+its benches and the bias without iref_cml back. Before attempt 5, the references were run as the scaled references, a version of vq_ring
 that was not kept (doc/blocks/vq_ring.rst), on seed 111 at ff only (next section).
 
 Seed 111 at ff_0p735v_m40c

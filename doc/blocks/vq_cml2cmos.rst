@@ -177,9 +177,8 @@ the coupling path at 3.75 GHz.
 The ring reaches 3.75 GHz in band 18 at vctrl 0.3551 V, against 0.3632 V with 4-unit inverters and 4 fF
 and 0.3901 V with the previous buffer (quad bench). The old buffer's input capacitance (0.38 fF) came from an
 AC run at a static point and was not measured on the running ring, so it does not compare with the figure
-above. The ring bench below was run with 4-unit inverters and 4 fF (0.78 fF an input) and has not been rerun
-with the present sizes. It showed the ends of the range moved by 2.4 % at most against the previous buffer.
-Bands 10 to 17 covered 2.0 to 3.75 GHz at −40 °C and bands 10 to 16 at 125 °C (10 to 17 at both ends before).
+above. With the present sizes on the unit-instance ring, bands 10 to 17 cover 2.0 to 3.75 GHz at −40 °C
+and 25 °C, and bands 10 to 16 at 125 °C (Ring bench below).
 
 Settling is counted from the first cycle that stays within 0.05° and 0.05 % of the last one. By
 that rule it ends 2.09 ns after the enable, because the duty cycle still creeps from 0.36 % to
@@ -198,54 +197,61 @@ nominal run, the AC run and 20 seeds of 2.19 ns.
 Ring bench
 ~~~~~~~~~~
 
-.. list-table:: ``signoff sim signoff/vane_quad.toml ring --corner tt_0p70v_25c --at temp=T``, schematic
+The ring bench at tt on the unit-instance ring with the present buffer runs its two temperatures in
+one run (``signoff sim signoff/vane_quad.toml ring --corner tt_0p70v_25c -j 1``, commit 6da9896, 131 s
+of CPU). A run with ``--at temp=25`` (commit 78fa6e1, 90 s) gave the 25 °C band table that the model
+bench's walks were checked against.
+
+.. list-table:: Ring bench at tt_0p70v_25c, 8-unit self-biased buffer, unit-instance ring, schematic
    :header-rows: 1
 
    * - temp
      - range_low (f_low_ghz)
      - range_high (f_high_ghz)
      - band_overlap (overlap_min_pct)
-     - with the previous buffer
-     - CPU
    * - −40 °C
-     - 1.757
-     - 4.148
-     - 58.4
-     - 1.734, 4.065, 57.8
-     - 147 s
+     - 1.751
+     - 4.187
+     - 59.8
+   * - 25 °C
+     - 1.756
+     - 4.163
+     - 63.7
    * - 125 °C
-     - 1.769
-     - 3.968
-     - 64.7
-     - 1.745, 4.065, 63.2
-     - 152 s
+     - 1.763
+     - 4.004
+     - 66.9
 
 Quad and standby benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 With offsets on the buffers only (QUAD_CELLS=vq_cml2cmos), the quad bench gives 1.87° and 0.84 % at tt (seed 112 for both, 1195 s of CPU) and 1.54° and 0.83 % at ff (seed 112, 1226 s), with every seed within both limits. With offsets on
-every transistor of the bias, the ring and the buffers, it gave the figures below with 4-unit inverters, 4 fF
-and 200 kΩ. They have not been rerun with the present sizes. doc/quad.rst has the seeds and the buffer's
-sensitivity to each device group.
+every transistor of the bias, the unit-instance ring and the buffers, it gives the figures below (runs at
+commits 30941c5 and 019e82b, whose buffer, bias and ring netlists are those of spice/). doc/quad.rst has the
+seeds, the runs and the buffer's sensitivity to each device group.
 
-.. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner>``, schematic, 20 seeds
+.. list-table:: ``signoff sim signoff/vane_quad.toml quad --corner <corner> -j 1``, schematic, 20 seeds
    :header-rows: 1
 
    * - corner
      - phase_err_deg
      - duty_err_pct
+     - CPU
    * - tt_0p70v_25c
-     - 5.38 (seed 120)
-     - 1.30 (seed 103)
+     - 2.820 (seed 120)
+     - 0.820 (seed 118)
+     - 877 s
    * - ss_0p665v_125c
-     - 4.88 (seed 101)
-     - 1.35 (seed 103)
+     - 4.025 (seed 118)
+     - 0.984 (seed 118)
+     - 928 s
    * - ff_0p735v_m40c
-     - 6.29 (seed 103)
-     - 1.30 (seed 103)
+     - 3.395 (seed 120)
+     - 0.891 (seed 103)
+     - 875 s
 
 The standby bench gates the ring with the bias on and runs 20 seeds with offsets on every
-transistor. An output counts as parked when it stays within 10 % of vdd of one rail for the whole
+transistor. The ff row is from commit 6da9896. An output counts as parked when it stays within 10 % of vdd of one rail for the whole
 run, and standby_current_ua is the buffers' supply current of the worst seed.
 
 .. list-table:: ``signoff sim signoff/vane_quad.toml standby --corner <corner>``, schematic, 20 seeds
@@ -261,6 +267,11 @@ run, and standby_current_ua is the buffers' supply current of the worst seed.
      - 0.002
      - 52.3
      - 86 s
+   * - ff_0p735v_m40c
+     - 0
+     - 0.0001
+     - 64.9
+     - 68 s
    * - tt_0p70v_25c, 4-unit inverters and 200 kΩ
      - 0
      - 0.003
@@ -282,10 +293,20 @@ at vss and bp at vdd). The n-side current, about as large, flows from the parked
 ring's park devices, which hold o_n within 1 mV of vdd. The previous buffer drew 702 µA at tt in
 standby, because its tail stayed on with the bias.
 
+Input copy in the model and loop benches
+----------------------------------------
+
+The model bench's walks and the loop's hold load the ring with input copies of the buffer
+(``model::input_stage``), cut from the netlist. Because the feedback resistors tie bp and bn back to
+the inverter inputs, the load on bp and bn reaches the ring through the inverters' Miller
+capacitance, so the copy keeps the cross-coupled pair, the second inverters and their wire loads,
+and leaves out the output driver. A copy that stopped at bp and bn ran the ring 2.0 % to 2.9 % slow
+at tt (doc/failures.rst). In the model walk deck at tt the present copy reads within 0.04 % of the
+whole buffers (doc/model.rst).
+
 Not done yet
 ------------
 
 The buffer bench and its sensitivity run were made at tt_0p70v_25c only, and the sensitivity run with
-4-unit inverters only. With the present sizes the quad bench ran with the buffers' offsets alone at tt and ff,
-and the standby bench at tt. The quad bench with every cell's offsets, the ring bench, the crossings of the
-corners (doc/crossings.rst), the quadnom bench and the loop, model and spur benches were not rerun with them.
+4-unit inverters only. The quadnom and spur benches and the crossings of the corners (doc/crossings.rst) have
+not been rerun with this buffer on the unit-instance ring.
