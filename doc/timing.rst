@@ -892,7 +892,8 @@ These changes were kept:
 - Run buffer_power averages its two periods of ckd from the first rising edge after 1.2 ns instead of 1.5 ns, so
   it stops at 2.37 ns instead of 2.67 ns (1,210 time points against 1,360 at tt). On the waves of the runs before
   the cuts, the power over two periods from 1.2 ns was 0.72207 mW at tt and 0.92637 mW at ff, against 0.72209 and
-  0.92639 mW from 1.5 ns.
+  0.92639 mW from 1.5 ns. That cut was made on the resistor-loaded buffer. The self-biased buffer's feedback takes
+  about 1.5 ns to settle after the wake, so buffer_power averages from 1.5 ns again since that buffer is in spice/.
 - The band walk at the fast process starts at 1.5 ps, as the ring bench's walks do, and so does the walk of the
   loopgain bench. At ff_0p735v_m40c the 2 ps attempt stopped at 0.60 ns on ck0 and was run again at 1.5 ps. The
   probe and the gain walk keep 2 ps.

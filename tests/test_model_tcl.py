@@ -48,10 +48,73 @@ def test_input_stage_keeps_what_loads_the_ring(tmp_path):
     assert lines[-1] == ".ends vq_cml2cmos_input"
     body = lines[1:-1]
     names = sorted(line.split()[0] for line in body)
-    assert names == ["Cw1", "Nbias", "Ninn2", "Ninp2", "Nlatchpn1", "Nlatchpp1", "Ntail2", "Rloadn", "Rloadp"]
+    assert names == ["Cw1", "Cw4", "Nbias", "Ninn2", "Ninp2", "Nlatchpn1", "Nlatchpp1", "Ntail2", "Rloadn", "Rloadp"]
     # repeated instances merge into one device of their summed fins
     assert "Ninp2 diffn inp tail vss nmos_lvt l=20n nfin=2" in body
     assert "Ntail2 tail iref vss vss nmos_lvt l=40n nfin=10" in body
+
+
+COUPLED = """* cells
+.subckt vq_cml2cmos vdd vss en inp inn out
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ drives the park gates
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1
+Nparkpn inp enb ap vss nmos_lvt l=20n nfin=1
+Nparkpp inp en ap vdd pmos_lvt l=20n nfin=1
+Nparknn inn enb an vss nmos_lvt l=20n nfin=1
+Nparknp inn en an vdd pmos_lvt l=20n nfin=1
+Ccp inp ap {4f*cspread}
+Ccn inn an {4f*cspread}
+Rfp ap bp {200k*rspread}
+Rfn an bn {200k*rspread}
+Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4 $ a comment
+Ninvnn bn an vss vss nmos_lvt l=20n nfin=1 m=4
+Nxpn bp bn vss vss nmos_lvt l=20n nfin=1
+Nmidn mid bn vss vss nmos_lvt l=20n nfin=1 m=3
+Noutn out mid vss vss nmos_lvt l=20n nfin=4 m=2
+Cw1 enb vss {cwire}
+Cw2 ap vss {cwire}
+Cw4 bp vss {cwire}
+.ends vq_cml2cmos
+"""
+
+
+def test_input_stage_of_a_coupled_buffer(tmp_path):
+    print("model: input stage of a buffer with coupling capacitors and park switches")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED)
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.strip().splitlines()
+    assert lines[0] == ".subckt vq_cml2cmos_input vdd vss en inp inn out"
+    body = lines[1:-1]
+    names = sorted(line.split()[0] for line in body)
+    assert names == ["Ccn", "Ccp", "Cw1", "Cw2", "Cw4", "Nenbn", "Nenbp", "Ninvnn", "Ninvpn", "Nmidn",
+                     "Nparknn", "Nparknp", "Nparkpn", "Nparkpp", "Nxpn", "Rfn", "Rfp"]
+    assert "Ninvpn bp ap vss vss nmos_lvt l=20n nfin=1 m=4" in body
+
+
+def test_input_stage_keeps_the_loads_behind_a_feedback_resistor(tmp_path):
+    print("model: a coupled buffer's copy keeps what loads its inverter outputs, not the driver")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED)
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    body = done.stdout.strip().splitlines()[1:-1]
+    assert "Nxpn bp bn vss vss nmos_lvt l=20n nfin=1" in body
+    assert "Nmidn mid bn vss vss nmos_lvt l=20n nfin=1 m=3" in body
+    assert "Cw4 bp vss {cwire}" in body
+    assert not any(line.startswith("Noutn") for line in body)
+
+
+def test_input_stage_keeps_the_wire_loads_of_what_it_drives(tmp_path):
+    print("model: every net that the copy drives keeps its wire load")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(COUPLED.replace("Cw4 bp vss {cwire}", "Cw4 bp vss {cwire}\nCw6 mid vss {cwire}\nCw8 out vss {cwire}"))
+    done = tcl(f"puts [model::input_stage {netlist}]", tmp_path)
+    assert done.returncode == 0, done.stderr
+    body = done.stdout.strip().splitlines()[1:-1]
+    assert "Cw6 mid vss {cwire}" in body and "Cw1 enb vss {cwire}" in body
+    assert "Cw8 out vss {cwire}" not in body
 
 
 def test_input_stage_without_the_buffer_fails(tmp_path):

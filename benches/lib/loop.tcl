@@ -23,7 +23,7 @@ namespace eval loop {
     # from a ref edge to its registered pins
     variable settle_first_edge 0.5e-9
     variable pin_delay 50e-12
-    variable settle_steps {4p 3p}
+    variable settle_steps {4p 3p 2p}
 
     # Buffer outputs that a transistor run reads. Every other buffer runs on
     # the metered supply vcopies inside vq_pll, as an input copy in run
@@ -219,9 +219,10 @@ wrdata $wave $vectors
 # Run 'buffer_power': the whole loop on transistors with every buffer whole,
 # the pump off and no reference, at the hold's band and preset. Returns the
 # power (mW) of the buffers that run transistor_hold keeps as input copies,
-# over whole periods of the divider clock once the ring has woken.
+# over whole periods of the divider clock once the ring and the coupled
+# buffers' feedback have settled from the wake (about 1.5 ns).
 proc loop::buffer_power {band ratio vstart ghz first_step {trim 3}} {
-    set after 1.2e-9
+    set after 1.5e-9
     set periods 2
     set stop [format %.6e [expr {$after + ($periods + 1.5) / ($ghz * 1e9)}]]
     set wave [file join $::env(SIGNOFF_DIR) buffer_power.txt]
@@ -354,8 +355,10 @@ Xosc vdd 0 vctrl div_rst_n fb vq_oscdiv_fitted$fit ratio=$ratio latency=$latency
 # detector's outputs forced, as at ff_0p735v_m40c, it runs with them as
 # nodesets. Where it stops with "timestep too small" it runs again at the next
 # maximum step: at ff_0p735v_m40c the start from vref stopped at 4 ps on the
-# inputs of the reference's and the release's drivers, and ran at 3 ps. The run
-# starts at the given step, 4 ps by default.
+# inputs of the reference's and the release's drivers, and ran at 3 ps. With
+# the self-biased buffer's fitted oscillator it stopped at 4 ps (refin_b,
+# 12.7 ns) and at 3 ps (refin_a, 65 ps), and ran at 2 ps. The run starts at
+# the given step, 4 ps by default.
 proc loop::run_settle {text {first 4p}} {
     variable settle_steps
     set pattern {^(tran \S+ \S+ 0) 4p$}
@@ -390,19 +393,32 @@ proc loop::run_settle {text {first 4p}} {
     return [lindex $settle_steps $index]
 }
 
-# The settle deck with nodesets from its own operating point at 25 C (run
-# settle_levels), the detector's nodes left out. At ff_0p735v_m40c the solve
-# from an all-zero guess fails with the detector's 4-fin state inverters.
+# The settle deck with nodesets from its own start at 25 C (run settle_levels),
+# the detector's nodes left out. At ff_0p735v_m40c the solve from an all-zero
+# guess fails with the detector's 4-fin state inverters. The levels come from
+# the transient's first 2 ps, which holds vctrl and the filter at their .ic.
+# A plain op lets them sink to about 0.03 V, and nodesets taken there contradict
+# that .ic on every pump and fold node, so the solve at -40 C still failed.
 proc loop::settle_levels {text} {
-    set solve [regsub {\.control\n.*?\.endc\n} $text ".temp 25\n.control\nop\nprint all\nquit\n.endc\n"]
+    set file [file join $::env(SIGNOFF_DIR) settle_levels.txt]
+    set solve [regsub {\.control\n.*?\.endc\n} $text ".temp 25\n.control\ntran 1p 2p 0 1p\nwrnodev $file\nquit\n.endc\n"]
     set solve [regsub -all -line {^\.nodeset .*\n} $solve ""]
     if {$solve eq $text} {
         error "loop: the settle deck has no control block to solve its levels from"
     }
-    set log [spice::run_deck loop_settle.sp $solve settle_levels]
-    set nodesets [spice::nodesets $log {^(up|dn|upb|dnb)$|^xpfd\.}]
+    file delete $file
+    spice::run_deck loop_settle.sp $solve settle_levels
+    if {![file readable $file]} {
+        error "loop: run settle_levels wrote no levels to $file"
+    }
+    set nodesets ""
+    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::slurp $file]] {
+        if {![regexp {^(up|dn|upb|dnb)$|^xpfd\.} $node] && [string is double -strict $volts]} {
+            append nodesets ".nodeset v($node)=$volts\n"
+        }
+    }
     if {![string match "*v(vref)=*" $nodesets]} {
-        error "loop: run settle_levels printed no level of vref"
+        error "loop: run settle_levels wrote no level of vref"
     }
     return [regsub {\.control\n} $text "$nodesets.control\n"]
 }

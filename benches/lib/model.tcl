@@ -17,15 +17,14 @@ proc model::note {line} {
 }
 
 # Input stage of the output buffer, cut from vq_cml2cmos in the bench's netlist:
-# the devices gated by the inputs, every device or passive on their drain and
-# source nets or gated by them, and the diodes that bias them. It loads the
-# ring within 0.02 % of the frequency that the whole buffers give, at a sixth
-# of the devices.
+# the devices and passives on the inputs, the nets they reach and the nets tied
+# to those by passives, every device or passive on those nets or gated by them,
+# the devices that drive their gates, and the wire loads of what they drive.
 proc model::input_stage {netlist} {
     set lines {}
     set inside 0
     foreach line [split [spice::slurp $netlist] "\n"] {
-        set line [string trim $line]
+        set line [string trim [regsub {\s\$.*$} $line {}]]
         if {[regexp -nocase {^\.subckt\s+vq_cml2cmos\s+(.*)$} $line -> ports]} {
             set inside 1
             continue
@@ -43,23 +42,56 @@ proc model::input_stage {netlist} {
     lassign $ports supply ground - positive negative
     set rails [list $supply $ground]
 
-    # Devices gated by the inputs, and the nets they drive
+    # Devices and passives on the inputs, and the nets they reach
+    set inputs [list $positive $negative]
     set kept {}
     set core {}
+    set bias {}
     foreach line $lines {
-        lassign $line name drain gate source
-        if {[string match -nocase N* $name] && $gate in [list $positive $negative]} {
-            lappend kept $line
-            foreach net [list $drain $source] {
-                if {$net ni $rails && $net ni $core} {
-                    lappend core $net
+        lassign $line name first second third
+        if {[string match -nocase N* $name]} {
+            if {$second in $inputs} {
+                set reached [list $first $third]
+            } elseif {$first in $inputs || $third in $inputs} {
+                set reached [list $first $third]
+                lappend bias $second
+            } else {
+                continue
+            }
+        } elseif {[string match -nocase {[RC]*} $name] && ($first in $inputs || $second in $inputs)} {
+            set reached [list $first $second]
+        } else {
+            continue
+        }
+        lappend kept $line
+        foreach net $reached {
+            if {$net ni $rails && $net ni $inputs && $net ni $core} {
+                lappend core $net
+            }
+        }
+    }
+
+    # Nets tied to those through a resistor or capacitor. A coupled buffer feeds
+    # its first inverters' outputs back to their inputs through a resistor, so
+    # the loads on those outputs set what the ring sees.
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach line $lines {
+            lassign $line name first second
+            if {![string match -nocase {[RC]*} $name]} {
+                continue
+            }
+            foreach {here there} [list $first $second $second $first] {
+                if {$here in $core && $there ni $rails && $there ni $inputs && $there ni $core} {
+                    lappend core $there
+                    set grown 1
                 }
             }
         }
     }
 
     # Everything on those nets or gated by them, and the gates that bias it
-    set bias {}
     foreach line $lines {
         if {$line in $kept} {
             continue
@@ -77,7 +109,7 @@ proc model::input_stage {netlist} {
         }
     }
 
-    # Diodes on the bias nets
+    # Devices that drive the bias nets
     foreach line $lines {
         lassign $line name drain
         if {$line ni $kept && [string match -nocase N* $name] && $drain in $bias} {
@@ -85,7 +117,25 @@ proc model::input_stage {netlist} {
         }
     }
     if {[llength $core] == 0} {
-        error "model: no device of vq_cml2cmos is gated by $positive or $negative"
+        error "model: no device of vq_cml2cmos is on $positive or $negative"
+    }
+
+    # Wire loads on every net the copy drives. Without them the second inverters'
+    # outputs of a coupled buffer switch into bare drains, and the hold at
+    # ff_0p735v_m40c stopped with its step too small at 2, 1.5 and 1 ps.
+    set nets {}
+    foreach line $kept {
+        lassign $line name first second third
+        if {[string match -nocase N* $name]} {
+            lappend nets $first $third
+        }
+    }
+    foreach line $lines {
+        lassign $line name first second
+        if {$line ni $kept && [string match -nocase C* $name]
+                && (($first in $nets && $second in $rails) || ($second in $nets && $first in $rails))} {
+            lappend kept $line
+        }
     }
 
     # Merge repeated instances into one device of their summed fins, which
