@@ -386,14 +386,32 @@ falls from 0.271 to 0.222 ns at the slow corner, 18 % of its margin, the worst h
 Matched devices
 ---------------
 
-Every device in the edge path of vq_cml2cmos is repeated as separate instances, so the 10 mV threshold mismatch
-of each instance averages. The input pair has 8 instances of 1 fin a side, the tail 4 of 5 fins, and the
-inverters, keeper and driver 4 instances each, with equal counts on matched sides. doc/blocks/vq_cml2cmos.rst
-lists every device.
+Under the specification's mismatch each transistor instance carries its own 10 mV threshold offset, whatever its
+fins, so matching comes from unit instances. A device written with m=N in spice/ stands for N unit instances in
+the layout, and the quad and standby benches write it out as N instances with an offset each.
 
-The ring is not built that way yet. Its delay devices are one instance a band bit in each stage, and its two tail
-reference mirrors are single instances, so each carries a whole 10 mV offset. That is why the quadrature rows are
-missed, and why a seed can lose ck90 at ff (doc/quad.rst).
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - devices
+     - units
+   * - vq_ring, each stage and band bit k
+     - main pairs, feed pairs, main and feed tails
+     - 2^k units of the bit-0 device (8, 2, 8 and 2 fins)
+   * - vq_ring, references
+     - Nin, Npsink, Nprefdiode; Nmainref; Nmaindiode, Nfeeddiode, Nrundiode
+     - 8 × 1 fin; 38 × 1 fin; 4 units of the device each copies
+   * - vq_ring, V-to-I
+     - Nviout, Nvibase; Nvicopy, Nvitrim
+     - 12 units; 7 units
+   * - vq_cml2cmos
+     - self-biased inverters; output driver; cross-coupled pair; second inverters
+     - 8 × 1 fin; 8 × 1 fin; 2 × 1 fin; 3 × 1 fin NMOS over 2 × 1 fin PMOS
+
+The buffer couples each ring tap through 8 fF into an inverter biased at its own switching point through 100 kΩ,
+so an inverter's offset moves its bias rather than its switching instant against the ring waveform.
+doc/blocks/vq_cml2cmos.rst lists every device and doc/quad.rst the sensitivity of each group.
 
 Logic pins and registers
 ------------------------
