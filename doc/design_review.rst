@@ -323,18 +323,18 @@ key named in its last column.
      - Quadrature misses by a factor of six and a seed loses ck90 at ff (R3-9, R3-10).
      - blocks phase_spacing and duty_cycle
      - Partly met. The quadsens bench puts +10 mV on one device group at a time: one side of a ring main pair
-       moves a spacing by 2.5°, its tails by 1.65°, the buffer's input pair by 2.7°, the reference mirrors and
-       the ring's switches by under 0.1° (doc/quad.rst). The ring's pairs, tails and reference mirrors are unit
-       instances in spice/ (m=N lines, written out as N offsets by the mismatch copies). A self-biased buffer
-       (coupling capacitors into inverters of 8 one-fin units, a cross-coupled pair and a short driver) was
-       simulated and gave 2.82°, 4.02° and 3.40° and 0.82, 0.98 and 0.89 % at tt, ss and ff over 20 seeds. It
-       is kept out of spice/, because with it the model bench misread band 9 of its walk at tt and the loop's
-       settle found no operating point at ff (doc/failures.rst), so the resistor-loaded buffer is in spice/.
-       More ring swing was not built.
-     - The quad bench at three corners in the final CI run (20 seeds): phase_spacing missed with 11.86°, 12.44°
-       and 9.24° at tt, ss and ff (seed 120 worst at each), duty_cycle missed with 3.91, 3.88 and 3.45 %
-       (pending vane_quad:spec:phase_spacing and vane_quad:spec:duty_cycle); every seed toggles at every corner.
-       ``make quad200`` was not rerun (r3_10_buffer_stops).
+       moves a spacing by 2.5°, its tails by 1.65°, the previous buffer's input pair by 2.7°, the reference
+       mirrors and the ring's switches by under 0.1° (doc/quad.rst). The ring's pairs, tails and reference
+       mirrors are unit instances in spice/ (m=N lines, written out as N offsets by the mismatch copies), and the
+       buffer is the self-biased buffer (coupling capacitors into inverters of 8 one-fin units, a cross-coupled
+       pair and a short driver). Its two earlier failures were in the benches: the model's input copy of the
+       buffer left out the cross-coupled pair and second inverters, and the walk could time a point before its
+       own step, and the loop settle's fallback levels contradicted the deck's .ic (doc/failures.rst). More ring
+       swing was not built.
+     - The quad bench at three corners over 20 seeds: duty_cycle met with 0.82, 0.98 and 0.89 % at tt, ss and ff,
+       phase_spacing met at tt with 2.82° and missed with 4.02° at ss and 3.40° at ff (pending
+       vane_quad:spec:phase_spacing); every seed toggles at every corner. ``make quad200`` was not rerun
+       (r3_10_buffer_stops).
    * - R4-7
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.

@@ -534,3 +534,16 @@ def test_stand_in_buffers_keep_the_metered_supply(tmp_path):
     assert "Vcopies vdd vcopies 0\n.ends vq_pll" in result.stdout
     assert "vq_cml2cmos_input" not in result.stdout
     assert result.stdout.count("Cl_ck") == 4
+
+
+def test_guessed_gives_free_nodes_their_levels_as_nodesets(tmp_path):
+    script = f"puts [loop::guessed \"{DECK}\" [loop::node_levels \"{LEVELS}\"]]\n"
+    result = tcl(script.replace("\\n.control", "\\n.ic v(xpll.vctrl)=0.3\\n.control", 1), tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "tran 1p 2e-9 0 2p\n" in result.stdout
+    assert ".nodeset v(vdd)=0.7\n.nodeset v(xpll.xbias.pbias)=0.25\n.nodeset v(xpll.xring.preff)=0.33\n.control" \
+        in result.stdout
+    assert "v(xpll.vctrl)=0.35" not in result.stdout
+    refused = tcl("loop::guessed {tran 1p 2e-9 0 2p} {vdd 0.7}\n", tmp_path)
+    assert refused.returncode != 0
+    assert "no control block" in refused.stderr

@@ -228,7 +228,24 @@ proc loop::buffer_power {band ratio vstart ghz first_step {trim 3}} {
     set wave [file join $::env(SIGNOFF_DIR) buffer_power.txt]
     set deck [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {} $trim whole \
         {v(xpll.ckd) metered}]
-    loop::run_stepped buffer_power $deck $first_step
+    if {[catch {loop::run_stepped buffer_power $deck $first_step} message]} {
+        if {![string match "*Transient op failed*" $message]} {
+            error $message
+        }
+
+        # Guess the operating point from the stand-ins' levels where the whole
+        # buffers leave it unsolved from zero (ff_0p735v_m40c)
+        puts "loop: buffer_power found no operating point, so it solves again from the levels of run buffer_levels (buffers and divider as stand-ins) as nodesets"
+        set levels [loop::start_levels [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave \
+            {vq_cml2cmos vq_divchain} $trim] buffer_levels]
+        if {[catch {loop::run_stepped buffer_power [loop::guessed $deck $levels] $first_step} message]} {
+            if {![string match "*Transient op failed*" $message]} {
+                error $message
+            }
+            puts "loop: buffer_power found no operating point from those nodesets either, so it starts from the levels themselves, as transistor_hold does"
+            loop::run_stepped buffer_power [loop::handover $deck $levels] $first_step
+        }
+    }
     set power [spice::measured measure.waveform [list power $wave --columns ckd,metered --clock ckd --supply metered \
         --after $after --periods $periods --vdd $::env(SIGNOFF_VDD) --stop $stop]]
     return [dict get $power power_mw]
@@ -634,8 +651,8 @@ proc loop::walked_step {} {
 # The latches and keepers of those blocks stop the full deck's solve at
 # ff_0p735v_m40c, while the rest solves. The detector's outputs are left free,
 # as forcing them stopped run settle's solve there. Returns the node levels.
-proc loop::start_levels {text} {
-    set file [file join $::env(SIGNOFF_DIR) hold_levels.txt]
+proc loop::start_levels {text {name hold_levels}} {
+    set file [file join $::env(SIGNOFF_DIR) $name.txt]
     set free [regsub -line {^\.ic v\(xpll\.up\)=\S+ v\(xpll\.dn\)=\S+ v\(xpll\.upb\)=\S+ v\(xpll\.dnb\)=\S+ } $text ".ic "]
     set deck [regsub -line {^tran \S+ \S+ 0 2p$} $free "tran 1p 2p 0 1p\nwrnodev $file"]
     set deck [regsub -line {^wrdata .*$} $deck ""]
@@ -643,7 +660,7 @@ proc loop::start_levels {text} {
         error "loop: the deck has no detector start or 2 ps transient to solve its levels from"
     }
     file delete $file
-    spice::run_deck loop_transistor.sp $deck hold_levels
+    spice::run_deck loop_transistor.sp $deck $name
     return [loop::node_levels [spice::slurp $file]]
 }
 
@@ -678,6 +695,22 @@ proc loop::handover {text levels} {
         }
     }
     return [regsub -line {^\.control$} $deck "$lines.control"]
+}
+
+# The same deck with the given levels as nodesets, for nodes that its .ic
+# leaves free, so that its operating point is still solved
+proc loop::guessed {text levels} {
+    set lines ""
+    dict for {node volts} $levels {
+        if {![string match "*v($node)=*" $text]} {
+            append lines ".nodeset v($node)=$volts\n"
+        }
+    }
+    set deck [regsub -line {^\.control$} $text "$lines.control"]
+    if {$deck eq $text} {
+        error "loop: the deck has no control block to give nodesets to"
+    }
+    return $deck
 }
 
 # The same deck with the detector's start as nodesets instead of .ic. At
