@@ -83,8 +83,9 @@ Parameters
 
 Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
 comes from the schematic, from the phase-domain model fed with the corner's block simulations, or from the routed
-layout of the logic. The figures come from the final CI run of ``signoff run signoff/vane_quad.toml``
-(doc/timing.rst), with the trim target S_T of 62. The margin in parentheses is the distance from the limit on the
+layout of the logic. The figures come from the CI run of commit 90f320e (``.ci/run`` on a clean clone, ``signoff run
+signoff/vane_quad.toml``, doc/timing.rst), with the trim target S_T of 62, on the unit-instance ring and the
+self-biased buffer. The margin in parentheses is the distance from the limit on the
 side where the row is met, taken at the worse of two temperatures where a cell gives both, so a negative margin is a
 miss.
 
@@ -100,105 +101,105 @@ miss.
      - bench, run and source
    * - Output range, lowest band at the bias's vlo, −40 / 125 °C
      - ≤ 2.0 GHz
-     - 1.734 / 1.745 GHz (+0.255)
-     - 1.769 / 1.865 GHz (+0.135)
-     - 1.566 / 1.616 GHz (+0.384)
+     - 1.751 / 1.763 GHz (+0.237)
+     - 1.828 / 1.784 GHz (+0.172)
+     - 1.504 / 1.506 GHz (+0.494)
      - ring, schematic
    * - Output range, highest band at the bias's vhi, −40 / 125 °C
      - ≥ 3.75 GHz
-     - 4.065 / 4.065 GHz (+0.315)
-     - 4.034 / 4.000 GHz (+0.250)
-     - 4.177 / 4.106 GHz (+0.356)
+     - 4.187 / 4.004 GHz (+0.254)
+     - 4.016 / 3.947 GHz (+0.197)
+     - 4.285 / 4.223 GHz (+0.473)
      - ring, schematic
    * - Overlap of adjacent bands, −40 / 125 °C
      - ≥ 20 %
-     - 57.8 / 63.2 % (+37.8)
-     - 67.8 / 66.5 % (+46.5)
-     - 45.4 / 58.1 % (+25.4)
+     - 59.8 / 66.4 % (+39.8)
+     - 69.2 / 71.0 % (+49.2)
+     - 46.5 / 58.1 % (+26.5)
      - ring, schematic
    * - Closed-loop bandwidth, least over the search's bands and the window
      - ≥ 10 MHz
-     - 11.5 MHz (+1.5)
-     - 13.7 MHz (+3.7)
-     - 12.3 MHz (+2.3)
+     - 12.45 MHz (+2.45)
+     - 14.23 MHz (+4.23)
+     - 12.34 MHz (+2.34)
      - model
    * - Closed-loop bandwidth, greatest
      - ≤ 20 MHz
-     - 16.8 MHz (+3.2)
-     - 17.7 MHz (+2.3)
-     - 14.6 MHz (+5.4)
+     - 16.27 MHz (+3.73)
+     - 17.89 MHz (+2.11)
+     - 16.28 MHz (+3.72)
      - model, with the detector-pump gain measured near lock (run model_gain)
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - 58.4° (+8.4)
-     - 57.1° (+7.1)
+     - 58.6° (+8.6)
+     - 57.0° (+7.0)
      - 57.7° (+7.7)
      - model
    * - Phase margin at the lock point, N = 12 at 3 GHz (project row)
      - ≥ 50°
-     - 58.8° (+8.8)
-     - 58.0° (+8.0)
+     - 58.7° (+8.7)
+     - 57.6° (+7.6)
      - 58.0° (+8.0)
      - loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco
    * - Kvco·Icp/N, greatest over least (stretch)
      - ≤ 1.25
-     - 1.40 (−0.15, not met)
-     - 1.26 (−0.01, not met)
-     - 1.18 (+0.07)
+     - 1.27 (−0.02, not met)
+     - 1.23 (+0.02)
+     - 1.29 (−0.04, not met)
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
-     - 85.5 mV (+85.5)
-     - 72.1 mV (+72.1)
-     - 105.1 mV (+105.1)
+     - 78.8 mV (+78.8)
+     - 74.2 mV (+74.2)
+     - 98.3 mV (+98.3)
      - model
    * - Integrated jitter, 10 kHz to 100 MHz, 3 GHz
      - ≤ 5 ps rms (stretch 3.5 ps)
-     - 5.47 ps (−0.47, not met)
+     - 4.86 ps (+0.14; stretch missed by 1.36)
      -
      -
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
      - not run
-     - −101.3 dBc (+66.3)
+     - −100.6 dBc (+65.6)
      - not run
      - spur, schematic (``make spur-corners`` gives tt and ff outside the row; not rerun since the detector's state inverters changed)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
-     - 20.47° (−17.47, not met)
-     - 18.88° (−15.88, not met)
-     - no value (seed 111 loses ck90)
+     - 2.82° (+0.18)
+     - 4.02° (−1.02, not met)
+     - 3.40° (−0.40, not met)
      - quad, schematic
    * - Duty cycle at 3.75 GHz, worst of 20 seeds
      - 50 ± 2 %
-     - 18.43 % (−16.43, not met)
-     - 15.69 % (−13.69, not met)
-     - no value (seed 111 loses ck90)
+     - 0.82 % (+1.18)
+     - 0.98 % (+1.02)
+     - 0.89 % (+1.11)
      - quad, schematic
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
-     - 0.272 µs (+0.228)
-     - 0.316 µs (+0.184)
+     - 0.276 µs (+0.224)
+     - 0.292 µs (+0.208)
      - 0.240 µs (+0.260)
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.50 mW (+11.50)
+     - 2.04 mW (+11.96)
      -
      -
      - loop, runs transistor_hold and buffer_power and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 3.73 ps (+16.27)
-     - 4.54 ps (+15.46)
-     - 0.83 ps (+19.17)
+     - 4.49 ps (+15.51)
+     - 1.20 ps (+18.80)
+     - 1.69 ps (+18.31)
      - loop, run settle from the sequencer's preset at vref, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - 1.05 % (+18.95)
-     - 5.68 % (+14.32)
-     - 0.65 % (+19.35)
+     - 11.89 % (+8.11)
+     - 2.44 % (+17.56)
+     - 2.88 % (+17.12)
      - loop, run transistor_hold (ten cycles from a 150 ps step) against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
@@ -209,7 +210,7 @@ miss.
    * - Bias currents, largest error over 20 mismatch seeds
      - ≤ 10 %
      - 7.81 % (+2.19)
-     - 7.96 % (+2.04)
+     - 7.89 % (+2.11)
      - 7.58 % (+2.42)
      - biasmc, schematic
    * - vref, largest error over the same seeds
@@ -281,22 +282,23 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - bench and condition
    * - bias (vq_bias)
      - 0.132 mW
-     - bias, ``make bias``: the whole block at its operating point, bias_power_uw
+     - bias, ``make bias``: the whole block at its operating point, bias_power_uw, with the iref_cml branch
+       that the bias had for the resistor-loaded buffer (not rerun since)
    * - fold (vq_fold)
      - 0.022 mW
      - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
-   * - eight buffers (vq_cml2cmos)
-     - 0.875 mW
-     - quadnom, ``make quadnom``: the buffers' supply at 3.75 GHz with their loads
+   * - seven buffers (vq_cml2cmos) of the eight
+     - 0.337 mW
+     - loop, run buffer_power: the buffers that the hold keeps as input copies, whole, at 3 GHz
    * - divider chain (vq_divchain)
      - 0.0085 mW
-     - divspeed, final CI run: the chain's own supply at 3 GHz, chain_power_uw
-   * - ring, detector and pump
-     - 1.390 mW
+     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (an earlier CI run)
+   * - ring, detector, pump and the ckd buffer
+     - 1.466 mW
      - the rest of the loop bench's analog power
    * - analog blocks in all
-     - 2.427 mW
-     - loop, run transistor_hold, power_analog_mw
+     - 1.965 mW
+     - loop, run transistor_hold and run buffer_power, power_analog_mw
    * - logic, synthesised
      - 0.075 mW
      - loop, Yosys and OpenSTA on the typical Liberty, 0.1 toggles a net a reference cycle, no clock tree
@@ -304,13 +306,14 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.110 mW (slow), 0.174 mW (fast)
      - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
    * - whole IP
-     - 2.502 mW
+     - 2.040 mW
      - loop, power_mw (the power row)
 
-The buffers' figure is taken at 3.75 GHz, where the quadnom bench runs, and was not measured at 3 GHz, so the
-rest given to the ring, detector and pump is an estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the
-estimate does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP
-would draw 0.10 mW more, against 11.5 mW of margin on the 14 mW limit.
+The loop figures are from the CI run named under Parameters. The bias and fold figures come from their own
+benches before the self-biased buffer, so the rest given to the ring, detector, pump and ckd buffer is an
+estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the estimate
+does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP would
+draw 0.10 mW more, against 12 mW of margin on the 14 mW limit.
 
 Quadrature over 200 seeds
 -------------------------
@@ -459,7 +462,8 @@ doc/plots/tuning.png shows the ring's frequency against control voltage for the 
 measures, with a panel for each of tt, ss and ff at the corner's own temperature (ringsweep bench, ``make
 ringsweep-corners``, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz in
 the loop bench's runs settle and transistor_hold (schematic). doc/plots/phase_noise.png shows the phase noise at
-3 GHz by source (model bench at tt, model estimate). doc/plots/quad200.png shows the spacing and duty errors of
-``make quad200`` at tt and ff (quad bench, schematic). doc/plots/layout.png shows the routed logic (``make flow``
+3 GHz by source (model bench at tt in the CI run of commit 1221c17, the circuit in spice/, model estimate).
+doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff on the single-instance ring
+with the resistor-loaded buffer (quad bench, schematic), not rerun on the circuit in spice/. doc/plots/layout.png shows the routed logic (``make flow``
 and ``make layout-plot``, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from
 the benches' own output.

@@ -401,6 +401,17 @@ Self-biased buffer failed the model walk and the loop settle
    then met every row (lock error 1.695 ps, step_mismatch_pct 3.511, power 2.325 mW) in 17.5 minutes of CPU, at
    commit 6da9896.
 
+Buffer power run without an operating point at ff
+   In the CI run of commit 1221c17 the loop bench at ff stopped in run buffer_power with "Transient op failed,
+   timestep too small", after source stepping failed. The run is the whole loop with every buffer whole, solved
+   from an all-zero guess at −40 °C, and the hold of the same bench, with seven buffers as input copies, had
+   solved. The same run had solved at commit 6da9896 at a vctrl 0.2 mV away and a 2 ps step, so its convergence
+   there was a matter of the path. Run buffer_power now solves again with the levels of run buffer_levels (the
+   same deck with the buffers and divider as stand-ins) as nodesets, and from those levels themselves (uic), as
+   the hold does, where that fails too. In the CI run of commit 90f320e the nodesets failed as well, and the run
+   started from the levels (uic, with the buffers' own nodes at 0 V), stepped down from 1.5 ps, and gave
+   0.452 mW for the seven buffers at ff. The power row is taken at tt, where the run solved from zero.
+
 Walk points timed before their settling
    A walk point dwelt for its settling and one period at 80 % of its band's frequency at vref, and it is timed
    over the last whole period before its end, which can open up to two periods before the end. With the mended

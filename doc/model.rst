@@ -584,8 +584,8 @@ The estimate comes from the ring's impulse sensitivity and the .noise of held bi
 no periodic noise analysis and its devices are silent in transient. The ring gives 4.509 ps, against 5.41 ps
 with Rvi at 43 kΩ and 3.93 ps on the scaled references. The V-to-I at four times the current halves the noise
 of Rvi, Nviout and Nvibase against the feed current, while the tail references are those of the earlier
-circuit. The phase-noise plot (doc/plots/phase_noise.png) is drawn from the last model run at tt (``make
-phase-noise``).
+circuit. The phase-noise plot (doc/plots/phase_noise.png) is drawn by ``make phase-noise`` from the model run at
+tt of the CI run of commit 1221c17, with the self-biased buffer (jitter 4.86 ps).
 
 The first version, the scaled references, was simulated and not kept. Its reference diodes and main mirror
 carried eight units of tail current, the PMOS mirror had 90 mV of source degeneration (Rprefdeg, Rmainrefdeg and

@@ -99,6 +99,20 @@ minutes that one bench run may take. The
 quad bench's ring copies hold 1,116 transistors where they held 352, which takes a seed from about 45 s to about
 65 s at tt. The job stays over the 240 core-minutes (pending r3_6_ci_time).
 
+CI run with the self-biased buffer
+----------------------------------
+
+``.ci/run`` on a clean clone of commit 90f320e with an empty HOME, on the 8-core machine with nothing else running,
+ended its spec phase OPEN (26 of 27 rows, phase_spacing on the pending list) in 2,338 s. The bench runs of its spec
+phase, as ``python3 -m measure.runtime build/signoff`` prints them for the run of commit 1221c17 that preceded it on
+the same circuits (minutes): ring 7.4 over six runs, model 38.1 (tt 16.8, ss 13.7, ff 7.6), loop 43.1 (tt 13.3, ss
+14.2, ff 15.6 up to its failed buffer_power), quad 45.9 (tt 15.6, ss 14.5, ff 15.8), loopgain 4.6, divspeed 4.9,
+flow 6.0, and the fault reruns 10.5. That run took 168.2 minutes of user CPU and 1.4 of system CPU in 1,879 s of
+wall time. The machine ran these benches at about half the CPU that the previous CI run logged for the same decks
+(the quad bench at tt 15.6 against 23.2 minutes), so most of the fall from 337.7 minutes is the machine's state,
+not the cuts above. The run of commit 90f320e, whole, took 199.5 minutes of user CPU and 1.6 of system CPU, within the 240
+core-minutes of the job, and its loop bench at ff ran through (lock error 1.694 ps, step_mismatch_pct 2.88).
+
 Runs outside CI
 ---------------
 
