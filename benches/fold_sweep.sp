@@ -18,44 +18,20 @@ Vt1 t1 0 {vdd}
 Vt2 t2 0 0
 
 * one bias and fold for each vref
-Xbias1 vdd 0 vdd iref1 ring1 cml1 vref1 vlo1 vhi1 vq_bias
+Xbias1 vdd 0 vdd iref1 ring1 vref1 vlo1 vhi1 vq_bias
 Nring1 ring1 ring1 0 0 nmos_lvt l=40n nfin=8
-Ncml10 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml11 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml12 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml13 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml14 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml15 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml16 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
-Ncml17 cml1 cml1 0 0 nmos_lvt l=40n nfin=2
 Xfold1 vddfold1 0 vctrl vref1 iref1 t0 t1 t2 out1 vq_fold
 Vfold1 vddfold1 0 {vdd}
 Vout1 out1 load1 0
 Nload1 load1 load1 0 0 nmos_lvt l=40n nfin=3
-Xbias2 vdd 0 vdd iref2 ring2 cml2 vref2 vlo2 vhi2 vq_bias
+Xbias2 vdd 0 vdd iref2 ring2 vref2 vlo2 vhi2 vq_bias
 Nring2 ring2 ring2 0 0 nmos_lvt l=40n nfin=8
-Ncml20 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml21 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml22 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml23 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml24 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml25 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml26 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
-Ncml27 cml2 cml2 0 0 nmos_lvt l=40n nfin=2
 Xfold2 vddfold2 0 vctrl vmoved2 iref2 t0 t1 t2 out2 vq_fold
 Vfold2 vddfold2 0 {vdd}
 Vout2 out2 load2 0
 Nload2 load2 load2 0 0 nmos_lvt l=40n nfin=3
-Xbias3 vdd 0 vdd iref3 ring3 cml3 vref3 vlo3 vhi3 vq_bias
+Xbias3 vdd 0 vdd iref3 ring3 vref3 vlo3 vhi3 vq_bias
 Nring3 ring3 ring3 0 0 nmos_lvt l=40n nfin=8
-Ncml30 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml31 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml32 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml33 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml34 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml35 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml36 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
-Ncml37 cml3 cml3 0 0 nmos_lvt l=40n nfin=2
 Xfold3 vddfold3 0 vctrl vmoved3 iref3 t0 t1 t2 out3 vq_fold
 Vfold3 vddfold3 0 {vdd}
 Vout3 out3 load3 0

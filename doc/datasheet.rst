@@ -281,20 +281,19 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - power
      - bench and condition
    * - bias (vq_bias)
-     - 0.132 mW
-     - bias, ``make bias``: the whole block at its operating point, bias_power_uw, with the iref_cml branch
-       that the bias had for the resistor-loaded buffer (not rerun since)
+     - 0.104 mW
+     - bias, ``make bias``: the whole block at its operating point, bias_power_uw (104.35 µW), without iref_cml
    * - fold (vq_fold)
      - 0.022 mW
-     - fold, ``make fold``: its own supply at vctrl = 0.20 V, the reference current not included
+     - fold, ``make fold``: its own supply at vctrl = 0.20 V (22.1 µW), the reference current not included
    * - seven buffers (vq_cml2cmos) of the eight
      - 0.337 mW
      - loop, run buffer_power: the buffers that the hold keeps as input copies, whole, at 3 GHz
    * - divider chain (vq_divchain)
      - 0.0085 mW
-     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (an earlier CI run)
+     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (8.49 µW, CI run of commit 90f320e)
    * - ring, detector, pump and the ckd buffer
-     - 1.466 mW
+     - 1.494 mW
      - the rest of the loop bench's analog power
    * - analog blocks in all
      - 1.965 mW
@@ -309,20 +308,19 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 2.040 mW
      - loop, power_mw (the power row)
 
-The loop figures are from the CI run named under Parameters. The bias and fold figures come from their own
-benches before the self-biased buffer, so the rest given to the ring, detector, pump and ckd buffer is an
-estimate. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the estimate
+The loop figures are from the CI run named under Parameters, and the bias and fold figures from ``make bias``
+and ``make fold`` at tt on the same circuits (schematic). The rest, given to the ring, detector, pump and ckd
+buffer, is the analog figure less the blocks above, so it is a difference, not a run of its own. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the estimate
 does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP would
 draw 0.10 mW more, against 12 mW of margin on the 14 mW limit.
 
 Quadrature over 200 seeds
 -------------------------
 
-``make quad200`` runs the quad bench over seeds 1 to 200 at tt_0p70v_25c and at ff_0p735v_m40c, the corner with
-the worst 20-seed figures, outside CI. It was not rerun after the ring's pairs, tails and reference mirrors became
-unit instances, so the figures below belong to the single-instance ring. They are from its run on the schematics, with tt in chunks of
-25 seeds, 3 at once, and ff in chunks of 10 seeds, 4 at once (build/quad200.md). doc/plots/quad200.png shows the
-histograms.
+``make quad200`` runs the quad bench over seeds 1 to 200 at tt_0p70v_25c and at ff_0p735v_m40c outside CI, on
+the schematics of the unit-instance ring and the self-biased buffer. The figures below are from its run at commit
+ea5128a, in chunks of 25 seeds, 8 at once (build/quad200.md, 302 minutes of user CPU in 38.6 minutes).
+doc/plots/quad200.png shows the histograms.
 
 .. list-table:: Spacing and duty error at 3.75 GHz, seeds 1 to 200, 10 mV sigma on every transistor (schematic)
    :header-rows: 1
@@ -336,25 +334,26 @@ histograms.
      - mean and standard deviation
      - seeds within 3° and 2 %
    * - tt_0p70v_25c
+     - 200
+     - 0
+     - 3.14° (seed 93)
+     - 1.35°, 0.60°
+     - 1.11 % (seed 123)
+     - 0.57 %, 0.18 %
      - 199
-     - 1 (seed 8)
-     - 61.35° (seed 16)
-     - 9.64°, 6.46°
-     - 18.43 % (seed 111)
-     - 3.54 %, 2.04 %
-     - 6
    * - ff_0p735v_m40c
-     - 197
-     - 3 (seeds 8, 48 and 111)
-     - 44.67° (seed 102)
-     - 7.85°, 5.55°
-     - 7.17 % (seed 167)
-     - 2.70 %, 1.29 %
-     - 20
+     - 200
+     - 0
+     - 3.40° (seed 120)
+     - 1.20°, 0.56°
+     - 1.12 % (seed 123)
+     - 0.62 %, 0.16 %
+     - 199
 
-A seed that loses a clock has one output that stops toggling, so it gives no spacing. In all four cases the
-clock lost is ck90. The worst of 200 seeds at tt is three times the worst of the 20 seeds that CI runs (20.47°), so the
-20-seed figure understates the tail by a wide margin while the rows are this far from their limits.
+Every seed toggles all four clocks at both corners. One seed at each corner misses the 3° spacing, at about three
+standard deviations from the mean. The worst of 200 seeds at tt (3.14°) lies above the worst of the 20 seeds
+that CI runs (2.82°), so the 20-seed row at tt is met with less margin than it shows. Every seed meets the 2 %
+duty limit.
 
 Wire loads doubled
 ------------------
@@ -463,7 +462,7 @@ measures, with a panel for each of tt, ss and ff at the corner's own temperature
 ringsweep-corners``, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz in
 the loop bench's runs settle and transistor_hold (schematic). doc/plots/phase_noise.png shows the phase noise at
 3 GHz by source (model bench at tt in the CI run of commit 1221c17, the circuit in spice/, model estimate).
-doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff on the single-instance ring
-with the resistor-loaded buffer (quad bench, schematic), not rerun on the circuit in spice/. doc/plots/layout.png shows the routed logic (``make flow``
+doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench at commit
+ea5128a, schematic). doc/plots/layout.png shows the routed logic (``make flow``
 and ``make layout-plot``, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from
 the benches' own output.

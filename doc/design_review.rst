@@ -225,8 +225,10 @@ signoff/vane_quad.toml BENCH --corner CORNER`` on the schematics, and a model fi
      - blocks the quadrature outputs and the quad bench at ff
      - The ring's reference mirrors are unit instances in spice/, and every one of the 20 seeds toggles at ff in
        the final CI run.
-     - The quad bench at ff in the final CI run (every seed toggles). Before the change, seed 111 stopped ck90. ``make quad200`` loses ck90 on seed 8 of 200 at tt and on seeds 8,
-       48 and 111 at ff, and no other clock (doc/datasheet.rst).
+     - The quad bench at ff in the CI run of commit 90f320e (every seed toggles), and ``make quad200`` on the
+       circuit in spice/ at commit ea5128a, where every one of 200 seeds toggles all four clocks at tt and at ff
+       (doc/datasheet.rst). With the single-instance references, seed 111 stopped ck90, and the same run lost
+       ck90 on seed 8 of 200 at tt and on seeds 8, 48 and 111 at ff.
    * - R3-11
      - Near lock the detector and pump move the net charge by 1.32 to 1.33 times Icp for each picosecond of fb's
        delay, while the model's loop gain takes Icp alone.
@@ -333,20 +335,21 @@ key named in its last column.
        swing was not built.
      - The quad bench at three corners over 20 seeds: duty_cycle met with 0.82, 0.98 and 0.89 % at tt, ss and ff,
        phase_spacing met at tt with 2.82° and missed with 4.02° at ss and 3.40° at ff (pending
-       vane_quad:spec:phase_spacing); every seed toggles at every corner. ``make quad200`` was not rerun
-       (r3_10_buffer_stops).
+       vane_quad:spec:phase_spacing); every seed toggles at every corner. ``make quad200`` at commit ea5128a:
+       worst spacing 3.14° at tt and 3.40° at ff over 200 seeds (199 of 200 within 3° at each), worst duty
+       1.11 % and 1.12 %, no clock lost.
    * - R4-7
      - The CI job used 240 core-minutes of user CPU, and the ten-cycle hold, the settle from vref and the flow
        with its faults add more. The model bench's fault rerun costs 37 core-minutes.
      - costs the CI aim, blocks landing on 2 cores
-     - Partly met. fault_circuit_model now reruns the loopgain bench, whose row lock_phase_margin it fails at
-       every corner (8.1 CPU-minutes in the final CI run against 42.8 for the model bench), the model's drift
-       walks save about 3.7 CPU-minutes, and the loop's transistor runs take a relative tolerance of 1e-2 after a
-       run showing that its figures moved by far less than a tenth of their margin. The ten-cycle hold and the
-       settle from vref took the loop bench to 112.6 CPU-minutes, so the whole job took 318.5 minutes of user
-       CPU and the loop bench at ff 40.2 minutes, on a machine that ran the unchanged quad bench 1.35 times
-       slower than before.
-     - doc/timing.rst from the final CI run (pending r3_6_ci_time).
+     - Met. fault_circuit_model reruns the loopgain bench, whose row lock_phase_margin it fails at every
+       corner, the model's drift walks save about 3.7 CPU-minutes, and the loop's transistor runs take a
+       relative tolerance of 1e-2 after a run showing that its figures moved by far less than a tenth of their
+       margin. The ring bench walks with one buffer whole and seven input copies, every model walk starts from
+       the parked levels, and the loop's fast-process walks start at 1.5 ps. The CI run of commit 90f320e took
+       199.5 minutes of user CPU and 1.6 of system CPU in 2,802 s on 8 cores; the machine also ran the same
+       decks at about half the CPU of the run before, so part of the fall from 318.5 minutes is the machine's.
+     - doc/timing.rst, "CI run with the self-biased buffer" (CI run of commit 90f320e).
 
 Every lesser point of the same round is closed. The settle deck loads iref_cml with 16 fins as the other decks
 do. Two logic points are closed. ACQUIRE now takes a window within

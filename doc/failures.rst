@@ -455,3 +455,10 @@ quadnom stopped at −40 °C
 Bias enable step stopped at a crossing
    At ff with high passives the enable step of the bias bench stopped with "timestep too small" on the driver at
    the edge with a 100 ps maximum step. A run that stops so is run once more at 20 ps.
+
+Fold bench left on the bias with three outputs
+   When iref_cml left vq_bias, the fold bench's deck (benches/fold_sweep.sp) still gave each bias a ninth node and
+   loaded it with the eight 2-fin diodes of the old buffer tails, and ngspice stopped with "Too many parameters
+   for subcircuit type vq_bias". The fold bench is not in CI, so no run showed it until ``make fold`` was run for
+   the datasheet's power table. The deck now connects the bias's eight ports; the fold figures at the three
+   corners are the same to the digits of doc/blocks/vq_fold.rst.

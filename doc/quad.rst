@@ -588,8 +588,10 @@ group names from its table, to run some groups alone.
 ``make quad200`` runs seeds 1 to 200 at each corner of QUAD200_CORNERS (tt_0p70v_25c and ff_0p735v_m40c by
 default), in chunks of 25 seeds, with JOBS chunks at once (8 by default). It writes build/quad200.md with the
 worst figures and seeds, the failed seeds and any chunk that left no table, and the histogram
-doc/plots/quad200.png. It has not been run on the circuit in spice/. At the seed times of the final CI run it
-would take about 200 minutes at tt and 270 minutes at ff on one core.
+doc/plots/quad200.png. Its run on the circuit in spice/ (commit ea5128a, 8 chunks at once) took 302 minutes of
+user CPU in 38.6 minutes, and every seed toggled all four clocks at tt and ff. The worst spacing was 3.14° at tt
+(seed 93) and 3.40° at ff (seed 120), one seed over 3° at each corner, and the worst duty 1.11 % and 1.12 %
+(seed 123 at both). doc/datasheet.rst has the table.
 
 Cost
 ----

@@ -116,12 +116,12 @@ core-minutes of the job, and its loop bench at ff ran through (lock error 1.694 
 Runs outside CI
 ---------------
 
-``make wire2x`` reruns every bench behind a row with the wire loads doubled. Its bench runs add up to 231.8
-minutes (single-thread run times of the revision before this one, on a loaded machine), of which the loop bench took 21.0, 18.9 and 24.4 minutes
-at tt, ss and ff. ``make quad200`` runs 400 seeds. Its logged run times add up to 709 minutes, but it ran at a
-lower priority beside CI and the other benches, so that sum is mostly waiting. From the CPU of a seed in doc/quad.rst
-(45 s at tt, 63 s at ff) and of the band search, it needs about 165 CPU-minutes at tt and 290 at ff, so it is
-kept out of CI.
+``make quad200`` on the circuit in spice/ (commit ea5128a, 16 chunks of 25 seeds, 8 at once, nothing else
+running) took 302.0 minutes of user CPU and 0.5 of system CPU in 2,317 s of wall time. Each chunk ran 18.3 to
+19.4 minutes, about 46 s a seed at tt and at ff, so one chunk stays within the 40 CPU-minutes of a bench run
+while the whole target stays out of CI.
+
+WIRE2X_PLACEHOLDER
 
 The quad bench changed after that CI run. The ring's pairs and tails are unit instances, which take a seed's
 copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods

@@ -233,62 +233,9 @@ The worst low shoulder is always the case with vref 50 mV low. The lower pair's 
 (about a tenth of the total) then hands over at 0.28 to 0.32 V and has started to fall at
 0.20 V. Each shoulder stays within 10 % of the full current.
 
-.. list-table:: bias bench
-   :header-rows: 1
-
-   * - figure
-     - tt_0p70v_25c
-     - ss_0p665v_125c
-     - ff_0p735v_m40c
-   * - iref_pump_ua
-     - 10.16
-     - 8.58
-     - 12.52
-   * - iref_ring_ua
-     - 20.15
-     - 16.94
-     - 24.91
-   * - iref_cml_ua
-     - 40.31
-     - 33.89
-     - 49.82
-   * - vlo_mv, vref_mv, vhi_mv
-     - 200, 350, 500
-     - 190, 332.5, 475
-     - 210, 367.5, 525
-   * - vlo_err_mv, vhi_err_mv
-     - 0, 0
-     - 10, 10
-     - 10, 10
-   * - bias_power_uw
-     - 132.7
-     - 105.1
-     - 172.2
-   * - startup_ok
-     - 1
-     - 1
-     - 1
-   * - output spread from 0.25 to 0.45 V
-     - 5.1 %
-     - 8.3 %
-     - 3.6 %
-   * - leakage with en low (all outputs)
-     - 1.5 nA
-     - 70 nA
-     - 0.02 nA
-   * - preset of the filter from 0.50 V onto vlo, to 5 mV
-     - 470 ns
-     - 678 ns
-     - 317 ns
-
-The product of iref_pump and rspread, which stands for Icp·R, is 10.16, 9.87 and 10.64 µA at
-tt, ss and ff. Most of that spread is the ratiometric set point. The start-up check compares the currents
-after a 10 ns supply ramp, a 100 µs ramp and en rising at 1 µs with the operating point, and
-passes within 2 %. On en rising the pump output overshoots to 19 µA for about 50 ns and settles
-monotonically within 0.3 µs at tt. The preset run closes a transmission gate sized as vq_pump's
-(rvt, 2 fins each) onto vq_lpf. With an ideal 0.2 V source in place of the ladder it takes
-397 ns at tt, so the filter's own 8 kΩ and the gate set most of that time. The bias also passed
-once at the crossings (ss at −40 °C, ff at 125 °C and 0.665 V) with startup_ok = 1.
+The fold bench above was rerun at the three corners on the bias without its iref_cml output
+(``signoff sim signoff/vane_quad.toml fold --corner CORNER``, schematic), and gave the same figures to the
+digits shown. The bias's own figures, with the start-up and preset checks, are in doc/blocks/vq_bias.rst.
 
 .. list-table:: run times (one bench, one corner, this machine)
    :header-rows: 1
