@@ -363,21 +363,17 @@ corners of its rows with 0.3 fF (``signoff sim signoff/vane_quad.toml BENCH --at
 schematics as in CI, and doc/wire2x.rst sets each row's figure and margin beside the final CI run's. The table
 below is that file.
 
-No binding row that is met at 0.15 fF is missed at 0.3 fF, and no row loses more than half its margin. The
-stretch row on the spread of Kvco·Icp/N, met at ff with 0.15 fF (1.176), is missed there with 0.3 fF (1.304
-against 1.25). The bandwidth
-window at tt loses the most. Its least falls from 11.84 to 11.03 MHz (44 % of the margin) and its greatest rises
-from 17.31 to 18.45 MHz (42 %), while the spread of Kvco·Icp/N at tt rises from 1.40 to 1.58. Which nets carry
-that change is not traced. The model's agreement with the transistors at tt moves from 0.62 % to 4.04 % of the
-20 % it may use.
+The run behind the 0.3 fF column is ``make wire2x`` at commit ea5128a, on the circuits of the CI run of commit
+90f320e that gives the 0.15 fF column. No row that is met at 0.15 fF is missed at 0.3 fF. Phase spacing at tt
+keeps the least of its margin (2.91° against 2.82°, 0.09° left), and at ss and ff it is missed at both loads
+(4.09° and 3.51° with 0.3 fF). The duty cycle rises to 1.28 % at ss, and the jitter estimate moves from 4.86 to
+4.87 ps. The stretch rows stay missed where they were (Kvco·Icp/N spread 1.27 at tt and 1.29 at ff, jitter
+against 3.5 ps). The bandwidth window, the phase margins, the drift margin, relock, the lock error and the
+power each move by less than a quarter of their margin, the ends of the range by under 0.03 GHz and the band
+overlap by under 2.5 points. The model's
+agreement with the transistors at tt falls from 11.89 % to 9.74 % of the 20 % it may use.
 
-The quad bench fails at ff at both loads, because seed 111 loses ck90, so signoff leaves its two rows without a
-value at every corner and the table shows them as not measured. The bench's own figures at the other corners
-are 20.47° and 18.43 % at tt and 18.88° and 15.69 % at ss with 0.15 fF (final CI run), and 19.22° and 18.03 %
-at tt and 19.95° and 16.09 % at ss with 0.3 fF (``make wire2x``). Over the 19 seeds that run at ff, the worst
-are 44.68° and 6.66 % with 0.15 fF and 45.15° and 6.70 % with 0.3 fF.
-
-The flow rows show as not measured in the table below, because its runs came before the flow bench. The flow
+The flow rows show no value at 0.3 fF in the table below, because ``make wire2x`` does not run the flow bench. The flow
 extracts its own wire parasitics from the routed layout, so cwire does not reach it. ``make wire2x-flow`` times the
 routed logic again with every wire capacitance of its final SPEF doubled (doc/flow.rst). The worst setup slack
 falls from 0.271 to 0.222 ns at the slow corner, 18 % of its margin, the worst hold slack moves from 0.017 to

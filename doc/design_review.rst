@@ -351,8 +351,8 @@ key named in its last column.
        decks at about half the CPU of the run before, so part of the fall from 318.5 minutes is the machine's.
      - doc/timing.rst, "CI run with the self-biased buffer" (CI run of commit 90f320e).
 
-Every lesser point of the same round is closed. The settle deck loads iref_cml with 16 fins as the other decks
-do. Two logic points are closed. ACQUIRE now takes a window within
+Every lesser point of the same round is closed. The settle deck loaded iref_cml with 16 fins as the other decks
+did, until the self-biased buffer took iref_cml out of the bias. Two logic points are closed. ACQUIRE now takes a window within
 one count of its length, as LOCKED does, and the search keeps a band only when the target lies between its counts at
 vc_lo and vc_hi, the rule of ``model/search.py``. The logic run covers both, the second with the cases
 top_band_reach, top_band_edge, top_band_just_short and beyond_top_band. The ring bench's window was
@@ -363,6 +363,45 @@ it, and the model bench's kicp_spread gives Kvco·Icp/N at every corner from its
 (doc/blocks/vq_pump.rst). Two more points of the round are closed: the stray output t2f.txt is gone from the root, and .ci/run installs Tcl, Icarus, Verilator
 and Yosys where the machine lacks them and stops with a plain line where ngspice, signoff, OpenSTA, OpenROAD or the
 flow is missing.
+
+Fifth round
+-----------
+
+The fifth round read the design with the measured detector-pump gain, the ten-cycle transistor hold and the
+unit-instance ring beside a clean-clone CI run that met 25 of 27 rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - The wire-load column, the crossings and the spur at tt and ff came from circuits before the detector and
+       pump change, so the README showed figures of an earlier circuit.
+     - misleads the user
+     - Partly met. ``make wire2x`` and ``make quad200`` ran on the circuits in spice/ at commit ea5128a, and the
+       README, the datasheet and doc/wire2x.rst carry their figures. The crossings and ``make spur-corners``
+       were not rerun.
+     - ``make wire2x`` and ``make quad200`` (doc/timing.rst); pending r5_1_crossings_spur.
+   * - R5-2
+     - The self-biased buffer that met duty and nearly met spacing made the model bench misread band 9 at tt and
+       left the loop's settle without an operating point at ff.
+     - blocks the buffer that meets duty_cycle
+     - Met. Both were bench faults (doc/failures.rst). The model's input copy of the buffer left out the
+       cross-coupled pair and second inverters, and a walk point could be timed before its own step. The settle's
+       fallback levels came from a plain op that ignored the deck's .ic. The buffer is in spice/.
+     - The model and loop benches at three corners in the CI run of commit 90f320e; duty_cycle met with 0.82,
+       0.98 and 0.89 %.
+   * - R5-3
+     - The register map came from the project's own TOML tool, with no C header for the SoC's firmware and no
+       behavioural view for its simulation.
+     - costs integration
+     - Not built yet.
+     - pending r5_3_integration_views.
 
 Crossings
 ---------

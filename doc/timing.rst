@@ -121,15 +121,18 @@ running) took 302.0 minutes of user CPU and 0.5 of system CPU in 2,317 s of wall
 19.4 minutes, about 46 s a seed at tt and at ff, so one chunk stays within the 40 CPU-minutes of a bench run
 while the whole target stays out of CI.
 
-WIRE2X_PLACEHOLDER
+``make wire2x`` on the same commit (``make -j4 wire2x``, two threads a bench, nothing else running at first)
+took 165.5 minutes of user CPU and 0.4 of system CPU in 2,191 s of wall time. Its bench runs, as
+``python3 -m measure.runtime`` prints them (minutes): ring 7.9, model 42.2, loop 52.7, loopgain 4.5, standby 3.7,
+divspeed 5.0, biasmc 0.2, logic 0.3, quad 45.8 and spur 1.9. The loop bench ran 22 % longer than in the CI run,
+partly because other runs shared the machine for its last 20 minutes.
 
-The quad bench changed after that CI run. The ring's pairs and tails are unit instances, which take a seed's
+The figures below come from before the self-biased buffer. When the ring's pairs and tails became unit instances, they took a seed's
 copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods
 later (1.50 ns against 1.84 ns). Runs of ``signoff sim signoff/vane_quad.toml quad --corner CORNER`` outside CI,
 on the shared machine, took the user CPU below. The quadsens bench took 676 s at tt, and the standby bench,
 whose ring copies now hold the unit instances too, 147 s at tt against 1.2 minutes in the CI run. A seed of the quad
-bench now costs about 56 s of CPU at tt and 68 s at ff with offsets on the ring alone, so ``make quad200`` would
-need about 190 CPU-minutes at tt and 230 at ff.
+bench then cost about 56 s of CPU at tt and 68 s at ff with offsets on the ring alone.
 
 .. list-table:: CPU of the quad bench with the unit-instance ring (minutes, user time)
    :header-rows: 1

@@ -26,32 +26,32 @@ benches, run with `signoff sim signoff/vane_quad.toml BENCH --corner CORNER` (th
 temp=-40` and `--at temp=125`), and a figure from the loop bench names its run within the bench (doc/closing.rst
 explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C).
 
-| figure | tt | ss | ff | wire loads doubled, worst corner (earlier circuits, not rerun) | limit | bench, run and source |
+| figure | tt | ss | ff | wire loads doubled, worst corner | limit | bench, run and source |
 |---|---|---|---|---|---|---|
-| lowest band at the bias's vlo, −40 / 125 °C | 1.751 / 1.763 GHz | 1.828 / 1.784 GHz | 1.504 / 1.506 GHz | 1.776 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
-| highest band at the bias's vhi, −40 / 125 °C | 4.187 / 4.004 GHz | 4.016 / 3.947 GHz | 4.285 / 4.223 GHz | 3.981 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
-| least overlap of adjacent bands, −40 / 125 °C | 59.8 / 66.4 % | 69.2 / 71.0 % | 46.5 / 58.1 % | 51.1 % (ff, −40 °C) | 20 % at least | ring, schematic |
-| closed-loop bandwidth, least and greatest over the bands and window | 12.5 to 16.3 MHz | 14.2 to 17.9 MHz | 12.3 to 16.3 MHz | 11.03 (tt) to 18.49 (ss) MHz | 10 to 20 MHz | model |
-| phase margin, least | 58.6° | 57.0° | 57.7° | 56.6° (ss) | 50° at least | model |
-| Kvco·Icp/N, greatest over least (stretch) | 1.27 | 1.23 | 1.29 | 1.58 (tt) | 1.25 | model |
-| drift margin, search at one temperature end and lock at the other | +78.8 mV | +74.2 mV | +98.3 mV | +71.2 mV (ss) | 0 at least | model |
-| relock after 100 µs of standby | 0.276 µs | 0.292 µs | 0.240 µs | 0.284 µs (ss) | 0.5 µs at most | model |
-| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 4.86 ps |  |  | 5.55 ps (before the feed path was quieted) | 5 ps at most | model |
-| reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −100.6 dBc | −101.2 dBc | −101.8 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners`, before the detector's state inverters changed |
-| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 2.82° off | 4.02° off | 3.40° off | not rerun on this circuit | 90 ± 3° (not met at ss and ff) | quad, schematic |
-| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 0.82 % off | 0.98 % off | 0.89 % off | not rerun on this circuit | 50 ± 2 % | quad, schematic |
-| largest phase error, last 20 reference cycles at 3 GHz | 4.49 ps | 1.20 ps | 1.69 ps | 4.07 ps (tt) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
-| model against transistors, phase-step response | 11.89 % | 2.44 % | 2.88 % | 5.23 % (ff) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
-| power at 3 GHz in lock | 2.04 mW |  |  | 2.50 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| lowest band at the bias's vlo, −40 / 125 °C | 1.751 / 1.763 GHz | 1.828 / 1.784 GHz | 1.504 / 1.506 GHz | 1.821 GHz (ss, −40 °C) | 2.0 GHz at most | ring, schematic |
+| highest band at the bias's vhi, −40 / 125 °C | 4.187 / 4.004 GHz | 4.016 / 3.947 GHz | 4.285 / 4.223 GHz | 3.942 GHz (ss, 125 °C) | 3.75 GHz at least | ring, schematic |
+| least overlap of adjacent bands, −40 / 125 °C | 59.8 / 66.4 % | 69.2 / 71.0 % | 46.5 / 58.1 % | 48.5 % (ff, −40 °C) | 20 % at least | ring, schematic |
+| closed-loop bandwidth, least and greatest over the bands and window | 12.5 to 16.3 MHz | 14.2 to 17.9 MHz | 12.3 to 16.3 MHz | 11.87 (ff) to 17.75 (ss) MHz | 10 to 20 MHz | model |
+| phase margin, least | 58.6° | 57.0° | 57.7° | 57.1° (ss) | 50° at least | model |
+| Kvco·Icp/N, greatest over least (stretch) | 1.27 | 1.23 | 1.29 | 1.29 (ff) | 1.25 | model |
+| drift margin, search at one temperature end and lock at the other | +78.8 mV | +74.2 mV | +98.3 mV | +70.4 mV (ss) | 0 at least | model |
+| relock after 100 µs of standby | 0.276 µs | 0.292 µs | 0.240 µs | 0.296 µs (ss) | 0.5 µs at most | model |
+| integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 4.86 ps |  |  | 4.87 ps | 5 ps at most | model |
+| reference spur at 3 GHz, worst of five harmonics | −112.3 dBc | −100.6 dBc | −101.2 dBc | −106.2 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners`, before the detector's state inverters changed |
+| phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 2.82° off | 4.02° off | 3.40° off | 4.09° off (ss) | 90 ± 3° (not met at ss and ff) | quad, schematic |
+| duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 0.82 % off | 0.98 % off | 0.89 % off | 1.28 % off (ss) | 50 ± 2 % | quad, schematic |
+| largest phase error, last 20 reference cycles at 3 GHz | 4.49 ps | 1.20 ps | 1.69 ps | 2.75 ps (ss) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
+| model against transistors, phase-step response | 11.89 % | 2.44 % | 2.88 % | 9.74 % (tt) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
+| power at 3 GHz in lock | 2.04 mW |  |  | 2.06 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
 | setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
 | hold slack of the routed logic, same | 0.017 ns |  |  | 0.019 ns (wire C doubled) | 0 at least | flow, routed layout |
 | violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
-| phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.7° | 57.6° | 58.0° | not run | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco |
+| phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.7° | 57.6° | 58.0° | 58.0° (ss) | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
 | pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic, before the pump current was re-centred (doc/blocks/vq_pump.rst has the reruns) |
 | hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic, before the pump current was re-centred |
-| bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.89 % | 7.58 % | 7.96 % (ss) | 10 % | biasmc, schematic |
+| bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.89 % | 7.58 % | 7.89 % (ss) | 10 % | biasmc, schematic |
 | buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | 0 | standby, schematic |
 | quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | 0 | divspeed, schematic |
@@ -59,8 +59,8 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 The ring, model, loop, logic, flow, biasmc, standby, divspeed, spur (ss) and quad figures come from the CI run of
 commit 90f320e (`signoff run signoff/vane_quad.toml`, doc/timing.rst), on the unit-instance ring and the self-biased
 CML-to-CMOS buffer, whose benches are the same as `signoff sim` runs. The column
-of doubled wire loads comes from `make wire2x` on the revision before the detector's state inverters and the pump current changed, and was not rerun, which reruns every bench behind a row with `--at cwire=0.3e-15`
-and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
+of doubled wire loads comes from `make wire2x` on the same circuits (commit ea5128a), which reruns every bench
+behind a row with `--at cwire=0.3e-15` and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
 flow's doubled column comes from `make wire2x-flow`, which times the routed logic with every wire capacitance of its
 extraction doubled (doc/flow.rst). doc/datasheet.rst gives every row at every corner with its margin, the power by
 block and the crossings of the corners (doc/crossings.rst). The
