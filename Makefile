@@ -13,7 +13,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom quadsens buffer buffersens standby
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot flow layout-plot model model-corners phase-noise loop-sweep wire2x wire2x-flow spur-corners quad200 crossings $(REVIEW_BENCHES) clean
+.PHONY: all typical test signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot beh beh-table flow layout-plot model model-corners phase-noise loop-sweep wire2x wire2x-flow spur-corners quad200 crossings $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -74,6 +74,16 @@ synth:
 
 logic: $(VENV)/done
 	$(SIM) logic --corner $(TYPICAL) | tee build/logic.txt
+
+# the behavioural view's bench in Icarus, on the loop table of the ring at tt and 25 C
+beh:
+	mkdir -p build
+	tclsh benches/beh.tcl build/beh | tee build/beh.txt
+
+# regenerate the behavioural view's loop table from the band table of the ring at tt and 25 C
+beh-table: $(VENV)/done
+	$(PYTHON) rtl/beh/loop_table.py --bands tests/cases/bands_tt_0p70v_25c.json --corner tt_0p70v_25c \
+		--output rtl/beh/loop_tt_0p70v_25c.hex
 
 # the logic's OpenROAD flow at the typical corner, then the routed layout's picture
 FLOW_RUN := build/signoff/vane_quad.sim.flow/spec/flow/$(TYPICAL)/orfs

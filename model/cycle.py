@@ -223,6 +223,11 @@ class Plant:
         return self._phase_error
 
     @property
+    def ring_phase(self):
+        """The ring's phase in cycles since it last started."""
+        return self._theta
+
+    @property
     def frequency_hz(self):
         """The ring's frequency now (ckd), zero while it is stopped or waking."""
         if self._pins is None or self._ring_start is None or self.time_s < self._ring_start:

@@ -71,15 +71,24 @@ def acquire(plant, band, ratio, trim, cycles):
     return errors, sampled, enabled
 
 
-def cold_start(bands, parameters, band, ratio, trim, run_s=2e-6, tolerance_s=LOCK_TOLERANCE_S):
+def cold_start(bands, parameters, band, ratio, trim, run_s=2e-6, tolerance_s=LOCK_TOLERANCE_S, release_phase=None):
     """CLOSE with vctrl at vref and the ring running, then ACQUIRE. Returns the time from the
     ref edge that enters ACQUIRE until the phase error stays within tolerance, the time until
-    it stays within SETTLED_SHARE of it, e, the pump's enabling edge and the errors."""
+    it stays within SETTLED_SHARE of it, e, the pump's enabling edge, the errors and the ring's
+    frequency at the end.
+
+    The first divided edge, and so the lock time, depends on the ring's phase when the divider
+    is released. release_phase (a fraction of a cycle) sets that phase; without it the phase is
+    what eight CLOSE cycles from the ring's start leave."""
     period = 1 / parameters.fref_hz
     vref = parameters.vref_v if parameters.vref_v is not None else (bands.vlo + bands.vhi) / 2
     plant = Plant(bands, parameters, vctrl_v=vref)
     for _ in range(CLOSE_CYCLES):
         plant.edge(pins(band, ratio, trim, vc_mid=1, div_rst_n=0))
+    if release_phase is not None:
+        if not 0 <= release_phase < 1:
+            raise SequenceError(f"a release phase of {release_phase} is not a fraction of a cycle")
+        plant.disturb(phase_s=((plant.ring_phase - release_phase) % 1) / plant.frequency_hz)
     errors, sampled, enabled = acquire(plant, band, ratio, trim, round(run_s / period))
     index = settled_since(errors, tolerance_s)
     settled = settled_since(errors, SETTLED_SHARE * tolerance_s)
@@ -87,7 +96,7 @@ def cold_start(bands, parameters, band, ratio, trim, run_s=2e-6, tolerance_s=LOC
         raise SequenceError(f"the cold start does not stay within {SETTLED_SHARE * tolerance_s * 1e12:.0f} ps "
                             f"within {run_s * 1e6:.1f} us")
     return {"lock_s": index * period, "settled_s": settled * period, "sampled": sampled, "enabled": enabled,
-            "errors": errors, "vref_v": vref}
+            "errors": errors, "vref_v": vref, "frequency_hz": plant.frequency_hz}
 
 
 def _numbers(text, what):

@@ -82,6 +82,26 @@ def test_cold_start_settles_and_reports_its_edges():
     assert all(abs(error) <= 5e-12 for error in result["errors"][round(result["settled_s"] / PERIOD):])
 
 
+@pytest.mark.parametrize("phase", [0.0, 0.25, 0.9])
+def test_cold_start_releases_the_divider_at_the_phase_given(phase):
+    # band 10 runs 3 GHz at vref, so the first divided edge comes (14 - phase) cycles and the
+    # divider's delay after the release, and ref edge 1 pairs with it
+    parameters = LoopParameters(vref_v=0.35, leakage_a=0.0)
+    result = sequence.cold_start(table(), parameters, 10, 12, 3, release_phase=phase)
+    expected = (14 - phase) / 3e9 + parameters.fb_delay_s - PERIOD
+    print(f"sequence: release at phase {phase}, first error {result['errors'][1] * 1e12:.1f} ps, "
+          f"expected {expected * 1e12:.1f} ps")
+    assert result["errors"][0] is None
+    assert result["errors"][1] == pytest.approx(expected, abs=0.5e-12)
+    assert result["frequency_hz"] == pytest.approx(3e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("phase", [-0.1, 1.0])
+def test_cold_start_refuses_a_phase_outside_a_cycle(phase):
+    with pytest.raises(sequence.SequenceError):
+        sequence.cold_start(table(), LoopParameters(vref_v=0.35), 10, 12, 3, release_phase=phase)
+
+
 def test_cold_start_from_off_vref_takes_longer():
     near = sequence.cold_start(table(), LoopParameters(vref_v=0.35), 10, 12, 3)["lock_s"]
     far = sequence.cold_start(table(), LoopParameters(vref_v=0.40), 10, 12, 3)["lock_s"]

@@ -1,0 +1,108 @@
+# Behavioural view bench
+
+namespace eval beh {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable table [file join $root rtl beh loop_tt_0p70v_25c.hex]
+}
+
+proc beh::tool {name} {
+    set path [auto_execok $name]
+    if {$path eq ""} {
+        error "beh: $name is not installed"
+    }
+    return [lindex $path 0]
+}
+
+# Icarus sources of the logic, in compile order. Only this proc reads the list, so
+# that a translated list (logic::sources) can take its place in one spot.
+proc beh::logic_sources {} {
+    variable root
+    set list [file join $root rtl vq_logic.f]
+    if {![file readable $list]} {
+        error "beh: cannot read $list"
+    }
+    set channel [open $list r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set files {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string match "#*" $line]} {
+            continue
+        }
+        set path [file join $root $line]
+        if {![file readable $path]} {
+            error "beh: cannot read $path, listed in $list"
+        }
+        lappend files $path
+    }
+    if {[llength $files] == 0} {
+        error "beh: $list lists no source"
+    }
+    return $files
+}
+
+# Run a command into a log, printing the lines that match echo as they come.
+# A non-zero exit fails with the log's tail.
+proc beh::run {name folder command {echo ""}} {
+    set log [file join $folder $name.log]
+    puts "beh: running $name"
+    flush stdout
+    set started [clock milliseconds]
+    set channel [open $log w]
+    set pipe [open |[concat $command [list 2>@1]] r]
+    set lines {}
+    while {[gets $pipe line] >= 0} {
+        puts $channel $line
+        lappend lines $line
+        if {$echo ne "" && [regexp -- $echo $line]} {
+            puts $line
+            flush stdout
+        }
+    }
+    close $channel
+    if {[catch {close $pipe} message]} {
+        set tail [join [lrange $lines end-15 end] "\n"]
+        error "beh: $name failed ($message), see $log:\n$tail"
+    }
+    puts [format "beh: %s done in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return $lines
+}
+
+proc beh::main {folder table} {
+    variable root
+    file mkdir $folder
+    if {![file readable $table]} {
+        error "beh: cannot read the loop table $table"
+    }
+
+    # Build with Icarus
+    set image [file join $folder beh_tb.vvp]
+    beh::run build $folder [list [beh::tool iverilog] -g2012 -o $image -s beh_tb -Pbeh_tb.LoopTable="$table" \
+        {*}[beh::logic_sources] [file join $root rtl beh vq_pll_beh.sv] [file join $root tb beh_tb.sv]]
+
+    # Run the cases; an error from the view or the bench fails the run
+    set lines [beh::run bench $folder [list [beh::tool vvp] -n $image] {^(beh|vq_pll_beh): }]
+    foreach line $lines {
+        if {[regexp {^(ERROR|FATAL|WARNING)} $line]} {
+            error "beh: the simulation reports '$line', see [file join $folder bench.log]"
+        }
+    }
+    if {[lsearch -regexp $lines {^beh: done at }] < 0} {
+        error "beh: the bench stopped before its end, see [file join $folder bench.log]"
+    }
+}
+
+set folder [lindex $argv 0]
+if {$folder eq "" || [llength $argv] > 2} {
+    puts stderr "usage: tclsh benches/beh.tcl FOLDER ?LOOP_TABLE?"
+    exit 2
+}
+set table $beh::table
+if {[llength $argv] == 2} {
+    set table [lindex $argv 1]
+}
+if {[catch {beh::main [file normalize $folder] [file normalize $table]} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -85,6 +85,7 @@ signoff/pending.
 | `make ringsweep-corners` | runs the ringsweep bench at tt, ss and ff, each into its own folder build/ringsweep_CORNER |
 | `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
+| `make beh` | runs the behavioural view of the whole IP (rtl/beh/vq_pll_beh.sv) in Icarus: cold starts at N = 8, 12 and 15, standby and wake, and loss of lock (benches/beh.tcl); `make beh-table` rewrites its loop table |
 | `make flow` | runs the flow bench, the logic through the OpenROAD flow scripts at $FLOW_HOME (doc/flow.rst), and redraws doc/plots/layout.png with KLayout |
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
 | `make wire2x-flow` | runs the flow bench and times its routed block again with every net's wire capacitance doubled (doc/flow.rst) |
@@ -102,7 +103,7 @@ The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed int
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
 | benches/ | the benches: Tcl command benches with their ngspice decks beside them as plain files |
 | model/ | the phase-domain loop model (numpy, scipy) and the reference-cycle plant that the logic bench runs against |
-| rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches |
+| rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches; rtl/beh/ holds the behavioural view of the whole IP and its loop table |
 | flow/ | the logic's OpenROAD flow bench: the ORFS configuration, constraints, report readers and layout plot |
 | measure/ | waveform measurements, the results table and the plots, used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
