@@ -444,6 +444,135 @@ from rtl/vq_regs.toml.
 
 .. include:: logic_registers.rst
 
+Behavioural view
+----------------
+
+rtl/beh/vq_pll_beh.sv is a real-valued SystemVerilog view of the whole IP for event-driven simulation of the system
+on chip. It is not for synthesis. It has the pins that you wire and hides the pins between the logic and vq_pll.
+The sequencer and register block inside it are vq_logic itself, compiled from the sources that rtl/vq_logic.f
+lists, so its registers, states and waits are exactly those of the RTL. You compile it with those sources, for
+example ``iverilog -g2012 $(cat rtl/vq_logic.f) rtl/beh/vq_pll_beh.sv`` and your own top level. The view's time
+unit is 1 ps with a precision of 1 fs. It runs in Icarus 13. Verilator cannot build it, because an external event
+ends the view's wait for its next internal event with ``disable`` from another process, which Verilator 5 does not
+support.
+
+.. list-table:: Pins and parameter of vq_pll_beh
+   :header-rows: 1
+
+   * - pin or parameter
+     - direction
+     - use
+   * - clk_i
+     - input
+     - 250 MHz reference (ref)
+   * - rst_ni
+     - input
+     - asynchronous reset, active low, released on ref
+   * - psel_i, penable_i, pwrite_i, paddr_i[3:0], pwdata_i[7:0]
+     - input
+     - APB3 requester on ref
+   * - prdata_o[7:0], pready_o, pslverr_o
+     - output
+     - APB3 completer
+   * - ck0, ck90, ck180, ck270
+     - output
+     - the four phases
+   * - LoopTable
+     - parameter
+     - path of the loop table, read at time 0 (rtl/beh/loop_tt_0p70v_25c.hex by default, from the simulator's
+       working folder)
+
+Around the logic the view runs the loop on the rules of the reference-cycle model (model/cycle.py). The ring's
+frequency is the band table's at vctrl for the band code, so Kvco is the table's slope. The three-state detector
+drives the pump current of the table, scaled by (5 + k)/8 for trim code k, into the series R and C1 with C2 across,
+and vctrl is updated at each detector event by the filter's exact step response. Between events the ring's phase
+advances with its frequency and the frequency's slope, which is exact to second order over the quarter cycle or
+less between updates. The divider N = 8 + p, released on a ref edge, gives its first edge floor(θ) + 2 + N ring
+cycles after the release phase θ and one every N cycles after it, each late by the divider's delay, and fb is a
+clock into the logic's fb_i. vc_lo, vc_mid and vc_hi pull vctrl to vlo, vref and vhi through the preset switch,
+the hold leakage acts while the pump is off, and the ring starts from phase 0 one wake time after ring_en and
+bias_en are both high. ck0 rises where the ring's phase crosses a whole cycle, and ck90, ck180 and ck270 rise a
+quarter, a half and three quarters of a cycle later, so every edge comes from the phase and none from a fixed
+period. While the ring is gated the four clocks hold their levels.
+
+The view models the sequencer and registers, the band search and trim, lock and loss of lock, the reference
+watchdog, standby and relock, and the locked frequency and lock time. Its loop bandwidth follows from the same Kvco,
+pump current and filter as the model's, but it was not measured in the view. It leaves out:
+
+* jitter and phase noise (every edge is noiseless);
+* reference spurs and the detector's reset pulses;
+* mismatch, so the phase spacing and duty cycle are exact;
+* supply and temperature, since a table holds one corner;
+* quadrature error and the buffers' delay;
+* the analog power-up times beyond the sequencer's own waits, except the ring's wake time;
+* the divider's duty cycle (fb is high for half of its N ring cycles).
+
+rtl/beh/loop_table.py writes the loop table from a band table and the loop values, and says so in the table's
+first line. The committed table, rtl/beh/loop_tt_0p70v_25c.hex, is the ring schematic at tt and 25 °C
+(tests/cases/bands_tt_0p70v_25c.json) with ``LoopParameters.nominal()``, the values that the logic bench runs on:
+a 41 µA pump at trim code 3, 8 kΩ, 10 pF and 0.5 pF, a 10 kΩ preset switch, −2 nA of hold leakage, a 3 ns wake and
+a 56 ps divider delay. ``make beh-table`` writes it again. For another corner you give the generator that corner's
+band table, its model bench log (``--log``) and its name (``--corner``). The view prints the corner that it reads
+at time 0 and stops with an error on a table that is missing, cut short or garbled.
+
+``make beh`` runs tb/beh_tb.sv in Icarus through benches/beh.tcl. It starts cold at N = 8, 15 and 12 from reset
+with APB writes of DIV and CTRL, holds standby for 100 µs at N = 12 and wakes, stops ref for 2 µs and starts it
+again, and moves ref 20 % up, beyond band 15's reach at N = 12. It prints the lock time, the locked frequency from
+ck0's edges between 1 and 2 µs after the release, and every STATE value. The lock time is counted as
+model.sequence counts it, from the ref edge that enters ACQUIRE (WAKE for the relock) until the phase error stays
+within 20 ps. tests/test_beh.py runs the bench in ``make test`` and compares it with ``model.sequence.cold_start``
+and ``model.relock.relock`` on the same table, band and trim.
+
+The figures below are from ``tclsh benches/beh.tcl`` (the command behind ``make beh``) at commit 22f596e on the tt
+table, 14.8 s of user CPU. They come from the behavioural view and the phase-domain model, not from a circuit.
+
+.. list-table:: Behavioural view against the model at tt
+   :header-rows: 1
+
+   * - figure
+     - view
+     - model
+   * - Lock time at N = 8 (band 9, trim 4)
+     - 0.184 µs
+     - 0.184 µs
+   * - Lock time at N = 12 (band 15, trim 4)
+     - 0.236 µs
+     - 0.236 µs
+   * - Lock time at N = 15 (band 18, trim 4)
+     - 0.196 µs
+     - 0.196 µs
+   * - Locked frequency at N = 8, 12 and 15
+     - 2.000000, 3.000000 and 3.750000 GHz
+     - N × 250 MHz
+   * - ck90's delay after ck0
+     - 0.25000 of a period
+     -
+   * - Relock after 100 µs of standby at N = 12
+     - 0.148 µs
+     - 0.152 µs
+   * - vctrl drift over the standby
+     - −19.06 mV
+     - −19.06 mV
+   * - pump_en low after ref stops in LOCKED
+     - on fb edge 12, the logic bench's limit
+     -
+   * - From ref's restart to LOCKED
+     - 8.06 µs
+     -
+   * - Ref moved 20 % up: SEARCH after, LOCKED at 3.6 GHz after
+     - 0.255 µs, 6.97 µs (band 18)
+     -
+
+The model's lock times start from the ring phase at which the view released its divider (0.583, 0.035 and 0.999 of
+a cycle at N = 8, 12 and 15), because the first divided edge, and so the lock time, depends on it. From the phase
+that eight CLOSE cycles leave, the model locks in 0.172, 0.228 and 0.176 µs. The model's relock starts in lock and
+holds WAKE for 16 cycles, where the sequencer holds it for 17. The relock here uses the nominal loop values, so it
+is not the relock row above, which takes the hold leakage of the pump bench at 125 °C.
+
+Every sequence of states is the one that the sequencer's rules give: RESET, BIAS_WAIT, SEARCH, CLOSE, ACQUIRE and
+LOCKED for each cold start, LOCKED and STANDBY, then WAKE, ACQUIRE and LOCKED without a search, and LOCKED, SEARCH,
+CLOSE, ACQUIRE and LOCKED after ref stops and after ref moves, with STATUS.LOL set each time.
+
 Crossings
 ---------
 

@@ -462,3 +462,28 @@ Fold bench left on the bias with three outputs
    for subcircuit type vq_bias". The fold bench is not in CI, so no run showed it until ``make fold`` was run for
    the datasheet's power table. The deck now connects the bias's eight ports; the fold figures at the three
    corners are the same to the digits of doc/blocks/vq_fold.rst.
+
+Behavioural view
+----------------
+
+Ring never started in the view
+   Icarus 13 reads ``$isunknown`` of a concatenation as unknown even when every bit is known, so the view took
+   every pin of the logic as unknown and kept the ring stopped. The view now tests the pins' parity against x.
+
+Search ended in band 31 at N = 8
+   The testbench declared rst_ni low at time 0, so no flop saw a falling edge and the fb counter stayed unknown.
+   Every search window then read low and the search kept every bit. rst_ni now starts high and is pulled low.
+
+View too slow for the test
+   With automatic tasks and a Newton solve on Simpson's rule at every quarter cycle, the view took 48 s of CPU for
+   18.6 µs (about 320 µs an edge). Static tasks, a cached table segment and a second-order phase step brought the
+   whole bench (154 µs simulated) to 15 s.
+
+Preset and pump flagged together at reset
+   An asynchronous reset moves vc_mid and pump_en in separate delta cycles, and a check on every pin change flagged
+   them high together. The view now checks the pins at each ref edge, where they have been held for the period.
+
+Lock time off the model's by 11 % at N = 15
+   The model's cold start released the divider at the phase that eight CLOSE cycles leave, while the view releases
+   it at the phase that the whole search leaves, and the lock time follows that phase (0.196 against 0.176 µs).
+   ``model.sequence.cold_start`` takes the release phase, and the test gives it the view's.

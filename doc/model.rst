@@ -160,7 +160,10 @@ rule for run settle. ``model.sequence.acquire`` drives the plant through ACQUIRE
 the cold start. The detector runs from the release, so when the pump is enabled it pairs each fb edge with its own
 ref edge, and the first pump pulse carries only the loop's phase error. At N = 12 the divider's latency of about
 14 ring cycles (4.7 ns at 3 GHz) puts the first divided edge between edges 1 and 2, so e is 2 and the pump is on
-from edge 4. ``python -m model.sequence`` runs the cold start on a curve, pump currents and filter given on its
+from edge 4. The first divided edge comes floor(θ) + 2 + N ring cycles after the release phase θ, so the lock
+time depends on the ring's phase at the release. The cold start takes the phase that eight CLOSE cycles leave, or
+the fraction of a cycle given as ``release_phase``, which the behavioural view's test takes from the view.
+``python -m model.sequence`` runs the cold start on a curve, pump currents and filter given on its
 command line and prints cold_lock_us and cold_settled_us, the times to 20 ps and to 5 ps, which the loop bench
 uses.
 
