@@ -31,76 +31,68 @@ module vq_regs
   input  logic [7:0]           fcount_i
 );
 
-  // Decode the access phase
-  logic access, known, legal, write;
-
-  assign access    = psel_i & penable_i;
-  assign known     = reg_known(paddr_i);
-  assign legal     = write_legal(paddr_i, pwdata_i);
-  assign write     = access & pwrite_i & legal;
-  assign pready_o  = 1'b1;
-  assign pslverr_o = access & (pwrite_i ? !legal : !known);
-
-  // Store the writable fields
-  logic [DataWidth-1:0] ctrl_q, div_q, ldcfg_q;
-  logic                 lol_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      ctrl_q  <= CTRL_RESVAL;
-      div_q   <= DIV_RESVAL;
-      ldcfg_q <= LDCFG_RESVAL;
-    end else if (write) begin
-      unique case (paddr_i)
-        CTRL_OFFSET:  ctrl_q  <= pwdata_i & CTRL_RW_MASK;
-        DIV_OFFSET:   div_q   <= pwdata_i & DIV_RW_MASK;
-        LDCFG_OFFSET: ldcfg_q <= pwdata_i & LDCFG_RW_MASK;
-        default: ;
-      endcase
-    end
-  end
-
-  // Hold loss of lock until cleared; a new event wins over a clear in the same cycle
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      lol_q <= STATUS_LOL_RESVAL;
-    end else if (lol_set_i) begin
-      lol_q <= 1'b1;
-    end else if (write && paddr_i == STATUS_OFFSET && pwdata_i[STATUS_LOL_LSB]) begin
-      lol_q <= 1'b0;
-    end
-  end
-
-  // Drive the read data
-  logic [DataWidth-1:0] status;
+  // Check reserved bits and field ranges
+  logic fits;
 
   always_comb begin
-    status = '0;
-    status[STATUS_LOCKED_LSB]                        = (state_i == StateLocked);
-    status[STATUS_LOL_LSB]                           = lol_q;
-    status[STATUS_CAL_FAIL_LSB]                      = (state_i == StateCalFail);
-    status[STATUS_STATE_LSB +: STATUS_STATE_WIDTH]   = state_i;
+    unique case (paddr_i)
+      CTRL_OFFSET:   fits = (pwdata_i & CTRL_RESERVED_MASK) == '0;
+      DIV_OFFSET:    fits = (pwdata_i & DIV_RESERVED_MASK) == '0 &&
+                            pwdata_i[DIV_N_LSB +: DIV_N_WIDTH] >= DIV_N_MIN;
+      STATUS_OFFSET: fits = (pwdata_i & STATUS_RESERVED_MASK) == '0;
+      LDCFG_OFFSET:  fits = (pwdata_i & LDCFG_RESERVED_MASK) == '0 &&
+                            pwdata_i[LDCFG_LIMIT_LSB +: LDCFG_LIMIT_WIDTH] >= LDCFG_LIMIT_MIN;
+      default:       fits = 1'b1;
+    endcase
   end
 
-  always_comb begin
-    prdata_o = '0;
-    if (psel_i && !pwrite_i) begin
-      unique case (paddr_i)
-        CTRL_OFFSET:   prdata_o = ctrl_q;
-        DIV_OFFSET:    prdata_o = div_q;
-        BAND_OFFSET:   prdata_o = {trim_i, band_i};
-        STATUS_OFFSET: prdata_o = status;
-        LDCFG_OFFSET:  prdata_o = ldcfg_q;
-        FCOUNT_OFFSET: prdata_o = fcount_i;
-        default:       prdata_o = '0;
-      endcase
-    end
-  end
+  // Keep refused writes from the generated block
+  logic access, refused;
 
-  assign en_o     = ctrl_q[CTRL_EN_LSB];
-  assign stby_o   = ctrl_q[CTRL_STBY_LSB];
-  assign div_o    = div_q[DIV_N_LSB +: DIV_N_WIDTH];
-  assign window_o = ldcfg_q[LDCFG_WINDOW_LSB +: LDCFG_WINDOW_WIDTH];
-  assign limit_o  = ldcfg_q[LDCFG_LIMIT_LSB +: LDCFG_LIMIT_WIDTH];
+  assign access  = psel_i & penable_i;
+  assign refused = pwrite_i & ~fits;
+
+  // Generated block
+  vq_regs_csr_pkg::vq_regs__in_t  hwif_in;
+  vq_regs_csr_pkg::vq_regs__out_t hwif_out;
+  logic [DataWidth-1:0]           csr_prdata;
+  logic                           csr_pready, csr_pslverr;
+
+  vq_regs_csr u_csr (
+    .clk           (clk_i),
+    .arst_n        (rst_ni),
+    .s_apb_psel    (psel_i & ~refused),
+    .s_apb_penable (penable_i),
+    .s_apb_pwrite  (pwrite_i),
+    .s_apb_paddr   (paddr_i),
+    .s_apb_pwdata  (pwdata_i),
+    .s_apb_pready  (csr_pready),
+    .s_apb_prdata  (csr_prdata),
+    .s_apb_pslverr (csr_pslverr),
+    .hwif_in,
+    .hwif_out
+  );
+
+  // Answer in the first access cycle. The generated block's read mux follows its last address,
+  // so its data is passed on only in the access phase of a read.
+  assign pready_o  = ~access | refused | csr_pready;
+  assign pslverr_o = access & (refused | csr_pslverr);
+  assign prdata_o  = access & ~pwrite_i ? csr_prdata : '0;
+
+  // Status from the sequencer
+  assign hwif_in.BAND.BAND.next       = band_i;
+  assign hwif_in.BAND.TRIM.next       = trim_i;
+  assign hwif_in.STATUS.LOCKED.next   = state_i == StateLocked;
+  assign hwif_in.STATUS.LOL.hwset     = lol_set_i;
+  assign hwif_in.STATUS.CAL_FAIL.next = state_i == StateCalFail;
+  assign hwif_in.STATUS.STATE.next    = state_i;
+  assign hwif_in.FCOUNT.COUNT.next    = fcount_i;
+
+  // Controls to the sequencer
+  assign en_o     = hwif_out.CTRL.EN.value;
+  assign stby_o   = hwif_out.CTRL.STBY.value;
+  assign div_o    = hwif_out.DIV.N.value;
+  assign window_o = hwif_out.LDCFG.WINDOW.value;
+  assign limit_o  = hwif_out.LDCFG.LIMIT.value;
 
 endmodule

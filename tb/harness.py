@@ -3,12 +3,12 @@
 import collections
 import os
 import pathlib
-import tomllib
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, Event, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
+from systemrdl import RDLCompiler
 
 from model.cycle import Plant
 
@@ -19,17 +19,19 @@ HISTORY_CYCLES = 4096
 
 
 def register_map():
-    """Offsets and field masks of the register block, from its one description."""
-    block = tomllib.loads((ROOT / "rtl" / "vq_regs.toml").read_text())
+    """Offsets, field positions and state codes of the register block, from its SystemRDL map."""
+    compiler = RDLCompiler()
+    compiler.compile_file(str(ROOT / "rtl" / "vq_regs.rdl"))
     offsets = {}
     fields = {}
     states = {}
-    for register in block["register"]:
-        offsets[register["name"]] = register["offset"]
-        for field in register.get("field", []):
-            high, low = field["bits"]
-            fields[(register["name"], field["name"])] = (low, high - low + 1)
-            states.update(dict(field.get("values", [])))
+    for register in compiler.elaborate().top.registers():
+        offsets[register.inst_name] = register.raw_address_offset
+        for field in register.fields():
+            fields[(register.inst_name, field.inst_name)] = (field.low, field.width)
+            encode = field.get_property("encode")
+            if encode:
+                states.update({member.name: member.value for member in encode})
     return offsets, fields, states
 
 

@@ -41,7 +41,7 @@ def test_threshold_form_at_known_spreads():
 
 
 WATCHDOG = RTL.parent / "vq_ref_watchdog.sv"
-REGISTERS = RTL.parent / "vq_regs.toml"
+REGISTERS = RTL.parent / "vq_regs.rdl"
 
 
 def quiet_edges():
@@ -63,8 +63,8 @@ def test_watchdog_count_above_the_fastest_fb(table):
 
 
 def test_limit_below_two_is_illegal():
-    import tomllib
-    block = tomllib.loads(REGISTERS.read_text())
-    limit = [field for register in block["register"] if register["name"] == "LDCFG"
-             for field in register["field"] if field["name"] == "LIMIT"]
-    assert len(limit) == 1 and limit[0]["min"] == 2
+    from systemrdl import RDLCompiler
+    compiler = RDLCompiler()
+    compiler.compile_file(str(REGISTERS))
+    limit = compiler.elaborate().top.get_child_by_name("LDCFG").get_child_by_name("LIMIT")
+    assert limit.get_property("min_value") == 2

@@ -5,6 +5,14 @@ namespace eval logic {
     variable top vq_logic
     variable reference_ns 4.0
 
+    # Icarus cannot read the generated register block's unpacked structs, nor the wrapper
+    # that connects them, so Yosys translates these into one Verilog module for it
+    variable translated {rtl/gen/vq_regs_csr_pkg.sv rtl/gen/vq_regs_csr.sv rtl/vq_regs.sv}
+    variable translated_top vq_regs
+
+    # Waivers for the generated files' own style warnings
+    variable waivers rtl/generated.vlt
+
     # Cells the kit's flow keeps out of synthesis
     variable dont_use {*x1p*_ASAP7* *xp*_ASAP7* SDF* ICG*}
 
@@ -26,9 +34,12 @@ proc logic::tool {name} {
     return [lindex $path 0]
 }
 
-# Source files of the logic, in compile order
-proc logic::sources {} {
+# Source files of the logic, in compile order. Given a folder, the list is for Icarus,
+# with the files that it cannot read translated by Yosys into one file there.
+proc logic::sources {{folder ""}} {
     variable root
+    variable translated
+    variable translated_top
     set list [file join $root rtl vq_logic.f]
     if {![file readable $list]} {
         error "logic: cannot read $list"
@@ -47,7 +58,45 @@ proc logic::sources {} {
         lappend files $path
     }
     close $channel
-    return $files
+    if {$folder eq ""} {
+        return $files
+    }
+
+    # Translate the register block and put it in the wrapper's place
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set output [file join $folder $translated_top.v]
+    file delete -force $output
+    foreach name $translated {
+        if {[lsearch -exact $files [file join $root $name]] < 0} {
+            error "logic: $name is not listed in $list, so it cannot be translated for Icarus"
+        }
+    }
+    set script "read_slang --top $translated_top [join $files { }]
+hierarchy -top $translated_top
+proc
+opt_clean
+write_verilog -noattr $output
+"
+    set path [file join $folder translate.ys]
+    set channel [open $path w]
+    puts -nonewline $channel $script
+    close $channel
+    logic::run translate $folder [list [logic::tool yosys] -q -s $path]
+    if {![file readable $output] || ![regexp -line "^module $translated_top\\(" [spice::slurp $output]]} {
+        error "logic: Yosys wrote no module $translated_top to $output, see [file join $folder translate.log]"
+    }
+
+    set icarus {}
+    foreach path $files {
+        set name [string range $path [string length $root]+1 end]
+        if {$name eq [lindex $translated end]} {
+            lappend icarus $output
+        } elseif {[lsearch -exact $translated $name] < 0} {
+            lappend icarus $path
+        }
+    }
+    return $icarus
 }
 
 # Typical ASAP7 Liberty of the flow's RVT cells
@@ -102,8 +151,10 @@ proc logic::run {name folder command {echo ""}} {
 # Verilator lint with every warning; any warning fails
 proc logic::lint {folder} {
     variable top
+    variable root
+    variable waivers
     set output [logic::run lint $folder [list [logic::tool verilator] --lint-only -Wall --top-module $top \
-        {*}[logic::sources]]]
+        [file join $root $waivers] {*}[logic::sources]]]
     foreach line [split $output "\n"] {
         if {[regexp {^%(Warning|Error)} $line]} {
             error "logic: lint reports '$line', see [file join $folder lint.log]"
@@ -261,7 +312,7 @@ proc logic::reset_test {folder} {
     file mkdir $folder
     set image [file join $folder reset_tb.vvp]
     logic::run reset_build $folder [list [logic::tool iverilog] -g2012 -o $image -s reset_tb \
-        {*}[logic::sources] [file join $root tb reset_tb.sv]]
+        {*}[logic::sources $folder] [file join $root tb reset_tb.sv]]
     set output [logic::run reset $folder [list [logic::tool vvp] -n $image] {^(reset: .*)$}]
     return [logic::unknown_outputs $output [file join $folder reset.log]]
 }
@@ -291,7 +342,7 @@ proc logic::bench {folder bands} {
     close $channel
     set image [file join $folder logic_tb.vvp]
     logic::run bench_build $folder [list [logic::tool iverilog] -g2012 -f $commands -o $image -s logic_tb \
-        {*}[logic::sources] [file join $root tb logic_tb.sv]]
+        {*}[logic::sources $folder] [file join $root tb logic_tb.sv]]
 
     set results [file join $folder logic_results.txt]
     set junit [file join $folder results.xml]
