@@ -437,12 +437,11 @@ pins below, the reference and the four clocks. The logic is routed as its own bl
      - APB3 requester, timed on ref with 1600 ps outside the block on each side
    * - prdata_o[7:0], pready_o, pslverr_o
      - output
-     - APB3 completer; pready_o is always high
+     - APB3 completer with no wait state. While the logic is held in reset, a transfer waits for the release.
 
-An unknown address or an illegal write answers pslverr_o and changes nothing. The register map below is generated
-from rtl/vq_regs.toml.
-
-.. include:: logic_registers.rst
+An unknown address or an illegal write answers pslverr_o and changes nothing. The register map is described in
+SystemRDL in rtl/vq_regs.rdl, and doc/registers.md, generated from it, lists every register and field. The C header
+sw/vq_regs.h comes from the same map (doc/logic.rst, Registers).
 
 Crossings
 ---------

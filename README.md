@@ -85,6 +85,7 @@ signoff/pending.
 | `make ringsweep-corners` | runs the ringsweep bench at tt, ss and ff, each into its own folder build/ringsweep_CORNER |
 | `make model` | runs the model bench at tt (`make model-corners` at every corner, with the trim target's derivation) |
 | `make logic` | runs the logic bench; `make lint` and `make synth` run Verilator and Yosys |
+| `make regs` | writes the register block, package, C header and document from the SystemRDL map rtl/vq_regs.rdl with PeakRDL (rtl/gen/, sw/vq_regs.h, doc/registers.md) |
 | `make flow` | runs the flow bench, the logic through the OpenROAD flow scripts at $FLOW_HOME (doc/flow.rst), and redraws doc/plots/layout.png with KLayout |
 | `make wire2x` | reruns every bench behind a row with the wire loads doubled and writes build/wire2x.md and doc/wire2x.rst (set WIRE2X_BASE to a sign-off run's values.csv) |
 | `make wire2x-flow` | runs the flow bench and times its routed block again with every net's wire capacitance doubled (doc/flow.rst) |
@@ -92,8 +93,8 @@ signoff/pending.
 | `make spur-corners` | runs the spur bench at tt, ss and ff |
 | `make -j3 crossings` | runs each block's shortest bench at the four crossings of the corners, outside CI, into build/crossings/ (doc/crossings.rst) |
 
-The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed into build/venv by the Makefile and by
-.ci/run.
+The Python packages (numpy, scipy, pytest, matplotlib, cocotb, and PeakRDL with its SystemRDL compiler) are
+installed into build/venv by the Makefile and by .ci/run.
 
 ## Layout of the repository
 
@@ -102,7 +103,8 @@ The Python packages (numpy, scipy, pytest, matplotlib, cocotb) are installed int
 | spice/ | one subcircuit a file; vq_divchain and vq_pll are the levels above the leaf cells; spice/behav/ holds the behavioural stand-ins used while closing the loop |
 | benches/ | the benches: Tcl command benches with their ngspice decks beside them as plain files |
 | model/ | the phase-domain loop model (numpy, scipy) and the reference-cycle plant that the logic bench runs against |
-| rtl/, tb/ | the logic (SystemVerilog) and its cocotb and Icarus benches |
+| rtl/, tb/ | the logic (SystemVerilog), its register map in SystemRDL with the files generated from it in rtl/gen/, and its cocotb and Icarus benches |
+| sw/ | the C header of the register map, generated from rtl/vq_regs.rdl |
 | flow/ | the logic's OpenROAD flow bench: the ORFS configuration, constraints, report readers and layout plot |
 | measure/ | waveform measurements, the results table and the plots, used by the benches |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
