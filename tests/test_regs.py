@@ -205,3 +205,19 @@ def test_block_answers_as_the_block_before_rdl(tmp_path):
     assert re.search(r"^regs: mismatches 0$", done.stdout, re.M), done.stdout
     assert re.search(r"^regs: read in reset ends \d cycles after the release with data 3d, pslverr 0$", done.stdout,
                      re.M), done.stdout
+
+
+@pytest.mark.parametrize("setting, message", [
+    ("set logic::translated_top no_such_module", "logic: translate failed"),
+    ("lappend logic::translated rtl/no_such_file.sv", "rtl/no_such_file.sv is not listed in"),
+])
+def test_translation_for_icarus_that_fails_stops_the_bench(tmp_path, setting, message):
+    require_tools("tclsh", "yosys")
+    script = (f"source {ROOT / 'benches' / 'lib' / 'spice.tcl'}\n"
+              f"source {ROOT / 'benches' / 'lib' / 'logic.tcl'}\n"
+              f"{setting}\n"
+              f"if {{[catch {{logic::sources {tmp_path}}} error]}} {{puts $error; exit 3}}\n")
+    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 3, done.stdout + done.stderr
+    assert message in done.stdout
+    assert not (tmp_path / "vq_regs.v").exists()
