@@ -46,11 +46,20 @@ module vq_regs
     endcase
   end
 
-  // Keep refused writes from the generated block
-  logic access, refused;
+  // Keep refused writes from the generated block. The refusal is also held from the edge that ends
+  // the setup phase, so that pready_o and pslverr_o leave no path from pwdata_i to the outputs.
+  logic access, refused, refused_q;
 
   assign access  = psel_i & penable_i;
   assign refused = pwrite_i & ~fits;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      refused_q <= 1'b0;
+    end else if (psel_i) begin
+      refused_q <= refused;
+    end
+  end
 
   // Generated block
   vq_regs_csr_pkg::vq_regs__in_t  hwif_in;
@@ -75,8 +84,8 @@ module vq_regs
 
   // Answer in the first access cycle. The generated block's read mux follows its last address,
   // so its data is passed on only in the access phase of a read.
-  assign pready_o  = ~access | refused | csr_pready;
-  assign pslverr_o = access & (refused | csr_pslverr);
+  assign pready_o  = ~access | refused_q | csr_pready;
+  assign pslverr_o = access & (refused_q | csr_pslverr);
   assign prdata_o  = access & ~pwrite_i ? csr_prdata : '0;
 
   // Status from the sequencer
