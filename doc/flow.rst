@@ -127,7 +127,8 @@ Results
 
 The figures below come from the routed layout of one run of ``signoff sim signoff/vane_quad.toml flow --corner
 tt_0p70v_25c`` on this revision, with the reference watchdog and its crossings in. The slack is OpenSTA's at the
-end of the flow, on parasitics that OpenRCX extracted from the routed block.
+end of the flow, on parasitics that OpenRCX extracted from the routed block. They come from the hand-written register
+block. doc/logic.rst (Registers) gives the same bench's figures with the block generated from the SystemRDL map.
 
 .. list-table:: Flow bench figures (make flow, routed layout)
    :header-rows: 1
