@@ -1,4 +1,6 @@
 # Behavioural view bench
+source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib logic.tcl]
 
 namespace eval beh {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -11,35 +13,6 @@ proc beh::tool {name} {
         error "beh: $name is not installed"
     }
     return [lindex $path 0]
-}
-
-# Icarus sources of the logic, in compile order. Only this proc reads the list, so
-# that a translated list (logic::sources) can take its place in one spot.
-proc beh::logic_sources {} {
-    variable root
-    set list [file join $root rtl vq_logic.f]
-    if {![file readable $list]} {
-        error "beh: cannot read $list"
-    }
-    set channel [open $list r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set files {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string match "#*" $line]} {
-            continue
-        }
-        set path [file join $root $line]
-        if {![file readable $path]} {
-            error "beh: cannot read $path, listed in $list"
-        }
-        lappend files $path
-    }
-    if {[llength $files] == 0} {
-        error "beh: $list lists no source"
-    }
-    return $files
 }
 
 # Run a command into a log, printing the lines that match echo as they come.
@@ -76,10 +49,10 @@ proc beh::main {folder table} {
         error "beh: cannot read the loop table $table"
     }
 
-    # Build with Icarus
+    # Build with Icarus, the register block translated by Yosys
     set image [file join $folder beh_tb.vvp]
     beh::run build $folder [list [beh::tool iverilog] -g2012 -o $image -s beh_tb -Pbeh_tb.LoopTable="$table" \
-        {*}[beh::logic_sources] [file join $root rtl beh vq_pll_beh.sv] [file join $root tb beh_tb.sv]]
+        {*}[logic::sources $folder] [file join $root rtl beh vq_pll_beh.sv] [file join $root tb beh_tb.sv]]
 
     # Run the cases; an error from the view or the bench fails the run
     set lines [beh::run bench $folder [list [beh::tool vvp] -n $image] {^(beh|vq_pll_beh): }]

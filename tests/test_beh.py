@@ -6,9 +6,9 @@ import resource
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import pytest
+from systemrdl import RDLCompiler
 
 from model import relock, sequence
 from model.bands import BandTable
@@ -31,6 +31,8 @@ QUIET_EDGES = int(re.search(r"QuietEdges\s*=\s*(\d+)", (ROOT / "rtl" / "vq_ref_w
 WATCHDOG_LATENCY = 4
 
 LINES = (
+    re.compile(r"^logic: running translate$"),
+    re.compile(r"^logic: translate done in [0-9.]+ s$"),
     re.compile(r"^beh: running (build|bench)$"),
     re.compile(r"^beh: (build|bench) done in [0-9.]+ s$"),
     re.compile(r"^beh: loop table (?P<table>\S+)$"),
@@ -43,20 +45,27 @@ LINES = (
 )
 
 
+def status_register():
+    """The STATUS register of the SystemRDL map."""
+    compiler = RDLCompiler()
+    compiler.compile_file(str(ROOT / "rtl" / "vq_regs.rdl"))
+    for register in compiler.elaborate().top.registers():
+        if register.inst_name == "STATUS":
+            return register
+    raise AssertionError("rtl/vq_regs.rdl has no STATUS register")
+
+
 def state_names():
-    """STATE values by name, from the register block's description."""
-    block = tomllib.loads((ROOT / "rtl" / "vq_regs.toml").read_text())
-    for register in block["register"]:
-        for field in register.get("field", []):
-            if register["name"] == "STATUS" and field["name"] == "STATE":
-                return {value: name for name, value in field["values"]}
-    raise AssertionError("rtl/vq_regs.toml has no STATUS.STATE values")
+    """STATE values by name, from the register map."""
+    for field in status_register().fields():
+        encode = field.get_property("encode")
+        if field.inst_name == "STATE" and encode:
+            return {member.value: member.name for member in encode}
+    raise AssertionError("rtl/vq_regs.rdl has no STATUS.STATE values")
 
 
 def status_bits():
-    block = tomllib.loads((ROOT / "rtl" / "vq_regs.toml").read_text())
-    register = next(register for register in block["register"] if register["name"] == "STATUS")
-    return {field["name"]: field["bits"][1] for field in register["field"]}
+    return {field.inst_name: field.low for field in status_register().fields()}
 
 
 def parse(text):
