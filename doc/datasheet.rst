@@ -445,8 +445,11 @@ Behavioural view
 rtl/beh/vq_pll_beh.sv is a real-valued SystemVerilog view of the whole IP for event-driven simulation of the system
 on chip. It is not for synthesis. It has the pins that you wire and hides the pins between the logic and vq_pll.
 The sequencer and register block inside it are vq_logic itself, compiled from the sources that rtl/vq_logic.f
-lists, so its registers, states and waits are exactly those of the RTL. You compile it with those sources, for
-example ``iverilog -g2012 $(cat rtl/vq_logic.f) rtl/beh/vq_pll_beh.sv`` and your own top level. The view's time
+lists, so its registers, states and waits are exactly those of the RTL. You compile it with those sources,
+rtl/beh/vq_pll_beh.sv and your own top level. Icarus cannot read the generated register block, so for Icarus the
+block and its wrapper are first translated into one Verilog module by Yosys, as ``logic::sources`` in
+benches/lib/logic.tcl does for ``make beh`` (doc/logic.rst). A simulator that reads SystemVerilog structs takes the
+listed sources as they are. The view's time
 unit is 1 ps with a precision of 1 fs. It runs in Icarus 13. Verilator cannot build it, because an external event
 ends the view's wait for its next internal event with ``disable`` from another process, which Verilator 5 does not
 support.
@@ -519,7 +522,8 @@ within 20 ps. tests/test_beh.py runs the bench in ``make test`` and compares it 
 and ``model.relock.relock`` on the same table, band and trim.
 
 The figures below are from ``tclsh benches/beh.tcl`` (the command behind ``make beh``) at commit 22f596e on the tt
-table, 14.8 s of user CPU. They come from the behavioural view and the phase-domain model, not from a circuit.
+table, 14.8 s of user CPU, and ``make beh`` at commit ec94926, with the generated register block, gave the same
+figures. They come from the behavioural view and the phase-domain model, not from a circuit.
 
 .. list-table:: Behavioural view against the model at tt
    :header-rows: 1

@@ -400,8 +400,13 @@ unit-instance ring beside a clean-clone CI run that met 25 of 27 rows.
      - The register map came from the project's own TOML tool, with no C header for the SoC's firmware and no
        behavioural view for its simulation.
      - costs integration
-     - Not built yet.
-     - pending r5_3_integration_views.
+     - Met. rtl/vq_regs.rdl is the one register map, and ``make regs`` writes the APB3 block (peakrdl-regblock),
+       the C header sw/vq_regs.h and doc/registers.md from it. A thin wrapper, rtl/vq_regs.sv, keeps the range
+       checks and the bus timing of the earlier block. rtl/beh/vq_pll_beh.sv is a real-valued view of the whole
+       IP around vq_logic itself, on the reference-cycle model's rules (datasheet, Behavioural view).
+     - tests/test_regs.py (the map field by field against the earlier one, and both blocks side by side on 20,000
+       random transfers in Icarus, apart from the two bus-timing differences of doc/logic.rst), the logic and flow benches, and tests/test_beh.py (lock time and frequency
+       at N = 8, 12 and 15 against model.sequence, and the sequences of states).
 
 Crossings
 ---------

@@ -113,6 +113,15 @@ wall time. The machine ran these benches at about half the CPU that the previous
 not the cuts above. The run of commit 90f320e, whole, took 199.5 minutes of user CPU and 1.6 of system CPU, within the 240
 core-minutes of the job, and its loop bench at ff ran through (lock error 1.694 ps, step_mismatch_pct 2.88).
 
+CI run after make quad200 and make wire2x
+-----------------------------------------
+
+``.ci/run`` on a clean clone of commit f691d43 (the circuits and benches of commit 90f320e, with the fold bench's
+deck and the docs changed) with an empty HOME ended OPEN, 26 of 27 rows and 4 of 4 faults, with every figure as in
+the run of commit 90f320e. It took 217.4 minutes of user CPU and 1.6 of system CPU in 3,206 s of wall time. Other
+runs shared the machine (three flow bench runs and the logic and behavioural benches), and the model bench at tt
+took 24.4 minutes against 16.8 with the same deck, so the rise from 199.5 minutes is mostly the machine's.
+
 Runs outside CI
 ---------------
 
