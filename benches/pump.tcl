@@ -139,7 +139,8 @@ proc lock_levels {point} {
 
 # Run the zero-error cycles at every lock point in one deck. Where an initial point fails from an
 # all-zero guess (ff_0p735v_m40c with the 116-fin sink, at one point of five), every point runs in
-# its own deck from the levels solved at 25 C at that point.
+# its own deck from the levels solved at 25 C at that point, as nodesets, and where that fails
+# too (ff with high passives), from the levels themselves (uic).
 proc lock_runs {vdd points} {
     if {![catch {spice::run_deck pump_lock.sp [lock_control $vdd $points]} log]} {
         return $log
@@ -151,19 +152,27 @@ proc lock_runs {vdd points} {
     set log ""
     set index 0
     foreach point $points {
-        append log [spice::run_deck pump_lock.sp "[lock_levels $point][lock_control $vdd [list $point] $index]" \
-            pump_lock_$index]
+        set levels [lock_levels $point]
+        if {[catch {spice::run_deck pump_lock.sp "$levels[lock_control $vdd [list $point] $index]" pump_lock_$index} run]} {
+            if {![string match "*Transient op failed*" $run]} {
+                error $run
+            }
+            puts "pump: pump_lock_$index found no initial point from those nodesets either, so it starts from the levels themselves (uic)"
+            set start [regsub -all -line {^\.nodeset } $levels ".ic "]
+            set run [spice::run_deck pump_lock.sp "$start[lock_control $vdd [list $point] $index uic]" pump_lock_$index]
+        }
+        append log $run
         incr index
     }
     return $log
 }
 
-proc lock_control {vdd points {index 0}} {
+proc lock_control {vdd points {index 0} {start ""}} {
     set half [expr {$vdd / 2.0}]
     set body ".control\n"
     foreach point $points {
         append body "alter Vhold dc=$point\n"
-        append body "tran 1p 9.5n 0 1p\n"
+        append body [string trimright "tran 1p 9.5n 0 1p $start"]\n
         append body "meas tran charge_$index integ i(Vhold) from=4.5n to=8.5n\n"
         append body "meas tran up_rise_$index when v(up)=$half rise=1 td=4.5n\n"
         append body "meas tran dn_rise_$index when v(dn)=$half rise=1 td=4.5n\n"

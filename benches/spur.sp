@@ -3,7 +3,8 @@
 * params.spice holds vq_ring_control (the reference and control amplifier of
 * vq_ring, cut from the netlisted cell), the reference and feedback drivers,
 * the pump enable, the trim pins, the lock preset (.ic) and the run's control
-* variables (spur_step, spur_stop, spur_wave). To run it by hand, cd to a spur bench run
+* variables (spur_step, spur_stop, spur_wave, and spur_levels and spur_uic where
+* a run writes its end levels or starts from given levels). To run it by hand, cd to a spur bench run
 * folder (it holds header.spice, cells.spice and params.spice) and type, with
 * SPICE_USERINIT_DIR set to the spice folder that signoff writes beside the run
 * folders,
@@ -44,7 +45,14 @@ Cw14 fb 0 {cwire}
 
 .control
 save v(ref) v(fb) v(vctrl) v(xlpf.nz)
-tran 1p $spur_stop 0 $spur_step
+if $?spur_uic
+  tran 1p $spur_stop 0 $spur_step uic
+else
+  tran 1p $spur_stop 0 $spur_step
+end
+if $?spur_levels
+  wrnodev $spur_levels
+end
 wrdata $spur_wave v(ref) v(fb) v(vctrl) v(xlpf.nz)
 .endc
 .end

@@ -90,22 +90,52 @@ proc held {delay wave stop} {
     return $text
 }
 
+# Levels of a held deck from its own 2 ps start at 25 C, which keeps the deck's
+# .ic. A plain op would drop the lock preset and leave vctrl near ground.
+proc start_levels {name params} {
+    global folder
+    set file [file join $folder ${name}_levels.txt]
+    file delete $file
+    spice::run_deck spur.sp "$params.temp 25\n.control\nset spur_step = 1p\nset spur_stop = 2p\nset spur_levels = $file\nset spur_wave = [file join $folder ${name}_levels_wave.txt]\n.endc\n" ${name}_levels
+    if {![file readable $file]} {
+        error "spur: run ${name}_levels wrote no levels to $file"
+    }
+    set levels [dict create]
+    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::slurp $file]] {
+        if {![regexp {^(up|dn|upb|dnb|vctrl)$|^xpfd\.|^xlpf\.nz$} $node] && [string is double -strict $volts]} {
+            dict set levels $node $volts
+        }
+    }
+    if {![dict exists $levels vref]} {
+        error "spur: run ${name}_levels wrote no level of vref"
+    }
+    return $levels
+}
+
 # Run a held deck at the first maximum step that runs through. At
-# ff_0p735v_m40c the initial point fails from an all-zero guess, so on that
-# failure every held run starts from the levels solved at 25 C.
-set nodesets ""
+# ff_0p735v_m40c the initial point fails from an all-zero guess. On that
+# failure every held run takes the levels of the deck's own start at 25 C as
+# nodesets, and where that fails too, starts from them (uic).
+set held_start ""
 proc run_held {name params} {
-    global nodesets
+    global held_start
     set steps $ring::steps
-    for {set attempt 0} {$attempt <= [llength $ring::steps]} {incr attempt} {
+    for {set attempt 0} {$attempt <= [llength $ring::steps] + 1} {incr attempt} {
         set step [lindex $steps 0]
-        set failed [catch {spice::run_deck spur.sp "$nodesets$params.control\nset spur_step = $step\n.endc\n" $name} message]
+        set failed [catch {spice::run_deck spur.sp "$held_start$params.control\nset spur_step = $step\n.endc\n" $name} message]
         if {!$failed} {
             return
         }
-        if {[string match "*Transient op failed*" $message] && $nodesets eq ""} {
-            puts "spur: $name found no initial point, so it starts again from the levels solved at 25 C"
-            set nodesets [ring::levels spur.sp $params $name vref]
+        if {[string match "*Transient op failed*" $message] && $held_start eq ""} {
+            puts "spur: $name found no initial point, so it starts again with the levels of its start at 25 C as nodesets"
+            set levels [start_levels $name $params]
+            dict for {node volts} $levels {
+                append held_start ".nodeset v($node)=$volts\n"
+            }
+        } elseif {[string match "*Transient op failed*" $message] && [string match ".nodeset*" $held_start]} {
+            puts "spur: $name found no initial point from those nodesets either, so it starts from the levels themselves (uic)"
+            set held_start [regsub -all -line {^\.nodeset } $held_start ".ic "]
+            append held_start ".control\nset spur_uic\n.endc\n"
         } elseif {![string match "*Transient op failed*" $message] && [string match "*Timestep too small*" $message]
                 && [llength $steps] > 1} {
             puts "spur: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"

@@ -38,7 +38,7 @@ Running the crossings
 ``make -j3 crossings`` runs the 36 bench runs below, three at a time, each in its own folder
 build/crossings/BENCH.CASE, and tees each output to build/crossings/BENCH.CASE.txt with the exit status of
 ``signoff sim`` and the CPU time of the run. A run that fails keeps its log and the others still run. The target
-then lists every run and fails if any of them failed. The whole set takes about 2.5 CPU-hours (table below), so run
+then lists every run and fails if any of them failed. The whole set takes about 1.1 CPU-hours (table below), so run
 it on a quiet machine and not beside CI, because each bench's ``minutes`` is a wall-time limit.
 
 .. list-table:: Blocks and benches
@@ -57,8 +57,7 @@ it on a quiet machine and not beside CI, because each bench's ``minutes`` is a w
    * - vq_pump, vq_lpf
      - pump
      - the bench's own checks (a reset pulse at every point, vctrl stepping the right way); trim_err_max_pct of
-       1.6 % at most (doc/blocks/vq_pump.rst); hold_leak_125c_na of 2 nA at most (20 mV on vctrl in 100 µs of standby);
-       gain_spread_max of 1.25 at most (DR-8) in the runs below, a figure that the pump bench no longer prints
+       1.6 % at most (doc/blocks/vq_pump.rst); hold_leak_125c_na of 2 nA at most (20 mV on vctrl in 100 µs of standby)
    * - vq_pfd
      - pfd
      - reset_pulse_ps under 80, dead_zone_ps and order_errors of 0 (doc/blocks/vq_pfd.rst)
@@ -76,8 +75,10 @@ it on a quiet machine and not beside CI, because each bench's ``minutes`` is a w
 Results
 -------
 
-Every figure is from the schematics in ngspice, from the run named on its line. CPU is user plus system time of the
-whole ``signoff sim`` command. In the run column, S stands for ``signoff sim signoff/vane_quad.toml``.
+Every figure is from the schematics in ngspice, on the circuits in spice/ at commit ecf6751 (the unit-instance
+ring, the self-biased buffer and the bias without iref_cml), from the run named on its line. CPU is user plus
+system time of the whole ``signoff sim`` command. In the run column, S stands for ``signoff sim
+signoff/vane_quad.toml``.
 
 .. list-table:: Crossing runs (schematic)
    :header-rows: 1
@@ -89,201 +90,219 @@ whole ``signoff sim`` command. In the run column, S stands for ``signoff sim sig
      - result
      - CPU (min)
    * - ``S biasmc --corner ss_0p665v_125c --at temp=-40``
-     - worst_current_err_pct 8.16, worst_vref_err_pct 0, worst_window_err_mv 0
+     - worst_current_err_pct 8.17, worst_vref_err_pct 0, worst_window_err_mv 0
      - 10 %, 10 %, 10 mV
      - pass
-     - 0.21
+     - 0.14
    * - ``S biasmc --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 7.96, 0, 0
+     - 7.89, 0, 0
      - 10 %, 10 %, 10 mV
      - pass
-     - 0.19
+     - 0.08
    * - ``S biasmc --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 7.87, 0, 0
+     - 7.81, 0, 0
      - 10 %, 10 %, 10 mV
      - pass
-     - 0.17
+     - 0.09
    * - ``S biasmc --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
      - 7.65, 0, 0
      - 10 %, 10 %, 10 mV
      - pass
-     - 0.22
+     - 0.11
    * - ``S bias --corner ss_0p665v_125c --at temp=-40``
      - iref_pump_ua 8.24, vlo_err_mv 10, vhi_err_mv 10, startup_ok 1
      - 10 mV, startup_ok 1
      - pass
-     - 1.57
+     - 0.75
    * - ``S bias --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
      - 11.44, 10, 10, 1
      - 10 mV, startup_ok 1
      - pass
-     - 1.75
+     - 0.74
    * - ``S bias --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
      - 11.29, 10, 10, 1
      - 10 mV, startup_ok 1
      - pass
-     - 1.76
+     - 0.70
    * - ``S bias --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 9.18, 10, 10, 1 (enable step rerun at 20 ps, see below)
+     - 9.18, 10, 10, 1
      - 10 mV, startup_ok 1
-     - pass after a bench fix
-     - 3.46
+     - pass
+     - 0.71
    * - ``S fold --corner ss_0p665v_125c --at temp=-40``
      - fold_top_ratio 0.719, shoulder_err_pct 12.51, tail_margin_min_mv 33.1
      - 10 %, margin above 0
      - miss
-     - 0.06
+     - 0.04
    * - ``S fold --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
      - 0.737, 8.79, 96.3
      - 10 %, margin above 0
      - pass
-     - 0.07
+     - 0.03
    * - ``S fold --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
      - 0.719, 9.82, 61.7
      - 10 %, margin above 0
      - pass
-     - 0.06
+     - 0.04
    * - ``S fold --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
      - 0.660, 8.88, 92.0
      - 10 %, margin above 0
      - pass
-     - 0.07
+     - 0.03
    * - ``S pump --corner ss_0p665v_125c --at temp=-40``
-     - trim_err_max_pct 0.80, hold_leak_125c_na 0.11, gain_spread_max 1.161, icp_mismatch_max_pct 0.15,
-       net_charge_max_pct 1.77, step_ratio 1.10
-     - 1.6 %, 2 nA, 1.25
+     - trim_err_max_pct 0.78, hold_leak_125c_na 0.11, icp_mismatch_max_pct 0.16, net_charge_max_pct 2.19, step_ratio 1.11
+     - 1.6 %, 2 nA
      - pass
-     - 6.66
+     - 3.45
    * - ``S pump --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 1.48, 0.20, 1.189 (over 0.200 to 0.451 V, see below), 1.42, 5.22, 0.93
-     - 1.6 %, 2 nA, 1.25
-     - pass after a bench fix
-     - 5.89
+     - 1.40, 0.20, 1.46, 3.48, 0.94
+     - 1.6 %, 2 nA
+     - pass
+     - 3.37
    * - ``S pump --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 1.89, 0.09, 1.167, 1.59, 1.81, 0.94
-     - 1.6 %, 2 nA, 1.25
-     - miss (trim)
-     - 6.68
+     - 1.69, 0.08, 1.60, 2.35, 0.95
+     - 1.6 %, 2 nA
+     - miss
+     - 3.30
    * - ``S pump --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 0.75, 0.27, 1.159, 0.35, 1.81, 1.09
-     - 1.6 %, 2 nA, 1.25
-     - pass
-     - 7.05
+     - 0.74, 0.27, 0.36, 2.41, 1.10
+     - 1.6 %, 2 nA
+     - pass after a bench fix
+     - 4.69
    * - ``S pfd --corner ss_0p665v_125c --at temp=-40``
-     - reset_pulse_ps 36.2, dead_zone_ps 0, order_errors 0, gain_ratio_2ps 1.12
+     - reset_pulse_ps 40.0, dead_zone_ps 0, order_errors 0, gain_ratio_2ps 1.03
      - under 80 ps, 0, 0
      - pass
-     - 5.62
+     - 2.69
    * - ``S pfd --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 31.1, 0, 0, 1.20
+     - 34.6, 0, 0, 1.06
      - under 80 ps, 0, 0
      - pass
-     - 4.88
+     - 2.55
    * - ``S pfd --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 42.7, 0, 0, 1.14
+     - 47.2, 0, 0, 1.05
      - under 80 ps, 0, 0
      - pass
-     - 4.95
+     - 2.59
    * - ``S pfd --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 24.3, 0, 0, 1.11
+     - 27.0, 0, 0, 1.08
      - under 80 ps, 0, 0
      - pass
-     - 4.73
+     - 2.73
    * - ``S ring --corner ss_0p665v_125c --at temp=-40``
-     - f_low_ghz 1.783, f_high_ghz 4.013, overlap_min_pct 64.8
+     - f_low_ghz 1.828, f_high_ghz 4.016, overlap_min_pct 69.2
      - 2.0 GHz, 3.75 GHz, 20 %
      - pass
-     - 5.48
+     - 1.42
    * - ``S ring --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 1.565, 4.173, 47.9
+     - 1.698, 4.130, 60.5
      - 2.0 GHz, 3.75 GHz, 20 %
      - pass
-     - 6.57
+     - 1.36
    * - ``S ring --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90`` (−40 / 125 °C)
-     - 1.600 / 1.788, 4.023 / 4.093, 43.0 / 59.2
+     - 1.564 / 1.738, 4.248 / 4.089, 51.3 / 62.3
      - 2.0 GHz, 3.75 GHz, 20 %
      - pass
-     - 8.91
+     - 2.02
    * - ``S ring --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10`` (−40 / 125 °C)
-     - 1.812 / 1.836, 4.037 / 3.951, 68.1 / 58.1
+     - 1.688 / 1.736, 4.093 / 3.988, 65.7 / 58.3
      - 2.0 GHz, 3.75 GHz, 20 %
      - pass
-     - 12.00
+     - 3.77
    * - ``S quadnom --corner ss_0p665v_125c --at temp=-40``
-     - band 23, freq_ghz 3.752, phase_err_deg 0.003, duty_err_pct 0.30
-     - 3°, 2 %
-     - pass after a bench fix
-     - 11.47
-   * - ``S quadnom --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - band 15, 3.757, 0.006, 0.70
+     - band 23, freq_ghz 3.748, phase_err_deg 0.136, duty_err_pct 0.32
      - 3°, 2 %
      - pass
-     - 11.68
+     - 3.77
+   * - ``S quadnom --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 14, 3.750, 0.006, 0.77
+     - 3°, 2 %
+     - pass
+     - 3.63
    * - ``S quadnom --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - band 16, 3.747, 0.009, 3.15
+     - 15, 3.750, 0.006, 0.61
      - 3°, 2 %
-     - miss (duty)
-     - 7.67
+     - pass
+     - 3.49
    * - ``S quadnom --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - band 22, 3.753, 0.003, 0.35 (node_cap_ff 94.83)
+     - 21, 3.746, 0.046, 0.33
      - 3°, 2 %
-     - pass after a bench fix
-     - 14.11
+     - pass
+     - 3.06
    * - ``S standby --corner ss_0p665v_125c --at temp=-40``
      - unparked_outputs 0, parked_margin_mv 66.5
      - 0
      - pass
-     - 1.47
+     - 1.66
    * - ``S standby --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
      - 0, 66.4
      - 0
      - pass
-     - 1.23
+     - 1.18
    * - ``S standby --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
      - 0, 66.4
      - 0
      - pass
-     - 1.40
+     - 1.19
    * - ``S standby --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
      - 0, 73.5
      - 0
      - pass
-     - 1.26
+     - 1.22
    * - ``S divspeed --corner ss_0p665v_125c --at temp=-40``
-     - wrong_counts 0 of 10 cases, chain_power_uw 6.78
+     - wrong_counts 0, chain_power_uw 6.78
      - 0
      - pass
-     - 3.61
+     - 1.61
    * - ``S divspeed --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 0 of 10, 9.27
+     - 0, 9.27
      - 0
      - pass
-     - 2.92
+     - 1.64
    * - ``S divspeed --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 0 of 10, 7.77
+     - 0, 7.77
      - 0
      - pass
-     - 2.92
+     - 1.67
    * - ``S divspeed --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 0 of 10, 10.12
+     - 0, 10.12
      - 0
      - pass
-     - 2.76
+     - 1.56
 
-Every run was made with ``-j 1`` and its own ``--out`` folder, three at a time, on a machine shared with other
-work, so wall times ran 1.0 to 1.6 times the CPU. The pump's gain_spread_max pairs the pump at the crossing with
-the ring curves that tests/cases holds for the corner (at the corner's own supply and temperature), so it is not
-the crossing's Kvco·Icp. The 36 runs above add up to 151.5 CPU-minutes. Besides them, the failed first attempts
-before the bench fixes took 15.5 (with the stopped pump run and the quadnom run that timed out), the reruns at the
-corners named below 38.4 (quadnom, fold and bias at tt, ss and ff), and the runs outside the benches 9.2 (two
-quadnom transients with the buffer's nodes saved, two bias enable steps at 20 and 10 ps, five fold trials and a
-first fold run that checked ``--at rspread``). The reruns at tt after the pump and quadnom fixes took 21.2 more,
-and the node capacitance and pump operating-point runs on copies of the run folders 4.0 (both described below).
-Five earlier fold trials were not timed and were repeated under ``/usr/bin/time``, and one stopped quadnom run and
-one stopped operating-point run of the capacitance deck have no CPU record.
+The runs were made by ``make -k -j5 crossings`` with nothing else running, in 746 s of wall time, and the 36 runs
+above add up to 63.1 CPU-minutes. The pump run at ff with high passives is the rerun after the fix below (4.7
+CPU-minutes); its first run stopped after 2.4. The pump's columns are trim_err_max_pct, hold_leak_125c_na,
+icp_mismatch_max_pct, net_charge_max_pct and step_ratio. The pump bench no longer prints gain_spread_max, so the
+pump's Kvco·Icp at a crossing is not judged here. The quadnom columns are the band at 3.75 GHz, its frequency,
+phase_err_deg and duty_err_pct.
 
-Misses and fixes
-----------------
+Two cases miss, as in the first runs, and one that missed then now passes.
+
+**Fold shoulder at ss and −40 °C.** 12.51 % against 10 %, with the least steering tail 33.1 mV above its
+saturation voltage, the same figures as in the first runs. The cause and the trial are described under the first
+runs below, and the case stays in signoff/pending (crossing_fold_ss_cold).
+
+**Pump trim at ss with low passives.** 1.69 % against 1.6 %, down from 1.89 % with the earlier pump current.
+The cause, the down sink at the edge of saturation at k = 7 and the bottom of the window, is described below, and
+the case stays in signoff/pending (crossing_pump_trim_ss_low_passives).
+
+**Duty cycle at ss with low passives.** The self-biased buffer gives 0.61 % (band 15, 3.750 GHz), against
+3.15 % with the resistor-loaded buffer of the first runs. The path that moved it in the first runs, pair outputs
+that reached near the next inverters' switching point, is not in this buffer, which couples each ring tap through
+a capacitor into a self-biased inverter. crossing_quadnom_ss_low_passives has left signoff/pending.
+
+**Pump lock runs at ff with high passives.** The pump's zero-error runs found no initial point from an all-zero
+guess, and at the lock point 0.284 V not from the levels solved at 25 °C as nodesets either. The bench now starts
+such a point from those levels themselves (uic), as the loop's hold does, and the run met every acceptance. The
+net charge at that point, 2.3 % of Icp × reset, lies between its neighbours' 2.0 and 2.4 %.
+
+First runs
+----------
+
+The notes below come from the first crossing runs, on the circuits before the detector's state inverters, the pump
+current, the ring's unit instances and the self-biased buffer changed. Their table is not repeated here.
+
 
 **Bias start-up at ff with high passives.** The first run stopped in the enable step with "timestep too small" on
 the bench's own driver inverter (stepb) at the 20 ps edge, at a 100 ps maximum step. The same deck runs through at
@@ -365,15 +384,12 @@ the buffer's inner nodes saved (5.1 CPU-minutes for the two). The input pair's o
 instead of 0.251 V, close to the first inverters' switching point (0.31 V at tt in the buffer note), and latchp no
 longer reaches the supply (0.62 V against 0.64 V). Its high time shrinks from 44.3 % to 41.8 % of the period, and
 ck0's from 49.1 % to 46.9 %. Mending it means more swing at the buffer's pair outputs or from the ring, which moves
-the quad bench (a CI bench) at every corner, so the case is listed in signoff/pending
-(crossing_quadnom_ss_low_passives). These runs used the previous buffer, a resistor-loaded pair. The
+the quad bench (a CI bench) at every corner, so the case was listed in signoff/pending. These runs used the previous buffer, a resistor-loaded pair. The
 self-biased buffer that replaced it has no pair outputs, and the crossings have not been rerun with it.
 
 Cases for a row
 ---------------
 
-The duty-cycle miss is the one a CI row would catch. The quad bench behind duty_cycle runs at the three corners
-only, so its ss run with ``--at rspread=0.85 --at cspread=0.90`` is the case that should become a row, at the cost
-of one more quad run (about 18 minutes). Every other crossing met the rows it carries, and the least margins were
-the band overlap of 43.0 % at ss with low passives and −40 °C, and f_high of 3.951 GHz at ff with high passives and
-125 °C.
+No crossing misses a CI row now. The two misses are block acceptances that no row carries. The least margins of
+the rows that the crossings run were the band overlap of 51.3 % at ss with low passives and −40 °C, f_high of
+3.988 GHz at ff with high passives and 125 °C, and f_low of 1.828 GHz at ss and −40 °C.

@@ -161,10 +161,10 @@ miss.
      - model, estimate from the ring's impulse sensitivity and .noise; reference floor −150 dBc/Hz assumed
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
-     - not run
+     - −101.8 dBc
      - −100.6 dBc (+65.6)
-     - not run
-     - spur, schematic (``make spur-corners`` gives tt and ff outside the row; not rerun since the detector's state inverters changed)
+     - −107.2 dBc
+     - spur, schematic (tt and ff from ``make spur-corners`` at commit ecf6751, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
      - 2.82° (+0.18)

@@ -487,3 +487,12 @@ Lock time off the model's by 11 % at N = 15
    The model's cold start released the divider at the phase that eight CLOSE cycles leave, while the view releases
    it at the phase that the whole search leaves, and the lock time follows that phase (0.196 against 0.176 µs).
    ``model.sequence.cold_start`` takes the release phase, and the test gives it the view's.
+
+Held spur run without an initial point at ff, again
+   With the bias that no longer has iref_cml, ``make spur-corners`` stopped at ff_0p735v_m40c in spur_hold_1 with
+   "Transient op failed". Its fallback took levels from a plain op at 25 °C, which drops the deck's .ic, so vctrl
+   and the filter sat far from the lock preset in those nodesets, the flaw that the loop's settle had
+   (loop::settle_levels). The bench now takes the levels from the held deck's own 2 ps start at 25 °C, written
+   by wrnodev, and where the nodesets from them fail too, starts from the levels themselves (uic), as the loop's
+   hold does. At ff the nodesets failed and the start from the levels ran through; the ss run of CI solves from
+   zero and does not use the fallback.
