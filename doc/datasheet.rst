@@ -575,12 +575,12 @@ CLOSE, ACQUIRE and LOCKED after ref stops and after ref moves, with STATUS.LOL s
 Crossings
 ---------
 
-Each block's shortest bench was run once at four crossings of the corners, outside CI (``make crossings``,
-doc/crossings.rst): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and each process with the
-other end's passives. Three cases miss and stand in signoff/pending. The fold's low shoulder errs by 12.5 % against
-10 % at ss and −40 °C with vref 50 mV low, the pump's trim code 7 errs by 1.89 % against 1.6 % at ss with low
-passives, and without mismatch the duty cycle errs by 3.15 % against 2 % at ss with low passives (quadnom). Every
-other case, the ring's range and overlap rows and the divider's counts among them, passes (schematic).
+Each block's shortest bench was run once at four crossings of the corners, outside CI (``make crossings`` at
+commit ecf6751, doc/crossings.rst): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and each
+process with the other end's passives. Two cases miss and stand in signoff/pending. The fold's low shoulder errs
+by 12.51 % against 10 % at ss and −40 °C with vref 50 mV low, and the pump's trim code 7 errs by 1.69 % against
+1.6 % at ss with low passives. Without mismatch the duty cycle at ss with low passives errs by 0.61 % (quadnom),
+and every other case, the ring's range and overlap rows and the divider's counts among them, passes (schematic).
 
 Plots
 -----

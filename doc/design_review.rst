@@ -383,10 +383,13 @@ unit-instance ring beside a clean-clone CI run that met 25 of 27 rows.
      - The wire-load column, the crossings and the spur at tt and ff came from circuits before the detector and
        pump change, so the README showed figures of an earlier circuit.
      - misleads the user
-     - Partly met. ``make wire2x`` and ``make quad200`` ran on the circuits in spice/ at commit ea5128a, and the
-       README, the datasheet and doc/wire2x.rst carry their figures. The crossings and ``make spur-corners``
-       were not rerun.
-     - ``make wire2x`` and ``make quad200`` (doc/timing.rst); pending r5_1_crossings_spur.
+     - Met. ``make wire2x`` and ``make quad200`` ran on the circuits in spice/ at commit ea5128a, and
+       ``make crossings``, ``make spur-corners`` and ``make wire2x-flow`` at commit ecf6751. The spur and pump
+       benches needed a start from their own levels at ff (doc/failures.rst). The README, the datasheet,
+       doc/wire2x.rst, doc/crossings.rst, doc/spur.rst and doc/flow.rst carry their figures, and the doubled rows
+       and crossings that miss stand in signoff/pending with them.
+     - ``make wire2x``, ``make quad200``, ``make crossings``, ``make spur-corners`` and ``make wire2x-flow``
+       (doc/timing.rst, doc/crossings.rst).
    * - R5-2
      - The self-biased buffer that met duty and nearly met spacing made the model bench misread band 9 at tt and
        left the loop's settle without an operating point at ff.

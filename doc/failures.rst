@@ -496,3 +496,9 @@ Held spur run without an initial point at ff, again
    by wrnodev, and where the nodesets from them fail too, starts from the levels themselves (uic), as the loop's
    hold does. At ff the nodesets failed and the start from the levels ran through; the ss run of CI solves from
    zero and does not use the fallback.
+
+Pump lock point without an initial point at ff with high passives
+   In ``make crossings`` at commit ecf6751 the pump bench at ff_0p735v_m40c with rspread 1.15 and cspread 1.10
+   found no initial point for its zero-error runs, neither from zero nor, at vctrl 0.284 V, from the levels
+   solved at 25 °C as nodesets. That lock point now starts from those levels themselves (uic), and its net charge
+   (2.3 % of Icp × reset) lies between its neighbours'.

@@ -228,27 +228,27 @@ fresh extraction of the same block gave the same four slacks to 0.001 ps in a si
      - Limit
    * - setup slack
      - slow
-     - 0.271 ns
-     - 0.222 ns
-     - −0.049 ns
+     - 0.423 ns
+     - 0.417 ns
+     - −0.006 ns
      - 0 at least
    * - setup slack
      - fast
-     - 0.532 ns
-     - 0.510 ns
-     - −0.022 ns
+     - 0.521 ns
+     - 0.519 ns
+     - −0.002 ns
      - 0 at least
    * - hold slack
      - slow
+     - 0.052 ns
      - 0.036 ns
-     - 0.039 ns
-     - +0.003 ns
+     - −0.016 ns
      - 0 at least
    * - hold slack
      - fast
-     - 0.017 ns
-     - 0.019 ns
-     - +0.002 ns
+     - 0.015 ns
+     - 0.018 ns
+     - +0.003 ns
      - 0 at least
    * - violations left by the detailed router
      -
@@ -257,12 +257,14 @@ fresh extraction of the same block gave the same four slacks to 0.001 ps in a si
      - 0
      - 0 at most
 
-The figures come from one run of ``make wire2x-flow`` on the revision before the reference watchdog, whose flow
-figures are given at the end of the Results section, and the target has not been run again since. On the flow's own SPEF the script gave
-271.303, 531.835, 35.679 and 16.706 ps, exactly the flow's final slack, and the flow bench gave the same slack and router
-counts (229, 20 and 0 violations) as the run of the Results section above. Every flow row is met with doubled wires. The worst setup slack stays at the slow corner
-and loses 49 ps (18 % of its margin), and the worst hold slack, at the fast corner, rises by 2 ps. The flow bench took
-10.1 CPU-minutes and the SPEF copy and both timing runs 0.4 CPU-minutes together.
+The figures come from one run of ``make wire2x-flow`` at commit ecf6751, with the register block generated from
+SystemRDL. On the flow's own SPEF the script gave the flow's final slack (0.42276, 0.52073, 0.05218 and 0.01540 ns),
+and the flow bench's run gave the figures of the flow run at commit ea39ac8 in doc/logic.rst.
+Every flow row is met with doubled wires. The worst setup slack stays at the slow corner and loses 6 ps (1 % of its
+margin), and the worst hold slack, at the fast corner, rises by 3 ps. The
+target took 5.3 minutes of user CPU and 0.5 of system CPU in all. Before the register block was generated, the
+same target gave 0.271 and 0.222 ns of setup slack at the slow corner with the flow's SPEF and doubled, on the
+revision before the reference watchdog.
 
 Layout fault
 ------------

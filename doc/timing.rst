@@ -136,6 +136,11 @@ took 165.5 minutes of user CPU and 0.4 of system CPU in 2,191 s of wall time. It
 divspeed 5.0, biasmc 0.2, logic 0.3, quad 45.8 and spur 1.9. The loop bench ran 22 % longer than in the CI run,
 partly because other runs shared the machine for its last 20 minutes.
 
+At commit ecf6751, ``make -k -j5 crossings`` took 60.5 minutes of user CPU and 0.3 of system CPU in 746 s of
+wall time, with one pump run that stopped and was rerun after its fix (4.7 CPU-minutes, doc/crossings.rst).
+``make spur-corners`` took 5.0 CPU-minutes up to the run at ff that stopped, and that run after its fix 2.8.
+``make wire2x-flow`` took 5.3 minutes of user CPU and 0.5 of system CPU.
+
 The figures below come from before the self-biased buffer. When the ring's pairs and tails became unit instances, they took a seed's
 copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods
 later (1.50 ns against 1.84 ns). Runs of ``signoff sim signoff/vane_quad.toml quad --corner CORNER`` outside CI,

@@ -44,8 +44,8 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | model against transistors, phase-step response | 11.89 % | 2.44 % | 2.88 % | 9.74 % (tt) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
 | power at 3 GHz in lock | 2.04 mW |  |  | 2.06 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
-| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.222 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
-| hold slack of the routed logic, same | 0.017 ns |  |  | 0.019 ns (wire C doubled) | 0 at least | flow, routed layout |
+| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.417 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
+| hold slack of the routed logic, same | 0.017 ns |  |  | 0.018 ns (wire C doubled) | 0 at least | flow, routed layout |
 | violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
 | phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.7° | 57.6° | 58.0° | 58.0° (ss) | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco |
 | Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
