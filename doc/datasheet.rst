@@ -83,7 +83,7 @@ Parameters
 
 Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
 comes from the schematic, from the phase-domain model fed with the corner's block simulations, or from the routed
-layout of the logic. The figures come from the CI run of commit 90f320e (``.ci/run`` on a clean clone, ``signoff run
+layout of the logic. The figures come from the CI run of commit 2f34885 (``.ci/run`` on a clean clone, ``signoff run
 signoff/vane_quad.toml``, doc/timing.rst), with the trim target S_T of 62, on the unit-instance ring and the
 self-biased buffer. The margin in parentheses is the distance from the limit on the
 side where the row is met, taken at the worse of two temperatures where a cell gives both, so a negative margin is a
@@ -185,7 +185,7 @@ miss.
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
-     - 2.04 mW (+11.96)
+     - 2.05 mW (+11.95)
      -
      -
      - loop, runs transistor_hold and buffer_power and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
@@ -239,13 +239,13 @@ miss.
      - logic, RTL against model.cycle, and the Icarus reset test
    * - Setup slack of the logic, worst of its slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.295 ns (+0.295)
+     - 0.423 ns (+0.423)
      -
      -
      - flow, routed layout (doc/flow.rst)
    * - Hold slack of the logic, worst of its slow and fast corners, 5 % derate
      - ≥ 0 ns
-     - 0.017 ns (+0.017)
+     - 0.015 ns (+0.015)
      -
      -
      - flow, routed layout
@@ -260,7 +260,7 @@ miss.
      - 0.17 nA
      - 0.11 nA
      - 0.25 nA
-     - pump, schematic (``make pump``, before the final CI run)
+     - pump, schematic (``signoff sim`` at commit 2f34885)
 
 The ring rows run at both temperature ends of each corner, and the jitter, power, logic and flow rows at tt alone,
 as the specification sets them. The flow times its own slow Liberty (SS, 0.63 V, 100 °C) and fast Liberty (FF,
@@ -291,7 +291,7 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - loop, run buffer_power: the buffers that the hold keeps as input copies, whole, at 3 GHz
    * - divider chain (vq_divchain)
      - 0.0085 mW
-     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (8.49 µW, CI run of commit 90f320e)
+     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (8.49 µW, CI run of commit 2f34885)
    * - ring, detector, pump and the ckd buffer
      - 1.494 mW
      - the rest of the loop bench's analog power
@@ -299,20 +299,20 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 1.965 mW
      - loop, run transistor_hold and run buffer_power, power_analog_mw
    * - logic, synthesised
-     - 0.075 mW
+     - 0.080 mW
      - loop, Yosys and OpenSTA on the typical Liberty, 0.1 toggles a net a reference cycle, no clock tree
    * - logic, routed
-     - 0.110 mW (slow), 0.174 mW (fast)
+     - 0.148 mW (slow), 0.233 mW (fast)
      - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
    * - whole IP
-     - 2.040 mW
+     - 2.045 mW
      - loop, power_mw (the power row)
 
 The loop figures are from the CI run named under Parameters, and the bias and fold figures from ``make bias``
 and ``make fold`` at tt on the same circuits (schematic). The rest, given to the ring, detector, pump and ckd
 buffer, is the analog figure less the blocks above, so it is a difference, not a run of its own. The routed logic draws more than the synthesised estimate, mostly in the clock tree that the estimate
 does not have (doc/flow.rst), and the power row keeps the estimate. At the flow's fast corner the whole IP would
-draw 0.10 mW more, against 12 mW of margin on the 14 mW limit.
+draw 0.15 mW more, against 12 mW of margin on the 14 mW limit.
 
 Quadrature over 200 seeds
 -------------------------

@@ -125,12 +125,12 @@ There is no other exception and no clock group.
 Results
 -------
 
-The figures below come from the routed layout of one run of ``signoff sim signoff/vane_quad.toml flow --corner
-tt_0p70v_25c`` on this revision, with the reference watchdog and its crossings in. The slack is OpenSTA's at the
-end of the flow, on parasitics that OpenRCX extracted from the routed block. They come from the hand-written register
-block. doc/logic.rst (Registers) gives the same bench's figures with the block generated from the SystemRDL map.
+The figures below come from the routed layout of the flow bench in the CI run of commit 2f34885, with the reference
+watchdog and the register block generated from the SystemRDL map. The slack is OpenSTA's at the end of the flow, on
+parasitics that OpenRCX extracted from the routed block. doc/logic.rst (Registers) gives the worst paths with the
+generated block.
 
-.. list-table:: Flow bench figures (make flow, routed layout)
+.. list-table:: Flow bench figures (CI run of commit 2f34885, routed layout)
    :header-rows: 1
 
    * - Figure
@@ -139,14 +139,14 @@ block. doc/logic.rst (Registers) gives the same bench's figures with the block g
      - Worst
      - Limit
    * - setup slack
-     - 0.295 ns
+     - 0.423 ns
      - 0.521 ns
-     - 0.295 ns
+     - 0.423 ns
      - 0 at least
    * - hold slack
-     - 0.043 ns
-     - 0.017 ns
-     - 0.017 ns
+     - 0.052 ns
+     - 0.015 ns
+     - 0.015 ns
      - 0 at least
    * - violations left by the detailed router
      -
@@ -154,10 +154,13 @@ block. doc/logic.rst (Registers) gives the same bench's figures with the block g
      - 0
      - 0 at most
    * - power
-     - 0.110 mW
-     - 0.174 mW
+     - 0.148 mW
+     - 0.233 mW
      -
      -
+
+With the hand-written register block that the map replaced, the same bench gave 0.295 and 0.521 ns of setup
+slack, 0.043 and 0.017 ns of hold slack and 0.110 and 0.174 mW. The notes below belong to that run.
 
 The worst setup path runs from paddr_i to pslverr_o through the address decode at the slow corner. The worst hold
 check is the removal check at the fast corner from the watchdog's arm synchroniser to its Gray sample flops, both on
@@ -181,13 +184,15 @@ Power
 
 The power comes from the final ``report_power`` of the flow, at each corner. Every input toggles 0.1 times a
 4000 ps reference cycle and OpenSTA carries that through the logic and the registers, while the clock nets toggle at
-their own periods. The loop bench's estimate of the logic is 0.075 mW on this revision, from Yosys and OpenSTA on
+their own periods. The loop bench's estimate of the logic is 0.080 mW with the generated register block (0.075 mW with the
+hand-written one), from Yosys and OpenSTA on
 the typical Liberty with 0.1 toggles a net a reference cycle and fb at the reference rate (benches/lib/logic.tcl,
 ``tclsh benches/lib/logic.tcl power``).
 
-The flow's figures lie 46 % (slow) and 131 % (fast) above the estimate, and the difference has four causes. The
-clock tree, which the synthesised netlist of the estimate does not have, takes 55 % of the flow's power at slow and
-56 % at fast (0.060 mW at slow). The flow clocks fb at its 1600 ps timing period where the estimate takes the reference
+With the hand-written block the flow's figures lay 46 % (slow) and 131 % (fast) above the estimate, and with the
+generated block they lie 85 % and 191 % above it. The difference has four causes. The clock tree, which the
+synthesised netlist of the estimate does not have, took 55 % of the flow's power at slow and 56 % at fast (0.060 mW
+at slow) with the hand-written block, and the generated block adds 14 flops to it. The flow clocks fb at its 1600 ps timing period where the estimate takes the reference
 rate, so the fb counter and its share of the tree switch 2.5 times as often. The fast corner runs at 0.77 V, whose
 energy a toggle is about 21 % above that at 0.70 V. The routed wires add their capacitance too, where the estimate
 has no wire load. Neither figure is a measurement of the logic in lock, where fb runs at the reference rate.

@@ -122,6 +122,20 @@ the run of commit 90f320e. It took 217.4 minutes of user CPU and 1.6 of system C
 runs shared the machine (three flow bench runs and the logic and behavioural benches), and the model bench at tt
 took 24.4 minutes against 16.8 with the same deck, so the rise from 199.5 minutes is mostly the machine's.
 
+CI run with the SystemRDL register block and the behavioural view
+-----------------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 2f34885 with an empty HOME ended OPEN, 26 of 27 rows and 4 of 4 faults,
+in 3,001 s of wall time, with 180.6 minutes of user CPU and 1.4 of system CPU. Its make test ran 723 tests,
+among them the behavioural view's bench and the register map's generated-file and Icarus comparison tests (1.2
+minutes of wall time for the whole suite). Every analog figure is that of the run of commit f691d43. The flow's
+setup slack rose to 0.423 ns and its hold slack fell to 0.015 ns with the generated register block, and the power
+row to 2.045 mW with its larger logic estimate. Its bench runs, as ``python3 -m measure.runtime`` prints them
+(minutes): ring 12.2 over six runs, model 58.0, loop 70.6, quad 65.2, loopgain 5.2, divspeed 5.8, flow 5.5, spur
+2.6, standby 3.6, logic 0.5, biasmc 0.3, and the fault reruns 9.8. These sum to more than the job's CPU because they are wall times of
+runs that shared the machine, which also ran the pump, quadnom and ringsweep benches for the datasheet during the
+job.
+
 Runs outside CI
 ---------------
 
@@ -140,6 +154,10 @@ At commit ecf6751, ``make -k -j5 crossings`` took 60.5 minutes of user CPU and 0
 wall time, with one pump run that stopped and was rerun after its fix (4.7 CPU-minutes, doc/crossings.rst).
 ``make spur-corners`` took 5.0 CPU-minutes up to the run at ff that stopped, and that run after its fix 2.8.
 ``make wire2x-flow`` took 5.3 minutes of user CPU and 0.5 of system CPU.
+
+At commit 2f34885, beside the CI run of that commit, the pump bench took 192, 195 and 265 s of CPU at tt, ss and
+ff, quadnom at tt 166 s, ``make ringsweep-corners`` 266, 251 and 639 s, and the ringsweep bench at both
+temperature ends of each corner 279 to 632 s a run, 2,097 s for the six (doc/blocks/vq_ring.rst).
 
 The figures below come from before the self-biased buffer. When the ring's pairs and tails became unit instances, they took a seed's
 copies from about 1,040 to 1,664 transistors, and a run measures one period from 0.75 ns and stops 1.75 periods

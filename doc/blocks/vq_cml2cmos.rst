@@ -308,5 +308,7 @@ Not done yet
 ------------
 
 The buffer bench and its sensitivity run were made at tt_0p70v_25c only, and the sensitivity run with
-4-unit inverters only. The quadnom and spur benches and the crossings of the corners (doc/crossings.rst) have
-not been rerun with this buffer on the unit-instance ring.
+4-unit inverters only. With this buffer on the unit-instance ring, quadnom at tt gives band 18 at 3.750 GHz,
+0.014° of spacing error and 0.42 % of duty error without mismatch, and 0.415 mW for the eight buffers
+(``signoff sim signoff/vane_quad.toml quadnom --corner tt_0p70v_25c`` at commit 2f34885, schematic, 166 s of CPU).
+The spur bench at three corners and the crossings of the corners ran on it too (doc/spur.rst, doc/crossings.rst).

@@ -176,6 +176,10 @@ at ff by 0.08 points, and the other figures hold or improve. At ff_0p735v_m40c t
 their initial point from an all-zero guess, so the bench starts each lock point from its own levels solved at
 25 °C and the step from the lock deck's levels at 0.35 V (doc/failures.rst).
 
+The bench was run again at the three corners at commit 2f34885, on the bias without iref_cml (192, 195 and 265 s
+of CPU). Every figure of the 116-fin column came out the same to the digits shown, apart from the step at ff
+(4.480 mV, step_ratio 0.982). The bench no longer prints gain_spread_max.
+
 The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
 vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
 window ends and at vref, trim code k = 3). The dummy error is taken with both currents on the

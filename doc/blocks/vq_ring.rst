@@ -251,41 +251,38 @@ window).
 ============== ======== ======== ===== ===== ===== ===== ===== ============== =======
 Corner         temp (C) bands    vlo   1/4   vdd/2 3/4   vhi   band means     CPU (s)
 ============== ======== ======== ===== ===== ===== ===== ===== ============== =======
-tt_0p70v_25c   -40      9 to 18  0.707 0.674 0.658 0.683 0.689 0.667 to 0.688 1064
-tt_0p70v_25c   125      9 to 18  0.806 0.759 0.738 0.807 0.838 0.761 to 0.817 1173
-ss_0p665v_125c -40      12 to 23 0.746 0.713 0.696 0.717 0.722 0.708 to 0.723 964
-ss_0p665v_125c 125      12 to 24 0.819 0.779 0.759 0.818 0.849 0.771 to 0.819 1228
-ff_0p735v_m40c -40      7 to 14  0.686 0.652 0.635 0.661 0.666 0.653 to 0.660 1695
-ff_0p735v_m40c 125      7 to 14  0.808 0.752 0.723 0.789 0.818 0.723 to 0.822 1620
+tt_0p70v_25c   -40      9 to 18  0.750 0.712 0.691 0.712 0.715 0.686 to 0.755 283
+tt_0p70v_25c   125      9 to 18  0.871 0.814 0.781 0.840 0.867 0.779 to 0.910 279
+ss_0p665v_125c -40      12 to 23 0.778 0.741 0.718 0.734 0.737 0.719 to 0.770 273
+ss_0p665v_125c 125      12 to 24 0.859 0.814 0.784 0.835 0.863 0.780 to 0.882 273
+ff_0p735v_m40c -40      7 to 14  0.738 0.697 0.674 0.696 0.699 0.668 to 0.741 632
+ff_0p735v_m40c 125      7 to 14  0.910 0.836 0.789 0.842 0.864 0.762 to 0.942 357
 ============== ======== ======== ===== ===== ===== ===== ===== ============== =======
 
-Kvco/f is given in 1/V. It is least near vdd/2 and rises by 7 % to 12 % towards vlo, and
-towards vhi by 4 % to 5 % at -40 C and by 12 % to 14 % at 125 C. Kvco itself rises across
-the window, by 14 % to 29 % from vdd/2 to the last interval. Every band's mean Kvco/f lies
-between 0.65 and 0.82 per volt. It falls slowly with the band code, by 1 % to 12 % from the
-lowest band timed to the highest, most at 125 C. No point fails to oscillate, and the
-frequency rises at every step up the window.
-
-The rows at -40 C for tt and ss come from runs made before vq_bias took its degenerated
-mirrors (commit 6f2c8e7). That change moves the ring's points by less than 0.03 % at tt and
--40 C in the ring bench, and by less than 0.3 % at tt and 125 C in ringsweep. The CPU of
-those two runs is the sum of their ngspice runs from the bench's log.
+Kvco/f is given in 1/V, from runs on the unit-instance ring and the self-biased buffer at commit 2f34885
+(schematic, six runs at a time beside a CI run). It is least near vdd/2 and rises by 8 % to 15 % towards vlo,
+and towards vhi by 2.6 % to 3.7 % at -40 C and by 9.5 % to 11 % at 125 C. Every band's mean Kvco/f lies
+between 0.67 and 0.94 per volt. It falls with the band code, by 7 % to 10 % from the lowest band walked to the
+highest at -40 C and by 12 % to 19 % at 125 C. No point fails to oscillate, and the
+frequency rises at every step up the window. At ff and -40 C the walk stopped with its step too small at the
+1.5 ps maximum step and ran again at a smaller one, and the CPU counts both attempts.
 
 The tuning plot of the datasheet (doc/plots/tuning.png) comes from ``make ringsweep-corners``, which runs the
 bench once at each corner's own temperature (``signoff sim signoff/vane_quad.toml ringsweep --corner CORNER``).
 The table gives the ends of the window for the lowest and highest bands walked, and the range of the bands'
-mean Kvco/f. The CPU is user and system time of the whole ``signoff sim`` run.
+mean Kvco/f, from the runs on the unit-instance ring and the self-biased buffer at commit 2f34885 (schematic). The
+CPU is user and system time of the whole ``signoff sim`` run, three runs at a time beside a CI run.
 
 ============== ======== ======== ================== ================== ============== =======
 Corner         temp (C) bands    lowest band (GHz)  highest band (GHz) band means     CPU (s)
 ============== ======== ======== ================== ================== ============== =======
-tt_0p70v_25c   25       9 to 18  1.738 to 2.170     3.293 to 4.067     0.703 to 0.741 968
-ss_0p665v_125c 125      12 to 24 1.750 to 2.174     3.351 to 4.110     0.771 to 0.819 1632
-ff_0p735v_m40c -40      7 to 14  1.798 to 2.243     3.382 to 4.209     0.653 to 0.660 1357
+tt_0p70v_25c   25       9 to 18  1.756 to 2.236     3.362 to 4.170     0.718 to 0.804 266
+ss_0p665v_125c 125      12 to 24 1.810 to 2.286     3.419 to 4.204     0.780 to 0.882 251
+ff_0p735v_m40c -40      7 to 14  1.762 to 2.258     3.451 to 4.317     0.668 to 0.741 639
 ============== ======== ======== ================== ================== ============== =======
 
-At ss the walk stopped with its step too small at the 2 ps maximum step and ran again at a smaller one, and
-the CPU counts both attempts.
+At ff the walk stopped with its step too small at the 1.5 ps maximum step and ran again at a smaller one, and
+the CPU counts both attempts. The range table above comes from an earlier revision of the ring.
 
 Wake from park
 ~~~~~~~~~~~~~~

@@ -42,22 +42,22 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 0.82 % off | 0.98 % off | 0.89 % off | 1.28 % off (ss) | 50 ± 2 % | quad, schematic |
 | largest phase error, last 20 reference cycles at 3 GHz | 4.49 ps | 1.20 ps | 1.69 ps | 2.75 ps (ss) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
 | model against transistors, phase-step response | 11.89 % | 2.44 % | 2.88 % | 9.74 % (tt) | 20 % at most | loop, model.step against run transistor_hold (ten cycles from a 150 ps step) |
-| power at 3 GHz in lock | 2.04 mW |  |  | 2.06 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
+| power at 3 GHz in lock | 2.05 mW |  |  | 2.06 mW (tt) | 14 mW at most | loop: analog from run transistor_hold with seven buffers as input copies, plus their whole power from run buffer_power, and the logic (Yosys and OpenSTA, 0.1 toggles a net a cycle) |
 | logic bench failures, unknown outputs in reset | 0, 0 |  |  | 0, 0 | 0, 0 | logic, RTL against model.cycle |
-| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.295 ns |  |  | 0.417 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
-| hold slack of the routed logic, same | 0.017 ns |  |  | 0.018 ns (wire C doubled) | 0 at least | flow, routed layout |
+| setup slack of the routed logic, worst of the slow and fast Liberty, 5 % derate | 0.423 ns |  |  | 0.417 ns (wire C doubled) | 0 at least | flow, routed layout (`make wire2x-flow` for the doubled column) |
+| hold slack of the routed logic, same | 0.015 ns |  |  | 0.018 ns (wire C doubled) | 0 at least | flow, routed layout |
 | violations left by the detailed router | 0 |  |  | 0 | 0 | flow, routed layout |
 | phase margin at the lock point, N = 12 at 3 GHz (project row) | 58.7° | 57.6° | 58.0° | 58.0° (ss) | 50° at least | loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco |
-| Kvco/f, band means over the search's bands, −40 / 125 °C | 0.667–0.688 / 0.761–0.817 /V | 0.708–0.723 / 0.771–0.819 /V | 0.653–0.660 / 0.723–0.822 /V | not rerun (no row) |  | ringsweep, schematic |
-| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.97 % | 1.50 % | 0.77 % | not rerun (no row) |  | pump, schematic, before the pump current was re-centred (doc/blocks/vq_pump.rst has the reruns) |
-| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic, before the pump current was re-centred |
+| Kvco/f, band means over the search's bands, −40 / 125 °C | 0.686–0.755 / 0.779–0.910 /V | 0.719–0.770 / 0.780–0.882 /V | 0.668–0.741 / 0.762–0.942 /V | not rerun (no row) |  | ringsweep, schematic (`signoff sim --at temp=T` at commit 2f34885) |
+| pump trim (5 + k)/8, largest error at k = 0 and 7 | 0.91 % | 1.38 % | 0.75 % | not rerun (no row) |  | pump, schematic (`signoff sim` at commit 2f34885) |
+| hold leakage of vctrl at 125 °C | 0.17 nA | 0.11 nA | 0.25 nA | not rerun (no row) |  | pump, schematic (`signoff sim` at commit 2f34885) |
 | bias currents over 20 mismatch seeds, largest error | 7.81 % | 7.89 % | 7.58 % | 7.89 % (ss) | 10 % | biasmc, schematic |
 | buffer outputs not parked at a rail, ring gated, 20 seeds | 0 | 0 | 0 | 0 | 0 | standby, schematic |
-| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.0025°, 0.097 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`make quadnom`, outside CI) |
+| quadrature spacing and duty error at 3.75 GHz, no mismatch | 0.014°, 0.42 % |  |  | not rerun (no row) | 3°, 2 % with mismatch | quadnom, schematic (`signoff sim` at commit 2f34885, outside CI) |
 | wrong divider counts, N = 8 to 15 and 30 % overspeed | 0 | 0 | 0 | 0 | 0 | divspeed, schematic |
 
 The ring, model, loop, logic, flow, biasmc, standby, divspeed, spur (ss) and quad figures come from the CI run of
-commit 90f320e (`signoff run signoff/vane_quad.toml`, doc/timing.rst), on the unit-instance ring and the self-biased
+commit 2f34885 (`signoff run signoff/vane_quad.toml`, doc/timing.rst), on the unit-instance ring and the self-biased
 CML-to-CMOS buffer, whose benches are the same as `signoff sim` runs. The column
 of doubled wire loads comes from `make wire2x` on the same circuits (commit ea5128a), which reruns every bench
 behind a row with `--at cwire=0.3e-15` and gives the worst corner here; doc/wire2x.rst sets every corner's figure and margin beside the CI run's. The
