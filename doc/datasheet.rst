@@ -164,7 +164,7 @@ miss.
      - −101.8 dBc
      - −100.6 dBc (+65.6)
      - −107.2 dBc
-     - spur, schematic (tt and ff from ``make spur-corners`` at commit ecf6751, outside the row)
+     - spur, schematic (tt and ff from ``make spur-corners`` at commit ecf6751, ff after the bench's start fix of doc/spur.rst, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
      - 2.82° (+0.18)
@@ -588,9 +588,9 @@ Plots
 doc/plots/tuning.png shows the ring's frequency against control voltage for the bands that the tuning sweep
 measures, with a panel for each of tt, ss and ff at the corner's own temperature (ringsweep bench, ``make
 ringsweep-corners``, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz in
-the loop bench's runs settle and transistor_hold (schematic). doc/plots/phase_noise.png shows the phase noise at
+the loop bench's runs settle and transistor_hold (CI run of commit 2f34885, schematic). doc/plots/phase_noise.png shows the phase noise at
 3 GHz by source (model bench at tt in the CI run of commit 1221c17, the circuit in spice/, model estimate).
 doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench at commit
-ea5128a, schematic). doc/plots/layout.png shows the routed logic (``make flow``
-and ``make layout-plot``, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from
+ea5128a, schematic). doc/plots/layout.png shows the routed logic with the generated register block
+(``make layout-plot`` on the flow run of the CI run of commit 2f34885, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from
 the benches' own output.

@@ -177,7 +177,8 @@ on the machine. Detailed routing took 7.3 of those minutes. Before the watchdog 
 .. figure:: plots/layout.png
    :width: 60 %
 
-   The routed block, metals M2 to M7 and the cell outlines (``make layout-plot`` from the GDS of the run above).
+   The routed block with the generated register block, metals M2 to M7 and the cell outlines (``make layout-plot``
+   from the GDS of the flow bench in the CI run of commit 2f34885).
 
 Power
 -----

@@ -37,7 +37,7 @@ explains the runs). The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) a
 | drift margin, search at one temperature end and lock at the other | +78.8 mV | +74.2 mV | +98.3 mV | +70.4 mV (ss) | 0 at least | model |
 | relock after 100 µs of standby | 0.276 µs | 0.292 µs | 0.240 µs | 0.296 µs (ss) | 0.5 µs at most | model |
 | integrated jitter, 10 kHz to 100 MHz at 3 GHz (estimate) | 4.86 ps |  |  | 4.87 ps | 5 ps at most | model |
-| reference spur at 3 GHz, worst of five harmonics | −101.8 dBc | −100.6 dBc | −107.2 dBc | −106.2 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners` at commit ecf6751 |
+| reference spur at 3 GHz, worst of five harmonics | −101.8 dBc | −100.6 dBc | −107.2 dBc | −106.2 dBc (ss) | −35 dBc at most, at ss | spur (pump, detector, fold, bias and filter held at lock; Kvco from a ring walk); tt and ff from `make spur-corners` at commit ecf6751, ff after the bench's start fix (doc/spur.rst) |
 | phase spacing at 3.75 GHz, worst of 20 mismatch seeds | 2.82° off | 4.02° off | 3.40° off | 4.09° off (ss) | 90 ± 3° (not met at ss and ff) | quad, schematic |
 | duty cycle at 3.75 GHz, worst of 20 mismatch seeds | 0.82 % off | 0.98 % off | 0.89 % off | 1.28 % off (ss) | 50 ± 2 % | quad, schematic |
 | largest phase error, last 20 reference cycles at 3 GHz | 4.49 ps | 1.20 ps | 1.69 ps | 2.75 ps (ss) | 20 ps at most | loop, run settle from the sequencer's preset at vref (transistor detector, pump, fold, bias and filter; oscillator and divider fitted at the corner) |
