@@ -7,41 +7,6 @@ namespace eval beh {
     variable table [file join $root rtl beh loop_tt_0p70v_25c.hex]
 }
 
-proc beh::tool {name} {
-    set path [auto_execok $name]
-    if {$path eq ""} {
-        error "beh: $name is not installed"
-    }
-    return [lindex $path 0]
-}
-
-# Run a command into a log, printing the lines that match echo as they come.
-# A non-zero exit fails with the log's tail.
-proc beh::run {name folder command {echo ""}} {
-    set log [file join $folder $name.log]
-    puts "beh: running $name"
-    flush stdout
-    set started [clock milliseconds]
-    set channel [open $log w]
-    set pipe [open |[concat $command [list 2>@1]] r]
-    set lines {}
-    while {[gets $pipe line] >= 0} {
-        puts $channel $line
-        lappend lines $line
-        if {$echo ne "" && [regexp -- $echo $line]} {
-            puts $line
-            flush stdout
-        }
-    }
-    close $channel
-    if {[catch {close $pipe} message]} {
-        set tail [join [lrange $lines end-15 end] "\n"]
-        error "beh: $name failed ($message), see $log:\n$tail"
-    }
-    puts [format "beh: %s done in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
-    return $lines
-}
-
 proc beh::main {folder table} {
     variable root
     file mkdir $folder
@@ -51,11 +16,12 @@ proc beh::main {folder table} {
 
     # Build with Icarus, the register block translated by Yosys
     set image [file join $folder beh_tb.vvp]
-    beh::run build $folder [list [beh::tool iverilog] -g2012 -o $image -s beh_tb -Pbeh_tb.LoopTable="$table" \
+    logic::run build $folder [list [logic::tool iverilog] -g2012 -o $image -s beh_tb -Pbeh_tb.LoopTable="$table" \
         {*}[logic::sources $folder] [file join $root rtl beh vq_pll_beh.sv] [file join $root tb beh_tb.sv]]
 
     # Run the cases; an error from the view or the bench fails the run
-    set lines [beh::run bench $folder [list [beh::tool vvp] -n $image] {^(beh|vq_pll_beh): }]
+    set output [logic::run bench $folder [list [logic::tool vvp] -n $image] {^((?:beh|vq_pll_beh): .*)$}]
+    set lines [split $output "\n"]
     foreach line $lines {
         if {[regexp {^(ERROR|FATAL|WARNING)} $line]} {
             error "beh: the simulation reports '$line', see [file join $folder bench.log]"

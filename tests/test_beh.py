@@ -1,5 +1,6 @@
 """Behavioural view against the phase-domain model"""
 
+import importlib
 import pathlib
 import re
 import resource
@@ -8,7 +9,6 @@ import subprocess
 import sys
 
 import pytest
-from systemrdl import RDLCompiler
 
 from model import relock, sequence
 from model.bands import BandTable
@@ -31,10 +31,8 @@ QUIET_EDGES = int(re.search(r"QuietEdges\s*=\s*(\d+)", (ROOT / "rtl" / "vq_ref_w
 WATCHDOG_LATENCY = 4
 
 LINES = (
-    re.compile(r"^logic: running translate$"),
-    re.compile(r"^logic: translate done in [0-9.]+ s$"),
-    re.compile(r"^beh: running (build|bench)$"),
-    re.compile(r"^beh: (build|bench) done in [0-9.]+ s$"),
+    re.compile(r"^logic: running (translate|build|bench)$"),
+    re.compile(r"^logic: (translate|build|bench) done in [0-9.]+ s$"),
     re.compile(r"^beh: loop table (?P<table>\S+)$"),
     re.compile(r"^beh: case (?P<case>\w+)$"),
     re.compile(r"^beh: (?P<case>\w+) state \w+ \(\d+\) at [0-9.]+ us$"),
@@ -46,26 +44,28 @@ LINES = (
 
 
 def status_register():
-    """The STATUS register of the SystemRDL map."""
-    compiler = RDLCompiler()
-    compiler.compile_file(str(ROOT / "rtl" / "vq_regs.rdl"))
-    for register in compiler.elaborate().top.registers():
-        if register.inst_name == "STATUS":
+    """The STATUS register of the SystemRDL map, as rtl/regpkg.py describes it."""
+    sys.path.insert(0, str(ROOT / "rtl"))
+    try:
+        regpkg = importlib.import_module("regpkg")
+    finally:
+        sys.path.remove(str(ROOT / "rtl"))
+    for register in regpkg.describe(regpkg.compile_map(ROOT / "rtl" / "vq_regs.rdl")):
+        if register["name"] == "STATUS":
             return register
     raise AssertionError("rtl/vq_regs.rdl has no STATUS register")
 
 
 def state_names():
     """STATE values by name, from the register map."""
-    for field in status_register().fields():
-        encode = field.get_property("encode")
-        if field.inst_name == "STATE" and encode:
-            return {member.value: member.name for member in encode}
+    for field in status_register()["fields"]:
+        if field["name"] == "STATE" and field["values"]:
+            return {value: name for name, value in field["values"]}
     raise AssertionError("rtl/vq_regs.rdl has no STATUS.STATE values")
 
 
 def status_bits():
-    return {field.inst_name: field.low for field in status_register().fields()}
+    return {field["name"]: field["low"] for field in status_register()["fields"]}
 
 
 def parse(text):
