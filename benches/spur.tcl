@@ -101,7 +101,7 @@ proc start_levels {name params} {
         error "spur: run ${name}_levels wrote no levels to $file"
     }
     set levels [dict create]
-    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::slurp $file]] {
+    foreach {node volts} [spice::written_levels [spice::slurp $file]] {
         if {![regexp {^(up|dn|upb|dnb|vctrl)$|^xpfd\.|^xlpf\.nz$} $node] && [string is double -strict $volts]} {
             dict set levels $node $volts
         }

@@ -429,7 +429,7 @@ proc loop::settle_levels {text} {
         error "loop: run settle_levels wrote no levels to $file"
     }
     set nodesets ""
-    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::slurp $file]] {
+    foreach {node volts} [spice::written_levels [spice::slurp $file]] {
         if {![regexp {^(up|dn|upb|dnb)$|^xpfd\.} $node] && [string is double -strict $volts]} {
             append nodesets ".nodeset v($node)=$volts\n"
         }
@@ -669,7 +669,7 @@ proc loop::start_levels {text {name hold_levels}} {
 # nodes, whose start the deck sets itself
 proc loop::node_levels {text} {
     set levels [dict create]
-    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} $text] {
+    foreach {node volts} [spice::written_levels $text] {
         if {![regexp {^xpll\.(xck\w*|xdummy\w*|xdiv|xpfd)\.|^xpll\.(up|dn|upb|dnb)$} $node]} {
             dict set levels $node $volts
         }

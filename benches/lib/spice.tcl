@@ -105,6 +105,15 @@ proc spice::values {output name} {
     return $found
 }
 
+# Node and level pairs of the .ic lines that wrnodev writes, as a flat list
+proc spice::written_levels {text} {
+    set pairs {}
+    foreach {- node volts} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} $text] {
+        lappend pairs $node $volts
+    }
+    return $pairs
+}
+
 # Nodesets from the 'node = level' lines that an op with 'print all' logs,
 # leaving out the nodes that match the pattern given
 proc spice::nodesets {output {leave {}}} {
