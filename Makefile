@@ -13,7 +13,7 @@ REVIEW_BENCHES := ringsweep ringnoise quadnom quadsens buffer buffersens standby
 # the kit's OpenROAD flow, for the ASAP7 Liberty; signoff takes the same default
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all typical test regs signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot beh beh-table flow layout-plot model model-corners phase-noise loop-sweep wire2x wire2x-flow spur-corners quad200 crossings $(REVIEW_BENCHES) clean
+.PHONY: all typical test regs signoff review plots tuning-plot ringsweep-corners lint synth logic logic-hot beh beh-table flow layout-plot model model-corners phase-noise loop-sweep wire2x wire2x-flow spur-corners quad200 crossings model-crossings $(REVIEW_BENCHES) clean
 
 all: typical
 
@@ -161,12 +161,40 @@ CROSSING_ss_low_passives := --corner ss_0p665v_125c --at rspread=0.85 --at cspre
 CROSSING_ff_high_passives := --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach case,$(CROSSINGS_CASES),$(bench).$(case)))
 
+# the model bench, which holds the loop dynamics rows, at every supply and temperature
+# crossing of each process and at the two passive crossings; the search and trim run on
+# each case's own ring walk (make -j6 model-crossings, about 10 CPU-minutes a run). The
+# target fails where bw_min, bw_max or phase_margin is not met. The runs' exit status also
+# counts the jitter rows, which the model prints at 25 C alone, so it is listed, not judged.
+CROSSING_tt_cold_low := --corner tt_0p70v_25c --at temp=-40 --at vdd=0.665
+CROSSING_tt_cold_high := --corner tt_0p70v_25c --at temp=-40 --at vdd=0.735
+CROSSING_tt_hot_low := --corner tt_0p70v_25c --at temp=125 --at vdd=0.665
+CROSSING_tt_hot_high := --corner tt_0p70v_25c --at temp=125 --at vdd=0.735
+CROSSING_slow_cold_high := --corner ss_0p665v_125c --at temp=-40 --at vdd=0.735
+CROSSING_slow_hot_high := --corner ss_0p665v_125c --at vdd=0.735
+CROSSING_fast_cold_low := --corner ff_0p735v_m40c --at vdd=0.665
+CROSSING_fast_hot_high := --corner ff_0p735v_m40c --at temp=125
+MODEL_CROSSINGS_CASES := fast_hot_low fast_hot_high slow_cold slow_cold_high tt_hot_low tt_cold_high \
+	tt_cold_low tt_hot_high slow_hot_high fast_cold_low ss_low_passives ff_high_passives
+MODEL_CROSSINGS_RUNS := $(MODEL_CROSSINGS_CASES:%=model.%)
+
 # run with make -j3 crossings for three runs at once; every run keeps its own folder
 crossings: $(CROSSINGS_RUNS:%=build/crossings/%.txt)
 	@failed=0; for run in $(CROSSINGS_RUNS); do \
 		status=$$(sed -n 's/^signoff sim exit status //p' build/crossings/$$run.txt); \
 		echo "crossings: $$run exit status $${status:-missing}, $$(grep '^cpu ' build/crossings/$$run.txt)"; \
 		[ "$$status" = 0 ] || failed=1; \
+	done; exit $$failed
+
+model-crossings: $(MODEL_CROSSINGS_RUNS:%=build/crossings/%.txt)
+	@failed=0; for run in $(MODEL_CROSSINGS_RUNS); do \
+		status=$$(sed -n 's/^signoff sim exit status //p' build/crossings/$$run.txt); \
+		echo "model-crossings: $$run exit status $${status:-missing}, $$(grep '^cpu ' build/crossings/$$run.txt)"; \
+		for row in bw_min bw_max phase_margin; do \
+			line=$$(grep "^row $$row, " build/crossings/$$run.txt); \
+			echo "  $${line:-row $$row: no verdict in the log}"; \
+			case "$$line" in "row $$row, met "*) ;; *) failed=1 ;; esac; \
+		done; \
 	done; exit $$failed
 
 # A run that fails keeps its log and status, so that every case is still run and reported.

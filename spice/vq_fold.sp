@@ -2,29 +2,38 @@
 .subckt vq_fold vdd vss vctrl vref iref t0 t1 t2 icp_ctl
 
 * reference and tails
-Nref iref iref vss vss nmos_rvt l=80n nfin=64 $ rvt, 64 fins: gate near 0.30 V at 10 uA, low density for the tails
-Ntailn tailn iref vss vss nmos_rvt l=80n nfin=98 $ 98 of 64 fins: 15.3 uA, the upper level plus Noffset's 10 uA
-Nmirror pgate iref vss vss nmos_rvt l=80n nfin=32 $ half of Nref: 5 uA into the PMOS diode
+* Every diode's Vgs falls with temperature while the copies' drains stay put or rise, so
+* a plain mirror here gains 3 to 6 % from -40 to 125 C, and Icp would gain 20 %.
+* Nrefcasc and Nmirrorcasc hold Nref's and Nmirror's drains where the pairs hold their
+* tails (vref less an slvt Vgs at the same density), and Rbleed adds a current to the
+* PMOS diode that grows with temperature, which takes the output mirrors' and the
+* pump's rise off the upper level.
+Nrefcasc iref vref refd vss nmos_slvt l=20n nfin=64 $ 64 fins: Nupperref's density, so Nref's drain sits at tailn
+Nref refd iref vss vss nmos_rvt l=80n nfin=64 $ rvt, 64 fins: gate near 0.30 V at 10 uA, low density for the tails
+Ntailn tailn iref vss vss nmos_rvt l=80n nfin=96 $ 96 of 64 fins: 15 uA, the upper level plus Noffset's current
+Nmirrorcasc pgate vref mirrord vss nmos_slvt l=20n nfin=32 $ as Nrefcasc at 5 uA
+Nmirror mirrord iref vss vss nmos_rvt l=80n nfin=32 $ half of Nref: 5 uA into the PMOS diode
 Npdiode pgate pgate vdd vdd pmos_lvt l=80n nfin=32 $ 32 fins: same density as the PMOS copies
-Ntailp tailp pgate vdd vdd pmos_lvt l=80n nfin=4 $ 4 of 32 fins: 0.63 uA, the extra level below vref
-Noffset uppers pgate vdd vdd pmos_lvt l=80n nfin=64 $ twice Npdiode: 10 uA through Rupper
+Rbleed pgate vss {400k*rspread} $ 1.1 uA at 25 C, 0.2 uA more at 125 C than at -40 C: the upper level's fall cancels the rest
+Ntailp tailp pgate vdd vdd pmos_lvt l=80n nfin=3 $ 3 of 32 fins: 0.58 uA, the extra level below vref
+Noffset uppers pgate vdd vdd pmos_lvt l=80n nfin=55 $ 55 of 32 fins: 10.8 uA through Rupper
 
 * upper side
-* Nupperref carries the level to the output until Nupper takes it over. Noffset's 10 uA
-* holds Nupper's source 148 mV above the tail, so the takeover starts about 30 mV above
+* Nupperref carries the level to the output until Nupper takes it over. Noffset's current
+* holds Nupper's source 160 mV above the tail, so the takeover starts about 30 mV above
 * vref and grows exponentially towards the top of the window, where Kvco rises. The
 * offset is a bias current over a resistor, so it follows vdd as the window does.
 Nupper vdd vctrl uppers vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion, so the takeover starts exponentially
-Rupper uppers tailn {14.8k*rspread} $ 148 mV at 10 uA: sets where the takeover starts and how fast it grows
-Nupperref sum vref tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 5.3 uA leaves the tail 0.15 V
+Rupper uppers tailn {14.8k*rspread} $ 160 mV at 10.8 uA: sets where the takeover starts and how fast it grows
+Nupperref sum vref tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 4.3 uA leaves the tail 0.15 V
 
 * lower side
 Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 0.63 uA, hands over at vref
 Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin=32 $ as Nlower: the handover sits at vref, well clear of the window's low end
 
 * lower current folded up
-Nlowdiode low low vss vss nmos_slvt l=80n nfin=28 $ slvt, 28 fins: low at 0.15 to 0.21 V keeps Nlower saturated
-Nlowmirror sum low vss vss nmos_slvt l=80n nfin=25 $ 25 of 28 fins: cancels the gain of its 0.25 V higher drain
+Nlowdiode low low vss vss nmos_lvt l=80n nfin=28 $ lvt, 28 fins: low at 0.1 to 0.22 V, where an slvt diode fell to 43 mV at 125 C and its mirror gained 40 %
+Nlowmirror sum low vss vss nmos_lvt l=80n nfin=25 $ 25 of 28 fins: cancels the gain of its 0.25 V higher drain
 
 * summing diode behind an always-on switch
 * Every mirror device below sits behind a source switch at the same current density
@@ -99,4 +108,6 @@ Cw19 trim2b vss {cwire}
 Cw20 trim2c vss {cwire}
 Cw21 trim2d vss {cwire}
 Cw22 uppers vss {cwire}
+Cw23 refd vss {cwire}
+Cw24 mirrord vss {cwire}
 .ends vq_fold
