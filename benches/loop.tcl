@@ -54,8 +54,9 @@ spice::figure kicp_spread [expr {[tcl::mathfunc::max {*}$products] / $least}]
 # is enabled after both. The reference starts one period earlier, because fb
 # lifts as the divider settles into its reset and leaves the detector in DN,
 # and a late fb edge 0 would then start a new DN pulse instead of ending UP.
-# When the whole loop's operating point fails, the run starts from the levels
-# of run hold_levels instead. The buffers whose outputs no figure reads run as
+# When the whole loop's operating point fails, it is solved again with the
+# analog core's levels of run hold_levels as nodesets, and where that fails
+# too, the run starts from those levels. The buffers whose outputs no figure reads run as
 # input copies (loop::buffers), and run buffer_power gives their power.
 set step 150e-12
 set cycles 10
@@ -74,15 +75,24 @@ set first_step [loop::walked_step]
 if {$first_step ne [lindex $ring::steps 0]} {
     puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold and buffer_power start there"
 }
+set guessed 0
 if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
     if {![string match "*Transient op failed*" $message]} {
         error $message
     }
-    puts "loop: transistor_hold found no operating point, so it starts from the levels of run hold_levels (buffers and divider as stand-ins)"
+    puts "loop: transistor_hold found no operating point, so it solves again with the bias, fold and pump levels of run hold_levels (buffers and divider as stand-ins) as nodesets"
     set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
-    set handover 1
+    set guessed 1
+    if {[catch {loop::run_stepped transistor_hold [loop::guessed $deck [loop::core_levels $levels]] $first_step} message]} {
+        if {![string match "*Transient op failed*" $message]} {
+            error $message
+        }
+        puts "loop: transistor_hold found no operating point from those nodesets either, so it starts from the levels themselves"
+        loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
+        set handover 1
+    }
 }
+spice::figure hold_nodesets $guessed
 spice::figure hold_handover $handover
 
 # Time the first divided edge and the loop's own clock before the pump starts

@@ -203,8 +203,42 @@ def test_handover_starts_every_other_node_at_its_level(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "Vdd vdd 0 {vdd}" in result.stdout
     assert "tran 1p 2e-9 0 2p uic" in result.stdout
-    assert ".ic v(vdd)=0.7\n.ic v(xpll.xbias.pbias)=0.25\n.ic v(xpll.xring.preff)=0.33\n.control" in result.stdout
+    assert "\n.ic v(xpll.xbias.pbias)=0.25\n.ic v(xpll.xring.preff)=0.33\n.control" in result.stdout
     assert "v(xpll.vctrl)=0.35" not in result.stdout
+    assert "v(vdd)=" not in result.stdout
+
+
+def test_handover_gives_no_level_to_a_node_that_a_source_holds(tmp_path):
+    # vload and vdrive are held by loop_transistor.sp's own sources; a level there stops a KLU run
+    levels = LEVELS.replace(".ic v(vdd) = 0.7", ".ic v(vload) = 0.7\\n.ic v(vdrive) = 0.69\\n.ic v(off) = 0")
+    result = tcl(f"puts [loop::handover \"{DECK}\" [loop::node_levels \"{levels}\"]]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "v(vload)=" not in result.stdout and "v(vdrive)=" not in result.stdout and "v(off)=" not in result.stdout
+    assert ".ic v(xpll.xbias.pbias)=0.25\n" in result.stdout
+
+
+def test_core_levels_keep_the_bias_fold_and_pump(tmp_path):
+    levels = LEVELS + ".ic v(xpll.xfold.refd) = 0.21\\n.ic v(xpll.xpump.sink) = 0.32\\n"
+    result = tcl(f"puts [loop::core_levels [loop::node_levels \"{levels}\"]]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["xpll.xbias.pbias", "0.25", "xpll.xfold.refd", "0.21", "xpll.xpump.sink", "0.32"]
+
+    result = tcl("loop::core_levels {xpll.vctrl 0.35 vdd 0.7}\n", tmp_path)
+    assert result.returncode != 0
+    assert "no bias, fold or pump node" in result.stderr
+
+
+def test_guessed_gives_no_nodeset_to_a_node_that_a_source_holds(tmp_path):
+    result = tcl(f"puts [loop::guessed \"{DECK}\" {{vload 0.7 xpll.xbias.pbias 0.25}}]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert ".nodeset v(xpll.xbias.pbias)=0.25\n.control" in result.stdout
+    assert "v(vload)" not in result.stdout
+
+
+def test_held_nodes_are_the_transistor_deck_sources(tmp_path):
+    result = tcl("puts [loop::held_nodes]\n", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["vdd", "vdrive", "vload", "en", "off"]
 
 
 def test_handover_steps_down_and_keeps_its_start(tmp_path):
@@ -541,8 +575,8 @@ def test_guessed_gives_free_nodes_their_levels_as_nodesets(tmp_path):
     result = tcl(script.replace("\\n.control", "\\n.ic v(xpll.vctrl)=0.3\\n.control", 1), tmp_path)
     assert result.returncode == 0, result.stderr
     assert "tran 1p 2e-9 0 2p\n" in result.stdout
-    assert ".nodeset v(vdd)=0.7\n.nodeset v(xpll.xbias.pbias)=0.25\n.nodeset v(xpll.xring.preff)=0.33\n.control" \
-        in result.stdout
+    assert "\n.nodeset v(xpll.xbias.pbias)=0.25\n.nodeset v(xpll.xring.preff)=0.33\n.control" in result.stdout
+    assert "v(vdd)=" not in result.stdout
     assert "v(xpll.vctrl)=0.35" not in result.stdout
     refused = tcl("loop::guessed {tran 1p 2e-9 0 2p} {vdd 0.7}\n", tmp_path)
     assert refused.returncode != 0

@@ -680,29 +680,60 @@ proc loop::node_levels {text} {
     return $levels
 }
 
+# Nodes that loop_transistor.sp holds with a DC source of its own
+proc loop::held_nodes {} {
+    set nodes {}
+    foreach line [split [spice::slurp [file join $spice::root benches loop_transistor.sp]] "\n"] {
+        if {[regexp {^V\S+\s+(\S+)\s+0\s+(\{vdd\}|[-+0-9.eE]+)\s*$} $line -> node]} {
+            lappend nodes $node
+        }
+    }
+    if {"vdd" ni $nodes} {
+        error "loop: loop_transistor.sp holds no vdd with a DC source"
+    }
+    return $nodes
+}
+
 # The same deck started at the given levels (uic). Nodes already in the deck's
 # .ic keep their own levels. Every supply stands at its level from the start, so
-# capacitors to vdd hold what the levels give them.
+# capacitors to vdd hold what the levels give them. The nodes that the deck's DC
+# sources hold get no .ic, because KLU refuses an .ic on a node that only its
+# source touches (vload, with every buffer as an input copy).
 proc loop::handover {text levels} {
     set deck [regsub -line {^(tran \S+ \S+ 0 \S+)$} $text "\\1 uic"]
     if {![string match "* uic\n*" $deck]} {
         error "loop: the deck has no transient to start from given levels"
     }
+    set held [loop::held_nodes]
     set lines ""
     dict for {node volts} $levels {
-        if {![string match "*v($node)=*" $deck]} {
+        if {$node ni $held && ![string match "*v($node)=*" $deck]} {
             append lines ".ic v($node)=$volts\n"
         }
     }
     return [regsub -line {^\.control$} $deck "$lines.control"]
 }
 
+# The levels of the bias, fold and pump alone. The whole loop's operating point
+# turns on source stepping, which fails or passes with small changes anywhere in
+# the deck, such as one device's fins; these levels guide it without
+# holding the divider and detector, whose states the deck sets itself.
+proc loop::core_levels {levels} {
+    set core [dict filter $levels key xpll.xbias.* xpll.xfold.* xpll.xpump.*]
+    if {[dict size $core] == 0} {
+        error "loop: the levels name no bias, fold or pump node"
+    }
+    return $core
+}
+
 # The same deck with the given levels as nodesets, for nodes that its .ic
-# leaves free, so that its operating point is still solved
+# leaves free and no source of the deck holds, so that its operating point is
+# still solved
 proc loop::guessed {text levels} {
+    set held [loop::held_nodes]
     set lines ""
     dict for {node volts} $levels {
-        if {![string match "*v($node)=*" $text]} {
+        if {$node ni $held && ![string match "*v($node)=*" $text]} {
             append lines ".nodeset v($node)=$volts\n"
         }
     }
