@@ -61,13 +61,16 @@ The hold and run buffer_power run at the maximum step that the band walk of the 
 with "timestep too small" and so does a 2 ps hold, so the walk starts at 1.5 ps at the fast process, as in the
 ring bench, and the hold and buffer_power run at 1.5 ps there without repeating a failed attempt.
 
-Where the whole loop's operating point fails, the hold starts from given levels instead. Run ``hold_levels`` solves
-the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's outputs
-left free, and writes the level of every node. Run ``transistor_hold`` then starts at those levels (.ic on every
-node, uic) with every supply at its level from time zero, and the ring's enable, the divider's release, the
-reference and the pump keep the times they have after an operating point. This happens at ff_0p735v_m40c and at
-tt_0p70v_25c with cwire at 0.3 fF. At ff_0p735v_m40c the solve fails with either the buffers or the divider on
-transistors and converges with both as stand-ins. The nodes inside the buffers and the divider start at zero and
+Where the whole loop's operating point fails, the hold is solved again from given levels. Run ``hold_levels``
+solves the same deck with the buffers and the divider swapped for their stand-ins (spice/behav) and the detector's
+outputs left free, and writes the level of every node. Run ``transistor_hold`` then solves its operating point
+with the levels of the bias, fold and pump as nodesets (figure hold_nodesets = 1), which leaves the divider's and
+the detector's states to the deck. Where that fails too, it starts at all of the levels (.ic on every node that no
+source of the deck holds, uic, figure hold_handover = 1) with every supply at its level from time zero, and the
+ring's enable, the divider's release, the reference and the pump keep the times they have after an operating
+point. The operating point turns on source stepping, which passes or fails with small changes anywhere in the
+deck, so which path a corner takes is printed in its log. At ff_0p735v_m40c the solve from zero fails with either
+the buffers or the divider on transistors and converges with both as stand-ins. The nodes inside the buffers and the divider start at zero and
 settle within 0.1 ns, before the ring is enabled. The divider lifts ``fb`` as it settles into its reset, so the
 hold counts divided periods only from edges after the divider's release.
 
@@ -183,5 +186,4 @@ within 4 ns.
 
 At ff_0p735v_m40c run ``transistor_hold`` solved its own operating point in these runs, and run ``settle`` solved
 its own only with the detector's outputs as nodesets and stopped at 4 ps, so it ran at 3 ps. Where the whole
-loop's operating point fails, as in the final CI run at ff and at tt with cwire at 0.3 fF, run ``hold_levels``
-gives the start (see above).
+loop's operating point fails, run ``hold_levels`` gives the nodesets or the start (see above).

@@ -75,8 +75,9 @@ it on a quiet machine and not beside CI, because each bench's ``minutes`` is a w
 Results
 -------
 
-Every figure is from the schematics in ngspice, on the circuits in spice/ at commit ecf6751 (the unit-instance
-ring, the self-biased buffer and the bias without iref_cml), from the run named on its line. CPU is user plus
+Every figure is from the schematics in ngspice, from the run named on its line. The fold and pump runs are on the
+circuits in spice/ at commit 0d3e1b6, whose fold holds Icp over temperature, and the others at commit ecf6751 (the
+unit-instance ring, the self-biased buffer and the bias without iref_cml), since vq_fold is not among their cells. CPU is user plus
 system time of the whole ``signoff sim`` command. In the run column, S stands for ``signoff sim
 signoff/vane_quad.toml``.
 
@@ -130,45 +131,45 @@ signoff/vane_quad.toml``.
      - pass
      - 0.71
    * - ``S fold --corner ss_0p665v_125c --at temp=-40``
-     - fold_top_ratio 0.719, shoulder_err_pct 12.51, tail_margin_min_mv 33.1
+     - fold_top_ratio 0.752, shoulder_err_pct 1.80, tail_margin_min_mv 26.1
      - 10 %, margin above 0
-     - miss
-     - 0.04
+     - pass
+     - 0.03
    * - ``S fold --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 0.737, 8.79, 96.3
+     - 0.739, 4.54, 96.7
      - 10 %, margin above 0
      - pass
      - 0.03
    * - ``S fold --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 0.719, 9.82, 61.7
-     - 10 %, margin above 0
-     - pass
-     - 0.04
-   * - ``S fold --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 0.660, 8.88, 92.0
+     - 0.729, 3.51, 59.0
      - 10 %, margin above 0
      - pass
      - 0.03
+   * - ``S fold --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 0.679, 2.06, 88.8
+     - 10 %, margin above 0
+     - pass
+     - 0.04
    * - ``S pump --corner ss_0p665v_125c --at temp=-40``
-     - trim_err_max_pct 0.78, hold_leak_125c_na 0.11, icp_mismatch_max_pct 0.16, net_charge_max_pct 2.19, step_ratio 1.11
+     - trim_err_max_pct 0.79, hold_leak_125c_na 0.11, icp_mismatch_max_pct 0.15, net_charge_max_pct 1.99, step_ratio 1.10
      - 1.6 %, 2 nA
      - pass
-     - 3.45
+     - 3.01
    * - ``S pump --corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
-     - 1.40, 0.20, 1.46, 3.48, 0.94
+     - 1.37, 0.21, 1.39, 3.94, 0.94
      - 1.6 %, 2 nA
      - pass
-     - 3.37
+     - 2.94
    * - ``S pump --corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
-     - 1.69, 0.08, 1.60, 2.35, 0.95
+     - 1.62, 0.09, 1.56, 2.20, 0.95
      - 1.6 %, 2 nA
      - miss
-     - 3.30
+     - 2.97
    * - ``S pump --corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
-     - 0.74, 0.27, 0.36, 2.41, 1.10
+     - 0.74, 0.28, 0.36, 2.33, 1.10
      - 1.6 %, 2 nA
-     - pass after a bench fix
-     - 4.69
+     - pass
+     - 4.21
    * - ``S pfd --corner ss_0p665v_125c --at temp=-40``
      - reset_pulse_ps 40.0, dead_zone_ps 0, order_errors 0, gain_ratio_2ps 1.03
      - under 80 ps, 0, 0
@@ -270,22 +271,24 @@ signoff/vane_quad.toml``.
      - pass
      - 1.56
 
-The runs were made by ``make -k -j5 crossings`` with nothing else running, in 746 s of wall time, and the 36 runs
-above add up to 63.1 CPU-minutes. The pump run at ff with high passives is the rerun after the fix below (4.7
-CPU-minutes); its first run stopped after 2.4. The pump's columns are trim_err_max_pct, hold_leak_125c_na,
+The runs at commit ecf6751 were made by ``make -k -j5 crossings`` with nothing else running, in 746 s of wall time.
+The fold and pump runs at commit 0d3e1b6 were made by ``make -j8`` on their eight files, beside the model runs of
+the next section. The 36 runs above add up to 61.4 CPU-minutes. The pump's columns are trim_err_max_pct, hold_leak_125c_na,
 icp_mismatch_max_pct, net_charge_max_pct and step_ratio. The pump bench no longer prints gain_spread_max, so the
 pump's Kvco·Icp at a crossing is not judged here. The quadnom columns are the band at 3.75 GHz, its frequency,
 phase_err_deg and duty_err_pct.
 
-Two cases miss, as in the first runs, and one that missed then now passes.
+One case misses a block acceptance.
 
-**Fold shoulder at ss and −40 °C.** 12.51 % against 10 %, with the least steering tail 33.1 mV above its
-saturation voltage, the same figures as in the first runs. The cause and the trial are described under the first
-runs below, and the case stays in signoff/pending (crossing_fold_ss_cold).
+**Fold shoulder at ss and −40 °C.** 1.80 % against 10 %, with the least steering tail 26.1 mV above its saturation
+voltage. Ntailn now copies Nref at its own drain voltage, so the upper level keeps its current with vref 50 mV low.
+The least steering tail sits at 108 mV, still under the 0.12 V of DR-3, because cold slow devices raise
+Nupperref's Vgs, and the case stays in signoff/pending (crossing_fold_ss_cold) for that.
 
-**Pump trim at ss with low passives.** 1.69 % against 1.6 %, down from 1.89 % with the earlier pump current.
-The cause, the down sink at the edge of saturation at k = 7 and the bottom of the window, is described below, and
-the case stays in signoff/pending (crossing_pump_trim_ss_low_passives).
+**Pump trim at ss with low passives.** 1.62 % against 1.6 %. The pump current follows 1/R, and the fold now gives
+38.7 µA at vref and k = 3 here instead of 45 µA. The cause, the down sink at the edge of saturation at k = 7 and
+the bottom of the window, is described below, and the case stays in signoff/pending
+(crossing_pump_trim_ss_low_passives).
 
 **Duty cycle at ss with low passives.** The self-biased buffer gives 0.61 % (band 15, 3.750 GHz), against
 3.15 % with the resistor-loaded buffer of the first runs. The path that moved it in the first runs, pair outputs
@@ -296,6 +299,122 @@ a capacitor into a self-biased inverter. crossing_quadnom_ss_low_passives has le
 guess, and at the lock point 0.284 V not from the levels solved at 25 °C as nodesets either. The bench now starts
 such a point from those levels themselves (uic), as the loop's hold does, and the run met every acceptance. The
 net charge at that point, 2.3 % of Icp × reset, lies between its neighbours' 2.0 and 2.4 %.
+
+Loop dynamics at the crossings
+------------------------------
+
+The bandwidth and phase margin rows hold at both band edges and every corner, and the calibration that sets them
+runs on the ring, pump and fold of the case at hand. ``make -j6 model-crossings`` therefore runs the model bench,
+which measures every block at the case and then runs the search, the trim and the loop model, at every supply and
+temperature crossing of each process and at the two passive crossings, each into build/crossings/model.CASE. The
+target prints each run's bw_min, bw_max and phase_margin verdicts and fails where one is not met. The runs' own
+exit status is listed and not judged, because it also counts the jitter rows, which the model estimates at 25 °C
+alone.
+
+.. list-table:: Model bench at the crossings (model, with the case's block simulations on the schematics)
+   :header-rows: 1
+   :widths: 18 36 9 9 9 12 7
+
+   * - case
+     - flags after ``S model``
+     - bw_min (MHz)
+     - bw_max (MHz)
+     - phase margin (°)
+     - bandwidth with the fold of commit 4225ca5 (MHz)
+     - CPU (min)
+   * - tt, 0.665 V, −40 °C
+     - ``--corner tt_0p70v_25c --at temp=-40 --at vdd=0.665``
+     - 12.41
+     - 16.32
+     - 58.55
+     - 10.78 to 14.85
+     - 8.5
+   * - tt, 0.735 V, −40 °C
+     - ``--corner tt_0p70v_25c --at temp=-40 --at vdd=0.735``
+     - 13.01
+     - 17.19
+     - 58.21
+     - 11.88 to 16.37
+     - 6.8
+   * - tt, 0.665 V, 125 °C
+     - ``--corner tt_0p70v_25c --at temp=125 --at vdd=0.665``
+     - 13.50
+     - 17.32
+     - 58.16
+     - 14.81 to 19.09
+     - 11.8
+   * - tt, 0.735 V, 125 °C
+     - ``--corner tt_0p70v_25c --at temp=125 --at vdd=0.735``
+     - 13.89
+     - 17.43
+     - 58.11
+     - 15.44 to 19.27
+     - 10.8
+   * - ss, 0.665 V, −40 °C
+     - ``--corner ss_0p665v_125c --at temp=-40``
+     - 12.40
+     - 16.35
+     - 57.97
+     - 10.43 to 14.74
+     - 11.1
+   * - ss, 0.735 V, −40 °C
+     - ``--corner ss_0p665v_125c --at temp=-40 --at vdd=0.735``
+     - 13.03
+     - 16.84
+     - 57.66
+     - 11.59 to 15.31
+     - 9.0
+   * - ss, 0.735 V, 125 °C
+     - ``--corner ss_0p665v_125c --at vdd=0.735``
+     - 14.17
+     - 17.65
+     - 57.14
+     - 15.50 to 19.10
+     - 13.2
+   * - ff, 0.665 V, −40 °C
+     - ``--corner ff_0p735v_m40c --at vdd=0.665``
+     - 13.05
+     - 17.17
+     - 57.83
+     - 11.61 to 15.74
+     - 7.4
+   * - ff, 0.665 V, 125 °C
+     - ``--corner ff_0p735v_m40c --at temp=125 --at vdd=0.665``
+     - 14.12
+     - 18.92
+     - 57.47
+     - 15.61 to 21.10
+     - 9.7
+   * - ff, 0.735 V, 125 °C
+     - ``--corner ff_0p735v_m40c --at temp=125``
+     - 13.73
+     - 18.31
+     - 57.61
+     - 15.29 to 20.59
+     - 9.7
+   * - ss with low passives
+     - ``--corner ss_0p665v_125c --at rspread=0.85 --at cspread=0.90``
+     - 11.63
+     - 18.54
+     - 57.49
+     - 11.97 to 19.61
+     - 11.0
+   * - ff with high passives
+     - ``--corner ff_0p735v_m40c --at rspread=1.15 --at cspread=1.10``
+     - 12.87
+     - 16.74
+     - 57.73
+     - 12.15 to 16.32
+     - 10.0
+
+The figures are from ``make -j6 model-crossings`` at commit 0d3e1b6, whose 12 runs took 119 CPU-minutes on 8 cores
+beside the fold and pump crossings. Every row is met at every case, with the least bandwidth 11.63 MHz (ss with
+low passives, N = 10 at the window's top) and the greatest 18.92 MHz (ff at 0.665 V and 125 °C, N = 8 at the
+window's bottom). The last column comes from the same command on the fold of commit 4225ca5, whose pump current at
+a fixed trim code rose about 20 % from −40 to 125 °C. The trim divides out Kvco but not that drift, so its runs
+reached 21.10 MHz at ff, 0.665 V and 125 °C and 20.59 MHz at ff, 0.735 V and 125 °C, against the 20 MHz of the
+bw_max row, and fell to 10.43 MHz at ss and −40 °C. doc/blocks/vq_fold.rst gives Icp·R over the window width at
+each case for both folds.
 
 First runs
 ----------
@@ -390,6 +509,7 @@ self-biased buffer that replaced it has no pair outputs, and the crossings have 
 Cases for a row
 ---------------
 
-No crossing misses a CI row now. The two misses are block acceptances that no row carries. The least margins of
+No crossing misses a CI row now. The model bench meets bw_min, bw_max and phase_margin at all twelve of its cases
+(previous section). The one miss is a block acceptance that no row carries. The least margins of
 the rows that the crossings run were the band overlap of 51.3 % at ss with low passives and −40 °C, f_high of
 3.988 GHz at ff with high passives and 125 °C, and f_low of 1.828 GHz at ss and −40 °C.

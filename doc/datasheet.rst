@@ -83,9 +83,9 @@ Parameters
 
 Each figure names its bench, run with ``signoff sim signoff/vane_quad.toml BENCH --corner CORNER``, and whether it
 comes from the schematic, from the phase-domain model fed with the corner's block simulations, or from the routed
-layout of the logic. The figures come from the CI run of commit 2f34885 (``.ci/run`` on a clean clone, ``signoff run
-signoff/vane_quad.toml``, doc/timing.rst), with the trim target S_T of 62, on the unit-instance ring and the
-self-biased buffer. The margin in parentheses is the distance from the limit on the
+layout of the logic. The figures come from the CI run of commit 3c81257 (``.ci/run`` on a clean clone, ``signoff run
+signoff/vane_quad.toml``, doc/timing.rst), with the trim target S_T of 62, on the unit-instance ring, the
+self-biased buffer and the fold that holds Icp over temperature. The margin in parentheses is the distance from the limit on the
 side where the row is met, taken at the worse of two temperatures where a cell gives both, so a negative margin is a
 miss.
 
@@ -119,33 +119,33 @@ miss.
      - ring, schematic
    * - Closed-loop bandwidth, least over the search's bands and the window
      - ≥ 10 MHz
-     - 12.45 MHz (+2.45)
-     - 14.23 MHz (+4.23)
-     - 12.34 MHz (+2.34)
+     - 12.81 MHz (+2.81)
+     - 13.23 MHz (+3.23)
+     - 13.26 MHz (+3.26)
      - model
    * - Closed-loop bandwidth, greatest
      - ≤ 20 MHz
-     - 16.27 MHz (+3.73)
-     - 17.89 MHz (+2.11)
-     - 16.28 MHz (+3.72)
+     - 16.55 MHz (+3.45)
+     - 16.77 MHz (+3.23)
+     - 17.30 MHz (+2.70)
      - model, with the detector-pump gain measured near lock (run model_gain)
    * - Phase margin, with the detector's sampling delay
      - ≥ 50°
-     - 58.6° (+8.6)
-     - 57.0° (+7.0)
+     - 58.5° (+8.5)
      - 57.7° (+7.7)
+     - 57.8° (+7.8)
      - model
    * - Phase margin at the lock point, N = 12 at 3 GHz (project row)
      - ≥ 50°
      - 58.7° (+8.7)
-     - 57.6° (+7.6)
-     - 58.0° (+8.0)
+     - 58.4° (+8.4)
+     - 57.9° (+7.9)
      - loopgain, model on the corner's filter, pump current, detector-pump gain and Kvco
    * - Kvco·Icp/N, greatest over least (stretch)
      - ≤ 1.25
-     - 1.27 (−0.02, not met)
-     - 1.23 (+0.02)
-     - 1.29 (−0.04, not met)
+     - 1.255 (−0.005, not met)
+     - 1.236 (+0.014)
+     - 1.273 (−0.023, not met)
      - model
    * - Drift margin of the locked control voltage over temperature
      - ≥ 0 mV
@@ -162,9 +162,9 @@ miss.
    * - Reference spur at 3 GHz, worst of the first five harmonics
      - ≤ −35 dBc at ss
      - −101.8 dBc
-     - −100.6 dBc (+65.6)
-     - −107.2 dBc
-     - spur, schematic (tt and ff from ``make spur-corners`` at commit ecf6751, ff after the bench's start fix of doc/spur.rst, outside the row)
+     - −100.5 dBc (+65.5)
+     - −105.8 dBc
+     - spur, schematic (tt and ff from ``signoff sim`` at commit 3c81257, outside the row)
    * - Phase spacing at 3.75 GHz, worst of 20 seeds
      - 90 ± 3°
      - 2.82° (+0.18)
@@ -180,8 +180,8 @@ miss.
    * - Relock after 100 µs of standby
      - ≤ 0.5 µs
      - 0.276 µs (+0.224)
-     - 0.292 µs (+0.208)
-     - 0.240 µs (+0.260)
+     - 0.300 µs (+0.200)
+     - 0.236 µs (+0.264)
      - model, hold leakage from the pump bench at 125 °C
    * - Power at 3 GHz in lock
      - ≤ 14 mW
@@ -191,15 +191,15 @@ miss.
      - loop, runs transistor_hold and buffer_power and the logic from Yosys and OpenSTA (0.1 toggles a net a cycle)
    * - Largest phase error over the last 20 cycles
      - ≤ 20 ps
-     - 4.49 ps (+15.51)
-     - 1.20 ps (+18.80)
-     - 1.69 ps (+18.31)
+     - 4.47 ps (+15.53)
+     - 1.14 ps (+18.86)
+     - 2.03 ps (+17.97)
      - loop, run settle from the sequencer's preset at vref, schematic with the oscillator and divider fitted
    * - Model against transistors on a phase step
      - ≤ 20 %
-     - 11.89 % (+8.11)
-     - 2.44 % (+17.56)
-     - 2.88 % (+17.12)
+     - 11.81 % (+8.19)
+     - 2.24 % (+17.76)
+     - 2.97 % (+17.03)
      - loop, run transistor_hold (ten cycles from a 150 ps step) against model.step
    * - Wrong divider counts at every N and 30 % overspeed
      - 0
@@ -259,8 +259,8 @@ miss.
      -
      - 0.17 nA
      - 0.11 nA
-     - 0.25 nA
-     - pump, schematic (``signoff sim`` at commit 2f34885)
+     - 0.26 nA
+     - pump, schematic (``signoff sim`` at commit 3c81257)
 
 The ring rows run at both temperature ends of each corner, and the jitter, power, logic and flow rows at tt alone,
 as the specification sets them. The flow times its own slow Liberty (SS, 0.63 V, 100 °C) and fast Liberty (FF,
@@ -284,19 +284,19 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.104 mW
      - bias, ``make bias``: the whole block at its operating point, bias_power_uw (104.35 µW), without iref_cml
    * - fold (vq_fold)
-     - 0.022 mW
-     - fold, ``make fold``: its own supply at vctrl = 0.20 V (22.1 µW), the reference current not included
+     - 0.023 mW
+     - fold, ``make fold``: its own supply at vctrl = 0.20 V (22.7 µW), the reference current not included
    * - seven buffers (vq_cml2cmos) of the eight
      - 0.337 mW
      - loop, run buffer_power: the buffers that the hold keeps as input copies, whole, at 3 GHz
    * - divider chain (vq_divchain)
      - 0.0085 mW
-     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (8.49 µW, CI run of commit 2f34885)
+     - divspeed: the chain's own supply at 3 GHz, chain_power_uw (8.49 µW, CI run of commit 3c81257)
    * - ring, detector, pump and the ckd buffer
-     - 1.494 mW
+     - 1.493 mW
      - the rest of the loop bench's analog power
    * - analog blocks in all
-     - 1.965 mW
+     - 1.966 mW
      - loop, run transistor_hold and run buffer_power, power_analog_mw
    * - logic, synthesised
      - 0.080 mW
@@ -305,7 +305,7 @@ runs it alone at tt, and gives the ring, detector and pump as the rest of the lo
      - 0.148 mW (slow), 0.233 mW (fast)
      - flow, routed layout at the slow and fast Liberty, clock tree in, fb clocked at 1600 ps (doc/flow.rst)
    * - whole IP
-     - 2.045 mW
+     - 2.046 mW
      - loop, power_mw (the power row)
 
 The loop figures are from the CI run named under Parameters, and the bias and fold figures from ``make bias``
@@ -363,15 +363,15 @@ corners of its rows with 0.3 fF (``signoff sim signoff/vane_quad.toml BENCH --at
 schematics as in CI, and doc/wire2x.rst sets each row's figure and margin beside the final CI run's. The table
 below is that file.
 
-The run behind the 0.3 fF column is ``make wire2x`` at commit ea5128a, on the circuits of the CI run of commit
-90f320e that gives the 0.15 fF column. No row that is met at 0.15 fF is missed at 0.3 fF. Phase spacing at tt
+The run behind the 0.3 fF column is ``make wire2x`` at commit 3c81257, on the circuits of the CI run of the same
+commit that gives the 0.15 fF column. No row that is met at 0.15 fF is missed at 0.3 fF. Phase spacing at tt
 keeps the least of its margin (2.91° against 2.82°, 0.09° left), and at ss and ff it is missed at both loads
-(4.09° and 3.51° with 0.3 fF). The duty cycle rises to 1.28 % at ss, and the jitter estimate moves from 4.86 to
-4.87 ps. The stretch rows stay missed where they were (Kvco·Icp/N spread 1.27 at tt and 1.29 at ff, jitter
-against 3.5 ps). The bandwidth window, the phase margins, the drift margin, relock, the lock error and the
-power each move by less than a quarter of their margin, the ends of the range by under 0.03 GHz and the band
-overlap by under 2.5 points. The model's
-agreement with the transistors at tt falls from 11.89 % to 9.74 % of the 20 % it may use.
+(4.09° and 3.51° with 0.3 fF). The duty cycle rises to 1.28 % at ss, and the jitter estimate moves from 4.856 to
+4.86 ps. The Kvco·Icp/N spread is 1.249 at tt and 1.266 at ff with 0.3 fF, so the stretch row is met at tt there
+and stays missed at ff, and the jitter stays above its 3.5 ps stretch. The bandwidth window, the phase margins,
+the drift margin, relock, the lock error and the power each move by less than a quarter of their margin, the ends
+of the range by under 0.03 GHz and the band overlap by under 2.5 points. The model's agreement with the
+transistors at tt falls from 11.81 % to 9.63 % of the 20 % it may use.
 
 The flow rows show no value at 0.3 fF in the table below, because ``make wire2x`` does not run the flow bench. The flow
 extracts its own wire parasitics from the routed layout, so cwire does not reach it. ``make wire2x-flow`` times the
@@ -575,12 +575,19 @@ CLOSE, ACQUIRE and LOCKED after ref stops and after ref moves, with STATUS.LOL s
 Crossings
 ---------
 
-Each block's shortest bench was run once at four crossings of the corners, outside CI (``make crossings`` at
-commit ecf6751, doc/crossings.rst): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and each
-process with the other end's passives. Two cases miss and stand in signoff/pending. The fold's low shoulder errs
-by 12.51 % against 10 % at ss and −40 °C with vref 50 mV low, and the pump's trim code 7 errs by 1.69 % against
-1.6 % at ss with low passives. Without mismatch the duty cycle at ss with low passives errs by 0.61 % (quadnom),
-and every other case, the ring's range and overlap rows and the divider's counts among them, passes (schematic).
+Each block's shortest bench was run once at four crossings of the corners, outside CI (``make crossings``,
+doc/crossings.rst): slow transistors at −40 °C, fast transistors at 125 °C and 0.665 V, and each process with
+the other end's passives. The fold and pump runs are at commit 0d3e1b6 and the others at commit ecf6751. One case
+misses a block acceptance and stands in signoff/pending: the pump's trim code 7 errs by 1.62 % against 1.6 % at
+ss with low passives. The fold's low shoulder is within 1.8 % at ss and −40 °C with vref 50 mV low, but its
+steering tail sits at 108 mV there, under the 0.12 V that the design review set, which is listed too. Without
+mismatch the duty cycle at ss with low passives errs by 0.61 % (quadnom), and every other case, the ring's range
+and overlap rows and the divider's counts among them, passes (schematic).
+
+``make -j6 model-crossings`` runs the model bench, with the search and trim on each case's own blocks, at every
+supply and temperature crossing of tt, ss and ff and at the two passive crossings (commit 0d3e1b6). The
+bandwidth lies between 11.63 MHz (ss with low passives) and 18.92 MHz (ff at 0.665 V and 125 °C), and the least
+phase margin is 57.1° (ss at 0.735 V and 125 °C), so bw_min, bw_max and phase_margin hold at every case (model).
 
 Plots
 -----
@@ -588,8 +595,8 @@ Plots
 doc/plots/tuning.png shows the ring's frequency against control voltage for the bands that the tuning sweep
 measures, with a panel for each of tt, ss and ff at the corner's own temperature (ringsweep bench, ``make
 ringsweep-corners``, schematic). doc/plots/lock.png shows the phase error per reference cycle at tt and 3 GHz in
-the loop bench's runs settle and transistor_hold (CI run of commit 2f34885, schematic). doc/plots/phase_noise.png shows the phase noise at
-3 GHz by source (model bench at tt in the CI run of commit 1221c17, the circuit in spice/, model estimate).
+the loop bench's runs settle and transistor_hold (CI run of commit 3c81257, schematic). doc/plots/phase_noise.png shows the phase noise at
+3 GHz by source (model bench at tt in the CI run of commit 3c81257, model estimate).
 doc/plots/quad200.png shows the spacing and duty errors of ``make quad200`` at tt and ff (quad bench at commit
 ea5128a, schematic). doc/plots/layout.png shows the routed logic with the generated register block
 (``make layout-plot`` on the flow run of the CI run of commit 2f34885, routed layout). ``make plots`` redraws the tuning and lock plots (measure/plots.py) from

@@ -428,11 +428,11 @@ named.
      - Fix
      - Test or run
    * - X-1
-     - At ss with −40 °C and vref 50 mV low, the fold's steering tail sits at 114 mV, below the 0.12 V that DR-3
-       set, and the low shoulder errs by 12.5 % against 10 %.
+     - At ss with −40 °C and vref 50 mV low, the fold's steering tail sits at 108 mV, below the 0.12 V that DR-3
+       set.
      - costs gain flatness at a crossing
-     - Not mended. 64-fin upper pairs on a copy of the deck still give 11.1 %, so the tail needs more headroom
-       with the Kvco·Icp shaping kept.
+     - The shoulder is met (1.8 % against 10 %), because Ntailn copies Nref at its own drain voltage (X-5). The
+       tail stays low, because cold slow devices raise Nupperref's Vgs.
      - fold bench, slow and cold (crossing_fold_ss_cold)
    * - X-2
      - At ss with low passives the pump current follows 1/R to 45 µA, and trim code 7 errs by 1.89 % against the
@@ -460,3 +460,8 @@ named.
        quadnom ties each ring node to its probe through 1 µF, so the operating point is the running circuit's.
      - pump and quadnom at those two cases, both now passing, and both at tt with every figure unchanged
        (doc/crossings.rst)
+   * - X-5
+     - At ff, 125 °C and 0.665 V the trimmed loop reached 21.1 MHz at N = 8.
+     - blocks bw_max at a crossing
+     - Icp rose 20 % with temperature. Cascoded fold mirrors and Rbleed hold Icp·R/W within 3 %.
+     - ``make model-crossings``

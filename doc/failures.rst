@@ -74,6 +74,29 @@ Bandwidth varied by 2.4 within a band
    inside 10 to 20 MHz. The fold now holds its current flat to about vref + 30 mV and lowers it by about a third
    towards the top of the window (Kvco·Icp within 1.05 to 1.18 over the window, pump bench).
 
+Bandwidth above 20 MHz at ff, 125 °C and 0.665 V
+   The model bench ran at the three corners only, so no run evaluated the loop where fast devices meet the hot end
+   and the low supply. There the trim picked k = 2 for N = 8 and the model gave 21.1 MHz at the window's bottom.
+   The trim divides out Kvco, but the pump current at a fixed code rose about 20 % from −40 to 125 °C, because
+   every diode's Vgs in the fold and pump falls with temperature while the copies' drains stay put or rise (0.3 of
+   the current a volt of Vds in these devices, whatever their length). A finer trim alone, tried on the model with
+   a continuous code, still left 19.8 MHz at ff, 0.735 V and 125 °C. Fold mirrors cascoded to the pairs' tail
+   level took the rise to 9 %, an lvt diode in the lower fold to 8 %, and Rbleed on the PMOS diode, which lowers
+   the upper level as temperature rises, to 2 %. ``make model-crossings`` now runs the model bench at every
+   crossing, and gives 11.63 to 18.92 MHz.
+
+Hold without an operating point at tt and ff after the fold change
+   With the fold that holds Icp over temperature, run transistor_hold found no operating point at tt and ff in
+   CI, and its start from the stand-ins' levels stopped at once with "doAnalyses: out of memory". KLU refuses an
+   .ic or .nodeset on a node that only its source touches, and with every buffer as an input copy vload is such
+   a node. The operating point itself turns on source stepping, which passed or failed as one fold device's fins
+   or the order of two wire loads changed, with the earlier fold too (one of four small changes failed at ff).
+   The bench now gives no level to a node that a source of the deck holds, and solves the hold again with the
+   bias, fold and pump levels of run hold_levels as nodesets before it starts from levels. At tt and ff that
+   solve converged and the hold corrected from 150 ps to −0.1 and −8 ps in ten cycles. The start from every
+   level, tried first with the vload fix alone, ran but drifted up to 1.8 ns off lock within ten cycles at tt and
+   ff. Its cause was not traced, and the start stays as the last fallback.
+
 Wave files lost in folders with capital letters
    ngspice lowercases a path set inside .control, so a run folder with capital letters lost its wave file. Run
    folders are kept in lowercase.

@@ -208,10 +208,12 @@ S_T is derived from the model bench's logs at the three corners: ``make model-co
 and then ``python -m model.trim`` with the three logs. Each log carries a ``trim:`` line a ratio, with the
 spread and the range of bandwidth over the window for each code. The derivation takes the S_T that keeps the
 geometric middle of every band's trimmed range nearest the middle of 10 to 20 MHz, leaving out a band that falls
-with vctrl somewhere, which no code can help. Over the three runs of the Results section it gives 58, which keeps
-every band within × 1.13 of that middle (× 1.18 with the earlier 54). S_T is set to 62 in model/trim.py, one code
-step of the N = 12 band at tt above the derivation, because the ring's noise above the loop's bandwidth sets the
-jitter and 62 still keeps every band inside 10 to 20 MHz with at least 11 % to spare. The logic must hold the
+with vctrl somewhere, which no code can help. Over the model runs of the CI run of commit 3c81257 it gives 60,
+which keeps every band within × 1.076 of that middle (× 1.130 at 62), and over those with the twelve runs of
+``make model-crossings`` (doc/crossings.rst) it gives 59 (× 1.133, and × 1.213 at 62). S_T is set to 62 in
+model/trim.py, one code step of the N = 12 band at tt above the derivation, because the ring's noise above the
+loop's bandwidth sets the jitter and 62 still keeps every band at every corner and crossing inside 10 to 20 MHz,
+with 16 % to spare at the bottom and 5.4 % at the top. The logic must hold the
 same value. The trim code changes no transistor measurement of the bench except the pump noise at
 the N = 12 code, which stays 3 at tt for S_T of 54 and 58, so a new S_T is checked by running
 ``python -m model.bench figures`` again on the run's measured.txt.
@@ -588,7 +590,8 @@ no periodic noise analysis and its devices are silent in transient. The ring giv
 with Rvi at 43 kΩ and 3.93 ps on the scaled references. The V-to-I at four times the current halves the noise
 of Rvi, Nviout and Nvibase against the feed current, while the tail references are those of the earlier
 circuit. The phase-noise plot (doc/plots/phase_noise.png) is drawn by ``make phase-noise`` from the model run at
-tt of the CI run of commit 1221c17, with the self-biased buffer (jitter 4.86 ps).
+tt of the CI run of commit 3c81257, with the fold that holds Icp over temperature (jitter 4.856 ps: ring 4.783,
+pump and fold 0.593, filter resistor 0.574 ps).
 
 The first version, the scaled references, was simulated and not kept. Its reference diodes and main mirror
 carried eight units of tail current, the PMOS mirror had 90 mV of source degeneration (Rprefdeg, Rmainrefdeg and

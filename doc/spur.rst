@@ -159,10 +159,8 @@ The first harmonic, which sets the row, fell by 0.15 dB, and the higher harmonic
 charge_gain_ratio is a secant through −2.3 and +0.1 ps, so it reads a little above the model bench's
 gain_ratio, a least-squares line through ±8 ps (doc/model.rst).
 
-``make spur-corners`` ran the bench at the three corners on the circuits in spice/, with the unit-instance ring
-and the bias without iref_cml (schematic). ss and tt ran at commit ecf6751. At ff the held run found no initial
-point, and the figures come from the bench after its start from the levels at 25 °C was mended (doc/failures.rst,
-``signoff sim signoff/vane_quad.toml spur --corner ff_0p735v_m40c``, 170 s of CPU).
+The bench was run at the three corners at commit 3c81257, with the fold that holds Icp over temperature: ss in the
+CI run of that commit and tt and ff by ``signoff sim signoff/vane_quad.toml spur --corner CORNER`` (schematic).
 
 .. list-table:: Spur bench at three corners on the circuits in spice/ (schematic)
    :header-rows: 1
@@ -173,31 +171,30 @@ point, and the figures come from the bench after its start from the levels at 25
      - ff_0p735v_m40c
    * - band, trim code, lock voltage
      - 18, 4, 0.3567 V
-     - 14, 4, 0.3651 V
+     - 14, 4, 0.3650 V
      - 11, 4, 0.3228 V
    * - Kvco
      - 2.318 GHz/V
      - 2.216 GHz/V
      - 2.033 GHz/V
    * - fb delay at lock (at the detector's pins)
-     - −0.115 ps (−0.113 ps)
-     - −0.280 ps (−0.278 ps)
-     - −0.560 ps (−0.395 ps)
+     - −0.018 ps (−0.018 ps)
+     - −0.280 ps (−0.277 ps)
+     - −0.536 ps (−0.402 ps)
    * - charge_gain_ratio
-     - 1.104
-     - 1.110
-     - 1.016
+     - 1.099
+     - 1.109
+     - 1.011
    * - V_1 to V_5
-     - 2.02, 2.05, 2.04, 2.03, 2.03 µV
+     - 2.04, 2.04, 2.03, 2.01, 2.01 µV
      - 1.84, 1.59, 1.51, 1.46, 1.45 µV
-     - 1.07, 0.09, 0.47, 0.63, 0.48 µV
+     - 1.26, 0.22, 0.35, 0.60, 0.52 µV
    * - ref_spur_dbc
-     - −100.58 dBc (k = 1)
-     - −101.76 dBc (k = 1)
-     - −107.23 dBc (k = 1)
+     - −100.48 dBc (k = 1)
+     - −101.79 dBc (k = 1)
+     - −105.83 dBc (k = 1)
 
-The ss figure is the CI run's to the digit. At ff the bench needed five held runs to bring the next step under
-0.05 ps, and its charge_gain_ratio, the secant through the first two held runs (−2.30 and −0.52 ps), reads 1.016.
+Each corner needed three held runs to bring the next step under 0.05 ps.
 
 Run time
 --------

@@ -136,6 +136,19 @@ row to 2.045 mW with its larger logic estimate. Its bench runs, as ``python3 -m 
 runs that shared the machine, which also ran the pump, quadnom and ringsweep benches for the datasheet during the
 job.
 
+CI run with the fold that holds Icp over temperature
+----------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 3c81257 with an empty HOME, with nothing else running, ended OPEN, 26 of 27
+rows and 4 of 4 faults, in 2,653 s of wall time, with 202.8 minutes of user CPU and 1.7 of system CPU. Its make
+test ran 727 tests. Its bench runs, as ``python3 -m measure.runtime`` prints them (minutes): ring 9.1 over six
+runs, model 45.7 (tt 19.5, ss 16.8, ff 9.4), loop 56.5 (tt 15.6, ss 16.7, ff 24.2), quad 52.8, loopgain 4.8,
+divspeed 5.4, flow 6.1, spur 2.5, standby 4.3, logic 0.4, biasmc 0.3, and the fault reruns 12.4, 200.3 in all. The
+loop bench at tt and ff solved its hold a second time with the analog core's levels as nodesets (about 10 s of
+CPU each). The CI run of commit db6c277 before it, with the same fold and the earlier loop bench, stopped its
+loop bench at tt and ff when the hold found no operating point, and took 174.9 minutes of user CPU and 1.7 of
+system CPU in 1,809 s.
+
 Runs outside CI
 ---------------
 
@@ -154,6 +167,15 @@ At commit ecf6751, ``make -k -j5 crossings`` took 60.5 minutes of user CPU and 0
 wall time, with one pump run that stopped and was rerun after its fix (4.7 CPU-minutes, doc/crossings.rst).
 ``make spur-corners`` took 5.0 CPU-minutes up to the run at ff that stopped, and that run after its fix 2.8.
 ``make wire2x-flow`` took 5.3 minutes of user CPU and 0.5 of system CPU.
+
+``make -j4 wire2x`` at commit 3c81257, after its CI run and beside the pump and spur runs below for its last 10
+minutes, took 183.3 minutes of user CPU and 0.5 of system CPU in 2,523 s of wall time. At the same commit the
+pump bench took 207, 201 and 303 s of CPU at tt, ss and ff, and the spur bench 142 and 133 s at tt and ff.
+
+At commit 0d3e1b6, ``make -j8`` on the twelve model runs of ``make model-crossings`` and the eight fold and pump
+runs of ``make crossings`` took 119 CPU-minutes for the model runs (6.8 to 13.2 a run, doc/crossings.rst) and
+13.3 for the fold and pump runs, about 25 minutes of wall time on 8 cores. The same twelve model runs on the fold
+of commit 4225ca5 took 117 CPU-minutes.
 
 At commit 2f34885, beside the CI run of that commit, the pump bench took 192, 195 and 265 s of CPU at tt, ss and
 ff, quadnom at tt 166 s, ``make ringsweep-corners`` 266, 251 and 639 s, and the ringsweep bench at both

@@ -17,18 +17,77 @@ points a corner, Kvco from a quartic fitted to each band). The fold's current is
 flat up to about vref + 30 mV and falls by about a third towards the top, faster as it goes.
 
 The upper side is an NMOS pair. Its vref device (Nupperref) carries the level to the output,
-and its vctrl device (Nupper) takes that current over as vctrl rises. Noffset sources 10 µA
-into Nupper's source, which holds that source 148 mV above the shared tail through Rupper, so
+and its vctrl device (Nupper) takes that current over as vctrl rises. Noffset sources 10.8 µA
+into Nupper's source, which holds that source 160 mV above the shared tail through Rupper, so
 Nupper starts to conduct only above vref. In weak inversion its share then grows exponentially,
 which matches the ring's rise, and Rupper limits the slope near the top. The offset is a bias
 current times a resistor, so it follows vdd as the window does.
 
-The lower side is a PMOS pair with a small tail (0.63 µA). Its vctrl device (Nlower) adds a
+The lower side is a PMOS pair with a small tail (0.58 µA). Its vctrl device (Nlower) adds a
 little current below vref, which is folded up through Nlowdiode and Nlowmirror into the sum.
 It makes up the pump's own droop at the bottom of the window. Both of its devices have 32
 fins, so it hands over at vref, where the upper pair's takeover has not yet begun. Every tail keeps its headroom because
 each pair steers only on its own side of vref. The sum is taken in Nsumdiode and mirrored by the
 trim units into icp_ctl.
+
+The trim divides out Kvco but not the pump current's own drift, so the fold must hold Icp·R over
+the window width at a fixed code against temperature. The level is a mirror of the reference
+Nref, and every diode's Vgs falls with temperature while the copies' drains stay put or rise.
+With plain mirrors each copy gains 3 to 6 % from −40 to 125 °C, and Icp at vref and code 3
+gains about 20 % (table below). Nrefcasc and Nmirrorcasc therefore hold the drains of Nref and Nmirror at vref less
+an slvt Vgs at Nupperref's density, which is where the pairs hold their tail, so Ntailn and
+Noffset copy Nref at its own drain voltage. At 125 °C Nrefcasc runs out of drain voltage and Nref
+acts as a plain diode, whose Vgs then lies within about 50 mV of the tail. The upper level is the
+difference of Ntailn and Noffset. Rbleed draws 1.1 µA more from the PMOS diode, a current that
+rises by about 0.2 µA from −40 to 125 °C as the PMOS Vsg falls, so Noffset rises and the level
+falls enough to cancel the rise of the output units and the pump's mirrors. Nlowdiode is lvt,
+because an slvt diode sits at 43 mV at 125 °C, out of saturation, where its mirror gains 40 %.
+
+.. list-table:: Icp·R/(vhi − vlo) at vref and code 3 (model bench, schematic, ``make model-crossings``)
+   :header-rows: 1
+
+   * - process and passives
+     - supply and temperature
+     - plain mirrors (commit 4225ca5)
+     - built (commit 0d3e1b6)
+   * - tt
+     - 0.665 V, −40 °C / 0.735 V, −40 °C
+     - 0.863 / 0.894
+     - 0.940 / 0.942
+   * - tt
+     - 0.665 V, 125 °C / 0.735 V, 125 °C
+     - 1.033 / 1.064
+     - 0.949 / 0.967
+   * - ss, rspread 1.15, cspread 1.10
+     - 0.665 V, −40 °C / 0.735 V, −40 °C
+     - 0.841 / 0.875
+     - 0.934 / 0.937
+   * - ss, rspread 1.15, cspread 1.10
+     - 0.735 V, 125 °C
+     - 1.029
+     - 0.947
+   * - ff, rspread 0.85, cspread 0.90
+     - 0.665 V, −40 °C
+     - 0.879
+     - 0.945
+   * - ff, rspread 0.85, cspread 0.90
+     - 0.665 V, 125 °C / 0.735 V, 125 °C
+     - 1.060 / 1.089
+     - 0.964 / 0.982
+   * - ss, rspread 0.85, cspread 0.90
+     - 0.665 V, 125 °C
+     - 0.964
+     - 0.923
+   * - ff, rspread 1.15, cspread 1.10
+     - 0.735 V, −40 °C
+     - 0.919
+     - 0.944
+
+The figures come from the pump lines of the model bench's log at each case (the mean of the up and
+down currents of vq_bias, vq_fold and vq_pump as the bench wires them), R from the filter and the
+window from the bias. The plain mirrors are the fold of commit 4225ca5, run with the same command.
+Nrefcasc, Nmirrorcasc and Rbleed carry no signal, and the fold's supply current rises by about
+1 µA.
 
 .. list-table:: Kvco·Icp over the window (pump bench of an earlier revision, schematic, k = 3, greatest over least)
    :header-rows: 1
@@ -87,18 +146,24 @@ therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 1
    * - Nref
      - nmos_rvt, l = 80n, 64 fins
      - rvt keeps the iref gate near 0.30 V while the density stays low
+   * - Nrefcasc, Nmirrorcasc
+     - nmos_slvt, l = 20n, 64 and 32 fins, gates on vref
+     - Nupperref's density, so Nref's and Nmirror's drains sit where the pairs hold their tail
    * - Ntailn
-     - nmos_rvt, l = 80n, 98 fins
-     - 15.3 µA, the upper level plus Noffset's current
+     - nmos_rvt, l = 80n, 96 fins
+     - 15 µA, the upper level plus Noffset's current
    * - Nmirror, Npdiode
      - nmos_rvt and pmos_lvt, l = 80n, 32 fins
      - 5 µA into the PMOS diode
+   * - Rbleed
+     - 400 kΩ from the PMOS diode's gate to vss
+     - 1.1 µA more in the PMOS diode, rising with temperature, so the upper level falls as the mirrors after it rise
    * - Ntailp
-     - pmos_lvt, l = 80n, 4 fins
-     - 0.63 µA, the extra level below vref
+     - pmos_lvt, l = 80n, 3 fins
+     - 0.58 µA, the extra level below vref
    * - Noffset, Rupper
-     - pmos_lvt, l = 80n, 64 fins, and 14.8 kΩ
-     - 10 µA over 14.8 kΩ lifts Nupper's source by 148 mV
+     - pmos_lvt, l = 80n, 55 fins, and 14.8 kΩ
+     - 10.8 µA over 14.8 kΩ lifts Nupper's source by 160 mV
    * - Nupper, Nupperref
      - nmos_slvt, l = 20n, 32 fins
      - weak inversion, so the takeover grows exponentially
@@ -106,8 +171,8 @@ therefore balances ss against ff. In the same DC sweep of bias, fold and pump, 1
      - pmos_slvt, l = 20n, 32 fins each
      - weak inversion at 0.63 µA, handover at vref
    * - Nlowdiode, Nlowmirror
-     - nmos_slvt, l = 80n, 28 and 25 fins
-     - holds the PMOS drain near 0.18 V, and 25 of 28 cancels the higher mirror drain
+     - nmos_lvt, l = 80n, 28 and 25 fins
+     - holds the PMOS drain at 0.1 to 0.22 V, saturated at 125 °C, and 25 of 28 cancels the higher mirror drain
    * - Nsumdiode, Nout
      - pmos_lvt, l = 80n, 8 and 16 fins
      - 1:2 output, sum node near 0.40 V
@@ -206,21 +271,21 @@ Every figure is from the schematic in ngspice, run with
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - fold_top_ratio
-     - 0.682
-     - 0.727
-     - 0.652
+     - 0.700
+     - 0.734
+     - 0.674
    * - shoulder_err_pct
-     - 8.90
-     - 9.44
-     - 9.00
+     - 2.05
+     - 3.91
+     - 1.85
    * - tail_margin_min_mv
-     - 73.9
-     - 75.7
-     - 83.3
+     - 70.6
+     - 74.5
+     - 79.5
    * - fold supply power at vctrl = 0.20 V (µW)
-     - 22.1
+     - 22.7
      - 18.0
-     - 28.2
+     - 29.4
 
 The bench sweeps vctrl from 0.05 to 0.65 V in 10 mV steps with vref from vq_bias and from a
 source 50 mV below and above it, and loads the fold with a diode instead of the pump.
@@ -229,13 +294,13 @@ fold_top_ratio is I_ctl at vdd − 0.20 V over I_ctl at vref. The low shoulder c
 vref cases. A tail counts where its pair steers at least 5 % of the tail to the output, and the
 margin is Vds − Vdsat from the device's operating point.
 
-The worst low shoulder is always the case with vref 50 mV low. The lower pair's extra level
-(about a tenth of the total) then hands over at 0.28 to 0.32 V and has started to fall at
-0.20 V. Each shoulder stays within 10 % of the full current.
+The worst low shoulder is the case with vref 50 mV low or high. The lower pair's extra level
+(about a tenth of the total) hands over 50 mV from the bias's vref, and Ntailn copies Nref at
+its own drain voltage, so it keeps its current where vref is low. Each shoulder stays within 4 %
+of the full current.
 
-The fold bench above was rerun at the three corners on the bias without its iref_cml output
-(``signoff sim signoff/vane_quad.toml fold --corner CORNER``, schematic), and gave the same figures to the
-digits shown. The bias's own figures, with the start-up and preset checks, are in doc/blocks/vq_bias.rst.
+The figures above are from the fold bench at commit 0d3e1b6 (``signoff sim signoff/vane_quad.toml fold --corner
+CORNER``, schematic). The bias's own figures, with the start-up and preset checks, are in doc/blocks/vq_bias.rst.
 
 .. list-table:: run times (one bench, one corner, this machine)
    :header-rows: 1

@@ -127,7 +127,7 @@ Results
 Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold, run with
 ``signoff sim signoff/vane_quad.toml pump --corner CORNER``.
 
-.. list-table:: pump bench (schematic), 116-fin sink with the 128-fin sink before it in brackets
+.. list-table:: pump bench (schematic, commit 3c81257)
    :header-rows: 1
 
    * - figure
@@ -135,50 +135,41 @@ Every figure is from the schematic in ngspice, with the real vq_bias and vq_fold
      - ss_0p665v_125c
      - ff_0p735v_m40c
    * - icp_low_ua, icp_mid_ua, icp_high_ua
-     - 35.94, 35.19, 24.75 (39.62, 38.80, 27.29)
-     - 31.57, 30.83, 23.07 (34.77, 33.98, 25.43)
-     - 42.92, 42.09, 28.45 (47.32, 46.41, 31.37)
+     - 35.63, 35.17, 25.39
+     - 29.38, 28.79, 21.77
+     - 44.21, 43.83, 30.60
    * - icp_mismatch_max_pct
-     - 0.425 (0.411)
-     - 1.29 (1.26)
-     - 0.353 (0.340)
+     - 0.427
+     - 1.24
+     - 0.352
    * - dummy_error_max_mv
-     - 3.61 (3.61)
-     - 6.41 (6.41)
-     - 3.08 (3.08)
+     - 3.62
+     - 6.68
+     - 3.07
    * - hold_leak_na, hold_leak_125c_na
-     - 0.0317, 0.166 (0.0322, 0.166)
-     - 0.106, 0.106 (0.106, 0.106)
-     - 0.0546, 0.250 (0.0555, 0.250)
+     - 0.0318, 0.173
+     - 0.109, 0.109
+     - 0.0551, 0.260
    * - trim_err_max_pct, trim_shape_change_pct
-     - 0.91, 0.29 (0.97, 0.32)
-     - 1.38, 0.55 (1.50, 0.62)
-     - 0.75, 0.18 (0.77, 0.19)
-   * - gain_spread_max
-     - 1.053 (1.053)
-     - 1.178 (1.179)
-     - 1.173 (1.173)
+     - 0.90, 0.28
+     - 1.34, 0.50
+     - 0.75, 0.18
    * - net_charge_max_pct
-     - 1.34 (1.72)
-     - 2.37 (3.37)
-     - 1.66 (1.59)
+     - 1.35
+     - 2.74
+     - 1.59
    * - step_mv, step_expected_mv, step_ratio
-     - 3.362, 3.357, 1.002 (3.689, 3.701, 0.997)
-     - 2.774, 2.631, 1.054 (3.035, 2.899, 1.047)
-     - 4.461, 4.561, 0.978 (4.878, 5.029, 0.970)
+     - 3.365, 3.356, 1.003
+     - 2.591, 2.460, 1.053
+     - 4.632, 4.728, 0.980
 
-Every figure is ``signoff sim signoff/vane_quad.toml pump --corner CORNER``. The 116-fin runs have the detector's
-4-fin state inverters too (293 s of CPU at tt, 376 s at ss and 347 s at ff), and the figures in brackets come
-from the commit before both changes, run from a clone (290 s, 331 s and 284 s). The currents fall by 9.2 % as
-intended. The step after a 1 ns lead carries the detector's fixed excess charge, which is a larger share of the
-smaller Icp, so step_ratio at ss rises by 0.7 %. The mismatch rises by 0.01 to 0.03 points and the net charge
-at ff by 0.08 points, and the other figures hold or improve. At ff_0p735v_m40c the lock and step decks now lose
-their initial point from an all-zero guess, so the bench starts each lock point from its own levels solved at
-25 °C and the step from the lock deck's levels at 0.35 V (doc/failures.rst).
-
-The bench was run again at the three corners at commit 2f34885, on the bias without iref_cml (192, 195 and 265 s
-of CPU). Every figure of the 116-fin column came out the same to the digits shown, apart from the step at ff
-(4.480 mV, step_ratio 0.982). The bench no longer prints gain_spread_max.
+Every figure is ``signoff sim signoff/vane_quad.toml pump --corner CORNER`` at commit 3c81257, with the fold that
+holds Icp over temperature (207, 201 and 303 s of CPU). The sink has 116 fins, 0.906 of the loop budget's
+4 × I_ctl, because the detector and pump move 1.08 × Icp a unit of phase near lock. The step after a 1 ns lead
+carries the detector's fixed excess charge, which is a larger share of the smaller Icp at ss, so step_ratio
+there is 1.05. At ff_0p735v_m40c the lock and step decks lose their initial point from an all-zero guess, so the
+bench starts each lock point from its own levels solved at 25 °C and the step from the lock deck's levels at
+0.35 V (doc/failures.rst).
 
 The currents, mismatch and dummy error come from DC sweeps of vctrl from 0.20 V to
 vdd − 0.20 V in 30 steps with the switches held static (icp_low, icp_mid and icp_high at the
