@@ -70,30 +70,14 @@ set reference [format "0 {vdd} %.6e 20p 20p %.6e %.6e" [expr {$guess - $step - $
 set enable [expr {$guess + 0.5e-9}]
 set stop [expr {$guess - $step + $cycles * $period + 0.5e-9}]
 set deck [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {} $trim]
-set handover 0
 set first_step [loop::walked_step]
 if {$first_step ne [lindex $ring::steps 0]} {
     puts "loop: the band walk ran at a $first_step maximum step, so transistor_hold and buffer_power start there"
 }
-set guessed 0
-if {[catch {loop::run_stepped transistor_hold $deck $first_step} message]} {
-    if {![string match "*Transient op failed*" $message]} {
-        error $message
-    }
-    puts "loop: transistor_hold found no operating point, so it solves again with the bias, fold and pump levels of run hold_levels (buffers and divider as stand-ins) as nodesets"
-    set levels [loop::start_levels [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]]
-    set guessed 1
-    if {[catch {loop::run_stepped transistor_hold [loop::guessed $deck [loop::core_levels $levels]] $first_step} message]} {
-        if {![string match "*Transient op failed*" $message]} {
-            error $message
-        }
-        puts "loop: transistor_hold found no operating point from those nodesets either, so it starts from the levels themselves"
-        loop::run_stepped transistor_hold [loop::handover $deck $levels] $first_step
-        set handover 1
-    }
-}
-spice::figure hold_nodesets $guessed
-spice::figure hold_handover $handover
+set stand_in [loop::transistor_deck $band $ratio $held $stop $enable $reference $wave {vq_cml2cmos vq_divchain} $trim]
+set path [loop::run_solved transistor_hold $deck $first_step $stand_in hold_levels core]
+spice::figure hold_nodesets [expr {$path ne "solved"}]
+spice::figure hold_handover [expr {$path eq "started"}]
 
 # Time the first divided edge and the loop's own clock before the pump starts
 lassign [loop::divided_start $wave $stop $enable $request] first measured

@@ -235,6 +235,47 @@ def test_guessed_gives_no_nodeset_to_a_node_that_a_source_holds(tmp_path):
     assert "v(vload)" not in result.stdout
 
 
+def solved(tmp_path, failures, which):
+    # every run_deck call fails its operating point until the given count; the stand-in levels are stubbed
+    script = (RUNS + f"set ::failures {failures}\n"
+              + f"proc loop::start_levels {{text {{name hold_levels}}}} {{ return [loop::node_levels \"{LEVELS}\"] }}\n"
+              + f"puts \"path [loop::run_solved hold \"{DECK}\" 2p stand hold_levels {which}]\"\n"
+              + "puts \"decks [llength $::decks]\"\nputs [lindex $::decks end]\n")
+    return tcl(script, tmp_path)
+
+
+def test_run_solved_takes_each_path_in_turn(tmp_path):
+    result = solved(tmp_path, 0, "core")
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "path") == ["solved"] and fields(result.stdout, "decks") == ["1"]
+
+    # core nodesets carry the bias level and leave the ring's to the deck
+    result = solved(tmp_path, 1, "core")
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "path") == ["guessed"] and fields(result.stdout, "decks") == ["2"]
+    assert ".nodeset v(xpll.xbias.pbias)=0.25\n.control" in result.stdout
+    assert "xring" not in result.stdout.split("decks")[1]
+
+    result = solved(tmp_path, 1, "all")
+    assert result.returncode == 0, result.stderr
+    assert ".nodeset v(xpll.xring.preff)=0.33\n" in result.stdout
+
+    result = solved(tmp_path, 2, "core")
+    assert result.returncode == 0, result.stderr
+    assert fields(result.stdout, "path") == ["started"] and fields(result.stdout, "decks") == ["3"]
+    assert "tran 1p 2e-9 0 2p uic" in result.stdout and ".ic v(xpll.xring.preff)=0.33\n" in result.stdout
+
+
+def test_run_solved_fails_where_every_path_fails(tmp_path):
+    result = solved(tmp_path, 3, "core")
+    assert result.returncode != 0
+    assert "Transient op failed" in result.stderr
+
+    result = solved(tmp_path, 0, "some")
+    assert result.returncode != 0
+    assert "not core or all" in result.stderr
+
+
 def test_held_nodes_are_the_transistor_deck_sources(tmp_path):
     result = tcl("puts [loop::held_nodes]\n", tmp_path)
     assert result.returncode == 0, result.stderr

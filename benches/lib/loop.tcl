@@ -228,24 +228,9 @@ proc loop::buffer_power {band ratio vstart ghz first_step {trim 3}} {
     set wave [file join $::env(SIGNOFF_DIR) buffer_power.txt]
     set deck [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {} $trim whole \
         {v(xpll.ckd) metered}]
-    if {[catch {loop::run_stepped buffer_power $deck $first_step} message]} {
-        if {![string match "*Transient op failed*" $message]} {
-            error $message
-        }
-
-        # Guess the operating point from the stand-ins' levels where the whole
-        # buffers leave it unsolved from zero (ff_0p735v_m40c)
-        puts "loop: buffer_power found no operating point, so it solves again from the levels of run buffer_levels (buffers and divider as stand-ins) as nodesets"
-        set levels [loop::start_levels [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave \
-            {vq_cml2cmos vq_divchain} $trim] buffer_levels]
-        if {[catch {loop::run_stepped buffer_power [loop::guessed $deck $levels] $first_step} message]} {
-            if {![string match "*Transient op failed*" $message]} {
-                error $message
-            }
-            puts "loop: buffer_power found no operating point from those nodesets either, so it starts from the levels themselves, as transistor_hold does"
-            loop::run_stepped buffer_power [loop::handover $deck $levels] $first_step
-        }
-    }
+    # The whole buffers leave the operating point unsolved from zero at ff_0p735v_m40c
+    set stand_in [loop::transistor_deck $band $ratio $vstart $stop {} "0 0 0 20p 20p 1 2" $wave {vq_cml2cmos vq_divchain} $trim]
+    loop::run_solved buffer_power $deck $first_step $stand_in buffer_levels all
     set power [spice::measured measure.waveform [list power $wave --columns ckd,metered --clock ckd --supply metered \
         --after $after --periods $periods --vdd $::env(SIGNOFF_VDD) --stop $stop]]
     return [dict get $power power_mw]
@@ -615,6 +600,36 @@ proc loop::run_stepped {name text {first 2p}} {
         }
         puts "loop: $name stopped with its step too small at a $step maximum step, running it again at a smaller one"
     }
+}
+
+# Run a transistor deck, and where its operating point fails, solve it again
+# with nodesets from the levels of the stand-in deck (run levels_name), taking
+# the bias, fold and pump levels alone (which = core) or all of them (all),
+# and where that fails too, start it from all of those levels. Returns solved,
+# guessed or started for the path taken.
+proc loop::run_solved {name deck first_step stand_in levels_name which} {
+    if {$which ni {core all}} {
+        error "loop: nodesets from '$which' levels, not core or all"
+    }
+    if {![catch {loop::run_stepped $name $deck $first_step} message]} {
+        return solved
+    }
+    if {![string match "*Transient op failed*" $message]} {
+        error $message
+    }
+    set what [expr {$which eq "core" ? "the bias, fold and pump levels" : "the levels"}]
+    puts "loop: $name found no operating point, so it solves again with $what of run $levels_name (buffers and divider as stand-ins) as nodesets"
+    set levels [loop::start_levels $stand_in $levels_name]
+    set guesses [expr {$which eq "core" ? [loop::core_levels $levels] : $levels}]
+    if {![catch {loop::run_stepped $name [loop::guessed $deck $guesses] $first_step} message]} {
+        return guessed
+    }
+    if {![string match "*Transient op failed*" $message]} {
+        error $message
+    }
+    puts "loop: $name found no operating point from those nodesets either, so it starts from the levels themselves"
+    loop::run_stepped $name [loop::handover $deck $levels] $first_step
+    return started
 }
 
 # The smallest maximum step that the band walks of this bench ran at, from
