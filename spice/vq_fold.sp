@@ -28,7 +28,7 @@ Rupper uppers tailn {14.8k*rspread} $ 160 mV at 10.8 uA: sets where the takeover
 Nupperref sum vref tailn vss nmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 4.3 uA leaves the tail 0.15 V
 
 * lower side
-Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 0.63 uA, hands over at vref
+Nlower low vctrl tailp vdd pmos_slvt l=20n nfin=32 $ 32 fins: weak inversion at 0.58 uA, hands over at vref
 Nlowerref vss vref tailp vdd pmos_slvt l=20n nfin=32 $ as Nlower: the handover sits at vref, well clear of the window's low end
 
 * lower current folded up
